@@ -1,0 +1,47 @@
+# Zalvo flows. `make setup` once; `make` generates and signs off the 16x16 bank.
+# Everything built lands in build/ (ignored by git); committed views and reports are regenerated.
+PYTHON ?= python3.11
+VENV   := .venv
+PY     := $(VENV)/bin/python
+ZALVO  := $(VENV)/bin/zalvo
+BUILD  ?= build
+export ZALVO_BUILD := $(BUILD)
+
+.PHONY: all setup test bench corners mc500 report spec hand clean
+
+all: bench report spec
+
+setup: $(VENV)/.installed
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# Cell benches at the CI corners (TT 3.3 V 27 C, SS 2.0 V 125 C, FF 3.6 V -40/125 C), 40-sample MC.
+bench: setup
+	$(ZALVO) bench all
+
+# Full PVT grid: 5 process corners x 3 supplies x 3 temperatures.
+corners: setup
+	$(ZALVO) bench snm wtrip read disturb leakage --corners grid
+
+mc500: setup
+	$(ZALVO) bench mc --mc 500
+
+report: setup
+	$(ZALVO) report
+
+spec: setup
+	$(ZALVO) spec
+
+hand: setup
+	$(ZALVO) hand
+
+test: setup
+	$(PY) -m pytest -q
+
+clean:
+	rm -rf $(BUILD)
+
+-include mk/*.mk

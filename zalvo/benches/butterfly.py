@@ -1,0 +1,31 @@
+"""Static noise margin from butterfly curves (Seevinck's rotated-axes method)."""
+from __future__ import annotations
+
+import numpy as np
+
+
+def lobes(vin, out_a, out_b, points: int = 2001) -> tuple[float, float]:
+    """Side of the largest square in each lobe of the butterfly, in volts.
+
+    Curve A is y = out_a(x); curve B is mirrored, x = out_b(y). In axes rotated by 45 degrees,
+    u = (x - y)/sqrt2 and w = (x + y)/sqrt2, both curves are single-valued in u; the largest square
+    in a lobe has its diagonal along w, so its side is the largest |w_A - w_B| over the lobe / sqrt2.
+    A lobe that does not exist (the curves cross once) has side 0.
+    """
+    x = np.asarray(vin, float)
+    a = np.asarray(out_a, float)
+    b = np.asarray(out_b, float)
+    s2 = np.sqrt(2.0)
+    ua, wa = (x - a) / s2, (x + a) / s2      # points (x, a(x))
+    ub, wb = (b - x) / s2, (b + x) / s2      # points (b(y), y)
+    oa, ob = np.argsort(ua), np.argsort(ub)
+    lo = max(ua.min(), ub.min())
+    hi = min(ua.max(), ub.max())
+    u = np.linspace(lo, hi, points)
+    d = np.interp(u, ua[oa], wa[oa]) - np.interp(u, ub[ob], wb[ob])
+    return max(d.max(), 0.0) / s2, max(-d.min(), 0.0) / s2
+
+
+def hold_snm(vin, out_a, out_b) -> float:
+    """Hold SNM: the smaller of the two lobes' squares (V)."""
+    return min(lobes(vin, out_a, out_b))

@@ -1,0 +1,75 @@
+"""`zalvo bench`: run the bitcell benches and store their figures for `zalvo spec` and the report."""
+from __future__ import annotations
+
+import json
+import sys
+import time
+
+from .. import results, spec
+from ..corners import parse
+from ..description import Bank, Device, with_cell
+from ..ngspice import BUILD
+from ..tech import load_technology
+from . import bitcell as B
+
+WHAT = ("snm", "wtrip", "read", "disturb", "leakage", "retention", "mc")
+
+
+def planted(fault: str | None, bank: Bank) -> Bank:
+    """The planted-fault copies of the cell that CI must catch."""
+    if fault is None:
+        return bank
+    if fault == "write-access-min-width":
+        tech = load_technology()
+        return with_cell(bank, wax=Device("n", tech.nmos.min_w, bank.cell.wax.l))
+    raise ValueError(f"unknown fault {fault!r}")
+
+
+def _row_corners(row_id: str, extra):
+    """The corners the spec row needs, plus any the user asked for (e.g. the full grid)."""
+    row = next(r for r in spec.load_table() if r.id == row_id)
+    named = [parse(c) for c in row.corners]
+    return named + [c for c in extra if c.name not in {n.name for n in named}]
+
+
+def _mc_corners(row_id: str):
+    row = next(r for r in spec.load_table() if r.id == row_id)
+    return [parse(c) for c in row.mc_corners]
+
+
+def main(args) -> int:
+    from ..cli import _corners
+    what = list(WHAT) if "all" in args.what else args.what
+    unknown = [w for w in what if w not in WHAT]
+    if unknown:
+        raise ValueError(f"unknown bench {unknown}; choose from {', '.join(WHAT)}")
+    extra = [] if args.corners == "ci" else _corners(args.corners)
+    suffix = "" if args.corners == "ci" else "_" + ("grid" if args.corners == "grid" else "custom")
+    bank = planted(args.fault, Bank())
+    tag = "cell" if args.fault is None else "fault"
+    cut = B.CellUnderTest(bank, tag=tag)
+    build = args.build or BUILD
+    curves_dir = results.results_dir(build).parent / "curves"
+    curves_dir.mkdir(parents=True, exist_ok=True)
+
+    jobs = {
+        "snm": lambda: B.hold_snm_bench(cut, _row_corners("hold_snm", extra)),
+        "wtrip": lambda: B.write_trip_bench(cut, _row_corners("write_trip", extra)),
+        "read": lambda: B.read_swing_bench(cut, _row_corners("read_swing", extra)),
+        "disturb": lambda: B.read_disturb_bench(cut, _row_corners("rwl_disturb", extra)),
+        "leakage": lambda: B.leakage_bench(cut, _row_corners("leakage", extra)),
+        "retention": lambda: B.retention_bench(cut),
+        "mc": lambda: B.mc_bench(cut, args.mc, args.seed, _mc_corners("hold_snm"),
+                                 _mc_corners("write_trip")),
+    }
+    for w in what:
+        t0 = time.monotonic()
+        print(f"zalvo bench {w} ({tag}, corners: {args.corners})", file=sys.stderr, flush=True)
+        out = jobs[w]()
+        name = f"bitcell_{w}{suffix}" + ("" if w != "mc" else f"{args.mc}")
+        results.save(name, out.figures, build)
+        (curves_dir / f"{name}.json").write_text(json.dumps(out.curves, default=float))
+        for f in out.figures:
+            print(f"  {f.row:18} {f.corner:16} {f.kind:8} {f.value:10.4g}", file=sys.stderr)
+        print(f"  done in {time.monotonic() - t0:.1f} s", file=sys.stderr, flush=True)
+    return 0

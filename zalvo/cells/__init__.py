@@ -1,0 +1,1 @@
+"""Circuits drawn from the description: the bitcell and the bank's blocks."""

@@ -1,0 +1,36 @@
+"""One bit column: `words` cells on a shared RBL and WBL/WBLB pair, RBL precharge and sense inverter.
+
+The sense is a single-ended inverter on RBL (the read port swings RBL rail to rail given time);
+its output SOUT is the complement of the stored bit and feeds the output latch.
+"""
+from __future__ import annotations
+
+from ..description import Bitcell, Column, Periphery
+from ..netlist import Subckt, device
+
+
+def ports(words: int) -> tuple[str, ...]:
+    return ("WBL", "WBLB", *[f"WWL{r}" for r in range(words)], *[f"RWL{r}" for r in range(words)],
+            "RBL", "PREB", "SOUT", "VDD", "VSS")
+
+
+def name(words: int) -> str:
+    return f"zalvo_column{words}"
+
+
+def subckt(col: Column, cell: Bitcell, per: Periphery, form: str = "ngspice") -> Subckt:
+    prefix = "X"
+    lines = [f"{prefix}C{r} WBL WBLB WWL{r} RWL{r} RBL VDD VSS {cell.name}"
+             for r in range(col.words)]
+    lines += [
+        "* RBL precharge (PREB low) and single-ended sense",
+        device("PRE", "RBL", "PREB", "VDD", "VDD", col.precharge, form),
+        device("SP", "SOUT", "RBL", "VDD", "VDD", per.sense_p, form),
+        device("SN", "SOUT", "RBL", "VSS", "VSS", per.sense_n, form),
+    ]
+    return Subckt(name(col.words), ports(col.words), lines)
+
+
+def instance(inst: str, words: int, nets: dict[str, str], default: str = "0") -> str:
+    """An instance line with the named ports connected as given and the rest to `default`."""
+    return f"X{inst} " + " ".join(nets.get(p, default) for p in ports(words)) + f" {name(words)}"

@@ -1,0 +1,1 @@
+"""Hand analysis that the benches are checked against."""

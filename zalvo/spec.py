@@ -1,0 +1,133 @@
+"""The specification table (spec.toml) held against measured figures: `zalvo spec`."""
+from __future__ import annotations
+
+import json
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .corners import PROCESSES, TEMPERATURES
+from .results import Figure
+
+TABLE = Path(__file__).with_name("spec.toml")
+CHECKS = {"ge": lambda v, l: v >= l, "le": lambda v, l: v <= l,
+          "gt": lambda v, l: v > l, "lt": lambda v, l: v < l}
+# Which end of a figure is worst, by the check's direction.
+WORST = {"ge": min, "gt": min, "le": max, "lt": max}
+
+
+@dataclass(frozen=True)
+class Row:
+    id: str
+    figure: str
+    unit: str
+    check: str
+    brief: float
+    limit: float
+    reason: str
+    corners: tuple[str, ...]
+    mc_corners: tuple[str, ...] = ()
+
+    def required(self) -> list[tuple[str, str]]:
+        """(corner, kind) pairs that must be measured for the row to count."""
+        names: list[str] = []
+        for c in self.corners:
+            names += ptgrid() if c == "ptgrid" else [c]
+        return [(c, "nominal") for c in names] + [(c, "mc") for c in self.mc_corners]
+
+
+def ptgrid() -> list[str]:
+    return [f"{p}_{t:g}C" for p in PROCESSES for t in TEMPERATURES]
+
+
+def load_table(path: Path = TABLE) -> list[Row]:
+    data = tomllib.loads(path.read_text())
+    rows = []
+    for r in data["row"]:
+        if r["check"] not in CHECKS:
+            raise ValueError(f"spec row {r['id']}: check {r['check']!r} not in {list(CHECKS)}")
+        if r["limit"] != r["brief"] and not r.get("reason"):
+            raise ValueError(f"spec row {r['id']}: limit differs from the brief without a reason")
+        rows.append(Row(r["id"], r["figure"], r["unit"], r["check"], r["brief"], r["limit"],
+                        r.get("reason", ""), tuple(r["corners"]), tuple(r.get("mc_corners", ()))))
+    return rows
+
+
+@dataclass
+class Status:
+    row: Row
+    value: float | None = None        # worst measured value over the required corners
+    corner: str = ""                  # where the worst value was measured
+    view: str = ""
+    missing: list[str] = field(default_factory=list)
+
+    @property
+    def measured(self) -> bool:
+        return self.value is not None and not self.missing
+
+    @property
+    def passed(self) -> bool:
+        return self.measured and CHECKS[self.row.check](self.value, self.row.limit)
+
+
+def evaluate(rows: list[Row], figures: list[Figure]) -> list[Status]:
+    out = []
+    for row in rows:
+        st = Status(row)
+        mine = [f for f in figures if f.row == row.id]
+        worst_fn = WORST[row.check]
+        cand = []
+        for corner, kind in row.required():
+            got = [f for f in mine if f.corner == corner and f.kind == kind]
+            if not got:
+                st.missing.append(corner + (" (MC)" if kind == "mc" else ""))
+            cand += got
+        if cand:
+            w = worst_fn(cand, key=lambda f: f.value)
+            st.value, st.view = w.value, w.view
+            st.corner = w.corner + (" MC mean-3s" if w.kind == "mc" else "")
+        out.append(st)
+    return out
+
+
+def _fmt(v: float | None) -> str:
+    if v is None:
+        return "-"
+    if math.isinf(v):
+        return "none flips" if v > 0 else "-inf"
+    return f"{v:.4g}"
+
+
+def report(statuses: list[Status]) -> str:
+    sym = {"ge": ">=", "le": "<=", "gt": ">", "lt": "<"}
+    head = f"{'row':18} {'figure':>11} {'unit':6} {'worst corner':26} {'limit in force':>15} " \
+           f"{'brief':>9}  result"
+    lines = [head, "-" * len(head)]
+    for s in statuses:
+        r = s.row
+        lim = f"{sym[r.check]} {r.limit:g}"
+        brief = f"{sym[r.check]} {r.brief:g}"
+        if s.measured:
+            res = "pass" if s.passed else "FAIL"
+        elif s.value is not None:
+            res = f"not measured at {', '.join(s.missing[:3])}" + ("..." if len(s.missing) > 3 else "")
+        else:
+            res = "not measured"
+        corner = f"{s.corner} ({s.view})" if s.corner else ""
+        lines.append(f"{r.id:18} {_fmt(s.value):>11} {r.unit:6} {corner:26} {lim:>15} {brief:>9}  {res}")
+        if r.reason:
+            lines.append(f"{'':18} limit revised: {r.reason}")
+    n_pass = sum(s.passed for s in statuses)
+    lines.append(f"{n_pass}/{len(statuses)} rows pass; rows not measured count as failing")
+    return "\n".join(lines)
+
+
+def as_json(statuses: list[Status]) -> str:
+    return json.dumps([{
+        "id": s.row.id, "figure": s.row.figure, "unit": s.row.unit, "check": s.row.check,
+        "value": None if s.value is None or math.isinf(s.value) else s.value,
+        "unbounded": s.value is not None and math.isinf(s.value),
+        "corner": s.corner, "view": s.view, "limit": s.row.limit, "brief": s.row.brief,
+        "reason": s.row.reason, "measured": s.measured, "passed": s.passed,
+        "missing": s.missing} for s in statuses], indent=1)
