@@ -40,6 +40,12 @@ def cmd_report(args) -> int:
     return 0
 
 
+def cmd_devices(args) -> int:
+    from .benches import devices
+    print(devices.write(Path(args.out) / "devices.md", devices.measure()))
+    return 0
+
+
 def cmd_hand(args) -> int:
     from .hand import bounce
     print(bounce.summary())
@@ -72,6 +78,10 @@ def build_parser() -> argparse.ArgumentParser:
     r = sub.add_parser("report", help="write reports/bitcell.md and its plots from the results")
     r.add_argument("--out", default="reports", help="report folder (default reports/)")
     r.set_defaults(fn=cmd_report)
+
+    d = sub.add_parser("devices", help="device currents and FO4 delay per corner (reports/devices.md)")
+    d.add_argument("--out", default="reports", help="report folder (default reports/)")
+    d.set_defaults(fn=cmd_devices)
 
     h = sub.add_parser("hand", help="print the supply-bounce hand analysis")
     h.set_defaults(fn=cmd_hand)

@@ -34,7 +34,8 @@ class Corner:
 
     @property
     def name(self) -> str:
-        return f"{self.process}_{self.vdd:.1f}V_{self.temp:g}C"
+        v = f"{self.vdd:.1f}" if round(self.vdd, 1) == self.vdd else f"{self.vdd:.3f}"
+        return f"{self.process}_{v}V_{self.temp:g}C"
 
     @property
     def section(self) -> str:

@@ -70,6 +70,14 @@ class Status:
     def passed(self) -> bool:
         return self.measured and CHECKS[self.row.check](self.value, self.row.limit)
 
+    @property
+    def verdict(self) -> str:
+        """pass / fail / not measured. A figure already beyond the limit fails the row even
+        while other corners are still missing."""
+        if self.value is not None and not CHECKS[self.row.check](self.value, self.row.limit):
+            return "fail"
+        return "pass" if self.passed else "not measured"
+
 
 def evaluate(rows: list[Row], figures: list[Figure]) -> list[Status]:
     out = []
@@ -101,21 +109,23 @@ def _fmt(v: float | None) -> str:
 
 def report(statuses: list[Status]) -> str:
     sym = {"ge": ">=", "le": "<=", "gt": ">", "lt": "<"}
-    head = f"{'row':18} {'figure':>11} {'unit':6} {'worst corner':26} {'limit in force':>15} " \
+    head = f"{'row':18} {'figure':>11} {'unit':6} {'worst corner':38} {'limit in force':>15} " \
            f"{'brief':>9}  result"
     lines = [head, "-" * len(head)]
     for s in statuses:
         r = s.row
         lim = f"{sym[r.check]} {r.limit:g}"
         brief = f"{sym[r.check]} {r.brief:g}"
-        if s.measured:
-            res = "pass" if s.passed else "FAIL"
+        if s.verdict == "fail":
+            res = "FAIL" + (f" (also not measured at {len(s.missing)} corners)" if s.missing else "")
+        elif s.measured:
+            res = "pass"
         elif s.value is not None:
             res = f"not measured at {', '.join(s.missing[:3])}" + ("..." if len(s.missing) > 3 else "")
         else:
             res = "not measured"
         corner = f"{s.corner} ({s.view})" if s.corner else ""
-        lines.append(f"{r.id:18} {_fmt(s.value):>11} {r.unit:6} {corner:26} {lim:>15} {brief:>9}  {res}")
+        lines.append(f"{r.id:18} {_fmt(s.value):>11} {r.unit:6} {corner:38} {lim:>15} {brief:>9}  {res}")
         if r.reason:
             lines.append(f"{'':18} limit revised: {r.reason}")
     n_pass = sum(s.passed for s in statuses)
@@ -130,4 +140,5 @@ def as_json(statuses: list[Status]) -> str:
         "unbounded": s.value is not None and math.isinf(s.value),
         "corner": s.corner, "view": s.view, "limit": s.row.limit, "brief": s.row.brief,
         "reason": s.row.reason, "measured": s.measured, "passed": s.passed,
+        "verdict": s.verdict,
         "missing": s.missing} for s in statuses], indent=1)

@@ -21,11 +21,11 @@ from .butterfly import hold_snm, lobes
 # in about a nanosecond, while WWL moves VDD per microsecond, i.e. a few mV during the flip.
 WRITE_RAMP = "1u"
 WRITE_STEP = "1n"
-DC_STEP = 0.005               # V, butterfly sweep step
+DC_STEP = 0.005               # V, butterfly sweep step (finer at low VDD)
 EDGE_NS = 0.2                 # RWL / precharge edges in the read benches
 READ_STEP = "10p"
 DISTURB_US = 10               # RWL held high for 10 us, far longer than any access cycle
-RETENTION_STEP = 0.025        # V, VDD grid of the retention search
+RETENTION_TOL = 0.01          # V, bisection tolerance of the retention search
 SNM_FLOOR = 0.005             # V: below this a lobe is numerical noise of the 5 mV sweep
 
 
@@ -79,7 +79,8 @@ def _mc_stats(values: list[float], check: str) -> dict:
 
 # ---------------------------------------------------------------- hold SNM
 def _snm_deck(cut: CellUnderTest, corner: Corner, samples: int = 0, seed: int = 1) -> Deck:
-    text = render("hold_snm.cir.j2", corner, step=DC_STEP, samples=samples, seed=seed,
+    step = round(min(DC_STEP, corner.vdd / 200), 6)  # keep >= 200 points at low VDD
+    text = render("hold_snm.cir.j2", corner, step=step, samples=samples, seed=seed,
                   **_common(cut, "hold SNM, butterfly curves", soa=False))
     kind = f"mc{samples}" if samples else "nom"
     return Deck(f"{cut.tag}_snm_{kind}_{corner.name}", text,
@@ -212,35 +213,44 @@ def read_disturb_bench(cut: CellUnderTest, corners=CI_CORNERS) -> BenchOut:
 
 
 # ---------------------------------------------------------------- retention
-def retention_bench(cut: CellUnderTest, vmax: float = 1.2, vmin: float = 0.2) -> BenchOut:
-    """Lowest VDD (on a RETENTION_STEP grid) at which hold SNM > SNM_FLOOR, per process x temp."""
-    steps = int(round((vmax - vmin) / RETENTION_STEP))
-    vdds = [round(vmin + i * RETENTION_STEP, 4) for i in range(steps + 1)]
+def retention_bench(cut: CellUnderTest, vmax: float = 1.2, vmin: float = 0.05) -> BenchOut:
+    """Lowest VDD at which hold SNM > SNM_FLOOR, per process x temperature, by bisection.
+
+    All 15 corners advance one bisection step per round, so each round is one parallel batch.
+    Bisection assumes SNM grows with VDD above the retention point (true of a CMOS latch).
+    """
     pts = [(p, t) for p in PROCESSES for t in TEMPERATURES]
-    decks, keys = [], []
-    for p, t in pts:
-        for v in vdds:
-            decks.append(_snm_deck(cut, Corner(p, v, t)))
-            keys.append((p, t, v))
-    snm = {}
-    for k, res in zip(keys, run_many(decks)):
-        snm[k] = hold_snm(res["vin"], res["outa_0"], res["outb_0"])
+
+    def holds(batch):
+        decks = [_snm_deck(cut, Corner(p, v, t)) for (p, t), v in batch]
+        return [hold_snm(r["vin"], r["outa_0"], r["outb_0"]) for r in run_many(decks)]
+
+    ends = holds([(pt, v) for pt in pts for v in (vmin, vmax)])
+    lo = {pt: vmin for pt in pts}
+    hi = {pt: vmax for pt in pts}
+    snm_hi = {pt: ends[2 * i + 1] for i, pt in enumerate(pts)}
     out = BenchOut()
-    for p, t in pts:
-        ok = [v for v in vdds if snm[(p, t, v)] > SNM_FLOOR]
-        # Retention is the lowest VDD from which every higher grid point also holds.
-        vret = math.inf
-        for v in reversed(vdds):
-            if snm[(p, t, v)] > SNM_FLOOR:
-                vret = v
+    live = []
+    for i, pt in enumerate(pts):
+        if snm_hi[pt] <= SNM_FLOOR:
+            hi[pt] = math.inf           # does not hold even at vmax: the row fails
+        elif ends[2 * i] > SNM_FLOOR:
+            hi[pt] = vmin               # holds at the bottom of the range
+        else:
+            live.append(pt)
+    while live:
+        mids = [(pt, round((lo[pt] + hi[pt]) / 2, 4)) for pt in live]
+        for (pt, v), snm in zip(mids, holds(mids)):
+            if snm > SNM_FLOOR:
+                hi[pt], snm_hi[pt] = v, snm
             else:
-                break
-        out.figures.append(Figure("retention_voltage", f"{p}_{t:g}C", vret, cut.view,
-                                  detail=dict(grid_v=RETENTION_STEP, floor_v=SNM_FLOOR,
-                                              snm_at_vret_v=snm.get((p, t, vret)),
-                                              holding_points=len(ok))))
-        out.curves[f"{p}_{t:g}C"] = [snm[(p, t, v)] for v in vdds]
-    out.curves["vdd"] = vdds
+                lo[pt] = v
+        live = [pt for pt in live if hi[pt] - lo[pt] > RETENTION_TOL]
+    for p, t in pts:
+        out.figures.append(Figure("retention_voltage", f"{p}_{t:g}C", hi[(p, t)], cut.view,
+                                  detail=dict(tolerance_v=RETENTION_TOL, floor_v=SNM_FLOOR,
+                                              fails_below_v=lo[(p, t)],
+                                              snm_at_vret_v=snm_hi[(p, t)])))
     return out
 
 

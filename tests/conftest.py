@@ -1,0 +1,21 @@
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="session")
+def zalvo_cmd():
+    """The installed `zalvo` entry point of the environment running pytest."""
+    exe = Path(sys.executable).with_name("zalvo")
+    return [str(exe)] if exe.exists() else [sys.executable, "-m", "zalvo.cli"]
+
+
+@pytest.fixture(scope="session")
+def build_root(tmp_path_factory):
+    """One build folder per test session, so tests never touch the developer's build/."""
+    return tmp_path_factory.mktemp("build")

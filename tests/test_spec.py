@@ -1,0 +1,83 @@
+"""The specification table and its check."""
+import json
+import math
+import subprocess
+
+import pytest
+
+from zalvo import spec
+from zalvo.results import Figure
+
+BRIEF = {  # the brief's figures, as written in the brief
+    "hold_snm": 15, "write_trip": 10, "read_swing": 100, "access_time": 20,
+    "retention_voltage": 1.2, "leakage": 50, "cell_area": 30, "ground_bounce": 5,
+    "wwl_glitch": 2, "rwl_disturb": 0, "file_size": 50,
+}
+
+
+def test_table_has_every_row_of_the_brief():
+    rows = {r.id: r for r in spec.load_table()}
+    assert set(rows) == set(BRIEF)
+    for rid, brief in BRIEF.items():
+        assert rows[rid].brief == brief
+        if rows[rid].limit != brief:
+            assert rows[rid].reason, f"{rid}: revised limit without a reason"
+
+
+def test_revised_limit_without_reason_is_refused(tmp_path):
+    p = tmp_path / "t.toml"
+    p.write_text('[[row]]\nid="x"\nfigure="x"\nunit="V"\ncheck="ge"\nbrief=1\nlimit=0.5\n'
+                 'reason=""\ncorners=["tt_3.3V_27C"]\n')
+    with pytest.raises(ValueError, match="without a reason"):
+        spec.load_table(p)
+
+
+def _row(check="ge", corners=("a", "b"), mc=()):
+    return spec.Row("r", "fig", "u", check, 10, 10, "", tuple(corners), tuple(mc))
+
+
+def test_not_measured_counts_as_failing():
+    st, = spec.evaluate([_row()], [])
+    assert not st.measured and not st.passed
+
+
+def test_partially_measured_counts_as_failing():
+    st, = spec.evaluate([_row()], [Figure("r", "a", 20.0)])
+    assert st.missing == ["b"] and not st.passed and st.verdict == "not measured"
+
+
+def test_a_failing_corner_fails_the_row_even_when_others_are_missing():
+    st, = spec.evaluate([_row()], [Figure("r", "a", 5.0)])
+    assert st.verdict == "fail"
+
+
+def test_worst_corner_decides():
+    figs = [Figure("r", "a", 20.0), Figure("r", "b", 9.0)]
+    st, = spec.evaluate([_row()], figs)
+    assert st.value == 9.0 and st.corner == "b" and not st.passed
+    st, = spec.evaluate([_row("le")], figs)
+    assert st.value == 20.0 and not st.passed
+
+
+def test_mc_bound_is_required_and_checked():
+    row = _row(corners=("a",), mc=("a",))
+    st, = spec.evaluate([row], [Figure("r", "a", 20.0)])
+    assert not st.measured
+    st, = spec.evaluate([row], [Figure("r", "a", 20.0), Figure("r", "a", 8.0, kind="mc")])
+    assert st.measured and not st.passed and "MC" in st.corner
+
+
+def test_unbounded_figure():
+    st, = spec.evaluate([_row("gt", ("a",))], [Figure("r", "a", math.inf)])
+    assert st.passed
+
+
+def test_cli_prints_every_row_with_brief(zalvo_cmd, tmp_path):
+    out = subprocess.run(zalvo_cmd + ["--build", str(tmp_path), "spec"], capture_output=True,
+                         text=True, check=True).stdout
+    for rid, brief in BRIEF.items():
+        line = next(l for l in out.splitlines() if l.startswith(rid))
+        assert "not measured" in line and f"{brief:g}" in line
+    js = json.loads(subprocess.run(zalvo_cmd + ["--build", str(tmp_path), "spec", "--json"],
+                                   capture_output=True, text=True, check=True).stdout)
+    assert {r["id"] for r in js} == set(BRIEF) and not any(r["passed"] for r in js)
