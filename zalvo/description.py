@@ -102,23 +102,34 @@ class Column:
 
 @dataclass(frozen=True)
 class Periphery:
-    """Row drivers, write-driver grouping and stagger, sense and output stages."""
+    """Input latches, control and timing, row decoder and drivers, write drivers, output stage."""
+    logic_n: Device = Device("n", 0.60, 0.60)   # unit gate devices (decoder, control, latches)
+    logic_p: Device = Device("p", 1.20, 0.50)
     wl_driver_n: Device = Device("n", 2.0, 0.60)
     wl_driver_p: Device = Device("p", 4.0, 0.50)
-    logic_n: Device = Device("n", 0.60, 0.60)   # decoder / control gates, unit size
-    logic_p: Device = Device("p", 1.20, 0.50)
-    sense_n: Device = Device("n", 0.60, 0.60)
+    sense_n: Device = Device("n", 0.60, 0.60)   # single-ended RBL sense inverter
     sense_p: Device = Device("p", 0.60, 0.50)
-    write_groups: int = 4           # write drivers are enabled in this many groups
-    stagger_stages: int = 2         # inverter pairs in the skew chain between groups
+    out_n: Device = Device("n", 2.0, 0.60)      # DOUT driver
+    out_p: Device = Device("p", 4.0, 0.50)
+    delay_n: Device = Device("n", 0.30, 2.00)   # delay-line inverters: long L, slow on purpose
+    delay_p: Device = Device("p", 0.90, 2.00)
+    pulse_stages: int = 11      # inverters setting the internal access pulse (odd: inverting)
+    sae_stages: int = 4         # inverters from read enable to sense-latch enable (even)
+    write_groups: int = 4       # write drivers are enabled in this many groups
+    stagger_stages: int = 2     # inverters between consecutive groups when stagger is on (even)
 
     def validate(self, tech: Technology, bits: int, stagger: bool) -> None:
         _check_devices(self, "periphery", tech)
         if not 1 <= self.write_groups <= bits or bits % self.write_groups:
             raise DescriptionError(
                 f"periphery.write_groups = {self.write_groups} must divide bits = {bits} (1..{bits})")
-        if stagger and self.stagger_stages < 1:
-            raise DescriptionError("periphery.stagger_stages must be >= 1 when stagger is on")
+        if self.pulse_stages < 3 or self.pulse_stages % 2 == 0:
+            raise DescriptionError(f"periphery.pulse_stages = {self.pulse_stages} must be odd, >= 3")
+        if self.sae_stages < 2 or self.sae_stages % 2:
+            raise DescriptionError(f"periphery.sae_stages = {self.sae_stages} must be even, >= 2")
+        if stagger and (self.stagger_stages < 2 or self.stagger_stages % 2):
+            raise DescriptionError(
+                f"periphery.stagger_stages = {self.stagger_stages} must be even, >= 2, with stagger on")
 
 
 @dataclass(frozen=True)

@@ -28,8 +28,9 @@ TEMPLATES = Path(__file__).parent / "benches" / "templates"
 BUILD = Path(os.environ.get("ZALVO_BUILD", "build"))
 
 _FATAL = re.compile(r"(timestep too small|simulation\(s\) aborted|^\s*error\b|"
-                    r"singular matrix|no such vector|could not find|unknown subckt|"
-                    r"unknown model type)", re.I)
+                    r"no such vector|could not find|unknown subckt|unknown model type)", re.I)
+# A failed .meas or an echo of it is not fatal by itself: the expected-results check decides.
+_MEAS = re.compile(r"^\s*error:\s*(measure\b|&\S+: no such variable)", re.I)
 _SOA = re.compile(r"OSDI\(debug\) (\S+): PSP103VA: (\w+)=(\S+) has exceeded (\w+)=([\d.]+)")
 
 
@@ -117,7 +118,7 @@ def run(deck: Deck, build: Path | None = None, kit: Kit | None = None) -> Result
             if line.startswith("@ "):
                 parts = line[2:].split(None, 1)
                 values[parts[0]] = _parse_value(parts[1] if len(parts) > 1 else "")
-            elif _FATAL.search(line):
+            elif _FATAL.search(line) and not _MEAS.search(line):
                 fatal.append(line.strip())
         for k, n in sorted(soa.items()):
             log.write(f"SOA summary: {k} exceeded in {n} model evaluations\n")

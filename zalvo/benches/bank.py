@@ -1,0 +1,170 @@
+"""Bank benches: a transistor-level march write/read and the access time, on the schematic
+netlist or on an extracted one (same subcircuit name and ports).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..cells import bank as bank_netlist
+from ..corners import Corner
+from ..description import Bank
+from ..ngspice import BUILD, Deck, render, run_many
+from ..results import Figure
+
+PERIOD_NS = 50.0
+SETUP_NS = 5.0        # inputs settle this long before the rising CLK edge
+EDGE_NS = 0.2
+LOAD_FF = 50.0        # DOUT load: a pin and a short route
+STEP = "50p"         # print step; the solver limits its own step to TMAX
+TMAX = "200p"
+
+
+@dataclass
+class Cycle:
+    op: str            # "W" or "R"
+    addr: int
+    data: int | None = None   # written word, or expected read word
+
+
+def march(bank: Bank) -> list[Cycle]:
+    """Corner words (first, last) and their neighbours, both data values on every bit
+    (first and last bit included), reads that check the neighbours stayed undisturbed."""
+    w, b = bank.words, bank.bits
+    full = (1 << b) - 1
+    pat = int("10" * (b // 2), 2) | 1 | (1 << (b - 1))   # alternating, first and last bit 1
+    inv = full & ~pat
+    first, last = 0, w - 1
+    seq = [Cycle("W", first, pat), Cycle("W", last, inv), Cycle("W", first + 1, inv),
+           Cycle("W", last - 1, pat),
+           Cycle("R", first, pat), Cycle("R", last, inv), Cycle("R", first + 1, inv),
+           Cycle("R", last - 1, pat),
+           Cycle("W", first, inv), Cycle("W", last, pat),
+           Cycle("R", first, inv), Cycle("R", last, pat),
+           Cycle("R", first + 1, inv), Cycle("R", last - 1, pat),
+           Cycle("W", first, full), Cycle("R", first, full), Cycle("W", first, 0),
+           Cycle("R", first, 0)]
+    return seq
+
+
+def _pwl(levels: list[tuple[float, float]]) -> str:
+    pts = []
+    for t, v in levels:
+        pts.append(f"{t:.4g}n {v:.4g}")
+    return " ".join(pts)
+
+
+@dataclass
+class MarchPlan:
+    sources: list[tuple[str, str]]
+    checks: list[dict] = field(default_factory=list)
+    delays: list[dict] = field(default_factory=list)
+    expect: dict = field(default_factory=dict)       # check name -> expected bit
+    t_stop_ns: float = 0.0
+
+
+def plan(bank: Bank, cycles: list[Cycle], vdd: float, period: float = PERIOD_NS) -> MarchPlan:
+    n, b = bank.addr_bits, bank.bits
+    t0 = period  # first edge after one idle period (precharge, latches settle)
+
+    def wave(values: list[int]) -> str:
+        pts, prev = [(0.0, values[0] * vdd)], values[0]
+        for k, v in enumerate(values):
+            if v != prev:
+                te = t0 + k * period - SETUP_NS
+                pts += [(te, prev * vdd), (te + EDGE_NS, v * vdd)]
+                prev = v
+        return _pwl(pts)
+
+    ops = [1 if c.op == "W" else 0 for c in cycles]
+    srcs = [("clk", f"PULSE(0 {vdd} {t0}n {EDGE_NS}n {EDGE_NS}n {period / 2 - EDGE_NS}n {period}n)"),
+            ("ce", _pwl([(0, vdd)])), ("we", wave(ops))]
+    for i in range(n):
+        srcs.append((f"a{i}", wave([(c.addr >> i) & 1 for c in cycles])))
+    last = [0] * len(cycles)
+    for k, c in enumerate(cycles):
+        last[k] = c.data if c.op == "W" else (last[k - 1] if k else 0)
+    for i in range(b):
+        srcs.append((f"d{i}", wave([(last[k] >> i) & 1 for k in range(len(cycles))])))
+    p = MarchPlan(sources=srcs)
+    # checks: after each read, DOUT = expected at the end of the cycle; after each write,
+    # DOUT still holds the last read word.
+    dout, prev_read = None, None
+    for k, c in enumerate(cycles):
+        t_edge = t0 + k * period
+        if c.op == "R":
+            dout = c.data
+        if dout is None:
+            continue
+        for i in range(b):
+            name = f"q{k}_{i}"
+            p.checks.append(dict(name=name, node=f"dout{i}", t_ns=round(t_edge + period - 1, 3)))
+            p.expect[name] = (dout >> i) & 1
+            if c.op == "R" and prev_read is not None and ((prev_read ^ dout) >> i) & 1:
+                p.delays.append(dict(name=f"acc{k}_{i}", node=f"dout{i}",
+                                     td_ns=round(t_edge - 1, 3)))
+        if c.op == "R":
+            prev_read = dout
+    p.t_stop_ns = t0 + len(cycles) * period
+    return p
+
+
+def _ports(bank: Bank) -> list[str]:
+    nets = []
+    for port in bank_netlist.ports(bank):
+        if port.startswith("ADDR["):
+            nets.append("a" + port[5:-1])
+        elif port.startswith("DIN["):
+            nets.append("d" + port[4:-1])
+        elif port.startswith("DOUT["):
+            nets.append("dout" + port[5:-1])
+        elif port == "VSS":
+            nets.append("0")
+        else:
+            nets.append(port.lower())
+    return nets
+
+
+def march_deck(bank: Bank, corner: Corner, netlist_path: Path, view: str, tag: str,
+               threads: int = 2) -> tuple[Deck, MarchPlan]:
+    cyc = march(bank)
+    p = plan(bank, cyc, corner.vdd)
+    text = render("bank_march.cir.j2", corner, title=f"march on {bank.name}", view=view,
+                  soa=False, netlist=str(netlist_path.resolve()), bank_name=bank.name,
+                  cycles=cyc, period_ns=PERIOD_NS, setup_ns=SETUP_NS, edge_ns=EDGE_NS,
+                  sources=p.sources, outputs=[f"dout{i}" for i in range(bank.bits)],
+                  load_ff=LOAD_FF, dut_nets=_ports(bank), threads=threads, step=STEP, tmax=TMAX,
+                  t_stop_ns=p.t_stop_ns, checks=p.checks, delays=p.delays)
+    expect = tuple(m["name"] for m in p.checks) + tuple(m["name"] for m in p.delays)
+    return Deck(f"{tag}_march_{corner.name}", text, expect, timeout=3600), p
+
+
+def write_netlist(bank: Bank, build: Path) -> Path:
+    d = build / "bank"
+    d.mkdir(parents=True, exist_ok=True)
+    path = d / f"{bank.name}.sp"
+    path.write_text(bank_netlist.netlist(bank, "ngspice"))
+    return path
+
+
+def march_bench(bank: Bank, corners: list[Corner], netlist_path: Path | None = None,
+                view: str = "schematic", tag: str = "bank", build: Path | None = None):
+    build = build or BUILD
+    netlist_path = netlist_path or write_netlist(bank, build)
+    decks, plans = zip(*[march_deck(bank, c, netlist_path, view, tag) for c in corners])
+    figures, failures = [], []
+    for c, p, res in zip(corners, plans, run_many(list(decks), build)):
+        bad = []
+        for name, bit in p.expect.items():
+            v = res[name]
+            ok = v > 0.8 * c.vdd if bit else v < 0.2 * c.vdd
+            if not ok:
+                bad.append(f"{name}: {v:.3g} V, expected {bit}")
+        acc = [res[m["name"]] for m in p.delays]
+        # a bank that reads wrong data has no access time: the row fails
+        t_acc = max(acc) * 1e9 if acc and not bad else float("inf")
+        figures.append(Figure("access_time", c.name, t_acc, view,
+                              detail=dict(reads_checked=len(p.delays), march_errors=len(bad),
+                                          period_ns=PERIOD_NS, step=STEP)))
+        failures.append((c.name, bad))
+    return figures, failures

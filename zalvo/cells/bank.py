@@ -1,0 +1,47 @@
+"""The bank: `zalvo_sram_<words>x<bits>` with ports CLK CE WE ADDR[n-1:0] DIN[bits-1:0]
+DOUT[bits-1:0] VDD VSS, assembled from the description.
+
+One column per bit; write-driver group g serves bits g*bits/G .. (g+1)*bits/G - 1.
+"""
+from __future__ import annotations
+
+from ..description import Bank
+from ..netlist import Subckt
+from . import bitcell, column, control, decoder, library, write_driver
+from .library import x
+
+
+def ports(bank: Bank) -> tuple[str, ...]:
+    n, b = bank.addr_bits, bank.bits
+    return ("CLK", "CE", "WE", *[f"ADDR[{i}]" for i in reversed(range(n))],
+            *[f"DIN[{i}]" for i in reversed(range(b))], *[f"DOUT[{i}]" for i in reversed(range(b))],
+            "VDD", "VSS")
+
+
+def top(bank: Bank) -> Subckt:
+    w, b = bank.words, bank.bits
+    per_group = b // bank.periphery.write_groups
+    L = [x("CTRL", control.NAME, *control.ports(bank))]
+    dec = {f"A{i}": f"ADDR[{i}]" for i in range(bank.addr_bits)}
+    L.append(x("DEC", decoder.NAME, *[dec.get(p, p) for p in decoder.ports(bank)]))
+    for i in range(b):
+        nets = {"WBL": f"WBL{i}", "WBLB": f"WBLB{i}", "RBL": f"RBL{i}", "SOUT": f"SOUT{i}"}
+        nets.update({f"WWL{r}": f"WWL{r}" for r in range(w)})
+        nets.update({f"RWL{r}": f"RWL{r}" for r in range(w)})
+        L.append(x(f"COL{i}", column.name(w), *[nets.get(p, p) for p in column.ports(w)]))
+        io = {"DIN": f"DIN[{i}]", "DOUT": f"DOUT[{i}]", "WEN": f"WEN{i // per_group}",
+              "SOUT": f"SOUT{i}", "WBL": f"WBL{i}", "WBLB": f"WBLB{i}"}
+        L.append(x(f"IO{i}", write_driver.NAME, *[io.get(p, p) for p in write_driver.PORTS]))
+    return Subckt(bank.name, ports(bank), L)
+
+
+def netlist(bank: Bank, form: str = "ngspice") -> str:
+    """The whole bank, every subcircuit once, leaves first."""
+    subs = library.gates(bank, form) + [
+        bitcell.subckt(bank.cell, form),
+        column.subckt(bank.column, bank.cell, bank.periphery, form),
+        control.subckt(bank), decoder.subckt(bank), write_driver.subckt(), top(bank)]
+    head = [f"* {bank.name}: Zalvo 8T SRAM bank, {bank.words} words x {bank.bits} bits, "
+            f"stagger {'on' if bank.stagger else 'off'} ({form} form)",
+            "* generated from zalvo.description; do not edit", ""]
+    return "\n".join(head) + "\n".join(s.text() for s in subs)
