@@ -36,7 +36,7 @@ from pathlib import Path
 
 from ..corners import CI_CORNERS, Corner, grid, parse
 from ..description import Bank
-from ..ngspice import BUILD, Deck, render, run_many
+from ..ngspice import BUILD, Deck, jobs, render, run_many
 from ..results import Figure, save
 from .bitcell import CellUnderTest
 
@@ -334,7 +334,7 @@ def read_csv(path: Path) -> list[dict]:
         return list(csv.DictReader(fh))
 
 
-def plot(rows: list[dict], path: Path, title: str) -> Path:
+def plot(rows: list[dict], path: Path, title: str, max_bytes: int | None = None) -> Path:
     """W(H) per corner: one panel per corner for a few corners, one normalised panel for many."""
     import matplotlib
     matplotlib.use("Agg")
@@ -347,8 +347,11 @@ def plot(rows: list[dict], path: Path, title: str) -> Path:
     ncol = 2 if few else 1
     nrow = math.ceil(len(corners) / 2) if few else 1
     fig, axes = plt.subplots(nrow, ncol, figsize=(7.5, 2.6 * nrow if few else 5), squeeze=False)
+    from matplotlib.ticker import NullFormatter
     for ax in axes.flat:
         ax.set_xscale("log")
+        ax.set_xlim(W_MIN_NS, 100)
+        ax.xaxis.set_minor_formatter(NullFormatter())   # minor labels overlap on short spans
         ax.set_xlabel("W, width at half amplitude (ns)")
         ax.set_ylabel("H (V)" if few else "H / VDD")
         ax.grid(True, which="both", lw=0.3)
@@ -365,7 +368,7 @@ def plot(rows: list[dict], path: Path, title: str) -> Path:
             hs, ws = zip(*pts)
             if few:
                 col, ls = style[cond]
-                ax.plot(ws, hs, ls, color=col, marker=".", ms=3, lw=1, label=cond)
+                ax.plot(ws, hs, ls, color=col, lw=1, label=cond)
             elif cond == "q1_write":   # grid: one line per corner, the stored-1 write case
                 ax.plot(ws, [h / vdd for h in hs], color=procs[mine[0]["process"]], lw=0.6)
         if few:
@@ -376,6 +379,10 @@ def plot(rows: list[dict], path: Path, title: str) -> Path:
                     ax.axhline(float(a), color=col, lw=0.5, ls=":")
             ax.axhline(vdd, color="k", lw=0.5)
             ax.set_ylim(0, vdd * 1.05)
+            idle = [r for r in mine if r["bitlines"] == "idle"]
+            if idle and all(r["status"] == "no_flip" and not r["asym_v"] for r in idle):
+                ax.text(0.97, 0.35, "idle bitlines: no flip\n(ramp and pulses to %g ns)" % W_MAX_NS,
+                        transform=ax.transAxes, ha="right", fontsize=6)
             ax.set_title(cn, fontsize=9)
             ax.legend(fontsize=6, loc="lower right")
     if not few:
@@ -390,8 +397,10 @@ def plot(rows: list[dict], path: Path, title: str) -> Path:
         fig.suptitle(title, fontsize=9)
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=80)
+    fig.savefig(path, dpi=64)
     plt.close(fig)
+    if max_bytes and path.stat().st_size > max_bytes:    # committed files stay under 50 KB
+        raise RuntimeError(f"{path} is {path.stat().st_size} bytes, over 50 KB")
     return path
 
 
@@ -523,15 +532,21 @@ def markdown(ci_rows: list[dict], grid_rows: list[dict] | None, seconds: dict) -
                      f"{c2 + ', ' + cond2 if c2 else '-'} |")
         wv = env["table"][-1]
         L.append("")
-        L.append(f"Envelope for the row drivers: a glitch on an unselected WWL must stay below "
-                 f"{100 * f:.0f} % of VDD (and below {vv:.2f} V) whatever its width, or, "
-                 f"if it reaches VDD, be shorter than {_f(wv[1])} ns ({wv[2]}); with a factor-2 "
-                 f"design margin on width: {_f(wv[1] / 2)} ns. " + idle_note)
+        L.append(f"Envelope for the row drivers: a glitch on an unselected WWL is safe at any "
+                 f"width while it stays below {100 * f:.1f} % of VDD (and below {vv:.3f} V in "
+                 f"absolute terms). Above that the width budget is short: a glitch reaching VDD "
+                 f"flips the worst cell from {_f(wv[1])} ns on ({wv[2]}), which is about two "
+                 f"{EDGE_NS * 1000:g} ps edges, so no useful width can be granted above the "
+                 f"asymptote. Requirement derived for the row drivers: unselected WWL below "
+                 f"{100 * SPEC_H:.0f} % of VDD at any width (the wwl_glitch row), which keeps "
+                 f"{100 * (f - SPEC_H):.1f} % of VDD of margin to the lowest asymptote. "
+                 + idle_note)
     else:
         L.append(f"No condition flipped at any amplitude up to VDD at {scope}.")
     L.append("")
     if seconds:
-        L.append("Run times (this machine): " + ", ".join(f"{k} {v:.0f} s" for k, v in seconds.items()))
+        L.append("Run times (shared 8-core machine, other jobs running): " + ", ".join(
+            f"{k} {v[0]} s with ZALVO_JOBS={v[1] if len(v) > 1 else '?'}" for k, v in seconds.items()))
         L.append("")
     return "\n".join(L)
 
@@ -563,7 +578,7 @@ def main(argv: list[str] | None = None) -> int:
     log = lambda m: print(f"glitch: {m}", file=sys.stderr, flush=True)
     log(f"{len(corners)} corners ({kind}), build {build}")
     t0 = time.monotonic()
-    cut = CellUnderTest(Bank(), tag="glitch")
+    cut = CellUnderTest(Bank(), tag="cell")
     res = glitch_bench(cut, corners, spec_only=args.spec_only, build=build, log=log)
     elapsed = time.monotonic() - t0
     figs = figures(res, cut.view)
@@ -580,7 +595,7 @@ def main(argv: list[str] | None = None) -> int:
         return 0
     reports = args.reports or (Path("reports") if kind in ("ci", "grid") else None)
     plot(read_csv(csv_path), out / f"glitch_wh_{kind}.png", f"WWL glitch W(H), {kind} corners")
-    (out / f"seconds_{kind}.txt").write_text(f"{elapsed:.0f}\n")
+    (out / f"seconds_{kind}.txt").write_text(f"{elapsed:.0f} {jobs()}\n")
     if reports:
         ci_csv, grid_csv = out / "glitch_ci.csv", out / "glitch_grid.csv"
         if not ci_csv.exists():
@@ -590,12 +605,13 @@ def main(argv: list[str] | None = None) -> int:
         ci_rows = read_csv(ci_csv)
         grid_rows = read_csv(grid_csv) if grid_csv.exists() else None
         (reports / "glitch_ci.csv").write_text(ci_csv.read_text())
-        plot(ci_rows, reports / "glitch_wh.png", "WWL glitch W(H), CI corners (schematic)")
+        plot(ci_rows, reports / "glitch_wh.png", "WWL glitch W(H), CI corners (schematic)",
+             max_bytes=50_000)
         secs = {}
         for k in ("ci", "grid"):
             p = out / f"seconds_{k}.txt"
             if p.exists():
-                secs[f"{k} corners"] = float(p.read_text())
+                secs[f"{k} corners"] = p.read_text().split()
         (reports / "glitch.md").write_text(markdown(ci_rows, grid_rows, secs))
         log(f"report {reports / 'glitch.md'}")
     return 0

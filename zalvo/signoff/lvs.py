@@ -1,0 +1,135 @@
+"""LVS with the kit's KLayout runner in deep (hierarchical) mode against the netlist written from
+the description. The runner exits 0 on a mismatch too, so the verdict needs both: its log line
+(`Congratulations! Netlists match.`, which in strict port mode includes the port check) and the
+.lvsdb cross-reference, where every circuit, device and pin must pair up as a match.
+
+    python -m zalvo.signoff.lvs                      # 2x2 tile vs its reference netlist
+    python -m zalvo.signoff.lvs --cell               # the single cell (it has its own ties)
+    python -m zalvo.signoff.lvs --gds X.gds --top T --netlist X.cdl
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ..kit import KitMissing, find_kit
+from .tools import BUILD, ToolMissing, fresh_dir, kit_python, need, need_file, run
+
+MATCH_LINE = "Congratulations! Netlists match."
+MISMATCH_LINE = "Netlists don't match"
+_OK = (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning)
+
+
+@dataclass
+class LvsResult:
+    top: str
+    log_match: bool
+    circuits: dict[str, str]              # layout circuit -> status
+    devices: dict[str, int]               # layout circuit -> matched devices
+    problems: list[str] = field(default_factory=list)
+    seconds: float = 0.0
+    run_dir: Path | None = None
+
+    @property
+    def passed(self) -> bool:
+        return self.log_match and not self.problems
+
+    def table(self) -> str:
+        lines = [f"LVS {self.top}: {self.seconds:.0f} s ({self.run_dir})"]
+        for c, s in self.circuits.items():
+            lines.append(f"  {c:<24} {s:<10} {self.devices.get(c, 0)} devices matched")
+        lines += [f"  ! {p}" for p in self.problems]
+        if not self.log_match:
+            lines.append("  ! runner log has no match verdict")
+        lines.append("LVS PASS" if self.passed else "LVS FAIL")
+        return "\n".join(lines)
+
+
+def _status(s) -> str:
+    return str(s).split(".")[-1]
+
+
+def read_lvsdb(path: Path, top: str) -> tuple[dict, dict, list[str]]:
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(path))
+    xref = lvs.xref()
+    circuits, devices, problems = {}, {}, []
+    for cp in xref.each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        name = a.name if a else f"(schematic only) {b.name}"
+        circuits[name] = _status(cp.status())
+        if not (a and b) or cp.status() not in _OK:
+            problems.append(f"circuit {name}: {_status(cp.status())}")
+            continue
+        n = 0
+        for dp in xref.each_device_pair(cp):
+            if dp.status() not in _OK or not (dp.first() and dp.second()):
+                problems.append(f"{name}: device {dp.first().expanded_name() if dp.first() else '?'}"
+                                f" {_status(dp.status())}")
+            n += 1
+        devices[name] = n
+        for pp in xref.each_pin_pair(cp):
+            pa, pb = pp.first(), pp.second()
+            if pp.status() not in _OK or not (pa and pb):
+                problems.append(f"{name}: pin {pa.name() if pa else '?'}/{pb.name() if pb else '?'} "
+                                f"{_status(pp.status())}")
+            elif a.name.lower() == top.lower() and pa.name().lower() != pb.name().lower():
+                problems.append(f"{name}: top pin {pa.name()} paired with {pb.name()}")
+    if not any(c.lower() == top.lower() for c in circuits):
+        problems.append(f"top circuit {top} not in the cross-reference")
+    return circuits, devices, problems
+
+
+def run_lvs(gds: Path, top: str, netlist: Path, run_dir: Path | None = None) -> LvsResult:
+    kit = find_kit()
+    deck = need_file(kit.run_lvs, "kit LVS runner run_lvs.py")
+    need("klayout", "the kit's LVS runner calls the klayout binary")
+    gds = need_file(Path(gds).resolve(), "layout")
+    netlist = need_file(Path(netlist).resolve(), "reference netlist")
+    run_dir = fresh_dir((run_dir or BUILD / "signoff" / "lvs" / top).resolve())
+    cmd = [kit_python(), str(deck), f"--layout={gds}", f"--netlist={netlist}",
+           f"--topcell={top}", f"--run_dir={run_dir}", "--run_mode=deep"]
+    r = run(cmd, run_dir / "lvs.log")
+    text = r.log.read_text(errors="replace")
+    dbs = sorted(run_dir.glob("*.lvsdb"))
+    if not dbs:
+        raise RuntimeError(f"LVS wrote no .lvsdb (exit {r.returncode}); see {r.log}")
+    circuits, devices, problems = read_lvsdb(dbs[0], top)
+    log_match = MATCH_LINE in text and MISMATCH_LINE not in text
+    return LvsResult(top, log_match, circuits, devices, problems, r.seconds, run_dir)
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m zalvo.signoff.lvs", description=__doc__.split("\n")[0])
+    ap.add_argument("--gds", type=Path)
+    ap.add_argument("--top")
+    ap.add_argument("--netlist", type=Path)
+    ap.add_argument("--cell", action="store_true", help="check the single cell instead of the tile")
+    ap.add_argument("--rows", type=int, default=2)
+    ap.add_argument("--cols", type=int, default=2)
+    ap.add_argument("--run-dir", type=Path)
+    a = ap.parse_args(argv)
+    try:
+        if a.gds:
+            if not (a.top and a.netlist):
+                ap.error("--top and --netlist are required with --gds")
+            gds, top, net = a.gds, a.top, a.netlist
+        else:
+            from ..layout import tile
+            out = tile.write(BUILD / "layout", a.rows, a.cols)
+            key = "cell" if a.cell else "tile"
+            gds, top, net = out[f"{key}_gds"], out[f"{key}_top"], out[f"{key}_cdl"]
+        res = run_lvs(gds, top, net, a.run_dir)
+    except (KitMissing, ToolMissing, RuntimeError) as e:
+        print(f"lvs: {e}", file=sys.stderr)
+        return 2
+    print(res.table())
+    return 0 if res.passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
