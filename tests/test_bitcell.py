@@ -10,7 +10,8 @@ import pytest
 from zalvo.cells.bitcell import netlist
 from zalvo.description import Bitcell
 
-CELL_ROWS = ("hold_snm", "write_trip", "read_swing", "retention_voltage", "leakage", "rwl_disturb")
+CELL_ROWS = ("hold_snm", "write_trip", "read_swing", "retention_voltage", "leakage", "rwl_disturb",
+             "cell_area", "wwl_glitch")
 
 
 def test_netlist_interface():

@@ -40,6 +40,20 @@ def cmd_report(args) -> int:
     return 0
 
 
+def cmd_generate(args) -> int:
+    from . import generate
+    return generate.main(args)
+
+
+def cmd_variants(args) -> int:
+    from . import generate
+    fig, = generate.variants(Path(args.out), args.build, measured=args.char,
+                             layout=not args.no_layout)
+    print(f"largest file: {fig.detail['largest']} {fig.value:.1f} KB "
+          f"({fig.detail['files']} files, {fig.detail['variants']} variants)")
+    return 0
+
+
 def cmd_devices(args) -> int:
     from .benches import devices
     print(devices.write(Path(args.out) / "devices.md", devices.measure()))
@@ -50,6 +64,23 @@ def cmd_hand(args) -> int:
     from .hand import bounce
     print(bounce.summary())
     return 0
+
+
+# Tools with their own argument parsers: `zalvo drc --help` shows theirs.
+DELEGATES = {
+    "layout": ("zalvo.layout.__main__", "write the cell and tile GDS (and the cell picture)"),
+    "drc": ("zalvo.signoff.drc", "the kit's full KLayout DRC deck, per-rule counts"),
+    "lvs": ("zalvo.signoff.lvs", "the kit's KLayout LVS, deep mode, verdict from the lvsdb"),
+    "pex": ("zalvo.signoff.pex", "Magic parasitic extraction into an ngspice netlist"),
+    "faults": ("zalvo.signoff.faults", "planted layout faults: LVS and DRC must catch them"),
+    "glitch": ("zalvo.benches.glitch", "critical WWL glitch curves W(H)"),
+}
+
+
+def cmd_delegate(args) -> int:
+    import importlib
+    return importlib.import_module(DELEGATES[args.cmd][0]).main(args.rest) or 0
+
 
 
 def build_parser() -> argparse.ArgumentParser:
@@ -71,6 +102,8 @@ def build_parser() -> argparse.ArgumentParser:
                    help="ci (default), grid (45 PVT corners) or names like ss_2.0V_125C,tt_3.3V_27C")
     b.add_argument("--mc", type=int, default=40, help="Monte Carlo samples (default 40)")
     b.add_argument("--seed", type=int, default=1, help="Monte Carlo seed (default 1)")
+    b.add_argument("--view", choices=["schematic", "extracted"], default="schematic",
+                   help="extracted: Magic extraction of the cell layout (snm wtrip read leakage)")
     b.add_argument("--fault", choices=["write-access-min-width"], default=None,
                    help="characterize a planted-fault copy of the cell instead")
     b.set_defaults(fn=cmd_bench)
@@ -79,9 +112,32 @@ def build_parser() -> argparse.ArgumentParser:
     r.add_argument("--out", default="reports", help="report folder (default reports/)")
     r.set_defaults(fn=cmd_report)
 
+    g = sub.add_parser("generate", help="write every view of one bank into a folder")
+    g.add_argument("--words", type=int, default=16, help="8-64, a power of two (default 16)")
+    g.add_argument("--bits", type=int, default=16, help="8-32 (default 16)")
+    g.add_argument("--stagger", action=argparse.BooleanOptionalAction, default=True,
+                   help="skew the write-driver groups (default on)")
+    g.add_argument("--out", required=True, help="destination folder (replaced as a whole)")
+    g.add_argument("--no-char", action="store_true",
+                   help="skip the views that need characterization (Liberty, Verilog, datasheet)")
+    g.add_argument("--no-layout", action="store_true", help="skip GDS and LEF")
+    g.set_defaults(fn=cmd_generate)
+
+    v = sub.add_parser("variants", help="generate the variant family, record the largest file")
+    v.add_argument("--out", required=True, help="destination folder")
+    v.add_argument("--char", action="store_true",
+                   help="characterize every variant too (hours); default: views without timing")
+    v.add_argument("--no-layout", action="store_true", help="skip GDS and LEF")
+    v.set_defaults(fn=cmd_variants)
+
     d = sub.add_parser("devices", help="device currents and FO4 delay per corner (reports/devices.md)")
     d.add_argument("--out", default="reports", help="report folder (default reports/)")
     d.set_defaults(fn=cmd_devices)
+
+    for name, (_, text) in DELEGATES.items():
+        t = sub.add_parser(name, help=text, add_help=False)
+        t.add_argument("rest", nargs=argparse.REMAINDER)
+        t.set_defaults(fn=cmd_delegate)
 
     h = sub.add_parser("hand", help="print the supply-bounce hand analysis")
     h.set_defaults(fn=cmd_hand)
@@ -89,7 +145,12 @@ def build_parser() -> argparse.ArgumentParser:
 
 
 def main(argv: list[str] | None = None) -> int:
-    args = build_parser().parse_args(argv)
+    parser = build_parser()
+    args, extra = parser.parse_known_args(argv)
+    if args.cmd in DELEGATES:
+        args.rest = list(args.rest) + extra
+    elif extra:
+        parser.error(f"unrecognized arguments: {' '.join(extra)}")
     try:
         return args.fn(args) or 0
     except (DescriptionError, UnknownCorner, KitMissing, SimulationError) as e:

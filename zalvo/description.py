@@ -91,8 +91,9 @@ class Column:
     wbl_driver_n: Device = Device("n", 2.0, 0.60)
     wbl_driver_p: Device = Device("p", 4.0, 0.50)
     sense_time_ns: float = 5.0   # RWL rise to sense-latch close; the bank timing chain meets it
-    # RBL wiring per cell before extraction (docs/limits.md: Metal2 over one cell height)
-    rbl_cap_per_cell_ff: float = 0.4
+    # RBL capacitance per cell for schematic benches: the Magic extraction of the 4.89 x 6.00 um
+    # cell gives 2.5 fF from RBL to all other nets (1.33 to VSS, 0.71 to WBLB)
+    rbl_cap_per_cell_ff: float = 2.5
 
     def validate(self, tech: Technology) -> None:
         _check_devices(self, "column", tech)

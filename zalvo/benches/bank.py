@@ -3,6 +3,8 @@ netlist or on an extracted one (same subcircuit name and ports).
 """
 from __future__ import annotations
 
+import math
+
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -59,11 +61,15 @@ class MarchPlan:
     sources: list[tuple[str, str]]
     checks: list[dict] = field(default_factory=list)
     delays: list[dict] = field(default_factory=list)
+    probes: list[dict] = field(default_factory=list)  # RBL levels when SAE rises (read swing)
+    rbl_read: dict = field(default_factory=dict)      # probe name -> bit value being read
+    extra: list[str] = field(default_factory=list)     # meas lines: tpre, trec, tslew
     expect: dict = field(default_factory=dict)       # check name -> expected bit
     t_stop_ns: float = 0.0
 
 
-def plan(bank: Bank, cycles: list[Cycle], vdd: float, period: float = PERIOD_NS) -> MarchPlan:
+def plan(bank: Bank, cycles: list[Cycle], vdd: float, period: float = PERIOD_NS,
+         internal: str = "xdut") -> MarchPlan:
     n, b = bank.addr_bits, bank.bits
     t0 = period  # first edge after one idle period (precharge, latches settle)
 
@@ -102,7 +108,22 @@ def plan(bank: Bank, cycles: list[Cycle], vdd: float, period: float = PERIOD_NS)
             p.expect[name] = (dout >> i) & 1
             if c.op == "R" and prev_read is not None and ((prev_read ^ dout) >> i) & 1:
                 p.delays.append(dict(name=f"acc{k}_{i}", node=f"dout{i}",
-                                     td_ns=round(t_edge - 1, 3)))
+                                     td_ns=round(t_edge - 1, 3), rise=(dout >> i) & 1))
+        if c.op == "R" and not p.probes:      # the first read: RBL at the sense time, every bit
+            for i in range(b):
+                name = f"rbl{k}_{i}"
+                p.probes.append(dict(name=name, node=f"{internal}.rbl{i}", when=f"{internal}.sae",
+                                     td_ns=round(t_edge, 3)))
+                p.rbl_read[name] = (c.data >> i) & 1
+            # end of the access (precharge back on) and RBL recovery of a bit that read 0
+            zero = next(i for i in range(b) if not (c.data >> i) & 1)
+            p.extra += [
+                f"meas tran tpre trig v(clk) val={vdd / 2} td={t_edge - 1}n rise=1 "
+                f"targ v({internal}.preb) val={vdd / 2} td={t_edge}n fall=1",
+                f"meas tran trec trig v({internal}.preb) val={vdd / 2} td={t_edge}n fall=1 "
+                f"targ v({internal}.rbl{zero}) val={0.9 * vdd} td={t_edge}n rise=1",
+                f"meas tran tslew trig v(dout{zero}) val={0.8 * vdd} td={t_edge}n fall=1 "
+                f"targ v(dout{zero}) val={0.2 * vdd} td={t_edge}n fall=1"]
         if c.op == "R":
             prev_read = dout
     p.t_stop_ns = t0 + len(cycles) * period
@@ -134,8 +155,10 @@ def march_deck(bank: Bank, corner: Corner, netlist_path: Path, view: str, tag: s
                   cycles=cyc, period_ns=PERIOD_NS, setup_ns=SETUP_NS, edge_ns=EDGE_NS,
                   sources=p.sources, outputs=[f"dout{i}" for i in range(bank.bits)],
                   load_ff=LOAD_FF, dut_nets=_ports(bank), threads=threads, step=STEP, tmax=TMAX,
-                  t_stop_ns=p.t_stop_ns, checks=p.checks, delays=p.delays)
-    expect = tuple(m["name"] for m in p.checks) + tuple(m["name"] for m in p.delays)
+                  t_stop_ns=p.t_stop_ns, checks=p.checks, delays=p.delays, probes=p.probes,
+                  extra=p.extra, extra_names=[ln.split()[2] for ln in p.extra])
+    # access and swing measurements may be absent when the bank misreads: the march decides
+    expect = tuple(m["name"] for m in p.checks)
     return Deck(f"{tag}_march_{corner.name}", text, expect, timeout=3600), p
 
 
@@ -160,11 +183,25 @@ def march_bench(bank: Bank, corners: list[Corner], netlist_path: Path | None = N
             ok = v > 0.8 * c.vdd if bit else v < 0.2 * c.vdd
             if not ok:
                 bad.append(f"{name}: {v:.3g} V, expected {bit}")
-        acc = [res[m["name"]] for m in p.delays]
+        acc = [res.values.get(m["name"]) for m in p.delays]
         # a bank that reads wrong data has no access time: the row fails
-        t_acc = max(acc) * 1e9 if acc and not bad else float("inf")
+        ok = acc and not bad and None not in acc
+        t_acc = max(acc) * 1e9 if ok else float("inf")
+        edge = {e: max([a for a, m in zip(acc, p.delays) if m["rise"] == e and a is not None],
+                       default=math.nan) * 1e9 for e in (0, 1)}
         figures.append(Figure("access_time", c.name, t_acc, view,
                               detail=dict(reads_checked=len(p.delays), march_errors=len(bad),
-                                          period_ns=PERIOD_NS, step=STEP)))
+                                          rise_ns=edge[1], fall_ns=edge[0],
+                                          **{f"{k}_ns": res.values[k] * 1e9 for k in
+                                             ("tpre", "trec", "tslew") if res.values.get(k)},
+                                          period_ns=PERIOD_NS, step=STEP, tmax=TMAX)))
+        lv = {n: res.values.get(n) for n in p.rbl_read}
+        if None not in lv.values():
+            ones = [v for n, v in lv.items() if p.rbl_read[n]]
+            zeros = [v for n, v in lv.items() if not p.rbl_read[n]]
+            figures.append(Figure("read_swing", c.name, 1000 * (min(ones) - max(zeros)), view,
+                                  detail=dict(where=f"{bank.name} bank, at SAE rise",
+                                              rbl_read1_min_v=min(ones),
+                                              rbl_read0_max_v=max(zeros))))
         failures.append((c.name, bad))
     return figures, failures

@@ -37,6 +37,7 @@ class CellUnderTest:
     view: str = "schematic"
     cell_text: str = ""
     half_text: str = ""
+    split_text: str = ""       # extracted cell cut open at Q (signoff.pex.split); SNM uses it
     tag: str = "cell"          # prefix of deck names, keeps fault runs apart
 
     def __post_init__(self):
@@ -91,10 +92,30 @@ def _snm_samples(res, n: int) -> list[float]:
     return [hold_snm(res["vin"], res[f"outa_{i}"], res[f"outb_{i}"]) for i in range(n)]
 
 
+def _split_curves(res) -> tuple[list, list, list]:
+    """Both transfer curves from one sweep of the split cell, on the sweep grid:
+    inverter A is Q(QB) (resampled at QB = vin), inverter B is QB(QIN)."""
+    x = np.asarray(res["vin"])
+    qb, q = np.asarray(res["qb"]), np.asarray(res["q"])
+    order = np.argsort(qb)
+    out_a = np.interp(x, qb[order], q[order])
+    return list(x), list(out_a), list(qb)
+
+
 def hold_snm_bench(cut: CellUnderTest, corners=CI_CORNERS) -> BenchOut:
     out = BenchOut()
-    decks = [_snm_deck(cut, c) for c in corners]
-    for c, res in zip(corners, run_many(decks)):
+    if cut.split_text:
+        name = cut.cell_name + "_split"
+        decks = [Deck(f"{cut.tag}_snmsplit_{c.name}",
+                      render("hold_snm_split.cir.j2", c, split=cut.split_text, split_name=name,
+                             step=round(min(DC_STEP, c.vdd / 200), 6),
+                             **_common(cut, "hold SNM, butterfly on the split extracted cell",
+                                       soa=False)),
+                      ("vin", "qb", "q")) for c in corners]
+        runs = [dict(zip(("vin", "outa_0", "outb_0"), _split_curves(r))) for r in run_many(decks)]
+    else:
+        runs = run_many([_snm_deck(cut, c) for c in corners])
+    for c, res in zip(corners, runs):
         a, b = lobes(res["vin"], res["outa_0"], res["outb_0"])
         snm = min(a, b)
         out.figures.append(Figure("hold_snm", c.name, _pct(snm, c.vdd), cut.view,
@@ -172,15 +193,16 @@ def read_swing_bench(cut: CellUnderTest, corners=CI_CORNERS) -> BenchOut:
     col = bank.column
     words = col.words
     colsub = column_netlist.subckt(col, bank.cell, bank.periphery).text()
-    xa = column_netlist.instance("A", words, dict(WBL="hi", WBLB="hi", RWL0="rwl", RBL="rbla",
+    xa = column_netlist.instance("A", words, dict(WBL="hi", WBLB="hi", R0="rwl", RBL="rbla",
                                                   PREB="preb", SOUT="sensea", VDD="vdd"))
-    xb = column_netlist.instance("B", words, dict(WBL="hi", WBLB="hi", RWL0="rwl", RBL="rblb",
+    xb = column_netlist.instance("B", words, dict(WBL="hi", WBLB="hi", R0="rwl", RBL="rblb",
                                                   PREB="preb", SOUT="senseb", VDD="vdd"))
     t_pre, t_rwl = 2.0, 3.0
     decks = []
     for c in corners:
         text = render("read_column.cir.j2", c, column=colsub, xa=xa, xb=xb, words=words,
-                      rbl_cap_ff=round(col.rbl_cap_per_cell_ff * words, 3),
+                      # an extracted cell carries its own RBL wiring; the schematic gets an estimate
+                      rbl_cap_ff=0 if cut.view == "extracted" else round(col.rbl_cap_per_cell_ff * words, 3),
                       sense_ns=col.sense_time_ns, t_pre=t_pre, t_rwl=t_rwl, tr=EDGE_NS,
                       step=READ_STEP, t_stop=t_rwl + col.sense_time_ns + 2,
                       **_common(cut, "read bitline swing on a column"))

@@ -11,8 +11,19 @@ from ..description import Bank, Device, with_cell
 from ..ngspice import BUILD
 from ..tech import load_technology
 from . import bitcell as B
+from . import glitch
 
-WHAT = ("snm", "wtrip", "read", "disturb", "leakage", "retention", "mc")
+WHAT = ("area", "snm", "wtrip", "read", "disturb", "leakage", "retention", "glitch", "mc")
+EXTRACTED = ("snm", "wtrip", "read", "leakage")   # re-run on the extracted cell
+
+
+def extracted_cell(bank: Bank, build, tag: str) -> B.CellUnderTest:
+    """The cell under test from its Magic extraction (layout drawn from the same description)."""
+    from ..signoff import pex
+    path = pex.extract(cell=bank.cell, build=build)
+    text = path.read_text()
+    return B.CellUnderTest(bank, view="extracted", cell_text=text, split_text=pex.split(text),
+                           tag=f"{tag}_pex")
 
 
 def planted(fault: str | None, bank: Bank) -> Bank:
@@ -37,9 +48,21 @@ def _mc_corners(row_id: str):
     return [parse(c) for c in row.mc_corners]
 
 
+def cell_area(bank: Bank) -> B.BenchOut:
+    """Area of the cell as drawn from the description (layout boundary)."""
+    from ..layout import bitcell as cell_layout
+    from ..layout.draw import new_layout
+    _, g = cell_layout.draw(new_layout(), bank.cell)
+    w, h = g.width / 1000, g.height / 1000
+    return B.BenchOut([B.Figure("cell_area", "layout", g.area_um2, "layout",
+                                detail=dict(width_um=w, height_um=h))])
+
+
 def main(args) -> int:
     from ..cli import _corners
     what = list(WHAT) if "all" in args.what else args.what
+    if "all" in args.what and args.view == "extracted":
+        what = list(EXTRACTED)
     unknown = [w for w in what if w not in WHAT]
     if unknown:
         raise ValueError(f"unknown bench {unknown}; choose from {', '.join(WHAT)}")
@@ -47,18 +70,29 @@ def main(args) -> int:
     suffix = "" if args.corners == "ci" else "_" + ("grid" if args.corners == "grid" else "custom")
     bank = planted(args.fault, Bank())
     tag = "cell" if args.fault is None else "fault"
-    cut = B.CellUnderTest(bank, tag=tag)
+    if args.view == "extracted":
+        cut = extracted_cell(bank, args.build or BUILD, tag)
+        suffix += "_extracted"
+        bad = [w for w in what if w not in EXTRACTED]
+        if bad:
+            raise ValueError(f"benches {bad} run on the schematic only; extracted: {EXTRACTED}")
+    else:
+        cut = B.CellUnderTest(bank, tag=tag)
     build = args.build or BUILD
     curves_dir = results.results_dir(build).parent / "curves"
     curves_dir.mkdir(parents=True, exist_ok=True)
 
     jobs = {
+        "area": lambda: cell_area(bank),
         "snm": lambda: B.hold_snm_bench(cut, _row_corners("hold_snm", extra)),
         "wtrip": lambda: B.write_trip_bench(cut, _row_corners("write_trip", extra)),
         "read": lambda: B.read_swing_bench(cut, _row_corners("read_swing", extra)),
         "disturb": lambda: B.read_disturb_bench(cut, _row_corners("rwl_disturb", extra)),
         "leakage": lambda: B.leakage_bench(cut, _row_corners("leakage", extra)),
         "retention": lambda: B.retention_bench(cut),
+        # the wwl_glitch figure only (H = 0.5 VDD); `zalvo glitch` draws the W(H) curves
+        "glitch": lambda: B.BenchOut(glitch.figures(glitch.glitch_bench(
+            cut, _row_corners("wwl_glitch", extra), spec_only=True, build=build))),
         "mc": lambda: B.mc_bench(cut, args.mc, args.seed, _mc_corners("hold_snm"),
                                  _mc_corners("write_trip")),
     }

@@ -18,29 +18,34 @@ def ports(bank: Bank) -> tuple[str, ...]:
             "VDD", "VSS")
 
 
-def top(bank: Bank) -> Subckt:
+def top(bank: Bank, array: bool = True) -> Subckt:
+    """The top subcircuit. array=False leaves the columns out (sense outputs tied low): the
+    periphery alone, for characterizing its input latches and pins."""
     w, b = bank.words, bank.bits
     per_group = b // bank.periphery.write_groups
     L = [x("CTRL", control.NAME, *control.ports(bank))]
     dec = {f"A{i}": f"ADDR[{i}]" for i in range(bank.addr_bits)}
+    dec.update({f"WWL{r}": f"W{r}" for r in range(w)})
+    dec.update({f"RWL{r}": f"R{r}" for r in range(w)})
     L.append(x("DEC", decoder.NAME, *[dec.get(p, p) for p in decoder.ports(bank)]))
     for i in range(b):
         nets = {"WBL": f"WBL{i}", "WBLB": f"WBLB{i}", "RBL": f"RBL{i}", "SOUT": f"SOUT{i}"}
-        nets.update({f"WWL{r}": f"WWL{r}" for r in range(w)})
-        nets.update({f"RWL{r}": f"RWL{r}" for r in range(w)})
-        L.append(x(f"COL{i}", column.name(w), *[nets.get(p, p) for p in column.ports(w)]))
+        nets.update({f"W{r}": f"W{r}" for r in range(w)})
+        nets.update({f"R{r}": f"R{r}" for r in range(w)})
+        if array:
+            L.append(x(f"COL{i}", column.name(w), *[nets.get(p, p) for p in column.ports(w)]))
         io = {"DIN": f"DIN[{i}]", "DOUT": f"DOUT[{i}]", "WEN": f"WEN{i // per_group}",
-              "SOUT": f"SOUT{i}", "WBL": f"WBL{i}", "WBLB": f"WBLB{i}"}
+              "SOUT": f"SOUT{i}" if array else "VSS", "WBL": f"WBL{i}", "WBLB": f"WBLB{i}"}
         L.append(x(f"IO{i}", write_driver.NAME, *[io.get(p, p) for p in write_driver.PORTS]))
     return Subckt(bank.name, ports(bank), L)
 
 
-def netlist(bank: Bank, form: str = "ngspice") -> str:
+def netlist(bank: Bank, form: str = "ngspice", array: bool = True) -> str:
     """The whole bank, every subcircuit once, leaves first."""
-    subs = library.gates(bank, form) + [
-        bitcell.subckt(bank.cell, form),
-        column.subckt(bank.column, bank.cell, bank.periphery, form),
-        control.subckt(bank), decoder.subckt(bank), write_driver.subckt(), top(bank)]
+    cols = [bitcell.subckt(bank.cell, form),
+            column.subckt(bank.column, bank.cell, bank.periphery, form)] if array else []
+    subs = library.gates(bank, form) + cols + [
+        control.subckt(bank), decoder.subckt(bank), write_driver.subckt(), top(bank, array)]
     head = [f"* {bank.name}: Zalvo 8T SRAM bank, {bank.words} words x {bank.bits} bits, "
             f"stagger {'on' if bank.stagger else 'off'} ({form} form)",
             "* generated from zalvo.description; do not edit", ""]

@@ -10,7 +10,9 @@ from ..netlist import Subckt, device
 
 
 def ports(words: int) -> tuple[str, ...]:
-    return ("WBL", "WBLB", *[f"WWL{r}" for r in range(words)], *[f"RWL{r}" for r in range(words)],
+    # Wordlines are W<r> (write) and R<r> (read): every column instance lists all of them, and the
+    # short names keep the 64-word x 32-bit netlist under the 50 KB file limit.
+    return ("WBL", "WBLB", *[f"W{r}" for r in range(words)], *[f"R{r}" for r in range(words)],
             "RBL", "PREB", "SOUT", "VDD", "VSS")
 
 
@@ -19,8 +21,7 @@ def name(words: int) -> str:
 
 
 def subckt(col: Column, cell: Bitcell, per: Periphery, form: str = "ngspice") -> Subckt:
-    prefix = "X"
-    lines = [f"{prefix}C{r} WBL WBLB WWL{r} RWL{r} RBL VDD VSS {cell.name}"
+    lines = [f"XC{r} WBL WBLB W{r} R{r} RBL VDD VSS {cell.name}"
              for r in range(col.words)]
     lines += [
         "* RBL precharge (PREB low) and single-ended sense",

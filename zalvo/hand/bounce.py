@@ -69,7 +69,35 @@ def worked_example() -> tuple[float, float, float]:
     return d, bounce(1e-9, 50e-12, 5.0, 5e-9), bounce(1e-9, 50e-12, 5.0, 5e-9, n=16)
 
 
-def summary() -> str:
+# Inputs of the bank estimate (docs/limits.md section 8): write bitline per cell from the Magic
+# extraction of our cell (2.3 fF wiring on WBLB, the worse side) plus the access drain junction
+# (0.31 um^2 x 0.86 fF/um^2 + 2.5 um x 0.025 fF/um = 0.32 fF); the package inductance per supply
+# pin of the reference's package model (INDEX.md: "package model (2.3 nH, 300 fF per pin)").
+C_WBL_PER_CELL = 2.6e-15
+L_PACKAGE = 2.3e-9
+EDGES = (0.1e-9, 0.5e-9, 1.0e-9)
+
+
+def bank_table(words: int = 16, bits: int = 16, vdd: float = 3.6, groups: int = 4) -> list[dict]:
+    rows = []
+    for t in EDGES:
+        base = dict(bits=bits, c_bitline=words * C_WBL_PER_CELL, vdd=vdd, t_edge=t,
+                    l_supply=L_PACKAGE)
+        flat, stag = BounceCase(**base), BounceCase(**base, groups=groups, skew=t / 2)
+        rows.append(dict(edge_ns=t * 1e9, didt_a_per_us=di_dt(base["c_bitline"], vdd, t) / 1e6,
+                         in_phase_mv=flat.bounce * 1e3, staggered_mv=stag.bounce * 1e3,
+                         in_phase_pct=100 * flat.bounce / vdd))
+    return rows
+
+
+def summary(words: int = 16, bits: int = 16) -> str:
     d, one, sixteen = worked_example()
-    return (f"worked example: dI/dt = {d / 1e6:.0f} A/us, bounce {one * 1e3:.0f} mV on 1 nH, "
-            f"{sixteen * 1e3:.0f} mV for 16 drivers in phase")
+    lines = [f"worked example: dI/dt = {d / 1e6:.0f} A/us, bounce {one * 1e3:.0f} mV on 1 nH, "
+             f"{sixteen * 1e3:.0f} mV for 16 drivers in phase",
+             f"bank {words}x{bits} write at 3.6 V, C_WBL = {words * C_WBL_PER_CELL * 1e15:.0f} fF, "
+             f"L = {L_PACKAGE * 1e9:.1f} nH, 4 groups skewed by half an edge:",
+             "  edge (ns)  dI/dt per driver (A/us)  all in phase (mV, %VDD)  staggered (mV)"]
+    for r in bank_table(words, bits):
+        lines.append(f"  {r['edge_ns']:9.1f}  {r['didt_a_per_us']:23.2f}  "
+                     f"{r['in_phase_mv']:10.0f} ({r['in_phase_pct']:4.1f} %)  {r['staggered_mv']:14.0f}")
+    return "\n".join(lines)

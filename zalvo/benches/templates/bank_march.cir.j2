@@ -20,6 +20,16 @@ tran {{ step }} {{ t_stop_ns }}n 0 {{ tmax }}
 meas tran {{ m.name }} find v({{ m.node }}) at={{ m.t_ns }}n
 echo @ {{ m.name }} $&{{ m.name }}
 {% endfor %}
+{% for m in probes %}
+meas tran {{ m.name }} find v({{ m.node }}) when v({{ m.when }})={{ corner.vdd / 2 }} rise=1 td={{ m.td_ns }}n
+echo @ {{ m.name }} $&{{ m.name }}
+{% endfor %}
+{% for ln in extra %}
+{{ ln }}
+{% endfor %}
+{% for n in extra_names %}
+echo @ {{ n }} $&{{ n }}
+{% endfor %}
 {% for m in delays %}
 meas tran {{ m.name }} trig v(clk) val={{ corner.vdd / 2 }} td={{ m.td_ns }}n rise=1 targ v({{ m.node }}) val={{ corner.vdd / 2 }} td={{ m.td_ns }}n cross=1
 echo @ {{ m.name }} $&{{ m.name }}

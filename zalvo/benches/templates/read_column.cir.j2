@@ -21,7 +21,7 @@ CRBLB rblb 0 {{ rbl_cap_ff }}f
 
 .control
 set noaskquit
-tran {{ step }} {{ t_stop }}n uic
+tran {{ step }} {{ t_stop }}n
 meas tran trwl when v(rwl)={{ corner.vdd / 2 }} rise=1
 let tsense = trwl + {{ sense_ns }}n
 meas tran va find v(rbla) at=tsense

@@ -14,7 +14,7 @@ X{{ s }} vdd vdd 0 rwl rbl{{ s }} vdd 0 {{ cell_name }}
 
 .control
 set noaskquit
-tran {{ step }} {{ width_us * 1000 + 50 }}n uic
+tran {{ step }} {{ width_us * 1000 + 50 }}n
 let d1 = v(x1.q) - v(x1.qb)
 let d0 = v(x0.qb) - v(x0.q)
 meas tran min1 min d1
