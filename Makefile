@@ -7,9 +7,13 @@ ZALVO  := $(VENV)/bin/zalvo
 BUILD  ?= build
 export ZALVO_BUILD := $(BUILD)
 
-.PHONY: all setup test bench corners mc500 report spec hand clean
+.PHONY: all cell setup test bench bench-extracted corners mc500 report spec hand clean
 
-all: bench report spec
+# The main job: the cell (benches, layout sign-off, extracted benches), then the bank.
+all: cell
+	$(ZALVO) spec
+
+cell: bench glitch-ci signoff bench-extracted layout-picture report
 
 setup: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -25,6 +29,10 @@ bench: setup
 # Full PVT grid: 5 process corners x 3 supplies x 3 temperatures.
 corners: setup
 	$(ZALVO) bench snm wtrip read disturb leakage --corners grid
+
+# Hold SNM, write trip, read swing and leakage again on the Magic extraction of the cell layout.
+bench-extracted: setup
+	$(ZALVO) bench --view extracted
 
 mc500: setup
 	$(ZALVO) bench mc --mc 500

@@ -113,6 +113,22 @@ def bitcell(build: Path | None, out: Path) -> Path:
             lines.append(f"| {f.corner} | {f.kind} | {f.view} | {_fmt(f.value)} | {dtext} |")
         lines.append("")
 
+    pairs = defaultdict(dict)
+    for f in figs:
+        if f.kind == "nominal" and f.view in ("schematic", "extracted") and "where" not in f.detail:
+            pairs[(f.row, f.corner)][f.view] = f.value
+    both = {k: v for k, v in pairs.items() if len(v) == 2}
+    if both:
+        units = {r.id: r.unit for r in table}
+        lines += ["## Schematic and extracted layout side by side", "",
+                  "Extracted: Magic R+C extraction of the cell layout (`make pex`); the read "
+                  "bench uses 16 extracted cells on RBL with no added wiring estimate.", "",
+                  "| row | corner | schematic | extracted | unit |", "|---|---|---|---|---|"]
+        for (row, corner), v in sorted(both.items()):
+            lines.append(f"| {row} | {corner} | {_fmt(v['schematic'])} | {_fmt(v['extracted'])} "
+                         f"| {units.get(row, '')} |")
+        lines.append("")
+
     leak = [f for f in by_row.get("leakage", []) if f.corner == "ff_3.6V_125C"]
     if leak:
         lines += ["### Leakage paths at FF 3.6 V 125 C (pA)", "",

@@ -28,6 +28,7 @@ class Row:
     reason: str
     corners: tuple[str, ...]
     mc_corners: tuple[str, ...] = ()
+    view: str = ""      # when set, only figures of this view count (e.g. "extracted")
 
     def required(self) -> list[tuple[str, str]]:
         """(corner, kind) pairs that must be measured for the row to count."""
@@ -50,7 +51,8 @@ def load_table(path: Path = TABLE) -> list[Row]:
         if r["limit"] != r["brief"] and not r.get("reason"):
             raise ValueError(f"spec row {r['id']}: limit differs from the brief without a reason")
         rows.append(Row(r["id"], r["figure"], r["unit"], r["check"], r["brief"], r["limit"],
-                        r.get("reason", ""), tuple(r["corners"]), tuple(r.get("mc_corners", ()))))
+                        r.get("reason", ""), tuple(r["corners"]), tuple(r.get("mc_corners", ())),
+                        r.get("view", "")))
     return rows
 
 
@@ -83,7 +85,7 @@ def evaluate(rows: list[Row], figures: list[Figure]) -> list[Status]:
     out = []
     for row in rows:
         st = Status(row)
-        mine = [f for f in figures if f.row == row.id]
+        mine = [f for f in figures if f.row == row.id and (not row.view or f.view == row.view)]
         worst_fn = WORST[row.check]
         cand = []
         for corner, kind in row.required():

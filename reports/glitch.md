@@ -106,4 +106,4 @@ Over all 45 PVT corners, both stored values and both bitline conditions:
 
 Envelope for the row drivers: a glitch on an unselected WWL is safe at any width while it stays below 58.4 % of VDD (and below 1.315 V in absolute terms). Above that the width budget is short: a glitch reaching VDD flips the worst cell from 0.19843 ns on (ff_3.6V_-40C), which is about two 100 ps edges, so no useful width can be granted above the asymptote. Requirement derived for the row drivers: unselected WWL below 50 % of VDD at any width (the wwl_glitch row), which keeps 8.4 % of VDD of margin to the lowest asymptote. Idle bitlines (both at VDD) did not flip at any corner run, neither on the DC ramp nor with pulses up to W_max at 0.5 VDD and VDD: the envelope is set by rows whose bitlines a neighbouring write has pulled to 0 V.
 
-Run times (shared 8-core machine, other jobs running): ci corners 113 s with ZALVO_JOBS=2, grid corners 1661 s with ZALVO_JOBS=4
+Run times (shared 8-core machine, other jobs running): ci corners 80 s with ZALVO_JOBS=8, grid corners 1661 s with ZALVO_JOBS=4
