@@ -45,6 +45,11 @@ def cmd_generate(args) -> int:
     return generate.main(args)
 
 
+def cmd_bank(args) -> int:
+    from .benches import run_bank
+    return run_bank.main(args)
+
+
 def cmd_variants(args) -> int:
     from . import generate
     fig, = generate.variants(Path(args.out), args.build, measured=args.char,
@@ -122,6 +127,19 @@ def build_parser() -> argparse.ArgumentParser:
                    help="skip the views that need characterization (Liberty, Verilog, datasheet)")
     g.add_argument("--no-layout", action="store_true", help="skip GDS and LEF")
     g.set_defaults(fn=cmd_generate)
+
+    k = sub.add_parser("bank", help="transistor-level march and access time, or idle leakage")
+    k.add_argument("what", choices=["march", "leakage"])
+    k.add_argument("--words", type=int, default=16)
+    k.add_argument("--bits", type=int, default=16)
+    k.add_argument("--stagger", action=argparse.BooleanOptionalAction, default=True)
+    k.add_argument("--view", choices=["schematic", "extracted"], default="schematic")
+    k.add_argument("--corners", default=None,
+                   help="names, comma separated (default: ss_2.0V_125C,ff_3.6V_-40C for the "
+                        "march, the four CI corners for leakage)")
+    k.add_argument("--no-trim", action="store_true",
+                   help="extracted: simulate every cell (default: unaccessed words trimmed)")
+    k.set_defaults(fn=cmd_bank)
 
     v = sub.add_parser("variants", help="generate the variant family, record the largest file")
     v.add_argument("--out", required=True, help="destination folder")

@@ -62,6 +62,9 @@ def generate(bank: Bank, out: Path, build: Path | None = None, measured: bool = 
             area = info.get("area") if isinstance(info, dict) else None
         if measured:
             char = characterization(bank, build)
+            (tmp / "characterization.json").write_text(
+                json.dumps(dict(bank=bank.name, fingerprint=fingerprint(bank), corners=char),
+                           indent=1))
             worst = max(ch["access_ns"] for ch in char.values())
             verilog.write(bank, worst, tmp)
             for name, ch in char.items():

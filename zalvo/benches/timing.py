@@ -22,9 +22,9 @@ from ..description import Bank
 from ..ngspice import BUILD, Deck, render, run_many
 from .bank import EDGE_NS, _ports, march_bench, write_netlist
 
-T_EDGE = 20.0        # ns, the CLK edge in the setup/hold decks
-RESOLVE_NS = 6.0     # latch node read this long after the edge
-SEARCH = (-4.0, 8.0) # ns, range of data offsets searched (negative: after the edge)
+T_EDGE = 6.0         # ns, the CLK edge in the setup/hold decks
+RESOLVE_NS = 4.0     # latch node read this long after the edge
+SEARCH = (-3.0, 5.0) # ns, range of data offsets searched (negative: after the edge)
 TOL_NS = 0.02
 # the latch node of one representative pin per input class (hierarchical ngspice names)
 LATCH_NODE = {"addr": "xdut.xdec.aq0", "din": "xdut.xio0.dq", "we": "xdut.xctrl.weq",

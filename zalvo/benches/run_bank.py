@@ -1,0 +1,67 @@
+"""`zalvo bank`: the transistor-level march and access time of a bank, on the schematic or on its
+extracted layout (trimmed to the accessed words unless --no-trim), and its idle leakage."""
+from __future__ import annotations
+
+import sys
+import time
+from pathlib import Path
+
+from .. import results
+from ..corners import CI_CORNERS, parse
+from ..description import Bank, Periphery
+from ..ngspice import BUILD
+from . import bank as B
+from . import timing, trim
+
+MARCH_CORNERS = "ss_2.0V_125C,ff_3.6V_-40C"
+
+
+def extracted_netlist(bank: Bank, build: Path, trimmed: bool) -> Path:
+    from ..signoff import pex_bank
+    full = pex_bank.extract(bank, root=build / "bank")
+    if not trimmed:
+        return full
+    rows = {c.addr for c in B.march(bank)}
+    text, n = trim.trim(full.read_text(), rows, bank.cell.name)
+    path = full.with_name(full.name.replace(".pex.", ".pex_trim."))
+    path.write_text(text)
+    print(f"trimmed: {n} of {bank.words * bank.bits} cells replaced by their extracted load "
+          f"(rows kept: {sorted(rows)})", file=sys.stderr)
+    return path
+
+
+def main(args) -> int:
+    per = Periphery(write_groups=min(Periphery().write_groups, args.bits))
+    bank = Bank(words=args.words, bits=args.bits, stagger=args.stagger, periphery=per)
+    build = args.build or BUILD
+    default = MARCH_CORNERS if args.what == "march" else ",".join(c.name for c in CI_CORNERS)
+    corners = [parse(c) for c in (args.corners or default).split(",")]
+    t0 = time.monotonic()
+    if args.what == "leakage":
+        figs = [results.Figure("bank_leakage", name, v["leakage_per_bit_pa"], "schematic",
+                               detail=v) for name, v in
+                timing.leakage(bank, corners, build).items()]
+        results.save(f"{bank.name}_leakage", figs, build)
+        for f in figs:
+            print(f"{bank.name} {f.corner}: {f.detail['leakage_uw']:.4g} uW idle, "
+                  f"{f.value:.1f} pA per bit (schematic)")
+        return 0
+    netlist = None
+    view = args.view
+    if view == "extracted":
+        netlist = extracted_netlist(bank, build, not args.no_trim)
+    figs, fails = B.march_bench(bank, corners, netlist_path=netlist, view=view,
+                                tag=f"{bank.name}_{view}", build=build)
+    for f in figs:
+        f.detail["trimmed"] = view == "extracted" and not args.no_trim
+    results.save(f"{bank.name}_march_{view}", figs, build)
+    bad = 0
+    for c, errs in fails:
+        acc = next(f for f in figs if f.row == "access_time" and f.corner == c)
+        print(f"{bank.name} {view} {c}: march {'PASS' if not errs else 'FAIL'} "
+              f"({acc.detail['reads_checked']} reads), access {acc.value:.2f} ns")
+        for e in errs[:10]:
+            print(f"   {e}")
+        bad += len(errs)
+    print(f"done in {time.monotonic() - t0:.0f} s", file=sys.stderr)
+    return 1 if bad else 0
