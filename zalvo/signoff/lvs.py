@@ -1,7 +1,9 @@
 """LVS with the kit's KLayout runner in deep (hierarchical) mode against the netlist written from
 the description. The runner exits 0 on a mismatch too, so the verdict needs both: its log line
 (`Congratulations! Netlists match.`, which in strict port mode includes the port check) and the
-.lvsdb cross-reference, where every circuit, device and pin must pair up as a match.
+.lvsdb cross-reference, where every circuit, device and pin must pair up as a match. The one
+layout-only top pin accepted is a label naming an internal net (the bank names RBL<c>, W<r> ...
+for extraction): it must sit on the schematic net of that name.
 
     python -m zalvo.signoff.lvs                      # 2x2 tile vs its reference netlist
     python -m zalvo.signoff.lvs --cell               # the single cell (it has its own ties)
@@ -72,8 +74,20 @@ def read_lvsdb(path: Path, top: str) -> tuple[dict, dict, list[str]]:
                                 f" {_status(dp.status())}")
             n += 1
         devices[name] = n
+        is_top = a.name.lower() == top.lower()
         for pp in xref.each_pin_pair(cp):
             pa, pb = pp.first(), pp.second()
+            if is_top and pa and not pb and pp.status() in _OK:
+                # a label naming an internal net (not a port): accepted only when it names the
+                # schematic net it was matched to
+                na = a.net_for_pin(pa.id())
+                nb = xref.other_net_for(na) if na else None
+                full = (nb.name or "").lower() if nb else ""
+                # a net inside a flattened subcircuit is named <instance>.<net>
+                if full.rsplit(".", 1)[-1] != pa.name().lower():
+                    problems.append(f"{name}: label {pa.name()} is on schematic net "
+                                    f"{nb.name if nb else '?'}")
+                continue
             if pp.status() not in _OK or not (pa and pb):
                 problems.append(f"{name}: pin {pa.name() if pa else '?'}/{pb.name() if pb else '?'} "
                                 f"{_status(pp.status())}")
