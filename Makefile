@@ -9,8 +9,9 @@ export ZALVO_BUILD := $(BUILD)
 
 .PHONY: all cell setup test bench bench-extracted corners mc500 report spec hand clean
 
-# The main job: the cell (benches, layout sign-off, extracted benches), then the bank.
-all: cell
+# The main job: the cell (benches, layout sign-off, extracted benches), then the 16x16 bank
+# (DRC, LVS, extraction, march and characterization on the extracted bank, every view).
+all: cell bank
 	$(ZALVO) spec
 
 cell: bench glitch-ci signoff bench-extracted layout-picture report

@@ -1,9 +1,14 @@
-# Layout and sign-off of the whole bank (included by the main Makefile; PY, BUILD from there).
-# Outputs under $(BUILD)/bank/: <bank>.gds.gz (hierarchical, compressed), <bank>.cdl (LVS
-# reference), drc_<bank>/, lvs_<bank>/, pex/<bank>.pex.spice, <bank>.lef.
+# Layout, sign-off and views of the whole bank (included by the main Makefile; PY, ZALVO, BUILD
+# from there). Outputs under $(BUILD)/bank/: <bank>.gds.gz (hierarchical, compressed), <bank>.cdl
+# (LVS reference), drc_<bank>/, lvs_<bank>/, pex/<bank>.pex.spice, <bank>.lef.
 # Other sizes: make bank-drc BANK_ARGS="--words 64 --bits 32 --no-stagger"
 BANK_ARGS ?= --words 16 --bits 16
-.PHONY: bank-gds bank-drc bank-lvs bank-pex lef bank-signoff
+MACRO     := macros/zalvo_sram_16x16
+.PHONY: bank bank-gds bank-drc bank-lvs bank-pex lef bank-signoff bank-march macro
+
+# The 16x16 bank: DRC, LVS, extraction, then every view (its characterization runs the march on
+# the trimmed extracted bank at the four Liberty corners, the march corners among them).
+bank: bank-signoff macro
 
 bank-gds: setup
 	$(PY) -m zalvo.signoff.bank gds $(BANK_ARGS) --out $(BUILD)/bank
@@ -25,3 +30,11 @@ lef: setup
 
 bank-signoff: setup
 	$(PY) -m zalvo.signoff.bank all $(BANK_ARGS) --out $(BUILD)/bank
+
+# The march alone on the trimmed extracted bank, at SS 2.0 V 125 C and FF 3.6 V -40 C.
+bank-march: setup
+	$(ZALVO) bank march --view extracted $(BANK_ARGS)
+
+# The committed views of the 16x16 bank (the GDS in it is ignored by git).
+macro: setup
+	$(ZALVO) generate --words 16 --bits 16 --out $(MACRO)

@@ -137,6 +137,8 @@ def build_parser() -> argparse.ArgumentParser:
     k.add_argument("--corners", default=None,
                    help="names, comma separated (default: ss_2.0V_125C,ff_3.6V_-40C for the "
                         "march, the four CI corners for leakage)")
+    k.add_argument("--fault", choices=["read-buffer-weak"], default=None,
+                   help="march a planted-fault copy of the extracted bank (short march)")
     k.add_argument("--no-trim", action="store_true",
                    help="extracted: simulate every cell (default: unaccessed words trimmed)")
     k.set_defaults(fn=cmd_bank)

@@ -108,13 +108,17 @@ class Periphery:
     logic_p: Device = Device("p", 1.20, 0.50)
     wl_driver_n: Device = Device("n", 2.0, 0.60)
     wl_driver_p: Device = Device("p", 4.0, 0.50)
+    # line drivers of the long control nets (clocks, enables, predecode, SAE, PREB, WEN): the
+    # extracted 16x16 bank puts 60-110 fF of wire on each (signoff/pex_bank.py)
+    line_n: Device = Device("n", 2.4, 0.60)
+    line_p: Device = Device("p", 4.8, 0.50)
     sense_n: Device = Device("n", 0.60, 0.60)   # single-ended RBL sense inverter
     sense_p: Device = Device("p", 0.60, 0.50)
     out_n: Device = Device("n", 2.0, 0.60)      # DOUT driver
     out_p: Device = Device("p", 4.0, 0.50)
     delay_n: Device = Device("n", 0.30, 2.00)   # delay-line inverters: long L, slow on purpose
     delay_p: Device = Device("p", 0.90, 2.00)
-    pulse_stages: int = 11      # inverters setting the internal access pulse (odd: inverting)
+    pulse_stages: int = 15      # inverters setting the internal access pulse (odd: inverting)
     sae_stages: int = 4         # inverters from read enable to sense-latch enable (even)
     write_groups: int = 4       # write drivers are enabled in this many groups
     stagger_stages: int = 2     # inverters between consecutive groups when stagger is on (even)

@@ -46,6 +46,8 @@ def characterization(bank: Bank, build: Path, netlist: Path | None = None,
 
 def generate(bank: Bank, out: Path, build: Path | None = None, measured: bool = True,
              layout: bool = True) -> list[Path]:
+    """Every view of `bank` into `out`. With the layout, clock-to-DOUT is measured on the trimmed
+    extracted bank (benches/run_bank.py); without it, on the schematic."""
     build = build or BUILD
     out = out.resolve()
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -53,15 +55,24 @@ def generate(bank: Bank, out: Path, build: Path | None = None, measured: bool = 
     try:
         (tmp / f"{bank.name}.sp").write_text(bank_netlist.netlist(bank, "ngspice"))
         (tmp / f"{bank.name}.cdl").write_text(bank_netlist.netlist(bank, "lvs"))
-        area = None
+        info = None
         if layout:
             from .layout import bank as bank_layout
+            from .layout.picture import render_bank
             from .views import lef
-            info = bank_layout.write_gds(bank, tmp / f"{bank.name}.gds")
+            info = bank_layout.write_gds(bank, tmp / f"{bank.name}.gds.gz")
             lef.write(bank, tmp / f"{bank.name}.lef", info)
-            area = info.get("area") if isinstance(info, dict) else None
+            if measured:
+                render_bank(tmp / f"{bank.name}_layout.png", bank)
         if measured:
-            char = characterization(bank, build)
+            netlist, view = None, "schematic"
+            if layout:
+                from .benches.run_bank import extracted_netlist
+                netlist, view = extracted_netlist(bank, build, trimmed=True), "extracted"
+            char = characterization(bank, build, netlist, view)
+            if info:
+                for ch in char.values():
+                    ch["area_um2"] = round(info["area"], 2)
             (tmp / "characterization.json").write_text(
                 json.dumps(dict(bank=bank.name, fingerprint=fingerprint(bank), corners=char),
                            indent=1))
@@ -69,7 +80,8 @@ def generate(bank: Bank, out: Path, build: Path | None = None, measured: bool = 
             verilog.write(bank, worst, tmp)
             for name, ch in char.items():
                 liberty.write(bank, name, ch, tmp)
-            datasheet.write(bank, char, tmp, area=area)
+            datasheet.write(bank, char, tmp, info=info, build=build,
+                            picture=f"{bank.name}_layout.png" if layout else None)
         if out.exists():
             shutil.rmtree(out)
         tmp.rename(out)

@@ -90,7 +90,10 @@ def _ngspice() -> str:
 
 
 def _parse_value(text: str):
-    nums = [float(x) for x in text.split()]
+    try:
+        nums = [float(x) for x in text.split()]
+    except ValueError:      # ngspice echoed an error in place of the value: not measured
+        return None
     if not nums:
         return None
     return nums[0] if len(nums) == 1 else nums

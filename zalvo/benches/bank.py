@@ -14,7 +14,18 @@ from ..description import Bank
 from ..ngspice import BUILD, Deck, render, run_many
 from ..results import Figure
 
-PERIOD_NS = 50.0
+# March clock periods (50 % duty). CLK high must outlast the internal access pulse; the period must
+# cover the end of the access (PREB back on), the RBL recovery and the input setup. Measured on the trimmed
+# extracted 16x16 bank: the access ends 50 ns after CLK at SS 2.0 V 125 C and 13 ns after it at
+# FF 3.6 V -40 C; the pulse is 32 ns / 8 ns on the schematic (`zalvo generate` characterization).
+PERIOD_LOW_V_NS = 90.0     # VDD below 2.5 V: the periphery is about three times slower
+PERIOD_NS = 40.0
+
+
+def period_for(corner: Corner) -> float:
+    return PERIOD_LOW_V_NS if corner.vdd < 2.5 else PERIOD_NS
+
+
 SETUP_NS = 5.0        # inputs settle this long before the rising CLK edge
 EDGE_NS = 0.2
 LOAD_FF = 50.0        # DOUT load: a pin and a short route
@@ -29,24 +40,26 @@ class Cycle:
     data: int | None = None   # written word, or expected read word
 
 
-def march(bank: Bank) -> list[Cycle]:
+def march(bank: Bank, short: bool = False) -> list[Cycle]:
     """Corner words (first, last) and their neighbours, both data values on every bit
-    (first and last bit included), reads that check the neighbours stayed undisturbed."""
+    (first and last bit included), reads that check the neighbours stayed undisturbed.
+    `short`: two words written with complementary data and read back, the least that measures
+    the access time on every bit (the planted-fault run)."""
     w, b = bank.words, bank.bits
     full = (1 << b) - 1
     pat = int("10" * (b // 2), 2) | 1 | (1 << (b - 1))   # alternating, first and last bit 1
     inv = full & ~pat
     first, last = 0, w - 1
-    seq = [Cycle("W", first, pat), Cycle("W", last, inv), Cycle("W", first + 1, inv),
-           Cycle("W", last - 1, pat),
-           Cycle("R", first, pat), Cycle("R", last, inv), Cycle("R", first + 1, inv),
-           Cycle("R", last - 1, pat),
-           Cycle("W", first, inv), Cycle("W", last, pat),
-           Cycle("R", first, inv), Cycle("R", last, pat),
-           Cycle("R", first + 1, inv), Cycle("R", last - 1, pat),
-           Cycle("W", first, full), Cycle("R", first, full), Cycle("W", first, 0),
-           Cycle("R", first, 0)]
-    return seq
+    if short:
+        return [Cycle("W", first, pat), Cycle("W", first + 1, inv),
+                Cycle("R", first, pat), Cycle("R", first + 1, inv)]
+    return [Cycle("W", first, pat), Cycle("W", last, inv), Cycle("W", first + 1, inv),
+            Cycle("W", last - 1, pat),
+            Cycle("R", first, pat), Cycle("R", last, inv), Cycle("R", first + 1, inv),
+            Cycle("R", last - 1, pat),
+            Cycle("W", first, inv), Cycle("W", last, pat),
+            Cycle("R", first, inv), Cycle("R", last, pat),
+            Cycle("R", first + 1, inv), Cycle("R", last - 1, pat)]
 
 
 def _pwl(levels: list[tuple[float, float]]) -> str:
@@ -147,12 +160,13 @@ def _ports(bank: Bank) -> list[str]:
 
 
 def march_deck(bank: Bank, corner: Corner, netlist_path: Path, view: str, tag: str,
-               threads: int = 2) -> tuple[Deck, MarchPlan]:
-    cyc = march(bank)
-    p = plan(bank, cyc, corner.vdd)
+               threads: int = 2, short: bool = False) -> tuple[Deck, MarchPlan]:
+    cyc = march(bank, short)
+    period = period_for(corner)
+    p = plan(bank, cyc, corner.vdd, period)
     text = render("bank_march.cir.j2", corner, title=f"march on {bank.name}", view=view,
                   soa=False, netlist=str(netlist_path.resolve()), bank_name=bank.name,
-                  cycles=cyc, period_ns=PERIOD_NS, setup_ns=SETUP_NS, edge_ns=EDGE_NS,
+                  cycles=cyc, period_ns=period, setup_ns=SETUP_NS, edge_ns=EDGE_NS,
                   sources=p.sources, outputs=[f"dout{i}" for i in range(bank.bits)],
                   load_ff=LOAD_FF, dut_nets=_ports(bank), threads=threads, step=STEP, tmax=TMAX,
                   t_stop_ns=p.t_stop_ns, checks=p.checks, delays=p.delays, probes=p.probes,
@@ -171,10 +185,12 @@ def write_netlist(bank: Bank, build: Path) -> Path:
 
 
 def march_bench(bank: Bank, corners: list[Corner], netlist_path: Path | None = None,
-                view: str = "schematic", tag: str = "bank", build: Path | None = None):
+                view: str = "schematic", tag: str = "bank", build: Path | None = None,
+                short: bool = False):
     build = build or BUILD
     netlist_path = netlist_path or write_netlist(bank, build)
-    decks, plans = zip(*[march_deck(bank, c, netlist_path, view, tag) for c in corners])
+    decks, plans = zip(*[march_deck(bank, c, netlist_path, view, tag, short=short)
+                         for c in corners])
     figures, failures = [], []
     for c, p, res in zip(corners, plans, run_many(list(decks), build)):
         bad = []
@@ -194,7 +210,7 @@ def march_bench(bank: Bank, corners: list[Corner], netlist_path: Path | None = N
                                           rise_ns=edge[1], fall_ns=edge[0],
                                           **{f"{k}_ns": res.values[k] * 1e9 for k in
                                              ("tpre", "trec", "tslew") if res.values.get(k)},
-                                          period_ns=PERIOD_NS, step=STEP, tmax=TMAX)))
+                                          period_ns=period_for(c), step=STEP, tmax=TMAX)))
         lv = {n: res.values.get(n) for n in p.rbl_read}
         if None not in lv.values():
             ones = [v for n, v in lv.items() if p.rbl_read[n]]

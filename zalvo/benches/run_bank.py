@@ -1,7 +1,13 @@
 """`zalvo bank`: the transistor-level march and access time of a bank, on the schematic or on its
-extracted layout (trimmed to the accessed words unless --no-trim), and its idle leakage."""
+extracted layout (trimmed to the accessed words unless --no-trim), and its idle leakage.
+
+Planted fault `read-buffer-weak` (CI): the read buffer of every extracted cell drawn 10x weaker.
+Its width already sits at the kit minimum (0.30 um), so "narrowed" is done on W/L: L from 0.6 to
+6 um in the extracted cell. A short march (two words written and read back) at the corners asked
+must then fail the access-time row."""
 from __future__ import annotations
 
+import re
 import sys
 import time
 from pathlib import Path
@@ -9,11 +15,31 @@ from pathlib import Path
 from .. import results
 from ..corners import CI_CORNERS, parse
 from ..description import Bank, Periphery
-from ..ngspice import BUILD
+from ..ngspice import BUILD, SimulationError
 from . import bank as B
 from . import timing, trim
 
 MARCH_CORNERS = "ss_2.0V_125C,ff_3.6V_-40C"
+WEAK_L_FACTOR = 10
+
+
+def weaken_read_buffer(text: str, cell: str) -> str:
+    """The extracted cell with its read buffer (the nmos gated by QB with a terminal on RX, the
+    node between the two read devices) made WEAK_L_FACTOR times longer."""
+    lines, inside, hit = text.splitlines(), False, 0
+    for k, ln in enumerate(lines):
+        t = ln.split()
+        if t[:2] == [".subckt", cell]:
+            inside = True
+        elif inside and t and t[0].lower().startswith(".ends"):
+            break
+        elif inside and t and t[0][0] in "Xx" and t[2] == "QB" and "RX" in (t[1], t[3]):
+            m = re.search(r"\bl=([\d.]+)u", ln)
+            lines[k] = ln[:m.start()] + f"l={float(m.group(1)) * WEAK_L_FACTOR:g}u" + ln[m.end():]
+            hit += 1
+    if hit != 1:
+        raise RuntimeError(f"expected one read buffer in the extracted {cell}, found {hit}")
+    return "\n".join(lines) + "\n"
 
 
 def extracted_netlist(bank: Bank, build: Path, trimmed: bool) -> Path:
@@ -48,13 +74,22 @@ def main(args) -> int:
         return 0
     netlist = None
     view = args.view
+    tag = f"{bank.name}_{view}"
+    if args.fault and view != "extracted":
+        raise SimulationError("--fault is planted in the extracted layout: add --view extracted")
     if view == "extracted":
         netlist = extracted_netlist(bank, build, not args.no_trim)
-    figs, fails = B.march_bench(bank, corners, netlist_path=netlist, view=view,
-                                tag=f"{bank.name}_{view}", build=build)
+    if args.fault:
+        tag += "_fault"
+        planted = netlist.with_name(netlist.name.replace(".spice", "_weak_rbuf.spice"))
+        planted.write_text(weaken_read_buffer(netlist.read_text(), bank.cell.name))
+        netlist = planted
+    figs, fails = B.march_bench(bank, corners, netlist_path=netlist, view=view, tag=tag,
+                                build=build, short=bool(args.fault))
     for f in figs:
         f.detail["trimmed"] = view == "extracted" and not args.no_trim
-    results.save(f"{bank.name}_march_{view}", figs, build)
+        f.detail["fault"] = args.fault
+    results.save(f"{bank.name}_march_{view}{'_fault' if args.fault else ''}", figs, build)
     bad = 0
     for c, errs in fails:
         acc = next(f for f in figs if f.row == "access_time" and f.corner == c)

@@ -16,6 +16,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import results
 from ..cells import bank as bank_netlist
 from ..corners import Corner
 from ..description import Bank
@@ -175,6 +176,7 @@ def clk_to_dout(bank: Bank, corners: list[Corner], build: Path, netlist: Path | 
                 view: str = "schematic") -> dict:
     figs, fails = march_bench(bank, corners, netlist_path=netlist, view=view, tag=bank.name,
                               build=build)
+    results.save(f"{bank.name}_march_{view}", figs, build)   # the march is a spec figure too
     out = {}
     for c in corners:
         acc = next(f for f in figs if f.row == "access_time" and f.corner == c.name)
@@ -186,9 +188,11 @@ def clk_to_dout(bank: Bank, corners: list[Corner], build: Path, netlist: Path | 
         missing = [k for k in ("tpre_ns", "trec_ns", "tslew_ns") if k not in d]
         if missing:
             raise RuntimeError(f"{bank.name} {c.name}: march did not measure {missing}")
+        swing = next(f for f in figs if f.row == "read_swing" and f.corner == c.name)
         out[c.name] = dict(access_ns=acc.value, rise_ns=d["rise_ns"], fall_ns=d["fall_ns"],
                            access_end_ns=d["tpre_ns"], rbl_recovery_ns=d["trec_ns"],
-                           dout_slew_ns=d["tslew_ns"], view=view)
+                           dout_slew_ns=d["tslew_ns"], read_swing_mv=swing.value,
+                           period_ns=d["period_ns"], view=view)
     return out
 
 

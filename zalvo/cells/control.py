@@ -13,7 +13,7 @@ from __future__ import annotations
 
 from ..description import Bank
 from ..netlist import Subckt
-from .library import INV, INV2, LATCH, NAND2, NAND3, delay_line, x
+from .library import INV, INV2, LATCH, LINE, NAND2, NAND3, delay_line, x
 
 NAME = "zalvo_ctrl"
 
@@ -27,9 +27,11 @@ def ports(bank: Bank) -> tuple[str, ...]:
 def subckt(bank: Bank) -> Subckt:
     per = bank.periphery
     L = [
-        "* clock buffers: latches are transparent while CLK is low (G = CKB)",
-        x("CB", INV, "CLK", "CKB", "VDD", "VSS"),
-        x("CI", INV2, "CKB", "CKI", "VDD", "VSS"),
+        "* clock lines to every input latch: transparent while CLK is low (G = CKB, GB = CKI)",
+        x("C1", INV, "CLK", "CK1", "VDD", "VSS"),
+        x("C2", INV2, "CK1", "CK2", "VDD", "VSS"),
+        x("CI", LINE, "CK1", "CKI", "VDD", "VSS"),
+        x("CB", LINE, "CK2", "CKB", "VDD", "VSS"),
         x("LCE", LATCH, "CE", "CKB", "CKI", "CEQ", "CEQB", "VDD", "VSS"),
         x("LWE", LATCH, "WE", "CKB", "CKI", "WEQ", "WEQB", "VDD", "VSS"),
         "* access pulse: CKI and not(CKI delayed), gated by CE",
@@ -38,18 +40,19 @@ def subckt(bank: Bank) -> Subckt:
         x("PB", INV2, "PULB", "PUL", "VDD", "VSS"),
         "* read and write enables",
         x("RN", NAND2, "PUL", "WEQB", "ENRB", "VDD", "VSS"),
-        x("RI", INV2, "ENRB", "ENR", "VDD", "VSS"),
+        x("RI", LINE, "ENRB", "ENR", "VDD", "VSS"),
         x("WN", NAND2, "PUL", "WEQ", "ENWB", "VDD", "VSS"),
-        x("WI", INV2, "ENWB", "ENW", "VDD", "VSS"),
+        x("WI", LINE, "ENWB", "ENW", "VDD", "VSS"),
         "* sense enable: read enable delayed, ends with the pulse",
         *delay_line("DS", "ENR", "ENRD", per.sae_stages),
-        x("SN", NAND2, "ENR", "ENRD", "SAEB", "VDD", "VSS"),
-        x("SI", INV2, "SAEB", "SAE", "VDD", "VSS"),
+        x("SN", NAND2, "ENR", "ENRD", "SAE0", "VDD", "VSS"),
+        x("SI", LINE, "SAE0", "SAE", "VDD", "VSS"),
+        x("SJ", LINE, "SAE", "SAEB", "VDD", "VSS"),
         "* RBL precharge off (PREB high) during the pulse and until SAE has closed the output",
         "* latches: precharge restarting first would feed the latches a precharged RBL",
         x("QN", NAND2, "PULB", "SAEB", "PRE1", "VDD", "VSS"),
         x("QI", INV, "PRE1", "PRE2", "VDD", "VSS"),
-        x("QD", INV2, "PRE2", "PREB", "VDD", "VSS"),
+        x("QD", LINE, "PRE2", "PREB", "VDD", "VSS"),
         "* write-driver group enables",
     ]
     src = "ENW"
@@ -58,5 +61,5 @@ def subckt(bank: Bank) -> Subckt:
             L += delay_line(f"DW{g}", src, f"ENW{g}", per.stagger_stages)
             src = f"ENW{g}"
         L += [x(f"WG{g}a", INV, src, f"WENB{g}", "VDD", "VSS"),
-              x(f"WG{g}b", INV2, f"WENB{g}", f"WEN{g}", "VDD", "VSS")]
+              x(f"WG{g}b", LINE, f"WENB{g}", f"WEN{g}", "VDD", "VSS")]
     return Subckt(NAME, ports(bank), L)

@@ -8,7 +8,7 @@ from __future__ import annotations
 
 from ..description import Bank
 from ..netlist import Subckt
-from .library import INV, INV2, LATCH, NAND2, WL_DRIVER, NAND3, x
+from .library import INV, LATCH, LINE, NAND2, NAND3, WL_DRIVER, x
 
 NAME = "zalvo_decoder"
 
@@ -38,7 +38,7 @@ def _predecode(tag: str, bits: list[int]) -> tuple[list[str], list[str]]:
             if len(lits) > 3:
                 raise ValueError("predecode chunks are at most 3 bits (64 words)")
             lines.append(x(f"P{tag}{v}n", gate, *lits, f"P{tag}{v}b", "VDD", "VSS"))
-        lines.append(x(f"P{tag}{v}d", INV2, f"P{tag}{v}b", out, "VDD", "VSS"))
+        lines.append(x(f"P{tag}{v}d", LINE, f"P{tag}{v}b", out, "VDD", "VSS"))
         outs.append(out)
     return lines, outs
 

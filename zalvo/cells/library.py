@@ -6,7 +6,8 @@ from ..netlist import Subckt
 from . import logic
 
 INV = "zalvo_inv"
-INV2 = "zalvo_inv2"          # double-strength inverter: predecode and enable buffers
+INV2 = "zalvo_inv2"          # double-strength inverter: local buffers
+LINE = "zalvo_line"          # line driver of the long control nets
 NAND2 = "zalvo_nand2"
 NAND3 = "zalvo_nand3"
 LATCH = "zalvo_latch"
@@ -25,6 +26,7 @@ def gates(bank: Bank, form: str) -> list[Subckt]:
         logic.nand(NAND2, 2, n, p, form),
         logic.nand(NAND3, 3, n, p, form),
         logic.latch(LATCH, n, p, form),
+        logic.inv(LINE, per.line_n, per.line_p, form),
         logic.inv(WL_DRIVER, per.wl_driver_n, per.wl_driver_p, form),
         logic.inv(OUT_DRIVER, per.out_n, per.out_p, form),
         logic.nand(WRITE_NAND, 2, col.wbl_driver_n, col.wbl_driver_p, form),

@@ -103,6 +103,7 @@ def specs(bank: Bank, b: Bands) -> list[Spec]:
         nand(names.NAND2, 2, logic._scaled(n, 2), p, b),
         nand(names.NAND3, 3, logic._scaled(n, 3), p, b),
         latch(names.LATCH, n, p, b),
+        inv(names.LINE, per.line_n, per.line_p, b),
         inv(names.WL_DRIVER, per.wl_driver_n, per.wl_driver_p, b),
         inv(names.OUT_DRIVER, per.out_n, per.out_p, b),
         nand(names.WRITE_NAND, 2, logic._scaled(col.wbl_driver_n, 2), col.wbl_driver_p, b),
@@ -115,7 +116,7 @@ def all_devices(bank: Bank) -> list[Device]:
     per, col = bank.periphery, bank.column
     n, p = per.logic_n, per.logic_p
     return [n, p, logic._scaled(n, 2), logic._scaled(p, 2), logic._scaled(n, 3),
-            per.wl_driver_n, per.wl_driver_p, per.out_n, per.out_p,
+            per.line_n, per.line_p, per.wl_driver_n, per.wl_driver_p, per.out_n, per.out_p,
             logic._scaled(col.wbl_driver_n, 2), col.wbl_driver_p, per.delay_n, per.delay_p,
             col.precharge, per.sense_p, per.sense_n]
 

@@ -6,8 +6,19 @@ from pathlib import Path
 from ..description import Bank
 
 
-def write(bank: Bank, char: dict, out_dir: Path, area: dict | None = None,
-          picture: str | None = None, spec_text: str | None = None) -> Path:
+def _cell_figures(build: Path | None) -> dict:
+    """(row, corner) -> value of the bitcell benches' schematic figures, where they were run."""
+    if build is None:
+        return {}
+    from .. import results
+    return {(f.row, f.corner): f.value for f in results.load(build)
+            if f.kind == "nominal" and f.view == "schematic" and f.row in ("read_swing", "leakage")}
+
+
+def write(bank: Bank, char: dict, out_dir: Path, info: dict | None = None,
+          picture: str | None = None, build: Path | None = None) -> Path:
+    """`info`: what zalvo.layout.bank.write_gds returned (size and blocks); `build`: where the
+    cell benches left their results, for the bank-beside-cell table."""
     c = bank.cell
     lines = [f"# {bank.name} datasheet", "",
              f"Zalvo 8T SRAM bank: {bank.words} words x {bank.bits} bits, synchronous, "
@@ -44,12 +55,27 @@ def write(bank: Bank, char: dict, out_dir: Path, area: dict | None = None,
     for k in ("pu", "pd", "wax", "rbuf", "rax"):
         d = getattr(c, k)
         lines.append(f"| {k} ({d.model}) | {d.w} | {d.l} |")
-    if area:
-        lines += ["", "## Area", "", "| block | width x height (um) | area (um^2) |", "|---|---|---|"]
-        for k, (w, h) in area.items():
+    cell_fig = _cell_figures(build)
+
+    def cell(row, corner):
+        v = cell_fig.get((row, corner))
+        return "-" if v is None else f"{v:.1f}"
+    lines += ["", "## The bank beside the cell", "",
+              "Read bitline swing when SAE rises, from the bank's march on the netlist of the last "
+              "column, beside the cell bench (16 cells on RBL, schematic, "-" where it was not run at that corner); leakage per bit of the "
+              "whole bank idle (schematic) beside the cell's worse stored value (schematic).", "",
+              "| corner | RBL swing bank (mV) | RBL swing cell (mV) | leakage bank (pA/bit) | "
+              "leakage cell (pA/bit) | netlist |", "|---|---|---|---|---|---|"]
+    for name, ch in char.items():
+        lines.append(f"| {name} | {ch['read_swing_mv']:.0f} | {cell('read_swing', name)} | "
+                     f"{ch['leakage_per_bit_pa']:.1f} | {cell('leakage', name)} | {ch['view']} |")
+    if info:
+        lines += ["", "## Area", "", "| block | width x height (um) | area (um^2) |",
+                  "|---|---|---|"]
+        for k, (w, h) in info["blocks"].items():
             lines.append(f"| {k} | {w:.2f} x {h:.2f} | {w * h:.1f} |")
-    if spec_text:
-        lines += ["", "## Specification check", "", "```", spec_text, "```"]
+        lines.append(f"| **macro** | {info['width_um']:.2f} x {info['height_um']:.2f} | "
+                     f"{info['area']:.1f} |")
     if picture:
         lines += ["", "## Layout", "", f"![layout]({picture})"]
     path = out_dir / f"{bank.name}_datasheet.md"

@@ -1,0 +1,103 @@
+"""The 16x16 bank on its extracted layout: the transistor-level march at SS 2.0 V 125 C and
+FF 3.6 V -40 C, the access-time row, and the planted weak read buffer that must fail that row.
+
+These run `zalvo bank march --view extracted` as a designer would: Magic extraction of the whole
+bank, the unaccessed words trimmed to their extracted load (benches/trim.py), ngspice with KLU.
+About 15 minutes on two cores.
+"""
+import json
+import subprocess
+
+import pytest
+
+from zalvo.benches import bank as bank_bench
+from zalvo.benches.run_bank import weaken_read_buffer
+from zalvo.description import Bank
+
+BANK = "zalvo_sram_16x16"
+
+
+def _spec(zalvo_cmd, build):
+    out = subprocess.run(zalvo_cmd + ["--build", str(build), "spec", "--json"], check=True,
+                         capture_output=True, text=True).stdout
+    return {r["id"]: r for r in json.loads(out)}
+
+
+def test_march_covers_corner_words_bits_and_both_values():
+    bank = Bank()
+    cyc = bank_bench.march(bank)
+    written = {(c.addr, c.data) for c in cyc if c.op == "W"}
+    reads = [(c.addr, c.data) for c in cyc if c.op == "R"]
+    for addr in (0, bank.words - 1):          # the corner words: both values on first/last bit
+        values = {d for a, d in written if a == addr}
+        for bit in (0, bank.bits - 1):
+            assert {(d >> bit) & 1 for d in values} == {0, 1}, (addr, bit)
+    for addr in (1, bank.words - 2):          # their neighbours: read back after the rewrites
+        last_write = max(k for k, c in enumerate(cyc) if c.op == "W" and c.addr in (0, bank.words - 1))
+        assert any(c.op == "R" and c.addr == addr for c in cyc[last_write:])
+    assert {a for a, _ in reads} == {0, 1, bank.words - 2, bank.words - 1}
+    # every read expects what was last written there
+    last = {}
+    for c in cyc:
+        if c.op == "W":
+            last[c.addr] = c.data
+        else:
+            assert last[c.addr] == c.data
+
+
+def test_weak_read_buffer_touches_one_device():
+    cell = "\n".join([".subckt zalvo_bitcell8t WBL WBLB WWL RWL RBL VDD VSS",
+                      "X0 Q QB VSS VSS sg13_hv_nmos w=0.3u l=1.2u",
+                      "X4 RBL RWL RX VSS sg13_hv_nmos w=0.3u l=1.2u",
+                      "X5 RX QB VSS VSS sg13_hv_nmos w=0.3u l=0.6u",
+                      ".ends zalvo_bitcell8t"])
+    out = weaken_read_buffer(cell, "zalvo_bitcell8t")
+    assert "X5 RX QB VSS VSS sg13_hv_nmos w=0.3u l=6u" in out
+    assert out.count("l=1.2u") == 2
+    with pytest.raises(RuntimeError):
+        weaken_read_buffer(cell.replace("RX", "RY"), "zalvo_bitcell8t")
+
+
+@pytest.fixture(scope="module")
+def extracted_march(zalvo_cmd, build_root):
+    build = build_root / "bank_march"
+    r = subprocess.run(zalvo_cmd + ["--build", str(build), "bank", "march", "--view", "extracted"],
+                       capture_output=True, text=True)
+    return build, r
+
+
+@pytest.mark.sim
+def test_extracted_march_passes_at_both_corners(extracted_march):
+    build, r = extracted_march
+    assert r.returncode == 0, r.stdout + r.stderr[-2000:]
+    figs = json.loads((build / "results" / f"{BANK}_march_extracted.json").read_text())
+    acc = {f["corner"]: f for f in figs if f["row"] == "access_time"}
+    assert set(acc) == {"ss_2.0V_125C", "ff_3.6V_-40C"}
+    for f in acc.values():
+        assert f["view"] == "extracted" and f["detail"]["trimmed"]
+        assert f["detail"]["march_errors"] == 0 and f["detail"]["reads_checked"] > 100
+    swing = [f for f in figs if f["row"] == "read_swing"]
+    assert len(swing) == 2 and all(f["value"] >= 100 for f in swing)
+
+
+@pytest.mark.sim
+def test_access_time_row_passes_on_the_extracted_bank(extracted_march, zalvo_cmd):
+    build, _ = extracted_march
+    row = _spec(zalvo_cmd, build)["access_time"]
+    assert row["measured"] and row["passed"], row
+    rc = subprocess.run(zalvo_cmd + ["--build", str(build), "spec", "--require", "access_time"],
+                        capture_output=True).returncode
+    assert rc == 0
+
+
+@pytest.mark.sim
+def test_planted_weak_read_buffer_fails_the_access_row(zalvo_cmd, build_root):
+    build = build_root / "bank_fault"
+    subprocess.run(zalvo_cmd + ["--build", str(build), "bank", "march", "--view", "extracted",
+                                "--fault", "read-buffer-weak", "--corners", "ss_2.0V_125C"],
+                   capture_output=True, text=True)
+    row = _spec(zalvo_cmd, build)["access_time"]
+    assert row["measured"] and row["verdict"] == "fail" and not row["passed"], row
+    rc = subprocess.run(zalvo_cmd + ["--build", str(build), "spec", "--require", "access_time"],
+                        capture_output=True).returncode
+    assert rc == 1

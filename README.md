@@ -19,9 +19,23 @@ make test           # the test suite (what CI runs, through .ci/run)
 `make setup` makes `.venv/` (Python 3.11) and installs the project with its own dependencies from
 `pyproject.toml` (jinja2, numpy, matplotlib, klayout, pytest). The main job runs the cell benches
 (CI corners, 40-sample Monte Carlo), the WWL glitch search, the cell's DRC/LVS/extraction and its
-extracted benches, generates the 16x16 bank's views into `macros/zalvo_sram_16x16/`, signs the bank
-off (DRC, LVS, extraction, transistor-level march on the extracted netlist), writes the reports and
-prints `zalvo spec`. Everything it builds goes to `build/` (ignored by git).
+extracted benches, then signs off the 16x16 bank (full-deck DRC, deep LVS, Magic extraction) and
+generates its views into `macros/zalvo_sram_16x16/`: the Liberty and datasheet figures come from
+a characterization whose clock-to-DOUT march runs on the extracted bank at the four Liberty corners
+(the march corners SS 2.0 V 125 C and FF 3.6 V -40 C among them). It ends with `zalvo spec`.
+Everything it builds goes to `build/` (ignored by git). It takes about an hour on 8 cores.
+
+`make test` runs pytest; CI (`.ci/run`) calls it. It includes the cell benches at the CI corners, the
+planted faults, the bank's DRC and LVS, and the march on the extracted 16x16 bank at both corners
+with the planted weak read buffer (about 35-45 minutes on two cores).
+
+### The trimmed array
+Transistor-level runs on the extracted bank keep the accessed words complete (0, 1, 14, 15 for the
+16x16 march: every cell of those rows, every column) and replace the cells of the other words by
+the load they present, cut from the extracted cell itself: the write-access devices on WBL/WBLB/WWL,
+the read stack on RBL/RWL (storage nodes tied as a cell storing 0, the worst leakage onto RBL) and
+every extracted capacitor (`zalvo/benches/trim.py`). The periphery is not trimmed. The bank
+extraction is C only (Magic, coupling included); the bitcell alone is extracted with R as well.
 
 ## Where things are
 
@@ -46,10 +60,13 @@ prints `zalvo spec`. Everything it builds goes to `build/` (ignored by git).
 zalvo spec [--json]                      # each row: figure, corner, limit in force, the brief's figure
 zalvo bench [snm wtrip read ...] [--corners ci|grid|NAMES] [--view extracted] [--mc N]
 zalvo generate --words 16 --bits 16 --out DIR [--no-stagger] [--no-char] [--no-layout]
+zalvo bank march [--view extracted] [--corners ...] [--fault read-buffer-weak]   # bank march, access time
+zalvo bank leakage                       # idle leakage of the whole bank per corner
 zalvo variants --out DIR                 # the 8-64 x 8-32 family, largest file recorded
 zalvo glitch | drc | lvs | pex | faults | layout   # see --help of each
 zalvo hand                               # supply-bounce hand analysis
 make corners | mc500 | glitch            # full PVT grid, 500-sample MC, glitch curves on the grid
+make bank-drc | bank-lvs | bank-pex | bank-march | macro   # the bank's steps one by one
 ```
 
 Simulations run in parallel over the cores (`ZALVO_JOBS` sets how many); each deck and its log stay
