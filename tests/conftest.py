@@ -1,4 +1,5 @@
-import os
+import json
+import subprocess
 import sys
 from pathlib import Path
 
@@ -19,3 +20,13 @@ def zalvo_cmd():
 def build_root(tmp_path_factory):
     """One build folder per test session, so tests never touch the developer's build/."""
     return tmp_path_factory.mktemp("build")
+
+
+@pytest.fixture(scope="session")
+def spec_rows(zalvo_cmd):
+    """`zalvo spec --json` on a build folder, as {row id: row}."""
+    def rows(build):
+        out = subprocess.run(zalvo_cmd + ["--build", str(build), "spec", "--json"], check=True,
+                             capture_output=True, text=True).stdout
+        return {r["id"]: r for r in json.loads(out)}
+    return rows

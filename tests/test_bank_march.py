@@ -17,12 +17,6 @@ from zalvo.description import Bank
 BANK = "zalvo_sram_16x16"
 
 
-def _spec(zalvo_cmd, build):
-    out = subprocess.run(zalvo_cmd + ["--build", str(build), "spec", "--json"], check=True,
-                         capture_output=True, text=True).stdout
-    return {r["id"]: r for r in json.loads(out)}
-
-
 def test_march_covers_corner_words_bits_and_both_values():
     bank = Bank()
     cyc = bank_bench.march(bank)
@@ -81,9 +75,9 @@ def test_extracted_march_passes_at_both_corners(extracted_march):
 
 
 @pytest.mark.sim
-def test_access_time_row_passes_on_the_extracted_bank(extracted_march, zalvo_cmd):
+def test_access_time_row_passes_on_the_extracted_bank(extracted_march, zalvo_cmd, spec_rows):
     build, _ = extracted_march
-    row = _spec(zalvo_cmd, build)["access_time"]
+    row = spec_rows(build)["access_time"]
     assert row["measured"] and row["passed"], row
     rc = subprocess.run(zalvo_cmd + ["--build", str(build), "spec", "--require", "access_time"],
                         capture_output=True).returncode
@@ -91,12 +85,12 @@ def test_access_time_row_passes_on_the_extracted_bank(extracted_march, zalvo_cmd
 
 
 @pytest.mark.sim
-def test_planted_weak_read_buffer_fails_the_access_row(zalvo_cmd, build_root):
+def test_planted_weak_read_buffer_fails_the_access_row(zalvo_cmd, build_root, spec_rows):
     build = build_root / "bank_fault"
     subprocess.run(zalvo_cmd + ["--build", str(build), "bank", "march", "--view", "extracted",
                                 "--fault", "read-buffer-weak", "--corners", "ss_2.0V_125C"],
                    capture_output=True, text=True)
-    row = _spec(zalvo_cmd, build)["access_time"]
+    row = spec_rows(build)["access_time"]
     assert row["measured"] and row["verdict"] == "fail" and not row["passed"], row
     rc = subprocess.run(zalvo_cmd + ["--build", str(build), "spec", "--require", "access_time"],
                         capture_output=True).returncode

@@ -2,7 +2,6 @@
 
 These run ngspice on the kit models through the `zalvo` command, as a designer would.
 """
-import json
 import subprocess
 
 import pytest
@@ -23,17 +22,11 @@ def test_netlist_interface():
     assert all(l.startswith("M") for l in lvs.splitlines() if l.startswith(("M", "X")))
 
 
-def _spec(zalvo_cmd, build):
-    out = subprocess.run(zalvo_cmd + ["--build", str(build), "spec", "--json"], check=True,
-                         capture_output=True, text=True).stdout
-    return {r["id"]: r for r in json.loads(out)}
-
-
 @pytest.fixture(scope="module")
-def cell_results(zalvo_cmd, build_root):
+def cell_results(zalvo_cmd, build_root, spec_rows):
     build = build_root / "cell"
     subprocess.run(zalvo_cmd + ["--build", str(build), "bench", "all", "--mc", "40"], check=True)
-    return _spec(zalvo_cmd, build)
+    return spec_rows(build)
 
 
 @pytest.mark.sim
@@ -45,13 +38,13 @@ def test_cell_row_measured_and_passing(cell_results, row):
 
 
 @pytest.mark.sim
-def test_planted_fault_write_access_min_width(zalvo_cmd, build_root):
+def test_planted_fault_write_access_min_width(zalvo_cmd, build_root, spec_rows):
     """A write access shrunk to minimum width must make the write-trip row fail at 2.0 V,
     while the normal cell passes the same check (test above)."""
     build = build_root / "fault_wax"
     subprocess.run(zalvo_cmd + ["--build", str(build), "bench", "wtrip",
                                 "--fault", "write-access-min-width"], check=True)
-    r = _spec(zalvo_cmd, build)["write_trip"]
+    r = spec_rows(build)["write_trip"]
     assert r["verdict"] == "fail" and not r["passed"]
     assert r["corner"].split("_")[1] == "2.0V", r["corner"]
     # the CI gate form: `zalvo spec --require write_trip` exits non-zero

@@ -34,9 +34,10 @@ def save(bench: str, figures: list[Figure], build: Path | None = None) -> Path:
     return path
 
 
-def load(build: Path | None = None) -> list[Figure]:
+def load(build: Path | None = None, benches: str = "*") -> list[Figure]:
+    """Every saved figure, or those of the benches whose names match the glob `benches`."""
     d = results_dir(build)
     out: list[Figure] = []
-    for p in sorted(d.glob("*.json")) if d.is_dir() else []:
+    for p in sorted(d.glob(f"{benches}.json")) if d.is_dir() else []:
         out += [Figure(**f) for f in json.loads(p.read_text())]
     return out

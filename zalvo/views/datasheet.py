@@ -11,8 +11,8 @@ def _cell_figures(build: Path | None) -> dict:
     if build is None:
         return {}
     from .. import results
-    return {(f.row, f.corner): f.value for f in results.load(build)
-            if f.kind == "nominal" and f.view == "schematic" and f.row in ("read_swing", "leakage")}
+    return {(f.row, f.corner): f.value for bench in ("bitcell_read", "bitcell_leakage")
+            for f in results.load(build, bench) if f.kind == "nominal"}
 
 
 def write(bank: Bank, char: dict, out_dir: Path, info: dict | None = None,
@@ -62,8 +62,9 @@ def write(bank: Bank, char: dict, out_dir: Path, info: dict | None = None,
         return "-" if v is None else f"{v:.1f}"
     lines += ["", "## The bank beside the cell", "",
               "Read bitline swing when SAE rises, from the bank's march on the netlist of the last "
-              "column, beside the cell bench (16 cells on RBL, schematic, "-" where it was not run at that corner); leakage per bit of the "
-              "whole bank idle (schematic) beside the cell's worse stored value (schematic).", "",
+              "column, beside the cell bench (16 cells on RBL, schematic; a dash where it was not "
+              "run at that corner); leakage per bit of the whole bank idle (schematic) beside the "
+              "cell's worse stored value (schematic).", "",
               "| corner | RBL swing bank (mV) | RBL swing cell (mV) | leakage bank (pA/bit) | "
               "leakage cell (pA/bit) | netlist |", "|---|---|---|---|---|---|"]
     for name, ch in char.items():

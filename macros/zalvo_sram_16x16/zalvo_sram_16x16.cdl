@@ -1,0 +1,303 @@
+* zalvo_sram_16x16: Zalvo 8T SRAM bank, 16 words x 16 bits, stagger on (lvs form)
+* generated from zalvo.description; do not edit
+.subckt zalvo_inv A Y VDD VSS
+MP Y A VDD VDD sg13_hv_pmos w=1.2u l=0.5u ng=1 m=1
+MN Y A VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
+.ends zalvo_inv
+
+.subckt zalvo_inv2 A Y VDD VSS
+MP Y A VDD VDD sg13_hv_pmos w=2.4u l=0.5u ng=1 m=1
+MN Y A VSS VSS sg13_hv_nmos w=1.2u l=0.6u ng=1 m=1
+.ends zalvo_inv2
+
+.subckt zalvo_nand2 A0 A1 Y VDD VSS
+MP0 Y A0 VDD VDD sg13_hv_pmos w=1.2u l=0.5u ng=1 m=1
+MP1 Y A1 VDD VDD sg13_hv_pmos w=1.2u l=0.5u ng=1 m=1
+MN0 Y A0 S1 VSS sg13_hv_nmos w=1.2u l=0.6u ng=1 m=1
+MN1 S1 A1 VSS VSS sg13_hv_nmos w=1.2u l=0.6u ng=1 m=1
+.ends zalvo_nand2
+
+.subckt zalvo_nand3 A0 A1 A2 Y VDD VSS
+MP0 Y A0 VDD VDD sg13_hv_pmos w=1.2u l=0.5u ng=1 m=1
+MP1 Y A1 VDD VDD sg13_hv_pmos w=1.2u l=0.5u ng=1 m=1
+MP2 Y A2 VDD VDD sg13_hv_pmos w=1.2u l=0.5u ng=1 m=1
+MN0 Y A0 S1 VSS sg13_hv_nmos w=1.8u l=0.6u ng=1 m=1
+MN1 S1 A1 S2 VSS sg13_hv_nmos w=1.8u l=0.6u ng=1 m=1
+MN2 S2 A2 VSS VSS sg13_hv_nmos w=1.8u l=0.6u ng=1 m=1
+.ends zalvo_nand3
+
+.subckt zalvo_latch D G GB Q QB VDD VSS
+* input transmission gate, on while G = 1
+MTN D G X VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
+MTP D GB X VDD sg13_hv_pmos w=1.2u l=0.5u ng=1 m=1
+* storage inverter and output buffer
+MI1P QB X VDD VDD sg13_hv_pmos w=1.2u l=0.5u ng=1 m=1
+MI1N QB X VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
+MI2P Q QB VDD VDD sg13_hv_pmos w=1.2u l=0.5u ng=1 m=1
+MI2N Q QB VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
+* clocked feedback inverter QB -> X, on while G = 0
+MFP1 FP QB VDD VDD sg13_hv_pmos w=1.2u l=0.5u ng=1 m=1
+MFP2 X G FP VDD sg13_hv_pmos w=1.2u l=0.5u ng=1 m=1
+MFN2 X GB FN VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
+MFN1 FN QB VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
+.ends zalvo_latch
+
+.subckt zalvo_line A Y VDD VSS
+MP Y A VDD VDD sg13_hv_pmos w=4.8u l=0.5u ng=1 m=1
+MN Y A VSS VSS sg13_hv_nmos w=2.4u l=0.6u ng=1 m=1
+.ends zalvo_line
+
+.subckt zalvo_wldrv A Y VDD VSS
+MP Y A VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1
+MN Y A VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
+.ends zalvo_wldrv
+
+.subckt zalvo_outdrv A Y VDD VSS
+MP Y A VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1
+MN Y A VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
+.ends zalvo_outdrv
+
+.subckt zalvo_wdrv A0 A1 Y VDD VSS
+MP0 Y A0 VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1
+MP1 Y A1 VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1
+MN0 Y A0 S1 VSS sg13_hv_nmos w=4u l=0.6u ng=1 m=1
+MN1 S1 A1 VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1 m=1
+.ends zalvo_wdrv
+
+.subckt zalvo_dly A Y VDD VSS
+MP Y A VDD VDD sg13_hv_pmos w=0.9u l=2u ng=1 m=1
+MN Y A VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 m=1
+.ends zalvo_dly
+
+.subckt zalvo_bitcell8t WBL WBLB WWL RWL RBL VDD VSS
+* cross-coupled pair
+MPUL Q QB VDD VDD sg13_hv_pmos w=0.3u l=1u ng=1 m=1
+MPDL Q QB VSS VSS sg13_hv_nmos w=0.3u l=1.2u ng=1 m=1
+MPUR QB Q VDD VDD sg13_hv_pmos w=0.3u l=1u ng=1 m=1
+MPDR QB Q VSS VSS sg13_hv_nmos w=0.3u l=1.2u ng=1 m=1
+* write access on WWL
+MWAL WBL WWL Q VSS sg13_hv_nmos w=0.9u l=4u ng=1 m=1
+MWAR WBLB WWL QB VSS sg13_hv_nmos w=0.9u l=4u ng=1 m=1
+* decoupled read stack
+MRA RBL RWL RX VSS sg13_hv_nmos w=0.3u l=1.2u ng=1 m=1
+MRB RX QB VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1
+.ends zalvo_bitcell8t
+
+.subckt zalvo_column16 WBL WBLB W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL PREB SOUT VDD VSS
+XC0 WBL WBLB W0 R0 RBL VDD VSS zalvo_bitcell8t
+XC1 WBL WBLB W1 R1 RBL VDD VSS zalvo_bitcell8t
+XC2 WBL WBLB W2 R2 RBL VDD VSS zalvo_bitcell8t
+XC3 WBL WBLB W3 R3 RBL VDD VSS zalvo_bitcell8t
+XC4 WBL WBLB W4 R4 RBL VDD VSS zalvo_bitcell8t
+XC5 WBL WBLB W5 R5 RBL VDD VSS zalvo_bitcell8t
+XC6 WBL WBLB W6 R6 RBL VDD VSS zalvo_bitcell8t
+XC7 WBL WBLB W7 R7 RBL VDD VSS zalvo_bitcell8t
+XC8 WBL WBLB W8 R8 RBL VDD VSS zalvo_bitcell8t
+XC9 WBL WBLB W9 R9 RBL VDD VSS zalvo_bitcell8t
+XC10 WBL WBLB W10 R10 RBL VDD VSS zalvo_bitcell8t
+XC11 WBL WBLB W11 R11 RBL VDD VSS zalvo_bitcell8t
+XC12 WBL WBLB W12 R12 RBL VDD VSS zalvo_bitcell8t
+XC13 WBL WBLB W13 R13 RBL VDD VSS zalvo_bitcell8t
+XC14 WBL WBLB W14 R14 RBL VDD VSS zalvo_bitcell8t
+XC15 WBL WBLB W15 R15 RBL VDD VSS zalvo_bitcell8t
+* RBL precharge (PREB low) and single-ended sense
+MPRE RBL PREB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+MSP SOUT RBL VDD VDD sg13_hv_pmos w=0.6u l=0.5u ng=1 m=1
+MSN SOUT RBL VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
+.ends zalvo_column16
+
+.subckt zalvo_ctrl CLK CE WE CKI CKB PREB ENR ENW SAE SAEB WEN0 WEN1 WEN2 WEN3 VDD VSS
+* clock lines to every input latch: transparent while CLK is low (G = CKB, GB = CKI)
+XC1 CLK CK1 VDD VSS zalvo_inv
+XC2 CK1 CK2 VDD VSS zalvo_inv2
+XCI CK1 CKI VDD VSS zalvo_line
+XCB CK2 CKB VDD VSS zalvo_line
+XLCE CE CKB CKI CEQ CEQB VDD VSS zalvo_latch
+XLWE WE CKB CKI WEQ WEQB VDD VSS zalvo_latch
+* access pulse: CKI and not(CKI delayed), gated by CE
+XDP0 CKI DP_1 VDD VSS zalvo_dly
+XDP1 DP_1 DP_2 VDD VSS zalvo_dly
+XDP2 DP_2 DP_3 VDD VSS zalvo_dly
+XDP3 DP_3 DP_4 VDD VSS zalvo_dly
+XDP4 DP_4 DP_5 VDD VSS zalvo_dly
+XDP5 DP_5 DP_6 VDD VSS zalvo_dly
+XDP6 DP_6 DP_7 VDD VSS zalvo_dly
+XDP7 DP_7 DP_8 VDD VSS zalvo_dly
+XDP8 DP_8 DP_9 VDD VSS zalvo_dly
+XDP9 DP_9 DP_10 VDD VSS zalvo_dly
+XDP10 DP_10 DP_11 VDD VSS zalvo_dly
+XDP11 DP_11 DP_12 VDD VSS zalvo_dly
+XDP12 DP_12 DP_13 VDD VSS zalvo_dly
+XDP13 DP_13 DP_14 VDD VSS zalvo_dly
+XDP14 DP_14 CKDB VDD VSS zalvo_dly
+XPN CKI CKDB CEQ PULB VDD VSS zalvo_nand3
+XPB PULB PUL VDD VSS zalvo_inv2
+* read and write enables
+XRN PUL WEQB ENRB VDD VSS zalvo_nand2
+XRI ENRB ENR VDD VSS zalvo_line
+XWN PUL WEQ ENWB VDD VSS zalvo_nand2
+XWI ENWB ENW VDD VSS zalvo_line
+* sense enable: read enable delayed, ends with the pulse
+XDS0 ENR DS_1 VDD VSS zalvo_dly
+XDS1 DS_1 DS_2 VDD VSS zalvo_dly
+XDS2 DS_2 DS_3 VDD VSS zalvo_dly
+XDS3 DS_3 ENRD VDD VSS zalvo_dly
+XSN ENR ENRD SAE0 VDD VSS zalvo_nand2
+XSI SAE0 SAE VDD VSS zalvo_line
+XSJ SAE SAEB VDD VSS zalvo_line
+* RBL precharge off (PREB high) during the pulse and until SAE has closed the output
+* latches: precharge restarting first would feed the latches a precharged RBL
+XQN PULB SAEB PRE1 VDD VSS zalvo_nand2
+XQI PRE1 PRE2 VDD VSS zalvo_inv
+XQD PRE2 PREB VDD VSS zalvo_line
+* write-driver group enables
+XWG0a ENW WENB0 VDD VSS zalvo_inv
+XWG0b WENB0 WEN0 VDD VSS zalvo_line
+XDW10 ENW DW1_1 VDD VSS zalvo_dly
+XDW11 DW1_1 ENW1 VDD VSS zalvo_dly
+XWG1a ENW1 WENB1 VDD VSS zalvo_inv
+XWG1b WENB1 WEN1 VDD VSS zalvo_line
+XDW20 ENW1 DW2_1 VDD VSS zalvo_dly
+XDW21 DW2_1 ENW2 VDD VSS zalvo_dly
+XWG2a ENW2 WENB2 VDD VSS zalvo_inv
+XWG2b WENB2 WEN2 VDD VSS zalvo_line
+XDW30 ENW2 DW3_1 VDD VSS zalvo_dly
+XDW31 DW3_1 ENW3 VDD VSS zalvo_dly
+XWG3a ENW3 WENB3 VDD VSS zalvo_inv
+XWG3b WENB3 WEN3 VDD VSS zalvo_line
+.ends zalvo_ctrl
+
+.subckt zalvo_decoder A0 A1 A2 A3 CKI CKB ENR ENW RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS
+* address latches, transparent while CLK is low
+XLA0 A0 CKB CKI AQ0 AQB0 VDD VSS zalvo_latch
+XLA1 A1 CKB CKI AQ1 AQB1 VDD VSS zalvo_latch
+XLA2 A2 CKB CKI AQ2 AQB2 VDD VSS zalvo_latch
+XLA3 A3 CKB CKI AQ3 AQB3 VDD VSS zalvo_latch
+* predecoders
+XPA0n AQB0 AQB1 PA0b VDD VSS zalvo_nand2
+XPA0d PA0b PA0 VDD VSS zalvo_line
+XPA1n AQ0 AQB1 PA1b VDD VSS zalvo_nand2
+XPA1d PA1b PA1 VDD VSS zalvo_line
+XPA2n AQB0 AQ1 PA2b VDD VSS zalvo_nand2
+XPA2d PA2b PA2 VDD VSS zalvo_line
+XPA3n AQ0 AQ1 PA3b VDD VSS zalvo_nand2
+XPA3d PA3b PA3 VDD VSS zalvo_line
+XPB0n AQB2 AQB3 PB0b VDD VSS zalvo_nand2
+XPB0d PB0b PB0 VDD VSS zalvo_line
+XPB1n AQ2 AQB3 PB1b VDD VSS zalvo_nand2
+XPB1d PB1b PB1 VDD VSS zalvo_line
+XPB2n AQB2 AQ3 PB2b VDD VSS zalvo_nand2
+XPB2d PB2b PB2 VDD VSS zalvo_line
+XPB3n AQ2 AQ3 PB3b VDD VSS zalvo_nand2
+XPB3d PB3b PB3 VDD VSS zalvo_line
+* row gates and wordline drivers
+XRG0 PA0 PB0 ENR RWLB0 VDD VSS zalvo_nand3
+XRD0 RWLB0 RWL0 VDD VSS zalvo_wldrv
+XWG0 PA0 PB0 ENW WWLB0 VDD VSS zalvo_nand3
+XWD0 WWLB0 WWL0 VDD VSS zalvo_wldrv
+XRG1 PA1 PB0 ENR RWLB1 VDD VSS zalvo_nand3
+XRD1 RWLB1 RWL1 VDD VSS zalvo_wldrv
+XWG1 PA1 PB0 ENW WWLB1 VDD VSS zalvo_nand3
+XWD1 WWLB1 WWL1 VDD VSS zalvo_wldrv
+XRG2 PA2 PB0 ENR RWLB2 VDD VSS zalvo_nand3
+XRD2 RWLB2 RWL2 VDD VSS zalvo_wldrv
+XWG2 PA2 PB0 ENW WWLB2 VDD VSS zalvo_nand3
+XWD2 WWLB2 WWL2 VDD VSS zalvo_wldrv
+XRG3 PA3 PB0 ENR RWLB3 VDD VSS zalvo_nand3
+XRD3 RWLB3 RWL3 VDD VSS zalvo_wldrv
+XWG3 PA3 PB0 ENW WWLB3 VDD VSS zalvo_nand3
+XWD3 WWLB3 WWL3 VDD VSS zalvo_wldrv
+XRG4 PA0 PB1 ENR RWLB4 VDD VSS zalvo_nand3
+XRD4 RWLB4 RWL4 VDD VSS zalvo_wldrv
+XWG4 PA0 PB1 ENW WWLB4 VDD VSS zalvo_nand3
+XWD4 WWLB4 WWL4 VDD VSS zalvo_wldrv
+XRG5 PA1 PB1 ENR RWLB5 VDD VSS zalvo_nand3
+XRD5 RWLB5 RWL5 VDD VSS zalvo_wldrv
+XWG5 PA1 PB1 ENW WWLB5 VDD VSS zalvo_nand3
+XWD5 WWLB5 WWL5 VDD VSS zalvo_wldrv
+XRG6 PA2 PB1 ENR RWLB6 VDD VSS zalvo_nand3
+XRD6 RWLB6 RWL6 VDD VSS zalvo_wldrv
+XWG6 PA2 PB1 ENW WWLB6 VDD VSS zalvo_nand3
+XWD6 WWLB6 WWL6 VDD VSS zalvo_wldrv
+XRG7 PA3 PB1 ENR RWLB7 VDD VSS zalvo_nand3
+XRD7 RWLB7 RWL7 VDD VSS zalvo_wldrv
+XWG7 PA3 PB1 ENW WWLB7 VDD VSS zalvo_nand3
+XWD7 WWLB7 WWL7 VDD VSS zalvo_wldrv
+XRG8 PA0 PB2 ENR RWLB8 VDD VSS zalvo_nand3
+XRD8 RWLB8 RWL8 VDD VSS zalvo_wldrv
+XWG8 PA0 PB2 ENW WWLB8 VDD VSS zalvo_nand3
+XWD8 WWLB8 WWL8 VDD VSS zalvo_wldrv
+XRG9 PA1 PB2 ENR RWLB9 VDD VSS zalvo_nand3
+XRD9 RWLB9 RWL9 VDD VSS zalvo_wldrv
+XWG9 PA1 PB2 ENW WWLB9 VDD VSS zalvo_nand3
+XWD9 WWLB9 WWL9 VDD VSS zalvo_wldrv
+XRG10 PA2 PB2 ENR RWLB10 VDD VSS zalvo_nand3
+XRD10 RWLB10 RWL10 VDD VSS zalvo_wldrv
+XWG10 PA2 PB2 ENW WWLB10 VDD VSS zalvo_nand3
+XWD10 WWLB10 WWL10 VDD VSS zalvo_wldrv
+XRG11 PA3 PB2 ENR RWLB11 VDD VSS zalvo_nand3
+XRD11 RWLB11 RWL11 VDD VSS zalvo_wldrv
+XWG11 PA3 PB2 ENW WWLB11 VDD VSS zalvo_nand3
+XWD11 WWLB11 WWL11 VDD VSS zalvo_wldrv
+XRG12 PA0 PB3 ENR RWLB12 VDD VSS zalvo_nand3
+XRD12 RWLB12 RWL12 VDD VSS zalvo_wldrv
+XWG12 PA0 PB3 ENW WWLB12 VDD VSS zalvo_nand3
+XWD12 WWLB12 WWL12 VDD VSS zalvo_wldrv
+XRG13 PA1 PB3 ENR RWLB13 VDD VSS zalvo_nand3
+XRD13 RWLB13 RWL13 VDD VSS zalvo_wldrv
+XWG13 PA1 PB3 ENW WWLB13 VDD VSS zalvo_nand3
+XWD13 WWLB13 WWL13 VDD VSS zalvo_wldrv
+XRG14 PA2 PB3 ENR RWLB14 VDD VSS zalvo_nand3
+XRD14 RWLB14 RWL14 VDD VSS zalvo_wldrv
+XWG14 PA2 PB3 ENW WWLB14 VDD VSS zalvo_nand3
+XWD14 WWLB14 WWL14 VDD VSS zalvo_wldrv
+XRG15 PA3 PB3 ENR RWLB15 VDD VSS zalvo_nand3
+XRD15 RWLB15 RWL15 VDD VSS zalvo_wldrv
+XWG15 PA3 PB3 ENW WWLB15 VDD VSS zalvo_nand3
+XWD15 WWLB15 WWL15 VDD VSS zalvo_wldrv
+.ends zalvo_decoder
+
+.subckt zalvo_bitio DIN WEN CKI CKB SAE SAEB SOUT WBL WBLB DOUT VDD VSS
+XLD DIN CKB CKI DQ DQB VDD VSS zalvo_latch
+XWL WEN DQB WBL VDD VSS zalvo_wdrv
+XWR WEN DQ WBLB VDD VSS zalvo_wdrv
+XLO SOUT SAE SAEB SQ SQB VDD VSS zalvo_latch
+XOD SQ DOUT VDD VSS zalvo_outdrv
+.ends zalvo_bitio
+
+.subckt zalvo_sram_16x16 CLK CE WE ADDR[3] ADDR[2] ADDR[1] ADDR[0] DIN[15] DIN[14] DIN[13] DIN[12] DIN[11] DIN[10] DIN[9] DIN[8] DIN[7] DIN[6] DIN[5] DIN[4] DIN[3] DIN[2] DIN[1] DIN[0] DOUT[15] DOUT[14] DOUT[13] DOUT[12] DOUT[11] DOUT[10] DOUT[9] DOUT[8] DOUT[7] DOUT[6] DOUT[5] DOUT[4] DOUT[3] DOUT[2] DOUT[1] DOUT[0] VDD VSS
+XCTRL CLK CE WE CKI CKB PREB ENR ENW SAE SAEB WEN0 WEN1 WEN2 WEN3 VDD VSS zalvo_ctrl
+XDEC ADDR[0] ADDR[1] ADDR[2] ADDR[3] CKI CKB ENR ENW R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 VDD VSS zalvo_decoder
+XCOL0 WBL0 WBLB0 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL0 PREB SOUT0 VDD VSS zalvo_column16
+XIO0 DIN[0] WEN0 CKI CKB SAE SAEB SOUT0 WBL0 WBLB0 DOUT[0] VDD VSS zalvo_bitio
+XCOL1 WBL1 WBLB1 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL1 PREB SOUT1 VDD VSS zalvo_column16
+XIO1 DIN[1] WEN0 CKI CKB SAE SAEB SOUT1 WBL1 WBLB1 DOUT[1] VDD VSS zalvo_bitio
+XCOL2 WBL2 WBLB2 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL2 PREB SOUT2 VDD VSS zalvo_column16
+XIO2 DIN[2] WEN0 CKI CKB SAE SAEB SOUT2 WBL2 WBLB2 DOUT[2] VDD VSS zalvo_bitio
+XCOL3 WBL3 WBLB3 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL3 PREB SOUT3 VDD VSS zalvo_column16
+XIO3 DIN[3] WEN0 CKI CKB SAE SAEB SOUT3 WBL3 WBLB3 DOUT[3] VDD VSS zalvo_bitio
+XCOL4 WBL4 WBLB4 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL4 PREB SOUT4 VDD VSS zalvo_column16
+XIO4 DIN[4] WEN1 CKI CKB SAE SAEB SOUT4 WBL4 WBLB4 DOUT[4] VDD VSS zalvo_bitio
+XCOL5 WBL5 WBLB5 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL5 PREB SOUT5 VDD VSS zalvo_column16
+XIO5 DIN[5] WEN1 CKI CKB SAE SAEB SOUT5 WBL5 WBLB5 DOUT[5] VDD VSS zalvo_bitio
+XCOL6 WBL6 WBLB6 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL6 PREB SOUT6 VDD VSS zalvo_column16
+XIO6 DIN[6] WEN1 CKI CKB SAE SAEB SOUT6 WBL6 WBLB6 DOUT[6] VDD VSS zalvo_bitio
+XCOL7 WBL7 WBLB7 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL7 PREB SOUT7 VDD VSS zalvo_column16
+XIO7 DIN[7] WEN1 CKI CKB SAE SAEB SOUT7 WBL7 WBLB7 DOUT[7] VDD VSS zalvo_bitio
+XCOL8 WBL8 WBLB8 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL8 PREB SOUT8 VDD VSS zalvo_column16
+XIO8 DIN[8] WEN2 CKI CKB SAE SAEB SOUT8 WBL8 WBLB8 DOUT[8] VDD VSS zalvo_bitio
+XCOL9 WBL9 WBLB9 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL9 PREB SOUT9 VDD VSS zalvo_column16
+XIO9 DIN[9] WEN2 CKI CKB SAE SAEB SOUT9 WBL9 WBLB9 DOUT[9] VDD VSS zalvo_bitio
+XCOL10 WBL10 WBLB10 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL10 PREB SOUT10 VDD VSS zalvo_column16
+XIO10 DIN[10] WEN2 CKI CKB SAE SAEB SOUT10 WBL10 WBLB10 DOUT[10] VDD VSS zalvo_bitio
+XCOL11 WBL11 WBLB11 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL11 PREB SOUT11 VDD VSS zalvo_column16
+XIO11 DIN[11] WEN2 CKI CKB SAE SAEB SOUT11 WBL11 WBLB11 DOUT[11] VDD VSS zalvo_bitio
+XCOL12 WBL12 WBLB12 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL12 PREB SOUT12 VDD VSS zalvo_column16
+XIO12 DIN[12] WEN3 CKI CKB SAE SAEB SOUT12 WBL12 WBLB12 DOUT[12] VDD VSS zalvo_bitio
+XCOL13 WBL13 WBLB13 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL13 PREB SOUT13 VDD VSS zalvo_column16
+XIO13 DIN[13] WEN3 CKI CKB SAE SAEB SOUT13 WBL13 WBLB13 DOUT[13] VDD VSS zalvo_bitio
+XCOL14 WBL14 WBLB14 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL14 PREB SOUT14 VDD VSS zalvo_column16
+XIO14 DIN[14] WEN3 CKI CKB SAE SAEB SOUT14 WBL14 WBLB14 DOUT[14] VDD VSS zalvo_bitio
+XCOL15 WBL15 WBLB15 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL15 PREB SOUT15 VDD VSS zalvo_column16
+XIO15 DIN[15] WEN3 CKI CKB SAE SAEB SOUT15 WBL15 WBLB15 DOUT[15] VDD VSS zalvo_bitio
+.ends zalvo_sram_16x16
