@@ -85,3 +85,12 @@ def test_opensta_reads_every_liberty(tmp_path):
         out = r.stdout + r.stderr
         assert r.returncode == 0 and "cells: 1" in out, out
         assert not re.search(r"\b(Error|Warning)\b", out), out
+
+
+def test_committed_views_are_current():
+    """The committed macro was generated from today's description (a stale one fails here)."""
+    from zalvo.generate import fingerprint
+    b = Bank()
+    assert (MACRO / f"{b.name}.sp").read_text() == bank_netlist.netlist(b, "ngspice")
+    assert (MACRO / f"{b.name}.cdl").read_text() == bank_netlist.netlist(b, "lvs")
+    assert json.loads((MACRO / "characterization.json").read_text())["fingerprint"] == fingerprint(b)
