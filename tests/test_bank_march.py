@@ -67,9 +67,11 @@ def test_extracted_march_passes_at_both_corners(extracted_march):
     figs = json.loads((build / "results" / f"{BANK}_march_extracted.json").read_text())
     acc = {f["corner"]: f for f in figs if f["row"] == "access_time"}
     assert set(acc) == {"ss_2.0V_125C", "ff_3.6V_-40C"}
+    bank = Bank()
+    reads = len(bank_bench.plan(bank, bank_bench.march(bank), 2.0).delays)   # bit transitions timed
     for f in acc.values():
         assert f["view"] == "extracted" and f["detail"]["trimmed"]
-        assert f["detail"]["march_errors"] == 0 and f["detail"]["reads_checked"] > 100
+        assert f["detail"]["march_errors"] == 0 and f["detail"]["reads_checked"] == reads > 80
     swing = [f for f in figs if f["row"] == "read_swing"]
     assert len(swing) == 2 and all(f["value"] >= 100 for f in swing)
 
