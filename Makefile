@@ -7,12 +7,17 @@ ZALVO  := $(VENV)/bin/zalvo
 BUILD  ?= build
 export ZALVO_BUILD := $(BUILD)
 
-.PHONY: all cell setup test bench bench-extracted corners mc500 report spec hand clean
+.PHONY: all cell setup test variants bench bench-extracted corners mc500 report spec hand clean
 
 # The main job: the cell (benches, layout sign-off, extracted benches), then the 16x16 bank
 # (DRC, LVS, extraction, march and characterization on the extracted bank, every view).
-all: cell bank
+all: cell bank variants
 	$(ZALVO) spec
+
+# Every size of the family (8-64 words, 8-32 bits, stagger on/off) without timing views: the
+# file-size row.
+variants: setup
+	$(ZALVO) variants --out $(BUILD)/variants
 
 cell: bench glitch-ci signoff bench-extracted layout-picture report
 

@@ -34,6 +34,12 @@ _MEAS = re.compile(r"^\s*error:\s*(measure\b|&\S+: no such variable)", re.I)
 _SOA = re.compile(r"OSDI\(debug\) (\S+): PSP103VA: (\w+)=(\S+) has exceeded (\w+)=([\d.]+)")
 
 
+# The OSDI models evaluate in OpenMP threads that spin while they wait. With several decks running
+# side by side on few cores the spinning threads starve the working ones: a 40-sample SNM deck took
+# 75 s on two loaded cores instead of 4 s. Waiting threads sleep instead.
+_ENV = {**os.environ, "OMP_WAIT_POLICY": "PASSIVE"}
+
+
 class SimulationError(RuntimeError):
     """ngspice failed, did not converge, or did not produce a measurement."""
 
@@ -106,7 +112,7 @@ def run(deck: Deck, build: Path | None = None, kit: Kit | None = None) -> Result
     (work / ".spiceinit").write_text(spiceinit(kit))
     (work / "deck.cir").write_text(deck.text)
     t0 = time.monotonic()
-    proc = subprocess.Popen([_ngspice(), "-b", "deck.cir"], cwd=work, text=True,
+    proc = subprocess.Popen([_ngspice(), "-b", "deck.cir"], cwd=work, text=True, env=_ENV,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=1)
     values: dict[str, object] = {}
     soa: Counter = Counter()

@@ -14,16 +14,23 @@ from ..description import Bank
 from ..ngspice import BUILD, Deck, render, run_many
 from ..results import Figure
 
-# March clock periods (50 % duty). CLK high must outlast the internal access pulse; the period must
-# cover the end of the access (PREB back on), the RBL recovery and the input setup. Measured on the trimmed
-# extracted 16x16 bank: the access ends 50 ns after CLK at SS 2.0 V 125 C and 13 ns after it at
-# FF 3.6 V -40 C; the pulse is 32 ns / 8 ns on the schematic (`zalvo generate` characterization).
-PERIOD_LOW_V_NS = 90.0     # VDD below 2.5 V: the periphery is about three times slower
-PERIOD_NS = 40.0
+# March clock. CLK high must outlast the internal access pulse (it ends the pulse early otherwise);
+# the period must cover the end of the access (PREB back on), the RBL recovery and the input setup.
+# Measured on the trimmed extracted 16x16 bank (`zalvo generate` characterization): the access ends
+# 50 ns after CLK at SS 2.0 V 125 C and 13-23 ns after it at 3.3-3.6 V; the pulse is 32 ns at
+# SS 2.0 V 125 C and 8-14 ns at 3.3-3.6 V (schematic). Each figure below keeps 10-20 % in hand.
+@dataclass(frozen=True)
+class Clock:
+    period_ns: float
+    high_ns: float
 
 
-def period_for(corner: Corner) -> float:
-    return PERIOD_LOW_V_NS if corner.vdd < 2.5 else PERIOD_NS
+CLOCK_LOW_V = Clock(70.0, 42.0)    # VDD below 2.5 V: the periphery is about three times slower
+CLOCK = Clock(32.0, 18.0)
+
+
+def clock_for(corner: Corner) -> Clock:
+    return CLOCK_LOW_V if corner.vdd < 2.5 else CLOCK
 
 
 SETUP_NS = 5.0        # inputs settle this long before the rising CLK edge
@@ -81,9 +88,10 @@ class MarchPlan:
     t_stop_ns: float = 0.0
 
 
-def plan(bank: Bank, cycles: list[Cycle], vdd: float, period: float = PERIOD_NS,
+def plan(bank: Bank, cycles: list[Cycle], vdd: float, clock: Clock = CLOCK,
          internal: str = "xdut") -> MarchPlan:
     n, b = bank.addr_bits, bank.bits
+    period = clock.period_ns
     t0 = period  # first edge after one idle period (precharge, latches settle)
 
     def wave(values: list[int]) -> str:
@@ -96,7 +104,8 @@ def plan(bank: Bank, cycles: list[Cycle], vdd: float, period: float = PERIOD_NS,
         return _pwl(pts)
 
     ops = [1 if c.op == "W" else 0 for c in cycles]
-    srcs = [("clk", f"PULSE(0 {vdd} {t0}n {EDGE_NS}n {EDGE_NS}n {period / 2 - EDGE_NS}n {period}n)"),
+    srcs = [("clk", f"PULSE(0 {vdd} {t0}n {EDGE_NS}n {EDGE_NS}n {clock.high_ns - EDGE_NS}n "
+                    f"{period}n)"),
             ("ce", _pwl([(0, vdd)])), ("we", wave(ops))]
     for i in range(n):
         srcs.append((f"a{i}", wave([(c.addr >> i) & 1 for c in cycles])))
@@ -162,11 +171,11 @@ def _ports(bank: Bank) -> list[str]:
 def march_deck(bank: Bank, corner: Corner, netlist_path: Path, view: str, tag: str,
                threads: int = 2, short: bool = False) -> tuple[Deck, MarchPlan]:
     cyc = march(bank, short)
-    period = period_for(corner)
-    p = plan(bank, cyc, corner.vdd, period)
+    clock = clock_for(corner)
+    p = plan(bank, cyc, corner.vdd, clock)
     text = render("bank_march.cir.j2", corner, title=f"march on {bank.name}", view=view,
                   soa=False, netlist=str(netlist_path.resolve()), bank_name=bank.name,
-                  cycles=cyc, period_ns=period, setup_ns=SETUP_NS, edge_ns=EDGE_NS,
+                  cycles=cyc, clock=clock, setup_ns=SETUP_NS, edge_ns=EDGE_NS,
                   sources=p.sources, outputs=[f"dout{i}" for i in range(bank.bits)],
                   load_ff=LOAD_FF, dut_nets=_ports(bank), threads=threads, step=STEP, tmax=TMAX,
                   t_stop_ns=p.t_stop_ns, checks=p.checks, delays=p.delays, probes=p.probes,
@@ -210,7 +219,7 @@ def march_bench(bank: Bank, corners: list[Corner], netlist_path: Path | None = N
                                           rise_ns=edge[1], fall_ns=edge[0],
                                           **{f"{k}_ns": res.values[k] * 1e9 for k in
                                              ("tpre", "trec", "tslew") if res.values.get(k)},
-                                          period_ns=period_for(c), step=STEP, tmax=TMAX)))
+                                          period_ns=clock_for(c).period_ns, clk_high_ns=clock_for(c).high_ns, step=STEP, tmax=TMAX)))
         lv = {n: res.values.get(n) for n in p.rbl_read}
         if None not in lv.values():
             ones = [v for n, v in lv.items() if p.rbl_read[n]]

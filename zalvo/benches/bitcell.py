@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass, field, replace
+from pathlib import Path
 
 import numpy as np
 
@@ -39,6 +40,7 @@ class CellUnderTest:
     half_text: str = ""
     split_text: str = ""       # extracted cell cut open at Q (signoff.pex.split); SNM uses it
     tag: str = "cell"          # prefix of deck names, keeps fault runs apart
+    build: Path | None = None  # where the decks run (default: the runner's BUILD)
 
     def __post_init__(self):
         if not self.cell_text:
@@ -112,9 +114,9 @@ def hold_snm_bench(cut: CellUnderTest, corners=CI_CORNERS) -> BenchOut:
                              **_common(cut, "hold SNM, butterfly on the split extracted cell",
                                        soa=False)),
                       ("vin", "qb", "q")) for c in corners]
-        runs = [dict(zip(("vin", "outa_0", "outb_0"), _split_curves(r))) for r in run_many(decks)]
+        runs = [dict(zip(("vin", "outa_0", "outb_0"), _split_curves(r))) for r in run_many(decks, cut.build)]
     else:
-        runs = run_many([_snm_deck(cut, c) for c in corners])
+        runs = run_many([_snm_deck(cut, c) for c in corners], cut.build)
     for c, res in zip(corners, runs):
         a, b = lobes(res["vin"], res["outa_0"], res["outb_0"])
         snm = min(a, b)
@@ -157,7 +159,7 @@ def _wt_margins(res, corner: Corner, n: int) -> list[tuple[float, dict]]:
 def write_trip_bench(cut: CellUnderTest, corners=CI_CORNERS) -> BenchOut:
     out = BenchOut()
     decks = [_wt_deck(cut, c) for c in corners]
-    for c, res in zip(corners, run_many(decks)):
+    for c, res in zip(corners, run_many(decks, cut.build)):
         (margin, d), = _wt_margins(res, c, 1)
         d.update(margin_v=margin, soa=res.soa)
         out.figures.append(Figure("write_trip", c.name, _pct(margin, c.vdd), cut.view, detail=d))
@@ -171,7 +173,7 @@ def mc_bench(cut: CellUnderTest, samples: int, seed: int, snm_corners, wt_corner
     mm = lambda c: replace(c, mismatch=True)
     decks = [_snm_deck(cut, mm(c), samples, seed) for c in snm_corners]
     decks += [_wt_deck(cut, mm(c), samples, seed) for c in wt_corners]
-    res = run_many(decks)
+    res = run_many(decks, cut.build)
     for c, r in zip(snm_corners, res[:len(snm_corners)]):
         vals = [_pct(v, c.vdd) for v in _snm_samples(r, samples)]
         st = _mc_stats(vals, "ge")
@@ -208,7 +210,7 @@ def read_swing_bench(cut: CellUnderTest, corners=CI_CORNERS) -> BenchOut:
                       **_common(cut, "read bitline swing on a column"))
         decks.append(Deck(f"{cut.tag}_read_{c.name}", text, ("va", "vb", "swing")))
     out = BenchOut()
-    for c, res in zip(corners, run_many(decks)):
+    for c, res in zip(corners, run_many(decks, cut.build)):
         out.figures.append(Figure("read_swing", c.name, 1000 * res["swing"], cut.view,
                                   detail=dict(rbl_read1_v=res["va"], rbl_read0_v=res["vb"],
                                               sense_ns=col.sense_time_ns, soa=res.soa)))
@@ -222,7 +224,7 @@ def read_disturb_bench(cut: CellUnderTest, corners=CI_CORNERS) -> BenchOut:
                       pre=cut.bank.column.precharge, **_common(cut, "read-port disturb"))
         decks.append(Deck(f"{cut.tag}_rdist_{c.name}", text, ("min1", "min0", "end1", "end0")))
     out = BenchOut()
-    for c, res in zip(corners, run_many(decks)):
+    for c, res in zip(corners, run_many(decks, cut.build)):
         kept = res["end1"] > 0 and res["end0"] > 0
         worst = min(res["min1"], res["min0"])
         # A flipped cell has negative separation at the end: report that, not the transient minimum.
@@ -245,7 +247,7 @@ def retention_bench(cut: CellUnderTest, vmax: float = 1.2, vmin: float = 0.05) -
 
     def holds(batch):
         decks = [_snm_deck(cut, Corner(p, v, t)) for (p, t), v in batch]
-        return [hold_snm(r["vin"], r["outa_0"], r["outb_0"]) for r in run_many(decks)]
+        return [hold_snm(r["vin"], r["outa_0"], r["outb_0"]) for r in run_many(decks, cut.build)]
 
     ends = holds([(pt, v) for pt in pts for v in (vmin, vmax)])
     lo = {pt: vmin for pt in pts}
@@ -285,7 +287,7 @@ def leakage_bench(cut: CellUnderTest, corners=CI_CORNERS) -> BenchOut:
                           tuple(f"{p}{s}" for p in ("q", "ivdd", "iwbl", "iwblb", "irbl")
                                 for s in (1, 0))))
     out = BenchOut()
-    for c, res in zip(corners, run_many(decks)):
+    for c, res in zip(corners, run_many(decks, cut.build)):
         if not (res["q1"] > c.vdd / 2 > res["q0"]):
             raise RuntimeError(f"{res.name}: the cells did not hold their states in the op point")
         paths = {s: {p: 1e12 * res[f"{p}{s}"] for p in ("ivdd", "iwbl", "iwblb", "irbl")}

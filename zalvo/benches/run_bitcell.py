@@ -23,7 +23,7 @@ def extracted_cell(bank: Bank, build, tag: str) -> B.CellUnderTest:
     path = pex.extract(cell=bank.cell, build=build)
     text = path.read_text()
     return B.CellUnderTest(bank, view="extracted", cell_text=text, split_text=pex.split(text),
-                           tag=f"{tag}_pex")
+                           tag=f"{tag}_pex", build=build)
 
 
 def planted(fault: str | None, bank: Bank) -> Bank:
@@ -70,15 +70,15 @@ def main(args) -> int:
     suffix = "" if args.corners == "ci" else "_" + ("grid" if args.corners == "grid" else "custom")
     bank = planted(args.fault, Bank())
     tag = "cell" if args.fault is None else "fault"
+    build = args.build or BUILD
     if args.view == "extracted":
-        cut = extracted_cell(bank, args.build or BUILD, tag)
+        cut = extracted_cell(bank, build, tag)
         suffix += "_extracted"
         bad = [w for w in what if w not in EXTRACTED]
         if bad:
             raise ValueError(f"benches {bad} run on the schematic only; extracted: {EXTRACTED}")
     else:
-        cut = B.CellUnderTest(bank, tag=tag)
-    build = args.build or BUILD
+        cut = B.CellUnderTest(bank, tag=tag, build=build)
     curves_dir = results.results_dir(build).parent / "curves"
     curves_dir.mkdir(parents=True, exist_ok=True)
 

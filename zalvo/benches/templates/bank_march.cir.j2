@@ -1,7 +1,7 @@
 {% include "_head.j2" %}
 
 .include "{{ netlist }}"
-* March on {{ bank_name }}: {{ cycles|length }} cycles of {{ period_ns }} ns, inputs change
+* March on {{ bank_name }}: {{ cycles|length }} cycles of {{ clock.period_ns }} ns (CLK high {{ clock.high_ns }} ns), inputs change
 * {{ setup_ns }} ns before each rising CLK edge, edges {{ edge_ns }} ns.
 VDD vdd 0 {vdd}
 {% for name, pwl in sources %}
