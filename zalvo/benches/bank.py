@@ -14,19 +14,21 @@ from ..description import Bank
 from ..ngspice import BUILD, Deck, render, run_many
 from ..results import Figure
 
-# March clock. CLK high must outlast the internal access pulse (it ends the pulse early otherwise);
-# the period must cover the end of the access (PREB back on), the RBL recovery and the input setup.
-# Measured on the trimmed extracted 16x16 bank (`zalvo generate` characterization): the access ends
-# 50 ns after CLK at SS 2.0 V 125 C and 13-23 ns after it at 3.3-3.6 V; the pulse is 32 ns at
-# SS 2.0 V 125 C and 8-14 ns at 3.3-3.6 V (schematic). Each figure below keeps 10-20 % in hand.
+# March clock. CLK high must outlast the internal access pulse (it ends the pulse early otherwise)
+# and CLK low must let the pulse delay line recover (a short low phase delays the next pulse: at
+# SS 2.0 V 125 C a 70 ns period with 28 ns low moved the extracted access from 19.7 to 32.0 ns);
+# the period must also cover the end of the access (PREB back on) and the RBL recovery. Measured on
+# the trimmed extracted 16x16 bank (`zalvo generate` characterization): the access ends 50 ns after
+# CLK at SS 2.0 V 125 C and 13-23 ns after it at 3.3-3.6 V; the pulse is 32 ns at SS 2.0 V 125 C
+# and 8-14 ns at 3.3-3.6 V (schematic).
 @dataclass(frozen=True)
 class Clock:
     period_ns: float
     high_ns: float
 
 
-CLOCK_LOW_V = Clock(70.0, 42.0)    # VDD below 2.5 V: the periphery is about three times slower
-CLOCK = Clock(32.0, 18.0)
+CLOCK_LOW_V = Clock(90.0, 45.0)    # VDD below 2.5 V: the periphery is about three times slower
+CLOCK = Clock(40.0, 20.0)
 
 
 def clock_for(corner: Corner) -> Clock:

@@ -25,6 +25,7 @@ from .bank import EDGE_NS, _ports, march_bench, write_netlist
 
 T_EDGE = 6.0         # ns, the CLK edge in the setup/hold decks
 RESOLVE_NS = 4.0     # latch node read this long after the edge
+CLK_FALL_NS = 75.0   # pins deck: CLK high from 30 ns, longer than the slowest access pulse
 SEARCH = (-3.0, 5.0) # ns, range of data offsets searched (negative: after the edge)
 TOL_NS = 0.02
 # the latch node of one representative pin per input class (hierarchical ngspice names)
@@ -133,19 +134,21 @@ def pins_and_pulse(bank: Bank, corners: list[Corner], build: Path) -> dict:
                      name="c_we"),
                 dict(net="a0", pwl=f"0 0 15n 0 15.2n {v}", t0=14.5, t1=19.5, name="c_addr"),
                 dict(net="d0", pwl=f"0 0 20n 0 20.2n {v}", t0=19.5, t1=24.5, name="c_din"),
-                dict(net="clk", pwl=f"0 0 30n 0 30.2n {v}", t0=29.5, t1=30.5, name="c_clk")]
+                dict(net="clk", pwl=f"0 0 30n 0 30.2n {v} {CLK_FALL_NS}n {v} "
+                                    f"{CLK_FALL_NS + EDGE_NS}n 0", t0=29.5, t1=30.5, name="c_clk")]
         used = {p["net"] for p in pins}
         text = render("pins.cir.j2", c, title="pins and pulse", view="schematic", soa=False,
                       netlist=str(netlist.resolve()), bank_name=bank.name, pins=pins,
-                      tied=_tied(bank, used), dut_nets=_ports(bank), t_stop=90)
+                      tied=_tied(bank, used), dut_nets=_ports(bank), t_stop=CLK_FALL_NS + 60)
         decks.append(Deck(f"{bank.name}_pins_{c.name}", text,
-                          tuple(p["name"] for p in pins) + ("pulse", "tsae")))
+                          tuple(p["name"] for p in pins) + ("pulse", "tsae", "trecover")))
     out = {}
     for c, res in zip(corners, run_many(decks, build)):
         out[c.name] = dict(
             pin_cap_ff={cls: abs(res[f"c_{cls}"]) / c.vdd * 1e15
                         for cls in ("ce", "we", "addr", "din", "clk")},
-            pulse_ns=res["pulse"] * 1e9, clk_to_sae_ns=res["tsae"] * 1e9)
+            pulse_ns=res["pulse"] * 1e9, clk_to_sae_ns=res["tsae"] * 1e9,
+            pulse_recovery_ns=res["trecover"] * 1e9)
     return out
 
 
@@ -207,10 +210,12 @@ def characterize(bank: Bank, corners: list[Corner], build: Path | None = None,
                          **pp[c.name], **lk[c.name], **cd[c.name]) for c in corners}
     for ch in data.values():
         setup = max(max(v.values()) for v in ch["setup"].values())
-        # CLK low must last the input latches' setup (inputs may change at the falling edge);
-        # the next edge must wait for the access to end, RBL to recover and the inputs to settle
-        ch["min_low_ns"] = max(setup, 0.0)
-        ch["min_period_ns"] = ch["access_end_ns"] + ch["rbl_recovery_ns"] + max(setup, 0.0)
+        # CLK low must last the input latches' setup (inputs may change at the falling edge) and
+        # the pulse delay line's recovery (else the next pulse starts late); the next edge must
+        # wait for the access to end, RBL to recover and the inputs to settle
+        ch["min_low_ns"] = max(setup, ch["pulse_recovery_ns"], 0.0)
+        ch["min_period_ns"] = max(ch["access_end_ns"] + ch["rbl_recovery_ns"] + max(setup, 0.0),
+                                  ch["pulse_ns"] + ch["min_low_ns"])
     d = build / "char"
     d.mkdir(parents=True, exist_ok=True)
     (d / f"{bank.name}.json").write_text(json.dumps(data, indent=1))

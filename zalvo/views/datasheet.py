@@ -39,14 +39,14 @@ def write(bank: Bank, char: dict, out_dir: Path, info: dict | None = None,
              "march bench on the netlist named in the last column; leakage from the DC operating "
              "point of the whole bank, idle.", "",
              "| corner | CLK->DOUT rise / fall (ns) | setup ADDR / DIN / WE / CE (ns) | "
-             "hold ADDR / DIN / WE / CE (ns) | min CLK high (ns) | min period (ns) | "
+             "hold ADDR / DIN / WE / CE (ns) | min CLK high / low (ns) | min period (ns) | "
              "leakage (uW, pA/bit) | netlist |",
              "|---|---|---|---|---|---|---|---|"]
     for name, ch in char.items():
         s = " / ".join(f"{max(ch['setup'][k].values()):.2f}" for k in ("addr", "din", "we", "ce"))
         h = " / ".join(f"{max(ch['hold'][k].values()):.2f}" for k in ("addr", "din", "we", "ce"))
         lines.append(f"| {name} | {ch['rise_ns']:.2f} / {ch['fall_ns']:.2f} | {s} | {h} | "
-                     f"{ch['pulse_ns']:.2f} | {ch['min_period_ns']:.2f} | "
+                     f"{ch['pulse_ns']:.2f} / {ch['min_low_ns']:.2f} | {ch['min_period_ns']:.2f} | "
                      f"{ch['leakage_uw']:.4f}, {ch['leakage_per_bit_pa']:.1f} | {ch['view']} |")
     caps = next(iter(char.values()))["pin_cap_ff"]
     lines += ["", "Input capacitance at " + next(iter(char)) + ": " +
