@@ -58,8 +58,8 @@ library (zalvo_sram_16x16_ff_3.6V_125C) {
       clock : true ;
       capacitance : 0.00488 ;
       min_pulse_width_high : 14.3290 ;
-      min_pulse_width_low : 0.0000 ;
-      min_period : 22.6874 ;
+      min_pulse_width_low : 14.5890 ;
+      min_period : 28.9180 ;
     }
     pin (CE) {
       direction : input ;

@@ -58,8 +58,8 @@ library (zalvo_sram_16x16_ff_3.6V_-40C) {
       clock : true ;
       capacitance : 0.00498 ;
       min_pulse_width_high : 8.3352 ;
-      min_pulse_width_low : 0.0000 ;
-      min_period : 13.7279 ;
+      min_pulse_width_low : 8.5787 ;
+      min_period : 16.9139 ;
     }
     pin (CE) {
       direction : input ;

@@ -58,8 +58,8 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
       clock : true ;
       capacitance : 0.00389 ;
       min_pulse_width_high : 31.6594 ;
-      min_pulse_width_low : 0.0000 ;
-      min_period : 52.4393 ;
+      min_pulse_width_low : 32.3264 ;
+      min_period : 63.9858 ;
     }
     pin (CE) {
       direction : input ;

@@ -58,8 +58,8 @@ library (zalvo_sram_16x16_tt_3.3V_27C) {
       clock : true ;
       capacitance : 0.00466 ;
       min_pulse_width_high : 12.1844 ;
-      min_pulse_width_low : 0.0000 ;
-      min_period : 20.0165 ;
+      min_pulse_width_low : 12.4669 ;
+      min_period : 24.6513 ;
     }
     pin (CE) {
       direction : input ;

@@ -27,7 +27,7 @@ Everything it builds goes to `build/` (ignored by git). It takes about an hour o
 
 `make test` runs pytest; CI (`.ci/run`) calls it. It includes the cell benches at the CI corners, the
 planted faults, the bank's DRC and LVS, and the march on the extracted 16x16 bank at both corners
-with the planted weak read buffer (about 35-45 minutes on two cores).
+with the planted weak read buffer (24 minutes on two cores, measured with `taskset -c 0,1`).
 
 ### The trimmed array
 Transistor-level runs on the extracted bank keep the accessed words complete (0, 1, 14, 15 for the

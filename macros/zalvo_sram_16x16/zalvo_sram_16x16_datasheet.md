@@ -18,12 +18,12 @@ Zalvo 8T SRAM bank: 16 words x 16 bits, synchronous, thick-oxide devices only (s
 
 Setup/hold and pin capacitance on the schematic periphery; clock-to-DOUT from the march bench on the netlist named in the last column; leakage from the DC operating point of the whole bank, idle.
 
-| corner | CLK->DOUT rise / fall (ns) | setup ADDR / DIN / WE / CE (ns) | hold ADDR / DIN / WE / CE (ns) | min CLK high (ns) | min period (ns) | leakage (uW, pA/bit) | netlist |
+| corner | CLK->DOUT rise / fall (ns) | setup ADDR / DIN / WE / CE (ns) | hold ADDR / DIN / WE / CE (ns) | min CLK high / low (ns) | min period (ns) | leakage (uW, pA/bit) | netlist |
 |---|---|---|---|---|---|---|---|
-| tt_3.3V_27C | 7.16 / 7.56 | -0.28 / -0.23 / -0.28 / -0.30 | 0.41 / 0.38 / 0.41 / 0.42 | 12.18 | 20.02 | 0.0004, 0.4 | extracted |
-| ss_2.0V_125C | 18.62 / 19.73 | -0.62 / -0.59 / -0.64 / -0.67 | 0.89 / 0.86 / 0.92 / 0.94 | 31.66 | 52.44 | 0.0152, 29.7 | extracted |
-| ff_3.6V_-40C | 4.90 / 5.16 | -0.19 / -0.17 / -0.20 / -0.22 | 0.30 / 0.28 / 0.30 / 0.31 | 8.34 | 13.73 | 0.0028, 3.0 | extracted |
-| ff_3.6V_125C | 7.91 / 8.35 | -0.31 / -0.28 / -0.31 / -0.33 | 0.44 / 0.41 / 0.45 / 0.45 | 14.33 | 22.69 | 0.1857, 201.5 | extracted |
+| tt_3.3V_27C | 7.16 / 7.56 | -0.28 / -0.23 / -0.28 / -0.30 | 0.41 / 0.38 / 0.41 / 0.42 | 12.18 / 12.47 | 24.65 | 0.0004, 0.4 | extracted |
+| ss_2.0V_125C | 18.62 / 19.73 | -0.62 / -0.59 / -0.64 / -0.67 | 0.89 / 0.86 / 0.92 / 0.94 | 31.66 / 32.33 | 63.99 | 0.0152, 29.7 | extracted |
+| ff_3.6V_-40C | 4.90 / 5.16 | -0.19 / -0.17 / -0.20 / -0.22 | 0.30 / 0.28 / 0.30 / 0.31 | 8.34 / 8.58 | 16.91 | 0.0028, 3.0 | extracted |
+| ff_3.6V_125C | 7.91 / 8.35 | -0.31 / -0.28 / -0.31 / -0.33 | 0.44 / 0.41 / 0.45 / 0.45 | 14.33 / 14.59 | 28.92 | 0.1857, 201.5 | extracted |
 
 Input capacitance at tt_3.3V_27C: CE 10.6 fF, WE 10.6 fF, ADDR 10.6 fF, DIN 10.6 fF, CLK 4.7 fF
 
