@@ -2,322 +2,362 @@ VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
+# Signal pins on the Metal4 tracks of platforms/ihp-sg13g2/make_tracks.tcl; size on the CoreSite grid.
 MACRO zalvo_sram_16x16
   CLASS BLOCK ;
   FOREIGN zalvo_sram_16x16 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 132.540 BY 172.500 ;
+  SIZE 134.400 BY 173.880 ;
   SYMMETRY X Y ;
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.9600 ;
     PORT
       LAYER Metal4 ;
-        RECT 6.400 0.000 6.600 1.000 ;
+        RECT 6.200 0.000 6.400 0.800 ;
     END
   END CLK
   PIN CE
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 7.400 0.000 7.600 1.000 ;
+        RECT 7.460 0.000 7.660 0.800 ;
     END
   END CE
   PIN WE
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 8.400 0.000 8.600 1.000 ;
+        RECT 8.300 0.000 8.500 0.800 ;
     END
   END WE
   PIN ADDR[3]
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 9.400 0.000 9.600 1.000 ;
+        RECT 9.560 0.000 9.760 0.800 ;
     END
   END ADDR[3]
   PIN ADDR[2]
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 10.400 0.000 10.600 1.000 ;
+        RECT 10.400 0.000 10.600 0.800 ;
     END
   END ADDR[2]
   PIN ADDR[1]
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 11.400 0.000 11.600 1.000 ;
+        RECT 11.240 0.000 11.440 0.800 ;
     END
   END ADDR[1]
   PIN ADDR[0]
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 12.400 0.000 12.600 1.000 ;
+        RECT 12.500 0.000 12.700 0.800 ;
     END
   END ADDR[0]
   PIN DIN[15]
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 121.640 0.000 121.840 1.000 ;
+        RECT 121.700 0.000 121.900 0.800 ;
     END
   END DIN[15]
   PIN DIN[14]
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 114.860 0.000 115.060 1.000 ;
+        RECT 114.980 0.000 115.180 0.800 ;
     END
   END DIN[14]
   PIN DIN[13]
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 111.860 0.000 112.060 1.000 ;
+        RECT 112.040 0.000 112.240 0.800 ;
     END
   END DIN[13]
   PIN DIN[12]
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 105.080 0.000 105.280 1.000 ;
+        RECT 104.900 0.000 105.100 0.800 ;
     END
   END DIN[12]
   PIN DIN[11]
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 102.080 0.000 102.280 1.000 ;
+        RECT 101.960 0.000 102.160 0.800 ;
     END
   END DIN[11]
   PIN DIN[10]
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 95.300 0.000 95.500 1.000 ;
+        RECT 95.240 0.000 95.440 0.800 ;
     END
   END DIN[10]
   PIN DIN[9]
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 92.300 0.000 92.500 1.000 ;
+        RECT 92.300 0.000 92.500 0.800 ;
     END
   END DIN[9]
   PIN DIN[8]
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 85.520 0.000 85.720 1.000 ;
+        RECT 85.580 0.000 85.780 0.800 ;
     END
   END DIN[8]
   PIN DIN[7]
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 82.520 0.000 82.720 1.000 ;
+        RECT 82.640 0.000 82.840 0.800 ;
     END
   END DIN[7]
   PIN DIN[6]
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 75.740 0.000 75.940 1.000 ;
+        RECT 75.920 0.000 76.120 0.800 ;
     END
   END DIN[6]
   PIN DIN[5]
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 72.740 0.000 72.940 1.000 ;
+        RECT 72.560 0.000 72.760 0.800 ;
     END
   END DIN[5]
   PIN DIN[4]
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 65.960 0.000 66.160 1.000 ;
+        RECT 65.840 0.000 66.040 0.800 ;
     END
   END DIN[4]
   PIN DIN[3]
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 62.960 0.000 63.160 1.000 ;
+        RECT 62.900 0.000 63.100 0.800 ;
     END
   END DIN[3]
   PIN DIN[2]
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 56.180 0.000 56.380 1.000 ;
+        RECT 56.180 0.000 56.380 0.800 ;
     END
   END DIN[2]
   PIN DIN[1]
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 53.180 0.000 53.380 1.000 ;
+        RECT 53.240 0.000 53.440 0.800 ;
     END
   END DIN[1]
   PIN DIN[0]
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 46.400 0.000 46.600 1.000 ;
+        RECT 46.520 0.000 46.720 0.800 ;
     END
   END DIN[0]
   PIN DOUT[15]
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 119.640 0.000 119.840 1.000 ;
+        RECT 119.600 0.000 119.800 0.800 ;
     END
   END DOUT[15]
   PIN DOUT[14]
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 116.860 0.000 117.060 1.000 ;
+        RECT 116.660 0.000 116.860 0.800 ;
     END
   END DOUT[14]
   PIN DOUT[13]
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 109.860 0.000 110.060 1.000 ;
+        RECT 109.940 0.000 110.140 0.800 ;
     END
   END DOUT[13]
   PIN DOUT[12]
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 107.080 0.000 107.280 1.000 ;
+        RECT 107.000 0.000 107.200 0.800 ;
     END
   END DOUT[12]
   PIN DOUT[11]
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 100.080 0.000 100.280 1.000 ;
+        RECT 100.280 0.000 100.480 0.800 ;
     END
   END DOUT[11]
   PIN DOUT[10]
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 97.300 0.000 97.500 1.000 ;
+        RECT 97.340 0.000 97.540 0.800 ;
     END
   END DOUT[10]
   PIN DOUT[9]
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 90.300 0.000 90.500 1.000 ;
+        RECT 90.200 0.000 90.400 0.800 ;
     END
   END DOUT[9]
   PIN DOUT[8]
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 87.520 0.000 87.720 1.000 ;
+        RECT 87.680 0.000 87.880 0.800 ;
     END
   END DOUT[8]
   PIN DOUT[7]
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 80.520 0.000 80.720 1.000 ;
+        RECT 80.540 0.000 80.740 0.800 ;
     END
   END DOUT[7]
   PIN DOUT[6]
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 77.740 0.000 77.940 1.000 ;
+        RECT 77.600 0.000 77.800 0.800 ;
     END
   END DOUT[6]
   PIN DOUT[5]
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 70.740 0.000 70.940 1.000 ;
+        RECT 70.880 0.000 71.080 0.800 ;
     END
   END DOUT[5]
   PIN DOUT[4]
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 67.960 0.000 68.160 1.000 ;
+        RECT 67.940 0.000 68.140 0.800 ;
     END
   END DOUT[4]
   PIN DOUT[3]
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 60.960 0.000 61.160 1.000 ;
+        RECT 60.800 0.000 61.000 0.800 ;
     END
   END DOUT[3]
   PIN DOUT[2]
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 58.180 0.000 58.380 1.000 ;
+        RECT 58.280 0.000 58.480 0.800 ;
     END
   END DOUT[2]
   PIN DOUT[1]
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 51.180 0.000 51.380 1.000 ;
+        RECT 51.140 0.000 51.340 0.800 ;
     END
   END DOUT[1]
   PIN DOUT[0]
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 48.400 0.000 48.600 1.000 ;
+        RECT 48.200 0.000 48.400 0.800 ;
     END
   END DOUT[0]
   PIN VDD
@@ -344,13 +384,13 @@ MACRO zalvo_sram_16x16
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 132.540 172.500 ;
+      RECT 0.000 0.000 134.400 173.880 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 132.540 172.500 ;
+      RECT 0.000 0.000 134.400 173.880 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 132.540 172.500 ;
+      RECT 0.000 0.000 134.400 173.880 ;
     LAYER Metal4 ;
-      RECT 0.000 1.400 132.540 172.500 ;
+      RECT 0.000 0.800 134.400 173.880 ;
   END
 END zalvo_sram_16x16
 

@@ -23,6 +23,7 @@ reach Metal2/Metal4 buses in the edge columns on both sides. One ThickGateOx cov
 from __future__ import annotations
 
 import argparse
+import math
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -32,10 +33,11 @@ import klayout.db as db
 from ..cells import bank as bank_netlist
 from ..description import Bank, DescriptionError
 from ..kit import KitMissing
+from .. import tracks
 from ..tech import Technology, load_technology
 from . import bitcell as bitcell_layout
 from . import column, control, decoder, library
-from .column import BUS_VDD, BUS_VSS
+from .column import BUS_VDD, BUS_VSS, JOG_W, PIN_TOP
 from .decoder import POWER_W, STRAP_VDD, STRAP_VSS, VDD_BUS, VSS_BUS
 from .draw import Pen, Rules, new_layout
 from .gates import GRID
@@ -43,6 +45,7 @@ from .power import stack, via_array
 from .tile import _frame, placement
 
 TOP_H = 4500          # top cap height
+PIN_LAYER = "Metal4"  # signal pins, on the flow's vertical tracks of this layer
 TOP_VSS = (1000, 2200)   # Metal4 VSS bus in the top cap (y from the array top)
 TOP_VDD = (2700, 3900)   # Metal3 VDD bus
 
@@ -126,19 +129,19 @@ def build(bank: Bank, tech: Technology | None = None) -> tuple[db.Layout, Plan]:
         x = XA + c * P + (sl.wen_x if c % 2 == 0 else P - sl.wen_x)
         top.insert(db.CellInstArray(via3.cell_index(), db.Trans(x, sl.lines[f"WEN{c // per_group}"])))
 
-    # pins on the bottom edge: Metal4 stubs (signals), Metal5 straps (supplies)
-    pin_len = BUS_VSS[0]
-    for n, x in ctrl.pins.items():
-        plan.pins[n] = ("Metal4", db.Box(x - 100, 0, x + 100, pin_len))
+    # signal pins on the flow's Metal4 tracks at the bottom edge, supplies on the Metal5 straps
+    m4 = tracks.layer(PIN_LAYER)
+    stubs = dict(ctrl.pins)
     for c in range(B):
         for n, x in sl.pins.items():
-            xx = XA + c * P + (x if c % 2 == 0 else P - x)
-            plan.pins[f"{n}[{c}]"] = ("Metal4", db.Box(xx - 100, 0, xx + 100, pin_len))
+            stubs[f"{n}[{c}]"] = XA + c * P + (x if c % 2 == 0 else P - x)
+    for n, x in stubs.items():
+        plan.pins[n] = (PIN_LAYER, _pin_on_track(pen, m4.x_track(x), x))
     plan.supplies = {
         "VSS": [db.Box(STRAP_VSS[0], 0, STRAP_VSS[1], Htot), db.Box(W - STRAP_VSS[1], 0, W - STRAP_VSS[0], Htot)],
         "VDD": [db.Box(STRAP_VDD[0], 0, STRAP_VDD[1], Htot), db.Box(W - STRAP_VDD[1], 0, W - STRAP_VDD[0], Htot)]}
-    plan.pins["VSS"] = ("Metal5", db.Box(STRAP_VSS[0], 0, STRAP_VSS[1], pin_len))
-    plan.pins["VDD"] = ("Metal5", db.Box(STRAP_VDD[0], 0, STRAP_VDD[1], pin_len))
+    plan.pins["VSS"] = ("Metal5", db.Box(STRAP_VSS[0], 0, STRAP_VSS[1], PIN_TOP))
+    plan.pins["VDD"] = ("Metal5", db.Box(STRAP_VDD[0], 0, STRAP_VDD[1], PIN_TOP))
     for n in bank_netlist.ports(bank):
         layer, b = plan.pins[n]
         pen.box(f"{layer}.pin", b.left, b.bottom, b.right, b.top)
@@ -146,13 +149,31 @@ def build(bank: Bank, tech: Technology | None = None) -> tuple[db.Layout, Plan]:
 
     _net_names(pen, bank, geom, lines, pair, sl, XA, YA)
     pen.box("ThickGateOx", 0, 0, W, Htot)
-    pen.box("prBoundary", 0, 0, W, Htot)
+    # the outline on the flow's placement grid: whole sites and rows, and a width on the pin
+    # tracks too, so that a mirrored macro keeps its pins on track
+    plan.width, plan.height = outline(W, Htot, m4)
+    pen.box("prBoundary", 0, 0, plan.width, plan.height)
     plan.blocks = {
         "array": db.Box(XA, YA, XR, YT), "decoder": db.Box(0, YA, XA, YT),
         "right edge": db.Box(XR, YA, W, YT), "column periphery": db.Box(XA, 0, XR, YA),
         "control": db.Box(0, 0, XA, YA), "right corner": db.Box(XR, 0, W, YA),
         "top cap": db.Box(0, YT, W, Htot)}
     return ly, plan
+
+
+def outline(width: int, height: int, pin_tracks) -> tuple[int, int]:
+    sw, sh = tracks.site()
+    step = math.lcm(sw, pin_tracks.x_pitch)
+    return -(-width // step) * step, -(-height // sh) * sh
+
+
+def _pin_on_track(pen: Pen, xt: int, x: int) -> db.Box:
+    """A pin centred on track xt from the macro edge to PIN_TOP, joined by a jog to the block's
+    stub at x (which starts at PIN_TOP). Returns the pin shape."""
+    hw = JOG_W // 2
+    pen.box(PIN_LAYER, xt - hw, 0, xt + hw, PIN_TOP + JOG_W)
+    pen.box(PIN_LAYER, min(x, xt) - hw, PIN_TOP, max(x, xt) + hw, PIN_TOP + JOG_W)
+    return db.Box(xt - hw, 0, xt + hw, PIN_TOP)
 
 
 def wordline_nets(bank: Bank) -> dict[str, str]:
@@ -275,7 +296,7 @@ def write_gds(bank: Bank, path: Path, tech: Technology | None = None) -> dict:
     return dict(path=path, width_um=plan.width / 1000, height_um=plan.height / 1000,
                 area=plan.width * plan.height * 1e-6,
                 blocks={k: (b.width() / 1000, b.height() / 1000) for k, b in plan.blocks.items()},
-                plan=plan)
+                plan=plan, layout=ly)
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -32,6 +32,11 @@ from .router import M3, M4, Grid, Net, Pin
 
 BUS_VSS = (1000, 2200)      # bottom-strip buses (y, nm); also used by the control block
 BUS_VDD = (2700, 3900)
+# Signal pins: the bank draws each pin on the flow's routing track from the macro edge up to
+# PIN_TOP and a Metal4 jog across to the block's stub, which starts at PIN_TOP (the jog and the
+# stub lie under the LEF obstruction, the pin below it).
+PIN_TOP = 800
+JOG_W = 200
 STACK_Y0 = 5000             # first routing row and the bottom of the stack
 BITLINES = ("WBL", "RBL", "WBLB")
 
@@ -138,7 +143,7 @@ def build(layout: db.Layout, bank: Bank, lib: Library, bitcell_geom, tech, heigh
     # DIN / DOUT stubs down to the macro edge
     pin_x = {"DIN": xs[2], "DOUT": xs[-3]}
     for n, x in pin_x.items():
-        pen.box("Metal4", x - 100, 0, x + 100, STACK_Y0 + 145)
+        pen.box("Metal4", x - 100, PIN_TOP, x + 100, STACK_Y0 + 145)
         nets[n] = Net(n, preroute=[(M4, grid.xi[x], 0)])
     for n in BITLINES:
         nets[n] = Net(n, pins=[Pin([(M3, grid.xi[targets[n]], grid.yi[bl_pin_y])])])

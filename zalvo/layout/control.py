@@ -16,7 +16,7 @@ import klayout.db as db
 from ..cells import control as ctrl_netlist
 from ..cells import decoder as dec_netlist
 from ..description import Bank
-from .column import BUS_VDD, BUS_VSS, STACK_Y0
+from .column import BUS_VDD, BUS_VSS, PIN_TOP, STACK_Y0
 from .decoder import POWER_W, STRAP_VDD, STRAP_VSS
 from .draw import Pen, Rules
 from .gates import GRID, RAIL
@@ -108,7 +108,7 @@ def build(layout: db.Layout, bank: Bank, lib: Library, tech, width: int, height:
     pins = {}
     px = xs[1]
     for n in pin_names:               # top-level inputs from the bottom edge
-        pen.box("Metal4", px - 100, 0, px + 100, STACK_Y0 + 145)
+        pen.box("Metal4", px - 100, PIN_TOP, px + 100, STACK_Y0 + 145)
         nets[n] = Net(n, preroute=[(M4, grid.xi[px], 0)])
         pins[n] = px
         px += 2 * GRID
