@@ -10,12 +10,11 @@ XB in outb vdd 0 vdd 0 {{ half_name }}
 .control
 set noaskquit
 {% if samples %}
+{# every sample, the first included, is drawn after setseed: a seed repeats bit for bit #}
 setseed {{ seed }}
 let i = 0
 while i < {{ samples }}
-  if i > 0
-    mc_source
-  end
+  mc_source
   dc VIN 0 {{ corner.vdd }} {{ step }}
   echo @ outa_{$&i} $&v(outa)
   echo @ outb_{$&i} $&v(outb)

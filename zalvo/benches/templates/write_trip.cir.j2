@@ -13,12 +13,11 @@ XW1 hi 0  wwl 0 hi vdd 0 {{ cell_name }}
 .control
 set noaskquit
 {% if samples %}
+{# every sample, the first included, is drawn after setseed: a seed repeats bit for bit #}
 setseed {{ seed }}
 let i = 0
 while i < {{ samples }}
-  if i > 0
-    mc_source
-  end
+  mc_source
 {% else %}
 let i = 0
 while i < 1
