@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import signal
 import sys
 from pathlib import Path
 
@@ -9,6 +10,7 @@ from .corners import CI_CORNERS, UnknownCorner, grid, parse
 from .description import DescriptionError
 from .kit import KitMissing
 from .ngspice import SimulationError
+from .output import OutputError
 
 
 def _corners(text: str):
@@ -164,7 +166,17 @@ def build_parser() -> argparse.ArgumentParser:
     return p
 
 
+class Terminated(KeyboardInterrupt):
+    """SIGTERM, turned into the same unwinding as Ctrl-C: scratch folders are removed on the way."""
+
+
+def _on_sigterm(signum, frame):
+    signal.signal(signal.SIGTERM, signal.SIG_IGN)   # one unwinding, even if signalled again
+    raise Terminated()
+
+
 def main(argv: list[str] | None = None) -> int:
+    signal.signal(signal.SIGTERM, _on_sigterm)
     parser = build_parser()
     args, extra = parser.parse_known_args(argv)
     if args.cmd in DELEGATES:
@@ -173,9 +185,13 @@ def main(argv: list[str] | None = None) -> int:
         parser.error(f"unrecognized arguments: {' '.join(extra)}")
     try:
         return args.fn(args) or 0
-    except (DescriptionError, UnknownCorner, KitMissing, SimulationError) as e:
+    except (DescriptionError, UnknownCorner, KitMissing, SimulationError, OutputError) as e:
         print(f"zalvo: error: {e}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt as e:
+        what = "terminated" if isinstance(e, Terminated) else "interrupted"
+        print(f"zalvo: {what}; nothing half-written was left behind", file=sys.stderr)
+        return 143 if isinstance(e, Terminated) else 130
 
 
 if __name__ == "__main__":

@@ -9,9 +9,7 @@ from __future__ import annotations
 
 import hashlib
 import json
-import shutil
 import sys
-import tempfile
 from pathlib import Path
 
 from .benches import timing
@@ -19,6 +17,7 @@ from .cells import bank as bank_netlist
 from .corners import CI_CORNERS
 from .description import Bank, Periphery
 from .ngspice import BUILD
+from .output import check_out, scratch
 from .views import datasheet, liberty, verilog
 
 LIBERTY_CORNERS = CI_CORNERS   # tt 3.3 V 27 C, ss 2.0 V 125 C, ff 3.6 V -40 C, ff 3.6 V 125 C
@@ -49,10 +48,7 @@ def generate(bank: Bank, out: Path, build: Path | None = None, measured: bool = 
     """Every view of `bank` into `out`. With the layout, clock-to-DOUT is measured on the trimmed
     extracted bank (benches/run_bank.py); without it, on the schematic."""
     build = build or BUILD
-    out = out.resolve()
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = Path(tempfile.mkdtemp(prefix=f".{out.name}.", dir=out.parent))
-    try:
+    with scratch(out) as tmp:
         (tmp / f"{bank.name}.sp").write_text(bank_netlist.netlist(bank, "ngspice"))
         (tmp / f"{bank.name}.cdl").write_text(bank_netlist.netlist(bank, "lvs"))
         info = None
@@ -82,13 +78,7 @@ def generate(bank: Bank, out: Path, build: Path | None = None, measured: bool = 
                 liberty.write(bank, name, ch, tmp)
             datasheet.write(bank, char, tmp, info=info, build=build,
                             picture=f"{bank.name}_layout.png" if layout else None)
-        if out.exists():
-            shutil.rmtree(out)
-        tmp.rename(out)
-    except BaseException:
-        shutil.rmtree(tmp, ignore_errors=True)
-        raise
-    return sorted(out.iterdir())
+    return sorted(check_out(out).iterdir())
 
 
 FAMILY_WORDS = (8, 16, 32, 64)

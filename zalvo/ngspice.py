@@ -13,6 +13,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -38,6 +39,10 @@ _SOA = re.compile(r"OSDI\(debug\) (\S+): PSP103VA: (\w+)=(\S+) has exceeded (\w+
 # side by side on few cores the spinning threads starve the working ones: a 40-sample SNM deck took
 # 75 s on two loaded cores instead of 4 s. Waiting threads sleep instead.
 _ENV = {**os.environ, "OMP_WAIT_POLICY": "PASSIVE"}
+# running ngspice processes, so an interrupted run can stop them instead of waiting for them
+_LIVE: set = set()
+_LOCK = threading.Lock()
+_STOPPING = threading.Event()
 
 
 class SimulationError(RuntimeError):
@@ -112,8 +117,12 @@ def run(deck: Deck, build: Path | None = None, kit: Kit | None = None) -> Result
     (work / ".spiceinit").write_text(spiceinit(kit))
     (work / "deck.cir").write_text(deck.text)
     t0 = time.monotonic()
-    proc = subprocess.Popen([_ngspice(), "-b", "deck.cir"], cwd=work, text=True, env=_ENV,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=1)
+    with _LOCK:
+        if _STOPPING.is_set():
+            raise SimulationError(f"{deck.name}: not started, the run is stopping")
+        proc = subprocess.Popen([_ngspice(), "-b", "deck.cir"], cwd=work, text=True, env=_ENV,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=1)
+        _LIVE.add(proc)
     values: dict[str, object] = {}
     soa: Counter = Counter()
     fatal: list[str] = []
@@ -136,6 +145,8 @@ def run(deck: Deck, build: Path | None = None, kit: Kit | None = None) -> Result
     except subprocess.TimeoutExpired:
         proc.kill()
         raise SimulationError(f"{deck.name}: ngspice ran over {deck.timeout} s ({work})")
+    finally:
+        _LIVE.discard(proc)
     where = f"(deck and log in {work})"
     if fatal:
         raise SimulationError(f"{deck.name}: ngspice reported: {fatal[0]} {where}")
@@ -158,12 +169,26 @@ def run_many(decks: list[Deck], build: Path | None = None, progress: bool = True
     if len(set(names)) != len(names):
         raise ValueError("deck names must be unique")
     out: dict[str, Result] = {}
+    _STOPPING.clear()    # a batch after a stopped one (its pool has drained) runs again
     with ThreadPoolExecutor(max_workers=jobs()) as pool:
         futs = {pool.submit(run, d, build, kit): d for d in decks}
-        for i, fut in enumerate(as_completed(futs), 1):
-            res = fut.result()
-            out[res.name] = res
-            if progress:
-                print(f"  [{i}/{len(decks)}] {res.name} ({res.seconds:.1f} s)", file=sys.stderr,
-                      flush=True)
+        try:
+            for i, fut in enumerate(as_completed(futs), 1):
+                res = fut.result()
+                out[res.name] = res
+                if progress:
+                    print(f"  [{i}/{len(decks)}] {res.name} ({res.seconds:.1f} s)",
+                          file=sys.stderr, flush=True)
+        except BaseException:
+            stop_all()     # else the pool would wait for every running ngspice to finish
+            pool.shutdown(wait=False, cancel_futures=True)
+            raise
     return [out[n] for n in names]
+
+
+def stop_all() -> None:
+    """Kill the running ngspice processes and start no new one (Ctrl-C, SIGTERM, a failed deck)."""
+    with _LOCK:
+        _STOPPING.set()
+        for proc in list(_LIVE):
+            proc.kill()

@@ -71,6 +71,10 @@ def run(cmd: list[str], log: Path, cwd: Path | None = None, timeout: float = 180
             p.wait()
             raise RuntimeError(f"{Path(cmd[1] if len(cmd) > 1 else cmd[0]).name} ran over "
                                f"{timeout:.0f} s (log {log})") from None
+        except BaseException:      # Ctrl-C / SIGTERM: its own session would outlive us
+            os.killpg(p.pid, signal.SIGKILL)
+            p.wait()
+            raise
     return Run(p.returncode, time.monotonic() - t0, log)
 
 
