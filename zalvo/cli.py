@@ -22,9 +22,15 @@ def _corners(text: str):
 
 
 def cmd_spec(args) -> int:
-    from . import results, spec
-    statuses = spec.evaluate(spec.load_table(), results.load(args.build))
-    print(spec.as_json(statuses) if args.json else spec.report(statuses))
+    from . import spec, variant
+    statuses = spec.evaluate(spec.load_table(), variant.load(args.build, args.variant))
+    if args.json:
+        print(spec.as_json(statuses))
+    else:
+        if args.variant:
+            print(f"specification of variant {variant.tag(variant.parse(args.variant))}: cell "
+                  f"rows from the cell benches, {', '.join(variant.SIZE_ROWS)} from this variant")
+        print(spec.report(statuses))
     if args.require:
         bad = [s.row.id for s in statuses if s.row.id in args.require and not s.passed]
         return 1 if bad else 0
@@ -54,8 +60,10 @@ def cmd_bank(args) -> int:
 
 def cmd_variants(args) -> int:
     from . import generate
-    fig, = generate.variants(Path(args.out), args.build, measured=args.char,
-                             layout=not args.no_layout)
+    char = False if args.char is None else (args.char or True)   # --char alone: all
+    fig, = generate.variants(Path(args.out), args.build, measured=char,
+                             layout=not args.no_layout, signoff=args.signoff or [],
+                             report=Path(args.report) if args.report else None)
     print(f"largest file: {fig.detail['largest']} {fig.value:.1f} KB "
           f"({fig.detail['files']} files, {fig.detail['variants']} variants)")
     return 0
@@ -100,6 +108,9 @@ def build_parser() -> argparse.ArgumentParser:
     s.add_argument("--json", action="store_true", help="machine-readable output")
     s.add_argument("--require", nargs="*", metavar="ROW",
                    help="exit 1 unless these rows pass (for CI)")
+    s.add_argument("--variant", metavar="WxB", default=None,
+                   help="one variant's table, e.g. 64x32 or 64x32-nostagger (default: every "
+                        "measured variant, worst figure per row)")
     s.set_defaults(fn=cmd_spec)
 
     b = sub.add_parser("bench", help="run the bitcell characterization benches")
@@ -147,8 +158,13 @@ def build_parser() -> argparse.ArgumentParser:
 
     v = sub.add_parser("variants", help="generate the variant family, record the largest file")
     v.add_argument("--out", required=True, help="destination folder")
-    v.add_argument("--char", action="store_true",
-                   help="characterize every variant too (hours); default: views without timing")
+    v.add_argument("--char", nargs="*", metavar="WxB", default=None,
+                   help="characterize these variants too (e.g. 8x8 64x32; no name: all, hours); "
+                        "default: views without timing")
+    v.add_argument("--signoff", nargs="*", metavar="WxB", default=None,
+                   help="DRC and LVS of these variants (e.g. 8x8 64x32-nostagger)")
+    v.add_argument("--report", default=None,
+                   help="rewrite this report from every variant recorded (reports/variants.md)")
     v.add_argument("--no-layout", action="store_true", help="skip GDS and LEF")
     v.set_defaults(fn=cmd_variants)
 

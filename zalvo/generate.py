@@ -9,15 +9,21 @@ from __future__ import annotations
 
 import hashlib
 import json
+import multiprocessing
+import os
+import signal
 import sys
+import time
 from pathlib import Path
 
 from .benches import timing
 from .cells import bank as bank_netlist
 from .corners import CI_CORNERS
-from .description import Bank, Periphery
+from . import ngspice, results, variant
+from .description import Bank, DescriptionError
 from .ngspice import BUILD
 from .output import check_out, scratch
+from .results import Figure
 from .views import datasheet, liberty, verilog
 
 LIBERTY_CORNERS = CI_CORNERS   # tt 3.3 V 27 C, ss 2.0 V 125 C, ff 3.6 V -40 C, ff 3.6 V 125 C
@@ -30,7 +36,7 @@ def fingerprint(bank: Bank) -> str:
 def characterization(bank: Bank, build: Path, netlist: Path | None = None,
                      view: str = "schematic") -> dict:
     """Cached characterization of `bank` at the Liberty corners."""
-    path = build / "char" / f"{bank.name}.json"
+    path = build / "char" / f"{variant.prefix(bank)}.json"
     key = fingerprint(bank) + ("" if netlist is None else f":{view}")
     if path.exists():
         data = json.loads(path.read_text())
@@ -43,11 +49,32 @@ def characterization(bank: Bank, build: Path, netlist: Path | None = None,
     return corners
 
 
+def save_bank_leakage(bank: Bank, char: dict, build: Path) -> None:
+    """The variant's standby leakage per bit (whole bank idle, schematic) as spec figures."""
+    results.save(f"{variant.prefix(bank)}_leakage",
+                 [Figure("bank_leakage", name, ch["leakage_per_bit_pa"], "schematic",
+                         detail=dict(leakage_uw=ch["leakage_uw"], source="characterization"))
+                  for name, ch in char.items()], build)
+
+
+def spec_table(bank: Bank, build: Path) -> str:
+    """The variant's own specification table, as `zalvo spec --variant` prints it."""
+    from . import spec
+    return spec.report(spec.evaluate(spec.load_table(), variant.load(build, variant.tag(bank))))
+
+
 def generate(bank: Bank, out: Path, build: Path | None = None, measured: bool = True,
              layout: bool = True) -> list[Path]:
     """Every view of `bank` into `out`. With the layout, clock-to-DOUT is measured on the trimmed
     extracted bank (benches/run_bank.py); without it, on the schematic."""
+    return _generate(bank, out, build, measured, layout)[0]
+
+
+def _generate(bank: Bank, out: Path, build: Path | None, measured: bool,
+              layout: bool) -> tuple[list[Path], dict | None, dict | None]:
+    """generate(), also returning the layout facts and the characterization."""
     build = build or BUILD
+    char = None
     with scratch(out) as tmp:
         (tmp / f"{bank.name}.sp").write_text(bank_netlist.netlist(bank, "ngspice"))
         (tmp / f"{bank.name}.cdl").write_text(bank_netlist.netlist(bank, "lvs"))
@@ -58,14 +85,14 @@ def generate(bank: Bank, out: Path, build: Path | None = None, measured: bool = 
             from .views import lef
             info = bank_layout.write_gds(bank, tmp / f"{bank.name}.gds.gz")
             lef.write(bank, tmp / f"{bank.name}.lef", info)
-            if measured:
-                render_bank(tmp / f"{bank.name}_layout.png", bank)
+            render_bank(tmp / f"{bank.name}_layout.png", bank, gds=tmp / f"{bank.name}.gds.gz")
         if measured:
             netlist, view = None, "schematic"
             if layout:
                 from .benches.run_bank import extracted_netlist
                 netlist, view = extracted_netlist(bank, build, trimmed=True), "extracted"
             char = characterization(bank, build, netlist, view)
+            save_bank_leakage(bank, char, build)
             if info:
                 for ch in char.values():
                     ch["area_um2"] = round(info["area"], 2)
@@ -77,8 +104,9 @@ def generate(bank: Bank, out: Path, build: Path | None = None, measured: bool = 
             for name, ch in char.items():
                 liberty.write(bank, name, ch, tmp)
             datasheet.write(bank, char, tmp, info=info, build=build,
-                            picture=f"{bank.name}_layout.png" if layout else None)
-    return sorted(check_out(out).iterdir())
+                            picture=f"{bank.name}_layout.png" if layout else None,
+                            spec_table=spec_table(bank, build), variant=variant.tag(bank))
+    return sorted(check_out(out).iterdir()), info, char
 
 
 FAMILY_WORDS = (8, 16, 32, 64)
@@ -87,33 +115,103 @@ FAMILY_BITS = (8, 16, 32)
 
 def family() -> list[Bank]:
     """The variant family of the brief: 8-64 words, 8-32 bits, stagger on and off."""
-    return [Bank(words=w, bits=b, stagger=s,
-                 periphery=Periphery(write_groups=min(Periphery().write_groups, b)))
-            for w in FAMILY_WORDS for b in FAMILY_BITS for s in (True, False)]
+    return [variant.bank_of(w, b, s) for w in FAMILY_WORDS for b in FAMILY_BITS
+            for s in (True, False)]
 
 
-def variants(out: Path, build: Path | None = None, measured: bool = False,
-             layout: bool = True) -> list:
-    """Generate every variant and record the largest file (spec row file_size)."""
-    from .results import Figure, save
+def variants(out: Path, build: Path | None = None, measured: bool | list[str] = False,
+             layout: bool = True, signoff: list[str] = (), report: Path | None = None) -> list:
+    """Generate every variant (files-size row per variant and over the family); sign off (DRC,
+    LVS) the variants named in `signoff` and characterize those in `measured` (True: all).
+    Each variant's record (area, sign-off, timing, files) goes to build/variants/<tag>.json and
+    `report` (reports/variants.md) is rewritten from every record there."""
+    from . import variants_report
+    build = build or BUILD
+    tags = [variant.tag(b) for b in family()]
+    for name in list(signoff) + (measured if isinstance(measured, list) else []):
+        if variant.tag(variant.parse(name)) not in tags:
+            raise DescriptionError(f"variant {name} is not in the family ({tags[0]} .. {tags[-1]})")
+    sign = {variant.tag(variant.parse(n)) for n in signoff}
+    char = set(tags) if measured is True else {variant.tag(variant.parse(n)) for n in measured or ()}
+    jobs = [(bank, out, build, variant.tag(bank) in char, layout, variant.tag(bank) in sign)
+            for bank in family()]
     sizes = {}
-    for bank in family():
-        tag = f"{bank.name}_{'stagger' if bank.stagger else 'flat'}"
-        print(f"  {tag}", file=sys.stderr, flush=True)
-        for f in generate(bank, out / tag, build, measured=measured, layout=layout):
-            sizes[f"{tag}/{f.name}"] = f.stat().st_size / 1024
+    # views and sign-off of different variants in parallel; characterization runs its own decks
+    # in parallel, so variants are then done one at a time
+    n = 1 if char else min(ngspice.jobs(), len(jobs))
+    with multiprocessing.get_context("fork").Pool(n, initializer=_worker_init) as pool:
+        done = map(_one_variant, jobs) if n == 1 else pool.imap_unordered(_one_variant, jobs)
+        for k, (tag, mine, rec) in enumerate(done, 1):
+            sizes.update({f"{tag}/{name}": s for name, s in mine.items()})
+            so = f", DRC {rec['drc']} ({rec['drc_s']:.0f} s), LVS {rec['lvs']} " \
+                 f"({rec['lvs_s']:.0f} s)" if "drc" in rec and tag in sign else ""
+            print(f"[{k}/{len(jobs)}] {tag}: {len(mine)} files, largest {rec['largest_kb']} KB"
+                  f"{so} ({rec['generate_s']:.0f} s)", file=sys.stderr, flush=True)
     worst = max(sizes, key=sizes.get)
     fig = Figure("file_size", "variants", sizes[worst], "generated",
                  detail=dict(largest=worst, files=len(sizes), variants=len(family()),
                              kinds=sorted({k.rsplit(".", 1)[-1] for k in sizes}),
-                             characterized=measured))
-    save("variants", [fig], build)
+                             characterized=sorted(char)))
+    results.save("variants", [fig], build)
+    if report:
+        variants_report.write(report, build)
     return [fig]
 
 
+_BUSY = False     # a worker process is inside _one_variant
+
+
+def _worker_init() -> None:
+    # Ctrl-C reaches the whole process group: the parent alone handles it and stops the workers
+    # (SIGTERM), each removing its scratch folder if busy, quietly if idle
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, _worker_term)
+
+
+def _worker_term(signum, frame):
+    if _BUSY:
+        raise KeyboardInterrupt
+    os._exit(143)
+
+
+def _one_variant(job) -> tuple[str, dict, dict]:
+    """Views (and characterization, sign-off when asked) of one variant, its record saved."""
+    global _BUSY
+    _BUSY = True
+    try:
+        return _variant(*job)
+    except KeyboardInterrupt:
+        if multiprocessing.parent_process() is None:
+            raise
+        os._exit(143)          # a worker: its scratch folder is gone, no traceback
+    finally:
+        _BUSY = False
+
+
+def _variant(bank: Bank, out: Path, build: Path, measured: bool, layout: bool,
+             sign: bool) -> tuple[str, dict, dict]:
+    from . import variants_report
+    tag = variant.tag(bank)
+    t0 = time.monotonic()
+    files, info, _ = _generate(bank, out / tag, build, measured, layout)
+    mine = {f.name: f.stat().st_size / 1024 for f in files}
+    big = max(mine, key=mine.get)
+    results.save(f"{variant.prefix(bank)}_files",
+                 [Figure("file_size", "variants", mine[big], "generated",
+                         detail=dict(largest=big, files=len(mine)))], build)
+    rec = variants_report.record(bank, info, mine, time.monotonic() - t0, build)
+    if sign:
+        if not layout:
+            raise DescriptionError(f"{tag}: sign-off needs the layout (drop --no-layout)")
+        rec.update(variants_report.signoff(bank, build / "variants" / tag,
+                                           out / tag / f"{bank.name}.gds.gz",
+                                           out / tag / f"{bank.name}.cdl"))
+    variants_report.save(rec, build)
+    return tag, mine, rec
+
+
 def main(args) -> int:
-    per = Periphery(write_groups=min(Periphery().write_groups, args.bits))
-    bank = Bank(words=args.words, bits=args.bits, stagger=args.stagger, periphery=per)
+    bank = variant.bank_of(args.words, args.bits, args.stagger)
     files = generate(bank, Path(args.out), args.build, measured=not args.no_char,
                      layout=not args.no_layout)
     for f in files:

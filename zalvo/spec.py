@@ -97,6 +97,8 @@ def evaluate(rows: list[Row], figures: list[Figure]) -> list[Status]:
             w = worst_fn(cand, key=lambda f: f.value)
             st.value, st.view = w.value, w.view
             st.corner = w.corner + (" MC mean-3s" if w.kind == "mc" else "")
+            if w.detail.get("variant"):      # a size-dependent figure: which variant sets it
+                st.corner += f" {w.detail['variant']}"
             if len(cand) > 1 and all(f.value == w.value for f in cand):
                 st.corner = f"all {len({f.corner for f in cand})} corners alike"
         out.append(st)

@@ -12,7 +12,7 @@ import sys
 import time
 from pathlib import Path
 
-from .. import results
+from .. import results, variant
 from ..corners import CI_CORNERS, parse
 from ..description import Bank, Periphery
 from ..ngspice import BUILD, SimulationError
@@ -67,7 +67,7 @@ def main(args) -> int:
         figs = [results.Figure("bank_leakage", name, v["leakage_per_bit_pa"], "schematic",
                                detail=v) for name, v in
                 timing.leakage(bank, corners, build).items()]
-        results.save(f"{bank.name}_leakage", figs, build)
+        results.save(f"{variant.prefix(bank)}_leakage", figs, build)
         for f in figs:
             print(f"{bank.name} {f.corner}: {f.detail['leakage_uw']:.4g} uW idle, "
                   f"{f.value:.1f} pA per bit (schematic)")
@@ -89,7 +89,8 @@ def main(args) -> int:
     for f in figs:
         f.detail["trimmed"] = view == "extracted" and not args.no_trim
         f.detail["fault"] = args.fault
-    results.save(f"{bank.name}_march_{view}{'_fault' if args.fault else ''}", figs, build)
+    results.save(f"{variant.prefix(bank)}_march_{view}{'_fault' if args.fault else ''}", figs,
+                 build)
     bad = 0
     for c, errs in fails:
         acc = next(f for f in figs if f.row == "access_time" and f.corner == c)

@@ -16,7 +16,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import results
+from .. import results, variant
 from ..cells import bank as bank_netlist
 from ..corners import Corner
 from ..description import Bank
@@ -179,7 +179,7 @@ def clk_to_dout(bank: Bank, corners: list[Corner], build: Path, netlist: Path | 
                 view: str = "schematic") -> dict:
     figs, fails = march_bench(bank, corners, netlist_path=netlist, view=view, tag=bank.name,
                               build=build)
-    results.save(f"{bank.name}_march_{view}", figs, build)   # the march is a spec figure too
+    results.save(f"{variant.prefix(bank)}_march_{view}", figs, build)   # a spec figure too
     out = {}
     for c in corners:
         acc = next(f for f in figs if f.row == "access_time" and f.corner == c.name)

@@ -16,9 +16,11 @@ def _cell_figures(build: Path | None) -> dict:
 
 
 def write(bank: Bank, char: dict, out_dir: Path, info: dict | None = None,
-          picture: str | None = None, build: Path | None = None) -> Path:
+          picture: str | None = None, build: Path | None = None, spec_table: str | None = None,
+          variant: str | None = None) -> Path:
     """`info`: what zalvo.layout.bank.write_gds returned (size and blocks); `build`: where the
-    cell benches left their results, for the bank-beside-cell table."""
+    cell benches left their results, for the bank-beside-cell table; `spec_table`: the variant's
+    own `zalvo spec --variant` table."""
     c = bank.cell
     lines = [f"# {bank.name} datasheet", "",
              f"Zalvo 8T SRAM bank: {bank.words} words x {bank.bits} bits, synchronous, "
@@ -77,6 +79,11 @@ def write(bank: Bank, char: dict, out_dir: Path, info: dict | None = None,
             lines.append(f"| {k} | {w:.2f} x {h:.2f} | {w * h:.1f} |")
         lines.append(f"| **macro** | {info['width_um']:.2f} x {info['height_um']:.2f} | "
                      f"{info['area']:.1f} |")
+    if spec_table:
+        lines += ["", "## Specification of this variant", "",
+                  f"`zalvo spec --variant {variant}` when these views were generated: the cell's "
+                  "rows from the cell benches, the size-dependent rows from this variant's own "
+                  "runs (\"not measured\" where none was made).", "", "```", spec_table, "```"]
     if picture:
         lines += ["", "## Layout", "", f"![layout]({picture})"]
     path = out_dir / f"{bank.name}_datasheet.md"

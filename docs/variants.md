@@ -1,0 +1,52 @@
+# The variant family: what changes with size
+
+The family (8-64 words, 8-32 bits, write-driver stagger on/off) is one description
+(`zalvo/description.py`, `zalvo/generate.py: family()`); only the array and the lines that cross it
+grow. The rows that depend on size are measured per variant (`zalvo spec --variant 64x32`); this
+note estimates the worst of them by hand before simulating it.
+
+## Access time of 64x32 at SS 2.0 V 125 C, by hand (written before the first 64x32 run)
+
+The read path is: CLK -> access pulse -> read enable -> row decoder and driver -> RWL; RWL opens
+the read stacks of 32 cells; the selected cell pulls RBL down through its read stack; the single
+sense inverter flips SOUT; the DOUT latch (transparent while SAE is high) and the output driver
+pass it to DOUT. SAE is set by a fixed delay line after the read enable
+(`periphery.sae_stages`), so it does not follow the word count.
+
+Numbers (extracted cell and bank, Magic, `make bank-pex BANK_ARGS="--words 64 --bits 32"`):
+
+- RBL per cell: 2.5 fF of wiring and coupling (cell extraction, `column.rbl_cap_per_cell_ff`;
+  in the bank extraction 1.33 fF stays in the cell subcircuit, the rest is neighbour coupling),
+  plus the read-access drain junction, 0.102 um^2 x 0.86 fF/um^2 + 1.28 um x 0.025 fF/um = 0.12 fF:
+  2.6 fF per cell.
+- RBL of one column outside the cells: 8.1 fF of top-level wiring (RBL0 of the 64x32 extraction),
+  the precharge drain (p 1.0/0.5, about 0.5 fF) and the sense inverter gate (0.66 um^2 of gate at
+  4.6 fF/um^2, 3 fF).
+- RBL total: 64 x 2.6 + 8 + 3.5 = 178 fF for 64 words; 16 x 2.6 + 5 + 3.5 = 50 fF for 16 words.
+- Read-stack current at SS 2.0 V 125 C: about 11 uA (access 0.3/1.2 at 17.9 uA in series with the
+  buffer 0.3/0.6 at 34.9 uA, docs/limits.md section 3).
+- Sense inverter trip point: about VDD/2, so RBL must fall by 1.0 V.
+
+RBL fall to the sense trip: 178 fF x 1.0 V / 11 uA = 16 ns at 64 words (4.5 ns at 16 words).
+
+The rest from the 16x16 extracted bank (`macros/zalvo_sram_16x16/characterization.json`,
+SS 2.0 V 125 C): access 19.7 ns, clock to SAE 11.8 ns (schematic), read swing at SAE 2.05 V: there
+RBL has finished before SAE and the access is set by SAE plus the latch and output driver (7.9 ns).
+The RWL of the 16x16 rises about 8 FO4 = 4.2 ns after CLK (docs/limits.md section 4), say 5.5 ns
+extracted; the 32-cell RWL of the 64x32 adds about 0.5 ns (32 read-access gates of 1.7 fF each and
+twice the wire on the same driver).
+
+64x32: SOUT flips at 6 + 16 + 0.5 = 22.5 ns, long after SAE (about 12 ns), so the access is set by
+the bitline, not by SAE: DOUT at 22.5 ns + latch D->Q and output driver into 50 fF (2-4 ns)
+= **about 26 ns (24-28 ns)**. That misses 20 ns by about 30 %. The read still returns the right
+data, since the DOUT latch stays transparent until the pulse ends (31.7 ns pulse, SAE falls about
+36 ns after CLK), with 8-12 ns to spare. At SAE RBL has fallen (12 - 6) ns x 11 uA / 178 fF = 0.37 V:
+the read-swing row (>= 100 mV at sense) holds, the access-time row does not.
+
+At FF 3.6 V -40 C the read stack carries roughly eight times the current and the access is a few
+ns; the march there is not at risk.
+
+What it takes to meet 20 ns at 64 words (the design, not the limit): the bitline time must come
+down by 7-8 ns, e.g. RBL split in two halves of 32 cells with a local sense (halves the 16 ns), or a
+wider read buffer. Sense timing that tracks the word count (a replica column) fixes when the
+latch closes, not how fast RBL falls. The sense timing belongs to issue 11.
