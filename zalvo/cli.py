@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import signal
 import sys
 from pathlib import Path
 
@@ -9,6 +10,7 @@ from .corners import CI_CORNERS, UnknownCorner, grid, parse
 from .description import DescriptionError
 from .kit import KitMissing
 from .ngspice import SimulationError
+from .output import OutputError
 
 
 def _corners(text: str):
@@ -20,9 +22,15 @@ def _corners(text: str):
 
 
 def cmd_spec(args) -> int:
-    from . import results, spec
-    statuses = spec.evaluate(spec.load_table(), results.load(args.build))
-    print(spec.as_json(statuses) if args.json else spec.report(statuses))
+    from . import spec, variant
+    statuses = spec.evaluate(spec.load_table(), variant.load(args.build, args.variant))
+    if args.json:
+        print(spec.as_json(statuses))
+    else:
+        if args.variant:
+            print(f"specification of variant {variant.tag(variant.parse(args.variant))}: cell "
+                  f"rows from the cell benches, {', '.join(variant.SIZE_ROWS)} from this variant")
+        print(spec.report(statuses))
     if args.require:
         bad = [s.row.id for s in statuses if s.row.id in args.require and not s.passed]
         return 1 if bad else 0
@@ -52,8 +60,10 @@ def cmd_bank(args) -> int:
 
 def cmd_variants(args) -> int:
     from . import generate
-    fig, = generate.variants(Path(args.out), args.build, measured=args.char,
-                             layout=not args.no_layout)
+    char = False if args.char is None else (args.char or True)   # --char alone: all
+    fig, = generate.variants(Path(args.out), args.build, measured=char,
+                             layout=not args.no_layout, signoff=args.signoff or [],
+                             report=Path(args.report) if args.report else None)
     print(f"largest file: {fig.detail['largest']} {fig.value:.1f} KB "
           f"({fig.detail['files']} files, {fig.detail['variants']} variants)")
     return 0
@@ -98,6 +108,9 @@ def build_parser() -> argparse.ArgumentParser:
     s.add_argument("--json", action="store_true", help="machine-readable output")
     s.add_argument("--require", nargs="*", metavar="ROW",
                    help="exit 1 unless these rows pass (for CI)")
+    s.add_argument("--variant", metavar="WxB", default=None,
+                   help="one variant's table, e.g. 64x32 or 64x32-nostagger (default: every "
+                        "measured variant, worst figure per row)")
     s.set_defaults(fn=cmd_spec)
 
     b = sub.add_parser("bench", help="run the bitcell characterization benches")
@@ -145,8 +158,13 @@ def build_parser() -> argparse.ArgumentParser:
 
     v = sub.add_parser("variants", help="generate the variant family, record the largest file")
     v.add_argument("--out", required=True, help="destination folder")
-    v.add_argument("--char", action="store_true",
-                   help="characterize every variant too (hours); default: views without timing")
+    v.add_argument("--char", nargs="*", metavar="WxB", default=None,
+                   help="characterize these variants too (e.g. 8x8 64x32; no name: all, hours); "
+                        "default: views without timing")
+    v.add_argument("--signoff", nargs="*", metavar="WxB", default=None,
+                   help="DRC and LVS of these variants (e.g. 8x8 64x32-nostagger)")
+    v.add_argument("--report", default=None,
+                   help="rewrite this report from every variant recorded (reports/variants.md)")
     v.add_argument("--no-layout", action="store_true", help="skip GDS and LEF")
     v.set_defaults(fn=cmd_variants)
 
@@ -164,7 +182,17 @@ def build_parser() -> argparse.ArgumentParser:
     return p
 
 
+class Terminated(KeyboardInterrupt):
+    """SIGTERM, turned into the same unwinding as Ctrl-C: scratch folders are removed on the way."""
+
+
+def _on_sigterm(signum, frame):
+    signal.signal(signal.SIGTERM, signal.SIG_IGN)   # one unwinding, even if signalled again
+    raise Terminated()
+
+
 def main(argv: list[str] | None = None) -> int:
+    signal.signal(signal.SIGTERM, _on_sigterm)
     parser = build_parser()
     args, extra = parser.parse_known_args(argv)
     if args.cmd in DELEGATES:
@@ -173,9 +201,13 @@ def main(argv: list[str] | None = None) -> int:
         parser.error(f"unrecognized arguments: {' '.join(extra)}")
     try:
         return args.fn(args) or 0
-    except (DescriptionError, UnknownCorner, KitMissing, SimulationError) as e:
+    except (DescriptionError, UnknownCorner, KitMissing, SimulationError, OutputError) as e:
         print(f"zalvo: error: {e}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt as e:
+        what = "terminated" if isinstance(e, Terminated) else "interrupted"
+        print(f"zalvo: {what}; nothing half-written was left behind", file=sys.stderr)
+        return 143 if isinstance(e, Terminated) else 130
 
 
 if __name__ == "__main__":
