@@ -7,17 +7,25 @@ ZALVO  := $(VENV)/bin/zalvo
 BUILD  ?= build
 export ZALVO_BUILD := $(BUILD)
 
-.PHONY: all cell setup test variants bench bench-extracted corners mc500 report spec hand clean
+.PHONY: all cell setup test variants variants-views bench bench-extracted corners mc500 report spec hand clean
 
 # The main job: the cell (benches, layout sign-off, extracted benches), then the 16x16 bank
 # (DRC, LVS, extraction, march and characterization on the extracted bank, every view).
-all: cell bank variants
+all: cell bank variants-views
 	$(ZALVO) spec
 
 # Every size of the family (8-64 words, 8-32 bits, stagger on/off) without timing views: the
 # file-size row.
-variants: setup
+variants-views: setup
 	$(ZALVO) variants --out $(BUILD)/variants
+
+# The whole family signed off (DRC, LVS) and characterized on each variant's own extracted,
+# trimmed bank at the four Liberty corners (hours: VARIANTS_CHAR="8x8 64x32" limits it), then
+# reports/variants.md from every variant recorded in $(BUILD).
+VARIANTS_CHAR ?=
+variants: setup
+	$(ZALVO) variants --out $(BUILD)/variants --signoff --char $(VARIANTS_CHAR) \
+	    --report reports/variants.md
 
 cell: bench glitch-ci signoff bench-extracted layout-picture report
 

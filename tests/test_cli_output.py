@@ -25,7 +25,9 @@ def test_interrupted_generate_leaves_nothing(zalvo_cmd, tmp_path, sig, rc):
     out = tmp_path / "macro"
     p = subprocess.Popen(zalvo_cmd + ["--build", str(tmp_path / "b"), "generate", "--words", "64",
                                       "--bits", "32", "--no-char", "--out", str(out)],
-                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                         # a run started in the background inherits SIGINT ignored: as from a terminal
+                         preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     t0 = time.monotonic()
     while not list(tmp_path.glob(".macro.*")):        # the scratch folder exists: views underway
         assert p.poll() is None and time.monotonic() - t0 < 60, "generate ended too early"

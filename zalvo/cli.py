@@ -60,9 +60,12 @@ def cmd_bank(args) -> int:
 
 def cmd_variants(args) -> int:
     from . import generate
-    char = False if args.char is None else (args.char or True)   # --char alone: all
+    from . import variant as v
+    every = [v.tag(b) for b in generate.family()]
+    char = False if args.char is None else (args.char or True)   # the option alone: all
+    sign = [] if args.signoff is None else (args.signoff or every)
     fig, = generate.variants(Path(args.out), args.build, measured=char,
-                             layout=not args.no_layout, signoff=args.signoff or [],
+                             layout=not args.no_layout, signoff=sign,
                              report=Path(args.report) if args.report else None)
     print(f"largest file: {fig.detail['largest']} {fig.value:.1f} KB "
           f"({fig.detail['files']} files, {fig.detail['variants']} variants)")
@@ -162,7 +165,7 @@ def build_parser() -> argparse.ArgumentParser:
                    help="characterize these variants too (e.g. 8x8 64x32; no name: all, hours); "
                         "default: views without timing")
     v.add_argument("--signoff", nargs="*", metavar="WxB", default=None,
-                   help="DRC and LVS of these variants (e.g. 8x8 64x32-nostagger)")
+                   help="DRC and LVS of these variants (e.g. 8x8 64x32-nostagger; no name: all)")
     v.add_argument("--report", default=None,
                    help="rewrite this report from every variant recorded (reports/variants.md)")
     v.add_argument("--no-layout", action="store_true", help="skip GDS and LEF")

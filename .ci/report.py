@@ -1,0 +1,59 @@
+"""CI report: the 16x16 and 64x32 specification tables from the figures the tests measured, and
+the table of time per stage (and per test module, from pytest's junit record).
+
+    python .ci/report.py build/ci            # spec tables
+    python .ci/report.py build/ci --stages   # time table
+"""
+import json
+import shutil
+import subprocess
+import sys
+import xml.etree.ElementTree as ET
+from collections import defaultdict
+from pathlib import Path
+
+VARIANTS = ("16x16", "64x32")
+# build folders of planted-fault and repeatability runs: their figures are meant to fail or are
+# not the design's
+NOT_DESIGN = ("fault", "mc_seed")
+
+
+def spec_tables(ci: Path) -> None:
+    merged = ci / "spec"
+    shutil.rmtree(merged, ignore_errors=True)
+    (merged / "results").mkdir(parents=True)
+    for res in sorted((ci / "pytest").rglob("results")):
+        if res.is_dir() and not any(k in str(res) for k in NOT_DESIGN):
+            for f in res.glob("*.json"):
+                shutil.copy(f, merged / "results" / f.name)
+    zalvo = Path(sys.executable).with_name("zalvo")
+    for v in VARIANTS:
+        print(f"\n== zalvo spec --variant {v} (figures measured by this CI run) ==", flush=True)
+        subprocess.run([str(zalvo), "--build", str(merged), "spec", "--variant", v])
+        rows = json.loads(subprocess.run(
+            [str(zalvo), "--build", str(merged), "spec", "--variant", v, "--json"],
+            capture_output=True, text=True).stdout or "[]")
+        bad = [f"{r['id']} ({r['verdict']})" for r in rows if not r["passed"]]
+        print(f"figures not yet met, {v}: {', '.join(bad) if bad else 'none'}")
+
+
+def stages(ci: Path) -> None:
+    rows = [ln.split("\t") for ln in (ci / "stages.tsv").read_text().splitlines()]
+    mods = defaultdict(float)
+    junit = ci / "junit.xml"
+    if junit.exists():
+        for case in ET.parse(junit).getroot().iter("testcase"):
+            mods[case.get("classname", "?").split(".")[-1]] += float(case.get("time", 0))
+    print("\n== time per stage ==")
+    print(f"{'stage':34} {'seconds':>8}  status")
+    for name, sec, rc in rows:
+        print(f"{name:34} {int(sec):8d}  {'ok' if rc == '0' else 'FAILED (' + rc + ')'}")
+        if name == "test":
+            for m, s in sorted(mods.items(), key=lambda kv: -kv[1]):
+                print(f"  {m:32} {s:8.0f}")
+    print(f"{'total':34} {sum(int(r[1]) for r in rows):8d}")
+
+
+if __name__ == "__main__":
+    ci = Path(sys.argv[1])
+    stages(ci) if "--stages" in sys.argv else spec_tables(ci)

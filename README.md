@@ -25,7 +25,9 @@ a characterization whose clock-to-DOUT march runs on the extracted bank at the f
 (the march corners SS 2.0 V 125 C and FF 3.6 V -40 C among them). It ends with `zalvo spec`.
 Everything it builds goes to `build/` (ignored by git). It takes about an hour on 8 cores.
 
-`make test` runs pytest; CI (`.ci/run`) calls it. It includes the cell benches at the CI corners, the
+`make test` runs pytest; CI (`.ci/run`) calls it, then prints `zalvo spec --variant 16x16` and
+`--variant 64x32` from the figures the tests measured (their failing rows are the figures not yet
+met) and a table of time per stage and per test module; it exits with the tests' verdict. It includes the cell benches at the CI corners, the
 planted faults, the bank's DRC and LVS, and the march on the extracted 16x16 bank at both corners
 with the planted weak read buffer (24 minutes on two cores, measured with `taskset -c 0,1`).
 
@@ -57,16 +59,21 @@ extraction is C only (Magic, coupling included); the bitcell alone is extracted 
 ## Commands
 
 ```
-zalvo spec [--json]                      # each row: figure, corner, limit in force, the brief's figure
+zalvo spec [--json] [--variant 64x32]    # each row: figure, corner, limit in force, the brief's figure;
+                                         # --variant: that size's own table (size rows from its own runs)
 zalvo bench [snm wtrip read ...] [--corners ci|grid|NAMES] [--view extracted] [--mc N]
 zalvo generate --words 16 --bits 16 --out DIR [--no-stagger] [--no-char] [--no-layout]
 zalvo bank march [--view extracted] [--corners ...] [--fault read-buffer-weak]   # bank march, access time
 zalvo bank leakage                       # idle leakage of the whole bank per corner
-zalvo variants --out DIR                 # the 8-64 x 8-32 family, largest file recorded
+zalvo variants --out DIR [--signoff [WxB ...]] [--char [WxB ...]] [--report reports/variants.md]
+                                         # the 8-64 x 8-32 family: views and file sizes; DRC/LVS and
+                                         # characterization of the variants named (alone: all)
 zalvo glitch | drc | lvs | pex | faults | layout   # see --help of each
 zalvo hand                               # supply-bounce hand analysis
 make corners | mc500 | glitch            # full PVT grid, 500-sample MC, glitch curves on the grid
 make bank-drc | bank-lvs | bank-pex | bank-march | macro   # the bank's steps one by one
+make variants [VARIANTS_CHAR="8x8 64x32"]  # the family signed off and characterized (hours),
+                                         # reports/variants.md; `make variants-views`: views only
 ```
 
 Simulations run in parallel over the cores (`ZALVO_JOBS` sets how many); each deck and its log stay
