@@ -106,6 +106,13 @@ XSP SOUT RBL VDD VDD sg13_hv_pmos w=0.6u l=0.5u ng=1 m=1
 XSN SOUT RBL VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
 .ends zalvo_column16
 
+.subckt zalvo_slice16x4 WBL0 WBLB0 RBL0 SOUT0 WBL1 WBLB1 RBL1 SOUT1 WBL2 WBLB2 RBL2 SOUT2 WBL3 WBLB3 RBL3 SOUT3 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 PREB VDD VSS
+XCOL0 WBL0 WBLB0 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL0 PREB SOUT0 VDD VSS zalvo_column16
+XCOL1 WBL1 WBLB1 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL1 PREB SOUT1 VDD VSS zalvo_column16
+XCOL2 WBL2 WBLB2 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL2 PREB SOUT2 VDD VSS zalvo_column16
+XCOL3 WBL3 WBLB3 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL3 PREB SOUT3 VDD VSS zalvo_column16
+.ends zalvo_slice16x4
+
 .subckt zalvo_ctrl CLK CE WE CKI CKB PREB ENR ENW SAE SAEB WEN0 WEN1 WEN2 WEN3 VDD VSS
 * clock lines to every input latch: transparent while CLK is low (G = CKB, GB = CKI)
 XC1 CLK CK1 VDD VSS zalvo_inv
@@ -268,36 +275,24 @@ XOD SQ DOUT VDD VSS zalvo_outdrv
 .subckt zalvo_sram_16x16 CLK CE WE ADDR[3] ADDR[2] ADDR[1] ADDR[0] DIN[15] DIN[14] DIN[13] DIN[12] DIN[11] DIN[10] DIN[9] DIN[8] DIN[7] DIN[6] DIN[5] DIN[4] DIN[3] DIN[2] DIN[1] DIN[0] DOUT[15] DOUT[14] DOUT[13] DOUT[12] DOUT[11] DOUT[10] DOUT[9] DOUT[8] DOUT[7] DOUT[6] DOUT[5] DOUT[4] DOUT[3] DOUT[2] DOUT[1] DOUT[0] VDD VSS
 XCTRL CLK CE WE CKI CKB PREB ENR ENW SAE SAEB WEN0 WEN1 WEN2 WEN3 VDD VSS zalvo_ctrl
 XDEC ADDR[0] ADDR[1] ADDR[2] ADDR[3] CKI CKB ENR ENW R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 VDD VSS zalvo_decoder
-XCOL0 WBL0 WBLB0 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL0 PREB SOUT0 VDD VSS zalvo_column16
+XSL0 WBL0 WBLB0 RBL0 SOUT0 WBL1 WBLB1 RBL1 SOUT1 WBL2 WBLB2 RBL2 SOUT2 WBL3 WBLB3 RBL3 SOUT3 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 PREB VDD VSS zalvo_slice16x4
+XSL1 WBL4 WBLB4 RBL4 SOUT4 WBL5 WBLB5 RBL5 SOUT5 WBL6 WBLB6 RBL6 SOUT6 WBL7 WBLB7 RBL7 SOUT7 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 PREB VDD VSS zalvo_slice16x4
+XSL2 WBL8 WBLB8 RBL8 SOUT8 WBL9 WBLB9 RBL9 SOUT9 WBL10 WBLB10 RBL10 SOUT10 WBL11 WBLB11 RBL11 SOUT11 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 PREB VDD VSS zalvo_slice16x4
+XSL3 WBL12 WBLB12 RBL12 SOUT12 WBL13 WBLB13 RBL13 SOUT13 WBL14 WBLB14 RBL14 SOUT14 WBL15 WBLB15 RBL15 SOUT15 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 PREB VDD VSS zalvo_slice16x4
 XIO0 DIN[0] WEN0 CKI CKB SAE SAEB SOUT0 WBL0 WBLB0 DOUT[0] VDD VSS zalvo_bitio
-XCOL1 WBL1 WBLB1 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL1 PREB SOUT1 VDD VSS zalvo_column16
 XIO1 DIN[1] WEN0 CKI CKB SAE SAEB SOUT1 WBL1 WBLB1 DOUT[1] VDD VSS zalvo_bitio
-XCOL2 WBL2 WBLB2 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL2 PREB SOUT2 VDD VSS zalvo_column16
 XIO2 DIN[2] WEN0 CKI CKB SAE SAEB SOUT2 WBL2 WBLB2 DOUT[2] VDD VSS zalvo_bitio
-XCOL3 WBL3 WBLB3 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL3 PREB SOUT3 VDD VSS zalvo_column16
 XIO3 DIN[3] WEN0 CKI CKB SAE SAEB SOUT3 WBL3 WBLB3 DOUT[3] VDD VSS zalvo_bitio
-XCOL4 WBL4 WBLB4 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL4 PREB SOUT4 VDD VSS zalvo_column16
 XIO4 DIN[4] WEN1 CKI CKB SAE SAEB SOUT4 WBL4 WBLB4 DOUT[4] VDD VSS zalvo_bitio
-XCOL5 WBL5 WBLB5 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL5 PREB SOUT5 VDD VSS zalvo_column16
 XIO5 DIN[5] WEN1 CKI CKB SAE SAEB SOUT5 WBL5 WBLB5 DOUT[5] VDD VSS zalvo_bitio
-XCOL6 WBL6 WBLB6 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL6 PREB SOUT6 VDD VSS zalvo_column16
 XIO6 DIN[6] WEN1 CKI CKB SAE SAEB SOUT6 WBL6 WBLB6 DOUT[6] VDD VSS zalvo_bitio
-XCOL7 WBL7 WBLB7 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL7 PREB SOUT7 VDD VSS zalvo_column16
 XIO7 DIN[7] WEN1 CKI CKB SAE SAEB SOUT7 WBL7 WBLB7 DOUT[7] VDD VSS zalvo_bitio
-XCOL8 WBL8 WBLB8 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL8 PREB SOUT8 VDD VSS zalvo_column16
 XIO8 DIN[8] WEN2 CKI CKB SAE SAEB SOUT8 WBL8 WBLB8 DOUT[8] VDD VSS zalvo_bitio
-XCOL9 WBL9 WBLB9 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL9 PREB SOUT9 VDD VSS zalvo_column16
 XIO9 DIN[9] WEN2 CKI CKB SAE SAEB SOUT9 WBL9 WBLB9 DOUT[9] VDD VSS zalvo_bitio
-XCOL10 WBL10 WBLB10 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL10 PREB SOUT10 VDD VSS zalvo_column16
 XIO10 DIN[10] WEN2 CKI CKB SAE SAEB SOUT10 WBL10 WBLB10 DOUT[10] VDD VSS zalvo_bitio
-XCOL11 WBL11 WBLB11 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL11 PREB SOUT11 VDD VSS zalvo_column16
 XIO11 DIN[11] WEN2 CKI CKB SAE SAEB SOUT11 WBL11 WBLB11 DOUT[11] VDD VSS zalvo_bitio
-XCOL12 WBL12 WBLB12 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL12 PREB SOUT12 VDD VSS zalvo_column16
 XIO12 DIN[12] WEN3 CKI CKB SAE SAEB SOUT12 WBL12 WBLB12 DOUT[12] VDD VSS zalvo_bitio
-XCOL13 WBL13 WBLB13 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL13 PREB SOUT13 VDD VSS zalvo_column16
 XIO13 DIN[13] WEN3 CKI CKB SAE SAEB SOUT13 WBL13 WBLB13 DOUT[13] VDD VSS zalvo_bitio
-XCOL14 WBL14 WBLB14 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL14 PREB SOUT14 VDD VSS zalvo_column16
 XIO14 DIN[14] WEN3 CKI CKB SAE SAEB SOUT14 WBL14 WBLB14 DOUT[14] VDD VSS zalvo_bitio
-XCOL15 WBL15 WBLB15 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL15 PREB SOUT15 VDD VSS zalvo_column16
 XIO15 DIN[15] WEN3 CKI CKB SAE SAEB SOUT15 WBL15 WBLB15 DOUT[15] VDD VSS zalvo_bitio
 .ends zalvo_sram_16x16

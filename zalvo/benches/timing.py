@@ -18,6 +18,7 @@ from pathlib import Path
 
 from .. import results, variant
 from ..cells import bank as bank_netlist
+from ..cells import column
 from ..corners import Corner
 from ..description import Bank
 from ..ngspice import BUILD, Deck, render, run_many
@@ -158,7 +159,8 @@ def _checkerboard(bank: Bank, vdd: float) -> list[tuple[str, float]]:
     for i in range(bank.bits):
         for r in range(bank.words):
             one = (r + i) % 2
-            out += [(f"xdut.xcol{i}.xc{r}.q", vdd * one), (f"xdut.xcol{i}.xc{r}.qb", vdd * (1 - one))]
+            cell = "xdut." + column.cell_path(i, r, bank.bits // bank.periphery.write_groups)
+            out += [(f"{cell}.q", vdd * one), (f"{cell}.qb", vdd * (1 - one))]
     return out
 
 

@@ -1,7 +1,8 @@
 """The bank: `zalvo_sram_<words>x<bits>` with ports CLK CE WE ADDR[n-1:0] DIN[bits-1:0]
 DOUT[bits-1:0] VDD VSS, assembled from the description.
 
-One column per bit; write-driver group g serves bits g*bits/G .. (g+1)*bits/G - 1.
+One column per bit; write-driver group g serves bits g*bits/G .. (g+1)*bits/G - 1, whose columns
+form slice g (netlist hierarchy, zalvo.cells.column).
 """
 from __future__ import annotations
 
@@ -28,12 +29,13 @@ def top(bank: Bank, array: bool = True) -> Subckt:
     dec.update({f"WWL{r}": f"W{r}" for r in range(w)})
     dec.update({f"RWL{r}": f"R{r}" for r in range(w)})
     L.append(x("DEC", decoder.NAME, *[dec.get(p, p) for p in decoder.ports(bank)]))
+    if array:     # one slice of columns per write-driver group
+        for s in range(b // per_group):
+            nets = {f"{p}{j}": f"{p}{s * per_group + j}" for j in range(per_group)
+                    for p in ("WBL", "WBLB", "RBL", "SOUT")}
+            L.append(x(f"SL{s}", column.slice_name(w, per_group),
+                       *[nets.get(p, p) for p in column.slice_ports(w, per_group)]))
     for i in range(b):
-        nets = {"WBL": f"WBL{i}", "WBLB": f"WBLB{i}", "RBL": f"RBL{i}", "SOUT": f"SOUT{i}"}
-        nets.update({f"W{r}": f"W{r}" for r in range(w)})
-        nets.update({f"R{r}": f"R{r}" for r in range(w)})
-        if array:
-            L.append(x(f"COL{i}", column.name(w), *[nets.get(p, p) for p in column.ports(w)]))
         io = {"DIN": f"DIN[{i}]", "DOUT": f"DOUT[{i}]", "WEN": f"WEN{i // per_group}",
               "SOUT": f"SOUT{i}" if array else "VSS", "WBL": f"WBL{i}", "WBLB": f"WBLB{i}"}
         L.append(x(f"IO{i}", write_driver.NAME, *[io.get(p, p) for p in write_driver.PORTS]))
@@ -43,7 +45,9 @@ def top(bank: Bank, array: bool = True) -> Subckt:
 def netlist(bank: Bank, form: str = "ngspice", array: bool = True) -> str:
     """The whole bank, every subcircuit once, leaves first."""
     cols = [bitcell.subckt(bank.cell, form),
-            column.subckt(bank.column, bank.cell, bank.periphery, form)] if array else []
+            column.subckt(bank.column, bank.cell, bank.periphery, form),
+            column.slice_subckt(bank.words, bank.bits // bank.periphery.write_groups)
+            ] if array else []
     subs = library.gates(bank, form) + cols + [
         control.subckt(bank), decoder.subckt(bank), write_driver.subckt(), top(bank, array)]
     head = [f"* {bank.name}: Zalvo 8T SRAM bank, {bank.words} words x {bank.bits} bits, "

@@ -1,7 +1,12 @@
-"""One bit column: `words` cells on a shared RBL and WBL/WBLB pair, RBL precharge and sense inverter.
+"""One bit column: `words` cells on a shared RBL and WBL/WBLB pair, RBL precharge and sense inverter;
+and the slice: the columns of one write-driver group side by side.
 
 The sense is a single-ended inverter on RBL (the read port swings RBL rail to rail given time);
 its output SOUT is the complement of the stored bit and feeds the output latch.
+
+The slice is netlist hierarchy only (the layout has no such cell; LVS flattens it): every column
+lists all 2 x words wordlines, so the bank lists them once per slice instead of once per column,
+which keeps the 64x32 netlist well under the 50 KB file limit.
 """
 from __future__ import annotations
 
@@ -35,3 +40,27 @@ def subckt(col: Column, cell: Bitcell, per: Periphery, form: str = "ngspice") ->
 def instance(inst: str, words: int, nets: dict[str, str], default: str = "0") -> str:
     """An instance line with the named ports connected as given and the rest to `default`."""
     return f"X{inst} " + " ".join(nets.get(p, default) for p in ports(words)) + f" {name(words)}"
+
+
+def slice_name(words: int, n: int) -> str:
+    return f"zalvo_slice{words}x{n}"
+
+
+def slice_ports(words: int, n: int) -> tuple[str, ...]:
+    per_col = [f"{p}{j}" for j in range(n) for p in ("WBL", "WBLB", "RBL", "SOUT")]
+    return (*per_col, *[f"W{r}" for r in range(words)], *[f"R{r}" for r in range(words)],
+            "PREB", "VDD", "VSS")
+
+
+def slice_subckt(words: int, n: int) -> Subckt:
+    lines = []
+    for j in range(n):
+        nets = {p: f"{p}{j}" for p in ("WBL", "WBLB", "RBL", "SOUT")}
+        lines.append(instance(f"COL{j}", words, nets | {p: p for p in ports(words) if p not in nets}))
+    return Subckt(slice_name(words, n), slice_ports(words, n), lines)
+
+
+def cell_path(bit: int, row: int, n: int) -> str:
+    """Hierarchical ngspice path of the cell of `row` in column `bit` inside the bank (slices of
+    n columns)."""
+    return f"xsl{bit // n}.xcol{bit % n}.xc{row}"

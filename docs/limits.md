@@ -149,8 +149,13 @@ every CI corner; confirmed.
 ## 11. Every file of every variant < 50 KB (confirmed)
 
 Views are written hierarchically: the column netlist holds one line per cell (64 x ~60 B = 4 KB at
-64 words), the bank instantiates columns (32 x ~500 B); GDS references the cell instead of copying
-it; Liberty uses scalar tables (about 3 KB per corner); LEF lists pins and obstructions only.
+64 words); every column lists all 2 x words wordlines, so the bank instantiates one slice of
+columns per write-driver group (4 slices of 8 columns at 32 bits) and lists the wordlines once per
+slice instead of once per column; GDS references the cell instead of copying it and is
+compressed; Liberty uses scalar tables (about 3 KB per corner); LEF lists pins and obstructions
+only; the layout picture is the widest rendering within 35 KB. Measured on all 24 variants
+(`zalvo variants`): largest file 38.2 KB, the 64x32 `.gds.gz` (24 % margin); the 64x32 `.sp`
+went from 43.4 KB to 34.0 KB with the slices (32 % margin), its picture from 46.6 KB to 28.6 KB.
 Confirmed.
 
 ## 12. 3.6 V operation: reliability argument and SOA reporting
