@@ -61,6 +61,13 @@ def cmd_bank(args) -> int:
 def cmd_variants(args) -> int:
     from . import generate
     from . import variant as v
+    if args.report_only:
+        from . import variants_report
+        print(variants_report.write(Path(args.report or "reports/variants.md"),
+                                    args.build or generate.BUILD))
+        return 0
+    if not args.out:
+        raise v.DescriptionError("zalvo variants needs --out DIR (or --report-only)")
     every = [v.tag(b) for b in generate.family()]
     char = False if args.char is None else (args.char or True)   # the option alone: all
     sign = [] if args.signoff is None else (args.signoff or every)
@@ -160,7 +167,7 @@ def build_parser() -> argparse.ArgumentParser:
     k.set_defaults(fn=cmd_bank)
 
     v = sub.add_parser("variants", help="generate the variant family, record the largest file")
-    v.add_argument("--out", required=True, help="destination folder")
+    v.add_argument("--out", default=None, help="destination folder")
     v.add_argument("--char", nargs="*", metavar="WxB", default=None,
                    help="characterize these variants too (e.g. 8x8 64x32; no name: all, hours); "
                         "default: views without timing")
@@ -168,6 +175,8 @@ def build_parser() -> argparse.ArgumentParser:
                    help="DRC and LVS of these variants (e.g. 8x8 64x32-nostagger; no name: all)")
     v.add_argument("--report", default=None,
                    help="rewrite this report from every variant recorded (reports/variants.md)")
+    v.add_argument("--report-only", action="store_true",
+                   help="only rewrite the report from the runs recorded in the build folder")
     v.add_argument("--no-layout", action="store_true", help="skip GDS and LEF")
     v.set_defaults(fn=cmd_variants)
 
