@@ -76,13 +76,20 @@ def _load(build: Path) -> dict[str, dict]:
 
 
 def measured(build: Path, tag: str) -> dict:
-    """The variant's size-dependent figures per row and corner (best view: extracted)."""
+    """The variant's size-dependent figures per row and corner: the extracted view where there is
+    one, and of several runs the worst (as `zalvo spec` takes it)."""
+    checks = {r.id: r.check for r in spec.load_table()}
     out: dict = {}
     for f in variant.load(build, tag):
-        if f.row in variant.SIZE_ROWS and not f.detail.get("fault"):
-            key = (f.row, f.corner)
-            if key not in out or f.view == "extracted":
-                out[key] = f
+        if f.row not in variant.SIZE_ROWS or f.detail.get("fault"):
+            continue
+        key = (f.row, f.corner)
+        old = out.get(key)
+        if old is None or (f.view == "extracted") > (old.view == "extracted"):
+            out[key] = f
+        elif (f.view == "extracted") == (old.view == "extracted") and f.value != old.value \
+                and spec.WORST[checks[f.row]]([f.value, old.value]) == f.value:
+            out[key] = f
     return out
 
 
