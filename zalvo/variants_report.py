@@ -16,6 +16,7 @@ from pathlib import Path
 from . import spec, variant
 from .corners import CI_CORNERS
 from .description import Bank
+from .results import Figure
 
 
 def cell_area_um2(bank: Bank) -> float:
@@ -75,12 +76,35 @@ def _load(build: Path) -> dict[str, dict]:
     return {p.stem: json.loads(p.read_text()) for p in sorted(d.glob("*.json"))} if d.is_dir() else {}
 
 
+MACROS = Path(__file__).resolve().parents[1] / "macros"
+
+
+def committed(bank: Bank) -> list[Figure]:
+    """Figures of the variant's committed characterization (macros/<bank>/), when it was made on
+    today's netlist of this variant."""
+    from .generate import fingerprint
+    path = MACROS / bank.name / "characterization.json"
+    if not path.exists():
+        return []
+    data = json.loads(path.read_text())
+    if data.get("fingerprint") != fingerprint(bank):
+        return []
+    src = dict(source=f"macros/{bank.name}/characterization.json")
+    out = []
+    for c, ch in data["corners"].items():
+        out += [Figure("access_time", c, ch["access_ns"], ch.get("view", "schematic"), detail=src),
+                Figure("read_swing", c, ch["read_swing_mv"], ch.get("view", "schematic"), detail=src),
+                Figure("bank_leakage", c, ch["leakage_per_bit_pa"], "schematic", detail=src)]
+    return out
+
+
 def measured(build: Path, tag: str) -> dict:
-    """The variant's size-dependent figures per row and corner: the extracted view where there is
-    one, and of several runs the worst (as `zalvo spec` takes it)."""
+    """The variant's size-dependent figures per row and corner (its runs in the build folder and
+    its committed characterization): the extracted view where there is one, and of several runs
+    the worst (as `zalvo spec` takes it)."""
     checks = {r.id: r.check for r in spec.load_table()}
     out: dict = {}
-    for f in variant.load(build, tag):
+    for f in variant.load(build, tag) + committed(variant.parse(tag)):
         if f.row not in variant.SIZE_ROWS or f.detail.get("fault"):
             continue
         key = (f.row, f.corner)
@@ -113,7 +137,9 @@ def write(path: Path, build: Path) -> Path:
         "netlist (circuits, device sizes, ports). Access: CLK to DOUT from the march on the "
         "variant's own extracted, trimmed bank (accessed words complete, the other cells by their "
         "extracted load), per Liberty corner; leakage: whole bank idle, per bit, schematic, "
-        "FF 3.6 V 125 C. \"not measured\" means no run has measured it for that variant yet. "
+        "FF 3.6 V 125 C. Figures come from the runs recorded in the build folder and, for a "
+        "variant with committed views (macros/), from its committed characterization when that was "
+        "made on today's netlist. \"not measured\" means no run has measured it for that variant yet. "
         "Failing rows: `zalvo spec --variant <name>` (rows not measured count as failing).", "",
         "| variant | area (um^2) | um^2/bit | array eff. | DRC (s) | LVS (s) | "
         + " | ".join(f"access {c} (ns)" for c in corners)
@@ -126,7 +152,7 @@ def write(path: Path, build: Path) -> Path:
         acc = [_ns(m.get(("access_time", c))) for c in corners]
         sw = [f.value for (row, _), f in m.items() if row == "read_swing"]
         lk = m.get(("bank_leakage", "ff_3.6V_125C"))
-        st = spec.evaluate(rows, variant.load(build, tag))
+        st = spec.evaluate(rows, variant.load(build, tag) + committed(bank))
         fails = [s.row.id for s in st if s.verdict == "fail"]
         unmeasured = [s.row.id for s in st if s.verdict == "not measured"
                       and s.row.id in variant.SIZE_ROWS]
