@@ -50,3 +50,21 @@ What it takes to meet 20 ns at 64 words (the design, not the limit): the bitline
 down by 7-8 ns, e.g. RBL split in two halves of 32 cells with a local sense (halves the 16 ns), or a
 wider read buffer. Sense timing that tracks the word count (a replica column) fixes when the
 latch closes, not how fast RBL falls. The sense timing belongs to issue 11.
+
+## Measured (extracted, trimmed banks; `zalvo bank march --view extracted`)
+
+Runs of this branch, Magic C extraction of each variant's own layout, unaccessed words trimmed to
+their extracted load, ngspice print step 50 ps (solver step up to 200 ps), DOUT load 50 fF.
+
+| variant | corner | march | access (ns) | margin to 20 ns | RBL swing at SAE (mV) | bank leakage (pA/bit, schematic) |
+|---|---|---|---|---|---|---|
+| 8x8 | SS 2.0 V 125 C | pass, 48 bit transitions timed | 17.78 | 11 % | 2121 | 61.7 |
+| 8x8 | TT 3.3 V 27 C | pass | 6.81 | 66 % | 3505 | 0.9 |
+| 8x8 | FF 3.6 V -40 C | pass | 4.69 | 77 % | 3839 | 6.4 |
+| 8x8 | FF 3.6 V 125 C | pass | 7.59 | 62 % | 3813 | 449.5 (limit 50: fails) |
+| 16x16 | SS 2.0 V 125 C | pass (committed characterization) | 19.73 | 1.3 % | 2055 | 29.7 |
+| 16x16 | FF 3.6 V 125 C | pass (committed characterization) | 8.35 | 58 % | 3697 | 201.5 (limit 50: fails) |
+
+The bank standby leakage per bit (whole bank idle, array and periphery) fails at FF 3.6 V 125 C
+for the small banks: the periphery's leakage is shared by fewer bits (8x8 449.5, 16x16 201.5
+pA/bit against 43 pA for the cell alone). The periphery device lengths belong to issue 11.
