@@ -1,7 +1,8 @@
 /* zalvo_sram_16x16: Zalvo 8T SRAM, 16 words x 16 bits, corner ss_2.0V_125C.
    Measured by zalvo benches (ngspice, kit PSP models): setup/hold and pins on the
-   schematic periphery, clock-to-DOUT by the march on the extracted netlist.
-   Input edges 0.2 ns, DOUT load 50.0 fF: scalar tables. */
+   schematic periphery, clock-to-DOUT and access energy on the extracted
+   netlist. Slews 20-80 %. Internal power: energy per access drawn from VDD,
+   DOUT load charge excluded. VDD here is the macro's own 2.0-3.6 V rail. */
 library (zalvo_sram_16x16_ss_2.0V_125C) {
   delay_model : table_lookup ;
   time_unit : "1ns" ;
@@ -13,6 +14,8 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
   nom_process : 1 ;
   nom_voltage : 2.0 ;
   nom_temperature : 125 ;
+  voltage_map (VDD, 2.0) ;
+  voltage_map (VSS, 0.0) ;
   operating_conditions (ss_2.0V_125C) {
     process : 1 ;
     voltage : 2.0 ;
@@ -27,7 +30,14 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
   slew_upper_threshold_pct_rise : 80 ;
   slew_lower_threshold_pct_fall : 20 ;
   slew_upper_threshold_pct_fall : 80 ;
-  default_max_transition : 5 ;
+  slew_derate_from_library : 1.0 ;
+  default_max_transition : 1.8000 ;
+  lu_table_template (zalvo_clk_slew_x_load) {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("0.1200, 0.6000, 1.8000") ;
+    index_2 ("0.0100, 0.0500, 0.1500") ;
+  }
   type (addr_bus) {
     base_type : array ;
     data_type : bit ;
@@ -45,7 +55,7 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
     downto : true ;
   }
   cell (zalvo_sram_16x16) {
-    area : 22863.15 ;
+    area : 23369.47 ;
     is_macro_cell : true ;
     dont_use : true ;
     dont_touch : true ;
@@ -57,13 +67,27 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
       direction : input ;
       clock : true ;
       capacitance : 0.00389 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
       min_pulse_width_high : 31.6594 ;
       min_pulse_width_low : 32.3264 ;
       min_period : 63.9858 ;
+      internal_power () {
+        when : "CE & !WE" ;
+        rise_power (scalar) { values ("10.7741") ; }
+        fall_power (scalar) { values ("0.0000") ; }
+      }
+      internal_power () {
+        when : "CE & WE" ;
+        rise_power (scalar) { values ("18.1994") ; }
+        fall_power (scalar) { values ("0.0000") ; }
+      }
     }
     pin (CE) {
       direction : input ;
       capacitance : 0.00974 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -80,6 +104,8 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
     pin (WE) {
       direction : input ;
       capacitance : 0.00973 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -97,6 +123,8 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
       bus_type : addr_bus ;
       direction : input ;
       capacitance : 0.00972 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -114,6 +142,8 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
       bus_type : data_bus ;
       direction : input ;
       capacitance : 0.00973 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -130,13 +160,32 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
     bus (DOUT) {
       bus_type : data_bus ;
       direction : output ;
+      max_capacitance : 0.11180 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
       timing () {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
-        cell_rise (scalar) { values ("18.6150") ; }
-        cell_fall (scalar) { values ("19.7326") ; }
-        rise_transition (scalar) { values ("0.5064") ; }
-        fall_transition (scalar) { values ("0.5064") ; }
+        cell_rise (zalvo_clk_slew_x_load) {
+          values ("18.2849, 18.5657, 19.1444", \
+                 "18.4792, 18.7493, 19.3296", \
+                 "18.9498, 19.2311, 19.8097") ;
+        }
+        cell_fall (zalvo_clk_slew_x_load) {
+          values ("19.4331, 19.6871, 20.1932", \
+                 "19.6210, 19.8733, 20.3773", \
+                 "20.0964, 20.3520, 20.8581") ;
+        }
+        rise_transition (zalvo_clk_slew_x_load) {
+          values ("0.3012, 0.5598, 1.2840", \
+                 "0.3042, 0.5556, 1.2876", \
+                 "0.3020, 0.5594, 1.2838") ;
+        }
+        fall_transition (zalvo_clk_slew_x_load) {
+          values ("0.2932, 0.5141, 1.1066", \
+                 "0.2977, 0.4979, 1.1069", \
+                 "0.2931, 0.5143, 1.1063") ;
+        }
       }
     }
   }

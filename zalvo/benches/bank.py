@@ -90,8 +90,21 @@ class MarchPlan:
     t_stop_ns: float = 0.0
 
 
+def clk_pwl(n_cycles: int, vdd: float, clock: Clock, t0: float, ramps: list[float]) -> str:
+    """CLK as a PWL: cycle k's edges ramp over ramps[k] ns, centred on the edge times (the 50 %
+    crossing stays at t0 + k * period whatever the slew)."""
+    pts = [(0.0, 0.0)]
+    for k in range(n_cycles):
+        te, r = t0 + k * clock.period_ns, ramps[k]
+        pts += [(te - r / 2, 0.0), (te + r / 2, vdd),
+                (te + clock.high_ns - r / 2, vdd), (te + clock.high_ns + r / 2, 0.0)]
+    return _pwl(pts)
+
+
 def plan(bank: Bank, cycles: list[Cycle], vdd: float, clock: Clock = CLOCK,
-         internal: str = "xdut") -> MarchPlan:
+         internal: str = "xdut", clk_ramps: list[float] | None = None) -> MarchPlan:
+    """The march's sources and measurements. `clk_ramps`: a CLK edge time per cycle (ns) instead
+    of the EDGE_NS pulse train (the timing benches' slew tables)."""
     n, b = bank.addr_bits, bank.bits
     period = clock.period_ns
     t0 = period  # first edge after one idle period (precharge, latches settle)
@@ -106,8 +119,9 @@ def plan(bank: Bank, cycles: list[Cycle], vdd: float, clock: Clock = CLOCK,
         return _pwl(pts)
 
     ops = [1 if c.op == "W" else 0 for c in cycles]
-    srcs = [("clk", f"PULSE(0 {vdd} {t0}n {EDGE_NS}n {EDGE_NS}n {clock.high_ns - EDGE_NS}n "
-                    f"{period}n)"),
+    clk = (clk_pwl(len(cycles), vdd, clock, t0, clk_ramps) if clk_ramps else
+           f"PULSE(0 {vdd} {t0}n {EDGE_NS}n {EDGE_NS}n {clock.high_ns - EDGE_NS}n {period}n)")
+    srcs = [("clk", clk),
             ("ce", _pwl([(0, vdd)])), ("we", wave(ops))]
     for i in range(n):
         srcs.append((f"a{i}", wave([(c.addr >> i) & 1 for c in cycles])))
@@ -178,8 +192,8 @@ def march_deck(bank: Bank, corner: Corner, netlist_path: Path, view: str, tag: s
     text = render("bank_march.cir.j2", corner, title=f"march on {bank.name}", view=view,
                   soa=False, netlist=str(netlist_path.resolve()), bank_name=bank.name,
                   cycles=cyc, clock=clock, setup_ns=SETUP_NS, edge_ns=EDGE_NS,
-                  sources=p.sources, outputs=[f"dout{i}" for i in range(bank.bits)],
-                  load_ff=LOAD_FF, dut_nets=_ports(bank), threads=threads, step=STEP, tmax=TMAX,
+                  sources=p.sources, loads={f"dout{i}": LOAD_FF for i in range(bank.bits)},
+                  dut_nets=_ports(bank), threads=threads, step=STEP, tmax=TMAX,
                   t_stop_ns=p.t_stop_ns, checks=p.checks, delays=p.delays, probes=p.probes,
                   extra=p.extra, extra_names=[ln.split()[2] for ln in p.extra])
     # access and swing measurements may be absent when the bank misreads: the march decides

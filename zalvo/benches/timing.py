@@ -1,13 +1,22 @@
 """Timing characterization of a bank for its Liberty views: setup and hold of every input class,
-pin capacitance, internal pulse width, clock-to-DOUT, and idle leakage. Every number comes from
-an ngspice run on the bank generated from the description.
+pin capacitance, internal pulse width, clock-to-DOUT, access energy and idle leakage. Every number
+comes from an ngspice run on the bank generated from the description.
 
 - setup/hold: on the periphery (columns left out, they do not load the input latches), bisection of
   each pin's data edge against one rising CLK edge, both data polarities; pass = the input latch
-  holds the new (setup) or the old (hold) value RESOLVE_NS after the edge;
+  holds the new (setup) or the old (hold) value RESOLVE_NS after the edge; on a grid of data edge
+  x CLK edge (DATA_RAMPS_NS x SETUP_CLK_RAMPS_NS; today the march's edge only, see below);
 - pins: charge drawn by each input over its own VDD step;
-- clock-to-DOUT: the march bench (benches/bank.py), rising and falling DOUT separately;
+- clock-to-DOUT: the march bench (benches/bank.py), rising and falling DOUT separately, at the
+  march's CLK edge and DOUT load (the scalar figures and the access-time row);
+- clock-to-DOUT tables: one deck per corner on the same netlist: two words written, then read in
+  turn so every bit toggles on every read; each pair of reads has its own CLK edge (CLK_RAMPS_NS)
+  and each DOUT bit its own load (LOADS_FF, bit i gets LOADS_FF[i % 3]): one deck covers the
+  whole CLK slew x load grid, both DOUT edges; the same deck gives the DOUT transitions and the
+  energy drawn from VDD by one write and one read cycle (access energy);
 - leakage: DC operating point of the whole bank idle (CLK low, inputs low).
+
+Edges are linear 0-100 % ramps; the Liberty tables index them by their 20-80 % slew (SLEW_OF_RAMP).
 """
 from __future__ import annotations
 
@@ -21,9 +30,23 @@ from ..cells import bank as bank_netlist
 from ..corners import Corner
 from ..description import Bank
 from ..ngspice import BUILD, Deck, render, run_many
-from .bank import EDGE_NS, _ports, march_bench, write_netlist
+from .bank import (EDGE_NS, SETUP_NS, STEP, TMAX, Cycle, _ports, clock_for, march, march_bench,
+                   plan, write_netlist)
 
-T_EDGE = 6.0         # ns, the CLK edge in the setup/hold decks
+# The slew x load and slew x slew grids of the Liberty tables (ramps 0-100 %, ns; loads fF). The
+# first entries are the march's own edge and a light load; 150 fF brackets the load at which the
+# access time reaches its limit at SS 2.0 V 125 C (max_capacitance).
+CLK_RAMPS_NS = (EDGE_NS, 1.0, 3.0)
+LOADS_FF = (10.0, 50.0, 150.0)
+# Setup/hold grid. One periphery deck costs 30-70 s here (954 devices, 11 ns) and a bisection
+# takes 9 rounds: a 3 x 3 grid at four corners is about 1300 decks, so the grid is the march's
+# edge alone until the decks get cheaper (a netlist cut to the input-capture path).
+DATA_RAMPS_NS = (EDGE_NS,)
+SETUP_CLK_RAMPS_NS = (EDGE_NS,)
+SLEW_OF_RAMP = 0.6   # 20-80 % of a linear ramp
+
+# ns, the CLK edge in the setup/hold decks: the slowest data ramp must fit before it
+T_EDGE = 6.0 + (max(DATA_RAMPS_NS + SETUP_CLK_RAMPS_NS) - EDGE_NS) / 2
 RESOLVE_NS = 4.0     # latch node read this long after the edge
 CLK_FALL_NS = 75.0   # pins deck: CLK high from 30 ns, longer than the slowest access pulse
 SEARCH = (-3.0, 5.0) # ns, range of data offsets searched (negative: after the edge)
@@ -62,47 +85,56 @@ class Bracket:
         return self.hi - self.lo <= TOL_NS
 
 
-def _latch_deck(bank, corner, netlist, kind, rising, offsets, name) -> Deck:
+def _latch_deck(bank, corner, netlist, kind, rising, offsets, name, clk_ramp=EDGE_NS,
+                data_ramp=EDGE_NS) -> Deck:
     """One deck: every pin class with its own offset. Setup: data moves old -> new `offset` ns
-    before the edge. Hold: data moves new -> old `offset` ns after the edge."""
+    before the edge. Hold: data moves new -> old `offset` ns after the edge. Offsets are between
+    the 50 % points of the data and CLK ramps."""
     v = corner.vdd
     old, new = (0.0, v) if rising else (v, 0.0)
     pins = []
     for cls, off in offsets.items():
-        t = T_EDGE - off - EDGE_NS / 2 if kind == "setup" else T_EDGE + off - EDGE_NS / 2
+        t = T_EDGE - off - data_ramp / 2 if kind == "setup" else T_EDGE + off - data_ramp / 2
         v0, v1 = (old, new) if kind == "setup" else (new, old)
         pins.append(dict(net=PIN_NET[cls], t=round(t, 4), v0=v0, v1=v1, name=f"q_{cls}",
                          node=LATCH_NODE[cls]))
     used = {p["net"] for p in pins} | {"clk"}
     text = render("timing_latch.cir.j2", corner, title=f"{kind} time", view="schematic",
                   soa=False, netlist=str(netlist.resolve()), bank_name=bank.name, t_edge=T_EDGE,
-                  t_read=RESOLVE_NS, edge=EDGE_NS, kind=kind, rising=rising, pins=pins,
+                  t_read=RESOLVE_NS, clk_edge=clk_ramp, data_edge=data_ramp, kind=kind,
+                  rising=rising, pins=pins,
                   tied=_tied(bank, used), dut_nets=_ports(bank))
     return Deck(name, text, tuple(p["name"] for p in pins))
 
 
 def setup_hold(bank: Bank, corners: list[Corner], build: Path) -> dict:
-    """{corner: {kind: {class: {"rise": ns, "fall": ns}}}} by bisection, all searches in step."""
+    """{corner: {kind: {class: {"rise": ns, "fall": ns}}}} at the march's edges, and
+    {corner: {kind_table: {class: {"rise": [[ns per CLK ramp] per data ramp], ...}}}} on the grid;
+    by bisection, all searches in step."""
     netlist = periphery_netlist(bank, build)
-    keys = [(c, k, r) for c in corners for k in ("setup", "hold") for r in (True, False)]
-    br = {(c.name, k, r, cls): Bracket(lo=SEARCH[0], hi=SEARCH[1])
-          for c, k, r in keys for cls in LATCH_NODE}
+    grid = [(di, ci) for di in range(len(DATA_RAMPS_NS)) for ci in range(len(SETUP_CLK_RAMPS_NS))]
+    keys = [(c, k, r, g) for c in corners for k in ("setup", "hold") for r in (True, False)
+            for g in grid]
+    br = {(c.name, k, r, g, cls): Bracket(lo=SEARCH[0], hi=SEARCH[1])
+          for c, k, r, g in keys for cls in LATCH_NODE}
     # the offsets of the range ends are assumed: check them in the first round
     rnd = 0
     while True:
-        todo = [(c, k, r) for c, k, r in keys
-                if any(not br[(c.name, k, r, cls)].done for cls in LATCH_NODE)]
+        todo = [(c, k, r, g) for c, k, r, g in keys
+                if any(not br[(c.name, k, r, g, cls)].done for cls in LATCH_NODE)]
         if not todo:
             break
         decks = []
-        for c, k, r in todo:
-            offs = {cls: (SEARCH[1] if rnd == 0 else br[(c.name, k, r, cls)].mid)
+        for c, k, r, (di, ci) in todo:
+            offs = {cls: (SEARCH[1] if rnd == 0 else br[(c.name, k, r, (di, ci), cls)].mid)
                     for cls in LATCH_NODE}
-            decks.append(_latch_deck(bank, c, netlist, k, r, offs,
-                                     f"{bank.name}_{k}_{'r' if r else 'f'}_{c.name}_{rnd}"))
-        for (c, k, r), d, res in zip(todo, decks, run_many(decks, build)):
+            decks.append(_latch_deck(
+                bank, c, netlist, k, r, offs,
+                f"{bank.name}_{k}_{'r' if r else 'f'}_d{di}c{ci}_{c.name}_{rnd}",
+                clk_ramp=SETUP_CLK_RAMPS_NS[ci], data_ramp=DATA_RAMPS_NS[di]))
+        for (c, k, r, g), d, res in zip(todo, decks, run_many(decks, build)):
             for cls in LATCH_NODE:
-                b = br[(c.name, k, r, cls)]
+                b = br[(c.name, k, r, g, cls)]
                 val = res[f"q_{cls}"]
                 # both tests pass when the latch holds the new value (high for rising data)
                 ok = val > c.vdd / 2 if r else val < c.vdd / 2
@@ -116,10 +148,17 @@ def setup_hold(bank: Bank, corners: list[Corner], build: Path) -> dict:
                         b.lo = off
         rnd += 1
     out: dict = {}
-    for c, k, r in keys:
+    for c, k, r, (di, ci) in keys:
         for cls in LATCH_NODE:
-            out.setdefault(c.name, {}).setdefault(k, {}).setdefault(cls, {})[
-                "rise" if r else "fall"] = br[(c.name, k, r, cls)].hi
+            edge = "rise" if r else "fall"
+            v = br[(c.name, k, r, (di, ci), cls)].hi
+            tab = out.setdefault(c.name, {}).setdefault(f"{k}_table", {}).setdefault(cls, {})
+            tab.setdefault(edge, [[None] * len(SETUP_CLK_RAMPS_NS) for _ in DATA_RAMPS_NS])[di][ci] = v
+            if (di, ci) == (0, 0):     # the march's edges: the scalar figure
+                out[c.name].setdefault(k, {}).setdefault(cls, {})[edge] = v
+    for c in corners:
+        out[c.name].update(data_ramp_ns=list(DATA_RAMPS_NS),
+                           setup_clk_ramp_ns=list(SETUP_CLK_RAMPS_NS))
     return out
 
 
@@ -199,15 +238,136 @@ def clk_to_dout(bank: Bank, corners: list[Corner], build: Path, netlist: Path | 
     return out
 
 
+def table_cycles(bank: Bank) -> tuple[list[Cycle], list[float]]:
+    """Two words written with complementary data, then read in turn: from the second read on,
+    every bit toggles on every read. Each pair of toggling reads gets one CLK ramp, so every bit
+    rises once and falls once at each CLK slew. Returns the cycles and each cycle's CLK ramp."""
+    first = march(bank, short=True)          # W a P, W b ~P, R a P, R b ~P
+    a, b = first[2], first[3]
+    cyc = first[:3] + [b, a] * len(CLK_RAMPS_NS)
+    ramps = [CLK_RAMPS_NS[0]] * 3 + [CLK_RAMPS_NS[(k - 3) // 2] for k in range(3, len(cyc))]
+    return cyc, ramps
+
+
+def table_load(bit: int) -> float:
+    return LOADS_FF[bit % len(LOADS_FF)]
+
+
+def dout_table(bank: Bank, corners: list[Corner], build: Path, netlist: Path | None = None,
+               view: str = "schematic") -> dict:
+    """Clock-to-DOUT and DOUT transition (rise/fall, [CLK ramp][load]), and the energy of one
+    write and one read cycle, per corner. The read energy excludes the energy that charges the
+    external DOUT loads (C V^2 per rising bit): that is the tool's switching power."""
+    netlist = netlist or write_netlist(bank, build)
+    cyc, ramps = table_cycles(bank)
+    decks, plans = [], []
+    for c in corners:
+        clock = clock_for(c)
+        v = c.vdd
+        p = plan(bank, cyc, v, clock, clk_ramps=ramps)
+        t0, per = clock.period_ns, clock.period_ns
+        k_wr, k_rd = 1, 3      # a write after the first, the first toggling read (march edge)
+        extra = [f"meas tran e_write integ i(VDD) from={t0 + k_wr * per - 1}n "
+                 f"to={t0 + (k_wr + 1) * per - 1}n",
+                 f"meas tran e_read integ i(VDD) from={t0 + k_rd * per - 1}n "
+                 f"to={t0 + (k_rd + 1) * per - 1}n"]
+        for m in p.delays:     # 20-80 % transition of every timed DOUT edge
+            d = "rise" if m["rise"] else "fall"
+            lo, hi = (0.2 * v, 0.8 * v) if m["rise"] else (0.8 * v, 0.2 * v)
+            extra.append(f"meas tran tr{m['name'][3:]} trig v({m['node']}) val={lo} "
+                         f"td={m['td_ns']}n {d}=1 targ v({m['node']}) val={hi} td={m['td_ns']}n "
+                         f"{d}=1")
+        names = [ln.split()[2] for ln in extra]
+        text = render("bank_march.cir.j2", c, view=view, soa=False,
+                      title=f"clock-to-DOUT tables of {bank.name}: CLK edges {ramps} ns by "
+                            f"cycle, DOUT loads {LOADS_FF} fF by bit (bit i: load i mod 3)",
+                      netlist=str(netlist.resolve()), bank_name=bank.name,
+                      cycles=cyc, clock=clock, setup_ns=SETUP_NS, edge_ns=EDGE_NS,
+                      sources=p.sources, loads={f"dout{i}": table_load(i) for i in range(bank.bits)},
+                      dut_nets=_ports(bank), threads=2, step=STEP, tmax=TMAX,
+                      t_stop_ns=p.t_stop_ns, checks=p.checks, delays=p.delays, probes=[],
+                      extra=extra, extra_names=names)
+        expect = tuple(m["name"] for m in p.checks + p.delays) + tuple(names)
+        decks.append(Deck(f"{bank.name}_doutlut_{view}_{c.name}", text, expect, timeout=3600))
+        plans.append((p, k_rd))
+    out = {}
+    for c, (p, k_rd), res in zip(corners, plans, run_many(decks, build)):
+        bad = [n for n, bit in p.expect.items()
+               if not (res[n] > 0.8 * c.vdd if bit else res[n] < 0.2 * c.vdd)]
+        if bad:
+            raise RuntimeError(f"{bank.name} {c.name}: clock-to-DOUT table deck misread {bad[:3]}")
+        nc, nl = len(CLK_RAMPS_NS), len(LOADS_FF)
+        tab = {f"{q}_{e}": [[0.0] * nl for _ in range(nc)] for q in ("delay", "slew")
+               for e in ("rise", "fall")}
+        e_load = 0.0
+        for m in p.delays:
+            k, bit = map(int, m["name"][3:].split("_"))
+            ci, li = CLK_RAMPS_NS.index(ramps[k]), LOADS_FF.index(table_load(bit))
+            e = "rise" if m["rise"] else "fall"
+            tab[f"delay_{e}"][ci][li] = max(tab[f"delay_{e}"][ci][li], res[m["name"]] * 1e9)
+            tab[f"slew_{e}"][ci][li] = max(tab[f"slew_{e}"][ci][li],
+                                           res[f"tr{m['name'][3:]}"] * 1e9)
+            if k == k_rd and m["rise"]:
+                e_load += table_load(bit) * 1e-15 * c.vdd ** 2
+        out[c.name] = dict(
+            dout_table=dict(clk_ramp_ns=list(CLK_RAMPS_NS), load_ff=list(LOADS_FF), **tab),
+            write_energy_pj=-res["e_write"] * c.vdd * 1e12,
+            read_energy_pj=(-res["e_read"] * c.vdd - e_load) * 1e12,
+            read_load_energy_pj=e_load * 1e12)
+    return out
+
+
+def max_load_ff(chars: dict, limit_ns: float) -> float:
+    """The DOUT load at which the slowest corner's clock-to-DOUT (march CLK edge, worse DOUT
+    edge) reaches `limit_ns`, linear between the table's loads; the largest load measured when
+    the limit is met at all of them (no extrapolation), the smallest when it is met at none."""
+    loads = LOADS_FF
+    worst = [max(max(ch["dout_table"]["delay_rise"][0][j], ch["dout_table"]["delay_fall"][0][j])
+                 for ch in chars.values()) for j in range(len(loads))]
+    if worst[0] > limit_ns:
+        return loads[0]
+    for j in range(1, len(loads)):
+        if worst[j] > limit_ns:
+            f = (limit_ns - worst[j - 1]) / (worst[j] - worst[j - 1])
+            return loads[j - 1] + f * (loads[j] - loads[j - 1])
+    return loads[-1]
+
+
+def _part(bank: Bank, build: Path, name: str, key: str, fn):
+    """One part of the characterization, kept in build/char/ under a key of its inputs, so that
+    a run stopped later (a failed deck, a killed job) resumes without redoing it."""
+    import hashlib
+    path = build / "char" / f"{bank.name}_{name}.json"
+    digest = hashlib.sha256(key.encode()).hexdigest()[:16]
+    if path.exists():
+        data = json.loads(path.read_text())
+        if data.get("key") == digest:
+            return data["value"]
+    value = fn()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(dict(key=digest, value=value)))
+    return value
+
+
 def characterize(bank: Bank, corners: list[Corner], build: Path | None = None,
                  netlist: Path | None = None, view: str = "schematic") -> dict:
+    from ..spec import load_table
     build = build or BUILD
-    sh = setup_hold(bank, corners, build)
-    pp = pins_and_pulse(bank, corners, build)
-    lk = leakage(bank, corners, build)
-    cd = clk_to_dout(bank, corners, build, netlist, view)
+    base = bank_netlist.netlist(bank, "ngspice") + repr([c.name for c in corners])
+    ext = base + view + (netlist.read_text() if netlist else "")
+    grids = repr((CLK_RAMPS_NS, LOADS_FF, DATA_RAMPS_NS, SETUP_CLK_RAMPS_NS, T_EDGE))
+    sh = _part(bank, build, "setup_hold", base + grids, lambda: setup_hold(bank, corners, build))
+    pp = _part(bank, build, "pins", base, lambda: pins_and_pulse(bank, corners, build))
+    lk = _part(bank, build, "leakage", base, lambda: leakage(bank, corners, build))
+    cd = _part(bank, build, "clk_to_dout", ext,
+               lambda: clk_to_dout(bank, corners, build, netlist, view))
+    lut = _part(bank, build, "dout_table", ext + grids,
+                lambda: dout_table(bank, corners, build, netlist, view))
     data = {c.name: dict(corner=dict(process=c.process, vdd=c.vdd, temp=c.temp), **sh[c.name],
-                         **pp[c.name], **lk[c.name], **cd[c.name]) for c in corners}
+                         **pp[c.name], **lk[c.name], **cd[c.name], **lut[c.name])
+            for c in corners}
+    access_limit = next(r for r in load_table() if r.id == "access_time").limit
+    max_cap = max_load_ff(data, access_limit)
     for ch in data.values():
         setup = max(max(v.values()) for v in ch["setup"].values())
         # CLK low must last the input latches' setup (inputs may change at the falling edge) and
@@ -216,6 +376,7 @@ def characterize(bank: Bank, corners: list[Corner], build: Path | None = None,
         ch["min_low_ns"] = max(setup, ch["pulse_recovery_ns"], 0.0)
         ch["min_period_ns"] = max(ch["access_end_ns"] + ch["rbl_recovery_ns"] + max(setup, 0.0),
                                   ch["pulse_ns"] + ch["min_low_ns"])
+        ch["max_load_ff"] = round(max_cap, 1)
     d = build / "char"
     d.mkdir(parents=True, exist_ok=True)
     (d / f"{bank.name}.json").write_text(json.dumps(data, indent=1))

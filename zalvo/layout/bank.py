@@ -12,7 +12,9 @@ Floor plan (x right, y up), every block a cell placed once or arrayed:
     |       | (ctrl, address    |  (sense, latches, write NANDs,  |       |
     |       |  latches, predec) |   output driver)                |       |
     +-------+------------------+----------------------------------+------+
-      bottom strip: VSS/VDD Metal2 buses; CLK CE WE ADDR DIN DOUT Metal4 pins on the bottom edge
+      bottom strip: VSS/VDD Metal2 buses; CLK CE WE ADDR DIN DOUT Metal4 pins on the bottom edge,
+      each on a Metal4 track of the flow (zalvo.tracks) with a jog to its block's stub; the
+      outline on the flow's site grid
 
 Supplies: Metal5 straps on both sides (pins VDD/VSS on the bottom edge), joined through the top
 cap (Metal4 VSS, Metal3 VDD) and the bottom strip (Metal2); the array's VDD straps and VSS lines

@@ -6,9 +6,10 @@
 * offset from the edge; the latch node is read {{ t_read }} ns after the edge.
 * {{ kind }} test, data {{ "rising" if rising else "falling" }}.
 VDD vdd 0 {vdd}
-VCLK clk 0 PWL(0 0 {{ t_edge - edge / 2 }}n 0 {{ t_edge + edge / 2 }}n {vdd})
+* CLK ramp {{ clk_edge }} ns, data ramps {{ data_edge }} ns (0-100 %); offsets between 50 % points.
+VCLK clk 0 PWL(0 0 {{ t_edge - clk_edge / 2 }}n 0 {{ t_edge + clk_edge / 2 }}n {vdd})
 {% for p in pins %}
-V{{ p.net }} {{ p.net }} 0 PWL(0 {{ p.v0 }} {{ p.t }}n {{ p.v0 }} {{ p.t + edge }}n {{ p.v1 }})
+V{{ p.net }} {{ p.net }} 0 PWL(0 {{ p.v0 }} {{ p.t }}n {{ p.v0 }} {{ p.t + data_edge }}n {{ p.v1 }})
 {% endfor %}
 {% for n in tied %}
 V{{ n }} {{ n }} 0 0

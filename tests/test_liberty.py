@@ -1,0 +1,162 @@
+"""The table Liberty against the characterization it was written from: the NLDM axes and values,
+the clock-to-DOUT table against the march's own figure, max_capacitance against the access-time
+limit, supplies and access energy; OpenSTA reads every file without a warning and times DOUT from
+the tables. About 5 s."""
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from zalvo.benches import timing
+from zalvo.description import Bank
+from zalvo.spec import load_table
+from zalvo.views import liberty
+
+ROOT = Path(__file__).resolve().parents[1]
+MACRO = ROOT / "macros" / "zalvo_sram_16x16"
+CHAR = json.loads((MACRO / "characterization.json").read_text())["corners"]
+
+
+def _flat(rows) -> list[float]:
+    return [v for r in rows for v in r]
+
+
+def _lib(corner: str) -> str:
+    return (MACRO / liberty.file_name(Bank(), corner)).read_text()
+
+
+def _values(text: str, group: str) -> list[list[float]]:
+    m = re.search(rf"{group} \(\w+\) {{\s*values \((.*?)\) ;", text, re.S)
+    return [[float(x) for x in row.split(",")] for row in re.findall(r'"([^"]*)"', m.group(1))]
+
+
+def _index(text: str, template: str, n: int) -> list[float]:
+    body = text.split(f"lu_table_template ({template})")[1].split("}")[0]
+    return [float(x) for x in re.search(rf'index_{n} \("([^"]*)"\)', body).group(1).split(",")]
+
+
+@pytest.mark.parametrize("corner", list(CHAR))
+def test_dout_tables_are_the_measured_ones(corner):
+    ch, text = CHAR[corner], _lib(corner)
+    lut = ch["dout_table"]
+    assert _index(text, liberty.DELAY_T, 1) == pytest.approx(
+        [r * timing.SLEW_OF_RAMP for r in lut["clk_ramp_ns"]], abs=1e-4)
+    assert _index(text, liberty.DELAY_T, 2) == pytest.approx(
+        [c / 1000 for c in lut["load_ff"]], abs=1e-4)
+    dout = text.split("bus (DOUT)")[1]
+    for group, key in (("cell_rise", "delay_rise"), ("cell_fall", "delay_fall"),
+                       ("rise_transition", "slew_rise"), ("fall_transition", "slew_fall")):
+        assert _flat(_values(dout, group)) == pytest.approx(_flat(lut[key]), abs=1e-4), group
+    # physics: more load, later and slower DOUT, at every CLK slew
+    for key in ("delay_rise", "delay_fall", "slew_rise", "slew_fall"):
+        for row in lut[key]:
+            assert row == sorted(row), (key, row)
+
+
+@pytest.mark.parametrize("corner", list(CHAR))
+def test_table_agrees_with_the_march(corner):
+    """Two benches, one bank: the table deck at the march's CLK edge and load (0.2 ns, 50 fF)
+    against the full march's rise and fall delays, within 3 %."""
+    ch = CHAR[corner]
+    lut = ch["dout_table"]
+    i, j = lut["clk_ramp_ns"].index(0.2), lut["load_ff"].index(50.0)
+    assert lut["delay_rise"][i][j] == pytest.approx(ch["rise_ns"], rel=0.03)
+    assert lut["delay_fall"][i][j] == pytest.approx(ch["fall_ns"], rel=0.03)
+
+
+def test_max_capacitance_meets_the_access_limit():
+    limit = next(r for r in load_table() if r.id == "access_time").limit
+    cap = {c: ch["max_load_ff"] for c, ch in CHAR.items()}
+    assert len(set(cap.values())) == 1
+    cmax = next(iter(cap.values()))
+    assert cmax == pytest.approx(timing.max_load_ff(CHAR, limit), abs=0.05)
+    for corner, ch in CHAR.items():
+        text = _lib(corner).split("bus (DOUT)")[1]
+        assert f"max_capacitance : {cmax / 1000:.5f} ;" in text
+        lut = ch["dout_table"]
+        # at max_capacitance the slowest DOUT edge (march CLK edge) is within the limit
+        loads = lut["load_ff"]
+        worst = [max(lut["delay_rise"][0][k], lut["delay_fall"][0][k]) for k in range(len(loads))]
+        k = max(n for n, c in enumerate(loads) if c <= cmax)
+        if k + 1 < len(loads):
+            f = (cmax - loads[k]) / (loads[k + 1] - loads[k])
+            assert worst[k] + f * (worst[k + 1] - worst[k]) <= limit + 1e-6
+
+
+@pytest.mark.parametrize("corner", list(CHAR))
+def test_supplies_energy_and_constraints(corner):
+    ch, text = CHAR[corner], _lib(corner)
+    assert f"voltage_map (VDD, {ch['corner']['vdd']}) ;" in text and "voltage_map (VSS, 0.0) ;" in text
+    assert "pg_type : primary_power" in text and "pg_type : primary_ground" in text
+    for pin in ("pin (CLK)", "pin (CE)", "pin (WE)", "bus (ADDR)", "bus (DIN)", "bus (DOUT)"):
+        body = text.split(pin)[1].split("timing ()")[0]
+        assert "related_power_pin : VDD ;" in body and "related_ground_pin : VSS ;" in body, pin
+    clk = text.split("pin (CLK)")[1].split("pin (CE)")[0]
+    for when, key in (("CE & !WE", "read_energy_pj"), ("CE & WE", "write_energy_pj")):
+        e = float(re.search(rf'when : "{re.escape(when)}" ;\s*rise_power \(scalar\) {{ values '
+                            rf'\("([\d.]+)"\)', clk).group(1))
+        assert e == pytest.approx(ch[key], abs=1e-4) and e > 0, when
+    setup = text.split("bus (ADDR)")[1].split("timing_type : setup_rising")[1]
+    assert float(re.search(r'rise_constraint \(scalar\) { values \("(-?[\d.]+)"\)', setup)
+                 .group(1)) == pytest.approx(ch["setup"]["addr"]["rise"], abs=1e-4)
+
+
+def test_constraint_tables_on_a_grid(tmp_path):
+    """A characterization record with a 2 x 3 setup/hold grid writes tables on that grid (the
+    writer is a function of the record; the benches' grid is a constant of timing.py)."""
+    ch = json.loads(json.dumps(CHAR["tt_3.3V_27C"]))
+    ch["data_ramp_ns"], ch["setup_clk_ramp_ns"] = [0.2, 2.0], [0.2, 1.0, 3.0]
+    for kind in ("setup", "hold"):
+        ch[f"{kind}_table"] = {cls: {e: [[v + 0.1 * (i + j) for j in range(3)] for i in range(2)]
+                                     for e, v in d.items()} for cls, d in ch[kind].items()}
+    text = liberty.write(Bank(), "tt_3.3V_27C", ch, tmp_path).read_text()
+    assert _index(text, liberty.CONSTRAINT_T, 1) == pytest.approx([0.12, 1.2])
+    assert _index(text, liberty.CONSTRAINT_T, 2) == pytest.approx([0.12, 0.6, 1.8])
+    din = text.split("bus (DIN)")[1]
+    assert _flat(_values(din, "rise_constraint")) == pytest.approx(
+        _flat(ch["setup_table"]["din"]["rise"]), abs=1e-4)
+    if shutil.which("sta"):
+        _sta_reads(tmp_path / liberty.file_name(Bank(), "tt_3.3V_27C"), tmp_path)
+
+
+def _sta_reads(lib: Path, tmp: Path) -> str:
+    script = tmp / "read.tcl"
+    script.write_text(f"read_liberty {lib}\nputs \"cells: [llength [get_lib_cells */*]]\"\n")
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                       capture_output=True, text=True, timeout=120)
+    out = r.stdout + r.stderr
+    assert r.returncode == 0 and "cells: 1" in out, out
+    assert not re.search(r"\b(Error|Warning)\b", out, re.I), out
+    return out
+
+
+@pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA not installed")
+def test_opensta_times_dout_from_the_table(tmp_path):
+    """OpenSTA reads each file without a warning, and its CLK -> DOUT delay at the table's own
+    point (CLK slew and load of the middle entry) is the table's value."""
+    for corner, ch in CHAR.items():
+        lib = MACRO / liberty.file_name(Bank(), corner)
+        _sta_reads(lib, tmp_path)
+        lut = ch["dout_table"]
+        slew = lut["clk_ramp_ns"][1] * timing.SLEW_OF_RAMP
+        load = lut["load_ff"][1] / 1000
+        v = (tmp_path / "top.v")
+        v.write_text("module top (clk, d);\ninput clk;\noutput [15:0] d;\n"
+                     "zalvo_sram_16x16 u (.CLK(clk), .DOUT(d));\nendmodule\n")
+        (tmp_path / "t.tcl").write_text(
+            f"read_liberty {lib}\nread_verilog {v}\nlink_design top\n"
+            f"create_clock -name clk -period 100 [get_ports clk]\n"
+            f"set_clock_transition {slew} [get_clocks clk]\nset_load {load} [get_ports d*]\n"
+            f"set_output_delay 0 -clock clk [get_ports d*]\n"
+            "report_checks -to [get_ports {d[0]}] -format full -digits 4\n")
+        r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "t.tcl")],
+                           capture_output=True, text=True, timeout=120)
+        out = r.stdout + r.stderr
+        m = re.search(r"(\d+\.\d+)\s+(\d+\.\d+)\s+[v^]\s+u/DOUT\[0\]", out)
+        assert m, out
+        worst = max(lut["delay_rise"][1][1], lut["delay_fall"][1][1])
+        best = min(lut["delay_rise"][1][1], lut["delay_fall"][1][1])
+        assert best - 1e-3 <= float(m.group(1)) <= worst + 1e-3, out

@@ -22,7 +22,7 @@ Setup/hold and pin capacitance on the schematic periphery; clock-to-DOUT from th
 |---|---|---|---|---|---|---|---|
 | tt_3.3V_27C | 7.16 / 7.56 | -0.28 / -0.23 / -0.28 / -0.30 | 0.41 / 0.38 / 0.41 / 0.42 | 12.18 / 12.47 | 24.65 | 0.0004, 0.4 | extracted |
 | ss_2.0V_125C | 18.62 / 19.73 | -0.62 / -0.59 / -0.64 / -0.67 | 0.89 / 0.86 / 0.92 / 0.94 | 31.66 / 32.33 | 63.99 | 0.0152, 29.7 | extracted |
-| ff_3.6V_-40C | 4.90 / 5.16 | -0.19 / -0.17 / -0.20 / -0.22 | 0.30 / 0.28 / 0.30 / 0.31 | 8.34 / 8.58 | 16.91 | 0.0028, 3.0 | extracted |
+| ff_3.6V_-40C | 4.91 / 5.16 | -0.19 / -0.17 / -0.20 / -0.22 | 0.30 / 0.28 / 0.30 / 0.31 | 8.34 / 8.58 | 16.91 | 0.0028, 3.0 | extracted |
 | ff_3.6V_125C | 7.91 / 8.35 | -0.31 / -0.28 / -0.31 / -0.33 | 0.44 / 0.41 / 0.45 / 0.45 | 14.33 / 14.59 | 28.92 | 0.1857, 201.5 | extracted |
 
 Input capacitance at tt_3.3V_27C: CE 10.6 fF, WE 10.6 fF, ADDR 10.6 fF, DIN 10.6 fF, CLK 4.7 fF
@@ -43,10 +43,10 @@ Read bitline swing when SAE rises, from the bank's march on the netlist of the l
 
 | corner | RBL swing bank (mV) | RBL swing cell (mV) | leakage bank (pA/bit) | leakage cell (pA/bit) | netlist |
 |---|---|---|---|---|---|
-| tt_3.3V_27C | 3397 | 3307.8 | 0.4 | - | extracted |
-| ss_2.0V_125C | 2055 | 1240.0 | 29.7 | - | extracted |
-| ff_3.6V_-40C | 3706 | 3673.0 | 3.0 | - | extracted |
-| ff_3.6V_125C | 3697 | 3533.8 | 201.5 | 43.4 | extracted |
+| tt_3.3V_27C | 3397 | - | 0.4 | - | extracted |
+| ss_2.0V_125C | 2055 | - | 29.7 | - | extracted |
+| ff_3.6V_-40C | 3706 | - | 3.0 | - | extracted |
+| ff_3.6V_125C | 3697 | - | 201.5 | - | extracted |
 
 ## Area
 
@@ -59,7 +59,7 @@ Read bitline swing when SAE rises, from the bank's march on the netlist of the l
 | control | 45.00 x 72.00 | 3240.0 |
 | right corner | 9.30 x 72.00 | 669.6 |
 | top cap | 132.54 x 4.50 | 596.4 |
-| **macro** | 132.54 x 172.50 | 22863.1 |
+| **macro** | 134.40 x 173.88 | 23369.5 |
 
 ## Layout
 
