@@ -87,7 +87,9 @@ def check_flow(work: Path, bank: Bank) -> tuple[dict, dict]:
     checks["routed with 0 violations"] = bool(viol) and viol[-1] == 0
     psm = re.findall(r"\[(?:ERROR|WARNING) PSM-\d+\].*", everything)
     figs["power-grid messages"] = psm[:4]
-    checks["macro supplies connected (no PSM error or warning)"] = not psm
+    ok = all(f"All shapes on net {n} are connected" in everything for n in ("VDD", "VSS"))
+    checks["supplies connected, macro included (PSM-0040 on VDD and VSS, no PSM error)"] = \
+        ok and not psm
     gds = next(iter(sorted(work.glob("results/**/6_final.gds"))), None)
     checks["final GDS written"] = gds is not None
     figs["final GDS"] = str(gds)
