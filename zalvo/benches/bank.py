@@ -192,8 +192,8 @@ def march_deck(bank: Bank, corner: Corner, netlist_path: Path, view: str, tag: s
     text = render("bank_march.cir.j2", corner, title=f"march on {bank.name}", view=view,
                   soa=False, netlist=str(netlist_path.resolve()), bank_name=bank.name,
                   cycles=cyc, clock=clock, setup_ns=SETUP_NS, edge_ns=EDGE_NS,
-                  sources=p.sources, loads={f"dout{i}": LOAD_FF for i in range(bank.bits)},
-                  dut_nets=_ports(bank), threads=threads, step=STEP, tmax=TMAX,
+                  sources=p.sources, outputs=[f"dout{i}" for i in range(bank.bits)],
+                  load_ff=LOAD_FF, dut_nets=_ports(bank), threads=threads, step=STEP, tmax=TMAX,
                   t_stop_ns=p.t_stop_ns, checks=p.checks, delays=p.delays, probes=p.probes,
                   extra=p.extra, extra_names=[ln.split()[2] for ln in p.extra])
     # access and swing measurements may be absent when the bank misreads: the march decides

@@ -283,7 +283,8 @@ def dout_table(bank: Bank, corners: list[Corner], build: Path, netlist: Path | N
                             f"cycle, DOUT loads {LOADS_FF} fF by bit (bit i: load i mod 3)",
                       netlist=str(netlist.resolve()), bank_name=bank.name,
                       cycles=cyc, clock=clock, setup_ns=SETUP_NS, edge_ns=EDGE_NS,
-                      sources=p.sources, loads={f"dout{i}": table_load(i) for i in range(bank.bits)},
+                      sources=p.sources, outputs=[f"dout{i}" for i in range(bank.bits)],
+                      loads={f"dout{i}": table_load(i) for i in range(bank.bits)},
                       dut_nets=_ports(bank), threads=2, step=STEP, tmax=TMAX,
                       t_stop_ns=p.t_stop_ns, checks=p.checks, delays=p.delays, probes=[],
                       extra=extra, extra_names=names)

@@ -7,8 +7,8 @@ VDD vdd 0 {vdd}
 {% for name, pwl in sources %}
 V{{ name }} {{ name }} 0 {{ pwl if pwl.startswith("PULSE") else "PWL(" ~ pwl ~ ")" }}
 {% endfor %}
-{% for name, load in loads.items() %}
-C{{ name }} {{ name }} 0 {{ load }}f
+{% for name in outputs %}
+C{{ name }} {{ name }} 0 {{ loads[name] if loads is defined else load_ff }}f
 {% endfor %}
 XDUT {{ dut_nets|join(" ") }} {{ bank_name }}
 
