@@ -43,10 +43,10 @@ Read bitline swing when SAE rises, from the bank's march on the netlist of the l
 
 | corner | RBL swing bank (mV) | RBL swing cell (mV) | leakage bank (pA/bit) | leakage cell (pA/bit) | netlist |
 |---|---|---|---|---|---|
-| tt_3.3V_27C | 3397 | - | 0.4 | - | extracted |
-| ss_2.0V_125C | 2055 | - | 29.7 | - | extracted |
-| ff_3.6V_-40C | 3706 | - | 3.0 | - | extracted |
-| ff_3.6V_125C | 3697 | - | 201.5 | - | extracted |
+| tt_3.3V_27C | 3397 | 3307.8 | 0.4 | - | extracted |
+| ss_2.0V_125C | 2055 | 1240.0 | 29.7 | - | extracted |
+| ff_3.6V_-40C | 3706 | 3673.0 | 3.0 | - | extracted |
+| ff_3.6V_125C | 3697 | 3533.8 | 201.5 | 43.4 | extracted |
 
 ## Area
 
