@@ -63,8 +63,23 @@ their extracted load, ngspice print step 50 ps (solver step up to 200 ps), DOUT 
 | 8x8 | FF 3.6 V -40 C | pass | 4.69 | 77 % | 3839 | 6.4 |
 | 8x8 | FF 3.6 V 125 C | pass | 7.59 | 62 % | 3813 | 449.5 (limit 50: fails) |
 | 16x16 | SS 2.0 V 125 C | pass (committed characterization) | 19.73 | 1.3 % | 2055 | 29.7 |
+| 64x32 | SS 2.0 V 125 C | short march pass (2 words, 32 bit transitions timed) | 27.74 (rise 24.99) | -39 % (fails) | 1277 | not measured |
 | 16x16 | FF 3.6 V 125 C | pass (committed characterization) | 8.35 | 58 % | 3697 | 201.5 (limit 50: fails) |
 
 The bank standby leakage per bit (whole bank idle, array and periphery) fails at FF 3.6 V 125 C
 for the small banks: the periphery's leakage is shared by fewer bits (8x8 449.5, 16x16 201.5
 pA/bit against 43 pA for the cell alone). The periphery device lengths belong to issue 11.
+
+### 64x32 against the estimate
+
+Measured 27.7 ns (falling DOUT; rising 25.0 ns) at SS 2.0 V 125 C on the extracted, trimmed 64x32,
+short march (`benches/bank.py: march(short=True)`: two words written with complementary data and
+read back, every bit timed on both edges), data correct; the estimate above said 24-28 ns. The
+20 ns row fails by 7.7 ns (39 %). The number matched, the mechanism only partly: at SAE the
+read-0 bitline was already at 0.75 V (read-1 at 2.03 V, 1277 mV apart), below the sense trip, so
+SAE itself comes later in the 64x32 than the estimate's 12 ns; the 64x32 extraction puts 399 fF on
+ENR and 117 fF on SAE (wires across 32 columns and 64 rows), which the fixed-length sense delay
+line does not follow. The end of the access (precharge back on) came 55.6 ns after CLK and RBL
+recovered in 5.9 ns, inside the 90 ns march period. The sense timing (a delay that tracks the word
+count and the line loads) is issue 11's; until then `zalvo spec --variant 64x32` lists
+access_time as failing.
