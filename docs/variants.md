@@ -64,6 +64,7 @@ their extracted load, ngspice print step 50 ps (solver step up to 200 ps), DOUT 
 | 8x8 | FF 3.6 V 125 C | pass | 7.59 | 62 % | 3813 | 449.5 (limit 50: fails) |
 | 16x16 | SS 2.0 V 125 C | pass (committed characterization) | 19.73 | 1.3 % | 2055 | 29.7 |
 | 64x32 | SS 2.0 V 125 C | short march pass (2 words, 32 bit transitions timed) | 27.74 (rise 24.99) | -39 % (fails) | 1277 | not measured |
+| 64x32 | FF 3.6 V -40 C | full march pass: 320 DOUT checks, 192 bit transitions timed, 0 errors | 7.11 (rise 6.53) | 64 % | 2508 | not measured |
 | 16x16 | FF 3.6 V 125 C | pass (committed characterization) | 8.35 | 58 % | 3697 | 201.5 (limit 50: fails) |
 
 The bank standby leakage per bit (whole bank idle, array and periphery) fails at FF 3.6 V 125 C
@@ -83,3 +84,13 @@ line does not follow. The end of the access (precharge back on) came 55.6 ns aft
 recovered in 5.9 ns, inside the 90 ns march period. The sense timing (a delay that tracks the word
 count and the line loads) is issue 11's; until then `zalvo spec --variant 64x32` lists
 access_time as failing.
+
+### The full 64x32 march at SS 2.0 V 125 C did not finish
+
+The full march (14 cycles of 90 ns, 1.35 us) on the trimmed extracted 64x32 was stopped at 908 ns
+after 2 h (this machine ran 20-28 loaded processes on 8 cores): ngspice kept every node of the
+bank and its data had passed 3.7 GB, warning at its 3.9 GB limit (the FF deck, 600 ns, printed
+the warning into one of its measurement lines), with 6.1 GB resident. The march deck now saves
+only the nodes its measurements read (`benches/bank.py: saved_nodes`). The SS figures above come
+from the short march; the full SS march is to be re-run (`make bank-march BANK_ARGS="--words 64
+--bits 32"`).
