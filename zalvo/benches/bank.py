@@ -4,6 +4,7 @@ netlist or on an extracted one (same subcircuit name and ports).
 from __future__ import annotations
 
 import math
+import re
 
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -170,6 +171,15 @@ def _ports(bank: Bank) -> list[str]:
     return nets
 
 
+def saved_nodes(p: MarchPlan) -> list[str]:
+    """The nodes the march's measurements read (the deck saves these only)."""
+    nodes = {"clk"} | {m["node"] for m in p.checks + p.delays + p.probes}
+    nodes |= {m["when"] for m in p.probes}
+    for ln in p.extra:
+        nodes |= set(re.findall(r"v\(([^)]+)\)", ln))
+    return sorted(nodes)
+
+
 def march_deck(bank: Bank, corner: Corner, netlist_path: Path, view: str, tag: str,
                threads: int = 2, short: bool = False) -> tuple[Deck, MarchPlan]:
     cyc = march(bank, short)
@@ -181,7 +191,8 @@ def march_deck(bank: Bank, corner: Corner, netlist_path: Path, view: str, tag: s
                   sources=p.sources, outputs=[f"dout{i}" for i in range(bank.bits)],
                   load_ff=LOAD_FF, dut_nets=_ports(bank), threads=threads, step=STEP, tmax=TMAX,
                   t_stop_ns=p.t_stop_ns, checks=p.checks, delays=p.delays, probes=p.probes,
-                  extra=p.extra, extra_names=[ln.split()[2] for ln in p.extra])
+                  extra=p.extra, extra_names=[ln.split()[2] for ln in p.extra],
+                  saved=saved_nodes(p))
     # access and swing measurements may be absent when the bank misreads: the march decides
     expect = tuple(m["name"] for m in p.checks)
     return Deck(f"{tag}_march_{corner.name}", text, expect, timeout=3600), p
