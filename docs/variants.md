@@ -65,6 +65,8 @@ their extracted load, ngspice print step 50 ps (solver step up to 200 ps), DOUT 
 | 16x16 | SS 2.0 V 125 C | pass (committed characterization) | 19.73 | 1.3 % | 2055 | 29.7 |
 | 64x32 | SS 2.0 V 125 C | short march pass (2 words, 32 bit transitions timed) | 27.74 (rise 24.99) | -39 % (fails) | 1277 | not measured |
 | 64x32 | FF 3.6 V -40 C | full march pass: 320 DOUT checks, 192 bit transitions timed, 0 errors | 7.11 (rise 6.53) | 64 % | 2508 | not measured |
+| 64x32 | TT 3.3 V 27 C | short march pass | 10.45 (rise 9.54) | 48 % | 2190 | not measured |
+| 64x32 | FF 3.6 V 125 C | short march pass | 11.33 (rise 10.34) | 43 % | 2400 | not measured |
 | 16x16 | FF 3.6 V 125 C | pass (committed characterization) | 8.35 | 58 % | 3697 | 201.5 (limit 50: fails) |
 
 The bank standby leakage per bit (whole bank idle, array and periphery) fails at FF 3.6 V 125 C

@@ -26,5 +26,5 @@ One row per variant (8-64 words x 8-32 bits, write-driver stagger on/off), regen
 | 64x8-nostagger | 46615.5 | 91.05 | 0.322 | clean (83) | match (13) | not measured | not measured | not measured | not measured | not measured | not measured | 35.7 (zalvo_sram_64x8.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce) |
 | 64x16 | 66153.6 | 64.6 | 0.454 | clean (88) | match (14) | not measured | not measured | not measured | not measured | not measured | not measured | 37.1 (zalvo_sram_64x16.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce) |
 | 64x16-nostagger | 65334.4 | 63.8 | 0.46 | clean (88) | match (13) | not measured | not measured | not measured | not measured | not measured | not measured | 36.2 (zalvo_sram_64x16.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce) |
-| 64x32 | 104060.9 | 50.81 | 0.577 | clean (121) | match (14) | not measured | 27.74 | 7.11 | not measured | 1277 | not measured | 38.2 (zalvo_sram_64x32.gds.gz) | access_time (not measured: read_swing, bank_leakage, ground_bounce) |
+| 64x32 | 104060.9 | 50.81 | 0.577 | clean (121) | match (14) | 10.45 | 27.74 | 7.11 | 11.33 | 1277 | not measured | 38.2 (zalvo_sram_64x32.gds.gz) | access_time (not measured: bank_leakage, ground_bounce) |
 | 64x32-nostagger | 102772.2 | 50.18 | 0.585 | clean (114) | match (15) | not measured | not measured | not measured | not measured | not measured | not measured | 37.3 (zalvo_sram_64x32.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce) |
