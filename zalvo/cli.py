@@ -79,12 +79,16 @@ DELEGATES = {
     "pex": ("zalvo.signoff.pex", "Magic parasitic extraction into an ngspice netlist"),
     "faults": ("zalvo.signoff.faults", "planted layout faults: LVS and DRC must catch them"),
     "glitch": ("zalvo.benches.glitch", "critical WWL glitch curves W(H)"),
+    "bounce": ("zalvo.benches.bounce", "supply bounce of full-word writes and reads, 1 nH pins"),
 }
 
 
 def cmd_delegate(args) -> int:
     import importlib
-    return importlib.import_module(DELEGATES[args.cmd][0]).main(args.rest) or 0
+    rest = list(args.rest)
+    if args.cmd == "bounce" and args.build:     # the bench writes results: keep the global folder
+        rest += ["--build", str(args.build)]
+    return importlib.import_module(DELEGATES[args.cmd][0]).main(rest) or 0
 
 
 

@@ -69,35 +69,92 @@ def worked_example() -> tuple[float, float, float]:
     return d, bounce(1e-9, 50e-12, 5.0, 5e-9), bounce(1e-9, 50e-12, 5.0, 5e-9, n=16)
 
 
-# Inputs of the bank estimate (docs/limits.md section 8): write bitline per cell from the Magic
-# extraction of our cell (2.3 fF wiring on WBLB, the worse side) plus the access drain junction
-# (0.31 um^2 x 0.86 fF/um^2 + 2.5 um x 0.025 fF/um = 0.32 fF); the package inductance per supply
-# pin of the reference's package model (INDEX.md: "package model (2.3 nH, 300 fF per pin)").
-C_WBL_PER_CELL = 2.6e-15
-L_PACKAGE = 2.3e-9
-EDGES = (0.1e-9, 0.5e-9, 1.0e-9)
+# ---- Our bank (docs/bounce.md): loads from the Magic extraction of the bank (C only), device
+# currents from reports/devices.md at FF 3.6 V -40 C (|Vgs| = |Vds| = 3.6 V, per um of width).
+L_PIN = 1e-9            # per supply pin (issue 9)
+VDD_FF = 3.6
+I_N06 = 199e-6 / 0.3    # A/um, sg13_hv_nmos L = 0.6 um
+I_P05 = 107e-6 / 0.3    # A/um, sg13_hv_pmos L = 0.5 um (between the 0.45 and 0.6 rows)
+# write bitline, fF: wiring outside the cells (grows with the column: a + b * words), the
+# extracted cell's own wiring on the line, the access device's drain junction
+# (0.306 um^2 x 0.86 fF/um^2 + 2.48 um x 0.025 fF/um) and the driver's own drains (about 4 fF)
+WBL_WIRE = {"WBL": (9.4, 0.81), "WBLB": (11.7, 0.76)}
+WBL_CELL = {"WBL": 0.684, "WBLB": 1.287}
+WBL_JUNCTION = 0.33
+DRIVER_DRAINS = 4.0
+DOUT_WIRE = 7.5         # fF, extracted, every size
+DOUT_LOAD = 50.0        # fF, the Liberty's load (benches/bank.py LOAD_FF)
 
 
-def bank_table(words: int = 16, bits: int = 16, vdd: float = 3.6, groups: int = 4) -> list[dict]:
-    rows = []
-    for t in EDGES:
-        base = dict(bits=bits, c_bitline=words * C_WBL_PER_CELL, vdd=vdd, t_edge=t,
-                    l_supply=L_PACKAGE)
-        flat, stag = BounceCase(**base), BounceCase(**base, groups=groups, skew=t / 2)
-        rows.append(dict(edge_ns=t * 1e9, didt_a_per_us=di_dt(base["c_bitline"], vdd, t) / 1e6,
-                         in_phase_mv=flat.bounce * 1e3, staggered_mv=stag.bounce * 1e3,
-                         in_phase_pct=100 * flat.bounce / vdd))
-    return rows
+def c_bitline(words: int, side: str = "WBLB") -> float:
+    """Write bitline capacitance (F) of a column of `words` cells (the heavier side by default)."""
+    a, b = WBL_WIRE[side]
+    return (a + words * (b + WBL_CELL[side] + WBL_JUNCTION) + DRIVER_DRAINS) * 1e-15
 
 
-def summary(words: int = 16, bits: int = 16) -> str:
+def triangle(c: float, v: float, i_peak: float) -> tuple[float, float]:
+    """A driver of peak current i_peak moving c by v: the triangle's duration and its dI/dt.
+
+    t = 2 C V / I and dI/dt = 4 C V / t^2 = I^2 / (C V): at a given current a smaller load means
+    a shorter, steeper pulse."""
+    return 2 * c * v / i_peak, i_peak ** 2 / (c * v)
+
+
+def lc_period(l_loop: float, c_chip: float) -> float:
+    """Ringing period of the on-chip capacitance between the rails with the two pins in series."""
+    return 2 * math.pi * math.sqrt(l_loop * c_chip)
+
+
+def c_from_ringing(f_ring: float, l_loop: float) -> float:
+    """On-chip rail capacitance from a measured ringing frequency of VDD - VSS inside."""
+    return 1.0 / ((2 * math.pi * f_ring) ** 2 * l_loop)
+
+
+@dataclass(frozen=True)
+class DriverCase:
+    name: str
+    c: float             # F per driver
+    i_peak: float        # A per driver
+    n: int               # drivers switching in phase
+    v: float = VDD_FF
+    l: float = L_PIN
+
+    @property
+    def t_edge(self) -> float:
+        return triangle(self.c, self.v, self.i_peak)[0]
+
+    @property
+    def didt(self) -> float:
+        return triangle(self.c, self.v, self.i_peak)[1]
+
+    @property
+    def bounce(self) -> float:
+        return self.n * self.l * self.didt
+
+
+def bank_cases(words: int, bits: int) -> list[DriverCase]:
+    """Hand cases at FF 3.6 V -40 C: the write drivers' pull-down (two 4.0/0.6 in series, as one
+    2.0/0.6) and restore (4.0/0.5) of the heavier bitline, the DOUT driver (n 2.0/0.6, p 4.0/0.5)
+    into its load, every bit in phase."""
+    c_bl = c_bitline(words)
+    c_out = (DOUT_LOAD + DOUT_WIRE + DRIVER_DRAINS) * 1e-15
+    i_n, i_p = 2.0 * I_N06, 4.0 * I_P05
+    return [DriverCase("write, bitline pull-down", c_bl, i_n, bits),
+            DriverCase("write, bitline restore", c_bl, i_p, bits),
+            DriverCase("read, DOUT falling", c_out, i_n, bits),
+            DriverCase("read, DOUT rising", c_out, i_p, bits)]
+
+
+def summary(sizes=((16, 16), (64, 32))) -> str:
     d, one, sixteen = worked_example()
     lines = [f"worked example: dI/dt = {d / 1e6:.0f} A/us, bounce {one * 1e3:.0f} mV on 1 nH, "
              f"{sixteen * 1e3:.0f} mV for 16 drivers in phase",
-             f"bank {words}x{bits} write at 3.6 V, C_WBL = {words * C_WBL_PER_CELL * 1e15:.0f} fF, "
-             f"L = {L_PACKAGE * 1e9:.1f} nH, 4 groups skewed by half an edge:",
-             "  edge (ns)  dI/dt per driver (A/us)  all in phase (mV, %VDD)  staggered (mV)"]
-    for r in bank_table(words, bits):
-        lines.append(f"  {r['edge_ns']:9.1f}  {r['didt_a_per_us']:23.2f}  "
-                     f"{r['in_phase_mv']:10.0f} ({r['in_phase_pct']:4.1f} %)  {r['staggered_mv']:14.0f}")
+             f"bank at FF 3.6 V -40 C, {L_PIN * 1e9:.0f} nH per pin, every bit in phase "
+             "(docs/bounce.md):",
+             "  size   case                        C (fF)  I (mA)  t (ns)  dI/dt (A/us)  bounce (mV, %VDD)"]
+    for w, b in sizes:
+        for k in bank_cases(w, b):
+            lines.append(f"  {w}x{b:<3d} {k.name:26s} {k.c * 1e15:7.1f} {k.i_peak * 1e3:7.2f} "
+                         f"{k.t_edge * 1e9:7.2f} {k.didt / 1e6:13.1f}  {k.bounce * 1e3:6.0f} "
+                         f"({100 * k.bounce / k.v:4.1f} %)")
     return "\n".join(lines)

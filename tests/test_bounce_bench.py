@@ -1,0 +1,65 @@
+"""The supply-bounce bench (zalvo/benches/bounce.py): its pattern, its deck and its figures.
+
+The deck checks need no simulator; the simulation tests run `zalvo bounce` on the trimmed
+extracted bank as a designer would.
+"""
+import re
+
+import pytest
+
+from zalvo.benches import bounce
+from zalvo.corners import parse
+from zalvo.description import Bank
+
+FF = parse("ff_3.6V_-40C")
+
+
+def test_main_pattern_writes_full_words_and_toggles_every_dout():
+    bank = Bank()
+    cyc = bounce.main_cycles(bank)
+    a, b = bounce.words_ab(bank)
+    full = (1 << bank.bits) - 1
+    writes = [(c.addr, c.data) for c in cyc if c.op == "W"]
+    assert (a, 0) in writes and (a, full) in writes          # all-zeros over all-ones and back
+    info = bounce.cycle_info(cyc, bounce.B.clock_for(FF))
+    reads = [i for i in info if i.op == "R" and i.known]
+    assert reads and all(i.rise + i.fall == bank.bits for i in reads)   # every DOUT toggles
+    assert {i.rise for i in reads} >= {bank.bits} and {i.fall for i in reads} >= {bank.bits}
+    # the neighbour is read after the writes of A: undisturbed data is checked
+    last_write_a = max(k for k, c in enumerate(cyc) if c.op == "W" and c.addr == a)
+    assert any(c.op == "R" and c.addr == b for c in cyc[last_write_a:])
+    # both words survive the march trim
+    assert {a, b} <= {c.addr for c in bounce.B.march(bank)}
+
+
+@pytest.mark.parametrize("bits", [16, 32])
+def test_sweep_reads_toggle_k_bits_each_way(bits):
+    bank = Bank(words=64, bits=bits)
+    info = bounce.cycle_info(bounce.sweep_cycles(bank), bounce.B.clock_for(FF))
+    ks = bounce.sweep_counts(bits)
+    falls = {i.fall for i in info if i.op == "R" and i.known and not i.rise}
+    rises = {i.rise for i in info if i.op == "R" and i.known and not i.fall}
+    assert ks[0] == 1 and ks[-1] == bits
+    assert set(ks) <= falls and set(ks) <= rises
+
+
+def test_deck_puts_the_bank_behind_two_pin_inductors(tmp_path):
+    bank = Bank()
+    net = tmp_path / "bank.sp"
+    net.write_text("* placeholder\n")
+    d, info, plan = bounce.deck(bank, FF, net, "extracted", "t", "main")
+    text = d.text
+    assert re.search(r"^LVDD vddp vddi 1\.0n$", text, re.M)
+    assert re.search(r"^LVSS vssi 0 1\.0n$", text, re.M)
+    assert re.search(r"^VDD vddp 0 ", text, re.M)
+    dut = next(ln for ln in text.splitlines() if ln.startswith("XDUT"))
+    nets = dut.split()[1:-1]
+    assert nets[-2:] == ["vddi", "vssi"] and "0" not in nets    # the trap: no inner node on 0
+    assert "decoupling capacitor" in text and "bench" in text
+    assert len(info) == len(bounce.main_cycles(bank))
+    assert all(f"gmax{i.k}" in d.expect for i in info)
+
+
+def test_fit_recovers_a_line():
+    b, a = bounce.fit([1, 2, 4, 8], [0.3 + 0.2 * x for x in (1, 2, 4, 8)])
+    assert b == pytest.approx(0.2) and a == pytest.approx(0.3)

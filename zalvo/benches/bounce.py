@@ -1,0 +1,358 @@
+"""Supply-bounce bench: full-word writes and reads of a bank whose VDD and VSS reach the board
+only through a pin inductance each (docs/bounce.md; ../shared/reference/INDEX.md, dI/dt noise).
+
+The deck (templates/bounce.cir.j2) runs the bank, normally the trimmed extracted layout as for the
+march, with the march's clock and input timing. Two patterns on the last word A (the top row,
+farthest from the drivers) and its neighbour B:
+
+    main   W B=0, W A=1..1, W A=0, W A=1..1, R B, R A, R B, R A
+           every write moves one bitline of every bit (WBL or WBLB, whatever the data); the reads
+           after the first toggle every DOUT; the reads of B check the neighbour undisturbed
+    sweep  the documents' kind of table: reads on which k = 1, 2, 4 ... bits of DOUT toggle,
+           one falling (ground bounce) and one rising (VDD droop) read per k
+
+Per cycle the deck measures the inner ground v(vssi) and the inner VDD v(vddi) against the board
+(node 0, outside the VSS pin) and the pin currents; DOUT is checked at the end of every cycle
+after the first read. Figures: rows `ground_bounce` and `vdd_droop` (% VDD, worst cycle of the
+main pattern), infinite when a word reads wrong (the row then fails).
+
+    zalvo bounce [--words 64 --bits 32] [--corners ...] [--view extracted|schematic]
+                 [--sweep] [--fault stagger-removed]
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import results
+from ..corners import UnknownCorner, parse
+from ..description import Bank, DescriptionError, Periphery
+from ..kit import KitMissing
+from ..ngspice import BUILD, Deck, SimulationError, render, run_many
+from ..results import Figure
+from . import bank as B
+
+PIN_L_NH = 1.0          # per supply pin (issue 9; the reference's worked example uses 1 nH)
+STEP = "10p"
+TMAX = "100p"           # the solver takes 10-30 ps steps by itself around each edge (docs/bounce.md)
+CORNERS = "ff_3.6V_-40C,ff_3.6V_125C"
+DATASHEET_CORNERS = "tt_3.3V_27C,ss_2.0V_125C"
+FAULTS = ("stagger-removed",)
+
+
+def words_ab(bank: Bank) -> tuple[int, int]:
+    """The accessed word A (top row) and its neighbour B; both are kept by the march trim."""
+    return bank.words - 1, bank.words - 2
+
+
+def main_cycles(bank: Bank) -> list[B.Cycle]:
+    a, b = words_ab(bank)
+    full = (1 << bank.bits) - 1
+    return [B.Cycle("W", b, 0), B.Cycle("W", a, full), B.Cycle("W", a, 0), B.Cycle("W", a, full),
+            B.Cycle("R", b, 0), B.Cycle("R", a, full), B.Cycle("R", b, 0), B.Cycle("R", a, full)]
+
+
+def sweep_counts(bits: int) -> list[int]:
+    return sorted({k for k in (1, 2, 4, 8, 16, 32) if k < bits} | {bits})
+
+
+def sweep_cycles(bank: Bank) -> list[B.Cycle]:
+    """R A (all ones) then, per k: B = ones except k bits; R B (k bits fall), R A (k bits rise)."""
+    a, b = words_ab(bank)
+    full = (1 << bank.bits) - 1
+    cyc = [B.Cycle("W", a, full), B.Cycle("W", b, 0), B.Cycle("R", b, 0), B.Cycle("R", a, full)]
+    for k in sweep_counts(bank.bits):
+        word = full & ~((1 << k) - 1)
+        cyc += [B.Cycle("W", b, word), B.Cycle("R", b, word), B.Cycle("R", a, full)]
+    return cyc
+
+
+INPUT_SETTLE_NS = 1.0    # the inputs' own ringing has died down (< 1 mV) this long before CLK
+
+
+@dataclass
+class CycleInfo:
+    """One cycle's two windows: the inputs changing (t_in..t0, bench sources with 0.2 ns edges)
+    and the bank's own activity from just before the CLK edge to the next input change (t0..t1)."""
+    k: int
+    op: str
+    t_in: float          # ns, the inputs of this cycle change
+    t0: float            # ns, bank window start
+    t1: float
+    rise: int = 0        # DOUT bits rising / falling in this cycle (reads after the first)
+    fall: int = 0
+    known: bool = True   # DOUT before the cycle is known (not the first read)
+
+
+def cycle_info(cycles: list[B.Cycle], clock: B.Clock) -> list[CycleInfo]:
+    out, dout = [], None
+    t_first = clock.period_ns
+    for k, c in enumerate(cycles):
+        t_edge = t_first + k * clock.period_ns
+        ci = CycleInfo(k, c.op, round(t_edge - B.SETUP_NS, 3), round(t_edge - INPUT_SETTLE_NS, 3),
+                       round(t_edge + clock.period_ns - B.SETUP_NS, 3))
+        if c.op == "R":
+            if dout is None:
+                ci.known = False
+            else:
+                ci.rise = bin(c.data & ~dout).count("1")
+                ci.fall = bin(dout & ~c.data).count("1")
+            dout = c.data
+        out.append(ci)
+    return out
+
+
+def _dut_nets(bank: Bank) -> list[str]:
+    # the march's port map with the bank's supplies on the chip side of the pins
+    return ["vddi" if n == "vdd" else "vssi" if n == "0" else n for n in B._ports(bank)]
+
+
+def deck(bank: Bank, corner, netlist: Path, view: str, tag: str, pattern: str,
+         threads: int = 2) -> tuple[Deck, list[CycleInfo], B.MarchPlan]:
+    cycles = main_cycles(bank) if pattern == "main" else sweep_cycles(bank)
+    clock = B.clock_for(corner)
+    plan = B.plan(bank, cycles, corner.vdd, clock)
+    info = cycle_info(cycles, clock)
+    groups = [f"v(xdut.wen{g})" for g in range(bank.periphery.write_groups)]
+    probes = groups + ["v(xdut.sae)"]
+    outputs = [f"dout{i}" for i in range(bank.bits)]
+    name = f"{tag}_bounce_{pattern}_{corner.name}"
+    text = render("bounce.cir.j2", corner, title=f"supply bounce ({pattern}) on {bank.name}",
+                  view=view, soa=False, netlist=str(netlist.resolve()), bank_name=bank.name,
+                  cycles=cycles, clock=clock, setup_ns=B.SETUP_NS, edge_ns=B.EDGE_NS,
+                  pin_l_nh=PIN_L_NH, sources=plan.sources, outputs=outputs, load_ff=B.LOAD_FF,
+                  dut_nets=_dut_nets(bank), threads=threads, step=STEP, tmax=TMAX,
+                  t_stop_ns=plan.t_stop_ns, windows=info, checks=plan.checks,
+                  saves=["v(vddi)", "v(vssi)", "i(lvdd)", "i(lvss)", "v(clk)",
+                         *[f"v({o})" for o in outputs], *probes],
+                  waves=["v(vssi)", "v(vddi)", "i(lvss)", "i(lvdd)", "v(clk)", *probes,
+                         "v(dout0)"],
+                  wave_file="waves.txt", settle_ns=INPUT_SETTLE_NS)
+    expect = tuple(f"{m}{c.k}" for c in info for m in
+                   ("gmax", "gmin", "dmax", "dmin", "gimax", "gimin", "dimax", "dimin")) + \
+        tuple(m["name"] for m in plan.checks)
+    return Deck(name, text, expect, timeout=7200), info, plan
+
+
+def cycle_figures(res, info: list[CycleInfo], vdd: float) -> list[dict]:
+    """Per cycle: ground bounce and VDD droop in % VDD (bank window; `in_` the input window),
+    peak pin currents in mA."""
+    out = []
+    v = res.values
+
+    def pct(tag: str, k: int) -> tuple[float, float]:
+        g = max(abs(v[f"g{tag}max{k}"]), abs(v[f"g{tag}min{k}"]))
+        d = max(vdd - v[f"d{tag}min{k}"], v[f"d{tag}max{k}"] - vdd)
+        return 100 * g / vdd, 100 * d / vdd
+
+    for c in info:
+        g, d = pct("", c.k)
+        gi, di = pct("i", c.k)
+        out.append(dict(k=c.k, op=c.op, rise=c.rise, fall=c.fall, known=c.known,
+                        ground_pct=g, droop_pct=d, in_ground_pct=gi, in_droop_pct=di,
+                        vss_max_mv=1e3 * v[f"gmax{c.k}"], vss_min_mv=1e3 * v[f"gmin{c.k}"],
+                        vdd_min_v=v[f"dmin{c.k}"], vdd_max_v=v[f"dmax{c.k}"],
+                        ivss_peak_ma=1e3 * max(abs(v[f"imax{c.k}"]), abs(v[f"imin{c.k}"])),
+                        ivdd_peak_ma=1e3 * max(abs(v[f"jmax{c.k}"]), abs(v[f"jmin{c.k}"]))))
+    return out
+
+
+def data_errors(res, plan: B.MarchPlan, vdd: float) -> list[str]:
+    bad = []
+    for name, bit in plan.expect.items():
+        v = res[name]
+        if not (v > 0.8 * vdd if bit else v < 0.2 * vdd):
+            bad.append(f"{name}: {v:.3g} V, expected {bit}")
+    return bad
+
+
+def fit(xs: list[float], ys: list[float]) -> tuple[float, float]:
+    """Least-squares line y = B x + A (the documents' table of noise against switching outputs)."""
+    n = len(xs)
+    mx, my = sum(xs) / n, sum(ys) / n
+    sxx = sum((x - mx) ** 2 for x in xs)
+    b = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx if sxx else math.nan
+    return b, my - b * mx
+
+
+def summarize(bank: Bank, corner, view: str, cyc: list[dict], bad: list[str],
+              fault: str | None) -> list[Figure]:
+    known = [c for c in cyc if c["op"] == "W" or c["known"]]
+    writes = [c for c in known if c["op"] == "W"]
+    reads = [c for c in known if c["op"] == "R"]
+    detail = dict(size=f"{bank.words}x{bank.bits}", stagger=bank.stagger,
+                  groups=bank.periphery.write_groups, pin_l_nh=PIN_L_NH, fault=fault,
+                  data_errors=len(bad), step=STEP, tmax=TMAX,
+                  period_ns=B.clock_for(corner).period_ns, cycles=cyc)
+    figs = []
+    for row, key in (("ground_bounce", "ground_pct"), ("vdd_droop", "droop_pct")):
+        w = max(c[key] for c in writes)
+        r = max(c[key] for c in reads)
+        value = max(w, r) if not bad else math.inf    # a wrong word has no bounce figure
+        inputs = max(c["in_" + key] for c in cyc)
+        figs.append(Figure(row, corner.name, value, view,
+                           detail=dict(detail, write_pct=w, read_pct=r, inputs_pct=inputs,
+                                       worst="write" if w >= r else "read")))
+    return figs
+
+
+def sweep_table(cyc: list[dict], bits: int) -> list[dict]:
+    """Per k: ground bounce of the read with k bits falling, VDD droop of the read with k rising."""
+    rows = {}
+    for c in cyc:
+        if c["op"] != "R" or not c["known"]:
+            continue
+        if c["fall"] and not c["rise"]:
+            rows.setdefault(c["fall"], {})["ground_pct"] = c["ground_pct"]
+            rows[c["fall"]]["ivss_peak_ma"] = c["ivss_peak_ma"]
+        if c["rise"] and not c["fall"]:
+            rows.setdefault(c["rise"], {})["droop_pct"] = c["droop_pct"]
+            rows[c["rise"]]["ivdd_peak_ma"] = c["ivdd_peak_ma"]
+    return [dict(bits=k, **v) for k, v in sorted(rows.items())]
+
+
+def netlist_for(bank: Bank, view: str, build: Path) -> Path:
+    if view == "schematic":
+        return B.write_netlist(bank, build / ("bank" if bank.stagger else "bank_nostagger"))
+    from .run_bank import extracted_netlist
+    # the bank without stagger has the same cell name: it gets its own extraction folder
+    return extracted_netlist(bank, build if bank.stagger else build / "nostagger", True)
+
+
+def run(bank: Bank, corners: list, view: str, build: Path, sweep: bool = False,
+        fault: str | None = None) -> tuple[list[Figure], dict]:
+    net = netlist_for(bank, view, build)
+    tag = f"{bank.name}_{view}" + ("" if bank.stagger else "_nostagger")
+    decks, meta = [], []
+    for c in corners:
+        d, info, plan = deck(bank, c, net, view, tag, "main")
+        decks.append(d)
+        meta.append(("main", c, info, plan))
+    if sweep:
+        c = corners[0]
+        d, info, plan = deck(bank, c, net, view, tag, "sweep")
+        decks.append(d)
+        meta.append(("sweep", c, info, plan))
+    figs, extra = [], {}
+    for (pattern, c, info, plan), res in zip(meta, run_many(decks, build)):
+        cyc = cycle_figures(res, info, c.vdd)
+        bad = data_errors(res, plan, c.vdd)
+        extra[(pattern, c.name)] = dict(cycles=cyc, errors=bad, waves=str(res.workdir / "waves.txt"),
+                                        seconds=res.seconds)
+        if pattern == "main":
+            figs += summarize(bank, c, view, cyc, bad, fault)
+        else:
+            table = sweep_table(cyc, bank.bits)
+            xs = [r["bits"] for r in table if "ground_pct" in r]
+            gb, ga = fit(xs, [r["ground_pct"] for r in table if "ground_pct" in r])
+            xd = [r["bits"] for r in table if "droop_pct" in r]
+            db, da = fit(xd, [r["droop_pct"] for r in table if "droop_pct" in r])
+            extra[(pattern, c.name)].update(table=table, ground_fit=(gb, ga), droop_fit=(db, da))
+    return figs, extra
+
+
+def result_name(bank: Bank, view: str, fault: str | None) -> str:
+    return f"{bank.name}_bounce_{view}" + ("" if bank.stagger else "_nostagger") + \
+        (f"_{fault}" if fault else "")
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="zalvo bounce", description=__doc__.split("\n")[0])
+    ap.add_argument("--words", type=int, default=16)
+    ap.add_argument("--bits", type=int, default=16)
+    ap.add_argument("--stagger", action=argparse.BooleanOptionalAction, default=True)
+    ap.add_argument("--view", choices=["schematic", "extracted"], default="extracted")
+    ap.add_argument("--corners", default=CORNERS,
+                    help=f"names, comma separated (default {CORNERS}; the datasheet adds "
+                         f"{DATASHEET_CORNERS})")
+    ap.add_argument("--sweep", action="store_true",
+                    help="also the bounce against the number of DOUT bits switching (first corner)")
+    ap.add_argument("--fault", choices=FAULTS, default=None,
+                    help="stagger-removed: the bank generated without the write-driver stagger "
+                         "(the row must fail where it matters)")
+    ap.add_argument("--build", type=Path, default=None)
+    a = ap.parse_args(argv)
+    build = a.build or BUILD
+    t0 = time.monotonic()
+    try:
+        stagger = a.stagger and a.fault != "stagger-removed"
+        per = Periphery(write_groups=min(Periphery().write_groups, a.bits))
+        bank = Bank(words=a.words, bits=a.bits, stagger=stagger, periphery=per)
+        corners = [parse(c) for c in a.corners.split(",")]
+        figs, extra = run(bank, corners, a.view, build, a.sweep, a.fault)
+    except (DescriptionError, UnknownCorner, KitMissing, SimulationError) as e:
+        print(f"zalvo bounce: error: {e}", file=sys.stderr)
+        return 2
+    name = result_name(bank, a.view, a.fault)
+    results.save(name, figs, build)
+    _write_detail(build, name, extra)
+    bad = 0
+    for f in figs:
+        d = f.detail
+        print(f"{bank.name} {a.view} stagger {'on' if bank.stagger else 'off'} {f.corner}: "
+              f"{f.row} {f.value:.2f} %VDD (writes {d['write_pct']:.2f}, reads {d['read_pct']:.2f}; "
+              f"inputs switching {d['inputs_pct']:.2f}), "
+              f"data errors {d['data_errors']}")
+        bad += f.value > 5.0
+    for (pattern, c), e in extra.items():
+        for err in e["errors"][:5]:
+            print(f"   {pattern} {c}: {err}")
+        if "table" in e:
+            print(f"bounce against DOUT bits switching ({c}):")
+            for r in e["table"]:
+                print(f"  {r['bits']:3d} bits: ground {r.get('ground_pct', math.nan):.2f} %, "
+                      f"VDD {r.get('droop_pct', math.nan):.2f} %")
+            print(f"  slope: ground {e['ground_fit'][0]:.3f} %/bit, VDD {e['droop_fit'][0]:.3f} %/bit")
+    print(f"done in {time.monotonic() - t0:.0f} s", file=sys.stderr)
+    return 0
+
+
+def _write_detail(build: Path, name: str, extra: dict) -> None:
+    import json
+    d = results.results_dir(build).parent / "bounce"
+    d.mkdir(parents=True, exist_ok=True)
+    out = {f"{p}/{c}": v for (p, c), v in extra.items()}
+    (d / f"{name}.json").write_text(json.dumps(out, indent=1, default=float))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
+
+
+# ---- report: reports/bounce.md and its plots, from build/bounce/*.json and the wave files ----
+
+def load_waves(path: Path) -> dict[str, list[float]]:
+    """A `wrdata` file with one time column and a header of vector names."""
+    lines = Path(path).read_text().splitlines()
+    names = lines[0].split()
+    cols = [[] for _ in names]
+    for ln in lines[1:]:
+        for col, v in zip(cols, ln.split()):
+            col.append(float(v))
+    return dict(zip(names, cols))
+
+
+def _plot_waves(ax, waves: dict, t0: float, t1: float, vdd: float, groups: int, title: str):
+    import numpy as np
+    t = np.array(waves["time"]) * 1e9
+    m = (t >= t0) & (t <= t1)
+    ax.plot(t[m], 1e3 * np.array(waves["v(vssi)"])[m], label="VSS inside (mV)", lw=0.8)
+    ax.plot(t[m], 1e3 * (np.array(waves["v(vddi)"])[m] - vdd), label="VDD inside - VDD (mV)", lw=0.8)
+    lim = 50 * vdd   # 5 % of VDD in mV
+    for s in (1, -1):
+        ax.axhline(s * lim, color="r", ls="--", lw=0.6)
+    ax.set_ylim(-1.3 * lim, 1.3 * lim)
+    ax.set_xlabel("t (ns)")
+    ax.set_ylabel("mV")
+    ax.set_title(title, fontsize=8)
+    ax2 = ax.twinx()
+    for g in range(groups):
+        ax2.plot(t[m], np.array(waves[f"v(xdut.wen{g})"])[m], lw=0.5, ls=":", label=f"WEN{g}")
+    ax2.set_ylabel("group enables (V)", fontsize=7)
+    ax2.set_ylim(-0.2, 4 * vdd)
+    ax.legend(fontsize=6, loc="upper left")
+    ax2.legend(fontsize=6, loc="upper right")
