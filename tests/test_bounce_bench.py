@@ -3,7 +3,9 @@
 The deck checks need no simulator; the simulation tests run `zalvo bounce` on the trimmed
 extracted bank as a designer would.
 """
+import json
 import re
+import subprocess
 
 import pytest
 
@@ -63,3 +65,33 @@ def test_deck_puts_the_bank_behind_two_pin_inductors(tmp_path):
 def test_fit_recovers_a_line():
     b, a = bounce.fit([1, 2, 4, 8], [0.3 + 0.2 * x for x in (1, 2, 4, 8)])
     assert b == pytest.approx(0.2) and a == pytest.approx(0.3)
+
+
+def test_short_pattern_toggles_every_dout_both_ways():
+    bank = Bank(words=8, bits=32)
+    info = bounce.cycle_info(bounce.short_cycles(bank), bounce.B.clock_for(FF))
+    known = [i for i in info if i.op == "R" and i.known]
+    assert {(i.rise, i.fall) for i in known} == {(32, 0), (0, 32)}
+
+
+# The planted fault "stagger removed" (CI). Where it matters: the widest word (32 bits), whose
+# full-word read with every DOUT driver in phase bounces VSS past 5 % (docs/bounce.md); the
+# 8-word bank is the cheapest x32 to simulate. Without stagger the write alone stays under 5 %
+# at every size measured, so the read is what fails. Five cycles at FF 3.6 V -40 C.
+FAULT_ARGS = ["bounce", "--words=8", "--bits=32", "--corners=ff_3.6V_-40C", "--short",
+              "--fault=stagger-removed"]
+
+
+@pytest.mark.sim
+def test_stagger_removed_fails_the_bounce_row(zalvo_cmd, build_root, spec_rows):
+    build = build_root / "bounce_fault"
+    r = subprocess.run(zalvo_cmd + ["--build", str(build)] + FAULT_ARGS, capture_output=True,
+                       text=True)
+    assert r.returncode == 0, r.stdout + r.stderr[-2000:]
+    figs = json.loads((build / "results" /
+                       "zalvo_sram_8x32_bounce_extracted_nostagger_stagger-removed.json").read_text())
+    g = next(f for f in figs if f["row"] == "ground_bounce")
+    assert g["view"] == "extracted" and g["detail"]["data_errors"] == 0
+    assert not g["detail"]["stagger"] and g["detail"]["read_pct"] > 5.0, g["detail"]
+    row = spec_rows(build)["ground_bounce"]
+    assert row["verdict"] == "fail" and not row["passed"], row

@@ -73,6 +73,10 @@ def generate(bank: Bank, out: Path, build: Path | None = None, measured: bool = 
             if info:
                 for ch in char.values():
                     ch["area_um2"] = round(info["area"], 2)
+            from .benches import bounce     # the write stagger's cost, where the bench ran
+            for name, ch in char.items():
+                if (s := bounce.stagger_ns(bank, build, name)) is not None:
+                    ch["stagger_ns"] = round(s, 3)
             (tmp / "characterization.json").write_text(
                 json.dumps(dict(bank=bank.name, fingerprint=fingerprint(bank), corners=char),
                            indent=1))

@@ -56,6 +56,15 @@ def main_cycles(bank: Bank) -> list[B.Cycle]:
             B.Cycle("R", b, 0), B.Cycle("R", a, full), B.Cycle("R", b, 0), B.Cycle("R", a, full)]
 
 
+def short_cycles(bank: Bank) -> list[B.Cycle]:
+    """The least that shows both supplies on a full-word read: every DOUT rises, then falls
+    (the planted-fault run in CI)."""
+    a, b = words_ab(bank)
+    full = (1 << bank.bits) - 1
+    return [B.Cycle("W", b, 0), B.Cycle("W", a, full), B.Cycle("R", b, 0), B.Cycle("R", a, full),
+            B.Cycle("R", b, 0)]
+
+
 def sweep_counts(bits: int) -> list[int]:
     return sorted({k for k in (1, 2, 4, 8, 16, 32) if k < bits} | {bits})
 
@@ -113,7 +122,7 @@ def _dut_nets(bank: Bank) -> list[str]:
 
 def deck(bank: Bank, corner, netlist: Path, view: str, tag: str, pattern: str,
          threads: int = 2) -> tuple[Deck, list[CycleInfo], B.MarchPlan]:
-    cycles = main_cycles(bank) if pattern == "main" else sweep_cycles(bank)
+    cycles = {"main": main_cycles, "short": short_cycles, "sweep": sweep_cycles}[pattern](bank)
     clock = B.clock_for(corner)
     plan = B.plan(bank, cycles, corner.vdd, clock)
     info = cycle_info(cycles, clock)
@@ -131,7 +140,8 @@ def deck(bank: Bank, corner, netlist: Path, view: str, tag: str, pattern: str,
                          *[f"v({o})" for o in outputs], *probes],
                   waves=["v(vssi)", "v(vddi)", "i(lvss)", "i(lvdd)", "v(clk)", *probes,
                          "v(dout0)"],
-                  wave_file="waves.txt", settle_ns=INPUT_SETTLE_NS)
+                  wave_file="waves.txt", settle_ns=INPUT_SETTLE_NS,
+                  groups=bank.periphery.write_groups)
     expect = tuple(f"{m}{c.k}" for c in info for m in
                    ("gmax", "gmin", "dmax", "dmin", "gimax", "gimin", "dimax", "dimin")) + \
         tuple(m["name"] for m in plan.checks)
@@ -180,21 +190,24 @@ def fit(xs: list[float], ys: list[float]) -> tuple[float, float]:
 
 
 def summarize(bank: Bank, corner, view: str, cyc: list[dict], bad: list[str],
-              fault: str | None) -> list[Figure]:
+              fault: str | None, skew_ns: float | None = None) -> list[Figure]:
     known = [c for c in cyc if c["op"] == "W" or c["known"]]
     writes = [c for c in known if c["op"] == "W"]
     reads = [c for c in known if c["op"] == "R"]
     detail = dict(size=f"{bank.words}x{bank.bits}", stagger=bank.stagger,
                   groups=bank.periphery.write_groups, pin_l_nh=PIN_L_NH, fault=fault,
                   data_errors=len(bad), step=STEP, tmax=TMAX,
-                  period_ns=B.clock_for(corner).period_ns, cycles=cyc)
+                  period_ns=B.clock_for(corner).period_ns, stagger_ns=skew_ns, cycles=cyc)
     figs = []
+    # the rows are stated with stagger on: a bank without it counts only as the planted fault;
+    # an exploratory run with --no-stagger files its figures under rows the table does not hold
+    suffix = "" if bank.stagger or fault else "_nostagger"
     for row, key in (("ground_bounce", "ground_pct"), ("vdd_droop", "droop_pct")):
         w = max(c[key] for c in writes)
         r = max(c[key] for c in reads)
         value = max(w, r) if not bad else math.inf    # a wrong word has no bounce figure
         inputs = max(c["in_" + key] for c in cyc)
-        figs.append(Figure(row, corner.name, value, view,
+        figs.append(Figure(row + suffix, corner.name, value, view,
                            detail=dict(detail, write_pct=w, read_pct=r, inputs_pct=inputs,
                                        worst="write" if w >= r else "read")))
     return figs
@@ -224,14 +237,15 @@ def netlist_for(bank: Bank, view: str, build: Path) -> Path:
 
 
 def run(bank: Bank, corners: list, view: str, build: Path, sweep: bool = False,
-        fault: str | None = None) -> tuple[list[Figure], dict]:
+        fault: str | None = None, short: bool = False) -> tuple[list[Figure], dict]:
     net = netlist_for(bank, view, build)
     tag = f"{bank.name}_{view}" + ("" if bank.stagger else "_nostagger")
     decks, meta = [], []
     for c in corners:
-        d, info, plan = deck(bank, c, net, view, tag, "main")
+        pattern = "short" if short else "main"
+        d, info, plan = deck(bank, c, net, view, tag, pattern)
         decks.append(d)
-        meta.append(("main", c, info, plan))
+        meta.append((pattern, c, info, plan))
     if sweep:
         c = corners[0]
         d, info, plan = deck(bank, c, net, view, tag, "sweep")
@@ -243,8 +257,9 @@ def run(bank: Bank, corners: list, view: str, build: Path, sweep: bool = False,
         bad = data_errors(res, plan, c.vdd)
         extra[(pattern, c.name)] = dict(cycles=cyc, errors=bad, waves=str(res.workdir / "waves.txt"),
                                         seconds=res.seconds)
-        if pattern == "main":
-            figs += summarize(bank, c, view, cyc, bad, fault)
+        if pattern != "sweep":
+            skew = max((res.values.get(k) or 0.0) for k in ("skew", "skewf")) * 1e9
+            figs += summarize(bank, c, view, cyc, bad, fault, skew)
         else:
             table = sweep_table(cyc, bank.bits)
             xs = [r["bits"] for r in table if "ground_pct" in r]
@@ -253,6 +268,20 @@ def run(bank: Bank, corners: list, view: str, build: Path, sweep: bool = False,
             db, da = fit(xd, [r["droop_pct"] for r in table if "droop_pct" in r])
             extra[(pattern, c.name)].update(table=table, ground_fit=(gb, ga), droop_fit=(db, da))
     return figs, extra
+
+
+def measured(bank: Bank, build: Path) -> list[Figure]:
+    """This bank's bounce figures (stagger as described, no fault), for the datasheet."""
+    return [f for f in results.load(build, f"{bank.name}_bounce_*")
+            if f.row in ("ground_bounce", "vdd_droop") and not f.detail.get("fault")
+            and f.detail.get("stagger") == bank.stagger]
+
+
+def stagger_ns(bank: Bank, build: Path, corner: str) -> float | None:
+    """First to last write-group enable (ns) measured by the bench at `corner`, if it ran."""
+    got = [f.detail.get("stagger_ns") for f in measured(bank, build) if f.corner == corner]
+    got = [g for g in got if g is not None]
+    return max(got) if got else None
 
 
 def result_name(bank: Bank, view: str, fault: str | None) -> str:
@@ -271,33 +300,39 @@ def main(argv: list[str] | None = None) -> int:
                          f"{DATASHEET_CORNERS})")
     ap.add_argument("--sweep", action="store_true",
                     help="also the bounce against the number of DOUT bits switching (first corner)")
+    ap.add_argument("--short", action="store_true",
+                    help="five cycles (two writes, three reads: every DOUT rises then falls) in "
+                         "place of the full pattern")
     ap.add_argument("--fault", choices=FAULTS, default=None,
                     help="stagger-removed: the bank generated without the write-driver stagger "
                          "(the row must fail where it matters)")
     ap.add_argument("--build", type=Path, default=None)
+    ap.add_argument("--report", metavar="DIR", type=Path, default=None,
+                    help="only write DIR/bounce.md and its plots from the runs in the build folder")
     a = ap.parse_args(argv)
     build = a.build or BUILD
+    if a.report:
+        print(report(build, a.report))
+        return 0
     t0 = time.monotonic()
     try:
         stagger = a.stagger and a.fault != "stagger-removed"
         per = Periphery(write_groups=min(Periphery().write_groups, a.bits))
         bank = Bank(words=a.words, bits=a.bits, stagger=stagger, periphery=per)
         corners = [parse(c) for c in a.corners.split(",")]
-        figs, extra = run(bank, corners, a.view, build, a.sweep, a.fault)
+        figs, extra = run(bank, corners, a.view, build, a.sweep, a.fault, a.short)
     except (DescriptionError, UnknownCorner, KitMissing, SimulationError) as e:
         print(f"zalvo bounce: error: {e}", file=sys.stderr)
         return 2
     name = result_name(bank, a.view, a.fault)
     results.save(name, figs, build)
     _write_detail(build, name, extra)
-    bad = 0
     for f in figs:
         d = f.detail
         print(f"{bank.name} {a.view} stagger {'on' if bank.stagger else 'off'} {f.corner}: "
               f"{f.row} {f.value:.2f} %VDD (writes {d['write_pct']:.2f}, reads {d['read_pct']:.2f}; "
               f"inputs switching {d['inputs_pct']:.2f}), "
               f"data errors {d['data_errors']}")
-        bad += f.value > 5.0
     for (pattern, c), e in extra.items():
         for err in e["errors"][:5]:
             print(f"   {pattern} {c}: {err}")
@@ -356,3 +391,112 @@ def _plot_waves(ax, waves: dict, t0: float, t1: float, vdd: float, groups: int, 
     ax2.set_ylim(-0.2, 4 * vdd)
     ax.legend(fontsize=6, loc="upper left")
     ax2.legend(fontsize=6, loc="upper right")
+
+
+def _details(build: Path) -> dict[str, dict]:
+    import json
+    d = results.results_dir(build).parent / "bounce"
+    return {p.stem: json.loads(p.read_text()) for p in sorted(d.glob("*.json"))} if d.is_dir() else {}
+
+
+def _data(e: dict) -> str:
+    return "correct" if not e["errors"] else f"{len(e['errors'])} errors"
+
+
+def report(build: Path, out: Path) -> Path:
+    """reports/bounce.md with the per-run table, the waveforms stagger on and off and the
+    bounce-against-bits plot, from what `zalvo bounce` left in build/."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    runs = _details(build)
+    out.mkdir(parents=True, exist_ok=True)
+    lines = ["# Supply bounce (regenerated by `zalvo bounce --report`)", "",
+             "Bench: zalvo/benches/bounce.py (templates/bounce.cir.j2); hand analysis and reading "
+             "of these figures: docs/bounce.md. VDD and VSS each through 1 nH to the board, no "
+             "added decoupling; the bank's own window of a cycle runs from 1 ns before CLK to the "
+             "next input change, the inputs' window (bench sources, 0.2 ns edges) is shown apart.",
+             "", "| run | corner | writes ground / VDD (%) | reads ground / VDD (%) | "
+             "inputs ground / VDD (%) | peak I(VSS pin) write / read (mA) | data |",
+             "|---|---|---|---|---|---|---|"]
+    for name, run in runs.items():
+        for key, e in run.items():
+            pattern, corner = key.split("/")
+            if pattern == "sweep":
+                continue
+            cyc = [c for c in e["cycles"] if c["op"] == "W" or c["known"]]
+            w = [c for c in cyc if c["op"] == "W"]
+            r = [c for c in cyc if c["op"] == "R"]
+            mx = lambda cs, k: max(c[k] for c in cs)
+            lines.append(
+                f"| {name} | {corner} | {mx(w, 'ground_pct'):.2f} / {mx(w, 'droop_pct'):.2f} | "
+                f"{mx(r, 'ground_pct'):.2f} / {mx(r, 'droop_pct'):.2f} | "
+                f"{max(c['in_ground_pct'] for c in e['cycles']):.2f} / "
+                f"{max(c['in_droop_pct'] for c in e['cycles']):.2f} | "
+                f"{mx(w, 'ivss_peak_ma'):.1f} / {mx(r, 'ivss_peak_ma'):.1f} | "
+                f"{_data(e)} |")
+    # waveforms of the first full-word write, stagger on and off, where both were run
+    pairs = {}
+    for name, run in runs.items():
+        size = name.split("_bounce")[0]
+        for key, e in run.items():
+            if not key.startswith("sweep/") and Path(e["waves"]).exists():
+                pairs.setdefault((size, key), {})["off" if "nostagger" in name else "on"] = e
+    for (size, key), pr in pairs.items():
+        if len(pr) < 2:
+            continue
+        corner = key.split("/")[1]
+        vdd = float(corner.split("_")[1][:-1])
+        fig, axes = plt.subplots(2, 2, figsize=(9, 5.6))
+        for row, st in enumerate(("on", "off")):
+            wv = load_waves(Path(pr[st]["waves"]))
+            groups = sum(1 for k in wv if k.startswith("v(xdut.wen"))
+            cyc = pr[st]["cycles"]
+            cw = max((c for c in cyc if c["op"] == "W"), key=lambda c: c["ground_pct"])
+            cr = max((c for c in cyc if c["op"] == "R" and c["known"]), key=lambda c: c["ground_pct"])
+            period = 40.0 if vdd >= 2.5 else 90.0
+            for col, c in enumerate((cw, cr)):
+                t_edge = period * (c["k"] + 1)
+                _plot_waves(axes[row][col], wv, t_edge - 1, t_edge + 0.6 * period, vdd, groups,
+                            f"{size} stagger {st}, {corner}: {'write' if c['op'] == 'W' else 'read'}"
+                            f" cycle {c['k']}")
+        png = f"bounce_{size}_{corner}.png"
+        fig.tight_layout()
+        fig.savefig(out / png, dpi=80)
+        plt.close(fig)
+        lines += ["", f"## {size}, {corner}: stagger on (top) and off (bottom)", "",
+                  f"![waveforms]({png})"]
+    # bounce against the number of DOUT bits switching
+    sweeps = [(name, key, e) for name, run in runs.items() for key, e in run.items()
+              if key.startswith("sweep/")]
+    if sweeps:
+        fig, ax = plt.subplots(figsize=(4.8, 3.4))
+        lines += ["", "## Bounce against the number of DOUT bits switching", "",
+                  "Least-squares line N = B x + A as in the reference's tables (x bits switching).",
+                  "", "| run | corner | bits | ground (% VDD), k bits falling | "
+                  "VDD (% VDD), k bits rising |", "|---|---|---|---|---|"]
+        for name, key, e in sweeps:
+            corner = key.split("/")[1]
+            xs = [r["bits"] for r in e["table"]]
+            for r in e["table"]:
+                lines.append(f"| {name} | {corner} | {r['bits']} | "
+                             f"{r.get('ground_pct', float('nan')):.2f} | "
+                             f"{r.get('droop_pct', float('nan')):.2f} |")
+            gb, ga = e["ground_fit"]
+            db, da = e["droop_fit"]
+            lines.append(f"| {name} | {corner} | slope B, offset A | {gb:.3f} %/bit, {ga:.2f} % | "
+                         f"{db:.3f} %/bit, {da:.2f} % |")
+            ax.plot(xs, [r.get("ground_pct") for r in e["table"]], "o-", label=f"{name} ground")
+            ax.plot(xs, [r.get("droop_pct") for r in e["table"]], "s--", label=f"{name} VDD")
+        ax.axhline(5, color="r", ls="--", lw=0.7, label="limit")
+        ax.set_xlabel("DOUT bits switching")
+        ax.set_ylabel("% VDD")
+        ax.legend(fontsize=6)
+        fig.tight_layout()
+        fig.savefig(out / "bounce_bits.png", dpi=80)
+        plt.close(fig)
+        lines += ["", "![bounce against bits](bounce_bits.png)"]
+    path = out / "bounce.md"
+    path.write_text("\n".join(lines) + "\n")
+    return path

@@ -15,6 +15,33 @@ def _cell_figures(build: Path | None) -> dict:
             for f in results.load(build, bench) if f.kind == "nominal"}
 
 
+def _bounce(bank: Bank, build: Path | None) -> list[str]:
+    """Supply bounce per corner from the bounce bench (zalvo bounce), where it ran."""
+    from ..benches import bounce
+    figs = bounce.measured(bank, build) if build else []
+    if not figs:
+        return ["", "## Supply bounce", "", "Not measured for this bank (`zalvo bounce`)."]
+    lines = ["", "## Supply bounce", "",
+             "VDD and VSS each through 1 nH to the board, no added decoupling, full-word writes "
+             "and reads with every DOUT toggling (50 fF each), data checked "
+             "(zalvo/benches/bounce.py, docs/bounce.md). % of VDD, worst cycle; the stagger cost "
+             "is the first to last write-group enable, which the minimum period includes.", "",
+             "| corner | ground bounce writes / reads (%) | VDD droop writes / reads (%) | "
+             "stagger cost (ns) | netlist |", "|---|---|---|---|---|"]
+    by = {}
+    for f in figs:
+        by.setdefault((f.corner, f.view), {})[f.row] = f
+    for (corner, view), r in sorted(by.items()):
+        g, d = r.get("ground_bounce"), r.get("vdd_droop")
+        if not (g and d):
+            continue
+        sk = g.detail.get("stagger_ns")
+        lines.append(f"| {corner} | {g.detail['write_pct']:.2f} / {g.detail['read_pct']:.2f} | "
+                     f"{d.detail['write_pct']:.2f} / {d.detail['read_pct']:.2f} | "
+                     f"{'-' if sk is None else f'{sk:.2f}'} | {view} |")
+    return lines
+
+
 def write(bank: Bank, char: dict, out_dir: Path, info: dict | None = None,
           picture: str | None = None, build: Path | None = None) -> Path:
     """`info`: what zalvo.layout.bank.write_gds returned (size and blocks); `build`: where the
@@ -70,6 +97,7 @@ def write(bank: Bank, char: dict, out_dir: Path, info: dict | None = None,
     for name, ch in char.items():
         lines.append(f"| {name} | {ch['read_swing_mv']:.0f} | {cell('read_swing', name)} | "
                      f"{ch['leakage_per_bit_pa']:.1f} | {cell('leakage', name)} | {ch['view']} |")
+    lines += _bounce(bank, build)
     if info:
         lines += ["", "## Area", "", "| block | width x height (um) | area (um^2) |",
                   "|---|---|---|"]

@@ -35,6 +35,13 @@ def _input_pin(kind: str, name: str, cap_pf: float, ch: dict, cls: str) -> str:
     return f"    {kind} ({name}) {{\n{body}    }}\n"
 
 
+def _min_period(ch: dict) -> float:
+    """The write stagger (first to last write-group enable, from the bounce bench) delays the
+    last group's bitline restore past the pulse: the next access waits for it."""
+    return max(ch["min_period_ns"],
+               ch["pulse_ns"] + ch.get("stagger_ns", 0.0) + ch["min_low_ns"])
+
+
 def write(bank: Bank, corner: str, ch: dict, out_dir: Path) -> Path:
     """ch: the characterization record of one corner."""
     c = ch["corner"]
@@ -69,7 +76,7 @@ def write(bank: Bank, corner: str, ch: dict, out_dir: Path) -> Path:
              f"      capacitance : {cap['clk']:.5f} ;\n"
              f"      min_pulse_width_high : {ch['pulse_ns']:.4f} ;\n"
              f"      min_pulse_width_low : {ch['min_low_ns']:.4f} ;\n"
-             f"      min_period : {ch['min_period_ns']:.4f} ;\n    }}\n")
+             f"      min_period : {_min_period(ch):.4f} ;\n    }}\n")
     t.append(_input_pin("pin", "CE", cap["ce"], ch, "ce"))
     t.append(_input_pin("pin", "WE", cap["we"], ch, "we"))
     t.append(_input_pin("bus", "ADDR", cap["addr"], ch, "addr").replace(

@@ -88,3 +88,37 @@ only a few switch together (CKI with CKB, ENW, SAE with SAEB).
   VSS sees L in parallel with (C_chip in series with the VDD pin's L): L at low frequency, L/2 at
   high frequency, resonant in between. The hand number N L dI/dt can therefore be off by a factor
   0.5-1.5 either way; the bench decides.
+
+## 2. The stagger: group count and skew
+
+The reference gives two rules for skewing the halves of a bus: skew each group by at least its
+current pulse, so that the pulses do not add; or skew by half the ringing period, so that the
+second edge lands on the first minimum of the ringing of the first and the two cancel. With our
+numbers the second rule asks for T_LC/2 = 0.33 ns at 16x16 (C_chip = 5.3 pF), a value that moves
+with the bank's size (C_chip grows with the array) and that no delay line can hold over PVT (our
+delay inverters are 3.4 times slower at SS 2.0 V 125 C than at FF 3.6 V -40 C, the FO4 ratio of
+reports/devices.md). We use the first rule, which only needs a minimum: at FF the write pulses
+last 0.3-0.9 ns (table above; longer where the WEN edge is the slower, 0.66 ns 10-90 % at 16x16
+and 1.1 ns at 8x32, measured), so one skew of two delay inverters (n 0.3/2.0, p 0.9/2.0), about
+1.5 ns at FF -40 C, separates the groups' pulses with room, and the ringing (decay to < 1 mV in
+about 2 ns, measured) of one group has nearly died before the next.
+
+Group count: 4 (`write_groups`), the largest that divides every width of the family (8-32 bits)
+into equal groups of at least 2; with the skew above only one group's pulse is on the pins at a
+time, so the write bounce is that of bits/4 drivers.
+
+Cost: the last group's write starts (and ends) 3 skews after the first, 4.5 ns at FF 3.6 V -40 C
+(measured on the extracted 16x16, WEN0 to WEN3 rising: 4.47 ns). It shortens the time the last
+group drives its bitlines inside the access pulse and delays its bitline restore after the pulse;
+the datasheet and the Liberty's minimum period carry it per corner (section 4).
+
+The DOUT stage: the output latches all open on one SAE edge, so a full-word read switches every
+DOUT driver in phase into the board load, where on-chip capacitance does not help. Skewing
+groups of output latches would delay the last group's data, which is the access time itself.
+Instead each DOUT driver is two equal halves; with stagger on the second half's input comes
+through `out_step_stages` (2) delay inverters (the stepped, slew-controlled driver of the
+reference's section 7.1). DOUT first moves on half the drive: by the triangle model a quarter of
+the full driver's dI/dt (I^2/(CV) with I/2); the second half joins about 1.5 ns later at FF, once
+the first pulse is over, and restores the full static drive. At SS the first half alone carries
+DOUT through VDD/2, so the access time pays only the half driver's extra delay (section 4). With
+stagger off (`--no-stagger`, and the planted fault) both halves switch together: the plain driver.
