@@ -65,6 +65,11 @@ def cmd_devices(args) -> int:
     return 0
 
 
+def cmd_bounce(args) -> int:
+    from .benches import bounce
+    return bounce.run_cli(args)
+
+
 def cmd_hand(args) -> int:
     from .hand import bounce
     print(bounce.summary())
@@ -79,16 +84,12 @@ DELEGATES = {
     "pex": ("zalvo.signoff.pex", "Magic parasitic extraction into an ngspice netlist"),
     "faults": ("zalvo.signoff.faults", "planted layout faults: LVS and DRC must catch them"),
     "glitch": ("zalvo.benches.glitch", "critical WWL glitch curves W(H)"),
-    "bounce": ("zalvo.benches.bounce", "supply bounce of full-word writes and reads, 1 nH pins"),
 }
 
 
 def cmd_delegate(args) -> int:
     import importlib
-    rest = list(args.rest)
-    if args.cmd == "bounce" and args.build:     # the bench writes results: keep the global folder
-        rest += ["--build", str(args.build)]
-    return importlib.import_module(DELEGATES[args.cmd][0]).main(rest) or 0
+    return importlib.import_module(DELEGATES[args.cmd][0]).main(args.rest) or 0
 
 
 
@@ -162,6 +163,11 @@ def build_parser() -> argparse.ArgumentParser:
         t = sub.add_parser(name, help=text, add_help=False)
         t.add_argument("rest", nargs=argparse.REMAINDER)
         t.set_defaults(fn=cmd_delegate)
+
+    u = sub.add_parser("bounce", help="supply bounce of full-word writes and reads, 1 nH pins")
+    from .benches.bounce import add_arguments
+    add_arguments(u)
+    u.set_defaults(fn=cmd_bounce)
 
     h = sub.add_parser("hand", help="print the supply-bounce hand analysis")
     h.set_defaults(fn=cmd_hand)

@@ -121,7 +121,7 @@ def _dut_nets(bank: Bank) -> list[str]:
 
 
 def deck(bank: Bank, corner, netlist: Path, view: str, tag: str, pattern: str,
-         threads: int = 2) -> tuple[Deck, list[CycleInfo], B.MarchPlan]:
+         threads: int = 2, tmax: str = TMAX) -> tuple[Deck, list[CycleInfo], B.MarchPlan]:
     cycles = {"main": main_cycles, "short": short_cycles, "sweep": sweep_cycles}[pattern](bank)
     clock = B.clock_for(corner)
     plan = B.plan(bank, cycles, corner.vdd, clock)
@@ -129,12 +129,12 @@ def deck(bank: Bank, corner, netlist: Path, view: str, tag: str, pattern: str,
     groups = [f"v(xdut.wen{g})" for g in range(bank.periphery.write_groups)]
     probes = groups + ["v(xdut.sae)"]
     outputs = [f"dout{i}" for i in range(bank.bits)]
-    name = f"{tag}_bounce_{pattern}_{corner.name}"
+    name = f"{tag}_bounce_{pattern}_{corner.name}" + ("" if tmax == TMAX else f"_tmax{tmax}")
     text = render("bounce.cir.j2", corner, title=f"supply bounce ({pattern}) on {bank.name}",
                   view=view, soa=False, netlist=str(netlist.resolve()), bank_name=bank.name,
                   cycles=cycles, clock=clock, setup_ns=B.SETUP_NS, edge_ns=B.EDGE_NS,
                   pin_l_nh=PIN_L_NH, sources=plan.sources, outputs=outputs, load_ff=B.LOAD_FF,
-                  dut_nets=_dut_nets(bank), threads=threads, step=STEP, tmax=TMAX,
+                  dut_nets=_dut_nets(bank), threads=threads, step=STEP, tmax=tmax,
                   t_stop_ns=plan.t_stop_ns, windows=info, checks=plan.checks,
                   saves=["v(vddi)", "v(vssi)", "i(lvdd)", "i(lvss)", "v(clk)",
                          *[f"v({o})" for o in outputs], *probes],
@@ -190,18 +190,18 @@ def fit(xs: list[float], ys: list[float]) -> tuple[float, float]:
 
 
 def summarize(bank: Bank, corner, view: str, cyc: list[dict], bad: list[str],
-              fault: str | None, skew_ns: float | None = None) -> list[Figure]:
+              fault: str | None, skew_ns: float | None = None, tmax: str = TMAX) -> list[Figure]:
     known = [c for c in cyc if c["op"] == "W" or c["known"]]
     writes = [c for c in known if c["op"] == "W"]
     reads = [c for c in known if c["op"] == "R"]
     detail = dict(size=f"{bank.words}x{bank.bits}", stagger=bank.stagger,
                   groups=bank.periphery.write_groups, pin_l_nh=PIN_L_NH, fault=fault,
-                  data_errors=len(bad), step=STEP, tmax=TMAX,
+                  data_errors=len(bad), step=STEP, tmax=tmax,
                   period_ns=B.clock_for(corner).period_ns, stagger_ns=skew_ns, cycles=cyc)
     figs = []
     # the rows are stated with stagger on: a bank without it counts only as the planted fault;
     # an exploratory run with --no-stagger files its figures under rows the table does not hold
-    suffix = "" if bank.stagger or fault else "_nostagger"
+    suffix = ("" if bank.stagger or fault else "_nostagger") + ("" if tmax == TMAX else "_stepcheck")
     for row, key in (("ground_bounce", "ground_pct"), ("vdd_droop", "droop_pct")):
         w = max(c[key] for c in writes)
         r = max(c[key] for c in reads)
@@ -237,13 +237,14 @@ def netlist_for(bank: Bank, view: str, build: Path) -> Path:
 
 
 def run(bank: Bank, corners: list, view: str, build: Path, sweep: bool = False,
-        fault: str | None = None, short: bool = False) -> tuple[list[Figure], dict]:
+        fault: str | None = None, short: bool = False,
+        tmax: str = TMAX) -> tuple[list[Figure], dict]:
     net = netlist_for(bank, view, build)
     tag = f"{bank.name}_{view}" + ("" if bank.stagger else "_nostagger")
     decks, meta = [], []
     for c in corners:
         pattern = "short" if short else "main"
-        d, info, plan = deck(bank, c, net, view, tag, pattern)
+        d, info, plan = deck(bank, c, net, view, tag, pattern, tmax=tmax)
         decks.append(d)
         meta.append((pattern, c, info, plan))
     if sweep:
@@ -259,7 +260,7 @@ def run(bank: Bank, corners: list, view: str, build: Path, sweep: bool = False,
                                         seconds=res.seconds)
         if pattern != "sweep":
             skew = max((res.values.get(k) or 0.0) for k in ("skew", "skewf")) * 1e9
-            figs += summarize(bank, c, view, cyc, bad, fault, skew)
+            figs += summarize(bank, c, view, cyc, bad, fault, skew, tmax)
         else:
             table = sweep_table(cyc, bank.bits)
             xs = [r["bits"] for r in table if "ground_pct" in r]
@@ -289,8 +290,7 @@ def result_name(bank: Bank, view: str, fault: str | None) -> str:
         (f"_{fault}" if fault else "")
 
 
-def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="zalvo bounce", description=__doc__.split("\n")[0])
+def add_arguments(ap: argparse.ArgumentParser) -> None:
     ap.add_argument("--words", type=int, default=16)
     ap.add_argument("--bits", type=int, default=16)
     ap.add_argument("--stagger", action=argparse.BooleanOptionalAction, default=True)
@@ -303,13 +303,25 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--short", action="store_true",
                     help="five cycles (two writes, three reads: every DOUT rises then falls) in "
                          "place of the full pattern")
+    ap.add_argument("--tmax", default=TMAX,
+                    help=f"largest solver step (default {TMAX}); the step check runs 20p")
     ap.add_argument("--fault", choices=FAULTS, default=None,
-                    help="stagger-removed: the bank generated without the write-driver stagger "
+                    help="stagger-removed: the bank generated without stagger (write groups and "
+                         "the DOUT halves in phase) "
                          "(the row must fail where it matters)")
-    ap.add_argument("--build", type=Path, default=None)
     ap.add_argument("--report", metavar="DIR", type=Path, default=None,
                     help="only write DIR/bounce.md and its plots from the runs in the build folder")
-    a = ap.parse_args(argv)
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m zalvo.benches.bounce",
+                                 description=__doc__.split("\n")[0])
+    ap.add_argument("--build", type=Path, default=None)
+    add_arguments(ap)
+    return run_cli(ap.parse_args(argv))
+
+
+def run_cli(a) -> int:
     build = a.build or BUILD
     if a.report:
         print(report(build, a.report))
@@ -320,11 +332,11 @@ def main(argv: list[str] | None = None) -> int:
         per = Periphery(write_groups=min(Periphery().write_groups, a.bits))
         bank = Bank(words=a.words, bits=a.bits, stagger=stagger, periphery=per)
         corners = [parse(c) for c in a.corners.split(",")]
-        figs, extra = run(bank, corners, a.view, build, a.sweep, a.fault, a.short)
+        figs, extra = run(bank, corners, a.view, build, a.sweep, a.fault, a.short, a.tmax)
     except (DescriptionError, UnknownCorner, KitMissing, SimulationError) as e:
         print(f"zalvo bounce: error: {e}", file=sys.stderr)
         return 2
-    name = result_name(bank, a.view, a.fault)
+    name = result_name(bank, a.view, a.fault) + ("" if a.tmax == TMAX else f"_tmax{a.tmax}")
     results.save(name, figs, build)
     _write_detail(build, name, extra)
     for f in figs:

@@ -65,7 +65,9 @@ zalvo bank leakage                       # idle leakage of the whole bank per co
 zalvo variants --out DIR                 # the 8-64 x 8-32 family, largest file recorded
 zalvo glitch | drc | lvs | pex | faults | layout   # see --help of each
 zalvo hand                               # supply-bounce hand analysis
+zalvo bounce [--words 8 --bits 32] [--sweep] [--no-stagger] [--fault stagger-removed]  # docs/bounce.md
 make corners | mc500 | glitch            # full PVT grid, 500-sample MC, glitch curves on the grid
+make bounce [BOUNCE_ARGS=...]            # supply bounce stagger on/off, bits sweep, reports/bounce.md
 make bank-drc | bank-lvs | bank-pex | bank-march | macro   # the bank's steps one by one
 ```
 
