@@ -38,3 +38,30 @@ def test_case_scales_with_groups():
     flat = bounce.BounceCase(**base)
     stag = bounce.BounceCase(**base, groups=4, skew=1e-9)
     assert stag.bounce == pytest.approx(flat.bounce / 4)
+
+
+def test_triangle_pulse_slope_is_current_squared_over_charge():
+    c, v, i = 60e-15, 3.6, 1.33e-3
+    t, didt = bounce.triangle(c, v, i)
+    assert t == pytest.approx(2 * c * v / i)
+    assert didt == pytest.approx(bounce.di_dt(c, v, t))
+    # half the drive into the same load: a quarter of the slope (the stepped DOUT driver)
+    assert bounce.triangle(c, v, i / 2)[1] == pytest.approx(didt / 4)
+
+
+def test_on_chip_capacitance_from_the_ringing():
+    c = bounce.c_from_ringing(1.55e9, 2e-9)
+    assert c == pytest.approx(5.27e-12, rel=0.01)
+    assert bounce.lc_period(2e-9, c) == pytest.approx(1 / 1.55e9)
+
+
+def test_bank_cases_grow_with_bits_and_shrink_with_words():
+    r16 = {k.name: k for k in bounce.bank_cases(16, 16)}
+    r32 = {k.name: k for k in bounce.bank_cases(16, 32)}
+    r64 = {k.name: k for k in bounce.bank_cases(64, 16)}
+    for name in r16:
+        assert r32[name].bounce == pytest.approx(2 * r16[name].bounce)
+    assert r64["write, bitline restore"].bounce < r16["write, bitline restore"].bounce
+    assert r64["read, DOUT fall, in phase"].bounce == pytest.approx(r16["read, DOUT fall, in phase"].bounce)
+    # the stepped driver's first half: a quarter of the in-phase slope
+    assert r16["read, DOUT fall, stepped"].bounce == pytest.approx(r16["read, DOUT fall, in phase"].bounce / 4)

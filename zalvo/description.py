@@ -114,14 +114,17 @@ class Periphery:
     line_p: Device = Device("p", 4.8, 0.50)
     sense_n: Device = Device("n", 0.60, 0.60)   # single-ended RBL sense inverter
     sense_p: Device = Device("p", 0.60, 0.50)
-    out_n: Device = Device("n", 2.0, 0.60)      # DOUT driver
-    out_p: Device = Device("p", 4.0, 0.50)
+    # DOUT driver: two halves of this size in parallel, the second stepped when stagger is on
+    # (docs/bounce.md: a full word of 32 in-phase drivers of 2.0/4.0 um bounced VSS by 5.5 %)
+    out_n: Device = Device("n", 1.0, 0.60)
+    out_p: Device = Device("p", 2.0, 0.50)
     delay_n: Device = Device("n", 0.30, 2.00)   # delay-line inverters: long L, slow on purpose
     delay_p: Device = Device("p", 0.90, 2.00)
     pulse_stages: int = 15      # inverters setting the internal access pulse (odd: inverting)
     sae_stages: int = 4         # inverters from read enable to sense-latch enable (even)
     write_groups: int = 4       # write drivers are enabled in this many groups
     stagger_stages: int = 2     # inverters between consecutive groups when stagger is on (even)
+    out_step_stages: int = 2    # delay inverters before the DOUT driver's second half (even)
 
     def validate(self, tech: Technology, bits: int, stagger: bool) -> None:
         _check_devices(self, "periphery", tech)
@@ -132,6 +135,9 @@ class Periphery:
             raise DescriptionError(f"periphery.pulse_stages = {self.pulse_stages} must be odd, >= 3")
         if self.sae_stages < 2 or self.sae_stages % 2:
             raise DescriptionError(f"periphery.sae_stages = {self.sae_stages} must be even, >= 2")
+        if stagger and (self.out_step_stages < 2 or self.out_step_stages % 2):
+            raise DescriptionError(
+                f"periphery.out_step_stages = {self.out_step_stages} must be even, >= 2, with stagger on")
         if stagger and (self.stagger_stages < 2 or self.stagger_stages % 2):
             raise DescriptionError(
                 f"periphery.stagger_stages = {self.stagger_stages} must be even, >= 2, with stagger on")

@@ -411,6 +411,20 @@ def _details(build: Path) -> dict[str, dict]:
     return {p.stem: json.loads(p.read_text()) for p in sorted(d.glob("*.json"))} if d.is_dir() else {}
 
 
+def _save_small(fig, path: Path) -> None:
+    """A committed plot: 64-colour palette PNG, well under the 50 KB file limit."""
+    import io
+
+    import matplotlib.pyplot as plt
+    from PIL import Image
+    buf = io.BytesIO()
+    fig.tight_layout()
+    fig.savefig(buf, format="png", dpi=80)
+    plt.close(fig)
+    buf.seek(0)
+    Image.open(buf).convert("P", palette=Image.ADAPTIVE, colors=64).save(path, optimize=True)
+
+
 def _data(e: dict) -> str:
     return "correct" if not e["errors"] else f"{len(e['errors'])} errors"
 
@@ -474,9 +488,7 @@ def report(build: Path, out: Path) -> Path:
                             f"{size} stagger {st}, {corner}: {'write' if c['op'] == 'W' else 'read'}"
                             f" cycle {c['k']}")
         png = f"bounce_{size}_{corner}.png"
-        fig.tight_layout()
-        fig.savefig(out / png, dpi=80)
-        plt.close(fig)
+        _save_small(fig, out / png)
         lines += ["", f"## {size}, {corner}: stagger on (top) and off (bottom)", "",
                   f"![waveforms]({png})"]
     # bounce against the number of DOUT bits switching
@@ -505,9 +517,7 @@ def report(build: Path, out: Path) -> Path:
         ax.set_xlabel("DOUT bits switching")
         ax.set_ylabel("% VDD")
         ax.legend(fontsize=6)
-        fig.tight_layout()
-        fig.savefig(out / "bounce_bits.png", dpi=80)
-        plt.close(fig)
+        _save_small(fig, out / "bounce_bits.png")
         lines += ["", "![bounce against bits](bounce_bits.png)"]
     path = out / "bounce.md"
     path.write_text("\n".join(lines) + "\n")

@@ -45,7 +45,7 @@ def netlist(bank: Bank, form: str = "ngspice", array: bool = True) -> str:
     cols = [bitcell.subckt(bank.cell, form),
             column.subckt(bank.column, bank.cell, bank.periphery, form)] if array else []
     subs = library.gates(bank, form) + cols + [
-        control.subckt(bank), decoder.subckt(bank), write_driver.subckt(), top(bank, array)]
+        control.subckt(bank), decoder.subckt(bank), write_driver.subckt(bank), top(bank, array)]
     head = [f"* {bank.name}: Zalvo 8T SRAM bank, {bank.words} words x {bank.bits} bits, "
             f"stagger {'on' if bank.stagger else 'off'} ({form} form)",
             "* generated from zalvo.description; do not edit", ""]

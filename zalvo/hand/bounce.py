@@ -132,20 +132,34 @@ class DriverCase:
         return self.n * self.l * self.didt
 
 
+def _drive(d) -> float:
+    """Saturation current (A) of a description device at FF 3.6 V -40 C (lengths of the table)."""
+    per_um = {("n", 0.6): I_N06, ("p", 0.5): I_P05}.get((d.kind, d.l))
+    if per_um is None:
+        raise ValueError(f"no hand current for {d.kind} L = {d.l} um (table: n 0.6, p 0.5)")
+    return d.w * per_um
+
+
 def bank_cases(words: int, bits: int) -> list[DriverCase]:
-    """Hand cases at FF 3.6 V -40 C: the write drivers' pull-down (two 4.0/0.6 in series, as one
-    2.0/0.6) and restore (4.0/0.5) of the heavier bitline, the DOUT driver (n 2.0/0.6, p 4.0/0.5)
-    into its load, every bit in phase."""
+    """Hand cases at FF 3.6 V -40 C, every bit in phase, sizes from the description: the write
+    drivers' pull-down (two devices of twice the width in series, as one) and restore of the
+    heavier bitline; the DOUT driver into its load, both halves together (stagger off) and the
+    first half alone (stagger on, the second half joins after the first pulse)."""
+    from ..description import Column, Periphery
+    col, per = Column(words=words), Periphery()
     c_bl = c_bitline(words)
     c_out = (DOUT_LOAD + DOUT_WIRE + DRIVER_DRAINS) * 1e-15
-    i_n, i_p = 2.0 * I_N06, 4.0 * I_P05
+    i_n, i_p = _drive(col.wbl_driver_n), _drive(col.wbl_driver_p)
+    o_n, o_p = _drive(per.out_n), _drive(per.out_p)
     return [DriverCase("write, bitline pull-down", c_bl, i_n, bits),
             DriverCase("write, bitline restore", c_bl, i_p, bits),
-            DriverCase("read, DOUT falling", c_out, i_n, bits),
-            DriverCase("read, DOUT rising", c_out, i_p, bits)]
+            DriverCase("read, DOUT fall, in phase", c_out, 2 * o_n, bits),
+            DriverCase("read, DOUT rise, in phase", c_out, 2 * o_p, bits),
+            DriverCase("read, DOUT fall, stepped", c_out, o_n, bits),
+            DriverCase("read, DOUT rise, stepped", c_out, o_p, bits)]
 
 
-def summary(sizes=((16, 16), (64, 32))) -> str:
+def summary(sizes=((16, 16), (8, 32), (64, 32))) -> str:
     d, one, sixteen = worked_example()
     lines = [f"worked example: dI/dt = {d / 1e6:.0f} A/us, bounce {one * 1e3:.0f} mV on 1 nH, "
              f"{sixteen * 1e3:.0f} mV for 16 drivers in phase",

@@ -49,7 +49,7 @@ class Slice:
 
 def bit_instances(bank: Bank) -> list[Inst]:
     """The bit's gates (zalvo_bitio) and the column's sense devices as one RBL sense cell."""
-    insts = instances(write_driver.subckt(), bank)
+    insts = instances(write_driver.subckt(bank), bank)
     # the column's PRE/SP/SN devices are drawn as the layout-only RBL sense cell
     insts.append(Inst("S", RBL_SENSE, {"RBL": "RBL", "PREB": "PREB", "SOUT": "SOUT",
                                         "VDD": "VDD", "VSS": "VSS"}))
@@ -60,8 +60,10 @@ def stack_plan(bank: Bank, lib: Library) -> tuple[list[tuple[str, int]], dict[st
     """Stack order bottom-up (instance, y) with the control lines at the boundary above a cell."""
     G = bank.periphery.write_groups
     insts = {i.name: i for i in bit_instances(bank)}
+    steps = sorted(n for n in insts if n.startswith("OS"))    # the DOUT step's delay, if any
     order = [("LD", ["CKB", "CKI"]), ("WR", []), ("WL", [f"WEN{g}" for g in range(G)]),
-             ("OD", []), ("LO", ["SAE", "SAEB"]), ("S", ["PREB"])]
+             ("OD", []), ("OE", []), *[(n, []) for n in steps], ("LO", ["SAE", "SAEB"]),
+             ("S", ["PREB"])]
     y, plan, lines = STACK_Y0, [], {}
     for name, after in order:
         plan.append((name, y))

@@ -47,11 +47,12 @@ example of the reference (50 pF, 5 V, 5 ns: 40 A/us, 40 mV on 1 nH, 640 mV for 1
 |---|---|---|---|---|---|
 | 16x16 write, bitline pull-down (n 2 x 4.0/0.6 in series) | 53.7 | 1.33 | 0.29 | 9.1 | 146 mV (4.0 %) |
 | 16x16 write, bitline restore (p 4.0/0.5) | 53.7 | 1.43 | 0.27 | 10.5 | 168 mV (4.7 %) |
-| 16x16 read, DOUT falling (n 2.0/0.6) | 61.5 | 1.33 | 0.33 | 7.9 | 127 mV (3.5 %) |
-| 16x16 read, DOUT rising (p 4.0/0.5) | 61.5 | 1.43 | 0.31 | 9.2 | 147 mV (4.1 %) |
-| 8x32 write, restore of WBL (28 fF) | 28.0 | 1.43 | 0.14 | 20.2 | 646 mV (18 %) |
+| 16x16 read, DOUT falling, full driver (n 2.0/0.6) | 61.5 | 1.33 | 0.33 | 7.9 | 127 mV (3.5 %) |
+| 16x16 read, DOUT rising, full driver (p 4.0/0.5) | 61.5 | 1.43 | 0.31 | 9.2 | 147 mV (4.1 %) |
+| 8x32 write, restore of WBLB (35 fF) | 34.7 | 1.43 | 0.18 | 16.3 | 521 mV (14.5 %) |
+| 8x32 / 64x32 read, DOUT falling / rising, full driver | 61.5 | 1.33 / 1.43 | 0.33 / 0.31 | 7.9 / 9.2 | 254 / 294 mV (7.1 / 8.2 %) |
+| 8x32 / 64x32 read, DOUT falling / rising, first half only (stepped) | 61.5 | 0.66 / 0.71 | 0.67 / 0.62 | 2.0 / 2.3 | 64 / 74 mV (1.8 / 2.0 %) |
 | 64x32 write, bitline restore | 167.8 | 1.43 | 0.85 | 3.4 | 108 mV (3.0 %) |
-| 64x32 read, DOUT falling / rising | 61.5 | 1.33 / 1.43 | 0.33 / 0.31 | 7.9 / 9.2 | 254 / 294 mV (7.1 / 8.2 %) |
 
 Per driver for 8 / 16 / 32 bits in phase (restore of WBLB): 8 words 130 / 261 / 521 mV, 16 words
 84 / 168 / 337 mV, 32 words 49 / 99 / 197 mV, 64 words 27 / 54 / 108 mV.
@@ -122,3 +123,124 @@ the full driver's dI/dt (I^2/(CV) with I/2); the second half joins about 1.5 ns 
 the first pulse is over, and restores the full static drive. At SS the first half alone carries
 DOUT through VDD/2, so the access time pays only the half driver's extra delay (section 4). With
 stagger off (`--no-stagger`, and the planted fault) both halves switch together: the plain driver.
+
+## 3. The bench
+
+`zalvo bounce [--words W --bits B] [--corners=...] [--sweep] [--short] [--no-stagger]
+[--fault=stagger-removed]` (zalvo/benches/bounce.py, deck zalvo/benches/templates/bounce.cir.j2).
+
+- DUT: the bank's extracted layout (Magic, C only), trimmed as for the march (benches/trim.py:
+  the accessed words complete, the other cells replaced by their extracted load). The on-chip
+  capacitance between the rails is what that netlist has; nothing is added.
+- Pin model (bench elements, the deck says so): `VDD vddp 0`, `LVDD vddp vddi 1n`, `LVSS vssi 0 1n`.
+  The bank's VDD and VSS ports are the inner nodes vddi and vssi; node 0 is the board ground
+  outside the VSS pin. The march deck ties the bank's VSS to node 0; this one must not, and a test
+  checks that no bank port lands on node 0.
+- Stimulus: the march's clock and input timing (benches/bank.py: 40 ns period at 3.3-3.6 V,
+  90 ns below 2.5 V, inputs 5 ns before CLK with 0.2 ns edges), ideal sources referred to the board,
+  and a 50 fF load on every DOUT to the board (the Liberty's load), so the DOUT current returns
+  through the pins as on a board.
+- Pattern on the top word A and its neighbour B (`main`): W B = 0, W A = 1..1, W A = 0, W A = 1..1,
+  R B, R A, R B, R A. Every write moves one bitline of every bit whatever the data; every read after
+  the first toggles every DOUT; B read back after the writes of A checks the neighbour. `short`
+  keeps W B = 0, W A = 1..1, R B, R A, R B (the planted-fault run). `sweep` reads words that differ
+  from the last read in k = 1, 2, 4 ... bits, one falling and one rising read per k.
+- Measured per cycle, in two windows: the inputs changing (from the input edge to 1 ns before CLK;
+  the inputs' ringing has died to < 1 mV by then, measured) and the bank's own activity (1 ns
+  before CLK to the next input change). Ground bounce = max |v(vssi)|, VDD droop = max
+  |v(vddi) - VDD| (the larger of the dip and the overshoot), both against the board, in % of VDD;
+  peak pin currents. The rows take the worst bank window of the pattern; a wrong DOUT at the end of
+  any cycle after the first read makes the figure infinite (row fails). The inputs' window is
+  reported apart: it is the bench's ideal 0.2 ns sources switching 20-40 input gates at once.
+- Step: the solver's own step control with TMAX = 100 ps; around every edge it takes 10-50 ps by
+  itself (the LC ringing period is 0.65 ns). Checked against TMAX = 20 ps on the 16x16 at FF
+  -40 C (section 4).
+
+## 4. Results (extracted, trimmed bank; FF 3.6 V; % of VDD; worst cycle)
+
+Bank window = from 1 ns before CLK to the next input change; the inputs' own window is listed
+apart (section 3). Data correct in every run listed (DOUT checked at the end of every cycle after
+the first read, the neighbour word read back).
+
+| size | design | corner | writes ground / VDD | reads ground / VDD | inputs ground / VDD | peak I(VSS pin) write / read (mA) | stagger cost (ns) |
+|---|---|---|---|---|---|---|---|
+| 8x32 | stagger on, stepped DOUT | FF -40 C | 0.84 / 0.65 | **1.95 / 2.33** | 2.83 / 2.86 | 6.2 / 23.4 | 4.67 |
+| 8x32 | stagger on, stepped DOUT | FF 125 C | 0.32 / 0.30 | 0.97 / 1.00 | 2.23 / 2.24 | 3.7 / 15.1 | 8.00 |
+| 8x32 | stagger off, one full DOUT driver (before this issue) | FF -40 C | 2.86 / 2.55 | **5.55** / 4.62 | 2.81 / 2.93 | 19.6 / 32.5 | 0 |
+| 16x16 | stagger off, one full DOUT driver | FF -40 C | 2.61 / 2.31 | 2.75 / 3.09 | 1.94 / 1.91 | 12.5 / 17.0 | 0 |
+
+Rows at 8x32 FF 3.6 V -40 C with stagger on: ground bounce 1.95 % (margin 61 % under 5 %), VDD
+droop 2.33 % (margin 53 %), both set by the full-word read. At 125 C the figures halve (slower
+devices).
+
+What the numbers say:
+
+- The read with every DOUT driver in phase is the case that fails: 5.55 % at 32 bits (VSS, all
+  DOUT falling) against 2.75 % at 16 bits, the doubling the hand analysis predicts. The stepped
+  driver brings the 32-bit read to 1.95 %; the read's remainder is the read machinery itself (a
+  read with no DOUT toggling bounced 1.67 % in the same run: RWL, RBL precharge, SAE/SAEB and the
+  output latches).
+- The write without stagger stays under 5 % at the sizes measured (2.86 % at 8x32, 2.61 % at 16x16):
+  the stagger cuts it to 0.84 % (8x32) and 0.6 % (16x16, first run), a factor 3-4, as four groups
+  should. Sized for their write time, the write drivers alone do not need the stagger to meet 5 %;
+  it buys margin on the write and carries the DOUT step, and it costs 4.7 ns (FF -40 C) to 8.0 ns
+  (FF 125 C) of write window (first to last group enable), which the Liberty's minimum period
+  includes.
+- The planted fault ("stagger removed": write groups in phase and both DOUT halves together) fails
+  the row on the x32 read (section 5); on 16x16 it would not (2.75 %), which is why the fault is
+  planted at 32 bits, on the 8-word bank, the cheapest x32 to simulate.
+- The inputs' window (2.2-2.9 %) is the bench's ideal sources: 32 DIN, the address and WE switching
+  with 0.2 ns edges, whose gate-charging current returns through the bank's pins. It is not the
+  bank's doing and not in the rows; a system that drives the inputs from logic on the same pins
+  must count it.
+
+Hand analysis against the bench (FF 3.6 V -40 C, VSS, all bits in phase):
+
+| case | hand N L dI/dt | bench | bench / hand |
+|---|---|---|---|
+| 16x16 read, full driver, DOUT falling | 127 mV (3.5 %) | 99 mV (2.75 %) | 0.78 |
+| 8x32 read, full driver, DOUT falling | 254 mV (7.1 %) | 200 mV (5.55 %) | 0.79 |
+| 8x32 read, full driver, DOUT rising (VDD) | 294 mV (8.2 %) | 166 mV (4.62 %) | 0.57 |
+| 8x32 read, stepped driver | 64 mV (1.8 %) first half | 70 mV (1.95 %), of which about 60 mV without DOUT | - |
+| 16x16 write restore, no stagger | 168 mV (4.7 %) | 94 mV (2.61 %) | 0.56 |
+| 8x32 write restore, no stagger | 521 mV (14.5 %) | 103 mV (2.86 %) | 0.20 |
+
+The reads agree within 20-45 %: the DOUT current crosses the pins whole, as the model assumes;
+the bench is lower because part of the falling current returns through C_chip and the VDD pin
+(the two pins in parallel above the ringing frequency) and the driver's current does not rise
+as a perfect triangle. The writes are two to five times lower than the triangle: the bitline
+*pull-down* loop closes on the chip (no pin current), and the restore current of the short
+bitlines cannot rise faster than the WEN line that turns the drivers on (0.66 ns 10-90 % at 16x16,
+1.1 ns at 8x32, measured, against the triangle's 0.18-0.27 ns); the lighter the bitline, the
+more the model overstates. The hand model is therefore the right tool for the reads and an upper
+bound for the writes, and the rule "the widest, shortest bank is the worst write" holds only in
+that bound: measured, 8x32 and 16x16 write within 10 % of each other.
+
+## 5. Planted fault and CI
+
+`--fault stagger-removed` generates, lays out and extracts the bank without stagger (write groups
+enabled together, both DOUT halves driven together) and runs the short pattern.
+`tests/test_bounce_bench.py::test_stagger_removed_fails_the_bounce_row` plants it on the 8x32 bank
+at FF 3.6 V -40 C and requires the `ground_bounce` row to fail. Measured: ground bounce 5.45 %,
+VDD droop 5.01 % (reads; writes 2.58 / 2.59 %), data correct: the row fails by 9 % of its limit.
+That is a thin margin for a detector: a change that calms the read machinery by 0.5 % of VDD
+would let the fault pass, and the test would say so.
+
+Where the fault matters: only at 32 bits. At 16 bits the unstaggered bank stays under 5 %
+(writes 2.61 %, reads 2.75 %, 16x16 FF -40 C), so a fault planted there could not be caught; and
+at no size measured does the unstaggered *write* alone exceed 5 % (2.86 % at 8x32).
+
+Cost: the deck simulates 240 ns of the 8x32 trimmed extracted bank; 549 s of CPU (two solver
+threads, user time) and 1218 s wall on this machine while it carried a load of about 25; on two
+free cores it needs about 5 minutes.
+
+## 6. Not done
+
+- **64x32** (the tallest bitlines): laid out, DRC and LVS clean with the stepped DOUT
+  (`make bank-drc bank-lvs BANK_ARGS="--words 64 --bits 32"`, with and without stagger), extracted,
+  but not simulated to the end: the trimmed extracted 64x32 is about 10 700 devices (1 920 load cells
+  of four devices each), 7-8 s per time step on the loaded machine, several hours for the pattern.
+  By the analysis its read is the 8x32 read (same DOUT load, same 32 bits; the row figures above)
+  and its write is gentler than 8x32's (bitlines five times heavier, slower edges: hand 3.0 % in
+  phase against 14.5 %). The figure stays to be measured:
+  `zalvo bounce --words 64 --bits 32`.
