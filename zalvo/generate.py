@@ -77,6 +77,9 @@ def generate(bank: Bank, out: Path, build: Path | None = None, measured: bool = 
             for name, ch in char.items():
                 if (s := bounce.stagger_ns(bank, build, name)) is not None:
                     ch["stagger_ns"] = round(s, 3)
+                elif bank.stagger:
+                    print(f"note: {name}: write stagger not measured (zalvo bounce --corners "
+                          f"{name}); the Liberty min period leaves it out", file=sys.stderr)
             (tmp / "characterization.json").write_text(
                 json.dumps(dict(bank=bank.name, fingerprint=fingerprint(bank), corners=char),
                            indent=1))
