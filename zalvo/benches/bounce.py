@@ -2,22 +2,25 @@
 only through a pin inductance each (docs/bounce.md; ../shared/reference/INDEX.md, dI/dt noise).
 
 The deck (templates/bounce.cir.j2) runs the bank, normally the trimmed extracted layout as for the
-march, with the march's clock and input timing. Two patterns on the last word A (the top row,
-farthest from the drivers) and its neighbour B:
+march, with the march's clock and input timing. Patterns on the last word A (the top row) and its
+neighbour B:
 
     main   W B=0, W A=1..1, W A=0, W A=1..1, R B, R A, R B, R A
            every write moves one bitline of every bit (WBL or WBLB, whatever the data); the reads
            after the first toggle every DOUT; the reads of B check the neighbour undisturbed
+    short  W B=0, W A=1..1, R B, R A, R B (the planted-fault run)
     sweep  the documents' kind of table: reads on which k = 1, 2, 4 ... bits of DOUT toggle,
            one falling (ground bounce) and one rising (VDD droop) read per k
 
 Per cycle the deck measures the inner ground v(vssi) and the inner VDD v(vddi) against the board
-(node 0, outside the VSS pin) and the pin currents; DOUT is checked at the end of every cycle
-after the first read. Figures: rows `ground_bounce` and `vdd_droop` (% VDD, worst cycle of the
-main pattern), infinite when a word reads wrong (the row then fails).
+(node 0, outside the VSS pin) in two windows, the inputs changing and the bank's own activity,
+and the pin currents; DOUT is checked at the end of every cycle after the first read. Figures:
+rows `ground_bounce` and `vdd_droop` (% VDD, worst bank window of the pattern), infinite when a
+word reads wrong (the row then fails). Without stagger they are filed as `<row>_nostagger` (the
+rows are stated with stagger on) unless the run is the planted fault.
 
-    zalvo bounce [--words 64 --bits 32] [--corners ...] [--view extracted|schematic]
-                 [--sweep] [--fault stagger-removed]
+    zalvo bounce [--words 8 --bits 32] [--corners ...] [--sweep] [--short] [--no-stagger]
+                 [--fault stagger-removed] [--report DIR]
 """
 from __future__ import annotations
 

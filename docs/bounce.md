@@ -26,7 +26,7 @@ switching outputs ... on-chip decoupling"); nothing of them is restated here.
   cell's own wiring times the words, plus the access drain junction (0.33 fF per cell, from its
   AD/PD) and the driver's own drains (about 4 fF):
 
-  | net (FF 3.6 V, extracted) | 8 words | 16 words | 32 words | 64 words |
+  | net (extracted wiring + junctions) | 8 words | 16 words | 32 words | 64 words |
   |---|---|---|---|---|
   | WBL, fF | 28.0 | 42.6 | 71.8 | 130.1 |
   | WBLB (heavier: RBL and Q couple to it), fF | 34.7 | 53.7 | 91.8 | 167.8 |
@@ -166,12 +166,16 @@ the first read, the neighbour word read back).
 |---|---|---|---|---|---|---|---|
 | 8x32 | stagger on, stepped DOUT | FF -40 C | 0.84 / 0.65 | **1.95 / 2.33** | 2.83 / 2.86 | 6.2 / 23.4 | 4.67 |
 | 8x32 | stagger on, stepped DOUT | FF 125 C | 0.32 / 0.30 | 0.97 / 1.00 | 2.23 / 2.24 | 3.7 / 15.1 | 8.00 |
+| 16x16 | stagger on, stepped DOUT | FF -40 C | 0.69 / 0.56 | 1.01 / 1.01 | 1.94 / 1.90 | 3.6 / 11.9 | 4.52 |
+| 16x16 | stagger on, stepped DOUT | FF 125 C | 0.33 / 0.34 | 0.57 / 0.43 | 1.45 / 1.44 | 2.8 / 7.5 | 7.73 |
 | 8x32 | stagger off, one full DOUT driver (before this issue) | FF -40 C | 2.86 / 2.55 | **5.55** / 4.62 | 2.81 / 2.93 | 19.6 / 32.5 | 0 |
+| 8x32 | stagger off (planted fault, halves together), short pattern | FF -40 C | 2.58 / 2.59 | **5.45 / 5.01** | 2.36 / 2.89 | - | 0 |
 | 16x16 | stagger off, one full DOUT driver | FF -40 C | 2.61 / 2.31 | 2.75 / 3.09 | 1.94 / 1.91 | 12.5 / 17.0 | 0 |
 
-Rows at 8x32 FF 3.6 V -40 C with stagger on: ground bounce 1.95 % (margin 61 % under 5 %), VDD
-droop 2.33 % (margin 53 %), both set by the full-word read. At 125 C the figures halve (slower
-devices).
+Rows (worst of 16x16 and 8x32, both FF temperatures, stagger on): ground bounce 1.95 % (margin
+61 % under 5 %) and VDD droop 2.33 % (margin 53 %), both at 8x32 FF 3.6 V -40 C on the full-word
+read. 16x16: 1.01 % / 1.01 % (margins 80 %). At 125 C the figures halve (slower devices). Even
+with the inputs' window counted the worst is 2.89 %.
 
 What the numbers say:
 
@@ -181,9 +185,9 @@ What the numbers say:
   read with no DOUT toggling bounced 1.67 % in the same run: RWL, RBL precharge, SAE/SAEB and the
   output latches).
 - The write without stagger stays under 5 % at the sizes measured (2.86 % at 8x32, 2.61 % at 16x16):
-  the stagger cuts it to 0.84 % (8x32) and 0.6 % (16x16, first run), a factor 3-4, as four groups
+  the stagger cuts it to 0.84 % (8x32) and 0.69 % (16x16), a factor 3.4-3.8, as four groups
   should. Sized for their write time, the write drivers alone do not need the stagger to meet 5 %;
-  it buys margin on the write and carries the DOUT step, and it costs 4.7 ns (FF -40 C) to 8.0 ns
+  it buys margin on the write and carries the DOUT step, and it costs 4.5-4.7 ns (FF -40 C) to 7.7-8.0 ns
   (FF 125 C) of write window (first to last group enable), which the Liberty's minimum period
   includes.
 - The planted fault ("stagger removed": write groups in phase and both DOUT halves together) fails
