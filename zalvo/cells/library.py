@@ -13,6 +13,7 @@ NAND3 = "zalvo_nand3"
 LATCH = "zalvo_latch"
 WL_DRIVER = "zalvo_wldrv"
 OUT_DRIVER = "zalvo_outdrv"
+OUT_STEP = "zalvo_outstep"   # the DOUT driver's second half with stagger on: separate gates
 WRITE_NAND = "zalvo_wdrv"    # write driver: NAND2 sized to drive a bitline
 DELAY = "zalvo_dly"          # one delay-line inverter
 
@@ -31,7 +32,7 @@ def gates(bank: Bank, form: str) -> list[Subckt]:
         logic.inv(OUT_DRIVER, per.out_n, per.out_p, form),
         logic.nand(WRITE_NAND, 2, col.wbl_driver_n, col.wbl_driver_p, form),
         logic.inv(DELAY, per.delay_n, per.delay_p, form),
-    ]
+    ] + ([logic.tristate(OUT_STEP, per.out_n, per.out_p, form)] if bank.stagger else [])
 
 
 def x(inst: str, cell: str, *nets: str) -> str:

@@ -22,6 +22,15 @@ def inv(name: str, n: Device, p: Device, form: str) -> Subckt:
     ])
 
 
+def tristate(name: str, n: Device, p: Device, form: str) -> Subckt:
+    """An output stage with separate gates: the pull-up on while AP = 0, the pull-down on while
+    AN = 1; with AP = 1 and AN = 0 the output floats."""
+    return Subckt(name, ("AP", "AN", "Y", "VDD", "VSS"), [
+        device("P", "Y", "AP", "VDD", "VDD", p, form),
+        device("N", "Y", "AN", "VSS", "VSS", n, form),
+    ])
+
+
 def nand(name: str, k: int, n: Device, p: Device, form: str) -> Subckt:
     ins = [f"A{i}" for i in range(k)]
     ns = _scaled(n, k)

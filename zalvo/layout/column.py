@@ -60,7 +60,9 @@ def stack_plan(bank: Bank, lib: Library) -> tuple[list[tuple[str, int]], dict[st
     """Stack order bottom-up (instance, y) with the control lines at the boundary above a cell."""
     G = bank.periphery.write_groups
     insts = {i.name: i for i in bit_instances(bank)}
-    steps = sorted(n for n in insts if n.startswith("OS"))    # the DOUT step's delay, if any
+    # the DOUT step's logic with stagger on (write_driver.py): gates, then the delay line
+    steps = [n for n in ("OP", "OB", "OI", "ON") if n in insts] + \
+        sorted(n for n in insts if n.startswith("OS"))
     order = [("LD", ["CKB", "CKI"]), ("WR", []), ("WL", [f"WEN{g}" for g in range(G)]),
              ("OD", []), ("OE", []), *[(n, []) for n in steps], ("LO", ["SAE", "SAEB"]),
              ("S", ["PREB"])]

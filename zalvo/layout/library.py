@@ -70,6 +70,23 @@ def nand(name: str, k: int, n: Device, p: Device, b: Bands) -> Spec:
     return Spec(name, (*ins, "Y", "VDD", "VSS"), N, P)
 
 
+def tristate(name: str, n: Device, p: Device, b: Bands) -> Spec:
+    """Output half with separate gates (logic.tristate): pull-up gate AP, pull-down gate AN."""
+    wn, wp = nm(n.w), nm(p.w)
+    k = max(fold(wn, b.wn), fold(wp, b.wp))
+    while wn % (5 * k) or wp % (5 * k) or wn // k < 300 or wp // k < 300:
+        k += 1
+        if k > 32:
+            raise CompileError(f"{name}: no common folding of N {wn} / P {wp}")
+    N, P = [], []
+    for i in range(k):
+        N += ["VSS" if i % 2 == 0 else "Y", _g("AN", n, k)]
+        P += ["VDD" if i % 2 == 0 else "Y", _g("AP", p, k)]
+    N.append("VSS" if k % 2 == 0 else "Y")
+    P.append("VDD" if k % 2 == 0 else "Y")
+    return Spec(name, ("AP", "AN", "Y", "VDD", "VSS"), N, P)
+
+
 def latch(name: str, n: Device, p: Device, b: Bands) -> Spec:
     """Static latch (logic.latch): the transmission gate and the clocked feedback share their
     clock polys (TN/FP2 on G, FN2/TP on GB), so no poly is split."""
@@ -109,7 +126,7 @@ def specs(bank: Bank, b: Bands) -> list[Spec]:
         nand(names.WRITE_NAND, 2, logic._scaled(col.wbl_driver_n, 2), col.wbl_driver_p, b),
         inv(names.DELAY, per.delay_n, per.delay_p, b),
         rbl_sense(RBL_SENSE, col.precharge, per.sense_p, per.sense_n, b),
-    ]
+    ] + ([tristate(names.OUT_STEP, per.out_n, per.out_p, b)] if bank.stagger else [])
 
 
 def all_devices(bank: Bank) -> list[Device]:
