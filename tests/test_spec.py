@@ -13,6 +13,7 @@ BRIEF = {  # the brief's figures, as written in the brief
     "retention_voltage": 1.2, "leakage": 50, "cell_area": 30, "ground_bounce": 5,
     "wwl_glitch": 2, "rwl_disturb": 0, "file_size": 50,
     "bank_leakage": 50,   # the brief's leakage per bit, for the whole bank of each variant
+    "vdd_droop": 5,   # issue 9: beside ground_bounce, the same 5 % of the brief's bounce figure
 }
 
 

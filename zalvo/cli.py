@@ -85,6 +85,11 @@ def cmd_devices(args) -> int:
     return 0
 
 
+def cmd_bounce(args) -> int:
+    from .benches import bounce
+    return bounce.run_cli(args)
+
+
 def cmd_hand(args) -> int:
     from .hand import bounce
     print(bounce.summary())
@@ -188,6 +193,11 @@ def build_parser() -> argparse.ArgumentParser:
         t = sub.add_parser(name, help=text, add_help=False)
         t.add_argument("rest", nargs=argparse.REMAINDER)
         t.set_defaults(fn=cmd_delegate)
+
+    u = sub.add_parser("bounce", help="supply bounce of full-word writes and reads, 1 nH pins")
+    from .benches.bounce import add_arguments
+    add_arguments(u)
+    u.set_defaults(fn=cmd_bounce)
 
     h = sub.add_parser("hand", help="print the supply-bounce hand analysis")
     h.set_defaults(fn=cmd_hand)

@@ -96,6 +96,13 @@ def _generate(bank: Bank, out: Path, build: Path | None, measured: bool,
             if info:
                 for ch in char.values():
                     ch["area_um2"] = round(info["area"], 2)
+            from .benches import bounce     # the write stagger's cost, where the bench ran
+            for name, ch in char.items():
+                if (s := bounce.stagger_ns(bank, build, name)) is not None:
+                    ch["stagger_ns"] = round(s, 3)
+                elif bank.stagger:
+                    print(f"note: {name}: write stagger not measured (zalvo bounce --corners "
+                          f"{name}); the Liberty min period leaves it out", file=sys.stderr)
             (tmp / "characterization.json").write_text(
                 json.dumps(dict(bank=bank.name, fingerprint=fingerprint(bank), corners=char),
                            indent=1))

@@ -54,7 +54,7 @@ class Slice:
 
 def bit_instances(bank: Bank) -> list[Inst]:
     """The bit's gates (zalvo_bitio) and the column's sense devices as one RBL sense cell."""
-    insts = instances(write_driver.subckt(), bank)
+    insts = instances(write_driver.subckt(bank), bank)
     # the column's PRE/SP/SN devices are drawn as the layout-only RBL sense cell
     insts.append(Inst("S", RBL_SENSE, {"RBL": "RBL", "PREB": "PREB", "SOUT": "SOUT",
                                         "VDD": "VDD", "VSS": "VSS"}))
@@ -65,8 +65,12 @@ def stack_plan(bank: Bank, lib: Library) -> tuple[list[tuple[str, int]], dict[st
     """Stack order bottom-up (instance, y) with the control lines at the boundary above a cell."""
     G = bank.periphery.write_groups
     insts = {i.name: i for i in bit_instances(bank)}
+    # the DOUT step's logic with stagger on (write_driver.py): gates, then the delay line
+    steps = [n for n in ("OP", "OB", "OI", "ON") if n in insts] + \
+        sorted(n for n in insts if n.startswith("OS"))
     order = [("LD", ["CKB", "CKI"]), ("WR", []), ("WL", [f"WEN{g}" for g in range(G)]),
-             ("OD", []), ("LO", ["SAE", "SAEB"]), ("S", ["PREB"])]
+             ("OD", []), ("OE", []), *[(n, []) for n in steps], ("LO", ["SAE", "SAEB"]),
+             ("S", ["PREB"])]
     y, plan, lines = STACK_Y0, [], {}
     for name, after in order:
         plan.append((name, y))

@@ -73,7 +73,9 @@ zalvo variants --out DIR [--signoff [WxB ...]] [--char [WxB ...]] [--report repo
                                          # characterization of the variants named (alone: all)
 zalvo glitch | drc | lvs | pex | faults | layout   # see --help of each
 zalvo hand                               # supply-bounce hand analysis
+zalvo bounce [--words 8 --bits 32] [--sweep] [--no-stagger] [--fault stagger-removed]  # docs/bounce.md
 make corners | mc500 | glitch            # full PVT grid, 500-sample MC, glitch curves on the grid
+make bounce [BOUNCE_ARGS=...]            # supply bounce stagger on/off, bits sweep, reports/bounce.md
 make bank-drc | bank-lvs | bank-pex | bank-march | macro   # the bank's steps one by one
 make variants [VARIANTS_CHAR="8x8 64x32"]  # the family signed off and characterized (hours),
                                          # reports/variants.md; `make variants-views`: views only
