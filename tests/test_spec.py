@@ -11,7 +11,7 @@ from zalvo.results import Figure
 BRIEF = {  # the brief's figures, as written in the brief
     "hold_snm": 15, "write_trip": 10, "read_swing": 100, "access_time": 20,
     "retention_voltage": 1.2, "leakage": 50, "cell_area": 30, "ground_bounce": 5,
-    "wwl_glitch": 2, "rwl_disturb": 0, "file_size": 50,
+    "wwl_glitch": 2, "rwl_disturb": 0, "file_size": 50, "bank_leakage": 50,
 }
 
 

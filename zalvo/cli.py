@@ -136,9 +136,17 @@ def build_parser() -> argparse.ArgumentParser:
     k.add_argument("--view", choices=["schematic", "extracted"], default="schematic")
     k.add_argument("--corners", default=None,
                    help="names, comma separated (default: ss_2.0V_125C,ff_3.6V_-40C for the "
-                        "march, the four CI corners for leakage)")
-    k.add_argument("--fault", choices=["read-buffer-weak"], default=None,
-                   help="march a planted-fault copy of the extracted bank (short march)")
+                        "march, FF 3.6 V 125 C for leakage)")
+    k.add_argument("--fault", choices=["read-buffer-weak", "periphery-short"], default=None,
+                   help="read-buffer-weak: march a planted-fault copy of the extracted bank "
+                        "(short march); periphery-short: leakage with the long periphery "
+                        "devices back at the minimum length")
+    k.add_argument("--by-gate", metavar="DIR", default=None,
+                   help="leakage: write DIR/bank_leakage_<bank>.md, the idle current per gate")
+    k.add_argument("--rc", action="store_true",
+                   help="extracted: with wire resistance (Magic extresist) above the bitcell")
+    k.add_argument("--short", action="store_true",
+                   help="march: two words written and read back (every bit timed both ways)")
     k.add_argument("--no-trim", action="store_true",
                    help="extracted: simulate every cell (default: unaccessed words trimmed)")
     k.set_defaults(fn=cmd_bank)

@@ -10,9 +10,13 @@ from ..corners import CI_CORNERS, Corner
 from ..description import Bank
 from ..ngspice import Deck, render, run_many
 
-LENGTHS = (0.45, 0.6, 0.8, 1.0, 1.2, 1.5, 2.0, 4.0)
+LENGTHS = (0.45, 0.5, 0.6, 0.8, 1.0, 1.2, 1.5, 2.0, 4.0)
 WIDTH = 0.30
+WIDE = 4.0     # the leakage split and the stacks (docs/leakage.md), per um of width
 CORNERS = CI_CORNERS + (Corner("sf", 2.0, -40),)
+# off leakage per um of a wide device: n/p channel (drain-source), n/p drain-body (junction and
+# gate-induced drain leakage), n/p two-device stack (total)
+SPLIT = ("wnch", "wpch", "wnjd", "wpjd", "snst", "spst")
 
 
 def measure(corners=CORNERS) -> dict[str, dict]:
@@ -21,9 +25,9 @@ def measure(corners=CORNERS) -> dict[str, dict]:
     for c in corners:
         text = render("devices.cir.j2", c, title="device currents and FO4 delay",
                       view="schematic", soa=False, w=WIDTH, lengths=LENGTHS,
-                      inv_n=per.logic_n, inv_p=per.logic_p)
+                      inv_n=per.logic_n, inv_p=per.logic_p, wide=WIDE)
         expect = tuple(f"{k}{i + 1}" for i in range(len(LENGTHS))
-                       for k in ("inoff", "inon", "ipoff", "ipon")) + ("tpf", "tpr")
+                       for k in ("inoff", "inon", "ipoff", "ipon") + SPLIT) + ("tpf", "tpr")
         decks.append(Deck(f"devices_{c.name}", text, expect))
     out = {}
     for c, r in zip(corners, run_many(decks)):
@@ -33,7 +37,9 @@ def measure(corners=CORNERS) -> dict[str, dict]:
             p_off_pA=[abs(r[f"ipoff{i + 1}"]) * 1e12 for i in range(len(LENGTHS))],
             n_on_uA=[abs(r[f"inon{i + 1}"]) * 1e6 for i in range(len(LENGTHS))],
             p_on_uA=[abs(r[f"ipon{i + 1}"]) * 1e6 for i in range(len(LENGTHS))],
-            fo4_ns=(r["tpf"] + r["tpr"]) / 2 * 1e9)
+            fo4_ns=(r["tpf"] + r["tpr"]) / 2 * 1e9,
+            **{f"{k}_pA_um": [abs(r[f"{k}{i + 1}"]) * 1e12 / WIDE for i in range(len(LENGTHS))]
+               for k in SPLIT})
     return out
 
 
@@ -48,6 +54,15 @@ def write(path: Path, data: dict[str, dict]) -> Path:
         for i, l in enumerate(d["lengths"]):
             lines.append(f"| {l} | {d['n_off_pA'][i]:.3g} | {d['p_off_pA'][i]:.3g} | "
                          f"{d['n_on_uA'][i]:.3g} | {d['p_on_uA'][i]:.3g} |")
+        if "wnch_pA_um" in d:
+            lines += ["", f"Off leakage per um of width (W = {WIDE} um devices, pA/um): the channel "
+                      "(drain to source) and the drain-body path (junction and gate-induced drain "
+                      "leakage) of one device, and a stack of two such devices (both off).", "",
+                      "| L (um) | n channel | n drain-body | n stack of 2 | p channel | "
+                      "p drain-body | p stack of 2 |", "|---|---|---|---|---|---|---|"]
+            for i, l in enumerate(d["lengths"]):
+                lines.append(f"| {l} | " + " | ".join(f"{d[k + '_pA_um'][i]:.3g}" for k in (
+                    "wnch", "wnjd", "snst", "wpch", "wpjd", "spst")) + " |")
         lines += ["", f"FO4 inverter delay (logic devices n {per.logic_n.w}/{per.logic_n.l}, "
                       f"p {per.logic_p.w}/{per.logic_p.l}): {d['fo4_ns']:.3f} ns", ""]
     path.write_text("\n".join(lines))

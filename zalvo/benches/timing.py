@@ -152,27 +152,109 @@ def pins_and_pulse(bank: Bank, corners: list[Corner], build: Path) -> dict:
     return out
 
 
-def _checkerboard(bank: Bank, vdd: float) -> list[tuple[str, float]]:
-    """Initial storage-node levels of every cell of the schematic bank."""
+# DOUT states of the idle bank: the output latches hold the last read word, and the output driver
+# leaks through its off device, the wide p when DOUT = 0: the state matters (Liberty per state).
+DOUT_STATES = (1, 0)
+
+
+def _idle_state(bank: Bank, vdd: float, dout: int) -> list[tuple[str, float]]:
+    """Initial levels of every bistable node of the idle schematic bank: the cells hold a
+    checkerboard, every output latch holds DOUT = `dout` (its node X is SOUT = not DOUT)."""
     out = []
     for i in range(bank.bits):
         for r in range(bank.words):
             one = (r + i) % 2
             out += [(f"xdut.xcol{i}.xc{r}.q", vdd * one), (f"xdut.xcol{i}.xc{r}.qb", vdd * (1 - one))]
+        out.append((f"xdut.xio{i}.xlo.x", vdd * (1 - dout)))
     return out
 
 
-def leakage(bank: Bank, corners: list[Corner], build: Path, netlist: Path | None = None) -> dict:
+def leakage(bank: Bank, corners: list[Corner], build: Path, netlist: Path | None = None,
+            tag: str = "") -> dict:
+    """Standby current of the whole bank idle (CLK and CE low, every input at 0 V, the array
+    holding a checkerboard), from VDD, for DOUT all 1 and all 0: {corner: {leakage_uw,
+    leakage_per_bit_pa (the worse state), states: {"DOUT=1": uW, "DOUT=0": uW}}}."""
     netlist = netlist or write_netlist(bank, build)
-    decks = [Deck(f"{bank.name}_leak_{c.name}",
+    keys = [(c, s) for c in corners for s in DOUT_STATES]
+    decks = [Deck(f"{bank.name}{tag}_leak_dout{s}_{c.name}",
                   render("bank_leakage.cir.j2", c, title="bank idle leakage", view="schematic",
                          soa=False, netlist=str(netlist.resolve()), bank_name=bank.name,
                          tied=_tied(bank, set()), dut_nets=_ports(bank),
-                         cells=_checkerboard(bank, c.vdd)), ("ileak",))
-             for c in corners]
-    return {c.name: dict(leakage_uw=res["ileak"] * c.vdd * 1e6,
-                         leakage_per_bit_pa=res["ileak"] / (bank.words * bank.bits) * 1e12)
-            for c, res in zip(corners, run_many(decks, build))}
+                         cells=_idle_state(bank, c.vdd, s), dout=s, probes=[]), ("ileak",))
+             for c, s in keys]
+    amps: dict = {}
+    for (c, s), res in zip(keys, run_many(decks, build)):
+        amps.setdefault(c.name, {})[f"DOUT={s}"] = res["ileak"]
+    out = {}
+    for c in corners:
+        worst = max(amps[c.name].values())
+        out[c.name] = dict(leakage_uw=worst * c.vdd * 1e6,
+                           leakage_per_bit_pa=worst / (bank.words * bank.bits) * 1e12,
+                           leakage_states_uw={k: v * c.vdd * 1e6 for k, v in amps[c.name].items()})
+    return out
+
+
+def _p_devices(bank: Bank) -> list[tuple[str, str, str, str]]:
+    """(ngspice instance path, gate subcircuit, size, source net) of every p device of the
+    schematic bank, the bitcells of column 0 only (the array is regular)."""
+    subs: dict[str, tuple[list[str], list[list[str]]]] = {}
+    cur = None
+    for ln in bank_netlist.netlist(bank, "ngspice").splitlines():
+        t = ln.split()
+        if not t or t[0].startswith("*"):
+            continue
+        if t[0] == ".subckt":
+            cur = t[1]
+            subs[cur] = (t[2:], [])
+        elif t[0].startswith(".ends"):
+            cur = None
+        elif cur:
+            subs[cur][1].append(t)
+    out = []
+
+    def walk(cell: str, path: str, nets: dict[str, str]) -> None:
+        for t in subs[cell][1]:
+            if t[5:6] == ["sg13_hv_pmos"]:
+                size = "/".join(x.split("=")[1].rstrip("u") for x in t[6:8])
+                out.append((f"{path}.{t[0].lower()}", cell, size, nets.get(t[3], t[3])))
+            elif t[-1] in subs and not t[5:6] == ["sg13_hv_nmos"]:
+                if t[-1] == bank.cell.name and not path.endswith("xcol0"):
+                    continue
+                inner = dict(zip(subs[t[-1]][0], [nets.get(x, x) for x in t[1:-1]]))
+                walk(t[-1], f"{path}.{t[0].lower()}", inner)
+    top = subs[bank.name][0]
+    walk(bank.name, "xdut", dict(zip(top, top)))
+    return out
+
+
+def leakage_by_gate(bank: Bank, corner: Corner, build: Path, dout: int = 0) -> dict:
+    """Where the idle current enters: per gate subcircuit and p-device size, the current each p
+    device draws from VDD (its channel when its source is VDD, plus its drain-body path: junction
+    and gate-induced drain leakage). Every current from VDD enters through a p device or a cell's
+    pull-up, so these add up to the supply current (column 0's cells stand for every column)."""
+    netlist = write_netlist(bank, build)
+    devs = _p_devices(bank)
+    probes = []
+    for k, (path, _, _, src) in enumerate(devs):
+        op = f"@n.{path}.nsg13_hv_pmos"
+        expr = f"abs({op}[idb])" + (f" + abs({op}[ids])" if src == "VDD" else f" + abs({op}[isb])")
+        probes.append((f"p{k}", expr))
+    deck = Deck(f"{bank.name}_leakgates_dout{dout}_{corner.name}",
+                render("bank_leakage.cir.j2", corner, title="bank idle leakage by gate",
+                       view="schematic", soa=False, netlist=str(netlist.resolve()),
+                       bank_name=bank.name, tied=_tied(bank, set()), dut_nets=_ports(bank),
+                       cells=_idle_state(bank, corner.vdd, dout), dout=dout, probes=probes),
+                ("ileak",) + tuple(p for p, _ in probes))
+    res, = run_many([deck], build)
+    groups: dict[tuple[str, str], list] = {}
+    for k, (path, cell, size, _) in enumerate(devs):
+        scale = bank.bits if cell == bank.cell.name else 1
+        g = groups.setdefault((cell, size), [0, 0.0])
+        g[0] += scale
+        g[1] += res[f"p{k}"] * scale
+    return dict(total_a=res["ileak"], dout=dout,
+                groups=sorted(((c, s, n, a) for (c, s), (n, a) in groups.items()),
+                              key=lambda g: -g[3]))
 
 
 def clk_to_dout(bank: Bank, corners: list[Corner], build: Path, netlist: Path | None = None,

@@ -43,6 +43,28 @@ ext2spice -o {out}
 quit -noprompt
 """
 
+# With wire resistance: Magic's extresist on the whole top (the clock tree, RWL/WWL, RBL, SAE,
+# PREB, DOUT and every other top-level net, supplies included), tolerance 10. `extract do
+# resistance` is left off: with it Magic reports pwell/nwell overlaps between abutted bitcells and
+# ties the cells' VDD port to VSS.
+_SCRIPT_RC = """\
+gds read {gds}
+load {top}
+select top cell
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice hierarchy on
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice extresist on
+ext2spice subcircuit top on
+ext2spice -o {out}
+quit -noprompt
+"""
+
 
 def pex_layout(gds: Path, out: Path, bank: Bank) -> Path:
     """The bank's GDS prepared for Magic: blocks flattened into the top (the bitcell kept), leaf
@@ -81,14 +103,15 @@ def pex_layout(gds: Path, out: Path, bank: Bank) -> Path:
     return out
 
 
-def run_magic(gds: Path, top: str, work: Path) -> Path:
+def run_magic(gds: Path, top: str, work: Path, rc: bool = False) -> Path:
     kit = find_kit()
     rc = need_file(kit.magic_rc, "kit Magic startup file")
     need_file(kit.magic_tech, "kit Magic tech file")
     magic = need("magic", "parasitic extraction uses Magic with the kit's tech file")
     out = work / f"{top}.spice"
     script = work / "extract.tcl"
-    script.write_text(_SCRIPT.format(gds=Path(gds).resolve(), top=top, out=out.name))
+    script.write_text((_SCRIPT_RC if rc else _SCRIPT).format(gds=Path(gds).resolve(), top=top,
+                                                             out=out.name))
     r = run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], work / "magic.log",
             cwd=work, timeout=1800)
     if not out.exists():
@@ -96,8 +119,21 @@ def run_magic(gds: Path, top: str, work: Path) -> Path:
     return out
 
 
-def postprocess(raw: str, bank: Bank) -> str:
-    """Magic's hierarchical netlist -> the contract above."""
+def _cell_without_r(body: list[list[str]]) -> list[list[str]]:
+    """The bitcell of an RC extraction back to C only: its wire resistors (17-35 ohm per terminal,
+    picoseconds against nanoseconds; the cell alone is checked with R in signoff/pex.py) dropped
+    and their sub-nodes (`Q.t3`, `VSS.n0`) merged into their net."""
+    base = lambda n: re.sub(r"\.[tn]\d+$", "", n)
+    out = []
+    for t in body:
+        if t[0][0] in "Rr":
+            continue
+        out.append([t[0]] + [base(x) if "=" not in x else x for x in t[1:]])
+    return out
+
+
+def postprocess(raw: str, bank: Bank, rc: bool = False) -> str:
+    """Magic's hierarchical netlist -> the contract above (rc: resistors kept above the cell)."""
     cell = bank.cell
     subs: dict[str, tuple[list[str], list[list[str]]]] = {}
     cur = None
@@ -121,6 +157,8 @@ def postprocess(raw: str, bank: Bank) -> str:
     if cell.name not in subs or bank.name not in subs:
         raise RuntimeError(f"extraction lacks {cell.name} or {bank.name}: {list(subs)}")
     cports, cbody = subs[cell.name]
+    if rc:
+        cbody = _cell_without_r(cbody)
     if sorted(cports) != sorted(cell.ports):
         raise RuntimeError(f"extracted {cell.name} has ports {cports}, expected {cell.ports}")
     ndev = sum(1 for t in cbody if t[0][0] in "Xx" and t[-1] not in subs and "sg13_hv" in " ".join(t))
@@ -162,8 +200,11 @@ def postprocess(raw: str, bank: Bank) -> str:
         kept.append(t)
     tbody = kept
     ncell = bank.words * bank.bits
-    out = [f"* zalvo: {bank.name} extracted by Magic with the kit's ihp-sg13g2 tech: devices and "
-           "capacitance (to substrate and coupling), no resistance; bitcell kept as a subcircuit",
+    what = ("devices, capacitance (to substrate and coupling) and wire resistance (extresist) of "
+            "every net above the bitcell" if rc else
+            "devices and capacitance (to substrate and coupling), no resistance")
+    out = [f"* zalvo: {bank.name} extracted by Magic with the kit's ihp-sg13g2 tech: {what}; "
+           "bitcell kept as a subcircuit (C only)",
            f".subckt {cell.name} {' '.join(cell.ports)}"]
     out += [" ".join(t) for t in cbody]
     out.append(f"* coupling to neighbouring cells, averaged over the {ncell} cells of the array")
@@ -194,18 +235,20 @@ def postprocess(raw: str, bank: Bank) -> str:
 
 
 def extract(bank: Bank, gds: Path | None = None, out: Path | None = None,
-            root: Path | None = None) -> Path:
-    """Extract the bank (its GDS written first unless given) under root (default BUILD/bank)."""
+            root: Path | None = None, rc: bool = False) -> Path:
+    """Extract the bank (its GDS written first unless given) under root (default BUILD/bank);
+    rc: with wire resistance, into <bank>.pex_rc.spice."""
     root = root or BUILD / "bank"
     if gds is None:
         from ..layout import bank as bank_layout
         gds, _ = bank_layout.write(bank, root)
-    work = fresh_dir((root / "pex" / f"work_{bank.words}x{bank.bits}").resolve())
+    work = fresh_dir((root / "pex" / f"work_{bank.words}x{bank.bits}{'_rc' if rc else ''}")
+                     .resolve())
     flat = pex_layout(gds, work / f"{bank.name}_pex.gds", bank)
-    raw = run_magic(flat, bank.name, work)
-    out = out or root / "pex" / f"{bank.name}.pex.spice"
+    raw = run_magic(flat, bank.name, work, rc)
+    out = out or root / "pex" / f"{bank.name}.pex{'_rc' if rc else ''}.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(postprocess(raw.read_text(), bank))
+    out.write_text(postprocess(raw.read_text(), bank, rc))
     return out
 
 
@@ -216,10 +259,11 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--stagger", action=argparse.BooleanOptionalAction, default=True)
     ap.add_argument("--gds", type=Path, help="bank layout (default: written from the description)")
     ap.add_argument("--out", type=Path, help="netlist path")
+    ap.add_argument("--rc", action="store_true", help="with wire resistance (Magic extresist)")
     a = ap.parse_args(argv)
     try:
         bank = Bank(words=a.words, bits=a.bits, stagger=a.stagger)
-        path = extract(bank, a.gds, a.out)
+        path = extract(bank, a.gds, a.out, rc=a.rc)
     except DescriptionError as e:
         print(f"pex_bank: {e}", file=sys.stderr)
         return 2
@@ -227,8 +271,8 @@ def main(argv: list[str] | None = None) -> int:
         print(f"pex_bank: {e}", file=sys.stderr)
         return 2
     text = path.read_text()
-    n = {k: sum(1 for ln in text.splitlines() if ln[:1] == k) for k in "XC"}
-    print(f"PEX {path}: {n['X']} instance lines, {n['C']} capacitors")
+    n = {k: sum(1 for ln in text.splitlines() if ln[:1] == k) for k in "XCR"}
+    print(f"PEX {path}: {n['X']} instance lines, {n['C']} capacitors, {n['R']} resistors")
     return 0
 
 

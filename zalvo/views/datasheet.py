@@ -1,6 +1,7 @@
 """The bank's datasheet (markdown), regenerated from the characterization and the spec check."""
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 from ..description import Bank
@@ -13,6 +14,62 @@ def _cell_figures(build: Path | None) -> dict:
     from .. import results
     return {(f.row, f.corner): f.value for bench in ("bitcell_read", "bitcell_leakage")
             for f in results.load(build, bench) if f.kind == "nominal"}
+
+
+def margin_pct(check: str, value: float, limit: float) -> float | None:
+    """How far inside its limit a figure is, in percent of the limit (negative: outside)."""
+    if limit == 0 or math.isinf(value):
+        return None
+    return (limit - value) / limit * 100 if check in ("le", "lt") else (value - limit) / limit * 100
+
+
+def _margins(build: Path | None) -> list[str]:
+    """Every row of the specification table with its figure, limit and margin, from `zalvo spec`
+    on the build's results."""
+    if build is None:
+        return []
+    from .. import results, spec
+    sym = {"ge": ">=", "le": "<=", "gt": ">", "lt": "<"}
+    lines = ["## Specification margins", "",
+             "Each row of `zalvo spec` (zalvo/spec.toml): the worst measured figure over the row's "
+             "corners, its limit and the margin in percent of the limit, with the corner and view "
+             "that set it. Margin = how far inside the limit; a dash where the limit is zero.", "",
+             "| row | figure | limit | margin | set by (corner, view) | verdict |",
+             "|---|---|---|---|---|---|"]
+    for st in spec.evaluate(spec.load_table(), results.load(build)):
+        r = st.row
+        if st.value is None:
+            lines.append(f"| {r.id} | not measured | {sym[r.check]} {r.limit:g} {r.unit} | - | - | "
+                         f"not measured |")
+            continue
+        m = margin_pct(r.check, st.value, r.limit)
+        val = "none flips" if math.isinf(st.value) else f"{st.value:.4g} {r.unit}"
+        lines.append(f"| {r.id} | {val} | {sym[r.check]} {r.limit:g} {r.unit} | "
+                     f"{'-' if m is None else f'{m:.1f} %'} | {st.corner} ({st.view}) | "
+                     f"{st.verdict}{'' if not st.missing else ' (missing ' + ', '.join(st.missing) + ')'} |")
+    return lines + [""]
+
+
+def _access_corners(build: Path | None, bank: Bank) -> list[str]:
+    """Access time of every extracted march of this bank in the build, per corner and extraction
+    (C only, or RC: with wire resistance), beside the 20 ns limit and the 18 ns design target."""
+    if build is None:
+        return []
+    from .. import results
+    figs = [f for f in results.load(build, f"{bank.name}_march_extracted*")
+            if f.row == "access_time" and not f.detail.get("fault")]
+    if not figs:
+        return []
+    lines = ["## Access time over corners", "",
+             "CLK to DOUT valid, slowest bit, from the march on the trimmed extracted bank; "
+             "margin to the 20 ns limit (the design target is 18 ns, 10 % margin).", "",
+             "| corner | extraction | access (ns) | margin | reads timed |", "|---|---|---|---|---|"]
+    for f in sorted(figs, key=lambda f: (f.detail.get("rc", False), f.corner)):
+        m = margin_pct("le", f.value, 20.0)
+        lines.append(f"| {f.corner} | {'RC' if f.detail.get('rc') else 'C only'} | "
+                     f"{f.value:.2f} | {'-' if m is None else f'{m:.1f} %'} | "
+                     f"{f.detail.get('reads_checked', '-')} |")
+    return lines + [""]
 
 
 def write(bank: Bank, char: dict, out_dir: Path, info: dict | None = None,
@@ -70,6 +127,12 @@ def write(bank: Bank, char: dict, out_dir: Path, info: dict | None = None,
     for name, ch in char.items():
         lines.append(f"| {name} | {ch['read_swing_mv']:.0f} | {cell('read_swing', name)} | "
                      f"{ch['leakage_per_bit_pa']:.1f} | {cell('leakage', name)} | {ch['view']} |")
+    states = next(iter(char.values())).get("leakage_states_uw")
+    if states:
+        lines += ["", "Idle leakage per DOUT state (uW): " + "; ".join(
+            f"{name}: " + ", ".join(f"{k} {v:.4f}" for k, v in ch["leakage_states_uw"].items())
+            for name, ch in char.items()), ""]
+    lines += [""] + _margins(build) + _access_corners(build, bank)
     if info:
         lines += ["", "## Area", "", "| block | width x height (um) | area (um^2) |",
                   "|---|---|---|"]

@@ -35,6 +35,18 @@ def _input_pin(kind: str, name: str, cap_pf: float, ch: dict, cls: str) -> str:
     return f"    {kind} ({name}) {{\n{body}    }}\n"
 
 
+def _leakage_states(ch: dict, bits: int) -> str:
+    """Idle leakage per output state (benches/timing.py DOUT_STATES): the output drivers leak
+    through their p device while DOUT = 0. cell_leakage_power is the worse state."""
+    out = ""
+    for state, uw in ch.get("leakage_states_uw", {}).items():
+        level = state.split("=")[1]
+        when = " & ".join(f"{'' if level == '1' else '!'}DOUT[{i}]" for i in range(bits))
+        out += (f"    leakage_power () {{\n      when : \"{when}\" ;\n"
+                f"      value : {uw:.6f} ;\n    }}\n")
+    return out
+
+
 def write(bank: Bank, corner: str, ch: dict, out_dir: Path) -> Path:
     """ch: the characterization record of one corner."""
     c = ch["corner"]
@@ -63,6 +75,7 @@ def write(bank: Bank, corner: str, ch: dict, out_dir: Path) -> Path:
              f"    is_macro_cell : true ;\n    dont_use : true ;\n    dont_touch : true ;\n"
              f"    interface_timing : true ;\n"
              f"    cell_leakage_power : {ch['leakage_uw']:.6f} ;\n"
+             + _leakage_states(ch, b) +
              f"    pg_pin (VDD) {{ voltage_name : VDD ; pg_type : primary_power ; }}\n"
              f"    pg_pin (VSS) {{ voltage_name : VSS ; pg_type : primary_ground ; }}\n")
     t.append(f"    pin (CLK) {{\n      direction : input ;\n      clock : true ;\n"

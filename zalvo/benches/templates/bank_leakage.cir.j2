@@ -1,14 +1,15 @@
 {% include "_head.j2" %}
 
 .include "{{ netlist }}"
-* Idle leakage of {{ bank_name }}: CLK low, every input low (RBL precharged, write bitlines high).
+* Idle leakage of {{ bank_name }}: CLK and CE low, every input at 0 V (RBL precharged, write
+* bitlines high), the output latches holding DOUT = {{ dout }}.
 VDD vdd 0 {vdd}
 {% for n in tied %}
 V{{ n }} {{ n }} 0 0
 {% endfor %}
 XDUT {{ dut_nets|join(" ") }} {{ bank_name }}
-* Every cell starts in a defined state (checkerboard): a DC solution with cells at their
-* metastable point would report their crowbar current as leakage.
+* Every cell and output latch starts in a defined state (cells: checkerboard): a DC solution with
+* a latch at its metastable point would report its crowbar current as leakage.
 {% for n, v in cells %}
 .ic v({{ n }})={{ v }}
 {% endfor %}
@@ -19,5 +20,9 @@ tran 0.1n 20n
 meas tran ileak avg i(VDD) from=15n to=20n
 let ileak = -ileak
 echo @ ileak $&ileak
+{% for name, dev in probes %}
+let {{ name }} = {{ dev }}
+echo @ {{ name }} $&{{ name }}
+{% endfor %}
 .endc
 .end

@@ -13,6 +13,18 @@ XPOFF{{ loop.index }} dpoff{{ loop.index }} vdd vdd vdd sg13_hv_pmos w={{ w }}u 
 VPON{{ loop.index }} dpon{{ loop.index }} 0 0
 XPON{{ loop.index }} dpon{{ loop.index }} 0 vdd vdd sg13_hv_pmos w={{ w }}u l={{ l }}u ng=1 m=1
 {% endfor %}
+* Off leakage of wide devices split by path (drain-channel-source vs drain-body: junction and
+* gate-induced drain leakage), for W = {{ wide }} um, and a two-device stack of the same devices
+{% for l in lengths %}
+XWN{{ loop.index }} vdd 0 0 0 sg13_hv_nmos w={{ wide }}u l={{ l }}u ng=1 m=1
+XWP{{ loop.index }} 0 vdd vdd vdd sg13_hv_pmos w={{ wide }}u l={{ l }}u ng=1 m=1
+VSN{{ loop.index }} vdd dsn{{ loop.index }} 0
+XSN{{ loop.index }}a dsn{{ loop.index }} 0 msn{{ loop.index }} 0 sg13_hv_nmos w={{ wide }}u l={{ l }}u ng=1 m=1
+XSN{{ loop.index }}b msn{{ loop.index }} 0 0 0 sg13_hv_nmos w={{ wide }}u l={{ l }}u ng=1 m=1
+VSP{{ loop.index }} dsp{{ loop.index }} 0 0
+XSP{{ loop.index }}a dsp{{ loop.index }} vdd msp{{ loop.index }} vdd sg13_hv_pmos w={{ wide }}u l={{ l }}u ng=1 m=1
+XSP{{ loop.index }}b msp{{ loop.index }} vdd vdd vdd sg13_hv_pmos w={{ wide }}u l={{ l }}u ng=1 m=1
+{% endfor %}
 * FO4 inverter chain with unit logic devices (periphery sizes), for gate delays
 .subckt inv a y vdd
 XP y a vdd vdd sg13_hv_pmos w={{ inv_p.w }}u l={{ inv_p.l }}u ng=1 m=1
@@ -36,6 +48,18 @@ echo @ inoff{{ loop.index }} $&inoff{{ loop.index }}
 echo @ inon{{ loop.index }} $&inon{{ loop.index }}
 echo @ ipoff{{ loop.index }} $&ipoff{{ loop.index }}
 echo @ ipon{{ loop.index }} $&ipon{{ loop.index }}
+let wnch{{ loop.index }} = @n.xwn{{ loop.index }}.nsg13_hv_nmos[ids]
+let wnjd{{ loop.index }} = @n.xwn{{ loop.index }}.nsg13_hv_nmos[idb]
+let wpch{{ loop.index }} = @n.xwp{{ loop.index }}.nsg13_hv_pmos[ids]
+let wpjd{{ loop.index }} = @n.xwp{{ loop.index }}.nsg13_hv_pmos[idb]
+let snst{{ loop.index }} = i(VSN{{ loop.index }})
+let spst{{ loop.index }} = i(VSP{{ loop.index }})
+echo @ wnch{{ loop.index }} $&wnch{{ loop.index }}
+echo @ wnjd{{ loop.index }} $&wnjd{{ loop.index }}
+echo @ wpch{{ loop.index }} $&wpch{{ loop.index }}
+echo @ wpjd{{ loop.index }} $&wpjd{{ loop.index }}
+echo @ snst{{ loop.index }} $&snst{{ loop.index }}
+echo @ spst{{ loop.index }} $&spst{{ loop.index }}
 {% endfor %}
 tran 5p 20n
 meas tran tpf trig v(a) val={{ corner.vdd / 2 }} fall=1 targ v(b) val={{ corner.vdd / 2 }} rise=1

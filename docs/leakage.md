@@ -1,0 +1,89 @@
+# Standby leakage of the whole bank: hand analysis (issue 11)
+
+The cell row (`leakage`, docs/limits.md section 6) holds one cell to 50 pA. What an always-on
+customer pays is the supply current of the whole macro while idle, so the table has a second row,
+`bank_leakage`: the bank idle (CLK and CE low, every input at 0 V, the array holding a
+checkerboard, the output latches holding DOUT), total VDD current divided by the bits, at FF 3.6 V
+125 C, limit 50 pA/bit (the brief's figure), required for 16x16 and 64x32
+(`zalvo bank leakage --words W --bits B`; the 8x8 bank is measured too, where the periphery
+weighs most per bit). The bench takes the worse of DOUT all 1 and all 0 (the output drivers leak
+through their wide p device while DOUT = 0); the Liberty carries both states as `leakage_power`.
+
+Numbers below: `reports/devices.md` (single devices) and `reports/bank_leakage_zalvo_sram_16x16.md`
+(`zalvo bank leakage --by-gate reports`: the current every p device of the idle bank draws from
+VDD, grouped by gate), all schematic, FF 3.6 V 125 C.
+
+## 1. The budget
+
+The array alone costs what the cell row measures, 43.4 pA/bit at the worse stored value (a
+checkerboard averages the two values). At 50 pA/bit that leaves about 7 pA/bit for everything else:
+
+| bank | bits | limit (nA) | array (nA, 43.4 pA/bit) | left for the periphery (nA) |
+|---|---|---|---|---|
+| 8x8 | 64 | 3.2 | 2.8 | 0.4 |
+| 16x16 | 256 | 12.8 | 11.1 | 1.7 |
+| 64x32 | 2048 | 102 | 89 | 13.6 |
+
+## 2. What a device leaks at FF 3.6 V 125 C (reports/devices.md, per um of width)
+
+| device | channel (D-S) | drain-body (junction + GIDL) | total off | stack of two |
+|---|---|---|---|---|
+| p, L = 0.50 (periphery) | 74.7 | 26.8 | 101.5 | 59.8 |
+| p, L = 1.0 | 21.1 | 26.6 | 47.7 | 37.1 |
+| p, L = 4.0 | 3.8 | 26.5 | 30.3 | 28.6 |
+| n, L = 0.60 (periphery) | 28.1 | 1.2 | 29.3 | 8.9 |
+| n, L = 2.0 | 13.8 | 0.6 | 14.4 | 6.8 |
+
+Two facts decide the design. (1) An off p device whose drain sits at 0 V leaks 26.6 pA per um of
+width from its n-well into its drain whatever its length: gate-induced drain leakage and the
+drain junction, both set by the drain-to-well voltage, not by the channel. Long L or a stack only
+removes the channel part (at most a factor 3.4 at L = 0.5); the floor stays. (2) The same width of
+n device leaks three times less at minimum length and has almost no drain-body floor.
+
+## 3. Where the idle 16x16 bank's current goes
+
+In idle every gate output sits at a rail; a gate leaks through its off network, and an output at
+0 V leaks through the full width of its p devices (channel + floor). Hand count of the off p width
+with the outputs at 0 V (CLK, CE, inputs at 0 V: CKI, ENR, ENW, SAE, PREB, WEN0-3, 6 of the 8
+predecode lines, every RWL/WWL at 0 V), times 101.5 pA/um, beside the measured by-gate table:
+
+| block (16x16) | off p width at 0 V | hand (nA) | measured (nA) |
+|---|---|---|---|
+| wordline drivers, 32 x p 4.0/0.5 (every RWL and WWL low) | 128 um | 13.0 | 13.0 |
+| input and output latches, 38 x 5 p 1.2/0.5 | 2-3 devices each | 9-14 | 12.1 |
+| line drivers of the low control nets, 15 x p 4.8/0.5 | 72 um | 7.3 | 7.5 |
+| DOUT drivers, 16 x p 4.0/0.5, when DOUT = 0 | 64 um | 6.5 | see report |
+| sense inverters, 16 x p 0.6/0.5 (SOUT low) | 9.6 um | 1.0 | 1.6 |
+| NAND2/NAND3/INV/delay gates | - | - | 2.9 |
+| write drivers and RBL precharge: the array's bitline leakage | - | (array) | 5.8 |
+
+So the periphery draws about 40-45 nA against a budget of 1.7 nA: four times the array. Even with
+every periphery p device made infinitely long the floor alone would remain: about 400 um of p
+drains at 0 V x 26.6 pA/um = 10.7 nA, 42 pA/bit on top of the array. **No choice of lengths or
+stacks meets the row for 16x16; for 64x32 (budget 13.6 nA, 128 wordline drivers alone 512 um of
+p) neither.** The bias across those drains has to go.
+
+## 4. What meets it: a gated periphery (design, not yet built)
+
+- A sleep **header** (p) does not work here: its own width carries the periphery's read current
+  (16 DOUT drivers into 50 fF, about 1.6 mA at SS 2.0 V), hundreds of um, and leaks 26.6-101 pA/um
+  itself.
+- A sleep **footer** (n, VSS side) does: the gated periphery's nodes float up to VDD, so no p drain
+  sits at 0 V and the p floor disappears; the footer leaks as an n stack, 8.9 pA/um at L = 0.6. A
+  footer of 2 x 100 um in series (about the read current at 0.1 V drop at SS 2.0 V) costs
+  about 0.9 nA: inside the 16x16 budget with little to spare, comfortably inside the 64x32 one.
+- With the periphery floating high, the array must be held from outside it: WWL and RWL must stay
+  at 0 V, so the wordline drivers' pull-downs stay on the true VSS and their gates must be held
+  high (a clamp on the true rails, gated by the always-on sleep signal); the wordline drivers'
+  pull-ups then leak their floor (128 um at 16x16) unless they sit on their own n-well and rail,
+  switched by a small header one driver wide (only one wordline is ever on). The write bitlines
+  and RBL may float: with WWL and RWL at 0 V a cell does not see them.
+- Wake-up: CE high switches the footer on; the input latches are transparent while CLK is low and
+  re-acquire their inputs; the first CLK edge must wait for the virtual VSS to settle and for RBL
+  to precharge. That recovery is a setup of CE to CLK in the Liberty, to be measured.
+- Interface cost: DOUT is not held while CE is low (the output latches are in the gated domain) -
+  a change the Verilog model, Liberty and datasheet must state (issues 9 and 12 own those views).
+
+This is the next step of issue 11; the row stays failing until it is built, drawn, DRC/LVS clean and
+re-measured. The planted fault `periphery-short` (every periphery device drawn longer than the
+reliability minimum moved back to it) is caught by the leakage test.
