@@ -129,14 +129,19 @@ def build_parser() -> argparse.ArgumentParser:
     g.set_defaults(fn=cmd_generate)
 
     k = sub.add_parser("bank", help="transistor-level march and access time, or idle leakage")
-    k.add_argument("what", choices=["march", "leakage"])
+    k.add_argument("what", choices=["march", "leakage", "sense"],
+                   help="march: access time; leakage: idle current; sense: SAE against the "
+                        "sense of a read 0 on the read path (corners, --mc mismatch)")
+    k.add_argument("--mc", type=int, default=0,
+                   help="sense: mismatch Monte Carlo samples (fixed seeds; default 0: nominal)")
     k.add_argument("--words", type=int, default=16)
     k.add_argument("--bits", type=int, default=16)
     k.add_argument("--stagger", action=argparse.BooleanOptionalAction, default=True)
     k.add_argument("--view", choices=["schematic", "extracted"], default="schematic")
     k.add_argument("--corners", default=None,
                    help="names, comma separated (default: ss_2.0V_125C,ff_3.6V_-40C for the "
-                        "march, FF 3.6 V 125 C for leakage)")
+                        "march, FF 3.6 V 125 C for leakage, SS/SF/FS at 2.0 V, 125 and -40 C "
+                        "for sense; SS 2.0 V 125 C with --mc)")
     k.add_argument("--fault", choices=["read-buffer-weak", "periphery-short"], default=None,
                    help="read-buffer-weak: march a planted-fault copy of the extracted bank "
                         "(short march); periphery-short: leakage with the long periphery "

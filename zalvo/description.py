@@ -118,8 +118,17 @@ class Periphery:
     out_p: Device = Device("p", 4.0, 0.50)
     delay_n: Device = Device("n", 0.30, 2.00)   # delay-line inverters: long L, slow on purpose
     delay_p: Device = Device("p", 0.90, 2.00)
+    # SAE delay-line inverters: their own size, so the sense timing is tuned without moving the
+    # access pulse or the write stagger that share delay_n/delay_p (benches/sense.py)
+    sae_delay_n: Device = Device("n", 0.30, 1.70)
+    sae_delay_p: Device = Device("p", 0.90, 1.70)
     pulse_stages: int = 15      # inverters setting the internal access pulse (odd: inverting)
-    sae_stages: int = 4         # inverters from read enable to sense-latch enable (even)
+    # Inverters from read enable to sense-latch enable (even). The RBL discharge time grows with the
+    # cells on RBL (0.3 ns per word at SS 2.0 V 125 C, benches/sense.py), so by default the delay
+    # tracks the word count: one pair of stages per `sae_words_per_pair` words (16 words: 4,
+    # 64 words: 12). A number here fixes it instead.
+    sae_stages: int | None = None
+    sae_words_per_pair: int = 12
     write_groups: int = 4       # write drivers are enabled in this many groups
     stagger_stages: int = 2     # inverters between consecutive groups when stagger is on (even)
 
@@ -130,8 +139,17 @@ class Periphery:
                 f"periphery.write_groups = {self.write_groups} must divide bits = {bits} (1..{bits})")
         if self.pulse_stages < 3 or self.pulse_stages % 2 == 0:
             raise DescriptionError(f"periphery.pulse_stages = {self.pulse_stages} must be odd, >= 3")
-        if self.sae_stages < 2 or self.sae_stages % 2:
+        if self.sae_stages is not None and (self.sae_stages < 2 or self.sae_stages % 2):
             raise DescriptionError(f"periphery.sae_stages = {self.sae_stages} must be even, >= 2")
+        if self.sae_words_per_pair < 1:
+            raise DescriptionError(
+                f"periphery.sae_words_per_pair = {self.sae_words_per_pair} must be >= 1")
+
+    def sense_stages(self, words: int) -> int:
+        """SAE delay inverters for a bank of `words` words (see sae_stages)."""
+        if self.sae_stages is not None:
+            return self.sae_stages
+        return 2 * -(-words // self.sae_words_per_pair)
         if stagger and (self.stagger_stages < 2 or self.stagger_stages % 2):
             raise DescriptionError(
                 f"periphery.stagger_stages = {self.stagger_stages} must be even, >= 2, with stagger on")
@@ -154,6 +172,10 @@ class Bank:
     @property
     def name(self) -> str:
         return f"zalvo_sram_{self.words}x{self.bits}"
+
+    @property
+    def sae_stages(self) -> int:
+        return self.periphery.sense_stages(self.words)
 
     @property
     def addr_bits(self) -> int:

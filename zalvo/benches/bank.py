@@ -4,6 +4,7 @@ netlist or on an extracted one (same subcircuit name and ports).
 from __future__ import annotations
 
 import math
+import re
 
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -170,11 +171,44 @@ def _ports(bank: Bank) -> list[str]:
     return nets
 
 
+def sense_nodes(bank: Bank, netlist_path: Path, view: str, internal: str = "xdut") -> dict:
+    """{bit: the node of its sense inverter's output}. The extraction leaves SOUT unnamed: it is
+    the drain of the only n device gated by RBL<bit> (the read stacks are gated by RWL)."""
+    if view != "extracted":
+        return {i: f"{internal}.sout{i}" for i in range(bank.bits)}
+    base = lambda n: re.sub(r"\.[tn]\d+$", "", n)
+    text = netlist_path.read_text()
+    top = text[text.index(f".subckt {bank.name} "):]
+    out = {}
+    for ln in top.splitlines():
+        t = ln.split()
+        if len(t) > 5 and t[0][0] in "Xx" and t[5] == "sg13_hv_nmos":
+            m = re.fullmatch(r"RBL(\d+)", base(t[2]))
+            if m:
+                out[int(m.group(1))] = (t[1] if base(t[3]) == "VSS" else t[3]).lower()
+    if len(out) != bank.bits:
+        raise RuntimeError(f"found the sense output of {len(out)} bits of {bank.bits}")
+    return {i: f"{internal}.{n}" for i, n in out.items()}
+
+
+def _sense_meas(bank: Bank, cycles: list[Cycle], vdd: float, clock: Clock,
+                nodes: dict) -> list[str]:
+    """The first read's sense margin: SAE rising against the slowest sense of a read 0."""
+    k, c = next((k, c) for k, c in enumerate(cycles) if c.op == "R")
+    t_edge = clock.period_ns * (1 + k)
+    zeros = [i for i in range(bank.bits) if not (c.data >> i) & 1]
+    lines = [f"meas tran tsae when v(xdut.sae)={vdd / 2} rise=1 td={t_edge}n"]
+    lines += [f"meas tran tsout{i} when v({nodes[i]})={vdd / 2} rise=1 td={t_edge}n"
+              for i in zeros]
+    return lines
+
+
 def march_deck(bank: Bank, corner: Corner, netlist_path: Path, view: str, tag: str,
                threads: int = 2, short: bool = False) -> tuple[Deck, MarchPlan]:
     cyc = march(bank, short)
     clock = clock_for(corner)
     p = plan(bank, cyc, corner.vdd, clock)
+    p.extra += _sense_meas(bank, cyc, corner.vdd, clock, sense_nodes(bank, netlist_path, view))
     text = render("bank_march.cir.j2", corner, title=f"march on {bank.name}", view=view,
                   soa=False, netlist=str(netlist_path.resolve()), bank_name=bank.name,
                   cycles=cyc, clock=clock, setup_ns=SETUP_NS, edge_ns=EDGE_NS,
@@ -222,6 +256,12 @@ def march_bench(bank: Bank, corners: list[Corner], netlist_path: Path | None = N
                                           **{f"{k}_ns": res.values[k] * 1e9 for k in
                                              ("tpre", "trec", "tslew") if res.values.get(k)},
                                           period_ns=clock_for(c).period_ns, clk_high_ns=clock_for(c).high_ns, step=STEP, tmax=TMAX)))
+        sout = [v for k, v in res.values.items() if k.startswith("tsout") and v is not None]
+        if sout and res.values.get("tsae") is not None:
+            # SAE after the slowest sense of a read 0 on the first read (negative: DOUT shows the
+            # precharged value first)
+            figures[-1].detail.update(sense_margin_ns=(res["tsae"] - max(sout)) * 1e9,
+                                      tsae_ns=res["tsae"] * 1e9)
         lv = {n: res.values.get(n) for n in p.rbl_read}
         if None not in lv.values():
             ones = [v for n, v in lv.items() if p.rbl_read[n]]

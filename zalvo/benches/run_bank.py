@@ -27,6 +27,10 @@ from ..cells import bank as bank_netlist
 from . import timing, trim
 
 MARCH_CORNERS = "ss_2.0V_125C,ff_3.6V_-40C"
+# the corners that could be slower than SS for the read path (issue 11): slow n or slow p at the
+# bottom of the rail, hot and cold
+SLOW_CORNERS = "ss_2.0V_125C,sf_2.0V_125C,fs_2.0V_125C,ss_2.0V_-40C,sf_2.0V_-40C,fs_2.0V_-40C"
+MC_CORNER = "ss_2.0V_125C"
 LEAK_CORNERS = "ff_3.6V_125C"      # the standby leakage row's corner
 WEAK_L_FACTOR = 10
 
@@ -79,6 +83,35 @@ def extracted_netlist(bank: Bank, build: Path, trimmed: bool, rc: bool = False) 
     return path
 
 
+def _sense(bank: Bank, corners, build: Path, samples: int, seed: int) -> int:
+    """SAE against the sense of a read 0 (benches/sense.py): the margin t(SAE) - t(SOUT) must be
+    positive at every corner, and at mean - 3 sigma of the mismatch Monte Carlo."""
+    from . import sense
+    res = sense.run(bank, corners, samples, seed, build)
+    figs, bad = [], 0
+    for name, st in res.items():
+        s0 = st["samples"][0]
+        kind = "mc" if samples else "nominal"
+        value = st["bound_ns"] if samples else st["mean_ns"]
+        figs.append(results.Figure("sense_margin", name, value, "schematic", kind, detail=dict(
+            {k: v for k, v in st.items() if k != "samples"}, stages=bank.sae_stages,
+            words=bank.words, bits=bank.bits, seed=seed,
+            worst_sample={k: v for k, v in min(st["samples"], key=lambda x: x["margin_ns"]).items()},
+            first_sample=s0)))
+        ok = value > 0
+        bad += not ok
+        what = (f"margin mean {st['mean_ns']:.2f} ns, sigma {st['sigma_ns']:.3f} ns, mean-3s "
+                f"{st['bound_ns']:.2f} ns, worst {st['min_ns']:.2f} ns ({st['n']} samples)"
+                if samples else
+                f"RWL {s0['rwl_ns']:.2f}, RBL {s0['rbl_ns']:.2f}, SOUT {s0['sout_ns']:.2f}, "
+                f"SAE {s0['sae_ns']:.2f}, DOUT {s0['dout_ns']:.2f} ns after ENR: margin "
+                f"{s0['margin_ns']:.2f} ns")
+        print(f"{bank.name} {name} ({bank.sae_stages} SAE stages): {what} "
+              f"{'PASS' if ok else 'FAIL'}")
+    results.save(f"{bank.name}_sense{'_mc' if samples else ''}", figs, build)
+    return 1 if bad else 0
+
+
 def _by_gate(bank: Bank, corners, build: Path, out_dir: Path) -> int:
     """reports/bank_leakage_<bank>.md: the idle current per gate and device size (DOUT = 0, the
     worse state), the table docs/leakage.md reasons from."""
@@ -114,9 +147,12 @@ def main(args) -> int:
     per = Periphery(write_groups=min(Periphery().write_groups, args.bits))
     bank = Bank(words=args.words, bits=args.bits, stagger=args.stagger, periphery=per)
     build = args.build or BUILD
-    default = MARCH_CORNERS if args.what == "march" else LEAK_CORNERS
+    default = {"march": MARCH_CORNERS, "leakage": LEAK_CORNERS,
+               "sense": MC_CORNER if getattr(args, "mc", 0) else SLOW_CORNERS}[args.what]
     corners = [parse(c) for c in (args.corners or default).split(",")]
     t0 = time.monotonic()
+    if args.what == "sense":
+        return _sense(bank, corners, build, args.mc, args.seed if hasattr(args, "seed") else 1)
     if args.what == "leakage" and getattr(args, "by_gate", None):
         return _by_gate(bank, corners, build, Path(args.by_gate))
     if args.what == "leakage":

@@ -3,7 +3,7 @@
 CLK rising with CE latched high starts an internal pulse whose width is set by a delay line
 (`pulse_stages`), not by the clock high time. During the pulse the RBL precharge is off and the
 decoded row's RWL (read) or WWL (write) is on; the precharge restarts only after SAE has fallen. A read closes the output latches through SAE,
-`sae_stages` delay inverters after the read enable, which stays on until the pulse ends. A write
+`Bank.sae_stages` delay inverters after the read enable (tracking the word count), which stays on until the pulse ends. A write
 enables the write drivers in `write_groups` groups; with stagger on, each group `stagger_stages`
 delay inverters after the previous one (supply-bounce control).
 
@@ -13,7 +13,7 @@ from __future__ import annotations
 
 from ..description import Bank
 from ..netlist import Subckt
-from .library import INV, INV2, LATCH, LINE, NAND2, NAND3, delay_line, x
+from .library import INV, INV2, LATCH, LINE, NAND2, NAND3, SAE_DELAY, delay_line, x
 
 NAME = "zalvo_ctrl"
 
@@ -44,7 +44,7 @@ def subckt(bank: Bank) -> Subckt:
         x("WN", NAND2, "PUL", "WEQ", "ENWB", "VDD", "VSS"),
         x("WI", LINE, "ENWB", "ENW", "VDD", "VSS"),
         "* sense enable: read enable delayed, ends with the pulse",
-        *delay_line("DS", "ENR", "ENRD", per.sae_stages),
+        *delay_line("DS", "ENR", "ENRD", bank.sae_stages, SAE_DELAY),
         x("SN", NAND2, "ENR", "ENRD", "SAE0", "VDD", "VSS"),
         x("SI", LINE, "SAE0", "SAE", "VDD", "VSS"),
         x("SJ", LINE, "SAE", "SAEB", "VDD", "VSS"),

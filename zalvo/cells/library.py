@@ -15,6 +15,7 @@ WL_DRIVER = "zalvo_wldrv"
 OUT_DRIVER = "zalvo_outdrv"
 WRITE_NAND = "zalvo_wdrv"    # write driver: NAND2 sized to drive a bitline
 DELAY = "zalvo_dly"          # one delay-line inverter
+SAE_DELAY = "zalvo_dlysae"   # one inverter of the SAE delay line
 
 
 def gates(bank: Bank, form: str) -> list[Subckt]:
@@ -31,6 +32,7 @@ def gates(bank: Bank, form: str) -> list[Subckt]:
         logic.inv(OUT_DRIVER, per.out_n, per.out_p, form),
         logic.nand(WRITE_NAND, 2, col.wbl_driver_n, col.wbl_driver_p, form),
         logic.inv(DELAY, per.delay_n, per.delay_p, form),
+        logic.inv(SAE_DELAY, per.sae_delay_n, per.sae_delay_p, form),
     ]
 
 
@@ -39,7 +41,7 @@ def x(inst: str, cell: str, *nets: str) -> str:
     return f"X{inst} {' '.join(nets)} {cell}"
 
 
-def delay_line(prefix: str, a: str, y: str, stages: int) -> list[str]:
-    """`stages` delay inverters from a to y."""
+def delay_line(prefix: str, a: str, y: str, stages: int, cell: str = DELAY) -> list[str]:
+    """`stages` delay inverters (`cell`) from a to y."""
     nodes = [a] + [f"{prefix}_{i}" for i in range(1, stages)] + [y]
-    return [x(f"{prefix}{i}", DELAY, nodes[i], nodes[i + 1], "VDD", "VSS") for i in range(stages)]
+    return [x(f"{prefix}{i}", cell, nodes[i], nodes[i + 1], "VDD", "VSS") for i in range(stages)]

@@ -108,6 +108,7 @@ def specs(bank: Bank, b: Bands) -> list[Spec]:
         inv(names.OUT_DRIVER, per.out_n, per.out_p, b),
         nand(names.WRITE_NAND, 2, logic._scaled(col.wbl_driver_n, 2), col.wbl_driver_p, b),
         inv(names.DELAY, per.delay_n, per.delay_p, b),
+        inv(names.SAE_DELAY, per.sae_delay_n, per.sae_delay_p, b),
         rbl_sense(RBL_SENSE, col.precharge, per.sense_p, per.sense_n, b),
     ]
 
@@ -118,7 +119,7 @@ def all_devices(bank: Bank) -> list[Device]:
     return [n, p, logic._scaled(n, 2), logic._scaled(p, 2), logic._scaled(n, 3),
             per.line_n, per.line_p, per.wl_driver_n, per.wl_driver_p, per.out_n, per.out_p,
             logic._scaled(col.wbl_driver_n, 2), col.wbl_driver_p, per.delay_n, per.delay_p,
-            col.precharge, per.sense_p, per.sense_n]
+            per.sae_delay_n, per.sae_delay_p, col.precharge, per.sense_p, per.sense_n]
 
 
 def bands(bank: Bank, height: int, tech: Technology) -> Bands:

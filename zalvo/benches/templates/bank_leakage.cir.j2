@@ -16,8 +16,8 @@ XDUT {{ dut_nets|join(" ") }} {{ bank_name }}
 
 .control
 set noaskquit
-tran 0.1n 20n
-meas tran ileak avg i(VDD) from=15n to=20n
+tran 0.5n 10n
+meas tran ileak avg i(VDD) from=8n to=10n
 let ileak = -ileak
 echo @ ileak $&ileak
 {% for name, dev in probes %}

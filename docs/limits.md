@@ -169,3 +169,24 @@ unregulated up to 3.6 V, 9 % above that. Our argument, and its limits:
 
 The datasheet states 3.6 V as the top of the operating range under this argument; a product that
 spends long periods at 3.6 V and 125 C needs IHP's lifetime figures before it ships.
+
+## 13. Bank standby leakage <= 50 pA/bit at FF 3.6 V 125 C (new row, issue 11)
+
+The cell row holds one cell; the customer pays the whole idle macro. The `bank_leakage` row applies
+the brief's 50 pA/bit to the whole bank (16x16 and 64x32 required; 8x8 measured). The hand
+analysis is in [leakage.md](leakage.md): the array alone uses 43.4 of the 50 pA/bit, and the
+periphery's p devices with their drains at 0 V leak a 26.6 pA/um drain-body floor that no length
+or stack removes, so the row needs a gated periphery (a stacked n footer, wordlines held from the
+always-on rails). The limit is the brief's figure and is not revised; the row fails until that
+design is built.
+
+## 14. Sense timing that tracks the bank (issue 11)
+
+A read 0 discharges RBL through one cell's read stack; the time grows with the cells on RBL, about
+0.3 ns per word at SS 2.0 V 125 C (`zalvo bank sense`, benches/sense.py: SOUT 6.4 ns after ENR at
+16 words, 23 ns at 64 words, schematic). SAE only opens the output latch, which is transparent
+while SAE is high: an SAE before a correct sense shows the precharged value on DOUT for a moment
+(a glitch on a read 0 after a read 0), so SAE must follow the sense at every corner and under
+mismatch. The SAE delay line therefore has its own inverter size (`sae_delay_n/p`) and a stage
+count that grows with the word count (`Periphery.sense_stages`); a fixed 4 stages left SAE 4-9 ns
+before the sense on a 64-word bank at every slow corner (schematic bench).
