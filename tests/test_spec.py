@@ -81,3 +81,16 @@ def test_cli_prints_every_row_with_brief(zalvo_cmd, tmp_path):
     js = json.loads(subprocess.run(zalvo_cmd + ["--build", str(tmp_path), "spec", "--json"],
                                    capture_output=True, text=True, check=True).stdout)
     assert {r["id"] for r in js} == set(BRIEF) and not any(r["passed"] for r in js)
+
+
+def test_datasheet_margins_in_percent_of_the_limit(tmp_path):
+    from zalvo import results
+    from zalvo.views.datasheet import _margins, margin_pct
+    assert margin_pct("le", 18.0, 20.0) == pytest.approx(10.0)
+    assert margin_pct("ge", 30.0, 15.0) == pytest.approx(100.0)
+    assert margin_pct("le", 222.0, 50.0) == pytest.approx(-344.0)
+    assert margin_pct("gt", 5.0, 0.0) is None
+    results.save("x", [Figure("access_time", "ss_2.0V_125C", 18.4, "extracted")], tmp_path)
+    table = "\n".join(_margins(tmp_path))
+    assert "| access_time | 18.4 ns | <= 20 ns | 8.0 % | ss_2.0V_125C (extracted) | pass |" in table
+    assert "| bank_leakage | not measured |" in table

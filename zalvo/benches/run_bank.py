@@ -196,8 +196,11 @@ def main(args) -> int:
         f.detail["trimmed"] = view == "extracted" and not args.no_trim
         f.detail["fault"] = args.fault
         f.detail["rc"] = rc
-    results.save(f"{bank.name}_march_{view}{'_rc' if rc else ''}{'_fault' if args.fault else ''}",
-                 figs, build)
+    # a run at some corners updates those corners and keeps the others measured before
+    bench = f"{bank.name}_march_{view}{'_rc' if rc else ''}{'_fault' if args.fault else ''}"
+    done = {c.name for c in corners}
+    kept = [f for f in results.load(build, bench) if f.corner not in done]
+    results.save(bench, kept + figs, build)
     bad = 0
     for c, errs in fails:
         acc = next(f for f in figs if f.row == "access_time" and f.corner == c)

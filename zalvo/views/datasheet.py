@@ -72,6 +72,34 @@ def _access_corners(build: Path | None, bank: Bank) -> list[str]:
     return lines + [""]
 
 
+def _sense(build: Path | None, bank: Bank) -> list[str]:
+    """SAE against the sense of a read 0 (`zalvo bank sense`), per corner and under mismatch."""
+    if build is None:
+        return []
+    from .. import results
+    figs = [f for f in results.load(build, f"{bank.name}_sense*") if f.row == "sense_margin"]
+    if not figs:
+        return []
+    lines = ["## Sense timing", "",
+             f"Read path on the schematic (benches/sense.py), {bank.sae_stages} SAE delay stages: "
+             "times after ENR, margin = SAE - SOUT (SAE must follow the sense of a read 0); "
+             "Monte Carlo: fixed seeds, every device varied by the kit's mismatch sections.", "",
+             "| corner | kind | SOUT (ns) | SAE (ns) | DOUT (ns) | margin (ns) |",
+             "|---|---|---|---|---|---|"]
+    for f in sorted(figs, key=lambda f: (f.kind, f.corner)):
+        d, s0 = f.detail, f.detail["first_sample"]
+        if f.kind == "mc":
+            m = (f"mean {d['mean_ns']:.2f}, sigma {d['sigma_ns']:.3f}, mean-3s "
+                 f"{d['bound_ns']:.2f}, worst {d['min_ns']:.2f} ({d['n']} samples)")
+            w = d["worst_sample"]
+            lines.append(f"| {f.corner} | MC | {w['sout_ns']:.2f} | {w['sae_ns']:.2f} | "
+                         f"{w['dout_ns']:.2f} | {m} |")
+        else:
+            lines.append(f"| {f.corner} | nominal | {s0['sout_ns']:.2f} | {s0['sae_ns']:.2f} | "
+                         f"{s0['dout_ns']:.2f} | {f.value:.2f} |")
+    return lines + [""]
+
+
 def write(bank: Bank, char: dict, out_dir: Path, info: dict | None = None,
           picture: str | None = None, build: Path | None = None) -> Path:
     """`info`: what zalvo.layout.bank.write_gds returned (size and blocks); `build`: where the
@@ -132,7 +160,7 @@ def write(bank: Bank, char: dict, out_dir: Path, info: dict | None = None,
         lines += ["", "Idle leakage per DOUT state (uW): " + "; ".join(
             f"{name}: " + ", ".join(f"{k} {v:.4f}" for k, v in ch["leakage_states_uw"].items())
             for name, ch in char.items()), ""]
-    lines += [""] + _margins(build) + _access_corners(build, bank)
+    lines += [""] + _margins(build) + _access_corners(build, bank) + _sense(build, bank)
     if info:
         lines += ["", "## Area", "", "| block | width x height (um) | area (um^2) |",
                   "|---|---|---|"]

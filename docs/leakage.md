@@ -13,6 +13,12 @@ Numbers below: `reports/devices.md` (single devices) and `reports/bank_leakage_z
 (`zalvo bank leakage --by-gate reports`: the current every p device of the idle bank draws from
 VDD, grouped by gate), all schematic, FF 3.6 V 125 C.
 
+## 0. Measured (schematic, FF 3.6 V 125 C, `zalvo bank leakage`)
+
+| bank | DOUT = 1 (pA/bit) | DOUT = 0 (pA/bit) | row figure (worse) | margin to 50 pA/bit |
+|---|---|---|---|---|
+| 16x16 | 201.5 | 222.0 | 222.0 | -344 % (fails) |
+
 ## 1. The budget
 
 The array alone costs what the cell row measures, 43.4 pA/bit at the worse stored value (a
