@@ -108,7 +108,9 @@ def _sense(bank: Bank, corners, build: Path, samples: int, seed: int) -> int:
                 f"{s0['margin_ns']:.2f} ns")
         print(f"{bank.name} {name} ({bank.sae_stages} SAE stages): {what} "
               f"{'PASS' if ok else 'FAIL'}")
-    results.save(f"{bank.name}_sense{'_mc' if samples else ''}", figs, build)
+    bench = f"{bank.name}_sense{'_mc' if samples else ''}"
+    kept = [f for f in results.load(build, bench) if f.corner not in res]
+    results.save(bench, kept + figs, build)
     return 1 if bad else 0
 
 

@@ -101,5 +101,9 @@ def run(bank: Bank, corners: list[Corner], samples: int = 0, seed: int = 1,
         st = dict(samples=s, n=len(s), mean_ns=float(m.mean()), min_ns=float(m.min()),
                   sigma_ns=float(m.std(ddof=1)) if len(m) > 1 else 0.0)
         st["bound_ns"] = st["mean_ns"] - 3 * st["sigma_ns"]
+        # the access under mismatch: ENR to DOUT of every sample
+        dout = np.array([x["dout_ns"] for x in s])
+        st.update(dout_mean_ns=float(dout.mean()), dout_max_ns=float(dout.max()),
+                  dout_sigma_ns=float(dout.std(ddof=1)) if len(dout) > 1 else 0.0)
         out[c.name] = st
     return out

@@ -155,6 +155,9 @@ def pins_and_pulse(bank: Bank, corners: list[Corner], build: Path) -> dict:
 # DOUT states of the idle bank: the output latches hold the last read word, and the output driver
 # leaks through its off device, the wide p when DOUT = 0: the state matters (Liberty per state).
 DOUT_STATES = (1, 0)
+# the initial operating point with every latch and cell fixed dominates: 16x16 took 1770 s on a
+# machine loaded three times over its cores; 64x32 has eight times the cells: allow hours
+LEAK_TIMEOUT_S = 4 * 3600
 
 
 def _idle_state(bank: Bank, vdd: float, dout: int) -> list[tuple[str, float]]:
@@ -180,7 +183,8 @@ def leakage(bank: Bank, corners: list[Corner], build: Path, netlist: Path | None
                   render("bank_leakage.cir.j2", c, title="bank idle leakage", view="schematic",
                          soa=False, netlist=str(netlist.resolve()), bank_name=bank.name,
                          tied=_tied(bank, set()), dut_nets=_ports(bank),
-                         cells=_idle_state(bank, c.vdd, s), dout=s, probes=[]), ("ileak",))
+                         cells=_idle_state(bank, c.vdd, s), dout=s, probes=[]), ("ileak",),
+                  timeout=LEAK_TIMEOUT_S)
              for c, s in keys]
     amps: dict = {}
     for (c, s), res in zip(keys, run_many(decks, build)):
@@ -244,7 +248,7 @@ def leakage_by_gate(bank: Bank, corner: Corner, build: Path, dout: int = 0) -> d
                        view="schematic", soa=False, netlist=str(netlist.resolve()),
                        bank_name=bank.name, tied=_tied(bank, set()), dut_nets=_ports(bank),
                        cells=_idle_state(bank, corner.vdd, dout), dout=dout, probes=probes),
-                ("ileak",) + tuple(p for p, _ in probes))
+                ("ileak",) + tuple(p for p, _ in probes), timeout=LEAK_TIMEOUT_S)
     res, = run_many([deck], build)
     groups: dict[tuple[str, str], list] = {}
     for k, (path, cell, size, _) in enumerate(devs):

@@ -61,7 +61,10 @@ zalvo spec [--json]                      # each row: figure, corner, limit in fo
 zalvo bench [snm wtrip read ...] [--corners ci|grid|NAMES] [--view extracted] [--mc N]
 zalvo generate --words 16 --bits 16 --out DIR [--no-stagger] [--no-char] [--no-layout]
 zalvo bank march [--view extracted] [--corners ...] [--fault read-buffer-weak]   # bank march, access time
-zalvo bank leakage                       # idle leakage of the whole bank per corner
+zalvo bank march --view extracted --rc --short --corners ...   # on the RC extraction (extresist)
+zalvo bank leakage [--words W --bits B] [--fault periphery-short] [--by-gate reports]
+                                         # standby leakage of the whole bank idle, FF 3.6 V 125 C
+zalvo bank sense [--mc 40]               # SAE against the sense of a read 0: slow corners, mismatch
 zalvo variants --out DIR                 # the 8-64 x 8-32 family, largest file recorded
 zalvo glitch | drc | lvs | pex | faults | layout   # see --help of each
 zalvo hand                               # supply-bounce hand analysis
