@@ -55,15 +55,17 @@ predecode lines, every RWL/WWL at 0 V), times 101.5 pA/um, beside the measured b
 
 | block (16x16) | off p width at 0 V | hand (nA) | measured (nA) |
 |---|---|---|---|
-| wordline drivers, 32 x p 4.0/0.5 (every RWL and WWL low) | 128 um | 13.0 | 13.0 |
-| input and output latches, 38 x 5 p 1.2/0.5 | 2-3 devices each | 9-14 | 12.1 |
-| line drivers of the low control nets, 15 x p 4.8/0.5 | 72 um | 7.3 | 7.5 |
-| DOUT drivers, 16 x p 4.0/0.5, when DOUT = 0 | 64 um | 6.5 | see report |
-| sense inverters, 16 x p 0.6/0.5 (SOUT low) | 9.6 um | 1.0 | 1.6 |
-| NAND2/NAND3/INV/delay gates | - | - | 2.9 |
-| write drivers and RBL precharge: the array's bitline leakage | - | (array) | 5.8 |
+| wordline drivers, 32 x p 4.0/0.5 (every RWL and WWL low) | 128 um | 13.0 | 12.99 |
+| input and output latches, 38 x 5 p 1.2/0.5 | 2-3 devices each | 9-14 | 12.08 |
+| line drivers of the low control nets, 15 of 19 x p 4.8/0.5 | 72 um | 7.3 | 7.52 |
+| DOUT drivers, 16 x p 4.0/0.5, DOUT = 0 | 64 um | 6.5 | 6.50 |
+| sense inverters, 16 x p 0.6/0.5 (SOUT low) | 9.6 um | 1.0 | 1.64 |
+| NAND2/NAND3/INV/INV2/delay gates | - | - | 2.90 |
+| cell pull-ups, 512 x p 0.3/1.0 (array) | - | (array) | 7.45 |
+| write drivers and RBL precharge: the array's bitline leakage and the write NANDs' n stacks | - | (array) | 5.77 |
+| **total** (supply current 56.84 nA, 222.0 pA/bit) | | | 56.83 |
 
-So the periphery draws about 40-45 nA against a budget of 1.7 nA: four times the array. Even with
+So the periphery draws about 44 nA against a budget of 1.7 nA: four times the array. Even with
 every periphery p device made infinitely long the floor alone would remain: about 400 um of p
 drains at 0 V x 26.6 pA/um = 10.7 nA, 42 pA/bit on top of the array. **No choice of lengths or
 stacks meets the row for 16x16; for 64x32 (budget 13.6 nA, 128 wordline drivers alone 512 um of
