@@ -190,3 +190,49 @@ while SAE is high: an SAE before a correct sense shows the precharged value on D
 mismatch. The SAE delay line therefore has its own inverter size (`sae_delay_n/p`) and a stage
 count that grows with the word count (`Periphery.sense_stages`); a fixed 4 stages left SAE 4-9 ns
 before the sense on a 64-word bank at every slow corner (schematic bench).
+
+## 15. Access time on the RC extraction, over the slow corners and mismatch (issue 11)
+
+The bank is now also extracted with wire resistance: Magic `extresist` (tolerance 10) on every
+net above the bitcell, the clock tree, RWL/WWL, RBL, SAE, PREB and DOUT among them
+(`zalvo bank march --view extracted --rc`; signoff/pex_bank.py). The IHP antenna-diode crash the
+notes mention does not arise (the bank has no diode); `extract do resistance` is left out, because
+with it Magic reports pwell/nwell overlaps between abutted bitcells and connects the cells' VDD
+port to VSS. The bitcell stays C only inside the bank (its own wire resistance is 17-35 ohm per
+terminal); the resistance of RBL and the wordlines along the array is therefore not distributed
+cell by cell: RBL is 16 x 26 ohm and about 60 fF, an Elmore delay near 25 ps against
+nanoseconds, so the lumping does not move the figure. At SS 2.0 V 125 C the resistance adds
+0.55 ns to the C-only access of the same layout (19.73 -> 20.28 ns, short march).
+
+Where the time goes (RC extraction, SS 2.0 V 125 C, before the sense change): ENR 5.5 ns after CLK,
+RWL +1.5, RBL at VDD/2 +6.4, SOUT +8.1, SAE +11.2, DOUT +14.8 ns after ENR. SAE came 3.2 ns after
+the sense; the read-path bench (section 14) gave 3.0 ns for the same design, so it predicts the
+extracted sense margin to 0.2 ns. The SAE delay inverters went from L = 2.0 to 1.7 um: SAE 1.9 ns
+earlier, margin 0.8-1.3 ns over the six slow corners (schematic read path), and under the
+40-sample mismatch Monte Carlo at SS 2.0 V 125 C mean 1.13 ns, sigma 0.067 ns, mean - 3 sigma
+0.93 ns, worst sample 0.95 ns: SAE still follows a correct sense. The mismatch spread of
+ENR-to-DOUT in the same run is sigma 0.042 ns, worst sample 0.10 ns above the mean.
+
+Measured access (RC extraction, trimmed 16x16, short march: every bit read both ways):
+
+| corner | access (ns) | margin to 20 ns | SAE after the sense (ns) |
+|---|---|---|---|
+| SS 2.0 V 125 C | 18.23 | 8.9 % | 1.03 |
+| SF 2.0 V 125 C | 16.30 | 18.5 % | (bench: 1.14) |
+| FS 2.0 V 125 C | 16.44 | 17.8 % | 1.24 |
+| SS 2.0 V -40 C | 12.16 | 39.2 % | 0.72 |
+| SF 2.0 V -40 C | 10.58 | 47.1 % | 0.71 |
+| FS 2.0 V -40 C | 10.88 | 45.6 % | 1.04 |
+
+SS 2.0 V 125 C stays the worst corner: the slow n of SF/FS at 125 C is faster than SS, and the
+cold corners are faster still at 2.0 V. The access limit holds with 8.9 % at SS 2.0 V 125 C on the
+RC extraction (worst mismatch sample about 0.1 ns later: 8.4 %), short of the 18 ns design target
+by 0.23 ns. The next 0.5 ns is in SAE to DOUT (3.5 ns: the output latch, unit-sized, driving the
+DOUT driver's 6 um of gate, then the driver into 50 fF); SAE itself has about 1 ns left over the
+sense, of which the cold corners keep 0.7 ns.
+
+The 64-word banks need their 12 SAE stages (margin 2.3-3.4 ns, schematic read path, six slow
+corners) but cannot meet 20 ns at SS 2.0 V 125 C: 64 cells on RBL take 15 ns to discharge it to
+VDD/2 through one read stack (the bench puts DOUT 25.9 ns after ENR, about 31 ns after CLK). The
+access row is measured on the 16x16 bank; the 64-word figure needs a split or hierarchical RBL or
+a stronger read stack (the cell belongs to the cell work).
