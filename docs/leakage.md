@@ -17,7 +17,7 @@ VDD, grouped by gate), all schematic, FF 3.6 V 125 C.
 
 | bank | DOUT = 1 (pA/bit) | DOUT = 0 (pA/bit) | row figure (worse) | margin to 50 pA/bit |
 |---|---|---|---|---|
-| 8x8 | - | - | 469.4 | -839 % (fails) |
+| 8x8 | 428.4 | 469.4 | 469.4 | -839 % (fails) |
 | 16x16 | 201.5 | 222.0 | 222.0 | -344 % (fails) |
 | 16x16, planted fault `periphery-short` | - | - | 227.1 | fails |
 

@@ -233,6 +233,7 @@ sense, of which the cold corners keep 0.7 ns.
 
 The 64-word banks need their 12 SAE stages (margin 2.3-3.4 ns, schematic read path, six slow
 corners) but cannot meet 20 ns at SS 2.0 V 125 C: 64 cells on RBL take 15 ns to discharge it to
-VDD/2 through one read stack (the bench puts DOUT 25.9 ns after ENR, about 31 ns after CLK). The
+VDD/2 through one read stack (the bench puts DOUT 25.9 ns after ENR; CLK to ENR alone is 5.5 ns
+on the extracted 16x16). The
 access row is measured on the 16x16 bank; the 64-word figure needs a split or hierarchical RBL or
 a stronger read stack (the cell belongs to the cell work).
