@@ -57,12 +57,6 @@ def save_bank_leakage(bank: Bank, char: dict, build: Path) -> None:
                   for name, ch in char.items()], build)
 
 
-def spec_table(bank: Bank, build: Path) -> str:
-    """The variant's own specification table, as `zalvo spec --variant` prints it."""
-    from . import spec
-    return spec.report(spec.evaluate(spec.load_table(), variant.load(build, variant.tag(bank))))
-
-
 def generate(bank: Bank, out: Path, build: Path | None = None, measured: bool = True,
              layout: bool = True) -> list[Path]:
     """Every view of `bank` into `out`. With the layout, clock-to-DOUT is measured on the trimmed
@@ -111,8 +105,7 @@ def _generate(bank: Bank, out: Path, build: Path | None, measured: bool,
             for name, ch in char.items():
                 liberty.write(bank, name, ch, tmp)
             datasheet.write(bank, char, tmp, info=info, build=build,
-                            picture=f"{bank.name}_layout.png" if layout else None,
-                            spec_table=spec_table(bank, build), variant=variant.tag(bank))
+                            picture=f"{bank.name}_layout.png" if layout else None)
     return sorted(check_out(out).iterdir()), info, char
 
 

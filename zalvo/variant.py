@@ -20,7 +20,8 @@ from .results import Figure, results_dir
 
 # rows measured per variant (spec.toml ids): bank timing, the bank's own read swing, the bank's
 # standby leakage per bit, ground bounce, and the size of the variant's files
-SIZE_ROWS = ("access_time", "read_swing", "bank_leakage", "ground_bounce", "file_size")
+SIZE_ROWS = ("access_time", "read_swing", "bank_leakage", "ground_bounce", "vdd_droop",
+             "file_size")
 
 _TAG = re.compile(r"^(\d+)x(\d+)(-nostagger)?$")
 _FILE = re.compile(r"^zalvo_sram_(\d+)x(\d+)(_nostagger)?_")

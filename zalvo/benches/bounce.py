@@ -31,7 +31,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import results
+from .. import results, variant
 from ..corners import UnknownCorner, parse
 from ..description import Bank, DescriptionError, Periphery
 from ..kit import KitMissing
@@ -276,7 +276,7 @@ def run(bank: Bank, corners: list, view: str, build: Path, sweep: bool = False,
 
 def measured(bank: Bank, build: Path) -> list[Figure]:
     """This bank's bounce figures (stagger as described, no fault), for the datasheet."""
-    return [f for f in results.load(build, f"{bank.name}_bounce_*")
+    return [f for f in results.load(build, f"{variant.prefix(bank)}_bounce_*")
             if f.row in ("ground_bounce", "vdd_droop") and not f.detail.get("fault")
             and f.detail.get("stagger") == bank.stagger]
 
@@ -289,8 +289,8 @@ def stagger_ns(bank: Bank, build: Path, corner: str) -> float | None:
 
 
 def result_name(bank: Bank, view: str, fault: str | None) -> str:
-    return f"{bank.name}_bounce_{view}" + ("" if bank.stagger else "_nostagger") + \
-        (f"_{fault}" if fault else "")
+    # the variant's own prefix: `zalvo spec --variant` finds the figures by it (zalvo/variant.py)
+    return f"{variant.prefix(bank)}_bounce_{view}" + (f"_{fault}" if fault else "")
 
 
 def add_arguments(ap: argparse.ArgumentParser) -> None:

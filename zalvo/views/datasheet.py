@@ -1,8 +1,10 @@
 """The bank's datasheet (markdown), regenerated from the characterization and the spec check."""
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
+from .. import variant
 from ..description import Bank
 
 
@@ -42,12 +44,95 @@ def _bounce(bank: Bank, build: Path | None) -> list[str]:
     return lines
 
 
+def margin_pct(check: str, value: float, limit: float) -> float | None:
+    """How far inside its limit a figure is, in percent of the limit (negative: outside)."""
+    if limit == 0 or math.isinf(value):
+        return None
+    return (limit - value) / limit * 100 if check in ("le", "lt") else (value - limit) / limit * 100
+
+
+def _margins(build: Path | None, bank: Bank) -> list[str]:
+    """Every row of the specification table with its figure, limit and margin, from `zalvo spec`
+    on the build's results."""
+    if build is None:
+        return []
+    from .. import spec, variant
+    sym = {"ge": ">=", "le": "<=", "gt": ">", "lt": "<"}
+    lines = ["## Specification margins", "",
+             "Each row of `zalvo spec` (zalvo/spec.toml): the worst measured figure over the row's "
+             "corners, its limit and the margin in percent of the limit, with the corner and view "
+             "that set it. Margin = how far inside the limit; a dash where the limit is zero.", "",
+             "| row | figure | limit | margin | set by (corner, view) | verdict |",
+             "|---|---|---|---|---|---|"]
+    for st in spec.evaluate(spec.load_table(), variant.load(build, variant.tag(bank))):
+        r = st.row
+        if st.value is None:
+            lines.append(f"| {r.id} | not measured | {sym[r.check]} {r.limit:g} {r.unit} | - | - | "
+                         f"not measured |")
+            continue
+        m = margin_pct(r.check, st.value, r.limit)
+        val = "none flips" if math.isinf(st.value) else f"{st.value:.4g} {r.unit}"
+        lines.append(f"| {r.id} | {val} | {sym[r.check]} {r.limit:g} {r.unit} | "
+                     f"{'-' if m is None else f'{m:.1f} %'} | {st.corner} ({st.view}) | "
+                     f"{st.verdict}{'' if not st.missing else ' (missing ' + ', '.join(st.missing) + ')'} |")
+    return lines + [""]
+
+
+def _access_corners(build: Path | None, bank: Bank) -> list[str]:
+    """Access time of every extracted march of this bank in the build, per corner and extraction
+    (C only, or RC: with wire resistance), beside the 20 ns limit and the 18 ns design target."""
+    if build is None:
+        return []
+    from .. import results
+    figs = [f for f in results.load(build, f"{variant.prefix(bank)}_march_extracted*")
+            if f.row == "access_time" and not f.detail.get("fault")]
+    if not figs:
+        return []
+    lines = ["## Access time over corners", "",
+             "CLK to DOUT valid, slowest bit, from the march on the trimmed extracted bank; "
+             "margin to the 20 ns limit (the design target is 18 ns, 10 % margin).", "",
+             "| corner | extraction | access (ns) | margin | reads timed |", "|---|---|---|---|---|"]
+    for f in sorted(figs, key=lambda f: (f.detail.get("rc", False), f.corner)):
+        m = margin_pct("le", f.value, 20.0)
+        lines.append(f"| {f.corner} | {'RC' if f.detail.get('rc') else 'C only'} | "
+                     f"{f.value:.2f} | {'-' if m is None else f'{m:.1f} %'} | "
+                     f"{f.detail.get('reads_checked', '-')} |")
+    return lines + [""]
+
+
+def _sense(build: Path | None, bank: Bank) -> list[str]:
+    """SAE against the sense of a read 0 (`zalvo bank sense`), per corner and under mismatch."""
+    if build is None:
+        return []
+    from .. import results
+    figs = [f for f in results.load(build, f"{variant.prefix(bank)}_sense*") if f.row == "sense_margin"]
+    if not figs:
+        return []
+    lines = ["## Sense timing", "",
+             f"Read path on the schematic (benches/sense.py), {bank.sae_stages} SAE delay stages: "
+             "times after ENR, margin = SAE - SOUT (SAE must follow the sense of a read 0); "
+             "Monte Carlo: fixed seeds, every device varied by the kit's mismatch sections.", "",
+             "| corner | kind | SOUT (ns) | SAE (ns) | DOUT (ns) | margin (ns) |",
+             "|---|---|---|---|---|---|"]
+    for f in sorted(figs, key=lambda f: (f.kind, f.corner)):
+        d, s0 = f.detail, f.detail["first_sample"]
+        if f.kind == "mc":
+            m = (f"mean {d['mean_ns']:.2f}, sigma {d['sigma_ns']:.3f}, mean-3s "
+                 f"{d['bound_ns']:.2f}, worst {d['min_ns']:.2f} ({d['n']} samples)")
+            w = d["worst_sample"]
+            lines.append(f"| {f.corner} | MC | {w['sout_ns']:.2f} | {w['sae_ns']:.2f} | "
+                         f"{w['dout_ns']:.2f} | {m} |")
+        else:
+            lines.append(f"| {f.corner} | nominal | {s0['sout_ns']:.2f} | {s0['sae_ns']:.2f} | "
+                         f"{s0['dout_ns']:.2f} | {f.value:.2f} |")
+    return lines + [""]
+
+
 def write(bank: Bank, char: dict, out_dir: Path, info: dict | None = None,
-          picture: str | None = None, build: Path | None = None, spec_table: str | None = None,
-          variant: str | None = None) -> Path:
+          picture: str | None = None, build: Path | None = None) -> Path:
     """`info`: what zalvo.layout.bank.write_gds returned (size and blocks); `build`: where the
-    cell benches left their results, for the bank-beside-cell table; `spec_table`: the variant's
-    own `zalvo spec --variant` table."""
+    cell benches and this variant's bank benches left their results (the bank-beside-cell
+    table, the specification margins of this variant, access over corners, sense timing)."""
     c = bank.cell
     lines = [f"# {bank.name} datasheet", "",
              f"Zalvo 8T SRAM bank: {bank.words} words x {bank.bits} bits, synchronous, "
@@ -99,7 +184,13 @@ def write(bank: Bank, char: dict, out_dir: Path, info: dict | None = None,
     for name, ch in char.items():
         lines.append(f"| {name} | {ch['read_swing_mv']:.0f} | {cell('read_swing', name)} | "
                      f"{ch['leakage_per_bit_pa']:.1f} | {cell('leakage', name)} | {ch['view']} |")
+    states = next(iter(char.values())).get("leakage_states_uw")
+    if states:
+        lines += ["", "Idle leakage per DOUT state (uW): " + "; ".join(
+            f"{name}: " + ", ".join(f"{k} {v:.4f}" for k, v in ch["leakage_states_uw"].items())
+            for name, ch in char.items()), ""]
     lines += _bounce(bank, build)
+    lines += [""] + _margins(build, bank) + _access_corners(build, bank) + _sense(build, bank)
     if info:
         lines += ["", "## Area", "", "| block | width x height (um) | area (um^2) |",
                   "|---|---|---|"]
@@ -107,11 +198,6 @@ def write(bank: Bank, char: dict, out_dir: Path, info: dict | None = None,
             lines.append(f"| {k} | {w:.2f} x {h:.2f} | {w * h:.1f} |")
         lines.append(f"| **macro** | {info['width_um']:.2f} x {info['height_um']:.2f} | "
                      f"{info['area']:.1f} |")
-    if spec_table:
-        lines += ["", "## Specification of this variant", "",
-                  f"`zalvo spec --variant {variant}` when these views were generated: the cell's "
-                  "rows from the cell benches, the size-dependent rows from this variant's own "
-                  "runs (\"not measured\" where none was made).", "", "```", spec_table, "```"]
     if picture:
         lines += ["", "## Layout", "", f"![layout]({picture})"]
     path = out_dir / f"{bank.name}_datasheet.md"

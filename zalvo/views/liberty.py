@@ -68,6 +68,18 @@ def _input_pin(kind: str, name: str, cap_pf: float, ch: dict, cls: str, bus_type
     return f"    {kind} ({name}) {{\n{body}    }}\n"
 
 
+def _leakage_states(ch: dict, bits: int) -> str:
+    """Idle leakage per output state (benches/timing.py DOUT_STATES): the output drivers leak
+    through their p device while DOUT = 0. cell_leakage_power is the worse state."""
+    out = ""
+    for state, uw in ch.get("leakage_states_uw", {}).items():
+        level = state.split("=")[1]
+        when = " & ".join(f"{'' if level == '1' else '!'}DOUT[{i}]" for i in range(bits))
+        out += (f"    leakage_power () {{\n      when : \"{when}\" ;\n"
+                f"      value : {uw:.6f} ;\n    }}\n")
+    return out
+
+
 def _access_energy(ch: dict) -> str:
     out = ""
     for when, key in (("CE & !WE", "read_energy_pj"), ("CE & WE", "write_energy_pj")):
@@ -77,9 +89,10 @@ def _access_energy(ch: dict) -> str:
     return out
 
 
-def leakage(ch: dict) -> str:
-    """The cell's leakage statements (idle, CLK low; zalvo.benches.timing.leakage)."""
-    return f"    cell_leakage_power : {ch['leakage_uw']:.6f} ;\n"
+def leakage(ch: dict, bits: int) -> str:
+    """The cell's leakage statements (idle, CLK low; zalvo.benches.timing.leakage): the worse
+    DOUT state as cell_leakage_power, and each state on its own."""
+    return f"    cell_leakage_power : {ch['leakage_uw']:.6f} ;\n" + _leakage_states(ch, bits)
 
 
 def _min_period(ch: dict) -> float:
@@ -134,16 +147,14 @@ def write(bank: Bank, corner: str, ch: dict, out_dir: Path) -> Path:
     t.append(f"  cell ({bank.name}) {{\n    area : {ch.get('area_um2', 0):.2f} ;\n"
              f"    is_macro_cell : true ;\n    dont_use : true ;\n    dont_touch : true ;\n"
              f"    interface_timing : true ;\n"
-             + leakage(ch) +
+             + leakage(ch, b) +
              f"    pg_pin (VDD) {{ voltage_name : VDD ; pg_type : primary_power ; }}\n"
              f"    pg_pin (VSS) {{ voltage_name : VSS ; pg_type : primary_ground ; }}\n")
     t.append(f"    pin (CLK) {{\n      direction : input ;\n      clock : true ;\n"
              f"      capacitance : {cap['clk']:.5f} ;\n" + _supplies() +
              f"      min_pulse_width_high : {ch['pulse_ns']:.4f} ;\n"
              f"      min_pulse_width_low : {ch['min_low_ns']:.4f} ;\n"
-             f"      min_period : {_min_period(ch):.4f} ;
-" + _access_energy(ch) + "    }
-")
+             f"      min_period : {_min_period(ch):.4f} ;\n" + _access_energy(ch) + "    }\n")
     t.append(_input_pin("pin", "CE", cap["ce"], ch, "ce"))
     t.append(_input_pin("pin", "WE", cap["we"], ch, "we"))
     t.append(_input_pin("bus", "ADDR", cap["addr"], ch, "addr", "addr_bus"))
