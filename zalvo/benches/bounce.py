@@ -482,8 +482,9 @@ def report(build: Path, out: Path) -> Path:
             wv = load_waves(Path(pr[st]["waves"]))
             groups = sum(1 for k in wv if k.startswith("v(xdut.wen"))
             cyc = pr[st]["cycles"]
-            cw = max((c for c in cyc if c["op"] == "W"), key=lambda c: c["ground_pct"])
-            cr = max((c for c in cyc if c["op"] == "R" and c["known"]), key=lambda c: c["ground_pct"])
+            worst = lambda c: max(c["ground_pct"], c["droop_pct"])
+            cw = max((c for c in cyc if c["op"] == "W"), key=worst)
+            cr = max((c for c in cyc if c["op"] == "R" and c["known"]), key=worst)
             period = 40.0 if vdd >= 2.5 else 90.0
             for col, c in enumerate((cw, cr)):
                 t_edge = period * (c["k"] + 1)
@@ -497,6 +498,9 @@ def report(build: Path, out: Path) -> Path:
     # bounce against the number of DOUT bits switching
     sweeps = [(name, key, e) for name, run in runs.items() for key, e in run.items()
               if key.startswith("sweep/")]
+    if not sweeps:
+        lines += ["", "## Bounce against the number of DOUT bits switching", "",
+                  "Not in this build: `zalvo bounce --sweep` runs it (docs/bounce.md)."]
     if sweeps:
         fig, ax = plt.subplots(figsize=(4.8, 3.4))
         lines += ["", "## Bounce against the number of DOUT bits switching", "",

@@ -116,13 +116,21 @@ the datasheet and the Liberty's minimum period carry it per corner (section 4).
 The DOUT stage: the output latches all open on one SAE edge, so a full-word read switches every
 DOUT driver in phase into the board load, where on-chip capacitance does not help. Skewing
 groups of output latches would delay the last group's data, which is the access time itself.
-Instead each DOUT driver is two equal halves; with stagger on the second half's input comes
-through `out_step_stages` (2) delay inverters (the stepped, slew-controlled driver of the
-reference's section 7.1). DOUT first moves on half the drive: by the triangle model a quarter of
-the full driver's dI/dt (I^2/(CV) with I/2); the second half joins about 1.5 ns later at FF, once
-the first pulse is over, and restores the full static drive. At SS the first half alone carries
-DOUT through VDD/2, so the access time pays only the half driver's extra delay (section 4). With
-stagger off (`--no-stagger`, and the planted fault) both halves switch together: the plain driver.
+Instead each DOUT driver is two equal halves (the stepped, slew-controlled driver of the
+reference's section 7.1). With stagger on the second half is break-before-make: its pull-up gate
+is NAND(not SQ, not SQD) and its pull-down gate AND(SQ, SQD), SQD being SQ through
+`out_step_stages` (2) delay inverters, so it floats while SQ and SQD disagree and joins once the
+first half's pulse has passed (about 1.5 ns at FF). DOUT first moves on half the drive: by the
+triangle model a quarter of the full driver's dI/dt (I^2/(CV) with I/2). At SS the first half
+alone carries DOUT through VDD/2, so the access time pays only the half driver's extra delay. With
+stagger off (`--no-stagger`, and the planted fault) both halves are inverters on SQ: the plain
+driver.
+
+A first version drove the second half as a plain inverter from SQD. The halves then fought each
+other for the whole step delay: at SS 2.0 V 125 C (5 ns of step) the DOUT slew went from 0.51 to
+3.57 ns and the access time from 19.73 to 22.53 ns (extracted 16x16 march, 96 reads correct),
+while at FF the bounce looked fine (the fight is a DC current, no dI/dt). The bounce bench alone
+cannot see this; the access time can.
 
 ## 3. The bench
 
@@ -164,26 +172,33 @@ the first read, the neighbour word read back).
 
 | size | design | corner | writes ground / VDD | reads ground / VDD | inputs ground / VDD | peak I(VSS pin) write / read (mA) | stagger cost (ns) |
 |---|---|---|---|---|---|---|---|
-| 8x32 | stagger on, stepped DOUT | FF -40 C | 0.84 / 0.65 | **1.95 / 2.33** | 2.83 / 2.86 | 6.2 / 23.4 | 4.67 |
-| 8x32 | stagger on, stepped DOUT | FF 125 C | 0.32 / 0.30 | 0.97 / 1.00 | 2.23 / 2.24 | 3.7 / 15.1 | 8.00 |
-| 16x16 | stagger on, stepped DOUT | FF -40 C | 0.69 / 0.56 | 1.01 / 1.01 | 1.94 / 1.90 | 3.6 / 11.9 | 4.52 |
-| 16x16 | stagger on, stepped DOUT | FF 125 C | 0.33 / 0.34 | 0.57 / 0.43 | 1.45 / 1.44 | 2.8 / 7.5 | 7.73 |
+| 8x32 | stagger on, first stepped DOUT (halves fighting, section 2) | FF -40 C | 0.84 / 0.65 | 1.95 / 2.33 | 2.83 / 2.86 | 6.2 / 23.4 | 4.67 |
+| 8x32 | the same | FF 125 C | 0.32 / 0.30 | 0.97 / 1.00 | 2.23 / 2.24 | 3.7 / 15.1 | 8.00 |
+| 16x16 | the same | FF -40 C | 0.69 / 0.56 | 1.01 / 1.01 | 1.94 / 1.90 | 3.6 / 11.9 | 4.52 |
+| 16x16 | the same | FF 125 C | 0.33 / 0.34 | 0.57 / 0.43 | 1.45 / 1.44 | 2.8 / 7.5 | 7.73 |
+| **8x32** | **stagger on, break-before-make step (as generated)** | **FF -40 C** | 0.81 / 0.64 | **2.75 / 4.30** | 2.76 / 2.80 | 6.4 / 18.6 (VDD pin 29.2) | 4.67 |
 | 8x32 | stagger off, one full DOUT driver (before this issue) | FF -40 C | 2.86 / 2.55 | **5.55** / 4.62 | 2.81 / 2.93 | 19.6 / 32.5 | 0 |
 | 8x32 | stagger off (planted fault, halves together), short pattern | FF -40 C | 2.58 / 2.59 | **5.45 / 5.01** | 2.36 / 2.89 | - | 0 |
 | 16x16 | stagger off, one full DOUT driver | FF -40 C | 2.61 / 2.31 | 2.75 / 3.09 | 1.94 / 1.91 | 12.5 / 17.0 | 0 |
 
-Rows (worst of 16x16 and 8x32, both FF temperatures, stagger on): ground bounce 1.95 % (margin
-61 % under 5 %) and VDD droop 2.33 % (margin 53 %), both at 8x32 FF 3.6 V -40 C on the full-word
-read. 16x16: 1.01 % / 1.01 % (margins 80 %). At 125 C the figures halve (slower devices). Even
-with the inputs' window counted the worst is 2.89 %.
+Rows with the design as generated (break-before-make step; 8x32 FF 3.6 V -40 C, the worst case
+by the analysis): ground bounce 2.75 % (margin 45 % under 5 %) and VDD droop 4.30 % (margin 14 %),
+both on the full-word read, data correct. The droop is set by all 32 DOUT rising on their first
+halves plus the step logic switching at once (peak 29 mA through the VDD pin, 1 ns after SAE); the
+second halves join 1.5 ns later with a smaller dip (3.1 %). 14 % is thin: the next step is a first
+half smaller than the second (the first pulse scales with the square of its drive), which costs
+a little access time at SS; not done for lack of time (section 6). The first stepped version
+looked better at FF (1.95 % / 2.33 %) only because its halves fought, which limited the current
+into the load and cost 2.8 ns of access at SS (section 2). FF 125 C and 16x16 with the
+break-before-make step: see the last lines of this section.
 
 What the numbers say:
 
 - The read with every DOUT driver in phase is the case that fails: 5.55 % at 32 bits (VSS, all
   DOUT falling) against 2.75 % at 16 bits, the doubling the hand analysis predicts. The stepped
-  driver brings the 32-bit read to 1.95 %; the read's remainder is the read machinery itself (a
-  read with no DOUT toggling bounced 1.67 % in the same run: RWL, RBL precharge, SAE/SAEB and the
-  output latches).
+  driver brings the 32-bit read to 2.75 % (VSS) and 4.30 % (VDD); part of the read's figure is the
+  read machinery itself (a read with no DOUT toggling bounced 1.37 % in the same run: RWL, RBL
+  precharge, SAE/SAEB and the output latches).
 - The write without stagger stays under 5 % at the sizes measured (2.86 % at 8x32, 2.61 % at 16x16):
   the stagger cuts it to 0.84 % (8x32) and 0.69 % (16x16), a factor 3.4-3.8, as four groups
   should. Sized for their write time, the write drivers alone do not need the stagger to meet 5 %;
@@ -205,7 +220,7 @@ Hand analysis against the bench (FF 3.6 V -40 C, VSS, all bits in phase):
 | 16x16 read, full driver, DOUT falling | 127 mV (3.5 %) | 99 mV (2.75 %) | 0.78 |
 | 8x32 read, full driver, DOUT falling | 254 mV (7.1 %) | 200 mV (5.55 %) | 0.79 |
 | 8x32 read, full driver, DOUT rising (VDD) | 294 mV (8.2 %) | 166 mV (4.62 %) | 0.57 |
-| 8x32 read, stepped driver | 64 mV (1.8 %) first half | 70 mV (1.95 %), of which about 60 mV without DOUT | - |
+| 8x32 read, stepped driver (first version) | 64 mV (1.8 %) first half | 70 mV (1.95 %), of which about 60 mV without DOUT | - |
 | 16x16 write restore, no stagger | 168 mV (4.7 %) | 94 mV (2.61 %) | 0.56 |
 | 8x32 write restore, no stagger | 521 mV (14.5 %) | 103 mV (2.86 %) | 0.20 |
 
@@ -240,7 +255,7 @@ free cores it needs about 5 minutes.
 
 ## 6. Not done
 
-- **64x32** (the tallest bitlines): laid out, DRC and LVS clean with the stepped DOUT
+- **64x32** (the tallest bitlines): laid out, DRC and LVS clean with the break-before-make DOUT step
   (`make bank-drc bank-lvs BANK_ARGS="--words 64 --bits 32"`, with and without stagger), extracted,
   but not simulated to the end: the trimmed extracted 64x32 is about 10 700 devices (1 920 load cells
   of four devices each), 7-8 s per time step on the loaded machine, several hours for the pattern.
