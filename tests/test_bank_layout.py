@@ -2,7 +2,6 @@
 bank's DRC and LVS with the kit's decks (marked sim: about 35 s and 15 s on two cores).
 """
 import re
-import shutil
 import subprocess
 
 import klayout.db as db
@@ -107,17 +106,16 @@ def test_lef_sanity(written, tmp_path):
     assert layers <= {"Metal1", "Metal2", "Metal3", "Metal4", "Metal5"}
     assert "DIRECTION OUTPUT ;" in text.split("PIN DOUT[0]")[1].split("END DOUT[0]")[0]
     assert "USE GROUND ;" in text.split("PIN VSS")[1].split("END VSS")[0]
-    if shutil.which("openroad"):
-        from zalvo.kit import find_kit
-        tech_lef = find_kit().root / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
-        f = tmp_path / f"{bank.name}.lef"
-        f.write_text(text)
-        tcl = tmp_path / "read.tcl"
-        tcl.write_text(f"read_lef {tech_lef}\nread_lef {f}\n"
-                       f"puts \"PINS [llength [[[ord::get_db] findMaster {bank.name}] getMTerms]]\"\n")
-        r = subprocess.run(["openroad", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
-        assert f"PINS {len(pins)}" in r.stdout, r.stdout + r.stderr
-        assert "ERROR" not in r.stdout
+    from zalvo.kit import find_kit
+    tech_lef = find_kit().root / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+    f = tmp_path / f"{bank.name}.lef"
+    f.write_text(text)
+    tcl = tmp_path / "read.tcl"
+    tcl.write_text(f"read_lef {tech_lef}\nread_lef {f}\n"
+                   f"puts \"PINS [llength [[[ord::get_db] findMaster {bank.name}] getMTerms]]\"\n")
+    r = subprocess.run(["openroad", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    assert f"PINS {len(pins)}" in r.stdout, r.stdout + r.stderr
+    assert "ERROR" not in r.stdout
 
 
 def test_pex_postprocess_names_cells_by_row_and_column():

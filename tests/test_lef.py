@@ -3,7 +3,6 @@ grid, no gap between pins and obstruction (checked against the GDS), antenna are
 layout, the committed LEF current, and OpenROAD's macro placer aligning every pin (no MPL-0002).
 About 20 s on two cores."""
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -116,7 +115,6 @@ def test_committed_lef_is_current(built):
     assert (ROOT / "macros" / bank.name / f"{bank.name}.lef").read_text() == text
 
 
-@pytest.mark.skipif(not shutil.which("openroad"), reason="OpenROAD not installed")
 @pytest.mark.parametrize("size", SIZES, ids=lambda s: f"{s[0]}x{s[1]}")
 def test_openroad_aligns_every_pin(built, size, tmp_path):
     """rtl_macro_placer snaps the macro to the track grid and warns MPL-0002 for pins it cannot

@@ -4,7 +4,6 @@ limit, supplies and access energy; OpenSTA reads every file without a warning an
 the tables. About 5 s."""
 import json
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -118,8 +117,7 @@ def test_constraint_tables_on_a_grid(tmp_path):
     din = text.split("bus (DIN)")[1]
     assert _flat(_values(din, "rise_constraint")) == pytest.approx(
         _flat(ch["setup_table"]["din"]["rise"]), abs=1e-4)
-    if shutil.which("sta"):
-        _sta_reads(tmp_path / liberty.file_name(Bank(), "tt_3.3V_27C"), tmp_path)
+    _sta_reads(tmp_path / liberty.file_name(Bank(), "tt_3.3V_27C"), tmp_path)
 
 
 def _sta_reads(lib: Path, tmp: Path) -> str:
@@ -133,7 +131,6 @@ def _sta_reads(lib: Path, tmp: Path) -> str:
     return out
 
 
-@pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA not installed")
 def test_opensta_times_dout_from_the_table(tmp_path):
     """OpenSTA reads each file without a warning, and its CLK -> DOUT delay at the table's own
     point (CLK slew and load of the middle entry) is the table's value."""

@@ -2,7 +2,6 @@
 OpenSTA, netlists and file sizes."""
 import json
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -75,7 +74,6 @@ def test_liberty_matches_the_characterization(tmp_path):
         assert p.read_text() == (MACRO / p.name).read_text(), p.name
 
 
-@pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA not installed")
 def test_opensta_reads_every_liberty(tmp_path):
     for lib in _libs():
         script = tmp_path / "read.tcl"
