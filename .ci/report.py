@@ -3,6 +3,7 @@ the table of time per stage (and per test module, from pytest's junit record).
 
     python .ci/report.py build/ci            # spec tables
     python .ci/report.py build/ci --stages   # time table
+    python .ci/report.py build/ci --count    # the closing line: "ci: N passed, M failed"
 """
 import json
 import shutil
@@ -54,6 +55,20 @@ def stages(ci: Path) -> None:
     print(f"{'total':34} {sum(int(r[1]) for r in rows):8d}")
 
 
+def count(ci: Path) -> None:
+    """pytest's own verdict, repeated as the log's last line (the spec tables come after pytest's
+    summary line)."""
+    junit = ci / "junit.xml"
+    cases = list(ET.parse(junit).getroot().iter("testcase")) if junit.exists() else []
+    failed = sum(1 for c in cases if c.find("failure") is not None or c.find("error") is not None)
+    print(f"ci: {len(cases) - failed} passed, {failed} failed")
+
+
 if __name__ == "__main__":
     ci = Path(sys.argv[1])
-    stages(ci) if "--stages" in sys.argv else spec_tables(ci)
+    if "--stages" in sys.argv:
+        stages(ci)
+    elif "--count" in sys.argv:
+        count(ci)
+    else:
+        spec_tables(ci)
