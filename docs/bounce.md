@@ -177,6 +177,7 @@ the first read, the neighbour word read back).
 | 16x16 | the same | FF -40 C | 0.69 / 0.56 | 1.01 / 1.01 | 1.94 / 1.90 | 3.6 / 11.9 | 4.52 |
 | 16x16 | the same | FF 125 C | 0.33 / 0.34 | 0.57 / 0.43 | 1.45 / 1.44 | 2.8 / 7.5 | 7.73 |
 | **8x32** | **stagger on, break-before-make step (as generated)** | **FF -40 C** | 0.81 / 0.64 | **2.75 / 4.30** | 2.76 / 2.80 | 6.4 / 18.6 (VDD pin 29.2) | 4.67 |
+| **16x16** | **stagger on, break-before-make step (as generated)** | **FF -40 C** | 0.61 / 0.59 | 1.52 / 2.65 | 2.03 / 1.80 | 3.4 / 9.7 (VDD pin 15.0) | 4.52 |
 | 8x32 | stagger off, one full DOUT driver (before this issue) | FF -40 C | 2.86 / 2.55 | **5.55** / 4.62 | 2.81 / 2.93 | 19.6 / 32.5 | 0 |
 | 8x32 | stagger off (planted fault, halves together), short pattern | FF -40 C | 2.58 / 2.59 | **5.45 / 5.01** | 2.36 / 2.89 | - | 0 |
 | 16x16 | stagger off, one full DOUT driver | FF -40 C | 2.61 / 2.31 | 2.75 / 3.09 | 1.94 / 1.91 | 12.5 / 17.0 | 0 |
@@ -189,8 +190,8 @@ second halves join 1.5 ns later with a smaller dip (3.1 %). 14 % is thin: the ne
 half smaller than the second (the first pulse scales with the square of its drive), which costs
 a little access time at SS; not done for lack of time (section 6). The first stepped version
 looked better at FF (1.95 % / 2.33 %) only because its halves fought, which limited the current
-into the load and cost 2.8 ns of access at SS (section 2). FF 125 C and 16x16 with the
-break-before-make step: see the last lines of this section.
+into the load and cost 2.8 ns of access at SS (section 2). 16x16 with the break-before-make step:
+1.52 % / 2.65 % (margins 70 % / 47 %). FF 125 C with the break-before-make step: FF125_NOTE
 
 What the numbers say:
 
@@ -234,6 +235,23 @@ bitlines cannot rise faster than the WEN line that turns the drivers on (0.66 ns
 more the model overstates. The hand model is therefore the right tool for the reads and an upper
 bound for the writes, and the rule "the widest, shortest bank is the worst write" holds only in
 that bound: measured, 8x32 and 16x16 write within 10 % of each other.
+
+### What the DOUT step costs in access time (extracted 16x16 march, SS 2.0 V 125 C, 96 reads correct)
+
+| DOUT stage | access rise / fall (ns) | DOUT slew (ns) | access_time row (<= 20 ns) |
+|---|---|---|---|
+| one full driver (committed macro, before this issue) | 18.62 / 19.73 | 0.51 | pass, 1.3 % margin |
+| first stepped version (halves fighting) | 22.53 / 22.45 | 3.57 | fail |
+| break-before-make step (as generated) | 20.32 / 21.37 | 0.93 | **fail by 1.37 ns** |
+
+The half driver moves DOUT through VDD/2 more slowly at SS, and SQ now also drives the step
+logic (the first delay inverter's long gate, a NAND): +1.6-1.7 ns. The two rows pull against each
+other: the FF bounce wants a weak first step, the SS access a strong one (the devices carry 5.7
+times more current at FF 3.6 V -40 C than at SS 2.0 V 125 C). Ways out, none done for lack of
+time: take the step logic off SQ (one unit inverter from SQ feeding the delay line and the NANDs
+keeps SQ's load below the old full driver's gate); pay the access time from the sense slack
+issue 11 is working on (SAE fires about 7 ns after RBL crosses at SS); or a first half sized
+between the two limits. As it stands this branch meets the bounce rows and fails the access row.
 
 ## 5. Planted fault and CI
 
