@@ -160,9 +160,9 @@ cannot see this; the access time can.
   peak pin currents. The rows take the worst bank window of the pattern; a wrong DOUT at the end of
   any cycle after the first read makes the figure infinite (row fails). The inputs' window is
   reported apart: it is the bench's ideal 0.2 ns sources switching 20-40 input gates at once.
-- Step: the solver's own step control with TMAX = 100 ps; around every edge it takes 10-50 ps by
-  itself (the LC ringing period is 0.65 ns). Checked against TMAX = 20 ps on the 16x16 at FF
-  -40 C (section 4).
+- Step: the solver's own step control with TMAX = 100 ps; around every edge it takes 10-55 ps by
+  itself (the LC ringing period is 0.65 ns). The check against TMAX = 20 ps (`--tmax 20p`) is not
+  done (section 6).
 
 ## 4. Results (extracted, trimmed bank; FF 3.6 V; % of VDD; worst cycle)
 
@@ -191,7 +191,8 @@ half smaller than the second (the first pulse scales with the square of its driv
 a little access time at SS; not done for lack of time (section 6). The first stepped version
 looked better at FF (1.95 % / 2.33 %) only because its halves fought, which limited the current
 into the load and cost 2.8 ns of access at SS (section 2). 16x16 with the break-before-make step:
-1.52 % / 2.65 % (margins 70 % / 47 %). FF 125 C with the break-before-make step: FF125_NOTE
+1.52 % / 2.65 % (margins 70 % / 47 %). FF 125 C with the break-before-make step: still running at the deadline; the first
+stepped version gave 0.97 % / 1.00 % at 8x32 and 0.57 % / 0.43 % at 16x16 (slower devices).
 
 What the numbers say:
 
@@ -281,3 +282,17 @@ free cores it needs about 5 minutes.
   and its write is gentler than 8x32's (bitlines five times heavier, slower edges: hand 3.0 % in
   phase against 14.5 %). The figure stays to be measured:
   `zalvo bounce --words 64 --bits 32`.
+- **The access time with the stepped DOUT** fails its row at SS 2.0 V 125 C (21.37 ns, section 4);
+  the fix is sketched there.
+- **Bounce against the number of bits switching** (`--sweep`, the reference's kind of table):
+  the deck is written and tested, but both runs were stopped for CPU (about 45 minutes each on the
+  loaded machine). From the in-phase runs with the full driver, VSS at 16 bits 2.75 %, at 32 bits
+  5.55 %: a slope of 0.175 % of VDD (6.3 mV) per bit; the read machinery alone (a read with no
+  DOUT toggling, 1.4-1.7 %) is the offset: the same linear law as the reference's tables.
+- **Datasheet corners TT 3.3 V 27 C and SS 2.0 V 125 C**, the bounce at FF 125 C with the
+  break-before-make step, and the 16x16 macro views (their characterization must be re-run for the
+  new DOUT stage, about two hours here): not run. `zalvo generate` picks the bounce figures and the
+  stagger cost up from the build folder where `zalvo bounce` ran at those corners.
+- Step size: a check with TMAX = 20 ps (`--tmax 20p`) was started twice and stopped for CPU; the
+  100 ps runs take 10-55 ps steps at the bounce peaks (12 or more points per ringing period, peak
+  error under about 3 %), which is the claim to verify.
