@@ -445,7 +445,9 @@ def report(build: Path, out: Path) -> Path:
              "Bench: zalvo/benches/bounce.py (templates/bounce.cir.j2); hand analysis and reading "
              "of these figures: docs/bounce.md. VDD and VSS each through 1 nH to the board, no "
              "added decoupling; the bank's own window of a cycle runs from 1 ns before CLK to the "
-             "next input change, the inputs' window (bench sources, 0.2 ns edges) is shown apart.",
+             "next input change, the inputs' window (bench sources, 0.2 ns edges) is shown apart. "
+             "A `_nostagger` run is the bank generated without stagger: write groups and both "
+             "DOUT halves in phase.",
              "", "| run | corner | writes ground / VDD (%) | reads ground / VDD (%) | "
              "inputs ground / VDD (%) | peak I(VSS pin) write / read (mA) | data |",
              "|---|---|---|---|---|---|---|"]
