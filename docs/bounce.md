@@ -160,9 +160,9 @@ cannot see this; the access time can.
   peak pin currents. The rows take the worst bank window of the pattern; a wrong DOUT at the end of
   any cycle after the first read makes the figure infinite (row fails). The inputs' window is
   reported apart: it is the bench's ideal 0.2 ns sources switching 20-40 input gates at once.
-- Step: the solver's own step control with TMAX = 100 ps; around every edge it takes 10-50 ps by
-  itself (the LC ringing period is 0.65 ns). Checked against TMAX = 20 ps on the 16x16 at FF
-  -40 C (section 4).
+- Step: the solver's own step control with TMAX = 100 ps; around every edge it takes 10-55 ps by
+  itself (the LC ringing period is 0.65 ns). The check against TMAX = 20 ps (`--tmax 20p`) is not
+  done (section 6).
 
 ## 4. Results (extracted, trimmed bank; FF 3.6 V; % of VDD; worst cycle)
 
@@ -177,6 +177,7 @@ the first read, the neighbour word read back).
 | 16x16 | the same | FF -40 C | 0.69 / 0.56 | 1.01 / 1.01 | 1.94 / 1.90 | 3.6 / 11.9 | 4.52 |
 | 16x16 | the same | FF 125 C | 0.33 / 0.34 | 0.57 / 0.43 | 1.45 / 1.44 | 2.8 / 7.5 | 7.73 |
 | **8x32** | **stagger on, break-before-make step (as generated)** | **FF -40 C** | 0.81 / 0.64 | **2.75 / 4.30** | 2.76 / 2.80 | 6.4 / 18.6 (VDD pin 29.2) | 4.67 |
+| **16x16** | **stagger on, break-before-make step (as generated)** | **FF -40 C** | 0.61 / 0.59 | 1.52 / 2.65 | 2.03 / 1.80 | 3.4 / 9.7 (VDD pin 15.0) | 4.52 |
 | 8x32 | stagger off, one full DOUT driver (before this issue) | FF -40 C | 2.86 / 2.55 | **5.55** / 4.62 | 2.81 / 2.93 | 19.6 / 32.5 | 0 |
 | 8x32 | stagger off (planted fault, halves together), short pattern | FF -40 C | 2.58 / 2.59 | **5.45 / 5.01** | 2.36 / 2.89 | - | 0 |
 | 16x16 | stagger off, one full DOUT driver | FF -40 C | 2.61 / 2.31 | 2.75 / 3.09 | 1.94 / 1.91 | 12.5 / 17.0 | 0 |
@@ -189,8 +190,9 @@ second halves join 1.5 ns later with a smaller dip (3.1 %). 14 % is thin: the ne
 half smaller than the second (the first pulse scales with the square of its drive), which costs
 a little access time at SS; not done for lack of time (section 6). The first stepped version
 looked better at FF (1.95 % / 2.33 %) only because its halves fought, which limited the current
-into the load and cost 2.8 ns of access at SS (section 2). FF 125 C and 16x16 with the
-break-before-make step: see the last lines of this section.
+into the load and cost 2.8 ns of access at SS (section 2). 16x16 with the break-before-make step:
+1.52 % / 2.65 % (margins 70 % / 47 %). FF 125 C with the break-before-make step: still running at the deadline; the first
+stepped version gave 0.97 % / 1.00 % at 8x32 and 0.57 % / 0.43 % at 16x16 (slower devices).
 
 What the numbers say:
 
@@ -235,6 +237,23 @@ more the model overstates. The hand model is therefore the right tool for the re
 bound for the writes, and the rule "the widest, shortest bank is the worst write" holds only in
 that bound: measured, 8x32 and 16x16 write within 10 % of each other.
 
+### What the DOUT step costs in access time (extracted 16x16 march, SS 2.0 V 125 C, 96 reads correct)
+
+| DOUT stage | access rise / fall (ns) | DOUT slew (ns) | access_time row (<= 20 ns) |
+|---|---|---|---|
+| one full driver (committed macro, before this issue) | 18.62 / 19.73 | 0.51 | pass, 1.3 % margin |
+| first stepped version (halves fighting) | 22.53 / 22.45 | 3.57 | fail |
+| break-before-make step (as generated) | 20.32 / 21.37 | 0.93 | **fail by 1.37 ns** |
+
+The half driver moves DOUT through VDD/2 more slowly at SS, and SQ now also drives the step
+logic (the first delay inverter's long gate, a NAND): +1.6-1.7 ns. The two rows pull against each
+other: the FF bounce wants a weak first step, the SS access a strong one (the devices carry 5.7
+times more current at FF 3.6 V -40 C than at SS 2.0 V 125 C). Ways out, none done for lack of
+time: take the step logic off SQ (one unit inverter from SQ feeding the delay line and the NANDs
+keeps SQ's load below the old full driver's gate); pay the access time from the sense slack
+issue 11 is working on (SAE fires about 7 ns after RBL crosses at SS); or a first half sized
+between the two limits. As it stands this branch meets the bounce rows and fails the access row.
+
 ## 5. Planted fault and CI
 
 `--fault stagger-removed` generates, lays out and extracts the bank without stagger (write groups
@@ -263,3 +282,17 @@ free cores it needs about 5 minutes.
   and its write is gentler than 8x32's (bitlines five times heavier, slower edges: hand 3.0 % in
   phase against 14.5 %). The figure stays to be measured:
   `zalvo bounce --words 64 --bits 32`.
+- **The access time with the stepped DOUT** fails its row at SS 2.0 V 125 C (21.37 ns, section 4);
+  the fix is sketched there.
+- **Bounce against the number of bits switching** (`--sweep`, the reference's kind of table):
+  the deck is written and tested, but both runs were stopped for CPU (about 45 minutes each on the
+  loaded machine). From the in-phase runs with the full driver, VSS at 16 bits 2.75 %, at 32 bits
+  5.55 %: a slope of 0.175 % of VDD (6.3 mV) per bit; the read machinery alone (a read with no
+  DOUT toggling, 1.4-1.7 %) is the offset: the same linear law as the reference's tables.
+- **Datasheet corners TT 3.3 V 27 C and SS 2.0 V 125 C**, the bounce at FF 125 C with the
+  break-before-make step, and the 16x16 macro views (their characterization must be re-run for the
+  new DOUT stage, about two hours here): not run. `zalvo generate` picks the bounce figures and the
+  stagger cost up from the build folder where `zalvo bounce` ran at those corners.
+- Step size: a check with TMAX = 20 ps (`--tmax 20p`) was started twice and stopped for CPU; the
+  100 ps runs take 10-55 ps steps at the bounce peaks (12 or more points per ringing period, peak
+  error under about 3 %), which is the claim to verify.
