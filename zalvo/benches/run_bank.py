@@ -169,7 +169,10 @@ def main(args) -> int:
         figs = [results.Figure("bank_leakage", leak_corner(name, bank), v["leakage_per_bit_pa"],
                                "schematic", detail=dict(v, words=bank.words, bits=bank.bits,
                                                         fault=args.fault))
-                for name, v in timing.leakage(bank, corners, build, netlist, tag).items()]
+                # the planted fault runs the worse state only (DOUT = 0: the output drivers' p
+                # devices leak), which the row takes anyway: half the CI time
+                for name, v in timing.leakage(bank, corners, build, netlist, tag,
+                                              (0,) if args.fault else timing.DOUT_STATES).items()]
         results.save(f"{bank.name}_leakage{tag}", figs, build)
         for f in figs:
             print(f"{bank.name}{tag} {f.corner}: {f.detail['leakage_uw']:.4g} uW idle, "

@@ -173,12 +173,12 @@ def _idle_state(bank: Bank, vdd: float, dout: int) -> list[tuple[str, float]]:
 
 
 def leakage(bank: Bank, corners: list[Corner], build: Path, netlist: Path | None = None,
-            tag: str = "") -> dict:
+            tag: str = "", states: tuple[int, ...] = DOUT_STATES) -> dict:
     """Standby current of the whole bank idle (CLK and CE low, every input at 0 V, the array
     holding a checkerboard), from VDD, for DOUT all 1 and all 0: {corner: {leakage_uw,
     leakage_per_bit_pa (the worse state), states: {"DOUT=1": uW, "DOUT=0": uW}}}."""
     netlist = netlist or write_netlist(bank, build)
-    keys = [(c, s) for c in corners for s in DOUT_STATES]
+    keys = [(c, s) for c in corners for s in states]
     decks = [Deck(f"{bank.name}{tag}_leak_dout{s}_{c.name}",
                   render("bank_leakage.cir.j2", c, title="bank idle leakage", view="schematic",
                          soa=False, netlist=str(netlist.resolve()), bank_name=bank.name,
