@@ -163,7 +163,10 @@ def main(args) -> int:
             raise SimulationError(f"--fault {args.fault} is a march fault, not a leakage one")
         figs = [results.Figure("bank_leakage", name, v["leakage_per_bit_pa"], "schematic",
                                detail=dict(v, words=bank.words, bits=bank.bits, fault=args.fault))
-                for name, v in timing.leakage(bank, corners, build, netlist, tag).items()]
+                # the planted fault runs the worse state only (DOUT = 0: the output drivers' p
+                # devices leak), which the row takes anyway: half the CI time
+                for name, v in timing.leakage(bank, corners, build, netlist, tag,
+                                              (0,) if args.fault else timing.DOUT_STATES).items()]
         results.save(f"{variant.prefix(bank)}_leakage{tag}", figs, build)
         for f in figs:
             print(f"{bank.name}{tag} {f.corner}: {f.detail['leakage_uw']:.4g} uW idle, "
