@@ -177,6 +177,7 @@ the first read, the neighbour word read back).
 | 16x16 | the same | FF -40 C | 0.69 / 0.56 | 1.01 / 1.01 | 1.94 / 1.90 | 3.6 / 11.9 | 4.52 |
 | 16x16 | the same | FF 125 C | 0.33 / 0.34 | 0.57 / 0.43 | 1.45 / 1.44 | 2.8 / 7.5 | 7.73 |
 | **8x32** | **stagger on, break-before-make step (as generated)** | **FF -40 C** | 0.81 / 0.64 | **2.75 / 4.30** | 2.76 / 2.80 | 6.4 / 18.6 (VDD pin 29.2) | 4.67 |
+| 8x32 | stagger on, break-before-make step (as generated) | FF 125 C | 0.31 / 0.29 | 1.65 / 2.05 | 2.11 / 2.09 | - | 8.00 |
 | **16x16** | **stagger on, break-before-make step (as generated)** | **FF -40 C** | 0.61 / 0.59 | 1.52 / 2.65 | 2.03 / 1.80 | 3.4 / 9.7 (VDD pin 15.0) | 4.52 |
 | 8x32 | stagger off, one full DOUT driver (before this issue) | FF -40 C | 2.86 / 2.55 | **5.55** / 4.62 | 2.81 / 2.93 | 19.6 / 32.5 | 0 |
 | 8x32 | stagger off (planted fault, halves together), short pattern | FF -40 C | 2.58 / 2.59 | **5.45 / 5.01** | 2.36 / 2.89 | - | 0 |
@@ -191,8 +192,9 @@ half smaller than the second (the first pulse scales with the square of its driv
 a little access time at SS; not done for lack of time (section 6). The first stepped version
 looked better at FF (1.95 % / 2.33 %) only because its halves fought, which limited the current
 into the load and cost 2.8 ns of access at SS (section 2). 16x16 with the break-before-make step:
-1.52 % / 2.65 % (margins 70 % / 47 %). FF 125 C with the break-before-make step: still running at the deadline; the first
-stepped version gave 0.97 % / 1.00 % at 8x32 and 0.57 % / 0.43 % at 16x16 (slower devices).
+1.52 % / 2.65 % (margins 70 % / 47 %). 8x32 at FF 3.6 V 125 C with the break-before-make step: 1.65 % / 2.05 % on the reads, 0.31 / 0.29 %
+on the writes, data correct, stagger cost 8.00 ns (16x16 at 125 C not re-run with it: 0.57 % /
+0.43 % with the first stepped version).
 
 What the numbers say:
 
@@ -289,7 +291,7 @@ free cores it needs about 5 minutes.
   loaded machine). From the in-phase runs with the full driver, VSS at 16 bits 2.75 %, at 32 bits
   5.55 %: a slope of 0.175 % of VDD (6.3 mV) per bit; the read machinery alone (a read with no
   DOUT toggling, 1.4-1.7 %) is the offset: the same linear law as the reference's tables.
-- **Datasheet corners TT 3.3 V 27 C and SS 2.0 V 125 C**, the bounce at FF 125 C with the
+- **Datasheet corners TT 3.3 V 27 C and SS 2.0 V 125 C**, the 16x16 bounce at FF 125 C with the
   break-before-make step, and the 16x16 macro views (their characterization must be re-run for the
   new DOUT stage, about two hours here): not run. `zalvo generate` picks the bounce figures and the
   stagger cost up from the build folder where `zalvo bounce` ran at those corners.

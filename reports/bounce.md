@@ -7,6 +7,7 @@ Bench: zalvo/benches/bounce.py (templates/bounce.cir.j2); hand analysis and read
 | zalvo_sram_16x16_bounce_extracted | ff_3.6V_-40C | 0.61 / 0.59 | 1.52 / 2.65 | 2.03 / 1.80 | 3.4 / 9.7 | correct |
 | zalvo_sram_16x16_bounce_extracted_nostagger | ff_3.6V_-40C | 2.61 / 2.31 | 2.75 / 3.09 | 1.94 / 1.91 | 12.5 / 17.0 | correct |
 | zalvo_sram_8x32_bounce_extracted | ff_3.6V_-40C | 0.81 / 0.64 | 2.75 / 4.30 | 2.76 / 2.80 | 6.4 / 18.6 | correct |
+| zalvo_sram_8x32_bounce_extracted | ff_3.6V_125C | 0.31 / 0.29 | 1.65 / 2.05 | 2.11 / 2.09 | 3.6 / 13.5 | correct |
 | zalvo_sram_8x32_bounce_extracted_nostagger | ff_3.6V_-40C | 2.86 / 2.55 | 5.55 / 4.62 | 2.81 / 2.93 | 19.6 / 32.5 | correct |
 
 ## zalvo_sram_16x16, ff_3.6V_-40C: stagger on (top) and off (bottom)
