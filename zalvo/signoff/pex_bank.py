@@ -105,14 +105,14 @@ def pex_layout(gds: Path, out: Path, bank: Bank) -> Path:
 
 def run_magic(gds: Path, top: str, work: Path, rc: bool = False) -> Path:
     kit = find_kit()
-    rc = need_file(kit.magic_rc, "kit Magic startup file")
+    startup = need_file(kit.magic_rc, "kit Magic startup file")
     need_file(kit.magic_tech, "kit Magic tech file")
     magic = need("magic", "parasitic extraction uses Magic with the kit's tech file")
     out = work / f"{top}.spice"
     script = work / "extract.tcl"
     script.write_text((_SCRIPT_RC if rc else _SCRIPT).format(gds=Path(gds).resolve(), top=top,
                                                              out=out.name))
-    r = run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], work / "magic.log",
+    r = run([magic, "-dnull", "-noconsole", "-rcfile", str(startup), str(script)], work / "magic.log",
             cwd=work, timeout=1800)
     if not out.exists():
         raise RuntimeError(f"Magic wrote no netlist (exit {r.returncode}); see {r.log}")
