@@ -9,9 +9,10 @@ export ZALVO_BUILD := $(BUILD)
 
 .PHONY: all cell setup test variants variants-views bench bench-extracted corners mc500 report spec hand clean
 
-# The main job: the cell (benches, layout sign-off, extracted benches), then the 16x16 bank
-# (DRC, LVS, extraction, march and characterization on the extracted bank, every view).
-all: cell bank variants-views
+# The main job: the cell (benches, layout sign-off, extracted benches), the family's views (the
+# file-size row the datasheet's margins read), then the 16x16 bank (DRC, LVS, extraction, supply
+# bounce, march and characterization on the extracted bank, every view).
+all: cell variants-views bank
 	$(ZALVO) spec
 
 # Every size of the family (8-64 words, 8-32 bits, stagger on/off) without timing views: the

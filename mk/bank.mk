@@ -4,11 +4,11 @@
 # Other sizes: make bank-drc BANK_ARGS="--words 64 --bits 32 --no-stagger"
 BANK_ARGS ?= --words 16 --bits 16
 MACRO     := macros/zalvo_sram_16x16
-.PHONY: bank bank-gds bank-drc bank-lvs bank-pex lef bank-signoff bank-march macro
+.PHONY: bank bank-gds bank-drc bank-lvs bank-pex lef bank-signoff bank-bounce bank-march macro
 
 # The 16x16 bank: DRC, LVS, extraction, then every view (its characterization runs the march on
 # the trimmed extracted bank at the four Liberty corners, the march corners among them).
-bank: bank-signoff macro
+bank: bank-signoff bank-bounce macro
 
 bank-gds: setup
 	$(PY) -m zalvo.signoff.bank gds $(BANK_ARGS) --out $(BUILD)/bank
@@ -34,6 +34,12 @@ bank-signoff: setup
 # The march alone on the trimmed extracted bank, at SS 2.0 V 125 C and FF 3.6 V -40 C.
 bank-march: setup
 	$(ZALVO) bank march --view extracted $(BANK_ARGS)
+
+# Supply bounce of the 16x16 at the four Liberty corners: the datasheet's bounce table and the
+# stagger cost in the Liberty's minimum period come from it.
+bank-bounce: setup
+	$(ZALVO) bounce --words 16 --bits 16 \
+	    --corners ff_3.6V_-40C,ff_3.6V_125C,tt_3.3V_27C,ss_2.0V_125C
 
 # The committed views of the 16x16 bank (the GDS in it is ignored by git).
 macro: setup

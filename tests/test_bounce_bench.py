@@ -88,8 +88,8 @@ def test_stagger_removed_fails_the_bounce_row(zalvo_cmd, build_root, spec_rows):
     r = subprocess.run(zalvo_cmd + ["--build", str(build)] + FAULT_ARGS, capture_output=True,
                        text=True)
     assert r.returncode == 0, r.stdout + r.stderr[-2000:]
-    figs = json.loads((build / "results" /
-                       "zalvo_sram_8x32_nostagger_bounce_extracted_stagger-removed.json").read_text())
+    figs = json.loads((build / "results" / "zalvo_sram_8x32_nostagger_bounce_extracted"
+                       "_stagger-removed_short.json").read_text())
     g = next(f for f in figs if f["row"] == "ground_bounce")
     assert g["view"] == "extracted" and g["detail"]["data_errors"] == 0
     assert not g["detail"]["stagger"] and g["detail"]["read_pct"] > 5.0, g["detail"]

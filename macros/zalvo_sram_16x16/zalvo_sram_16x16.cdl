@@ -53,8 +53,8 @@ MN Y A VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 .ends zalvo_wldrv
 
 .subckt zalvo_outdrv A Y VDD VSS
-MP Y A VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1
-MN Y A VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
+MP Y A VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 m=1
+MN Y A VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 m=1
 .ends zalvo_outdrv
 
 .subckt zalvo_wdrv A0 A1 Y VDD VSS
@@ -68,6 +68,16 @@ MN1 S1 A1 VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1 m=1
 MP Y A VDD VDD sg13_hv_pmos w=0.9u l=2u ng=1 m=1
 MN Y A VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 m=1
 .ends zalvo_dly
+
+.subckt zalvo_dlysae A Y VDD VSS
+MP Y A VDD VDD sg13_hv_pmos w=0.9u l=1.7u ng=1 m=1
+MN Y A VSS VSS sg13_hv_nmos w=0.3u l=1.7u ng=1 m=1
+.ends zalvo_dlysae
+
+.subckt zalvo_outstep AP AN Y VDD VSS
+MP Y AP VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 m=1
+MN Y AN VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 m=1
+.ends zalvo_outstep
 
 .subckt zalvo_bitcell8t WBL WBLB WWL RWL RBL VDD VSS
 * cross-coupled pair
@@ -145,10 +155,10 @@ XRI ENRB ENR VDD VSS zalvo_line
 XWN PUL WEQ ENWB VDD VSS zalvo_nand2
 XWI ENWB ENW VDD VSS zalvo_line
 * sense enable: read enable delayed, ends with the pulse
-XDS0 ENR DS_1 VDD VSS zalvo_dly
-XDS1 DS_1 DS_2 VDD VSS zalvo_dly
-XDS2 DS_2 DS_3 VDD VSS zalvo_dly
-XDS3 DS_3 ENRD VDD VSS zalvo_dly
+XDS0 ENR DS_1 VDD VSS zalvo_dlysae
+XDS1 DS_1 DS_2 VDD VSS zalvo_dlysae
+XDS2 DS_2 DS_3 VDD VSS zalvo_dlysae
+XDS3 DS_3 ENRD VDD VSS zalvo_dlysae
 XSN ENR ENRD SAE0 VDD VSS zalvo_nand2
 XSI SAE0 SAE VDD VSS zalvo_line
 XSJ SAE SAEB VDD VSS zalvo_line
@@ -270,6 +280,13 @@ XWL WEN DQB WBL VDD VSS zalvo_wdrv
 XWR WEN DQ WBLB VDD VSS zalvo_wdrv
 XLO SOUT SAE SAEB SQ SQB VDD VSS zalvo_latch
 XOD SQ DOUT VDD VSS zalvo_outdrv
+XOS0 SQ OS_1 VDD VSS zalvo_dly
+XOS1 OS_1 SQD VDD VSS zalvo_dly
+XON SQ SQD ANB VDD VSS zalvo_nand2
+XOI ANB AN VDD VSS zalvo_inv
+XOB SQD SQDB VDD VSS zalvo_inv
+XOP SQB SQDB AP VDD VSS zalvo_nand2
+XOE AP AN DOUT VDD VSS zalvo_outstep
 .ends zalvo_bitio
 
 .subckt zalvo_sram_16x16 CLK CE WE ADDR[3] ADDR[2] ADDR[1] ADDR[0] DIN[15] DIN[14] DIN[13] DIN[12] DIN[11] DIN[10] DIN[9] DIN[8] DIN[7] DIN[6] DIN[5] DIN[4] DIN[3] DIN[2] DIN[1] DIN[0] DOUT[15] DOUT[14] DOUT[13] DOUT[12] DOUT[11] DOUT[10] DOUT[9] DOUT[8] DOUT[7] DOUT[6] DOUT[5] DOUT[4] DOUT[3] DOUT[2] DOUT[1] DOUT[0] VDD VSS

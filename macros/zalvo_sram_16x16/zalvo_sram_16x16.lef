@@ -7,7 +7,7 @@ MACRO zalvo_sram_16x16
   CLASS BLOCK ;
   FOREIGN zalvo_sram_16x16 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 134.400 BY 173.880 ;
+  SIZE 134.400 BY 189.000 ;
   SYMMETRY X Y ;
   PIN CLK
     DIRECTION INPUT ;
@@ -366,9 +366,9 @@ MACRO zalvo_sram_16x16
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal5 ;
-        RECT 3.000 0.000 5.000 172.500 ;
+        RECT 3.000 0.000 5.000 185.500 ;
       LAYER Metal5 ;
-        RECT 127.540 0.000 129.540 172.500 ;
+        RECT 127.540 0.000 129.540 185.500 ;
     END
   END VDD
   PIN VSS
@@ -377,20 +377,20 @@ MACRO zalvo_sram_16x16
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal5 ;
-        RECT 0.500 0.000 2.500 172.500 ;
+        RECT 0.500 0.000 2.500 185.500 ;
       LAYER Metal5 ;
-        RECT 130.040 0.000 132.040 172.500 ;
+        RECT 130.040 0.000 132.040 185.500 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 134.400 173.880 ;
+      RECT 0.000 0.000 134.400 189.000 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 134.400 173.880 ;
+      RECT 0.000 0.000 134.400 189.000 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 134.400 173.880 ;
+      RECT 0.000 0.000 134.400 189.000 ;
     LAYER Metal4 ;
-      RECT 0.000 0.800 134.400 173.880 ;
+      RECT 0.000 0.800 134.400 189.000 ;
   END
 END zalvo_sram_16x16
 

@@ -55,12 +55,20 @@ library (zalvo_sram_16x16_ff_3.6V_125C) {
     downto : true ;
   }
   cell (zalvo_sram_16x16) {
-    area : 23369.47 ;
+    area : 25401.60 ;
     is_macro_cell : true ;
     dont_use : true ;
     dont_touch : true ;
     interface_timing : true ;
-    cell_leakage_power : 0.185721 ;
+    cell_leakage_power : 0.237241 ;
+    leakage_power () {
+      when : "DOUT[0] & DOUT[1] & DOUT[2] & DOUT[3] & DOUT[4] & DOUT[5] & DOUT[6] & DOUT[7] & DOUT[8] & DOUT[9] & DOUT[10] & DOUT[11] & DOUT[12] & DOUT[13] & DOUT[14] & DOUT[15]" ;
+      value : 0.216282 ;
+    }
+    leakage_power () {
+      when : "!DOUT[0] & !DOUT[1] & !DOUT[2] & !DOUT[3] & !DOUT[4] & !DOUT[5] & !DOUT[6] & !DOUT[7] & !DOUT[8] & !DOUT[9] & !DOUT[10] & !DOUT[11] & !DOUT[12] & !DOUT[13] & !DOUT[14] & !DOUT[15]" ;
+      value : 0.237241 ;
+    }
     pg_pin (VDD) { voltage_name : VDD ; pg_type : primary_power ; }
     pg_pin (VSS) { voltage_name : VSS ; pg_type : primary_ground ; }
     pin (CLK) {
@@ -71,15 +79,15 @@ library (zalvo_sram_16x16_ff_3.6V_125C) {
       related_ground_pin : VSS ;
       min_pulse_width_high : 14.3290 ;
       min_pulse_width_low : 14.5890 ;
-      min_period : 28.9180 ;
+      min_period : 36.6460 ;
       internal_power () {
         when : "CE & !WE" ;
-        rise_power (scalar) { values ("41.9702") ; }
+        rise_power (scalar) { values ("59.2160") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
       internal_power () {
         when : "CE & WE" ;
-        rise_power (scalar) { values ("74.5430") ; }
+        rise_power (scalar) { values ("73.6394") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
     }
@@ -160,31 +168,31 @@ library (zalvo_sram_16x16_ff_3.6V_125C) {
     bus (DOUT) {
       bus_type : data_bus ;
       direction : output ;
-      max_capacitance : 0.11180 ;
+      max_capacitance : 0.13700 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       timing () {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         cell_rise (zalvo_clk_slew_x_load) {
-          values ("7.7726, 7.9056, 8.1290", \
-                 "7.9008, 8.0293, 8.2541", \
-                 "8.1890, 8.3057, 8.5295") ;
+          values ("7.4479, 7.6195, 8.0200", \
+                 "7.5774, 7.7499, 8.1505", \
+                 "7.8495, 8.0258, 8.4295") ;
         }
         cell_fall (zalvo_clk_slew_x_load) {
-          values ("8.2129, 8.3224, 8.5451", \
-                 "8.3456, 8.4521, 8.6755", \
-                 "8.6144, 8.7239, 8.9413") ;
+          values ("7.7660, 7.9892, 8.4412", \
+                 "7.8970, 8.1196, 8.5715", \
+                 "8.1662, 8.3911, 8.8428") ;
         }
         rise_transition (zalvo_clk_slew_x_load) {
-          values ("0.2367, 0.2904, 0.5351", \
-                 "0.2406, 0.2879, 0.5358", \
-                 "0.2107, 0.2776, 0.5274") ;
+          values ("0.3053, 0.4587, 1.0119", \
+                 "0.3049, 0.4592, 1.0117", \
+                 "0.2951, 0.4702, 1.0114") ;
         }
         fall_transition (zalvo_clk_slew_x_load) {
-          values ("0.2328, 0.2546, 0.5140", \
-                 "0.2338, 0.2570, 0.5136", \
-                 "0.1653, 0.2574, 0.5047") ;
+          values ("0.2631, 0.4472, 0.9891", \
+                 "0.2666, 0.4466, 0.9891", \
+                 "0.2740, 0.4378, 0.9875") ;
         }
       }
     }

@@ -55,12 +55,20 @@ library (zalvo_sram_16x16_ff_3.6V_-40C) {
     downto : true ;
   }
   cell (zalvo_sram_16x16) {
-    area : 23369.47 ;
+    area : 25401.60 ;
     is_macro_cell : true ;
     dont_use : true ;
     dont_touch : true ;
     interface_timing : true ;
-    cell_leakage_power : 0.002787 ;
+    cell_leakage_power : 0.003416 ;
+    leakage_power () {
+      when : "DOUT[0] & DOUT[1] & DOUT[2] & DOUT[3] & DOUT[4] & DOUT[5] & DOUT[6] & DOUT[7] & DOUT[8] & DOUT[9] & DOUT[10] & DOUT[11] & DOUT[12] & DOUT[13] & DOUT[14] & DOUT[15]" ;
+      value : 0.003142 ;
+    }
+    leakage_power () {
+      when : "!DOUT[0] & !DOUT[1] & !DOUT[2] & !DOUT[3] & !DOUT[4] & !DOUT[5] & !DOUT[6] & !DOUT[7] & !DOUT[8] & !DOUT[9] & !DOUT[10] & !DOUT[11] & !DOUT[12] & !DOUT[13] & !DOUT[14] & !DOUT[15]" ;
+      value : 0.003416 ;
+    }
     pg_pin (VDD) { voltage_name : VDD ; pg_type : primary_power ; }
     pg_pin (VSS) { voltage_name : VSS ; pg_type : primary_ground ; }
     pin (CLK) {
@@ -71,15 +79,15 @@ library (zalvo_sram_16x16_ff_3.6V_-40C) {
       related_ground_pin : VSS ;
       min_pulse_width_high : 8.3352 ;
       min_pulse_width_low : 8.5787 ;
-      min_period : 16.9139 ;
+      min_period : 21.4389 ;
       internal_power () {
         when : "CE & !WE" ;
-        rise_power (scalar) { values ("40.7819") ; }
+        rise_power (scalar) { values ("58.0140") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
       internal_power () {
         when : "CE & WE" ;
-        rise_power (scalar) { values ("72.9932") ; }
+        rise_power (scalar) { values ("72.1670") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
     }
@@ -160,31 +168,31 @@ library (zalvo_sram_16x16_ff_3.6V_-40C) {
     bus (DOUT) {
       bus_type : data_bus ;
       direction : output ;
-      max_capacitance : 0.11180 ;
+      max_capacitance : 0.13700 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       timing () {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         cell_rise (zalvo_clk_slew_x_load) {
-          values ("4.8281, 4.9006, 5.0484", \
-                 "4.9282, 4.9983, 5.1511", \
-                 "5.1280, 5.1992, 5.3453") ;
+          values ("4.6729, 4.7937, 5.0735", \
+                 "4.7886, 4.9091, 5.1890", \
+                 "4.9788, 5.1003, 5.3872") ;
         }
         cell_fall (zalvo_clk_slew_x_load) {
-          values ("5.0706, 5.1469, 5.2936", \
-                 "5.1926, 5.2649, 5.4107", \
-                 "5.3790, 5.4526, 5.5974") ;
+          values ("4.8843, 5.0346, 5.3380", \
+                 "4.9990, 5.1493, 5.4527", \
+                 "5.1816, 5.3375, 5.6383") ;
         }
         rise_transition (zalvo_clk_slew_x_load) {
-          values ("0.1563, 0.1897, 0.3660", \
-                 "0.1645, 0.1917, 0.3665", \
-                 "0.1362, 0.2046, 0.3675") ;
+          values ("0.1921, 0.3161, 0.6996", \
+                 "0.1915, 0.3156, 0.6995", \
+                 "0.1994, 0.3134, 0.6993") ;
         }
         fall_transition (zalvo_clk_slew_x_load) {
-          values ("0.1040, 0.1713, 0.3235", \
-                 "0.1150, 0.1698, 0.3237", \
-                 "0.1118, 0.1659, 0.3224") ;
+          values ("0.1850, 0.2874, 0.6308", \
+                 "0.1823, 0.2874, 0.6308", \
+                 "0.1648, 0.2900, 0.6282") ;
         }
       }
     }

@@ -55,12 +55,20 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
     downto : true ;
   }
   cell (zalvo_sram_16x16) {
-    area : 23369.47 ;
+    area : 25401.60 ;
     is_macro_cell : true ;
     dont_use : true ;
     dont_touch : true ;
     interface_timing : true ;
-    cell_leakage_power : 0.015196 ;
+    cell_leakage_power : 0.017293 ;
+    leakage_power () {
+      when : "DOUT[0] & DOUT[1] & DOUT[2] & DOUT[3] & DOUT[4] & DOUT[5] & DOUT[6] & DOUT[7] & DOUT[8] & DOUT[9] & DOUT[10] & DOUT[11] & DOUT[12] & DOUT[13] & DOUT[14] & DOUT[15]" ;
+      value : 0.016121 ;
+    }
+    leakage_power () {
+      when : "!DOUT[0] & !DOUT[1] & !DOUT[2] & !DOUT[3] & !DOUT[4] & !DOUT[5] & !DOUT[6] & !DOUT[7] & !DOUT[8] & !DOUT[9] & !DOUT[10] & !DOUT[11] & !DOUT[12] & !DOUT[13] & !DOUT[14] & !DOUT[15]" ;
+      value : 0.017293 ;
+    }
     pg_pin (VDD) { voltage_name : VDD ; pg_type : primary_power ; }
     pg_pin (VSS) { voltage_name : VSS ; pg_type : primary_ground ; }
     pin (CLK) {
@@ -71,15 +79,15 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
       related_ground_pin : VSS ;
       min_pulse_width_high : 31.6594 ;
       min_pulse_width_low : 32.3264 ;
-      min_period : 63.9858 ;
+      min_period : 81.9058 ;
       internal_power () {
         when : "CE & !WE" ;
-        rise_power (scalar) { values ("10.7741") ; }
+        rise_power (scalar) { values ("14.8101") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
       internal_power () {
         when : "CE & WE" ;
-        rise_power (scalar) { values ("18.1994") ; }
+        rise_power (scalar) { values ("18.1179") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
     }
@@ -160,31 +168,31 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
     bus (DOUT) {
       bus_type : data_bus ;
       direction : output ;
-      max_capacitance : 0.11180 ;
+      max_capacitance : 0.13700 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       timing () {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         cell_rise (zalvo_clk_slew_x_load) {
-          values ("18.2849, 18.5657, 19.1444", \
-                 "18.4792, 18.7493, 19.3296", \
-                 "18.9498, 19.2311, 19.8097") ;
+          values ("17.6519, 18.0591, 19.1341", \
+                 "17.8521, 18.2481, 19.3201", \
+                 "18.3168, 18.7245, 19.7995") ;
         }
         cell_fall (zalvo_clk_slew_x_load) {
-          values ("19.4331, 19.6871, 20.1932", \
-                 "19.6210, 19.8733, 20.3773", \
-                 "20.0964, 20.3520, 20.8581") ;
+          values ("18.5996, 19.1105, 20.1326", \
+                 "18.7837, 19.2965, 20.3186", \
+                 "19.2644, 19.7758, 20.7978") ;
         }
         rise_transition (zalvo_clk_slew_x_load) {
-          values ("0.3012, 0.5598, 1.2840", \
-                 "0.3042, 0.5556, 1.2876", \
-                 "0.3020, 0.5594, 1.2838") ;
+          values ("0.4807, 1.0163, 2.5130", \
+                 "0.4645, 1.0061, 2.5145", \
+                 "0.4818, 1.0175, 2.5127") ;
         }
         fall_transition (zalvo_clk_slew_x_load) {
-          values ("0.2932, 0.5141, 1.1066", \
-                 "0.2977, 0.4979, 1.1069", \
-                 "0.2931, 0.5143, 1.1063") ;
+          values ("0.4791, 0.9315, 2.1503", \
+                 "0.4755, 0.9276, 2.1525", \
+                 "0.4800, 0.9319, 2.1501") ;
         }
       }
     }

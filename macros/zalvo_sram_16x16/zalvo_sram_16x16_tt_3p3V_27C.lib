@@ -55,12 +55,20 @@ library (zalvo_sram_16x16_tt_3.3V_27C) {
     downto : true ;
   }
   cell (zalvo_sram_16x16) {
-    area : 23369.47 ;
+    area : 25401.60 ;
     is_macro_cell : true ;
     dont_use : true ;
     dont_touch : true ;
     interface_timing : true ;
-    cell_leakage_power : 0.000363 ;
+    cell_leakage_power : 0.000436 ;
+    leakage_power () {
+      when : "DOUT[0] & DOUT[1] & DOUT[2] & DOUT[3] & DOUT[4] & DOUT[5] & DOUT[6] & DOUT[7] & DOUT[8] & DOUT[9] & DOUT[10] & DOUT[11] & DOUT[12] & DOUT[13] & DOUT[14] & DOUT[15]" ;
+      value : 0.000401 ;
+    }
+    leakage_power () {
+      when : "!DOUT[0] & !DOUT[1] & !DOUT[2] & !DOUT[3] & !DOUT[4] & !DOUT[5] & !DOUT[6] & !DOUT[7] & !DOUT[8] & !DOUT[9] & !DOUT[10] & !DOUT[11] & !DOUT[12] & !DOUT[13] & !DOUT[14] & !DOUT[15]" ;
+      value : 0.000436 ;
+    }
     pg_pin (VDD) { voltage_name : VDD ; pg_type : primary_power ; }
     pg_pin (VSS) { voltage_name : VSS ; pg_type : primary_ground ; }
     pin (CLK) {
@@ -71,15 +79,15 @@ library (zalvo_sram_16x16_tt_3.3V_27C) {
       related_ground_pin : VSS ;
       min_pulse_width_high : 12.1844 ;
       min_pulse_width_low : 12.4669 ;
-      min_period : 24.6513 ;
+      min_period : 31.3143 ;
       internal_power () {
         when : "CE & !WE" ;
-        rise_power (scalar) { values ("32.8868") ; }
+        rise_power (scalar) { values ("46.2007") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
       internal_power () {
         when : "CE & WE" ;
-        rise_power (scalar) { values ("57.1629") ; }
+        rise_power (scalar) { values ("56.5782") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
     }
@@ -160,31 +168,31 @@ library (zalvo_sram_16x16_tt_3.3V_27C) {
     bus (DOUT) {
       bus_type : data_bus ;
       direction : output ;
-      max_capacitance : 0.11180 ;
+      max_capacitance : 0.13700 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       timing () {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         cell_rise (zalvo_clk_slew_x_load) {
-          values ("7.0078, 7.1335, 7.3563", \
-                 "7.1431, 7.2679, 7.4916", \
-                 "7.3436, 7.4618, 7.6891") ;
+          values ("6.8129, 6.9753, 7.3912", \
+                 "6.9541, 7.1160, 7.5310", \
+                 "7.1833, 7.3451, 7.7602") ;
         }
         cell_fall (zalvo_clk_slew_x_load) {
-          values ("7.4259, 7.5327, 7.7418", \
-                 "7.5606, 7.6687, 7.8762", \
-                 "7.7815, 7.8866, 8.0917") ;
+          values ("7.1001, 7.3257, 7.7533", \
+                 "7.2406, 7.4655, 7.8933", \
+                 "7.4698, 7.6954, 8.1232") ;
         }
         rise_transition (zalvo_clk_slew_x_load) {
-          values ("0.2000, 0.2775, 0.5350", \
-                 "0.1969, 0.2740, 0.5349", \
-                 "0.2349, 0.2736, 0.5398") ;
+          values ("0.2558, 0.4496, 1.0325", \
+                 "0.2526, 0.4485, 1.0321", \
+                 "0.2528, 0.4486, 1.0322") ;
         }
         fall_transition (zalvo_clk_slew_x_load) {
-          values ("0.1824, 0.2344, 0.4598", \
-                 "0.1435, 0.2366, 0.4599", \
-                 "0.1594, 0.2439, 0.4612") ;
+          values ("0.2380, 0.4088, 0.8994", \
+                 "0.2382, 0.4087, 0.8991", \
+                 "0.2383, 0.4087, 0.8992") ;
         }
       }
     }

@@ -185,12 +185,14 @@ def _ports(bank: Bank) -> list[str]:
     return nets
 
 
-def saved_nodes(p: MarchPlan) -> list[str]:
-    """The nodes the march's measurements read (the deck saves these only)."""
+def saved_nodes(p: MarchPlan, extra: list[str] = ()) -> list[str]:
+    """The vectors the march's measurements (and `extra` meas lines) read: the deck saves these
+    only. A source current i(V) is the vector V#branch."""
     nodes = {"clk"} | {m["node"] for m in p.checks + p.delays + p.probes}
     nodes |= {m["when"] for m in p.probes}
-    for ln in p.extra:
+    for ln in [*p.extra, *extra]:
         nodes |= set(re.findall(r"v\(([^)]+)\)", ln))
+        nodes |= {f"{v.lower()}#branch" for v in re.findall(r"i\(([^)]+)\)", ln)}
     return sorted(nodes)
 
 

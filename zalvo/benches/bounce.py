@@ -339,8 +339,13 @@ def run_cli(a) -> int:
     except (DescriptionError, UnknownCorner, KitMissing, SimulationError) as e:
         print(f"zalvo bounce: error: {e}", file=sys.stderr)
         return 2
-    name = result_name(bank, a.view, a.fault) + ("" if a.tmax == TMAX else f"_tmax{a.tmax}")
-    results.save(name, figs, build)
+    # the short pattern and another step are runs of their own: they do not replace the main one
+    name = (result_name(bank, a.view, a.fault) + ("_short" if a.short else "")
+            + ("" if a.tmax == TMAX else f"_tmax{a.tmax}"))
+    # a run at some corners updates those corners and keeps the others measured before
+    done = {c.name for c in corners}
+    kept = [f for f in results.load(build, name) if f.corner not in done]
+    results.save(name, kept + figs, build)
     _write_detail(build, name, extra)
     for f in figs:
         d = f.detail
@@ -365,8 +370,10 @@ def _write_detail(build: Path, name: str, extra: dict) -> None:
     import json
     d = results.results_dir(build).parent / "bounce"
     d.mkdir(parents=True, exist_ok=True)
-    out = {f"{p}/{c}": v for (p, c), v in extra.items()}
-    (d / f"{name}.json").write_text(json.dumps(out, indent=1, default=float))
+    path = d / f"{name}.json"
+    out = json.loads(path.read_text()) if path.exists() else {}
+    out.update({f"{p}/{c}": v for (p, c), v in extra.items()})
+    path.write_text(json.dumps(out, indent=1, default=float))
 
 
 if __name__ == "__main__":

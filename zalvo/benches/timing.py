@@ -32,7 +32,7 @@ from ..corners import Corner
 from ..description import Bank
 from ..ngspice import BUILD, Deck, render, run_many
 from .bank import (EDGE_NS, SETUP_NS, STEP, TMAX, Cycle, _ports, clock_for, march, march_bench,
-                   plan, write_netlist)
+                   plan, saved_nodes, write_netlist)
 
 # The slew x load and slew x slew grids of the Liberty tables (ramps 0-100 %, ns; loads fF). The
 # first entries are the march's own edge and a light load; 150 fF brackets the load at which the
@@ -375,7 +375,7 @@ def dout_table(bank: Bank, corners: list[Corner], build: Path, netlist: Path | N
                       loads={f"dout{i}": table_load(i) for i in range(bank.bits)},
                       dut_nets=_ports(bank), threads=2, step=STEP, tmax=TMAX,
                       t_stop_ns=p.t_stop_ns, checks=p.checks, delays=p.delays, probes=[],
-                      extra=extra, extra_names=names)
+                      extra=extra, extra_names=names, saved=saved_nodes(p, extra))
         expect = tuple(m["name"] for m in p.checks + p.delays) + tuple(names)
         decks.append(Deck(f"{bank.name}_doutlut_{view}_{c.name}", text, expect, timeout=3600))
         plans.append((p, k_rd))

@@ -26,6 +26,7 @@ from __future__ import annotations
 
 import argparse
 import math
+import os
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -284,7 +285,9 @@ def write(bank: Bank, out: Path, tech: Technology | None = None) -> tuple[Path, 
     ly, plan = build(bank, tech)
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"{plan.name}.gds.gz"
-    ly.write(str(path))
+    tmp = out / f".{plan.name}.{os.getpid()}.gds.gz"   # replaced whole: a reader never sees half
+    ly.write(str(tmp))
+    os.replace(tmp, path)
     return path, plan
 
 

@@ -29,19 +29,7 @@ def _g(net: str, d: Device, k: int = 1) -> Gate:
 
 
 def inv(name: str, n: Device, p: Device, b: Bands) -> Spec:
-    wn, wp = nm(n.w), nm(p.w)
-    k = max(fold(wn, b.wn), fold(wp, b.wp))
-    while wn % (5 * k) or wp % (5 * k) or wn // k < 300 or wp // k < 300:
-        k += 1
-        if k > 32:
-            raise CompileError(f"{name}: no common folding of N {wn} / P {wp}")
-    N, P = [], []
-    for i in range(k):
-        N += ["VSS" if i % 2 == 0 else "Y", _g("A", n, k)]
-        P += ["VDD" if i % 2 == 0 else "Y", _g("A", p, k)]
-    N.append("VSS" if k % 2 == 0 else "Y")
-    P.append("VDD" if k % 2 == 0 else "Y")
-    return Spec(name, ("A", "Y", "VDD", "VSS"), N, P)
+    return _output_stage(name, n, p, b, "A", "A")
 
 
 def nand(name: str, k: int, n: Device, p: Device, b: Bands) -> Spec:
@@ -72,6 +60,12 @@ def nand(name: str, k: int, n: Device, p: Device, b: Bands) -> Spec:
 
 def tristate(name: str, n: Device, p: Device, b: Bands) -> Spec:
     """Output half with separate gates (logic.tristate): pull-up gate AP, pull-down gate AN."""
+    return _output_stage(name, n, p, b, "AP", "AN")
+
+
+def _output_stage(name: str, n: Device, p: Device, b: Bands, gp: str, gn: str) -> Spec:
+    """An inverter whose p and n gates are nets gp and gn (the same net: a plain inverter),
+    both devices folded into the same number of fingers."""
     wn, wp = nm(n.w), nm(p.w)
     k = max(fold(wn, b.wn), fold(wp, b.wp))
     while wn % (5 * k) or wp % (5 * k) or wn // k < 300 or wp // k < 300:
@@ -80,11 +74,11 @@ def tristate(name: str, n: Device, p: Device, b: Bands) -> Spec:
             raise CompileError(f"{name}: no common folding of N {wn} / P {wp}")
     N, P = [], []
     for i in range(k):
-        N += ["VSS" if i % 2 == 0 else "Y", _g("AN", n, k)]
-        P += ["VDD" if i % 2 == 0 else "Y", _g("AP", p, k)]
+        N += ["VSS" if i % 2 == 0 else "Y", _g(gn, n, k)]
+        P += ["VDD" if i % 2 == 0 else "Y", _g(gp, p, k)]
     N.append("VSS" if k % 2 == 0 else "Y")
     P.append("VDD" if k % 2 == 0 else "Y")
-    return Spec(name, ("AP", "AN", "Y", "VDD", "VSS"), N, P)
+    return Spec(name, tuple(dict.fromkeys((gp, gn))) + ("Y", "VDD", "VSS"), N, P)
 
 
 def latch(name: str, n: Device, p: Device, b: Bands) -> Spec:

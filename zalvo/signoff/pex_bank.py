@@ -19,7 +19,9 @@ Output contract (file BUILD/bank/pex/<bank>.pex.spice):
 from __future__ import annotations
 
 import argparse
+import os
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -242,13 +244,18 @@ def extract(bank: Bank, gds: Path | None = None, out: Path | None = None,
     if gds is None:
         from ..layout import bank as bank_layout
         gds, _ = bank_layout.write(bank, root)
-    work = fresh_dir((root / "pex" / f"work_{bank.words}x{bank.bits}{'_rc' if rc else ''}")
-                     .resolve())
+    # a work folder of this process's own, the netlist replaced whole: two benches started
+    # together in one build folder each extract without reading the other's half-written files
+    work = fresh_dir((root / "pex" / f"work_{bank.words}x{bank.bits}{'_rc' if rc else ''}"
+                      f"_{os.getpid()}").resolve())
     flat = pex_layout(gds, work / f"{bank.name}_pex.gds", bank)
     raw = run_magic(flat, bank.name, work, rc)
     out = out or root / "pex" / f"{bank.name}.pex{'_rc' if rc else ''}.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(postprocess(raw.read_text(), bank, rc))
+    tmp = work / out.name
+    tmp.write_text(postprocess(raw.read_text(), bank, rc))
+    os.replace(tmp, out)
+    shutil.rmtree(work)    # kept only when Magic failed (its log is the evidence)
     return out
 
 

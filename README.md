@@ -17,13 +17,17 @@ make test           # the test suite (what CI runs, through .ci/run)
 ```
 
 `make setup` makes `.venv/` (Python 3.11) and installs the project with its own dependencies from
-`pyproject.toml` (jinja2, numpy, matplotlib, klayout, pytest). The main job runs the cell benches
-(CI corners, 40-sample Monte Carlo), the WWL glitch search, the cell's DRC/LVS/extraction and its
-extracted benches, then signs off the 16x16 bank (full-deck DRC, deep LVS, Magic extraction) and
-generates its views into `macros/zalvo_sram_16x16/`: the Liberty and datasheet figures come from
-a characterization whose clock-to-DOUT march runs on the extracted bank at the four Liberty corners
-(the march corners SS 2.0 V 125 C and FF 3.6 V -40 C among them). It ends with `zalvo spec`.
-Everything it builds goes to `build/` (ignored by git). It takes about an hour on 8 cores.
+`pyproject.toml` (jinja2, numpy, matplotlib, pillow, klayout, pytest). The main job runs the cell
+benches (CI corners, 40-sample Monte Carlo), the WWL glitch search, the cell's DRC/LVS/extraction
+and its extracted benches, writes the views of the whole variant family (the file-size row), then
+signs off the 16x16 bank (full-deck DRC, deep LVS, Magic extraction), runs its supply-bounce bench
+at the four Liberty corners and generates its views into `macros/zalvo_sram_16x16/`: the Liberty
+and datasheet figures come from a characterization whose clock-to-DOUT march runs on the extracted
+bank at the four Liberty corners (the march corners SS 2.0 V 125 C and FF 3.6 V -40 C among them)
+and whose setup/hold tables come from 3 x 3 slew grids on the periphery. It ends with `zalvo spec`.
+Everything it builds goes to `build/` (ignored by git). It takes about two hours on 8 cores (the
+sum of its stages as timed here: setup/hold grid about 45 minutes, the four extracted marches and
+the four clock-to-DOUT table decks about 15 minutes each, the bounce decks 20 minutes).
 
 `make test` runs pytest; CI (`.ci/run`) calls it, then prints `zalvo spec --variant 16x16` and
 `--variant 64x32` from the figures the tests measured (their failing rows are the figures not yet

@@ -20,10 +20,10 @@ Setup/hold and pin capacitance on the schematic periphery; clock-to-DOUT from th
 
 | corner | CLK->DOUT rise / fall (ns) | setup ADDR / DIN / WE / CE (ns) | hold ADDR / DIN / WE / CE (ns) | min CLK high / low (ns) | min period (ns) | leakage (uW, pA/bit) | netlist |
 |---|---|---|---|---|---|---|---|
-| tt_3.3V_27C | 7.16 / 7.56 | -0.28 / -0.23 / -0.28 / -0.30 | 0.41 / 0.38 / 0.41 / 0.42 | 12.18 / 12.47 | 24.65 | 0.0004, 0.4 | extracted |
-| ss_2.0V_125C | 18.62 / 19.73 | -0.62 / -0.59 / -0.64 / -0.67 | 0.89 / 0.86 / 0.92 / 0.94 | 31.66 / 32.33 | 63.99 | 0.0152, 29.7 | extracted |
-| ff_3.6V_-40C | 4.91 / 5.16 | -0.19 / -0.17 / -0.20 / -0.22 | 0.30 / 0.28 / 0.30 / 0.31 | 8.34 / 8.58 | 16.91 | 0.0028, 3.0 | extracted |
-| ff_3.6V_125C | 7.91 / 8.35 | -0.31 / -0.28 / -0.31 / -0.33 | 0.44 / 0.41 / 0.45 / 0.45 | 14.33 / 14.59 | 28.92 | 0.1857, 201.5 | extracted |
+| tt_3.3V_27C | 7.00 / 7.35 | -0.28 / -0.23 / -0.28 / -0.30 | 0.41 / 0.38 / 0.41 / 0.42 | 12.18 / 12.47 | 24.65 | 0.0004, 0.5 | extracted |
+| ss_2.0V_125C | 18.11 / 19.16 | -0.62 / -0.59 / -0.64 / -0.67 | 0.89 / 0.86 / 0.92 / 0.94 | 31.66 / 32.33 | 63.99 | 0.0173, 33.8 | extracted |
+| ff_3.6V_-40C | 4.82 / 5.06 | -0.19 / -0.17 / -0.20 / -0.22 | 0.30 / 0.28 / 0.30 / 0.31 | 8.34 / 8.58 | 16.91 | 0.0034, 3.7 | extracted |
+| ff_3.6V_125C | 7.65 / 8.01 | -0.31 / -0.28 / -0.31 / -0.33 | 0.44 / 0.41 / 0.45 / 0.45 | 14.33 / 14.59 | 28.92 | 0.2372, 257.4 | extracted |
 
 Input capacitance at tt_3.3V_27C: CE 10.6 fF, WE 10.6 fF, ADDR 10.6 fF, DIN 10.6 fF, CLK 4.7 fF
 
@@ -43,10 +43,66 @@ Read bitline swing when SAE rises, from the bank's march on the netlist of the l
 
 | corner | RBL swing bank (mV) | RBL swing cell (mV) | leakage bank (pA/bit) | leakage cell (pA/bit) | netlist |
 |---|---|---|---|---|---|
-| tt_3.3V_27C | 3397 | 3307.8 | 0.4 | - | extracted |
-| ss_2.0V_125C | 2055 | 1240.0 | 29.7 | - | extracted |
-| ff_3.6V_-40C | 3706 | 3673.0 | 3.0 | - | extracted |
-| ff_3.6V_125C | 3697 | 3533.8 | 201.5 | 43.4 | extracted |
+| tt_3.3V_27C | 3344 | 3307.8 | 0.5 | - | extracted |
+| ss_2.0V_125C | 2023 | 1240.0 | 33.8 | - | extracted |
+| ff_3.6V_-40C | 3674 | 3673.0 | 3.7 | - | extracted |
+| ff_3.6V_125C | 3621 | 3533.8 | 257.4 | 43.4 | extracted |
+
+Idle leakage per DOUT state (uW): tt_3.3V_27C: DOUT=1 0.0004, DOUT=0 0.0004; ss_2.0V_125C: DOUT=1 0.0161, DOUT=0 0.0173; ff_3.6V_-40C: DOUT=1 0.0031, DOUT=0 0.0034; ff_3.6V_125C: DOUT=1 0.2163, DOUT=0 0.2372
+
+
+## Supply bounce
+
+VDD and VSS each through 1 nH to the board, no added decoupling, full-word writes and reads with every DOUT toggling (50 fF each), data checked (zalvo/benches/bounce.py, docs/bounce.md). % of VDD, worst cycle; the stagger cost is the first to last write-group enable, which the minimum period includes.
+
+| corner | ground bounce writes / reads (%) | VDD droop writes / reads (%) | stagger cost (ns) | netlist |
+|---|---|---|---|---|
+| ff_3.6V_-40C | 0.60 / 1.59 | 0.60 / 2.66 | 4.52 | extracted |
+| ff_3.6V_125C | 0.34 / 1.14 | 0.35 / 1.35 | 7.73 | extracted |
+| ss_2.0V_125C | 0.13 / 0.23 | 0.11 / 0.16 | 17.92 | extracted |
+| tt_3.3V_27C | 0.35 / 1.09 | 0.35 / 1.42 | 6.66 | extracted |
+
+## Specification margins
+
+Each row of `zalvo spec` (zalvo/spec.toml): the worst measured figure over the row's corners, its limit and the margin in percent of the limit, with the corner and view that set it. Margin = how far inside the limit; a dash where the limit is zero.
+
+| row | figure | limit | margin | set by (corner, view) | verdict |
+|---|---|---|---|---|---|
+| hold_snm | 31.64 %VDD | >= 15 %VDD | 110.9 % | ff_3.6V_125C (extracted) | pass |
+| write_trip | 23.56 %VDD | >= 10 %VDD | 135.6 % | sf_2.0V_-40C MC mean-3s (schematic) | pass |
+| read_swing | 2023 mV | >= 100 mV | 1922.6 % | ss_2.0V_125C 16x16 (extracted) | pass |
+| access_time | 19.16 ns | <= 20 ns | 4.2 % | ss_2.0V_125C 16x16 (extracted) | pass |
+| retention_voltage | 0.2386 V | <= 1.2 V | 80.1 % | ss_-40C (schematic) | pass |
+| leakage | 43.36 pA | <= 50 pA | 13.3 % | ff_3.6V_125C (extracted) | pass |
+| bank_leakage | 257.4 pA | <= 50 pA | -414.8 % | ff_3.6V_125C 16x16 (schematic) | fail |
+| cell_area | 29.34 um^2 | <= 30 um^2 | 2.2 % | layout (layout) | pass |
+| ground_bounce | 1.591 %VDD | <= 5 %VDD | 68.2 % | ff_3.6V_-40C 16x16 (extracted) | pass |
+| vdd_droop | 2.661 %VDD | <= 5 %VDD | 46.8 % | ff_3.6V_-40C 16x16 (extracted) | pass |
+| wwl_glitch | none flips | > 2 ns | - | all 4 corners alike (schematic) | pass |
+| rwl_disturb | 99.3 %VDD | > 0 %VDD | - | ss_2.0V_125C (schematic) | pass |
+| file_size | not measured | < 50 KB | - | - | not measured |
+
+## Access time over corners
+
+CLK to DOUT valid, slowest bit, from the march on the trimmed extracted bank; margin to the 20 ns limit (the design target is 18 ns, 10 % margin).
+
+| corner | extraction | access (ns) | margin | reads timed |
+|---|---|---|---|---|
+| ff_3.6V_-40C | C only | 5.06 | 74.7 % | 96 |
+| ff_3.6V_125C | C only | 8.01 | 60.0 % | 96 |
+| ss_2.0V_125C | C only | 19.16 | 4.2 % | 96 |
+| tt_3.3V_27C | C only | 7.35 | 63.3 % | 96 |
+
+## Sense timing
+
+Read path on the schematic (benches/sense.py), 4 SAE delay stages: times after ENR, margin = SAE - SOUT (SAE must follow the sense of a read 0); Monte Carlo: fixed seeds, every device varied by the kit's mismatch sections.
+
+| corner | kind | SOUT (ns) | SAE (ns) | DOUT (ns) | margin (ns) |
+|---|---|---|---|---|---|
+| fs_2.0V_125C | nominal | 5.59 | 6.92 | 9.37 | 1.33 |
+| sf_2.0V_125C | nominal | 5.80 | 6.94 | 9.47 | 1.14 |
+| ss_2.0V_125C | nominal | 6.43 | 7.55 | 10.39 | 1.12 |
+
 
 ## Area
 
@@ -55,11 +111,11 @@ Read bitline swing when SAE rises, from the bank's march on the netlist of the l
 | array | 78.24 x 96.00 | 7511.0 |
 | decoder | 45.00 x 96.00 | 4320.0 |
 | right edge | 9.30 x 96.00 | 892.8 |
-| column periphery | 78.24 x 72.00 | 5633.3 |
-| control | 45.00 x 72.00 | 3240.0 |
-| right corner | 9.30 x 72.00 | 669.6 |
+| column periphery | 78.24 x 85.00 | 6650.4 |
+| control | 45.00 x 85.00 | 3825.0 |
+| right corner | 9.30 x 85.00 | 790.5 |
 | top cap | 132.54 x 4.50 | 596.4 |
-| **macro** | 134.40 x 173.88 | 23369.5 |
+| **macro** | 134.40 x 189.00 | 25401.6 |
 
 ## Layout
 
