@@ -98,9 +98,28 @@ def test_supplies_energy_and_constraints(corner):
         e = float(re.search(rf'when : "{re.escape(when)}" ;\s*rise_power \(scalar\) {{ values '
                             rf'\("([\d.]+)"\)', clk).group(1))
         assert e == pytest.approx(ch[key], abs=1e-4) and e > 0, when
-    setup = text.split("bus (ADDR)")[1].split("timing_type : setup_rising")[1]
-    assert float(re.search(r'rise_constraint \(scalar\) { values \("(-?[\d.]+)"\)', setup)
-                 .group(1)) == pytest.approx(ch["setup"]["addr"]["rise"], abs=1e-4)
+
+
+@pytest.mark.parametrize("corner", list(CHAR))
+def test_constraint_tables_are_the_measured_ones(corner):
+    """Setup and hold of every input class: the Liberty's data slew x CLK slew tables are the
+    bench's grid, and its corner at the march's edges is the scalar figure of the same bench."""
+    ch, text = CHAR[corner], _lib(corner)
+    assert _index(text, liberty.CONSTRAINT_T, 1) == pytest.approx(
+        [r * timing.SLEW_OF_RAMP for r in ch["data_ramp_ns"]], abs=1e-4)
+    assert _index(text, liberty.CONSTRAINT_T, 2) == pytest.approx(
+        [r * timing.SLEW_OF_RAMP for r in ch["setup_clk_ramp_ns"]], abs=1e-4)
+    assert len(ch["data_ramp_ns"]) == len(ch["setup_clk_ramp_ns"]) == 3
+    for pin, cls in (("pin (CE)", "ce"), ("pin (WE)", "we"), ("bus (ADDR)", "addr"),
+                     ("bus (DIN)", "din")):
+        body = text.split(pin)[1]
+        for kind in ("setup", "hold"):
+            arc = body.split(f"timing_type : {kind}_rising")[1].split("timing ()")[0]
+            for edge in ("rise", "fall"):
+                tab = ch[f"{kind}_table"][cls][edge]
+                assert _flat(_values(arc, f"{edge}_constraint")) == pytest.approx(
+                    _flat(tab), abs=1e-4), (pin, kind, edge)
+                assert tab[0][0] == ch[kind][cls][edge]
 
 
 def test_constraint_tables_on_a_grid(tmp_path):

@@ -5,7 +5,7 @@ comes from an ngspice run on the bank generated from the description.
 - setup/hold: on the periphery (columns left out, they do not load the input latches), bisection of
   each pin's data edge against one rising CLK edge, both data polarities; pass = the input latch
   holds the new (setup) or the old (hold) value RESOLVE_NS after the edge; on a grid of data edge
-  x CLK edge (DATA_RAMPS_NS x SETUP_CLK_RAMPS_NS; today the march's edge only, see below);
+  x CLK edge (DATA_RAMPS_NS x SETUP_CLK_RAMPS_NS, 3 x 3);
 - pins: charge drawn by each input over its own VDD step;
 - clock-to-DOUT: the march bench (benches/bank.py), rising and falling DOUT separately, at the
   march's CLK edge and DOUT load (the scalar figures and the access-time row);
@@ -39,16 +39,19 @@ from .bank import (EDGE_NS, SETUP_NS, STEP, TMAX, Cycle, _ports, clock_for, marc
 # access time reaches its limit at SS 2.0 V 125 C (max_capacitance).
 CLK_RAMPS_NS = (EDGE_NS, 1.0, 3.0)
 LOADS_FF = (10.0, 50.0, 150.0)
-# Setup/hold grid. One periphery deck costs 30-70 s here (954 devices, 11 ns) and a bisection
-# takes 9 rounds: a 3 x 3 grid at four corners is about 1300 decks, so the grid is the march's
-# edge alone until the decks get cheaper (a netlist cut to the input-capture path).
-DATA_RAMPS_NS = (EDGE_NS,)
-SETUP_CLK_RAMPS_NS = (EDGE_NS,)
+# Setup/hold grid: data ramp x CLK ramp, the edges of the clock-to-DOUT table. A periphery deck
+# (954 devices, 11 ns) costs about 15 s with the solver step limited to LATCH_TMAX and a bisection
+# takes 10 rounds: 9 points x 2 kinds x 2 data edges x 4 corners is about 1400 decks, some 45
+# minutes on 8 cores. LATCH_TMAX = 100 ps against the print step's 10 ps: the 16 setup and hold
+# figures of 16x16 at SS 2.0 V 125 C came out identical, at a third of the time per deck.
+DATA_RAMPS_NS = CLK_RAMPS_NS
+SETUP_CLK_RAMPS_NS = CLK_RAMPS_NS
 SLEW_OF_RAMP = 0.6   # 20-80 % of a linear ramp
 
 # ns, the CLK edge in the setup/hold decks: the slowest data ramp must fit before it
 T_EDGE = 6.0 + (max(DATA_RAMPS_NS + SETUP_CLK_RAMPS_NS) - EDGE_NS) / 2
 RESOLVE_NS = 4.0     # latch node read this long after the edge
+LATCH_TMAX = "100p"  # solver step limit of the latch decks (see the grid above)
 CLK_FALL_NS = 75.0   # pins deck: CLK high from 30 ns, longer than the slowest access pulse
 SEARCH = (-3.0, 5.0) # ns, range of data offsets searched (negative: after the edge)
 TOL_NS = 0.02
@@ -103,7 +106,7 @@ def _latch_deck(bank, corner, netlist, kind, rising, offsets, name, clk_ramp=EDG
     text = render("timing_latch.cir.j2", corner, title=f"{kind} time", view="schematic",
                   soa=False, netlist=str(netlist.resolve()), bank_name=bank.name, t_edge=T_EDGE,
                   t_read=RESOLVE_NS, clk_edge=clk_ramp, data_edge=data_ramp, kind=kind,
-                  rising=rising, pins=pins,
+                  rising=rising, pins=pins, tmax=LATCH_TMAX,
                   tied=_tied(bank, used), dut_nets=_ports(bank))
     return Deck(name, text, tuple(p["name"] for p in pins))
 
@@ -444,13 +447,15 @@ def characterize(bank: Bank, corners: list[Corner], build: Path | None = None,
     build = build or BUILD
     base = bank_netlist.netlist(bank, "ngspice") + repr([c.name for c in corners])
     ext = base + view + (netlist.read_text() if netlist else "")
-    grids = repr((CLK_RAMPS_NS, LOADS_FF, DATA_RAMPS_NS, SETUP_CLK_RAMPS_NS, T_EDGE))
-    sh = _part(bank, build, "setup_hold", base + grids, lambda: setup_hold(bank, corners, build))
+    # each part's key holds what its decks depend on: a change of one grid redoes one part
+    sh_grid = repr((DATA_RAMPS_NS, SETUP_CLK_RAMPS_NS, T_EDGE, LATCH_TMAX, SEARCH, TOL_NS))
+    lut_grid = repr((CLK_RAMPS_NS, LOADS_FF))
+    sh = _part(bank, build, "setup_hold", base + sh_grid, lambda: setup_hold(bank, corners, build))
     pp = _part(bank, build, "pins", base, lambda: pins_and_pulse(bank, corners, build))
     lk = _part(bank, build, "leakage", base, lambda: leakage(bank, corners, build))
     cd = _part(bank, build, "clk_to_dout", ext,
                lambda: clk_to_dout(bank, corners, build, netlist, view))
-    lut = _part(bank, build, "dout_table", ext + grids,
+    lut = _part(bank, build, "dout_table", ext + lut_grid,
                 lambda: dout_table(bank, corners, build, netlist, view))
     data = {c.name: dict(corner=dict(process=c.process, vdd=c.vdd, temp=c.temp), **sh[c.name],
                          **pp[c.name], **lk[c.name], **cd[c.name], **lut[c.name])

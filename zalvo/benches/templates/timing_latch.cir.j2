@@ -18,7 +18,9 @@ XDUT {{ dut_nets|join(" ") }} {{ bank_name }}
 
 .control
 set noaskquit
-tran 10p {{ t_edge + t_read + 1 }}n
+* the solver's step is limited to {{ tmax }} (without it ngspice holds every step to the 10 ps
+* print step)
+tran 10p {{ t_edge + t_read + 1 }}n 0 {{ tmax }}
 {% for p in pins %}
 meas tran {{ p.name }} find v({{ p.node }}) at={{ t_edge + t_read }}n
 echo @ {{ p.name }} $&{{ p.name }}
