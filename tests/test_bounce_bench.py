@@ -77,9 +77,11 @@ def test_short_pattern_toggles_every_dout_both_ways():
 # The planted fault "stagger removed" (CI). Where it matters: the widest word (32 bits), whose
 # full-word read with every DOUT driver in phase bounces VSS past 5 % (docs/bounce.md); the
 # 8-word bank is the cheapest x32 to simulate. Without stagger the write alone stays under 5 %
-# at every size measured, so the read is what fails. Five cycles at FF 3.6 V -40 C.
+# at every size measured, so the read is what fails. Five cycles at FF 3.6 V -40 C, with the
+# solver step at 100 ps: a third of the default's time, and the coarse step reads bounce low
+# (docs/bounce.md section 3), so a fault it catches is caught at the finer step too.
 FAULT_ARGS = ["bounce", "--words=8", "--bits=32", "--corners=ff_3.6V_-40C", "--short",
-              "--fault=stagger-removed"]
+              "--fault=stagger-removed", "--tmax=100p"]
 
 
 @pytest.mark.sim
@@ -89,7 +91,7 @@ def test_stagger_removed_fails_the_bounce_row(zalvo_cmd, build_root, spec_rows):
                        text=True)
     assert r.returncode == 0, r.stdout + r.stderr[-2000:]
     figs = json.loads((build / "results" / "zalvo_sram_8x32_nostagger_bounce_extracted"
-                       "_stagger-removed_short.json").read_text())
+                       "_stagger-removed_short_tmax100p.json").read_text())
     g = next(f for f in figs if f["row"] == "ground_bounce")
     assert g["view"] == "extracted" and g["detail"]["data_errors"] == 0
     assert not g["detail"]["stagger"] and g["detail"]["read_pct"] > 5.0, g["detail"]

@@ -35,13 +35,11 @@ def fingerprint(bank: Bank) -> str:
 
 def characterization(bank: Bank, build: Path, netlist: Path | None = None,
                      view: str = "schematic") -> dict:
-    """Cached characterization of `bank` at the Liberty corners."""
+    """Characterization of `bank` at the Liberty corners. Each of its parts is cached under the
+    key of its own inputs (timing._part): a part whose netlist, corners or bench grid changed is
+    measured again, the others are read back."""
     path = build / "char" / f"{variant.prefix(bank)}.json"
     key = fingerprint(bank) + ("" if netlist is None else f":{view}")
-    if path.exists():
-        data = json.loads(path.read_text())
-        if data.get("fingerprint") == key:
-            return data["corners"]
     print(f"characterizing {bank.name} at {len(LIBERTY_CORNERS)} corners "
           f"({view}; this takes minutes)", file=sys.stderr, flush=True)
     corners = timing.characterize(bank, list(LIBERTY_CORNERS), build, netlist, view)

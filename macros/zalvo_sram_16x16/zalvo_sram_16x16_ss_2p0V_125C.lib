@@ -38,6 +38,12 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
     index_1 ("0.1200, 0.6000, 1.8000") ;
     index_2 ("0.0100, 0.0500, 0.1500") ;
   }
+  lu_table_template (zalvo_data_slew_x_clk_slew) {
+    variable_1 : constrained_pin_transition ;
+    variable_2 : related_pin_transition ;
+    index_1 ("0.1200, 0.6000, 1.8000") ;
+    index_2 ("0.1200, 0.6000, 1.8000") ;
+  }
   type (addr_bus) {
     base_type : array ;
     data_type : bit ;
@@ -99,14 +105,30 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
-        rise_constraint (scalar) { values ("-0.6719") ; }
-        fall_constraint (scalar) { values ("-0.9219") ; }
+        rise_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("-0.6719, -0.8750, -1.3125", \
+                 "-0.4688, -0.6562, -1.1094", \
+                 "-0.0938, -0.2812, -0.7188") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("-0.9219, -1.1250, -1.5781", \
+                 "-0.7500, -0.9375, -1.3906", \
+                 "-0.4375, -0.6250, -1.0781") ;
+        }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
-        rise_constraint (scalar) { values ("0.9375") ; }
-        fall_constraint (scalar) { values ("0.6875") ; }
+        rise_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.9375, 1.1406, 1.5938", \
+                 "0.7656, 0.9531, 1.4062", \
+                 "0.4531, 0.6406, 1.0938") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.6875, 0.8906, 1.3281", \
+                 "0.4844, 0.6719, 1.1250", \
+                 "0.1094, 0.2969, 0.7344") ;
+        }
       }
     }
     pin (WE) {
@@ -117,14 +139,30 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
-        rise_constraint (scalar) { values ("-0.6406") ; }
-        fall_constraint (scalar) { values ("-0.9062") ; }
+        rise_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("-0.6406, -0.8281, -1.2812", \
+                 "-0.4375, -0.6250, -1.0781", \
+                 "-0.0156, -0.2188, -0.6562") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("-0.9062, -1.0938, -1.5469", \
+                 "-0.7188, -0.9062, -1.3750", \
+                 "-0.3594, -0.5469, -1.0000") ;
+        }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
-        rise_constraint (scalar) { values ("0.9219") ; }
-        fall_constraint (scalar) { values ("0.6562") ; }
+        rise_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.9219, 1.1094, 1.5625", \
+                 "0.7344, 0.9219, 1.3906", \
+                 "0.3750, 0.5625, 1.0156") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.6562, 0.8438, 1.2969", \
+                 "0.4531, 0.6406, 1.0938", \
+                 "0.0312, 0.2344, 0.6719") ;
+        }
       }
     }
     bus (ADDR) {
@@ -136,14 +174,30 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
-        rise_constraint (scalar) { values ("-0.6250") ; }
-        fall_constraint (scalar) { values ("-0.8750") ; }
+        rise_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("-0.6250, -0.8125, -1.2656", \
+                 "-0.4219, -0.6094, -1.0625", \
+                 "0.0156, -0.1719, -0.6250") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("-0.8750, -1.0781, -1.5312", \
+                 "-0.7031, -0.8906, -1.3438", \
+                 "-0.2812, -0.4688, -0.9219") ;
+        }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
-        rise_constraint (scalar) { values ("0.8906") ; }
-        fall_constraint (scalar) { values ("0.6406") ; }
+        rise_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.8906, 1.0938, 1.5469", \
+                 "0.7188, 0.9062, 1.3594", \
+                 "0.2969, 0.4844, 0.9375") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.6406, 0.8281, 1.2812", \
+                 "0.4375, 0.6250, 1.0781", \
+                 "0.0000, 0.1875, 0.6406") ;
+        }
       }
     }
     bus (DIN) {
@@ -155,14 +209,30 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
-        rise_constraint (scalar) { values ("-0.5938") ; }
-        fall_constraint (scalar) { values ("-0.8438") ; }
+        rise_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("-0.5938, -0.7812, -1.2344", \
+                 "-0.3906, -0.5781, -1.0156", \
+                 "0.1094, -0.0781, -0.5312") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("-0.8438, -1.0312, -1.4844", \
+                 "-0.6562, -0.8438, -1.2969", \
+                 "-0.1562, -0.3438, -0.7969") ;
+        }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
-        rise_constraint (scalar) { values ("0.8594") ; }
-        fall_constraint (scalar) { values ("0.6094") ; }
+        rise_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.8594, 1.0469, 1.5000", \
+                 "0.6719, 0.8594, 1.3125", \
+                 "0.1719, 0.3594, 0.8125") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.6094, 0.7969, 1.2500", \
+                 "0.4062, 0.5938, 1.0312", \
+                 "-0.0938, 0.0938, 0.5469") ;
+        }
       }
     }
     bus (DOUT) {

@@ -38,6 +38,12 @@ library (zalvo_sram_16x16_tt_3.3V_27C) {
     index_1 ("0.1200, 0.6000, 1.8000") ;
     index_2 ("0.0100, 0.0500, 0.1500") ;
   }
+  lu_table_template (zalvo_data_slew_x_clk_slew) {
+    variable_1 : constrained_pin_transition ;
+    variable_2 : related_pin_transition ;
+    index_1 ("0.1200, 0.6000, 1.8000") ;
+    index_2 ("0.1200, 0.6000, 1.8000") ;
+  }
   type (addr_bus) {
     base_type : array ;
     data_type : bit ;
@@ -99,14 +105,30 @@ library (zalvo_sram_16x16_tt_3.3V_27C) {
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
-        rise_constraint (scalar) { values ("-0.2969") ; }
-        fall_constraint (scalar) { values ("-0.4062") ; }
+        rise_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("-0.2969, -0.4375, -0.6406", \
+                 "-0.1719, -0.3125, -0.4844", \
+                 "-0.0781, -0.2188, -0.4062") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("-0.4062, -0.5469, -0.7344", \
+                 "-0.2969, -0.4375, -0.6250", \
+                 "-0.1562, -0.2812, -0.4844") ;
+        }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
-        rise_constraint (scalar) { values ("0.4219") ; }
-        fall_constraint (scalar) { values ("0.3125") ; }
+        rise_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.4219, 0.5625, 0.7500", \
+                 "0.3125, 0.4531, 0.6406", \
+                 "0.1719, 0.2969, 0.5000") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.3125, 0.4531, 0.6562", \
+                 "0.1875, 0.3281, 0.5000", \
+                 "0.0938, 0.2344, 0.4219") ;
+        }
       }
     }
     pin (WE) {
@@ -117,14 +139,30 @@ library (zalvo_sram_16x16_tt_3.3V_27C) {
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
-        rise_constraint (scalar) { values ("-0.2812") ; }
-        fall_constraint (scalar) { values ("-0.3906") ; }
+        rise_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("-0.2812, -0.4219, -0.6250", \
+                 "-0.1250, -0.2656, -0.4531", \
+                 "0.0156, -0.1250, -0.2969") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("-0.3906, -0.5312, -0.7344", \
+                 "-0.2656, -0.4062, -0.5938", \
+                 "-0.0781, -0.2188, -0.4062") ;
+        }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
-        rise_constraint (scalar) { values ("0.4062") ; }
-        fall_constraint (scalar) { values ("0.2969") ; }
+        rise_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.4062, 0.5469, 0.7500", \
+                 "0.2812, 0.4219, 0.6094", \
+                 "0.0938, 0.2344, 0.4219") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.2969, 0.4375, 0.6406", \
+                 "0.1406, 0.2812, 0.4688", \
+                 "0.0000, 0.1406, 0.3125") ;
+        }
       }
     }
     bus (ADDR) {
@@ -136,14 +174,30 @@ library (zalvo_sram_16x16_tt_3.3V_27C) {
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
-        rise_constraint (scalar) { values ("-0.2812") ; }
-        fall_constraint (scalar) { values ("-0.3906") ; }
+        rise_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("-0.2812, -0.4062, -0.6094", \
+                 "-0.1094, -0.2500, -0.4375", \
+                 "0.0625, -0.0781, -0.2656") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("-0.3906, -0.5156, -0.7188", \
+                 "-0.2344, -0.3750, -0.5781", \
+                 "-0.0312, -0.1719, -0.3594") ;
+        }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
-        rise_constraint (scalar) { values ("0.4062") ; }
-        fall_constraint (scalar) { values ("0.2969") ; }
+        rise_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.4062, 0.5312, 0.7344", \
+                 "0.2500, 0.3906, 0.5938", \
+                 "0.0469, 0.1875, 0.3750") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.2969, 0.4219, 0.6250", \
+                 "0.1250, 0.2656, 0.4531", \
+                 "-0.0469, 0.0938, 0.2812") ;
+        }
       }
     }
     bus (DIN) {
@@ -155,14 +209,30 @@ library (zalvo_sram_16x16_tt_3.3V_27C) {
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
-        rise_constraint (scalar) { values ("-0.2344") ; }
-        fall_constraint (scalar) { values ("-0.3594") ; }
+        rise_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("-0.2500, -0.3750, -0.5781", \
+                 "-0.0781, -0.2031, -0.4062", \
+                 "0.1719, 0.0312, -0.1562") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("-0.3594, -0.5000, -0.7031", \
+                 "-0.2031, -0.3281, -0.5312", \
+                 "0.0625, -0.0781, -0.2812") ;
+        }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
-        rise_constraint (scalar) { values ("0.3750") ; }
-        fall_constraint (scalar) { values ("0.2500") ; }
+        rise_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.3750, 0.5156, 0.7188", \
+                 "0.2188, 0.3438, 0.5469", \
+                 "-0.0469, 0.0938, 0.2969") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.2656, 0.3906, 0.5938", \
+                 "0.0938, 0.2188, 0.4219", \
+                 "-0.1562, -0.0156, 0.1719") ;
+        }
       }
     }
     bus (DOUT) {

@@ -41,7 +41,9 @@ from . import bank as B
 
 PIN_L_NH = 1.0          # per supply pin (issue 9; the reference's worked example uses 1 nH)
 STEP = "10p"
-TMAX = "100p"           # the solver takes 10-30 ps steps by itself around each edge (docs/bounce.md)
+# largest solver step: at 100 ps the peaks came out low by up to a third and moved from run to
+# run; 20 ps repeats to the digit (docs/bounce.md section 3)
+TMAX = "20p"
 CORNERS = "ff_3.6V_-40C,ff_3.6V_125C"
 DATASHEET_CORNERS = "tt_3.3V_27C,ss_2.0V_125C"
 FAULTS = ("stagger-removed",)
@@ -193,18 +195,20 @@ def fit(xs: list[float], ys: list[float]) -> tuple[float, float]:
 
 
 def summarize(bank: Bank, corner, view: str, cyc: list[dict], bad: list[str],
-              fault: str | None, skew_ns: float | None = None, tmax: str = TMAX) -> list[Figure]:
+              fault: str | None, skew_ns: float | None = None, tmax: str = TMAX,
+              pattern: str = "main") -> list[Figure]:
     known = [c for c in cyc if c["op"] == "W" or c["known"]]
     writes = [c for c in known if c["op"] == "W"]
     reads = [c for c in known if c["op"] == "R"]
     detail = dict(size=f"{bank.words}x{bank.bits}", stagger=bank.stagger,
                   groups=bank.periphery.write_groups, pin_l_nh=PIN_L_NH, fault=fault,
-                  data_errors=len(bad), step=STEP, tmax=tmax,
+                  data_errors=len(bad), step=STEP, tmax=tmax, pattern=pattern,
                   period_ns=B.clock_for(corner).period_ns, stagger_ns=skew_ns, cycles=cyc)
     figs = []
     # the rows are stated with stagger on: a bank without it counts only as the planted fault;
-    # an exploratory run with --no-stagger files its figures under rows the table does not hold
-    suffix = ("" if bank.stagger or fault else "_nostagger") + ("" if tmax == TMAX else "_stepcheck")
+    # an exploratory run with --no-stagger files its figures under rows the table does not hold.
+    # A run with a finer solver step is a measurement of the same rows (the table takes the worst)
+    suffix = "" if bank.stagger or fault else "_nostagger"
     for row, key in (("ground_bounce", "ground_pct"), ("vdd_droop", "droop_pct")):
         w = max(c[key] for c in writes)
         r = max(c[key] for c in reads)
@@ -263,7 +267,7 @@ def run(bank: Bank, corners: list, view: str, build: Path, sweep: bool = False,
                                         seconds=res.seconds)
         if pattern != "sweep":
             skew = max((res.values.get(k) or 0.0) for k in ("skew", "skewf")) * 1e9
-            figs += summarize(bank, c, view, cyc, bad, fault, skew, tmax)
+            figs += summarize(bank, c, view, cyc, bad, fault, skew, tmax, pattern)
         else:
             table = sweep_table(cyc, bank.bits)
             xs = [r["bits"] for r in table if "ground_pct" in r]
@@ -307,7 +311,8 @@ def add_arguments(ap: argparse.ArgumentParser) -> None:
                     help="five cycles (two writes, three reads: every DOUT rises then falls) in "
                          "place of the full pattern")
     ap.add_argument("--tmax", default=TMAX,
-                    help=f"largest solver step (default {TMAX}); the step check runs 20p")
+                    help=f"largest solver step (default {TMAX}; 100p runs three times faster and "
+                         f"reads the peaks low; every run's figures count in the rows)")
     ap.add_argument("--fault", choices=FAULTS, default=None,
                     help="stagger-removed: the bank generated without stagger (write groups and "
                          "the DOUT halves in phase) "
@@ -455,10 +460,11 @@ def report(build: Path, out: Path) -> Path:
              "next input change, the inputs' window (bench sources, 0.2 ns edges) is shown apart. "
              "A `_nostagger` run is the bank generated without stagger: write groups and both "
              "DOUT halves in phase.",
-             "", "| run | corner | writes ground / VDD (%) | reads ground / VDD (%) | "
+             "", "| run | corner | solver step | writes ground / VDD (%) | reads ground / VDD (%) | "
              "inputs ground / VDD (%) | peak I(VSS pin) write / read (mA) | data |",
-             "|---|---|---|---|---|---|---|"]
+             "|---|---|---|---|---|---|---|---|"]
     for name, run in runs.items():
+        step = {f.corner: f.detail.get("tmax", "?") for f in results.load(build, name)}
         for key, e in run.items():
             pattern, corner = key.split("/")
             if pattern == "sweep":
@@ -468,7 +474,8 @@ def report(build: Path, out: Path) -> Path:
             r = [c for c in cyc if c["op"] == "R"]
             mx = lambda cs, k: max(c[k] for c in cs)
             lines.append(
-                f"| {name} | {corner} | {mx(w, 'ground_pct'):.2f} / {mx(w, 'droop_pct'):.2f} | "
+                f"| {name} | {corner} | {step.get(corner, '?')} | "
+                f"{mx(w, 'ground_pct'):.2f} / {mx(w, 'droop_pct'):.2f} | "
                 f"{mx(r, 'ground_pct'):.2f} / {mx(r, 'droop_pct'):.2f} | "
                 f"{max(c['in_ground_pct'] for c in e['cycles']):.2f} / "
                 f"{max(c['in_droop_pct'] for c in e['cycles']):.2f} | "
@@ -477,7 +484,7 @@ def report(build: Path, out: Path) -> Path:
     # waveforms of the first full-word write, stagger on and off, where both were run
     pairs = {}
     for name, run in runs.items():
-        size = name.split("_bounce")[0]
+        size = name.split("_bounce")[0].replace("_nostagger", "")
         for key, e in run.items():
             if not key.startswith("sweep/") and Path(e["waves"]).exists():
                 pairs.setdefault((size, key), {})["off" if "nostagger" in name else "on"] = e

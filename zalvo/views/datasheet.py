@@ -27,18 +27,24 @@ def _bounce(bank: Bank, build: Path | None) -> list[str]:
              "VDD and VSS each through 1 nH to the board, no added decoupling, full-word writes "
              "and reads with every DOUT toggling (50 fF each), data checked "
              "(zalvo/benches/bounce.py, docs/bounce.md). % of VDD, worst cycle; the stagger cost "
-             "is the first to last write-group enable, which the minimum period includes.", "",
-             "| corner | ground bounce writes / reads (%) | VDD droop writes / reads (%) | "
-             "stagger cost (ns) | netlist |", "|---|---|---|---|---|"]
+             "is the first to last write-group enable, which the minimum period includes. One "
+             "line per run: the full pattern or the short one (two writes, three reads), and the "
+             "solver's largest step (a finer step is the check of a coarser one; the rows take "
+             "the worst).", "",
+             "| corner | pattern, step | ground bounce writes / reads (%) | "
+             "VDD droop writes / reads (%) | stagger cost (ns) | netlist |",
+             "|---|---|---|---|---|---|"]
     by = {}
     for f in figs:
-        by.setdefault((f.corner, f.view), {})[f.row] = f
-    for (corner, view), r in sorted(by.items()):
+        run = (f.detail.get("pattern", "main"), f.detail.get("tmax", ""))
+        by.setdefault((f.corner, run, f.view), {})[f.row] = f
+    for (corner, (pattern, tmax), view), r in sorted(by.items()):
         g, d = r.get("ground_bounce"), r.get("vdd_droop")
         if not (g and d):
             continue
         sk = g.detail.get("stagger_ns")
-        lines.append(f"| {corner} | {g.detail['write_pct']:.2f} / {g.detail['read_pct']:.2f} | "
+        lines.append(f"| {corner} | {'full' if pattern == 'main' else pattern}, {tmax} | "
+                     f"{g.detail['write_pct']:.2f} / {g.detail['read_pct']:.2f} | "
                      f"{d.detail['write_pct']:.2f} / {d.detail['read_pct']:.2f} | "
                      f"{'-' if sk is None else f'{sk:.2f}'} | {view} |")
     return lines

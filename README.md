@@ -115,9 +115,9 @@ The views a place-and-route flow takes as they are (`macros/zalvo_sram_16x16/`, 
   deck per corner: each DOUT bit carries its own load, each pair of reads its own CLK edge);
   `voltage_map`, `pg_pin`, `related_power_pin` / `related_ground_pin` on every pin; read and write
   energy per access as internal power on CLK; `max_capacitance` on DOUT = the load at which the
-  slowest corner still meets the 20 ns access limit. Setup and hold are still single values at the
-  benches' 0.2 ns edges (0.12 ns slew): see the note in `zalvo/benches/timing.py` on what a
-  measured slew grid costs.
+  slowest corner still meets the 20 ns access limit; setup and hold of every input class as
+  NLDM tables against data slew x CLK slew (3 x 3, the same edges; bisection on the schematic
+  periphery at each grid point).
 
 `make orfs-example` runs `examples/orfs/` through OpenROAD-flow-scripts (synth, floorplan, place,
 CTS, route, finish) on ihp-sg13g2: a small top that registers every macro input and output, the

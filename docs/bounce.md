@@ -160,15 +160,81 @@ cannot see this; the access time can.
   peak pin currents. The rows take the worst bank window of the pattern; a wrong DOUT at the end of
   any cycle after the first read makes the figure infinite (row fails). The inputs' window is
   reported apart: it is the bench's ideal 0.2 ns sources switching 20-40 input gates at once.
-- Step: the solver's own step control with TMAX = 100 ps; around every edge it takes 10-55 ps by
-  itself (the LC ringing period is 0.65 ns). The check against TMAX = 20 ps (`--tmax 20p`) is not
-  done (section 6).
+- Step: the solver's largest step TMAX = 20 ps (`--tmax`), 30 points per period of the pins' LC
+  ringing (0.65 ns). The bench first ran at 100 ps, trusting the solver to shorten its steps at
+  the edges by itself; the check against 20 ps (16x16, FF 3.6 V -40 C, short pattern, 2026-12-16)
+  showed it does not do enough: reads 1.50 % ground / 2.34 and 2.55 % VDD in two runs of the same
+  100 ps deck against 2.29 / 2.63 % at 20 ps (two 20 ps runs gave the same figures to the digit)
+  and 2.15 / 2.40 % at 10 ps. At 100 ps the peaks fall between the solver's points and the step
+  sequence (two OpenMP threads in the models) varies from run to run; 20 ps reads 6-10 % above
+  10 ps, on the safe side, at a third of its cost. 8x32 at FF 3.6 V -40 C: 2.85 / 3.99 % (full
+  pattern, 100 ps) against 4.03 / 4.85 % (short pattern, 20 ps). A 20 ps deck costs three times
+  the 100 ps one (16x16 short pattern: 1105 s against 346-429 s of one core pair). The planted
+  fault keeps 100 ps (CI time; the coarse step reads low, so what it catches is caught at 20 ps).
 
 ## 4. Results (extracted, trimmed bank; FF 3.6 V; % of VDD; worst cycle)
 
 Bank window = from 1 ns before CLK to the next input change; the inputs' own window is listed
 apart (section 3). Data correct in every run listed (DOUT checked at the end of every cycle after
 the first read, the neighbour word read back).
+
+### The design as generated (break-before-make DOUT step, word-tracking SAE delay of issue 11)
+
+`zalvo bounce --words W --bits B` on the trimmed extracted bank, full pattern; every figure from a
+run of 2026-12-16 (reports/bounce.md has the table with the peak pin currents, the waveforms and
+the bits sweep). Rows: `ground_bounce` / `vdd_droop`, limit 5 % at FF 3.6 V. **This table ran at
+TMAX = 100 ps, which reads the peaks low (section 3); the 20 ps figures follow it.**
+
+| size | corner | writes ground / VDD | reads ground / VDD | stagger cost (ns) | margin of the worse row |
+|---|---|---|---|---|---|
+| 16x16 | FF -40 C | 0.60 / 0.60 | 1.52-1.59 / 2.65-2.66 | 4.52 | 47 % |
+| 16x16 | FF 125 C | 0.34 / 0.35 | 1.14 / 1.35 | 7.73 | 73 % |
+| 16x16 | TT 3.3 V 27 C | 0.35 / 0.35 | 1.09 / 1.42 | 6.66 | (datasheet) |
+| 16x16 | SS 2.0 V 125 C | 0.13 / 0.11 | 0.23 / 0.16 | 17.92 | (datasheet) |
+| 8x32 | FF -40 C | 0.80 / 0.65 | 2.85 / 3.99 | 4.75 | 20 % |
+| 8x32 | FF 125 C | 0.33 / 0.30 | 1.86 / 2.22 | 8.15 | 56 % |
+| 16x32 | FF -40 C | 0.76 / 0.75 | 2.99 / **4.03** | 4.51 | 19 % |
+| 16x32 | FF 125 C | 0.35 / 0.33 | 1.55 / 2.31 | 7.72 | 54 % |
+| 32x32 | FF -40 C | 1.03 / 0.94 | 2.35 / 3.22 | 4.65 | 36 % |
+| 32x32 | FF 125 C | 0.37 / 0.39 | 1.90 / 2.15 | 8.00 | 57 % |
+| 64x32 | FF -40 C | 0.77 / 0.81 | 2.94 / **4.15** | 5.23 | **17 %** |
+| 64x32 | FF 125 C | 0.37 / 0.39 | 1.62 / 2.44 | 8.98 | 51 % |
+| 16x16, stagger off | FF -40 C | 2.64 / 2.29 | 2.86 / 3.04 | 0 | 39 % |
+| 64x32, stagger off | FF -40 C | 2.97 / 3.01 | 4.35 / **5.34** | 0 | **fails** |
+
+At 20 ps (the bench's step now), writes / reads:
+
+| size | corner, pattern | ground (%) | VDD (%) | margin of the worse row |
+|---|---|---|---|---|
+| 16x16 | FF -40 C, full (and short: the same to the digit) | 0.60 / 2.29 | 0.63 / 2.63 | 47 % |
+| 16x16 | FF 125 C, full | 0.35 / 1.06 | 0.35 / 1.05 | 79 % |
+| 16x16, stagger off | FF -40 C, full | 2.60 / 2.80 | 2.37 / 2.79 | 44 % |
+| 8x32 | FF -40 C, short | 0.75 / 4.03 | 0.68 / **4.85** | **3 %** |
+
+The 16x16 meets both rows with margin; the x32 read passes by 3 %, which is no margin, and
+64x32, 16x32, 32x32 at 20 ps are not measured (a 64x32 short deck at 20 ps, started and stopped,
+covered 9 of 240 ns in its first quarter hour on a loaded machine: hours). At 100 ps every x32
+variant and 16x16 passed both rows at both FF temperatures with the data correct, the worst
+being the VDD droop of the 64x32 full-word read at FF 3.6 V -40 C, 4.15 %, set by all 32 DOUT
+first halves rising together; scaled by the 8x32's 20 ps / 100 ps ratio (4.85 / 3.99) it would
+be about 5.0 %. The x32 full-word read therefore needs a gentler first DOUT step before the rows
+can be called met (section 6). At 100 ps the x32 reads spread from 3.2 to 4.2 % with no order in the word count: the read current is the DOUT drivers' and the step logic's,
+the same at every height, and where its peak falls on the pin's ringing decides the rest. The
+writes grow a little with the height (0.65 % at 8x32 to 0.94 % at 32x32, VDD) and stay under
+a quarter of the limit. The 16x16 FF -40 C deck ran twice (the four-corner run and again beside
+the bits sweep) and gave 1.52 / 2.65 % and 1.59 / 2.66 %: the solver's step sequence is not the
+same from run to run with two OpenMP threads in the models; the spread (0.07 % of VDD) is small
+against the margins.
+
+Bounce against the number of DOUT bits switching (16x16, FF 3.6 V -40 C, `--sweep`: reads on
+which 1, 2, 4, 8 and 16 bits toggle): ground 0.23, 0.23, 0.36, 0.78, 1.39 %; VDD 0.21, 0.32,
+0.64, 1.28, 2.37 %; least-squares slopes 0.081 % (2.9 mV) and 0.146 % (5.3 mV) per bit. The
+offset at one bit is the read machinery; the law is linear in the number of switching outputs,
+as the reference's tables are. The slope on VDD times 32 bits is 4.7 %: above what the x32 banks
+measure (3.2-4.2 %), so the straight line drawn through the 16x16 points is a safe bound for the
+x32 reads, not a prediction of them (their pins ring with another on-chip capacitance).
+
+### Earlier designs of this issue (history: why the DOUT stage is stepped)
 
 | size | design | corner | writes ground / VDD | reads ground / VDD | inputs ground / VDD | peak I(VSS pin) write / read (mA) | stagger cost (ns) |
 |---|---|---|---|---|---|---|---|
@@ -245,30 +311,38 @@ that bound: measured, 8x32 and 16x16 write within 10 % of each other.
 |---|---|---|---|
 | one full driver (committed macro, before this issue) | 18.62 / 19.73 | 0.51 | pass, 1.3 % margin |
 | first stepped version (halves fighting) | 22.53 / 22.45 | 3.57 | fail |
-| break-before-make step (as generated) | 20.32 / 21.37 | 0.93 | **fail by 1.37 ns** |
+| break-before-make step, SAE delay of 7 stages (issue 9's branch alone) | 20.32 / 21.37 | 0.93 | fail by 1.37 ns |
+| **break-before-make step with issue 11's word-tracking SAE delay (4 stages at 16 words), as generated** | **18.11 / 19.16** | 0.93 | **pass, 4.2 % margin** |
 
 The half driver moves DOUT through VDD/2 more slowly at SS, and SQ now also drives the step
 logic (the first delay inverter's long gate, a NAND): +1.6-1.7 ns. The two rows pull against each
 other: the FF bounce wants a weak first step, the SS access a strong one (the devices carry 5.7
-times more current at FF 3.6 V -40 C than at SS 2.0 V 125 C). Ways out, none done for lack of
-time: take the step logic off SQ (one unit inverter from SQ feeding the delay line and the NANDs
-keeps SQ's load below the old full driver's gate); pay the access time from the sense slack
-issue 11 is working on (SAE fires about 7 ns after RBL crosses at SS); or a first half sized
-between the two limits. As it stands this branch meets the bounce rows and fails the access row.
+times more current at FF 3.6 V -40 C than at SS 2.0 V 125 C). The sense-timing change of issue 11
+paid it back: the generated bank meets the access row at 19.16 ns (macros/zalvo_sram_16x16,
+characterization of 2026-12-16, C-only extraction). 4.2 % is a thin margin; issue 11 owns the
+access target (18 ns on the RC extraction) and the ways left to reach it: take the step logic off
+SQ (one unit inverter from SQ feeding the delay line and the NANDs), a first half sized between
+the two limits, or the SAE slack, which the extracted bank shows larger than the schematic sense
+bench does (a probe of the extracted 16x16 at SS 2.0 V 125 C: RBL through VDD/2 2.9 ns after RWL,
+SAE 5.0 ns after that, DOUT 3.9 ns after SAE).
 
 ## 5. Planted fault and CI
 
 `--fault stagger-removed` generates, lays out and extracts the bank without stagger (write groups
 enabled together, both DOUT halves driven together) and runs the short pattern.
 `tests/test_bounce_bench.py::test_stagger_removed_fails_the_bounce_row` plants it on the 8x32 bank
-at FF 3.6 V -40 C and requires the `ground_bounce` row to fail. Measured: ground bounce 5.45 %,
-VDD droop 5.01 % (reads; writes 2.58 / 2.59 %), data correct: the row fails by 9 % of its limit.
-That is a thin margin for a detector: a change that calms the read machinery by 0.5 % of VDD
-would let the fault pass, and the test would say so.
+at FF 3.6 V -40 C and requires the `ground_bounce` row to fail. Measured on the design as
+generated (CI run of 2026-12-16, TMAX 100 ps): ground bounce 5.58 %, VDD droop 5.41 % (reads;
+writes 2.45 / 2.61 %), data correct: the row fails by 12 % of its limit (issue 9's branch alone:
+5.45 %). The 100 ps step reads low (section 3), so at the bench's 20 ps the fault stands further
+out; at 100 ps the margin is thin for a detector: a change that calms the read machinery by
+0.6 % of VDD would let the fault pass, and the test would say so.
 
 Where the fault matters: only at 32 bits. At 16 bits the unstaggered bank stays under 5 %
-(writes 2.61 %, reads 2.75 %, 16x16 FF -40 C), so a fault planted there could not be caught; and
-at no size measured does the unstaggered *write* alone exceed 5 % (2.86 % at 8x32).
+(writes 2.64 %, reads 2.86 / 3.04 %, 16x16 FF -40 C, as generated), so a fault planted there
+could not be caught; the unstaggered 64x32 fails on its read (VDD 5.34 %) and, like every size
+measured, not on its write (3.01 %, the tallest bitlines: the write drivers, sized for their
+write time, need the stagger for margin, not to meet 5 %).
 
 Cost: the deck simulates 240 ns of the 8x32 trimmed extracted bank; 549 s of CPU (two solver
 threads, user time) and 1218 s wall on this machine while it carried a load of about 25; on two
@@ -276,25 +350,11 @@ free cores it needs about 5 minutes.
 
 ## 6. Not done
 
-- **64x32** (the tallest bitlines): laid out, DRC and LVS clean with the break-before-make DOUT step
-  (`make bank-drc bank-lvs BANK_ARGS="--words 64 --bits 32"`, with and without stagger), extracted,
-  but not simulated to the end: the trimmed extracted 64x32 is about 10 700 devices (1 920 load cells
-  of four devices each), 7-8 s per time step on the loaded machine, several hours for the pattern.
-  By the analysis its read is the 8x32 read (same DOUT load, same 32 bits; the row figures above)
-  and its write is gentler than 8x32's (bitlines five times heavier, slower edges: hand 3.0 % in
-  phase against 14.5 %). The figure stays to be measured:
-  `zalvo bounce --words 64 --bits 32`.
-- **The access time with the stepped DOUT** fails its row at SS 2.0 V 125 C (21.37 ns, section 4);
-  the fix is sketched there.
-- **Bounce against the number of bits switching** (`--sweep`, the reference's kind of table):
-  the deck is written and tested, but both runs were stopped for CPU (about 45 minutes each on the
-  loaded machine). From the in-phase runs with the full driver, VSS at 16 bits 2.75 %, at 32 bits
-  5.55 %: a slope of 0.175 % of VDD (6.3 mV) per bit; the read machinery alone (a read with no
-  DOUT toggling, 1.4-1.7 %) is the offset: the same linear law as the reference's tables.
-- **Datasheet corners TT 3.3 V 27 C and SS 2.0 V 125 C**, the 16x16 bounce at FF 125 C with the
-  break-before-make step, and the 16x16 macro views (their characterization must be re-run for the
-  new DOUT stage, about two hours here): not run. `zalvo generate` picks the bounce figures and the
-  stagger cost up from the build folder where `zalvo bounce` ran at those corners.
-- Step size: a check with TMAX = 20 ps (`--tmax 20p`) was started twice and stopped for CPU; the
-  100 ps runs take 10-55 ps steps at the bounce peaks (12 or more points per ringing period, peak
-  error under about 3 %), which is the claim to verify.
+- **The x32 read at the 20 ps step.** 8x32 measures 4.85 % VDD droop (3 % margin); 64x32 by scale
+  about 5.0 %. The fix is in the DOUT stage: a first half smaller than the second (the first pulse
+  falls with the square of its drive), or a slew-limited gate drive of the first half (a slower
+  gate edge lowers dI/dt and costs less delay than a weaker device); both cost access time at
+  SS 2.0 V 125 C, where the 16x16 has 4.2 % margin left, so the SAE slack (section 4, last table)
+  has to pay for it. Then 64x32 at 20 ps (about six hours per deck here) and the other x32 sizes.
+- **16x16 at TT 3.3 V 27 C and SS 2.0 V 125 C, the bits sweep and 8x32 at FF 125 C** ran at
+  100 ps only (datasheet lines say so); 16x32 and 32x32 without stagger not run.

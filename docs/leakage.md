@@ -20,6 +20,13 @@ VDD, grouped by gate), all schematic, FF 3.6 V 125 C.
 | 8x8 | 428.4 | 469.4 | 469.4 | -839 % (fails) |
 | 16x16 | 201.5 | 222.0 | 222.0 | -344 % (fails) |
 | 16x16, planted fault `periphery-short` | - | - | 227.1 | fails |
+| 16x16 with issue 9's stepped DOUT driver (as generated, `zalvo generate` characterization of 2026-12-16) | 234.7 | 257.4 | 257.4 | -415 % (fails) |
+
+The stepped DOUT driver (docs/bounce.md section 2) adds per bit two delay inverters, two NAND2,
+two inverters and the tristate half, each leaking through its off network: +35 pA per bit at
+DOUT = 0, +33 at DOUT = 1 against the single driver measured above (not broken down by gate yet:
+`zalvo bank leakage --by-gate reports` does it). The gated periphery of section 4 would remove it
+with the rest.
 
 ## 1. The budget
 

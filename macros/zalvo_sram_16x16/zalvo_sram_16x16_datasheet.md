@@ -20,10 +20,10 @@ Setup/hold and pin capacitance on the schematic periphery; clock-to-DOUT from th
 
 | corner | CLK->DOUT rise / fall (ns) | setup ADDR / DIN / WE / CE (ns) | hold ADDR / DIN / WE / CE (ns) | min CLK high / low (ns) | min period (ns) | leakage (uW, pA/bit) | netlist |
 |---|---|---|---|---|---|---|---|
-| tt_3.3V_27C | 7.00 / 7.35 | -0.28 / -0.23 / -0.28 / -0.30 | 0.41 / 0.38 / 0.41 / 0.42 | 12.18 / 12.47 | 24.65 | 0.0004, 0.5 | extracted |
+| tt_3.3V_27C | 7.00 / 7.35 | -0.28 / -0.25 / -0.28 / -0.30 | 0.41 / 0.38 / 0.41 / 0.42 | 12.18 / 12.47 | 24.65 | 0.0004, 0.5 | extracted |
 | ss_2.0V_125C | 18.11 / 19.16 | -0.62 / -0.59 / -0.64 / -0.67 | 0.89 / 0.86 / 0.92 / 0.94 | 31.66 / 32.33 | 63.99 | 0.0173, 33.8 | extracted |
 | ff_3.6V_-40C | 4.82 / 5.06 | -0.19 / -0.17 / -0.20 / -0.22 | 0.30 / 0.28 / 0.30 / 0.31 | 8.34 / 8.58 | 16.91 | 0.0034, 3.7 | extracted |
-| ff_3.6V_125C | 7.65 / 8.01 | -0.31 / -0.28 / -0.31 / -0.33 | 0.44 / 0.41 / 0.45 / 0.45 | 14.33 / 14.59 | 28.92 | 0.2372, 257.4 | extracted |
+| ff_3.6V_125C | 7.65 / 8.01 | -0.31 / -0.28 / -0.31 / -0.33 | 0.44 / 0.42 / 0.45 / 0.45 | 14.33 / 14.59 | 28.92 | 0.2372, 257.4 | extracted |
 
 Input capacitance at tt_3.3V_27C: CE 10.6 fF, WE 10.6 fF, ADDR 10.6 fF, DIN 10.6 fF, CLK 4.7 fF
 
@@ -53,14 +53,17 @@ Idle leakage per DOUT state (uW): tt_3.3V_27C: DOUT=1 0.0004, DOUT=0 0.0004; ss_
 
 ## Supply bounce
 
-VDD and VSS each through 1 nH to the board, no added decoupling, full-word writes and reads with every DOUT toggling (50 fF each), data checked (zalvo/benches/bounce.py, docs/bounce.md). % of VDD, worst cycle; the stagger cost is the first to last write-group enable, which the minimum period includes.
+VDD and VSS each through 1 nH to the board, no added decoupling, full-word writes and reads with every DOUT toggling (50 fF each), data checked (zalvo/benches/bounce.py, docs/bounce.md). % of VDD, worst cycle; the stagger cost is the first to last write-group enable, which the minimum period includes. One line per run: the full pattern or the short one (two writes, three reads), and the solver's largest step (a finer step is the check of a coarser one; the rows take the worst).
 
-| corner | ground bounce writes / reads (%) | VDD droop writes / reads (%) | stagger cost (ns) | netlist |
-|---|---|---|---|---|
-| ff_3.6V_-40C | 0.60 / 1.59 | 0.60 / 2.66 | 4.52 | extracted |
-| ff_3.6V_125C | 0.34 / 1.14 | 0.35 / 1.35 | 7.73 | extracted |
-| ss_2.0V_125C | 0.13 / 0.23 | 0.11 / 0.16 | 17.92 | extracted |
-| tt_3.3V_27C | 0.35 / 1.09 | 0.35 / 1.42 | 6.66 | extracted |
+| corner | pattern, step | ground bounce writes / reads (%) | VDD droop writes / reads (%) | stagger cost (ns) | netlist |
+|---|---|---|---|---|---|
+| ff_3.6V_-40C | full, 20p | 0.60 / 2.29 | 0.63 / 2.63 | 4.52 | extracted |
+| ff_3.6V_-40C | short, 100p | 0.60 / 1.50 | 0.60 / 2.55 | 4.52 | extracted |
+| ff_3.6V_-40C | short, 10p | 0.60 / 2.15 | 0.63 / 2.40 | 4.52 | extracted |
+| ff_3.6V_-40C | short, 20p | 0.60 / 2.29 | 0.63 / 2.63 | 4.52 | extracted |
+| ff_3.6V_125C | full, 20p | 0.35 / 1.06 | 0.35 / 1.05 | 7.73 | extracted |
+| ss_2.0V_125C | full, 100p | 0.13 / 0.23 | 0.11 / 0.16 | 17.92 | extracted |
+| tt_3.3V_27C | full, 100p | 0.35 / 1.09 | 0.35 / 1.42 | 6.66 | extracted |
 
 ## Specification margins
 
@@ -76,11 +79,11 @@ Each row of `zalvo spec` (zalvo/spec.toml): the worst measured figure over the r
 | leakage | 43.36 pA | <= 50 pA | 13.3 % | ff_3.6V_125C (extracted) | pass |
 | bank_leakage | 257.4 pA | <= 50 pA | -414.8 % | ff_3.6V_125C 16x16 (schematic) | fail |
 | cell_area | 29.34 um^2 | <= 30 um^2 | 2.2 % | layout (layout) | pass |
-| ground_bounce | 1.591 %VDD | <= 5 %VDD | 68.2 % | ff_3.6V_-40C 16x16 (extracted) | pass |
-| vdd_droop | 2.661 %VDD | <= 5 %VDD | 46.8 % | ff_3.6V_-40C 16x16 (extracted) | pass |
+| ground_bounce | 2.291 %VDD | <= 5 %VDD | 54.2 % | ff_3.6V_-40C 16x16 (extracted) | pass |
+| vdd_droop | 2.634 %VDD | <= 5 %VDD | 47.3 % | ff_3.6V_-40C 16x16 (extracted) | pass |
 | wwl_glitch | none flips | > 2 ns | - | all 4 corners alike (schematic) | pass |
 | rwl_disturb | 99.3 %VDD | > 0 %VDD | - | ss_2.0V_125C (schematic) | pass |
-| file_size | not measured | < 50 KB | - | - | not measured |
+| file_size | 31.65 KB | < 50 KB | 36.7 % | variants 16x16 (generated) | pass |
 
 ## Access time over corners
 
