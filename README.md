@@ -25,15 +25,20 @@ at the four Liberty corners and generates its views into `macros/zalvo_sram_16x1
 and datasheet figures come from a characterization whose clock-to-DOUT march runs on the extracted
 bank at the four Liberty corners (the march corners SS 2.0 V 125 C and FF 3.6 V -40 C among them)
 and whose setup/hold tables come from 3 x 3 slew grids on the periphery. It ends with `zalvo spec`.
-Everything it builds goes to `build/` (ignored by git). It takes about two hours on 8 cores (the
-sum of its stages as timed here: setup/hold grid about 45 minutes, the four extracted marches and
-the four clock-to-DOUT table decks about 15 minutes each, the bounce decks 20 minutes).
+Everything it builds goes to `build/` (ignored by git). It takes one and a half to two hours on
+8 cores (its longest stages as timed here on a shared machine: the setup/hold grid 45-80 minutes,
+the bounce decks at 20 ps 15-16 minutes each and the four side by side, the four extracted
+marches 5-7 minutes and the four clock-to-DOUT table decks 3-5 minutes, each four in parallel).
 
 `make test` runs pytest; CI (`.ci/run`) calls it, then prints `zalvo spec --variant 16x16` and
 `--variant 64x32` from the figures the tests measured (their failing rows are the figures not yet
-met) and a table of time per stage and per test module; it exits with the tests' verdict. It includes the cell benches at the CI corners, the
-planted faults, the bank's DRC and LVS, and the march on the extracted 16x16 bank at both corners
-with the planted weak read buffer (24 minutes on two cores, measured with `taskset -c 0,1`).
+met, and rows CI does not measure show as not measured) and a table of time per stage and per
+test module; it exits with the tests' verdict. It includes the cell benches at the CI corners,
+the planted faults (layout, weak read buffer, stagger removed, short periphery devices), the
+bank's DRC and LVS, the march on the extracted 16x16 bank at both march corners, the sense
+Monte Carlo, and the family's sign-off at 8x8 and 64x32 with and without stagger: 176 tests,
+24 minutes on two cores (a clean clone run with `taskset -c 0,1 bash .ci/run` on 2026-12-16,
+other cores busy with simulations).
 
 ### The trimmed array
 Transistor-level runs on the extracted bank keep the accessed words complete (0, 1, 14, 15 for the

@@ -210,29 +210,31 @@ At 20 ps (the bench's step now), writes / reads:
 | 16x16 | FF 125 C, full | 0.35 / 1.06 | 0.35 / 1.05 | 79 % |
 | 16x16, stagger off | FF -40 C, full | 2.60 / 2.80 | 2.37 / 2.79 | 44 % |
 | 8x32 | FF -40 C, short | 0.75 / 4.03 | 0.68 / **4.85** | **3 %** |
+| 16x32 | FF -40 C, short | 0.74 / 3.74 | 0.77 / 4.51 | 10 % |
+| 32x32 | FF -40 C, short | 0.99 / 2.81 | 0.92 / **4.83** | **3 %** |
 
-The 16x16 meets both rows with margin; the x32 read passes by 3 %, which is no margin, and
-64x32, 16x32, 32x32 at 20 ps are not measured (a 64x32 short deck at 20 ps, started and stopped,
-covered 9 of 240 ns in its first quarter hour on a loaded machine: hours). At 100 ps every x32
+The 16x16 meets both rows with margin; the x32 reads pass by 3-10 %, which is no margin, and
+64x32 at 20 ps is not measured (a 64x32 short deck at 20 ps, started and stopped, covered 9 of
+240 ns in its first quarter hour on a loaded machine: hours), nor the x32 at FF 125 C. At 100 ps every x32
 variant and 16x16 passed both rows at both FF temperatures with the data correct, the worst
 being the VDD droop of the 64x32 full-word read at FF 3.6 V -40 C, 4.15 %, set by all 32 DOUT
 first halves rising together; scaled by the 8x32's 20 ps / 100 ps ratio (4.85 / 3.99) it would
 be about 5.0 %. The x32 full-word read therefore needs a gentler first DOUT step before the rows
-can be called met (section 6). At 100 ps the x32 reads spread from 3.2 to 4.2 % with no order in the word count: the read current is the DOUT drivers' and the step logic's,
-the same at every height, and where its peak falls on the pin's ringing decides the rest. The
-writes grow a little with the height (0.65 % at 8x32 to 0.94 % at 32x32, VDD) and stay under
-a quarter of the limit. The 16x16 FF -40 C deck ran twice (the four-corner run and again beside
-the bits sweep) and gave 1.52 / 2.65 % and 1.59 / 2.66 %: the solver's step sequence is not the
-same from run to run with two OpenMP threads in the models; the spread (0.07 % of VDD) is small
-against the margins.
+can be called met (section 6). At 100 ps the x32 reads spread from 3.2 to 4.2 % with no order
+in the word count: the read current is the DOUT drivers' and the step logic's, the same at every
+height, and where its peak falls on the pin's ringing decides the rest. The writes grow a little
+with the height (0.65 % at 8x32 to 0.94 % at 32x32, VDD) and stay under a quarter of the limit.
+The 16x16 FF -40 C 100 ps deck ran twice and gave 1.52 / 2.65 % and 1.59 / 2.66 %, its short
+pattern twice 2.34 and 2.55 % VDD: at 100 ps the step sequence (two OpenMP threads in the models)
+changes from run to run, one more reason for the 20 ps step.
 
-Bounce against the number of DOUT bits switching (16x16, FF 3.6 V -40 C, `--sweep`: reads on
+Bounce against the number of DOUT bits switching (16x16, FF 3.6 V -40 C, 100 ps, `--sweep`: reads on
 which 1, 2, 4, 8 and 16 bits toggle): ground 0.23, 0.23, 0.36, 0.78, 1.39 %; VDD 0.21, 0.32,
 0.64, 1.28, 2.37 %; least-squares slopes 0.081 % (2.9 mV) and 0.146 % (5.3 mV) per bit. The
 offset at one bit is the read machinery; the law is linear in the number of switching outputs,
-as the reference's tables are. The slope on VDD times 32 bits is 4.7 %: above what the x32 banks
-measure (3.2-4.2 %), so the straight line drawn through the 16x16 points is a safe bound for the
-x32 reads, not a prediction of them (their pins ring with another on-chip capacitance).
+as the reference's tables are. The slope on VDD times 32 bits is 4.7 %, close to what the 8x32
+measures at 20 ps (4.85 %): the sweep ran at 100 ps, which reads low, and is to be re-run at 20 ps
+before its line is used as a bound.
 
 ### Earlier designs of this issue (history: why the DOUT stage is stepped)
 
@@ -350,8 +352,8 @@ free cores it needs about 5 minutes.
 
 ## 6. Not done
 
-- **The x32 read at the 20 ps step.** 8x32 measures 4.85 % VDD droop (3 % margin); 64x32 by scale
-  about 5.0 %. The fix is in the DOUT stage: a first half smaller than the second (the first pulse
+- **The x32 read at the 20 ps step.** 8x32 and 32x32 measure 4.85 and 4.83 % VDD droop (3 %
+  margin), 16x32 4.51 %; 64x32 by scale about 5.0 %. The fix is in the DOUT stage: a first half smaller than the second (the first pulse
   falls with the square of its drive), or a slew-limited gate drive of the first half (a slower
   gate edge lowers dI/dt and costs less delay than a weaker device); both cost access time at
   SS 2.0 V 125 C, where the 16x16 has 4.2 % margin left, so the SAE slack (section 4, last table)
