@@ -38,13 +38,9 @@ def characterization(bank: Bank, build: Path, netlist: Path | None = None,
     """Characterization of `bank` at the Liberty corners. Each of its parts is cached under the
     key of its own inputs (timing._part): a part whose netlist, corners or bench grid changed is
     measured again, the others are read back."""
-    path = build / "char" / f"{variant.prefix(bank)}.json"
-    key = fingerprint(bank) + ("" if netlist is None else f":{view}")
     print(f"characterizing {bank.name} at {len(LIBERTY_CORNERS)} corners "
           f"({view}; this takes minutes)", file=sys.stderr, flush=True)
-    corners = timing.characterize(bank, list(LIBERTY_CORNERS), build, netlist, view)
-    path.write_text(json.dumps(dict(fingerprint=key, corners=corners), indent=1))
-    return corners
+    return timing.characterize(bank, list(LIBERTY_CORNERS), build, netlist, view)
 
 
 def save_bank_leakage(bank: Bank, char: dict, build: Path) -> None:

@@ -34,6 +34,14 @@ def save(bench: str, figures: list[Figure], build: Path | None = None) -> Path:
     return path
 
 
+def update(bench: str, figures: list[Figure], build: Path | None = None) -> Path:
+    """Save a run at some corners: its figures replace those corners' and keep the others
+    measured before under the same bench name."""
+    done = {f.corner for f in figures}
+    kept = [f for f in load(build, bench) if f.corner not in done]
+    return save(bench, kept + figures, build)
+
+
 def load(build: Path | None = None, benches: str = "*") -> list[Figure]:
     """Every saved figure, or those of the benches whose names match the glob `benches`."""
     d = results_dir(build)

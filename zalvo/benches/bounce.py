@@ -347,10 +347,7 @@ def run_cli(a) -> int:
     # the short pattern and another step are runs of their own: they do not replace the main one
     name = (result_name(bank, a.view, a.fault) + ("_short" if a.short else "")
             + ("" if a.tmax == TMAX else f"_tmax{a.tmax}"))
-    # a run at some corners updates those corners and keeps the others measured before
-    done = {c.name for c in corners}
-    kept = [f for f in results.load(build, name) if f.corner not in done]
-    results.save(name, kept + figs, build)
+    results.update(name, figs, build)    # other corners' figures stay
     _write_detail(build, name, extra)
     for f in figs:
         d = f.detail

@@ -104,8 +104,7 @@ def _sense(bank: Bank, corners, build: Path, samples: int, seed: int) -> int:
         print(f"{bank.name} {name} ({bank.sae_stages} SAE stages): {what} "
               f"{'PASS' if ok else 'FAIL'}")
     bench = f"{bank.name}_sense{'_mc' if samples else ''}"
-    kept = [f for f in results.load(build, bench) if f.corner not in res]
-    results.save(bench, kept + figs, build)
+    results.update(bench, figs, build)
     return 1 if bad else 0
 
 
@@ -198,9 +197,7 @@ def main(args) -> int:
     # a run at some corners updates those corners and keeps the others measured before
     bench = (f"{variant.prefix(bank)}_march_{view}{'_rc' if rc else ''}"
              f"{'_fault' if args.fault else ''}")
-    done = {c.name for c in corners}
-    kept = [f for f in results.load(build, bench) if f.corner not in done]
-    results.save(bench, kept + figs, build)
+    results.update(bench, figs, build)
     bad = 0
     for c, errs in fails:
         acc = next(f for f in figs if f.row == "access_time" and f.corner == c)

@@ -429,7 +429,7 @@ def _part(bank: Bank, build: Path, name: str, key: str, fn):
     """One part of the characterization, kept in build/char/ under a key of its inputs, so that
     a run stopped later (a failed deck, a killed job) resumes without redoing it."""
     import hashlib
-    path = build / "char" / f"{bank.name}_{name}.json"
+    path = build / "char" / f"{variant.prefix(bank)}_{name}.json"
     digest = hashlib.sha256(key.encode()).hexdigest()[:16]
     if path.exists():
         data = json.loads(path.read_text())
@@ -473,5 +473,5 @@ def characterize(bank: Bank, corners: list[Corner], build: Path | None = None,
         ch["max_load_ff"] = round(max_cap, 1)
     d = build / "char"
     d.mkdir(parents=True, exist_ok=True)
-    (d / f"{bank.name}.json").write_text(json.dumps(data, indent=1))
+    (d / f"{variant.prefix(bank)}.json").write_text(json.dumps(data, indent=1))
     return data
