@@ -53,7 +53,7 @@ def test_generates_small_hierarchical_files(written, size):
     assert bc is not None
     arrays = [i for c in ly.each_cell() for i in c.each_inst() if i.cell_index == bc.cell_index()]
     assert arrays and all(i.is_regular_array() for i in arrays)
-    assert sum(i.na * i.nb for i in arrays) == bank.words * bank.bits
+    assert sum(i.na * i.nb for i in arrays) == bank.words * (bank.bits + 1)   # and the replica
     bnd = db.Region(top.shapes(ly.layer(*load_technology().layer("prBoundary"))))
     assert bnd.bbox() == db.Box(0, 0, plan.width, plan.height) == top.bbox()
 
@@ -127,18 +127,21 @@ def test_pex_postprocess_names_cells_by_row_and_column():
     lines += [f"X{k} Q QB VSS VSS sg13_hv_nmos w=0.3u l=1u" for k in range(8)]
     lines += ["C0 Q QB 0.4f", ".ends", f".subckt {bank.name} {' '.join(bank_netlist.ports(bank))}"]
     for r in range(8):
-        for c in range(8):
+        for c in range(9):          # the eight bits and the replica column (write bitlines tied)
             nets = dict(WBL=f"WBL{c}", VSS="VSS", RBL=f"RBL{c}", WBLB=f"WBLB{c}", VDD="VDD",
                         WWL=wl[f"WWL{r}"], RWL=wl[f"RWL{r}"])
+            if c == 8:
+                nets.update(WBL="VSS", WBLB="VDD", RBL="RBLR")
             lines.append(f"Xzalvo_bitcell8t_0[{c}|{r}] {' '.join(nets[p] for p in mports)} zalvo_bitcell8t")
-    lines += ["C1 zalvo_bitcell8t_0[0|0]/QB VDD 6.4f", "C2 CLK VSS 1f", ".ends", ".end"]
+    lines += ["C1 zalvo_bitcell8t_0[0|0]/QB VDD 7.2f", "C2 CLK VSS 1f", ".ends", ".end"]
     text = pex_bank.postprocess("\n".join(lines), bank)
     assert ".subckt zalvo_bitcell8t WBL WBLB WWL RWL RBL VDD VSS" in text
     inst = [ln for ln in text.splitlines() if ln.startswith("XBIT_r")]
-    assert len(inst) == 64
+    assert len(inst) == 72
     assert f"XBIT_r3_c5 WBL5 WBLB5 {wl['WWL3']} {wl['RWL3']} RBL5 VDD VSS zalvo_bitcell8t" in inst
+    assert f"XBIT_r3_cR VSS VDD {wl['WWL3']} {wl['RWL3']} RBLR VDD VSS zalvo_bitcell8t" in inst
     assert "/" not in text                         # inner nodes of cells never reach the parent
-    assert re.search(r"^CNB\d+ QB VDD 0\.1000\d*f$", text, re.M)   # 6.4 fF over 64 cells
+    assert re.search(r"^CNB\d+ QB VDD 0\.1000\d*f$", text, re.M)   # 7.2 fF over 72 cells
 
 
 @pytest.mark.sim

@@ -1,30 +1,40 @@
 """Sense timing of the read path (issue 11): SAE must open the output latch after the sense
 inverter has resolved a read 0, at mean - 3 sigma of a fixed-seed 40-sample mismatch Monte Carlo
-at SS 2.0 V 125 C, and the SAE delay must track the word count."""
+at SS 2.0 V 125 C. SAE is timed by the replica column, which must follow the word count."""
 import json
 import subprocess
 
 import pytest
 
 from zalvo.benches import sense
+from zalvo.cells import bank as bank_netlist
+from zalvo.cells import column
 from zalvo.corners import parse
-from zalvo.description import Bank, DescriptionError, Periphery
+from zalvo.description import Bank
 
 
-def test_sae_delay_tracks_the_word_count():
-    stages = {w: Bank(words=w).sae_stages for w in (8, 16, 32, 64)}
-    assert stages[8] <= stages[16] < stages[32] < stages[64]
-    assert all(s % 2 == 0 and s >= 2 for s in stages.values())
-    assert Bank(periphery=Periphery(sae_stages=6)).sae_stages == 6
-    with pytest.raises(DescriptionError):
-        Bank(periphery=Periphery(sae_stages=3))
+@pytest.mark.parametrize("words", [8, 16, 64])
+def test_replica_column_tracks_the_word_count(words):
+    """One replica cell per word on the replica RBL, every one written 0 by any write of its row
+    (WBL tied to VSS, WBLB to VDD), and the same precharge and sense as a data column."""
+    bank = Bank(words=words, bits=8)
+    rep = column.replica_subckt(bank.column, bank.cell, bank.periphery)
+    cells = [ln for ln in rep.lines if ln.endswith(bank.cell.name)]
+    assert len(cells) == words
+    assert all(ln.split()[1:3] == ["VSS", "VDD"] for ln in cells)
+    data = column.subckt(bank.column, bank.cell, bank.periphery)
+    sizes = lambda sub: sorted(ln.split(None, 5)[-1] for ln in sub.lines if "sg13_hv" in ln)
+    assert sizes(rep) == sizes(data)
+    top = bank_netlist.netlist(bank)
+    assert f"RBLR PREB RDEN SAE SAEB VDD VSS {column.replica_name(words)}" in top
+    assert "zalvo_dlysae" not in top                 # no delay line sets SAE
 
 
 def test_sense_deck_uses_the_description():
     bank = Bank(words=64, bits=32)
     d = sense.deck(bank, parse("ss_2.0V_125C"), samples=4, seed=3)
     assert "mos_ss_mismatch" in d.text and "setseed 3" in d.text
-    assert d.text.count(" vdd 0 zalvo_dlysae\n") == bank.sae_stages   # the SAE delay line
+    assert f" rblr preb enr sae saeb vdd 0 {column.replica_name(64)}" in d.text   # the replica times SAE
     assert "CRBL rbl 0 160.0f" in d.text                          # 64 cells x 2.5 fF of RBL wire
     assert len(d.expect) == 4 * len(sense.KEYS)
 

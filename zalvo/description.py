@@ -112,25 +112,18 @@ class Periphery:
     # extracted 16x16 bank puts 60-110 fF of wire on each (signoff/pex_bank.py)
     line_n: Device = Device("n", 2.4, 0.60)
     line_p: Device = Device("p", 4.8, 0.50)
-    sense_n: Device = Device("n", 0.60, 0.60)   # single-ended RBL sense inverter
-    sense_p: Device = Device("p", 0.60, 0.50)
+    # Single-ended RBL sense inverter, skewed high (strong p, long n): it trips at 0.55-0.70 VDD
+    # over the corners instead of 0.40-0.47, so a read 0 needs a third less bitline swing
+    # (docs/limits.md section 14). A read 1 leaves RBL at VDD, so the high trip costs no margin.
+    sense_n: Device = Device("n", 0.30, 2.00)
+    sense_p: Device = Device("p", 2.00, 0.50)
     # DOUT driver: two halves of this size in parallel, the second stepped when stagger is on
     # (docs/bounce.md: a full word of 32 in-phase drivers of 2.0/4.0 um bounced VSS by 5.5 %)
     out_n: Device = Device("n", 1.0, 0.60)
     out_p: Device = Device("p", 2.0, 0.50)
     delay_n: Device = Device("n", 0.30, 2.00)   # delay-line inverters: long L, slow on purpose
     delay_p: Device = Device("p", 0.90, 2.00)
-    # SAE delay-line inverters: their own size, so the sense timing is tuned without moving the
-    # access pulse or the write stagger that share delay_n/delay_p (benches/sense.py)
-    sae_delay_n: Device = Device("n", 0.30, 1.70)
-    sae_delay_p: Device = Device("p", 0.90, 1.70)
     pulse_stages: int = 15      # inverters setting the internal access pulse (odd: inverting)
-    # Inverters from read enable to sense-latch enable (even). The RBL discharge time grows with the
-    # cells on RBL (0.3 ns per word at SS 2.0 V 125 C, benches/sense.py), so by default the delay
-    # tracks the word count: one pair of stages per `sae_words_per_pair` words (16 words: 4,
-    # 64 words: 12). A number here fixes it instead.
-    sae_stages: int | None = None
-    sae_words_per_pair: int = 12
     write_groups: int = 4       # write drivers are enabled in this many groups
     stagger_stages: int = 2     # inverters between consecutive groups when stagger is on (even)
     out_step_stages: int = 2    # delay inverters before the DOUT driver's second half (even)
@@ -142,23 +135,12 @@ class Periphery:
                 f"periphery.write_groups = {self.write_groups} must divide bits = {bits} (1..{bits})")
         if self.pulse_stages < 3 or self.pulse_stages % 2 == 0:
             raise DescriptionError(f"periphery.pulse_stages = {self.pulse_stages} must be odd, >= 3")
-        if self.sae_stages is not None and (self.sae_stages < 2 or self.sae_stages % 2):
-            raise DescriptionError(f"periphery.sae_stages = {self.sae_stages} must be even, >= 2")
         if stagger and (self.out_step_stages < 2 or self.out_step_stages % 2):
             raise DescriptionError(
                 f"periphery.out_step_stages = {self.out_step_stages} must be even, >= 2, with stagger on")
-        if self.sae_words_per_pair < 1:
-            raise DescriptionError(
-                f"periphery.sae_words_per_pair = {self.sae_words_per_pair} must be >= 1")
         if stagger and (self.stagger_stages < 2 or self.stagger_stages % 2):
             raise DescriptionError(
                 f"periphery.stagger_stages = {self.stagger_stages} must be even, >= 2, with stagger on")
-
-    def sense_stages(self, words: int) -> int:
-        """SAE delay inverters for a bank of `words` words (see sae_stages)."""
-        if self.sae_stages is not None:
-            return self.sae_stages
-        return 2 * -(-words // self.sae_words_per_pair)
 
 
 @dataclass(frozen=True)
@@ -178,10 +160,6 @@ class Bank:
     @property
     def name(self) -> str:
         return f"zalvo_sram_{self.words}x{self.bits}"
-
-    @property
-    def sae_stages(self) -> int:
-        return self.periphery.sense_stages(self.words)
 
     @property
     def addr_bits(self) -> int:

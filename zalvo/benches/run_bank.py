@@ -89,7 +89,7 @@ def _sense(bank: Bank, corners, build: Path, samples: int, seed: int) -> int:
         kind = "mc" if samples else "nominal"
         value = st["bound_ns"] if samples else st["mean_ns"]
         figs.append(results.Figure("sense_margin", name, value, "schematic", kind, detail=dict(
-            {k: v for k, v in st.items() if k != "samples"}, stages=bank.sae_stages,
+            {k: v for k, v in st.items() if k != "samples"},
             words=bank.words, bits=bank.bits, seed=seed,
             worst_sample={k: v for k, v in min(st["samples"], key=lambda x: x["margin_ns"]).items()},
             first_sample=s0)))
@@ -99,9 +99,9 @@ def _sense(bank: Bank, corners, build: Path, samples: int, seed: int) -> int:
                 f"{st['bound_ns']:.2f} ns, worst {st['min_ns']:.2f} ns ({st['n']} samples)"
                 if samples else
                 f"RWL {s0['rwl_ns']:.2f}, RBL {s0['rbl_ns']:.2f}, SOUT {s0['sout_ns']:.2f}, "
-                f"SAE {s0['sae_ns']:.2f}, DOUT {s0['dout_ns']:.2f} ns after ENR: margin "
+                f"SR {s0['sr_ns']:.2f}, SAE {s0['sae_ns']:.2f}, DOUT {s0['dout_ns']:.2f} ns after ENR: margin "
                 f"{s0['margin_ns']:.2f} ns")
-        print(f"{bank.name} {name} ({bank.sae_stages} SAE stages): {what} "
+        print(f"{bank.name} {name} (replica SAE): {what} "
               f"{'PASS' if ok else 'FAIL'}")
     bench = f"{bank.name}_sense{'_mc' if samples else ''}"
     results.update(bench, figs, build)

@@ -2,8 +2,9 @@
 resolved a read 0, over corners, bank sizes and mismatch?
 
 The deck (templates/sense_path.cir.j2) is one bit's read path on the schematic: ENR drives the
-accessed row's NAND3 and RWL driver and, in parallel, the SAE delay line, NAND2 and line drivers;
-the accessed cell's read stack discharges RBL (its other cells store 1), the sense inverter
+accessed row's NAND3 and RWL driver; RWL opens the accessed cell's read stack, which discharges RBL
+(its other cells store 1), and the replica cell of the same row, which discharges the replica RBL;
+the replica sense (SR) with the read enable raises SAE (zalvo.cells.column.replica_subckt); the sense inverter
 flips SOUT, the output latch passes it to DOUT once SAE is high. The rest of the bank is its load:
 the other rows' NAND3 gates on ENR, the other bits' read-access gates on RWL, every bit's output
 latch on SAE/SAEB, and the wire capacitance the Magic extraction of the 16x16 bank puts on each
@@ -32,36 +33,36 @@ WIRE_FF = dict(enr_per_row=7.0, sae_per_bit=4.1, rwl_per_bit=1.92, rwl_stub=2.2)
 T0_NS = 2.0          # ENR rises here (PREB released 1 ns before)
 STEP = "20p"         # print step; the solver's own step is limited to TMAX
 TMAX = "50p"
-KEYS = ("tenr", "trwl", "trbl", "tsout", "tsae", "tdout")
+KEYS = ("tenr", "trwl", "trbl", "tsout", "tsr", "tsae", "tdout")
 
 
 def deck(bank: Bank, corner: Corner, samples: int = 0, seed: int = 1, tag: str = "") -> Deck:
     per, col = bank.periphery, bank.column
     w, b = bank.words, bank.bits
     subs = library.gates(bank, "ngspice") + [bitcell_netlist.subckt(bank.cell),
-                                              column_netlist.subckt(col, bank.cell, per)]
-    chain = library.delay_line("DS", "enr", "enrd", bank.sae_stages, library.SAE_DELAY) + [
-        library.x("SN", library.NAND2, "enr", "enrd", "sae0", "vdd", "0"),
-        library.x("SI", library.LINE, "sae0", "sae", "vdd", "0"),
-        library.x("SJ", library.LINE, "sae", "saeb", "vdd", "0")]
-    chain = [ln.replace(" VDD VSS", " vdd 0") for ln in chain]
+                                              column_netlist.subckt(col, bank.cell, per),
+                                              column_netlist.replica_subckt(col, bank.cell, per)]
     xa = column_netlist.instance("A", w, dict(WBL="vdd", WBLB="vdd", R0="rwl", RBL="rbl",
                                               PREB="preb", SOUT="sout", VDD="vdd"))
-    # long enough for the slowest corner (SS 2.0 V): about 2.5 ns per delay stage and 0.3 ns of
-    # RBL discharge per cell, plus the latch and output driver
-    t_stop = T0_NS + 3.0 * (bank.sae_stages + 2) + 0.4 * w + 8.0
+    rep = dict(R0="rwl", RBL="rblr", PREB="preb", RDEN="enr", SAE="sae", SAEB="saeb", VDD="vdd")
+    xr = "XR " + " ".join(rep.get(p, "0") for p in column_netlist.replica_ports(w)) + \
+        f" {column_netlist.replica_name(w)}"
+    # long enough for the slowest corner (SS 2.0 V): 0.3 ns of RBL discharge per cell, the
+    # enables, the latch and the output driver
+    t_stop = T0_NS + 0.4 * w + 20.0
     mm = corner if not samples else Corner(corner.process, corner.vdd, corner.temp, True)
     text = render("sense_path.cir.j2", mm, title="sense timing of the read path",
                   view="schematic", soa=False, subckts="\n".join(s.text() for s in subs),
-                  bank_name=bank.name, words=w, bits=b, stages=bank.sae_stages,
-                  t_pre=T0_NS - 1.0, t0=T0_NS, edge=EDGE_NS, sae_chain=chain,
-                  inv=library.INV, line=library.LINE, nand3=library.NAND3,
+                  bank_name=bank.name, words=w, bits=b,
+                  t_pre=T0_NS - 1.0, t0=T0_NS, edge=EDGE_NS, replica=xr,
+                  inv=library.INV, line=library.LINE, nand2=library.NAND2, nand3=library.NAND3,
                   wl_driver=library.WL_DRIVER, latch=library.LATCH,
                   out_driver=library.OUT_DRIVER, column=xa, rax_model=bank.cell.rax.model,
                   rax_w=bank.cell.rax.w, rax_l=bank.cell.rax.l, load_ff=LOAD_FF,
                   c_enr=WIRE_FF["enr_per_row"] * w, c_sae=WIRE_FF["sae_per_bit"] * b,
                   c_rwl=WIRE_FF["rwl_per_bit"] * b + WIRE_FF["rwl_stub"],
-                  c_rbl=col.rbl_cap_per_cell_ff * w, samples=samples, seed=seed, step=STEP, tmax=TMAX,
+                  c_rbl=col.rbl_cap_per_cell_ff * w, c_rden=WIRE_FF["sae_per_bit"] * b,
+                  samples=samples, seed=seed, step=STEP, tmax=TMAX,
                   t_stop=round(t_stop, 1))
     n = max(samples, 1)
     kind = f"mc{samples}" if samples else "nom"

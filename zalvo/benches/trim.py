@@ -61,7 +61,7 @@ def trim(text: str, keep_rows: set[int], cell_name: str = "zalvo_bitcell8t") -> 
     n = 0
     out = []
     for ln in text.splitlines():
-        m = re.match(r"(XBIT_r(\d+)_c\d+\s.*\s)" + re.escape(cell_name) + r"(\s.*)?$", ln)
+        m = re.match(r"(XBIT_r(\d+)_c(?:\d+|R)\s.*\s)" + re.escape(cell_name) + r"(\s.*)?$", ln)
         if m and int(m.group(2)) not in keep_rows:
             ln = m.group(1) + LOAD + (m.group(3) or "")
             n += 1

@@ -10,13 +10,13 @@ INV2 = "zalvo_inv2"          # double-strength inverter: local buffers
 LINE = "zalvo_line"          # line driver of the long control nets
 NAND2 = "zalvo_nand2"
 NAND3 = "zalvo_nand3"
+NOR2 = "zalvo_nor2"
 LATCH = "zalvo_latch"
 WL_DRIVER = "zalvo_wldrv"
 OUT_DRIVER = "zalvo_outdrv"
 OUT_STEP = "zalvo_outstep"   # the DOUT driver's second half with stagger on: separate gates
 WRITE_NAND = "zalvo_wdrv"    # write driver: NAND2 sized to drive a bitline
 DELAY = "zalvo_dly"          # one delay-line inverter
-SAE_DELAY = "zalvo_dlysae"   # one inverter of the SAE delay line
 
 
 def gates(bank: Bank, form: str) -> list[Subckt]:
@@ -33,8 +33,8 @@ def gates(bank: Bank, form: str) -> list[Subckt]:
         logic.inv(OUT_DRIVER, per.out_n, per.out_p, form),
         logic.nand(WRITE_NAND, 2, col.wbl_driver_n, col.wbl_driver_p, form),
         logic.inv(DELAY, per.delay_n, per.delay_p, form),
-        logic.inv(SAE_DELAY, per.sae_delay_n, per.sae_delay_p, form),
-    ] + ([logic.tristate(OUT_STEP, per.out_n, per.out_p, form)] if bank.stagger else [])
+    ] + ([logic.nor(NOR2, 2, n, p, form),      # the stepped DOUT half's gates
+          logic.tristate(OUT_STEP, per.out_n, per.out_p, form)] if bank.stagger else [])
 
 
 def x(inst: str, cell: str, *nets: str) -> str:

@@ -44,8 +44,8 @@ def nand(name: str, k: int, n: Device, p: Device, form: str) -> Subckt:
 def nor(name: str, k: int, n: Device, p: Device, form: str) -> Subckt:
     ins = [f"A{i}" for i in range(k)]
     ps = _scaled(p, k)
-    nodes = ["VDD"] + [f"S{i}" for i in range(1, k)] + ["Y"]
-    lines = [device(f"P{i}", nodes[i + 1], a, nodes[i], "VDD", ps, form)
+    nodes = ["Y"] + [f"S{i}" for i in range(1, k)] + ["VDD"]   # A0 next to the output, as in NAND
+    lines = [device(f"P{i}", nodes[i], a, nodes[i + 1], "VDD", ps, form)
              for i, a in enumerate(ins)]
     lines += [device(f"N{i}", "Y", a, "VSS", "VSS", n, form) for i, a in enumerate(ins)]
     return Subckt(name, (*ins, "Y", "VDD", "VSS"), lines)

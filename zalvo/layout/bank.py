@@ -78,11 +78,14 @@ def build(bank: Bank, tech: Technology | None = None) -> tuple[db.Layout, Plan]:
     YA = max(column.min_height(bank, lib), control.min_height(bank, lib, XA))
     YA = -(-YA // GRID) * GRID
     sl = column.build(ly, bank, lib, geom, tech, height=YA)
+    rep = column.build(ly, bank, lib, geom, tech, height=YA, name="zalvo_colslice_replica",
+                       replica=True)
     in_pins = [p for p in bank_netlist.ports(bank) if p in ("CLK", "CE", "WE") or p.startswith("ADDR")]
     ctrl = control.build(ly, bank, lib, tech, XA, YA, sl.lines, pair.bus_x, in_pins)
     edge_cell, edge_w = decoder.edge_pair(ly, lines, tech)
     B, Wd = bank.bits, bank.words
-    XR = XA + B * P
+    C = B + 1                 # array columns: the bits, then the replica column (index B)
+    XR = XA + C * P
     YT = YA + Wd * RH
     W, Htot = XR + edge_w, YT + TOP_H
     top = ly.create_cell(bank.name)
@@ -94,11 +97,11 @@ def build(bank: Bank, tech: Technology | None = None) -> tuple[db.Layout, Plan]:
     for rp in (0, 1):
         for cp in (0, 1):
             t = placement(rp, cp, P, RH)
-            nc = (B - cp + 1) // 2
+            nc = (C - cp + 1) // 2
             if nc:
                 arr.insert(db.CellInstArray(bc.cell_index(), t, db.Vector(2 * P, 0),
                                             db.Vector(0, 2 * RH), nc, Wd // 2))
-    _frame(ly, arr, tech, db.Box(0, 0, B * P, Wd * RH))
+    _frame(ly, arr, tech, db.Box(0, 0, C * P, Wd * RH))
     top.insert(db.CellInstArray(arr.cell_index(), db.Trans(XA, YA)))
 
     # decoder pairs and right edge pairs beside the array
@@ -113,6 +116,7 @@ def build(bank: Bank, tech: Technology | None = None) -> tuple[db.Layout, Plan]:
         if nc:
             top.insert(db.CellInstArray(sl.cell.cell_index(), t, db.Vector(2 * P, 0),
                                         db.Vector(0, 0), nc, 1))
+    top.insert(db.CellInstArray(rep.cell.cell_index(), _column_trans(B, XA, P)))
     top.insert(db.CellInstArray(ctrl.cell.cell_index(), db.Trans(0, 0)))
     corner = _corner(ly, tech, edge_w, YA)
     top.insert(db.CellInstArray(corner.cell_index(), db.Trans(XR, 0)))
@@ -164,6 +168,12 @@ def build(bank: Bank, tech: Technology | None = None) -> tuple[db.Layout, Plan]:
     return ly, plan
 
 
+def _column_trans(c: int, XA: int, P: int) -> db.Trans:
+    """Where the slice or top cap of array column c goes: as drawn on even columns, mirrored on
+    odd ones (the bitcells alternate the same way)."""
+    return db.Trans(XA + c * P, 0) if c % 2 == 0 else db.Trans(db.Trans.M90, XA + (c + 1) * P, 0)
+
+
 def outline(width: int, height: int, pin_tracks) -> tuple[int, int]:
     sw, sh = tracks.site()
     step = math.lcm(sw, pin_tracks.x_pitch)
@@ -197,6 +207,8 @@ def _net_names(pen: Pen, bank: Bank, geom, lines, pair, sl, XA: int, YA: int) ->
         for n, x in bl.items():
             xx = XA + c * P + (x if c % 2 == 0 else P - x)
             pen.text("Metal2.text", f"{n}{c}", xx, YA - 100)
+    c, x = bank.bits, bl["RBL"]
+    pen.text("Metal2.text", bank_netlist.REPLICA_RBL, XA + c * P + (x if c % 2 == 0 else P - x), YA - 100)
     wl = wordline_nets(bank)
     for row in range(bank.words):
         k, rr = divmod(row, 2)
@@ -253,6 +265,20 @@ def _top_cap(ly, tech, top, bank, geom, XA, XR, YT, W, edge_w) -> None:
         t = db.Trans(XA, YT) if cp == 0 else db.Trans(db.Trans.M90, XA + 2 * P, YT)
         if nc:
             top.insert(db.CellInstArray(cap.cell_index(), t, db.Vector(2 * P, 0), db.Vector(0, 0), nc, 1))
+    # the replica column's cap: its write bitlines tied, WBL to the VSS bus and WBLB to the VDD
+    # bus, so that every write of a row stores 0 in the row's replica cell
+    rcap = ly.create_cell("zalvo_topcap_replica")
+    rcap.insert(db.CellInstArray(cap.cell_index(), db.Trans()))
+    pen = Pen(ly, rcap, tech)
+    for n, (y0, y1), hi in (("WBL", TOP_VSS, 4), ("WBLB", TOP_VDD, 3)):
+        x = P - geom.labels[n][1]
+        x0, x1 = (x - 100, x + 300) if x < P // 2 else (x - 300, x + 100)   # pad away from the edge
+        pen.box("Metal2", x - 100, 0, x + 100, y1 - 200)
+        box = db.Box(x0, y0 + 200, x1, y1 - 200)
+        pen.box("Metal2", box.left, box.bottom, box.right, box.top)
+        stack(pen, r, box, 2, hi)
+    pen.box("prBoundary", 0, 0, P, TOP_H)
+    top.insert(db.CellInstArray(rcap.cell_index(), _column_trans(B, XA, P) * db.Trans(0, YT)))
     pen = Pen(ly, top, tech)
     # left part: power column to the array, with the left edge buses
     pen.box("Metal4", STRAP_VSS[0], YT + TOP_VSS[0], XA, YT + TOP_VSS[1])

@@ -26,7 +26,7 @@ from ..netlist import Subckt, device
 from .draw import Pen, Rules
 from .gates import GRID, RAIL, Leaf
 from .library import RBL_SENSE, Library
-from .place import Inst, Placed, instances, pins_of, place
+from .place import Inst, Placed, gate_ports, instances, pins_of, place
 from .power import via_array
 from .router import M3, M4, Grid, Net, Pin
 
@@ -61,16 +61,44 @@ def bit_instances(bank: Bank) -> list[Inst]:
     return insts
 
 
+def replica_instances(bank: Bank) -> list[Inst]:
+    """The replica column's slice: its RBL sense cell and the sense-enable gates that drive the
+    SAE and SAEB lines (the replica subcircuit's devices and gates,
+    zalvo.cells.column.replica_subckt)."""
+    sub = col_netlist.replica_subckt(bank.column, bank.cell, bank.periphery)
+    gates = gate_ports(bank)    # its gates; the cells are the array's, the devices the sense cell's
+    sub = Subckt(sub.name, sub.ports, [ln for ln in sub.lines if ln.split()[-1] in gates])
+    insts = instances(sub, bank)
+    insts.append(Inst("S", RBL_SENSE, {"RBL": "RBL", "PREB": "PREB", "SOUT": col_netlist.REPLICA_SENSE,
+                                         "VDD": "VDD", "VSS": "VSS"}))
+    return insts
+
+
+def replica_plan(bank: Bank, lib: Library) -> list[tuple[str, int]]:
+    """The replica slice's stack: its sense cell where the data slice has its own (the lines
+    cross both at the same heights), the buffer right below it, clear of the lines."""
+    plan, lines, _ = stack_plan(bank, lib)
+    y = dict(plan)["S"]
+    out = [("S", y)]
+    for inst in reversed([i for i in replica_instances(bank) if i.name != "S"]):
+        w = lib.leaves[inst.cell].width
+        y -= w
+        while any(y < ly < y + w for ly in lines.values()):
+            y -= GRID
+        out.append((inst.name, y))
+    return out
+
+
 def stack_plan(bank: Bank, lib: Library) -> tuple[list[tuple[str, int]], dict[str, int], int]:
     """Stack order bottom-up (instance, y) with the control lines at the boundary above a cell."""
     G = bank.periphery.write_groups
     insts = {i.name: i for i in bit_instances(bank)}
     # the DOUT step's logic with stagger on (write_driver.py): gates, then the delay line
-    steps = [n for n in ("OP", "OB", "OI", "ON") if n in insts] + \
-        sorted(n for n in insts if n.startswith("OS"))
+    steps = [n for n in ("OB", *sorted(n for n in insts if n.startswith("OS")), "OP", "ON")
+             if n in insts]
     order = [("LD", ["CKB", "CKI"]), ("WR", []), ("WL", [f"WEN{g}" for g in range(G)]),
              ("OD", []), ("OE", []), *[(n, []) for n in steps], ("LO", ["SAE", "SAEB"]),
-             ("S", ["PREB"])]
+             ("S", ["PREB", "RDEN"])]
     y, plan, lines = STACK_Y0, [], {}
     for name, after in order:
         plan.append((name, y))
@@ -92,25 +120,30 @@ def bitline_x(bitcell_labels: dict, width: int) -> dict[str, int]:
 
 
 def build(layout: db.Layout, bank: Bank, lib: Library, bitcell_geom, tech, height: int | None = None,
-          name: str = "zalvo_colslice") -> Slice:
+          name: str = "zalvo_colslice", replica: bool = False) -> Slice:
+    """The slice of a data column, or with `replica` the replica column's: its sense cell where
+    the data slice has its own, the same control lines across, only RBL from the array (the
+    replica's write bitlines are tied in the top cap)."""
     r = Rules(tech)
     P = bitcell_geom.width
     H = lib.bands.h
     if H != P:
         raise ValueError("leaf height must equal the column pitch")
-    insts = {i.name: i for i in bit_instances(bank)}
+    insts = {i.name: i for i in (replica_instances(bank) if replica else bit_instances(bank))}
     leaves = lib.leaves
     G = bank.periphery.write_groups
     cell = layout.create_cell(name)
     pen = Pen(layout, cell, tech)
     placed: list[Placed] = []
     plan, lines, stack_top = stack_plan(bank, lib)
-    for inst_name, y in plan:
+    for inst_name, y in (replica_plan(bank, lib) if replica else plan):
         inst = insts[inst_name]
         p = Placed(inst, leaves[inst.cell], db.Trans(db.Trans.M45, 0, y))  # local x -> y, y -> x
         placed.append(p)
         place(cell, p)
     bl = bitline_x(bitcell_geom.labels, P)
+    if replica:
+        bl = {"RBL": bl["RBL"]}
     bl_pin_y = stack_top + GRID
     jog_levels = [bl_pin_y + GRID * (k + 1) for k in range(len(BITLINES))]
     top = max(jog_levels) + GRID
@@ -136,24 +169,27 @@ def build(layout: db.Layout, bank: Bank, lib: Library, bitcell_geom, tech, heigh
     for ln, ly in lines.items():
         pen.box("Metal3", 0, ly - 100, P, ly + 100)
         nets[ln] = Net(ln, preroute=[(M3, i, grid.yi[ly]) for i in range(grid.nx)])
-    # WEN stub (Metal4) across the WEN<g> lines
-    wys = [lines[f"WEN{g}"] for g in range(G)]
-    wen_x = xs[len(xs) // 2]
-    pen.box("Metal4", wen_x - 100, min(wys) - 145, wen_x + 100, max(wys) + 145)
-    nets["WEN"] = Net("WEN", preroute=[(M4, grid.xi[wen_x], grid.yi[wy]) for wy in wys])
-    if len(wys) == 1:   # one group: give the stub a wire's length
-        pen.box("Metal4", wen_x - 100, wys[0] - 145, wen_x + 100, wys[0] + GRID + 145)
-        nets["WEN"].preroute.append((M4, grid.xi[wen_x], grid.yi[wys[0] + GRID]))
-    # DIN / DOUT stubs down to the macro edge
-    pin_x = {"DIN": xs[2], "DOUT": xs[-3]}
-    for n, x in pin_x.items():
-        pen.box("Metal4", x - 100, PIN_TOP, x + 100, STACK_Y0 + 145)
-        nets[n] = Net(n, preroute=[(M4, grid.xi[x], 0)])
-    for n in BITLINES:
+    wen_x, pin_x = 0, {}
+    if not replica:
+        # WEN stub (Metal4) across the WEN<g> lines
+        wys = [lines[f"WEN{g}"] for g in range(G)]
+        wen_x = xs[len(xs) // 2]
+        pen.box("Metal4", wen_x - 100, min(wys) - 145, wen_x + 100, max(wys) + 145)
+        nets["WEN"] = Net("WEN", preroute=[(M4, grid.xi[wen_x], grid.yi[wy]) for wy in wys])
+        if len(wys) == 1:   # one group: give the stub a wire's length
+            pen.box("Metal4", wen_x - 100, wys[0] - 145, wen_x + 100, wys[0] + GRID + 145)
+            nets["WEN"].preroute.append((M4, grid.xi[wen_x], grid.yi[wys[0] + GRID]))
+        # DIN / DOUT stubs down to the macro edge
+        pin_x = {"DIN": xs[2], "DOUT": xs[-3]}
+        for n, x in pin_x.items():
+            pen.box("Metal4", x - 100, PIN_TOP, x + 100, STACK_Y0 + 145)
+            nets[n] = Net(n, preroute=[(M4, grid.xi[x], 0)])
+    for n in bl:
         nets[n] = Net(n, pins=[Pin([(M3, grid.xi[targets[n]], grid.yi[bl_pin_y])])])
     for net, pins in pins_of(grid, placed).items():
         nets.setdefault(net, Net(net)).pins += pins
-    for n in [k for k, v in nets.items() if len(v.pins) + (1 if v.preroute else 0) < 2]:
+    # a line with nothing to join in this slice stays in as an obstacle
+    for n in [k for k, v in nets.items() if not v.preroute and len(v.pins) < 2]:
         del nets[n]
     grid.route(list(nets.values()))
     grid.draw(pen)

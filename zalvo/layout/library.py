@@ -32,16 +32,19 @@ def inv(name: str, n: Device, p: Device, b: Bands) -> Spec:
     return _output_stage(name, n, p, b, "A", "A")
 
 
-def nand(name: str, k: int, n: Device, p: Device, b: Bands) -> Spec:
-    """k-input NAND: N series stack (each device n, already scaled), P in parallel."""
+def nand(name: str, k: int, n: Device, p: Device, b: Bands, nor: bool = False) -> Spec:
+    """k-input NAND: N series stack (each device n, already scaled), P in parallel; with `nor`
+    the dual: P series stack (p already scaled), N in parallel."""
     wn, wp = nm(n.w), nm(p.w)
     f = max(fold(wn, b.wn), fold(wp, b.wp))
     while wn % (5 * f) or wp % (5 * f):
         f += 1
     ins = [f"A{i}" for i in range(k)]
     inner = [f"S{i}" if f > 1 else "~" for i in range(1, k)]
-    n_nodes = ["Y", *inner, "VSS"]
-    p_nodes = ["Y" if i % 2 == 0 else "VDD" for i in range(k + 1)]
+    series, parallel = ("VSS", "VDD") if not nor else ("VDD", "VSS")
+    series_nodes = ["Y", *inner, series]
+    parallel_nodes = ["Y" if i % 2 == 0 else parallel for i in range(k + 1)]
+    n_nodes, p_nodes = (series_nodes, parallel_nodes) if not nor else (parallel_nodes, series_nodes)
     N, P = [], []
     for u in range(f):
         nn, pn, gs = (n_nodes, p_nodes, ins) if u % 2 == 0 else (n_nodes[::-1], p_nodes[::-1], ins[::-1])
@@ -96,12 +99,17 @@ def latch(name: str, n: Device, p: Device, b: Bands) -> Spec:
 
 
 def rbl_sense(name: str, pre: Device, sp: Device, sn: Device, b: Bands) -> Spec:
-    """RBL precharge (RBL-PREB-VDD) and the sense inverter (RBL -> SOUT)."""
-    for d in (pre, sp, sn):
-        if fold(nm(d.w), b.wp if d.kind == "p" else b.wn) > 1:
-            raise CompileError(f"{name}: sense devices wider than a band are not folded")
-    N = [None, None, "VSS", _g("RBL", sn), "SOUT"]
-    P = ["RBL", _g("PREB", pre), "VDD", _g("RBL", sp), "SOUT"]
+    """RBL precharge (RBL-PREB-VDD) and the sense inverter (RBL -> SOUT); the sense devices are
+    folded into fingers that share the RBL poly column by column."""
+    if fold(nm(pre.w), b.wp) > 1:
+        raise CompileError(f"{name}: the precharge device is wider than a band")
+    kp, kn = fold(nm(sp.w), b.wp), fold(nm(sn.w), b.wn)
+    P = ["RBL", _g("PREB", pre), "VDD"]
+    N = [None, None, "VSS"]
+    for i in range(max(kp, kn)):
+        far = "SOUT" if i % 2 == 0 else ("VDD", "VSS")
+        P += [_g("RBL", sp, kp), far if isinstance(far, str) else far[0]] if i < kp else [None, None]
+        N += [_g("RBL", sn, kn), far if isinstance(far, str) else far[1]] if i < kn else [None, None]
     return Spec(name, ("RBL", "PREB", "SOUT", "VDD", "VSS"), N, P)
 
 
@@ -119,9 +127,9 @@ def specs(bank: Bank, b: Bands) -> list[Spec]:
         inv(names.OUT_DRIVER, per.out_n, per.out_p, b),
         nand(names.WRITE_NAND, 2, logic._scaled(col.wbl_driver_n, 2), col.wbl_driver_p, b),
         inv(names.DELAY, per.delay_n, per.delay_p, b),
-        inv(names.SAE_DELAY, per.sae_delay_n, per.sae_delay_p, b),
         rbl_sense(RBL_SENSE, col.precharge, per.sense_p, per.sense_n, b),
-    ] + ([tristate(names.OUT_STEP, per.out_n, per.out_p, b)] if bank.stagger else [])
+    ] + ([nand(names.NOR2, 2, n, logic._scaled(p, 2), b, nor=True),
+          tristate(names.OUT_STEP, per.out_n, per.out_p, b)] if bank.stagger else [])
 
 
 def all_devices(bank: Bank) -> list[Device]:
@@ -130,7 +138,7 @@ def all_devices(bank: Bank) -> list[Device]:
     return [n, p, logic._scaled(n, 2), logic._scaled(p, 2), logic._scaled(n, 3),
             per.line_n, per.line_p, per.wl_driver_n, per.wl_driver_p, per.out_n, per.out_p,
             logic._scaled(col.wbl_driver_n, 2), col.wbl_driver_p, per.delay_n, per.delay_p,
-            per.sae_delay_n, per.sae_delay_p, col.precharge, per.sense_p, per.sense_n]
+            col.precharge, per.sense_p, per.sense_n]
 
 
 def bands(bank: Bank, height: int, tech: Technology) -> Bands:

@@ -7,8 +7,8 @@ has one extracted `zalvo_bitcell8t` subcircuit and one instance line per cell.
 Output contract (file BUILD/bank/pex/<bank>.pex.spice):
   * `.subckt zalvo_bitcell8t WBL WBLB WWL RWL RBL VDD VSS`, then `.subckt zalvo_sram_<w>x<b>`
     with the ports of zalvo.cells.bank.ports(bank), in that order;
-  * bitcell instances `XBIT_r<r>_c<c>` (word r, bit c), named from the WWL<r> and RBL<c> they
-    connect to;
+  * bitcell instances `XBIT_r<r>_c<c>` (word r, bit c; c = R in the replica column), named from
+    the WWL<r> and RBL<c> (RBLR) they connect to;
   * X-prefixed sg13_hv_nmos / sg13_hv_pmos with w, l, as, ad, ps, pd; capacitors to the
     substrate and between nets (no resistors: the bank is large, the cell is checked with R);
   * internal nets keep the schematic top's names (the LVS checks the labels): RBL<c> WBL<c>
@@ -201,7 +201,7 @@ def postprocess(raw: str, bank: Bank, rc: bool = False) -> str:
             continue
         kept.append(t)
     tbody = kept
-    ncell = bank.words * bank.bits
+    ncell = bank.words * (bank.bits + 1)
     what = ("devices, capacitance (to substrate and coupling) and wire resistance (extresist) of "
             "every net above the bitcell" if rc else
             "devices and capacitance (to substrate and coupling), no resistance")
@@ -220,7 +220,7 @@ def postprocess(raw: str, bank: Bank, rc: bool = False) -> str:
             nets = t[1:-1]
             nets = [nets[i] for i in perm]
             d = dict(zip(cell.ports, nets))
-            m_r, m_c = re.fullmatch(r"\D+(\d+)", d["WWL"]), re.fullmatch(r"RBL(\d+)", d["RBL"])
+            m_r, m_c = re.fullmatch(r"\D+(\d+)", d["WWL"]), re.fullmatch(r"RBL(\d+|R)", d["RBL"])
             if not (m_r and m_c):
                 raise RuntimeError(f"bitcell instance {t[0]} on nets {d}: row/column unnamed")
             name = f"XBIT_r{m_r.group(1)}_c{m_c.group(1)}"
@@ -230,8 +230,9 @@ def postprocess(raw: str, bank: Bank, rc: bool = False) -> str:
             out.append(f"{name} {' '.join(nets)} {cell.name}")
         else:
             out.append(" ".join(t))
-    if len(seen) != bank.words * bank.bits:
-        raise RuntimeError(f"{len(seen)} bitcell instances, expected {bank.words * bank.bits}")
+    if len(seen) != bank.words * (bank.bits + 1):
+        raise RuntimeError(f"{len(seen)} bitcell instances, expected {bank.words * (bank.bits + 1)}"
+                           " (the bits and the replica column)")
     out += [f".ends {bank.name}", ""]
     return "\n".join(out)
 

@@ -115,7 +115,7 @@ def _sense(build: Path | None, bank: Bank) -> list[str]:
     if not figs:
         return []
     lines = ["## Sense timing", "",
-             f"Read path on the schematic (benches/sense.py), {bank.sae_stages} SAE delay stages: "
+             "Read path on the schematic (benches/sense.py), SAE timed by the replica column: "
              "times after ENR, margin = SAE - SOUT (SAE must follow the sense of a read 0); "
              "Monte Carlo: fixed seeds, every device varied by the kit's mismatch sections.", "",
              "| corner | kind | SOUT (ns) | SAE (ns) | DOUT (ns) | margin (ns) |",

@@ -3,9 +3,11 @@
 {{ subckts }}
 * Read path of one bit of {{ bank_name }} ({{ words }} words x {{ bits }} bits), schematic:
 *   ENR -> row NAND3 -> RWL driver -> the accessed cell's read stack -> RBL -> sense inverter -> SOUT
-*   ENR -> SAE delay line ({{ stages }} stages) -> NAND2 -> SAE/SAEB line drivers -> output latches
+*   the same RWL -> the replica cell -> RBLR -> replica sense -> NAND2 with RDEN (= ENR here) ->
+*   SAE/SAEB line drivers -> output latches
 * The accessed cell (row 0) reads 0 while its column's other cells store 1 (nothing helps the
-* discharge). Loads of the rest of the bank: the other rows' NAND3 on ENR, the other bits'
+* discharge); every replica cell stores 0, as after writes (their leakage helps the replica: the
+* earliest SAE). Loads of the rest of the bank: the other rows' NAND3 on ENR, the other bits'
 * read-access gates on RWL, every bit's output latch on SAE/SAEB, and the wire capacitance of the
 * extracted 16x16 bank scaled to this size (benches/sense.py).
 VDD vdd 0 {vdd}
@@ -13,9 +15,7 @@ VPREB preb 0 PWL(0 0 {{ t_pre }}n 0 {{ t_pre + edge }}n {vdd})
 VEN en0 0 PWL(0 0 {{ t0 }}n 0 {{ t0 + edge }}n {vdd})
 XEB en0 enrb vdd 0 {{ inv }}
 XER enrb enr vdd 0 {{ line }}
-{% for ln in sae_chain %}
-{{ ln }}
-{% endfor %}
+{{ replica }}
 XRG vdd vdd enr rwlb vdd 0 {{ nand3 }}
 XRD rwlb rwl vdd 0 {{ wl_driver }}
 {{ column }}
@@ -35,7 +35,9 @@ CSAE sae 0 {{ c_sae }}f
 CSAEB saeb 0 {{ c_sae }}f
 CRWL rwl 0 {{ c_rwl }}f
 CRBL rbl 0 {{ c_rbl }}f
-.ic v(rbl)={vdd} v(xlo.x)=0 {% for r in range(words) %}v(xa.xc{{ r }}.q)={{ "0" if r == 0 else "{vdd}" }} v(xa.xc{{ r }}.qb)={{ "{vdd}" if r == 0 else "0" }} {% endfor %}
+CRBLR rblr 0 {{ c_rbl }}f
+CRDEN enr 0 {{ c_rden }}f
+.ic v(rbl)={vdd} v(rblr)={vdd} v(xlo.x)=0 {% for r in range(words) %}v(xa.xc{{ r }}.q)={{ "0" if r == 0 else "{vdd}" }} v(xa.xc{{ r }}.qb)={{ "{vdd}" if r == 0 else "0" }} v(xr.xc{{ r }}.q)=0 v(xr.xc{{ r }}.qb)={vdd} {% endfor %}
 
 .control
 set noaskquit
@@ -52,12 +54,14 @@ while i < {{ [samples, 1]|max }}
   meas tran trwl when v(rwl)={{ corner.vdd / 2 }} rise=1
   meas tran trbl when v(rbl)={{ corner.vdd / 2 }} fall=1
   meas tran tsout when v(sout)={{ corner.vdd / 2 }} rise=1
+  meas tran tsr when v(xr.sr)={{ corner.vdd / 2 }} rise=1
   meas tran tsae when v(sae)={{ corner.vdd / 2 }} rise=1
   meas tran tdout when v(dout)={{ corner.vdd / 2 }} fall=1
   echo @ tenr_{$&i} $&tenr
   echo @ trwl_{$&i} $&trwl
   echo @ trbl_{$&i} $&trbl
   echo @ tsout_{$&i} $&tsout
+  echo @ tsr_{$&i} $&tsr
   echo @ tsae_{$&i} $&tsae
   echo @ tdout_{$&i} $&tdout
   destroy all
