@@ -2,13 +2,13 @@
 resolved a read 0, over corners, bank sizes and mismatch?
 
 The deck (templates/sense_path.cir.j2) is one bit's read path on the schematic: ENR drives the
-accessed row's NAND3 and RWL driver; RWL opens the accessed cell's read stack, which discharges RBL
+PBR gate of the accessed row, its line the row's NAND2 and RWL driver; RWL opens the accessed cell's read stack, which discharges RBL
 (its other cells store 1), and the replica cell of the same row, which discharges the replica RBL;
 the replica sense (SR) with the read enable raises SAE (zalvo.cells.column.replica_subckt); the sense inverter
 flips SOUT, the output latch passes it to DOUT once SAE is high. The rest of the bank is its load:
-the other rows' NAND3 gates on ENR, the other bits' read-access gates on RWL, every bit's output
-latch on SAE/SAEB, and the wire capacitance the Magic extraction of the 16x16 bank puts on each
-net, scaled with the size (WIRE_FF). Margin = t(SAE) - t(SOUT) at VDD/2: SAE after a correct sense
+the other PBR gates on ENR, the other rows' NAND2 on the PBR line, the other bits' read-access
+gates on RWL, every bit's output latch on SAE/SAEB, and the wire capacitance the Magic extraction
+of the 16x16 bank puts on each net, scaled with the size (WIRE_FF). Margin = t(SAE) - t(SOUT) at VDD/2: SAE after a correct sense
 when positive. With `samples` the kit's mismatch sections vary every device (setseed, mc_source).
 """
 from __future__ import annotations
@@ -19,6 +19,7 @@ import numpy as np
 
 from ..cells import bitcell as bitcell_netlist
 from ..cells import column as column_netlist
+from ..cells.decoder import chunks, enabled_lines
 from ..cells import library
 from ..corners import Corner
 from ..description import Bank
@@ -26,19 +27,28 @@ from ..ngspice import BUILD, Deck, render, run_many
 from .bank import EDGE_NS, LOAD_FF
 
 # Wire capacitance of the extracted zalvo_sram_16x16 (C-only Magic extraction, sum of every
-# capacitor on the net): ENR 112 fF along 16 rows, SAE and SAEB 66-67 fF across 16 bits, RWL
-# 1.92 fF per cell inside the bitcell plus 2.2 fF to the decoder. RBL wiring per cell is
-# Column.rbl_cap_per_cell_ff (the description's figure from the same extraction).
-WIRE_FF = dict(enr_per_row=7.0, sae_per_bit=4.1, rwl_per_bit=1.92, rwl_stub=2.2)
+# capacitor on the net): a decoder bus line 3.9 fF per row it runs along (PBR0 62 fF along 16
+# rows), SAE and SAEB 59-67 fF across 16 bits, RDEN 37 fF across 16 bits, RWL 1.92 fF per cell
+# inside the bitcell plus 2.2 fF to the decoder; ENR stays inside the control corner (taken as
+# 20 fF). RBL wiring per cell is Column.rbl_cap_per_cell_ff (the description's figure from the
+# same extraction).
+WIRE_FF = dict(bus_per_row=3.9, sae_per_bit=4.1, rden_per_bit=2.3, rwl_per_bit=1.92,
+               rwl_stub=2.2, enr=20.0)
 T0_NS = 2.0          # ENR rises here (PREB released 1 ns before)
 STEP = "20p"         # print step; the solver's own step is limited to TMAX
 TMAX = "50p"
 KEYS = ("tenr", "trwl", "trbl", "tsout", "tsr", "tsae", "tdout")
 
 
+def decoder_lines(bank: Bank) -> tuple[list[int], dict[str, list[str]]]:
+    """Chunk a's values and the enabled chunk-b lines of the bank's row decoder."""
+    return list(range(2 ** len(chunks(bank.addr_bits)[0]))), enabled_lines(bank)
+
+
 def deck(bank: Bank, corner: Corner, samples: int = 0, seed: int = 1, tag: str = "") -> Deck:
     per, col = bank.periphery, bank.column
     w, b = bank.words, bank.bits
+    pa, pb = decoder_lines(bank)
     subs = library.gates(bank, "ngspice") + [bitcell_netlist.subckt(bank.cell),
                                               column_netlist.subckt(col, bank.cell, per),
                                               column_netlist.replica_subckt(col, bank.cell, per)]
@@ -55,13 +65,15 @@ def deck(bank: Bank, corner: Corner, samples: int = 0, seed: int = 1, tag: str =
                   view="schematic", soa=False, subckts="\n".join(s.text() for s in subs),
                   bank_name=bank.name, words=w, bits=b,
                   t_pre=T0_NS - 1.0, t0=T0_NS, edge=EDGE_NS, replica=xr,
-                  inv=library.INV, line=library.LINE, nand2=library.NAND2, nand3=library.NAND3,
+                  inv=library.INV, line=library.LINE, nand2=library.NAND2,
+                  pb_lines=len(pb["R"]), rows_per_line=len(pa),
                   wl_driver=library.WL_DRIVER, latch=library.LATCH,
                   out_driver=library.OUT_DRIVER, column=xa, rax_model=bank.cell.rax.model,
                   rax_w=bank.cell.rax.w, rax_l=bank.cell.rax.l, load_ff=LOAD_FF,
-                  c_enr=WIRE_FF["enr_per_row"] * w, c_sae=WIRE_FF["sae_per_bit"] * b,
+                  c_enr=WIRE_FF["enr"], c_pbr=WIRE_FF["bus_per_row"] * w,
+                  c_sae=WIRE_FF["sae_per_bit"] * b,
                   c_rwl=WIRE_FF["rwl_per_bit"] * b + WIRE_FF["rwl_stub"],
-                  c_rbl=col.rbl_cap_per_cell_ff * w, c_rden=WIRE_FF["sae_per_bit"] * b,
+                  c_rbl=col.rbl_cap_per_cell_ff * w, c_rden=WIRE_FF["rden_per_bit"] * b,
                   samples=samples, seed=seed, step=STEP, tmax=TMAX,
                   t_stop=round(t_stop, 1))
     n = max(samples, 1)

@@ -124,13 +124,22 @@ def build(bank: Bank, tech: Technology | None = None) -> tuple[db.Layout, Plan]:
 
     # per-row taps onto the predecode lines, per-column taps onto the write-group enables
     via3 = _via_cell(ly, tech, "Via3")
+    # (row r taps PA<r mod |PA|> and PB<kind><r div |PA|>; the rows that share a line and a
+    # parity are evenly spaced, so each such set is one regular array: the 64x32 file stays small)
     pa, pb = decoder.predecode_lines(bank)
-    for row in range(Wd):
-        k, rr = divmod(row, 2)
-        for kind in ("W", "R"):
-            for tap, line in ((f"TA{kind}{rr}", pa[row % len(pa)]), (f"TB{kind}{rr}", pb[row // len(pa)])):
+    na = len(pa)
+    for kind in ("W", "R"):
+        for row in range(min(na, Wd)):      # PA taps: rows row, row + na, ...
+            k, rr = divmod(row, 2)
+            top.insert(db.CellInstArray(via3.cell_index(), db.Trans(
+                pair.bus_x[pa[row]], YA + k * 2 * RH + pair.taps[f"TA{kind}{rr}"]),
+                db.Vector(0, 0), db.Vector(0, na * RH), 1, Wd // na))
+        for j, line in enumerate(pb[kind]):  # PB taps: rows j*na .. j*na + na - 1
+            for rr in (0, 1):
+                k = j * na // 2
                 top.insert(db.CellInstArray(via3.cell_index(), db.Trans(
-                    pair.bus_x[line], YA + k * 2 * RH + pair.taps[tap])))
+                    pair.bus_x[line], YA + k * 2 * RH + pair.taps[f"TB{kind}{rr}"]),
+                    db.Vector(0, 0), db.Vector(0, 2 * RH), 1, na // 2))
     per_group = B // bank.periphery.write_groups
     for c in range(B):
         x = XA + c * P + (sl.wen_x if c % 2 == 0 else P - sl.wen_x)

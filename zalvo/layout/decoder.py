@@ -1,13 +1,13 @@
 """Row decoder pitch-matched to the array: one cell per pair of array rows, drawn once.
 
-A pair holds, per row, NAND3 (predecode a, predecode b, enable) and the wordline driver for the
+A pair holds, per row, NAND2 (predecode a, enabled predecode b) and the wordline driver for the
 write (WWL) and read (RWL) wordlines, side by side in a row of leaf cells. Left to right:
 
     power column   VSS and VDD Metal5 straps; the rows' Metal1 rails stacked up to them
-    predecode bus  Metal4 lines PA<i>, PB<j>, ENR, ENW (continuous through the pairs)
-    taps           one Metal3 line per NAND3 address input across the bus; the bank drops a Via3
-                   where it crosses the row's PA/PB line (the only thing that differs per row)
-    gates          NAND3 W, driver W, NAND3 R, driver R
+    predecode bus  Metal4 lines PA<i>, PBR<j>, PBW<j> (continuous through the pairs)
+    taps           one Metal3 line per NAND2 input across the bus; the bank drops a Via3 where
+                   it crosses the row's PA/PBR/PBW line (the only thing that differs per row)
+    gates          NAND2 W, driver W, NAND2 R, driver R
     edge column    wordlines on Metal3 into the array; the array's VDD straps (Metal1) onto a Metal2
                    bus, its VSS lines (Metal3) onto a Metal4 bus
 
@@ -77,14 +77,15 @@ class Pair:
     cell: db.Cell
     width: int                      # = array x origin
     height: int
-    bus_x: dict[str, int]           # PA<i>, PB<j>, ENR, ENW -> x
+    bus_x: dict[str, int]           # PA<i>, PBR<j>, PBW<j> -> x
     taps: dict[str, int]            # tap net (e.g. TAR0) -> y
     row_nets: dict = field(default_factory=dict)
 
 
-def predecode_lines(bank: Bank) -> tuple[list[str], list[str]]:
-    ca, cb = dec_netlist.chunks(bank.addr_bits)
-    return [f"PA{v}" for v in range(2 ** len(ca))], [f"PB{v}" for v in range(2 ** len(cb))]
+def predecode_lines(bank: Bank) -> tuple[list[str], dict[str, list[str]]]:
+    """The bus: chunk a's lines PA<i>, and chunk b's lines per wordline kind (PBR<j>, PBW<j>)."""
+    ca, _ = dec_netlist.chunks(bank.addr_bits)
+    return [f"PA{v}" for v in range(2 ** len(ca))], dec_netlist.enabled_lines(bank)
 
 
 def row_instances(bank: Bank, rr: int) -> list[Inst]:
@@ -99,7 +100,7 @@ def row_instances(bank: Bank, rr: int) -> list[Inst]:
         for port, net in nets.items():
             if net in pa:
                 nets[port] = f"TA{kind}{rr}"
-            elif net in pb:
+            elif net in pb[kind]:
                 nets[port] = f"TB{kind}{rr}"
         out.append(Inst(inst.name, inst.cell, nets))
     order = {f"WG{rr}": 0, f"WD{rr}": 1, f"RG{rr}": 2, f"RD{rr}": 3}
@@ -111,10 +112,10 @@ def build(layout: db.Layout, bank: Bank, lib: Library, lines: ArrayLines, tech,
     r = Rules(tech)
     H = 2 * lines.height
     pa, pb = predecode_lines(bank)
-    bus = pa + pb + ["ENR", "ENW"]
+    bus = pa + pb["R"] + pb["W"]
     x = POWER_W + GRID
     bus_x = {n: x + GRID * k for k, n in enumerate(bus)}
-    gx0 = bus_x["ENW"] + 2 * GRID
+    gx0 = bus_x[bus[-1]] + 2 * GRID
     cell = layout.create_cell(name)
     pen = Pen(layout, cell, tech)
     placed: list[Placed] = []
@@ -134,18 +135,18 @@ def build(layout: db.Layout, bank: Bank, lib: Library, lines: ArrayLines, tech,
     ys = list(range(GRID, H - GRID + 1, GRID))
     grid = Grid(xs, ys)
     nets: dict[str, Net] = {}
-    # predecode bus (obstacles) and enables (pins for the NAND3 enable inputs)
+    # predecode bus (obstacles)
     for n, bx in bus_x.items():
         pen.box("Metal4", bx - 100, 0, bx + 100, H)
         nets[n] = Net(n, preroute=[(M4, grid.xi[bx], j) for j in range(grid.ny)])
-    # tap lines: one per NAND3 address input, across the PA/PB lines
+    # tap lines: one per NAND2 input, across the bus
     taps = {}
     tap_rows = {0: (1500, 2500, 3500, 4500), 1: (7500, 8500, 9500, 10500)}
     for rr in (0, 1):
         for k, t in enumerate((f"TAW{rr}", f"TBW{rr}", f"TAR{rr}", f"TBR{rr}")):
             ty = tap_rows[rr][k]
             taps[t] = ty
-            x0, x1 = bus_x[bus[0]], bus_x[bus[len(pa) + len(pb) - 1]] + GRID
+            x0, x1 = bus_x[bus[0]], bus_x[bus[-1]] + GRID
             pen.box("Metal3", x0 - 145, ty - 100, x1 + 145, ty + 100)
             nets[t] = Net(t, preroute=[(M3, grid.xi[xx], grid.yi[ty]) for xx in range(x0, x1 + 1, GRID)])
     # wordlines: Metal3 from the entry stub to the array edge

@@ -52,6 +52,12 @@ class Pen:
         self.cell.shapes(self.li(layer)).insert(b)
         return b
 
+    def wire(self, layer: str, x0: int, y0: int, x1: int, y1: int, width: int, ext: int) -> None:
+        """A straight wire from (x0, y0) to (x1, y1), `ext` past each end: one GDS path, less
+        than half the bytes of the same rectangle as a boundary (the 64x32 file limit)."""
+        self.cell.shapes(self.li(layer)).insert(
+            db.Path([db.Point(x0, y0), db.Point(x1, y1)], width, ext, ext))
+
     def square(self, layer: str, cx: int, cy: int, size: int) -> db.Box:
         h = size // 2
         return self.box(layer, cx - h, cy - h, cx - h + size, cy - h + size)

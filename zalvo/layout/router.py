@@ -349,10 +349,7 @@ class Grid:
                 _, ib, jb = self.node(b)
                 x0, x1 = sorted((self.xs[ia], self.xs[ib]))
                 y0, y1 = sorted((self.ys[ja], self.ys[jb]))
-                if ja == jb:
-                    pen.box(LAYERS[la], x0 - PAD, y0 - HALF_W, x1 + PAD, y1 + HALF_W)
-                else:
-                    pen.box(LAYERS[la], x0 - HALF_W, y0 - PAD, x1 + HALF_W, y1 + PAD)
+                pen.wire(LAYERS[la], x0, y0, x1, y1, 2 * HALF_W, PAD)
             for via, nodes in (("Via3", self.vias3.get(k, set())), ("Via2", self.vias2.get(k, set()))):
                 for n in nodes:
                     _, i, j = self.node(n)

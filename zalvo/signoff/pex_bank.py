@@ -12,7 +12,7 @@ Output contract (file BUILD/bank/pex/<bank>.pex.spice):
   * X-prefixed sg13_hv_nmos / sg13_hv_pmos with w, l, as, ad, ps, pd; capacitors to the
     substrate and between nets (no resistors: the bank is large, the cell is checked with R);
   * internal nets keep the schematic top's names (the LVS checks the labels): RBL<c> WBL<c>
-    WBLB<c>, wordlines W<r> (write) and R<r> (read), SAE SAEB PREB CKI CKB ENR ENW WEN<g> PA<i> PB<j>.
+    WBLB<c>, wordlines W<r> (write) and R<r> (read), SAE SAEB PREB CKI CKB WEN<g> PA<i> PBR<j> PBW<j>.
 
     python -m zalvo.signoff.pex_bank --words 16 --bits 16 [--check]
 """

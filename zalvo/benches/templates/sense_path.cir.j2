@@ -2,25 +2,31 @@
 
 {{ subckts }}
 * Read path of one bit of {{ bank_name }} ({{ words }} words x {{ bits }} bits), schematic:
-*   ENR -> row NAND3 -> RWL driver -> the accessed cell's read stack -> RBL -> sense inverter -> SOUT
+*   ENR -> PBR gate (NAND2) and line driver -> row NAND2 -> RWL driver -> the accessed cell's
+*   read stack -> RBL -> sense inverter -> SOUT
 *   the same RWL -> the replica cell -> RBLR -> replica sense -> NAND2 with RDEN (= ENR here) ->
 *   SAE/SAEB line drivers -> output latches
 * The accessed cell (row 0) reads 0 while its column's other cells store 1 (nothing helps the
 * discharge); every replica cell stores 0, as after writes (their leakage helps the replica: the
-* earliest SAE). Loads of the rest of the bank: the other rows' NAND3 on ENR, the other bits'
-* read-access gates on RWL, every bit's output latch on SAE/SAEB, and the wire capacitance of the
-* extracted 16x16 bank scaled to this size (benches/sense.py).
+* earliest SAE). Loads of the rest of the bank: the other PBR gates on ENR, the other rows of the
+* PBR line, the other bits' read-access gates on RWL, every bit's output latch on SAE/SAEB, and
+* the wire capacitance of the extracted 16x16 bank scaled to this size (benches/sense.py).
 VDD vdd 0 {vdd}
 VPREB preb 0 PWL(0 0 {{ t_pre }}n 0 {{ t_pre + edge }}n {vdd})
 VEN en0 0 PWL(0 0 {{ t0 }}n 0 {{ t0 + edge }}n {vdd})
 XEB en0 enrb vdd 0 {{ inv }}
 XER enrb enr vdd 0 {{ line }}
 {{ replica }}
-XRG vdd vdd enr rwlb vdd 0 {{ nand3 }}
+XPN vdd enr pbrb vdd 0 {{ nand2 }}
+XPD pbrb pbr vdd 0 {{ line }}
+XRG vdd pbr rwlb vdd 0 {{ nand2 }}
 XRD rwlb rwl vdd 0 {{ wl_driver }}
 {{ column }}
-{% for k in range(1, words) %}
-XENL{{ k }} 0 0 enr nl{{ k }} vdd 0 {{ nand3 }}
+{% for k in range(1, pb_lines) %}
+XENL{{ k }} 0 enr nl{{ k }} vdd 0 {{ nand2 }}
+{% endfor %}
+{% for k in range(1, rows_per_line) %}
+XPBL{{ k }} 0 pbr pl{{ k }} vdd 0 {{ nand2 }}
 {% endfor %}
 {% for k in range(1, bits) %}
 XRWLL{{ k }} rl{{ k }} rwl 0 0 {{ rax_model }} w={{ rax_w }}u l={{ rax_l }}u ng=1 m=1
@@ -31,6 +37,7 @@ XOD sq dout vdd 0 {{ out_driver }}
 CDOUT dout 0 {{ load_ff }}f
 * wire capacitance (ideal capacitors: the bench's stand-in for the extracted wiring)
 CENR enr 0 {{ c_enr }}f
+CPBR pbr 0 {{ c_pbr }}f
 CSAE sae 0 {{ c_sae }}f
 CSAEB saeb 0 {{ c_sae }}f
 CRWL rwl 0 {{ c_rwl }}f
