@@ -205,7 +205,8 @@ LEAK_TIMEOUT_S = 4 * 3600
 
 def _idle_state(bank: Bank, vdd: float, dout: int) -> list[tuple[str, float]]:
     """Initial levels of every bistable node of the idle schematic bank: the cells hold a
-    checkerboard, every output latch holds DOUT = `dout` (its node X is SOUT = not DOUT)."""
+    checkerboard, the replica cells 0 (as every write leaves them), every output latch holds
+    DOUT = `dout` (its node X is SOUT = not DOUT)."""
     out = []
     for i in range(bank.bits):
         for r in range(bank.words):
@@ -213,6 +214,8 @@ def _idle_state(bank: Bank, vdd: float, dout: int) -> list[tuple[str, float]]:
             cell = "xdut." + column.cell_path(i, r, bank.bits // bank.periphery.write_groups)
             out += [(f"{cell}.q", vdd * one), (f"{cell}.qb", vdd * (1 - one))]
         out.append((f"xdut.xio{i}.xlo.x", vdd * (1 - dout)))
+    for r in range(bank.words):
+        out += [(f"xdut.xrep.xc{r}.q", 0.0), (f"xdut.xrep.xc{r}.qb", vdd)]
     return out
 
 

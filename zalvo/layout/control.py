@@ -116,7 +116,8 @@ def build(layout: db.Layout, bank: Bank, lib: Library, tech, width: int, height:
         raise ValueError("control block too narrow for its input pins")
     for net, pl in pins_of(grid, placed).items():
         nets.setdefault(net, Net(net)).pins += pl
-    for n in [k for k, v in nets.items() if len(v.pins) + (1 if v.preroute else 0) < 2]:
+    # a line with nothing to join here (SAE: made by the replica column) stays as an obstacle
+    for n in [k for k, v in nets.items() if not v.preroute and len(v.pins) < 2]:
         del nets[n]
     grid.route(list(nets.values()))
     grid.draw(pen)

@@ -154,6 +154,9 @@ def write(bank: Bank, char: dict, out_dir: Path, info: dict | None = None,
              f"| DIN[{bank.bits - 1}:0] | in | write data |",
              f"| DOUT[{bank.bits - 1}:0] | out | read data, valid after the access time, held until the next read |",
              "| VDD, VSS | supply | 2.0-3.6 V unregulated rail (see docs/limits.md section 12 for 3.6 V) |",
+             "", "A word reads correctly once it has been written: the sense enable is timed by a "
+             "replica column whose cell in each row every write of that row sets. A read of a word "
+             "never written since power-up may leave DOUT at the previous word.",
              "", "## Timing and power per corner", "",
              "Setup/hold and pin capacitance on the schematic periphery; clock-to-DOUT from the "
              "march bench on the netlist named in the last column; leakage from the DC operating "

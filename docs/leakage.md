@@ -101,6 +101,27 @@ p) neither.** The bias across those drains has to go.
 - Interface cost: DOUT is not held while CE is low (the output latches are in the gated domain) -
   a change the Verilog model, Liberty and datasheet must state (issues 9 and 12 own those views).
 
+What the arithmetic of sections 1-3 leaves for it, and what this stop (2026-12-17) learned:
+
+- The write bitlines do not float in a footer-gated periphery: the gated write NANDs' p devices
+  (4 um each) out-leak the 16 cells' write-access devices and hold WBL/WBLB near VDD, so the
+  array keeps its cell-row figure, about 43 pA/bit. At 16x16 the whole periphery, footer,
+  wordline-driver wells and always-on control included, must stay under 1.7 nA (6.6 pA/bit):
+  the 2 x 100 um footer alone is about 0.9 nA and 32 wordline drivers' floors 3.4 nA unless their
+  wells are switched. The 16x16 row is therefore within reach only with switched wordline-driver
+  wells and a margin of a few percent at best; real margin needs a cell that leaks less (the
+  pull-up's 26.6 pA/um floor and the write access are most of its 43 pA).
+- The transient bench (`zalvo bank leakage`, 10 ns from a fixed initial state) cannot measure a
+  gated bank: the floating domain charges through picoamperes over milliseconds. A try with the
+  periphery behind a footer (text surgery on the netlist, footer gate at 0 V) read 33.9 nA with
+  DOUT = 1 and 68.6 nA with DOUT = 0 at 16x16 FF 3.6 V 125 C, figures of the initial state, not of
+  the standby one. The gated design needs a DC operating point with node sets instead.
+- The skewed sense inverter of issue 11's access work (p 2.0/0.5 where it was 0.6/0.5) sits with
+  its drain at 0 V in idle (RBL precharged, SOUT low): the by-gate table puts 3.57 nA on the 16
+  sense p devices of the 16x16 (223 pA each, where 0.6 um drew about 67 pA), plus 0.22 nA on the
+  replica column's: about 10 pA/bit more at 16x16. A gated periphery recovers it (SOUT floats
+  high); it buys about 1 ns of the 16x16's access at SS 2.0 V 125 C and 4 ns of the 64x32's.
+
 This is the next step of issue 11; the row stays failing until it is built, drawn, DRC/LVS clean and
 re-measured. The planted fault `periphery-short` (every periphery device drawn longer than the
 reliability minimum moved back to it) is caught by the leakage test.

@@ -194,13 +194,50 @@ design is built.
 ## 14. Sense timing that tracks the bank (issue 11)
 
 A read 0 discharges RBL through one cell's read stack; the time grows with the cells on RBL, about
-0.3 ns per word at SS 2.0 V 125 C (`zalvo bank sense`, benches/sense.py: SOUT 6.4 ns after ENR at
-16 words, 23 ns at 64 words, schematic). SAE only opens the output latch, which is transparent
-while SAE is high: an SAE before a correct sense shows the precharged value on DOUT for a moment
-(a glitch on a read 0 after a read 0), so SAE must follow the sense at every corner and under
-mismatch. The SAE delay line therefore has its own inverter size (`sae_delay_n/p`) and a stage
-count that grows with the word count (`Periphery.sense_stages`); a fixed 4 stages left SAE 4-9 ns
-before the sense on a 64-word bank at every slow corner (schematic bench).
+0.2-0.3 ns per word at SS 2.0 V 125 C. SAE only opens the output latch, which is transparent while
+SAE is high: an SAE before a correct sense shows the precharged value on DOUT for a moment (a
+glitch on a read 0 after a read 0), so SAE must follow the sense at every corner, size and under
+mismatch, and every nanosecond it waits beyond that is access time lost.
+
+The earlier design timed SAE by a delay line whose stage count grew with the word count. On the
+extracted 16x16 that line fired SAE 5.0 ns after RBL crossed VDD/2 at SS 2.0 V 125 C (its own line
+loads are not in the schematic bench), and on the extracted 64x32 the 12 stages put the access at
+42.06 ns. A delay line tracks neither the layout's RBL nor the ratio of bitline to gate delay over
+the corners.
+
+**Replica column** (zalvo/cells/column.py `replica_subckt`, one column beside the bits): the same
+bitcells on the same kind of RBL with the same precharge and sense inverter. Its write bitlines
+are tied (WBL to VSS, WBLB to VDD in the top cap), so every write of a row stores 0 in that row's
+replica cell, and a read of any written row discharges the replica RBL through the replica cell
+of that row, on the same RWL, with the same load, at every corner, size and layout. SAE = RDEN
+and the replica sense output, made next to the replica (a NAND2 and the SAE/SAEB line drivers);
+RDEN is the read enable on its own driver and ends SAE with the pulse, before the precharge
+restarts. A read of a word never written may find its replica cell at 1: SAE then does not rise,
+the output latches stay closed and DOUT keeps the previous word (the datasheet says so). The
+margin over the data bits comes from the replica sense driving a gate where a data sense drives a
+latch input, and from the two gate delays to SAE; it scales with the discharge time.
+
+**Sense inverter skewed high** (`sense_n` 0.3/2.0, `sense_p` 2.0/0.5): it trips at 0.62 VDD at SS
+2.0 V 125 C (0.55-0.70 VDD over the corners, DC sweep) where the old 0.6/0.6 + 0.6/0.5 inverter
+tripped at 0.46 VDD: a read 0 needs a third less swing. A read 1 leaves RBL at VDD (15 unselected
+cells leak 80 pA against tens of fF), so the high trip costs no read-1 margin.
+
+Measured on the read-path bench (schematic, `zalvo bank sense`, times after ENR; margin = SAE -
+SOUT):
+
+| bank | corner | SOUT (ns) | SAE (ns) | DOUT (ns) | margin (ns) |
+|---|---|---|---|---|---|
+| 16x16 | SS 2.0 V 125 C | 6.49 | 8.45 | 10.36 | 1.96 |
+| 16x16 | SF 2.0 V 125 C | 5.67 | 7.46 | 9.23 | 1.79 |
+| 16x16 | FS 2.0 V 125 C | 5.60 | 7.37 | 9.01 | 1.77 |
+| 16x16 | SS 2.0 V -40 C | 4.40 | 5.67 | 6.87 | 1.28 |
+| 16x16 | SF 2.0 V -40 C | 3.80 | 4.93 | 6.02 | 1.14 |
+| 16x16 | FS 2.0 V -40 C | 3.75 | 4.89 | 5.90 | 1.14 |
+
+Mismatch, 40-sample fixed-seed Monte Carlo at SS 2.0 V 125 C (every device of the read path, the
+replica's included): margin mean 1.95 ns, sigma 0.103 ns, mean - 3 sigma 1.64 ns, worst sample
+1.76 ns: SAE follows a correct sense with 16 sigma to spare. The 64-word and fast-corner figures
+are in docs/variants.md.
 
 ## 15. Access time on the RC extraction, over the slow corners and mismatch (issue 11)
 
@@ -215,36 +252,37 @@ cell by cell: RBL is 16 x 26 ohm and about 60 fF, an Elmore delay near 25 ps aga
 nanoseconds, so the lumping does not move the figure. At SS 2.0 V 125 C the resistance adds
 0.55 ns to the C-only access of the same layout (19.73 -> 20.28 ns, short march).
 
-Where the time goes (RC extraction, SS 2.0 V 125 C, before the sense change): ENR 5.5 ns after CLK,
-RWL +1.5, RBL at VDD/2 +6.4, SOUT +8.1, SAE +11.2, DOUT +14.8 ns after ENR. SAE came 3.2 ns after
-the sense; the read-path bench (section 14) gave 3.0 ns for the same design, so it predicts the
-extracted sense margin to 0.2 ns. The SAE delay inverters went from L = 2.0 to 1.7 um: SAE 1.9 ns
-earlier, margin 0.8-1.3 ns over the six slow corners (schematic read path), and under the
-40-sample mismatch Monte Carlo at SS 2.0 V 125 C mean 1.13 ns, sigma 0.067 ns, mean - 3 sigma
-0.93 ns, worst sample 0.95 ns: SAE still follows a correct sense. The mismatch spread of
-ENR-to-DOUT in the same run is sigma 0.042 ns, worst sample 0.10 ns above the mean.
+The read path was rebuilt this way (2026-12-17), each step measured on the extracted 16x16 at
+SS 2.0 V 125 C (C-only extraction, short march, every bit read both ways):
 
-Measured access (RC extraction, trimmed 16x16, short march: every bit read both ways):
+| design | access (ns) | where the time went (probe of named nets, ns after CLK) |
+|---|---|---|
+| SAE delay line (4 stages), sense 0.6/0.6 + 0.6/0.5 | 19.12 | CKI 1.94, ENR 5.05, RWL 6.42, RBL VDD/2 9.36, SAE 14.34 |
+| replica column, skewed sense | 16.83 | ENR 5.38, RWL 6.76, RBL 10.12, SAE 12.27, SAEB 13.42 |
+| + access pulse from its own clock buffer (CLK -> INV -> INV2 -> pulse gates; the access kind decoded from the latches before the edge), PREB from CK1, SAEB from SAE0, DOUT step logic off SQ through one inverter | 14.52 | PREB 2.99, ENR 3.34, RWL 4.72, RBL 8.05, SAE 10.69, SAEB 10.94 |
+| + row decoder with the enables gating chunk b (PBR/PBW lines, NAND2 row gates; for the 64-word bank, docs/variants.md) | 14.89 | PREB 3.08, PBR 3.80, RWL 4.94, RBL 8.47, SAE 11.03, SAEB 11.30 |
 
-| corner | access (ns) | margin to 20 ns | SAE after the sense (ns) |
+In the last design the read of a 1 after a 0 goes: SAEB 11.32, the output latch's Q 13.16, DOUT
+14.99 ns: the unit-sized latch output and the first DOUT half into 50 fF take 3.7 ns. That half is
+the one the supply-bounce rows hold back (docs/bounce.md), so it is left as it is.
+
+Measured access on the RC extraction (trimmed 16x16, short march, SAE from the replica):
+
+| corner | access (ns) | margin to 20 ns | to the 18 ns design target |
 |---|---|---|---|
-| SS 2.0 V 125 C | 18.23 | 8.9 % | 1.03 |
-| SF 2.0 V 125 C | 16.30 | 18.5 % | (bench: 1.14) |
-| FS 2.0 V 125 C | 16.44 | 17.8 % | 1.24 |
-| SS 2.0 V -40 C | 12.16 | 39.2 % | 0.72 |
-| SF 2.0 V -40 C | 10.58 | 47.1 % | 0.71 |
-| FS 2.0 V -40 C | 10.88 | 45.6 % | 1.04 |
+| SS 2.0 V 125 C | 16.68 | 16.6 % | 7.3 % |
+| SF 2.0 V 125 C | 14.63 | 26.9 % | |
+| FS 2.0 V 125 C | 14.68 | 26.6 % | |
+| SS 2.0 V -40 C | 11.27 | 43.7 % | |
+| SF 2.0 V -40 C | 9.70 | 51.5 % | |
+| FS 2.0 V -40 C | 9.83 | 50.9 % | |
 
-SS 2.0 V 125 C stays the worst corner: the slow n of SF/FS at 125 C is faster than SS, and the
-cold corners are faster still at 2.0 V. The access limit holds with 8.9 % at SS 2.0 V 125 C on the
-RC extraction (worst mismatch sample about 0.1 ns later: 8.4 %), short of the 18 ns design target
-by 0.23 ns. The next 0.5 ns is in SAE to DOUT (3.5 ns: the output latch, unit-sized, driving the
-DOUT driver's 6 um of gate, then the driver into 50 fF); SAE itself has about 1 ns left over the
-sense, of which the cold corners keep 0.7 ns.
+SS 2.0 V 125 C stays the worst corner. The wire resistance adds 1.8 ns to the C-only figure of
+the same layout (14.89 -> 16.68 ns), more than the 0.55 ns of the earlier design: the faster
+edges now meet the resistance of the long control lines (PBR bus, SAE, RDEN) that the old, slower
+edges hid. Under mismatch (section 14) the read path's ENR-to-DOUT spread is small against the
+margin (40 samples at SS 2.0 V 125 C, schematic: ENR to DOUT mean 10.35 ns, worst sample 10.53 ns,
+0.18 ns later; on the RC figure that is 16.86 ns, 15.7 % under 20 ns and 6.3 % under 18 ns).
 
-The 64-word banks need their 12 SAE stages (margin 2.3-3.4 ns, schematic read path, six slow
-corners) but cannot meet 20 ns at SS 2.0 V 125 C: 64 cells on RBL take 15 ns to discharge it to
-VDD/2 through one read stack (the bench puts DOUT 25.9 ns after ENR; CLK to ENR alone is 5.5 ns
-on the extracted 16x16). The
-access row is measured on the 16x16 bank; the 64-word figure needs a split or hierarchical RBL or
-a stronger read stack (the cell belongs to the cell work).
+The 64-word bank is the subject of docs/variants.md: the same changes take it from 42.06 to
+23.38 ns (C-only, SS 2.0 V 125 C); the rest is the 64-cell bitline.

@@ -96,3 +96,36 @@ the warning into one of its measurement lines), with 6.1 GB resident. The march 
 only the nodes its measurements read (`benches/bank.py: saved_nodes`). The SS figures above come
 from the short march; the full SS march is to be re-run (`make bank-march BANK_ARGS="--words 64
 --bits 32"`).
+
+## The read path rebuilt: where the 64x32 stands (2026-12-17)
+
+The sense enable is now timed by a replica column and the row decoder gates chunk b of the
+address with the enables (docs/limits.md sections 14 and 15). Measured on the extracted, trimmed
+64x32 (C-only, short march: 32 bits read both ways, data correct), SS 2.0 V 125 C:
+
+| design | access (ns) | named nets, ns after CLK |
+|---|---|---|
+| word-tracking SAE delay line (12 stages) | 42.06 | CKI 2.49, ENR 8.77, RWL 10.71, RBL VDD/2 19.94, SAE 36.49 |
+| replica column, skewed sense, pulse from its own clock buffer | 25.53 | ENR 6.69, RWL 8.64, RBL 18.36, replica RBL 18.27, SAE 21.25, DOUT 25.13 |
+| + enables gating chunk b (ENR drives 8 gates, not 64 row gates and 0.4 pF) | 23.38 | |
+| 32x32, replica column, old decoder (for the bitline below) | 19.08 | RWL 6.15, RBL 11.69, SAE 15.10 |
+
+The delay line had SAE 16.5 ns after the bitline; the replica puts it 2.9 ns after the replica
+RBL crosses VDD/2 (the replica sense trips at 0.62 VDD, then a NAND2 and the SAE driver). The
+64x32 still misses 20 ns by 3.4 ns (17 %): from RWL to RBL at VDD/2 the 64-cell bitline takes
+9.7 ns, the 32-cell one 5.5 ns (32x32 above). On the read-path bench (schematic, SAE margin over
+the sense): SS/SF/FS 2.0 V 125 C 3.20 / 2.89 / 2.86 ns, SS/SF/FS 2.0 V -40 C 2.15 / 1.89 / 1.91 ns,
+SOUT 17.0 ns after ENR at SS 2.0 V 125 C.
+
+What it takes, by these numbers:
+
+- **Two RBL segments of 32 cells** (the upper half sensed in a row above the array, its result
+  brought down on Metal4 over the array to a NAND sense at the foot; the replica split the same
+  way): the bitline from 9.7 to about 5.5 + 0.8 ns (the 32-cell time plus the top sense, its
+  inverter and 380 um of Metal4), about 20 ns in all: at the limit, not under the 18 ns target.
+- **Then the rest of the path**: SAE to DOUT is 3.9 ns (the unit output latch and the first DOUT
+  half, held back by the bounce rows) and RWL comes 4-5 ns after CLK; together with the split,
+  four segments of 16 (the 16x16's 3.4 ns bitline) or a small-swing latch sense against a
+  replica-timed reference are what bring 64 words under 18 ns.
+
+The 64-word access therefore stays in the failing list of `zalvo spec --variant 64x32`.
