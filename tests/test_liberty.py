@@ -15,16 +15,20 @@ from zalvo.spec import load_table
 from zalvo.views import liberty
 
 ROOT = Path(__file__).resolve().parents[1]
-MACRO = ROOT / "macros" / "zalvo_sram_16x16"
-CHAR = json.loads((MACRO / "characterization.json").read_text())["corners"]
+# the committed macros: the 16x16 and the largest variant
+BANKS = {"16x16": Bank(), "64x32": Bank(words=64, bits=32)}
+CHAR = {size: json.loads((ROOT / "macros" / b.name / "characterization.json").read_text())["corners"]
+        for size, b in BANKS.items()}
+CASES = [(size, corner) for size, ch in CHAR.items() for corner in ch]
 
 
 def _flat(rows) -> list[float]:
     return [v for r in rows for v in r]
 
 
-def _lib(corner: str) -> str:
-    return (MACRO / liberty.file_name(Bank(), corner)).read_text()
+def _lib(size: str, corner: str) -> str:
+    bank = BANKS[size]
+    return (ROOT / "macros" / bank.name / liberty.file_name(bank, corner)).read_text()
 
 
 def _values(text: str, group: str) -> list[list[float]]:
@@ -37,9 +41,9 @@ def _index(text: str, template: str, n: int) -> list[float]:
     return [float(x) for x in re.search(rf'index_{n} \("([^"]*)"\)', body).group(1).split(",")]
 
 
-@pytest.mark.parametrize("corner", list(CHAR))
-def test_dout_tables_are_the_measured_ones(corner):
-    ch, text = CHAR[corner], _lib(corner)
+@pytest.mark.parametrize("size,corner", CASES)
+def test_dout_tables_are_the_measured_ones(size, corner):
+    ch, text = CHAR[size][corner], _lib(size, corner)
     lut = ch["dout_table"]
     assert _index(text, liberty.DELAY_T, 1) == pytest.approx(
         [r * timing.SLEW_OF_RAMP for r in lut["clk_ramp_ns"]], abs=1e-4)
@@ -55,25 +59,26 @@ def test_dout_tables_are_the_measured_ones(corner):
             assert row == sorted(row), (key, row)
 
 
-@pytest.mark.parametrize("corner", list(CHAR))
-def test_table_agrees_with_the_march(corner):
+@pytest.mark.parametrize("size,corner", CASES)
+def test_table_agrees_with_the_march(size, corner):
     """Two benches, one bank: the table deck at the march's CLK edge and load (0.2 ns, 50 fF)
     against the full march's rise and fall delays, within 3 %."""
-    ch = CHAR[corner]
+    ch = CHAR[size][corner]
     lut = ch["dout_table"]
     i, j = lut["clk_ramp_ns"].index(0.2), lut["load_ff"].index(50.0)
     assert lut["delay_rise"][i][j] == pytest.approx(ch["rise_ns"], rel=0.03)
     assert lut["delay_fall"][i][j] == pytest.approx(ch["fall_ns"], rel=0.03)
 
 
-def test_max_capacitance_meets_the_access_limit():
+@pytest.mark.parametrize("size", list(BANKS))
+def test_max_capacitance_meets_the_access_limit(size):
     limit = next(r for r in load_table() if r.id == "access_time").limit
-    cap = {c: ch["max_load_ff"] for c, ch in CHAR.items()}
+    cap = {c: ch["max_load_ff"] for c, ch in CHAR[size].items()}
     assert len(set(cap.values())) == 1
     cmax = next(iter(cap.values()))
-    assert cmax == pytest.approx(timing.max_load_ff(CHAR, limit), abs=0.05)
-    for corner, ch in CHAR.items():
-        text = _lib(corner).split("bus (DOUT)")[1]
+    assert cmax == pytest.approx(timing.max_load_ff(CHAR[size], limit), abs=0.05)
+    for corner, ch in CHAR[size].items():
+        text = _lib(size, corner).split("bus (DOUT)")[1]
         assert f"max_capacitance : {cmax / 1000:.5f} ;" in text
         lut = ch["dout_table"]
         # at max_capacitance the slowest DOUT edge (march CLK edge) is within the limit
@@ -85,9 +90,9 @@ def test_max_capacitance_meets_the_access_limit():
             assert worst[k] + f * (worst[k + 1] - worst[k]) <= limit + 1e-6
 
 
-@pytest.mark.parametrize("corner", list(CHAR))
-def test_supplies_energy_and_constraints(corner):
-    ch, text = CHAR[corner], _lib(corner)
+@pytest.mark.parametrize("size,corner", CASES)
+def test_supplies_energy_and_constraints(size, corner):
+    ch, text = CHAR[size][corner], _lib(size, corner)
     assert f"voltage_map (VDD, {ch['corner']['vdd']}) ;" in text and "voltage_map (VSS, 0.0) ;" in text
     assert "pg_type : primary_power" in text and "pg_type : primary_ground" in text
     for pin in ("pin (CLK)", "pin (CE)", "pin (WE)", "bus (ADDR)", "bus (DIN)", "bus (DOUT)"):
@@ -100,11 +105,11 @@ def test_supplies_energy_and_constraints(corner):
         assert e == pytest.approx(ch[key], abs=1e-4) and e > 0, when
 
 
-@pytest.mark.parametrize("corner", list(CHAR))
-def test_constraint_tables_are_the_measured_ones(corner):
+@pytest.mark.parametrize("size,corner", CASES)
+def test_constraint_tables_are_the_measured_ones(size, corner):
     """Setup and hold of every input class: the Liberty's data slew x CLK slew tables are the
     bench's grid, and its corner at the march's edges is the scalar figure of the same bench."""
-    ch, text = CHAR[corner], _lib(corner)
+    ch, text = CHAR[size][corner], _lib(size, corner)
     assert _index(text, liberty.CONSTRAINT_T, 1) == pytest.approx(
         [r * timing.SLEW_OF_RAMP for r in ch["data_ramp_ns"]], abs=1e-4)
     assert _index(text, liberty.CONSTRAINT_T, 2) == pytest.approx(
@@ -125,7 +130,7 @@ def test_constraint_tables_are_the_measured_ones(corner):
 def test_constraint_tables_on_a_grid(tmp_path):
     """A characterization record with a 2 x 3 setup/hold grid writes tables on that grid (the
     writer is a function of the record; the benches' grid is a constant of timing.py)."""
-    ch = json.loads(json.dumps(CHAR["tt_3.3V_27C"]))
+    ch = json.loads(json.dumps(CHAR["16x16"]["tt_3.3V_27C"]))
     ch["data_ramp_ns"], ch["setup_clk_ramp_ns"] = [0.2, 2.0], [0.2, 1.0, 3.0]
     for kind in ("setup", "hold"):
         ch[f"{kind}_table"] = {cls: {e: [[v + 0.1 * (i + j) for j in range(3)] for i in range(2)]
@@ -150,18 +155,20 @@ def _sta_reads(lib: Path, tmp: Path) -> str:
     return out
 
 
-def test_opensta_times_dout_from_the_table(tmp_path):
+@pytest.mark.parametrize("size", list(BANKS))
+def test_opensta_times_dout_from_the_table(size, tmp_path):
     """OpenSTA reads each file without a warning, and its CLK -> DOUT delay at the table's own
     point (CLK slew and load of the middle entry) is the table's value."""
-    for corner, ch in CHAR.items():
-        lib = MACRO / liberty.file_name(Bank(), corner)
+    bank = BANKS[size]
+    for corner, ch in CHAR[size].items():
+        lib = ROOT / "macros" / bank.name / liberty.file_name(bank, corner)
         _sta_reads(lib, tmp_path)
         lut = ch["dout_table"]
         slew = lut["clk_ramp_ns"][1] * timing.SLEW_OF_RAMP
         load = lut["load_ff"][1] / 1000
         v = (tmp_path / "top.v")
-        v.write_text("module top (clk, d);\ninput clk;\noutput [15:0] d;\n"
-                     "zalvo_sram_16x16 u (.CLK(clk), .DOUT(d));\nendmodule\n")
+        v.write_text(f"module top (clk, d);\ninput clk;\noutput [{bank.bits - 1}:0] d;\n"
+                     f"{bank.name} u (.CLK(clk), .DOUT(d));\nendmodule\n")
         (tmp_path / "t.tcl").write_text(
             f"read_liberty {lib}\nread_verilog {v}\nlink_design top\n"
             f"create_clock -name clk -period 100 [get_ports clk]\n"

@@ -13,6 +13,7 @@ from zalvo.views import liberty, verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 MACRO = ROOT / "macros" / "zalvo_sram_16x16"
+COMMITTED = [Bank(), Bank(words=64, bits=32)]      # the committed macros
 
 
 def _icarus(model: str, tb: str, tmp: Path) -> str:
@@ -57,21 +58,24 @@ def test_netlist_ports_follow_the_interface():
 
 
 def _libs():
-    return sorted(MACRO.glob("*.lib"))
+    return sorted(p for b in COMMITTED for p in (ROOT / "macros" / b.name).glob("*.lib"))
 
 
-def test_liberty_per_corner_committed():
+@pytest.mark.parametrize("bank", COMMITTED, ids=lambda b: b.name)
+def test_liberty_per_corner_committed(bank):
     names = {p.name for p in _libs()}
     for corner in ("tt_3p3V_27C", "ss_2p0V_125C", "ff_3p6V_m40C", "ff_3p6V_125C"):
-        assert f"zalvo_sram_16x16_{corner}.lib" in names
+        assert f"{bank.name}_{corner}.lib" in names
 
 
-def test_liberty_matches_the_characterization(tmp_path):
+@pytest.mark.parametrize("bank", COMMITTED, ids=lambda b: b.name)
+def test_liberty_matches_the_characterization(bank, tmp_path):
     """The committed Liberty files are exactly what the committed measurements give."""
-    data = json.loads((MACRO / "characterization.json").read_text())
+    macro = ROOT / "macros" / bank.name
+    data = json.loads((macro / "characterization.json").read_text())
     for corner, ch in data["corners"].items():
-        p = liberty.write(Bank(), corner, ch, tmp_path)
-        assert p.read_text() == (MACRO / p.name).read_text(), p.name
+        p = liberty.write(bank, corner, ch, tmp_path)
+        assert p.read_text() == (macro / p.name).read_text(), p.name
 
 
 def test_opensta_reads_every_liberty(tmp_path):
@@ -85,10 +89,11 @@ def test_opensta_reads_every_liberty(tmp_path):
         assert not re.search(r"\b(Error|Warning)\b", out), out
 
 
-def test_committed_views_are_current():
+@pytest.mark.parametrize("b", COMMITTED, ids=lambda b: b.name)
+def test_committed_views_are_current(b):
     """The committed macro was generated from today's description (a stale one fails here)."""
     from zalvo.generate import fingerprint
-    b = Bank()
-    assert (MACRO / f"{b.name}.sp").read_text() == bank_netlist.netlist(b, "ngspice")
-    assert (MACRO / f"{b.name}.cdl").read_text() == bank_netlist.netlist(b, "lvs")
-    assert json.loads((MACRO / "characterization.json").read_text())["fingerprint"] == fingerprint(b)
+    macro = ROOT / "macros" / b.name
+    assert (macro / f"{b.name}.sp").read_text() == bank_netlist.netlist(b, "ngspice")
+    assert (macro / f"{b.name}.cdl").read_text() == bank_netlist.netlist(b, "lvs")
+    assert json.loads((macro / "characterization.json").read_text())["fingerprint"] == fingerprint(b)

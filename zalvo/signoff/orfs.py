@@ -7,9 +7,9 @@ unfilled tile may fail only the density rules).
 
     python -m zalvo.signoff.orfs [--macro 16x16|64x32] [--views DIR] [--work DIR]
 
-The macro's views (LEF, Liberty per corner) come from --views (default macros/zalvo_sram_16x16 for
-16x16, build/macros/zalvo_sram_<size> otherwise: `zalvo generate` writes them); its GDS is written
-here from the description, and the LEF is checked to be the one that GDS gives.
+The macro's views (LEF, Liberty per corner) come from --views (default macros/zalvo_sram_<size>,
+the committed views `zalvo generate` wrote: 16x16 and 64x32); its GDS is written here from the
+description, and the LEF is checked to be the one that GDS gives.
 """
 from __future__ import annotations
 
@@ -143,8 +143,7 @@ def recheck(macro: str = "16x16", work: Path | None = None) -> Outcome:
 def run_example(macro: str = "16x16", views: Path | None = None, work: Path | None = None,
                 cores: int = 2) -> Outcome:
     bank = bank_of(macro)
-    views = Path(views or (ROOT / "macros" / bank.name if macro == "16x16"
-                           else BUILD / "macros" / bank.name)).resolve()
+    views = Path(views or ROOT / "macros" / bank.name).resolve()
     work = (work or BUILD / "orfs" / macro).resolve()
     if not (FLOW / "Makefile").is_file():
         raise ToolMissing(f"OpenROAD-flow-scripts not found at {FLOW} (set ORFS_FLOW)")

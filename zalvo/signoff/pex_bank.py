@@ -134,6 +134,16 @@ def _cell_without_r(body: list[list[str]]) -> list[list[str]]:
     return out
 
 
+def _canonical(body: list[list[str]]) -> list[list[str]]:
+    """Magic writes capacitors (and resistors) in a different order on every run, with their two
+    nodes either way round: sorted and renumbered, the same layout gives the same text, so the
+    characterization's caches hold."""
+    passive = sorted((t for t in body if t[0][0] in "CcRr"),
+                     key=lambda t: (t[0][0].upper(), *sorted(t[1:3]), t[3]))
+    return [t for t in body if t[0][0] not in "CcRr"] + \
+        [[f"{t[0][0].upper()}{k}", *sorted(t[1:3]), *t[3:]] for k, t in enumerate(passive)]
+
+
 def postprocess(raw: str, bank: Bank, rc: bool = False) -> str:
     """Magic's hierarchical netlist -> the contract above (rc: resistors kept above the cell)."""
     cell = bank.cell
@@ -208,12 +218,13 @@ def postprocess(raw: str, bank: Bank, rc: bool = False) -> str:
     out = [f"* zalvo: {bank.name} extracted by Magic with the kit's ihp-sg13g2 tech: {what}; "
            "bitcell kept as a subcircuit (C only)",
            f".subckt {cell.name} {' '.join(cell.ports)}"]
-    out += [" ".join(t) for t in cbody]
+    out += [" ".join(t) for t in _canonical(cbody)]
     out.append(f"* coupling to neighbouring cells, averaged over the {ncell} cells of the array")
     for k, ((node, other), c) in enumerate(sorted(lumped.items())):
         if c / ncell > 1e-21 and node != other:
             out.append(f"CNB{k} {node} {other} {c / ncell * 1e15:.5f}f")
     out += [f".ends {cell.name}", "", f".subckt {bank.name} {' '.join(want)}"]
+    tbody = _canonical(tbody)
     seen = set()
     for t in tbody:
         if t[-1] == cell.name:
