@@ -75,25 +75,25 @@ def test_short_pattern_toggles_every_dout_both_ways():
 
 
 # The planted fault "stagger removed" (CI). Where it matters: the widest word (32 bits), whose
-# full-word read with every DOUT driver in phase bounces VSS past 5 % (docs/bounce.md); the
+# full-word read with every DOUT driver in phase droops VDD past 5 % (docs/bounce.md); the
 # 8-word bank is the cheapest x32 to simulate. Without stagger the write alone stays under 5 %
-# at every size measured, so the read is what fails. Five cycles at FF 3.6 V -40 C, with the
-# solver step at 100 ps: a third of the default's time, and the coarse step reads bounce low
-# (docs/bounce.md section 3), so a fault it catches is caught at the finer step too.
+# at every size measured, so the read is what fails. Five cycles at FF 3.6 V -40 C at the bench's
+# own 20 ps step: at 100 ps the droop read 5.05 %, too close to the limit for a detector
+# (docs/bounce.md section 5).
 FAULT_ARGS = ["bounce", "--words=8", "--bits=32", "--corners=ff_3.6V_-40C", "--short",
-              "--fault=stagger-removed", "--tmax=100p"]
+              "--fault=stagger-removed"]
 
 
 @pytest.mark.sim
-def test_stagger_removed_fails_the_bounce_row(zalvo_cmd, build_root, spec_rows):
+def test_stagger_removed_fails_the_bounce_rows(zalvo_cmd, build_root, spec_rows):
     build = build_root / "bounce_fault"
     r = subprocess.run(zalvo_cmd + ["--build", str(build)] + FAULT_ARGS, capture_output=True,
                        text=True)
     assert r.returncode == 0, r.stdout + r.stderr[-2000:]
     figs = json.loads((build / "results" / "zalvo_sram_8x32_nostagger_bounce_extracted"
-                       "_stagger-removed_short_tmax100p.json").read_text())
-    g = next(f for f in figs if f["row"] == "ground_bounce")
-    assert g["view"] == "extracted" and g["detail"]["data_errors"] == 0
-    assert not g["detail"]["stagger"] and g["detail"]["read_pct"] > 5.0, g["detail"]
-    row = spec_rows(build)["ground_bounce"]
-    assert row["verdict"] == "fail" and not row["passed"], row
+                       "_stagger-removed_short.json").read_text())
+    v = next(f for f in figs if f["row"] == "vdd_droop")
+    assert v["view"] == "extracted" and v["detail"]["data_errors"] == 0
+    assert not v["detail"]["stagger"] and v["detail"]["read_pct"] > 5.0, v["detail"]
+    rows = spec_rows(build)
+    assert rows["vdd_droop"]["verdict"] == "fail" and not rows["vdd_droop"]["passed"], rows["vdd_droop"]

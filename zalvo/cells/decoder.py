@@ -70,7 +70,7 @@ def subckt(bank: Bank) -> Subckt:
     en = enabled_lines(bank)
     L += ["* chunk b gated by the read and write enables, onto the bus"]
     for kind, enable in (("R", "ENR"), ("W", "ENW")):
-        for v, (src, out) in enumerate(zip(pb, en[kind])):
+        for src, out in zip(pb, en[kind]):
             L += [x(f"{out}n", NAND2, src, enable, f"{out}b", "VDD", "VSS"),
                   x(f"{out}d", LINE, f"{out}b", out, "VDD", "VSS")]
     L += ["* row gates and wordline drivers"]
