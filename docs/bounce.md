@@ -117,10 +117,12 @@ The DOUT stage: the output latches all open on one SAE edge, so a full-word read
 DOUT driver in phase into the board load, where on-chip capacitance does not help. Skewing
 groups of output latches would delay the last group's data, which is the access time itself.
 Instead each DOUT driver is two equal halves (the stepped, slew-controlled driver of the
-reference's section 7.1). With stagger on the second half is break-before-make: its pull-up gate
-is NAND(not SQ, not SQD) and its pull-down gate AND(SQ, SQD), SQD being SQ through
-`out_step_stages` (2) delay inverters, so it floats while SQ and SQD disagree and joins once the
-first half's pulse has passed (about 1.5 ns at FF). DOUT first moves on half the drive: by the
+reference's section 7.1). With stagger on the second half is break-before-make: S1 = not SQ
+through one small inverter, S1D = S1 through `out_step_stages` (2) delay inverters, its pull-up
+gate NAND(S1, S1D) and its pull-down gate NOR(S1, S1D), so it floats while S1 and S1D disagree
+and joins once the first half's pulse has passed (about 1.5 ns at FF). (Until 2026-12-16 the
+step logic hung on SQ itself: NAND(not SQ, not SQD) and AND(SQ, SQD) with SQD = SQ delayed; the
+inverter takes the delay line's long gate and a NAND off the output latch.) DOUT first moves on half the drive: by the
 triangle model a quarter of the full driver's dI/dt (I^2/(CV) with I/2). At SS the first half
 alone carries DOUT through VDD/2, so the access time pays only the half driver's extra delay. With
 stagger off (`--no-stagger`, and the planted fault) both halves are inverters on SQ: the plain
@@ -178,7 +180,43 @@ Bank window = from 1 ns before CLK to the next input change; the inputs' own win
 apart (section 3). Data correct in every run listed (DOUT checked at the end of every cycle after
 the first read, the neighbour word read back).
 
-### The design as generated (break-before-make DOUT step, word-tracking SAE delay of issue 11)
+### The design as generated (2026-12-17: replica-timed SAE, DOUT step logic off SQ)
+
+Issue 11's read-path work changed what switches at a read: SAE now follows the replica column
+(docs/limits.md section 14) and the DOUT step logic hangs on the output latch's Q through one
+small inverter, feeding a NAND (pull-up) and a NOR (pull-down) instead of two NANDs and two
+inverters (zalvo/cells/write_driver.py). Every figure below is a run of 2026-12-17 on the trimmed
+extracted bank at the bench's 20 ps step, data correct in every run (`zalvo bounce`; the x32
+banks with the short pattern, the 16x16 with the full one); reports/bounce.md has the peak pin
+currents, the waveforms and the bits sweep.
+
+| size | corner | writes ground / VDD | reads ground / VDD | margin of the worse row |
+|---|---|---|---|---|
+| 16x16 | FF 3.6 V -40 C | 0.63 / 0.58 | 2.29 / 2.22 | 54 % |
+| 16x16 | FF 3.6 V 125 C | 0.46 / 0.45 | 0.79 / 0.97 | 81 % |
+| 16x16 | TT 3.3 V 27 C (datasheet) | 0.37 / 0.33 | 0.85 / 0.94 | |
+| 16x16 | SS 2.0 V 125 C (datasheet) | 0.21 / 0.21 | 0.24 / 0.20 | |
+| 8x32 | FF 3.6 V -40 C | 0.73 / 0.65 | 4.26 / 4.18 | 15 % |
+| 8x32 | FF 3.6 V 125 C | 0.32 / 0.32 | 1.55 / 1.94 | 61 % |
+| 16x32 | FF 3.6 V -40 C | 0.80 / 0.72 | **4.38** / 4.23 | **12 %** |
+| 16x32 | FF 3.6 V 125 C | 0.43 / 0.43 | 1.72 / 1.98 | 60 % |
+| 32x32 | FF 3.6 V -40 C | 0.85 / 0.79 | 4.26 / 3.90 | 15 % |
+| 32x32 | FF 3.6 V 125 C | 0.49 / 0.49 | 1.94 / 1.99 | 60 % |
+| 64x32 | FF 3.6 V -40 C | 1.05 / 1.00 | 3.49 / 3.55 | 29 % |
+| 64x32 | FF 3.6 V 125 C | 0.42 / 0.41 | 2.04 / 1.99 | 59 % |
+| 16x16, stagger off | FF 3.6 V -40 C | 2.30 / 2.45 | 2.70 / 3.00 | (fault: passes, section 5) |
+| 8x32, stagger off (the planted fault) | FF 3.6 V -40 C | 2.83 / 2.46 | 5.01 / **5.74** | fails, as it must |
+
+Every size passes both rows at both FF temperatures with stagger on, the 16x32 full-word read
+at FF 3.6 V -40 C setting the margin (ground 4.38 %, 12 %). Against the design of 2026-12-16 at
+the same step (below) the x32 reads came down from 4.51-4.85 % to 4.18-4.38 % VDD droop: SAE now
+opens the output latches while the sense outputs are still settling, so the 32 first halves do
+not switch on one edge, and the step logic no longer loads Q. The tallest bank is the quietest
+x32 (64x32 3.55 %): our reading, not a separate run, is that its 2112 cells' junctions and
+wiring add on-chip capacitance between the inner VDD and VSS. 12 % is margin, not much of it: the next lever stays the first DOUT half (section
+6).
+
+### The design of 2026-12-16 (word-tracking SAE delay; history)
 
 `zalvo bounce --words W --bits B` on the trimmed extracted bank, full pattern; every figure from a
 run of 2026-12-16 (reports/bounce.md has the table with the peak pin currents, the waveforms and
@@ -314,7 +352,8 @@ that bound: measured, 8x32 and 16x16 write within 10 % of each other.
 | one full driver (committed macro, before this issue) | 18.62 / 19.73 | 0.51 | pass, 1.3 % margin |
 | first stepped version (halves fighting) | 22.53 / 22.45 | 3.57 | fail |
 | break-before-make step, SAE delay of 7 stages (issue 9's branch alone) | 20.32 / 21.37 | 0.93 | fail by 1.37 ns |
-| **break-before-make step with issue 11's word-tracking SAE delay (4 stages at 16 words), as generated** | **18.11 / 19.16** | 0.93 | **pass, 4.2 % margin** |
+| break-before-make step with issue 11's word-tracking SAE delay (4 stages at 16 words) | 18.11 / 19.16 | 0.93 | pass, 4.2 % margin |
+| **step logic off SQ, replica-timed SAE and the faster front end (2026-12-17, as generated)** | **14.89** (RC extraction 16.68) | | **pass, 25.6 % margin (RC 16.6 %)** |
 
 The half driver moves DOUT through VDD/2 more slowly at SS, and SQ now also drives the step
 logic (the first delay inverter's long gate, a NAND): +1.6-1.7 ns. The two rows pull against each
@@ -332,31 +371,26 @@ SAE 5.0 ns after that, DOUT 3.9 ns after SAE).
 
 `--fault stagger-removed` generates, lays out and extracts the bank without stagger (write groups
 enabled together, both DOUT halves driven together) and runs the short pattern.
-`tests/test_bounce_bench.py::test_stagger_removed_fails_the_bounce_row` plants it on the 8x32 bank
-at FF 3.6 V -40 C and requires the `ground_bounce` row to fail. Measured on the design as
-generated (CI run of 2026-12-16, TMAX 100 ps): ground bounce 5.58 %, VDD droop 5.41 % (reads;
-writes 2.45 / 2.61 %), data correct: the row fails by 12 % of its limit (issue 9's branch alone:
-5.45 %). The 100 ps step reads low (section 3), so at the bench's 20 ps the fault stands further
-out; at 100 ps the margin is thin for a detector: a change that calms the read machinery by
-0.6 % of VDD would let the fault pass, and the test would say so.
+`tests/test_bounce_bench.py::test_stagger_removed_fails_the_bounce_rows` plants it on the 8x32
+bank at FF 3.6 V -40 C and requires the `vdd_droop` row to fail. Measured on the design as
+generated (2026-12-17): at the bench's 20 ps step VDD droop 5.74 % and ground bounce 5.01 % on
+the read, writes 2.46 / 2.83 %, data correct: the droop row fails by 15 % of its limit, while the
+same bank with stagger reads 4.18 / 4.26 %. The test used to run at 100 ps and check the ground
+row; on this design 100 ps reads 5.05 % droop and 4.77 % ground (the coarse step reads low,
+section 3), which would have let the fault through on the ground row and caught it by 1 % on the
+droop: the test now runs at 20 ps (about four times the deck time, still the largest single
+step of CI) and checks the droop.
 
 Where the fault matters: only at 32 bits. At 16 bits the unstaggered bank stays under 5 %
-(writes 2.64 %, reads 2.86 / 3.04 %, 16x16 FF -40 C, as generated), so a fault planted there
-could not be caught; the unstaggered 64x32 fails on its read (VDD 5.34 %) and, like every size
-measured, not on its write (3.01 %, the tallest bitlines: the write drivers, sized for their
-write time, need the stagger for margin, not to meet 5 %).
-
-Cost: the deck simulates 240 ns of the 8x32 trimmed extracted bank; 549 s of CPU (two solver
-threads, user time) and 1218 s wall on this machine while it carried a load of about 25; on two
-free cores it needs about 5 minutes.
+(16x16 FF -40 C, as generated: writes 2.30 / 2.45 %, reads 2.70 / 3.00 %), so a fault planted
+there could not be caught; like every size measured, the unstaggered banks do not fail on their
+write (the write drivers, sized for their write time, need the stagger for margin, not to meet
+5 %).
 
 ## 6. Not done
 
-- **The x32 read at the 20 ps step.** 8x32 and 32x32 measure 4.85 and 4.83 % VDD droop (3 %
-  margin), 16x32 4.51 %; 64x32 by scale about 5.0 %. The fix is in the DOUT stage: a first half smaller than the second (the first pulse
-  falls with the square of its drive), or a slew-limited gate drive of the first half (a slower
-  gate edge lowers dI/dt and costs less delay than a weaker device); both cost access time at
-  SS 2.0 V 125 C, where the 16x16 has 4.2 % margin left, so the SAE slack (section 4, last table)
-  has to pay for it. Then 64x32 at 20 ps (about six hours per deck here) and the other x32 sizes.
-- **16x16 at TT 3.3 V 27 C and SS 2.0 V 125 C, the bits sweep and 8x32 at FF 125 C** ran at
-  100 ps only (datasheet lines say so); 16x32 and 32x32 without stagger not run.
+- **Margin on the x32 reads** (12-16 % at FF 3.6 V -40 C): the lever is the first DOUT half (a
+  first half smaller than the second, or a slew-limited gate drive of it), paid in access time at
+  SS 2.0 V 125 C, where the 16x16 now has 16.6 % (RC extraction) and the 64x32 none
+  (docs/variants.md).
+- The bits sweep ran at FF 3.6 V -40 C on the 16x16 only.

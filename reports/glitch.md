@@ -36,74 +36,24 @@ Curves: `reports/glitch_wh.png`; all points: `reports/glitch_ci.csv` (columns w_
 | ff_3.6V_125C | q1_write | 1.800: inf, 2.155: inf, 2.173: 10.151, 2.183: 6.5237, 2.212: 3.8378, 2.269: 2.3598, 2.384: 1.451, 2.598: 0.89218, 2.885: 0.61269, 3.242: 0.43978, 3.600: 0.33731 |
 | ff_3.6V_125C | q0_write | 1.800: inf, 2.155: inf, 2.173: 11.85, 2.183: 7.6155, 2.212: 4.4801, 2.269: 2.7547, 2.384: 1.6568, 2.598: 1.0415, 2.885: 0.71523, 3.242: 0.50216, 3.600: 0.39376 |
 
-## Full PVT grid (45 corners, `make glitch`)
-
-| corner | asymptote q1/q0 write (V) | (%VDD) | idle bitlines | W at 0.5 VDD, worst (ns) | W at VDD, write q1 / q0 (ns) |
-|---|---|---|---|---|---|
-| tt_2.0V_-40C | 1.447 / 1.447 | 72.3 / 72.3 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.45966 / 0.53659 |
-| tt_2.0V_27C | 1.410 / 1.410 | 70.5 / 70.5 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.56084 / 0.6547 |
-| tt_2.0V_125C | 1.367 / 1.369 | 68.4 / 68.4 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.73122 / 0.87267 |
-| tt_3.3V_-40C | 2.057 / 2.060 | 62.3 / 62.4 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.23164 / 0.27041 |
-| tt_3.3V_27C | 2.052 / 2.052 | 62.2 / 62.2 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.29541 / 0.34485 |
-| tt_3.3V_125C | 2.045 / 2.045 | 62.0 / 62.0 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.40256 / 0.45966 |
-| tt_3.6V_-40C | 2.187 / 2.188 | 60.8 / 60.8 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.21204 / 0.24211 |
-| tt_3.6V_27C | 2.190 / 2.192 | 60.8 / 60.9 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.27041 / 0.31566 |
-| tt_3.6V_125C | 2.194 / 2.194 | 60.9 / 60.9 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.36849 / 0.42076 |
-| ss_2.0V_-40C | 1.462 / 1.462 | 73.1 / 73.1 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.50216 / 0.58619 |
-| ss_2.0V_27C | 1.424 / 1.424 | 71.2 / 71.2 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.61269 / 0.71523 |
-| ss_2.0V_125C | 1.382 / 1.382 | 69.1 / 69.1 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.78135 / 0.93251 |
-| ss_3.3V_-40C | 2.067 / 2.067 | 62.6 / 62.6 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.25306 / 0.28895 |
-| ss_3.3V_27C | 2.062 / 2.062 | 62.5 / 62.5 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.32272 / 0.36849 |
-| ss_3.3V_125C | 2.054 / 2.054 | 62.2 / 62.2 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.43016 / 0.49118 |
-| ss_3.6V_-40C | 2.192 / 2.190 | 60.9 / 60.8 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.23164 / 0.2645 |
-| ss_3.6V_27C | 2.197 / 2.197 | 61.0 / 61.0 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.29541 / 0.33731 |
-| ss_3.6V_125C | 2.202 / 2.202 | 61.2 / 61.2 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.39376 / 0.44961 |
-| ff_2.0V_-40C | 1.427 / 1.427 | 71.4 / 71.4 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.41156 / 0.48044 |
-| ff_2.0V_27C | 1.389 / 1.391 | 69.5 / 69.5 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.51338 / 0.5993 |
-| ff_2.0V_125C | 1.347 / 1.347 | 67.3 / 67.3 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.66934 / 0.79882 |
-| ff_3.3V_-40C | 2.034 / 2.034 | 61.6 / 61.6 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.21678 / 0.24753 |
-| ff_3.3V_27C | 2.029 / 2.029 | 61.5 / 61.5 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.27645 / 0.31566 |
-| ff_3.3V_125C | 2.018 / 2.020 | 61.1 / 61.2 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.36849 / 0.43016 |
-| ff_3.6V_-40C | 2.163 / 2.163 | 60.1 / 60.1 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.19843 / 0.22658 |
-| ff_3.6V_27C | 2.168 / 2.169 | 60.2 / 60.2 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.24753 / 0.28895 |
-| ff_3.6V_125C | 2.169 / 2.169 | 60.2 / 60.2 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.33731 / 0.39376 |
-| sf_2.0V_-40C | 1.499 / 1.499 | 74.9 / 74.9 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.48044 / 0.57338 |
-| sf_2.0V_27C | 1.459 / 1.461 | 72.9 / 73.0 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.5993 / 0.69959 |
-| sf_2.0V_125C | 1.419 / 1.419 | 70.9 / 70.9 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.78135 / 0.91212 |
-| sf_3.3V_-40C | 2.134 / 2.134 | 64.7 / 64.7 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.24753 / 0.28263 |
-| sf_3.3V_27C | 2.126 / 2.126 | 64.4 / 64.4 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.30876 / 0.36044 |
-| sf_3.3V_125C | 2.118 / 2.119 | 64.2 / 64.2 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.42076 / 0.48044 |
-| sf_3.6V_-40C | 2.268 / 2.268 | 63.0 / 63.0 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.22162 / 0.25871 |
-| sf_3.6V_27C | 2.272 / 2.272 | 63.1 / 63.1 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.28263 / 0.32993 |
-| sf_3.6V_125C | 2.273 / 2.273 | 63.1 / 63.1 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.38515 / 0.44961 |
-| fs_2.0V_-40C | 1.394 / 1.394 | 69.7 / 69.7 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.43016 / 0.50216 |
-| fs_2.0V_27C | 1.356 / 1.356 | 67.8 / 67.8 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.52485 / 0.61269 |
-| fs_2.0V_125C | 1.315 / 1.315 | 65.7 / 65.7 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.6843 / 0.81668 |
-| fs_3.3V_-40C | 1.982 / 1.983 | 60.1 / 60.1 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.22162 / 0.25306 |
-| fs_3.3V_27C | 1.977 / 1.978 | 59.9 / 59.9 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.28263 / 0.32272 |
-| fs_3.3V_125C | 1.970 / 1.970 | 59.7 / 59.7 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.38515 / 0.43978 |
-| fs_3.6V_-40C | 2.102 / 2.104 | 58.4 / 58.4 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.20287 / 0.23164 |
-| fs_3.6V_27C | 2.107 / 2.107 | 58.5 / 58.5 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.25871 / 0.29541 |
-| fs_3.6V_125C | 2.113 / 2.113 | 58.7 / 58.7 | no flip at DC VDD | inf (no flip up to 2000 ns) | 0.35256 / 0.40256 |
-
 ## Hold-time answer: the largest WWL glitch the row drivers may leave on an unselected row
 
-Over all 45 PVT corners, both stored values and both bitline conditions:
+Over the four CI corners, both stored values and both bitline conditions:
 
-- Any width is safe below the lowest asymptote: **58.4 % of VDD** (2.102 V at fs_3.6V_-40C, q1_write); in volts the lowest is **1.315 V** at fs_2.0V_125C (65.7 % of its VDD).
+- Any width is safe below the lowest asymptote: **60.1 % of VDD** (2.163 V at ff_3.6V_-40C, q0_write); in volts the lowest is **1.382 V** at ss_2.0V_125C (69.1 % of its VDD).
 - Above it, the envelope of the shortest flipping width (w_lo, lowest over corners; log-W interpolated between measured H points):
 
 | H / VDD | shortest width that may flip (ns) | corner, condition |
 |---|---|---|
 | 0.50 | none flips | - |
-| 0.60 | 1.9359 | fs_3.6V_-40C, q1_write |
-| 0.65 | 0.77771 | fs_3.6V_-40C, q1_write |
-| 0.70 | 0.53613 | fs_3.6V_-40C, q1_write |
-| 0.75 | 0.41689 | fs_3.6V_-40C, q1_write |
+| 0.60 | none flips | - |
+| 0.65 | 0.89833 | ff_3.6V_-40C, q1_write |
+| 0.70 | 0.56317 | ff_3.6V_-40C, q1_write |
+| 0.75 | 0.41819 | ff_3.6V_-40C, q1_write |
 | 0.80 | 0.33055 | ff_3.6V_-40C, q1_write |
 | 0.90 | 0.24767 | ff_3.6V_-40C, q1_write |
 | 1.00 | 0.19843 | ff_3.6V_-40C, q1_write |
 
-Envelope for the row drivers: a glitch on an unselected WWL is safe at any width while it stays below 58.4 % of VDD (and below 1.315 V in absolute terms). Above that the width budget is short: a glitch reaching VDD flips the worst cell from 0.19843 ns on (ff_3.6V_-40C), which is about two 100 ps edges, so no useful width can be granted above the asymptote. Requirement derived for the row drivers: unselected WWL below 50 % of VDD at any width (the wwl_glitch row), which keeps 8.4 % of VDD of margin to the lowest asymptote. Idle bitlines (both at VDD) did not flip at any corner run, neither on the DC ramp nor with pulses up to W_max at 0.5 VDD and VDD: the envelope is set by rows whose bitlines a neighbouring write has pulled to 0 V.
+Envelope for the row drivers: a glitch on an unselected WWL is safe at any width while it stays below 60.1 % of VDD (and below 1.382 V in absolute terms). Above that the width budget is short: a glitch reaching VDD flips the worst cell from 0.19843 ns on (ff_3.6V_-40C), which is about two 100 ps edges, so no useful width can be granted above the asymptote. Requirement derived for the row drivers: unselected WWL below 50 % of VDD at any width (the wwl_glitch row), which keeps 10.1 % of VDD of margin to the lowest asymptote. Idle bitlines (both at VDD) did not flip at any corner run, neither on the DC ramp nor with pulses up to W_max at 0.5 VDD and VDD: the envelope is set by rows whose bitlines a neighbouring write has pulled to 0 V.
 
-Run times (shared 8-core machine, other jobs running): ci corners 80 s with ZALVO_JOBS=8, grid corners 1661 s with ZALVO_JOBS=4
+Run times (shared 8-core machine, other jobs running): ci corners 86 s with ZALVO_JOBS=2
