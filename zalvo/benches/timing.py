@@ -184,14 +184,13 @@ def pins_and_pulse(bank: Bank, corners: list[Corner], build: Path) -> dict:
                       netlist=str(netlist.resolve()), bank_name=bank.name, pins=pins,
                       tied=_tied(bank, used), dut_nets=_ports(bank), t_stop=CLK_FALL_NS + 60)
         decks.append(Deck(f"{bank.name}_pins_{c.name}", text,
-                          tuple(p["name"] for p in pins) + ("pulse", "tsae", "trecover")))
+                          tuple(p["name"] for p in pins) + ("pulse", "trecover")))
     out = {}
     for c, res in zip(corners, run_many(decks, build)):
         out[c.name] = dict(
             pin_cap_ff={cls: abs(res[f"c_{cls}"]) / c.vdd * 1e15
                         for cls in ("ce", "we", "addr", "din", "clk")},
-            pulse_ns=res["pulse"] * 1e9, clk_to_sae_ns=res["tsae"] * 1e9,
-            pulse_recovery_ns=res["trecover"] * 1e9)
+            pulse_ns=res["pulse"] * 1e9, pulse_recovery_ns=res["trecover"] * 1e9)
     return out
 
 
