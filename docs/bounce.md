@@ -213,8 +213,15 @@ the same step (below) the x32 reads came down from 4.51-4.85 % to 4.18-4.38 % VD
 opens the output latches while the sense outputs are still settling, so the 32 first halves do
 not switch on one edge, and the step logic no longer loads Q. The tallest bank is the quietest
 x32 (64x32 3.55 %): our reading, not a separate run, is that its 2112 cells' junctions and
-wiring add on-chip capacitance between the inner VDD and VSS. 12 % is margin, not much of it: the next lever stays the first DOUT half (section
-6).
+wiring add on-chip capacitance between the inner VDD and VSS. 12 % is margin, not much of it:
+the next lever stays the first DOUT half (section 6).
+
+Bounce against the number of DOUT bits switching (16x16, FF 3.6 V -40 C, 20 ps, `--sweep`:
+reads on which 1, 2, 4, 8 and 16 bits toggle): ground 0.27, 0.31, 0.60, 1.18, 2.32 %; VDD 0.32,
+0.32, 0.55, 1.09, 2.23 %; least-squares slopes 0.140 and 0.132 % of VDD per bit. The law is
+linear in the number of switching outputs, as the reference's tables are; the slope times 32 bits
+is 4.5 % (ground) and 4.2 % (VDD), what the x32 banks measure on their full-word reads
+(3.9-4.4 %).
 
 ### The design of 2026-12-16 (word-tracking SAE delay; history)
 
