@@ -69,10 +69,12 @@ MP Y A VDD VDD sg13_hv_pmos w=0.9u l=2u ng=1 m=1
 MN Y A VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 m=1
 .ends zalvo_dly
 
-.subckt zalvo_dlysae A Y VDD VSS
-MP Y A VDD VDD sg13_hv_pmos w=0.9u l=1.7u ng=1 m=1
-MN Y A VSS VSS sg13_hv_nmos w=0.3u l=1.7u ng=1 m=1
-.ends zalvo_dlysae
+.subckt zalvo_nor2 A0 A1 Y VDD VSS
+MP0 Y A0 S1 VDD sg13_hv_pmos w=2.4u l=0.5u ng=1 m=1
+MP1 S1 A1 VDD VDD sg13_hv_pmos w=2.4u l=0.5u ng=1 m=1
+MN0 Y A0 VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
+MN1 Y A1 VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
+.ends zalvo_nor2
 
 .subckt zalvo_outstep AP AN Y VDD VSS
 MP Y AP VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 m=1
@@ -112,9 +114,38 @@ XC14 WBL WBLB W14 R14 RBL VDD VSS zalvo_bitcell8t
 XC15 WBL WBLB W15 R15 RBL VDD VSS zalvo_bitcell8t
 * RBL precharge (PREB low) and single-ended sense
 MPRE RBL PREB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1
-MSP SOUT RBL VDD VDD sg13_hv_pmos w=0.6u l=0.5u ng=1 m=1
-MSN SOUT RBL VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
+MSP SOUT RBL VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 m=1
+MSN SOUT RBL VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 m=1
 .ends zalvo_column16
+
+.subckt zalvo_replica16 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL PREB RDEN SAE SAEB VDD VSS
+XC0 VSS VDD W0 R0 RBL VDD VSS zalvo_bitcell8t
+XC1 VSS VDD W1 R1 RBL VDD VSS zalvo_bitcell8t
+XC2 VSS VDD W2 R2 RBL VDD VSS zalvo_bitcell8t
+XC3 VSS VDD W3 R3 RBL VDD VSS zalvo_bitcell8t
+XC4 VSS VDD W4 R4 RBL VDD VSS zalvo_bitcell8t
+XC5 VSS VDD W5 R5 RBL VDD VSS zalvo_bitcell8t
+XC6 VSS VDD W6 R6 RBL VDD VSS zalvo_bitcell8t
+XC7 VSS VDD W7 R7 RBL VDD VSS zalvo_bitcell8t
+XC8 VSS VDD W8 R8 RBL VDD VSS zalvo_bitcell8t
+XC9 VSS VDD W9 R9 RBL VDD VSS zalvo_bitcell8t
+XC10 VSS VDD W10 R10 RBL VDD VSS zalvo_bitcell8t
+XC11 VSS VDD W11 R11 RBL VDD VSS zalvo_bitcell8t
+XC12 VSS VDD W12 R12 RBL VDD VSS zalvo_bitcell8t
+XC13 VSS VDD W13 R13 RBL VDD VSS zalvo_bitcell8t
+XC14 VSS VDD W14 R14 RBL VDD VSS zalvo_bitcell8t
+XC15 VSS VDD W15 R15 RBL VDD VSS zalvo_bitcell8t
+* RBL precharge and the replica sense; SR rises once the replica cell has read 0
+MPRE RBL PREB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+MSP SR RBL VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 m=1
+MSN SR RBL VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 m=1
+* the sense enable and its complement, driven onto the lines across the bits
+XSN2 RDEN SR SAE0 VDD VSS zalvo_nand2
+XSI SAE0 SAE VDD VSS zalvo_line
+* SAEB from SAE0 too, not from the loaded SAE line: the latches open on both at once
+XSJ1 SAE0 SAE1 VDD VSS zalvo_inv2
+XSJ SAE1 SAEB VDD VSS zalvo_line
+.ends zalvo_replica16
 
 .subckt zalvo_slice16x4 WBL0 WBLB0 RBL0 SOUT0 WBL1 WBLB1 RBL1 SOUT1 WBL2 WBLB2 RBL2 SOUT2 WBL3 WBLB3 RBL3 SOUT3 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 PREB VDD VSS
 XCOL0 WBL0 WBLB0 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL0 PREB SOUT0 VDD VSS zalvo_column16
@@ -123,7 +154,7 @@ XCOL2 WBL2 WBLB2 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 
 XCOL3 WBL3 WBLB3 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBL3 PREB SOUT3 VDD VSS zalvo_column16
 .ends zalvo_slice16x4
 
-.subckt zalvo_ctrl CLK CE WE CKI CKB PREB ENR ENW SAE SAEB WEN0 WEN1 WEN2 WEN3 VDD VSS
+.subckt zalvo_ctrl CLK CE WE SAEB CKI CKB PREB ENR ENW RDEN WEN0 WEN1 WEN2 WEN3 VDD VSS
 * clock lines to every input latch: transparent while CLK is low (G = CKB, GB = CKI)
 XC1 CLK CK1 VDD VSS zalvo_inv
 XC2 CK1 CK2 VDD VSS zalvo_inv2
@@ -131,8 +162,17 @@ XCI CK1 CKI VDD VSS zalvo_line
 XCB CK2 CKB VDD VSS zalvo_line
 XLCE CE CKB CKI CEQ CEQB VDD VSS zalvo_latch
 XLWE WE CKB CKI WEQ WEQB VDD VSS zalvo_latch
-* access pulse: CKI and not(CKI delayed), gated by CE
-XDP0 CKI DP_1 VDD VSS zalvo_dly
+* the clock of the access pulse, buffered apart from the heavily loaded latch clocks
+XP1 CLK CKPB VDD VSS zalvo_inv
+XP2 CKPB CKP VDD VSS zalvo_inv2
+* the access's kind from the latched inputs, decoded while CLK is low (off the clock path)
+XKR CEQ WEQB RDQB VDD VSS zalvo_nand2
+XKRI RDQB RDQ VDD VSS zalvo_inv
+XKW CEQ WEQ WRQB VDD VSS zalvo_nand2
+XKWI WRQB WRQ VDD VSS zalvo_inv
+* access pulse: CKP and not(CKP delayed); the read and write enables are the pulse
+* gated by the access's kind in one gate each
+XDP0 CKP DP_1 VDD VSS zalvo_dly
 XDP1 DP_1 DP_2 VDD VSS zalvo_dly
 XDP2 DP_2 DP_3 VDD VSS zalvo_dly
 XDP3 DP_3 DP_4 VDD VSS zalvo_dly
@@ -147,24 +187,18 @@ XDP11 DP_11 DP_12 VDD VSS zalvo_dly
 XDP12 DP_12 DP_13 VDD VSS zalvo_dly
 XDP13 DP_13 DP_14 VDD VSS zalvo_dly
 XDP14 DP_14 CKDB VDD VSS zalvo_dly
-XPN CKI CKDB CEQ PULB VDD VSS zalvo_nand3
-XPB PULB PUL VDD VSS zalvo_inv2
-* read and write enables
-XRN PUL WEQB ENRB VDD VSS zalvo_nand2
+XPN CKP CKDB CEQ PULB VDD VSS zalvo_nand3
+XRN CKP CKDB RDQ ENRB VDD VSS zalvo_nand3
 XRI ENRB ENR VDD VSS zalvo_line
-XWN PUL WEQ ENWB VDD VSS zalvo_nand2
+XWN CKP CKDB WRQ ENWB VDD VSS zalvo_nand3
 XWI ENWB ENW VDD VSS zalvo_line
-* sense enable: read enable delayed, ends with the pulse
-XDS0 ENR DS_1 VDD VSS zalvo_dlysae
-XDS1 DS_1 DS_2 VDD VSS zalvo_dlysae
-XDS2 DS_2 DS_3 VDD VSS zalvo_dlysae
-XDS3 DS_3 ENRD VDD VSS zalvo_dlysae
-XSN ENR ENRD SAE0 VDD VSS zalvo_nand2
-XSI SAE0 SAE VDD VSS zalvo_line
-XSJ SAE SAEB VDD VSS zalvo_line
-* RBL precharge off (PREB high) during the pulse and until SAE has closed the output
-* latches: precharge restarting first would feed the latches a precharged RBL
-XQN PULB SAEB PRE1 VDD VSS zalvo_nand2
+* the read enable of the replica column's sense-enable gate (a separate line: ENR's
+* own driver carries the row gates)
+XRE ENRB RDEN VDD VSS zalvo_inv2
+* RBL precharge off (PREB high) from the CLK edge, during the pulse and until SAE has
+* closed the output latches: precharge restarting first would feed the latches a
+* precharged RBL. From CK1 it is off well before any wordline rises.
+XQN PULB SAEB CK1 PRE1 VDD VSS zalvo_nand3
 XQI PRE1 PRE2 VDD VSS zalvo_inv
 XQD PRE2 PREB VDD VSS zalvo_line
 * write-driver group enables
@@ -200,77 +234,94 @@ XPA2d PA2b PA2 VDD VSS zalvo_line
 XPA3n AQ0 AQ1 PA3b VDD VSS zalvo_nand2
 XPA3d PA3b PA3 VDD VSS zalvo_line
 XPB0n AQB2 AQB3 PB0b VDD VSS zalvo_nand2
-XPB0d PB0b PB0 VDD VSS zalvo_line
+XPB0d PB0b PB0 VDD VSS zalvo_inv
 XPB1n AQ2 AQB3 PB1b VDD VSS zalvo_nand2
-XPB1d PB1b PB1 VDD VSS zalvo_line
+XPB1d PB1b PB1 VDD VSS zalvo_inv
 XPB2n AQB2 AQ3 PB2b VDD VSS zalvo_nand2
-XPB2d PB2b PB2 VDD VSS zalvo_line
+XPB2d PB2b PB2 VDD VSS zalvo_inv
 XPB3n AQ2 AQ3 PB3b VDD VSS zalvo_nand2
-XPB3d PB3b PB3 VDD VSS zalvo_line
+XPB3d PB3b PB3 VDD VSS zalvo_inv
+* chunk b gated by the read and write enables, onto the bus
+XPBR0n PB0 ENR PBR0b VDD VSS zalvo_nand2
+XPBR0d PBR0b PBR0 VDD VSS zalvo_line
+XPBR1n PB1 ENR PBR1b VDD VSS zalvo_nand2
+XPBR1d PBR1b PBR1 VDD VSS zalvo_line
+XPBR2n PB2 ENR PBR2b VDD VSS zalvo_nand2
+XPBR2d PBR2b PBR2 VDD VSS zalvo_line
+XPBR3n PB3 ENR PBR3b VDD VSS zalvo_nand2
+XPBR3d PBR3b PBR3 VDD VSS zalvo_line
+XPBW0n PB0 ENW PBW0b VDD VSS zalvo_nand2
+XPBW0d PBW0b PBW0 VDD VSS zalvo_line
+XPBW1n PB1 ENW PBW1b VDD VSS zalvo_nand2
+XPBW1d PBW1b PBW1 VDD VSS zalvo_line
+XPBW2n PB2 ENW PBW2b VDD VSS zalvo_nand2
+XPBW2d PBW2b PBW2 VDD VSS zalvo_line
+XPBW3n PB3 ENW PBW3b VDD VSS zalvo_nand2
+XPBW3d PBW3b PBW3 VDD VSS zalvo_line
 * row gates and wordline drivers
-XRG0 PA0 PB0 ENR RWLB0 VDD VSS zalvo_nand3
+XRG0 PA0 PBR0 RWLB0 VDD VSS zalvo_nand2
 XRD0 RWLB0 RWL0 VDD VSS zalvo_wldrv
-XWG0 PA0 PB0 ENW WWLB0 VDD VSS zalvo_nand3
+XWG0 PA0 PBW0 WWLB0 VDD VSS zalvo_nand2
 XWD0 WWLB0 WWL0 VDD VSS zalvo_wldrv
-XRG1 PA1 PB0 ENR RWLB1 VDD VSS zalvo_nand3
+XRG1 PA1 PBR0 RWLB1 VDD VSS zalvo_nand2
 XRD1 RWLB1 RWL1 VDD VSS zalvo_wldrv
-XWG1 PA1 PB0 ENW WWLB1 VDD VSS zalvo_nand3
+XWG1 PA1 PBW0 WWLB1 VDD VSS zalvo_nand2
 XWD1 WWLB1 WWL1 VDD VSS zalvo_wldrv
-XRG2 PA2 PB0 ENR RWLB2 VDD VSS zalvo_nand3
+XRG2 PA2 PBR0 RWLB2 VDD VSS zalvo_nand2
 XRD2 RWLB2 RWL2 VDD VSS zalvo_wldrv
-XWG2 PA2 PB0 ENW WWLB2 VDD VSS zalvo_nand3
+XWG2 PA2 PBW0 WWLB2 VDD VSS zalvo_nand2
 XWD2 WWLB2 WWL2 VDD VSS zalvo_wldrv
-XRG3 PA3 PB0 ENR RWLB3 VDD VSS zalvo_nand3
+XRG3 PA3 PBR0 RWLB3 VDD VSS zalvo_nand2
 XRD3 RWLB3 RWL3 VDD VSS zalvo_wldrv
-XWG3 PA3 PB0 ENW WWLB3 VDD VSS zalvo_nand3
+XWG3 PA3 PBW0 WWLB3 VDD VSS zalvo_nand2
 XWD3 WWLB3 WWL3 VDD VSS zalvo_wldrv
-XRG4 PA0 PB1 ENR RWLB4 VDD VSS zalvo_nand3
+XRG4 PA0 PBR1 RWLB4 VDD VSS zalvo_nand2
 XRD4 RWLB4 RWL4 VDD VSS zalvo_wldrv
-XWG4 PA0 PB1 ENW WWLB4 VDD VSS zalvo_nand3
+XWG4 PA0 PBW1 WWLB4 VDD VSS zalvo_nand2
 XWD4 WWLB4 WWL4 VDD VSS zalvo_wldrv
-XRG5 PA1 PB1 ENR RWLB5 VDD VSS zalvo_nand3
+XRG5 PA1 PBR1 RWLB5 VDD VSS zalvo_nand2
 XRD5 RWLB5 RWL5 VDD VSS zalvo_wldrv
-XWG5 PA1 PB1 ENW WWLB5 VDD VSS zalvo_nand3
+XWG5 PA1 PBW1 WWLB5 VDD VSS zalvo_nand2
 XWD5 WWLB5 WWL5 VDD VSS zalvo_wldrv
-XRG6 PA2 PB1 ENR RWLB6 VDD VSS zalvo_nand3
+XRG6 PA2 PBR1 RWLB6 VDD VSS zalvo_nand2
 XRD6 RWLB6 RWL6 VDD VSS zalvo_wldrv
-XWG6 PA2 PB1 ENW WWLB6 VDD VSS zalvo_nand3
+XWG6 PA2 PBW1 WWLB6 VDD VSS zalvo_nand2
 XWD6 WWLB6 WWL6 VDD VSS zalvo_wldrv
-XRG7 PA3 PB1 ENR RWLB7 VDD VSS zalvo_nand3
+XRG7 PA3 PBR1 RWLB7 VDD VSS zalvo_nand2
 XRD7 RWLB7 RWL7 VDD VSS zalvo_wldrv
-XWG7 PA3 PB1 ENW WWLB7 VDD VSS zalvo_nand3
+XWG7 PA3 PBW1 WWLB7 VDD VSS zalvo_nand2
 XWD7 WWLB7 WWL7 VDD VSS zalvo_wldrv
-XRG8 PA0 PB2 ENR RWLB8 VDD VSS zalvo_nand3
+XRG8 PA0 PBR2 RWLB8 VDD VSS zalvo_nand2
 XRD8 RWLB8 RWL8 VDD VSS zalvo_wldrv
-XWG8 PA0 PB2 ENW WWLB8 VDD VSS zalvo_nand3
+XWG8 PA0 PBW2 WWLB8 VDD VSS zalvo_nand2
 XWD8 WWLB8 WWL8 VDD VSS zalvo_wldrv
-XRG9 PA1 PB2 ENR RWLB9 VDD VSS zalvo_nand3
+XRG9 PA1 PBR2 RWLB9 VDD VSS zalvo_nand2
 XRD9 RWLB9 RWL9 VDD VSS zalvo_wldrv
-XWG9 PA1 PB2 ENW WWLB9 VDD VSS zalvo_nand3
+XWG9 PA1 PBW2 WWLB9 VDD VSS zalvo_nand2
 XWD9 WWLB9 WWL9 VDD VSS zalvo_wldrv
-XRG10 PA2 PB2 ENR RWLB10 VDD VSS zalvo_nand3
+XRG10 PA2 PBR2 RWLB10 VDD VSS zalvo_nand2
 XRD10 RWLB10 RWL10 VDD VSS zalvo_wldrv
-XWG10 PA2 PB2 ENW WWLB10 VDD VSS zalvo_nand3
+XWG10 PA2 PBW2 WWLB10 VDD VSS zalvo_nand2
 XWD10 WWLB10 WWL10 VDD VSS zalvo_wldrv
-XRG11 PA3 PB2 ENR RWLB11 VDD VSS zalvo_nand3
+XRG11 PA3 PBR2 RWLB11 VDD VSS zalvo_nand2
 XRD11 RWLB11 RWL11 VDD VSS zalvo_wldrv
-XWG11 PA3 PB2 ENW WWLB11 VDD VSS zalvo_nand3
+XWG11 PA3 PBW2 WWLB11 VDD VSS zalvo_nand2
 XWD11 WWLB11 WWL11 VDD VSS zalvo_wldrv
-XRG12 PA0 PB3 ENR RWLB12 VDD VSS zalvo_nand3
+XRG12 PA0 PBR3 RWLB12 VDD VSS zalvo_nand2
 XRD12 RWLB12 RWL12 VDD VSS zalvo_wldrv
-XWG12 PA0 PB3 ENW WWLB12 VDD VSS zalvo_nand3
+XWG12 PA0 PBW3 WWLB12 VDD VSS zalvo_nand2
 XWD12 WWLB12 WWL12 VDD VSS zalvo_wldrv
-XRG13 PA1 PB3 ENR RWLB13 VDD VSS zalvo_nand3
+XRG13 PA1 PBR3 RWLB13 VDD VSS zalvo_nand2
 XRD13 RWLB13 RWL13 VDD VSS zalvo_wldrv
-XWG13 PA1 PB3 ENW WWLB13 VDD VSS zalvo_nand3
+XWG13 PA1 PBW3 WWLB13 VDD VSS zalvo_nand2
 XWD13 WWLB13 WWL13 VDD VSS zalvo_wldrv
-XRG14 PA2 PB3 ENR RWLB14 VDD VSS zalvo_nand3
+XRG14 PA2 PBR3 RWLB14 VDD VSS zalvo_nand2
 XRD14 RWLB14 RWL14 VDD VSS zalvo_wldrv
-XWG14 PA2 PB3 ENW WWLB14 VDD VSS zalvo_nand3
+XWG14 PA2 PBW3 WWLB14 VDD VSS zalvo_nand2
 XWD14 WWLB14 WWL14 VDD VSS zalvo_wldrv
-XRG15 PA3 PB3 ENR RWLB15 VDD VSS zalvo_nand3
+XRG15 PA3 PBR3 RWLB15 VDD VSS zalvo_nand2
 XRD15 RWLB15 RWL15 VDD VSS zalvo_wldrv
-XWG15 PA3 PB3 ENW WWLB15 VDD VSS zalvo_nand3
+XWG15 PA3 PBW3 WWLB15 VDD VSS zalvo_nand2
 XWD15 WWLB15 WWL15 VDD VSS zalvo_wldrv
 .ends zalvo_decoder
 
@@ -280,22 +331,22 @@ XWL WEN DQB WBL VDD VSS zalvo_wdrv
 XWR WEN DQ WBLB VDD VSS zalvo_wdrv
 XLO SOUT SAE SAEB SQ SQB VDD VSS zalvo_latch
 XOD SQ DOUT VDD VSS zalvo_outdrv
-XOS0 SQ OS_1 VDD VSS zalvo_dly
-XOS1 OS_1 SQD VDD VSS zalvo_dly
-XON SQ SQD ANB VDD VSS zalvo_nand2
-XOI ANB AN VDD VSS zalvo_inv
-XOB SQD SQDB VDD VSS zalvo_inv
-XOP SQB SQDB AP VDD VSS zalvo_nand2
+XOB SQ S1 VDD VSS zalvo_inv
+XOS0 S1 OS_1 VDD VSS zalvo_dly
+XOS1 OS_1 S1D VDD VSS zalvo_dly
+XOP S1 S1D AP VDD VSS zalvo_nand2
+XON S1 S1D AN VDD VSS zalvo_nor2
 XOE AP AN DOUT VDD VSS zalvo_outstep
 .ends zalvo_bitio
 
 .subckt zalvo_sram_16x16 CLK CE WE ADDR[3] ADDR[2] ADDR[1] ADDR[0] DIN[15] DIN[14] DIN[13] DIN[12] DIN[11] DIN[10] DIN[9] DIN[8] DIN[7] DIN[6] DIN[5] DIN[4] DIN[3] DIN[2] DIN[1] DIN[0] DOUT[15] DOUT[14] DOUT[13] DOUT[12] DOUT[11] DOUT[10] DOUT[9] DOUT[8] DOUT[7] DOUT[6] DOUT[5] DOUT[4] DOUT[3] DOUT[2] DOUT[1] DOUT[0] VDD VSS
-XCTRL CLK CE WE CKI CKB PREB ENR ENW SAE SAEB WEN0 WEN1 WEN2 WEN3 VDD VSS zalvo_ctrl
+XCTRL CLK CE WE SAEB CKI CKB PREB ENR ENW RDEN WEN0 WEN1 WEN2 WEN3 VDD VSS zalvo_ctrl
 XDEC ADDR[0] ADDR[1] ADDR[2] ADDR[3] CKI CKB ENR ENW R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 VDD VSS zalvo_decoder
 XSL0 WBL0 WBLB0 RBL0 SOUT0 WBL1 WBLB1 RBL1 SOUT1 WBL2 WBLB2 RBL2 SOUT2 WBL3 WBLB3 RBL3 SOUT3 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 PREB VDD VSS zalvo_slice16x4
 XSL1 WBL4 WBLB4 RBL4 SOUT4 WBL5 WBLB5 RBL5 SOUT5 WBL6 WBLB6 RBL6 SOUT6 WBL7 WBLB7 RBL7 SOUT7 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 PREB VDD VSS zalvo_slice16x4
 XSL2 WBL8 WBLB8 RBL8 SOUT8 WBL9 WBLB9 RBL9 SOUT9 WBL10 WBLB10 RBL10 SOUT10 WBL11 WBLB11 RBL11 SOUT11 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 PREB VDD VSS zalvo_slice16x4
 XSL3 WBL12 WBLB12 RBL12 SOUT12 WBL13 WBLB13 RBL13 SOUT13 WBL14 WBLB14 RBL14 SOUT14 WBL15 WBLB15 RBL15 SOUT15 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 PREB VDD VSS zalvo_slice16x4
+XREP W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 RBLR PREB RDEN SAE SAEB VDD VSS zalvo_replica16
 XIO0 DIN[0] WEN0 CKI CKB SAE SAEB SOUT0 WBL0 WBLB0 DOUT[0] VDD VSS zalvo_bitio
 XIO1 DIN[1] WEN0 CKI CKB SAE SAEB SOUT1 WBL1 WBLB1 DOUT[1] VDD VSS zalvo_bitio
 XIO2 DIN[2] WEN0 CKI CKB SAE SAEB SOUT2 WBL2 WBLB2 DOUT[2] VDD VSS zalvo_bitio

@@ -7,12 +7,12 @@ MACRO zalvo_sram_16x16
   CLASS BLOCK ;
   FOREIGN zalvo_sram_16x16 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 134.400 BY 189.000 ;
+  SIZE 134.400 BY 204.120 ;
   SYMMETRY X Y ;
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.9600 ;
+    ANTENNAGATEAREA 1.9200 ;
     PORT
       LAYER Metal4 ;
         RECT 6.200 0.000 6.400 0.800 ;
@@ -78,7 +78,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 121.700 0.000 121.900 0.800 ;
+        RECT 115.820 0.000 116.020 0.800 ;
     END
   END DIN[15]
   PIN DIN[14]
@@ -87,7 +87,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 114.980 0.000 115.180 0.800 ;
+        RECT 108.680 0.000 108.880 0.800 ;
     END
   END DIN[14]
   PIN DIN[13]
@@ -96,7 +96,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 112.040 0.000 112.240 0.800 ;
+        RECT 105.740 0.000 105.940 0.800 ;
     END
   END DIN[13]
   PIN DIN[12]
@@ -105,7 +105,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 104.900 0.000 105.100 0.800 ;
+        RECT 99.020 0.000 99.220 0.800 ;
     END
   END DIN[12]
   PIN DIN[11]
@@ -114,7 +114,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 101.960 0.000 102.160 0.800 ;
+        RECT 96.080 0.000 96.280 0.800 ;
     END
   END DIN[11]
   PIN DIN[10]
@@ -123,7 +123,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 95.240 0.000 95.440 0.800 ;
+        RECT 89.360 0.000 89.560 0.800 ;
     END
   END DIN[10]
   PIN DIN[9]
@@ -132,7 +132,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 92.300 0.000 92.500 0.800 ;
+        RECT 86.420 0.000 86.620 0.800 ;
     END
   END DIN[9]
   PIN DIN[8]
@@ -141,7 +141,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 85.580 0.000 85.780 0.800 ;
+        RECT 79.700 0.000 79.900 0.800 ;
     END
   END DIN[8]
   PIN DIN[7]
@@ -150,7 +150,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 82.640 0.000 82.840 0.800 ;
+        RECT 76.340 0.000 76.540 0.800 ;
     END
   END DIN[7]
   PIN DIN[6]
@@ -159,7 +159,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 75.920 0.000 76.120 0.800 ;
+        RECT 69.620 0.000 69.820 0.800 ;
     END
   END DIN[6]
   PIN DIN[5]
@@ -168,7 +168,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 72.560 0.000 72.760 0.800 ;
+        RECT 66.680 0.000 66.880 0.800 ;
     END
   END DIN[5]
   PIN DIN[4]
@@ -177,7 +177,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 65.840 0.000 66.040 0.800 ;
+        RECT 59.960 0.000 60.160 0.800 ;
     END
   END DIN[4]
   PIN DIN[3]
@@ -186,7 +186,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 62.900 0.000 63.100 0.800 ;
+        RECT 57.020 0.000 57.220 0.800 ;
     END
   END DIN[3]
   PIN DIN[2]
@@ -195,7 +195,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 56.180 0.000 56.380 0.800 ;
+        RECT 50.300 0.000 50.500 0.800 ;
     END
   END DIN[2]
   PIN DIN[1]
@@ -204,7 +204,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 53.240 0.000 53.440 0.800 ;
+        RECT 47.360 0.000 47.560 0.800 ;
     END
   END DIN[1]
   PIN DIN[0]
@@ -213,7 +213,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 0.6720 ;
     PORT
       LAYER Metal4 ;
-        RECT 46.520 0.000 46.720 0.800 ;
+        RECT 40.220 0.000 40.420 0.800 ;
     END
   END DIN[0]
   PIN DOUT[15]
@@ -222,7 +222,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 119.600 0.000 119.800 0.800 ;
+        RECT 113.720 0.000 113.920 0.800 ;
     END
   END DOUT[15]
   PIN DOUT[14]
@@ -231,7 +231,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 116.660 0.000 116.860 0.800 ;
+        RECT 110.780 0.000 110.980 0.800 ;
     END
   END DOUT[14]
   PIN DOUT[13]
@@ -240,7 +240,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 109.940 0.000 110.140 0.800 ;
+        RECT 104.060 0.000 104.260 0.800 ;
     END
   END DOUT[13]
   PIN DOUT[12]
@@ -249,7 +249,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 107.000 0.000 107.200 0.800 ;
+        RECT 101.120 0.000 101.320 0.800 ;
     END
   END DOUT[12]
   PIN DOUT[11]
@@ -258,7 +258,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 100.280 0.000 100.480 0.800 ;
+        RECT 93.980 0.000 94.180 0.800 ;
     END
   END DOUT[11]
   PIN DOUT[10]
@@ -267,7 +267,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 97.340 0.000 97.540 0.800 ;
+        RECT 91.460 0.000 91.660 0.800 ;
     END
   END DOUT[10]
   PIN DOUT[9]
@@ -276,7 +276,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 90.200 0.000 90.400 0.800 ;
+        RECT 84.320 0.000 84.520 0.800 ;
     END
   END DOUT[9]
   PIN DOUT[8]
@@ -285,7 +285,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 87.680 0.000 87.880 0.800 ;
+        RECT 81.380 0.000 81.580 0.800 ;
     END
   END DOUT[8]
   PIN DOUT[7]
@@ -294,7 +294,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 80.540 0.000 80.740 0.800 ;
+        RECT 74.660 0.000 74.860 0.800 ;
     END
   END DOUT[7]
   PIN DOUT[6]
@@ -303,7 +303,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 77.600 0.000 77.800 0.800 ;
+        RECT 71.720 0.000 71.920 0.800 ;
     END
   END DOUT[6]
   PIN DOUT[5]
@@ -312,7 +312,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 70.880 0.000 71.080 0.800 ;
+        RECT 64.580 0.000 64.780 0.800 ;
     END
   END DOUT[5]
   PIN DOUT[4]
@@ -321,7 +321,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 67.940 0.000 68.140 0.800 ;
+        RECT 62.060 0.000 62.260 0.800 ;
     END
   END DOUT[4]
   PIN DOUT[3]
@@ -330,7 +330,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 60.800 0.000 61.000 0.800 ;
+        RECT 54.920 0.000 55.120 0.800 ;
     END
   END DOUT[3]
   PIN DOUT[2]
@@ -339,7 +339,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 58.280 0.000 58.480 0.800 ;
+        RECT 51.980 0.000 52.180 0.800 ;
     END
   END DOUT[2]
   PIN DOUT[1]
@@ -348,7 +348,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 51.140 0.000 51.340 0.800 ;
+        RECT 45.260 0.000 45.460 0.800 ;
     END
   END DOUT[1]
   PIN DOUT[0]
@@ -357,7 +357,7 @@ MACRO zalvo_sram_16x16
     ANTENNADIFFAREA 1.3400 ;
     PORT
       LAYER Metal4 ;
-        RECT 48.200 0.000 48.400 0.800 ;
+        RECT 42.320 0.000 42.520 0.800 ;
     END
   END DOUT[0]
   PIN VDD
@@ -366,9 +366,9 @@ MACRO zalvo_sram_16x16
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal5 ;
-        RECT 3.000 0.000 5.000 185.500 ;
+        RECT 3.000 0.000 5.000 202.500 ;
       LAYER Metal5 ;
-        RECT 127.540 0.000 129.540 185.500 ;
+        RECT 126.430 0.000 128.430 202.500 ;
     END
   END VDD
   PIN VSS
@@ -377,20 +377,20 @@ MACRO zalvo_sram_16x16
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal5 ;
-        RECT 0.500 0.000 2.500 185.500 ;
+        RECT 0.500 0.000 2.500 202.500 ;
       LAYER Metal5 ;
-        RECT 130.040 0.000 132.040 185.500 ;
+        RECT 128.930 0.000 130.930 202.500 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 134.400 189.000 ;
+      RECT 0.000 0.000 134.400 204.120 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 134.400 189.000 ;
+      RECT 0.000 0.000 134.400 204.120 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 134.400 189.000 ;
+      RECT 0.000 0.000 134.400 204.120 ;
     LAYER Metal4 ;
-      RECT 0.000 0.800 134.400 189.000 ;
+      RECT 0.000 0.800 134.400 204.120 ;
   END
 END zalvo_sram_16x16
 

@@ -61,39 +61,39 @@ library (zalvo_sram_16x16_ff_3.6V_125C) {
     downto : true ;
   }
   cell (zalvo_sram_16x16) {
-    area : 25401.60 ;
+    area : 27433.73 ;
     is_macro_cell : true ;
     dont_use : true ;
     dont_touch : true ;
     interface_timing : true ;
-    cell_leakage_power : 0.237241 ;
+    cell_leakage_power : 0.245536 ;
     leakage_power () {
       when : "DOUT[0] & DOUT[1] & DOUT[2] & DOUT[3] & DOUT[4] & DOUT[5] & DOUT[6] & DOUT[7] & DOUT[8] & DOUT[9] & DOUT[10] & DOUT[11] & DOUT[12] & DOUT[13] & DOUT[14] & DOUT[15]" ;
-      value : 0.216282 ;
+      value : 0.239565 ;
     }
     leakage_power () {
       when : "!DOUT[0] & !DOUT[1] & !DOUT[2] & !DOUT[3] & !DOUT[4] & !DOUT[5] & !DOUT[6] & !DOUT[7] & !DOUT[8] & !DOUT[9] & !DOUT[10] & !DOUT[11] & !DOUT[12] & !DOUT[13] & !DOUT[14] & !DOUT[15]" ;
-      value : 0.237241 ;
+      value : 0.245536 ;
     }
     pg_pin (VDD) { voltage_name : VDD ; pg_type : primary_power ; }
     pg_pin (VSS) { voltage_name : VSS ; pg_type : primary_ground ; }
     pin (CLK) {
       direction : input ;
       clock : true ;
-      capacitance : 0.00488 ;
+      capacitance : 0.00983 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      min_pulse_width_high : 14.3290 ;
-      min_pulse_width_low : 14.5890 ;
-      min_period : 36.6430 ;
+      min_pulse_width_high : 15.0713 ;
+      min_pulse_width_low : 14.9502 ;
+      min_period : 38.1135 ;
       internal_power () {
         when : "CE & !WE" ;
-        rise_power (scalar) { values ("59.2164") ; }
+        rise_power (scalar) { values ("65.6334") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
       internal_power () {
         when : "CE & WE" ;
-        rise_power (scalar) { values ("73.6394") ; }
+        rise_power (scalar) { values ("81.0094") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
     }
@@ -106,28 +106,28 @@ library (zalvo_sram_16x16_ff_3.6V_125C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3281, -0.4688, -0.7031", \
-                 "-0.1875, -0.3281, -0.5469", \
-                 "-0.0625, -0.2031, -0.4062") ;
+          values ("-0.3906, -0.5312, -0.7969", \
+                 "-0.2500, -0.3906, -0.6406", \
+                 "-0.1094, -0.2500, -0.5000") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.4375, -0.5781, -0.8125", \
-                 "-0.3438, -0.4844, -0.7188", \
-                 "-0.2344, -0.3750, -0.6094") ;
+          values ("-0.5156, -0.6719, -0.9375", \
+                 "-0.4219, -0.5625, -0.8281", \
+                 "-0.3125, -0.4531, -0.7344") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.4531, 0.5938, 0.8281", \
-                 "0.3594, 0.5000, 0.7344", \
-                 "0.2500, 0.3906, 0.6250") ;
+          values ("0.5312, 0.6875, 0.9531", \
+                 "0.4375, 0.5781, 0.8438", \
+                 "0.3281, 0.4688, 0.7500") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3438, 0.4844, 0.7188", \
-                 "0.2031, 0.3438, 0.5625", \
-                 "0.0781, 0.2188, 0.4219") ;
+          values ("0.4062, 0.5469, 0.8125", \
+                 "0.2656, 0.4062, 0.6562", \
+                 "0.1250, 0.2656, 0.5156") ;
         }
       }
     }
@@ -140,28 +140,28 @@ library (zalvo_sram_16x16_ff_3.6V_125C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3125, -0.4531, -0.6875", \
-                 "-0.1562, -0.2969, -0.5156", \
-                 "0.0312, -0.1094, -0.3281") ;
+          values ("-0.3594, -0.5000, -0.7656", \
+                 "-0.2031, -0.3438, -0.6094", \
+                 "-0.0156, -0.1562, -0.4062") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.4375, -0.5781, -0.8125", \
-                 "-0.3125, -0.4531, -0.6875", \
-                 "-0.1562, -0.2969, -0.5312") ;
+          values ("-0.5156, -0.6562, -0.9219", \
+                 "-0.3906, -0.5312, -0.7969", \
+                 "-0.2344, -0.3750, -0.6406") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.4531, 0.5938, 0.8281", \
-                 "0.3281, 0.4688, 0.7031", \
-                 "0.1719, 0.3125, 0.5469") ;
+          values ("0.5312, 0.6719, 0.9375", \
+                 "0.4062, 0.5469, 0.8125", \
+                 "0.2500, 0.3906, 0.6562") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3281, 0.4688, 0.7031", \
-                 "0.1719, 0.3125, 0.5312", \
-                 "-0.0156, 0.1250, 0.3438") ;
+          values ("0.3750, 0.5156, 0.7812", \
+                 "0.2188, 0.3594, 0.6250", \
+                 "0.0312, 0.1719, 0.4219") ;
         }
       }
     }
@@ -175,28 +175,28 @@ library (zalvo_sram_16x16_ff_3.6V_125C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3125, -0.4531, -0.6875", \
-                 "-0.1406, -0.2812, -0.5156", \
-                 "0.0781, -0.0625, -0.2812") ;
+          values ("-0.3594, -0.5000, -0.7656", \
+                 "-0.1875, -0.3281, -0.5938", \
+                 "0.0312, -0.1094, -0.3594") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.4219, -0.5625, -0.7969", \
-                 "-0.2812, -0.4219, -0.6562", \
-                 "-0.1094, -0.2500, -0.4844") ;
+          values ("-0.5000, -0.6406, -0.9219", \
+                 "-0.3594, -0.5156, -0.7812", \
+                 "-0.1875, -0.3281, -0.6094") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.4375, 0.5781, 0.8125", \
-                 "0.2969, 0.4375, 0.6719", \
-                 "0.1250, 0.2656, 0.5000") ;
+          values ("0.5156, 0.6562, 0.9375", \
+                 "0.3750, 0.5312, 0.7969", \
+                 "0.2031, 0.3438, 0.6250") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3281, 0.4688, 0.7031", \
-                 "0.1562, 0.2969, 0.5312", \
-                 "-0.0625, 0.0781, 0.2969") ;
+          values ("0.3750, 0.5156, 0.7812", \
+                 "0.2031, 0.3438, 0.6094", \
+                 "-0.0156, 0.1250, 0.3750") ;
         }
       }
     }
@@ -210,59 +210,59 @@ library (zalvo_sram_16x16_ff_3.6V_125C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2812, -0.4062, -0.6562", \
-                 "-0.0938, -0.2344, -0.4688", \
-                 "0.1875, 0.0469, -0.1719") ;
+          values ("-0.3125, -0.4531, -0.7188", \
+                 "-0.1406, -0.2812, -0.5469", \
+                 "0.1562, 0.0156, -0.2344") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.4062, -0.5469, -0.7656", \
-                 "-0.2344, -0.3750, -0.6094", \
-                 "-0.0156, -0.1562, -0.3906") ;
+          values ("-0.4844, -0.6250, -0.8906", \
+                 "-0.3281, -0.4688, -0.7344", \
+                 "-0.0938, -0.2344, -0.5000") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.4219, 0.5625, 0.7812", \
-                 "0.2500, 0.3906, 0.6250", \
-                 "0.0312, 0.1719, 0.4062") ;
+          values ("0.5000, 0.6406, 0.9062", \
+                 "0.3438, 0.4844, 0.7500", \
+                 "0.1094, 0.2500, 0.5156") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.2969, 0.4219, 0.6719", \
-                 "0.1094, 0.2500, 0.4844", \
-                 "-0.1719, -0.0312, 0.1875") ;
+          values ("0.3281, 0.4688, 0.7344", \
+                 "0.1562, 0.2969, 0.5625", \
+                 "-0.1406, 0.0000, 0.2500") ;
         }
       }
     }
     bus (DOUT) {
       bus_type : data_bus ;
       direction : output ;
-      max_capacitance : 0.13700 ;
+      max_capacitance : 0.15000 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       timing () {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         cell_rise (zalvo_clk_slew_x_load) {
-          values ("7.4479, 7.6195, 8.0200", \
-                 "7.5774, 7.7499, 8.1505", \
-                 "7.8495, 8.0258, 8.4295") ;
+          values ("5.6446, 5.8137, 6.1637", \
+                 "5.7776, 5.9468, 6.2924", \
+                 "5.9256, 6.0955, 6.4420") ;
         }
         cell_fall (zalvo_clk_slew_x_load) {
-          values ("7.7660, 7.9892, 8.4412", \
-                 "7.8970, 8.1196, 8.5715", \
-                 "8.1662, 8.3911, 8.8428") ;
+          values ("5.5250, 5.6839, 6.0346", \
+                 "5.5970, 5.7746, 6.1321", \
+                 "5.7626, 5.9373, 6.2943") ;
         }
         rise_transition (zalvo_clk_slew_x_load) {
-          values ("0.3053, 0.4587, 1.0119", \
-                 "0.3049, 0.4592, 1.0117", \
-                 "0.2951, 0.4702, 1.0114") ;
+          values ("0.4881, 0.5872, 1.0472", \
+                 "0.4934, 0.5852, 1.0483", \
+                 "0.4884, 0.5806, 1.0476") ;
         }
         fall_transition (zalvo_clk_slew_x_load) {
-          values ("0.2631, 0.4472, 0.9891", \
-                 "0.2666, 0.4466, 0.9891", \
-                 "0.2740, 0.4378, 0.9875") ;
+          values ("0.5003, 0.6135, 1.0392", \
+                 "0.5146, 0.6068, 1.0443", \
+                 "0.5043, 0.6023, 1.0395") ;
         }
       }
     }

@@ -61,73 +61,73 @@ library (zalvo_sram_16x16_ff_3.6V_-40C) {
     downto : true ;
   }
   cell (zalvo_sram_16x16) {
-    area : 25401.60 ;
+    area : 27433.73 ;
     is_macro_cell : true ;
     dont_use : true ;
     dont_touch : true ;
     interface_timing : true ;
-    cell_leakage_power : 0.003416 ;
+    cell_leakage_power : 0.003665 ;
     leakage_power () {
       when : "DOUT[0] & DOUT[1] & DOUT[2] & DOUT[3] & DOUT[4] & DOUT[5] & DOUT[6] & DOUT[7] & DOUT[8] & DOUT[9] & DOUT[10] & DOUT[11] & DOUT[12] & DOUT[13] & DOUT[14] & DOUT[15]" ;
-      value : 0.003142 ;
+      value : 0.003665 ;
     }
     leakage_power () {
       when : "!DOUT[0] & !DOUT[1] & !DOUT[2] & !DOUT[3] & !DOUT[4] & !DOUT[5] & !DOUT[6] & !DOUT[7] & !DOUT[8] & !DOUT[9] & !DOUT[10] & !DOUT[11] & !DOUT[12] & !DOUT[13] & !DOUT[14] & !DOUT[15]" ;
-      value : 0.003416 ;
+      value : 0.003575 ;
     }
     pg_pin (VDD) { voltage_name : VDD ; pg_type : primary_power ; }
     pg_pin (VSS) { voltage_name : VSS ; pg_type : primary_ground ; }
     pin (CLK) {
       direction : input ;
       clock : true ;
-      capacitance : 0.00498 ;
+      capacitance : 0.00996 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      min_pulse_width_high : 8.3352 ;
-      min_pulse_width_low : 8.5787 ;
-      min_period : 21.4389 ;
+      min_pulse_width_high : 8.7676 ;
+      min_pulse_width_low : 8.7992 ;
+      min_period : 22.2788 ;
       internal_power () {
         when : "CE & !WE" ;
-        rise_power (scalar) { values ("58.0140") ; }
+        rise_power (scalar) { values ("63.7996") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
       internal_power () {
         when : "CE & WE" ;
-        rise_power (scalar) { values ("72.1670") ; }
+        rise_power (scalar) { values ("78.1942") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
     }
     pin (CE) {
       direction : input ;
-      capacitance : 0.01097 ;
+      capacitance : 0.01098 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2188, -0.3281, -0.4531", \
-                 "-0.1250, -0.2344, -0.3594", \
-                 "-0.0625, -0.1719, -0.2969") ;
+          values ("-0.2500, -0.3750, -0.5312", \
+                 "-0.1719, -0.2812, -0.4375", \
+                 "-0.1094, -0.2344, -0.3750") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2969, -0.4062, -0.5312", \
-                 "-0.1875, -0.3125, -0.4375", \
-                 "-0.0469, -0.1562, -0.2969") ;
+          values ("-0.3438, -0.4688, -0.6406", \
+                 "-0.2500, -0.3594, -0.5312", \
+                 "-0.0938, -0.2188, -0.3906") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3125, 0.4219, 0.5469", \
-                 "0.2031, 0.3281, 0.4531", \
-                 "0.0625, 0.1719, 0.3125") ;
+          values ("0.3594, 0.4844, 0.6562", \
+                 "0.2656, 0.3750, 0.5469", \
+                 "0.1094, 0.2344, 0.4062") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.2344, 0.3438, 0.4688", \
-                 "0.1406, 0.2500, 0.3750", \
-                 "0.0781, 0.1875, 0.3125") ;
+          values ("0.2656, 0.3906, 0.5469", \
+                 "0.1875, 0.2969, 0.4531", \
+                 "0.1250, 0.2500, 0.3906") ;
         }
       }
     }
@@ -140,28 +140,28 @@ library (zalvo_sram_16x16_ff_3.6V_-40C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2031, -0.3125, -0.4531", \
-                 "-0.0781, -0.1875, -0.3125", \
-                 "0.0156, -0.0781, -0.2188") ;
+          values ("-0.2344, -0.3594, -0.5156", \
+                 "-0.1094, -0.2344, -0.3906", \
+                 "-0.0156, -0.1406, -0.2812") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2812, -0.3906, -0.5312", \
-                 "-0.1562, -0.2812, -0.4062", \
-                 "0.0312, -0.0938, -0.2188") ;
+          values ("-0.3281, -0.4531, -0.6250", \
+                 "-0.2031, -0.3281, -0.5000", \
+                 "-0.0312, -0.1562, -0.3281") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.2969, 0.4062, 0.5469", \
-                 "0.1719, 0.2969, 0.4219", \
-                 "-0.0156, 0.1094, 0.2344") ;
+          values ("0.3438, 0.4688, 0.6406", \
+                 "0.2188, 0.3438, 0.5156", \
+                 "0.0469, 0.1719, 0.3438") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.2188, 0.3281, 0.4688", \
-                 "0.0938, 0.2031, 0.3281", \
-                 "0.0000, 0.0938, 0.2344") ;
+          values ("0.2500, 0.3750, 0.5312", \
+                 "0.1250, 0.2500, 0.4062", \
+                 "0.0312, 0.1562, 0.2969") ;
         }
       }
     }
@@ -175,28 +175,28 @@ library (zalvo_sram_16x16_ff_3.6V_-40C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.1875, -0.2969, -0.4375", \
-                 "-0.0625, -0.1719, -0.2969", \
-                 "0.0625, -0.0469, -0.1719") ;
+          values ("-0.2344, -0.3438, -0.5156", \
+                 "-0.0938, -0.2031, -0.3594", \
+                 "0.0312, -0.0938, -0.2500") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2812, -0.3906, -0.5156", \
-                 "-0.1406, -0.2500, -0.3906", \
-                 "0.0469, -0.0625, -0.1875") ;
+          values ("-0.3281, -0.4531, -0.6250", \
+                 "-0.1875, -0.3125, -0.4844", \
+                 "0.0000, -0.1250, -0.2969") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.2969, 0.4062, 0.5312", \
-                 "0.1562, 0.2656, 0.4062", \
-                 "-0.0312, 0.0781, 0.2031") ;
+          values ("0.3438, 0.4688, 0.6406", \
+                 "0.2031, 0.3281, 0.5000", \
+                 "0.0156, 0.1406, 0.3125") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.2031, 0.3125, 0.4531", \
-                 "0.0781, 0.1875, 0.3125", \
-                 "-0.0469, 0.0625, 0.1875") ;
+          values ("0.2500, 0.3594, 0.5312", \
+                 "0.1094, 0.2188, 0.3750", \
+                 "-0.0156, 0.1094, 0.2656") ;
         }
       }
     }
@@ -210,59 +210,59 @@ library (zalvo_sram_16x16_ff_3.6V_-40C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.1719, -0.2812, -0.4219", \
-                 "-0.0156, -0.1250, -0.2500", \
-                 "0.1719, 0.0625, -0.0781") ;
+          values ("-0.2031, -0.3281, -0.4844", \
+                 "-0.0469, -0.1562, -0.3125", \
+                 "0.1250, 0.0156, -0.1406") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2656, -0.3750, -0.5000", \
-                 "-0.0938, -0.2031, -0.3438", \
-                 "0.1406, 0.0156, -0.1094") ;
+          values ("-0.3125, -0.4375, -0.6094", \
+                 "-0.1562, -0.2656, -0.4375", \
+                 "0.0938, -0.0312, -0.2031") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.2812, 0.3906, 0.5156", \
-                 "0.1094, 0.2188, 0.3594", \
-                 "-0.1250, 0.0000, 0.1250") ;
+          values ("0.3281, 0.4531, 0.6250", \
+                 "0.1719, 0.2812, 0.4531", \
+                 "-0.0781, 0.0469, 0.2188") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.1875, 0.2969, 0.4375", \
-                 "0.0312, 0.1406, 0.2656", \
-                 "-0.1562, -0.0469, 0.0938") ;
+          values ("0.2188, 0.3438, 0.5000", \
+                 "0.0625, 0.1719, 0.3281", \
+                 "-0.1094, 0.0000, 0.1562") ;
         }
       }
     }
     bus (DOUT) {
       bus_type : data_bus ;
       direction : output ;
-      max_capacitance : 0.13700 ;
+      max_capacitance : 0.15000 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       timing () {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         cell_rise (zalvo_clk_slew_x_load) {
-          values ("4.6729, 4.7937, 5.0735", \
-                 "4.7886, 4.9091, 5.1890", \
-                 "4.9788, 5.1003, 5.3872") ;
+          values ("3.6261, 3.7372, 3.9738", \
+                 "3.7128, 3.8179, 4.0606", \
+                 "3.7851, 3.8947, 4.1341") ;
         }
         cell_fall (zalvo_clk_slew_x_load) {
-          values ("4.8843, 5.0346, 5.3380", \
-                 "4.9990, 5.1493, 5.4527", \
-                 "5.1816, 5.3375, 5.6383") ;
+          values ("3.5059, 3.6368, 3.8856", \
+                 "3.6068, 3.7188, 3.9578", \
+                 "3.6648, 3.7926, 4.0368") ;
         }
         rise_transition (zalvo_clk_slew_x_load) {
-          values ("0.1921, 0.3161, 0.6996", \
-                 "0.1915, 0.3156, 0.6995", \
-                 "0.1994, 0.3134, 0.6993") ;
+          values ("0.3373, 0.4038, 0.7319", \
+                 "0.3286, 0.4029, 0.7275", \
+                 "0.3330, 0.4076, 0.7321") ;
         }
         fall_transition (zalvo_clk_slew_x_load) {
-          values ("0.1850, 0.2874, 0.6308", \
-                 "0.1823, 0.2874, 0.6308", \
-                 "0.1648, 0.2900, 0.6282") ;
+          values ("0.3237, 0.3996, 0.6699", \
+                 "0.3313, 0.4000, 0.6704", \
+                 "0.3223, 0.3992, 0.6722") ;
         }
       }
     }

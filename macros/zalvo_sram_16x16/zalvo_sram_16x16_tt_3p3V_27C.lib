@@ -61,39 +61,39 @@ library (zalvo_sram_16x16_tt_3.3V_27C) {
     downto : true ;
   }
   cell (zalvo_sram_16x16) {
-    area : 25401.60 ;
+    area : 27433.73 ;
     is_macro_cell : true ;
     dont_use : true ;
     dont_touch : true ;
     interface_timing : true ;
-    cell_leakage_power : 0.000436 ;
+    cell_leakage_power : 0.000458 ;
     leakage_power () {
       when : "DOUT[0] & DOUT[1] & DOUT[2] & DOUT[3] & DOUT[4] & DOUT[5] & DOUT[6] & DOUT[7] & DOUT[8] & DOUT[9] & DOUT[10] & DOUT[11] & DOUT[12] & DOUT[13] & DOUT[14] & DOUT[15]" ;
-      value : 0.000401 ;
+      value : 0.000458 ;
     }
     leakage_power () {
       when : "!DOUT[0] & !DOUT[1] & !DOUT[2] & !DOUT[3] & !DOUT[4] & !DOUT[5] & !DOUT[6] & !DOUT[7] & !DOUT[8] & !DOUT[9] & !DOUT[10] & !DOUT[11] & !DOUT[12] & !DOUT[13] & !DOUT[14] & !DOUT[15]" ;
-      value : 0.000436 ;
+      value : 0.000455 ;
     }
     pg_pin (VDD) { voltage_name : VDD ; pg_type : primary_power ; }
     pg_pin (VSS) { voltage_name : VSS ; pg_type : primary_ground ; }
     pin (CLK) {
       direction : input ;
       clock : true ;
-      capacitance : 0.00466 ;
+      capacitance : 0.00932 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      min_pulse_width_high : 12.1844 ;
-      min_pulse_width_low : 12.4669 ;
-      min_period : 31.3143 ;
+      min_pulse_width_high : 12.8125 ;
+      min_pulse_width_low : 12.7637 ;
+      min_period : 32.5672 ;
       internal_power () {
         when : "CE & !WE" ;
-        rise_power (scalar) { values ("46.2007") ; }
+        rise_power (scalar) { values ("50.7655") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
       internal_power () {
         when : "CE & WE" ;
-        rise_power (scalar) { values ("56.5782") ; }
+        rise_power (scalar) { values ("61.8272") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
     }
@@ -106,28 +106,28 @@ library (zalvo_sram_16x16_tt_3.3V_27C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2969, -0.4375, -0.6406", \
-                 "-0.1719, -0.3125, -0.4844", \
-                 "-0.0781, -0.2188, -0.4062") ;
+          values ("-0.3438, -0.4844, -0.7188", \
+                 "-0.2188, -0.3594, -0.5781", \
+                 "-0.1250, -0.2812, -0.4844") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.4062, -0.5469, -0.7344", \
-                 "-0.2969, -0.4375, -0.6250", \
-                 "-0.1562, -0.2812, -0.4844") ;
+          values ("-0.4688, -0.6094, -0.8594", \
+                 "-0.3594, -0.5000, -0.7500", \
+                 "-0.2188, -0.3594, -0.6094") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.4219, 0.5625, 0.7500", \
-                 "0.3125, 0.4531, 0.6406", \
-                 "0.1719, 0.2969, 0.5000") ;
+          values ("0.4844, 0.6250, 0.8750", \
+                 "0.3750, 0.5156, 0.7656", \
+                 "0.2344, 0.3750, 0.6250") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3125, 0.4531, 0.6562", \
-                 "0.1875, 0.3281, 0.5000", \
-                 "0.0938, 0.2344, 0.4219") ;
+          values ("0.3594, 0.5000, 0.7344", \
+                 "0.2344, 0.3750, 0.5938", \
+                 "0.1406, 0.2969, 0.5000") ;
         }
       }
     }
@@ -140,28 +140,28 @@ library (zalvo_sram_16x16_tt_3.3V_27C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2812, -0.4219, -0.6250", \
-                 "-0.1250, -0.2656, -0.4531", \
-                 "0.0156, -0.1250, -0.2969") ;
+          values ("-0.3281, -0.4688, -0.7031", \
+                 "-0.1719, -0.3125, -0.5312", \
+                 "-0.0312, -0.1719, -0.3906") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3906, -0.5312, -0.7344", \
-                 "-0.2656, -0.4062, -0.5938", \
-                 "-0.0781, -0.2188, -0.4062") ;
+          values ("-0.4688, -0.6094, -0.8438", \
+                 "-0.3281, -0.4688, -0.7188", \
+                 "-0.1406, -0.2812, -0.5312") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.4062, 0.5469, 0.7500", \
-                 "0.2812, 0.4219, 0.6094", \
-                 "0.0938, 0.2344, 0.4219") ;
+          values ("0.4844, 0.6250, 0.8594", \
+                 "0.3438, 0.4844, 0.7344", \
+                 "0.1562, 0.2969, 0.5469") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.2969, 0.4375, 0.6406", \
-                 "0.1406, 0.2812, 0.4688", \
-                 "0.0000, 0.1406, 0.3125") ;
+          values ("0.3438, 0.4844, 0.7188", \
+                 "0.1875, 0.3281, 0.5469", \
+                 "0.0469, 0.1875, 0.4062") ;
         }
       }
     }
@@ -175,28 +175,28 @@ library (zalvo_sram_16x16_tt_3.3V_27C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2812, -0.4062, -0.6094", \
-                 "-0.1094, -0.2500, -0.4375", \
-                 "0.0625, -0.0781, -0.2656") ;
+          values ("-0.3125, -0.4531, -0.6875", \
+                 "-0.1562, -0.2969, -0.5156", \
+                 "0.0156, -0.1250, -0.3438") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3906, -0.5156, -0.7188", \
-                 "-0.2344, -0.3750, -0.5781", \
-                 "-0.0312, -0.1719, -0.3594") ;
+          values ("-0.4531, -0.5938, -0.8438", \
+                 "-0.3125, -0.4531, -0.6875", \
+                 "-0.0938, -0.2344, -0.4844") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.4062, 0.5312, 0.7344", \
-                 "0.2500, 0.3906, 0.5938", \
-                 "0.0469, 0.1875, 0.3750") ;
+          values ("0.4688, 0.6094, 0.8594", \
+                 "0.3281, 0.4688, 0.7031", \
+                 "0.1094, 0.2500, 0.5000") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.2969, 0.4219, 0.6250", \
-                 "0.1250, 0.2656, 0.4531", \
-                 "-0.0469, 0.0938, 0.2812") ;
+          values ("0.3281, 0.4688, 0.7031", \
+                 "0.1719, 0.3125, 0.5312", \
+                 "0.0000, 0.1406, 0.3594") ;
         }
       }
     }
@@ -210,59 +210,59 @@ library (zalvo_sram_16x16_tt_3.3V_27C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2500, -0.3750, -0.5781", \
-                 "-0.0781, -0.2031, -0.4062", \
-                 "0.1719, 0.0312, -0.1562") ;
+          values ("-0.2812, -0.4219, -0.6562", \
+                 "-0.1094, -0.2500, -0.4844", \
+                 "0.1406, 0.0000, -0.2188") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3594, -0.5000, -0.7031", \
-                 "-0.2031, -0.3281, -0.5312", \
-                 "0.0625, -0.0781, -0.2812") ;
+          values ("-0.4375, -0.5781, -0.8125", \
+                 "-0.2656, -0.4062, -0.6562", \
+                 "0.0000, -0.1406, -0.3906") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3750, 0.5156, 0.7188", \
-                 "0.2188, 0.3438, 0.5469", \
-                 "-0.0469, 0.0938, 0.2969") ;
+          values ("0.4531, 0.5938, 0.8281", \
+                 "0.2812, 0.4219, 0.6719", \
+                 "0.0156, 0.1562, 0.4062") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.2656, 0.3906, 0.5938", \
-                 "0.0938, 0.2188, 0.4219", \
-                 "-0.1562, -0.0156, 0.1719") ;
+          values ("0.2969, 0.4375, 0.6719", \
+                 "0.1250, 0.2656, 0.5000", \
+                 "-0.1250, 0.0156, 0.2344") ;
         }
       }
     }
     bus (DOUT) {
       bus_type : data_bus ;
       direction : output ;
-      max_capacitance : 0.13700 ;
+      max_capacitance : 0.15000 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       timing () {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         cell_rise (zalvo_clk_slew_x_load) {
-          values ("6.8129, 6.9753, 7.3912", \
-                 "6.9541, 7.1160, 7.5310", \
-                 "7.1833, 7.3451, 7.7602") ;
+          values ("5.3274, 5.4813, 5.8341", \
+                 "5.4402, 5.5942, 5.9471", \
+                 "5.5613, 5.7193, 6.0737") ;
         }
         cell_fall (zalvo_clk_slew_x_load) {
-          values ("7.1001, 7.3257, 7.7533", \
-                 "7.2406, 7.4655, 7.8933", \
-                 "7.4698, 7.6954, 8.1232") ;
+          values ("5.1161, 5.2970, 5.6428", \
+                 "5.2311, 5.4116, 5.7571", \
+                 "5.3783, 5.5607, 5.9080") ;
         }
         rise_transition (zalvo_clk_slew_x_load) {
-          values ("0.2558, 0.4496, 1.0325", \
-                 "0.2526, 0.4485, 1.0321", \
-                 "0.2528, 0.4486, 1.0322") ;
+          values ("0.4800, 0.5747, 1.0575", \
+                 "0.4790, 0.5742, 1.0566", \
+                 "0.4842, 0.5733, 1.0639") ;
         }
         fall_transition (zalvo_clk_slew_x_load) {
-          values ("0.2380, 0.4088, 0.8994", \
-                 "0.2382, 0.4087, 0.8991", \
-                 "0.2383, 0.4087, 0.8992") ;
+          values ("0.4545, 0.5498, 0.9436", \
+                 "0.4543, 0.5493, 0.9428", \
+                 "0.4569, 0.5558, 0.9449") ;
         }
       }
     }

@@ -206,6 +206,7 @@ currents, the waveforms and the bits sweep.
 | 64x32 | FF 3.6 V 125 C | 0.42 / 0.41 | 2.04 / 1.99 | 59 % |
 | 16x16, stagger off | FF 3.6 V -40 C | 2.30 / 2.45 | 2.70 / 3.00 | (fault: passes, section 5) |
 | 8x32, stagger off (the planted fault) | FF 3.6 V -40 C | 2.83 / 2.46 | 5.01 / **5.74** | fails, as it must |
+| 64x32, stagger off | FF 3.6 V -40 C | 3.20 / 3.07 | 4.40 / **5.11** | fails |
 
 Every size passes both rows at both FF temperatures with stagger on, the 16x32 full-word read
 at FF 3.6 V -40 C setting the margin (ground 4.38 %, 12 %). Against the design of 2026-12-16 at

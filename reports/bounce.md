@@ -4,24 +4,20 @@ Bench: zalvo/benches/bounce.py (templates/bounce.cir.j2); hand analysis and read
 
 | run | corner | solver step | writes ground / VDD (%) | reads ground / VDD (%) | inputs ground / VDD (%) | peak I(VSS pin) write / read (mA) | data |
 |---|---|---|---|---|---|---|---|
-| zalvo_sram_16x16_bounce_extracted | ff_3.6V_-40C | 20p | 0.60 / 0.63 | 2.29 / 2.63 | 2.16 / 1.81 | 3.7 / 10.3 | correct |
-| zalvo_sram_16x16_bounce_extracted | ff_3.6V_125C | 20p | 0.35 / 0.35 | 1.06 / 1.05 | 1.44 / 1.46 | 2.8 / 6.9 | correct |
-| zalvo_sram_16x16_bounce_extracted | tt_3.3V_27C | 100p | 0.35 / 0.35 | 1.09 / 1.42 | 1.48 / 1.43 | 2.4 / 6.5 | correct |
-| zalvo_sram_16x16_bounce_extracted | ss_2.0V_125C | 100p | 0.13 / 0.11 | 0.23 / 0.16 | 1.35 / 1.37 | 0.6 / 1.5 | correct |
-| zalvo_sram_16x16_bounce_extracted_short | ff_3.6V_-40C | 100p | 0.60 / 0.60 | 1.50 / 2.55 | 1.65 / 1.72 | 3.4 / 9.8 | correct |
-| zalvo_sram_16x16_bounce_extracted_short_tmax10p | ff_3.6V_-40C | 10p | 0.60 / 0.63 | 2.15 / 2.40 | 1.65 / 1.81 | 3.7 / 10.3 | correct |
-| zalvo_sram_16x16_bounce_extracted_short_tmax20p | ff_3.6V_-40C | 20p | 0.60 / 0.63 | 2.29 / 2.63 | 1.66 / 1.81 | 3.7 / 10.3 | correct |
-| zalvo_sram_16x16_nostagger_bounce_extracted | ff_3.6V_-40C | 20p | 2.60 / 2.37 | 2.80 / 2.79 | 2.00 / 1.92 | 13.5 / 17.3 | correct |
-| zalvo_sram_16x32_bounce_extracted | ff_3.6V_-40C | 100p | 0.76 / 0.75 | 2.99 / 4.03 | 3.03 / 2.66 | 6.1 / 18.0 | correct |
-| zalvo_sram_16x32_bounce_extracted | ff_3.6V_125C | 100p | 0.35 / 0.33 | 1.55 / 2.31 | 2.02 / 2.29 | 4.0 / 13.7 | correct |
-| zalvo_sram_32x32_bounce_extracted | ff_3.6V_-40C | 100p | 1.03 / 0.94 | 2.35 / 3.22 | 2.60 / 2.45 | 7.5 / 18.5 | correct |
-| zalvo_sram_32x32_bounce_extracted | ff_3.6V_125C | 100p | 0.37 / 0.39 | 1.90 / 2.15 | 2.12 / 2.06 | 5.0 / 13.4 | correct |
-| zalvo_sram_64x32_bounce_extracted | ff_3.6V_-40C | 100p | 0.77 / 0.81 | 2.94 / 4.15 | 2.86 / 2.34 | 9.4 / 19.0 | correct |
-| zalvo_sram_64x32_bounce_extracted | ff_3.6V_125C | 100p | 0.37 / 0.39 | 1.62 / 2.44 | 2.03 / 2.13 | 6.5 / 12.0 | correct |
-| zalvo_sram_64x32_nostagger_bounce_extracted | ff_3.6V_-40C | 100p | 2.97 / 3.01 | 4.35 / 5.34 | 2.65 / 2.30 | 28.0 / 26.9 | correct |
-| zalvo_sram_8x32_bounce_extracted | ff_3.6V_-40C | 100p | 0.80 / 0.65 | 2.85 / 3.99 | 2.78 / 2.72 | 6.5 / 18.5 | correct |
-| zalvo_sram_8x32_bounce_extracted | ff_3.6V_125C | 100p | 0.33 / 0.30 | 1.86 / 2.22 | 2.08 / 2.18 | 3.8 / 13.6 | correct |
-| zalvo_sram_8x32_bounce_extracted_short_tmax20p | ff_3.6V_-40C | 20p | 0.75 / 0.68 | 4.03 / 4.85 | 2.04 / 2.75 | 6.2 / 19.7 | correct |
+| zalvo_sram_16x16_bounce_extracted | ff_3.6V_-40C | 20p | 0.63 / 0.58 | 2.29 / 2.22 | 1.95 / 1.83 | 4.1 / 16.8 | correct |
+| zalvo_sram_16x16_bounce_extracted | ff_3.6V_125C | 20p | 0.46 / 0.45 | 0.79 / 0.97 | 1.36 / 1.50 | 4.6 / 9.6 | correct |
+| zalvo_sram_16x16_bounce_extracted | tt_3.3V_27C | 20p | 0.37 / 0.33 | 0.85 / 0.94 | 1.39 / 1.46 | 3.3 / 9.4 | correct |
+| zalvo_sram_16x16_bounce_extracted | ss_2.0V_125C | 20p | 0.21 / 0.21 | 0.24 / 0.20 | 1.27 / 1.28 | 0.8 / 2.2 | correct |
+| zalvo_sram_16x16_nostagger_bounce_extracted | ff_3.6V_-40C | 20p | 2.30 / 2.45 | 2.70 / 3.00 | 2.18 / 1.80 | 13.9 / 17.0 | correct |
+| zalvo_sram_16x32_bounce_extracted_short | ff_3.6V_-40C | 20p | 0.80 / 0.72 | 4.38 / 4.23 | 2.10 / 2.58 | 6.9 / 35.0 | correct |
+| zalvo_sram_16x32_bounce_extracted_short | ff_3.6V_125C | 20p | 0.43 / 0.43 | 1.72 / 1.98 | 2.04 / 2.21 | 7.2 / 20.5 | correct |
+| zalvo_sram_32x32_bounce_extracted_short | ff_3.6V_-40C | 20p | 0.85 / 0.79 | 4.26 / 3.90 | 2.01 / 2.43 | 7.7 / 36.4 | correct |
+| zalvo_sram_32x32_bounce_extracted_short | ff_3.6V_125C | 20p | 0.49 / 0.49 | 1.94 / 1.99 | 2.00 / 2.12 | 8.7 / 22.0 | correct |
+| zalvo_sram_64x32_bounce_extracted_short | ff_3.6V_-40C | 20p | 1.05 / 1.00 | 3.49 / 3.55 | 2.07 / 2.24 | 9.0 / 36.6 | correct |
+| zalvo_sram_64x32_bounce_extracted_short | ff_3.6V_125C | 20p | 0.42 / 0.41 | 2.04 / 1.99 | 2.03 / 2.07 | 9.6 / 24.0 | correct |
+| zalvo_sram_64x32_nostagger_bounce_extracted_short | ff_3.6V_-40C | 20p | 3.20 / 3.07 | 4.40 / 5.11 | 2.03 / 2.33 | 31.7 / 30.4 | correct |
+| zalvo_sram_8x32_bounce_extracted_short | ff_3.6V_-40C | 20p | 0.73 / 0.65 | 4.26 / 4.18 | 2.08 / 2.77 | 7.2 / 33.6 | correct |
+| zalvo_sram_8x32_bounce_extracted_short | ff_3.6V_125C | 20p | 0.32 / 0.32 | 1.55 / 1.94 | 2.11 / 2.24 | 5.5 / 19.6 | correct |
 
 ## zalvo_sram_16x16, ff_3.6V_-40C: stagger on (top) and off (bottom)
 
@@ -37,11 +33,11 @@ Least-squares line N = B x + A as in the reference's tables (x bits switching).
 
 | run | corner | bits | ground (% VDD), k bits falling | VDD (% VDD), k bits rising |
 |---|---|---|---|---|
-| zalvo_sram_16x16_bounce_extracted | ff_3.6V_-40C | 1 | 0.23 | 0.21 |
-| zalvo_sram_16x16_bounce_extracted | ff_3.6V_-40C | 2 | 0.23 | 0.32 |
-| zalvo_sram_16x16_bounce_extracted | ff_3.6V_-40C | 4 | 0.36 | 0.64 |
-| zalvo_sram_16x16_bounce_extracted | ff_3.6V_-40C | 8 | 0.78 | 1.28 |
-| zalvo_sram_16x16_bounce_extracted | ff_3.6V_-40C | 16 | 1.39 | 2.37 |
-| zalvo_sram_16x16_bounce_extracted | ff_3.6V_-40C | slope B, offset A | 0.081 %/bit, 0.09 % | 0.146 %/bit, 0.06 % |
+| zalvo_sram_16x16_bounce_extracted | ff_3.6V_-40C | 1 | 0.27 | 0.32 |
+| zalvo_sram_16x16_bounce_extracted | ff_3.6V_-40C | 2 | 0.31 | 0.32 |
+| zalvo_sram_16x16_bounce_extracted | ff_3.6V_-40C | 4 | 0.60 | 0.55 |
+| zalvo_sram_16x16_bounce_extracted | ff_3.6V_-40C | 8 | 1.18 | 1.09 |
+| zalvo_sram_16x16_bounce_extracted | ff_3.6V_-40C | 16 | 2.32 | 2.23 |
+| zalvo_sram_16x16_bounce_extracted | ff_3.6V_-40C | slope B, offset A | 0.140 %/bit, 0.07 % | 0.132 %/bit, 0.09 % |
 
 ![bounce against bits](bounce_bits.png)

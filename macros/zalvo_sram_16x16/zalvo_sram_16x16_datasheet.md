@@ -14,18 +14,20 @@ Zalvo 8T SRAM bank: 16 words x 16 bits, synchronous, thick-oxide devices only (s
 | DOUT[15:0] | out | read data, valid after the access time, held until the next read |
 | VDD, VSS | supply | 2.0-3.6 V unregulated rail (see docs/limits.md section 12 for 3.6 V) |
 
+A word reads correctly once it has been written: the sense enable is timed by a replica column whose cell in each row every write of that row sets. A read of a word never written since power-up may leave DOUT at the previous word.
+
 ## Timing and power per corner
 
 Setup/hold and pin capacitance on the schematic periphery; clock-to-DOUT from the march bench on the netlist named in the last column; leakage from the DC operating point of the whole bank, idle.
 
 | corner | CLK->DOUT rise / fall (ns) | setup ADDR / DIN / WE / CE (ns) | hold ADDR / DIN / WE / CE (ns) | min CLK high / low (ns) | min period (ns) | leakage (uW, pA/bit) | netlist |
 |---|---|---|---|---|---|---|---|
-| tt_3.3V_27C | 7.00 / 7.35 | -0.28 / -0.25 / -0.28 / -0.30 | 0.41 / 0.38 / 0.41 / 0.42 | 12.18 / 12.47 | 24.65 | 0.0004, 0.5 | extracted |
-| ss_2.0V_125C | 18.11 / 19.16 | -0.62 / -0.59 / -0.64 / -0.67 | 0.89 / 0.86 / 0.92 / 0.94 | 31.66 / 32.33 | 63.99 | 0.0173, 33.8 | extracted |
-| ff_3.6V_-40C | 4.82 / 5.06 | -0.19 / -0.17 / -0.20 / -0.22 | 0.30 / 0.28 / 0.30 / 0.31 | 8.34 / 8.58 | 16.91 | 0.0034, 3.7 | extracted |
-| ff_3.6V_125C | 7.65 / 8.01 | -0.31 / -0.28 / -0.31 / -0.33 | 0.44 / 0.42 / 0.45 / 0.45 | 14.33 / 14.59 | 28.92 | 0.2372, 257.4 | extracted |
+| tt_3.3V_27C | 5.48 / 5.33 | -0.31 / -0.28 / -0.33 / -0.34 | 0.47 / 0.45 / 0.48 / 0.48 | 12.81 / 12.76 | 25.58 | 0.0005, 0.5 | extracted |
+| ss_2.0V_125C | 14.91 / 14.41 | -0.72 / -0.67 / -0.73 / -0.77 | 1.06 / 1.02 / 1.08 / 1.11 | 33.18 / 33.10 | 66.28 | 0.0180, 35.2 | extracted |
+| ff_3.6V_-40C | 3.73 / 3.64 | -0.23 / -0.20 / -0.23 / -0.25 | 0.34 / 0.33 / 0.34 / 0.36 | 8.77 / 8.80 | 21.46 | 0.0037, 4.0 | extracted |
+| ff_3.6V_125C | 5.81 / 5.69 | -0.36 / -0.31 / -0.36 / -0.39 | 0.52 / 0.50 / 0.53 / 0.53 | 15.07 / 14.95 | 30.02 | 0.2455, 266.4 | extracted |
 
-Input capacitance at tt_3.3V_27C: CE 10.6 fF, WE 10.6 fF, ADDR 10.6 fF, DIN 10.6 fF, CLK 4.7 fF
+Input capacitance at tt_3.3V_27C: CE 10.6 fF, WE 10.6 fF, ADDR 10.6 fF, DIN 10.6 fF, CLK 9.3 fF
 
 ## Cell
 
@@ -43,12 +45,12 @@ Read bitline swing when SAE rises, from the bank's march on the netlist of the l
 
 | corner | RBL swing bank (mV) | RBL swing cell (mV) | leakage bank (pA/bit) | leakage cell (pA/bit) | netlist |
 |---|---|---|---|---|---|
-| tt_3.3V_27C | 3344 | 3307.8 | 0.5 | - | extracted |
-| ss_2.0V_125C | 2023 | 1240.0 | 33.8 | - | extracted |
-| ff_3.6V_-40C | 3674 | 3673.0 | 3.7 | - | extracted |
-| ff_3.6V_125C | 3621 | 3533.8 | 257.4 | 43.4 | extracted |
+| tt_3.3V_27C | 2650 | 3276.8 | 0.5 | - | extracted |
+| ss_2.0V_125C | 1686 | 1160.1 | 35.2 | - | extracted |
+| ff_3.6V_-40C | 2826 | 3666.1 | 4.0 | - | extracted |
+| ff_3.6V_125C | 2689 | 3474.1 | 266.4 | 43.4 | extracted |
 
-Idle leakage per DOUT state (uW): tt_3.3V_27C: DOUT=1 0.0004, DOUT=0 0.0004; ss_2.0V_125C: DOUT=1 0.0161, DOUT=0 0.0173; ff_3.6V_-40C: DOUT=1 0.0031, DOUT=0 0.0034; ff_3.6V_125C: DOUT=1 0.2163, DOUT=0 0.2372
+Idle leakage per DOUT state (uW): tt_3.3V_27C: DOUT=1 0.0005, DOUT=0 0.0005; ss_2.0V_125C: DOUT=1 0.0180, DOUT=0 0.0180; ff_3.6V_-40C: DOUT=1 0.0037, DOUT=0 0.0036; ff_3.6V_125C: DOUT=1 0.2396, DOUT=0 0.2455
 
 
 ## Supply bounce
@@ -57,13 +59,10 @@ VDD and VSS each through 1 nH to the board, no added decoupling, full-word write
 
 | corner | pattern, step | ground bounce writes / reads (%) | VDD droop writes / reads (%) | stagger cost (ns) | netlist |
 |---|---|---|---|---|---|
-| ff_3.6V_-40C | full, 20p | 0.60 / 2.29 | 0.63 / 2.63 | 4.52 | extracted |
-| ff_3.6V_-40C | short, 100p | 0.60 / 1.50 | 0.60 / 2.55 | 4.52 | extracted |
-| ff_3.6V_-40C | short, 10p | 0.60 / 2.15 | 0.63 / 2.40 | 4.52 | extracted |
-| ff_3.6V_-40C | short, 20p | 0.60 / 2.29 | 0.63 / 2.63 | 4.52 | extracted |
-| ff_3.6V_125C | full, 20p | 0.35 / 1.06 | 0.35 / 1.05 | 7.73 | extracted |
-| ss_2.0V_125C | full, 100p | 0.13 / 0.23 | 0.11 / 0.16 | 17.92 | extracted |
-| tt_3.3V_27C | full, 100p | 0.35 / 1.09 | 0.35 / 1.42 | 6.66 | extracted |
+| ff_3.6V_-40C | full, 20p | 0.63 / 2.29 | 0.58 / 2.22 | 4.71 | extracted |
+| ff_3.6V_125C | full, 20p | 0.46 / 0.79 | 0.45 / 0.97 | 8.09 | extracted |
+| ss_2.0V_125C | full, 20p | 0.21 / 0.24 | 0.21 / 0.20 | 18.92 | extracted |
+| tt_3.3V_27C | full, 20p | 0.37 / 0.85 | 0.33 / 0.94 | 6.99 | extracted |
 
 ## Specification margins
 
@@ -73,17 +72,17 @@ Each row of `zalvo spec` (zalvo/spec.toml): the worst measured figure over the r
 |---|---|---|---|---|---|
 | hold_snm | 31.64 %VDD | >= 15 %VDD | 110.9 % | ff_3.6V_125C (extracted) | pass |
 | write_trip | 23.56 %VDD | >= 10 %VDD | 135.6 % | sf_2.0V_-40C MC mean-3s (schematic) | pass |
-| read_swing | 2023 mV | >= 100 mV | 1922.6 % | ss_2.0V_125C 16x16 (extracted) | pass |
-| access_time | 19.16 ns | <= 20 ns | 4.2 % | ss_2.0V_125C 16x16 (extracted) | pass |
+| read_swing | 1686 mV | >= 100 mV | 1586.5 % | ss_2.0V_125C 16x16 (extracted) | pass |
+| access_time | 14.91 ns | <= 20 ns | 25.4 % | ss_2.0V_125C 16x16 (extracted) | pass |
 | retention_voltage | 0.2386 V | <= 1.2 V | 80.1 % | ss_-40C (schematic) | pass |
 | leakage | 43.36 pA | <= 50 pA | 13.3 % | ff_3.6V_125C (extracted) | pass |
-| bank_leakage | 257.4 pA | <= 50 pA | -414.8 % | ff_3.6V_125C 16x16 (schematic) | fail |
+| bank_leakage | 266.4 pA | <= 50 pA | -432.8 % | ff_3.6V_125C 16x16 (schematic) | fail |
 | cell_area | 29.34 um^2 | <= 30 um^2 | 2.2 % | layout (layout) | pass |
-| ground_bounce | 2.291 %VDD | <= 5 %VDD | 54.2 % | ff_3.6V_-40C 16x16 (extracted) | pass |
-| vdd_droop | 2.634 %VDD | <= 5 %VDD | 47.3 % | ff_3.6V_-40C 16x16 (extracted) | pass |
+| ground_bounce | 2.288 %VDD | <= 5 %VDD | 54.2 % | ff_3.6V_-40C 16x16 (extracted) | pass |
+| vdd_droop | 2.216 %VDD | <= 5 %VDD | 55.7 % | ff_3.6V_-40C 16x16 (extracted) | pass |
 | wwl_glitch | none flips | > 2 ns | - | all 4 corners alike (schematic) | pass |
 | rwl_disturb | 99.3 %VDD | > 0 %VDD | - | ss_2.0V_125C (schematic) | pass |
-| file_size | 31.65 KB | < 50 KB | 36.7 % | variants 16x16 (generated) | pass |
+| file_size | 33.82 KB | < 50 KB | 32.4 % | variants 16x16 (generated) | pass |
 
 ## Access time over corners
 
@@ -91,34 +90,24 @@ CLK to DOUT valid, slowest bit, from the march on the trimmed extracted bank; ma
 
 | corner | extraction | access (ns) | margin | reads timed |
 |---|---|---|---|---|
-| ff_3.6V_-40C | C only | 5.06 | 74.7 % | 96 |
-| ff_3.6V_125C | C only | 8.01 | 60.0 % | 96 |
-| ss_2.0V_125C | C only | 19.16 | 4.2 % | 96 |
-| tt_3.3V_27C | C only | 7.35 | 63.3 % | 96 |
-
-## Sense timing
-
-Read path on the schematic (benches/sense.py), 4 SAE delay stages: times after ENR, margin = SAE - SOUT (SAE must follow the sense of a read 0); Monte Carlo: fixed seeds, every device varied by the kit's mismatch sections.
-
-| corner | kind | SOUT (ns) | SAE (ns) | DOUT (ns) | margin (ns) |
-|---|---|---|---|---|---|
-| fs_2.0V_125C | nominal | 5.59 | 6.92 | 9.37 | 1.33 |
-| sf_2.0V_125C | nominal | 5.80 | 6.94 | 9.47 | 1.14 |
-| ss_2.0V_125C | nominal | 6.43 | 7.55 | 10.39 | 1.12 |
+| ff_3.6V_-40C | C only | 3.73 | 81.4 % | 96 |
+| ff_3.6V_125C | C only | 5.81 | 70.9 % | 96 |
+| ss_2.0V_125C | C only | 14.91 | 25.4 % | 96 |
+| tt_3.3V_27C | C only | 5.48 | 72.6 % | 96 |
 
 
 ## Area
 
 | block | width x height (um) | area (um^2) |
 |---|---|---|
-| array | 78.24 x 96.00 | 7511.0 |
-| decoder | 45.00 x 96.00 | 4320.0 |
+| array | 83.13 x 96.00 | 7980.5 |
+| decoder | 39.00 x 96.00 | 3744.0 |
 | right edge | 9.30 x 96.00 | 892.8 |
-| column periphery | 78.24 x 85.00 | 6650.4 |
-| control | 45.00 x 85.00 | 3825.0 |
-| right corner | 9.30 x 85.00 | 790.5 |
-| top cap | 132.54 x 4.50 | 596.4 |
-| **macro** | 134.40 x 189.00 | 25401.6 |
+| column periphery | 83.13 x 102.00 | 8479.3 |
+| control | 39.00 x 102.00 | 3978.0 |
+| right corner | 9.30 x 102.00 | 948.6 |
+| top cap | 131.43 x 4.50 | 591.4 |
+| **macro** | 134.40 x 204.12 | 27433.7 |
 
 ## Layout
 
