@@ -21,6 +21,7 @@ VDD, grouped by gate), all schematic, FF 3.6 V 125 C.
 | 16x16 | 201.5 | 222.0 | 222.0 | -344 % (fails) |
 | 16x16, planted fault `periphery-short` | - | - | 227.1 | fails |
 | 16x16 with issue 9's stepped DOUT driver (as generated, `zalvo generate` characterization of 2026-12-16) | 234.7 | 257.4 | 257.4 | -415 % (fails) |
+| 16x16 with the replica column, the skewed sense inverter and the faster front end (as generated, characterization of 2026-12-17) | 260.0 | 266.4 | 266.4 | -433 % (fails) |
 
 The stepped DOUT driver (docs/bounce.md section 2) adds per bit two delay inverters, two NAND2,
 two inverters and the tristate half, each leaking through its off network: +35 pA per bit at

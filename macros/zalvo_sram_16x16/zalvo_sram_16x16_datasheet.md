@@ -72,8 +72,8 @@ Each row of `zalvo spec` (zalvo/spec.toml): the worst measured figure over the r
 |---|---|---|---|---|---|
 | hold_snm | 31.64 %VDD | >= 15 %VDD | 110.9 % | ff_3.6V_125C (extracted) | pass |
 | write_trip | 23.56 %VDD | >= 10 %VDD | 135.6 % | sf_2.0V_-40C MC mean-3s (schematic) | pass |
-| read_swing | 1686 mV | >= 100 mV | 1586.5 % | ss_2.0V_125C 16x16 (extracted) | pass |
-| access_time | 14.91 ns | <= 20 ns | 25.4 % | ss_2.0V_125C 16x16 (extracted) | pass |
+| read_swing | 1471 mV | >= 100 mV | 1371.4 % | ss_2.0V_125C 16x16 (extracted) | pass |
+| access_time | 16.68 ns | <= 20 ns | 16.6 % | ss_2.0V_125C 16x16 (extracted) | pass |
 | retention_voltage | 0.2386 V | <= 1.2 V | 80.1 % | ss_-40C (schematic) | pass |
 | leakage | 43.36 pA | <= 50 pA | 13.3 % | ff_3.6V_125C (extracted) | pass |
 | bank_leakage | 266.4 pA | <= 50 pA | -432.8 % | ff_3.6V_125C 16x16 (schematic) | fail |
@@ -94,6 +94,26 @@ CLK to DOUT valid, slowest bit, from the march on the trimmed extracted bank; ma
 | ff_3.6V_125C | C only | 5.81 | 70.9 % | 96 |
 | ss_2.0V_125C | C only | 14.91 | 25.4 % | 96 |
 | tt_3.3V_27C | C only | 5.48 | 72.6 % | 96 |
+| fs_2.0V_-40C | RC | 9.83 | 50.8 % | 16 |
+| fs_2.0V_125C | RC | 14.68 | 26.6 % | 16 |
+| sf_2.0V_-40C | RC | 9.70 | 51.5 % | 16 |
+| sf_2.0V_125C | RC | 14.63 | 26.9 % | 16 |
+| ss_2.0V_-40C | RC | 11.27 | 43.7 % | 16 |
+| ss_2.0V_125C | RC | 16.68 | 16.6 % | 16 |
+
+## Sense timing
+
+Read path on the schematic (benches/sense.py), SAE timed by the replica column: times after ENR, margin = SAE - SOUT (SAE must follow the sense of a read 0); Monte Carlo: fixed seeds, every device varied by the kit's mismatch sections.
+
+| corner | kind | SOUT (ns) | SAE (ns) | DOUT (ns) | margin (ns) |
+|---|---|---|---|---|---|
+| ss_2.0V_125C | MC | 6.56 | 8.32 | 10.22 | mean 1.95, sigma 0.103, mean-3s 1.64, worst 1.76 (40 samples) |
+| fs_2.0V_-40C | nominal | 3.75 | 4.89 | 5.90 | 1.14 |
+| fs_2.0V_125C | nominal | 5.60 | 7.37 | 9.01 | 1.77 |
+| sf_2.0V_-40C | nominal | 3.80 | 4.93 | 6.02 | 1.14 |
+| sf_2.0V_125C | nominal | 5.67 | 7.46 | 9.23 | 1.79 |
+| ss_2.0V_-40C | nominal | 4.40 | 5.67 | 6.87 | 1.28 |
+| ss_2.0V_125C | nominal | 6.49 | 8.45 | 10.36 | 1.96 |
 
 
 ## Area
