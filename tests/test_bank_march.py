@@ -12,7 +12,8 @@ import pytest
 
 from zalvo.benches import bank as bank_bench
 from zalvo.benches.run_bank import weaken_read_buffer
-from zalvo.description import Bank
+from zalvo.corners import FAST_COLD
+from zalvo.description import Bank, Periphery
 
 BANK = "zalvo_sram_16x16"
 
@@ -52,6 +53,19 @@ def test_weak_read_buffer_touches_one_device():
         weaken_read_buffer(cell.replace("RX", "RY"), "zalvo_bitcell8t")
 
 
+def test_march_deck_measures_the_write_stagger(tmp_path):
+    """First to last write-group enable, both edges (the Liberty's min period pays it); nothing
+    to measure with one group."""
+    for groups, want in ((4, {"skew", "skewf"}), (1, set())):
+        bank = Bank(periphery=Periphery(write_groups=groups))
+        deck, p = bank_bench.march_deck(bank, FAST_COLD, tmp_path / "bank.sp", "schematic", "t")
+        meas = {ln.split()[2] for ln in p.extra if ln.startswith("meas tran skew")}
+        assert meas == want
+        assert ("v(xdut.wen3)" in deck.text) == bool(want)
+        if want:
+            assert "xdut.wen0" in bank_bench.saved_nodes(p) and f"targ v(xdut.wen{groups - 1})" in deck.text
+
+
 @pytest.fixture(scope="module")
 def extracted_march(zalvo_cmd, build_root):
     build = build_root / "bank_march"
@@ -74,6 +88,9 @@ def test_extracted_march_passes_at_both_corners(extracted_march):
         assert f["detail"]["march_errors"] == 0 and f["detail"]["reads_checked"] == reads > 80
     swing = [f for f in figs if f["row"] == "read_swing"]
     assert len(swing) == 2 and all(f["value"] >= 100 for f in swing)
+    # the write stagger's cost, measured on the same march: slower at SS than at FF
+    st = {c: f["detail"]["stagger_ns"] for c, f in acc.items()}
+    assert 0 < st["ff_3.6V_-40C"] < st["ss_2.0V_125C"], st
 
 
 @pytest.mark.sim

@@ -84,13 +84,16 @@ def _generate(bank: Bank, out: Path, build: Path | None, measured: bool,
             if info:
                 for ch in char.values():
                     ch["area_um2"] = round(info["area"], 2)
-            from .benches import bounce     # the write stagger's cost, where the bench ran
+            # the write stagger's cost: the march measures it (clk_to_dout); the bounce bench's
+            # figure stands in for a characterization made before it did
+            from .benches import bounce
             for name, ch in char.items():
-                if (s := bounce.stagger_ns(bank, build, name)) is not None:
+                s = ch.get("stagger_ns", bounce.stagger_ns(bank, build, name))
+                if s is not None:
                     ch["stagger_ns"] = round(s, 3)
                 elif bank.stagger:
-                    print(f"note: {name}: write stagger not measured (zalvo bounce --corners "
-                          f"{name}); the Liberty min period leaves it out", file=sys.stderr)
+                    print(f"note: {name}: write stagger not measured; the Liberty min period "
+                          f"leaves it out", file=sys.stderr)
             (tmp / "characterization.json").write_text(
                 json.dumps(dict(bank=bank.name, fingerprint=fingerprint(bank), corners=char),
                            indent=1))

@@ -328,6 +328,8 @@ def clk_to_dout(bank: Bank, corners: list[Corner], build: Path, netlist: Path | 
                            access_end_ns=d["tpre_ns"], rbl_recovery_ns=d["trec_ns"],
                            dout_slew_ns=d["tslew_ns"], read_swing_mv=swing.value,
                            period_ns=d["period_ns"], view=view)
+        if "stagger_ns" in d:
+            out[c.name]["stagger_ns"] = d["stagger_ns"]
     return out
 
 
@@ -427,6 +429,10 @@ def max_load_ff(chars: dict, limit_ns: float) -> float:
     return loads[-1]
 
 
+# what clk_to_dout takes from the march besides the access: a new figure redoes the part
+MARCH_FIGURES = "access, edges, recovery, slew, swing, write stagger"
+
+
 def _part(bank: Bank, build: Path, name: str, key: str, fn):
     """One part of the characterization, kept in build/char/ under a key of its inputs, so that
     a run stopped later (a failed deck, a killed job) resumes without redoing it."""
@@ -455,7 +461,7 @@ def characterize(bank: Bank, corners: list[Corner], build: Path | None = None,
     sh = _part(bank, build, "setup_hold", base + sh_grid, lambda: setup_hold(bank, corners, build))
     pp = _part(bank, build, "pins", base, lambda: pins_and_pulse(bank, corners, build))
     lk = _part(bank, build, "leakage", base, lambda: leakage(bank, corners, build))
-    cd = _part(bank, build, "clk_to_dout", ext,
+    cd = _part(bank, build, "clk_to_dout", ext + MARCH_FIGURES,
                lambda: clk_to_dout(bank, corners, build, netlist, view))
     lut = _part(bank, build, "dout_table", ext + lut_grid,
                 lambda: dout_table(bank, corners, build, netlist, view))

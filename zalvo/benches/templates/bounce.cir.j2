@@ -1,6 +1,9 @@
 {% include "_head.j2" %}
 
 .include "{{ netlist }}"
+* Solver aid (bench only): 1 Tohm from every node to ground. Without it the extracted 64x32 at
+* SS 2.0 V 125 C stops at its first step (timestep too small); 2 pA at 2 V beside mA of pin current.
+.option rshunt=1e12
 * Supply bounce of {{ bank_name }}: {{ cycles|length }} cycles of {{ clock.period_ns }} ns (CLK high {{ clock.high_ns }} ns),
 * inputs change {{ setup_ns }} ns before each rising CLK edge, edges {{ edge_ns }} ns.
 *

@@ -111,7 +111,10 @@ time, so the write bounce is that of bits/4 drivers.
 Cost: the last group's write starts (and ends) 3 skews after the first, 4.5 ns at FF 3.6 V -40 C
 (measured on the extracted 16x16, WEN0 to WEN3 rising: 4.47 ns). It shortens the time the last
 group drives its bitlines inside the access pulse and delays its bitline restore after the pulse;
-the datasheet and the Liberty's minimum period carry it per corner (section 4).
+the datasheet and the Liberty's minimum period carry it per corner (section 4). The
+characterization measures it on its own march of the extracted bank (first to last write-group
+enable, both edges, at each Liberty corner; until 2026-12-17 it was taken from this bench's runs,
+so a variant without them had none in its minimum period).
 
 The DOUT stage: the output latches all open on one SAE edge, so a full-word read switches every
 DOUT driver in phase into the board load, where on-chip capacitance does not help. Skewing

@@ -117,6 +117,16 @@ What the arithmetic of sections 1-3 leaves for it, and what this stop (2026-12-1
   periphery behind a footer (text surgery on the netlist, footer gate at 0 V) read 33.9 nA with
   DOUT = 1 and 68.6 nA with DOUT = 0 at 16x16 FF 3.6 V 125 C, figures of the initial state, not of
   the standby one. The gated design needs a DC operating point with node sets instead.
+- Tried on 2026-12-17 (16x16 schematic, FF 3.6 V 125 C, a study outside the project): a transient
+  of 10 ms with the step limit raised to 20 us reproduces the bench's figure on the bank as
+  generated (68.2 nA at 1 ms and at 10 ms, 266.4 pA/bit, in 3-4 minutes), so a long transient is
+  a valid standby bench for an ungated bank. With the periphery behind a 2 x 100 um footer and the
+  wordline-driver pull-ups on a switched rail it is not: the first operating point took 20 minutes
+  of gmin stepping, and from `uic` the solver crawled at 0.2-0.4 us steps (2 ms would take about
+  five hours). A plain DC operating point of the ungated bank without node sets on every latch
+  lands on a wrong solution (1.6 mA). The gated bench therefore wants an operating point with a
+  node set on every latch and floating node of the gated domain, written by the generator that
+  knows them.
 - The skewed sense inverter of issue 11's access work (p 2.0/0.5 where it was 0.6/0.5) sits with
   its drain at 0 V in idle (RBL precharged, SOUT low): the by-gate table puts 3.57 nA on the 16
   sense p devices of the 16x16 (223 pA each, where 0.6 um drew about 67 pA), plus 0.22 nA on the

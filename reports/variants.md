@@ -4,27 +4,27 @@ One row per variant (8-64 words x 8-32 bits, write-driver stagger on/off), regen
 
 | variant | area (um^2) | um^2/bit | array eff. | DRC (s) | LVS (s) | access tt_3.3V_27C (ns) | access ss_2.0V_125C (ns) | access ff_3.6V_-40C (ns) | access ff_3.6V_125C (ns) | RBL swing worst (mV) | leakage/bit (pA) | largest file (KB) | failing rows |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 8x8 | 11506.3 | 179.79 | 0.163 | clean (94) | match (11) | 6.81 | 17.78 | 4.69 | 7.59 | 2121 | 449.5 | 27.0 (zalvo_sram_8x8.gds.gz) | bank_leakage (not measured: ground_bounce) |
-| 8x8-nostagger | 10951.8 | 171.12 | 0.171 | clean (83) | match (11) | not measured | not measured | not measured | not measured | not measured | not measured | 26.4 (zalvo_sram_8x8.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce) |
-| 8x16 | 16376.7 | 127.94 | 0.229 | clean (88) | match (16) | not measured | not measured | not measured | not measured | not measured | not measured | 32.1 (zalvo_sram_8x16_layout.png) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce) |
-| 8x16-nostagger | 15587.5 | 121.78 | 0.241 | clean (83) | match (12) | not measured | not measured | not measured | not measured | not measured | not measured | 32.6 (zalvo_sram_8x16_layout.png) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce) |
-| 8x32 | 26117.6 | 102.02 | 0.288 | clean (86) | match (14) | not measured | not measured | not measured | not measured | not measured | not measured | 32.2 (zalvo_sram_8x32_layout.png) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce) |
-| 8x32-nostagger | 24858.9 | 97.11 | 0.302 | clean (92) | match (14) | not measured | not measured | not measured | not measured | not measured | not measured | 31.2 (zalvo_sram_8x32_layout.png) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce) |
-| 16x8 | 16114.9 | 125.9 | 0.233 | clean (88) | match (12) | not measured | not measured | not measured | not measured | not measured | not measured | 32.5 (zalvo_sram_16x8_layout.png) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce) |
-| 16x8-nostagger | 16114.9 | 125.9 | 0.233 | clean (86) | match (12) | not measured | not measured | not measured | not measured | not measured | not measured | 31.9 (zalvo_sram_16x8_layout.png) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce) |
-| 16x16 | 22863.1 | 89.31 | 0.329 | clean (83) | match (14) | 7.56 | 19.73 | 5.16 | 8.35 | 2055 | 201.5 | 29.3 (zalvo_sram_16x16.gds.gz) | bank_leakage (not measured: ground_bounce) |
-| 16x16-nostagger | 22863.1 | 89.31 | 0.329 | clean (92) | match (13) | not measured | not measured | not measured | not measured | not measured | not measured | 28.9 (zalvo_sram_16x16.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce) |
-| 16x32 | 36359.5 | 71.01 | 0.413 | clean (100) | match (15) | not measured | not measured | not measured | not measured | not measured | not measured | 32.2 (zalvo_sram_16x32_layout.png) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce) |
-| 16x32-nostagger | 36359.5 | 71.01 | 0.413 | clean (99) | match (12) | not measured | not measured | not measured | not measured | not measured | not measured | 31.9 (zalvo_sram_16x32_layout.png) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce) |
-| 32x8 | 26765.3 | 104.55 | 0.281 | clean (72) | match (10) | not measured | not measured | not measured | not measured | not measured | not measured | 32.5 (zalvo_sram_32x8.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce) |
-| 32x8-nostagger | 26192.8 | 102.32 | 0.287 | clean (64) | match (9) | not measured | not measured | not measured | not measured | not measured | not measured | 31.5 (zalvo_sram_32x8.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce) |
-| 32x16 | 37738.5 | 73.71 | 0.398 | clean (72) | match (12) | not measured | not measured | not measured | not measured | not measured | not measured | 33.0 (zalvo_sram_32x16.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce) |
-| 32x16-nostagger | 36931.2 | 72.13 | 0.407 | clean (71) | match (12) | not measured | not measured | not measured | not measured | not measured | not measured | 32.0 (zalvo_sram_32x16.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce) |
-| 32x32 | 59684.8 | 58.29 | 0.503 | clean (78) | match (12) | not measured | not measured | not measured | not measured | not measured | not measured | 34.1 (zalvo_sram_32x32.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce) |
-| 32x32-nostagger | 58408.1 | 57.04 | 0.514 | clean (78) | match (10) | not measured | not measured | not measured | not measured | not measured | not measured | 33.1 (zalvo_sram_32x32.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce) |
-| 64x8 | 47200.0 | 92.19 | 0.318 | clean (82) | match (13) | not measured | not measured | not measured | not measured | not measured | not measured | 36.6 (zalvo_sram_64x8.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce) |
-| 64x8-nostagger | 46615.5 | 91.05 | 0.322 | clean (83) | match (13) | not measured | not measured | not measured | not measured | not measured | not measured | 35.7 (zalvo_sram_64x8.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce) |
-| 64x16 | 66153.6 | 64.6 | 0.454 | clean (88) | match (14) | not measured | not measured | not measured | not measured | not measured | not measured | 37.1 (zalvo_sram_64x16.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce) |
-| 64x16-nostagger | 65334.4 | 63.8 | 0.46 | clean (88) | match (13) | not measured | not measured | not measured | not measured | not measured | not measured | 36.2 (zalvo_sram_64x16.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce) |
-| 64x32 | 104060.9 | 50.81 | 0.577 | clean (121) | match (14) | 10.45 | 27.74 | 7.11 | 11.33 | 1277 | not measured | 38.2 (zalvo_sram_64x32.gds.gz) | access_time (not measured: bank_leakage, ground_bounce) |
-| 64x32-nostagger | 102772.2 | 50.18 | 0.585 | clean (114) | match (15) | not measured | not measured | not measured | not measured | not measured | not measured | 37.3 (zalvo_sram_64x32.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce) |
+| 8x8 | 13031.0 | 203.61 | 0.144 | clean (25) | match (4) | not measured | not measured | not measured | not measured | not measured | not measured | 33.4 (zalvo_sram_8x8_layout.png) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
+| 8x8-nostagger | 12688.1 | 198.25 | 0.148 | clean (23) | match (4) | not measured | not measured | not measured | not measured | not measured | not measured | 30.1 (zalvo_sram_8x8_layout.png) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
+| 8x16 | 18822.6 | 147.05 | 0.2 | clean (23) | match (4) | not measured | not measured | not measured | not measured | not measured | not measured | 30.7 (zalvo_sram_8x16.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
+| 8x16-nostagger | 18327.3 | 143.18 | 0.205 | clean (21) | match (4) | not measured | not measured | not measured | not measured | not measured | not measured | 28.2 (zalvo_sram_8x16.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
+| 8x32 | 29923.1 | 116.89 | 0.251 | clean (24) | match (4) | not measured | not measured | not measured | not measured | not measured | not measured | 32.4 (zalvo_sram_8x32.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
+| 8x32-nostagger | 29135.6 | 113.81 | 0.258 | clean (23) | match (4) | not measured | not measured | not measured | not measured | not measured | not measured | 33.5 (zalvo_sram_8x32_layout.png) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
+| 16x8 | 19203.6 | 150.03 | 0.196 | clean (25) | match (4) | not measured | not measured | not measured | not measured | not measured | not measured | 32.9 (zalvo_sram_16x8.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
+| 16x8-nostagger | 18492.4 | 144.47 | 0.203 | clean (21) | match (4) | not measured | not measured | not measured | not measured | not measured | not measured | 30.4 (zalvo_sram_16x8.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
+| 16x16 | 27433.7 | 107.16 | 0.274 | clean (28) | match (5) | 5.48 | 14.91 | 3.73 | 5.81 | 1686 | 266.4 | 33.8 (zalvo_sram_16x16.gds.gz) | bank_leakage (not measured: ground_bounce, vdd_droop) |
+| 16x16-nostagger | 26417.7 | 103.19 | 0.284 | clean (24) | match (4) | not measured | not measured | not measured | not measured | not measured | not measured | 31.3 (zalvo_sram_16x16.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
+| 16x32 | 43208.1 | 84.39 | 0.348 | clean (29) | match (5) | not measured | not measured | not measured | not measured | not measured | not measured | 35.6 (zalvo_sram_16x32.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
+| 16x32-nostagger | 41607.8 | 81.27 | 0.361 | clean (25) | match (5) | not measured | not measured | not measured | not measured | not measured | not measured | 33.1 (zalvo_sram_16x32_layout.png) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
+| 32x8 | 30570.8 | 119.42 | 0.246 | clean (29) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 35.6 (zalvo_sram_32x8.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
+| 32x8-nostagger | 29834.2 | 116.54 | 0.252 | clean (27) | match (7) | not measured | not measured | not measured | not measured | not measured | not measured | 33.1 (zalvo_sram_32x8.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
+| 32x16 | 42166.7 | 82.36 | 0.356 | clean (34) | match (7) | not measured | not measured | not measured | not measured | not measured | not measured | 36.5 (zalvo_sram_32x16.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
+| 32x16-nostagger | 41150.6 | 80.37 | 0.365 | clean (26) | match (7) | not measured | not measured | not measured | not measured | not measured | not measured | 34.0 (zalvo_sram_32x16.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
+| 32x32 | 66412.5 | 64.86 | 0.452 | clean (35) | match (8) | not measured | not measured | not measured | not measured | not measured | not measured | 38.2 (zalvo_sram_32x32.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
+| 32x32-nostagger | 64812.2 | 63.29 | 0.464 | clean (32) | match (5) | not measured | not measured | not measured | not measured | not measured | not measured | 35.8 (zalvo_sram_32x32.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
+| 64x8 | 52200.3 | 101.95 | 0.288 | clean (31) | match (5) | not measured | not measured | not measured | not measured | not measured | not measured | 40.9 (zalvo_sram_64x8.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
+| 64x8-nostagger | 51438.2 | 100.47 | 0.292 | clean (26) | match (5) | not measured | not measured | not measured | not measured | not measured | not measured | 38.7 (zalvo_sram_64x8.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
+| 64x16 | 71340.4 | 69.67 | 0.421 | clean (27) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 41.8 (zalvo_sram_64x16.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
+| 64x16-nostagger | 70298.9 | 68.65 | 0.427 | clean (25) | match (5) | not measured | not measured | not measured | not measured | not measured | not measured | 39.6 (zalvo_sram_64x16.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
+| 64x32 | 113100.6 | 55.22 | 0.531 | clean (35) | match (5) | not measured | not measured | not measured | not measured | not measured | not measured | 43.6 (zalvo_sram_64x32.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
+| 64x32-nostagger | 111449.5 | 54.42 | 0.539 | clean (34) | match (5) | not measured | not measured | not measured | not measured | not measured | not measured | 41.4 (zalvo_sram_64x32.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
