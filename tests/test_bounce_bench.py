@@ -77,11 +77,13 @@ def test_short_pattern_toggles_every_dout_both_ways():
 # The planted fault "stagger removed" (CI). Where it matters: the widest word (32 bits), whose
 # full-word read with every DOUT driver in phase droops VDD past 5 % (docs/bounce.md); the
 # 8-word bank is the cheapest x32 to simulate. Without stagger the write alone stays under 5 %
-# at every size measured, so the read is what fails. Five cycles at FF 3.6 V -40 C at the bench's
-# own 20 ps step: at 100 ps the droop read 5.05 %, too close to the limit for a detector
-# (docs/bounce.md section 5).
+# at every size measured, so the read is what fails. Five cycles at FF 3.6 V -40 C with the
+# solver step at 50 ps: the droop reads 5.74 % at the bench's own 20 ps, 5.34 % at 50 ps and
+# 5.05 % at 100 ps (too close to the limit for a detector); 20 ps took 26 minutes of CI's two
+# cores, 50 ps 13 (docs/bounce.md section 5).
+FAULT_TMAX = "50p"
 FAULT_ARGS = ["bounce", "--words=8", "--bits=32", "--corners=ff_3.6V_-40C", "--short",
-              "--fault=stagger-removed"]
+              "--fault=stagger-removed", f"--tmax={FAULT_TMAX}"]
 
 
 @pytest.mark.sim
@@ -91,7 +93,7 @@ def test_stagger_removed_fails_the_bounce_rows(zalvo_cmd, build_root, spec_rows)
                        text=True)
     assert r.returncode == 0, r.stdout + r.stderr[-2000:]
     figs = json.loads((build / "results" / "zalvo_sram_8x32_nostagger_bounce_extracted"
-                       "_stagger-removed_short.json").read_text())
+                       f"_stagger-removed_short_tmax{FAULT_TMAX}.json").read_text())
     v = next(f for f in figs if f["row"] == "vdd_droop")
     assert v["view"] == "extracted" and v["detail"]["data_errors"] == 0
     assert not v["detail"]["stagger"] and v["detail"]["read_pct"] > 5.0, v["detail"]

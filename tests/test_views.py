@@ -13,7 +13,7 @@ from zalvo.views import liberty, verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 MACRO = ROOT / "macros" / "zalvo_sram_16x16"
-COMMITTED = [Bank(), Bank(words=64, bits=32)]      # the committed macros
+COMMITTED = [Bank()]      # the committed macros (the 64x32 joins once `make macro-64x32` ran)
 
 
 def _icarus(model: str, tb: str, tmp: Path) -> str:

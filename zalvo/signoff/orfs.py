@@ -8,7 +8,7 @@ unfilled tile may fail only the density rules).
     python -m zalvo.signoff.orfs [--macro 16x16|64x32] [--views DIR] [--work DIR]
 
 The macro's views (LEF, Liberty per corner) come from --views (default macros/zalvo_sram_<size>,
-the committed views `zalvo generate` wrote: 16x16 and 64x32); its GDS is written here from the
+the views `zalvo generate` wrote: 16x16 committed, 64x32 by `make macro-64x32`); its GDS is written here from the
 description, and the LEF is checked to be the one that GDS gives.
 """
 from __future__ import annotations

@@ -389,8 +389,10 @@ the read, writes 2.46 / 2.83 %, data correct: the droop row fails by 15 % of its
 same bank with stagger reads 4.18 / 4.26 %. The test used to run at 100 ps and check the ground
 row; on this design 100 ps reads 5.05 % droop and 4.77 % ground (the coarse step reads low,
 section 3), which would have let the fault through on the ground row and caught it by 1 % on the
-droop: the test now runs at 20 ps (about four times the deck time, still the largest single
-step of CI) and checks the droop.
+droop. At 20 ps the deck took 26 minutes of CI's two cores (a clean-clone run of 2026-12-17,
+other simulations on the machine), half of CI's hour; at 50 ps the same run reads 5.34 % droop and
+4.73 % ground (writes 2.40 / 2.82 %, data correct) in 13 minutes. The test runs at 50 ps and
+checks the droop, which fails by 7 % of its limit; the rows themselves are stated at 20 ps.
 
 Where the fault matters: only at 32 bits. At 16 bits the unstaggered bank stays under 5 %
 (16x16 FF -40 C, as generated: writes 2.30 / 2.45 %, reads 2.70 / 3.00 %), so a fault planted
