@@ -14,9 +14,9 @@ from collections import defaultdict
 from pathlib import Path
 
 VARIANTS = ("16x16", "64x32")
-# build folders of planted-fault and repeatability runs: their figures are meant to fail or are
-# not the design's
-NOT_DESIGN = ("fault", "mc_seed")
+# build folders of planted-fault and repeatability runs, and of tests that make up figures to
+# check the tables: their figures are meant to fail or are not the design's
+NOT_DESIGN = ("fault", "mc_seed", "synthetic")
 
 
 def spec_tables(ci: Path) -> None:

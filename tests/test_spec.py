@@ -94,11 +94,13 @@ def test_datasheet_margins_in_percent_of_the_limit(tmp_path):
     assert margin_pct("le", 222.0, 50.0) == pytest.approx(-344.0)
     assert margin_pct("gt", 5.0, 0.0) is None
     # the 16x16's own march, and another variant's figure that must not reach its datasheet
+    # (made up: a folder named so, which CI's report of measured figures leaves out)
+    build = tmp_path / "synthetic"
     results.save("zalvo_sram_16x16_march_extracted",
-                 [Figure("access_time", "ss_2.0V_125C", 18.4, "extracted")], tmp_path)
+                 [Figure("access_time", "ss_2.0V_125C", 18.4, "extracted")], build)
     results.save("zalvo_sram_64x32_march_extracted",
-                 [Figure("access_time", "ss_2.0V_125C", 27.7, "extracted")], tmp_path)
-    table = "\n".join(_margins(tmp_path, Bank()))
+                 [Figure("access_time", "ss_2.0V_125C", 27.7, "extracted")], build)
+    table = "\n".join(_margins(build, Bank()))
     assert "| access_time | 18.4 ns | <= 20 ns | 8.0 % | ss_2.0V_125C 16x16 (extracted) | pass |" \
         in table
     assert "| bank_leakage | not measured |" in table

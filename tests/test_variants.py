@@ -32,9 +32,11 @@ def test_variant_names():
 
 def test_size_rows_come_from_their_own_variant(tmp_path):
     """A 64x32 figure never enters the 16x16 table, and a cell bench's read swing (16 cells)
-    never stands in for a variant's."""
-    res = tmp_path / "results"
-    res.mkdir()
+    never stands in for a variant's. (Made-up figures: their folder says so, and CI's report of
+    the measured figures leaves it out.)"""
+    build = tmp_path / "synthetic"
+    res = build / "results"
+    res.mkdir(parents=True)
     save = lambda name, figs: (res / f"{name}.json").write_text(json.dumps([f.__dict__ for f in figs]))
     save("bitcell_read", [Figure("read_swing", "ss_2.0V_125C", 900.0)])
     save("zalvo_sram_64x32_march_extracted",
@@ -42,7 +44,7 @@ def test_size_rows_come_from_their_own_variant(tmp_path):
     save("zalvo_sram_16x16_march_extracted",
          [Figure("access_time", "ss_2.0V_125C", 19.0, "extracted")])
     rows = spec.load_table()
-    by = lambda v: {s.row.id: s for s in spec.evaluate(rows, variant.load(tmp_path, v))}
+    by = lambda v: {s.row.id: s for s in spec.evaluate(rows, variant.load(build, v))}
     assert by("16x16")["access_time"].value == 19.0 and by("16x16")["access_time"].passed
     assert by("64x32")["access_time"].verdict == "fail"
     assert by("64x32-nostagger")["access_time"].verdict == "not measured"

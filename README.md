@@ -36,9 +36,11 @@ met, and rows CI does not measure show as not measured) and a table of time per 
 test module; it exits with the tests' verdict. It includes the cell benches at the CI corners,
 the planted faults (layout, weak read buffer, stagger removed, short periphery devices), the
 bank's DRC and LVS, the march on the extracted 16x16 bank at both march corners, the sense
-Monte Carlo, and the family's sign-off at 8x8 and 64x32 with and without stagger: 176 tests,
-24 minutes on two cores (a clean clone run with `taskset -c 0,1 bash .ci/run` on 2026-12-16,
-other cores busy with simulations).
+Monte Carlo, and the family's sign-off at 8x8 and 64x32 with and without stagger: 179 tests,
+48 minutes on two cores (a clean clone run with `CI=true taskset -c 0,1 bash .ci/run` on
+2026-12-17, the other six cores busy with the 64x32's leakage decks; longest modules: the
+extracted march 21 min, the planted stagger fault 10 min). Tests that make up figures to check the
+tables write them under a `synthetic` folder, which the CI report leaves out.
 
 ### The trimmed array
 Transistor-level runs on the extracted bank keep the accessed words complete (0, 1, 14, 15 for the

@@ -127,6 +127,14 @@ What the arithmetic of sections 1-3 leaves for it, and what this stop (2026-12-1
   lands on a wrong solution (1.6 mA). The gated bench therefore wants an operating point with a
   node set on every latch and floating node of the gated domain, written by the generator that
   knows them.
+- The same bench's initial operating point is what makes the 64x32 slow (eight decks still in it
+  after more than an hour on shared cores, 2026-12-17). Starting from the fixed states with `uic`
+  and settling 20 us instead was tried on the 16x16 at the four Liberty corners against the bench
+  as it is: FF 3.6 V 125 C within 2 % (0.2446 uW both states; the bench 0.2396 / 0.2455), SS 2.0 V
+  125 C +1.4 %, but FF 3.6 V -40 C +9 to +12 % and TT 3.3 V 27 C +130 %, and the two DOUT states came
+  out the same: where the leakage is picoamperes the nodes have not settled in 20 us, and the output
+  latches (fixed on one node) lose their state. Not a substitute; the large banks need node sets
+  (above) or a longer settle with both latch nodes fixed.
 - The skewed sense inverter of issue 11's access work (p 2.0/0.5 where it was 0.6/0.5) sits with
   its drain at 0 V in idle (RBL precharged, SOUT low): the by-gate table puts 3.57 nA on the 16
   sense p devices of the 16x16 (223 pA each, where 0.6 um drew about 67 pA), plus 0.22 nA on the
