@@ -23,10 +23,15 @@ def spec_tables(ci: Path) -> None:
     merged = ci / "spec"
     shutil.rmtree(merged, ignore_errors=True)
     (merged / "results").mkdir(parents=True)
+    # two tests may save under one bench name (e.g. two corners of one bench): keep every
+    # figure of both, the table takes the worst
+    figures = defaultdict(list)
     for res in sorted((ci / "pytest").rglob("results")):
         if res.is_dir() and not any(k in str(res) for k in NOT_DESIGN):
             for f in res.glob("*.json"):
-                shutil.copy(f, merged / "results" / f.name)
+                figures[f.name] += [x for x in json.loads(f.read_text()) if x not in figures[f.name]]
+    for name, figs in figures.items():
+        (merged / "results" / name).write_text(json.dumps(figs, indent=1))
     zalvo = Path(sys.executable).with_name("zalvo")
     for v in VARIANTS:
         print(f"\n== zalvo spec --variant {v} (figures measured by this CI run) ==", flush=True)

@@ -30,3 +30,14 @@ def spec_rows(zalvo_cmd):
                              capture_output=True, text=True).stdout
         return {r["id"]: r for r in json.loads(out)}
     return rows
+
+
+def committed_macros() -> dict:
+    """The macros whose views are committed (macros/<bank name>/ with its characterization), as
+    {variant tag: Bank}: the view tests cover each one there is."""
+    from zalvo import variant
+    out = {}
+    for char in sorted((ROOT / "macros").glob("zalvo_sram_*/characterization.json")):
+        tag = char.parent.name.removeprefix("zalvo_sram_").replace("_", "-")
+        out[tag] = variant.parse(tag)
+    return out

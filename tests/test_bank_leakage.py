@@ -8,8 +8,11 @@ import subprocess
 
 import pytest
 
+from zalvo.benches import timing
 from zalvo.benches.run_bank import short_periphery
+from zalvo.corners import parse
 from zalvo.description import RELIABILITY_MIN_L, Bank, Device
+from zalvo.variant import bank_of
 
 CORNER = "ff_3.6V_125C"
 
@@ -72,3 +75,17 @@ def test_planted_short_periphery_raises_leakage_and_fails_the_row(nominal, zalvo
     rc = subprocess.run(zalvo_cmd + ["--build", str(build), "spec", "--require", "bank_leakage"],
                         capture_output=True).returncode
     assert rc == 1
+
+
+@pytest.mark.sim
+def test_kicked_cells_read_what_fixed_cells_read(build_root):
+    """The bench holds each cell's state by a current kick that fades out (templates/
+    bank_leakage.cir.j2), not by .ic on both its nodes (whose cost grows with the square of the
+    bank): on the 8x8 at FF 3.6 V 125 C, both DOUT states, the two agree within 0.5 % (16x16 and
+    32x16 within 0.01 %, docs/leakage.md)."""
+    bank = bank_of(8, 8)
+    corner = [parse(CORNER)]
+    kick = timing.leakage(bank, corner, build_root / "leak_kick")[CORNER]["leakage_states_uw"]
+    fixed = timing.leakage(bank, corner, build_root / "leak_ic", ic_cells=True)[CORNER]
+    for state, uw in fixed["leakage_states_uw"].items():
+        assert kick[state] == pytest.approx(uw, rel=0.005), state

@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from conftest import committed_macros
 from zalvo import tracks
 from zalvo.cells import bank as bank_netlist
 from zalvo.description import Bank
@@ -18,6 +19,7 @@ from zalvo.views import lef
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = [(16, 16), (64, 32)]
+COMMITTED = committed_macros()
 
 
 @pytest.fixture(scope="module")
@@ -110,9 +112,15 @@ def test_antenna_areas_from_the_layout(built):
         assert r16[name]["antenna"] == r64[name]["antenna"], name
 
 
-@pytest.mark.parametrize("size", [(16, 16)], ids=lambda s: f"{s[0]}x{s[1]}")
-def test_committed_lef_is_current(built, size):
-    bank, ly, plan, text = built[size]
+@pytest.mark.parametrize("tag", list(COMMITTED))
+def test_committed_lef_is_current(built, tag):
+    bank = COMMITTED[tag]
+    got = built.get((bank.words, bank.bits))
+    if got and got[0] == bank:
+        text = got[3]
+    else:
+        ly, plan = bank_layout.build(bank)
+        text = lef.lef_text(bank, plan, lef.antenna_areas(ly, plan))
     assert (ROOT / "macros" / bank.name / f"{bank.name}.lef").read_text() == text
 
 

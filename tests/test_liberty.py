@@ -9,15 +9,14 @@ from pathlib import Path
 
 import pytest
 
+from conftest import committed_macros
 from zalvo.benches import timing
 from zalvo.description import Bank
 from zalvo.spec import load_table
 from zalvo.views import liberty
 
 ROOT = Path(__file__).resolve().parents[1]
-# the committed macros (the 64x32's characterization did not finish in its session: its
-# leakage decks ran over an hour; `make macro-64x32` writes it, then it joins here)
-BANKS = {"16x16": Bank()}
+BANKS = committed_macros()
 CHAR = {size: json.loads((ROOT / "macros" / b.name / "characterization.json").read_text())["corners"]
         for size, b in BANKS.items()}
 CASES = [(size, corner) for size, ch in CHAR.items() for corner in ch]
@@ -85,6 +84,11 @@ def test_max_capacitance_meets_the_access_limit(size):
         # at max_capacitance the slowest DOUT edge (march CLK edge) is within the limit
         loads = lut["load_ff"]
         worst = [max(lut["delay_rise"][0][k], lut["delay_fall"][0][k]) for k in range(len(loads))]
+        if worst[0] > limit:
+            # a bank that misses the limit at every load (the 64x32, docs/variants.md): the
+            # smallest load measured, and the access row fails in `zalvo spec`
+            assert cmax == loads[0]
+            continue
         k = max(n for n, c in enumerate(loads) if c <= cmax)
         if k + 1 < len(loads):
             f = (cmax - loads[k]) / (loads[k + 1] - loads[k])
@@ -126,6 +130,12 @@ def test_constraint_tables_are_the_measured_ones(size, corner):
                 assert _flat(_values(arc, f"{edge}_constraint")) == pytest.approx(
                     _flat(tab), abs=1e-4), (pin, kind, edge)
                 assert tab[0][0] == ch[kind][cls][edge]
+        # one data transition: setup and hold meet at its capture instant, each bisection
+        # within a tolerance above it (tests/test_setup_hold.py), at every grid point
+        for edge in ("rise", "fall"):
+            for sr, hr in zip(ch["setup_table"][cls][edge], ch["hold_table"][cls][edge]):
+                for s, h in zip(sr, hr):
+                    assert 0 < s + h <= 2 * timing.TOL_NS + 1e-4, (pin, edge, s, h)
 
 
 def test_constraint_tables_on_a_grid(tmp_path):

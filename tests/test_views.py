@@ -7,13 +7,14 @@ from pathlib import Path
 
 import pytest
 
+from conftest import committed_macros
 from zalvo.cells import bank as bank_netlist
 from zalvo.description import Bank
 from zalvo.views import liberty, verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 MACRO = ROOT / "macros" / "zalvo_sram_16x16"
-COMMITTED = [Bank()]      # the committed macros (the 64x32 joins once `make macro-64x32` ran)
+COMMITTED = list(committed_macros().values())
 
 
 def _icarus(model: str, tb: str, tmp: Path) -> str:

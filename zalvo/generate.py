@@ -84,13 +84,9 @@ def _generate(bank: Bank, out: Path, build: Path | None, measured: bool,
             if info:
                 for ch in char.values():
                     ch["area_um2"] = round(info["area"], 2)
-            # the write stagger's cost: the march measures it (clk_to_dout); the bounce bench's
-            # figure stands in for a characterization made before it did
-            from .benches import bounce
             for name, ch in char.items():
-                s = ch.get("stagger_ns", bounce.stagger_ns(bank, build, name))
-                if s is not None:
-                    ch["stagger_ns"] = round(s, 3)
+                if "stagger_ns" in ch:
+                    ch["stagger_ns"] = round(ch["stagger_ns"], 3)
                 elif bank.stagger:
                     print(f"note: {name}: write stagger not measured; the Liberty min period "
                           f"leaves it out", file=sys.stderr)

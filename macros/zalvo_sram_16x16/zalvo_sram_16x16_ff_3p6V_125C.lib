@@ -120,14 +120,14 @@ library (zalvo_sram_16x16_ff_3.6V_125C) {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.5312, 0.6875, 0.9531", \
-                 "0.4375, 0.5781, 0.8438", \
-                 "0.3281, 0.4688, 0.7500") ;
-        }
-        fall_constraint (zalvo_data_slew_x_clk_slew) {
           values ("0.4062, 0.5469, 0.8125", \
                  "0.2656, 0.4062, 0.6562", \
                  "0.1250, 0.2656, 0.5156") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.5312, 0.6875, 0.9531", \
+                 "0.4375, 0.5781, 0.8438", \
+                 "0.3281, 0.4688, 0.7500") ;
         }
       }
     }
@@ -154,14 +154,14 @@ library (zalvo_sram_16x16_ff_3.6V_125C) {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.5312, 0.6719, 0.9375", \
-                 "0.4062, 0.5469, 0.8125", \
-                 "0.2500, 0.3906, 0.6562") ;
-        }
-        fall_constraint (zalvo_data_slew_x_clk_slew) {
           values ("0.3750, 0.5156, 0.7812", \
                  "0.2188, 0.3594, 0.6250", \
                  "0.0312, 0.1719, 0.4219") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.5312, 0.6719, 0.9375", \
+                 "0.4062, 0.5469, 0.8125", \
+                 "0.2500, 0.3906, 0.6562") ;
         }
       }
     }
@@ -189,14 +189,14 @@ library (zalvo_sram_16x16_ff_3.6V_125C) {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.5156, 0.6562, 0.9375", \
-                 "0.3750, 0.5312, 0.7969", \
-                 "0.2031, 0.3438, 0.6250") ;
-        }
-        fall_constraint (zalvo_data_slew_x_clk_slew) {
           values ("0.3750, 0.5156, 0.7812", \
                  "0.2031, 0.3438, 0.6094", \
                  "-0.0156, 0.1250, 0.3750") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.5156, 0.6562, 0.9375", \
+                 "0.3750, 0.5312, 0.7969", \
+                 "0.2031, 0.3438, 0.6250") ;
         }
       }
     }
@@ -224,14 +224,14 @@ library (zalvo_sram_16x16_ff_3.6V_125C) {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.5000, 0.6406, 0.9062", \
-                 "0.3438, 0.4844, 0.7500", \
-                 "0.1094, 0.2500, 0.5156") ;
-        }
-        fall_constraint (zalvo_data_slew_x_clk_slew) {
           values ("0.3281, 0.4688, 0.7344", \
                  "0.1562, 0.2969, 0.5625", \
                  "-0.1406, 0.0000, 0.2500") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.5000, 0.6406, 0.9062", \
+                 "0.3438, 0.4844, 0.7500", \
+                 "0.1094, 0.2500, 0.5156") ;
         }
       }
     }

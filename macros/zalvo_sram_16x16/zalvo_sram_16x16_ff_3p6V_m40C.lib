@@ -120,14 +120,14 @@ library (zalvo_sram_16x16_ff_3.6V_-40C) {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3594, 0.4844, 0.6562", \
-                 "0.2656, 0.3750, 0.5469", \
-                 "0.1094, 0.2344, 0.4062") ;
-        }
-        fall_constraint (zalvo_data_slew_x_clk_slew) {
           values ("0.2656, 0.3906, 0.5469", \
                  "0.1875, 0.2969, 0.4531", \
                  "0.1250, 0.2500, 0.3906") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.3594, 0.4844, 0.6562", \
+                 "0.2656, 0.3750, 0.5469", \
+                 "0.1094, 0.2344, 0.4062") ;
         }
       }
     }
@@ -154,14 +154,14 @@ library (zalvo_sram_16x16_ff_3.6V_-40C) {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3438, 0.4688, 0.6406", \
-                 "0.2188, 0.3438, 0.5156", \
-                 "0.0469, 0.1719, 0.3438") ;
-        }
-        fall_constraint (zalvo_data_slew_x_clk_slew) {
           values ("0.2500, 0.3750, 0.5312", \
                  "0.1250, 0.2500, 0.4062", \
                  "0.0312, 0.1562, 0.2969") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.3438, 0.4688, 0.6406", \
+                 "0.2188, 0.3438, 0.5156", \
+                 "0.0469, 0.1719, 0.3438") ;
         }
       }
     }
@@ -189,14 +189,14 @@ library (zalvo_sram_16x16_ff_3.6V_-40C) {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3438, 0.4688, 0.6406", \
-                 "0.2031, 0.3281, 0.5000", \
-                 "0.0156, 0.1406, 0.3125") ;
-        }
-        fall_constraint (zalvo_data_slew_x_clk_slew) {
           values ("0.2500, 0.3594, 0.5312", \
                  "0.1094, 0.2188, 0.3750", \
                  "-0.0156, 0.1094, 0.2656") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.3438, 0.4688, 0.6406", \
+                 "0.2031, 0.3281, 0.5000", \
+                 "0.0156, 0.1406, 0.3125") ;
         }
       }
     }
@@ -224,14 +224,14 @@ library (zalvo_sram_16x16_ff_3.6V_-40C) {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3281, 0.4531, 0.6250", \
-                 "0.1719, 0.2812, 0.4531", \
-                 "-0.0781, 0.0469, 0.2188") ;
-        }
-        fall_constraint (zalvo_data_slew_x_clk_slew) {
           values ("0.2188, 0.3438, 0.5000", \
                  "0.0625, 0.1719, 0.3281", \
                  "-0.1094, 0.0000, 0.1562") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.3281, 0.4531, 0.6250", \
+                 "0.1719, 0.2812, 0.4531", \
+                 "-0.0781, 0.0469, 0.2188") ;
         }
       }
     }

@@ -120,14 +120,14 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("1.1094, 1.2969, 1.7656", \
-                 "0.9219, 1.1094, 1.5938", \
-                 "0.6094, 0.7969, 1.2812") ;
-        }
-        fall_constraint (zalvo_data_slew_x_clk_slew) {
           values ("0.7812, 0.9688, 1.4531", \
                  "0.5781, 0.7656, 1.2344", \
                  "0.2031, 0.3906, 0.8594") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("1.1094, 1.2969, 1.7656", \
+                 "0.9219, 1.1094, 1.5938", \
+                 "0.6094, 0.7969, 1.2812") ;
         }
       }
     }
@@ -154,14 +154,14 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("1.0781, 1.2656, 1.7500", \
-                 "0.8906, 1.0938, 1.5625", \
-                 "0.5156, 0.7188, 1.1875") ;
-        }
-        fall_constraint (zalvo_data_slew_x_clk_slew) {
           values ("0.7500, 0.9375, 1.4219", \
                  "0.5469, 0.7344, 1.2031", \
                  "0.1250, 0.3281, 0.7812") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("1.0781, 1.2656, 1.7500", \
+                 "0.8906, 1.0938, 1.5625", \
+                 "0.5156, 0.7188, 1.1875") ;
         }
       }
     }
@@ -189,14 +189,14 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("1.0625, 1.2500, 1.7188", \
-                 "0.8750, 1.0625, 1.5469", \
-                 "0.4531, 0.6406, 1.1250") ;
-        }
-        fall_constraint (zalvo_data_slew_x_clk_slew) {
           values ("0.7344, 0.9219, 1.4062", \
                  "0.5312, 0.7188, 1.1875", \
                  "0.0938, 0.2969, 0.7500") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("1.0625, 1.2500, 1.7188", \
+                 "0.8750, 1.0625, 1.5469", \
+                 "0.4531, 0.6406, 1.1250") ;
         }
       }
     }
@@ -224,14 +224,14 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("1.0156, 1.2031, 1.6875", \
-                 "0.8281, 1.0312, 1.5000", \
-                 "0.3281, 0.5312, 1.0000") ;
-        }
-        fall_constraint (zalvo_data_slew_x_clk_slew) {
           values ("0.6875, 0.8750, 1.3594", \
                  "0.5000, 0.6875, 1.1562", \
                  "0.0000, 0.2031, 0.6562") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("1.0156, 1.2031, 1.6875", \
+                 "0.8281, 1.0312, 1.5000", \
+                 "0.3281, 0.5312, 1.0000") ;
         }
       }
     }

@@ -120,14 +120,14 @@ library (zalvo_sram_16x16_tt_3.3V_27C) {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.4844, 0.6250, 0.8750", \
-                 "0.3750, 0.5156, 0.7656", \
-                 "0.2344, 0.3750, 0.6250") ;
-        }
-        fall_constraint (zalvo_data_slew_x_clk_slew) {
           values ("0.3594, 0.5000, 0.7344", \
                  "0.2344, 0.3750, 0.5938", \
                  "0.1406, 0.2969, 0.5000") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.4844, 0.6250, 0.8750", \
+                 "0.3750, 0.5156, 0.7656", \
+                 "0.2344, 0.3750, 0.6250") ;
         }
       }
     }
@@ -154,14 +154,14 @@ library (zalvo_sram_16x16_tt_3.3V_27C) {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.4844, 0.6250, 0.8594", \
-                 "0.3438, 0.4844, 0.7344", \
-                 "0.1562, 0.2969, 0.5469") ;
-        }
-        fall_constraint (zalvo_data_slew_x_clk_slew) {
           values ("0.3438, 0.4844, 0.7188", \
                  "0.1875, 0.3281, 0.5469", \
                  "0.0469, 0.1875, 0.4062") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.4844, 0.6250, 0.8594", \
+                 "0.3438, 0.4844, 0.7344", \
+                 "0.1562, 0.2969, 0.5469") ;
         }
       }
     }
@@ -189,14 +189,14 @@ library (zalvo_sram_16x16_tt_3.3V_27C) {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.4688, 0.6094, 0.8594", \
-                 "0.3281, 0.4688, 0.7031", \
-                 "0.1094, 0.2500, 0.5000") ;
-        }
-        fall_constraint (zalvo_data_slew_x_clk_slew) {
           values ("0.3281, 0.4688, 0.7031", \
                  "0.1719, 0.3125, 0.5312", \
                  "0.0000, 0.1406, 0.3594") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.4688, 0.6094, 0.8594", \
+                 "0.3281, 0.4688, 0.7031", \
+                 "0.1094, 0.2500, 0.5000") ;
         }
       }
     }
@@ -224,14 +224,14 @@ library (zalvo_sram_16x16_tt_3.3V_27C) {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.4531, 0.5938, 0.8281", \
-                 "0.2812, 0.4219, 0.6719", \
-                 "0.0156, 0.1562, 0.4062") ;
-        }
-        fall_constraint (zalvo_data_slew_x_clk_slew) {
           values ("0.2969, 0.4375, 0.6719", \
                  "0.1250, 0.2656, 0.5000", \
                  "-0.1250, 0.0156, 0.2344") ;
+        }
+        fall_constraint (zalvo_data_slew_x_clk_slew) {
+          values ("0.4531, 0.5938, 0.8281", \
+                 "0.2812, 0.4219, 0.6719", \
+                 "0.0156, 0.1562, 0.4062") ;
         }
       }
     }

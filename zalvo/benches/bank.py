@@ -228,16 +228,24 @@ def _sense_meas(bank: Bank, cycles: list[Cycle], vdd: float, clock: Clock,
     return lines
 
 
-def _stagger_meas(bank: Bank, vdd: float) -> list[str]:
+STAGGER_MEAS = (("skew", "rise"), ("skewf", "fall"))
+
+
+def stagger_meas(bank: Bank, vdd: float) -> list[str]:
     """The write stagger's cost: first to last write-group enable on the first write, both edges
     (the last group's bitline restore ends this much after the first's: the minimum period pays
-    it, views/liberty.py)."""
+    it, views/liberty.py). The march and the bounce deck both carry these lines."""
     last = bank.periphery.write_groups - 1
     if not last:
         return []
     return [f"meas tran {n} trig v(xdut.wen0) val={vdd / 2} {e}=1 "
-            f"targ v(xdut.wen{last}) val={vdd / 2} {e}=1" for n, e in (("skew", "rise"),
-                                                                        ("skewf", "fall"))]
+            f"targ v(xdut.wen{last}) val={vdd / 2} {e}=1" for n, e in STAGGER_MEAS]
+
+
+def stagger_ns(values: dict) -> float | None:
+    """The stagger measured by `stagger_meas` (ns, the later edge), None without write groups."""
+    got = [values.get(n) for n, _ in STAGGER_MEAS if values.get(n) is not None]
+    return max(got) * 1e9 if got else None
 
 
 def march_deck(bank: Bank, corner: Corner, netlist_path: Path, view: str, tag: str,
@@ -246,7 +254,7 @@ def march_deck(bank: Bank, corner: Corner, netlist_path: Path, view: str, tag: s
     clock = clock_for(corner)
     p = plan(bank, cyc, corner.vdd, clock)
     p.extra += _sense_meas(bank, cyc, corner.vdd, clock, sense_nodes(bank, netlist_path, view))
-    p.extra += _stagger_meas(bank, corner.vdd)
+    p.extra += stagger_meas(bank, corner.vdd)
     text = render("bank_march.cir.j2", corner, title=f"march on {bank.name}", view=view,
                   soa=False, netlist=str(netlist_path.resolve()), bank_name=bank.name,
                   cycles=cyc, clock=clock, setup_ns=SETUP_NS, edge_ns=EDGE_NS,
@@ -296,9 +304,9 @@ def march_bench(bank: Bank, corners: list[Corner], netlist_path: Path | None = N
                                              ("tpre", "trec", "tslew") if res.values.get(k)},
                                           period_ns=clock_for(c).period_ns, clk_high_ns=clock_for(c).high_ns, step=STEP, tmax=TMAX)))
         sout = [v for k, v in res.values.items() if k.startswith("tsout") and v is not None]
-        skews = [res.values.get(k) for k in ("skew", "skewf") if res.values.get(k) is not None]
-        if skews:
-            figures[-1].detail.update(stagger_ns=max(skews) * 1e9)
+        skew = stagger_ns(res.values)
+        if skew is not None:
+            figures[-1].detail.update(stagger_ns=skew)
         if sout and res.values.get("tsae") is not None:
             # SAE after the slowest sense of a read 0 on the first read (negative: DOUT shows the
             # precharged value first)

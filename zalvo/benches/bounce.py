@@ -146,7 +146,7 @@ def deck(bank: Bank, corner, netlist: Path, view: str, tag: str, pattern: str,
                   waves=["v(vssi)", "v(vddi)", "i(lvss)", "i(lvdd)", "v(clk)", *probes,
                          "v(dout0)"],
                   wave_file="waves.txt", settle_ns=INPUT_SETTLE_NS,
-                  groups=bank.periphery.write_groups)
+                  stagger=B.stagger_meas(bank, corner.vdd))
     expect = tuple(f"{m}{c.k}" for c in info for m in
                    ("gmax", "gmin", "dmax", "dmin", "gimax", "gimin", "dimax", "dimin")) + \
         tuple(m["name"] for m in plan.checks)
@@ -266,7 +266,7 @@ def run(bank: Bank, corners: list, view: str, build: Path, sweep: bool = False,
         extra[(pattern, c.name)] = dict(cycles=cyc, errors=bad, waves=str(res.workdir / "waves.txt"),
                                         seconds=res.seconds)
         if pattern != "sweep":
-            skew = max((res.values.get(k) or 0.0) for k in ("skew", "skewf")) * 1e9
+            skew = B.stagger_ns(res.values)
             figs += summarize(bank, c, view, cyc, bad, fault, skew, tmax, pattern)
         else:
             table = sweep_table(cyc, bank.bits)
@@ -283,13 +283,6 @@ def measured(bank: Bank, build: Path) -> list[Figure]:
     return [f for f in results.load(build, f"{variant.prefix(bank)}_bounce_*")
             if f.row in ("ground_bounce", "vdd_droop") and not f.detail.get("fault")
             and f.detail.get("stagger") == bank.stagger]
-
-
-def stagger_ns(bank: Bank, build: Path, corner: str) -> float | None:
-    """First to last write-group enable (ns) measured by the bench at `corner`, if it ran."""
-    got = [f.detail.get("stagger_ns") for f in measured(bank, build) if f.corner == corner]
-    got = [g for g in got if g is not None]
-    return max(got) if got else None
 
 
 def result_name(bank: Bank, view: str, fault: str | None) -> str:

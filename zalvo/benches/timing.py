@@ -22,7 +22,6 @@ from __future__ import annotations
 
 import json
 import math
-from dataclasses import dataclass
 from pathlib import Path
 
 from .. import results, variant
@@ -39,11 +38,14 @@ from .bank import (EDGE_NS, SETUP_NS, STEP, TMAX, Cycle, _ports, clock_for, marc
 # access time reaches its limit at SS 2.0 V 125 C (max_capacitance).
 CLK_RAMPS_NS = (EDGE_NS, 1.0, 3.0)
 LOADS_FF = (10.0, 50.0, 150.0)
-# Setup/hold grid: data ramp x CLK ramp, the edges of the clock-to-DOUT table. A periphery deck
-# (954 devices, 11 ns) costs about 15 s with the solver step limited to LATCH_TMAX and a bisection
-# takes 10 rounds: 9 points x 2 kinds x 2 data edges x 4 corners is about 1400 decks, some 45
-# minutes on 8 cores. LATCH_TMAX = 100 ps against the print step's 10 ps: the 16 setup and hold
-# figures of 16x16 at SS 2.0 V 125 C came out identical, at a third of the time per deck.
+# Setup/hold grid: data ramp x CLK ramp, the edges of the clock-to-DOUT table: 9 points x 2 kinds
+# x 2 data edges x 4 corners = 144 searches of 10 transients each (a try at the far end, then 9
+# halvings). Each search is one deck whose control loop bisects (templates/timing_latch.cir.j2):
+# reading the netlist and models took a third of a one-transient deck (64x32 periphery: 14 of
+# 39 s), now paid once per search: 8x8 at TT, a search 75.6 s against 15.6 s for one try alone
+# (side by side on two loaded cores), half the time of ten decks. LATCH_TMAX = 100 ps against the
+# print step's 10 ps: the 16 setup and hold figures of 16x16 at SS 2.0 V 125 C came out
+# identical, at a third of the time.
 DATA_RAMPS_NS = CLK_RAMPS_NS
 SETUP_CLK_RAMPS_NS = CLK_RAMPS_NS
 SLEW_OF_RAMP = 0.6   # 20-80 % of a linear ramp
@@ -75,87 +77,63 @@ def _tied(bank: Bank, used: set[str]) -> list[str]:
     return [n for n in _ports(bank) if n not in used and n not in outs]
 
 
-@dataclass
-class Bracket:
-    lo: float    # offset known to fail
-    hi: float    # offset known to pass
-
-    @property
-    def mid(self) -> float:
-        return round((self.lo + self.hi) / 2, 4)
-
-    @property
-    def done(self) -> bool:
-        return self.hi - self.lo <= TOL_NS
+def search_rounds() -> int:
+    """Halvings of the SEARCH range until it is within TOL_NS."""
+    return math.ceil(math.log2((SEARCH[1] - SEARCH[0]) / TOL_NS))
 
 
-def _latch_deck(bank, corner, netlist, kind, rising, offsets, name, clk_ramp=EDGE_NS,
-                data_ramp=EDGE_NS) -> Deck:
-    """One deck: every pin class with its own offset. Setup: data moves old -> new `offset` ns
-    before the edge. Hold: data moves new -> old `offset` ns after the edge. Offsets are between
-    the 50 % points of the data and CLK ramps."""
-    v = corner.vdd
-    old, new = (0.0, v) if rising else (v, 0.0)
-    pins = []
-    for cls, off in offsets.items():
-        t = T_EDGE - off - data_ramp / 2 if kind == "setup" else T_EDGE + off - data_ramp / 2
-        v0, v1 = (old, new) if kind == "setup" else (new, old)
-        pins.append(dict(net=PIN_NET[cls], t=round(t, 4), v0=v0, v1=v1, name=f"q_{cls}",
-                         node=LATCH_NODE[cls]))
+def captures_high(kind: str, rising: bool) -> bool:
+    """Whether the latch passes by holding VDD. `rising` is the data transition the deck makes,
+    as Liberty's rise/fall_constraint name it: setup passes when the latch takes the value after
+    it, hold when the latch keeps the value before it."""
+    return rising if kind == "setup" else not rising
+
+
+def latch_deck(bank, corner, netlist, kind, rising, name, clk_ramp=EDGE_NS,
+               data_ramp=EDGE_NS, search=SEARCH, rounds: int | None = None) -> Deck:
+    """One deck: the bisection of every pin class's setup or hold offset over `search`, all
+    classes in step, in ngspice's own control loop (templates/timing_latch.cir.j2). With
+    rounds=0 it only tries the offset search[1] (far_<class>: the latch node there)."""
+    rounds = search_rounds() if rounds is None else rounds
+    v0, v1 = (0.0, corner.vdd) if rising else (corner.vdd, 0.0)
+    pins = [dict(cls=cls, net=PIN_NET[cls], node=LATCH_NODE[cls], v0=v0, v1=v1,
+                 t0=round(T_EDGE - data_ramp / 2, 4)) for cls in LATCH_NODE]
     used = {p["net"] for p in pins} | {"clk"}
     text = render("timing_latch.cir.j2", corner, title=f"{kind} time", view="schematic",
                   soa=False, netlist=str(netlist.resolve()), bank_name=bank.name, t_edge=T_EDGE,
                   t_read=RESOLVE_NS, clk_edge=clk_ramp, data_edge=data_ramp, kind=kind,
-                  rising=rising, pins=pins, tmax=LATCH_TMAX,
-                  tied=_tied(bank, used), dut_nets=_ports(bank))
-    return Deck(name, text, tuple(p["name"] for p in pins))
+                  rising=rising, high=captures_high(kind, rising), pins=pins, tmax=LATCH_TMAX,
+                  search=search, rounds=rounds, tied=_tied(bank, used), dut_nets=_ports(bank))
+    expect = tuple(f"{k}_{cls}" for cls in LATCH_NODE for k in ("far", "lo", "hi"))
+    return Deck(name, text, expect, timeout=3600)
 
 
-def setup_hold(bank: Bank, corners: list[Corner], build: Path) -> dict:
+def setup_hold(bank: Bank, corners: list[Corner], build: Path,
+               grid: list[tuple[int, int]] | None = None) -> dict:
     """{corner: {kind: {class: {"rise": ns, "fall": ns}}}} at the march's edges, and
-    {corner: {kind_table: {class: {"rise": [[ns per CLK ramp] per data ramp], ...}}}} on the grid;
-    by bisection, all searches in step."""
+    {corner: {kind_table: {class: {"rise": [[ns per CLK ramp] per data ramp], ...}}}} on the grid
+    (or on its points `grid`, (data ramp index, CLK ramp index)); one deck per corner, kind, data
+    edge and grid point, each bisecting in its own control loop."""
     netlist = periphery_netlist(bank, build)
-    grid = [(di, ci) for di in range(len(DATA_RAMPS_NS)) for ci in range(len(SETUP_CLK_RAMPS_NS))]
+    grid = grid or [(di, ci) for di in range(len(DATA_RAMPS_NS))
+                    for ci in range(len(SETUP_CLK_RAMPS_NS))]
     keys = [(c, k, r, g) for c in corners for k in ("setup", "hold") for r in (True, False)
             for g in grid]
-    br = {(c.name, k, r, g, cls): Bracket(lo=SEARCH[0], hi=SEARCH[1])
-          for c, k, r, g in keys for cls in LATCH_NODE}
-    # the offsets of the range ends are assumed: check them in the first round
-    rnd = 0
-    while True:
-        todo = [(c, k, r, g) for c, k, r, g in keys
-                if any(not br[(c.name, k, r, g, cls)].done for cls in LATCH_NODE)]
-        if not todo:
-            break
-        decks = []
-        for c, k, r, (di, ci) in todo:
-            offs = {cls: (SEARCH[1] if rnd == 0 else br[(c.name, k, r, (di, ci), cls)].mid)
-                    for cls in LATCH_NODE}
-            decks.append(_latch_deck(
-                bank, c, netlist, k, r, offs,
-                f"{bank.name}_{k}_{'r' if r else 'f'}_d{di}c{ci}_{c.name}_{rnd}",
-                clk_ramp=SETUP_CLK_RAMPS_NS[ci], data_ramp=DATA_RAMPS_NS[di]))
-        for (c, k, r, g), d, res in zip(todo, decks, run_many(decks, build)):
-            for cls in LATCH_NODE:
-                b = br[(c.name, k, r, g, cls)]
-                val = res[f"q_{cls}"]
-                # both tests pass when the latch holds the new value (high for rising data)
-                ok = val > c.vdd / 2 if r else val < c.vdd / 2
-                off = SEARCH[1] if rnd == 0 else b.mid
-                if rnd == 0 and not ok:
-                    raise RuntimeError(f"{d.name}: {cls} fails even {SEARCH[1]} ns from the edge")
-                if rnd:
-                    if ok:
-                        b.hi = off
-                    else:
-                        b.lo = off
-        rnd += 1
+    decks = [latch_deck(bank, c, netlist, k, r,
+                        f"{bank.name}_{k}_{'r' if r else 'f'}_d{di}c{ci}_{c.name}",
+                        clk_ramp=SETUP_CLK_RAMPS_NS[ci], data_ramp=DATA_RAMPS_NS[di])
+             for c, k, r, (di, ci) in keys]
     out: dict = {}
-    for c, k, r, (di, ci) in keys:
+    for (c, k, r, (di, ci)), d, res in zip(keys, decks, run_many(decks, build)):
         for cls in LATCH_NODE:
+            # the far end of the range is assumed to pass: a latch that fails there is broken
+            far = res[f"far_{cls}"]
+            if (far > c.vdd / 2) != captures_high(k, r):
+                raise RuntimeError(f"{d.name}: {cls} fails even {SEARCH[1]} ns from the edge")
+            if not res[f"hi_{cls}"] - res[f"lo_{cls}"] <= TOL_NS * (1 + 1e-6):
+                raise RuntimeError(f"{d.name}: {cls} bisection did not close")
             edge = "rise" if r else "fall"
-            v = br[(c.name, k, r, (di, ci), cls)].hi
+            v = round(res[f"hi_{cls}"], 4)
             tab = out.setdefault(c.name, {}).setdefault(f"{k}_table", {}).setdefault(cls, {})
             tab.setdefault(edge, [[None] * len(SETUP_CLK_RAMPS_NS) for _ in DATA_RAMPS_NS])[di][ci] = v
             if (di, ci) == (0, 0):     # the march's edges: the scalar figure
@@ -197,41 +175,54 @@ def pins_and_pulse(bank: Bank, corners: list[Corner], build: Path) -> dict:
 # DOUT states of the idle bank: the output latches hold the last read word, and the output driver
 # leaks through its off device, the wide p when DOUT = 0: the state matters (Liberty per state).
 DOUT_STATES = (1, 0)
-# the initial operating point with every latch and cell fixed dominates: 16x16 took 1770 s on a
-# machine loaded three times over its cores; 64x32 has eight times the cells: allow hours
+# the idle decks: a 1 mA kick into every cell's high node (templates/bank_leakage.cir.j2: above
+# the on current of any cell device at every corner, so no other state holds), faded out over
+# KICK_END_NS, and the current averaged over LEAK_WINDOW_NS, after the last node has settled
+# (16x16 at FF 3.6 V 125 C: flat to 0.01 % from 13 ns on)
+KICK_MA = 1.0
+KICK_END_NS = (1.0, 5.0)
+LEAK_WINDOW_NS = (15.0, 20.0)
 LEAK_TIMEOUT_S = 4 * 3600
 
 
-def _idle_state(bank: Bank, vdd: float, dout: int) -> list[tuple[str, float]]:
-    """Initial levels of every bistable node of the idle schematic bank: the cells hold a
-    checkerboard, the replica cells 0 (as every write leaves them), every output latch holds
-    DOUT = `dout` (its node X is SOUT = not DOUT)."""
-    out = []
+def _idle_state(bank: Bank, vdd: float, dout: int) -> dict:
+    """Levels of the bistables of the idle schematic bank: {"cells": both nodes of every cell
+    (a checkerboard; the replica cells 0, as every write leaves them), "latches": the output
+    latches' node X holding DOUT = `dout` (X is SOUT = not DOUT)}."""
+    cells, latches = [], []
     for i in range(bank.bits):
         for r in range(bank.words):
             one = (r + i) % 2
             cell = "xdut." + column.cell_path(i, r, bank.bits // bank.periphery.write_groups)
-            out += [(f"{cell}.q", vdd * one), (f"{cell}.qb", vdd * (1 - one))]
-        out.append((f"xdut.xio{i}.xlo.x", vdd * (1 - dout)))
+            cells += [(f"{cell}.q", vdd * one), (f"{cell}.qb", vdd * (1 - one))]
+        latches.append((f"xdut.xio{i}.xlo.x", vdd * (1 - dout)))
     for r in range(bank.words):
-        out += [(f"xdut.xrep.xc{r}.q", 0.0), (f"xdut.xrep.xc{r}.qb", vdd)]
-    return out
+        cells += [(f"xdut.xrep.xc{r}.q", 0.0), (f"xdut.xrep.xc{r}.qb", vdd)]
+    return dict(cells=cells, latches=latches)
+
+
+def _leak_deck(bank: Bank, corner: Corner, netlist: Path, dout: int, name: str,
+               probes: list[tuple[str, str]] = (), ic_cells: bool = False) -> Deck:
+    text = render("bank_leakage.cir.j2", corner, title="bank idle leakage", view="schematic",
+                  soa=False, netlist=str(netlist.resolve()), bank_name=bank.name,
+                  tied=_tied(bank, set()), dut_nets=_ports(bank),
+                  **_idle_state(bank, corner.vdd, dout), dout=dout, probes=list(probes),
+                  ic_cells=ic_cells, kick=f"{KICK_MA}m", kick_end=KICK_END_NS,
+                  window=LEAK_WINDOW_NS)
+    return Deck(name, text, ("ileak",) + tuple(p for p, _ in probes), timeout=LEAK_TIMEOUT_S)
 
 
 def leakage(bank: Bank, corners: list[Corner], build: Path, netlist: Path | None = None,
-            tag: str = "", states: tuple[int, ...] = DOUT_STATES) -> dict:
+            tag: str = "", states: tuple[int, ...] = DOUT_STATES, ic_cells: bool = False) -> dict:
     """Standby current of the whole bank idle (CLK and CE low, every input at 0 V, the array
     holding a checkerboard), from VDD, for DOUT all 1 and all 0: {corner: {leakage_uw,
-    leakage_per_bit_pa (the worse state), states: {"DOUT=1": uW, "DOUT=0": uW}}}."""
+    leakage_per_bit_pa (the worse state), states: {"DOUT=1": uW, "DOUT=0": uW}}}. With
+    `ic_cells` every cell node is fixed by .ic instead of the kicks (the bench it replaced, whose
+    cost grows with the square of the bank: a reference for small banks)."""
     netlist = netlist or write_netlist(bank, build)
     keys = [(c, s) for c in corners for s in states]
-    decks = [Deck(f"{bank.name}{tag}_leak_dout{s}_{c.name}",
-                  render("bank_leakage.cir.j2", c, title="bank idle leakage", view="schematic",
-                         soa=False, netlist=str(netlist.resolve()), bank_name=bank.name,
-                         tied=_tied(bank, set()), dut_nets=_ports(bank),
-                         cells=_idle_state(bank, c.vdd, s), dout=s, probes=[]), ("ileak",),
-                  timeout=LEAK_TIMEOUT_S)
-             for c, s in keys]
+    decks = [_leak_deck(bank, c, netlist, s, f"{bank.name}{tag}_leak_dout{s}_{c.name}",
+                        ic_cells=ic_cells) for c, s in keys]
     amps: dict = {}
     for (c, s), res in zip(keys, run_many(decks, build)):
         amps.setdefault(c.name, {})[f"DOUT={s}"] = res["ileak"]
@@ -289,12 +280,8 @@ def leakage_by_gate(bank: Bank, corner: Corner, build: Path, dout: int = 0) -> d
         op = f"@n.{path}.nsg13_hv_pmos"
         expr = f"abs({op}[idb])" + (f" + abs({op}[ids])" if src == "VDD" else f" + abs({op}[isb])")
         probes.append((f"p{k}", expr))
-    deck = Deck(f"{bank.name}_leakgates_dout{dout}_{corner.name}",
-                render("bank_leakage.cir.j2", corner, title="bank idle leakage by gate",
-                       view="schematic", soa=False, netlist=str(netlist.resolve()),
-                       bank_name=bank.name, tied=_tied(bank, set()), dut_nets=_ports(bank),
-                       cells=_idle_state(bank, corner.vdd, dout), dout=dout, probes=probes),
-                ("ileak",) + tuple(p for p, _ in probes), timeout=LEAK_TIMEOUT_S)
+    deck = _leak_deck(bank, corner, netlist, dout,
+                      f"{bank.name}_leakgates_dout{dout}_{corner.name}", probes)
     res, = run_many([deck], build)
     groups: dict[tuple[str, str], list] = {}
     for k, (path, cell, size, _) in enumerate(devs):
@@ -453,13 +440,19 @@ def characterize(bank: Bank, corners: list[Corner], build: Path | None = None,
                  netlist: Path | None = None, view: str = "schematic") -> dict:
     from ..spec import load_table
     build = build or BUILD
-    base = bank_netlist.netlist(bank, "ngspice") + repr([c.name for c in corners])
+    names = repr([c.name for c in corners])
+    base = bank_netlist.netlist(bank, "ngspice") + names
     ext = base + view + (netlist.read_text() if netlist else "")
-    # each part's key holds what its decks depend on: a change of one grid redoes one part
-    sh_grid = repr((DATA_RAMPS_NS, SETUP_CLK_RAMPS_NS, T_EDGE, LATCH_TMAX, SEARCH, TOL_NS))
+    # each part's key holds what its decks depend on: a change of one grid redoes one part, and
+    # a change of the columns alone leaves the periphery's parts (the longest) as they are
+    per = bank_netlist.netlist(bank, "ngspice", array=False) + names
+    # (the hold figures were once filed under the opposite data transition: the label keeps
+    # such a record out)
+    sh_grid = repr((DATA_RAMPS_NS, SETUP_CLK_RAMPS_NS, T_EDGE, LATCH_TMAX, SEARCH, TOL_NS,
+                    "hold by its data transition"))
     lut_grid = repr((CLK_RAMPS_NS, LOADS_FF))
-    sh = _part(bank, build, "setup_hold", base + sh_grid, lambda: setup_hold(bank, corners, build))
-    pp = _part(bank, build, "pins", base, lambda: pins_and_pulse(bank, corners, build))
+    sh = _part(bank, build, "setup_hold", per + sh_grid, lambda: setup_hold(bank, corners, build))
+    pp = _part(bank, build, "pins", per, lambda: pins_and_pulse(bank, corners, build))
     lk = _part(bank, build, "leakage", base, lambda: leakage(bank, corners, build))
     cd = _part(bank, build, "clk_to_dout", ext + MARCH_FIGURES,
                lambda: clk_to_dout(bank, corners, build, netlist, view))

@@ -129,8 +129,12 @@ def drc_final(gds: Path, top: str, run_dir: Path) -> tuple[dict, dict]:
 def recheck(macro: str = "16x16", work: Path | None = None) -> Outcome:
     """The checks again on a finished run (no flow run)."""
     work = (work or BUILD / "orfs" / macro).resolve()
-    out = Outcome(0.0)
-    checks, figs = check_flow(work, bank_of(macro))
+    return _checked(Outcome(0.0), work, bank_of(macro))
+
+
+def _checked(out: Outcome, work: Path, bank: Bank) -> Outcome:
+    """The flow's logs checked, then the kit's DRC of the final GDS where there is one."""
+    checks, figs = check_flow(work, bank)
     out.checks.update(checks)
     out.figures.update(figs)
     if checks["final GDS written"]:
@@ -175,14 +179,8 @@ def run_example(macro: str = "16x16", views: Path | None = None, work: Path | No
     out = Outcome(time.monotonic() - t0)
     out.figures["flow exit status"] = rc
     out.figures["flow minutes (synth..finish)"] = round(out.seconds / 60, 1)
-    checks, figs = check_flow(work, bank)
-    out.checks.update({"flow finished (make exit 0)": rc == 0, **checks})
-    out.figures.update(figs)
-    if checks["final GDS written"]:
-        c, f = drc_final(Path(figs["final GDS"]), "zalvo_orfs_top", work / "drc")
-        out.checks.update(c)
-        out.figures.update(f)
-    return out
+    out.checks["flow finished (make exit 0)"] = rc == 0
+    return _checked(out, work, bank)
 
 
 def main(argv: list[str] | None = None) -> int:

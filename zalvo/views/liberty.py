@@ -96,8 +96,8 @@ def leakage(ch: dict, bits: int) -> str:
 
 
 def _min_period(ch: dict) -> float:
-    """The write stagger (first to last write-group enable, from the bounce bench) delays the
-    last group's bitline restore past the pulse: the next access waits for it."""
+    """The write stagger (first to last write-group enable, measured by the characterization's
+    march) delays the last group's bitline restore past the pulse: the next access waits for it."""
     return max(ch["min_period_ns"],
                ch["pulse_ns"] + ch.get("stagger_ns", 0.0) + ch["min_low_ns"])
 

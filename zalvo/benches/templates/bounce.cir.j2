@@ -49,12 +49,12 @@ meas tran jmin{{ c.k }} min i(lvdd) from={{ c.t0 }}n to={{ c.t1 }}n
 echo @ {{ m }}{{ c.k }} $&{{ m }}{{ c.k }}
 {% endfor %}
 {% endfor %}
-{% if groups > 1 %}
+{% if stagger %}
 * write-driver stagger: first to last group enable, rising and falling (the write-time cost)
-meas tran skew trig v(xdut.wen0) val={{ corner.vdd / 2 }} rise=1 targ v(xdut.wen{{ groups - 1 }}) val={{ corner.vdd / 2 }} rise=1
-meas tran skewf trig v(xdut.wen0) val={{ corner.vdd / 2 }} fall=1 targ v(xdut.wen{{ groups - 1 }}) val={{ corner.vdd / 2 }} fall=1
-echo @ skew $&skew
-echo @ skewf $&skewf
+{% for ln in stagger %}
+{{ ln }}
+echo @ {{ ln.split()[2] }} $&{{ ln.split()[2] }}
+{% endfor %}
 {% endif %}
 * data: DOUT at the end of every cycle after a read
 {% for m in checks %}

@@ -22,6 +22,8 @@ VDD, grouped by gate), all schematic, FF 3.6 V 125 C.
 | 16x16, planted fault `periphery-short` | - | - | 227.1 | fails |
 | 16x16 with issue 9's stepped DOUT driver (as generated, `zalvo generate` characterization of 2026-12-16) | 234.7 | 257.4 | 257.4 | -415 % (fails) |
 | 16x16 with the replica column, the skewed sense inverter and the faster front end (as generated, characterization of 2026-12-17) | 260.0 | 266.4 | 266.4 | -433 % (fails) |
+| 8x8, the same design (`zalvo bank leakage --words 8 --bits 8`, 2026-12-17) | 551.1 | 564.1 | 564.1 | -1028 % (fails) |
+| 64x32, the same design (its characterization, 2026-12-17) | 106.3 | 107.9 | 107.9 | -116 % (fails) |
 
 The stepped DOUT driver (docs/bounce.md section 2) adds per bit two delay inverters, two NAND2,
 two inverters and the tristate half, each leaking through its off network: +35 pA per bit at
@@ -133,8 +135,27 @@ What the arithmetic of sections 1-3 leaves for it, and what this stop (2026-12-1
   as it is: FF 3.6 V 125 C within 2 % (0.2446 uW both states; the bench 0.2396 / 0.2455), SS 2.0 V
   125 C +1.4 %, but FF 3.6 V -40 C +9 to +12 % and TT 3.3 V 27 C +130 %, and the two DOUT states came
   out the same: where the leakage is picoamperes the nodes have not settled in 20 us, and the output
-  latches (fixed on one node) lose their state. Not a substitute; the large banks need node sets
-  (above) or a longer settle with both latch nodes fixed.
+  latches (fixed on one node) lose their state. Not a substitute; the next item has what is.
+- Why the 64x32 decks never finished, and the bench that does (2026-12-17, schematic, `rusage`):
+  at 16x16 (FF 3.6 V 125 C, one core) 98 % of the time was device loading, 323 Newton iterations,
+  207 of them the initial operating point; at 32x16 the same 323 iterations took 721 s of loading
+  against 55 s, thirteen times for twice the bank. The cost was the `.ic` lines: in every
+  operating-point iteration ngspice clears the matrix row of each `.ic` node with a search over
+  all nodes, so the work grows with the square of the bank (1088 `.ic` nodes at 32x16, 4256 at
+  64x32). The bench now fixes each cell by a 1 mA current kick into its high node (bench only:
+  above the on current of any cell device, so no other state holds), faded out from 1 to 5 ns,
+  Gear integration (the kick's end rings under the trapezoidal rule), and reads the current over
+  15-20 ns; only the output latches (one per bit) keep `.ic`. It also skips the plain Newton start
+  (`.option noopiter`: from 0 V it never converges on a whole bank; 104 -> 58 s at 16x16 alone,
+  the same current to the last printed digit). Against the `.ic` bench, the same netlists:
+  16x16 FF 3.6 V 125 C 68.2037 / 66.5452 nA (DOUT = 0 / 1; the `.ic` bench 68.2044 / 66.5457),
+  TT 3.3 V 27 C 0.1391 nA (DOUT = 1; 0.1389), 32x16 FF 3.6 V 125 C 95.4694 nA (95.4704); the current
+  is flat to 0.01 % from 13 ns on. 32x16 in 167 s where the `.ic` deck took 740 s (both on
+  shared cores). Kicking the low node too, or the output latches, does not work: a cell's low node
+  pushed below ground leaves its read stack's middle node charged (+17 %, it discharges over
+  milliseconds), and a kick on the latches made the DOUT = 1 operating point fail. Source
+  stepping (`gminsteps=0`) lands on the same node voltages but leaves a 1e-12 S conductance from
+  every node to ground in the transient (+23.6 nA at 16x16): the bench keeps gmin stepping.
 - The skewed sense inverter of issue 11's access work (p 2.0/0.5 where it was 0.6/0.5) sits with
   its drain at 0 V in idle (RBL precharged, SOUT low): the by-gate table puts 3.57 nA on the 16
   sense p devices of the 16x16 (223 pA each, where 0.6 um drew about 67 pA), plus 0.22 nA on the
@@ -144,3 +165,28 @@ What the arithmetic of sections 1-3 leaves for it, and what this stop (2026-12-1
 This is the next step of issue 11; the row stays failing until it is built, drawn, DRC/LVS clean and
 re-measured. The planted fault `periphery-short` (every periphery device drawn longer than the
 reliability minimum moved back to it) is caught by the leakage test.
+
+## 5. The array's own share: a source bias in standby (study, 2026-12-17)
+
+Section 1 leaves the periphery 7 pA/bit because the cells take 43 of the 50. A cell leaks less when
+its sources sit a little above the substrate while it holds: the storage devices see body bias,
+and the write and read access devices, whose gates stay at the true VSS (WWL = RWL = 0), see a
+negative gate-source voltage. A study outside the project (the bitcell of the description with the
+n sources on a node VSSV and the n bodies on VSS, WBL = WBLB = RBL = VDD, WWL = RWL = 0, DC
+operating point, mean of a cell storing 1 and one storing 0, schematic):
+
+| VSSV (V) | 0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.6 |
+|---|---|---|---|---|---|---|
+| FF 3.6 V 125 C (pA per cell) | 42.1 | 25.7 | 23.0 | 21.8 | 20.9 | 19.7 |
+| SS 2.0 V 125 C (pA per cell) | 6.69 | 4.21 | 3.86 | 3.73 | 3.64 | 3.50 |
+
+The first 0.1 V takes 39 % off (the access devices' channel); beyond 0.2 V little is left to gain,
+the rest being mostly the pull-up's drain-body floor (section 2). At 0.2 V the array costs about
+23 pA/bit and the periphery gets 27 pA/bit instead of 7, which makes the gated periphery of
+section 4 (about 5 pA/bit of its own by hand at 16x16) a design with margin rather than one at the
+limit. The cell then holds 1.8 V at the 2.0 V corner, well above the 1.2 V retention row. What it
+asks of the layout: the cells' n sources on their own rail (VSSV) apart from their substrate taps
+(true VSS), a footer that ties VSSV to VSS while CE is high and a clamp that holds it near 0.2 V
+while CE is low, and the wordline drivers' pull-downs on the true VSS. The hold SNM and the write
+and read rows at the reduced cell voltage, and the wake-up of VSSV, are to be measured before it is
+built; it is the companion of section 4 for issue 11.

@@ -189,7 +189,8 @@ analysis is in [leakage.md](leakage.md): the array alone uses 43.4 of the 50 pA/
 periphery's p devices with their drains at 0 V leak a 26.6 pA/um drain-body floor that no length
 or stack removes, so the row needs a gated periphery (a stacked n footer, wordlines held from the
 always-on rails). The limit is the brief's figure and is not revised; the row fails until that
-design is built.
+design is built. Measured on 2026-12-17 (schematic, FF 3.6 V 125 C, the worse DOUT state): 8x8
+564.1, 16x16 266.4, 64x32 107.9 pA/bit.
 
 ## 14. Sense timing that tracks the bank (issue 11)
 

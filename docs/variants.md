@@ -129,3 +129,44 @@ What it takes, by these numbers:
   replica-timed reference are what bring 64 words under 18 ns.
 
 The 64-word access therefore stays in the failing list of `zalvo spec --variant 64x32`.
+
+The committed 64x32 views (2026-12-17, `make macro-64x32`) come from its own characterization: the
+full march (words 0, 1, 62 and 63 written and read both ways, 192 DOUT transitions
+timed, 0 errors at every corner) on the extracted, trimmed 64x32, C only, at the four Liberty
+corners: access TT 3.3 V 27 C 8.29 ns, SS 2.0 V 125 C 23.42 ns (fails 20 ns by 17 %), FF 3.6 V
+-40 C 5.55 ns, FF 3.6 V 125 C 8.63 ns; SAE after the slowest sense of a read 0 by 3.29 / 0.84 ns
+(SS 125 C / FF -40 C); read swing at SAE 1279 mV (SS 125 C); write stagger 17.08 ns at SS 2.0 V
+125 C. The SS march deck ran 72 minutes and the FF -40 C one 52 (four decks side by side on a
+shared machine), too long for CI's hour: CI signs off the 64x32's layout (DRC, LVS) and reads its
+committed views; the march runs by `make macro-64x32`.
+
+## A segmented read bitline for 64 words: the read-path bench on the schematic (2026-12-17)
+
+A study outside the project (the project's read-path bench, `benches/sense.py`, rendered for
+64x32 and its column and replica subcircuits rewritten by hand): the 64 cells split into S local
+RBLs, each with its own precharge p (the column's 1.0/0.5); each pair of local RBLs meets in a
+unit NAND2 that drives an n pull-down (L = 0.6) on a global RBL; the global RBL keeps the
+precharge and the skewed sense inverter; the replica column split the same way. The global RBL
+carries 0.18 fF/um over 384 um (64 rows of 6.0 um) in place of the per-cell RBL wiring; each
+local RBL its 16 or 32 cells' wiring plus 2 fF. Times after ENR, schematic, one bit's read path:
+
+| corner | RBL | RWL | global RBL VDD/2 | SOUT | SAE | DOUT | DOUT against one RBL |
+|---|---|---|---|---|---|---|---|
+| SS 2.0 V 125 C | one of 64 cells (as built) | 3.86 | 19.45 | 17.02 | 20.21 | 22.44 | |
+| SS 2.0 V 125 C | 2 segments of 32 | 3.86 | 14.79 | 14.96 | 16.96 | 18.89 | -3.55 |
+| SS 2.0 V 125 C | 4 segments of 16, pull-down 2 um | 3.86 | 10.65 | 10.82 | 12.81 | 14.75 | -7.69 |
+| SS 2.0 V 125 C | 4 segments, pull-down 1 / 4 um | 3.86 | 10.84 / 10.77 | | | 15.01 / 14.83 | |
+| SS 2.0 V -40 C | one of 64 cells (as built) | 2.78 | 11.83 | 11.76 | 13.92 | 15.23 | |
+| SS 2.0 V -40 C | 4 segments of 16, pull-down 2 um | 2.78 | 7.04 | 7.18 | 8.54 | 9.71 | -5.52 |
+
+Two segments buy 3.6 ns, too little against the 3.4 ns the extracted 64x32 misses by plus the
+2 ns more the 18 ns target asks. Four segments of 16 (each the 16x16's bitline) buy 7.7 ns at
+SS 2.0 V 125 C; subtracted from the extracted 23.38 ns that is about 15.7 ns (13 % under the
+18 ns target), to be measured on the drawn layout. The pull-down's width hardly matters (1-4 um
+within 0.26 ns): the local bitline sets the time. SAE still follows the sense by 2.0 ns (the
+replica segmented alike). What it costs: a local-sense row between the two segments of each pair
+(two rows for 64 words, each holding per column one NAND2, one pull-down and the two segments'
+precharge p, with the precharge line across), and idle leakage: each NAND2 sits with its output low, its two
+p devices off with their drains at 0 V (26.6 pA/um each, docs/leakage.md section 2): at the unit
+gate's 1.2 um about 64 pA per NAND2, 4 nA for the 64x32 (2 pA/bit), less with 0.3 um p devices.
+This is the design of issue 10's 64-word access; layout, DRC/LVS and the extracted march are next.

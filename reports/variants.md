@@ -4,7 +4,7 @@ One row per variant (8-64 words x 8-32 bits, write-driver stagger on/off), regen
 
 | variant | area (um^2) | um^2/bit | array eff. | DRC (s) | LVS (s) | access tt_3.3V_27C (ns) | access ss_2.0V_125C (ns) | access ff_3.6V_-40C (ns) | access ff_3.6V_125C (ns) | RBL swing worst (mV) | leakage/bit (pA) | largest file (KB) | failing rows |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 8x8 | 13031.0 | 203.61 | 0.144 | clean (25) | match (4) | not measured | not measured | not measured | not measured | not measured | not measured | 33.4 (zalvo_sram_8x8_layout.png) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
+| 8x8 | 13031.0 | 203.61 | 0.144 | clean (25) | match (4) | 4.71 | 12.63 | 3.21 | 5.03 | 1839 | 564.1 | 33.4 (zalvo_sram_8x8_layout.png) | bank_leakage |
 | 8x8-nostagger | 12688.1 | 198.25 | 0.148 | clean (23) | match (4) | not measured | not measured | not measured | not measured | not measured | not measured | 30.1 (zalvo_sram_8x8_layout.png) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
 | 8x16 | 18822.6 | 147.05 | 0.2 | clean (23) | match (4) | not measured | not measured | not measured | not measured | not measured | not measured | 30.7 (zalvo_sram_8x16.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
 | 8x16-nostagger | 18327.3 | 143.18 | 0.205 | clean (21) | match (4) | not measured | not measured | not measured | not measured | not measured | not measured | 28.2 (zalvo_sram_8x16.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
@@ -26,5 +26,5 @@ One row per variant (8-64 words x 8-32 bits, write-driver stagger on/off), regen
 | 64x8-nostagger | 51438.2 | 100.47 | 0.292 | clean (26) | match (5) | not measured | not measured | not measured | not measured | not measured | not measured | 38.7 (zalvo_sram_64x8.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
 | 64x16 | 71340.4 | 69.67 | 0.421 | clean (27) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 41.8 (zalvo_sram_64x16.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
 | 64x16-nostagger | 70298.9 | 68.65 | 0.427 | clean (25) | match (5) | not measured | not measured | not measured | not measured | not measured | not measured | 39.6 (zalvo_sram_64x16.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
-| 64x32 | 113100.6 | 55.22 | 0.531 | clean (35) | match (5) | not measured | not measured | not measured | not measured | not measured | not measured | 43.6 (zalvo_sram_64x32.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
+| 64x32 | 113100.6 | 55.22 | 0.531 | clean (35) | match (5) | 8.29 | 23.42 | 5.55 | 8.63 | 1279 | 107.9 | 43.6 (zalvo_sram_64x32.gds.gz) | access_time, bank_leakage (not measured: ground_bounce, vdd_droop) |
 | 64x32-nostagger | 111449.5 | 54.42 | 0.539 | clean (34) | match (5) | not measured | not measured | not measured | not measured | not measured | not measured | 41.4 (zalvo_sram_64x32.gds.gz) | none (not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop) |
