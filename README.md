@@ -40,11 +40,15 @@ met, and rows CI does not measure show as not measured) and a table of time per 
 test module; it exits with the tests' verdict. It includes the cell benches at the CI corners,
 the planted faults (layout, weak read buffer, stagger removed, short periphery devices), the
 bank's DRC and LVS, the march on the extracted 16x16 bank at both march corners, the sense
-Monte Carlo, and the family's sign-off at 8x8 and 64x32 with and without stagger: 179 tests,
-48 minutes on two cores (a clean clone run with `CI=true taskset -c 0,1 bash .ci/run` on
-2026-12-17, the other six cores busy with the 64x32's leakage decks; longest modules: the
-extracted march 21 min, the planted stagger fault 10 min). Tests that make up figures to check the
-tables write them under a `synthetic` folder, which the CI report leaves out.
+Monte Carlo, and the family's sign-off at 8x8 and 64x32 with and without stagger, and the view
+tests of every committed macro (16x16, 64x32, 8x8): 226 tests, 32 minutes on two cores (a clean
+clone of commit 3bab1bf run with `CI=true taskset -c 0,1 bash .ci/run` on 2026-12-17, a 16x16
+bounce run on two other cores for part of it; longest modules: the extracted march 15 min, the
+bounce bench 6 min with the planted stagger fault). The 64x32's size rows show as not measured
+there: CI does not run its 72-minute march; its committed characterization has them (access
+23.42 ns at SS 2.0 V 125 C, bank leakage 107.9 pA/bit: both fail, `macros/zalvo_sram_64x32/`).
+Tests that make up figures to check the tables write them under a `synthetic` folder, which the
+CI report leaves out.
 
 ### The trimmed array
 Transistor-level runs on the extracted bank keep the accessed words complete (0, 1, 14, 15 for the
