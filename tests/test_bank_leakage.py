@@ -1,8 +1,7 @@
 """The bank standby leakage row (issue 11): the whole 16x16 bank idle at FF 3.6 V 125 C, both DOUT
 states, and the planted fault (the periphery's long devices back at the minimum length) that must
-raise the figure and fail the row (worse DOUT state only). Three 16x16 leakage decks: 8 min for the
-two nominal ones side by side on a machine loaded about 2x over its cores (not yet timed on a
-free 2-core machine)."""
+raise the figure and fail the row (worse DOUT state only). Three 16x16 leakage decks and
+two 8x8 ones (the bench against the .ic reference): 59 s of CI's two cores on 2026-12-17."""
 import json
 import subprocess
 

@@ -14,7 +14,8 @@ comes from an ngspice run on the bank generated from the description.
   and each DOUT bit its own load (LOADS_FF, bit i gets LOADS_FF[i % 3]): one deck covers the
   whole CLK slew x load grid, both DOUT edges; the same deck gives the DOUT transitions and the
   energy drawn from VDD by one write and one read cycle (access energy);
-- leakage: DC operating point of the whole bank idle (CLK low, inputs low).
+- leakage: the whole bank idle (CLK low, inputs low), each cell held by a fading current kick,
+  the supply current read once every node has settled (templates/bank_leakage.cir.j2).
 
 Edges are linear 0-100 % ramps; the Liberty tables index them by their 20-80 % slew (SLEW_OF_RAMP).
 """
