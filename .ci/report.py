@@ -1,12 +1,15 @@
-"""CI report: the 16x16 and 64x32 specification tables from the figures the tests measured, and
-the table of time per stage (and per test module, from pytest's junit record).
+"""CI report: the 16x16 and 64x32 specification tables from the figures the tests measured, the
+list of planted faults with their verdicts, and the table of time per stage (and per test module,
+from pytest's junit record).
 
     python .ci/report.py build/ci            # spec tables
+    python .ci/report.py build/ci --faults   # planted faults: exit 1 unless every one was caught
     python .ci/report.py build/ci --stages   # time table
     python .ci/report.py build/ci --count    # the closing line: "ci: N passed, M failed"
 """
 import json
 import shutil
+import tomllib
 import subprocess
 import sys
 import xml.etree.ElementTree as ET
@@ -14,9 +17,10 @@ from collections import defaultdict
 from pathlib import Path
 
 VARIANTS = ("16x16", "64x32")
-# build folders of planted-fault and repeatability runs, and of tests that make up figures to
-# check the tables: their figures are meant to fail or are not the design's
-NOT_DESIGN = ("fault", "mc_seed", "synthetic")
+# build folders of repeatability runs and of tests that make up figures to check the tables: their
+# figures are not the design's (planted faults run outside ci/pytest altogether: .ci/run)
+NOT_DESIGN = ("mc_seed", "synthetic")
+FAULT_LIST = Path(__file__).resolve().parents[1] / "tests" / "faults" / "faults.toml"
 
 
 def spec_tables(ci: Path) -> None:
@@ -41,6 +45,24 @@ def spec_tables(ci: Path) -> None:
             capture_output=True, text=True).stdout or "[]")
         bad = [f"{r['id']} ({r['verdict']})" for r in rows if not r["passed"]]
         print(f"figures not yet met, {v}: {', '.join(bad) if bad else 'none'}")
+
+
+def faults(ci: Path) -> int:
+    """The fixed list of planted faults (tests/faults/faults.toml) with the verdict each test
+    recorded in ci/faults/records/: a fault without a record did not run, which fails as a miss."""
+    listed = tomllib.loads(FAULT_LIST.read_text())
+    print("\n== planted faults: each must fail its check; the design passes the same check ==")
+    bad = 0
+    for name, f in sorted(listed.items(), key=lambda kv: kv[1]["n"]):
+        rec = ci / "faults" / "records" / f"{name}.json"
+        r = json.loads(rec.read_text()) if rec.exists() else {}
+        verdict = r.get("verdict", "NOT RUN")
+        bad += verdict != "caught"
+        print(f"{f['n']:2d}. {name} -> {f['check']}: {verdict}")
+        if r:
+            print(f"      fault: {r['figure']}\n      design: {r['clean']}")
+    print(f"planted faults: {len(listed) - bad} of {len(listed)} caught")
+    return 1 if bad else 0
 
 
 def stages(ci: Path) -> None:
@@ -71,6 +93,8 @@ def count(ci: Path) -> None:
 
 if __name__ == "__main__":
     ci = Path(sys.argv[1])
+    if "--faults" in sys.argv:
+        sys.exit(faults(ci))
     if "--stages" in sys.argv:
         stages(ci)
     elif "--count" in sys.argv:

@@ -1,6 +1,7 @@
 # Layout and sign-off of the bitcell (included by the main Makefile; PY, BUILD from there).
-# Outputs under $(BUILD)/: layout/ (GDS, netlists, picture), signoff/{drc,lvs}/, pex/, faults/.
-.PHONY: gds drc lvs pex faults-layout layout-picture signoff
+# Outputs under $(BUILD)/: layout/ (GDS, netlists, picture), signoff/{drc,lvs}/, pex/.
+# The planted faults the sign-off must catch are tests (tests/faults/, `make test`).
+.PHONY: gds drc lvs pex layout-picture signoff
 
 gds: setup
 	$(PY) -m zalvo.layout --out $(BUILD)/layout
@@ -18,12 +19,8 @@ lvs: setup
 pex: setup
 	$(PY) -m zalvo.signoff.pex --check
 
-# Planted faults: RBL-VSS Metal2 short must fail LVS, a Cnt.e gate contact must fail DRC.
-faults-layout: setup
-	$(PY) -m zalvo.signoff.faults
-
 # The committed cell picture (small PNG).
 layout-picture: setup
 	$(PY) -m zalvo.layout --out $(BUILD)/layout --png reports/bitcell_layout.png
 
-signoff: drc lvs pex faults-layout
+signoff: drc lvs pex

@@ -23,6 +23,13 @@ def build_root(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
+def fault_runs(tmp_path_factory):
+    """Where the planted faults run and leave their verdicts (tests/planted.py)."""
+    import planted
+    return planted.default_root(tmp_path_factory)
+
+
+@pytest.fixture(scope="session")
 def spec_rows(zalvo_cmd):
     """`zalvo spec --json` on a build folder, as {row id: row}."""
     def rows(build):

@@ -1,5 +1,5 @@
-"""Bank layout: generation across the size family, hierarchy and file sizes, pins, LEF; the 16x16
-bank's DRC and LVS with the kit's decks (marked sim: about 35 s and 15 s on two cores).
+"""Bank layout: generation across the size family, hierarchy and file sizes, pins, LEF; LVS of
+internal net labels. The 16x16 macro's DRC and LVS: tests/test_signoff_faults.py.
 """
 import re
 import subprocess
@@ -142,24 +142,6 @@ def test_pex_postprocess_names_cells_by_row_and_column():
     assert f"XBIT_r3_cR VSS VDD {wl['WWL3']} {wl['RWL3']} RBLR VDD VSS zalvo_bitcell8t" in inst
     assert "/" not in text                         # inner nodes of cells never reach the parent
     assert re.search(r"^CNB\d+ QB VDD 0\.1000\d*f$", text, re.M)   # 7.2 fF over 72 cells
-
-
-@pytest.mark.sim
-def test_bank_16x16_drc_clean(out):
-    from zalvo.signoff import bank as signoff
-    w = signoff.write(Bank(), out / "signoff")
-    res = signoff.drc(Bank(), out / "signoff", w)
-    assert res.passed, res.table()
-    assert len(res.counts) > 500          # the extra rules ran
-
-
-@pytest.mark.sim
-def test_bank_16x16_lvs_clean(out):
-    from zalvo.signoff import bank as signoff
-    w = signoff.write(Bank(), out / "signoff_lvs")
-    res = signoff.lvs(Bank(), out / "signoff_lvs", w)
-    assert res.passed, res.table()
-    assert res.devices["zalvo_bitcell8t"] == 8 and res.devices["zalvo_latch"] == 10
 
 
 @pytest.mark.sim

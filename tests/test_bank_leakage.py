@@ -1,39 +1,25 @@
-"""The bank standby leakage row (issue 11): the whole 16x16 bank idle at FF 3.6 V 125 C, both DOUT
-states, and the planted fault (the periphery's long devices back at the minimum length) that must
-raise the figure and fail the row (worse DOUT state only). Three 16x16 leakage decks and
-two 8x8 ones (the bench against the .ic reference): 59 s of CI's two cores on 2026-12-17."""
+"""The bank standby leakage row: the whole 16x16 bank idle at FF 3.6 V 125 C, both DOUT states,
+and planted fault 11 (tests/faults/periphery_short.patch: the periphery's long devices back at
+the minimum length, in a copy of zalvo/) that must raise the figure. Four 16x16 leakage decks
+and two 8x8 ones (the bench against the .ic reference)."""
 import json
 import subprocess
 
 import pytest
 
+import planted
 from zalvo.benches import timing
-from zalvo.benches.run_bank import short_periphery
 from zalvo.corners import parse
-from zalvo.description import RELIABILITY_MIN_L, Bank, Device
 from zalvo.variant import bank_of
 
 CORNER = "ff_3.6V_125C"
 
 
-def test_short_periphery_moves_every_long_device_to_the_minimum():
-    bank = Bank()
-    short = short_periphery(bank)
-    per, sp = bank.periphery, short.periphery
-    moved = [k for k, v in vars(per).items() if isinstance(v, Device) and v != getattr(sp, k)]
-    assert "delay_n" in moved and "delay_p" in moved
-    for k, v in vars(sp).items():
-        if isinstance(v, Device):
-            assert v.l == RELIABILITY_MIN_L[v.kind] or v == getattr(per, k)
-            assert v.l <= getattr(per, k).l and v.w == getattr(per, k).w
-
-
-def _leak(zalvo_cmd, build, *extra):
-    r = subprocess.run(zalvo_cmd + ["--build", str(build), "bank", "leakage", *extra],
+def _leak(zalvo_cmd, build):
+    r = subprocess.run(zalvo_cmd + ["--build", str(build), "bank", "leakage"],
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr[-2000:]
-    name = "zalvo_sram_16x16_leakage" + ("_fault" if extra else "")
-    fig, = json.loads((build / "results" / f"{name}.json").read_text())
+    fig, = json.loads((build / "results" / "zalvo_sram_16x16_leakage.json").read_text())
     return fig
 
 
@@ -60,20 +46,30 @@ def test_bank_leakage_is_measured_in_both_dout_states(nominal, spec_rows):
     assert row["value"] == pytest.approx(f["value"]) and row["corner"] == f"{CORNER} 16x16"
 
 
+# Planted fault 11 is caught by its rise over the design, not by the row: the design as generated
+# fails the 50 pA/bit row already (266 pA/bit at 16x16), so "the row fails" holds with or without
+# the fault. The bench is deterministic (one thread, fixed netlist, the same digits run after
+# run); its two ways of holding the cells (a fading current kick, .ic on every cell node) agree
+# within 0.01 % at 16x16 and 0.5 % at 8x8 (docs/leakage.md, the test below). A rise of at least
+# RISE is therefore twice what separates two valid measurements of the same bank.
+RISE = 0.01
+
+
 @pytest.mark.sim
-def test_planted_short_periphery_raises_leakage_and_fails_the_row(nominal, zalvo_cmd,
-                                                                    build_root, spec_rows):
-    _, nom = nominal
-    build = build_root / "bank_leak_fault"
-    f = _leak(zalvo_cmd, build, "--fault", "periphery-short")
-    assert f["detail"]["fault"] == "periphery-short"
-    # a deterministic simulation: any rise beyond 1 % is the fault, not noise
-    assert f["value"] > 1.01 * nom["value"], (f["value"], nom["value"])
-    row = spec_rows(build)["bank_leakage"]
-    assert row["verdict"] == "fail" and not row["passed"], row
-    rc = subprocess.run(zalvo_cmd + ["--build", str(build), "spec", "--require", "bank_leakage"],
-                        capture_output=True).returncode
-    assert rc == 1
+def test_planted_short_periphery_raises_leakage(nominal, fault_runs, spec_rows):
+    build, nom = nominal
+    f = planted.fault("periphery-short")
+    d = planted.folder(fault_runs, f)
+    fig = _leak(planted.source_copy(f, d), d / "build")
+    rise = fig["value"] / nom["value"] - 1
+    caught = rise >= RISE
+    planted.record(fault_runs, f, caught, f"bank_leakage {fig['value']:.2f} pA/bit "
+                   f"(+{100 * rise:.2f} % over the design; caught at +{100 * RISE:g} %)",
+                   planted.row_figure(spec_rows(build)["bank_leakage"]))
+    assert caught, (fig["value"], nom["value"])
+    # both states rise: the long devices leak in either
+    for state, uw in fig["detail"]["leakage_states_uw"].items():
+        assert uw > nom["detail"]["leakage_states_uw"][state], state
 
 
 @pytest.mark.sim

@@ -1,5 +1,6 @@
 """The 16x16 bank on its extracted layout: the transistor-level march at SS 2.0 V 125 C and
-FF 3.6 V -40 C, the access-time row, and the planted weak read buffer that must fail that row.
+FF 3.6 V -40 C, the access-time row, and planted fault 2 (tests/faults/read_buffer_weak.patch:
+a weak read buffer in a copy of the extracted netlist) that must fail that row.
 
 These run `zalvo bank march --view extracted` as a designer would: Magic extraction of the whole
 bank, the unaccessed words trimmed to their extracted load (benches/trim.py), ngspice with KLU.
@@ -10,8 +11,8 @@ import subprocess
 
 import pytest
 
+import planted
 from zalvo.benches import bank as bank_bench
-from zalvo.benches.run_bank import weaken_read_buffer
 from zalvo.corners import FAST_COLD
 from zalvo.description import Bank, Periphery
 
@@ -38,19 +39,6 @@ def test_march_covers_corner_words_bits_and_both_values():
             last[c.addr] = c.data
         else:
             assert last[c.addr] == c.data
-
-
-def test_weak_read_buffer_touches_one_device():
-    cell = "\n".join([".subckt zalvo_bitcell8t WBL WBLB WWL RWL RBL VDD VSS",
-                      "X0 Q QB VSS VSS sg13_hv_nmos w=0.3u l=1.2u",
-                      "X4 RBL RWL RX VSS sg13_hv_nmos w=0.3u l=1.2u",
-                      "X5 RX QB VSS VSS sg13_hv_nmos w=0.3u l=0.6u",
-                      ".ends zalvo_bitcell8t"])
-    out = weaken_read_buffer(cell, "zalvo_bitcell8t")
-    assert "X5 RX QB VSS VSS sg13_hv_nmos w=0.3u l=6u" in out
-    assert out.count("l=1.2u") == 2
-    with pytest.raises(RuntimeError):
-        weaken_read_buffer(cell.replace("RX", "RY"), "zalvo_bitcell8t")
 
 
 def test_march_deck_measures_the_write_stagger(tmp_path):
@@ -104,13 +92,28 @@ def test_access_time_row_passes_on_the_extracted_bank(extracted_march, zalvo_cmd
 
 
 @pytest.mark.sim
-def test_planted_weak_read_buffer_fails_the_access_row(zalvo_cmd, build_root, spec_rows):
-    build = build_root / "bank_fault"
-    subprocess.run(zalvo_cmd + ["--build", str(build), "bank", "march", "--view", "extracted",
-                                "--fault", "read-buffer-weak", "--corners", "ss_2.0V_125C"],
-                   capture_output=True, text=True)
-    row = spec_rows(build)["access_time"]
-    assert row["measured"] and row["verdict"] == "fail" and not row["passed"], row
-    rc = subprocess.run(zalvo_cmd + ["--build", str(build), "spec", "--require", "access_time"],
+def test_planted_weak_read_buffer_fails_the_access_row(extracted_march, zalvo_cmd, fault_runs,
+                                                       spec_rows):
+    """Planted fault 2 on a copy of the extracted, trimmed netlist the march above simulated,
+    marched as it is (`--netlist`, two words at SS 2.0 V 125 C): the access-time row must fail
+    where the bank as extracted passes it."""
+    build, _ = extracted_march
+    ok = spec_rows(build)["access_time"]
+    f = planted.fault("read-buffer-weak")
+    d = planted.folder(fault_runs, f)
+    trimmed, = build.glob(f"bank/**/{BANK}.pex_trim.spice")
+    net = planted.netlist_copy(f, trimmed, d)
+    r = subprocess.run(zalvo_cmd + ["--build", str(d / "build"), "bank", "march", "--view",
+                                    "extracted", "--netlist", str(net), "--short", "--corners",
+                                    "ss_2.0V_125C"], capture_output=True, text=True)
+    row = spec_rows(d / "build")["access_time"]
+    caught = row["verdict"] == "fail" and not row["passed"]
+    planted.record(fault_runs, f, caught, planted.row_figure(row), planted.row_figure(ok))
+    assert ok["passed"], ok
+    assert caught, (row, r.stdout[-2000:], r.stderr[-2000:])
+    fig, = [x for x in json.loads((d / "build" / "results" / f"{BANK}_march_extracted.json")
+                                  .read_text()) if x["row"] == "access_time"]
+    assert fig["detail"]["netlist"] == str(net.resolve()) and not fig["detail"]["trimmed"]
+    rc = subprocess.run(zalvo_cmd + ["--build", str(d / "build"), "spec", "--require", "access_time"],
                         capture_output=True).returncode
     assert rc == 1

@@ -1,10 +1,13 @@
-"""Bitcell benches at the CI corners, the 40-sample MC, and the planted write-access fault.
+"""Bitcell benches at the CI corners, the 40-sample MC, and planted fault 1 (write access at
+minimum width, tests/faults/).
 
 These run ngspice on the kit models through the `zalvo` command, as a designer would.
 """
 import subprocess
 
 import pytest
+
+import planted
 
 from zalvo.cells.bitcell import netlist
 from zalvo.description import Bitcell
@@ -38,16 +41,21 @@ def test_cell_row_measured_and_passing(cell_results, row):
 
 
 @pytest.mark.sim
-def test_planted_fault_write_access_min_width(zalvo_cmd, build_root, spec_rows):
-    """A write access shrunk to minimum width must make the write-trip row fail at 2.0 V,
-    while the normal cell passes the same check (test above)."""
-    build = build_root / "fault_wax"
-    subprocess.run(zalvo_cmd + ["--build", str(build), "bench", "wtrip",
-                                "--fault", "write-access-min-width"], check=True)
-    r = spec_rows(build)["write_trip"]
-    assert r["verdict"] == "fail" and not r["passed"]
-    assert r["corner"].split("_")[1] == "2.0V", r["corner"]
-    # the CI gate form: `zalvo spec --require write_trip` exits non-zero
-    rc = subprocess.run(zalvo_cmd + ["--build", str(build), "spec", "--require", "write_trip"],
+def test_planted_fault_write_access_min_width(cell_results, fault_runs, spec_rows):
+    """Planted fault 1 (tests/faults/write_access_min_width.patch, on a copy of zalvo/): the
+    write access at minimum width must fail the write-trip row at 2.0 V, where the cell as
+    described passes the same row (cell_results, this run)."""
+    f = planted.fault("write-access-min-width")
+    d = planted.folder(fault_runs, f)
+    patched = planted.source_copy(f, d)
+    subprocess.run(patched + ["--build", str(d / "build"), "bench", "wtrip"], check=True,
+                   capture_output=True)
+    r, ok = spec_rows(d / "build")["write_trip"], cell_results["write_trip"]
+    caught = r["verdict"] == "fail" and r["corner"].split("_")[1] == "2.0V"
+    planted.record(fault_runs, f, caught, planted.row_figure(r), planted.row_figure(ok))
+    assert ok["passed"]
+    assert caught, r
+    # the CI gate form: `zalvo spec --require write_trip` exits non-zero on the fault's figures
+    rc = subprocess.run(patched + ["--build", str(d / "build"), "spec", "--require", "write_trip"],
                         capture_output=True).returncode
     assert rc == 1

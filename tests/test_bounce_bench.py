@@ -1,13 +1,15 @@
 """The supply-bounce bench (zalvo/benches/bounce.py): its pattern, its deck and its figures.
 
-The deck checks need no simulator; the simulation tests run `zalvo bounce` on the trimmed
-extracted bank as a designer would.
+The deck checks need no simulator; the simulation test runs `zalvo bounce` on the trimmed
+extracted 8x32 as a designer would, beside planted fault 3 (stagger removed) on the same bank.
 """
 import json
 import re
 import subprocess
 
 import pytest
+
+import planted
 
 from zalvo.benches import bounce
 from zalvo.corners import parse
@@ -74,28 +76,46 @@ def test_short_pattern_toggles_every_dout_both_ways():
     assert {(i.rise, i.fall) for i in known} == {(32, 0), (0, 32)}
 
 
-# The planted fault "stagger removed" (CI). Where it matters: the widest word (32 bits), whose
-# full-word read with every DOUT driver in phase droops VDD past 5 % (docs/bounce.md); the
-# 8-word bank is the cheapest x32 to simulate. Without stagger the write alone stays under 5 %
-# at every size measured, so the read is what fails. Five cycles at FF 3.6 V -40 C with the
-# solver step at 50 ps: the droop reads 5.74 % at the bench's own 20 ps, 5.34 % at 50 ps and
+# Planted fault 3, stagger removed (tests/faults/stagger_removed.patch on a copy of zalvo/: the
+# generators ignore the stagger the description asks for). Where it matters: the widest word (32
+# bits), whose full-word read with every DOUT driver in phase droops VDD past 5 % (docs/bounce.md);
+# the 8-word bank is the cheapest x32 to simulate. Without stagger the write alone stays under 5 %
+# at every size measured, so the read is what fails. Five cycles at FF 3.6 V -40 C with the solver
+# step at 50 ps: the unstaggered droop read 5.74 % at the bench's own 20 ps, 5.34 % at 50 ps and
 # 5.05 % at 100 ps (too close to the limit for a detector); 20 ps took 26 minutes of CI's two
-# cores, 50 ps 13 (docs/bounce.md section 5).
+# cores, 50 ps 13 (docs/bounce.md section 5). The design as generated runs beside it, the same
+# command from the product, and must pass the same limit.
 FAULT_TMAX = "50p"
 FAULT_ARGS = ["bounce", "--words=8", "--bits=32", "--corners=ff_3.6V_-40C", "--short",
-              "--fault=stagger-removed", f"--tmax={FAULT_TMAX}"]
+              f"--tmax={FAULT_TMAX}"]
+RESULTS = f"results/zalvo_sram_8x32_bounce_extracted_short_tmax{FAULT_TMAX}.json"
 
 
 @pytest.mark.sim
-def test_stagger_removed_fails_the_bounce_rows(zalvo_cmd, build_root, spec_rows):
-    build = build_root / "bounce_fault"
-    r = subprocess.run(zalvo_cmd + ["--build", str(build)] + FAULT_ARGS, capture_output=True,
-                       text=True)
-    assert r.returncode == 0, r.stdout + r.stderr[-2000:]
-    figs = json.loads((build / "results" / "zalvo_sram_8x32_nostagger_bounce_extracted"
-                       f"_stagger-removed_short_tmax{FAULT_TMAX}.json").read_text())
-    v = next(f for f in figs if f["row"] == "vdd_droop")
-    assert v["view"] == "extracted" and v["detail"]["data_errors"] == 0
-    assert not v["detail"]["stagger"] and v["detail"]["read_pct"] > 5.0, v["detail"]
-    rows = spec_rows(build)
-    assert rows["vdd_droop"]["verdict"] == "fail" and not rows["vdd_droop"]["passed"], rows["vdd_droop"]
+def test_stagger_removed_fails_the_bounce_row(zalvo_cmd, build_root, fault_runs, spec_rows):
+    f = planted.fault("stagger-removed")
+    d = planted.folder(fault_runs, f)
+    runs = {"design": (zalvo_cmd, build_root / "bounce_8x32"),
+            "fault": (planted.source_copy(f, d), d / "build")}
+    procs = {k: subprocess.Popen(cmd + ["--build", str(b)] + FAULT_ARGS, stdout=subprocess.PIPE,
+                                 stderr=subprocess.PIPE, text=True)
+             for k, (cmd, b) in runs.items()}           # side by side: one core each
+    out = {k: p.communicate() for k, p in procs.items()}
+    for k, p in procs.items():
+        assert p.returncode == 0, (k, out[k][0][-2000:], out[k][1][-2000:])
+    droop = {}
+    for k, (_, b) in runs.items():
+        v = next(x for x in json.loads((b / RESULTS).read_text()) if x["row"] == "vdd_droop")
+        assert v["view"] == "extracted" and v["detail"]["data_errors"] == 0, (k, v["detail"])
+        assert v["detail"]["stagger"]       # the description says stagger on in both
+        droop[k] = v
+    row, ok = spec_rows(runs["fault"][1])["vdd_droop"], spec_rows(runs["design"][1])["vdd_droop"]
+    limit = row["limit"]
+    caught = row["verdict"] == "fail" and droop["fault"]["detail"]["read_pct"] > limit
+    planted.record(fault_runs, f, caught, planted.row_figure(row) + " (FF 3.6 V -40 C only)",
+                   planted.row_figure(ok) + " (FF 3.6 V -40 C only)")
+    assert droop["design"]["value"] < limit and ok["verdict"] != "fail", ok
+    assert caught, droop["fault"]["detail"]
+    # what the patch removed: the write groups' skew, measured by the same deck
+    st = {k: v["detail"]["stagger_ns"] for k, v in droop.items()}
+    assert abs(st["fault"]) < 0.1 < st["design"], st

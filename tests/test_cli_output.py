@@ -37,3 +37,16 @@ def test_interrupted_generate_leaves_nothing(zalvo_cmd, tmp_path, sig, rc):
     assert p.returncode == rc, stderr
     assert stderr.count("\n") == 1 and "Traceback" not in stderr, stderr
     assert not list(tmp_path.glob(".macro.*")) and not out.exists()
+
+
+@pytest.mark.parametrize("what", ["march", "leakage"])
+def test_bank_netlist_option_errors_in_one_line(zalvo_cmd, tmp_path, what):
+    """`--netlist` names a file to march as it is: a missing file, or the option given to the
+    leakage bench (which writes its own netlist), is a one-line error before anything runs."""
+    net = tmp_path / ("missing.spice" if what == "march" else "bank.spice")
+    if what == "leakage":
+        net.write_text("* a netlist\n")
+    r = subprocess.run(zalvo_cmd + ["--build", str(tmp_path / "b"), "bank", what, "--netlist",
+                                    str(net)], capture_output=True, text=True)
+    assert r.returncode == 2 and r.stderr.count("\n") == 1 and "--netlist" in r.stderr, r.stderr
+    assert not (tmp_path / "b").exists()

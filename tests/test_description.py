@@ -1,8 +1,7 @@
 """The typed description refuses what the kit or the generator cannot build, naming the field."""
 import pytest
 
-from zalvo.description import (Bank, Bitcell, Column, Device, DescriptionError, Periphery,
-                               with_cell)
+from zalvo.description import Bank, Bitcell, Column, Device, DescriptionError, Periphery
 from zalvo.tech import load_technology
 
 
@@ -72,10 +71,3 @@ def test_write_groups_must_divide_bits():
 def test_column_must_match_bank():
     with pytest.raises(DescriptionError, match=r"column\.words = 8 differs"):
         Bank(words=16, column=Column(words=8))
-
-
-def test_with_cell_replaces_and_validates():
-    b = with_cell(Bank(), wax=Device("n", 0.3, 4.0))
-    assert b.cell.wax.w == 0.3 and b.cell.pu == Bank().cell.pu
-    with pytest.raises(DescriptionError):
-        with_cell(Bank(), wax=Device("n", 0.1, 4.0))

@@ -111,34 +111,6 @@ def test_lvs_clean(written, which):
 
 
 @pytest.mark.sim
-def test_lvs_compares_sizes(written, tmp_path):
-    from zalvo.signoff.lvs import run_lvs
-    text = written["cell_cdl"].read_text().replace("l=4u", "l=3u")
-    wrong = OUT / "wrong_l.cdl"
-    wrong.write_text(text)
-    res = run_lvs(written["cell_gds"], written["cell_top"], wrong, OUT / "lvs_wrong_l")
-    assert not res.passed
-
-
-@pytest.mark.sim
-def test_fault_rbl_short_fails_lvs():
-    from zalvo.signoff import faults
-    from zalvo.signoff.lvs import run_lvs
-    v = faults.rbl_short(build=OUT)
-    res = run_lvs(v.gds, v.top, v.cdl, OUT / "faults" / "rbl_short_lvs")
-    assert not res.passed and not res.log_match
-
-
-@pytest.mark.sim
-def test_fault_cnt_e_fails_drc():
-    from zalvo.signoff import faults
-    from zalvo.signoff.drc import run_drc
-    v = faults.cnt_e(build=OUT)
-    res = run_drc(v.gds, v.top, OUT / "faults" / "cnt_e_drc")
-    assert res.violations.get("Cnt.e", 0) >= 1, res.table()
-
-
-@pytest.mark.sim
 def test_pex_extracts_and_simulates():
     path = pex.extract(build=OUT)
     text = path.read_text()

@@ -96,21 +96,42 @@ def cmd_hand(args) -> int:
     return 0
 
 
-# Tools with their own argument parsers: `zalvo drc --help` shows theirs.
+# Tools with their own argument parsers: `zalvo drc --help` shows theirs. Everything after the
+# tool's name is handed to it untouched (see main).
 DELEGATES = {
     "layout": ("zalvo.layout.__main__", "write the cell and tile GDS (and the cell picture)"),
     "drc": ("zalvo.signoff.drc", "the kit's full KLayout DRC deck, per-rule counts"),
     "lvs": ("zalvo.signoff.lvs", "the kit's KLayout LVS, deep mode, verdict from the lvsdb"),
     "pex": ("zalvo.signoff.pex", "Magic parasitic extraction into an ngspice netlist"),
-    "faults": ("zalvo.signoff.faults", "planted layout faults: LVS and DRC must catch them"),
     "glitch": ("zalvo.benches.glitch", "critical WWL glitch curves W(H)"),
 }
 
 
 def cmd_delegate(args) -> int:
     import importlib
+    import os
+    if args.build:
+        # the tools read their build folder from the environment when first imported
+        os.environ["ZALVO_BUILD"] = str(args.build)
+        from . import ngspice
+        ngspice.BUILD = Path(args.build)
     return importlib.import_module(DELEGATES[args.cmd][0]).main(args.rest) or 0
 
+
+def _delegate_at(argv: list[str]) -> int | None:
+    """Index of the command word when it names a delegated tool, else None. Only `--build`
+    (with its value) may stand before the command."""
+    k = 0
+    while k < len(argv):
+        if argv[k] == "--build":
+            k += 2
+        elif argv[k].startswith("--build="):
+            k += 1
+        elif argv[k].startswith("-"):
+            return None
+        else:
+            return k if argv[k] in DELEGATES else None
+    return None
 
 
 def build_parser() -> argparse.ArgumentParser:
@@ -137,8 +158,6 @@ def build_parser() -> argparse.ArgumentParser:
     b.add_argument("--seed", type=int, default=1, help="Monte Carlo seed (default 1)")
     b.add_argument("--view", choices=["schematic", "extracted"], default="schematic",
                    help="extracted: Magic extraction of the cell layout (snm wtrip read leakage)")
-    b.add_argument("--fault", choices=["write-access-min-width"], default=None,
-                   help="characterize a planted-fault copy of the cell instead")
     b.set_defaults(fn=cmd_bench)
 
     r = sub.add_parser("report", help="write reports/bitcell.md and its plots from the results")
@@ -170,10 +189,9 @@ def build_parser() -> argparse.ArgumentParser:
                    help="names, comma separated (default: ss_2.0V_125C,ff_3.6V_-40C for the "
                         "march, FF 3.6 V 125 C for leakage, SS/SF/FS at 2.0 V, 125 and -40 C "
                         "for sense; SS 2.0 V 125 C with --mc)")
-    k.add_argument("--fault", choices=["read-buffer-weak", "periphery-short"], default=None,
-                   help="read-buffer-weak: march a planted-fault copy of the extracted bank "
-                        "(short march); periphery-short: leakage with the long periphery "
-                        "devices back at the minimum length")
+    k.add_argument("--netlist", metavar="FILE", default=None,
+                   help="march: simulate this netlist of the bank as it is (its top subcircuit "
+                        "named and ported as the generated one; no extraction, no trim)")
     k.add_argument("--by-gate", metavar="DIR", default=None,
                    help="leakage: write DIR/bank_leakage_<bank>.md, the idle current per gate")
     k.add_argument("--rc", action="store_true",
@@ -203,9 +221,9 @@ def build_parser() -> argparse.ArgumentParser:
     d.set_defaults(fn=cmd_devices)
 
     for name, (_, text) in DELEGATES.items():
-        t = sub.add_parser(name, help=text, add_help=False)
-        t.add_argument("rest", nargs=argparse.REMAINDER)
-        t.set_defaults(fn=cmd_delegate)
+        t = sub.add_parser(name, help=f"{text} (its options: zalvo {name} --help)",
+                           add_help=False)
+        t.set_defaults(fn=cmd_delegate, rest=[])
 
     u = sub.add_parser("bounce", help="supply bounce of full-word writes and reads, 1 nH pins")
     from .benches.bounce import add_arguments
@@ -228,12 +246,15 @@ def _on_sigterm(signum, frame):
 
 def main(argv: list[str] | None = None) -> int:
     signal.signal(signal.SIGTERM, _on_sigterm)
+    argv = sys.argv[1:] if argv is None else list(argv)
     parser = build_parser()
-    args, extra = parser.parse_known_args(argv)
-    if args.cmd in DELEGATES:
-        args.rest = list(args.rest) + extra
-    elif extra:
-        parser.error(f"unrecognized arguments: {' '.join(extra)}")
+    k = _delegate_at(argv)
+    if k is None:
+        args = parser.parse_args(argv)
+    else:
+        # argparse would take the tool's options for its own (and lose their values)
+        args = parser.parse_args(argv[:k + 1])
+        args.rest = argv[k + 1:]
     try:
         return args.fn(args) or 0
     except (DescriptionError, UnknownCorner, KitMissing, SimulationError, OutputError) as e:

@@ -184,7 +184,3 @@ class Bank:
         self.column.validate(tech)
         self.periphery.validate(tech, self.bits, self.stagger)
 
-
-def with_cell(bank: Bank, **devices: Device) -> Bank:
-    """The same bank with some bitcell devices replaced (used by the planted faults)."""
-    return replace(bank, cell=replace(bank.cell, **devices))

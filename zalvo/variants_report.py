@@ -105,7 +105,7 @@ def measured(build: Path, tag: str) -> dict:
     checks = {r.id: r.check for r in spec.load_table()}
     out: dict = {}
     for f in variant.load(build, tag) + committed(variant.parse(tag)):
-        if f.row not in variant.SIZE_ROWS or f.detail.get("fault"):
+        if f.row not in variant.SIZE_ROWS:
             continue
         key = (f.row, f.corner)
         old = out.get(key)

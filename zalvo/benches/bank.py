@@ -54,7 +54,7 @@ def march(bank: Bank, short: bool = False) -> list[Cycle]:
     """Corner words (first, last) and their neighbours, both data values on every bit
     (first and last bit included), reads that check the neighbours stayed undisturbed.
     `short`: two words written with complementary data and read back, the least that measures
-    the access time on every bit (the planted-fault run)."""
+    the access time on every bit."""
     w, b = bank.words, bank.bits
     full = (1 << b) - 1
     pat = int("10" * (b // 2), 2) | 1 | (1 << (b - 1))   # alternating, first and last bit 1

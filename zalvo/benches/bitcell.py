@@ -39,7 +39,7 @@ class CellUnderTest:
     cell_text: str = ""
     half_text: str = ""
     split_text: str = ""       # extracted cell cut open at Q (signoff.pex.split); SNM uses it
-    tag: str = "cell"          # prefix of deck names, keeps fault runs apart
+    tag: str = "cell"          # prefix of deck names (the extracted cell's: cell_pex)
     build: Path | None = None  # where the decks run (default: the runner's BUILD)
 
     def __post_init__(self):

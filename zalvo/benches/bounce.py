@@ -8,7 +8,7 @@ neighbour B:
     main   W B=0, W A=1..1, W A=0, W A=1..1, R B, R A, R B, R A
            every write moves one bitline of every bit (WBL or WBLB, whatever the data); the reads
            after the first toggle every DOUT; the reads of B check the neighbour undisturbed
-    short  W B=0, W A=1..1, R B, R A, R B (the planted-fault run)
+    short  W B=0, W A=1..1, R B, R A, R B
     sweep  the documents' kind of table: reads on which k = 1, 2, 4 ... bits of DOUT toggle,
            one falling (ground bounce) and one rising (VDD droop) read per k
 
@@ -17,10 +17,10 @@ Per cycle the deck measures the inner ground v(vssi) and the inner VDD v(vddi) a
 and the pin currents; DOUT is checked at the end of every cycle after the first read. Figures:
 rows `ground_bounce` and `vdd_droop` (% VDD, worst bank window of the pattern), infinite when a
 word reads wrong (the row then fails). Without stagger they are filed as `<row>_nostagger` (the
-rows are stated with stagger on) unless the run is the planted fault.
+rows are stated with stagger on).
 
     zalvo bounce [--words 8 --bits 32] [--corners ...] [--sweep] [--short] [--no-stagger]
-                 [--fault stagger-removed] [--report DIR]
+                 [--report DIR]
 """
 from __future__ import annotations
 
@@ -46,7 +46,6 @@ STEP = "10p"
 TMAX = "20p"
 CORNERS = "ff_3.6V_-40C,ff_3.6V_125C"
 DATASHEET_CORNERS = "tt_3.3V_27C,ss_2.0V_125C"
-FAULTS = ("stagger-removed",)
 
 
 def words_ab(bank: Bank) -> tuple[int, int]:
@@ -62,8 +61,7 @@ def main_cycles(bank: Bank) -> list[B.Cycle]:
 
 
 def short_cycles(bank: Bank) -> list[B.Cycle]:
-    """The least that shows both supplies on a full-word read: every DOUT rises, then falls
-    (the planted-fault run in CI)."""
+    """The least that shows both supplies on a full-word read: every DOUT rises, then falls."""
     a, b = words_ab(bank)
     full = (1 << bank.bits) - 1
     return [B.Cycle("W", b, 0), B.Cycle("W", a, full), B.Cycle("R", b, 0), B.Cycle("R", a, full),
@@ -195,20 +193,20 @@ def fit(xs: list[float], ys: list[float]) -> tuple[float, float]:
 
 
 def summarize(bank: Bank, corner, view: str, cyc: list[dict], bad: list[str],
-              fault: str | None, skew_ns: float | None = None, tmax: str = TMAX,
+              skew_ns: float | None = None, tmax: str = TMAX,
               pattern: str = "main") -> list[Figure]:
     known = [c for c in cyc if c["op"] == "W" or c["known"]]
     writes = [c for c in known if c["op"] == "W"]
     reads = [c for c in known if c["op"] == "R"]
     detail = dict(size=f"{bank.words}x{bank.bits}", stagger=bank.stagger,
-                  groups=bank.periphery.write_groups, pin_l_nh=PIN_L_NH, fault=fault,
+                  groups=bank.periphery.write_groups, pin_l_nh=PIN_L_NH,
                   data_errors=len(bad), step=STEP, tmax=tmax, pattern=pattern,
                   period_ns=B.clock_for(corner).period_ns, stagger_ns=skew_ns, cycles=cyc)
     figs = []
-    # the rows are stated with stagger on: a bank without it counts only as the planted fault;
-    # an exploratory run with --no-stagger files its figures under rows the table does not hold.
-    # A run with a finer solver step is a measurement of the same rows (the table takes the worst)
-    suffix = "" if bank.stagger or fault else "_nostagger"
+    # the rows are stated with stagger on: a run with --no-stagger files its figures under rows
+    # the table does not hold. A run with a finer solver step is a measurement of the same rows
+    # (the table takes the worst)
+    suffix = "" if bank.stagger else "_nostagger"
     for row, key in (("ground_bounce", "ground_pct"), ("vdd_droop", "droop_pct")):
         w = max(c[key] for c in writes)
         r = max(c[key] for c in reads)
@@ -244,8 +242,7 @@ def netlist_for(bank: Bank, view: str, build: Path) -> Path:
 
 
 def run(bank: Bank, corners: list, view: str, build: Path, sweep: bool = False,
-        fault: str | None = None, short: bool = False,
-        tmax: str = TMAX) -> tuple[list[Figure], dict]:
+        short: bool = False, tmax: str = TMAX) -> tuple[list[Figure], dict]:
     net = netlist_for(bank, view, build)
     tag = f"{bank.name}_{view}" + ("" if bank.stagger else "_nostagger")
     decks, meta = [], []
@@ -267,7 +264,7 @@ def run(bank: Bank, corners: list, view: str, build: Path, sweep: bool = False,
                                         seconds=res.seconds)
         if pattern != "sweep":
             skew = B.stagger_ns(res.values)
-            figs += summarize(bank, c, view, cyc, bad, fault, skew, tmax, pattern)
+            figs += summarize(bank, c, view, cyc, bad, skew, tmax, pattern)
         else:
             table = sweep_table(cyc, bank.bits)
             xs = [r["bits"] for r in table if "ground_pct" in r]
@@ -279,15 +276,14 @@ def run(bank: Bank, corners: list, view: str, build: Path, sweep: bool = False,
 
 
 def measured(bank: Bank, build: Path) -> list[Figure]:
-    """This bank's bounce figures (stagger as described, no fault), for the datasheet."""
+    """This bank's bounce figures (stagger as described), for the datasheet."""
     return [f for f in results.load(build, f"{variant.prefix(bank)}_bounce_*")
-            if f.row in ("ground_bounce", "vdd_droop") and not f.detail.get("fault")
-            and f.detail.get("stagger") == bank.stagger]
+            if f.row in ("ground_bounce", "vdd_droop") and f.detail.get("stagger") == bank.stagger]
 
 
-def result_name(bank: Bank, view: str, fault: str | None) -> str:
+def result_name(bank: Bank, view: str) -> str:
     # the variant's own prefix: `zalvo spec --variant` finds the figures by it (zalvo/variant.py)
-    return f"{variant.prefix(bank)}_bounce_{view}" + (f"_{fault}" if fault else "")
+    return f"{variant.prefix(bank)}_bounce_{view}"
 
 
 def add_arguments(ap: argparse.ArgumentParser) -> None:
@@ -306,10 +302,6 @@ def add_arguments(ap: argparse.ArgumentParser) -> None:
     ap.add_argument("--tmax", default=TMAX,
                     help=f"largest solver step (default {TMAX}; 100p runs three times faster and "
                          f"reads the peaks low; every run's figures count in the rows)")
-    ap.add_argument("--fault", choices=FAULTS, default=None,
-                    help="stagger-removed: the bank generated without stagger (write groups and "
-                         "the DOUT halves in phase) "
-                         "(the row must fail where it matters)")
     ap.add_argument("--report", metavar="DIR", type=Path, default=None,
                     help="only write DIR/bounce.md and its plots from the runs in the build folder")
 
@@ -329,16 +321,15 @@ def run_cli(a) -> int:
         return 0
     t0 = time.monotonic()
     try:
-        stagger = a.stagger and a.fault != "stagger-removed"
         per = Periphery(write_groups=min(Periphery().write_groups, a.bits))
-        bank = Bank(words=a.words, bits=a.bits, stagger=stagger, periphery=per)
+        bank = Bank(words=a.words, bits=a.bits, stagger=a.stagger, periphery=per)
         corners = [parse(c) for c in a.corners.split(",")]
-        figs, extra = run(bank, corners, a.view, build, a.sweep, a.fault, a.short, a.tmax)
+        figs, extra = run(bank, corners, a.view, build, a.sweep, a.short, a.tmax)
     except (DescriptionError, UnknownCorner, KitMissing, SimulationError) as e:
         print(f"zalvo bounce: error: {e}", file=sys.stderr)
         return 2
     # the short pattern and another step are runs of their own: they do not replace the main one
-    name = (result_name(bank, a.view, a.fault) + ("_short" if a.short else "")
+    name = (result_name(bank, a.view) + ("_short" if a.short else "")
             + ("" if a.tmax == TMAX else f"_tmax{a.tmax}"))
     results.update(name, figs, build)    # other corners' figures stay
     _write_detail(build, name, extra)

@@ -1,67 +1,25 @@
 """`zalvo bank`: the transistor-level march and access time of a bank, on the schematic or on its
-extracted layout (trimmed to the accessed words unless --no-trim), and its idle leakage.
-
-Planted fault `read-buffer-weak` (CI): the read buffer of every extracted cell drawn 10x weaker.
-Its width already sits at the kit minimum (0.30 um), so "narrowed" is done on W/L: L from 0.6 to
-6 um in the extracted cell. A short march (two words written and read back) at the corners asked
-must then fail the access-time row.
-
-Planted fault `periphery-short` (CI): every periphery device drawn longer than the reliability
-minimum (docs/leakage.md: the lengths that keep the idle periphery's leakage down) moved back to
-that minimum, 0.60 um (n) / 0.50 um (p); the standby leakage row must then fail."""
+extracted layout (trimmed to the accessed words unless --no-trim) or on a netlist given with
+--netlist (simulated as it is), and its idle leakage."""
 from __future__ import annotations
 
-import re
 import sys
 import time
 from pathlib import Path
 
-from dataclasses import fields, replace
-
 from .. import results, variant
 from ..corners import parse
-from ..description import RELIABILITY_MIN_L, Bank, Device, Periphery
+from ..description import Bank, Periphery
 from ..ngspice import BUILD, SimulationError
 from . import bank as B
-from ..cells import bank as bank_netlist
 from . import timing, trim
 
 MARCH_CORNERS = "ss_2.0V_125C,ff_3.6V_-40C"
-# the corners that could be slower than SS for the read path (issue 11): slow n or slow p at the
-# bottom of the rail, hot and cold
+# the corners that could be slower than SS for the read path: slow n or slow p at the bottom of
+# the rail, hot and cold
 SLOW_CORNERS = "ss_2.0V_125C,sf_2.0V_125C,fs_2.0V_125C,ss_2.0V_-40C,sf_2.0V_-40C,fs_2.0V_-40C"
 MC_CORNER = "ss_2.0V_125C"
 LEAK_CORNERS = "ff_3.6V_125C"      # the standby leakage row's corner
-WEAK_L_FACTOR = 10
-
-
-def weaken_read_buffer(text: str, cell: str) -> str:
-    """The extracted cell with its read buffer (the nmos gated by QB with a terminal on RX, the
-    node between the two read devices) made WEAK_L_FACTOR times longer."""
-    lines, inside, hit = text.splitlines(), False, 0
-    for k, ln in enumerate(lines):
-        t = ln.split()
-        if t[:2] == [".subckt", cell]:
-            inside = True
-        elif inside and t and t[0].lower().startswith(".ends"):
-            break
-        elif inside and t and t[0][0] in "Xx" and t[2] == "QB" and "RX" in (t[1], t[3]):
-            m = re.search(r"\bl=([\d.]+)u", ln)
-            lines[k] = ln[:m.start()] + f"l={float(m.group(1)) * WEAK_L_FACTOR:g}u" + ln[m.end():]
-            hit += 1
-    if hit != 1:
-        raise RuntimeError(f"expected one read buffer in the extracted {cell}, found {hit}")
-    return "\n".join(lines) + "\n"
-
-
-def short_periphery(bank: Bank) -> Bank:
-    """Planted fault: the periphery's long devices back at the reliability-minimum length."""
-    per = bank.periphery
-    short = {f.name: replace(d, l=RELIABILITY_MIN_L[d.kind]) for f in fields(per)
-             if isinstance(d := getattr(per, f.name), Device) and d.l > RELIABILITY_MIN_L[d.kind]}
-    if not short:
-        raise RuntimeError("periphery-short: no periphery device is longer than the minimum")
-    return replace(bank, periphery=replace(per, **short))
 
 
 def extracted_netlist(bank: Bank, build: Path, trimmed: bool, rc: bool = False) -> Path:
@@ -151,52 +109,37 @@ def main(args) -> int:
         return _sense(bank, corners, build, args.mc, args.seed if hasattr(args, "seed") else 1)
     if args.what == "leakage" and getattr(args, "by_gate", None):
         return _by_gate(bank, corners, build, Path(args.by_gate))
+    given = Path(args.netlist).resolve() if getattr(args, "netlist", None) else None
+    if given and not given.is_file():
+        raise SimulationError(f"--netlist {args.netlist}: no such file")
     if args.what == "leakage":
-        tag, netlist = "", None
-        if args.fault == "periphery-short":
-            bank, tag = short_periphery(bank), "_fault"
-            netlist = build / "bank" / f"{bank.name}_periphery_short.sp"
-            netlist.parent.mkdir(parents=True, exist_ok=True)
-            netlist.write_text(bank_netlist.netlist(bank, "ngspice"))
-        elif args.fault:
-            raise SimulationError(f"--fault {args.fault} is a march fault, not a leakage one")
+        if given:
+            raise SimulationError("--netlist is a march option (the leakage bench writes its own)")
         figs = [results.Figure("bank_leakage", name, v["leakage_per_bit_pa"], "schematic",
-                               detail=dict(v, words=bank.words, bits=bank.bits, fault=args.fault))
-                # the planted fault runs the worse state only (DOUT = 0: the output drivers' p
-                # devices leak), which the row takes anyway: half the CI time
-                for name, v in timing.leakage(bank, corners, build, netlist, tag,
-                                              (0,) if args.fault else timing.DOUT_STATES).items()]
-        results.save(f"{variant.prefix(bank)}_leakage{tag}", figs, build)
+                               detail=dict(v, words=bank.words, bits=bank.bits))
+                for name, v in timing.leakage(bank, corners, build).items()]
+        results.save(f"{variant.prefix(bank)}_leakage", figs, build)
         for f in figs:
-            print(f"{bank.name}{tag} {f.corner}: {f.detail['leakage_uw']:.4g} uW idle, "
+            print(f"{bank.name} {f.corner}: {f.detail['leakage_uw']:.4g} uW idle, "
                   f"{f.value:.1f} pA per bit (schematic)")
         return 0
-    netlist = None
+    netlist = given
     view = args.view
     rc = getattr(args, "rc", False)
-    if rc and view != "extracted":
-        raise SimulationError("--rc is an extraction option: add --view extracted")
+    if rc and (view != "extracted" or given):
+        raise SimulationError("--rc is an extraction option: add --view extracted (no --netlist)")
     tag = f"{bank.name}_{view}{'_rc' if rc else ''}"
-    if args.fault == "periphery-short":
-        raise SimulationError("--fault periphery-short is a leakage fault: zalvo bank leakage")
-    if args.fault and view != "extracted":
-        raise SimulationError("--fault is planted in the extracted layout: add --view extracted")
-    if view == "extracted":
+    if view == "extracted" and not given:
         netlist = extracted_netlist(bank, build, not args.no_trim, rc)
-    if args.fault:
-        tag += "_fault"
-        planted = netlist.with_name(netlist.name.replace(".spice", "_weak_rbuf.spice"))
-        planted.write_text(weaken_read_buffer(netlist.read_text(), bank.cell.name))
-        netlist = planted
     figs, fails = B.march_bench(bank, corners, netlist_path=netlist, view=view, tag=tag,
-                                build=build, short=bool(args.fault) or getattr(args, "short", False))
+                                build=build, short=getattr(args, "short", False))
     for f in figs:
-        f.detail["trimmed"] = view == "extracted" and not args.no_trim
-        f.detail["fault"] = args.fault
+        f.detail["trimmed"] = view == "extracted" and not args.no_trim and not given
         f.detail["rc"] = rc
+        if given:
+            f.detail["netlist"] = str(given)
     # a run at some corners updates those corners and keeps the others measured before
-    bench = (f"{variant.prefix(bank)}_march_{view}{'_rc' if rc else ''}"
-             f"{'_fault' if args.fault else ''}")
+    bench = f"{variant.prefix(bank)}_march_{view}{'_rc' if rc else ''}"
     results.update(bench, figs, build)
     bad = 0
     for c, errs in fails:

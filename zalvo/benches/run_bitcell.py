@@ -7,9 +7,8 @@ import time
 
 from .. import results, spec
 from ..corners import parse
-from ..description import Bank, Device, with_cell
+from ..description import Bank
 from ..ngspice import BUILD
-from ..tech import load_technology
 from . import bitcell as B
 from . import glitch
 
@@ -17,23 +16,13 @@ WHAT = ("area", "snm", "wtrip", "read", "disturb", "leakage", "retention", "glit
 EXTRACTED = ("snm", "wtrip", "read", "leakage")   # re-run on the extracted cell
 
 
-def extracted_cell(bank: Bank, build, tag: str) -> B.CellUnderTest:
+def extracted_cell(bank: Bank, build) -> B.CellUnderTest:
     """The cell under test from its Magic extraction (layout drawn from the same description)."""
     from ..signoff import pex
     path = pex.extract(cell=bank.cell, build=build)
     text = path.read_text()
     return B.CellUnderTest(bank, view="extracted", cell_text=text, split_text=pex.split(text),
-                           tag=f"{tag}_pex", build=build)
-
-
-def planted(fault: str | None, bank: Bank) -> Bank:
-    """The planted-fault copies of the cell that CI must catch."""
-    if fault is None:
-        return bank
-    if fault == "write-access-min-width":
-        tech = load_technology()
-        return with_cell(bank, wax=Device("n", tech.nmos.min_w, bank.cell.wax.l))
-    raise ValueError(f"unknown fault {fault!r}")
+                           tag="cell_pex", build=build)
 
 
 def _row_corners(row_id: str, extra):
@@ -68,17 +57,16 @@ def main(args) -> int:
         raise ValueError(f"unknown bench {unknown}; choose from {', '.join(WHAT)}")
     extra = [] if args.corners == "ci" else _corners(args.corners)
     suffix = "" if args.corners == "ci" else "_" + ("grid" if args.corners == "grid" else "custom")
-    bank = planted(args.fault, Bank())
-    tag = "cell" if args.fault is None else "fault"
+    bank = Bank()
     build = args.build or BUILD
     if args.view == "extracted":
-        cut = extracted_cell(bank, build, tag)
+        cut = extracted_cell(bank, build)
         suffix += "_extracted"
         bad = [w for w in what if w not in EXTRACTED]
         if bad:
             raise ValueError(f"benches {bad} run on the schematic only; extracted: {EXTRACTED}")
     else:
-        cut = B.CellUnderTest(bank, tag=tag, build=build)
+        cut = B.CellUnderTest(bank, build=build)
     curves_dir = results.results_dir(build).parent / "curves"
     curves_dir.mkdir(parents=True, exist_ok=True)
 
@@ -98,7 +86,7 @@ def main(args) -> int:
     }
     for w in what:
         t0 = time.monotonic()
-        print(f"zalvo bench {w} ({tag}, corners: {args.corners})", file=sys.stderr, flush=True)
+        print(f"zalvo bench {w} ({cut.view}, corners: {args.corners})", file=sys.stderr, flush=True)
         out = jobs[w]()
         name = f"bitcell_{w}{suffix}" + ("" if w != "mc" else f"{args.mc}")
         results.save(name, out.figures, build)

@@ -1,1 +1,1 @@
-"""Sign-off flows on the drawn layout: the kit's DRC and LVS decks, parasitic extraction, planted faults."""
+"""Sign-off flows on the drawn layout: the kit's DRC and LVS decks, parasitic extraction."""

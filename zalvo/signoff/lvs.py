@@ -5,9 +5,18 @@ the description. The runner exits 0 on a mismatch too, so the verdict needs both
 layout-only top pin accepted is a label naming an internal net (the bank names RBL<c>, W<r> ...
 for extraction): it must sit on the schematic net of that name.
 
-    python -m zalvo.signoff.lvs                      # 2x2 tile vs its reference netlist
-    python -m zalvo.signoff.lvs --cell               # the single cell (it has its own ties)
-    python -m zalvo.signoff.lvs --gds X.gds --top T --netlist X.cdl
+The kit's compare pairs the top cell's pins by name, so by itself it cannot see the order of the
+ports in the reference netlist's top `.subckt` line, which every SPICE netlist that instantiates
+the macro connects by. For a top whose port order the description fixes (a bank, the bitcell),
+both sides are therefore wrapped: the layout in a cell `<top>_by_port_order` holding one instance
+of it and a label (on a small piece of the pin's metal) over each of its port labels, the
+reference in a `.subckt <top>_by_port_order` with the ports in the description's order (the
+order of the LEF and Verilog pins) instantiating `<top>` by position. A reordered port line then
+connects the wrong nets and fails; the cells below compare as before.
+
+    zalvo lvs                      # 2x2 tile vs its reference netlist
+    zalvo lvs --cell               # the single cell (it has its own ties)
+    zalvo lvs --gds X.gds --top T --netlist X.cdl
 """
 from __future__ import annotations
 
@@ -98,6 +107,63 @@ def read_lvsdb(path: Path, top: str) -> tuple[dict, dict, list[str]]:
     return circuits, devices, problems
 
 
+WRAPPER = "_by_port_order"
+PIN_PIECE = 5          # nm, half side of the metal piece under a wrapper label (grid 5 nm)
+
+
+def port_order(top: str) -> tuple[str, ...] | None:
+    """The port order the description gives a top cell of ours (the views' pin order), or None
+    for a cell without one (the tile, a foreign cell)."""
+    import re
+    from ..description import Bitcell, DescriptionError
+    if top == Bitcell().name:
+        return Bitcell().ports
+    m = re.fullmatch(r"zalvo_sram_(\d+)x(\d+)", top)
+    if not m:
+        return None
+    from ..cells.bank import ports
+    from ..variant import bank_of
+    try:
+        return ports(bank_of(int(m.group(1)), int(m.group(2))))
+    except DescriptionError:
+        return None
+
+
+def wrapped_layout(gds: Path, top: str, ports: tuple[str, ...], out: Path) -> str:
+    """Write `out`: the layout with a new top cell holding one instance of `top` and, over each
+    of its port labels, the same label on a 10 nm piece of that label's metal."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    inner = ly.cell(top)
+    if inner is None:
+        raise RuntimeError(f"{gds.name} has no cell {top}")
+    name = top + WRAPPER
+    if ly.cell(name) is not None:
+        raise RuntimeError(f"{gds.name} already has a cell {name}")
+    outer = ly.create_cell(name)
+    outer.insert(kdb.CellInstArray(inner.cell_index(), kdb.Trans()))
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        for s in inner.shapes(li).each():
+            if s.is_text() and s.text.string in ports:
+                t = s.text
+                metal = ly.layer(info.layer, 0)
+                outer.shapes(metal).insert(kdb.Box(t.x - PIN_PIECE, t.y - PIN_PIECE,
+                                                   t.x + PIN_PIECE, t.y + PIN_PIECE))
+                outer.shapes(li).insert(kdb.Text(t.string, kdb.Trans(t.x, t.y)))
+    ly.write(str(out))
+    return name
+
+
+def wrapped_netlist(text: str, top: str, ports: tuple[str, ...]) -> str:
+    """The reference netlist with `.subckt <top>_by_port_order` instantiating `top` by position."""
+    lines = text.splitlines()
+    wrapper = [f".subckt {top}{WRAPPER} {' '.join(ports)}", f"X0 {' '.join(ports)} {top}", ".ends"]
+    end = next((k for k in range(len(lines) - 1, -1, -1) if lines[k].strip().lower() == ".end"),
+               len(lines))
+    return "\n".join(lines[:end] + wrapper + lines[end:]) + "\n"
+
+
 def run_lvs(gds: Path, top: str, netlist: Path, run_dir: Path | None = None) -> LvsResult:
     kit = find_kit()
     deck = need_file(kit.run_lvs, "kit LVS runner run_lvs.py")
@@ -105,16 +171,22 @@ def run_lvs(gds: Path, top: str, netlist: Path, run_dir: Path | None = None) -> 
     gds = need_file(Path(gds).resolve(), "layout")
     netlist = need_file(Path(netlist).resolve(), "reference netlist")
     run_dir = fresh_dir((run_dir or BUILD / "signoff" / "lvs" / top).resolve())
+    ports, lvs_top = port_order(top), top
+    if ports:
+        lvs_top = wrapped_layout(gds, top, ports, run_dir / f"{top}{WRAPPER}.gds")
+        text = wrapped_netlist(netlist.read_text(), top, ports)
+        gds, netlist = run_dir / f"{top}{WRAPPER}.gds", run_dir / f"{top}{WRAPPER}.cdl"
+        netlist.write_text(text)
     cmd = [kit_python(), str(deck), f"--layout={gds}", f"--netlist={netlist}",
-           f"--topcell={top}", f"--run_dir={run_dir}", "--run_mode=deep"]
+           f"--topcell={lvs_top}", f"--run_dir={run_dir}", "--run_mode=deep"]
     r = run(cmd, run_dir / "lvs.log")
-    text = r.log.read_text(errors="replace")
     dbs = sorted(run_dir.glob("*.lvsdb"))
     if not dbs:
         raise RuntimeError(f"LVS wrote no .lvsdb (exit {r.returncode}); see {r.log}")
-    circuits, devices, problems = read_lvsdb(dbs[0], top)
-    log_match = MATCH_LINE in text and MISMATCH_LINE not in text
-    return LvsResult(top, log_match, circuits, devices, problems, r.seconds, run_dir)
+    circuits, devices, problems = read_lvsdb(dbs[0], lvs_top)
+    log = r.log.read_text(errors="replace")
+    log_match = MATCH_LINE in log and MISMATCH_LINE not in log
+    return LvsResult(lvs_top, log_match, circuits, devices, problems, r.seconds, run_dir)
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -91,7 +91,7 @@ def _access_corners(build: Path | None, bank: Bank) -> list[str]:
         return []
     from .. import results
     figs = [f for f in results.load(build, f"{variant.prefix(bank)}_march_extracted*")
-            if f.row == "access_time" and not f.detail.get("fault")]
+            if f.row == "access_time"]
     if not figs:
         return []
     lines = ["## Access time over corners", "",

@@ -128,7 +128,7 @@ step logic hung on SQ itself: NAND(not SQ, not SQD) and AND(SQ, SQD) with SQD = 
 inverter takes the delay line's long gate and a NAND off the output latch.) DOUT first moves on half the drive: by the
 triangle model a quarter of the full driver's dI/dt (I^2/(CV) with I/2). At SS the first half
 alone carries DOUT through VDD/2, so the access time pays only the half driver's extra delay. With
-stagger off (`--no-stagger`, and the planted fault) both halves are inverters on SQ: the plain
+stagger off (`--no-stagger`, and planted fault 3) both halves are inverters on SQ: the plain
 driver.
 
 A first version drove the second half as a plain inverter from SQD. The halves then fought each
@@ -139,8 +139,8 @@ cannot see this; the access time can.
 
 ## 3. The bench
 
-`zalvo bounce [--words W --bits B] [--corners=...] [--sweep] [--short] [--no-stagger]
-[--fault=stagger-removed]` (zalvo/benches/bounce.py, deck zalvo/benches/templates/bounce.cir.j2).
+`zalvo bounce [--words W --bits B] [--corners=...] [--sweep] [--short] [--no-stagger]`
+(zalvo/benches/bounce.py, deck zalvo/benches/templates/bounce.cir.j2).
 
 - DUT: the bank's extracted layout (Magic, C only), trimmed as for the march (benches/trim.py:
   the accessed words complete, the other cells replaced by their extracted load). The on-chip
@@ -156,7 +156,7 @@ cannot see this; the access time can.
 - Pattern on the top word A and its neighbour B (`main`): W B = 0, W A = 1..1, W A = 0, W A = 1..1,
   R B, R A, R B, R A. Every write moves one bitline of every bit whatever the data; every read after
   the first toggles every DOUT; B read back after the writes of A checks the neighbour. `short`
-  keeps W B = 0, W A = 1..1, R B, R A, R B (the planted-fault run). `sweep` reads words that differ
+  keeps W B = 0, W A = 1..1, R B, R A, R B (the planted-fault test's). `sweep` reads words that differ
   from the last read in k = 1, 2, 4 ... bits, one falling and one rising read per k.
 - Measured per cycle, in two windows: the inputs changing (from the input edge to 1 ns before CLK;
   the inputs' ringing has died to < 1 mV by then, measured) and the bank's own activity (1 ns
@@ -175,7 +175,8 @@ cannot see this; the access time can.
   10 ps, on the safe side, at a third of its cost. 8x32 at FF 3.6 V -40 C: 2.85 / 3.99 % (full
   pattern, 100 ps) against 4.03 / 4.85 % (short pattern, 20 ps). A 20 ps deck costs three times
   the 100 ps one (16x16 short pattern: 1105 s against 346-429 s of one core pair). The planted
-  fault keeps 100 ps (CI time; the coarse step reads low, so what it catches is caught at 20 ps).
+  fault's test runs at 50 ps (CI time; the coarser step reads low, so what it catches is caught at
+  20 ps; section 5).
 
 ## 4. Results (extracted, trimmed bank; FF 3.6 V; % of VDD; worst cycle)
 
@@ -380,19 +381,25 @@ SAE 5.0 ns after that, DOUT 3.9 ns after SAE).
 
 ## 5. Planted fault and CI
 
-`--fault stagger-removed` generates, lays out and extracts the bank without stagger (write groups
-enabled together, both DOUT halves driven together) and runs the short pattern.
-`tests/test_bounce_bench.py::test_stagger_removed_fails_the_bounce_rows` plants it on the 8x32
-bank at FF 3.6 V -40 C and requires the `vdd_droop` row to fail. Measured on the design as
-generated (2026-12-17): at the bench's 20 ps step VDD droop 5.74 % and ground bounce 5.01 % on
-the read, writes 2.46 / 2.83 %, data correct: the droop row fails by 15 % of its limit, while the
-same bank with stagger reads 4.18 / 4.26 %. The test used to run at 100 ps and check the ground
-row; on this design 100 ps reads 5.05 % droop and 4.77 % ground (the coarse step reads low,
-section 3), which would have let the fault through on the ground row and caught it by 1 % on the
-droop. At 20 ps the deck took 26 minutes of CI's two cores (a clean-clone run of 2026-12-17,
-other simulations on the machine), half of CI's hour; at 50 ps the same run reads 5.34 % droop and
-4.73 % ground (writes 2.40 / 2.82 %, data correct) in 13 minutes. The test runs at 50 ps and
-checks the droop, which fails by 7 % of its limit; the rows themselves are stated at 20 ps.
+Planted fault 3, `stagger-removed` (`tests/faults/stagger_removed.patch`), is a patch that the
+test applies to a copy of zalvo/: the circuit generators ignore the stagger the description asks
+for (write groups enabled together, both DOUT halves driven together) while the description, and
+so the rows the figures count in, still says stagger on. `tests/test_bounce_bench.py::
+test_stagger_removed_fails_the_bounce_row` runs `zalvo bounce --words=8 --bits=32
+--corners=ff_3.6V_-40C --short --tmax=50p` twice side by side, from the product and from the
+patched copy, each in its own build folder, and requires the patched bank to fail the `vdd_droop`
+row while the bank as generated stays under the same 5 % limit.
+
+That run on 5b23e4a's design (2026-12-17, both on two free cores of the 8-core machine, 8 minutes,
+extracted and trimmed, data correct in both): with the patch VDD droop 5.34 % and ground bounce
+4.73 % on the read (writes 2.40 / 2.82 %), write stagger measured by the deck -0.004 ns; as
+generated 3.90 / 4.32 % on the read (writes 0.64 / 0.75 %), stagger 4.65 ns. The droop row fails
+by 7 % of its limit with the patch and passes with 22 % margin without it. At the bench's own
+20 ps the same unstaggered bank read 5.74 % droop and 5.01 % ground (a run of the earlier
+`--fault` option on the same design, 2026-12-17), the same bank with stagger 4.18 / 4.26 %; at
+100 ps the unstaggered read 5.05 % droop and 4.77 % ground (the coarse step reads low, section 3),
+too close to the limit for a detector, which is why the test runs at 50 ps and checks the droop;
+20 ps took 26 minutes of CI's two cores for the fault alone, 50 ps 13.
 
 Where the fault matters: only at 32 bits. At 16 bits the unstaggered bank stays under 5 %
 (16x16 FF -40 C, as generated: writes 2.30 / 2.45 %, reads 2.70 / 3.00 %), so a fault planted

@@ -24,6 +24,7 @@ VDD, grouped by gate), all schematic, FF 3.6 V 125 C.
 | 16x16 with the replica column, the skewed sense inverter and the faster front end (as generated, characterization of 2026-12-17) | 260.0 | 266.4 | 266.4 | -433 % (fails) |
 | 8x8, the same design (`zalvo bank leakage --words 8 --bits 8`, 2026-12-17) | 551.1 | 564.1 | 564.1 | -1028 % (fails) |
 | 64x32, the same design (its characterization, 2026-12-17) | 106.3 | 107.9 | 107.9 | -116 % (fails) |
+| 16x16, the same design with planted fault 11 (`tests/faults/periphery_short.patch` on a copy of zalvo/, `zalvo bank leakage` from the copy, tests/test_bank_leakage.py, 2026-12-17, on 5b23e4a's design) | 270.9 | 277.4 | 277.4 | +4.1 % over the design: caught (the test asks for +1 %) |
 
 The stepped DOUT driver (docs/bounce.md section 2) adds per bit two delay inverters, two NAND2,
 two inverters and the tristate half, each leaking through its off network: +35 pA per bit at
@@ -163,8 +164,10 @@ What the arithmetic of sections 1-3 leaves for it, and what this stop (2026-12-1
   high); it buys about 1 ns of the 16x16's access at SS 2.0 V 125 C and 4 ns of the 64x32's.
 
 This is the next step of issue 11; the row stays failing until it is built, drawn, DRC/LVS clean and
-re-measured. The planted fault `periphery-short` (every periphery device drawn longer than the
-reliability minimum moved back to it) is caught by the leakage test.
+re-measured. Planted fault 11, `periphery-short` (every periphery device drawn longer than the
+reliability minimum moved back to it, a patch on a copy of the description), is caught by the
+leakage test through its rise over the design (+4.1 %, section 0), not by the row, which the
+design fails already.
 
 ## 5. The array's own share: a source bias in standby (study, 2026-12-17)
 

@@ -47,8 +47,9 @@ matters: pull-up W/L = 0.30, access W/L = 0.9/4.0 = 0.225, fault 0.3/4.0 = 0.075
 | 0.9 / 4.0 | 24 % | 2.3 % (see below) |
 
 0.9/4.0 keeps a nominal margin of 24 % at the worst corner (sf 2.0 V -40 C) while the fault fails.
-Re-measured on the cell as committed (`zalvo bench wtrip --fault write-access-min-width --corners
-sf_2.0V_-40C,ss_2.0V_125C,sf_2.0V_125C,ss_2.0V_-40C`, schematic): the faulty cell flips at every
+Re-measured on the cell as committed (`zalvo bench wtrip --corners
+sf_2.0V_-40C,ss_2.0V_125C,sf_2.0V_125C,ss_2.0V_-40C` from a copy of zalvo/ patched with planted
+fault 1, `tests/faults/write_access_min_width.patch`, schematic): the faulty cell flips at every
 corner, with margins of 5.7 % (sf 2.0 V -40 C), 5.8 % (ss 2.0 V 125 C), 2.3 % (sf 2.0 V 125 C, the
 worst), 9.3 % (ss 2.0 V -40 C), and 7.9 / 10.8 / 7.0 % at tt 3.3 V 27 C / ff 3.6 V -40 C / ff 3.6 V
 125 C; the nominal cell gives 24.4 / 29.8 / 28.1 / 26.2 % at the four 2.0 V corners. The fault
