@@ -112,8 +112,9 @@ def test_stagger_removed_fails_the_bounce_row(zalvo_cmd, build_root, fault_runs,
     row, ok = spec_rows(runs["fault"][1])["vdd_droop"], spec_rows(runs["design"][1])["vdd_droop"]
     limit = row["limit"]
     caught = row["verdict"] == "fail" and droop["fault"]["detail"]["read_pct"] > limit
-    planted.record(fault_runs, f, caught, planted.row_figure(row) + " (FF 3.6 V -40 C only)",
-                   planted.row_figure(ok) + " (FF 3.6 V -40 C only)")
+    said = {k: f"vdd_droop {v['value']:.2f} % of VDD at {v['corner']} (limit {limit:g}; the row's "
+               f"other corner not run here)" for k, v in droop.items()}
+    planted.record(fault_runs, f, caught, said["fault"], said["design"])
     assert droop["design"]["value"] < limit and ok["verdict"] != "fail", ok
     assert caught, droop["fault"]["detail"]
     # what the patch removed: the write groups' skew, measured by the same deck

@@ -37,18 +37,39 @@ and its eight idle-leakage decks 5-7 minutes.
 `make test` runs pytest; CI (`.ci/run`) calls it, then prints `zalvo spec --variant 16x16` and
 `--variant 64x32` from the figures the tests measured (their failing rows are the figures not yet
 met, and rows CI does not measure show as not measured) and a table of time per stage and per
-test module; it exits with the tests' verdict. It includes the cell benches at the CI corners,
-the planted faults (layout, weak read buffer, stagger removed, short periphery devices), the
-bank's DRC and LVS, the march on the extracted 16x16 bank at both march corners, the sense
-Monte Carlo, and the family's sign-off at 8x8 and 64x32 with and without stagger, and the view
-tests of every committed macro (16x16, 64x32, 8x8): 226 tests, 32 minutes on two cores (a clean
-clone of commit 3bab1bf run with `CI=true taskset -c 0,1 bash .ci/run` on 2026-12-17, a 16x16
-bounce run on two other cores for part of it; longest modules: the extracted march 15 min, the
-bounce bench 6 min with the planted stagger fault). The 64x32's size rows show as not measured
+test module; it exits with the tests' verdict, failed also when a planted fault (below) was
+missed or has no verdict. It includes the cell benches at the CI corners, the eleven planted
+faults, the 16x16 macro's DRC and LVS as `zalvo generate` writes it, the march on the extracted
+16x16 bank at both march corners, the sense Monte Carlo, the family's sign-off at 8x8 and 64x32
+with and without stagger, and the view tests of every committed macro (16x16, 64x32, 8x8): 266
+tests, 32 minutes on two cores (a clean clone of commit e9a7434 run with `CI=true taskset -c 6,7
+bash .ci/run` and an empty HOME on 2026-12-17, other work on the machine's other cores; longest
+modules: the extracted march 12.5 min, the bounce bench 10 min, the 8x32 as generated and with
+planted fault 3 side by side). The 64x32's size rows show as not measured
 there: CI does not run its 72-minute march; its committed characterization has them (access
 23.42 ns at SS 2.0 V 125 C, bank leakage 107.9 pA/bit: both fail, `macros/zalvo_sram_64x32/`).
 Tests that make up figures to check the tables write them under a `synthetic` folder, which the
 CI report leaves out.
+
+### Planted faults
+Eleven deliberate test bugs, listed in `tests/faults/faults.toml`, each with the check that must
+catch it: a patch of a copy of `zalvo/` (write access at minimum width, stagger removed from the
+generators, the long periphery devices at minimum length), a patch of a copy of a generated
+netlist (a weak read buffer in the extracted 16x16; in the 16x16 CDL one W one grid step wider,
+one L one step shorter, an inverter's ports swapped, the macro's DIN[1] and DIN[0] swapped) or a
+KLayout script on a copy of the generated GDS (RBL bridged to VSS in one cell, a gate contact
+5 nm inside Cnt.e, the via joining one column's write enable removed). The tests apply each to a
+copy in the fault's own folder (`$ZALVO_FAULT_RUNS` in CI, outside the folders whose figures
+count as the design's), run the product's ordinary command on it (`zalvo bench`, `bank march
+--netlist`, `bank leakage`, `bounce`, `lvs`, `drc`) and require it to fail the check that the
+design as generated passes in the same run; the periphery fault, whose row the design fails
+already, by its rise over the design. CI prints the list with each verdict and both figures, and
+fails when a fault was missed or has no verdict. The product has no fault switch.
+
+`zalvo lvs` on a macro compares it through a wrapper that instantiates it by position in the
+order of its LEF and Verilog pins (`zalvo/signoff/lvs.py`), so a reference netlist whose macro
+`.subckt` line lists the ports in another order fails, where the kit's deck alone pairs the top
+pins by name and passes it.
 
 ### The trimmed array
 Transistor-level runs on the extracted bank keep the accessed words complete (0, 1, 14, 15 for the
