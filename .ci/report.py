@@ -9,9 +9,9 @@ from pytest's junit record).
 """
 import json
 import shutil
-import tomllib
 import subprocess
 import sys
+import tomllib
 import xml.etree.ElementTree as ET
 from collections import defaultdict
 from pathlib import Path

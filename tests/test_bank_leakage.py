@@ -1,7 +1,7 @@
 """The bank standby leakage row: the whole 16x16 bank idle at FF 3.6 V 125 C, both DOUT states,
 and planted fault 11 (tests/faults/periphery_short.patch: the periphery's long devices back at
-the minimum length, in a copy of zalvo/) that must raise the figure. Four 16x16 leakage decks
-and two 8x8 ones (the bench against the .ic reference)."""
+the minimum length, in a copy of zalvo/) that must raise the figure; the 8x8 bench against its
+.ic reference. 47 s of CI's two cores (2026-12-17)."""
 import json
 import subprocess
 
@@ -48,10 +48,10 @@ def test_bank_leakage_is_measured_in_both_dout_states(nominal, spec_rows):
 
 # Planted fault 11 is caught by its rise over the design, not by the row: the design as generated
 # fails the 50 pA/bit row already (266 pA/bit at 16x16), so "the row fails" holds with or without
-# the fault. The bench is deterministic (one thread, fixed netlist, the same digits run after
-# run); its two ways of holding the cells (a fading current kick, .ic on every cell node) agree
-# within 0.01 % at 16x16 and 0.5 % at 8x8 (docs/leakage.md, the test below). A rise of at least
-# RISE is therefore twice what separates two valid measurements of the same bank.
+# the fault. What separates two valid measurements of the same bank is the bench's own error: its
+# two ways of holding the cells (a fading current kick, .ic on every cell node) agree within
+# 0.01 % at 16x16 and 0.5 % at 8x8 (docs/leakage.md, the test below). A rise of at least RISE is
+# twice the larger of the two; the fault measured +4.1 % (docs/leakage.md section 0).
 RISE = 0.01
 
 
