@@ -44,7 +44,6 @@ class Geometry:
     height: int                # nm
     rows: dict = field(default_factory=dict)   # row name -> (y0, y1) of its Activ, nm
     labels: dict = field(default_factory=dict)  # port -> (layer, x, y)
-    marks: dict = field(default_factory=dict)   # named shapes the fault scripts aim at, nm boxes
 
     @property
     def area_um2(self) -> float:
@@ -275,10 +274,6 @@ class _Cell:
 
         # ---- labels on the text datatype the kit's LVS reads
         g = Geometry(X, Y, dict(self.rows))
-        g.marks["q_gate_contact"] = (xq, yq, xq + C, yq + C)
-        g.marks["p_row_bottom"] = pb
-        # a height where Metal2 holds only the vertical lines (the cross-couple gap)
-        g.marks["m2_free_y"] = yqb + _mid(yq - yqb)
         mid_y = yu1 + _mid(rb_ - yu1)
         for name, x in lines.items():
             g.labels[name] = ("Metal2.text", x, mid_y if name != "VSS" else _mid(Y))
