@@ -6,6 +6,8 @@ PY     := $(VENV)/bin/python
 ZALVO  := $(VENV)/bin/zalvo
 BUILD  ?= build
 export ZALVO_BUILD := $(BUILD)
+# the kit every tool runs on (zalvo refuses another PDK; PDK_ROOT comes from the machine)
+export PDK := ihp-sg13g2
 
 .PHONY: all cell setup test variants variants-views bench bench-extracted corners mc500 report spec hand clean
 

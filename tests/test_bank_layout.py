@@ -113,7 +113,7 @@ def test_lef_sanity(written, tmp_path):
     tcl = tmp_path / "read.tcl"
     tcl.write_text(f"read_lef {tech_lef}\nread_lef {f}\n"
                    f"puts \"PINS [llength [[[ord::get_db] findMaster {bank.name}] getMTerms]]\"\n")
-    r = subprocess.run(["openroad", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    r = subprocess.run(["openroad", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
     assert f"PINS {len(pins)}" in r.stdout, r.stdout + r.stderr
     assert "ERROR" not in r.stdout
 

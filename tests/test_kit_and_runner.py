@@ -11,6 +11,39 @@ def test_missing_kit_is_named(tmp_path):
         find_kit(str(tmp_path))
 
 
+def test_unset_kit_root_is_named(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitMissing, match="^PDK_ROOT is not set"):
+        find_kit()
+
+
+@pytest.mark.parametrize("name", ["nokit", "IHP-SG13G2", ""])
+def test_another_kit_name_is_refused(monkeypatch, name):
+    """PDK names the kit; any other value than ihp-sg13g2 stops the lookup with one line."""
+    monkeypatch.setenv("PDK", name)
+    with pytest.raises(KitMissing, match=f"^PDK={name}: zalvo runs on ihp-sg13g2 only") as e:
+        find_kit()
+    assert "\n" not in str(e.value)
+
+
+def test_kit_name_or_no_name_is_accepted(monkeypatch):
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    assert find_kit().root.name == "ihp-sg13g2"
+    monkeypatch.delenv("PDK")
+    assert find_kit().root.name == "ihp-sg13g2"
+
+
+def test_spiceinit_runs_one_thread_on_the_kit():
+    text = ngspice.spiceinit(find_kit())
+    assert "set num_threads=1" in text.splitlines()
+    assert "setcs pdk = ihp-sg13g2" in text.splitlines()
+
+
+def test_no_deck_template_sets_its_own_thread_count():
+    for f in ngspice.TEMPLATES.glob("*.j2"):
+        assert "num_threads" not in f.read_text(), f.name
+
+
 def test_technology_from_kit():
     t = load_technology()
     assert t.nmos.model == "sg13_hv_nmos" and t.nmos.min_l == 0.45
@@ -89,3 +122,21 @@ def test_run_many_in_parallel(build_root):
     decks = [_deck(f"runner_par{i}", "let vb = v(b)\necho @ vb $&vb", ("vb",)) for i in range(4)]
     res = ngspice.run_many(decks, build_root, progress=False)
     assert [r.name for r in res] == [d.name for d in decks]
+
+
+@pytest.mark.sim
+def test_runner_guard_stops_a_deck_that_runs_on(build_root):
+    """The time-out is a guard that fails: a deck that would run for minutes is killed."""
+    slow = "tran 1p 10u\nlet vb = v(b)\necho @ vb $&vb"
+    d = _deck("runner_slow", slow, ("vb",))
+    d.timeout = 2
+    with pytest.raises(ngspice.SimulationError, match="guard"):
+        ngspice.run(d, build_root)
+
+
+@pytest.mark.sim
+def test_runner_folder_is_fresh_for_each_run(build_root):
+    d = _deck("runner_fresh", "let vb = v(b)\necho @ vb $&vb", ("vb",))
+    first = ngspice.run(d, build_root)
+    (first.workdir / "left_over.txt").write_text("from an earlier run")
+    assert not (ngspice.run(d, build_root).workdir / "left_over.txt").exists()

@@ -1,7 +1,9 @@
 """Where the IHP SG13G2 kit lies, and the files of it that Zalvo reads.
 
-Only `PDK_ROOT` is honoured; `PDK` is ignored on purpose because these machines preset it to
-sky130A. Nothing of the kit is copied into the project: every path below points into the kit.
+The kit lies in `$PDK_ROOT/ihp-sg13g2`. `PDK` names the kit the project runs on: the Makefile and CI
+set it to ihp-sg13g2, and any other value that reaches the lookup is refused (a shell preset to
+another kit must not run these benches half on it). Nothing of the kit is copied into the project:
+every path below points into the kit.
 """
 from __future__ import annotations
 
@@ -20,6 +22,8 @@ class KitMissing(RuntimeError):
 @dataclass(frozen=True)
 class Kit:
     root: Path  # $PDK_ROOT/ihp-sg13g2
+
+    name = KIT_NAME
 
     @property
     def ngspice_models(self) -> Path:
@@ -67,11 +71,21 @@ class Kit:
             )
 
 
-@lru_cache(maxsize=None)
 def find_kit(pdk_root: str | None = None) -> Kit:
-    """The kit under `pdk_root` (or $PDK_ROOT, default /opt/pdk); raises KitMissing if absent."""
-    base = Path(pdk_root or os.environ.get("PDK_ROOT") or "/opt/pdk")
-    kit = Kit(base / KIT_NAME)
+    """The kit under `pdk_root` (or $PDK_ROOT); raises KitMissing if absent, if PDK_ROOT is not
+    set, or if PDK names another kit."""
+    pdk = os.environ.get("PDK")
+    if pdk is not None and pdk != KIT_NAME:
+        raise KitMissing(f"PDK={pdk}: zalvo runs on {KIT_NAME} only; set PDK={KIT_NAME}")
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitMissing(f"PDK_ROOT is not set: set it to the folder that holds {KIT_NAME}/")
+    return _kit(root)
+
+
+@lru_cache(maxsize=None)
+def _kit(root: str) -> Kit:
+    kit = Kit(Path(root) / KIT_NAME)
     if not kit.root.is_dir():
         raise KitMissing(
             f"IHP SG13G2 kit not found: {kit.root} does not exist. "

@@ -86,8 +86,12 @@ def render(template: str, corner: Corner | None = None, kit: Kit | None = None, 
 
 
 def spiceinit(kit: Kit) -> str:
-    """Our own .spiceinit: absolute osdi paths, so the preset PDK variable cannot misroute it."""
-    lines = ["* written by zalvo: PSP103 and companions for the SG13G2 models"]
+    """The project's .spiceinit: absolute osdi paths (no kit variable can misroute them), the kit
+    named, and one thread per run: runs share the cores side by side, and a figure must not move
+    with the thread count (the OpenMP split of the model evaluations changes the solver's path)."""
+    lines = ["* written by zalvo: PSP103 and companions for the SG13G2 models",
+             f"setcs pdk = {kit.name}",
+             "set num_threads=1"]
     lines += [f"osdi '{p}'" for p in kit.osdi]
     lines.append(f"setcs sourcepath = ( $sourcepath {kit.ngspice_models} )")
     return "\n".join(lines) + "\n"
@@ -113,7 +117,8 @@ def _parse_value(text: str):
 def run(deck: Deck, build: Path | None = None, kit: Kit | None = None) -> Result:
     kit = kit or find_kit()
     work = (build or BUILD) / "sim" / deck.name
-    work.mkdir(parents=True, exist_ok=True)
+    shutil.rmtree(work, ignore_errors=True)      # fresh: nothing of an earlier run is read
+    work.mkdir(parents=True)
     (work / ".spiceinit").write_text(spiceinit(kit))
     (work / "deck.cir").write_text(deck.text)
     t0 = time.monotonic()
@@ -123,6 +128,10 @@ def run(deck: Deck, build: Path | None = None, kit: Kit | None = None) -> Result
         proc = subprocess.Popen([_ngspice(), "-b", "deck.cir"], cwd=work, text=True, env=_ENV,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=1)
         _LIVE.add(proc)
+    # a guard, not a limit: the deck's own step counts end a run; a run still going after
+    # `timeout` s is killed and fails
+    timer = threading.Timer(deck.timeout, proc.kill)
+    timer.start()
     values: dict[str, object] = {}
     soa: Counter = Counter()
     fatal: list[str] = []
@@ -140,13 +149,14 @@ def run(deck: Deck, build: Path | None = None, kit: Kit | None = None) -> Result
                 fatal.append(line.strip())
         for k, n in sorted(soa.items()):
             log.write(f"SOA summary: {k} exceeded in {n} model evaluations\n")
-    try:
-        rc = proc.wait(timeout=deck.timeout)
-    except subprocess.TimeoutExpired:
-        proc.kill()
-        raise SimulationError(f"{deck.name}: ngspice ran over {deck.timeout} s ({work})")
-    finally:
+    rc = proc.wait()
+    timed_out = not timer.is_alive()
+    timer.cancel()
+    with _LOCK:
         _LIVE.discard(proc)
+    if timed_out:
+        raise SimulationError(f"{deck.name}: ngspice ran over its {deck.timeout:.0f} s guard "
+                              f"({work})")
     where = f"(deck and log in {work})"
     if fatal:
         raise SimulationError(f"{deck.name}: ngspice reported: {fatal[0]} {where}")

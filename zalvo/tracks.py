@@ -4,7 +4,7 @@ The macro's signal pins sit on the flow's tracks and its size on the flow's site
 read here from the flow's own files, never typed into the project. Two track sources are read:
 
 - an OpenROAD-flow-scripts platform's `make_tracks.tcl` (default: the ihp-sg13g2 platform of the
-  installed flow, `$ORFS_FLOW/platforms/ihp-sg13g2`, ORFS_FLOW default /opt/orfs/flow);
+  installed flow, `$ORFS_FLOW/platforms/ihp-sg13g2`, ORFS_FLOW default `$FLOW_HOME`);
 - a LibreLane `tracks.info` (the kit's own: `libs.tech/librelane/sg13g2_stdcell/tracks.info`).
 
 They disagree on ihp-sg13g2 (Metal4 vertical tracks: 0.42 um in the ORFS platform, 0.48 um in the
@@ -51,8 +51,15 @@ def default_source() -> Path:
     env = os.environ.get("ZALVO_TRACKS")
     if env:
         return Path(env)
-    flow = Path(os.environ.get("ORFS_FLOW", "/opt/orfs/flow"))
-    return flow / "platforms" / PLATFORM / "make_tracks.tcl"
+    return flow_home() / "platforms" / PLATFORM / "make_tracks.tcl"
+
+
+def flow_home() -> Path:
+    """The installed OpenROAD-flow-scripts' flow folder: $ORFS_FLOW, else $FLOW_HOME."""
+    flow = os.environ.get("ORFS_FLOW") or os.environ.get("FLOW_HOME")
+    if not flow:
+        raise KitMissing("OpenROAD-flow-scripts not found: set ORFS_FLOW or FLOW_HOME")
+    return Path(flow)
 
 
 def parse(text: str) -> dict[str, Tracks]:
@@ -79,7 +86,7 @@ def load(source: str | None = None) -> dict[str, Tracks]:
     path = Path(source) if source else default_source()
     if not path.is_file():
         raise KitMissing(f"routing tracks not found: {path} does not exist. Install "
-                         "OpenROAD-flow-scripts (ORFS_FLOW, default /opt/orfs/flow) or set "
+                         "OpenROAD-flow-scripts (ORFS_FLOW or FLOW_HOME) or set "
                          "ZALVO_TRACKS to a make_tracks.tcl or tracks.info file.")
     tracks = parse(path.read_text())
     if not tracks:

@@ -249,7 +249,7 @@ def stagger_ns(values: dict) -> float | None:
 
 
 def march_deck(bank: Bank, corner: Corner, netlist_path: Path, view: str, tag: str,
-               threads: int = 2, short: bool = False) -> tuple[Deck, MarchPlan]:
+               short: bool = False) -> tuple[Deck, MarchPlan]:
     cyc = march(bank, short)
     clock = clock_for(corner)
     p = plan(bank, cyc, corner.vdd, clock)
@@ -259,7 +259,7 @@ def march_deck(bank: Bank, corner: Corner, netlist_path: Path, view: str, tag: s
                   soa=False, netlist=str(netlist_path.resolve()), bank_name=bank.name,
                   cycles=cyc, clock=clock, setup_ns=SETUP_NS, edge_ns=EDGE_NS,
                   sources=p.sources, outputs=[f"dout{i}" for i in range(bank.bits)],
-                  load_ff=LOAD_FF, dut_nets=_ports(bank), threads=threads, step=STEP, tmax=TMAX,
+                  load_ff=LOAD_FF, dut_nets=_ports(bank), step=STEP, tmax=TMAX,
                   t_stop_ns=p.t_stop_ns, checks=p.checks, delays=p.delays, probes=p.probes,
                   extra=p.extra, extra_names=[ln.split()[2] for ln in p.extra],
                   saved=saved_nodes(p))

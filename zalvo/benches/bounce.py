@@ -124,7 +124,7 @@ def _dut_nets(bank: Bank) -> list[str]:
 
 
 def deck(bank: Bank, corner, netlist: Path, view: str, tag: str, pattern: str,
-         threads: int = 2, tmax: str = TMAX) -> tuple[Deck, list[CycleInfo], B.MarchPlan]:
+         tmax: str = TMAX) -> tuple[Deck, list[CycleInfo], B.MarchPlan]:
     cycles = {"main": main_cycles, "short": short_cycles, "sweep": sweep_cycles}[pattern](bank)
     clock = B.clock_for(corner)
     plan = B.plan(bank, cycles, corner.vdd, clock)
@@ -137,7 +137,7 @@ def deck(bank: Bank, corner, netlist: Path, view: str, tag: str, pattern: str,
                   view=view, soa=False, netlist=str(netlist.resolve()), bank_name=bank.name,
                   cycles=cycles, clock=clock, setup_ns=B.SETUP_NS, edge_ns=B.EDGE_NS,
                   pin_l_nh=PIN_L_NH, sources=plan.sources, outputs=outputs, load_ff=B.LOAD_FF,
-                  dut_nets=_dut_nets(bank), threads=threads, step=STEP, tmax=tmax,
+                  dut_nets=_dut_nets(bank), step=STEP, tmax=tmax,
                   t_stop_ns=plan.t_stop_ns, windows=info, checks=plan.checks,
                   saves=["v(vddi)", "v(vssi)", "i(lvdd)", "i(lvss)", "v(clk)",
                          *[f"v({o})" for o in outputs], *probes],

@@ -368,7 +368,7 @@ def dout_table(bank: Bank, corners: list[Corner], build: Path, netlist: Path | N
                       cycles=cyc, clock=clock, setup_ns=SETUP_NS, edge_ns=EDGE_NS,
                       sources=p.sources, outputs=[f"dout{i}" for i in range(bank.bits)],
                       loads={f"dout{i}": table_load(i) for i in range(bank.bits)},
-                      dut_nets=_ports(bank), threads=2, step=STEP, tmax=TMAX,
+                      dut_nets=_ports(bank), step=STEP, tmax=TMAX,
                       t_stop_ns=p.t_stop_ns, checks=p.checks, delays=p.delays, probes=[],
                       extra=extra, extra_names=names, saved=saved_nodes(p, extra))
         expect = tuple(m["name"] for m in p.checks + p.delays) + tuple(names)

@@ -24,13 +24,13 @@ from pathlib import Path
 
 from ..description import Bank, Periphery
 from ..kit import KitMissing, find_kit
+from ..tracks import flow_home
 from ..views import lef, liberty
 from .drc import read_counts
 from .tools import BUILD, ToolMissing, fresh_dir, kit_python, need, run
 
 ROOT = Path(__file__).resolve().parents[2]
 EXAMPLE = ROOT / "examples" / "orfs"
-FLOW = Path(os.environ.get("ORFS_FLOW", "/opt/orfs/flow"))
 LIB_CORNERS = {"TYP": "tt_3.3V_27C", "SLOW": "ss_2.0V_125C", "FAST": "ff_3.6V_-40C"}
 HALO_UM = 10          # examples/orfs/config.mk MACRO_PLACE_HALO
 MARGIN_UM = 20        # core edge to die edge: room for the platform's power ring
@@ -149,8 +149,9 @@ def run_example(macro: str = "16x16", views: Path | None = None, work: Path | No
     bank = bank_of(macro)
     views = Path(views or ROOT / "macros" / bank.name).resolve()
     work = (work or BUILD / "orfs" / macro).resolve()
-    if not (FLOW / "Makefile").is_file():
-        raise ToolMissing(f"OpenROAD-flow-scripts not found at {FLOW} (set ORFS_FLOW)")
+    flow = flow_home()
+    if not (flow / "Makefile").is_file():
+        raise ToolMissing(f"OpenROAD-flow-scripts not found at {flow} (set ORFS_FLOW or FLOW_HOME)")
     libs = {k: views / liberty.file_name(bank, c) for k, c in LIB_CORNERS.items()}
     lef_path = views / f"{bank.name}.lef"
     missing = [str(p) for p in (lef_path, *libs.values()) if not p.is_file()]
@@ -169,7 +170,7 @@ def run_example(macro: str = "16x16", views: Path | None = None, work: Path | No
            "ZALVO_LEF": str(lef_path), "ZALVO_GDS": str(info["path"]),
            **{f"ZALVO_LIB_{k}": str(p) for k, p in libs.items()},
            "DIE_AREA": die, "CORE_AREA": core, "NUM_CORES": str(cores)}
-    cmd = ["make", "-C", str(FLOW), f"DESIGN_CONFIG={EXAMPLE / 'config.mk'}", f"WORK_HOME={work}"]
+    cmd = ["make", "-C", str(flow), f"DESIGN_CONFIG={EXAMPLE / 'config.mk'}", f"WORK_HOME={work}"]
     print(f"ORFS example {macro}: die {die}, core {core}; logs in {work}/logs", file=sys.stderr,
           flush=True)
     t0 = time.monotonic()

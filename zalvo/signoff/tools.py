@@ -1,7 +1,7 @@
 """Where the sign-off tools lie, how they are run, where their output goes.
 
 The kit's KLayout runners are Python scripts that call the `klayout` binary; they run under the
-interpreter named by ZALVO_KIT_PYTHON, else /opt/eda/bin/python, else the current one (each needs
+interpreter named by ZALVO_KIT_PYTHON, else $PYTHON_EXE, else the current one (each needs
 `klayout.db`). Output goes under $ZALVO_BUILD (default build/), never into the source tree.
 """
 from __future__ import annotations
@@ -18,7 +18,6 @@ from pathlib import Path
 from ..kit import KitMissing
 
 BUILD = Path(os.environ.get("ZALVO_BUILD", "build"))
-EDA_PYTHON = Path("/opt/eda/bin/python")
 
 
 class ToolMissing(RuntimeError):
@@ -26,12 +25,13 @@ class ToolMissing(RuntimeError):
 
 
 def kit_python() -> str:
-    env = os.environ.get("ZALVO_KIT_PYTHON")
-    if env:
-        if not Path(env).exists():
-            raise ToolMissing(f"ZALVO_KIT_PYTHON={env} does not exist")
-        return env
-    return str(EDA_PYTHON) if EDA_PYTHON.exists() else sys.executable
+    for var in ("ZALVO_KIT_PYTHON", "PYTHON_EXE"):
+        env = os.environ.get(var)
+        if env:
+            if not Path(env).exists():
+                raise ToolMissing(f"{var}={env} does not exist")
+            return env
+    return sys.executable
 
 
 def need(program: str, hint: str = "") -> str:

@@ -14,7 +14,6 @@ XDUT {{ dut_nets|join(" ") }} {{ bank_name }}
 
 .control
 set noaskquit
-set num_threads={{ threads }}
 {# keep only the vectors the measurements read: every node of a 64x32 bank over a 1.35 us march
    passed ngspice's 3.9 GB data limit #}
 save {{ saved|join(" ") }}

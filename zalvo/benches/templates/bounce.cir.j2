@@ -26,7 +26,6 @@ XDUT {{ dut_nets|join(" ") }} {{ bank_name }}
 
 .control
 set noaskquit
-set num_threads={{ threads }}
 save {{ saves|join(" ") }}
 tran {{ step }} {{ t_stop_ns }}n 0 {{ tmax }}
 * per cycle, two windows: the inputs changing (bench sources) and the bank's own activity from
