@@ -1,8 +1,8 @@
 """CI report: the 16x16 and 64x32 specification tables from the figures the tests measured, the
-list of planted faults with their verdicts, and the table of time per stage (and per test module,
-from pytest's junit record).
+list of what is not met or not built, the list of planted faults with their verdicts, and the
+table of time per stage (and per test module, from pytest's junit record).
 
-    python .ci/report.py build/ci            # spec tables
+    python .ci/report.py build/ci            # spec tables and the unmet list: exit 1 if not made
     python .ci/report.py build/ci --faults   # planted faults: exit 1 unless every one was caught
     python .ci/report.py build/ci --stages   # time table
     python .ci/report.py build/ci --count    # the closing line: "ci: N passed, M failed"
@@ -16,6 +16,8 @@ import xml.etree.ElementTree as ET
 from collections import defaultdict
 from pathlib import Path
 
+from zalvo.unmet import MISS_RECORD, PARTS     # the list's parts, and the test run's record
+
 VARIANTS = ("16x16", "64x32")
 # build folders of repeatability runs and of tests that make up figures to check the tables: their
 # figures are not the design's (planted faults run outside ci/pytest altogether: .ci/run)
@@ -23,28 +25,49 @@ NOT_DESIGN = ("mc_seed", "synthetic")
 FAULT_LIST = Path(__file__).resolve().parents[1] / "tests" / "faults" / "faults.toml"
 
 
-def spec_tables(ci: Path) -> None:
+def spec_tables(ci: Path) -> int:
+    """The 16x16 and 64x32 tables, then the list of what is not met or not built. Exit status 1
+    when either cannot be made (a crash, a results file that does not parse, a part missing)."""
     merged = ci / "spec"
     shutil.rmtree(merged, ignore_errors=True)
     (merged / "results").mkdir(parents=True)
     # two tests may save under one bench name (e.g. two corners of one bench): keep every
     # figure of both, the table takes the worst
     figures = defaultdict(list)
-    for res in sorted((ci / "pytest").rglob("results")):
-        if res.is_dir() and not any(k in str(res) for k in NOT_DESIGN):
-            for f in res.glob("*.json"):
-                figures[f.name] += [x for x in json.loads(f.read_text()) if x not in figures[f.name]]
+    try:
+        for res in sorted((ci / "pytest").rglob("results")):
+            if res.is_dir() and not any(k in str(res) for k in NOT_DESIGN):
+                for f in res.glob("*.json"):
+                    figures[f.name] += [x for x in json.loads(f.read_text())
+                                        if x not in figures[f.name]]
+    except ValueError as e:
+        print(f"ci: the list of unmet figures cannot be made: a results file does not parse: {e}")
+        return 1
     for name, figs in figures.items():
         (merged / "results" / name).write_text(json.dumps(figs, indent=1))
-    zalvo = Path(sys.executable).with_name("zalvo")
+    if (ci / MISS_RECORD).exists():
+        shutil.copy(ci / MISS_RECORD, merged / MISS_RECORD)
+    zalvo = [str(Path(sys.executable).with_name("zalvo")), "--build", str(merged), "spec"]
     for v in VARIANTS:
-        print(f"\n== zalvo spec --variant {v} (figures measured by this CI run) ==", flush=True)
-        subprocess.run([str(zalvo), "--build", str(merged), "spec", "--variant", v])
-        rows = json.loads(subprocess.run(
-            [str(zalvo), "--build", str(merged), "spec", "--variant", v, "--json"],
-            capture_output=True, text=True).stdout or "[]")
-        bad = [f"{r['id']} ({r['verdict']})" for r in rows if not r["passed"]]
-        print(f"figures not yet met, {v}: {', '.join(bad) if bad else 'none'}")
+        print(f"\n== zalvo spec --variant {v} (figures measured by this CI run and committed "
+              f"ones made on today's netlist) ==", flush=True)
+        if subprocess.run(zalvo + ["--variant", v]).returncode:
+            print(f"ci: zalvo spec --variant {v} failed")
+            return 1
+    print("\n== not met or not built: zalvo spec --unmet ==", flush=True)
+    text = subprocess.run(zalvo + ["--unmet"], capture_output=True, text=True)
+    js = subprocess.run(zalvo + ["--unmet", "--json"], capture_output=True, text=True)
+    try:
+        parts = json.loads(js.stdout) if js.returncode == 0 else None
+    except ValueError:
+        parts = None
+    if text.returncode or parts is None or set(parts) != set(PARTS):
+        err = (text.stderr or js.stderr).strip().splitlines()
+        print(f"ci: the list of unmet figures cannot be made: "
+              f"{err[-1] if err else 'its output lacks a part of ' + ', '.join(PARTS)}")
+        return 1
+    print(text.stdout, end="")
+    return 0
 
 
 def faults(ci: Path) -> int:
@@ -100,4 +123,4 @@ if __name__ == "__main__":
     elif "--count" in sys.argv:
         count(ci)
     else:
-        spec_tables(ci)
+        sys.exit(spec_tables(ci))

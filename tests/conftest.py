@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+pytest_plugins = ["misses"]     # tests/misses.py: listed misses (tests/misses.toml)
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 
@@ -48,3 +50,4 @@ def committed_macros() -> dict:
         tag = char.parent.name.removeprefix("zalvo_sram_").replace("_", "-")
         out[tag] = variant.parse(tag)
     return out
+

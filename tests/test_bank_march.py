@@ -82,6 +82,19 @@ def test_extracted_march_passes_at_both_corners(extracted_march):
 
 
 @pytest.mark.sim
+def test_extracted_march_times_more_than_100_reads(extracted_march):
+    """The march must time more than 100 DOUT bit transitions per corner (as first written; the
+    plan of today's march times fewer: tests/misses.toml)."""
+    build, r = extracted_march
+    assert r.returncode == 0, r.stdout + r.stderr[-2000:]
+    figs = json.loads((build / "results" / f"{BANK}_march_extracted.json").read_text())
+    for f in figs:
+        if f["row"] == "access_time":
+            assert f["detail"]["reads_checked"] > 100, \
+                f"{f['corner']}: {f['detail']['reads_checked']} DOUT transitions timed, not > 100"
+
+
+@pytest.mark.sim
 def test_access_time_row_passes_on_the_extracted_bank(extracted_march, zalvo_cmd, spec_rows):
     build, _ = extracted_march
     row = spec_rows(build)["access_time"]

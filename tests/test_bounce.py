@@ -1,5 +1,5 @@
-"""Supply-bounce hand analysis, checked on the reference document's worked example
-(../shared/reference/INDEX.md: dI/dt noise of output drivers, worked example)."""
+"""Supply-bounce hand analysis, checked on the worked example of
+*Técnicas de reducción del ruido de conmutación en circuitos integrados CMOS* (González Jiménez, UPC), section 7.1 (dI/dt noise of output drivers)."""
 import pytest
 
 from zalvo.hand import bounce

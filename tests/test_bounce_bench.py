@@ -80,19 +80,16 @@ def test_short_pattern_toggles_every_dout_both_ways():
 # generators ignore the stagger the description asks for). Where it matters: the widest word (32
 # bits), whose full-word read with every DOUT driver in phase droops VDD past 5 % (docs/bounce.md);
 # the 8-word bank is the cheapest x32 to simulate. Without stagger the write alone stays under 5 %
-# at every size measured, so the read is what fails. Five cycles at FF 3.6 V -40 C with the solver
-# step at 50 ps: the unstaggered droop read 5.74 % at the bench's own 20 ps, 5.34 % at 50 ps and
-# 5.05 % at 100 ps (too close to the limit for a detector); 20 ps took 26 minutes of CI's two
-# cores, 50 ps 13 (docs/bounce.md section 5). The design as generated runs beside it, the same
-# command from the product, and must pass the same limit.
-FAULT_TMAX = "50p"
-FAULT_ARGS = ["bounce", "--words=8", "--bits=32", "--corners=ff_3.6V_-40C", "--short",
-              f"--tmax={FAULT_TMAX}"]
-RESULTS = f"results/zalvo_sram_8x32_bounce_extracted_short_tmax{FAULT_TMAX}.json"
+# at every size measured, so the read is what fails. Five cycles at FF 3.6 V -40 C at the bench's
+# own 20 ps step, the step the rows are measured at (a coarser step reads the peaks low:
+# docs/bounce.md section 3). The design as generated runs beside it, the same command from the
+# product, and must pass the same limits.
+FAULT_ARGS = ["bounce", "--words=8", "--bits=32", "--corners=ff_3.6V_-40C", "--short"]
+RESULTS = "results/zalvo_sram_8x32_bounce_extracted_short.json"
 
 
-@pytest.mark.sim
-def test_stagger_removed_fails_the_bounce_row(zalvo_cmd, build_root, fault_runs, spec_rows):
+@pytest.fixture(scope="module")
+def stagger_runs(zalvo_cmd, build_root, fault_runs, spec_rows):
     f = planted.fault("stagger-removed")
     d = planted.folder(fault_runs, f)
     runs = {"design": (zalvo_cmd, build_root / "bounce_8x32"),
@@ -103,20 +100,42 @@ def test_stagger_removed_fails_the_bounce_row(zalvo_cmd, build_root, fault_runs,
     out = {k: p.communicate() for k, p in procs.items()}
     for k, p in procs.items():
         assert p.returncode == 0, (k, out[k][0][-2000:], out[k][1][-2000:])
-    droop = {}
+    figs, rows = {}, {}
     for k, (_, b) in runs.items():
-        v = next(x for x in json.loads((b / RESULTS).read_text()) if x["row"] == "vdd_droop")
-        assert v["view"] == "extracted" and v["detail"]["data_errors"] == 0, (k, v["detail"])
-        assert v["detail"]["stagger"]       # the description says stagger on in both
-        droop[k] = v
-    row, ok = spec_rows(runs["fault"][1])["vdd_droop"], spec_rows(runs["design"][1])["vdd_droop"]
+        figs[k] = {x["row"]: x for x in json.loads((b / RESULTS).read_text())}
+        for x in figs[k].values():
+            assert x["view"] == "extracted" and x["detail"]["data_errors"] == 0, (k, x["detail"])
+            assert x["detail"]["stagger"]       # the description says stagger on in both
+        rows[k] = spec_rows(b)
+    return f, figs, rows
+
+
+def _said(figs: dict, row: str, limit: float) -> dict:
+    return {k: f"{row} {v[row]['value']:.2f} % of VDD at {v[row]['corner']} (limit {limit:g}; the "
+               f"row's other corner not run here)" for k, v in figs.items()}
+
+
+@pytest.mark.sim
+def test_stagger_removed_fails_the_bounce_row(stagger_runs, fault_runs):
+    f, figs, rows = stagger_runs
+    row, ok = rows["fault"]["vdd_droop"], rows["design"]["vdd_droop"]
     limit = row["limit"]
+    droop = {k: v["vdd_droop"] for k, v in figs.items()}
     caught = row["verdict"] == "fail" and droop["fault"]["detail"]["read_pct"] > limit
-    said = {k: f"vdd_droop {v['value']:.2f} % of VDD at {v['corner']} (limit {limit:g}; the row's "
-               f"other corner not run here)" for k, v in droop.items()}
+    said = _said(figs, "vdd_droop", limit)
     planted.record(fault_runs, f, caught, said["fault"], said["design"])
     assert droop["design"]["value"] < limit and ok["verdict"] != "fail", ok
     assert caught, droop["fault"]["detail"]
     # what the patch removed: the write groups' skew, measured by the same deck
     st = {k: v["detail"]["stagger_ns"] for k, v in droop.items()}
     assert abs(st["fault"]) < 0.1 < st["design"], st
+
+
+@pytest.mark.sim
+def test_stagger_removed_fails_the_ground_bounce_row(stagger_runs):
+    """The same runs judged on ground bounce, the row the fault was first checked on."""
+    _, figs, rows = stagger_runs
+    row, ok = rows["fault"]["ground_bounce"], rows["design"]["ground_bounce"]
+    g = {k: v["ground_bounce"] for k, v in figs.items()}
+    assert g["design"]["value"] < row["limit"] and ok["verdict"] != "fail", ok
+    assert row["verdict"] == "fail", _said(figs, "ground_bounce", row["limit"])["fault"]

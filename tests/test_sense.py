@@ -1,4 +1,4 @@
-"""Sense timing of the read path (issue 11): SAE must open the output latch after the sense
+"""Sense timing of the read path: SAE must open the output latch after the sense
 inverter has resolved a read 0, at mean - 3 sigma of a fixed-seed 40-sample mismatch Monte Carlo
 at SS 2.0 V 125 C. SAE is timed by the replica column, which must follow the word count."""
 import json

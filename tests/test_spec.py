@@ -8,30 +8,43 @@ import pytest
 from zalvo import spec
 from zalvo.results import Figure
 
-BRIEF = {  # the brief's figures, as written in the brief
+REQUESTED = {  # each row's figure as first requested (the specification's limits)
     "hold_snm": 15, "write_trip": 10, "read_swing": 100, "access_time": 20,
     "retention_voltage": 1.2, "leakage": 50, "cell_area": 30, "ground_bounce": 5,
     "wwl_glitch": 2, "rwl_disturb": 0, "file_size": 50,
-    "bank_leakage": 50,   # the brief's leakage per bit, for the whole bank of each variant
-    "vdd_droop": 5,   # issue 9: beside ground_bounce, the same 5 % of the brief's bounce figure
+    "bank_leakage": 50,   # the leakage per bit, for the whole bank of each variant
+    "vdd_droop": 5,       # beside ground_bounce, the same 5 % on the VDD side
 }
 
 
-def test_table_has_every_row_of_the_brief():
+def test_table_has_every_requested_row_at_its_limit():
     rows = {r.id: r for r in spec.load_table()}
-    assert set(rows) == set(BRIEF)
-    for rid, brief in BRIEF.items():
-        assert rows[rid].brief == brief
-        if rows[rid].limit != brief:
-            assert rows[rid].reason, f"{rid}: revised limit without a reason"
+    assert set(rows) == set(REQUESTED)
+    for rid, asked in REQUESTED.items():
+        assert rows[rid].requested == asked and rows[rid].limit == asked, rid
 
 
-def test_revised_limit_without_reason_is_refused(tmp_path):
+ROW = '[[row]]\nid="x"\nfigure="x"\nunit="V"\ncheck="{check}"\nrequested={asked}\nlimit={limit}\n' \
+      'reason="{reason}"\ncorners=["tt_3.3V_27C"]\n'
+
+
+@pytest.mark.parametrize("check, asked, limit", [("ge", 1, 0.999), ("le", 20, 20.001),
+                                                 ("gt", 2, 1.9), ("lt", 50, 51)])
+def test_an_eased_limit_is_refused_even_with_a_reason(tmp_path, check, asked, limit):
     p = tmp_path / "t.toml"
-    p.write_text('[[row]]\nid="x"\nfigure="x"\nunit="V"\ncheck="ge"\nbrief=1\nlimit=0.5\n'
-                 'reason=""\ncorners=["tt_3.3V_27C"]\n')
+    p.write_text(ROW.format(check=check, asked=asked, limit=limit, reason="any reason"))
+    with pytest.raises(ValueError, match="never eased"):
+        spec.load_table(p)
+
+
+@pytest.mark.parametrize("check, asked, limit", [("ge", 1, 1.001), ("le", 20, 19.999)])
+def test_a_stricter_limit_needs_a_reason(tmp_path, check, asked, limit):
+    p = tmp_path / "t.toml"
+    p.write_text(ROW.format(check=check, asked=asked, limit=limit, reason=""))
     with pytest.raises(ValueError, match="without a reason"):
         spec.load_table(p)
+    p.write_text(ROW.format(check=check, asked=asked, limit=limit, reason="margin for ageing"))
+    assert spec.load_table(p)[0].limit == limit
 
 
 def _row(check="ge", corners=("a", "b"), mc=()):
@@ -74,15 +87,16 @@ def test_unbounded_figure():
     assert st.passed
 
 
-def test_cli_prints_every_row_with_brief(zalvo_cmd, tmp_path):
+def test_cli_prints_every_row_with_its_limit(zalvo_cmd, tmp_path):
     out = subprocess.run(zalvo_cmd + ["--build", str(tmp_path), "spec"], capture_output=True,
                          text=True, check=True).stdout
-    for rid, brief in BRIEF.items():
+    for rid, asked in REQUESTED.items():
         line = next(l for l in out.splitlines() if l.startswith(rid))
-        assert "not measured" in line and f"{brief:g}" in line
+        assert "not measured" in line and f"{asked:g}" in line
     js = json.loads(subprocess.run(zalvo_cmd + ["--build", str(tmp_path), "spec", "--json"],
                                    capture_output=True, text=True, check=True).stdout)
-    assert {r["id"] for r in js} == set(BRIEF) and not any(r["passed"] for r in js)
+    assert {r["id"] for r in js} == set(REQUESTED) and not any(r["passed"] for r in js)
+    assert all(r["limit"] == r["requested"] == REQUESTED[r["id"]] for r in js)
 
 
 def test_datasheet_margins_in_percent_of_the_limit(tmp_path):

@@ -11,6 +11,7 @@ from .description import DescriptionError
 from .kit import KitMissing
 from .ngspice import SimulationError
 from .output import OutputError
+from .unmet import ListError
 
 
 def _corners(text: str):
@@ -23,6 +24,11 @@ def _corners(text: str):
 
 def cmd_spec(args) -> int:
     from . import spec, variant
+    if args.unmet:
+        from . import unmet
+        items = unmet.build_list(args.build)
+        print(unmet.as_json(items) if args.json else unmet.as_text(items))
+        return 0
     statuses = spec.evaluate(spec.load_table(), variant.load(args.build, args.variant))
     if args.json:
         print(spec.as_json(statuses))
@@ -147,6 +153,9 @@ def build_parser() -> argparse.ArgumentParser:
     s.add_argument("--variant", metavar="WxB", default=None,
                    help="one variant's table, e.g. 64x32 or 64x32-nostagger (default: every "
                         "measured variant, worst figure per row)")
+    s.add_argument("--unmet", action="store_true",
+                   help="the list of what is not met or not built: failing or unmeasured rows of "
+                        "every variant, cells, blocks and views not built, listed test misses")
     s.set_defaults(fn=cmd_spec)
 
     b = sub.add_parser("bench", help="run the bitcell characterization benches")
@@ -257,7 +266,8 @@ def main(argv: list[str] | None = None) -> int:
         args.rest = argv[k + 1:]
     try:
         return args.fn(args) or 0
-    except (DescriptionError, UnknownCorner, KitMissing, SimulationError, OutputError) as e:
+    except (DescriptionError, UnknownCorner, KitMissing, SimulationError, OutputError,
+            ListError) as e:
         print(f"zalvo: error: {e}", file=sys.stderr)
         return 2
     except KeyboardInterrupt as e:

@@ -9,11 +9,11 @@ from dataclasses import dataclass, field, fields, replace
 
 from .tech import DeviceLimits, Technology, load_technology
 
-WORDS_RANGE = (8, 64)   # brief: variant family 8-64 words
-# Reliability rule of our own (docs/limits.md): IHP rates Vgs = 3.3 V at 27 C for HV devices with
+WORDS_RANGE = (8, 64)   # the variant family: 8-64 words
+# Reliability rule of the project (docs/limits.md): IHP rates Vgs = 3.3 V at 27 C for HV devices with
 # L >= 0.6 um (n) / 0.5 um (p); every device is drawn at least that long so the 3.6 V rail argument holds.
 RELIABILITY_MIN_L = {"n": 0.60, "p": 0.50}
-BITS_RANGE = (8, 32)    # brief: 8-32 bits
+BITS_RANGE = (8, 32)    # and 8-32 bits
 
 
 class DescriptionError(ValueError):

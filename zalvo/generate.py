@@ -33,6 +33,12 @@ def fingerprint(bank: Bank) -> str:
     return hashlib.sha256(bank_netlist.netlist(bank).encode()).hexdigest()[:16]
 
 
+def cell_fingerprint(bank: Bank) -> str:
+    """The bitcell's netlist, hashed: cell figures made on another cell do not count."""
+    from .cells import bitcell
+    return hashlib.sha256(bitcell.netlist(bank.cell).encode()).hexdigest()[:16]
+
+
 def characterization(bank: Bank, build: Path, netlist: Path | None = None,
                      view: str = "schematic") -> dict:
     """Characterization of `bank` at the Liberty corners. Each of its parts is cached under the
@@ -107,7 +113,7 @@ FAMILY_BITS = (8, 16, 32)
 
 
 def family() -> list[Bank]:
-    """The variant family of the brief: 8-64 words, 8-32 bits, stagger on and off."""
+    """The variant family: 8-64 words, 8-32 bits, stagger on and off."""
     return [variant.bank_of(w, b, s) for w in FAMILY_WORDS for b in FAMILY_BITS
             for s in (True, False)]
 

@@ -3,6 +3,9 @@ from __future__ import annotations
 
 import json
 import os
+import subprocess
+import sys
+import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -19,12 +22,58 @@ class Figure:
     detail: dict = field(default_factory=dict)
 
 
+def run_stamp() -> dict:
+    """What names a run in a report: the command (build folder and absolute paths left out, no
+    machine path lands in a committed report), the UTC date, and the commit of the project it ran
+    from ("+changes" when its zalvo/ differed from that commit)."""
+    root = Path(__file__).resolve().parents[1]
+    try:
+        head = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
+                              capture_output=True, text=True, timeout=30)
+        dirty = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--", "zalvo"],
+                               capture_output=True, text=True, timeout=30)
+        commit = head.stdout.strip() + ("+changes" if dirty.stdout.strip() else "") \
+            if head.returncode == 0 else "no commit"
+    except (OSError, subprocess.TimeoutExpired):
+        commit = "no commit"
+    return dict(command=_command(sys.argv), date=time.strftime("%Y-%m-%d", time.gmtime()),
+                commit=commit)
+
+
+def _command(argv: list[str]) -> str:
+    prog = Path(argv[0]).name if argv else "?"
+    if prog.endswith(".py") and "zalvo" in Path(argv[0]).parts:
+        parts = Path(argv[0]).with_suffix("").parts
+        prog = "python -m " + ".".join(parts[parts.index("zalvo"):])
+    out, skip = [prog], False
+    for a in argv[1:]:
+        if skip:
+            skip = False
+        elif a == "--build":
+            skip = True
+        elif not a.startswith("--build="):
+            out.append(Path(a).name if a.startswith("/") else a)
+    return " ".join(out)
+
+
+def run_text(f: Figure) -> str:
+    """The run that made a figure, in a report's words."""
+    r = f.detail.get("run")
+    if not r:
+        return "run not recorded (measured before runs were named)"
+    return f"`{r['command']}`, {r['date']}, {r['commit']}"
+
+
 def results_dir(build: Path | None = None) -> Path:
     return (build or BUILD) / "results"
 
 
 def save(bench: str, figures: list[Figure], build: Path | None = None) -> Path:
-    """Write one bench's figures atomically (a crashed run leaves no half-written file)."""
+    """Write one bench's figures atomically (a crashed run leaves no half-written file), each
+    named by the run that made it (detail["run"]: command, date, commit) unless it already is."""
+    stamp = run_stamp()
+    for f in figures:
+        f.detail.setdefault("run", stamp)
     d = results_dir(build)
     d.mkdir(parents=True, exist_ok=True)
     path = d / f"{bench}.json"

@@ -23,8 +23,8 @@ class Row:
     figure: str
     unit: str
     check: str
-    brief: float
-    limit: float
+    requested: float    # the figure as first requested
+    limit: float        # the specification's limit: never eased
     reason: str
     corners: tuple[str, ...]
     mc_corners: tuple[str, ...] = ()
@@ -48,12 +48,26 @@ def load_table(path: Path = TABLE) -> list[Row]:
     for r in data["row"]:
         if r["check"] not in CHECKS:
             raise ValueError(f"spec row {r['id']}: check {r['check']!r} not in {list(CHECKS)}")
-        if r["limit"] != r["brief"] and not r.get("reason"):
-            raise ValueError(f"spec row {r['id']}: limit differs from the brief without a reason")
-        rows.append(Row(r["id"], r["figure"], r["unit"], r["check"], r["brief"], r["limit"],
+        if r["limit"] != r["requested"]:
+            if CHECKS[r["check"]](r["requested"], r["limit"]):
+                raise ValueError(f"spec row {r['id']}: limit {r['limit']:g} is eased from the "
+                                 f"requested {r['requested']:g}; a limit is never eased")
+            if not r.get("reason"):
+                raise ValueError(f"spec row {r['id']}: limit stricter than requested without a "
+                                 f"reason")
+        rows.append(Row(r["id"], r["figure"], r["unit"], r["check"], r["requested"], r["limit"],
                         r.get("reason", ""), tuple(r["corners"]), tuple(r.get("mc_corners", ())),
                         r.get("view", "")))
     return rows
+
+
+def unbuilt(path: Path = TABLE) -> list[dict]:
+    """What the table lists as asked for and not built ([[unbuilt]]: id, what, limit)."""
+    out = tomllib.loads(path.read_text()).get("unbuilt", [])
+    for u in out:
+        if not all(u.get(k) for k in ("id", "what", "limit")):
+            raise ValueError(f"spec unbuilt entry without id, what or limit: {u}")
+    return out
 
 
 @dataclass
@@ -63,6 +77,7 @@ class Status:
     corner: str = ""                  # where the worst value was measured
     view: str = ""
     missing: list[str] = field(default_factory=list)
+    worst: Figure | None = None       # the figure that sets the row (its detail names its run)
 
     @property
     def measured(self) -> bool:
@@ -95,7 +110,7 @@ def evaluate(rows: list[Row], figures: list[Figure]) -> list[Status]:
             cand += got
         if cand:
             w = worst_fn(cand, key=lambda f: f.value)
-            st.value, st.view = w.value, w.view
+            st.value, st.view, st.worst = w.value, w.view, w
             st.corner = w.corner + (" MC mean-3s" if w.kind == "mc" else "")
             if w.detail.get("variant"):      # a size-dependent figure: which variant sets it
                 st.corner += f" {w.detail['variant']}"
@@ -115,13 +130,13 @@ def _fmt(v: float | None) -> str:
 
 def report(statuses: list[Status]) -> str:
     sym = {"ge": ">=", "le": "<=", "gt": ">", "lt": "<"}
-    head = f"{'row':18} {'figure':>11} {'unit':6} {'worst corner':38} {'limit in force':>15} " \
-           f"{'brief':>9}  result"
+    head = f"{'row':18} {'figure':>11} {'unit':6} {'worst corner':38} {'limit':>9} " \
+           f"{'requested':>9}  result"
     lines = [head, "-" * len(head)]
     for s in statuses:
         r = s.row
         lim = f"{sym[r.check]} {r.limit:g}"
-        brief = f"{sym[r.check]} {r.brief:g}"
+        asked = f"{sym[r.check]} {r.requested:g}"
         if s.verdict == "fail":
             res = "FAIL" + (f" (also not measured at {len(s.missing)} corners)" if s.missing else "")
         elif s.measured:
@@ -131,9 +146,9 @@ def report(statuses: list[Status]) -> str:
         else:
             res = "not measured"
         corner = f"{s.corner} ({s.view})" if s.corner else ""
-        lines.append(f"{r.id:18} {_fmt(s.value):>11} {r.unit:6} {corner:38} {lim:>15} {brief:>9}  {res}")
+        lines.append(f"{r.id:18} {_fmt(s.value):>11} {r.unit:6} {corner:38} {lim:>9} {asked:>9}  {res}")
         if r.reason:
-            lines.append(f"{'':18} limit revised: {r.reason}")
+            lines.append(f"{'':18} limit stricter than requested: {r.reason}")
     n_pass = sum(s.passed for s in statuses)
     lines.append(f"{n_pass}/{len(statuses)} rows pass; rows not measured count as failing")
     return "\n".join(lines)
@@ -144,7 +159,7 @@ def as_json(statuses: list[Status]) -> str:
         "id": s.row.id, "figure": s.row.figure, "unit": s.row.unit, "check": s.row.check,
         "value": None if s.value is None or math.isinf(s.value) else s.value,
         "unbounded": s.value is not None and math.isinf(s.value),
-        "corner": s.corner, "view": s.view, "limit": s.row.limit, "brief": s.row.brief,
+        "corner": s.corner, "view": s.view, "limit": s.row.limit, "requested": s.row.requested,
         "reason": s.row.reason, "measured": s.measured, "passed": s.passed,
         "verdict": s.verdict,
         "missing": s.missing} for s in statuses], indent=1)

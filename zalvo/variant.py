@@ -55,6 +55,15 @@ def _file_tag(stem: str) -> str | None:
     return None if not m else f"{m.group(1)}x{m.group(2)}" + ("-nostagger" if m.group(3) else "")
 
 
+def own_row(f: Figure, bank: Bank) -> Figure:
+    """A variant without stagger is judged on the rows as they stand: the bounce bench files its
+    figures under `<row>_nostagger` (so that they stay out of the table of every variant at once)
+    and here they are that variant's own rows again."""
+    if not bank.stagger and f.row.endswith("_nostagger"):
+        f.row = f.row[:-len("_nostagger")]
+    return f
+
+
 def load(build: Path | None = None, variant: str | None = None) -> list[Figure]:
     """Figures for `zalvo spec`. Without a variant: every figure, each size-dependent one marked
     with its variant (detail["variant"]). With one: the cell's figures (size rows left out: the
@@ -68,6 +77,8 @@ def load(build: Path | None = None, variant: str | None = None) -> list[Figure]:
         if v is not None:
             for f in figs:
                 f.detail = dict(f.detail, variant=v)
+            if v == want:
+                figs = [own_row(f, parse(v)) for f in figs]
         if want is None:
             out += figs
         elif v == want:

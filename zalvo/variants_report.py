@@ -13,10 +13,10 @@ import math
 import time
 from pathlib import Path
 
-from . import spec, variant
+from . import spec, unmet, variant
 from .corners import CI_CORNERS
 from .description import Bank
-from .results import Figure
+from . import results
 
 
 def cell_area_um2(bank: Bank) -> float:
@@ -31,7 +31,7 @@ def record(bank: Bank, info: dict | None, sizes: dict[str, float], seconds: floa
     rec = dict(variant=variant.tag(bank), words=bank.words, bits=bank.bits,
                stagger=bank.stagger, generate_s=round(seconds, 1),
                largest_file=max(sizes, key=sizes.get), largest_kb=round(max(sizes.values()), 1),
-               files=len(sizes))
+               files=len(sizes), run=results.run_stamp())
     old = _load(build).get(rec["variant"], {})
     rec.update({k: v for k, v in old.items() if k.startswith(("drc", "lvs"))})  # keep sign-off
     if info:
@@ -76,35 +76,13 @@ def _load(build: Path) -> dict[str, dict]:
     return {p.stem: json.loads(p.read_text()) for p in sorted(d.glob("*.json"))} if d.is_dir() else {}
 
 
-MACROS = Path(__file__).resolve().parents[1] / "macros"
-
-
-def committed(bank: Bank) -> list[Figure]:
-    """Figures of the variant's committed characterization (macros/<bank>/), when it was made on
-    today's netlist of this variant."""
-    from .generate import fingerprint
-    path = MACROS / bank.name / "characterization.json"
-    if not path.exists():
-        return []
-    data = json.loads(path.read_text())
-    if data.get("fingerprint") != fingerprint(bank):
-        return []
-    src = dict(source=f"macros/{bank.name}/characterization.json")
-    out = []
-    for c, ch in data["corners"].items():
-        out += [Figure("access_time", c, ch["access_ns"], ch.get("view", "schematic"), detail=src),
-                Figure("read_swing", c, ch["read_swing_mv"], ch.get("view", "schematic"), detail=src),
-                Figure("bank_leakage", c, ch["leakage_per_bit_pa"], "schematic", detail=src)]
-    return out
-
-
 def measured(build: Path, tag: str) -> dict:
     """The variant's size-dependent figures per row and corner (its runs in the build folder and
     its committed characterization): the extracted view where there is one, and of several runs
     the worst (as `zalvo spec` takes it)."""
     checks = {r.id: r.check for r in spec.load_table()}
     out: dict = {}
-    for f in variant.load(build, tag) + committed(variant.parse(tag)):
+    for f in variant.load(build, tag) + unmet.committed(variant.parse(tag)):
         if f.row not in variant.SIZE_ROWS:
             continue
         key = (f.row, f.corner)
@@ -121,6 +99,15 @@ def _ns(f) -> str:
     if f is None:
         return "not measured"
     return "march fails" if math.isinf(f.value) else f"{f.value:.2f}"
+
+
+def _runs(rec: dict, m: dict) -> str:
+    """The runs behind a row: generation and sign-off, and where its timing figures come from."""
+    g = rec.get("run")
+    out = [f"views and sign-off: `{g['command']}`, {g['date']}, {g['commit']}" if g
+           else "views and sign-off: run not recorded"]
+    src = sorted({f.detail.get("source") or results.run_text(f) for f in m.values()})
+    return "; ".join(out + [f"figures: {', '.join(src)}"] if src else out)
 
 
 def write(path: Path, build: Path) -> Path:
@@ -140,11 +127,13 @@ def write(path: Path, build: Path) -> Path:
         "FF 3.6 V 125 C. Figures come from the runs recorded in the build folder and, for a "
         "variant with committed views (macros/), from its committed characterization when that was "
         "made on today's netlist. \"not measured\" means no run has measured it for that variant yet. "
-        "Failing rows: `zalvo spec --variant <name>` (rows not measured count as failing).", "",
+        "Failing rows: `zalvo spec --variant <name>` (rows not measured count as failing). "
+        "The last column names the runs behind each row (command, date, commit).", "",
         "| variant | area (um^2) | um^2/bit | array eff. | DRC (s) | LVS (s) | "
         + " | ".join(f"access {c} (ns)" for c in corners)
-        + " | RBL swing worst (mV) | leakage/bit (pA) | largest file (KB) | failing rows |",
-        "|---" * (10 + len(corners)) + "|"]
+        + " | RBL swing worst (mV) | leakage/bit (pA) | largest file (KB) | failing rows | "
+        "runs |",
+        "|---" * (11 + len(corners)) + "|"]
     for bank in family():
         tag = variant.tag(bank)
         r = recs.get(tag, {})
@@ -152,13 +141,14 @@ def write(path: Path, build: Path) -> Path:
         acc = [_ns(m.get(("access_time", c))) for c in corners]
         sw = [f.value for (row, _), f in m.items() if row == "read_swing"]
         lk = m.get(("bank_leakage", "ff_3.6V_125C"))
-        st = spec.evaluate(rows, variant.load(build, tag) + committed(bank))
-        fails = [s.row.id for s in st if s.verdict == "fail"]
+        st = spec.evaluate(rows, variant.load(build, tag) + unmet.committed(bank))
+        fails = [s.row.id for s in st if s.verdict == "fail" and s.row.id in variant.SIZE_ROWS]
         unmeasured = [s.row.id for s in st if s.verdict == "not measured"
                       and s.row.id in variant.SIZE_ROWS]
-        verdict = ", ".join(fails) if fails else "none"
-        if unmeasured:
-            verdict += f" (not measured: {', '.join(unmeasured)})"
+        # a row not measured is not met: it never reads as "none"
+        verdict = "; ".join(([f"fail: {', '.join(fails)}"] if fails else [])
+                            + ([f"not measured: {', '.join(unmeasured)}"] if unmeasured else [])
+                            ) or "none"
 
         def so(kind):
             return f"{r[kind]} ({r[kind + '_s']:.0f})" if kind in r else "not run"
@@ -168,7 +158,8 @@ def write(path: Path, build: Path) -> Path:
             + " | ".join(acc)
             + f" | {f'{min(sw):.0f}' if sw else 'not measured'} | "
             f"{f'{lk.value:.1f}' if lk else 'not measured'} | "
-            f"{r.get('largest_kb', '-')} ({r.get('largest_file', '-')}) | {verdict} |")
+            f"{r.get('largest_kb', '-')} ({r.get('largest_file', '-')}) | {verdict} | "
+            f"{_runs(r, m)} |")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path

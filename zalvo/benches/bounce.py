@@ -1,5 +1,6 @@
 """Supply-bounce bench: full-word writes and reads of a bank whose VDD and VSS reach the board
-only through a pin inductance each (docs/bounce.md; ../shared/reference/INDEX.md, dI/dt noise).
+only through a pin inductance each (docs/bounce.md; dI/dt noise as in
+*Técnicas de reducción del ruido de conmutación en circuitos integrados CMOS* (González Jiménez, UPC), section 7.1).
 
 The deck (templates/bounce.cir.j2) runs the bank, normally the trimmed extracted layout as for the
 march, with the march's clock and input timing. Patterns on the last word A (the top row) and its
@@ -25,6 +26,7 @@ rows are stated with stagger on).
 from __future__ import annotations
 
 import argparse
+import json
 import math
 import sys
 import time
@@ -39,7 +41,8 @@ from ..ngspice import BUILD, Deck, SimulationError, render, run_many
 from ..results import Figure
 from . import bank as B
 
-PIN_L_NH = 1.0          # per supply pin (issue 9; the reference's worked example uses 1 nH)
+PIN_L_NH = 1.0          # per supply pin, as in the worked example of *Técnicas de reducción del
+                        # ruido de conmutación*, section 7.1
 STEP = "10p"
 # largest solver step: at 100 ps the peaks came out low by up to a third and moved from run to
 # run; 20 ps repeats to the digit (docs/bounce.md section 3)
@@ -198,7 +201,9 @@ def summarize(bank: Bank, corner, view: str, cyc: list[dict], bad: list[str],
     known = [c for c in cyc if c["op"] == "W" or c["known"]]
     writes = [c for c in known if c["op"] == "W"]
     reads = [c for c in known if c["op"] == "R"]
-    detail = dict(size=f"{bank.words}x{bank.bits}", stagger=bank.stagger,
+    from ..generate import fingerprint
+    detail = dict(fingerprint=fingerprint(bank),
+                  size=f"{bank.words}x{bank.bits}", stagger=bank.stagger,
                   groups=bank.periphery.write_groups, pin_l_nh=PIN_L_NH,
                   data_errors=len(bad), step=STEP, tmax=tmax, pattern=pattern,
                   period_ns=B.clock_for(corner).period_ns, stagger_ns=skew_ns, cycles=cyc)
@@ -353,7 +358,6 @@ def run_cli(a) -> int:
 
 
 def _write_detail(build: Path, name: str, extra: dict) -> None:
-    import json
     d = results.results_dir(build).parent / "bounce"
     d.mkdir(parents=True, exist_ok=True)
     path = d / f"{name}.json"
@@ -402,7 +406,6 @@ def _plot_waves(ax, waves: dict, t0: float, t1: float, vdd: float, groups: int, 
 
 
 def _details(build: Path) -> dict[str, dict]:
-    import json
     d = results.results_dir(build).parent / "bounce"
     return {p.stem: json.loads(p.read_text()) for p in sorted(d.glob("*.json"))} if d.is_dir() else {}
 
@@ -440,12 +443,19 @@ def report(build: Path, out: Path) -> Path:
              "added decoupling; the bank's own window of a cycle runs from 1 ns before CLK to the "
              "next input change, the inputs' window (bench sources, 0.2 ns edges) is shown apart. "
              "A `_nostagger` run is the bank generated without stagger: write groups and both "
-             "DOUT halves in phase.",
+             "DOUT halves in phase. Each run is `zalvo bounce --words W --bits B --corners C` "
+             "on the trimmed extracted bank (`_short`: with `--short`; `_nostagger`: with "
+             "`--no-stagger`), named in the table by its results name and its run (command, "
+             "date, commit).",
              "", "| run | corner | solver step | writes ground / VDD (%) | reads ground / VDD (%) | "
-             "inputs ground / VDD (%) | peak I(VSS pin) write / read (mA) | data |",
-             "|---|---|---|---|---|---|---|---|"]
+             "inputs ground / VDD (%) | peak I(VSS pin) write / read (mA) | data | run |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    committed = {}
     for name, run in runs.items():
-        step = {f.corner: f.detail.get("tmax", "?") for f in results.load(build, name)}
+        figs = results.load(build, name)
+        committed[name] = [_small(f) for f in figs]
+        step = {f.corner: f.detail.get("tmax", "?") for f in figs}
+        stamp = {f.corner: results.run_text(f) for f in figs}
         for key, e in run.items():
             pattern, corner = key.split("/")
             if pattern == "sweep":
@@ -461,7 +471,7 @@ def report(build: Path, out: Path) -> Path:
                 f"{max(c['in_ground_pct'] for c in e['cycles']):.2f} / "
                 f"{max(c['in_droop_pct'] for c in e['cycles']):.2f} | "
                 f"{mx(w, 'ivss_peak_ma'):.1f} / {mx(r, 'ivss_peak_ma'):.1f} | "
-                f"{_data(e)} |")
+                f"{_data(e)} | {stamp.get(corner, 'not recorded')} |")
     # waveforms of the first full-word write, stagger on and off, where both were run
     pairs = {}
     for name, run in runs.items():
@@ -501,7 +511,9 @@ def report(build: Path, out: Path) -> Path:
     if sweeps:
         fig, ax = plt.subplots(figsize=(4.8, 3.4))
         lines += ["", "## Bounce against the number of DOUT bits switching", "",
-                  "Least-squares line N = B x + A as in the reference's tables (x bits switching).",
+                  "Least-squares line N = B x + A, as the tables of *Estudi de la influència de "
+                  "les interconnexions en el disseny microelectrònic*, chapter 7 (section 7.4), fit "
+                  "noise against the number of switching outputs (x bits switching).",
                   "", "| run | corner | bits | ground (% VDD), k bits falling | "
                   "VDD (% VDD), k bits rising |", "|---|---|---|---|---|"]
         for name, key, e in sweeps:
@@ -525,4 +537,17 @@ def report(build: Path, out: Path) -> Path:
         lines += ["", "![bounce against bits](bounce_bits.png)"]
     path = out / "bounce.md"
     path.write_text("\n".join(lines) + "\n")
+    # the rows' figures, small, for the list of unmet figures (zalvo/unmet.py): each names the
+    # netlist it was measured on by its fingerprint, so a changed bank drops its old figures
+    (out / FIGURES).write_text(json.dumps(committed, indent=1, default=float) + "\n")
     return path
+
+
+FIGURES = "bounce_figures.json"
+
+
+def _small(f: Figure) -> dict:
+    from dataclasses import asdict
+    d = asdict(f)
+    d["detail"] = {k: v for k, v in f.detail.items() if k != "cycles"}
+    return d

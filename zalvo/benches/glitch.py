@@ -1,8 +1,8 @@
 """Critical glitch curves W(H) on the write wordline of an unselected row.
 
-Method: the critical penetration curves of the second reference document
-(../shared/reference/INDEX.md, "glitch amplitude H and width W, critical penetration curves W(H)",
-001_9bc34646959193c8.txt chapter 8, section 8.1), applied to the 8T cell as the "memory element":
+Method: the critical penetration curves of
+*Estudi de la influència de les interconnexions en el disseny microelectrònic* (Moll Echeto, UPC),
+chapter 8, section 8.1, applied to the 8T cell as the "memory element":
 a trapezoidal pulse of amplitude H and width W on WWL either flips the stored value or not, and the
 boundary W(H) between the two has a horizontal asymptote, the amplitude below which no width flips.
 
@@ -28,6 +28,7 @@ from __future__ import annotations
 
 import argparse
 import csv
+import json
 import math
 import sys
 import time
@@ -37,7 +38,7 @@ from pathlib import Path
 from ..corners import CI_CORNERS, Corner, grid, parse
 from ..description import Bank
 from ..ngspice import BUILD, Deck, jobs, render, run_many
-from ..results import Figure, save
+from ..results import Figure, run_stamp, save
 from .bitcell import CellUnderTest
 
 EDGE_NS = 0.1          # rise and fall time of the glitch, 0-100 %
@@ -441,12 +442,16 @@ def envelope(rows: list[dict]) -> dict:
     return dict(lowest_frac=lowest_frac, lowest_volt=lowest_volt, table=table)
 
 
-def markdown(ci_rows: list[dict], grid_rows: list[dict] | None, seconds: dict) -> str:
+def markdown(ci_rows: list[dict], grid_rows: list[dict] | None, seconds: dict,
+             runs: dict | None = None) -> str:
     L = ["# WWL glitch: critical curves W(H) of the 8T cell", "",
          "Written by `python -m zalvo.benches.glitch` (zalvo/benches/glitch.py); do not edit by hand.",
-         "Method: critical penetration curves, second reference document "
-         "(`/work/shared/reference/INDEX.md`, row \"glitch amplitude H and width W ...\": "
-         "001_9bc34646959193c8.txt, chapter 8, section 8.1), with the cell as the memory element.", "",
+         "Method: critical penetration curves W(H) of *Estudi de la influència de les "
+         "interconnexions en el disseny microelectrònic* (Moll Echeto, UPC), chapter 8, "
+         "section 8.1, with the cell as the memory element.",
+         "Runs: " + "; ".join(f"{k}: `{r['command']}`, {r['date']}, commit {r['commit']}"
+                              for k, r in (runs or {}).items()) if runs else
+         "Runs: not recorded (tables made before runs were named).", "",
          "## Bench", "",
          f"- Schematic view of `zalvo_bitcell8t` (zalvo/description.py sizes), PSP models of the kit, "
          f"corner sections of cornerMOShv.lib; ideal sources in the bench only.",
@@ -596,6 +601,7 @@ def main(argv: list[str] | None = None) -> int:
     reports = args.reports or (Path("reports") if kind in ("ci", "grid") else None)
     plot(read_csv(csv_path), out / f"glitch_wh_{kind}.png", f"WWL glitch W(H), {kind} corners")
     (out / f"seconds_{kind}.txt").write_text(f"{elapsed:.0f} {jobs()}\n")
+    (out / f"run_{kind}.json").write_text(json.dumps(run_stamp()))
     if reports:
         ci_csv, grid_csv = out / "glitch_ci.csv", out / "glitch_grid.csv"
         if not ci_csv.exists():
@@ -607,12 +613,15 @@ def main(argv: list[str] | None = None) -> int:
         (reports / "glitch_ci.csv").write_text(ci_csv.read_text())
         plot(ci_rows, reports / "glitch_wh.png", "WWL glitch W(H), CI corners (schematic)",
              max_bytes=50_000)
-        secs = {}
+        secs, runs = {}, {}
         for k in ("ci", "grid"):
             p = out / f"seconds_{k}.txt"
             if p.exists():
                 secs[f"{k} corners"] = p.read_text().split()
-        (reports / "glitch.md").write_text(markdown(ci_rows, grid_rows, secs))
+            r = out / f"run_{k}.json"
+            if r.exists():
+                runs[f"{k} corners"] = json.loads(r.read_text())
+        (reports / "glitch.md").write_text(markdown(ci_rows, grid_rows, secs, runs))
         log(f"report {reports / 'glitch.md'}")
     return 0
 

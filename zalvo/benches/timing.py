@@ -473,6 +473,8 @@ def characterize(bank: Bank, corners: list[Corner], build: Path | None = None,
         ch["min_period_ns"] = max(ch["access_end_ns"] + ch["rbl_recovery_ns"] + max(setup, 0.0),
                                   ch["pulse_ns"] + ch["min_low_ns"])
         ch["max_load_ff"] = round(max_cap, 1)
+        # the run that assembled it (parts cached under their inputs' key may be older)
+        ch["run"] = results.run_stamp()
     d = build / "char"
     d.mkdir(parents=True, exist_ok=True)
     (d / f"{variant.prefix(bank)}.json").write_text(json.dumps(data, indent=1))

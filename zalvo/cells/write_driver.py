@@ -9,8 +9,8 @@ both are inverters on SQ: the plain driver. With stagger on the second half is s
 before make: its pull-up and pull-down take S1 = not SQ and S1 delayed by `out_step_stages`
 inverters (S1D) through a NAND and a NOR, so it floats while the two disagree and joins the first
 half once the first current pulse has passed. DOUT thus moves on half the drive, a quarter of the
-in-phase dI/dt of a full word (a stepped, slew-controlled output as in the reference's section
-7.1), and the halves never fight. The step logic hangs on SQ through one small inverter, so the
+in-phase dI/dt of a full word (a stepped, slew-controlled output as in *Técnicas de reducción del ruido de conmutación en
+circuitos integrados CMOS*, section 7.1), and the halves never fight. The step logic hangs on SQ through one small inverter, so the
 first half, which sets the access time, is the only other load of the output latch.
 """
 from __future__ import annotations

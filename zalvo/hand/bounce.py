@@ -1,7 +1,7 @@
 """Supply bounce (dI/dt noise) by hand, for the supply-bounce bench and the stagger choice.
 
-Model, as in the first reference document (../shared/reference/INDEX.md, "dI/dt noise of output
-drivers ... worked example"): a driver moves charge C*V in a transition time t with an isosceles
+Model, as in *Técnicas de reducción del ruido de conmutación en circuitos integrados CMOS* (González Jiménez, UPC), section 7.1
+(dI/dt noise of output drivers, the worked example): a driver moves charge C*V in a transition time t with an isosceles
 triangular current pulse, so the peak current is 2CV/t, reached in t/2, and the peak slope is
 dI/dt = 4CV/t^2. On a supply inductance L that slope is a bounce of L*dI/dt. N drivers switching
 in phase add linearly; drivers split into G groups whose enables are skewed by at least t
@@ -64,14 +64,15 @@ class BounceCase:
 
 
 def worked_example() -> tuple[float, float, float]:
-    """The reference's numbers: 5 V on 50 pF in 5 ns, 1 nH; one driver and 16 in phase."""
+    """The worked example's numbers (*Técnicas de reducción del ruido de conmutación*, section 7.1):
+    5 V on 50 pF in 5 ns, 1 nH; one driver and 16 in phase."""
     d = di_dt(50e-12, 5.0, 5e-9)
     return d, bounce(1e-9, 50e-12, 5.0, 5e-9), bounce(1e-9, 50e-12, 5.0, 5e-9, n=16)
 
 
-# ---- Our bank (docs/bounce.md): loads from the Magic extraction of the bank (C only), device
+# ---- The bank (docs/bounce.md): loads from the Magic extraction of the bank (C only), device
 # currents from reports/devices.md at FF 3.6 V -40 C (|Vgs| = |Vds| = 3.6 V, per um of width).
-L_PIN = 1e-9            # per supply pin (issue 9)
+L_PIN = 1e-9            # per supply pin (docs/bounce.md)
 VDD_FF = 3.6
 I_N06 = 199e-6 / 0.3    # A/um, sg13_hv_nmos L = 0.6 um
 I_P05 = 107e-6 / 0.3    # A/um, sg13_hv_pmos L = 0.5 um (between the 0.45 and 0.6 rows)

@@ -112,7 +112,7 @@ PIN_PIECE = 5          # nm, half side of the metal piece under a wrapper label 
 
 
 def port_order(top: str) -> tuple[str, ...] | None:
-    """The port order the description gives a top cell of ours (the views' pin order), or None
+    """The port order the description gives a top cell of the project (the views' pin order), or None
     for a cell without one (the tile, a foreign cell)."""
     import re
     from ..description import Bitcell, DescriptionError

@@ -1,6 +1,7 @@
 """The bank's datasheet (markdown), regenerated from the characterization and the spec check."""
 from __future__ import annotations
 
+import json
 import math
 from pathlib import Path
 
@@ -19,6 +20,7 @@ def _cell_figures(build: Path | None) -> dict:
 
 def _bounce(bank: Bank, build: Path | None) -> list[str]:
     """Supply bounce per corner from the bounce bench (zalvo bounce), where it ran."""
+    from .. import results
     from ..benches import bounce
     figs = bounce.measured(bank, build) if build else []
     if not figs:
@@ -32,8 +34,8 @@ def _bounce(bank: Bank, build: Path | None) -> list[str]:
              "solver's largest step (a finer step is the check of a coarser one; the rows take "
              "the worst).", "",
              "| corner | pattern, step | ground bounce writes / reads (%) | "
-             "VDD droop writes / reads (%) | stagger cost (ns) | netlist |",
-             "|---|---|---|---|---|---|"]
+             "VDD droop writes / reads (%) | stagger cost (ns) | netlist | run |",
+             "|---|---|---|---|---|---|---|"]
     by = {}
     for f in figs:
         run = (f.detail.get("pattern", "main"), f.detail.get("tmax", ""))
@@ -46,8 +48,17 @@ def _bounce(bank: Bank, build: Path | None) -> list[str]:
         lines.append(f"| {corner} | {'full' if pattern == 'main' else pattern}, {tmax} | "
                      f"{g.detail['write_pct']:.2f} / {g.detail['read_pct']:.2f} | "
                      f"{d.detail['write_pct']:.2f} / {d.detail['read_pct']:.2f} | "
-                     f"{'-' if sk is None else f'{sk:.2f}'} | {view} |")
+                     f"{'-' if sk is None else f'{sk:.2f}'} | {view} | {results.run_text(g)} |")
     return lines
+
+
+def _char_run(char: dict) -> str:
+    """The characterization run the per-corner table comes from."""
+    runs = {json.dumps(ch.get("run"), sort_keys=True) for ch in char.values()}
+    r = next(iter(char.values())).get("run") if len(runs) == 1 else None
+    if not r:
+        return "Run: not recorded (a characterization made before runs were named)."
+    return f"Run: `{r['command']}`, {r['date']}, commit {r['commit']}."
 
 
 def margin_pct(check: str, value: float, limit: float) -> float | None:
@@ -62,25 +73,26 @@ def _margins(build: Path | None, bank: Bank) -> list[str]:
     on the build's results."""
     if build is None:
         return []
-    from .. import spec, variant
+    from .. import results, spec, variant
     sym = {"ge": ">=", "le": "<=", "gt": ">", "lt": "<"}
     lines = ["## Specification margins", "",
              "Each row of `zalvo spec` (zalvo/spec.toml): the worst measured figure over the row's "
              "corners, its limit and the margin in percent of the limit, with the corner and view "
              "that set it. Margin = how far inside the limit; a dash where the limit is zero.", "",
-             "| row | figure | limit | margin | set by (corner, view) | verdict |",
-             "|---|---|---|---|---|---|"]
+             "| row | figure | limit | margin | set by (corner, view) | verdict | run |",
+             "|---|---|---|---|---|---|---|"]
     for st in spec.evaluate(spec.load_table(), variant.load(build, variant.tag(bank))):
         r = st.row
         if st.value is None:
             lines.append(f"| {r.id} | not measured | {sym[r.check]} {r.limit:g} {r.unit} | - | - | "
-                         f"not measured |")
+                         f"not measured | - |")
             continue
         m = margin_pct(r.check, st.value, r.limit)
         val = "none flips" if math.isinf(st.value) else f"{st.value:.4g} {r.unit}"
         lines.append(f"| {r.id} | {val} | {sym[r.check]} {r.limit:g} {r.unit} | "
                      f"{'-' if m is None else f'{m:.1f} %'} | {st.corner} ({st.view}) | "
-                     f"{st.verdict}{'' if not st.missing else ' (missing ' + ', '.join(st.missing) + ')'} |")
+                     f"{st.verdict}{'' if not st.missing else ' (missing ' + ', '.join(st.missing) + ')'} | "
+                     f"{results.run_text(st.worst)} |")
     return lines + [""]
 
 
@@ -97,12 +109,13 @@ def _access_corners(build: Path | None, bank: Bank) -> list[str]:
     lines = ["## Access time over corners", "",
              "CLK to DOUT valid, slowest bit, from the march on the trimmed extracted bank; "
              "margin to the 20 ns limit (the design target is 18 ns, 10 % margin).", "",
-             "| corner | extraction | access (ns) | margin | reads timed |", "|---|---|---|---|---|"]
+             "| corner | extraction | access (ns) | margin | reads timed | run |",
+             "|---|---|---|---|---|---|"]
     for f in sorted(figs, key=lambda f: (f.detail.get("rc", False), f.corner)):
         m = margin_pct("le", f.value, 20.0)
         lines.append(f"| {f.corner} | {'RC' if f.detail.get('rc') else 'C only'} | "
                      f"{f.value:.2f} | {'-' if m is None else f'{m:.1f} %'} | "
-                     f"{f.detail.get('reads_checked', '-')} |")
+                     f"{f.detail.get('reads_checked', '-')} | {results.run_text(f)} |")
     return lines + [""]
 
 
@@ -118,8 +131,8 @@ def _sense(build: Path | None, bank: Bank) -> list[str]:
              "Read path on the schematic (benches/sense.py), SAE timed by the replica column: "
              "times after ENR, margin = SAE - SOUT (SAE must follow the sense of a read 0); "
              "Monte Carlo: fixed seeds, every device varied by the kit's mismatch sections.", "",
-             "| corner | kind | SOUT (ns) | SAE (ns) | DOUT (ns) | margin (ns) |",
-             "|---|---|---|---|---|---|"]
+             "| corner | kind | SOUT (ns) | SAE (ns) | DOUT (ns) | margin (ns) | run |",
+             "|---|---|---|---|---|---|---|"]
     for f in sorted(figs, key=lambda f: (f.kind, f.corner)):
         d, s0 = f.detail, f.detail["first_sample"]
         if f.kind == "mc":
@@ -127,10 +140,10 @@ def _sense(build: Path | None, bank: Bank) -> list[str]:
                  f"{d['bound_ns']:.2f}, worst {d['min_ns']:.2f} ({d['n']} samples)")
             w = d["worst_sample"]
             lines.append(f"| {f.corner} | MC | {w['sout_ns']:.2f} | {w['sae_ns']:.2f} | "
-                         f"{w['dout_ns']:.2f} | {m} |")
+                         f"{w['dout_ns']:.2f} | {m} | {results.run_text(f)} |")
         else:
             lines.append(f"| {f.corner} | nominal | {s0['sout_ns']:.2f} | {s0['sae_ns']:.2f} | "
-                         f"{s0['dout_ns']:.2f} | {f.value:.2f} |")
+                         f"{s0['dout_ns']:.2f} | {f.value:.2f} | {results.run_text(f)} |")
     return lines + [""]
 
 
@@ -160,7 +173,7 @@ def write(bank: Bank, char: dict, out_dir: Path, info: dict | None = None,
              "", "## Timing and power per corner", "",
              "Setup/hold and pin capacitance on the schematic periphery; clock-to-DOUT from the "
              "march bench on the netlist named in the last column; leakage from the DC operating "
-             "point of the whole bank, idle.", "",
+             "point of the whole bank, idle. " + _char_run(char), "",
              "| corner | CLK->DOUT rise / fall (ns) | setup ADDR / DIN / WE / CE (ns) | "
              "hold ADDR / DIN / WE / CE (ns) | min CLK high / low (ns) | min period (ns) | "
              "leakage (uW, pA/bit) | netlist |",

@@ -8,8 +8,9 @@ description.
 
 ## Two commands
 
-On a fresh machine of this kind (the EDA tools and the IHP kit under `$PDK_ROOT`, default
-`/opt/pdk`, are already installed):
+On a fresh machine of this kind (the EDA tools, the IHP kit under `$PDK_ROOT`, the kit's KLayout
+Python as `$PYTHON_EXE` and OpenROAD-flow-scripts as `$FLOW_HOME` are already installed; the
+Makefile sets `PDK=ihp-sg13g2`, and `zalvo` refuses any other `PDK`):
 
 ```
 make setup all      # install the Python packages, then the main job: generate and sign off the 16x16 bank
@@ -113,8 +114,9 @@ since power-up may therefore read back as the previous DOUT.
 ## Commands
 
 ```
-zalvo spec [--json] [--variant 64x32]    # each row: figure, corner, limit in force, the brief's figure;
+zalvo spec [--json] [--variant 64x32]    # each row: figure, corner, limit, the figure as first requested;
                                          # --variant: that size's own table (size rows from its own runs)
+zalvo spec --unmet [--json]              # what is not met or not built, every variant (CI prints it)
 zalvo bench [snm wtrip read ...] [--corners ci|grid|NAMES] [--view extracted] [--mc N]
 zalvo generate --words 16 --bits 16 --out DIR [--no-stagger] [--no-char] [--no-layout]
 zalvo bank march [--view extracted] [--corners ...] [--netlist FILE]   # bank march, access time
@@ -150,7 +152,7 @@ The views a place-and-route flow takes as they are (`macros/zalvo_sram_16x16/`, 
   centred on a vertical Metal4 track of the flow; the outline a whole number of `CoreSite` sites
   and rows, its width also a whole number of Metal4 pitches (the pins stay on track when the
   placer mirrors the macro). The tracks are read from the OpenROAD-flow-scripts platform's
-  `make_tracks.tcl` (`$ORFS_FLOW/platforms/ihp-sg13g2`, `ORFS_FLOW` default `/opt/orfs/flow`);
+  `make_tracks.tcl` (`$ORFS_FLOW/platforms/ihp-sg13g2`, `ORFS_FLOW` default `$FLOW_HOME`);
   `ZALVO_TRACKS=<make_tracks.tcl | tracks.info>` selects another file. The two disagree on this
   kit: the platform puts the vertical Metal4 tracks at 0.42 um, the kit's tech LEF and LibreLane
   `tracks.info` at 0.48 um, so a macro is on one grid or the other (`zalvo/tracks.py`). The
@@ -200,7 +202,8 @@ typical corner, so its paths across the boundary are indicative only.
 
 ## Notes
 
-- ngspice reads a `.spiceinit` the project writes beside each deck, with absolute paths to the
-  kit's OSDI models; the `PDK` variable is not used.
-- The kit's DRC and LVS decks run under `/opt/eda/bin/python` (override with `ZALVO_KIT_PYTHON`).
+- ngspice reads a `.spiceinit` the project writes beside each deck: absolute paths to the kit's
+  OSDI models, the kit's name, and one thread per run (`set num_threads=1`; no deck sets its own:
+  runs share the cores side by side). Each deck runs in a fresh folder of its own.
+- The kit's DRC and LVS decks run under `$PYTHON_EXE` (override with `ZALVO_KIT_PYTHON`).
 - Package substitutions: none; every Python package the project imports is served by PyPI.

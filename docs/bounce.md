@@ -1,23 +1,23 @@
-# Supply bounce: hand analysis, bench, results (issue 9)
+# Supply bounce: hand analysis, bench, results
 
 Why: the bank runs from an unregulated 2.0-3.6 V rail through package pins. Every edge of a
 driver draws a current pulse through the pin inductance, and every bit of a word switches at the
 same moment by construction (one WEN per group, one SAE for all output latches). The row
 `ground_bounce` (and `vdd_droop` beside it) holds the on-chip supplies within 5 % of VDD at
 FF 3.6 V, the fastest corner, with the data correct. The model and the stagger rule are those of
-the reference documents (../shared/reference/INDEX.md: "dI/dt noise of output drivers, staggered
-bus switching ... worked example" and "package R/L/C per pin, switching noise vs number of
-switching outputs ... on-chip decoupling"); nothing of them is restated here.
+*Técnicas de reducción del ruido de conmutación en circuitos integrados CMOS* (González Jiménez, UPC), section 7.1, and
+*Estudi de la influència de les interconnexions en el disseny microelectrònic* (Moll Echeto, UPC), chapter 7; nothing of
+them is restated here.
 
 `zalvo hand` prints the hand numbers below (zalvo/hand/bounce.py); `zalvo bounce` runs the bench
 (zalvo/benches/bounce.py, deck templates/bounce.cir.j2).
 
 ## 1. Hand analysis
 
-### Inputs (ours)
+### Inputs (the project's)
 
-- Pin: 1 nH in series with VDD and 1 nH with VSS (issue 9; the reference's worked example also
-  uses 1 nH). Pin resistance and the package's pin-to-pin capacitance are left out, which
+- Pin: 1 nH in series with VDD and 1 nH with VSS (the worked example of
+  *Técnicas de reducción del ruido de conmutación*, section 7.1, also uses 1 nH). Pin resistance and the package's pin-to-pin capacitance are left out, which
   removes damping and decoupling: the bench is the pessimistic case.
 - Device currents at FF 3.6 V -40 C (reports/devices.md, |Vgs| = |Vds| = 3.6 V): n at L = 0.6 um
   663 uA/um, p at L = 0.5 um 357 uA/um (between the 0.45 and 0.6 um rows).
@@ -40,7 +40,7 @@ switching outputs ... on-chip decoupling"); nothing of them is restated here.
 A driver of peak current I moving C by V draws a triangle of duration t = 2CV/I, so its peak
 slope is dI/dt = 4CV/t^2 = I^2/(CV): at a given drive a *lighter* load gives a shorter, steeper
 pulse. With N drivers in phase on one pin of inductance L the bounce is N L dI/dt. The worked
-example of the reference (50 pF, 5 V, 5 ns: 40 A/us, 40 mV on 1 nH, 640 mV for 16) is
+example of *Técnicas de reducción del ruido de conmutación*, section 7.1 (50 pF, 5 V, 5 ns: 40 A/us, 40 mV on 1 nH, 640 mV for 16) is
 `tests/test_bounce.py::test_worked_example`.
 
 | size, case (FF 3.6 V -40 C) | C (fF) | I (mA) | t (ns) | dI/dt per driver (A/us) | all bits in phase on 1 nH |
@@ -77,7 +77,7 @@ only a few switch together (CKI with CKB, ENW, SAE with SAEB).
   chip and little of it reaches the pins. The *restore* moves charge from VDD to a plate on VSS:
   that current is drawn across the rails and reaches the pins except for what the on-chip rail
   capacitance supplies. The DOUT current, to a load on the board, crosses the pins entirely: the
-  reference's point that on-chip decoupling does not help output drivers.
+  point of *Estudi de la influència de les interconnexions*, chapter 7, that on-chip decoupling does not help output drivers.
 - The drivers do not reach their saturation current instantly: their inputs (WEN lines, the
   output latch) have edges of 0.1-0.4 ns at FF, which caps dI/dt for the lightest loads.
 - The on-chip capacitance between the rails C_chip and the two pins in series (2 nH) ring. The
@@ -92,13 +92,13 @@ only a few switch together (CKI with CKB, ENW, SAE with SAEB).
 
 ## 2. The stagger: group count and skew
 
-The reference gives two rules for skewing the halves of a bus: skew each group by at least its
+*Técnicas de reducción del ruido de conmutación*, section 7.1, gives two rules for skewing the halves of a bus: skew each group by at least its
 current pulse, so that the pulses do not add; or skew by half the ringing period, so that the
-second edge lands on the first minimum of the ringing of the first and the two cancel. With our
-numbers the second rule asks for T_LC/2 = 0.33 ns at 16x16 (C_chip = 5.3 pF), a value that moves
-with the bank's size (C_chip grows with the array) and that no delay line can hold over PVT (our
-delay inverters are 3.4 times slower at SS 2.0 V 125 C than at FF 3.6 V -40 C, the FO4 ratio of
-reports/devices.md). We use the first rule, which only needs a minimum: at FF the write pulses
+second edge lands on the first minimum of the ringing of the first and the two cancel. With the
+bank's numbers the second rule asks for T_LC/2 = 0.33 ns at 16x16 (C_chip = 5.3 pF), a value that moves
+with the bank's size (C_chip grows with the array) and that no delay line can hold over PVT (the
+design's delay inverters are 3.4 times slower at SS 2.0 V 125 C than at FF 3.6 V -40 C, the FO4 ratio of
+reports/devices.md). The design uses the first rule, which only needs a minimum: at FF the write pulses
 last 0.3-0.9 ns (table above; longer where the WEN edge is the slower, 0.66 ns 10-90 % at 16x16
 and 1.1 ns at 8x32, measured), so one skew of two delay inverters (n 0.3/2.0, p 0.9/2.0), about
 1.5 ns at FF -40 C, separates the groups' pulses with room, and the ringing (decay to < 1 mV in
@@ -119,8 +119,8 @@ so a variant without them had none in its minimum period).
 The DOUT stage: the output latches all open on one SAE edge, so a full-word read switches every
 DOUT driver in phase into the board load, where on-chip capacitance does not help. Skewing
 groups of output latches would delay the last group's data, which is the access time itself.
-Instead each DOUT driver is two equal halves (the stepped, slew-controlled driver of the
-reference's section 7.1). With stagger on the second half is break-before-make: S1 = not SQ
+Instead each DOUT driver is two equal halves (the stepped, slew-controlled driver of
+*Técnicas de reducción del ruido de conmutación*, section 7.1). With stagger on the second half is break-before-make: S1 = not SQ
 through one small inverter, S1D = S1 through `out_step_stages` (2) delay inverters, its pull-up
 gate NAND(S1, S1D) and its pull-down gate NOR(S1, S1D), so it floats while S1 and S1D disagree
 and joins once the first half's pulse has passed (about 1.5 ns at FF). (Until 2026-12-16 the
@@ -186,7 +186,7 @@ the first read, the neighbour word read back).
 
 ### The design as generated (2026-12-17: replica-timed SAE, DOUT step logic off SQ)
 
-Issue 11's read-path work changed what switches at a read: SAE now follows the replica column
+The read-path work of 2026-12-17 changed what switches at a read: SAE now follows the replica column
 (docs/limits.md section 14) and the DOUT step logic hangs on the output latch's Q through one
 small inverter, feeding a NAND (pull-up) and a NOR (pull-down) instead of two NANDs and two
 inverters (zalvo/cells/write_driver.py). Every figure below is a run of 2026-12-17 on the trimmed
@@ -217,14 +217,15 @@ at FF 3.6 V -40 C setting the margin (ground 4.38 %, 12 %). Against the design o
 the same step (below) the x32 reads came down from 4.51-4.85 % to 4.18-4.38 % VDD droop: SAE now
 opens the output latches while the sense outputs are still settling, so the 32 first halves do
 not switch on one edge, and the step logic no longer loads Q. The tallest bank is the quietest
-x32 (64x32 3.55 %): our reading, not a separate run, is that its 2112 cells' junctions and
+x32 (64x32 3.55 %): the reading here, not a separate run, is that its 2112 cells' junctions and
 wiring add on-chip capacitance between the inner VDD and VSS. 12 % is margin, not much of it:
 the next lever stays the first DOUT half (section 6).
 
 Bounce against the number of DOUT bits switching (16x16, FF 3.6 V -40 C, 20 ps, `--sweep`:
 reads on which 1, 2, 4, 8 and 16 bits toggle): ground 0.27, 0.31, 0.60, 1.18, 2.32 %; VDD 0.32,
 0.32, 0.55, 1.09, 2.23 %; least-squares slopes 0.140 and 0.132 % of VDD per bit. The law is
-linear in the number of switching outputs, as the reference's tables are; the slope times 32 bits
+linear in the number of switching outputs, as the tables 7.1-7.8 of *Estudi de la influència de les interconnexions*
+(chapter 7) are; the slope times 32 bits
 is 4.5 % (ground) and 4.2 % (VDD), what the x32 banks measure on their full-word reads
 (3.9-4.4 %).
 
@@ -282,11 +283,11 @@ Bounce against the number of DOUT bits switching (16x16, FF 3.6 V -40 C, 100 ps,
 which 1, 2, 4, 8 and 16 bits toggle): ground 0.23, 0.23, 0.36, 0.78, 1.39 %; VDD 0.21, 0.32,
 0.64, 1.28, 2.37 %; least-squares slopes 0.081 % (2.9 mV) and 0.146 % (5.3 mV) per bit. The
 offset at one bit is the read machinery; the law is linear in the number of switching outputs,
-as the reference's tables are. The slope on VDD times 32 bits is 4.7 %, close to what the 8x32
+as the tables 7.1-7.8 of *Estudi de la influència de les interconnexions* (chapter 7) are. The slope on VDD times 32 bits is 4.7 %, close to what the 8x32
 measures at 20 ps (4.85 %): the sweep ran at 100 ps, which reads low, and is to be re-run at 20 ps
 before its line is used as a bound.
 
-### Earlier designs of this issue (history: why the DOUT stage is stepped)
+### Earlier designs (history: why the DOUT stage is stepped)
 
 | size | design | corner | writes ground / VDD | reads ground / VDD | inputs ground / VDD | peak I(VSS pin) write / read (mA) | stagger cost (ns) |
 |---|---|---|---|---|---|---|---|
@@ -297,7 +298,7 @@ before its line is used as a bound.
 | **8x32** | **stagger on, break-before-make step (as generated)** | **FF -40 C** | 0.81 / 0.64 | **2.75 / 4.30** | 2.76 / 2.80 | 6.4 / 18.6 (VDD pin 29.2) | 4.67 |
 | 8x32 | stagger on, break-before-make step (as generated) | FF 125 C | 0.31 / 0.29 | 1.65 / 2.05 | 2.11 / 2.09 | - | 8.00 |
 | **16x16** | **stagger on, break-before-make step (as generated)** | **FF -40 C** | 0.61 / 0.59 | 1.52 / 2.65 | 2.03 / 1.80 | 3.4 / 9.7 (VDD pin 15.0) | 4.52 |
-| 8x32 | stagger off, one full DOUT driver (before this issue) | FF -40 C | 2.86 / 2.55 | **5.55** / 4.62 | 2.81 / 2.93 | 19.6 / 32.5 | 0 |
+| 8x32 | stagger off, one full DOUT driver (before the stepped DOUT driver) | FF -40 C | 2.86 / 2.55 | **5.55** / 4.62 | 2.81 / 2.93 | 19.6 / 32.5 | 0 |
 | 8x32 | stagger off (planted fault, halves together), short pattern | FF -40 C | 2.58 / 2.59 | **5.45 / 5.01** | 2.36 / 2.89 | - | 0 |
 | 16x16 | stagger off, one full DOUT driver | FF -40 C | 2.61 / 2.31 | 2.75 / 3.09 | 1.94 / 1.91 | 12.5 / 17.0 | 0 |
 
@@ -361,19 +362,20 @@ that bound: measured, 8x32 and 16x16 write within 10 % of each other.
 
 | DOUT stage | access rise / fall (ns) | DOUT slew (ns) | access_time row (<= 20 ns) |
 |---|---|---|---|
-| one full driver (committed macro, before this issue) | 18.62 / 19.73 | 0.51 | pass, 1.3 % margin |
+| one full driver (committed macro, before the stepped DOUT driver) | 18.62 / 19.73 | 0.51 | pass, 1.3 % margin |
 | first stepped version (halves fighting) | 22.53 / 22.45 | 3.57 | fail |
-| break-before-make step, SAE delay of 7 stages (issue 9's branch alone) | 20.32 / 21.37 | 0.93 | fail by 1.37 ns |
-| break-before-make step with issue 11's word-tracking SAE delay (4 stages at 16 words) | 18.11 / 19.16 | 0.93 | pass, 4.2 % margin |
+| break-before-make step, SAE delay of 7 stages (the stepped DOUT driver alone) | 20.32 / 21.37 | 0.93 | fail by 1.37 ns |
+| break-before-make step with the word-tracking SAE delay of 2026-12-16 (4 stages at 16 words) | 18.11 / 19.16 | 0.93 | pass, 4.2 % margin |
 | **step logic off SQ, replica-timed SAE and the faster front end (2026-12-17, as generated)** | **14.89** (RC extraction 16.68) | | **pass, 25.6 % margin (RC 16.6 %)** |
 
 The half driver moves DOUT through VDD/2 more slowly at SS, and SQ now also drives the step
 logic (the first delay inverter's long gate, a NAND): +1.6-1.7 ns. The two rows pull against each
 other: the FF bounce wants a weak first step, the SS access a strong one (the devices carry 5.7
-times more current at FF 3.6 V -40 C than at SS 2.0 V 125 C). The sense-timing change of issue 11
+times more current at FF 3.6 V -40 C than at SS 2.0 V 125 C). The word-tracking SAE delay of 2026-12-16
 paid it back: the generated bank meets the access row at 19.16 ns (macros/zalvo_sram_16x16,
-characterization of 2026-12-16, C-only extraction). 4.2 % is a thin margin; issue 11 owns the
-access target (18 ns on the RC extraction) and the ways left to reach it: take the step logic off
+characterization of 2026-12-16, C-only extraction). 4.2 % is a thin margin; the
+access target (18 ns on the RC extraction) and the ways left to reach it are the read-path work
+(docs/limits.md section 15): take the step logic off
 SQ (one unit inverter from SQ feeding the delay line and the NANDs), a first half sized between
 the two limits, or the SAE slack, which the extracted bank shows larger than the schematic sense
 bench does (a probe of the extracted 16x16 at SS 2.0 V 125 C: RBL through VDD/2 2.9 ns after RWL,

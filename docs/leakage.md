@@ -1,10 +1,10 @@
-# Standby leakage of the whole bank: hand analysis (issue 11)
+# Standby leakage of the whole bank: hand analysis
 
 The cell row (`leakage`, docs/limits.md section 6) holds one cell to 50 pA. What an always-on
 customer pays is the supply current of the whole macro while idle, so the table has a second row,
 `bank_leakage`: the bank idle (CLK and CE low, every input at 0 V, the array holding a
 checkerboard, the output latches holding DOUT), total VDD current divided by the bits, at FF 3.6 V
-125 C, limit 50 pA/bit (the brief's figure), required for 16x16 and 64x32
+125 C, limit 50 pA/bit (the figure as first requested), required for 16x16 and 64x32
 (`zalvo bank leakage --words W --bits B`; the 8x8 bank is measured too, where the periphery
 weighs most per bit). The bench takes the worse of DOUT all 1 and all 0 (the output drivers leak
 through their wide p device while DOUT = 0); the Liberty carries both states as `leakage_power`.
@@ -20,7 +20,7 @@ VDD, grouped by gate), all schematic, FF 3.6 V 125 C.
 | 8x8 | 428.4 | 469.4 | 469.4 | -839 % (fails) |
 | 16x16 | 201.5 | 222.0 | 222.0 | -344 % (fails) |
 | 16x16, planted fault `periphery-short` | - | - | 227.1 | fails |
-| 16x16 with issue 9's stepped DOUT driver (as generated, `zalvo generate` characterization of 2026-12-16) | 234.7 | 257.4 | 257.4 | -415 % (fails) |
+| 16x16 with the stepped DOUT driver of 2026-12-16 (as generated, `zalvo generate` characterization of 2026-12-16) | 234.7 | 257.4 | 257.4 | -415 % (fails) |
 | 16x16 with the replica column, the skewed sense inverter and the faster front end (as generated, characterization of 2026-12-17) | 260.0 | 266.4 | 266.4 | -433 % (fails) |
 | 8x8, the same design (`zalvo bank leakage --words 8 --bits 8`, 2026-12-17) | 551.1 | 564.1 | 564.1 | -1028 % (fails) |
 | 64x32, the same design (its characterization, 2026-12-17) | 106.3 | 107.9 | 107.9 | -116 % (fails) |
@@ -103,7 +103,7 @@ p) neither.** The bias across those drains has to go.
   re-acquire their inputs; the first CLK edge must wait for the virtual VSS to settle and for RBL
   to precharge. That recovery is a setup of CE to CLK in the Liberty, to be measured.
 - Interface cost: DOUT is not held while CE is low (the output latches are in the gated domain) -
-  a change the Verilog model, Liberty and datasheet must state (issues 9 and 12 own those views).
+  a change the Verilog model, Liberty and datasheet must state once the gated periphery is built.
 
 What the arithmetic of sections 1-3 leaves for it, and what this stop (2026-12-17) learned:
 
@@ -157,13 +157,13 @@ What the arithmetic of sections 1-3 leaves for it, and what this stop (2026-12-1
   milliseconds), and a kick on the latches made the DOUT = 1 operating point fail. Source
   stepping (`gminsteps=0`) lands on the same node voltages but leaves a 1e-12 S conductance from
   every node to ground in the transient (+23.6 nA at 16x16): the bench keeps gmin stepping.
-- The skewed sense inverter of issue 11's access work (p 2.0/0.5 where it was 0.6/0.5) sits with
+- The skewed sense inverter of the read-path work of 2026-12-17 (p 2.0/0.5 where it was 0.6/0.5) sits with
   its drain at 0 V in idle (RBL precharged, SOUT low): the by-gate table puts 3.57 nA on the 16
   sense p devices of the 16x16 (223 pA each, where 0.6 um drew about 67 pA), plus 0.22 nA on the
   replica column's: about 10 pA/bit more at 16x16. A gated periphery recovers it (SOUT floats
   high); it buys about 1 ns of the 16x16's access at SS 2.0 V 125 C and 4 ns of the 64x32's.
 
-This is the next step of issue 11; the row stays failing until it is built, drawn, DRC/LVS clean and
+The gated periphery is open work; the row stays failing until it is built, drawn, DRC/LVS clean and
 re-measured. Planted fault 11, `periphery-short` (every periphery device drawn longer than the
 reliability minimum moved back to it, a patch on a copy of the description), is caught by the
 leakage test through its rise over the design (+4.1 %, section 0), not by the row, which the
@@ -192,4 +192,4 @@ asks of the layout: the cells' n sources on their own rail (VSSV) apart from the
 (true VSS), a footer that ties VSSV to VSS while CE is high and a clamp that holds it near 0.2 V
 while CE is low, and the wordline drivers' pull-downs on the true VSS. The hold SNM and the write
 and read rows at the reduced cell voltage, and the wake-up of VSSV, are to be measured before it is
-built; it is the companion of section 4 for issue 11.
+built; it is the companion of section 4 for the `bank_leakage` row.

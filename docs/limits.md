@@ -1,7 +1,8 @@
 # Limits: hand analysis of the specification table (first milestone)
 
-This note confirms or revises, once, every row of the specification table (`zalvo/spec.toml`).
-After it the table is fixed; a limit changes later only with a written engineering reason here.
+This note checks every row of the specification table (`zalvo/spec.toml`) by hand. Each limit is
+the figure as first requested; a limit is never eased (`zalvo/spec.py` refuses a table with an
+eased one), and a stricter one needs a written engineering reason here and in the table.
 
 Where the numbers come from (all runs made for this note, kit PSP models, schematic unless said):
 
@@ -9,11 +10,11 @@ Where the numbers come from (all runs made for this note, kit PSP models, schema
   for "on", Vgs = 0 and |Vds| = VDD for "off");
 - model constants: `libs.tech/ngspice/models/sg13g2_moshv_parm.lib` (tox 7.43 nm n / 6.95 nm p;
   junction cjorbot 0.86 fF/um^2, sidewall 0.025 fF/um);
-- cell figures: `zalvo bench` -> `reports/bitcell.md`; layout figures: Magic extraction of our cell
+- cell figures: `zalvo bench` -> `reports/bitcell.md`; layout figures: Magic extraction of the project's cell
   (`make pex`, 4.89 x 6.00 um layout);
 - rule values: the kit's `sg13g2_tech_mod.json` through `zalvo.tech`.
 
-Outcome: every limit of the brief is **confirmed**; none is revised. Two kit facts shape the design
+Outcome: every limit, as first requested, is **confirmed**; none is revised. Two kit facts shape the design
 rather than the limits: the leakage row fixes the channel lengths (section 6), and the 3.3 V rating
 of the devices needs the reliability argument of section 12 for the 3.6 V end of the rail.
 
@@ -26,7 +27,7 @@ the trip point sits below VDD/2, at about 0.34 VDD (measured 1.12 V at 3.3 V). T
 smaller lobe of ideal steep inverters is min(Vm, VDD - Vm) = 0.34 VDD; the finite gain of the
 transition region takes some of it. Expected 25-35 % of VDD, measured 31.7-38.6 % over the CI corners;
 mismatch sigma of Vth is 7 mV / sqrt(0.36 um^2) = 12 mV (n) and 4.5 mV / sqrt(0.30) = 8 mV (p),
-under 1 % of VDD, so the MC bound stays far above 15 %. The brief's 15 % is an ordinary robust
+under 1 % of VDD, so the MC bound stays far above 15 %. The requested 15 % is an ordinary robust
 figure for a low-noise always-on array; confirmed.
 
 ## 2. Write trip >= 10 % VDD (confirmed; it sets the access device)
@@ -74,7 +75,7 @@ The FO4 delay of the periphery's unit inverter (n 0.6/0.6, p 1.2/0.5) is 0.52 ns
 The read path is CLK buffer (2) + pulse gate (2) + read enable (2) + row NAND3 and driver (2)
 = 8 FO4 = 4.2 ns to RWL, RBL to VDD/2 about 4 ns (section 3), the sense-enable delay that must cover
 both (the delay line tracks the devices), then latch and output driver into 50 fF, 3 FO4 = 1.6 ns:
-about 11-15 ns. The brief's 20 ns leaves room for extraction; confirmed.
+about 11-15 ns. The requested 20 ns leaves room for extraction; confirmed.
 
 ## 5. Retention voltage <= 1.2 V (confirmed)
 
@@ -114,11 +115,11 @@ N-well strip shared by mirrored rows. The limit holds with 2 % to spare; confirm
 
 ## 8. On-chip ground bounce <= 5 % VDD at 3.6 V FF, data correct (confirmed)
 
-`zalvo.hand.bounce` (`zalvo hand` prints this), after the reference's triangular-pulse model (see
-`../shared/reference/INDEX.md`, "dI/dt noise ... worked example"): dI/dt = 4CV/t^2 per driver. A write
+`zalvo.hand.bounce` (`zalvo hand` prints this), after the triangular-pulse model of
+*Técnicas de reducción del ruido de conmutación en circuitos integrados CMOS* (González Jiménez, UPC), section 7.1: dI/dt = 4CV/t^2 per driver. A write
 moves each write bitline by 3.6 V; per cell it carries 2.3 fF of extracted wiring (WBLB, the worse
-side) and 0.32 fF of access-drain junction, 42 fF for 16 words. With the package model of the
-reference (2.3 nH per supply pin) and 16 drivers:
+side) and 0.32 fF of access-drain junction, 42 fF for 16 words. With the package model of
+*Técnicas de reducción del ruido de conmutación*, sections 7.2-7.5 (2.3 nH per supply pin) and 16 drivers:
 
 | bitline edge t | per driver dI/dt | 16 in phase, 2.3 nH | 4 groups, skew t/2 |
 |---|---|---|---|
@@ -127,7 +128,7 @@ reference (2.3 nH per supply pin) and 16 drivers:
 | 1.0 ns | 0.6 A/us | 22 mV (0.6 %) | 6 mV |
 
 So 5 % of 3.6 V (180 mV) is reachable only with slew-controlled write drivers (edges of about 0.4 ns
-or slower at FF -40 C, or faster edges with the stagger the brief asks for); a minimum-edge driver would break it by an
+or slower at FF -40 C, or faster edges with the requested stagger); a minimum-edge driver would break it by an
 order of magnitude. The limit is physical and achievable; confirmed. The bounce bench must use the
 same package model and report the edge times it sees.
 
@@ -162,7 +163,7 @@ Confirmed.
 ## 12. 3.6 V operation: reliability argument and SOA reporting
 
 IHP rates the HV devices at 3.3 V (Vgs max 3.3 V at 27 C for L >= 0.6 um n / 0.5 um p). The rail is
-unregulated up to 3.6 V, 9 % above that. Our argument, and its limits:
+unregulated up to 3.6 V, 9 % above that. The argument, and its limits:
 
 1. **Length.** Every device in Zalvo is drawn at L >= 0.6 um (n) / 0.5 um (p), the lengths the rating
    covers; the description refuses shorter devices (`RELIABILITY_MIN_L`). Cell devices are at
@@ -182,18 +183,18 @@ unregulated up to 3.6 V, 9 % above that. Our argument, and its limits:
 The datasheet states 3.6 V as the top of the operating range under this argument; a product that
 spends long periods at 3.6 V and 125 C needs IHP's lifetime figures before it ships.
 
-## 13. Bank standby leakage <= 50 pA/bit at FF 3.6 V 125 C (new row, issue 11)
+## 13. Bank standby leakage <= 50 pA/bit at FF 3.6 V 125 C (new row)
 
 The cell row holds one cell; the customer pays the whole idle macro. The `bank_leakage` row applies
-the brief's 50 pA/bit to the whole bank (16x16 and 64x32 required; 8x8 measured). The hand
+the 50 pA/bit as first requested to the whole bank (16x16 and 64x32 required; 8x8 measured). The hand
 analysis is in [leakage.md](leakage.md): the array alone uses 43.4 of the 50 pA/bit, and the
 periphery's p devices with their drains at 0 V leak a 26.6 pA/um drain-body floor that no length
 or stack removes, so the row needs a gated periphery (a stacked n footer, wordlines held from the
-always-on rails). The limit is the brief's figure and is not revised; the row fails until that
+always-on rails). The limit is the figure as first requested and is not revised; the row fails until that
 design is built. Measured on 2026-12-17 (schematic, FF 3.6 V 125 C, the worse DOUT state): 8x8
 564.1, 16x16 266.4, 64x32 107.9 pA/bit.
 
-## 14. Sense timing that tracks the bank (issue 11)
+## 14. Sense timing that tracks the bank
 
 A read 0 discharges RBL through one cell's read stack; the time grows with the cells on RBL, about
 0.2-0.3 ns per word at SS 2.0 V 125 C. SAE only opens the output latch, which is transparent while
@@ -241,7 +242,7 @@ replica's included): margin mean 1.95 ns, sigma 0.103 ns, mean - 3 sigma 1.64 ns
 1.76 ns: SAE follows a correct sense with 16 sigma to spare. The 64-word and fast-corner figures
 are in docs/variants.md.
 
-## 15. Access time on the RC extraction, over the slow corners and mismatch (issue 11)
+## 15. Access time on the RC extraction, over the slow corners and mismatch
 
 The bank is now also extracted with wire resistance: Magic `extresist` (tolerance 10) on every
 net above the bitcell, the clock tree, RWL/WWL, RBL, SAE, PREB and DOUT among them

@@ -49,7 +49,7 @@ ns; the march there is not at risk.
 What it takes to meet 20 ns at 64 words (the design, not the limit): the bitline time must come
 down by 7-8 ns, e.g. RBL split in two halves of 32 cells with a local sense (halves the 16 ns), or a
 wider read buffer. Sense timing that tracks the word count (a replica column) fixes when the
-latch closes, not how fast RBL falls. The sense timing belongs to issue 11.
+latch closes, not how fast RBL falls. The sense timing is the read-path work (docs/limits.md section 14).
 
 ## Measured (extracted, trimmed banks; `zalvo bank march --view extracted`)
 
@@ -71,7 +71,7 @@ their extracted load, ngspice print step 50 ps (solver step up to 200 ps), DOUT 
 
 The bank standby leakage per bit (whole bank idle, array and periphery) fails at FF 3.6 V 125 C
 for the small banks: the periphery's leakage is shared by fewer bits (8x8 449.5, 16x16 201.5
-pA/bit against 43 pA for the cell alone). The periphery device lengths belong to issue 11.
+pA/bit against 43 pA for the cell alone). The periphery device lengths are open work (docs/leakage.md).
 
 ### 64x32 against the estimate
 
@@ -84,7 +84,8 @@ SAE itself comes later in the 64x32 than the estimate's 12 ns; the 64x32 extract
 ENR and 117 fF on SAE (wires across 32 columns and 64 rows), which the fixed-length sense delay
 line does not follow. The end of the access (precharge back on) came 55.6 ns after CLK and RBL
 recovered in 5.9 ns, inside the 90 ns march period. The sense timing (a delay that tracks the word
-count and the line loads) is issue 11's; until then `zalvo spec --variant 64x32` lists
+count and the line loads) is the read-path work (docs/limits.md section 14); until it is done
+`zalvo spec --variant 64x32` lists
 access_time as failing.
 
 ### The full 64x32 march at SS 2.0 V 125 C did not finish
@@ -143,7 +144,7 @@ committed views; the march runs by `make macro-64x32`.
 ## A segmented read bitline for 64 words: the read-path bench on the schematic (2026-12-17)
 
 A study outside the project (the project's read-path bench, `benches/sense.py`, rendered for
-64x32 and its column and replica subcircuits rewritten by hand): the 64 cells split into S local
+64x32 and its column and replica subcircuits rewritten outside the generator): the 64 cells split into S local
 RBLs, each with its own precharge p (the column's 1.0/0.5); each pair of local RBLs meets in a
 unit NAND2 that drives an n pull-down (L = 0.6) on a global RBL; the global RBL keeps the
 precharge and the skewed sense inverter; the replica column split the same way. The global RBL
@@ -169,4 +170,4 @@ replica segmented alike). What it costs: a local-sense row between the two segme
 precharge p, with the precharge line across), and idle leakage: each NAND2 sits with its output low, its two
 p devices off with their drains at 0 V (26.6 pA/um each, docs/leakage.md section 2): at the unit
 gate's 1.2 um about 64 pA per NAND2, 4 nA for the 64x32 (2 pA/bit), less with 0.3 um p devices.
-This is the design of issue 10's 64-word access; layout, DRC/LVS and the extracted march are next.
+This is the design for the 64-word access, open work; layout, DRC/LVS and the extracted march are next.
