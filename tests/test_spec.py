@@ -117,4 +117,19 @@ def test_datasheet_margins_in_percent_of_the_limit(tmp_path):
     table = "\n".join(_margins(build, Bank()))
     assert "| access_time | 18.4 ns | <= 20 ns | 8.0 % | ss_2.0V_125C 16x16 (extracted) | pass |" \
         in table
+    # each figure names the run that made it (results.save stamps it: command, date, commit)
+    line = next(ln for ln in table.splitlines() if ln.startswith("| access_time |"))
+    stamp = results.run_stamp()
+    assert line.endswith(f"{stamp['date']}, {stamp['commit']} |") and "| `" in line, line
     assert "| bank_leakage | not measured |" in table
+
+
+def test_a_run_is_named_without_machine_paths():
+    from zalvo import results
+    argv = ["/x/y/.venv/bin/zalvo", "--build", "/x/b", "bounce", "--words=8", "--netlist",
+            "/x/y/bank.sp", "--build=/x/c"]
+    assert results._command(argv) == "zalvo bounce --words=8 --netlist bank.sp"
+    assert results._command(["/x/y/zalvo/benches/glitch.py", "--corners", "ci"]) == \
+        "python -m zalvo.benches.glitch --corners ci"
+    stamp = results.run_stamp()
+    assert set(stamp) == {"command", "date", "commit"} and stamp["commit"]

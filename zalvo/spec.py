@@ -15,6 +15,7 @@ CHECKS = {"ge": lambda v, l: v >= l, "le": lambda v, l: v <= l,
           "gt": lambda v, l: v > l, "lt": lambda v, l: v < l}
 # Which end of a figure is worst, by the check's direction.
 WORST = {"ge": min, "gt": min, "le": max, "lt": max}
+SYM = {"ge": ">=", "le": "<=", "gt": ">", "lt": "<"}
 
 
 @dataclass(frozen=True)
@@ -129,7 +130,7 @@ def _fmt(v: float | None) -> str:
 
 
 def report(statuses: list[Status]) -> str:
-    sym = {"ge": ">=", "le": "<=", "gt": ">", "lt": "<"}
+    sym = SYM
     head = f"{'row':18} {'figure':>11} {'unit':6} {'worst corner':38} {'limit':>9} " \
            f"{'requested':>9}  result"
     lines = [head, "-" * len(head)]

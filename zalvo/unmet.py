@@ -38,7 +38,6 @@ CELL_FIGURES = ROOT / "reports" / "bitcell_figures.json"
 MISSES = ROOT / "tests" / "misses.toml"
 MISS_RECORD = "test_misses.json"     # in the build folder: what the last test run saw
 PARTS = ("cell rows", "variant rows", "not built", "listed misses")
-SYM = {"ge": ">=", "le": "<=", "gt": ">", "lt": "<"}
 
 
 class ListError(RuntimeError):
@@ -136,7 +135,7 @@ def _reason(s: spec.Status) -> str:
 def _row_items(part: str, scope: str, statuses: list[spec.Status]) -> list[Item]:
     """One item per row measured and not met; the rows no run measured at all, one item."""
     bad = [s for s in statuses if not s.passed]
-    items = [Item(part, scope, s.row.id, _figure(s), f"{SYM[s.row.check]} {s.row.limit:g} "
+    items = [Item(part, scope, s.row.id, _figure(s), f"{spec.SYM[s.row.check]} {s.row.limit:g} "
                   f"{s.row.unit}", _reason(s)) for s in bad if s.value is not None]
     none = [s.row.id for s in bad if s.value is None]
     if none:

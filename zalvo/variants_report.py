@@ -13,10 +13,9 @@ import math
 import time
 from pathlib import Path
 
-from . import spec, unmet, variant
+from . import results, spec, unmet, variant
 from .corners import CI_CORNERS
 from .description import Bank
-from . import results
 
 
 def cell_area_um2(bank: Bank) -> float:

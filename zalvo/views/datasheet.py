@@ -74,7 +74,7 @@ def _margins(build: Path | None, bank: Bank) -> list[str]:
     if build is None:
         return []
     from .. import results, spec, variant
-    sym = {"ge": ">=", "le": "<=", "gt": ">", "lt": "<"}
+    sym = spec.SYM
     lines = ["## Specification margins", "",
              "Each row of `zalvo spec` (zalvo/spec.toml): the worst measured figure over the row's "
              "corners, its limit and the margin in percent of the limit, with the corner and view "

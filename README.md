@@ -35,22 +35,32 @@ clock-to-DOUT table decks 3-5 minutes, each four in parallel). The 64x32 (`make 
 takes longer: its extracted marches ran 47-72 minutes and its table decks 42-56, side by side,
 and its eight idle-leakage decks 5-7 minutes.
 
-`make test` runs pytest; CI (`.ci/run`) calls it, then prints `zalvo spec --variant 16x16` and
-`--variant 64x32` from the figures the tests measured (their failing rows are the figures not yet
-met, and rows CI does not measure show as not measured) and a table of time per stage and per
-test module; it exits with the tests' verdict, failed also when a planted fault (below) was
-missed or has no verdict. It includes the cell benches at the CI corners, the eleven planted
-faults, the 16x16 macro's DRC and LVS as `zalvo generate` writes it, the march on the extracted
-16x16 bank at both march corners, the sense Monte Carlo, the family's sign-off at 8x8 and 64x32
-with and without stagger, and the view tests of every committed macro (16x16, 64x32, 8x8): 266
-tests, 32 minutes on two cores (a clean clone of commit e9a7434 run with `CI=true taskset -c 6,7
-bash .ci/run` and an empty HOME on 2026-12-17, other work on the machine's other cores; longest
-modules: the extracted march 12.5 min, the bounce bench 10 min, the 8x32 as generated and with
-planted fault 3 side by side). The 64x32's size rows show as not measured
-there: CI does not run its 72-minute march; its committed characterization has them (access
-23.42 ns at SS 2.0 V 125 C, bank leakage 107.9 pA/bit: both fail, `macros/zalvo_sram_64x32/`).
+`make test` runs pytest; CI (`.ci/run`) first installs what it uses (`.ci/tools`: missing Debian
+packages by apt-get, then every program it runs checked once, a missing one stopping CI with one
+line naming it; `make setup`: the Python packages by pip), calls it, then prints `zalvo spec
+--variant 16x16` and `--variant 64x32`, the list of what is not met or not built (below), the
+planted faults with their verdicts and a table of time per stage and per test module. It fails
+when a test fails, a tool is missing, the list cannot be made, or a planted fault was missed or
+has no verdict. It runs with `PDK=ihp-sg13g2` and passes with an empty `HOME`. CI_RUN_PLACEHOLDER
 Tests that make up figures to check the tables write them under a `synthetic` folder, which the
 CI report leaves out.
+
+### What is not met or not built
+`zalvo spec --unmet` (zalvo/unmet.py) is the one list, printed at the end of CI: for every
+variant of the family (8-64 words x 8-32 bits, stagger on and off) its size rows that fail or
+that no run measured, the cell rows likewise, what the specification lists as asked for and not
+built (`[[unbuilt]]` in zalvo/spec.toml: the 10T column-select cell, slew-adaptive write drivers,
+the sg13_lv 1.2 V option), each variant whose views from its own characterization are not
+committed, and the listed test misses. Each line carries its best figure (or "not built") and the
+reason. Figures come from the build folder and from committed ones made on today's netlist of the
+variant or cell (`macros/*/characterization.json`, `reports/bounce_figures.json`,
+`reports/bitcell_figures.json`, each checked by its netlist's fingerprint). It is empty only when
+everything is built and met; a file it reads that is missing or does not parse stops it.
+
+Listed misses (`tests/misses.toml`): a test case that fails today stays in the suite as written,
+with its reason in that file; its assertion failure is recorded and does not fail the run (a crash
+or a set-up error still does), the list shows what the run saw, and a listed case that starts
+passing is reported ("NOW PASSES") to be taken off the file.
 
 ### Planted faults
 Eleven deliberate test bugs, listed in `tests/faults/faults.toml`, each with the check that must
