@@ -17,9 +17,9 @@ VDD, grouped by gate), all schematic, FF 3.6 V 125 C.
 
 | bank | DOUT = 1 (pA/bit) | DOUT = 0 (pA/bit) | row figure (worse) | margin to 50 pA/bit |
 |---|---|---|---|---|
-| 8x8 | 428.4 | 469.4 | 469.4 | -839 % (fails) |
-| 16x16 | 201.5 | 222.0 | 222.0 | -344 % (fails) |
-| 16x16, planted fault `periphery-short` | - | - | 227.1 | fails |
+| 8x8 (`zalvo bank leakage --words 8 --bits 8`, design before the stepped DOUT driver, recorded here 2026-12-16) | 428.4 | 469.4 | 469.4 | -839 % (fails) |
+| 16x16 (`zalvo bank leakage`, the same design and date) | 201.5 | 222.0 | 222.0 | -344 % (fails) |
+| 16x16, planted fault `periphery-short` (the former `zalvo bank leakage --fault` option, the same design, 2026-12-16) | - | - | 227.1 | fails |
 | 16x16 with the stepped DOUT driver of 2026-12-16 (as generated, `zalvo generate` characterization of 2026-12-16) | 234.7 | 257.4 | 257.4 | -415 % (fails) |
 | 16x16 with the replica column, the skewed sense inverter and the faster front end (as generated, characterization of 2026-12-17) | 260.0 | 266.4 | 266.4 | -433 % (fails) |
 | 8x8, the same design (`zalvo bank leakage --words 8 --bits 8`, 2026-12-17) | 551.1 | 564.1 | 564.1 | -1028 % (fails) |
