@@ -36,7 +36,8 @@ def test_kit_name_or_no_name_is_accepted(monkeypatch):
 def test_spiceinit_runs_one_thread_on_the_kit():
     text = ngspice.spiceinit(find_kit())
     assert "set num_threads=1" in text.splitlines()
-    assert "setcs pdk = ihp-sg13g2" in text.splitlines()
+    assert "setcs PDK = ihp-sg13g2" in text.splitlines()
+    assert ngspice._ENV["PDK"] == "ihp-sg13g2"
 
 
 def test_no_deck_template_sets_its_own_thread_count():

@@ -23,7 +23,7 @@ from pathlib import Path
 import jinja2
 
 from .corners import Corner
-from .kit import Kit, KitMissing, find_kit
+from .kit import KIT_NAME, Kit, KitMissing, find_kit
 
 TEMPLATES = Path(__file__).parent / "benches" / "templates"
 BUILD = Path(os.environ.get("ZALVO_BUILD", "build"))
@@ -35,10 +35,10 @@ _MEAS = re.compile(r"^\s*error:\s*(measure\b|&\S+: no such variable)", re.I)
 _SOA = re.compile(r"OSDI\(debug\) (\S+): PSP103VA: (\w+)=(\S+) has exceeded (\w+)=([\d.]+)")
 
 
-# The OSDI models evaluate in OpenMP threads that spin while they wait. With several decks running
-# side by side on few cores the spinning threads starve the working ones: a 40-sample SNM deck took
-# 75 s on two loaded cores instead of 4 s. Waiting threads sleep instead.
-_ENV = {**os.environ, "OMP_WAIT_POLICY": "PASSIVE"}
+# The OSDI models evaluate in OpenMP threads, one per run (the .spiceinit); an OpenMP thread that
+# waits sleeps instead of spinning (spinning threads of decks side by side once starved the working
+# ones: a 40-sample SNM deck took 75 s on two loaded cores instead of 4 s). PDK names the kit.
+_ENV = {**os.environ, "OMP_WAIT_POLICY": "PASSIVE", "PDK": KIT_NAME}
 # running ngspice processes, so an interrupted run can stop them instead of waiting for them
 _LIVE: set = set()
 _LOCK = threading.Lock()
@@ -90,7 +90,7 @@ def spiceinit(kit: Kit) -> str:
     named, and one thread per run: runs share the cores side by side, and a figure must not move
     with the thread count (the OpenMP split of the model evaluations changes the solver's path)."""
     lines = ["* written by zalvo: PSP103 and companions for the SG13G2 models",
-             f"setcs pdk = {kit.name}",
+             f"setcs PDK = {kit.name}",
              "set num_threads=1"]
     lines += [f"osdi '{p}'" for p in kit.osdi]
     lines.append(f"setcs sourcepath = ( $sourcepath {kit.ngspice_models} )")
