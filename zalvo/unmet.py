@@ -73,6 +73,20 @@ def macro_dir(bank: Bank) -> Path:
     return MACROS / variant.prefix(bank)
 
 
+@lru_cache(maxsize=None)
+def _committed_in(path: Path) -> str:
+    """ (commit abc1234, 2026-12-17): the commit that last changed a committed file, when git
+    knows it."""
+    import subprocess
+    try:
+        r = subprocess.run(["git", "-C", str(ROOT), "log", "-1", "--format=%h, %ad",
+                            "--date=short", "--", str(path)], capture_output=True, text=True,
+                           timeout=30)
+    except (OSError, subprocess.TimeoutExpired):
+        return ""
+    return f" (commit {r.stdout.strip()})" if r.returncode == 0 and r.stdout.strip() else ""
+
+
 def committed_characterization(bank: Bank) -> list[Figure]:
     """Figures of the variant's committed characterization, when it was made on today's netlist."""
     path = macro_dir(bank) / "characterization.json"
@@ -81,7 +95,7 @@ def committed_characterization(bank: Bank) -> list[Figure]:
     data = _read_json(path)
     if data.get("fingerprint") != fingerprint(bank):
         return []
-    src = dict(source=f"macros/{path.parent.name}/characterization.json")
+    src = dict(source=f"macros/{path.parent.name}/characterization.json{_committed_in(path)}")
     out = []
     for c, ch in data["corners"].items():
         out += [Figure("access_time", c, ch["access_ns"], ch.get("view", "schematic"), detail=src),
