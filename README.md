@@ -27,13 +27,15 @@ and datasheet figures come from a characterization whose clock-to-DOUT march run
 bank at the four Liberty corners (the march corners SS 2.0 V 125 C and FF 3.6 V -40 C among them)
 and whose setup/hold tables come from 3 x 3 slew grids on the periphery. It ends with `zalvo spec`.
 Everything it builds goes to `build/` (ignored by git). It takes one and a half to two hours on
-8 cores (its longest stages as timed here on a shared machine: the setup/hold grid 45-80 minutes
-when each bisection step was a deck of its own, about half that since the bisection runs inside
-one deck per search (the 8x8's grid: 27 minutes on six shared cores), the bounce decks at 20 ps
-15-16 minutes each and the four side by side, the four extracted marches 5-7 minutes and the four
-clock-to-DOUT table decks 3-5 minutes, each four in parallel). The 64x32 (`make macro-64x32`)
-takes longer: its extracted marches ran 47-72 minutes and its table decks 42-56, side by side,
-and its eight idle-leakage decks 5-7 minutes.
+8 cores (its longest stages as timed here on a shared machine, decks on two threads each unless
+said: the setup/hold grid 45-80 minutes when each bisection step was a deck of its own, about half
+that since the bisection runs inside one deck per search (the 8x8's grid: 27 minutes on six shared
+cores), the bounce decks at 20 ps 15-16 minutes each and the four side by side, the four extracted
+marches 5-7 minutes (10-13 on one thread each, 2026-12-18, four side by side on a loaded machine)
+and the four clock-to-DOUT table decks 3-5 minutes, each four in parallel). The 64x32 (`make
+macro-64x32`) takes longer: its extracted marches ran 47-72 minutes on two threads and 24-39 on
+one (docs/variants.md), its table decks 42-56, side by side, and its eight idle-leakage decks 5-7
+minutes. Every deck now runs on one thread.
 
 `make test` runs pytest; CI (`.ci/run`) first installs what it uses (`.ci/tools`: missing Debian
 packages by apt-get, then every program it runs checked once, a missing one stopping CI with one

@@ -171,12 +171,14 @@ cannot see this; the access time can.
   showed it does not do enough: reads 1.50 % ground / 2.34 and 2.55 % VDD in two runs of the same
   100 ps deck against 2.29 / 2.63 % at 20 ps (two 20 ps runs gave the same figures to the digit)
   and 2.15 / 2.40 % at 10 ps. At 100 ps the peaks fall between the solver's points and the step
-  sequence (two OpenMP threads in the models) varies from run to run; 20 ps reads 6-10 % above
-  10 ps, on the safe side, at a third of its cost. 8x32 at FF 3.6 V -40 C: 2.85 / 3.99 % (full
-  pattern, 100 ps) against 4.03 / 4.85 % (short pattern, 20 ps). A 20 ps deck costs three times
-  the 100 ps one (16x16 short pattern: 1105 s against 346-429 s of one core pair). The planted
-  fault's test runs at 50 ps (CI time; the coarser step reads low, so what it catches is caught at
-  20 ps; section 5).
+  sequence (two OpenMP threads in the models, as the decks ran then) varied from run to run; 20 ps
+  reads 6-10 % above 10 ps, on the safe side, at a third of its cost. 8x32 at FF 3.6 V -40 C:
+  2.85 / 3.99 % (full pattern, 100 ps) against 4.03 / 4.85 % (short pattern, 20 ps). A 20 ps deck
+  costs three times the 100 ps one (16x16 short pattern: 1105 s against 346-429 s of one core
+  pair). The planted fault's test runs at the rows' 20 ps (section 5).
+- Threads: every deck runs on one thread since 2026-12-17 (the project's `.spiceinit`, `set
+  num_threads=1`; no deck sets its own), so a figure no longer depends on how OpenMP splits the
+  model evaluations. Section 4 gives the rows re-measured so against the two-thread runs.
 
 ## 4. Results (extracted, trimmed bank; FF 3.6 V; % of VDD; worst cycle)
 
@@ -388,11 +390,21 @@ test applies to a copy of zalvo/: the circuit generators ignore the stagger the 
 for (write groups enabled together, both DOUT halves driven together) while the description, and
 so the rows the figures count in, still says stagger on. `tests/test_bounce_bench.py::
 test_stagger_removed_fails_the_bounce_row` runs `zalvo bounce --words=8 --bits=32
---corners=ff_3.6V_-40C --short --tmax=50p` twice side by side, from the product and from the
-patched copy, each in its own build folder, and requires the patched bank to fail the `vdd_droop`
-row while the bank as generated stays under the same 5 % limit.
+--corners=ff_3.6V_-40C --short` (the bench's own 20 ps step, the step of the rows) twice side by
+side, from the product and from the patched copy, each in its own build folder, and requires the
+patched bank to fail the `vdd_droop` row while the bank as generated stays under the same 5 %
+limit; `test_stagger_removed_fails_the_ground_bounce_row` judges the same two runs on
+`ground_bounce`, the row the fault was first checked on.
 
-That run on 5b23e4a's design (2026-12-17, both on two free cores of the 8-core machine, 8 minutes,
+The same two commands on one thread per deck (commit 4a7de17, 2026-12-17, each pinned to one core
+of the 8-core machine, shared with other runs, 29-32 minutes each): with the patch ground bounce 5.02 % and VDD
+droop 5.74 % on the read (writes 2.83 / 2.46 %), as generated 4.26 / 4.19 % (writes 0.73 /
+0.65 %), data correct in both. The droop row fails by 15 % of its limit with the patch and passes
+with 16 % margin without it; the ground row fails by 0.4 % of its limit with the patch, a thin
+verdict that stays in the tests as written. The earlier runs below were at 50 ps, chosen for CI's time.
+
+The 50 ps run on 5b23e4a's design (2026-12-17, two OpenMP threads per deck, both on two free
+cores of the 8-core machine, 8 minutes,
 extracted and trimmed, data correct in both): with the patch VDD droop 5.34 % and ground bounce
 4.73 % on the read (writes 2.40 / 2.82 %), write stagger measured by the deck -0.004 ns; as
 generated 3.90 / 4.32 % on the read (writes 0.64 / 0.75 %), stagger 4.65 ns. The droop row fails
@@ -400,8 +412,9 @@ by 7 % of its limit with the patch and passes with 22 % margin without it. At th
 20 ps the same unstaggered bank read 5.74 % droop and 5.01 % ground (a run of the earlier
 `--fault` option on the same design, 2026-12-17), the same bank with stagger 4.18 / 4.26 %; at
 100 ps the unstaggered read 5.05 % droop and 4.77 % ground (the coarse step reads low, section 3),
-too close to the limit for a detector, which is why the test runs at 50 ps and checks the droop;
-20 ps took 26 minutes of CI's two cores for the fault alone, 50 ps 13.
+too close to the limit for a detector, which is why the test then ran at 50 ps and checked the
+droop only (20 ps took 26 minutes of CI's two cores for the fault alone, 50 ps 13); the ground
+row's case was put back at 20 ps as above.
 
 Where the fault matters: only at 32 bits. At 16 bits the unstaggered bank stays under 5 %
 (16x16 FF -40 C, as generated: writes 2.30 / 2.45 %, reads 2.70 / 3.00 %), so a fault planted

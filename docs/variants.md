@@ -141,6 +141,32 @@ corners: access TT 3.3 V 27 C 8.29 ns, SS 2.0 V 125 C 23.42 ns (fails 20 ns by 1
 shared machine), too long for CI's hour: CI signs off the 64x32's layout (DRC, LVS) and reads its
 committed views; the march runs by `make macro-64x32`.
 
+### The march rows on one thread per deck (2026-12-17/18)
+
+The committed characterizations of the 16x16 and the 64x32 ran their decks on two OpenMP threads
+each. Since commit 4a7de17 every deck runs on one (the project's `.spiceinit`). Re-measured with
+`zalvo bank march --view extracted --words W --bits B --corners
+tt_3.3V_27C,ss_2.0V_125C,ff_3.6V_-40C,ff_3.6V_125C` at 4a7de17, the four decks of a size side by
+side on four cores of the shared 8-core machine (64x32: 24-39 minutes per deck, where the
+two-thread decks took 47-72; 16x16: 10-13 minutes):
+
+| variant | corner | access (ns), one thread | committed, two threads | RBL swing at SAE (mV), one / two threads | write stagger (ns), one / two threads |
+|---|---|---|---|---|---|
+| 16x16 | TT 3.3 V 27 C | 5.484 | 5.484 | 2650 / 2650 | 7.001 / 6.991 |
+| 16x16 | SS 2.0 V 125 C | 14.914 | 14.914 | 1686 / 1686 | 18.924 / 18.919 |
+| 16x16 | FF 3.6 V -40 C | 3.726 | 3.726 | 2826 / 2826 | 4.743 / 4.712 |
+| 16x16 | FF 3.6 V 125 C | 5.811 | 5.811 | 2689 / 2689 | 8.109 / 8.092 |
+| 64x32 | TT 3.3 V 27 C | 8.291 | 8.291 | 1954 / 1954 | 6.378 / 6.378 |
+| 64x32 | SS 2.0 V 125 C | 23.417 | 23.417 | 1279 / 1279 | 17.080 / 17.080 |
+| 64x32 | FF 3.6 V -40 C | 5.552 | 5.552 | 2145 / 2145 | 4.328 / 4.328 |
+| 64x32 | FF 3.6 V 125 C | 8.625 | 8.625 | 1964 / 1964 | 7.424 / 7.424 |
+
+Access and read swing repeat to the digit at every corner, data correct in every march (96 DOUT
+transitions timed at 16x16, 192 at 64x32). The 16x16's write stagger moved by 0.1-0.7 % (at most
+0.031 ns, FF -40 C), the 64x32's did not; why the enables' edges move and DOUT's do not was not
+looked into. The committed views keep the two-thread figures; the rows read the same either way
+(64x32 access 23.42 ns at SS 2.0 V 125 C fails 20 ns by 17 %).
+
 ## A segmented read bitline for 64 words: the read-path bench on the schematic (2026-12-17)
 
 A study outside the project (the project's read-path bench, `benches/sense.py`, rendered for
