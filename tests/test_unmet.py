@@ -122,6 +122,19 @@ def test_committed_figures_of_another_netlist_do_not_count(tmp_path, monkeypatch
     assert [x.value for x in unmet.committed_bounce(bank)] == [7.0]
 
 
+def test_committed_cell_figures_of_another_cell_do_not_count(tmp_path, monkeypatch):
+    from zalvo.generate import cell_fingerprint
+    good = dict(row="hold_snm", corner="tt_3.3V_27C", value=9.0, view="schematic", kind="nominal",
+                detail=dict(fingerprint=cell_fingerprint(Bank())))
+    stale = dict(good, value=30.0, detail=dict(fingerprint="0" * 16))
+    f = tmp_path / "bitcell_figures.json"
+    f.write_text(json.dumps([good, stale]))
+    monkeypatch.setattr(unmet, "CELL_FIGURES", f)
+    assert [x.value for x in unmet.committed_cell()] == [9.0]
+    hold = _find(unmet.build_list(tmp_path), "cell rows", "cell", "hold_snm")
+    assert hold and hold[0].figure == "9 %VDD" and hold[0].reason.startswith("fails at tt_3.3V_27C")
+
+
 def test_misses_are_listed_with_what_the_run_saw(tmp_path, monkeypatch):
     m = tmp_path / "misses.toml"
     m.write_text('[[miss]]\ntest = "tests/t.py::test_a"\nreason = "ra"\n'

@@ -173,12 +173,10 @@ def bitcell(build: Path | None, out: Path) -> Path:
     # the cell netlist it was measured on
     from dataclasses import asdict
     from .generate import cell_fingerprint
+    from .unmet import CELL_FIGURES_FILE
     from .variant import SIZE_ROWS
     fp = cell_fingerprint(bank)
     cell_figs = [dict(asdict(f), detail=dict(f.detail, fingerprint=fp)) for f in figs
                  if f.row in {r.id for r in table} and f.row not in SIZE_ROWS]
-    (out / CELL_FIGURES).write_text(json.dumps(cell_figs, indent=1, default=float) + "\n")
+    (out / CELL_FIGURES_FILE).write_text(json.dumps(cell_figs, indent=1, default=float) + "\n")
     return path
-
-
-CELL_FIGURES = "bitcell_figures.json"

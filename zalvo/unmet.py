@@ -1,6 +1,7 @@
 """What is not met or not built: the list `zalvo spec --unmet` prints, and CI at its end.
 
-One list in four parts, each item with its best figure (or "not built") and why it is listed:
+One list in four parts, each item with its figure (a row's worst over its corners, or "not
+built") and why it is listed:
 
 - cell rows: rows measured on the bitcell, shared by every variant, that fail or are not measured
   at every corner the row names;
@@ -10,13 +11,12 @@ One list in four parts, each item with its best figure (or "not built") and why 
   and each variant whose views from its own characterization (Liberty at every Liberty corner,
   Verilog, datasheet) are not committed under macros/ or were made on another netlist;
 - listed misses: test cases that fail today, kept in tests/misses.toml with their reason, with
-  what the last test run recorded for each (tests/conftest.py writes that record).
+  what the last test run recorded for each (the plugin tests/misses.py writes that record).
 
 Figures: the build folder's results, and the committed figures made on today's netlist of each
 variant or of the cell (macros/<variant>/characterization.json, reports/bounce_figures.json,
-reports/bitcell_figures.json). The list is empty
-only when everything is built and met. A file it needs that is missing or does not parse stops it
-with an error: it is never printed short.
+reports/bitcell_figures.json). The list is empty only when everything is built and met. A file
+it needs that is missing or does not parse stops it with an error: it is never printed short.
 """
 from __future__ import annotations
 
@@ -33,8 +33,10 @@ from .results import Figure
 
 ROOT = Path(__file__).resolve().parents[1]
 MACROS = ROOT / "macros"
-BOUNCE_FIGURES = ROOT / "reports" / "bounce_figures.json"
-CELL_FIGURES = ROOT / "reports" / "bitcell_figures.json"
+# the committed figures `zalvo bounce --report` and `zalvo report` write beside their reports
+BOUNCE_FIGURES_FILE, CELL_FIGURES_FILE = "bounce_figures.json", "bitcell_figures.json"
+BOUNCE_FIGURES = ROOT / "reports" / BOUNCE_FIGURES_FILE
+CELL_FIGURES = ROOT / "reports" / CELL_FIGURES_FILE
 MISSES = ROOT / "tests" / "misses.toml"
 MISS_RECORD = "test_misses.json"     # in the build folder: what the last test run saw
 PARTS = ("cell rows", "variant rows", "not built", "listed misses")

@@ -539,11 +539,9 @@ def report(build: Path, out: Path) -> Path:
     path.write_text("\n".join(lines) + "\n")
     # the rows' figures, small, for the list of unmet figures (zalvo/unmet.py): each names the
     # netlist it was measured on by its fingerprint, so a changed bank drops its old figures
-    (out / FIGURES).write_text(json.dumps(committed, indent=1, default=float) + "\n")
+    from ..unmet import BOUNCE_FIGURES_FILE
+    (out / BOUNCE_FIGURES_FILE).write_text(json.dumps(committed, indent=1, default=float) + "\n")
     return path
-
-
-FIGURES = "bounce_figures.json"
 
 
 def _small(f: Figure) -> dict:
