@@ -36,7 +36,8 @@ def spec_tables(ci: Path) -> int:
     figures = defaultdict(list)
     try:
         for res in sorted((ci / "pytest").rglob("results")):
-            if res.is_dir() and not any(k in str(res) for k in NOT_DESIGN):
+            rel = str(res.relative_to(ci / "pytest"))
+            if res.is_dir() and not any(k in rel for k in NOT_DESIGN):
                 for f in res.glob("*.json"):
                     figures[f.name] += [x for x in json.loads(f.read_text())
                                         if x not in figures[f.name]]

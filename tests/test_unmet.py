@@ -58,7 +58,8 @@ def test_a_variant_nobody_measured_lists_every_size_row(bare):
 
 
 def _variant_list(tmp_path, figs_by_bench):
-    build = tmp_path / "b"
+    # made-up figures: a folder named so, which CI's list of measured figures leaves out
+    build = tmp_path / "synthetic"
     for bench, figs in figs_by_bench:
         results.save(bench, figs, build)
     return unmet.build_list(build)
@@ -194,11 +195,12 @@ def test_cli_prints_the_four_parts(zalvo_cmd, tmp_path):
 # ---- CI's stage: .ci/report.py BUILD prints the tables and the list, and fails when not made
 
 def _ci(tmp_path, results_files: dict[str, str]) -> subprocess.CompletedProcess:
-    res = tmp_path / "ci" / "pytest" / "t0" / "build" / "results"
+    res = tmp_path / "synthetic" / "ci" / "pytest" / "t0" / "build" / "results"
     res.mkdir(parents=True)
     for name, text in results_files.items():
         (res / name).write_text(text)
-    return subprocess.run([sys.executable, str(ROOT / ".ci" / "report.py"), str(tmp_path / "ci")],
+    return subprocess.run([sys.executable, str(ROOT / ".ci" / "report.py"),
+                           str(tmp_path / "synthetic" / "ci")],
                           capture_output=True, text=True)
 
 
