@@ -205,7 +205,7 @@ def _miss_items(build: Path | None) -> list[Item]:
             seen = f"fails as listed: {got['message']}"
         else:
             seen = "NOW PASSES: take it off tests/misses.toml"
-        items.append(Item("listed misses", where, name, seen, "", m["reason"]))
+        items.append(Item("listed misses", where, name, seen, "", " ".join(m["reason"].split())))
     return items
 
 
