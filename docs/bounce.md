@@ -231,6 +231,39 @@ linear in the number of switching outputs, as the tables 7.1-7.8 of *Estudi de l
 is 4.5 % (ground) and 4.2 % (VDD), what the x32 banks measure on their full-word reads
 (3.9-4.4 %).
 
+### The same runs on one thread per deck (2026-12-18)
+
+The table above ran its decks on two OpenMP threads each. Every run of reports/bounce.md was made
+again with one thread per deck (commit a2465ca, 2026-12-18, `zalvo bounce` as the report's run
+column names each, 20 ps, the decks three to four side by side on a shared 8-core machine; data
+correct in every run). reports/bounce.md and `reports/bounce_figures.json` (the rows' figures for
+`zalvo spec --unmet`) are these runs.
+
+| size | corner | reads ground / VDD, one thread | the same, two threads (above) | change |
+|---|---|---|---|---|
+| 16x16 | FF 3.6 V -40 C | 2.29 / 2.21 | 2.29 / 2.22 | VDD -0.01 |
+| 16x16 | FF 3.6 V 125 C | 0.79 / 0.97 | 0.79 / 0.97 | none |
+| 16x16 | TT 3.3 V 27 C | 0.85 / 0.94 | 0.85 / 0.94 | none |
+| 16x16 | SS 2.0 V 125 C | 0.24 / 0.20 | 0.24 / 0.20 | none |
+| 8x32 | FF 3.6 V -40 C | 4.26 / 4.19 | 4.26 / 4.18 | VDD +0.01 |
+| 8x32 | FF 3.6 V 125 C | 1.55 / 1.94 | 1.55 / 1.94 | none |
+| 16x32 | FF 3.6 V -40 C | 4.38 / 4.24 | 4.38 / 4.23 | VDD +0.01 |
+| 16x32 | FF 3.6 V 125 C | 1.72 / 1.98 | 1.72 / 1.98 | none |
+| 32x32 | FF 3.6 V -40 C | 4.27 / 3.91 | 4.26 / 3.90 | +0.01 / +0.01 |
+| 32x32 | FF 3.6 V 125 C | 1.94 / 1.99 | 1.94 / 1.99 | none |
+| 64x32 | FF 3.6 V -40 C | 3.49 / 3.56 | 3.49 / 3.55 | VDD +0.01 |
+| 64x32 | FF 3.6 V 125 C | 2.04 / 1.99 | 2.04 / 1.99 | none |
+| 16x16, stagger off | FF 3.6 V -40 C | 2.71 / 3.00 | 2.70 / 3.00 | ground +0.01 |
+| 64x32, stagger off | FF 3.6 V -40 C | 4.39 / 5.13 | 4.40 / 5.11 | -0.01 / +0.02 |
+
+At the 20 ps step the thread count moves no figure by more than 0.02 % of VDD; the margins and
+verdicts above stand (the x32 reads at FF 3.6 V -40 C set the margin, 16x32 ground 4.38 %, 12 %).
+The writes moved by at most 0.02 % of VDD, except the 16x16 at FF 3.6 V -40 C: 0.61 / 0.64 %
+against 0.63 / 0.58 % (its write droop 0.06 higher on one thread, a tenth of the read's). The bits sweep (16x16, FF 3.6 V
+-40 C) repeats to the digit: ground 0.27, 0.31, 0.60, 1.18, 2.32 %, VDD 0.32, 0.32, 0.55, 1.09,
+2.23 %, slopes 0.140 and 0.132 %/bit. The 16x16 at FF 3.6 V -40 C ran twice on one thread (the
+rows' run and the sweep's): the same figures to the last digit saved.
+
 ### The design of 2026-12-16 (word-tracking SAE delay; history)
 
 `zalvo bounce --words W --bits B` on the trimmed extracted bank, full pattern; every figure from a
