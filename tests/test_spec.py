@@ -120,7 +120,7 @@ def test_datasheet_margins_in_percent_of_the_limit(tmp_path):
     # each figure names the run that made it (results.save stamps it: command, date, commit)
     line = next(ln for ln in table.splitlines() if ln.startswith("| access_time |"))
     stamp = results.run_stamp()
-    assert line.endswith(f"{stamp['date']}, {stamp['commit']} |") and "| `" in line, line
+    assert line.endswith(f"{stamp['date']}, commit {stamp['commit']} |") and "| `" in line, line
     assert "| bank_leakage | not measured |" in table
 
 

@@ -56,12 +56,16 @@ def _command(argv: list[str]) -> str:
     return " ".join(out)
 
 
-def run_text(f: Figure) -> str:
-    """The run that made a figure, in a report's words."""
-    r = f.detail.get("run")
+def stamp_text(r: dict | None) -> str:
+    """A run (run_stamp()) in a report's words."""
     if not r:
-        return "run not recorded (measured before runs were named)"
-    return f"`{r['command']}`, {r['date']}, {r['commit']}"
+        return "run not recorded (made before runs were named)"
+    return f"`{r['command']}`, {r['date']}, commit {r['commit']}"
+
+
+def run_text(f: Figure) -> str:
+    """The run that made a figure."""
+    return stamp_text(f.detail.get("run"))
 
 
 def results_dir(build: Path | None = None) -> Path:

@@ -102,8 +102,7 @@ def _ns(f) -> str:
 
 def _runs(rec: dict, m: dict) -> str:
     """The runs behind a row: generation and sign-off, and where its timing figures come from."""
-    g = rec.get("run")
-    views = f"`{g['command']}`, {g['date']}, {g['commit']}" if g else "run not recorded"
+    views = results.stamp_text(rec.get("run"))
     out = [f"views and sign-off: {views}"]
     src = sorted({f.detail.get("source") or results.run_text(f) for f in m.values()} - {views})
     return "; ".join(out + [f"figures: {', '.join(src)}"] if src else out)

@@ -44,9 +44,8 @@ def measure(corners=CORNERS) -> dict[str, dict]:
 
 
 def _run_line() -> str:
-    from ..results import run_stamp
-    r = run_stamp()
-    return f"Run: `{r['command']}`, {r['date']}, commit {r['commit']}; every table below is of it."
+    from ..results import run_stamp, stamp_text
+    return f"Run: {stamp_text(run_stamp())}; every table below is of it."
 
 
 def write(path: Path, data: dict[str, dict]) -> Path:

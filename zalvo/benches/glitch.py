@@ -38,7 +38,7 @@ from pathlib import Path
 from ..corners import CI_CORNERS, Corner, grid, parse
 from ..description import Bank
 from ..ngspice import BUILD, Deck, jobs, render, run_many
-from ..results import Figure, run_stamp, save
+from ..results import Figure, run_stamp, save, stamp_text
 from .bitcell import CellUnderTest
 
 EDGE_NS = 0.1          # rise and fall time of the glitch, 0-100 %
@@ -449,9 +449,8 @@ def markdown(ci_rows: list[dict], grid_rows: list[dict] | None, seconds: dict,
          "Method: critical penetration curves W(H) of *Estudi de la influència de les "
          "interconnexions en el disseny microelectrònic* (Moll Echeto, UPC), chapter 8, "
          "section 8.1, with the cell as the memory element.",
-         "Runs: " + "; ".join(f"{k}: `{r['command']}`, {r['date']}, commit {r['commit']}"
-                              for k, r in (runs or {}).items()) if runs else
-         "Runs: not recorded (tables made before runs were named).", "",
+         "Runs: " + "; ".join(f"{k}: {stamp_text(r)}" for k, r in (runs or {}).items())
+         if runs else "Runs: not recorded (tables made before runs were named).", "",
          "## Bench", "",
          f"- Schematic view of `zalvo_bitcell8t` (zalvo/description.py sizes), PSP models of the kit, "
          f"corner sections of cornerMOShv.lib; ideal sources in the bench only.",

@@ -56,9 +56,8 @@ def _char_run(char: dict) -> str:
     """The characterization run the per-corner table comes from."""
     runs = {json.dumps(ch.get("run"), sort_keys=True) for ch in char.values()}
     r = next(iter(char.values())).get("run") if len(runs) == 1 else None
-    if not r:
-        return "Run: not recorded (a characterization made before runs were named)."
-    return f"Run: `{r['command']}`, {r['date']}, commit {r['commit']}."
+    from ..results import stamp_text
+    return f"Run: {stamp_text(r)}."
 
 
 def margin_pct(check: str, value: float, limit: float) -> float | None:

@@ -4,20 +4,20 @@ Bench: zalvo/benches/bounce.py (templates/bounce.cir.j2); hand analysis and read
 
 | run | corner | solver step | writes ground / VDD (%) | reads ground / VDD (%) | inputs ground / VDD (%) | peak I(VSS pin) write / read (mA) | data | run |
 |---|---|---|---|---|---|---|---|---|
-| zalvo_sram_16x16_bounce_extracted | ff_3.6V_-40C | 20p | 0.61 / 0.64 | 2.29 / 2.21 | 2.15 / 1.78 | 4.2 / 16.8 | correct | `zalvo bounce --words 16 --bits 16 --corners ff_3.6V_-40C --sweep`, 2026-12-18, a2465ca |
-| zalvo_sram_16x16_bounce_extracted | ff_3.6V_125C | 20p | 0.46 / 0.46 | 0.79 / 0.97 | 1.37 / 1.45 | 4.6 / 9.6 | correct | `zalvo bounce --words 16 --bits 16 --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, a2465ca |
-| zalvo_sram_16x16_bounce_extracted | tt_3.3V_27C | 20p | 0.36 / 0.33 | 0.85 / 0.94 | 1.41 / 1.46 | 3.3 / 9.4 | correct | `zalvo bounce --words 16 --bits 16 --corners tt_3.3V_27C,ss_2.0V_125C`, 2026-12-18, a2465ca |
-| zalvo_sram_16x16_bounce_extracted | ss_2.0V_125C | 20p | 0.21 / 0.21 | 0.24 / 0.20 | 1.27 / 1.28 | 0.8 / 2.2 | correct | `zalvo bounce --words 16 --bits 16 --corners tt_3.3V_27C,ss_2.0V_125C`, 2026-12-18, a2465ca |
-| zalvo_sram_16x16_nostagger_bounce_extracted | ff_3.6V_-40C | 20p | 2.30 / 2.45 | 2.71 / 3.00 | 2.18 / 1.81 | 13.9 / 17.0 | correct | `zalvo bounce --words 16 --bits 16 --no-stagger --corners ff_3.6V_-40C`, 2026-12-18, a2465ca |
-| zalvo_sram_16x32_bounce_extracted_short | ff_3.6V_-40C | 20p | 0.80 / 0.72 | 4.38 / 4.24 | 2.10 / 2.58 | 7.0 / 35.0 | correct | `zalvo bounce --words 16 --bits 32 --short --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, a2465ca |
-| zalvo_sram_16x32_bounce_extracted_short | ff_3.6V_125C | 20p | 0.42 / 0.43 | 1.72 / 1.98 | 2.10 / 2.11 | 7.1 / 20.5 | correct | `zalvo bounce --words 16 --bits 32 --short --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, a2465ca |
-| zalvo_sram_32x32_bounce_extracted_short | ff_3.6V_-40C | 20p | 0.85 / 0.79 | 4.27 / 3.91 | 2.01 / 2.46 | 7.7 / 36.3 | correct | `zalvo bounce --words 32 --bits 32 --short --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, a2465ca |
-| zalvo_sram_32x32_bounce_extracted_short | ff_3.6V_125C | 20p | 0.49 / 0.50 | 1.94 / 1.99 | 2.07 / 2.04 | 8.7 / 22.0 | correct | `zalvo bounce --words 32 --bits 32 --short --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, a2465ca |
-| zalvo_sram_64x32_bounce_extracted_short | ff_3.6V_-40C | 20p | 1.05 / 1.00 | 3.49 / 3.56 | 2.07 / 2.24 | 9.0 / 36.6 | correct | `zalvo bounce --words 64 --bits 32 --short --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, a2465ca |
-| zalvo_sram_64x32_bounce_extracted_short | ff_3.6V_125C | 20p | 0.41 / 0.42 | 2.04 / 1.99 | 2.08 / 2.06 | 9.5 / 24.0 | correct | `zalvo bounce --words 64 --bits 32 --short --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, a2465ca |
-| zalvo_sram_64x32_nostagger_bounce_extracted_short | ff_3.6V_-40C | 20p | 3.20 / 3.07 | 4.39 / 5.13 | 2.03 / 2.37 | 31.7 / 30.4 | correct | `zalvo bounce --words 64 --bits 32 --short --no-stagger --corners ff_3.6V_-40C`, 2026-12-18, a2465ca |
-| zalvo_sram_8x32_bounce_extracted_short | ff_3.6V_-40C | 20p | 0.73 / 0.65 | 4.26 / 4.19 | 2.06 / 2.77 | 7.3 / 33.6 | correct | `zalvo bounce --words 8 --bits 32 --short --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, a2465ca |
-| zalvo_sram_8x32_bounce_extracted_short | ff_3.6V_125C | 20p | 0.31 / 0.30 | 1.55 / 1.94 | 2.05 / 2.32 | 5.5 / 19.6 | correct | `zalvo bounce --words 8 --bits 32 --short --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, a2465ca |
+| zalvo_sram_16x16_bounce_extracted | ff_3.6V_-40C | 20p | 0.61 / 0.64 | 2.29 / 2.21 | 2.15 / 1.78 | 4.2 / 16.8 | correct | `zalvo bounce --words 16 --bits 16 --corners ff_3.6V_-40C --sweep`, 2026-12-18, commit a2465ca |
+| zalvo_sram_16x16_bounce_extracted | ff_3.6V_125C | 20p | 0.46 / 0.46 | 0.79 / 0.97 | 1.37 / 1.45 | 4.6 / 9.6 | correct | `zalvo bounce --words 16 --bits 16 --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, commit a2465ca |
+| zalvo_sram_16x16_bounce_extracted | tt_3.3V_27C | 20p | 0.36 / 0.33 | 0.85 / 0.94 | 1.41 / 1.46 | 3.3 / 9.4 | correct | `zalvo bounce --words 16 --bits 16 --corners tt_3.3V_27C,ss_2.0V_125C`, 2026-12-18, commit a2465ca |
+| zalvo_sram_16x16_bounce_extracted | ss_2.0V_125C | 20p | 0.21 / 0.21 | 0.24 / 0.20 | 1.27 / 1.28 | 0.8 / 2.2 | correct | `zalvo bounce --words 16 --bits 16 --corners tt_3.3V_27C,ss_2.0V_125C`, 2026-12-18, commit a2465ca |
+| zalvo_sram_16x16_nostagger_bounce_extracted | ff_3.6V_-40C | 20p | 2.30 / 2.45 | 2.71 / 3.00 | 2.18 / 1.81 | 13.9 / 17.0 | correct | `zalvo bounce --words 16 --bits 16 --no-stagger --corners ff_3.6V_-40C`, 2026-12-18, commit a2465ca |
+| zalvo_sram_16x32_bounce_extracted_short | ff_3.6V_-40C | 20p | 0.80 / 0.72 | 4.38 / 4.24 | 2.10 / 2.58 | 7.0 / 35.0 | correct | `zalvo bounce --words 16 --bits 32 --short --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, commit a2465ca |
+| zalvo_sram_16x32_bounce_extracted_short | ff_3.6V_125C | 20p | 0.42 / 0.43 | 1.72 / 1.98 | 2.10 / 2.11 | 7.1 / 20.5 | correct | `zalvo bounce --words 16 --bits 32 --short --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, commit a2465ca |
+| zalvo_sram_32x32_bounce_extracted_short | ff_3.6V_-40C | 20p | 0.85 / 0.79 | 4.27 / 3.91 | 2.01 / 2.46 | 7.7 / 36.3 | correct | `zalvo bounce --words 32 --bits 32 --short --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, commit a2465ca |
+| zalvo_sram_32x32_bounce_extracted_short | ff_3.6V_125C | 20p | 0.49 / 0.50 | 1.94 / 1.99 | 2.07 / 2.04 | 8.7 / 22.0 | correct | `zalvo bounce --words 32 --bits 32 --short --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, commit a2465ca |
+| zalvo_sram_64x32_bounce_extracted_short | ff_3.6V_-40C | 20p | 1.05 / 1.00 | 3.49 / 3.56 | 2.07 / 2.24 | 9.0 / 36.6 | correct | `zalvo bounce --words 64 --bits 32 --short --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, commit a2465ca |
+| zalvo_sram_64x32_bounce_extracted_short | ff_3.6V_125C | 20p | 0.41 / 0.42 | 2.04 / 1.99 | 2.08 / 2.06 | 9.5 / 24.0 | correct | `zalvo bounce --words 64 --bits 32 --short --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, commit a2465ca |
+| zalvo_sram_64x32_nostagger_bounce_extracted_short | ff_3.6V_-40C | 20p | 3.20 / 3.07 | 4.39 / 5.13 | 2.03 / 2.37 | 31.7 / 30.4 | correct | `zalvo bounce --words 64 --bits 32 --short --no-stagger --corners ff_3.6V_-40C`, 2026-12-18, commit a2465ca |
+| zalvo_sram_8x32_bounce_extracted_short | ff_3.6V_-40C | 20p | 0.73 / 0.65 | 4.26 / 4.19 | 2.06 / 2.77 | 7.3 / 33.6 | correct | `zalvo bounce --words 8 --bits 32 --short --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, commit a2465ca |
+| zalvo_sram_8x32_bounce_extracted_short | ff_3.6V_125C | 20p | 0.31 / 0.30 | 1.55 / 1.94 | 2.05 / 2.32 | 5.5 / 19.6 | correct | `zalvo bounce --words 8 --bits 32 --short --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, commit a2465ca |
 
 ## zalvo_sram_16x16, ff_3.6V_-40C: stagger on (top) and off (bottom)
 

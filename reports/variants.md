@@ -4,27 +4,27 @@ One row per variant (8-64 words x 8-32 bits, write-driver stagger on/off), regen
 
 | variant | area (um^2) | um^2/bit | array eff. | DRC (s) | LVS (s) | access tt_3.3V_27C (ns) | access ss_2.0V_125C (ns) | access ff_3.6V_-40C (ns) | access ff_3.6V_125C (ns) | RBL swing worst (mV) | leakage/bit (pA) | largest file (KB) | failing rows | runs |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 8x8 | 13031.0 | 203.61 | 0.144 | clean (32) | match (5) | 4.71 | 12.63 | 3.21 | 5.03 | 1839 | 564.1 | 33.4 (zalvo_sram_8x8_layout.png) | fail: bank_leakage; not measured: ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, a2465ca; figures: macros/zalvo_sram_8x8/characterization.json (commit 3bab1bf, 2026-12-17) |
-| 8x8-nostagger | 12688.1 | 198.25 | 0.148 | clean (27) | match (5) | not measured | not measured | not measured | not measured | not measured | not measured | 30.1 (zalvo_sram_8x8_layout.png) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, a2465ca |
-| 8x16 | 18822.6 | 147.05 | 0.2 | clean (33) | match (5) | not measured | not measured | not measured | not measured | not measured | not measured | 30.7 (zalvo_sram_8x16.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, a2465ca |
-| 8x16-nostagger | 18327.3 | 143.18 | 0.205 | clean (34) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 28.2 (zalvo_sram_8x16.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, a2465ca |
-| 8x32 | 29923.1 | 116.89 | 0.251 | clean (35) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 32.4 (zalvo_sram_8x32.gds.gz) | not measured: read_swing, access_time, bank_leakage | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, a2465ca; figures: `zalvo bounce --words 8 --bits 32 --short --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, a2465ca |
-| 8x32-nostagger | 29135.6 | 113.81 | 0.258 | clean (34) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 33.5 (zalvo_sram_8x32_layout.png) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, a2465ca |
-| 16x8 | 19203.6 | 150.03 | 0.196 | clean (34) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 32.9 (zalvo_sram_16x8.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, a2465ca |
-| 16x8-nostagger | 18492.4 | 144.47 | 0.203 | clean (30) | match (5) | not measured | not measured | not measured | not measured | not measured | not measured | 30.4 (zalvo_sram_16x8.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, a2465ca |
-| 16x16 | 27433.7 | 107.16 | 0.274 | clean (35) | match (5) | 5.48 | 14.91 | 3.73 | 5.81 | 1686 | 266.4 | 33.8 (zalvo_sram_16x16.gds.gz) | fail: bank_leakage | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, a2465ca; figures: `zalvo bounce --words 16 --bits 16 --corners ff_3.6V_-40C --sweep`, 2026-12-18, a2465ca, `zalvo bounce --words 16 --bits 16 --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, a2465ca, `zalvo bounce --words 16 --bits 16 --corners tt_3.3V_27C,ss_2.0V_125C`, 2026-12-18, a2465ca, macros/zalvo_sram_16x16/characterization.json (commit 3bab1bf, 2026-12-17) |
-| 16x16-nostagger | 26417.7 | 103.19 | 0.284 | clean (29) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 31.3 (zalvo_sram_16x16.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, a2465ca; figures: `zalvo bounce --words 16 --bits 16 --no-stagger --corners ff_3.6V_-40C`, 2026-12-18, a2465ca |
-| 16x32 | 43208.1 | 84.39 | 0.348 | clean (33) | match (5) | not measured | not measured | not measured | not measured | not measured | not measured | 35.6 (zalvo_sram_16x32.gds.gz) | not measured: read_swing, access_time, bank_leakage | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, a2465ca; figures: `zalvo bounce --words 16 --bits 32 --short --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, a2465ca |
-| 16x32-nostagger | 41607.8 | 81.27 | 0.361 | clean (30) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 33.1 (zalvo_sram_16x32_layout.png) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, a2465ca |
-| 32x8 | 30570.8 | 119.42 | 0.246 | clean (35) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 35.6 (zalvo_sram_32x8.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, a2465ca |
-| 32x8-nostagger | 29834.2 | 116.54 | 0.252 | clean (32) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 33.1 (zalvo_sram_32x8.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, a2465ca |
-| 32x16 | 42166.7 | 82.36 | 0.356 | clean (39) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 36.5 (zalvo_sram_32x16.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, a2465ca |
-| 32x16-nostagger | 41150.6 | 80.37 | 0.365 | clean (36) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 34.0 (zalvo_sram_32x16.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, a2465ca |
-| 32x32 | 66412.5 | 64.86 | 0.452 | clean (36) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 38.2 (zalvo_sram_32x32.gds.gz) | not measured: read_swing, access_time, bank_leakage | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, a2465ca; figures: `zalvo bounce --words 32 --bits 32 --short --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, a2465ca |
-| 32x32-nostagger | 64812.2 | 63.29 | 0.464 | clean (32) | match (5) | not measured | not measured | not measured | not measured | not measured | not measured | 35.8 (zalvo_sram_32x32.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, a2465ca |
-| 64x8 | 52200.3 | 101.95 | 0.288 | clean (38) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 40.9 (zalvo_sram_64x8.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, a2465ca |
-| 64x8-nostagger | 51438.2 | 100.47 | 0.292 | clean (31) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 38.7 (zalvo_sram_64x8.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, a2465ca |
-| 64x16 | 71340.4 | 69.67 | 0.421 | clean (38) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 41.8 (zalvo_sram_64x16.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, a2465ca |
-| 64x16-nostagger | 70298.9 | 68.65 | 0.427 | clean (32) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 39.6 (zalvo_sram_64x16.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, a2465ca |
-| 64x32 | 113100.6 | 55.22 | 0.531 | clean (41) | match (6) | 8.29 | 23.42 | 5.55 | 8.63 | 1279 | 107.9 | 43.6 (zalvo_sram_64x32.gds.gz) | fail: access_time, bank_leakage | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, a2465ca; figures: `zalvo bounce --words 64 --bits 32 --short --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, a2465ca, macros/zalvo_sram_64x32/characterization.json (commit 3bab1bf, 2026-12-17) |
-| 64x32-nostagger | 111449.5 | 54.42 | 0.539 | clean (39) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 41.4 (zalvo_sram_64x32.gds.gz) | fail: vdd_droop; not measured: read_swing, access_time, bank_leakage, ground_bounce | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, a2465ca; figures: `zalvo bounce --words 64 --bits 32 --short --no-stagger --corners ff_3.6V_-40C`, 2026-12-18, a2465ca |
+| 8x8 | 13031.0 | 203.61 | 0.144 | clean (32) | match (5) | 4.71 | 12.63 | 3.21 | 5.03 | 1839 | 564.1 | 33.4 (zalvo_sram_8x8_layout.png) | fail: bank_leakage; not measured: ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, commit a2465ca; figures: macros/zalvo_sram_8x8/characterization.json (commit 3bab1bf, 2026-12-17) |
+| 8x8-nostagger | 12688.1 | 198.25 | 0.148 | clean (27) | match (5) | not measured | not measured | not measured | not measured | not measured | not measured | 30.1 (zalvo_sram_8x8_layout.png) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, commit a2465ca |
+| 8x16 | 18822.6 | 147.05 | 0.2 | clean (33) | match (5) | not measured | not measured | not measured | not measured | not measured | not measured | 30.7 (zalvo_sram_8x16.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, commit a2465ca |
+| 8x16-nostagger | 18327.3 | 143.18 | 0.205 | clean (34) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 28.2 (zalvo_sram_8x16.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, commit a2465ca |
+| 8x32 | 29923.1 | 116.89 | 0.251 | clean (35) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 32.4 (zalvo_sram_8x32.gds.gz) | not measured: read_swing, access_time, bank_leakage | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, commit a2465ca; figures: `zalvo bounce --words 8 --bits 32 --short --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, commit a2465ca |
+| 8x32-nostagger | 29135.6 | 113.81 | 0.258 | clean (34) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 33.5 (zalvo_sram_8x32_layout.png) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, commit a2465ca |
+| 16x8 | 19203.6 | 150.03 | 0.196 | clean (34) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 32.9 (zalvo_sram_16x8.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, commit a2465ca |
+| 16x8-nostagger | 18492.4 | 144.47 | 0.203 | clean (30) | match (5) | not measured | not measured | not measured | not measured | not measured | not measured | 30.4 (zalvo_sram_16x8.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, commit a2465ca |
+| 16x16 | 27433.7 | 107.16 | 0.274 | clean (35) | match (5) | 5.48 | 14.91 | 3.73 | 5.81 | 1686 | 266.4 | 33.8 (zalvo_sram_16x16.gds.gz) | fail: bank_leakage | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, commit a2465ca; figures: `zalvo bounce --words 16 --bits 16 --corners ff_3.6V_-40C --sweep`, 2026-12-18, commit a2465ca, `zalvo bounce --words 16 --bits 16 --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, commit a2465ca, `zalvo bounce --words 16 --bits 16 --corners tt_3.3V_27C,ss_2.0V_125C`, 2026-12-18, commit a2465ca, macros/zalvo_sram_16x16/characterization.json (commit 3bab1bf, 2026-12-17) |
+| 16x16-nostagger | 26417.7 | 103.19 | 0.284 | clean (29) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 31.3 (zalvo_sram_16x16.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, commit a2465ca; figures: `zalvo bounce --words 16 --bits 16 --no-stagger --corners ff_3.6V_-40C`, 2026-12-18, commit a2465ca |
+| 16x32 | 43208.1 | 84.39 | 0.348 | clean (33) | match (5) | not measured | not measured | not measured | not measured | not measured | not measured | 35.6 (zalvo_sram_16x32.gds.gz) | not measured: read_swing, access_time, bank_leakage | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, commit a2465ca; figures: `zalvo bounce --words 16 --bits 32 --short --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, commit a2465ca |
+| 16x32-nostagger | 41607.8 | 81.27 | 0.361 | clean (30) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 33.1 (zalvo_sram_16x32_layout.png) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, commit a2465ca |
+| 32x8 | 30570.8 | 119.42 | 0.246 | clean (35) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 35.6 (zalvo_sram_32x8.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, commit a2465ca |
+| 32x8-nostagger | 29834.2 | 116.54 | 0.252 | clean (32) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 33.1 (zalvo_sram_32x8.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, commit a2465ca |
+| 32x16 | 42166.7 | 82.36 | 0.356 | clean (39) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 36.5 (zalvo_sram_32x16.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, commit a2465ca |
+| 32x16-nostagger | 41150.6 | 80.37 | 0.365 | clean (36) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 34.0 (zalvo_sram_32x16.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, commit a2465ca |
+| 32x32 | 66412.5 | 64.86 | 0.452 | clean (36) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 38.2 (zalvo_sram_32x32.gds.gz) | not measured: read_swing, access_time, bank_leakage | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, commit a2465ca; figures: `zalvo bounce --words 32 --bits 32 --short --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, commit a2465ca |
+| 32x32-nostagger | 64812.2 | 63.29 | 0.464 | clean (32) | match (5) | not measured | not measured | not measured | not measured | not measured | not measured | 35.8 (zalvo_sram_32x32.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, commit a2465ca |
+| 64x8 | 52200.3 | 101.95 | 0.288 | clean (38) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 40.9 (zalvo_sram_64x8.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, commit a2465ca |
+| 64x8-nostagger | 51438.2 | 100.47 | 0.292 | clean (31) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 38.7 (zalvo_sram_64x8.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, commit a2465ca |
+| 64x16 | 71340.4 | 69.67 | 0.421 | clean (38) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 41.8 (zalvo_sram_64x16.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, commit a2465ca |
+| 64x16-nostagger | 70298.9 | 68.65 | 0.427 | clean (32) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 39.6 (zalvo_sram_64x16.gds.gz) | not measured: read_swing, access_time, bank_leakage, ground_bounce, vdd_droop | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, commit a2465ca |
+| 64x32 | 113100.6 | 55.22 | 0.531 | clean (41) | match (6) | 8.29 | 23.42 | 5.55 | 8.63 | 1279 | 107.9 | 43.6 (zalvo_sram_64x32.gds.gz) | fail: access_time, bank_leakage | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, commit a2465ca; figures: `zalvo bounce --words 64 --bits 32 --short --corners ff_3.6V_-40C,ff_3.6V_125C`, 2026-12-18, commit a2465ca, macros/zalvo_sram_64x32/characterization.json (commit 3bab1bf, 2026-12-17) |
+| 64x32-nostagger | 111449.5 | 54.42 | 0.539 | clean (39) | match (6) | not measured | not measured | not measured | not measured | not measured | not measured | 41.4 (zalvo_sram_64x32.gds.gz) | fail: vdd_droop; not measured: read_swing, access_time, bank_leakage, ground_bounce | views and sign-off: `zalvo variants --out build_var/variants --signoff --report reports/variants.md`, 2026-12-17, commit a2465ca; figures: `zalvo bounce --words 64 --bits 32 --short --no-stagger --corners ff_3.6V_-40C`, 2026-12-18, commit a2465ca |
