@@ -110,5 +110,17 @@ def test_each_variant_has_its_own_spec_table(family_run, zalvo_cmd):
     lines = [l for l in text.splitlines() if l.startswith("| ") and "x" in l.split("|")[1]
              and l.split("|")[1].strip()[0].isdigit()]
     assert len(lines) == 24
-    assert all("not measured" in l for l in lines)
+    # a variant with its own committed characterization shows its figures; every other one says
+    # "not measured" for them, never "none"
+    from zalvo import unmet
+    characterized = 0
+    for line in lines:
+        c = [x.strip() for x in line.split("|")[1:-1]]
+        access_ss, failing = c[7], c[13]
+        if unmet.committed_characterization(variant.parse(c[0])):
+            characterized += 1
+            assert access_ss.replace(".", "").isdigit(), line
+        else:
+            assert access_ss == "not measured" and "not measured: " in failing, line
+    assert characterized >= 3, "8x8, 16x16 and 64x32 have their committed characterization"
     assert sum("clean" in l and "match" in l for l in lines) == len(SIGNED)
