@@ -5,18 +5,20 @@ recorded and does not fail the run; a crash, or an error in its set-up, still fa
 the list. $ZALVO_MISSES names another list (tests/test_misses.py plants one)."""
 import json
 import os
-import tomllib
 from pathlib import Path
 
 import pytest
+
+from zalvo import unmet
 
 ROOT = Path(__file__).resolve().parents[1]
 SEEN: dict = {}
 
 
 def listed() -> dict:
-    path = Path(os.environ.get("ZALVO_MISSES") or ROOT / "tests" / "misses.toml")
-    return {m["test"]: m for m in tomllib.loads(path.read_text()).get("miss", [])}
+    """The list as the list of unmet figures reads it (one parser, one check of its entries)."""
+    env = os.environ.get("ZALVO_MISSES")
+    return {m["test"]: m for m in unmet.misses(Path(env) if env else None)}
 
 
 LISTED = listed()
@@ -38,7 +40,7 @@ def pytest_runtest_makereport(item, call):
 
 def record_path() -> Path:
     env = os.environ.get("ZALVO_MISS_RECORD")
-    return Path(env) if env else ROOT / os.environ.get("ZALVO_BUILD", "build") / "test_misses.json"
+    return Path(env) if env else ROOT / os.environ.get("ZALVO_BUILD", "build") / unmet.MISS_RECORD
 
 
 def pytest_sessionfinish(session):

@@ -176,18 +176,19 @@ def _views_missing(bank: Bank) -> str | None:
     return f"missing {', '.join(missing)}" if missing else None
 
 
-def misses() -> list[dict]:
-    """tests/misses.toml: each listed test case with its reason."""
-    if not MISSES.exists():
-        raise ListError(f"{MISSES.name} not found")
+def misses(path: Path | None = None) -> list[dict]:
+    """tests/misses.toml (or `path`): each listed test case with its reason."""
+    path = path or MISSES
+    if not path.exists():
+        raise ListError(f"{path.name} not found")
     try:
-        data = tomllib.loads(MISSES.read_text())
+        data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as e:
-        raise ListError(f"{MISSES.name}: {e}") from None
+        raise ListError(f"{path.name}: {e}") from None
     out = data.get("miss", [])
     for m in out:
         if not m.get("test") or not m.get("reason") or "::" not in m["test"]:
-            raise ListError(f"{MISSES.name}: an entry without test or reason: {m}")
+            raise ListError(f"{path.name}: an entry without test or reason: {m}")
     return out
 
 
