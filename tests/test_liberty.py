@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from conftest import committed_macros
-from zalvo.benches import timing
+from zalvo.benches import setup_hold, timing
 from zalvo.description import Bank
 from zalvo.spec import load_table
 from zalvo.views import liberty
@@ -130,12 +130,31 @@ def test_constraint_tables_are_the_measured_ones(size, corner):
                 assert _flat(_values(arc, f"{edge}_constraint")) == pytest.approx(
                     _flat(tab), abs=1e-4), (pin, kind, edge)
                 assert tab[0][0] == ch[kind][cls][edge]
-        # one data transition: setup and hold meet at its capture instant, each bisection
-        # within a tolerance above it (tests/test_setup_hold.py), at every grid point
+        _window_holds_the_latch_instant(ch, cls, pin)
+
+
+def _window_holds_the_latch_instant(ch: dict, cls: str, pin: str) -> None:
+    """Setup and hold of one data transition, at every grid point. A record judged on the bank
+    (window_tests): each entry is the strictest of the class's tests, and the window holds the
+    latch's instant (setup >= the latch's, hold >= minus it, within a tolerance each). A record of
+    the latch's instant alone (not judged on the bank; the list of what is not built names it):
+    the two meet, each bisection within a tolerance above the instant."""
+    tol = setup_hold.TOL_NS + 1e-4
+    if "window_tests" not in ch:
         for edge in ("rise", "fall"):
             for sr, hr in zip(ch["setup_table"][cls][edge], ch["hold_table"][cls][edge]):
                 for s, h in zip(sr, hr):
-                    assert 0 < s + h <= 2 * timing.TOL_NS + 1e-4, (pin, edge, s, h)
+                    assert 0 < s + h <= 2 * tol, (pin, edge, s, h)
+        return
+    mine = {t: v for t, v in ch["window_tests"].items() if setup_hold.TESTS[t] == cls}
+    assert mine, (pin, "no window test")
+    assert setup_hold.class_tables(mine)["setup_table"][cls] == ch["setup_table"][cls]
+    assert setup_hold.class_tables(mine)["hold_table"][cls] == ch["hold_table"][cls]
+    for edge in ("rise", "fall"):
+        for lr, sr, hr in zip(ch["latch_table"][cls][edge], ch["setup_table"][cls][edge],
+                              ch["hold_table"][cls][edge]):
+            for lat, s, h in zip(lr, sr, hr):
+                assert s >= lat - tol and h >= -lat - tol, (pin, edge, lat, s, h)
 
 
 def test_constraint_tables_on_a_grid(tmp_path):

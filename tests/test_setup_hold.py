@@ -1,43 +1,182 @@
-"""The setup/hold bench (benches/timing.py, templates/timing_latch.cir.j2): the bisection runs in
-ngspice's own control loop; each answer is checked here by single tries on either side of it.
-8x8 periphery at TT 3.3 V 27 C, the march's edges (grid point 0, 0)."""
+"""The setup/hold benches (benches/setup_hold.py): the input latch's instant on the periphery
+(templates/timing_latch.cir.j2) and the window judged on the bank (templates/timing_window.cir.j2),
+on the 8x8 at TT 3.3 V 27 C and the march's edges (grid point 0, 0); then the arithmetic of the
+record without simulation. The bisections are checked by single tries on either side of their
+answers, and the window's verdict by tries whose expected outcome is wrong in one item only."""
+import re
+from dataclasses import replace
+
 import pytest
 
+from zalvo.benches import setup_hold as sh
 from zalvo.benches import timing
+from zalvo.cells import bank as bank_netlist
 from zalvo.corners import parse
 from zalvo.ngspice import run_many
 from zalvo.variant import bank_of
 
 BANK = bank_of(8, 8)
 TT = parse("tt_3.3V_27C")
+# the window test searched here: WE falling (a write turned read), whose window is far wider than
+# its latch's instant on this bank
+TEST, KIND, RISING = "we", "setup", False
 
 
 @pytest.fixture(scope="module")
-def found(build_root):
-    return timing.setup_hold(BANK, [TT], build_root, grid=[(0, 0)])[TT.name]
+def latch(build_root):
+    return sh.latch_instants(BANK, [TT], build_root, [(0, 0)])
+
+
+@pytest.fixture(scope="module")
+def t_after(build_root):
+    return sh.judge_after_ns(timing.pins_and_pulse(BANK, [TT], build_root)[TT.name]["pulse_ns"])
+
+
+@pytest.fixture(scope="module")
+def window(latch, t_after, build_root):
+    """The window search of TEST, KIND, RISING from its latch's failing end, as the
+    characterization runs it: (lo, hi) and the number of tries."""
+    lo = latch[(TT.name, KIND, RISING, (0, 0))][sh.TESTS[TEST]][0]
+    deck = sh.window_deck(BANK, TT, sh.window_netlist(BANK, build_root),
+                          sh.stimulus(BANK, TEST, RISING), KIND, "window_search", t_after,
+                          bracket=(lo, lo + sh.WINDOW_STEP_NS))
+    res, = run_many([deck], build_root)
+    assert res["stage"] == 2 and res["tries"] <= sh.WINDOW_MAX_TRIES
+    return res["lo"], res["hi"]
+
+
+def _tries(build_root, t_after, offsets, name, want=None):
+    deck = sh.window_deck(BANK, TT, sh.window_netlist(BANK, build_root),
+                          sh.stimulus(BANK, TEST, RISING), KIND, name, t_after, tries=offsets,
+                          want=want)
+    res, = run_many([deck], build_root)
+    return [bool(res[f"ok{k}"]) for k in range(len(offsets))]
 
 
 @pytest.mark.sim
-def test_setup_and_hold_of_one_transition_meet(found):
-    """Setup and hold of one data transition (Liberty's rise/fall_constraint) are the two sides of
-    one instant: a transition before it is taken, after it not. Each bisection stops within TOL_NS
-    above it, so 0 < setup + hold <= 2 TOL_NS. Labels that mixed up the transitions (hold measured
-    on the opposite edge, as this bench once wrote them) miss it by the latch's rise/fall skew."""
-    for cls in timing.LATCH_NODE:
-        for edge in ("rise", "fall"):
-            s, h = found["setup"][cls][edge], found["hold"][cls][edge]
-            assert 0 < s + h <= 2 * timing.TOL_NS + 1e-4, (cls, edge, s, h)
-            assert found["setup_table"][cls][edge][0][0] == s
+def test_latch_setup_and_hold_of_one_transition_meet(latch):
+    """The latch's setup and hold of one data transition (Liberty's rise/fall_constraint) are the
+    two sides of one instant: a transition before it is taken, after it not. Each bisection
+    stops within TOL_NS, so 0 < setup + hold <= 2 TOL_NS. Labels that mixed up the transitions
+    (hold on the opposite edge, as the bench once wrote them) miss it by the rise/fall skew."""
+    for cls in sh.LATCH_NODE:
+        for rising in (True, False):
+            s = latch[(TT.name, "setup", rising, (0, 0))][cls][1]
+            h = latch[(TT.name, "hold", rising, (0, 0))][cls][1]
+            assert 0 < s + h <= 2 * sh.TOL_NS + 1e-4, (cls, rising, s, h)
 
 
 @pytest.mark.sim
-def test_answer_passes_and_a_step_closer_fails(found, build_root):
-    """One try at the setup found and one a tolerance closer to the edge (single-shot decks of the
-    same template): the first holds the new value, the second does not."""
-    net = timing.periphery_netlist(BANK, build_root)
-    s = found["setup"]["din"]["rise"]
-    tries = [(s, True), (round(s - 1.5 * timing.TOL_NS, 4), False)]
-    decks = [timing.latch_deck(BANK, TT, net, "setup", True, f"try_setup_{k}", search=(off, off),
-                               rounds=0) for k, (off, _) in enumerate(tries)]
+def test_latch_answer_passes_and_a_step_closer_fails(latch, build_root):
+    """One try at the latch setup found and one a tolerance closer to the edge (single-shot decks
+    of the same template): the first holds the new value, the second does not."""
+    net = sh.periphery_netlist(BANK, build_root)
+    s = latch[(TT.name, "setup", True, (0, 0))]["din"][1]
+    tries = [(s, True), (round(s - 1.5 * sh.TOL_NS, 4), False)]
+    decks = [sh.latch_deck(BANK, TT, net, "setup", True, f"try_setup_{k}", search=(off, off),
+                           rounds=0) for k, (off, _) in enumerate(tries)]
     for (off, passes), res in zip(tries, run_many(decks, build_root)):
         assert (res["far_din"] > TT.vdd / 2) == passes, (off, res["far_din"])
+
+
+@pytest.mark.sim
+def test_window_answer_passes_and_a_step_closer_fails(window, build_root, t_after):
+    """The window's answer is the bank's: a try there does the new access and nothing else, a
+    try 1.5 tolerances closer to the edge does not."""
+    lo, hi = window
+    assert 0 < hi - lo <= sh.TOL_NS * (1 + 1e-6)
+    assert _tries(build_root, t_after, [hi, round(hi - 1.5 * sh.TOL_NS, 4)],
+                  "window_sides") == [True, False]
+
+
+@pytest.mark.sim
+def test_window_contains_the_latch_instant(window, latch):
+    """A transition the latch does not take never reaches the array, so the window's setup is at
+    least the latch's. For WE falling it is well beyond: the write enable of the transparent
+    latch still reaches the wordline drivers after the pulse has started (the write wordline of
+    the row rises), so the latch's instant alone, which the Liberty once carried, lets WE fall
+    where the bank does part of a write."""
+    s_latch = latch[(TT.name, KIND, RISING, (0, 0))]["we"][1]
+    assert window[1] >= s_latch - sh.TOL_NS
+    assert window[1] - s_latch > 5 * sh.TOL_NS, (window, s_latch)
+
+
+@pytest.mark.sim
+def test_each_term_of_the_verdict_fails_alone(window, build_root, t_after):
+    """At an offset 0.3 ns beyond the answer, the try passes with the access's own outcome and
+    fails when one item of the expected outcome is wrong: one DOUT bit, one cell, or the access's
+    own wordline not allowed (it rises: the wordline term)."""
+    stim = sh.stimulus(BANK, TEST, RISING)
+    right = sh.outcome(stim, stim.after)
+    a = sh.window_rows(BANK)[0]
+    wrongs = {"right": right,
+              "dout": replace(right, dout=right.dout ^ 1),
+              "cell": replace(right, contents={**right.contents, a: right.contents[a] ^ 2}),
+              "wordline": replace(right, raised=frozenset())}
+    off = round(window[1] + 0.3, 4)
+    got = {k: _tries(build_root, t_after, [off], f"window_term_{k}", want=w)[0]
+           for k, w in wrongs.items()}
+    assert got == {"right": True, "dout": False, "cell": False, "wordline": False}
+
+
+def test_strictest_is_the_largest_in_either_order():
+    """A class's figure is the largest of its tests' (c-minmax: setup -0.31 / -0.45 gives -0.31,
+    hold 0.33 / 0.47 gives 0.47), whichever test comes first; and so is each table entry."""
+    assert sh.strictest([-0.31, -0.45]) == sh.strictest([-0.45, -0.31]) == -0.31
+    assert sh.strictest([0.33, 0.47]) == sh.strictest([0.47, 0.33]) == 0.47
+    one = {k: {e: [[0.1, -0.2]] for e in ("rise", "fall")} for k in ("setup", "hold")}
+    two = {k: {e: [[-0.3, 0.4]] for e in ("rise", "fall")} for k in ("setup", "hold")}
+    for order in ((one, two), (two, one)):
+        rec = sh.class_tables({"addr_read": order[0], "addr_write": order[1]})
+        assert rec["setup_table"]["addr"]["rise"] == [[0.1, 0.4]]
+        assert rec["hold"]["addr"]["fall"] == 0.1
+
+
+def test_tests_change_the_access_their_class_can_change():
+    """Each test moves only its class's pins, between the accesses named in its stimulus; the
+    three words of the tests differ pairwise, so every outcome is told from the others."""
+    p, np_, q = sh.patterns(BANK)
+    assert len({p, np_, q}) == 3 and p ^ np_ == (1 << BANK.bits) - 1
+    a, b = sh.window_rows(BANK)
+    assert a ^ b == BANK.words - 1
+    pins = {"addr": {f"a{i}" for i in range(BANK.addr_bits)}, "din":
+            {f"d{i}" for i in range(BANK.bits)}, "we": {"we"}, "ce": {"ce"}}
+    for test, cls in sh.TESTS.items():
+        for rising in (True, False):
+            s = sh.stimulus(BANK, test, rising)
+            lv0 = sh._levels(BANK, s.before, 1.0)
+            lv1 = sh._levels(BANK, s.after, 1.0)
+            moved = {n for n in lv0 if lv0[n] != lv1[n]}
+            assert moved == pins[cls], (test, rising)
+            assert all(lv1[n] == (1.0 if rising else 0.0) for n in moved), (test, rising)
+            new, old = sh.outcome(s, s.after), sh.outcome(s, s.before)
+            assert new != old, (test, rising)
+    s = sh.stimulus(BANK, "ce_write", True)
+    assert sh.outcome(s, s.before).raised == frozenset()
+    assert sh.outcome(s, s.after) == sh.Outcome(q, {a: np_, b: np_}, frozenset({f"w{a}"}))
+
+
+def test_window_deck_checks_every_other_wordline(tmp_path):
+    """The rendered deck checks every DOUT bit and every cell of the rows kept against the
+    outcome, and every wordline but the access's own against WL_FRAC of VDD."""
+    stim = sh.stimulus(BANK, "addr_read", False)
+    deck = sh.window_deck(BANK, TT, tmp_path / "n.sp", stim, "setup", "d", 15.0,
+                          bracket=(-0.5, -0.4))
+    wl = re.findall(r"meas tran m([rw]\d+) max v\(xdut\.([rw]\d+)\)", deck.text)
+    a = sh.window_rows(BANK)[0]
+    assert {x for x, y in wl if x == y} == {f"{k}{r}" for k in "rw" for r in range(BANK.words)} \
+        - {f"r{a}"}
+    limit = re.search(r"if mw0 > ([\d.]+)", deck.text).group(1)
+    assert float(limit) == pytest.approx(sh.WL_FRAC * TT.vdd)
+    assert len(re.findall(r"find v\(dout\d+\)", deck.text)) == BANK.bits
+    assert len(re.findall(r"find v\(\S+\.q\)", deck.text)) == BANK.bits * 2
+
+
+def test_trimmed_bank_keeps_the_rows_of_the_tests():
+    text = sh.trim.trim_schematic(bank_netlist.netlist(BANK, "ngspice"),
+                                  set(sh.window_rows(BANK)), BANK.cell.name)
+    kept = re.findall(r"^XC(\d+) .* zalvo_bitcell8t$", text, re.M)
+    loads = re.findall(r"^XC(\d+) .* zalvo_bitcell8t_load$", text, re.M)
+    # column and replica subcircuits, one line per row each
+    assert sorted(set(map(int, kept))) == sorted(sh.window_rows(BANK))
+    assert len(kept) == 2 * 2 and len(loads) == 2 * (BANK.words - 2)

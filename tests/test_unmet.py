@@ -37,10 +37,27 @@ def test_the_unbuilt_cell_blocks_and_option_are_listed(bare):
 def test_every_variant_without_its_own_views_is_listed(bare):
     items = bare
     listed = {i.scope for i in items if i.part == "not built" and i.what == "characterization"}
-    built = {t for t in (variant.tag(b) for b in family())
-             if (unmet.macro_dir(variant.parse(t)) / "characterization.json").exists()}
+    built = {t for t in (variant.tag(b) for b in family()) if _judged_on_the_bank(t)}
     assert listed == {variant.tag(b) for b in family()} - built
     assert len(listed) >= 21       # 24 variants; at most 8x8, 16x16 and 64x32 have their views
+
+
+def _judged_on_the_bank(tag: str) -> bool:
+    path = unmet.macro_dir(variant.parse(tag)) / "characterization.json"
+    return path.exists() and all("window_tests" in ch for ch in
+                                 json.loads(path.read_text())["corners"].values())
+
+
+def test_views_whose_setup_hold_is_the_latch_instant_are_listed(bare):
+    """A committed characterization whose setup/hold tables are the input latches' instants at
+    some corner (made before the window bench judged them on the bank) is listed as not built,
+    the corners named."""
+    for b in family():
+        tag = variant.tag(b)
+        path = unmet.macro_dir(b) / "characterization.json"
+        if path.exists() and not _judged_on_the_bank(tag):
+            item = _find(bare, "not built", tag, "characterization")
+            assert item and "not judged on the bank" in item[0].reason, tag
 
 
 def test_committed_failing_rows_of_16x16_and_64x32_are_listed(bare):

@@ -9,7 +9,8 @@ built") and why it is listed:
   (zalvo.variant.SIZE_ROWS) that fail or are not measured;
 - not built: what the specification lists as asked for and not built (spec.toml [[unbuilt]]),
   and each variant whose views from its own characterization (Liberty at every Liberty corner,
-  Verilog, datasheet) are not committed under macros/ or were made on another netlist;
+  Verilog, datasheet) are not committed under macros/, were made on another netlist or carry
+  setup/hold not judged on the bank;
 - listed misses: test cases that fail today, kept in tests/misses.toml with their reason, with
   what the last test run recorded for each (the plugin tests/misses.py writes that record).
 
@@ -173,7 +174,15 @@ def _views_missing(bank: Bank) -> str | None:
     want = [liberty.file_name(bank, c.name) for c in LIBERTY_CORNERS] + \
         [f"{bank.name}.v", f"{bank.name}_datasheet.md"]
     missing = [f for f in want if not (d / f).exists()]
-    return f"missing {', '.join(missing)}" if missing else None
+    if missing:
+        return f"missing {', '.join(missing)}"
+    latch_only = [c for c, ch in _read_json(char).get("corners", {}).items()
+                  if "window_tests" not in ch]
+    if latch_only:
+        return (f"setup/hold at {', '.join(latch_only)} are the input latches' instants, not "
+                f"judged on the bank (benches/setup_hold.py): the Liberty may let ADDR, DIN, WE "
+                f"or CE change where the bank misreads or miswrites")
+    return None
 
 
 def misses(path: Path | None = None) -> list[dict]:

@@ -2,10 +2,9 @@
 pin capacitance, internal pulse width, clock-to-DOUT, access energy and idle leakage. Every number
 comes from an ngspice run on the bank generated from the description.
 
-- setup/hold: on the periphery (columns left out, they do not load the input latches), bisection of
-  each pin's data edge against one rising CLK edge, both data polarities; pass = the input latch
-  holds the new (setup) or the old (hold) value RESOLVE_NS after the edge; on a grid of data edge
-  x CLK edge (DATA_RAMPS_NS x SETUP_CLK_RAMPS_NS, 3 x 3);
+- setup/hold (setup_hold.py): bisection of each input class's transition against one rising CLK
+  edge, both data polarities, judged on what the bank does (the access of the new or the old
+  inputs done, no other wordline raised), on a grid of data edge x CLK edge (3 x 3);
 - pins: charge drawn by each input over its own VDD step;
 - clock-to-DOUT: the march bench (benches/bank.py), rising and falling DOUT separately, at the
   march's CLK edge and DOUT load (the scalar figures and the access-time row);
@@ -33,116 +32,14 @@ from ..description import Bank
 from ..ngspice import BUILD, Deck, render, run_many
 from .bank import (EDGE_NS, SETUP_NS, STEP, TMAX, Cycle, _ports, clock_for, march, march_bench,
                    plan, saved_nodes, write_netlist)
+from .setup_hold import SLEW_OF_RAMP, bench_key, periphery_netlist, setup_hold, tied
 
-# The slew x load and slew x slew grids of the Liberty tables (ramps 0-100 %, ns; loads fF). The
-# first entries are the march's own edge and a light load; 150 fF brackets the load at which the
-# access time reaches its limit at SS 2.0 V 125 C (max_capacitance).
+# The slew x load grid of the Liberty tables (ramps 0-100 %, ns; loads fF). The first entries are
+# the march's own edge and a light load; 150 fF brackets the load at which the access time reaches
+# its limit at SS 2.0 V 125 C (max_capacitance). The setup/hold grid is setup_hold.py's.
 CLK_RAMPS_NS = (EDGE_NS, 1.0, 3.0)
 LOADS_FF = (10.0, 50.0, 150.0)
-# Setup/hold grid: data ramp x CLK ramp, the edges of the clock-to-DOUT table: 9 points x 2 kinds
-# x 2 data edges x 4 corners = 144 searches of 10 transients each (a try at the far end, then 9
-# halvings). Each search is one deck whose control loop bisects (templates/timing_latch.cir.j2):
-# reading the netlist and models took a third of a one-transient deck (64x32 periphery: 14 of
-# 39 s), now paid once per search: 8x8 at TT, a search 75.6 s against 15.6 s for one try alone
-# (side by side on two loaded cores), half the time of ten decks. LATCH_TMAX = 100 ps against the
-# print step's 10 ps: the 16 setup and hold figures of 16x16 at SS 2.0 V 125 C came out
-# identical, at a third of the time.
-DATA_RAMPS_NS = CLK_RAMPS_NS
-SETUP_CLK_RAMPS_NS = CLK_RAMPS_NS
-SLEW_OF_RAMP = 0.6   # 20-80 % of a linear ramp
-
-# ns, the CLK edge in the setup/hold decks: the slowest data ramp must fit before it
-T_EDGE = 6.0 + (max(DATA_RAMPS_NS + SETUP_CLK_RAMPS_NS) - EDGE_NS) / 2
-RESOLVE_NS = 4.0     # latch node read this long after the edge
-LATCH_TMAX = "100p"  # solver step limit of the latch decks (see the grid above)
 CLK_FALL_NS = 75.0   # pins deck: CLK high from 30 ns, longer than the slowest access pulse
-SEARCH = (-3.0, 5.0) # ns, range of data offsets searched (negative: after the edge)
-TOL_NS = 0.02
-# the latch node of one representative pin per input class (hierarchical ngspice names)
-LATCH_NODE = {"addr": "xdut.xdec.aq0", "din": "xdut.xio0.dq", "we": "xdut.xctrl.weq",
-              "ce": "xdut.xctrl.ceq"}
-PIN_NET = {"addr": "a0", "din": "d0", "we": "we", "ce": "ce"}
-
-
-def periphery_netlist(bank: Bank, build: Path) -> Path:
-    d = build / "bank"
-    d.mkdir(parents=True, exist_ok=True)
-    path = d / f"{bank.name}_periphery.sp"
-    path.write_text(bank_netlist.netlist(bank, "ngspice", array=False))
-    return path
-
-
-def _tied(bank: Bank, used: set[str]) -> list[str]:
-    """Input nets of the bench that no source drives: held at 0."""
-    outs = {n for n in _ports(bank) if n.startswith("dout")} | {"vdd", "0"}
-    return [n for n in _ports(bank) if n not in used and n not in outs]
-
-
-def search_rounds() -> int:
-    """Halvings of the SEARCH range until it is within TOL_NS."""
-    return math.ceil(math.log2((SEARCH[1] - SEARCH[0]) / TOL_NS))
-
-
-def captures_high(kind: str, rising: bool) -> bool:
-    """Whether the latch passes by holding VDD. `rising` is the data transition the deck makes,
-    as Liberty's rise/fall_constraint name it: setup passes when the latch takes the value after
-    it, hold when the latch keeps the value before it."""
-    return rising if kind == "setup" else not rising
-
-
-def latch_deck(bank, corner, netlist, kind, rising, name, clk_ramp=EDGE_NS,
-               data_ramp=EDGE_NS, search=SEARCH, rounds: int | None = None) -> Deck:
-    """One deck: the bisection of every pin class's setup or hold offset over `search`, all
-    classes in step, in ngspice's own control loop (templates/timing_latch.cir.j2). With
-    rounds=0 it only tries the offset search[1] (far_<class>: the latch node there)."""
-    rounds = search_rounds() if rounds is None else rounds
-    v0, v1 = (0.0, corner.vdd) if rising else (corner.vdd, 0.0)
-    pins = [dict(cls=cls, net=PIN_NET[cls], node=LATCH_NODE[cls], v0=v0, v1=v1,
-                 t0=round(T_EDGE - data_ramp / 2, 4)) for cls in LATCH_NODE]
-    used = {p["net"] for p in pins} | {"clk"}
-    text = render("timing_latch.cir.j2", corner, title=f"{kind} time", view="schematic",
-                  soa=False, netlist=str(netlist.resolve()), bank_name=bank.name, t_edge=T_EDGE,
-                  t_read=RESOLVE_NS, clk_edge=clk_ramp, data_edge=data_ramp, kind=kind,
-                  rising=rising, high=captures_high(kind, rising), pins=pins, tmax=LATCH_TMAX,
-                  search=search, rounds=rounds, tied=_tied(bank, used), dut_nets=_ports(bank))
-    expect = tuple(f"{k}_{cls}" for cls in LATCH_NODE for k in ("far", "lo", "hi"))
-    return Deck(name, text, expect, timeout=3600)
-
-
-def setup_hold(bank: Bank, corners: list[Corner], build: Path,
-               grid: list[tuple[int, int]] | None = None) -> dict:
-    """{corner: {kind: {class: {"rise": ns, "fall": ns}}}} at the march's edges, and
-    {corner: {kind_table: {class: {"rise": [[ns per CLK ramp] per data ramp], ...}}}} on the grid
-    (or on its points `grid`, (data ramp index, CLK ramp index)); one deck per corner, kind, data
-    edge and grid point, each bisecting in its own control loop."""
-    netlist = periphery_netlist(bank, build)
-    grid = grid or [(di, ci) for di in range(len(DATA_RAMPS_NS))
-                    for ci in range(len(SETUP_CLK_RAMPS_NS))]
-    keys = [(c, k, r, g) for c in corners for k in ("setup", "hold") for r in (True, False)
-            for g in grid]
-    decks = [latch_deck(bank, c, netlist, k, r,
-                        f"{bank.name}_{k}_{'r' if r else 'f'}_d{di}c{ci}_{c.name}",
-                        clk_ramp=SETUP_CLK_RAMPS_NS[ci], data_ramp=DATA_RAMPS_NS[di])
-             for c, k, r, (di, ci) in keys]
-    out: dict = {}
-    for (c, k, r, (di, ci)), d, res in zip(keys, decks, run_many(decks, build)):
-        for cls in LATCH_NODE:
-            # the far end of the range is assumed to pass: a latch that fails there is broken
-            far = res[f"far_{cls}"]
-            if (far > c.vdd / 2) != captures_high(k, r):
-                raise RuntimeError(f"{d.name}: {cls} fails even {SEARCH[1]} ns from the edge")
-            if not res[f"hi_{cls}"] - res[f"lo_{cls}"] <= TOL_NS * (1 + 1e-6):
-                raise RuntimeError(f"{d.name}: {cls} bisection did not close")
-            edge = "rise" if r else "fall"
-            v = round(res[f"hi_{cls}"], 4)
-            tab = out.setdefault(c.name, {}).setdefault(f"{k}_table", {}).setdefault(cls, {})
-            tab.setdefault(edge, [[None] * len(SETUP_CLK_RAMPS_NS) for _ in DATA_RAMPS_NS])[di][ci] = v
-            if (di, ci) == (0, 0):     # the march's edges: the scalar figure
-                out[c.name].setdefault(k, {}).setdefault(cls, {})[edge] = v
-    for c in corners:
-        out[c.name].update(data_ramp_ns=list(DATA_RAMPS_NS),
-                           setup_clk_ramp_ns=list(SETUP_CLK_RAMPS_NS))
-    return out
 
 
 def pins_and_pulse(bank: Bank, corners: list[Corner], build: Path) -> dict:
@@ -161,7 +58,7 @@ def pins_and_pulse(bank: Bank, corners: list[Corner], build: Path) -> dict:
         used = {p["net"] for p in pins}
         text = render("pins.cir.j2", c, title="pins and pulse", view="schematic", soa=False,
                       netlist=str(netlist.resolve()), bank_name=bank.name, pins=pins,
-                      tied=_tied(bank, used), dut_nets=_ports(bank), t_stop=CLK_FALL_NS + 60)
+                      tied=tied(bank, used), dut_nets=_ports(bank), t_stop=CLK_FALL_NS + 60)
         decks.append(Deck(f"{bank.name}_pins_{c.name}", text,
                           tuple(p["name"] for p in pins) + ("pulse", "trecover")))
     out = {}
@@ -206,7 +103,7 @@ def _leak_deck(bank: Bank, corner: Corner, netlist: Path, dout: int, name: str,
                probes: list[tuple[str, str]] = (), ic_cells: bool = False) -> Deck:
     text = render("bank_leakage.cir.j2", corner, title="bank idle leakage", view="schematic",
                   soa=False, netlist=str(netlist.resolve()), bank_name=bank.name,
-                  tied=_tied(bank, set()), dut_nets=_ports(bank),
+                  tied=tied(bank, set()), dut_nets=_ports(bank),
                   **_idle_state(bank, corner.vdd, dout), dout=dout, probes=list(probes),
                   ic_cells=ic_cells, kick=f"{KICK_MA}m", kick_end=KICK_END_NS,
                   window=LEAK_WINDOW_NS)
@@ -437,6 +334,17 @@ def _part(bank: Bank, build: Path, name: str, key: str, fn):
     return value
 
 
+def clock_limits(ch: dict) -> None:
+    """min_low_ns and min_period_ns of one corner's record, from its setup, pulse and access
+    figures. CLK low must last the inputs' setup (inputs may change at the falling edge) and the
+    pulse delay line's recovery (else the next pulse starts late); the next edge must wait for
+    the access to end, RBL to recover and the inputs to settle."""
+    setup = max(max(v.values()) for v in ch["setup"].values())
+    ch["min_low_ns"] = max(setup, ch["pulse_recovery_ns"], 0.0)
+    ch["min_period_ns"] = max(ch["access_end_ns"] + ch["rbl_recovery_ns"] + max(setup, 0.0),
+                              ch["pulse_ns"] + ch["min_low_ns"])
+
+
 def characterize(bank: Bank, corners: list[Corner], build: Path | None = None,
                  netlist: Path | None = None, view: str = "schematic") -> dict:
     from ..spec import load_table
@@ -447,13 +355,12 @@ def characterize(bank: Bank, corners: list[Corner], build: Path | None = None,
     # each part's key holds what its decks depend on: a change of one grid redoes one part, and
     # a change of the columns alone leaves the periphery's parts (the longest) as they are
     per = bank_netlist.netlist(bank, "ngspice", array=False) + names
-    # (the hold figures were once filed under the opposite data transition: the label keeps
-    # such a record out)
-    sh_grid = repr((DATA_RAMPS_NS, SETUP_CLK_RAMPS_NS, T_EDGE, LATCH_TMAX, SEARCH, TOL_NS,
-                    "hold by its data transition"))
     lut_grid = repr((CLK_RAMPS_NS, LOADS_FF))
-    sh = _part(bank, build, "setup_hold", per + sh_grid, lambda: setup_hold(bank, corners, build))
     pp = _part(bank, build, "pins", per, lambda: pins_and_pulse(bank, corners, build))
+    # the window bench runs on the whole bank and is judged at the end of the measured pulse
+    pulse = {c: pp[c]["pulse_ns"] for c in pp}
+    sh = _part(bank, build, "setup_hold", base + bench_key() + repr(pulse),
+               lambda: setup_hold(bank, corners, build, pulse))
     lk = _part(bank, build, "leakage", base, lambda: leakage(bank, corners, build))
     cd = _part(bank, build, "clk_to_dout", ext + MARCH_FIGURES,
                lambda: clk_to_dout(bank, corners, build, netlist, view))
@@ -465,13 +372,7 @@ def characterize(bank: Bank, corners: list[Corner], build: Path | None = None,
     access_limit = next(r for r in load_table() if r.id == "access_time").limit
     max_cap = max_load_ff(data, access_limit)
     for ch in data.values():
-        setup = max(max(v.values()) for v in ch["setup"].values())
-        # CLK low must last the input latches' setup (inputs may change at the falling edge) and
-        # the pulse delay line's recovery (else the next pulse starts late); the next edge must
-        # wait for the access to end, RBL to recover and the inputs to settle
-        ch["min_low_ns"] = max(setup, ch["pulse_recovery_ns"], 0.0)
-        ch["min_period_ns"] = max(ch["access_end_ns"] + ch["rbl_recovery_ns"] + max(setup, 0.0),
-                                  ch["pulse_ns"] + ch["min_low_ns"])
+        clock_limits(ch)
         ch["max_load_ff"] = round(max_cap, 1)
         # the run that assembled it (parts cached under their inputs' key may be older)
         ch["run"] = results.run_stamp()

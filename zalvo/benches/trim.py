@@ -1,6 +1,6 @@
-"""Trimmed array for transistor-level runs on the extracted bank.
+"""Trimmed array for transistor-level runs on the bank, extracted or schematic.
 
-The march accesses a few words only. The cells of the other words are replaced by the load they
+The march and the setup/hold window bench access a few words only. The cells of the other words are replaced by the load they
 present, taken from the extracted cell itself: every capacitor and every device with a terminal on
 a port (write access on WBL/WBLB/WWL, the read stack on RBL/RWL) stays; the latch (pull-ups and
 pull-downs) goes, and the storage nodes are tied to the rails as a cell storing 0 holds them
@@ -69,3 +69,19 @@ def trim(text: str, keep_rows: set[int], cell_name: str = "zalvo_bitcell8t") -> 
     if not n:
         raise RuntimeError("no bitcell instance was trimmed: unexpected extracted netlist")
     return "\n".join(load_cell(cell, cell_name) + [""] + out) + "\n", n
+
+
+def trim_schematic(text: str, keep_rows: set[int], cell_name: str = "zalvo_bitcell8t") -> str:
+    """The schematic bank (cells/bank.py) with the cells of rows outside `keep_rows` replaced by
+    the load model, in every column and in the replica column (cell instances `XC<row>`)."""
+    cell = _subckt(text, cell_name)
+    out, n = [], 0
+    for ln in text.splitlines():
+        m = re.match(r"(XC(\d+)\s.*\s)" + re.escape(cell_name) + r"$", ln)
+        if m and int(m.group(2)) not in keep_rows:
+            ln = m.group(1) + LOAD
+            n += 1
+        out.append(ln)
+    if not n:
+        raise RuntimeError("no bitcell instance was trimmed: unexpected schematic netlist")
+    return "\n".join(load_cell(cell, cell_name) + [""] + out) + "\n"

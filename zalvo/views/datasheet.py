@@ -146,6 +146,44 @@ def _sense(build: Path | None, bank: Bank) -> list[str]:
     return lines + [""]
 
 
+TIMING_HEADING = "## Timing and power per corner"
+
+
+def _setup_hold_source(char: dict) -> str:
+    from ..results import stamp_text
+    if all("window_tests" in ch for ch in char.values()):
+        runs = {json.dumps(ch.get("setup_hold_run"), sort_keys=True) for ch in char.values()}
+        run = next(iter(char.values())).get("setup_hold_run") if len(runs) == 1 else None
+        return ("Setup/hold judged on the schematic bank (benches/setup_hold.py: the access of "
+                "the new, or the old, input values done and no other wordline raised; one figure "
+                "per input class, the larger of its rise and fall constraints; run: "
+                f"{stamp_text(run)}); pin capacitance on the schematic periphery")
+    return ("Setup/hold: the input latches' capture instants on the schematic periphery, NOT "
+            "judged on the bank (the bank can misread or miswrite inside them; README, \"The "
+            "macro in a digital flow\"); pin capacitance on the schematic periphery")
+
+
+def timing_section(char: dict) -> list[str]:
+    """The per-corner timing table, from its heading to the input capacitance line."""
+    lines = [TIMING_HEADING, "",
+             _setup_hold_source(char) + "; clock-to-DOUT from the march bench on the netlist "
+             "named in the last column; leakage from the DC operating point of the whole bank, "
+             "idle. " + _char_run(char), "",
+             "| corner | CLK->DOUT rise / fall (ns) | setup ADDR / DIN / WE / CE (ns) | "
+             "hold ADDR / DIN / WE / CE (ns) | min CLK high / low (ns) | min period (ns) | "
+             "leakage (uW, pA/bit) | netlist |",
+             "|---|---|---|---|---|---|---|---|"]
+    for name, ch in char.items():
+        s = " / ".join(f"{max(ch['setup'][k].values()):.2f}" for k in ("addr", "din", "we", "ce"))
+        h = " / ".join(f"{max(ch['hold'][k].values()):.2f}" for k in ("addr", "din", "we", "ce"))
+        lines.append(f"| {name} | {ch['rise_ns']:.2f} / {ch['fall_ns']:.2f} | {s} | {h} | "
+                     f"{ch['pulse_ns']:.2f} / {ch['min_low_ns']:.2f} | {ch['min_period_ns']:.2f} | "
+                     f"{ch['leakage_uw']:.4f}, {ch['leakage_per_bit_pa']:.1f} | {ch['view']} |")
+    caps = next(iter(char.values()))["pin_cap_ff"]
+    return lines + ["", "Input capacitance at " + next(iter(char)) + ": " +
+                    ", ".join(f"{k.upper()} {v:.1f} fF" for k, v in caps.items()), ""]
+
+
 def write(bank: Bank, char: dict, out_dir: Path, info: dict | None = None,
           picture: str | None = None, build: Path | None = None) -> Path:
     """`info`: what zalvo.layout.bank.write_gds returned (size and blocks); `build`: where the
@@ -169,23 +207,7 @@ def write(bank: Bank, char: dict, out_dir: Path, info: dict | None = None,
              "", "A word reads correctly once it has been written: the sense enable is timed by a "
              "replica column whose cell in each row every write of that row sets. A read of a word "
              "never written since power-up may leave DOUT at the previous word.",
-             "", "## Timing and power per corner", "",
-             "Setup/hold and pin capacitance on the schematic periphery; clock-to-DOUT from the "
-             "march bench on the netlist named in the last column; leakage from the DC operating "
-             "point of the whole bank, idle. " + _char_run(char), "",
-             "| corner | CLK->DOUT rise / fall (ns) | setup ADDR / DIN / WE / CE (ns) | "
-             "hold ADDR / DIN / WE / CE (ns) | min CLK high / low (ns) | min period (ns) | "
-             "leakage (uW, pA/bit) | netlist |",
-             "|---|---|---|---|---|---|---|---|"]
-    for name, ch in char.items():
-        s = " / ".join(f"{max(ch['setup'][k].values()):.2f}" for k in ("addr", "din", "we", "ce"))
-        h = " / ".join(f"{max(ch['hold'][k].values()):.2f}" for k in ("addr", "din", "we", "ce"))
-        lines.append(f"| {name} | {ch['rise_ns']:.2f} / {ch['fall_ns']:.2f} | {s} | {h} | "
-                     f"{ch['pulse_ns']:.2f} / {ch['min_low_ns']:.2f} | {ch['min_period_ns']:.2f} | "
-                     f"{ch['leakage_uw']:.4f}, {ch['leakage_per_bit_pa']:.1f} | {ch['view']} |")
-    caps = next(iter(char.values()))["pin_cap_ff"]
-    lines += ["", "Input capacitance at " + next(iter(char)) + ": " +
-              ", ".join(f"{k.upper()} {v:.1f} fF" for k, v in caps.items()), ""]
+             ""] + timing_section(char)
     lines += ["## Cell", "", "| device | W (um) | L (um) |", "|---|---|---|"]
     for k in ("pu", "pd", "wax", "rbuf", "rax"):
         d = getattr(c, k)
