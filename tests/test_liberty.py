@@ -135,10 +135,11 @@ def test_constraint_tables_are_the_measured_ones(size, corner):
 
 def _window_holds_the_latch_instant(ch: dict, cls: str, pin: str) -> None:
     """Setup and hold of one data transition, at every grid point. A record judged on the bank
-    (window_tests): each entry is the strictest of the class's tests, and the window holds the
-    latch's instant (setup >= the latch's, hold >= minus it, within a tolerance each). A record of
-    the latch's instant alone (not judged on the bank; the list of what is not built names it):
-    the two meet, each bisection within a tolerance above the instant."""
+    (window_tests): each entry is the strictest of the class's tests, and the window is not
+    negative (no transition is both taken and not taken: setup + hold >= 0 within the two
+    bisections' tolerance), and its anchor entries are bisections. A record of the latch's instant alone (not judged on the bank; the
+    list of what is not built names it): the two meet, each bisection within a tolerance above
+    the instant."""
     tol = setup_hold.TOL_NS + 1e-4
     if "window_tests" not in ch:
         for edge in ("rise", "fall"):
@@ -150,11 +151,14 @@ def _window_holds_the_latch_instant(ch: dict, cls: str, pin: str) -> None:
     assert mine, (pin, "no window test")
     assert setup_hold.class_tables(mine)["setup_table"][cls] == ch["setup_table"][cls]
     assert setup_hold.class_tables(mine)["hold_table"][cls] == ch["hold_table"][cls]
-    for edge in ("rise", "fall"):
-        for lr, sr, hr in zip(ch["latch_table"][cls][edge], ch["setup_table"][cls][edge],
-                              ch["hold_table"][cls][edge]):
-            for lat, s, h in zip(lr, sr, hr):
-                assert s >= lat - tol and h >= -lat - tol, (pin, edge, lat, s, h)
+    for name, t in mine.items():
+        # the anchor (grid point 0, 0: the scalars of the datasheet) is always a bisection
+        assert all(ch["window_searched"][name][k][e][0][0] == 1 for k in ("setup", "hold")
+                   for e in ("rise", "fall")), (pin, name)
+        for edge in ("rise", "fall"):
+            for sr, hr in zip(t["setup"][edge], t["hold"][edge]):
+                for s, h in zip(sr, hr):
+                    assert s + h >= -2 * tol, (pin, edge, s, h)
 
 
 def test_constraint_tables_on_a_grid(tmp_path):

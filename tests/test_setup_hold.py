@@ -90,12 +90,12 @@ def test_window_answer_passes_and_a_step_closer_fails(window, build_root, t_afte
 
 
 @pytest.mark.sim
-def test_window_contains_the_latch_instant(window, latch):
-    """A transition the latch does not take never reaches the array, so the window's setup is at
-    least the latch's. For WE falling it is well beyond: the write enable of the transparent
-    latch still reaches the wordline drivers after the pulse has started (the write wordline of
-    the row rises), so the latch's instant alone, which the Liberty once carried, lets WE fall
-    where the bank does part of a write."""
+def test_window_of_we_falling_is_wider_than_its_latch_instant(window, latch):
+    """WE is one pin: a fall its latch does not take never reaches the array, so the window's
+    setup is at least the latch's. It is well beyond: the write enable of the transparent latch
+    still reaches the wordline drivers after the pulse has started (the write wordline of the
+    row rises), so the latch's instant alone, which the Liberty once carried, lets WE fall where
+    the bank does part of a write."""
     s_latch = latch[(TT.name, KIND, RISING, (0, 0))]["we"][1]
     assert window[1] >= s_latch - sh.TOL_NS
     assert window[1] - s_latch > 5 * sh.TOL_NS, (window, s_latch)
@@ -180,3 +180,75 @@ def test_trimmed_bank_keeps_the_rows_of_the_tests():
     # column and replica subcircuits, one line per row each
     assert sorted(set(map(int, kept))) == sorted(sh.window_rows(BANK))
     assert len(kept) == 2 * 2 and len(loads) == 2 * (BANK.words - 2)
+
+
+class _Res(dict):
+    """A deck's results as run_many returns them (values by name)."""
+    seconds = 0.0
+
+
+@pytest.mark.parametrize("bad", [
+    dict(stage=1.0, lo=-0.3, hi=-0.2, tries=24.0, moved=0.0),     # the bracket never verified
+    dict(stage=2.0, lo=-0.3, hi=-0.2, tries=24.0, moved=0.0),     # bisection not closed
+])
+def test_a_search_that_did_not_decide_stops_the_characterization(monkeypatch, tmp_path, bad):
+    """A window search that ran out of tries before its bracket closed gives no figure: the
+    characterization stops with the deck named, never writes the unfinished bracket."""
+    good = dict(stage=2.0, lo=-0.31, hi=-0.30, tries=5.0, moved=0.0)
+    monkeypatch.setattr(sh, "latch_instants", lambda bank, corners, build, grid: {
+        (c.name, k, r, g): {cls: (-0.5, -0.49) for cls in sh.LATCH_NODE}
+        for c in corners for k in ("setup", "hold") for r in (True, False) for g in grid})
+    monkeypatch.setattr(sh, "window_netlist", lambda bank, build: tmp_path / "n.sp")
+
+    def run(decks, build):
+        return [_Res(bad if k == 3 else good) for k in range(len(decks))]
+    monkeypatch.setattr(sh, "run_many", run)
+    with pytest.raises(RuntimeError, match="did not close"):
+        sh.setup_hold(BANK, [TT], tmp_path, {TT.name: 12.8}, grid=[(0, 0)], tests=["we"])
+    monkeypatch.setattr(sh, "run_many", lambda decks, build: [_Res(good) for _ in decks])
+    rec = sh.setup_hold(BANK, [TT], tmp_path, {TT.name: 12.8}, grid=[(0, 0)], tests=["we"])
+    assert rec[TT.name]["setup"]["we"] == {"rise": -0.3, "fall": -0.3}
+
+
+def test_points_off_the_anchor_are_tried_at_its_distance_and_searched_when_they_fail(
+        monkeypatch, tmp_path):
+    """Off the anchor (grid point 0, 0) a point's entry is the offset tried there, its own latch
+    instant plus the anchor's distance from its latch plus TOL_NS, when that try passes; after a
+    failed try the next is one WINDOW_STEP_NS further (TRIES_OFF_ANCHOR in all), and a point
+    whose tries all fail is bisected from the last, known to fail. window_searched tells
+    bisections from tries."""
+    grid = [(0, 0), (1, 0), (0, 1), (1, 1)]
+    monkeypatch.setattr(sh, "latch_instants", lambda bank, corners, build, grid: {
+        (c.name, k, r, g): {cls: (-0.5 + 0.1 * g[0], -0.49 + 0.1 * g[0]) for cls in sh.LATCH_NODE}
+        for c in corners for k in ("setup", "hold") for r in (True, False) for g in grid})
+    monkeypatch.setattr(sh, "window_netlist", lambda bank, build: tmp_path / "n.sp")
+    seen = []
+
+    def run(decks, build):
+        out = []
+        for d in decks:
+            seen.append(d.name)
+            if "_try" in d.name:
+                # (1, 0) passes at once, (0, 1) at its second try, (1, 1) at neither
+                ok = "_d1c0_" in d.name or ("_d0c1_" in d.name and d.name.endswith("_try1"))
+                out.append(_Res(ok0=float(ok)))
+            elif "_d0c0_" in d.name:
+                out.append(_Res(stage=2.0, lo=-0.31, hi=-0.30, tries=7.0, moved=1.0))
+            else:
+                assert "set moved = 1" in d.text      # its lower end has failed as a try
+                out.append(_Res(stage=2.0, lo=-0.06, hi=-0.05, tries=3.0, moved=1.0))
+        return out
+    monkeypatch.setattr(sh, "run_many", run)
+    rec = sh.setup_hold(BANK, [TT], tmp_path, {TT.name: 12.8}, grid=grid, tests=["we"])[TT.name]
+    tab = rec["window_tests"]["we"]["setup"]["rise"]
+    first = -0.49 + 0.19 + sh.TOL_NS                           # the anchor's distance, + TOL
+    assert tab[0][0] == -0.30                                  # the anchor's bisection
+    assert tab[1][0] == pytest.approx(first + 0.1)             # passed at its first try
+    assert tab[0][1] == pytest.approx(first + sh.WINDOW_STEP_NS)  # at its second
+    assert tab[1][1] == -0.05                                  # bisected after both failed
+    assert rec["window_searched"]["we"]["setup"]["rise"] == [[1, 0, None], [0, 1, None],
+                                                             [None, None, None]]
+    assert sum(n.endswith("_try") for n in seen) == 3 * 2 * 2
+    assert sum(n.endswith("_try1") for n in seen) == 2 * 2 * 2
+    with pytest.raises(ValueError, match="anchor"):
+        sh.setup_hold(BANK, [TT], tmp_path, {TT.name: 12.8}, grid=[(1, 0)], tests=["we"])

@@ -98,3 +98,13 @@ def test_committed_views_are_current(b):
     assert (macro / f"{b.name}.sp").read_text() == bank_netlist.netlist(b, "ngspice")
     assert (macro / f"{b.name}.cdl").read_text() == bank_netlist.netlist(b, "lvs")
     assert json.loads((macro / "characterization.json").read_text())["fingerprint"] == fingerprint(b)
+
+
+@pytest.mark.parametrize("b", COMMITTED, ids=lambda b: b.name)
+def test_committed_characterization_is_as_generate_writes_it(b):
+    """The committed record in the form `zalvo generate` writes (generate.char_json: each table
+    row on one line), and that form reads back to the same record."""
+    from zalvo.generate import char_json
+    text = (ROOT / "macros" / b.name / "characterization.json").read_text()
+    assert json.loads(char_json(json.loads(text))) == json.loads(text)
+    assert char_json(json.loads(text)) == text

@@ -11,6 +11,7 @@ import hashlib
 import json
 import multiprocessing
 import os
+import re
 import signal
 import sys
 import time
@@ -47,6 +48,14 @@ def characterization(bank: Bank, build: Path, netlist: Path | None = None,
     print(f"characterizing {bank.name} at {len(LIBERTY_CORNERS)} corners "
           f"({view}; this takes minutes)", file=sys.stderr, flush=True)
     return timing.characterize(bank, list(LIBERTY_CORNERS), build, netlist, view)
+
+
+def char_json(data: dict) -> str:
+    """The characterization record as committed: indented, each list of numbers (a table row)
+    on one line, which keeps the setup/hold tables of every test well inside the file limit."""
+    text = json.dumps(data, indent=1)
+    return re.sub(r"\[\s*([-+0-9.eE]+(?:,\s*[-+0-9.eE]+)*)\s*\]",
+                  lambda m: "[" + ", ".join(x.strip() for x in m.group(1).split(",")) + "]", text)
 
 
 def save_bank_leakage(bank: Bank, char: dict, build: Path) -> None:
@@ -97,8 +106,7 @@ def _generate(bank: Bank, out: Path, build: Path | None, measured: bool,
                     print(f"note: {name}: write stagger not measured; the Liberty min period "
                           f"leaves it out", file=sys.stderr)
             (tmp / "characterization.json").write_text(
-                json.dumps(dict(bank=bank.name, fingerprint=fingerprint(bank), corners=char),
-                           indent=1))
+                char_json(dict(bank=bank.name, fingerprint=fingerprint(bank), corners=char)))
             worst = max(ch["access_ns"] for ch in char.values())
             verilog.write(bank, worst, tmp)
             for name, ch in char.items():

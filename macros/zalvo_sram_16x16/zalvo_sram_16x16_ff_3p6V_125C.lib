@@ -106,28 +106,28 @@ library (zalvo_sram_16x16_ff_3.6V_125C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3906, -0.5312, -0.7969", \
-                 "-0.2500, -0.3906, -0.6406", \
-                 "-0.1094, -0.2500, -0.5000") ;
+          values ("-0.4262, -0.5468, -0.8125", \
+                 "-0.2656, -0.4062, -0.6562", \
+                 "-0.1250, -0.2656, -0.5156") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.5156, -0.6719, -0.9375", \
-                 "-0.4219, -0.5625, -0.8281", \
-                 "-0.3125, -0.4531, -0.7344") ;
+          values ("0.0688, 0.0125, -0.1831", \
+                 "0.2625, 0.1219, -0.0437", \
+                 "0.3919, 0.2813, 0.1500") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.4062, 0.5469, 0.8125", \
-                 "0.2656, 0.4062, 0.6562", \
-                 "0.1250, 0.2656, 0.5156") ;
+          values ("0.4506, 0.6112, 0.8769", \
+                 "0.3300, 0.4706, 0.7206", \
+                 "0.1893, 0.3300, 0.5800") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.5312, 0.6875, 0.9531", \
-                 "0.4375, 0.5781, 0.8438", \
-                 "0.3281, 0.4688, 0.7500") ;
+          values ("0.5556, 0.7319, 0.9975", \
+                 "0.4819, 0.6225, 0.8881", \
+                 "0.3725, 0.5131, 0.7944") ;
         }
       }
     }
@@ -140,28 +140,28 @@ library (zalvo_sram_16x16_ff_3.6V_125C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3594, -0.5000, -0.7656", \
-                 "-0.2031, -0.3438, -0.6094", \
-                 "-0.0156, -0.1562, -0.4062") ;
+          values ("-0.1050, -0.1456, -0.3412", \
+                 "0.0713, -0.0694, -0.2150", \
+                 "0.2588, 0.1181, -0.0219") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.5156, -0.6562, -0.9219", \
-                 "-0.3906, -0.5312, -0.7969", \
-                 "-0.2344, -0.3750, -0.6406") ;
+          values ("0.0188, -0.0218, -0.2174", \
+                 "0.1638, 0.1032, -0.0824", \
+                 "0.4001, 0.2994, 0.1738") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3750, 0.5156, 0.7812", \
-                 "0.2188, 0.3594, 0.6250", \
-                 "0.0312, 0.1719, 0.4219") ;
+          values ("0.4194, 0.5800, 0.8457", \
+                 "0.2832, 0.4238, 0.6894", \
+                 "0.0956, 0.2363, 0.4863") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.5312, 0.6719, 0.9375", \
-                 "0.4062, 0.5469, 0.8125", \
-                 "0.2500, 0.3906, 0.6562") ;
+          values ("0.5256, 0.6862, 0.9518", \
+                 "0.4206, 0.5612, 0.8268", \
+                 "0.2643, 0.4050, 0.6706") ;
         }
       }
     }
@@ -175,28 +175,28 @@ library (zalvo_sram_16x16_ff_3.6V_125C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3594, -0.5000, -0.7656", \
-                 "-0.1875, -0.3281, -0.5938", \
-                 "0.0312, -0.1094, -0.3594") ;
+          values ("-0.3750, -0.4956, -0.7612", \
+                 "-0.1831, -0.3237, -0.5894", \
+                 "0.1156, -0.1050, -0.3550") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.5000, -0.6406, -0.9219", \
-                 "-0.3594, -0.5156, -0.7812", \
-                 "-0.1875, -0.3281, -0.6094") ;
+          values ("-0.3256, -0.3662, -0.5675", \
+                 "-0.1650, -0.2412, -0.4069", \
+                 "0.0869, -0.0137, -0.1350") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3750, 0.5156, 0.7812", \
-                 "0.2031, 0.3438, 0.6094", \
-                 "-0.0156, 0.1250, 0.3750") ;
+          values ("0.3894, 0.5500, 0.8156", \
+                 "0.2375, 0.3781, 0.6438", \
+                 "0.0188, 0.1594, 0.4094") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.5156, 0.6562, 0.9375", \
-                 "0.3750, 0.5312, 0.7969", \
-                 "0.2031, 0.3438, 0.6250") ;
+          values ("0.5100, 0.6706, 0.9519", \
+                 "0.3894, 0.5456, 0.8113", \
+                 "0.2175, 0.3581, 0.6394") ;
         }
       }
     }
@@ -210,28 +210,28 @@ library (zalvo_sram_16x16_ff_3.6V_125C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3125, -0.4531, -0.7188", \
-                 "-0.1406, -0.2812, -0.5469", \
-                 "0.1562, 0.0156, -0.2344") ;
+          values ("-0.2481, -0.3687, -0.6343", \
+                 "-0.0562, -0.1968, -0.4625", \
+                 "0.2407, 0.1000, -0.1500") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.4844, -0.6250, -0.8906", \
-                 "-0.3281, -0.4688, -0.7344", \
-                 "-0.0938, -0.2344, -0.5000") ;
+          values ("-0.4400, -0.5606, -0.8262", \
+                 "-0.2637, -0.4044, -0.6700", \
+                 "-0.0294, -0.1700, -0.4356") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3281, 0.4688, 0.7344", \
-                 "0.1562, 0.2969, 0.5625", \
-                 "-0.1406, 0.0000, 0.2500") ;
+          values ("0.2625, 0.4231, 0.6887", \
+                 "0.1906, 0.3312, 0.5969", \
+                 "-0.1062, 0.0344, 0.2844") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.5000, 0.6406, 0.9062", \
-                 "0.3438, 0.4844, 0.7500", \
-                 "0.1094, 0.2500, 0.5156") ;
+          values ("0.4544, 0.6150, 0.8807", \
+                 "0.3182, 0.4588, 0.7244", \
+                 "0.1638, 0.3044, 0.5700") ;
         }
       }
     }

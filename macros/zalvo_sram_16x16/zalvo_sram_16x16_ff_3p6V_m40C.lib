@@ -106,28 +106,28 @@ library (zalvo_sram_16x16_ff_3.6V_-40C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2500, -0.3750, -0.5312", \
-                 "-0.1719, -0.2812, -0.4375", \
-                 "-0.1094, -0.2344, -0.3750") ;
+          values ("-0.2756, -0.3806, -0.5369", \
+                 "-0.1775, -0.2869, -0.4431", \
+                 "-0.1150, -0.2400, -0.3806") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3438, -0.4688, -0.6406", \
-                 "-0.2500, -0.3594, -0.5312", \
-                 "-0.0938, -0.2188, -0.3906") ;
+          values ("0.0606, 0.0356, -0.0563", \
+                 "0.2543, 0.1450, 0.0831", \
+                 "0.4106, 0.3356, 0.2937") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.2656, 0.3906, 0.5469", \
-                 "0.1875, 0.2969, 0.4531", \
-                 "0.1250, 0.2500, 0.3906") ;
+          values ("0.2900, 0.4350, 0.5913", \
+                 "0.2319, 0.3413, 0.4975", \
+                 "0.1694, 0.2944, 0.4350") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3594, 0.4844, 0.6562", \
-                 "0.2656, 0.3750, 0.5469", \
-                 "0.1094, 0.2344, 0.4062") ;
+          values ("0.3538, 0.4988, 0.6707", \
+                 "0.2801, 0.3894, 0.5613", \
+                 "0.1238, 0.2488, 0.4207") ;
         }
       }
     }
@@ -140,28 +140,28 @@ library (zalvo_sram_16x16_ff_3.6V_-40C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2344, -0.3594, -0.5156", \
-                 "-0.1094, -0.2344, -0.3906", \
-                 "-0.0156, -0.1406, -0.2812") ;
+          values ("-0.0500, -0.0750, -0.1713", \
+                 "0.0950, -0.0300, -0.0662", \
+                 "0.1888, 0.0638, 0.0231") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3281, -0.4531, -0.6250", \
-                 "-0.2031, -0.3281, -0.5000", \
-                 "-0.0312, -0.1562, -0.3281") ;
+          values ("0.0367, 0.0117, -0.0802", \
+                 "0.2617, 0.1367, 0.0648", \
+                 "0.4336, 0.3486, 0.3067") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.2500, 0.3750, 0.5312", \
-                 "0.1250, 0.2500, 0.4062", \
-                 "0.0312, 0.1562, 0.2969") ;
+          values ("0.2744, 0.4194, 0.5756", \
+                 "0.1694, 0.2944, 0.4506", \
+                 "0.0756, 0.2006, 0.3413") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3438, 0.4688, 0.6406", \
-                 "0.2188, 0.3438, 0.5156", \
-                 "0.0469, 0.1719, 0.3438") ;
+          values ("0.3481, 0.4931, 0.6650", \
+                 "0.2431, 0.3681, 0.5400", \
+                 "0.0712, 0.1962, 0.3681") ;
         }
       }
     }
@@ -175,28 +175,28 @@ library (zalvo_sram_16x16_ff_3.6V_-40C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2344, -0.3438, -0.5156", \
-                 "-0.0938, -0.2031, -0.3594", \
-                 "0.0312, -0.0938, -0.2500") ;
+          values ("-0.2300, -0.3194, -0.4112", \
+                 "-0.0694, -0.1787, -0.3350", \
+                 "0.0556, -0.0694, -0.2256") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3281, -0.4531, -0.6250", \
-                 "-0.1875, -0.3125, -0.4844", \
-                 "0.0000, -0.1250, -0.2969") ;
+          values ("-0.1736, -0.1986, -0.2905", \
+                 "-0.0130, -0.0580, -0.1498", \
+                 "0.2945, 0.2295, 0.1777") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.2500, 0.3594, 0.5312", \
-                 "0.1094, 0.2188, 0.3750", \
-                 "-0.0156, 0.1094, 0.2656") ;
+          values ("0.2544, 0.3838, 0.5556", \
+                 "0.1338, 0.2432, 0.3994", \
+                 "0.0088, 0.1338, 0.2900") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3438, 0.4688, 0.6406", \
-                 "0.2031, 0.3281, 0.5000", \
-                 "0.0156, 0.1406, 0.3125") ;
+          values ("0.3381, 0.4831, 0.6550", \
+                 "0.2175, 0.3425, 0.5144", \
+                 "0.0300, 0.1550, 0.3269") ;
         }
       }
     }
@@ -210,28 +210,28 @@ library (zalvo_sram_16x16_ff_3.6V_-40C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2031, -0.3281, -0.4844", \
-                 "-0.0469, -0.1562, -0.3125", \
-                 "0.1250, 0.0156, -0.1406") ;
+          values ("-0.1687, -0.2737, -0.4299", \
+                 "0.0076, -0.1018, -0.2581", \
+                 "0.1794, 0.0701, -0.0862") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3125, -0.4375, -0.6094", \
-                 "-0.1562, -0.2656, -0.4375", \
-                 "0.0938, -0.0312, -0.2031") ;
+          values ("-0.2881, -0.3931, -0.5650", \
+                 "-0.1119, -0.2212, -0.3931", \
+                 "0.1381, 0.0131, -0.1587") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.2188, 0.3438, 0.5000", \
-                 "0.0625, 0.1719, 0.3281", \
-                 "-0.1094, 0.0000, 0.1562") ;
+          values ("0.1831, 0.3281, 0.4844", \
+                 "0.1269, 0.2362, 0.3925", \
+                 "-0.0450, 0.0644, 0.2206") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3281, 0.4531, 0.6250", \
-                 "0.1719, 0.2812, 0.4531", \
-                 "-0.0781, 0.0469, 0.2188") ;
+          values ("0.3125, 0.4575, 0.6294", \
+                 "0.1762, 0.2856, 0.4575", \
+                 "-0.0737, 0.0513, 0.2231") ;
         }
       }
     }

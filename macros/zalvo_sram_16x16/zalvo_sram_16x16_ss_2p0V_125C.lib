@@ -106,28 +106,28 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.7656, -0.9531, -1.4375", \
-                 "-0.5625, -0.7500, -1.2188", \
-                 "-0.1875, -0.3750, -0.8438") ;
+          values ("-0.8611, -1.0286, -1.5130", \
+                 "-0.6380, -0.8255, -1.2942", \
+                 "-0.1830, -0.3705, -0.8392") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-1.0938, -1.2812, -1.7500", \
-                 "-0.9062, -1.0938, -1.5781", \
-                 "-0.5938, -0.7812, -1.2656") ;
+          values ("0.1106, -0.0569, -0.3856", \
+                 "0.3181, 0.1306, -0.1938", \
+                 "0.7106, 0.5331, 0.2187") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.7812, 0.9688, 1.4531", \
-                 "0.5781, 0.7656, 1.2344", \
-                 "0.2031, 0.3906, 0.8594") ;
+          values ("0.8756, 1.0831, 1.5675", \
+                 "0.6925, 0.8800, 1.3487", \
+                 "0.3175, 0.5050, 0.9737") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("1.1094, 1.2969, 1.7656", \
-                 "0.9219, 1.1094, 1.5938", \
-                 "0.6094, 0.7969, 1.2812") ;
+          values ("1.1138, 1.3213, 1.7900", \
+                 "0.9463, 1.1338, 1.6182", \
+                 "0.6338, 0.8213, 1.3057") ;
         }
       }
     }
@@ -140,28 +140,28 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.7344, -0.9219, -1.4062", \
-                 "-0.5312, -0.7188, -1.1875", \
-                 "-0.1094, -0.3125, -0.7656") ;
+          values ("-0.2700, -0.4375, -0.7619", \
+                 "-0.0469, -0.2344, -0.5731", \
+                 "0.4550, 0.2519, -0.1012") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-1.0625, -1.2500, -1.7344", \
-                 "-0.8750, -1.0781, -1.5469", \
-                 "-0.5000, -0.7031, -1.1719") ;
+          values ("0.0419, -0.1256, -0.4500", \
+                 "0.2494, 0.1263, -0.2625", \
+                 "0.7044, 0.5213, 0.2025") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.7500, 0.9375, 1.4219", \
-                 "0.5469, 0.7344, 1.2031", \
-                 "0.1250, 0.3281, 0.7812") ;
+          values ("0.8444, 1.0519, 1.5363", \
+                 "0.6613, 0.8488, 1.3175", \
+                 "0.2394, 0.4425, 0.8957") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("1.0781, 1.2656, 1.7500", \
-                 "0.8906, 1.0938, 1.5625", \
-                 "0.5156, 0.7188, 1.1875") ;
+          values ("1.0925, 1.3000, 1.7844", \
+                 "0.9250, 1.1281, 1.5969", \
+                 "0.5500, 0.7531, 1.2219") ;
         }
       }
     }
@@ -175,28 +175,28 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.7188, -0.9062, -1.3906", \
-                 "-0.5156, -0.7031, -1.1719", \
-                 "-0.0781, -0.2812, -0.7344") ;
+          values ("-0.7744, -0.9419, -1.4263", \
+                 "-0.5513, -0.7388, -1.2075", \
+                 "-0.1138, -0.2369, -0.7700") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-1.0469, -1.2344, -1.7031", \
-                 "-0.8594, -1.0469, -1.5312", \
-                 "-0.4375, -0.6250, -1.1094") ;
+          values ("-0.7125, -0.8800, -1.2144", \
+                 "-0.5050, -0.6925, -1.0369", \
+                 "-0.0031, -0.1906, -0.5550") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.7344, 0.9219, 1.4062", \
-                 "0.5312, 0.7188, 1.1875", \
-                 "0.0938, 0.2969, 0.7500") ;
+          values ("0.7987, 1.0062, 1.4906", \
+                 "0.6156, 0.8031, 1.2718", \
+                 "0.1781, 0.3812, 0.8343") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("1.0625, 1.2500, 1.7188", \
-                 "0.8750, 1.0625, 1.5469", \
-                 "0.4531, 0.6406, 1.1250") ;
+          values ("1.0469, 1.2544, 1.7388", \
+                 "0.8794, 1.0669, 1.5513", \
+                 "0.4575, 0.6450, 1.1294") ;
         }
       }
     }
@@ -210,28 +210,28 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.6719, -0.8594, -1.3438", \
-                 "-0.4844, -0.6719, -1.1406", \
-                 "0.0156, -0.1875, -0.6406") ;
+          values ("-0.5275, -0.6950, -1.1794", \
+                 "-0.3200, -0.5075, -0.9762", \
+                 "0.1800, -0.0231, -0.4762") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-1.0000, -1.1875, -1.6719", \
-                 "-0.8125, -1.0156, -1.4844", \
-                 "-0.3125, -0.5156, -0.9844") ;
+          values ("-0.9056, -1.0731, -1.5575", \
+                 "-0.6981, -0.9012, -1.3700", \
+                 "-0.1981, -0.4012, -0.8700") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.6875, 0.8750, 1.3594", \
-                 "0.5000, 0.6875, 1.1562", \
-                 "0.0000, 0.2031, 0.6562") ;
+          values ("0.5519, 0.7594, 1.2438", \
+                 "0.4644, 0.6519, 1.1206", \
+                 "-0.0156, 0.1675, 0.6306") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("1.0156, 1.2031, 1.6875", \
-                 "0.8281, 1.0312, 1.5000", \
-                 "0.3281, 0.5312, 1.0000") ;
+          values ("0.9100, 1.1175, 1.6019", \
+                 "0.8225, 0.9456, 1.4144", \
+                 "0.3225, 0.5256, 0.9944") ;
         }
       }
     }

@@ -106,28 +106,28 @@ library (zalvo_sram_16x16_tt_3.3V_27C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3438, -0.4844, -0.7188", \
-                 "-0.2188, -0.3594, -0.5781", \
-                 "-0.1250, -0.2812, -0.4844") ;
+          values ("-0.3794, -0.5000, -0.7344", \
+                 "-0.2344, -0.3750, -0.5938", \
+                 "-0.1406, -0.2169, -0.5000") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.4688, -0.6094, -0.8594", \
-                 "-0.3594, -0.5000, -0.7500", \
-                 "-0.2188, -0.3594, -0.6094") ;
+          values ("0.0756, 0.0350, -0.1150", \
+                 "0.2850, 0.1444, 0.0243", \
+                 "0.4456, 0.3450, 0.2550") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3594, 0.5000, 0.7344", \
-                 "0.2344, 0.3750, 0.5938", \
-                 "0.1406, 0.2969, 0.5000") ;
+          values ("0.4038, 0.5644, 0.7988", \
+                 "0.2988, 0.4394, 0.6582", \
+                 "0.2050, 0.3613, 0.5644") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.4844, 0.6250, 0.8750", \
-                 "0.3750, 0.5156, 0.7656", \
-                 "0.2344, 0.3750, 0.6250") ;
+          values ("0.4888, 0.6494, 0.8994", \
+                 "0.3994, 0.5400, 0.7900", \
+                 "0.2588, 0.3994, 0.6494") ;
         }
       }
     }
@@ -140,28 +140,28 @@ library (zalvo_sram_16x16_tt_3.3V_27C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3281, -0.4688, -0.7031", \
-                 "-0.1719, -0.3125, -0.5312", \
-                 "-0.0312, -0.1719, -0.3906") ;
+          values ("-0.0735, -0.1141, -0.2785", \
+                 "0.1027, -0.0379, -0.1466", \
+                 "0.2434, 0.1827, 0.0240") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.4688, -0.6094, -0.8438", \
-                 "-0.3281, -0.4688, -0.7188", \
-                 "-0.1406, -0.2812, -0.5312") ;
+          values ("0.0456, 0.0050, -0.1494", \
+                 "0.2062, 0.1456, 0.0156", \
+                 "0.4737, 0.3631, 0.2631") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3438, 0.4844, 0.7188", \
-                 "0.1875, 0.3281, 0.5469", \
-                 "0.0469, 0.1875, 0.4062") ;
+          values ("0.3881, 0.5487, 0.7831", \
+                 "0.2519, 0.3925, 0.6112", \
+                 "0.1112, 0.2519, 0.4706") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.4844, 0.6250, 0.8594", \
-                 "0.3438, 0.4844, 0.7344", \
-                 "0.1562, 0.2969, 0.5469") ;
+          values ("0.4888, 0.6494, 0.8838", \
+                 "0.3682, 0.5088, 0.7588", \
+                 "0.1807, 0.3213, 0.5713") ;
         }
       }
     }
@@ -175,28 +175,28 @@ library (zalvo_sram_16x16_tt_3.3V_27C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3125, -0.4531, -0.6875", \
-                 "-0.1562, -0.2969, -0.5156", \
-                 "0.0156, -0.1250, -0.3438") ;
+          values ("-0.3381, -0.4587, -0.6931", \
+                 "-0.1619, -0.3025, -0.5212", \
+                 "0.0900, -0.0506, -0.2694") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.4531, -0.5938, -0.8438", \
-                 "-0.3125, -0.4531, -0.6875", \
-                 "-0.0938, -0.2344, -0.4844") ;
+          values ("-0.2585, -0.2991, -0.4591", \
+                 "-0.0979, -0.1585, -0.3029", \
+                 "0.2009, 0.0902, -0.0097") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3281, 0.4688, 0.7031", \
-                 "0.1719, 0.3125, 0.5312", \
-                 "0.0000, 0.1406, 0.3594") ;
+          values ("0.3525, 0.5131, 0.7475", \
+                 "0.2163, 0.3569, 0.5756", \
+                 "0.0444, 0.1850, 0.4038") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.4688, 0.6094, 0.8594", \
-                 "0.3281, 0.4688, 0.7031", \
-                 "0.1094, 0.2500, 0.5000") ;
+          values ("0.4631, 0.6237, 0.8737", \
+                 "0.3425, 0.4831, 0.7175", \
+                 "0.1237, 0.2644, 0.5144") ;
         }
       }
     }
@@ -210,28 +210,28 @@ library (zalvo_sram_16x16_tt_3.3V_27C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2812, -0.4219, -0.6562", \
-                 "-0.1094, -0.2500, -0.4844", \
-                 "0.1406, 0.0000, -0.2188") ;
+          values ("-0.2369, -0.3575, -0.5919", \
+                 "-0.0450, -0.1857, -0.4200", \
+                 "0.2050, 0.0644, -0.1544") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.4375, -0.5781, -0.8125", \
-                 "-0.2656, -0.4062, -0.6562", \
-                 "0.0000, -0.1406, -0.3906") ;
+          values ("-0.4031, -0.5237, -0.7581", \
+                 "-0.2112, -0.3518, -0.6018", \
+                 "0.0544, -0.1019, -0.3362") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.2969, 0.4375, 0.6719", \
-                 "0.1250, 0.2656, 0.5000", \
-                 "-0.1250, 0.0156, 0.2344") ;
+          values ("0.2412, 0.4018, 0.6362", \
+                 "0.1693, 0.3099, 0.5443", \
+                 "-0.0807, 0.0599, 0.2787") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.4531, 0.5938, 0.8281", \
-                 "0.2812, 0.4219, 0.6719", \
-                 "0.0156, 0.1562, 0.4062") ;
+          values ("0.4075, 0.5681, 0.8025", \
+                 "0.3356, 0.4762, 0.6462", \
+                 "0.0700, 0.2262, 0.4606") ;
         }
       }
     }

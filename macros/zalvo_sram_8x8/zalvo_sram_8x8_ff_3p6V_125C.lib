@@ -106,28 +106,28 @@ library (zalvo_sram_8x8_ff_3.6V_125C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3281, -0.4688, -0.7188", \
-                 "-0.2031, -0.3438, -0.5938", \
-                 "-0.0781, -0.2344, -0.4688") ;
+          values ("-0.3538, -0.4744, -0.7244", \
+                 "-0.2088, -0.3494, -0.5994", \
+                 "-0.0838, -0.1601, -0.4044") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.4844, -0.6250, -0.8906", \
-                 "-0.3750, -0.5156, -0.7812", \
-                 "-0.2656, -0.4062, -0.6719") ;
+          values ("0.0800, 0.0394, -0.1463", \
+                 "0.2094, 0.1488, -0.0169", \
+                 "0.4188, 0.3181, 0.1725") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3438, 0.4844, 0.7344", \
-                 "0.2188, 0.3594, 0.6094", \
-                 "0.0938, 0.2500, 0.4844") ;
+          values ("0.3681, 0.5287, 0.7787", \
+                 "0.2631, 0.4037, 0.6537", \
+                 "0.1381, 0.2944, 0.5287") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.5000, 0.6406, 0.9062", \
-                 "0.3906, 0.5312, 0.7969", \
-                 "0.2812, 0.4219, 0.6875") ;
+          values ("0.4944, 0.6550, 0.9206", \
+                 "0.4050, 0.5456, 0.8113", \
+                 "0.2956, 0.4363, 0.7019") ;
         }
       }
     }
@@ -140,28 +140,28 @@ library (zalvo_sram_8x8_ff_3.6V_125C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3125, -0.4531, -0.7031", \
-                 "-0.1562, -0.2969, -0.5469", \
-                 "0.0156, -0.1250, -0.3594") ;
+          values ("-0.0881, -0.1287, -0.3187", \
+                 "0.0881, -0.0525, -0.2025", \
+                 "0.2600, 0.1994, 0.0050") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.4688, -0.6094, -0.8750", \
-                 "-0.3438, -0.4844, -0.7500", \
-                 "-0.1719, -0.3281, -0.5938") ;
+          values ("0.0356, -0.0050, -0.1907", \
+                 "0.1806, 0.1200, -0.0557", \
+                 "0.4325, 0.3062, 0.1806") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3281, 0.4688, 0.7188", \
-                 "0.1719, 0.3125, 0.5625", \
-                 "0.0000, 0.1406, 0.3750") ;
+          values ("0.3525, 0.5131, 0.7631", \
+                 "0.2163, 0.3569, 0.6069", \
+                 "0.0444, 0.1850, 0.4194") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.4844, 0.6250, 0.8906", \
-                 "0.3594, 0.5000, 0.7656", \
-                 "0.1875, 0.3438, 0.6094") ;
+          values ("0.4888, 0.6494, 0.9150", \
+                 "0.3838, 0.5244, 0.7900", \
+                 "0.2119, 0.3682, 0.6338") ;
         }
       }
     }
@@ -175,28 +175,28 @@ library (zalvo_sram_8x8_ff_3.6V_125C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2969, -0.4375, -0.6875", \
-                 "-0.1406, -0.2812, -0.5312", \
-                 "0.0781, -0.0781, -0.3125") ;
+          values ("-0.3125, -0.4331, -0.6831", \
+                 "-0.1363, -0.2769, -0.5269", \
+                 "0.1625, 0.0063, -0.2281") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.4531, -0.5938, -0.8750", \
-                 "-0.3125, -0.4688, -0.7344", \
-                 "-0.1406, -0.2812, -0.5625") ;
+          values ("-0.4388, -0.5594, -0.7307", \
+                 "-0.2782, -0.3644, -0.6001", \
+                 "-0.0363, -0.1769, -0.4082") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3125, 0.4531, 0.7031", \
-                 "0.1562, 0.2969, 0.5469", \
-                 "-0.0625, 0.0938, 0.3281") ;
+          values ("0.3369, 0.4975, 0.7475", \
+                 "0.2006, 0.3413, 0.5913", \
+                 "0.0619, 0.2181, 0.4525") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.4688, 0.6094, 0.8906", \
-                 "0.3281, 0.4844, 0.7500", \
-                 "0.1562, 0.2969, 0.5781") ;
+          values ("0.4731, 0.6337, 0.9150", \
+                 "0.3525, 0.5087, 0.7744", \
+                 "0.1806, 0.3212, 0.6025") ;
         }
       }
     }
@@ -210,28 +210,28 @@ library (zalvo_sram_8x8_ff_3.6V_125C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2500, -0.3906, -0.6562", \
-                 "-0.0938, -0.2344, -0.4844", \
-                 "0.2031, 0.0469, -0.1875") ;
+          values ("-0.2256, -0.3462, -0.6119", \
+                 "-0.0494, -0.1900, -0.4400", \
+                 "0.2475, 0.0913, -0.1431") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.4375, -0.5781, -0.8438", \
-                 "-0.2656, -0.4219, -0.6875", \
-                 "-0.0312, -0.1875, -0.4531") ;
+          values ("-0.4231, -0.5437, -0.8094", \
+                 "-0.2312, -0.3875, -0.6531", \
+                 "0.0032, -0.1531, -0.4187") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.2656, 0.4062, 0.6719", \
-                 "0.1094, 0.2500, 0.5000", \
-                 "-0.1875, -0.0312, 0.2031") ;
+          values ("0.2500, 0.4106, 0.6763", \
+                 "0.1138, 0.2544, 0.5044", \
+                 "-0.1031, 0.0531, 0.2875") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.4531, 0.5938, 0.8594", \
-                 "0.2812, 0.4375, 0.7031", \
-                 "0.0469, 0.2031, 0.4688") ;
+          values ("0.4375, 0.5981, 0.8638", \
+                 "0.2856, 0.4419, 0.7075", \
+                 "0.0513, 0.2075, 0.4731") ;
         }
       }
     }

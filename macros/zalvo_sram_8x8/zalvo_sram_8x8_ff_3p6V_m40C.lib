@@ -106,28 +106,28 @@ library (zalvo_sram_8x8_ff_3.6V_-40C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2188, -0.3281, -0.4844", \
-                 "-0.1406, -0.2656, -0.4062", \
-                 "-0.0938, -0.2188, -0.3594") ;
+          values ("-0.2344, -0.3238, -0.4800", \
+                 "-0.1363, -0.2613, -0.4019", \
+                 "-0.0894, -0.2144, -0.3550") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3125, -0.4375, -0.6094", \
-                 "-0.2188, -0.3438, -0.5000", \
-                 "-0.0625, -0.1875, -0.3594") ;
+          values ("0.0719, 0.0469, -0.0250", \
+                 "0.2657, 0.1407, 0.0944", \
+                 "0.4319, 0.3569, 0.3150") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.2344, 0.3438, 0.5000", \
-                 "0.1562, 0.2812, 0.4219", \
-                 "0.1094, 0.2344, 0.3750") ;
+          values ("0.2488, 0.3782, 0.5344", \
+                 "0.1907, 0.3157, 0.4563", \
+                 "0.1438, 0.2688, 0.4094") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3281, 0.4531, 0.6250", \
-                 "0.2344, 0.3594, 0.5156", \
-                 "0.0781, 0.2031, 0.3750") ;
+          values ("0.3325, 0.4775, 0.6494", \
+                 "0.2588, 0.3838, 0.5400", \
+                 "0.1025, 0.2275, 0.3994") ;
         }
       }
     }
@@ -140,28 +140,28 @@ library (zalvo_sram_8x8_ff_3.6V_-40C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2031, -0.3125, -0.4688", \
-                 "-0.0938, -0.2031, -0.3594", \
-                 "0.0000, -0.1250, -0.2656") ;
+          values ("-0.0386, -0.0480, -0.1542", \
+                 "0.0908, 0.0614, -0.0649", \
+                 "0.1845, 0.1395, 0.0389") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3125, -0.4219, -0.5938", \
-                 "-0.1719, -0.2969, -0.4688", \
-                 "0.0000, -0.1250, -0.2969") ;
+          values ("0.0519, 0.0425, -0.0693", \
+                 "0.2125, 0.1675, 0.0757", \
+                 "0.4644, 0.3594, 0.3275") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.2188, 0.3281, 0.4844", \
-                 "0.1094, 0.2188, 0.3750", \
-                 "0.0156, 0.1406, 0.2812") ;
+          values ("0.2431, 0.3725, 0.5287", \
+                 "0.1537, 0.2631, 0.4194", \
+                 "0.0600, 0.1850, 0.3256") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3281, 0.4375, 0.6094", \
-                 "0.1875, 0.3125, 0.4844", \
-                 "0.0156, 0.1406, 0.3125") ;
+          values ("0.3225, 0.4519, 0.6238", \
+                 "0.2019, 0.3269, 0.4988", \
+                 "0.0300, 0.1550, 0.3269") ;
         }
       }
     }
@@ -175,28 +175,28 @@ library (zalvo_sram_8x8_ff_3.6V_-40C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.1875, -0.3125, -0.4688", \
-                 "-0.0781, -0.1875, -0.3438", \
-                 "0.0312, -0.0781, -0.2344") ;
+          values ("-0.2031, -0.3081, -0.4644", \
+                 "0.0063, -0.1831, -0.3394", \
+                 "0.1157, 0.0063, -0.1500") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2969, -0.4219, -0.5938", \
-                 "-0.1562, -0.2812, -0.4531", \
-                 "0.0312, -0.0938, -0.2656") ;
+          values ("-0.2725, -0.2975, -0.4094", \
+                 "-0.1119, -0.1569, -0.2887", \
+                 "0.0756, 0.0306, -0.0512") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.2031, 0.3281, 0.4844", \
-                 "0.0938, 0.2031, 0.3594", \
-                 "-0.0156, 0.0938, 0.2500") ;
+          values ("0.2275, 0.3725, 0.5288", \
+                 "0.1381, 0.2475, 0.4038", \
+                 "0.0288, 0.2181, 0.3744") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3125, 0.4375, 0.6094", \
-                 "0.1719, 0.2969, 0.4688", \
-                 "-0.0156, 0.1094, 0.2812") ;
+          values ("0.3069, 0.4519, 0.6238", \
+                 "0.1863, 0.3113, 0.4831", \
+                 "-0.0012, 0.1238, 0.2956") ;
         }
       }
     }
@@ -210,28 +210,28 @@ library (zalvo_sram_8x8_ff_3.6V_-40C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.1562, -0.2812, -0.4375", \
-                 "-0.0156, -0.1250, -0.2812", \
-                 "0.1406, 0.0312, -0.1094") ;
+          values ("-0.1519, -0.2569, -0.4132", \
+                 "0.0087, -0.1007, -0.2569", \
+                 "0.1650, 0.0556, -0.0850") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2812, -0.4062, -0.5781", \
-                 "-0.1250, -0.2344, -0.4062", \
-                 "0.1250, 0.0000, -0.1719") ;
+          values ("-0.2769, -0.3819, -0.5538", \
+                 "-0.1006, -0.2100, -0.3819", \
+                 "0.1494, 0.0244, -0.1475") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.1719, 0.2969, 0.4531", \
-                 "0.0312, 0.1406, 0.2969", \
-                 "-0.1250, -0.0156, 0.1250") ;
+          values ("0.1662, 0.3112, 0.4675", \
+                 "0.0456, 0.1550, 0.3112", \
+                 "-0.1107, -0.0013, 0.2193") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.2969, 0.4219, 0.5938", \
-                 "0.1406, 0.2500, 0.4219", \
-                 "-0.1094, 0.0156, 0.1875") ;
+          values ("0.2812, 0.4262, 0.5981", \
+                 "0.1449, 0.2543, 0.4262", \
+                 "-0.1050, 0.0200, 0.1918") ;
         }
       }
     }

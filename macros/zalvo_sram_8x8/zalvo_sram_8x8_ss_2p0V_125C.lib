@@ -106,28 +106,28 @@ library (zalvo_sram_8x8_ss_2.0V_125C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.6406, -0.8281, -1.3125", \
-                 "-0.4531, -0.6406, -1.1094", \
-                 "-0.1094, -0.2969, -0.7656") ;
+          values ("-0.7161, -0.8836, -1.3680", \
+                 "-0.5086, -0.6961, -1.1649", \
+                 "-0.0848, -0.2723, -0.7411") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-1.0000, -1.1875, -1.6719", \
-                 "-0.8281, -1.0156, -1.5000", \
-                 "-0.5156, -0.7031, -1.1875") ;
+          values ("0.1644, -0.0031, -0.3275", \
+                 "0.3563, 0.1688, -0.1456", \
+                 "0.7588, 0.5813, 0.2669") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.6562, 0.8438, 1.3281", \
-                 "0.4688, 0.6562, 1.1250", \
-                 "0.1250, 0.3125, 0.7812") ;
+          values ("0.7406, 0.9481, 1.4325", \
+                 "0.5731, 0.7606, 1.2294", \
+                 "0.2294, 0.4169, 0.8856") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("1.0156, 1.2031, 1.6875", \
-                 "0.8438, 1.0312, 1.5156", \
-                 "0.5312, 0.7188, 1.2031") ;
+          values ("1.0400, 1.2475, 1.7319", \
+                 "0.8881, 1.0756, 1.5600", \
+                 "0.5756, 0.7631, 1.2475") ;
         }
       }
     }
@@ -140,28 +140,28 @@ library (zalvo_sram_8x8_ss_2.0V_125C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.6094, -0.7969, -1.2812", \
-                 "-0.4219, -0.6094, -1.0781", \
-                 "-0.0312, -0.2188, -0.6875") ;
+          values ("-0.2050, -0.3725, -0.6969", \
+                 "0.0025, -0.1850, -0.5137", \
+                 "0.4731, 0.2856, -0.0531") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.9688, -1.1719, -1.6406", \
-                 "-0.7969, -0.9844, -1.4688", \
-                 "-0.4062, -0.6094, -1.0781") ;
+          values ("0.0956, -0.0875, -0.3963", \
+                 "0.2875, 0.1000, -0.2144", \
+                 "0.7581, 0.5550, 0.2462") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.6250, 0.8125, 1.2969", \
-                 "0.4375, 0.6250, 1.0938", \
-                 "0.0469, 0.2344, 0.7031") ;
+          values ("0.7094, 0.9169, 1.4013", \
+                 "0.5419, 0.7294, 1.1982", \
+                 "0.1513, 0.3388, 0.8075") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.9844, 1.1875, 1.6562", \
-                 "0.8125, 1.0000, 1.4844", \
-                 "0.4219, 0.6250, 1.0938") ;
+          values ("1.0088, 1.2319, 1.7007", \
+                 "0.8569, 1.0444, 1.5288", \
+                 "0.4663, 0.6694, 1.1382") ;
         }
       }
     }
@@ -175,28 +175,28 @@ library (zalvo_sram_8x8_ss_2.0V_125C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.5938, -0.7812, -1.2656", \
-                 "-0.4062, -0.5938, -1.0625", \
-                 "0.0000, -0.1875, -0.6406") ;
+          values ("-0.6294, -0.7969, -1.2813", \
+                 "-0.4219, -0.6094, -1.0781", \
+                 "0.0644, -0.1231, -0.5963") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.9531, -1.1406, -1.6250", \
-                 "-0.7656, -0.9688, -1.4375", \
-                 "-0.3438, -0.5312, -1.0000") ;
+          values ("-0.9288, -1.0963, -1.5007", \
+                 "-0.7213, -0.9244, -1.3132", \
+                 "-0.2194, -0.4069, -0.8757") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.6094, 0.7969, 1.2812", \
-                 "0.4219, 0.6094, 1.0781", \
-                 "0.0156, 0.2031, 0.6562") ;
+          values ("0.6937, 0.9012, 1.3856", \
+                 "0.5262, 0.7137, 1.1824", \
+                 "0.1199, 0.3075, 0.7606") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.9688, 1.1562, 1.6406", \
-                 "0.7812, 0.9844, 1.4531", \
-                 "0.3594, 0.5469, 1.0156") ;
+          values ("0.9731, 1.1806, 1.6650", \
+                 "0.8056, 1.0087, 1.4775", \
+                 "0.3837, 0.5712, 1.0400") ;
         }
       }
     }
@@ -210,28 +210,28 @@ library (zalvo_sram_8x8_ss_2.0V_125C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.5469, -0.7344, -1.2188", \
-                 "-0.3594, -0.5469, -1.0156", \
-                 "0.1250, -0.0781, -0.5469") ;
+          values ("-0.5025, -0.6700, -1.1544", \
+                 "-0.2950, -0.4825, -0.9512", \
+                 "0.1894, -0.0137, -0.4825") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.9062, -1.0938, -1.5781", \
-                 "-0.7188, -0.9219, -1.3906", \
-                 "-0.2188, -0.4062, -0.8906") ;
+          values ("-0.8619, -1.0294, -1.5138", \
+                 "-0.6544, -0.8575, -1.3263", \
+                 "-0.1544, -0.3419, -0.8263") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.5625, 0.7500, 1.2344", \
-                 "0.3750, 0.5625, 1.0312", \
-                 "-0.1094, 0.0938, 0.5625") ;
+          values ("0.5169, 0.7244, 1.2088", \
+                 "0.3494, 0.6169, 1.0057", \
+                 "-0.0550, 0.1482, 0.6169") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.9219, 1.1094, 1.5938", \
-                 "0.7344, 0.9375, 1.4062", \
-                 "0.2344, 0.4219, 0.9062") ;
+          values ("0.8862, 1.0937, 1.5781", \
+                 "0.7187, 0.9218, 1.3906", \
+                 "0.2187, 0.4062, 0.8906") ;
         }
       }
     }

@@ -106,28 +106,28 @@ library (zalvo_sram_8x8_tt_3.3V_27C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2969, -0.4375, -0.6562", \
-                 "-0.1875, -0.3281, -0.5312", \
-                 "-0.1094, -0.2500, -0.4531") ;
+          values ("-0.3225, -0.4431, -0.6619", \
+                 "-0.1931, -0.3337, -0.5369", \
+                 "-0.1150, -0.2556, -0.4587") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.4375, -0.5781, -0.8125", \
-                 "-0.3281, -0.4688, -0.7031", \
-                 "-0.1719, -0.3125, -0.5625") ;
+          values ("0.0969, 0.0563, -0.0981", \
+                 "0.3063, 0.1656, 0.0413", \
+                 "0.4625, 0.3619, 0.2619") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3125, 0.4531, 0.6719", \
-                 "0.2031, 0.3438, 0.5469", \
-                 "0.1250, 0.2656, 0.4688") ;
+          values ("0.3369, 0.4975, 0.7163", \
+                 "0.2475, 0.3881, 0.5913", \
+                 "0.1694, 0.3100, 0.5131") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.4531, 0.5938, 0.8281", \
-                 "0.3438, 0.4844, 0.7188", \
-                 "0.1875, 0.3281, 0.5781") ;
+          values ("0.4475, 0.6081, 0.8425", \
+                 "0.3581, 0.4988, 0.7331", \
+                 "0.2019, 0.3425, 0.5925") ;
         }
       }
     }
@@ -140,28 +140,28 @@ library (zalvo_sram_8x8_tt_3.3V_27C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2812, -0.4062, -0.6406", \
-                 "-0.1406, -0.2812, -0.4844", \
-                 "0.0000, -0.1406, -0.3594") ;
+          values ("-0.0569, -0.0819, -0.2563", \
+                 "0.1037, 0.0431, -0.1300", \
+                 "0.2443, 0.1837, 0.0250") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.4219, -0.5625, -0.7969", \
-                 "-0.2812, -0.4375, -0.6719", \
-                 "-0.0938, -0.2344, -0.4844") ;
+          values ("0.0625, 0.0219, -0.1325", \
+                 "0.2231, 0.1469, 0.0325", \
+                 "0.4906, 0.3800, 0.2800") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.2969, 0.4219, 0.6562", \
-                 "0.1562, 0.2969, 0.5000", \
-                 "0.0156, 0.1562, 0.3750") ;
+          values ("0.3112, 0.4562, 0.6906", \
+                 "0.1906, 0.3312, 0.5343", \
+                 "0.0499, 0.1906, 0.4093") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.4375, 0.5781, 0.8125", \
-                 "0.2969, 0.4531, 0.6875", \
-                 "0.1094, 0.2500, 0.5000") ;
+          values ("0.4419, 0.6025, 0.8369", \
+                 "0.3213, 0.4775, 0.7119", \
+                 "0.1338, 0.2744, 0.5244") ;
         }
       }
     }
@@ -175,28 +175,28 @@ library (zalvo_sram_8x8_tt_3.3V_27C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2656, -0.4062, -0.6250", \
-                 "-0.1094, -0.2656, -0.4688", \
-                 "0.0469, -0.0938, -0.3125") ;
+          values ("-0.2712, -0.3918, -0.6106", \
+                 "-0.0949, -0.2512, -0.4543", \
+                 "0.1313, -0.0093, -0.2281") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.4062, -0.5625, -0.7969", \
-                 "-0.2656, -0.4062, -0.6562", \
-                 "-0.0469, -0.1875, -0.4375") ;
+          values ("-0.3919, -0.4482, -0.6325", \
+                 "-0.2313, -0.3019, -0.4819", \
+                 "-0.0125, -0.0732, -0.2432") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.2812, 0.4219, 0.6406", \
-                 "0.1250, 0.2812, 0.4844", \
-                 "-0.0312, 0.1094, 0.3281") ;
+          values ("0.3056, 0.4662, 0.6850", \
+                 "0.1693, 0.3256, 0.5287", \
+                 "0.0931, 0.2337, 0.4525") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.4219, 0.5781, 0.8125", \
-                 "0.2812, 0.4219, 0.6719", \
-                 "0.0625, 0.2031, 0.4531") ;
+          values ("0.4262, 0.6025, 0.8368", \
+                 "0.3056, 0.4462, 0.6962", \
+                 "0.0868, 0.2275, 0.4775") ;
         }
       }
     }
@@ -210,28 +210,28 @@ library (zalvo_sram_8x8_tt_3.3V_27C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2188, -0.3750, -0.5938", \
-                 "-0.0625, -0.2031, -0.4219", \
-                 "0.1719, 0.0312, -0.1875") ;
+          values ("-0.2144, -0.3507, -0.5694", \
+                 "-0.0382, -0.1788, -0.3975", \
+                 "0.1962, 0.0556, -0.1632") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3906, -0.5312, -0.7656", \
-                 "-0.2188, -0.3594, -0.6094", \
-                 "0.0469, -0.0938, -0.3438") ;
+          values ("-0.3762, -0.4968, -0.7312", \
+                 "-0.1843, -0.3249, -0.5749", \
+                 "0.0813, -0.0593, -0.3093") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.2344, 0.3906, 0.6094", \
-                 "0.0781, 0.2188, 0.4375", \
-                 "-0.1562, -0.0156, 0.2031") ;
+          values ("0.2388, 0.4151, 0.6338", \
+                 "0.1026, 0.2432, 0.4619", \
+                 "-0.1318, 0.0088, 0.2276") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.4062, 0.5469, 0.7812", \
-                 "0.2344, 0.3750, 0.6250", \
-                 "-0.0312, 0.1094, 0.3594") ;
+          values ("0.3906, 0.5512, 0.7856", \
+                 "0.2387, 0.3794, 0.6294", \
+                 "-0.0269, 0.1137, 0.3637") ;
         }
       }
     }

@@ -4,13 +4,14 @@ Per corner, grid point (data ramp x CLK ramp, DATA_RAMPS_NS x SETUP_CLK_RAMPS_NS
 hold) and data transition (rise, fall: Liberty's rise/fall_constraint), in two steps:
 
 1. The latch instant (templates/timing_latch.cir.j2): on the periphery alone, bisection of the
-   offset at which the input latch of each class takes the new value (every class in step in one
-   deck). A transition on the far side of it never reaches the decoder or the write drivers, so
-   the bank's own window contains it: its failing end is the near end of the search below.
+   offset at which the input latch of one pin of each class takes the new value (every class in
+   step in one deck). The bank's window lies around it, so the search below starts there; it
+   tries that end too, since a whole bus moving at once can shift the instant (16x16, DIN
+   falling at TT: the old data is still written 0.03 ns inside the one-pin instant).
 2. The window (templates/timing_window.cir.j2): on the bank with its array (the rows the tests
-   use complete, every other row trimmed to its load, benches/trim.py), bisection of the offset at
-   which the bank does the access of the new (setup) or the old (hold) input values and nothing
-   else: DOUT and the cells as that access leaves them once its pulse is over, and every other
+   use complete, every other row trimmed to its load, benches/trim.py), the offset at which the
+   bank does the access of the new (setup) or the old (hold) input values and nothing else
+   (bisected at the smallest slews, tried elsewhere: setup_hold): DOUT and the cells as that access leaves them once its pulse is over, and every other
    wordline below WL_FRAC of VDD throughout. The input latches close after the access pulse has
    started, so a transition that the latch still takes can raise the old row's wordline first or
    reach the write drivers too late: the window is wider than the latch's instant.
@@ -66,6 +67,9 @@ WL_FRAC = 0.1
 # doubling steps
 WINDOW_STEP_NS = 0.08
 WINDOW_MAX_TRIES = 24
+# single tries at a grid point off the anchor (setup_hold) before it is bisected, each a step
+# further than the last
+TRIES_OFF_ANCHOR = 2
 WINDOW_TMAX = "100p"
 T_START_NS = 1.0     # the first ramp of a window try starts here (states set by .ic)
 
@@ -75,7 +79,8 @@ def bench_key() -> str:
     them (timing.characterize caches each part under such a key)."""
     return repr((DATA_RAMPS_NS, SETUP_CLK_RAMPS_NS, TOL_NS, T_EDGE, LATCH_TMAX, SEARCH,
                  RESOLVE_NS, TESTS, WL_FRAC, WINDOW_STEP_NS, WINDOW_TMAX, T_START_NS,
-                 LOAD_FF, "window judged on the bank"))
+                 LOAD_FF, "window judged on the bank", "searched at (0, 0), tried elsewhere",
+                 TRIES_OFF_ANCHOR))
 
 
 def judge_after_ns(pulse_ns: float) -> float:
@@ -280,9 +285,10 @@ def window_deck(bank: Bank, corner: Corner, netlist: Path, stim: Stimulus, kind:
                 t_after: float, clk_ramp: float = EDGE_NS, data_ramp: float = EDGE_NS,
                 bracket: tuple[float, float] | None = None, tries: list[float] | None = None,
                 rows=None, load_ff: float = LOAD_FF, title: str = "",
-                want: Outcome | None = None) -> Deck:
+                want: Outcome | None = None, lo_fails: bool = False) -> Deck:
     """One deck of the window bench: a bisection over `bracket` (lo expected to fail, hi to pass;
-    results lo, hi, stage, tries, moved) or single `tries` (ok<k>, and every reading of try k).
+    results lo, hi, stage, tries, moved; `lo_fails`: lo has failed already, so it is not tried) or
+    single `tries` (ok<k>, and every reading of try k).
     `rows`: the rows the netlist holds cells of (default: window_rows()). `want`: what a try must
     show, in place of the outcome of the access the kind asks for (the tests of the verdict)."""
     v = corner.vdd
@@ -313,7 +319,7 @@ def window_deck(bank: Bank, corner: Corner, netlist: Path, stim: Stimulus, kind:
                   dut_nets=_ports(bank), ics=initial_state(bank, stim, v, rows),
                   clk_edge=clk_ramp, data_edge=data_ramp, t_start=T_START_NS, t_after=t_after,
                   wl_frac=WL_FRAC, douts=douts, cells=cells, wls=wls, tmax=WINDOW_TMAX,
-                  tries=tries, lo=round(lo, 4), hi=round(hi, 4), tol=TOL_NS,
+                  tries=tries, lo=round(lo, 4), hi=round(hi, 4), tol=TOL_NS, lo_fails=lo_fails,
                   max_tries=WINDOW_MAX_TRIES)
     if tries is not None:
         expect = tuple(f"ok{k}" for k in range(len(tries)))
@@ -328,45 +334,98 @@ def strictest(values: list[float]) -> float:
     return max(values)
 
 
+def _window_name(bank: Bank, corner: str, test: str, kind: str, rising: bool, g) -> str:
+    return f"{bank.name}_window_{test}_{kind}_{'r' if rising else 'f'}_d{g[0]}c{g[1]}_{corner}"
+
+
+def _searched(d, res) -> float:
+    """A search deck's answer, its passing end; a search that did not close stops the run."""
+    if res["stage"] != 2 or not res["hi"] - res["lo"] <= TOL_NS * (1 + 1e-6):
+        raise RuntimeError(f"{d.name}: the window search did not close in "
+                           f"{res['tries']:.0f} tries (lo {res['lo']}, hi {res['hi']})")
+    return round(res["hi"], 4)
+
+
 def setup_hold(bank: Bank, corners: list[Corner], build: Path, pulse_ns: dict[str, float],
                grid: list[tuple[int, int]] | None = None, tests=None) -> dict:
     """{corner: {setup_table, hold_table: {class: {"rise"|"fall": [[ns per CLK ramp] per data
     ramp]}}, setup, hold: {class: {edge: ns}} at the march's edges (grid point 0, 0),
     latch_table: {class: {edge: [[the latch instant]]}}, window_tests: {test: {kind: {edge:
-    [[ns]]}}}, data_ramp_ns, setup_clk_ramp_ns, setup_hold_run}} on the grid (or on its points `grid`, (data ramp
-    index, CLK ramp index)), for the tests `tests` (default: all; a class without a test is left
-    out). `pulse_ns`: the internal pulse per corner (pins_and_pulse), which sets when a try is
-    judged."""
+    [[ns]]}}}, window_searched: {test: {kind: {edge: [[1: bisection, 0: a single try passed]]}}}, data_ramp_ns, setup_clk_ramp_ns, setup_hold_run}} on the grid (or on
+    its points `grid`, (data ramp index, CLK ramp index), which must hold (0, 0)), for the tests
+    `tests` (default: all; a class without a test is left out). `pulse_ns`: the internal pulse
+    per corner (pins_and_pulse), which sets when a try is judged.
+
+    The window is bisected at grid point (0, 0), the anchor, from the latch's instant there.
+    Every other point is tried at its own latch instant plus the anchor's distance from its
+    latch and TOL_NS: a pass makes that offset the entry (a transition that early is shown to
+    be taken, or late to be ignored; the window itself may lie up to the try's distance closer
+    to the edge); after a fail the next try is WINDOW_STEP_NS further, TRIES_OFF_ANCHOR tries in
+    all, and a point whose tries all fail is bisected from the last. A try costs a seventh of a
+    bisection: the 16x16's 864 bisections took more than four hours on seven cores."""
     grid = grid or grid_points()
+    anchor = (0, 0)
+    if anchor not in grid:
+        raise ValueError("the setup/hold grid must hold the anchor point (0, 0)")
     tests = list(tests or TESTS)
     stamp = results.run_stamp()      # the run that made these figures (a cached part may be older)
     latch = latch_instants(bank, corners, build, grid)
     netlist = window_netlist(bank, build)
-    keys = [(c, t, k, r, g) for c in corners for t in tests for k in ("setup", "hold")
-            for r in (True, False) for g in grid]
-    decks = []
-    for c, t, k, r, (di, ci) in keys:
-        lo = latch[(c.name, k, r, (di, ci))][TESTS[t]][0]
-        decks.append(window_deck(
-            bank, c, netlist, stimulus(bank, t, r), k,
-            f"{bank.name}_window_{t}_{k}_{'r' if r else 'f'}_d{di}c{ci}_{c.name}",
-            judge_after_ns(pulse_ns[c.name]), clk_ramp=SETUP_CLK_RAMPS_NS[ci],
-            data_ramp=DATA_RAMPS_NS[di], bracket=(lo, lo + WINDOW_STEP_NS)))
+    by_name = {c.name: c for c in corners}
+
+    def deck(c, t, k, r, g, name, **how):
+        return window_deck(bank, by_name[c], netlist, stimulus(bank, t, r), k, name,
+                           judge_after_ns(pulse_ns[c]), clk_ramp=SETUP_CLK_RAMPS_NS[g[1]],
+                           data_ramp=DATA_RAMPS_NS[g[0]], **how)
+
+    def search(points, start, lo_fails=False):
+        """{point: answer} of a search of each point (corner, test, kind, rising, g) from
+        start[point], its failing end (the latch's, to be tried too) or a failed try."""
+        decks = [deck(*p, _window_name(bank, *p), bracket=(start[p], start[p] + WINDOW_STEP_NS),
+                      lo_fails=lo_fails) for p in points]
+        return {p: _searched(d, res) for p, d, res in zip(points, decks, run_many(decks, build))}
+
+    def lat(c, k, r, g, t):
+        return latch[(c, k, r, g)][TESTS[t]]
+
+    points = [(c.name, t, k, r) for c in corners for t in tests for k in ("setup", "hold")
+              for r in (True, False)]
+    found = search([p + (anchor,) for p in points],
+                   {p + (anchor,): lat(p[0], p[2], p[3], anchor, p[1])[0] for p in points})
+    others = [p + (g,) for p in points for g in grid if g != anchor]
+    offset = {q: round(lat(q[0], q[2], q[3], q[4], q[1])[1] + found[q[:4] + (anchor,)]
+                       - lat(q[0], q[2], q[3], anchor, q[1])[1] + TOL_NS, 4) for q in others}
+    failed = others
+    for k in range(TRIES_OFF_ANCHOR):
+        decks = [deck(*q, _window_name(bank, *q) + ("_try" if k == 0 else f"_try{k}"),
+                      tries=[offset[q]]) for q in failed]
+        still = []
+        for q, res in zip(failed, run_many(decks, build)):
+            if res["ok0"] == 1:
+                found[q] = offset[q]
+            else:
+                still.append(q)
+                offset[q] = round(offset[q] + WINDOW_STEP_NS, 4)
+        failed = still
+    searched = set(found) - set(others) | set(failed)
+    found.update(search(failed, {q: round(offset[q] - WINDOW_STEP_NS, 4) for q in failed},
+                        lo_fails=True))
     n = len(DATA_RAMPS_NS), len(SETUP_CLK_RAMPS_NS)
     empty = lambda: [[None] * n[1] for _ in range(n[0])]
     per_test: dict = {}
-    for (c, t, k, r, (di, ci)), d, res in zip(keys, decks, run_many(decks, build)):
-        if res["stage"] != 2 or not res["hi"] - res["lo"] <= TOL_NS * (1 + 1e-6):
-            raise RuntimeError(f"{d.name}: the window search did not close in "
-                               f"{res['tries']:.0f} tries (lo {res['lo']}, hi {res['hi']})")
+    how: dict = {}
+    for (c, t, k, r, (di, ci)), v in found.items():
         edge = "rise" if r else "fall"
-        (per_test.setdefault(c.name, {}).setdefault(t, {}).setdefault(k, {})
-         .setdefault(edge, empty()))[di][ci] = round(res["hi"], 4)
+        (per_test.setdefault(c, {}).setdefault(t, {}).setdefault(k, {})
+         .setdefault(edge, empty()))[di][ci] = v
+        (how.setdefault(c, {}).setdefault(t, {}).setdefault(k, {})
+         .setdefault(edge, empty()))[di][ci] = int((c, t, k, r, (di, ci)) in searched)
     out: dict = {}
     for c in corners:
         rec = out.setdefault(c.name, dict(data_ramp_ns=list(DATA_RAMPS_NS),
                                           setup_clk_ramp_ns=list(SETUP_CLK_RAMPS_NS)))
         rec["window_tests"] = per_test[c.name]
+        rec["window_searched"] = how[c.name]
         lt = rec["latch_table"] = {}
         for (cn, k, r, (di, ci)), by_cls in latch.items():
             if cn == c.name and k == "setup":

@@ -93,7 +93,10 @@ set hi = {{ hi }}
 set step = {{ hi - lo }}
 set stage = 0
 set n = 0
-set moved = 0
+{% if lo_fails %}
+* lo has failed already (a single try of the same transition): stage 1 is left out
+{% endif %}
+set moved = {{ 1 if lo_fails else 0 }}
 while $n < {{ max_tries }}
   if $stage = 0
     let off = $hi

@@ -25,17 +25,18 @@ signs off the 16x16 bank (full-deck DRC, deep LVS, Magic extraction), runs its s
 at the four Liberty corners and generates its views into `macros/zalvo_sram_16x16/`: the Liberty
 and datasheet figures come from a characterization whose clock-to-DOUT march runs on the extracted
 bank at the four Liberty corners (the march corners SS 2.0 V 125 C and FF 3.6 V -40 C among them)
-and whose setup/hold tables come from 3 x 3 slew grids on the periphery. It ends with `zalvo spec`.
-Everything it builds goes to `build/` (ignored by git). It takes one and a half to two hours on
-8 cores (its longest stages as timed here on a shared machine, decks on two threads each unless
-said: the setup/hold grid 45-80 minutes when each bisection step was a deck of its own, about half
-that since the bisection runs inside one deck per search (the 8x8's grid: 27 minutes on six shared
-cores), the bounce decks at 20 ps 15-16 minutes each and the four side by side, the four extracted
-marches 5-7 minutes (10-13 on one thread each, 2026-12-18, four side by side on a loaded machine)
-and the four clock-to-DOUT table decks 3-5 minutes, each four in parallel). The 64x32 (`make
-macro-64x32`) takes longer: its extracted marches ran 47-72 minutes on two threads and 24-39 on
-one (docs/variants.md), its table decks 42-56, side by side, and its eight idle-leakage decks 5-7
-minutes. Every deck now runs on one thread.
+and whose setup/hold tables come from 3 x 3 slew grids judged on the schematic bank (below). It
+ends with `zalvo spec`. Everything it builds goes to `build/` (ignored by git). It took one and a
+half to two hours on 8 cores before the setup/hold window was judged on the bank; the window adds
+about three hours (its run alone, on six of eight shared cores, 2026-12-18: 2 h 48 min,
+docs/limits.md section 16; the whole job has not been timed since). The other long stages,
+decks on two threads each unless said: the bounce decks at 20 ps 15-16 minutes each and the four
+side by side, the four extracted marches 5-7 minutes (10-13 on one thread each, four side by
+side on a loaded machine) and the four clock-to-DOUT table decks 3-5 minutes, each four in
+parallel. The 64x32 (`make macro-64x32`) takes longer: its extracted marches ran 47-72 minutes
+on two threads and 24-39 on one (docs/variants.md), its table decks 42-56, side by side, its eight idle-leakage decks 5-7
+minutes, and its setup/hold window some 130 core-hours (below). Every deck now runs on one
+thread.
 
 `make test` runs pytest; CI (`.ci/run`) first installs what it uses (`.ci/tools`: missing Debian
 packages by apt-get, then every program it runs checked once, a missing one stopping CI with one
@@ -121,7 +122,7 @@ since power-up may therefore read back as the previous DOUT.
 | `zalvo/cells/` | circuits: `bitcell`, `column`, `decoder`, `control`, `write_driver`, `logic`, `bank` |
 | `zalvo/layout/` | layouts drawn with klayout.db from the same description |
 | `zalvo/views/` | `liberty`, `lef`, `verilog`, `datasheet` |
-| `zalvo/benches/` | benches (`templates/*.cir.j2` are the ngspice decks), `bitcell`, `glitch`, `bank`, `timing` |
+| `zalvo/benches/` | benches (`templates/*.cir.j2` are the ngspice decks), `bitcell`, `glitch`, `bank`, `timing`, `setup_hold` (the window judged on the bank) |
 | `zalvo/signoff/` | `drc`, `lvs` (the macro through a wrapper that sees its port order), `pex` |
 | `zalvo/hand/` | hand analysis (supply bounce) |
 | `zalvo/spec.toml`, `spec.py` | the specification table (limits, and what is asked for and not built) and its check (`zalvo spec`) |
@@ -192,8 +193,36 @@ The views a place-and-route flow takes as they are (`macros/zalvo_sram_16x16/`, 
   energy per access as internal power on CLK; `max_capacitance` on DOUT = the load at which the
   slowest corner still meets the 20 ns access limit (the smallest load measured, 10 fF, where no
   load meets it, as for the 64x32 today); setup and hold of every input class as
-  NLDM tables against data slew x CLK slew (3 x 3, the same edges; bisection on the schematic
-  periphery at each grid point).
+  NLDM tables against data slew x CLK slew (3 x 3, the same edges), judged on what the bank does
+  (below).
+
+**Setup and hold** (`zalvo/benches/setup_hold.py`, docs/limits.md section 16). The input latches
+are transparent while CLK is low and close after the access pulse has started, so a change that
+the latch still takes can first raise the old row's wordline or reach the write drivers too late:
+the instant at which the latch takes the new value is not the bank's. Each setup and hold is
+therefore a bisection on the schematic bank (its two test rows complete, the other rows trimmed
+to their load), judged once the access pulse is over: the access of the new inputs (setup) or of
+the old ones (hold) done (DOUT, or the written cells) and no other wordline above 10 % of VDD at
+any time. Every class has the tests of the accesses its pins can change (ADDR: a read and a
+write with every address bit moving; DIN: a write with every bit moving; WE: read to write and
+back; CE: no access to a read, and to a write), and its table entry is the largest of them. At
+the march's edges (the smallest slews) each entry is a bisection within 0.02 ns, starting at the
+latch's instant (a bisection on the periphery) and trying that end too; at the other eight grid
+points one try at the point's own latch instant plus the same distance plus 0.02 ns is the
+entry when it passes, a second try 0.08 ns further when only that one passes, and a bisection
+from there when both fail (a tried entry is shown to be safe, not shown to be tight). The
+case c-addr-race (`tests/test_case_addr_race.py`) holds the committed 16x16 to its
+Liberty: ADDR[0] falling, and every DIN bit rising or falling, one bisection step inside each
+setup and past each hold the committed Liberty states, read and written on the committed netlist.
+**The 64x32's setup and hold are not judged on the bank**: its committed Liberty still carries
+the latch's instants, and the bank does not obey them: one try of the window bench 1/64 ns inside
+each (trimmed 64x32 schematic, TT 3.3 V 27 C, the smallest slews, 2026-12-18) read DOUT
+0x00000000 with fourteen other read wordlines up to 3.34 V (ADDR falling 0.4844 ns after CLK),
+raised the write wordline of the row to 1.57 V in a read (WE falling 0.5156 ns after), raised a
+read wordline to 3.30 V in a cycle without access (CE falling 0.5313 ns after) and left the word
+unwritten (DIN rising 0.3594 ns after). The list of what is not built names it. A try of the
+64x32 takes 260-420 s on one core, so its grid (96 bisections of about seven tries and 768
+single tries) is some 130 core-hours, which were not run; `make macro-64x32` would run them.
 
 `make orfs-example` runs `examples/orfs/` through OpenROAD-flow-scripts (synth, floorplan, place,
 CTS, route, finish) on ihp-sg13g2: a small top that registers every macro input and output, the

@@ -289,3 +289,107 @@ margin (40 samples at SS 2.0 V 125 C, schematic: ENR to DOUT mean 10.35 ns, wors
 
 The 64-word bank is the subject of docs/variants.md: the same changes take it from 42.06 to
 23.38 ns (C-only, SS 2.0 V 125 C); the rest is the 64-cell bitline.
+
+## 16. Setup and hold: the window the bank obeys
+
+Setup and hold are not rows of the table; they are what the Liberty promises a flow: a
+transition of an input at least `setup` before the CLK edge is taken, one at least `hold` after it
+is not. The bank keeps that promise only if every transition the Liberty allows leads to the
+access of the new inputs (setup side) or of the old ones (hold side), and to nothing else.
+
+**Why the input latch's instant is not the bank's.** The input latches are transparent while CLK
+is low and close through the loaded latch clock lines (CLK -> INV -> INV2 -> line driver -> CKB,
+CKI), while the access pulse starts from its own lightly loaded buffer (CLK -> INV -> INV2 ->
+pulse gates, section 14) and the access's kind is decoded from the latch outputs before the edge.
+The pulse is therefore on before the latches close. A change that the latch still takes:
+
+- ADDR: reaches the row gates after the enables; the old row's wordline rises first, and with
+  several bits moving the rows in between (16x16, every bit falling at TT: row 12 up with the
+  data 0.30 ns after CLK). At TT the 16x16 read words 2 and 3 at once and returned their AND
+  with ADDR[0] falling 0.4375 ns after CLK, which the latch takes (case c-addr-race).
+- DIN: reaches the write drivers when part of the write pulse is gone; the new word is not
+  written.
+- WE falling (write to read), CE falling (access to none): the kind decode and the pulse gate
+  still see the old value when the pulse starts: a write wordline rises in a read, a wordline in
+  a cycle without access. These classes must now change before the edge (positive setup).
+
+The Liberty once carried the latch's instant alone (bisection on the periphery, the latch node
+read 4 ns after the edge). The mend is in the figures, not in the race: starting the pulse only
+after the latches have closed and the address has been decoded would add those gate delays to
+every access (the access row has 16.6 % of margin on the RC extraction, section 15) and change
+every figure of the bank. A setup or hold that the bank obeys costs the flow a few tenths of a
+nanosecond of input window instead.
+
+**The window bench** (zalvo/benches/setup_hold.py, templates/timing_window.cir.j2). For every
+corner, grid point (data ramp x CLK ramp) and data transition, a bisection on the schematic bank
+(the two test rows complete, the other rows trimmed to their load as the extracted march does)
+of the offset at which a try passes. A try passes when, once the access pulse is over (1.1 times
+the pulse measured on the periphery, plus 1 ns), DOUT holds the word the access leaves (the read
+word, or the earlier DOUT after a write or no access), every cell of the test rows holds its
+word, and no wordline but the access's own has risen above 10 % of VDD at any time. 10 % of VDD
+keeps every access device of another row off: a DC sweep of one read access device (0.3/1.2 um)
+and one write access device (0.9/4.0 um) at Vds = VDD, kit PSP models, 2026-12-18, gives at a
+gate of 10 % of VDD at most 9.9 nA and 11 nA (FF 3.6 V 125 C; 1/7,500 of the read device's on
+current), 20-74 pA at TT 3.3 V 27 C and SS 2.0 V 125 C, and a threshold (100 nA x W/L) of
+0.40-0.58 V over the four Liberty corners, above 10 % of VDD (0.20-0.36 V) at each. The write
+wordline's own limit for a cell flip is far higher (60 % of VDD at any width, section 9); the
+bench holds every wordline to the read device's.
+
+The tests of each class: ADDR a read and a write, every address bit moving between the two test
+rows (all bits change, so a late bit raises some other row); DIN a write with every bit moving
+(the row holding a mixed word before, so half its bits must flip); WE read to write and back; CE
+no access to a read, and to a write. A class's figure at each grid point is the largest of its
+tests'.
+
+**Where the bisection runs, and where one try stands for it.** At the march's edges (grid point
+0, 0: 0.12 ns data and CLK ramps, the anchor) each window is a bisection: it starts at the
+latch's instant, doubles its step outward until a try passes, tries the latch end too (a whole
+bus moving shifts the instant: DIN falling at TT on the 16x16, the old data is still written
+0.03 ns inside the one-pin instant) and stops within 0.02 ns. At each of the other eight grid
+points one try is run at that point's own latch instant plus the anchor's distance from its
+latch plus 0.02 ns. When it passes, it is the entry: a transition that early (setup) or that
+late (hold) is shown to be taken or ignored on the bank; the window itself may be closer to the
+edge by up to the try's distance, which this bench does not measure. When it fails, a second try
+0.08 ns further is the entry if it passes (the window then lies within 0.08 ns of it), and a
+point whose two tries fail is bisected from the second. `window_searched` in
+characterization.json marks which entries are bisections. The reason is time: a try of the 16x16 takes 15-37 s on one core (TT
+22 s, SS 2.0 V 125 C 37 s, of which 10 s is the operating point; 2026-12-18), a bisection about
+seven tries, and the 864 bisections of the whole grid (six tests, two kinds, two edges, nine
+points, four corners) took more than four hours on seven cores.
+
+**What it changed** (the 16x16, `zalvo.benches.setup_hold.setup_hold()` at the four Liberty
+corners on the committed netlist, schematic, pulse widths from its committed characterization,
+2026-12-18; the latch's instant from the Liberty of commit 9d87de9). The figures at the smallest
+slews, a class's larger of its tests, each a bisection within 0.02 ns; the Liberty carries them
+and the eight other grid points of each table (864 entries: 193 bisections, 671 single tries):
+
+| corner | class | setup rise / fall: latch -> bank (ns) | hold rise / fall: latch -> bank (ns) |
+|---|---|---|---|
+| tt_3.3V_27C | ADDR | -0.312 -> -0.338 / -0.453 -> -0.259 | +0.328 -> +0.352 / +0.469 -> +0.463 |
+| tt_3.3V_27C | DIN | -0.281 -> -0.237 / -0.438 -> -0.403 | +0.297 -> +0.241 / +0.453 -> +0.407 |
+| tt_3.3V_27C | WE | -0.328 -> -0.073 / -0.469 -> +0.046 | +0.344 -> +0.388 / +0.484 -> +0.489 |
+| tt_3.3V_27C | CE | -0.344 -> -0.379 / -0.469 -> +0.076 | +0.359 -> +0.404 / +0.484 -> +0.489 |
+| ss_2.0V_125C | ADDR | -0.719 -> -0.774 / -1.047 -> -0.713 | +0.734 -> +0.799 / +1.062 -> +1.047 |
+| ss_2.0V_125C | DIN | -0.672 -> -0.527 / -1.000 -> -0.906 | +0.688 -> +0.552 / +1.016 -> +0.910 |
+| ss_2.0V_125C | WE | -0.734 -> -0.270 / -1.062 -> +0.042 | +0.750 -> +0.844 / +1.078 -> +1.093 |
+| ss_2.0V_125C | CE | -0.766 -> -0.861 / -1.094 -> +0.111 | +0.781 -> +0.876 / +1.109 -> +1.114 |
+| ff_3.6V_-40C | ADDR | -0.234 -> -0.230 / -0.328 -> -0.174 | +0.250 -> +0.254 / +0.344 -> +0.338 |
+| ff_3.6V_-40C | DIN | -0.203 -> -0.169 / -0.312 -> -0.288 | +0.219 -> +0.183 / +0.328 -> +0.312 |
+| ff_3.6V_-40C | WE | -0.234 -> -0.050 / -0.328 -> +0.037 | +0.250 -> +0.274 / +0.344 -> +0.348 |
+| ff_3.6V_-40C | CE | -0.250 -> -0.276 / -0.344 -> +0.061 | +0.266 -> +0.290 / +0.359 -> +0.354 |
+| ff_3.6V_125C | ADDR | -0.359 -> -0.375 / -0.500 -> -0.326 | +0.375 -> +0.389 / +0.516 -> +0.510 |
+| ff_3.6V_125C | DIN | -0.312 -> -0.248 / -0.484 -> -0.440 | +0.328 -> +0.263 / +0.500 -> +0.454 |
+| ff_3.6V_125C | WE | -0.359 -> -0.105 / -0.516 -> +0.019 | +0.375 -> +0.419 / +0.531 -> +0.526 |
+
+The setup of WE and CE falling turns positive at every corner (the change must come before the
+edge): +0.02 to +0.11 ns. ADDR falling loses 0.15-0.33 ns of its latch's setup, DIN 0.02-0.15
+ns; a rising ADDR or CE mostly gains a little, since every address bit moves in the ADDR tests and the
+latch figure is one pin's. The 8x8 (same run, same date; its datasheet and Liberty carry it)
+moves the same way, WE and CE falling to +0.04 to +0.16 ns (178 bisections of 864 entries).
+With the bank's figures the case c-addr-race passes at the four corners on both sides
+(`tests/test_case_addr_race.py`, 2026-12-18). The 64x32 is not judged (README, "The macro in a
+digital flow").
+
+The run (six of eight shared cores, the 8x8 on the other two): latch instants 21 min, the 96
+bisections at the smallest slews 40 min, the 768 first tries about 66 min (208 failed), the 208
+second tries 16 min (97 failed), the 97 bisections after them 25 min; 2 h 48 min in all.

@@ -18,14 +18,14 @@ A word reads correctly once it has been written: the sense enable is timed by a 
 
 ## Timing and power per corner
 
-Setup/hold and pin capacitance on the schematic periphery; clock-to-DOUT from the march bench on the netlist named in the last column; leakage from the DC operating point of the whole bank, idle.
+Setup/hold judged on the schematic bank (benches/setup_hold.py: the access of the new, or the old, input values done and no other wordline raised; one figure per input class, the larger of its rise and fall constraints; run: `zalvo.benches.setup_hold.setup_hold() for zalvo_sram_16x16 at the four Liberty corners, pulse widths from its committed characterization (the setup/hold part of zalvo generate --words 16 --bits 16)`, 2026-12-18, commit b4a5ebd+changes); pin capacitance on the schematic periphery; clock-to-DOUT from the march bench on the netlist named in the last column; leakage from the DC operating point of the whole bank, idle. Run: run not recorded (made before runs were named).
 
 | corner | CLK->DOUT rise / fall (ns) | setup ADDR / DIN / WE / CE (ns) | hold ADDR / DIN / WE / CE (ns) | min CLK high / low (ns) | min period (ns) | leakage (uW, pA/bit) | netlist |
 |---|---|---|---|---|---|---|---|
-| tt_3.3V_27C | 5.48 / 5.33 | -0.31 / -0.28 / -0.33 / -0.34 | 0.47 / 0.45 / 0.48 / 0.48 | 12.81 / 12.76 | 25.58 | 0.0005, 0.5 | extracted |
-| ss_2.0V_125C | 14.91 / 14.41 | -0.72 / -0.67 / -0.73 / -0.77 | 1.06 / 1.02 / 1.08 / 1.11 | 33.18 / 33.10 | 66.28 | 0.0180, 35.2 | extracted |
-| ff_3.6V_-40C | 3.73 / 3.64 | -0.23 / -0.20 / -0.23 / -0.25 | 0.34 / 0.33 / 0.34 / 0.36 | 8.77 / 8.80 | 21.46 | 0.0037, 4.0 | extracted |
-| ff_3.6V_125C | 5.81 / 5.69 | -0.36 / -0.31 / -0.36 / -0.39 | 0.52 / 0.50 / 0.53 / 0.53 | 15.07 / 14.95 | 30.02 | 0.2455, 266.4 | extracted |
+| tt_3.3V_27C | 5.48 / 5.33 | -0.26 / -0.24 / 0.05 / 0.08 | 0.46 / 0.41 / 0.49 / 0.49 | 12.81 / 12.76 | 25.58 | 0.0005, 0.5 | extracted |
+| ss_2.0V_125C | 14.91 / 14.41 | -0.71 / -0.53 / 0.04 / 0.11 | 1.05 / 0.91 / 1.09 / 1.11 | 33.18 / 33.10 | 66.28 | 0.0180, 35.2 | extracted |
+| ff_3.6V_-40C | 3.73 / 3.64 | -0.17 / -0.17 / 0.04 / 0.06 | 0.34 / 0.31 / 0.35 / 0.35 | 8.77 / 8.80 | 21.52 | 0.0037, 4.0 | extracted |
+| ff_3.6V_125C | 5.81 / 5.69 | -0.33 / -0.25 / 0.02 / 0.07 | 0.51 / 0.45 / 0.53 / 0.56 | 15.07 / 14.95 | 30.02 | 0.2455, 266.4 | extracted |
 
 Input capacitance at tt_3.3V_27C: CE 10.6 fF, WE 10.6 fF, ADDR 10.6 fF, DIN 10.6 fF, CLK 9.3 fF
 

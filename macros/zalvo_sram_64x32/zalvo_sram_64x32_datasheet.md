@@ -18,7 +18,7 @@ A word reads correctly once it has been written: the sense enable is timed by a 
 
 ## Timing and power per corner
 
-Setup/hold and pin capacitance on the schematic periphery; clock-to-DOUT from the march bench on the netlist named in the last column; leakage from the DC operating point of the whole bank, idle.
+Setup/hold: the input latches' capture instants on the schematic periphery, NOT judged on the bank (the bank can misread or miswrite inside them; README, "The macro in a digital flow"); pin capacitance on the schematic periphery; clock-to-DOUT from the march bench on the netlist named in the last column; leakage from the DC operating point of the whole bank, idle. Run: run not recorded (made before runs were named).
 
 | corner | CLK->DOUT rise / fall (ns) | setup ADDR / DIN / WE / CE (ns) | hold ADDR / DIN / WE / CE (ns) | min CLK high / low (ns) | min period (ns) | leakage (uW, pA/bit) | netlist |
 |---|---|---|---|---|---|---|---|

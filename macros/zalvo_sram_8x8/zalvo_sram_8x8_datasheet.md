@@ -18,14 +18,14 @@ A word reads correctly once it has been written: the sense enable is timed by a 
 
 ## Timing and power per corner
 
-Setup/hold and pin capacitance on the schematic periphery; clock-to-DOUT from the march bench on the netlist named in the last column; leakage from the DC operating point of the whole bank, idle.
+Setup/hold judged on the schematic bank (benches/setup_hold.py: the access of the new, or the old, input values done and no other wordline raised; one figure per input class, the larger of its rise and fall constraints; run: `zalvo.benches.setup_hold.setup_hold() for zalvo_sram_8x8 at the four Liberty corners, pulse widths from its committed characterization (the setup/hold part of zalvo generate --words 8 --bits 8)`, 2026-12-18, commit b4a5ebd+changes); pin capacitance on the schematic periphery; clock-to-DOUT from the march bench on the netlist named in the last column; leakage from the DC operating point of the whole bank, idle. Run: run not recorded (made before runs were named).
 
 | corner | CLK->DOUT rise / fall (ns) | setup ADDR / DIN / WE / CE (ns) | hold ADDR / DIN / WE / CE (ns) | min CLK high / low (ns) | min period (ns) | leakage (uW, pA/bit) | netlist |
 |---|---|---|---|---|---|---|---|
-| tt_3.3V_27C | 4.71 / 4.58 | -0.27 / -0.22 / -0.28 / -0.30 | 0.42 / 0.41 / 0.44 / 0.45 | 12.81 / 12.76 | 25.58 | 0.0002, 1.1 | extracted |
-| ss_2.0V_125C | 12.63 / 12.22 | -0.59 / -0.55 / -0.61 / -0.64 | 0.97 / 0.92 / 0.98 / 1.02 | 33.18 / 33.10 | 66.28 | 0.0094, 73.5 | extracted |
-| ff_3.6V_-40C | 3.21 / 3.16 | -0.19 / -0.16 / -0.20 / -0.22 | 0.31 / 0.30 / 0.33 / 0.33 | 8.77 / 8.80 | 21.10 | 0.0020, 8.7 | extracted |
-| ff_3.6V_125C | 5.03 / 4.94 | -0.30 / -0.25 / -0.31 / -0.33 | 0.47 / 0.45 / 0.48 / 0.50 | 15.07 / 14.95 | 30.02 | 0.1300, 564.1 | extracted |
+| tt_3.3V_27C | 4.71 / 4.58 | -0.27 / -0.21 / 0.06 / 0.10 | 0.43 / 0.39 / 0.44 / 0.45 | 12.81 / 12.76 | 25.58 | 0.0002, 1.1 | extracted |
+| ss_2.0V_125C | 12.63 / 12.22 | -0.63 / -0.50 / 0.10 / 0.16 | 0.97 / 0.89 / 1.01 / 1.04 | 33.18 / 33.10 | 66.28 | 0.0094, 73.5 | extracted |
+| ff_3.6V_-40C | 3.21 / 3.16 | -0.20 / -0.15 / 0.05 / 0.07 | 0.31 / 0.28 / 0.32 / 0.33 | 8.77 / 8.80 | 21.18 | 0.0020, 8.7 | extracted |
+| ff_3.6V_125C | 5.03 / 4.94 | -0.31 / -0.23 / 0.04 / 0.08 | 0.47 / 0.44 / 0.49 / 0.49 | 15.07 / 14.95 | 30.02 | 0.1300, 564.1 | extracted |
 
 Input capacitance at tt_3.3V_27C: CE 10.6 fF, WE 10.6 fF, ADDR 10.6 fF, DIN 10.6 fF, CLK 9.3 fF
 
