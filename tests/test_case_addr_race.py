@@ -1,8 +1,8 @@
 """Case c-addr-race: the committed 16x16 netlist (macros/zalvo_sram_16x16/zalvo_sram_16x16.sp,
 schematic; the rows of words 2 and 3 complete, every other row trimmed to its load as the window
-bench does, benches/trim.py, which keeps every wordline and its driver: a full-bank try takes
-three times as long) read and written with ADDR[0] or every DIN bit changing just inside the setup and just
-past the hold that its committed Liberty of the same corner states (bus ADDR / DIN, the smallest
+bench does, benches/trim.py, which keeps every wordline and its driver: a try of the whole bank
+takes three times as long) read and written with ADDR[0] or every DIN bit changing just inside
+the setup and just past the hold that its committed Liberty of the same corner states (bus ADDR / DIN, the smallest
 data and CLK slews), so a later Liberty is held to it too.
 
 Stimulus of the case: CLK and the data 0.2 ns linear ramps; 10 fF on each DOUT; the output latches
@@ -51,12 +51,14 @@ def constraint(corner: str, bus: str, kind: str, edge: str) -> float:
     return float(m.group(1).split(",")[0])
 
 
-# (corner, part, edge, side): the case's own list (the read at TT on both sides of the window and
-# on the setup side at the other three Liberty corners; the write at TT, both edges, both sides)
-CASES = ([("tt_3.3V_27C", "addr", "fall", s) for s in ("setup", "hold")]
-         + [(c, "addr", "fall", "setup") for c in ("ff_3.6V_-40C", "ff_3.6V_125C",
-                                                   "ss_2.0V_125C")]
-         + [("tt_3.3V_27C", "din", e, s) for e in ("rise", "fall") for s in ("setup", "hold")])
+# (corner, part, edge, side): the read at the four Liberty corners, both sides; the write both
+# sides at TT and on the setup side at the corners where the case saw new data lost (FF 3.6 V
+# -40 C, SS 2.0 V 125 C)
+CASES = ([(c, "addr", "fall", s) for c in ("tt_3.3V_27C", "ss_2.0V_125C", "ff_3.6V_-40C",
+                                             "ff_3.6V_125C") for s in ("setup", "hold")]
+         + [("tt_3.3V_27C", "din", e, s) for e in ("rise", "fall") for s in ("setup", "hold")]
+         + [(c, "din", e, "setup") for c in ("ff_3.6V_-40C", "ss_2.0V_125C")
+            for e in ("rise", "fall")])
 
 
 def _deck(net, corner: str, part: str, edge: str, side: str):

@@ -48,11 +48,12 @@ has no verdict. It runs with `PDK=ihp-sg13g2` and passes with an empty `HOME`. I
 cell benches at the CI corners, the eleven planted faults, the 16x16 macro's DRC and LVS as `zalvo
 generate` writes it, the march on the extracted 16x16 bank at both march corners, the sense Monte
 Carlo, the family's sign-off at 8x8 and 64x32 with and without stagger, and the view tests of
-every committed macro (16x16, 64x32, 8x8): 335 tests, 39 minutes on two cores (a clean clone of
-commit 283352c run with `CI=true taskset -c 4,5 bash .ci/run` and an empty HOME on 2026-12-18,
-other runs on the machine's other cores; longest modules: the bounce bench 18 min, the 8x32 as
-generated and with planted fault 3 side by side at the rows' 20 ps step, one thread each; the
-extracted march 12 min). The 64x32's march and bounce do not run in CI (39 minutes per march deck
+every committed macro (16x16, 64x32, 8x8), the window bench on the 8x8 (`tests/test_setup_hold.py`)
+and the case c-addr-race: 358 tests, 40 minutes on two cores (a clean clone of commit 69b6b41 run
+with `CI=true taskset -c 4,5 bash .ci/run` and an empty HOME on 2026-12-18, other runs on the
+machine's other cores; longest modules: the bounce bench 16 min, the 8x32 as generated and with
+planted fault 3 side by side at the rows' 20 ps step, one thread each; the extracted march 11
+min; the window bench 4 min; c-addr-race, then 9 of its 16 cases, 2 min). The 64x32's march and bounce do not run in CI (39 minutes per march deck
 on one thread); the list reads its committed characterization and bounce figures instead (access
 23.42 ns at SS 2.0 V 125 C and bank leakage 107.9 pA/bit: both fail, `macros/zalvo_sram_64x32/`).
 Tests that make up figures to check the tables write them under a `synthetic` folder, which the
