@@ -4,11 +4,13 @@
 # Other sizes: make bank-drc BANK_ARGS="--words 64 --bits 32 --no-stagger"
 BANK_ARGS ?= --words 16 --bits 16
 MACRO     := macros/zalvo_sram_16x16
-.PHONY: bank bank-gds bank-drc bank-lvs bank-pex lef bank-signoff bank-bounce bank-march macro
+.PHONY: bank bank-gds bank-drc bank-lvs bank-pex lef bank-signoff bank-bounce bank-march bank-march-rc bank-sense macro
 
-# The 16x16 bank: DRC, LVS, extraction, then every view (its characterization runs the march on
-# the trimmed extracted bank at the four Liberty corners, the march corners among them).
-bank: bank-signoff bank-bounce macro
+# The 16x16 bank: DRC, LVS, extraction, supply bounce, the access on the RC extraction at the
+# slow corners and the sense timing (the datasheet's tables), then every view (its
+# characterization runs the march and the clock-to-DOUT tables on the trimmed RC extraction at
+# the four Liberty corners, the march corners among them).
+bank: bank-signoff bank-bounce bank-march-rc bank-sense macro
 
 bank-gds: setup
 	$(PY) -m zalvo.signoff.bank gds $(BANK_ARGS) --out $(BUILD)/bank
@@ -34,6 +36,16 @@ bank-signoff: setup
 # The march alone on the trimmed extracted bank, at SS 2.0 V 125 C and FF 3.6 V -40 C.
 bank-march: setup
 	$(ZALVO) bank march --view extracted $(BANK_ARGS)
+
+# The access on the trimmed RC extraction at the corners where the read path is slowest (short
+# march), and SAE against the sense of a read 0 there and under mismatch (40 samples).
+SLOW_CORNERS = $(shell $(PY) -c 'from zalvo.benches.run_bank import SLOW_CORNERS; print(SLOW_CORNERS)')
+bank-march-rc: setup
+	$(ZALVO) bank march --view extracted --rc --short --corners $(SLOW_CORNERS) $(BANK_ARGS)
+
+bank-sense: setup
+	$(ZALVO) bank sense
+	$(ZALVO) bank sense --mc 40
 
 # Supply bounce of the 16x16 at the four Liberty corners: the datasheet's bounce table and the
 # stagger cost in the Liberty's minimum period come from it.

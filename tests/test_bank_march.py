@@ -130,3 +130,39 @@ def test_planted_weak_read_buffer_fails_the_access_row(extracted_march, zalvo_cm
     rc = subprocess.run(zalvo_cmd + ["--build", str(d / "build"), "spec", "--require", "access_time"],
                         capture_output=True).returncode
     assert rc == 1
+
+
+def test_march_conditions_set_clock_loads_and_each_class_setup(tmp_path):
+    """The march away from its own clock, load and input setup (tests/test_views_measured.py):
+    the clock as given, DOUT loads alternating by bit, DIN taking its new value 0.3 ns after the
+    edge of its cycle (a setup of -0.3 ns) while ADDR keeps the bench's 5 ns setup."""
+    bank = Bank()
+    cond = bank_bench.Conditions(clock=bank_bench.Clock(30.0, 12.0), loads_ff=(50.0, 90.0),
+                                 setup_ns={"din": -0.3})
+    deck, p = bank_bench.march_deck(bank, FAST_COLD, tmp_path / "bank.sp", "schematic", "t",
+                                    short=True, cond=cond)
+    assert "PULSE(0 3.6 30.0n 0.2n 0.2n 11.8n 30.0n)" in deck.text
+    assert "Cdout0 dout0 0 50.0f" in deck.text and "Cdout1 dout1 0 90.0f" in deck.text
+    src = dict(p.sources)
+    # cycle 1 (edge at 60 ns): DIN changes 0.3 ns after it, ADDR[0] 5 ns before it
+    assert src["d0"].split()[2] == "60.3n" and src["a0"].split()[2] == "55n", (src["d0"], src["a0"])
+
+
+def test_march_without_access_cycles_moves_ce_and_would_show_an_access():
+    """bank.march_ce: CE low in cycles 2 and 4; cycle 2 presents a write of word 1's data into
+    word 0 (WE high), cycle 4 a read of word 1; the reads after them expect word 0's and word
+    1's own data, and DOUT is checked to hold word 0 through cycle 4."""
+    bank = Bank()
+    cyc = bank_bench.march_ce(bank)
+    assert [c.op for c in cyc] == ["W", "W", "N", "R", "N", "R"]
+    p = bank_bench.plan(bank, cyc, 3.3, bank_bench.CLOCK)
+    src = dict(p.sources)
+    edges = [bank_bench.CLOCK.period_ns * (k + 1) for k in range(len(cyc))]
+    ce_steps = [float(t[:-1]) for t in src["ce"].split()[2::2]]
+    # CE falls before cycle 2 and 4, rises before 3 and 5: four steps, 5 ns before those edges
+    assert len(ce_steps) == 8 and ce_steps[::2] == [edges[k] - 5 for k in (2, 3, 4, 5)]
+    we_levels = [float(v) for v in src["we"].split()[1::2]]
+    assert we_levels[:2] == [3.3, 3.3]          # WE still high through cycle 2 (CE low)
+    assert cyc[2].data == cyc[1].data and cyc[3].data == cyc[0].data and cyc[2].addr == cyc[3].addr
+    held = [p.expect[f"q4_{i}"] for i in range(bank.bits)]
+    assert held == [(cyc[3].data >> i) & 1 for i in range(bank.bits)]

@@ -62,21 +62,22 @@ def test_dout_tables_are_the_measured_ones(size, corner):
 @pytest.mark.parametrize("size,corner", CASES)
 def test_table_agrees_with_the_march(size, corner):
     """Two benches, one bank: the table deck at the march's CLK edge and load (0.2 ns, 50 fF)
-    against the full march's rise and fall delays, within 3 %."""
+    against the full march's rise and fall delays, within 1 % (they agree within 0.4 %; rise and
+    fall differ by 2-4 %, so swapped edges fail)."""
     ch = CHAR[size][corner]
-    lut = ch["dout_table"]
-    i, j = lut["clk_ramp_ns"].index(0.2), lut["load_ff"].index(50.0)
-    assert lut["delay_rise"][i][j] == pytest.approx(ch["rise_ns"], rel=0.03)
-    assert lut["delay_fall"][i][j] == pytest.approx(ch["fall_ns"], rel=0.03)
+    got = timing.clk_to_dout_ns(ch)
+    assert got["rise"] == pytest.approx(ch["rise_ns"], rel=0.01)
+    assert got["fall"] == pytest.approx(ch["fall_ns"], rel=0.01)
 
 
 @pytest.mark.parametrize("size", list(BANKS))
-def test_max_capacitance_meets_the_access_limit(size):
+def test_max_capacitance_meets_the_access_and_transition_limits(size):
     limit = next(r for r in load_table() if r.id == "access_time").limit
     cap = {c: ch["max_load_ff"] for c, ch in CHAR[size].items()}
     assert len(set(cap.values())) == 1
     cmax = next(iter(cap.values()))
-    assert cmax == pytest.approx(timing.max_load_ff(CHAR[size], limit), abs=0.05)
+    assert cmax == timing.max_capacitance_ff(CHAR[size], limit)
+    assert timing.max_load_ff(CHAR[size], limit) - 0.1 < cmax <= timing.max_load_ff(CHAR[size], limit)
     for corner, ch in CHAR[size].items():
         text = _lib(size, corner).split("bus (DOUT)")[1]
         assert f"max_capacitance : {cmax / 1000:.5f} ;" in text
@@ -93,6 +94,10 @@ def test_max_capacitance_meets_the_access_limit(size):
         if k + 1 < len(loads):
             f = (cmax - loads[k]) / (loads[k + 1] - loads[k])
             assert worst[k] + f * (worst[k + 1] - worst[k]) <= limit + 1e-6
+            # and every DOUT transition (any CLK slew, edge) within the library's max transition
+            for key in ("slew_rise", "slew_fall"):
+                for row in lut[key]:
+                    assert row[k] + f * (row[k + 1] - row[k]) <= timing.max_transition_ns(ch) + 1e-9
 
 
 @pytest.mark.parametrize("size,corner", CASES)
@@ -217,3 +222,39 @@ def test_opensta_times_dout_from_the_table(size, tmp_path):
         worst = max(lut["delay_rise"][1][1], lut["delay_fall"][1][1])
         best = min(lut["delay_rise"][1][1], lut["delay_fall"][1][1])
         assert best - 1e-3 <= float(m.group(1)) <= worst + 1e-3, out
+
+
+def _lut(delay_rise, delay_fall, slew=(0.5, 0.6, 0.7), slew_rows=None):
+    rows = slew_rows or [list(slew)] * 3
+    return dict(clk_ramp_ns=[0.2, 1.0, 3.0], load_ff=[10.0, 50.0, 150.0],
+                delay_rise=[list(delay_rise)] * 3, delay_fall=[list(delay_fall)] * 3,
+                slew_rise=[list(r) for r in rows], slew_fall=[list(r) for r in rows])
+
+
+def test_max_load_where_the_transition_decides():
+    """max_load_ff when the library's max transition is reached before the access limit (the
+    worse-edge case of the access limit is case c-minmax, tests/test_case_minmax.py)."""
+    # the library's max transition (1.8 ns: the largest CLK slew) decides when it is reached at
+    # a smaller load: one corner, one CLK slew row, one edge, 1.5 -> 2.5 ns from 50 to 150 fF
+    rows = [[0.5, 0.6, 0.7], [0.5, 1.5, 2.5], [0.5, 0.6, 0.7]]
+    ok = dict(dout_table=_lut((5, 6, 7), (5, 6, 8)))
+    steep = dict(dout_table=dict(_lut((5, 6, 7), (5, 6, 8)), slew_fall=rows))
+    for chars in ({"a": ok, "b": steep}, {"b": steep, "a": ok}):
+        assert timing.max_load_ff(chars, 20.0) == pytest.approx(80.0, abs=1e-6)
+    both = dict(dout_table=dict(_lut((14, 18, 22), (13, 16, 25)), slew_rise=rows))
+    assert timing.max_load_ff({"a": both}, 20.0) == pytest.approx(78.5714, abs=1e-3)
+    assert timing.max_load_ff({"a": ok}, 20.0) == 150.0
+    assert timing.max_load_ff({"a": dict(dout_table=_lut((21, 22, 23), (5, 6, 7)))}, 20.0) == 10.0
+
+
+def test_min_period_takes_the_longer_of_its_terms():
+    """clock_limits: the access (end, RBL recovery, setup) against CLK high + the write stagger
+    + CLK low; each term decides once, whichever is entered first."""
+    base = dict(setup={"addr": {"rise": 0.3, "fall": -0.2}}, pulse_recovery_ns=1.0,
+                pulse_ns=10.0, access_end_ns=20.0, rbl_recovery_ns=2.0)
+    for stagger, want in ((5.0, 10.0 + 5.0 + 1.0), (20.0, 31.0), (0.0, 22.3)):
+        for order in (1, -1):
+            ch = dict(list(dict(base, stagger_ns=stagger).items())[::order])
+            timing.clock_limits(ch)
+            assert ch["min_low_ns"] == 1.0
+            assert ch["min_period_ns"] == pytest.approx(max(want, 22.3)), (stagger, order)

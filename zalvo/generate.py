@@ -41,13 +41,13 @@ def cell_fingerprint(bank: Bank) -> str:
 
 
 def characterization(bank: Bank, build: Path, netlist: Path | None = None,
-                     view: str = "schematic") -> dict:
+                     view: str = "schematic", rc: bool = False) -> dict:
     """Characterization of `bank` at the Liberty corners. Each of its parts is cached under the
     key of its own inputs (timing._part): a part whose netlist, corners or bench grid changed is
     measured again, the others are read back."""
     print(f"characterizing {bank.name} at {len(LIBERTY_CORNERS)} corners "
           f"({view}; this takes minutes)", file=sys.stderr, flush=True)
-    return timing.characterize(bank, list(LIBERTY_CORNERS), build, netlist, view)
+    return timing.characterize(bank, list(LIBERTY_CORNERS), build, netlist, view, rc)
 
 
 def char_json(data: dict) -> str:
@@ -69,7 +69,7 @@ def save_bank_leakage(bank: Bank, char: dict, build: Path) -> None:
 def generate(bank: Bank, out: Path, build: Path | None = None, measured: bool = True,
              layout: bool = True) -> list[Path]:
     """Every view of `bank` into `out`. With the layout, clock-to-DOUT is measured on the trimmed
-    extracted bank (benches/run_bank.py); without it, on the schematic."""
+    RC extraction of the bank (benches/run_bank.py); without it, on the schematic."""
     return _generate(bank, out, build, measured, layout)[0]
 
 
@@ -92,23 +92,22 @@ def _generate(bank: Bank, out: Path, build: Path | None, measured: bool,
         if measured:
             netlist, view = None, "schematic"
             if layout:
+                # the timing views come from the extraction with wire resistance: the slower
+                # of the two (16x16, SS 2.0 V 125 C: 16.68 against 14.89 ns C only)
                 from .benches.run_bank import extracted_netlist
-                netlist, view = extracted_netlist(bank, build, trimmed=True), "extracted"
-            char = characterization(bank, build, netlist, view)
+                netlist, view = extracted_netlist(bank, build, trimmed=True, rc=True), "extracted"
+            char = characterization(bank, build, netlist, view, rc=layout)
             save_bank_leakage(bank, char, build)
             if info:
                 for ch in char.values():
                     ch["area_um2"] = round(info["area"], 2)
             for name, ch in char.items():
-                if "stagger_ns" in ch:
-                    ch["stagger_ns"] = round(ch["stagger_ns"], 3)
-                elif bank.stagger:
+                if "stagger_ns" not in ch and bank.stagger:
                     print(f"note: {name}: write stagger not measured; the Liberty min period "
                           f"leaves it out", file=sys.stderr)
             (tmp / "characterization.json").write_text(
                 char_json(dict(bank=bank.name, fingerprint=fingerprint(bank), corners=char)))
-            worst = max(ch["access_ns"] for ch in char.values())
-            verilog.write(bank, worst, tmp)
+            verilog.write(bank, timing.worst_access_ns(char), tmp)
             for name, ch in char.items():
                 liberty.write(bank, name, ch, tmp)
             datasheet.write(bank, char, tmp, info=info, build=build,

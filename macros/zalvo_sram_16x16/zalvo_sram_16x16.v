@@ -5,7 +5,7 @@ module zalvo_sram_16x16 (CLK, CE, WE, ADDR, DIN, DOUT, VDD, VSS);
   parameter WORDS = 16;
   parameter BITS = 16;
   parameter ABITS = 4;
-  parameter real T_ACCESS = 14.914;
+  parameter real T_ACCESS = 16.695;
   input CLK;
   input CE;
   input WE;

@@ -1,8 +1,9 @@
 /* zalvo_sram_16x16: Zalvo 8T SRAM, 16 words x 16 bits, corner ff_3.6V_125C.
-   Measured by zalvo benches (ngspice, kit PSP models): setup/hold and pins on the
-   schematic periphery, clock-to-DOUT and access energy on the extracted
-   netlist. Slews 20-80 %. Internal power: energy per access drawn from VDD,
-   DOUT load charge excluded. VDD here is the macro's own 2.0-3.6 V rail. */
+   Measured by zalvo benches (ngspice, kit PSP models). Setup/hold:
+   judged on the schematic bank. Pins on the schematic periphery; clock-to-DOUT and
+   access energy on the extracted (RC) netlist. Slews 20-80 %. Internal power:
+   energy per access drawn from VDD, DOUT load charge excluded. VDD here is the
+   macro's own 2.0-3.6 V rail. */
 library (zalvo_sram_16x16_ff_3.6V_125C) {
   delay_model : table_lookup ;
   time_unit : "1ns" ;
@@ -85,15 +86,15 @@ library (zalvo_sram_16x16_ff_3.6V_125C) {
       related_ground_pin : VSS ;
       min_pulse_width_high : 15.0713 ;
       min_pulse_width_low : 14.9502 ;
-      min_period : 38.1135 ;
+      min_period : 37.5065 ;
       internal_power () {
         when : "CE & !WE" ;
-        rise_power (scalar) { values ("65.6334") ; }
+        rise_power (scalar) { values ("68.6448") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
       internal_power () {
         when : "CE & WE" ;
-        rise_power (scalar) { values ("81.0094") ; }
+        rise_power (scalar) { values ("82.4602") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
     }
@@ -238,31 +239,31 @@ library (zalvo_sram_16x16_ff_3.6V_125C) {
     bus (DOUT) {
       bus_type : data_bus ;
       direction : output ;
-      max_capacitance : 0.15000 ;
+      max_capacitance : 0.08730 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       timing () {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         cell_rise (zalvo_clk_slew_x_load) {
-          values ("5.6446, 5.8137, 6.1637", \
-                 "5.7776, 5.9468, 6.2924", \
-                 "5.9256, 6.0955, 6.4420") ;
+          values ("6.2931, 6.4650, 6.8343", \
+                 "6.4005, 6.5726, 6.9411", \
+                 "6.5639, 6.7329, 7.0957") ;
         }
         cell_fall (zalvo_clk_slew_x_load) {
-          values ("5.5250, 5.6839, 6.0346", \
-                 "5.5970, 5.7746, 6.1321", \
-                 "5.7626, 5.9373, 6.2943") ;
+          values ("6.1733, 6.3417, 6.7059", \
+                 "6.2861, 6.4520, 6.8192", \
+                 "6.4426, 6.6130, 6.9815") ;
         }
         rise_transition (zalvo_clk_slew_x_load) {
-          values ("0.4881, 0.5872, 1.0472", \
-                 "0.4934, 0.5852, 1.0483", \
-                 "0.4884, 0.5806, 1.0476") ;
+          values ("0.4765, 0.6019, 1.0928", \
+                 "0.4793, 0.6063, 1.0957", \
+                 "0.4771, 0.5977, 1.0925") ;
         }
         fall_transition (zalvo_clk_slew_x_load) {
-          values ("0.5003, 0.6135, 1.0392", \
-                 "0.5146, 0.6068, 1.0443", \
-                 "0.5043, 0.6023, 1.0395") ;
+          values ("0.4702, 0.6026, 1.0778", \
+                 "0.4669, 0.5976, 1.0722", \
+                 "0.4672, 0.5969, 1.0731") ;
         }
       }
     }

@@ -1,8 +1,9 @@
 /* zalvo_sram_16x16: Zalvo 8T SRAM, 16 words x 16 bits, corner ff_3.6V_-40C.
-   Measured by zalvo benches (ngspice, kit PSP models): setup/hold and pins on the
-   schematic periphery, clock-to-DOUT and access energy on the extracted
-   netlist. Slews 20-80 %. Internal power: energy per access drawn from VDD,
-   DOUT load charge excluded. VDD here is the macro's own 2.0-3.6 V rail. */
+   Measured by zalvo benches (ngspice, kit PSP models). Setup/hold:
+   judged on the schematic bank. Pins on the schematic periphery; clock-to-DOUT and
+   access energy on the extracted (RC) netlist. Slews 20-80 %. Internal power:
+   energy per access drawn from VDD, DOUT load charge excluded. VDD here is the
+   macro's own 2.0-3.6 V rail. */
 library (zalvo_sram_16x16_ff_3.6V_-40C) {
   delay_model : table_lookup ;
   time_unit : "1ns" ;
@@ -85,15 +86,15 @@ library (zalvo_sram_16x16_ff_3.6V_-40C) {
       related_ground_pin : VSS ;
       min_pulse_width_high : 8.7676 ;
       min_pulse_width_low : 8.7992 ;
-      min_period : 22.2788 ;
+      min_period : 21.9328 ;
       internal_power () {
         when : "CE & !WE" ;
-        rise_power (scalar) { values ("63.7996") ; }
+        rise_power (scalar) { values ("66.5730") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
       internal_power () {
         when : "CE & WE" ;
-        rise_power (scalar) { values ("78.1942") ; }
+        rise_power (scalar) { values ("79.9423") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
     }
@@ -238,31 +239,31 @@ library (zalvo_sram_16x16_ff_3.6V_-40C) {
     bus (DOUT) {
       bus_type : data_bus ;
       direction : output ;
-      max_capacitance : 0.15000 ;
+      max_capacitance : 0.08730 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       timing () {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         cell_rise (zalvo_clk_slew_x_load) {
-          values ("3.6261, 3.7372, 3.9738", \
-                 "3.7128, 3.8179, 4.0606", \
-                 "3.7851, 3.8947, 4.1341") ;
+          values ("4.0829, 4.1940, 4.4493", \
+                 "4.1387, 4.2533, 4.5060", \
+                 "4.2158, 4.3291, 4.5858") ;
         }
         cell_fall (zalvo_clk_slew_x_load) {
-          values ("3.5059, 3.6368, 3.8856", \
-                 "3.6068, 3.7188, 3.9578", \
-                 "3.6648, 3.7926, 4.0368") ;
+          values ("3.9951, 4.1163, 4.3688", \
+                 "4.0571, 4.1805, 4.4330", \
+                 "4.1339, 4.2492, 4.4954") ;
         }
         rise_transition (zalvo_clk_slew_x_load) {
-          values ("0.3373, 0.4038, 0.7319", \
-                 "0.3286, 0.4029, 0.7275", \
-                 "0.3330, 0.4076, 0.7321") ;
+          values ("0.3261, 0.4238, 0.7704", \
+                 "0.3291, 0.4240, 0.7731", \
+                 "0.3347, 0.4198, 0.7721") ;
         }
         fall_transition (zalvo_clk_slew_x_load) {
-          values ("0.3237, 0.3996, 0.6699", \
-                 "0.3313, 0.4000, 0.6704", \
-                 "0.3223, 0.3992, 0.6722") ;
+          values ("0.3106, 0.3973, 0.6992", \
+                 "0.3092, 0.4005, 0.6990", \
+                 "0.3077, 0.3892, 0.6953") ;
         }
       }
     }

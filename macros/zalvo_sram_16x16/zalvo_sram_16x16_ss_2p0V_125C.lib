@@ -1,8 +1,9 @@
 /* zalvo_sram_16x16: Zalvo 8T SRAM, 16 words x 16 bits, corner ss_2.0V_125C.
-   Measured by zalvo benches (ngspice, kit PSP models): setup/hold and pins on the
-   schematic periphery, clock-to-DOUT and access energy on the extracted
-   netlist. Slews 20-80 %. Internal power: energy per access drawn from VDD,
-   DOUT load charge excluded. VDD here is the macro's own 2.0-3.6 V rail. */
+   Measured by zalvo benches (ngspice, kit PSP models). Setup/hold:
+   judged on the schematic bank. Pins on the schematic periphery; clock-to-DOUT and
+   access energy on the extracted (RC) netlist. Slews 20-80 %. Internal power:
+   energy per access drawn from VDD, DOUT load charge excluded. VDD here is the
+   macro's own 2.0-3.6 V rail. */
 library (zalvo_sram_16x16_ss_2.0V_125C) {
   delay_model : table_lookup ;
   time_unit : "1ns" ;
@@ -85,15 +86,15 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
       related_ground_pin : VSS ;
       min_pulse_width_high : 33.1799 ;
       min_pulse_width_low : 33.1034 ;
-      min_period : 85.2023 ;
+      min_period : 83.4553 ;
       internal_power () {
         when : "CE & !WE" ;
-        rise_power (scalar) { values ("16.7935") ; }
+        rise_power (scalar) { values ("18.0356") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
       internal_power () {
         when : "CE & WE" ;
-        rise_power (scalar) { values ("18.9741") ; }
+        rise_power (scalar) { values ("20.2354") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
     }
@@ -238,31 +239,31 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
     bus (DOUT) {
       bus_type : data_bus ;
       direction : output ;
-      max_capacitance : 0.15000 ;
+      max_capacitance : 0.08730 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       timing () {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         cell_rise (zalvo_clk_slew_x_load) {
-          values ("14.6109, 14.9186, 15.7995", \
-                 "14.7982, 15.0956, 15.9765", \
-                 "15.1595, 15.4660, 16.3468") ;
+          values ("16.3729, 16.6955, 17.6228", \
+                 "16.5521, 16.8752, 17.8019", \
+                 "16.9176, 17.2414, 18.1682") ;
         }
         cell_fall (zalvo_clk_slew_x_load) {
-          values ("14.0378, 14.3853, 15.1644", \
-                 "14.2165, 14.5466, 15.3327", \
-                 "14.5893, 14.9168, 15.7034") ;
+          values ("15.8885, 16.2441, 17.0658", \
+                 "16.0621, 16.4224, 17.2416", \
+                 "16.4325, 16.7873, 17.6064") ;
         }
         rise_transition (zalvo_clk_slew_x_load) {
-          values ("1.1245, 1.3314, 2.4947", \
-                 "1.1132, 1.3332, 2.4977", \
-                 "1.1178, 1.3361, 2.4956") ;
+          values ("1.0320, 1.3293, 2.5886", \
+                 "1.0319, 1.3248, 2.5877", \
+                 "1.0238, 1.3255, 2.5846") ;
         }
         fall_transition (zalvo_clk_slew_x_load) {
-          values ("1.0973, 1.3195, 2.2212", \
-                 "1.0925, 1.3125, 2.2253", \
-                 "1.0971, 1.3114, 2.2222") ;
+          values ("0.9517, 1.2335, 2.2710", \
+                 "0.9438, 1.2363, 2.2665", \
+                 "0.9493, 1.2384, 2.2676") ;
         }
       }
     }

@@ -4,7 +4,7 @@
 `timescale 1ns/1ps
 module tb;
   localparam W = 16, B = 16, A = 4;
-  localparam real T = 59.656;
+  localparam real T = 66.782;
   reg CLK = 0, CE = 0, WE = 0;
   reg [A-1:0] ADDR = 0;
   reg [B-1:0] DIN = 0;

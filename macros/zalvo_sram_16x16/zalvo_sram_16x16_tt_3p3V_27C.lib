@@ -1,8 +1,9 @@
 /* zalvo_sram_16x16: Zalvo 8T SRAM, 16 words x 16 bits, corner tt_3.3V_27C.
-   Measured by zalvo benches (ngspice, kit PSP models): setup/hold and pins on the
-   schematic periphery, clock-to-DOUT and access energy on the extracted
-   netlist. Slews 20-80 %. Internal power: energy per access drawn from VDD,
-   DOUT load charge excluded. VDD here is the macro's own 2.0-3.6 V rail. */
+   Measured by zalvo benches (ngspice, kit PSP models). Setup/hold:
+   judged on the schematic bank. Pins on the schematic periphery; clock-to-DOUT and
+   access energy on the extracted (RC) netlist. Slews 20-80 %. Internal power:
+   energy per access drawn from VDD, DOUT load charge excluded. VDD here is the
+   macro's own 2.0-3.6 V rail. */
 library (zalvo_sram_16x16_tt_3.3V_27C) {
   delay_model : table_lookup ;
   time_unit : "1ns" ;
@@ -85,15 +86,15 @@ library (zalvo_sram_16x16_tt_3.3V_27C) {
       related_ground_pin : VSS ;
       min_pulse_width_high : 12.8125 ;
       min_pulse_width_low : 12.7637 ;
-      min_period : 32.5672 ;
+      min_period : 32.0162 ;
       internal_power () {
         when : "CE & !WE" ;
-        rise_power (scalar) { values ("50.7655") ; }
+        rise_power (scalar) { values ("53.8329") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
       internal_power () {
         when : "CE & WE" ;
-        rise_power (scalar) { values ("61.8272") ; }
+        rise_power (scalar) { values ("63.5092") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
     }
@@ -238,31 +239,31 @@ library (zalvo_sram_16x16_tt_3.3V_27C) {
     bus (DOUT) {
       bus_type : data_bus ;
       direction : output ;
-      max_capacitance : 0.15000 ;
+      max_capacitance : 0.08730 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       timing () {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         cell_rise (zalvo_clk_slew_x_load) {
-          values ("5.3274, 5.4813, 5.8341", \
-                 "5.4402, 5.5942, 5.9471", \
-                 "5.5613, 5.7193, 6.0737") ;
+          values ("5.9779, 6.1385, 6.4999", \
+                 "6.1077, 6.2687, 6.6299", \
+                 "6.2157, 6.3765, 6.7379") ;
         }
         cell_fall (zalvo_clk_slew_x_load) {
-          values ("5.1161, 5.2970, 5.6428", \
-                 "5.2311, 5.4116, 5.7571", \
-                 "5.3783, 5.5607, 5.9080") ;
+          values ("5.8411, 6.0166, 6.3745", \
+                 "5.9579, 6.1340, 6.4930", \
+                 "6.0764, 6.2518, 6.6095") ;
         }
         rise_transition (zalvo_clk_slew_x_load) {
-          values ("0.4800, 0.5747, 1.0575", \
-                 "0.4790, 0.5742, 1.0566", \
-                 "0.4842, 0.5733, 1.0639") ;
+          values ("0.4688, 0.5925, 1.1110", \
+                 "0.4690, 0.5959, 1.1095", \
+                 "0.4685, 0.5925, 1.1110") ;
         }
         fall_transition (zalvo_clk_slew_x_load) {
-          values ("0.4545, 0.5498, 0.9436", \
-                 "0.4543, 0.5493, 0.9428", \
-                 "0.4569, 0.5558, 0.9449") ;
+          values ("0.4261, 0.5432, 0.9734", \
+                 "0.4272, 0.5482, 0.9771", \
+                 "0.4265, 0.5451, 0.9731") ;
         }
       }
     }

@@ -1,8 +1,9 @@
 /* zalvo_sram_64x32: Zalvo 8T SRAM, 64 words x 32 bits, corner ff_3.6V_-40C.
-   Measured by zalvo benches (ngspice, kit PSP models): setup/hold and pins on the
-   schematic periphery, clock-to-DOUT and access energy on the extracted
-   netlist. Slews 20-80 %. Internal power: energy per access drawn from VDD,
-   DOUT load charge excluded. VDD here is the macro's own 2.0-3.6 V rail. */
+   Measured by zalvo benches (ngspice, kit PSP models). Setup/hold:
+   the input latches' instants on the schematic periphery, not judged on the bank. Pins on the schematic periphery; clock-to-DOUT and
+   access energy on the extracted (C only) netlist. Slews 20-80 %. Internal power:
+   energy per access drawn from VDD, DOUT load charge excluded. VDD here is the
+   macro's own 2.0-3.6 V rail. */
 library (zalvo_sram_64x32_ff_3.6V_-40C) {
   delay_model : table_lookup ;
   time_unit : "1ns" ;

@@ -5,7 +5,7 @@ module zalvo_sram_8x8 (CLK, CE, WE, ADDR, DIN, DOUT, VDD, VSS);
   parameter WORDS = 8;
   parameter BITS = 8;
   parameter ABITS = 3;
-  parameter real T_ACCESS = 12.626;
+  parameter real T_ACCESS = 13.390;
   input CLK;
   input CE;
   input WE;

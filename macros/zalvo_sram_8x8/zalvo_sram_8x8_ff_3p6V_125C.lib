@@ -1,8 +1,9 @@
 /* zalvo_sram_8x8: Zalvo 8T SRAM, 8 words x 8 bits, corner ff_3.6V_125C.
-   Measured by zalvo benches (ngspice, kit PSP models): setup/hold and pins on the
-   schematic periphery, clock-to-DOUT and access energy on the extracted
-   netlist. Slews 20-80 %. Internal power: energy per access drawn from VDD,
-   DOUT load charge excluded. VDD here is the macro's own 2.0-3.6 V rail. */
+   Measured by zalvo benches (ngspice, kit PSP models). Setup/hold:
+   judged on the schematic bank. Pins on the schematic periphery; clock-to-DOUT and
+   access energy on the extracted (RC) netlist. Slews 20-80 %. Internal power:
+   energy per access drawn from VDD, DOUT load charge excluded. VDD here is the
+   macro's own 2.0-3.6 V rail. */
 library (zalvo_sram_8x8_ff_3.6V_125C) {
   delay_model : table_lookup ;
   time_unit : "1ns" ;
@@ -85,15 +86,15 @@ library (zalvo_sram_8x8_ff_3.6V_125C) {
       related_ground_pin : VSS ;
       min_pulse_width_high : 15.0715 ;
       min_pulse_width_low : 14.9502 ;
-      min_period : 38.0127 ;
+      min_period : 37.4227 ;
       internal_power () {
         when : "CE & !WE" ;
-        rise_power (scalar) { values ("40.1670") ; }
+        rise_power (scalar) { values ("41.2232") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
       internal_power () {
         when : "CE & WE" ;
-        rise_power (scalar) { values ("44.1245") ; }
+        rise_power (scalar) { values ("46.5754") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
     }
@@ -238,31 +239,31 @@ library (zalvo_sram_8x8_ff_3.6V_125C) {
     bus (DOUT) {
       bus_type : data_bus ;
       direction : output ;
-      max_capacitance : 0.15000 ;
+      max_capacitance : 0.08830 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       timing () {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         cell_rise (zalvo_clk_slew_x_load) {
-          values ("4.8653, 5.0289, 5.3800", \
-                 "4.9717, 5.1371, 5.4902", \
-                 "5.1421, 5.3069, 5.6597") ;
+          values ("5.1484, 5.3172, 5.6833", \
+                 "5.2820, 5.4470, 5.8045", \
+                 "5.4303, 5.5987, 5.9612") ;
         }
         cell_fall (zalvo_clk_slew_x_load) {
-          values ("4.7601, 4.9297, 5.2826", \
-                 "4.8817, 5.0481, 5.3974", \
-                 "5.0340, 5.1935, 5.5457") ;
+          values ("5.0521, 5.2127, 5.5774", \
+                 "5.1616, 5.3253, 5.6933", \
+                 "5.3088, 5.4716, 5.8414") ;
         }
         rise_transition (zalvo_clk_slew_x_load) {
-          values ("0.4943, 0.5939, 1.0480", \
-                 "0.4983, 0.5996, 1.0516", \
-                 "0.4993, 0.5986, 1.0512") ;
+          values ("0.4712, 0.5944, 1.0779", \
+                 "0.4700, 0.5818, 1.0807", \
+                 "0.4693, 0.5929, 1.0793") ;
         }
         fall_transition (zalvo_clk_slew_x_load) {
-          values ("0.5232, 0.6240, 1.0478", \
-                 "0.5228, 0.6240, 1.0477", \
-                 "0.5135, 0.6200, 1.0451") ;
+          values ("0.4702, 0.5964, 1.0657", \
+                 "0.4688, 0.5907, 1.0606", \
+                 "0.4651, 0.5938, 1.0657") ;
         }
       }
     }

@@ -1,8 +1,9 @@
 /* zalvo_sram_8x8: Zalvo 8T SRAM, 8 words x 8 bits, corner ff_3.6V_-40C.
-   Measured by zalvo benches (ngspice, kit PSP models): setup/hold and pins on the
-   schematic periphery, clock-to-DOUT and access energy on the extracted
-   netlist. Slews 20-80 %. Internal power: energy per access drawn from VDD,
-   DOUT load charge excluded. VDD here is the macro's own 2.0-3.6 V rail. */
+   Measured by zalvo benches (ngspice, kit PSP models). Setup/hold:
+   judged on the schematic bank. Pins on the schematic periphery; clock-to-DOUT and
+   access energy on the extracted (RC) netlist. Slews 20-80 %. Internal power:
+   energy per access drawn from VDD, DOUT load charge excluded. VDD here is the
+   macro's own 2.0-3.6 V rail. */
 library (zalvo_sram_8x8_ff_3.6V_-40C) {
   delay_model : table_lookup ;
   time_unit : "1ns" ;
@@ -85,15 +86,15 @@ library (zalvo_sram_8x8_ff_3.6V_-40C) {
       related_ground_pin : VSS ;
       min_pulse_width_high : 8.7677 ;
       min_pulse_width_low : 8.7992 ;
-      min_period : 22.2539 ;
+      min_period : 21.9279 ;
       internal_power () {
         when : "CE & !WE" ;
-        rise_power (scalar) { values ("39.0935") ; }
+        rise_power (scalar) { values ("40.0090") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
       internal_power () {
         when : "CE & WE" ;
-        rise_power (scalar) { values ("43.2349") ; }
+        rise_power (scalar) { values ("45.7751") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
     }
@@ -238,31 +239,31 @@ library (zalvo_sram_8x8_ff_3.6V_-40C) {
     bus (DOUT) {
       bus_type : data_bus ;
       direction : output ;
-      max_capacitance : 0.15000 ;
+      max_capacitance : 0.08830 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       timing () {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         cell_rise (zalvo_clk_slew_x_load) {
-          values ("3.1065, 3.2141, 3.4616", \
-                 "3.1874, 3.2995, 3.5409", \
-                 "3.2568, 3.3690, 3.6040") ;
+          values ("3.3433, 3.4557, 3.7001", \
+                 "3.4183, 3.5297, 3.7818", \
+                 "3.4655, 3.5761, 3.8306") ;
         }
         cell_fall (zalvo_clk_slew_x_load) {
-          values ("3.0203, 3.1453, 3.3880", \
-                 "3.1110, 3.2362, 3.4791", \
-                 "3.1803, 3.2983, 3.5412") ;
+          values ("3.2501, 3.3568, 3.6059", \
+                 "3.3355, 3.4520, 3.7008", \
+                 "3.3959, 3.5148, 3.7660") ;
         }
         rise_transition (zalvo_clk_slew_x_load) {
-          values ("0.3304, 0.4088, 0.7290", \
-                 "0.3377, 0.4089, 0.7288", \
-                 "0.3377, 0.4014, 0.7290") ;
+          values ("0.3260, 0.4102, 0.7559", \
+                 "0.3173, 0.4116, 0.7552", \
+                 "0.3174, 0.4109, 0.7565") ;
         }
         fall_transition (zalvo_clk_slew_x_load) {
-          values ("0.3341, 0.4033, 0.6722", \
-                 "0.3320, 0.4034, 0.6721", \
-                 "0.3269, 0.3921, 0.6613") ;
+          values ("0.3122, 0.3903, 0.6858", \
+                 "0.3118, 0.3899, 0.6873", \
+                 "0.3082, 0.3889, 0.6875") ;
         }
       }
     }

@@ -1,8 +1,9 @@
 /* zalvo_sram_8x8: Zalvo 8T SRAM, 8 words x 8 bits, corner ss_2.0V_125C.
-   Measured by zalvo benches (ngspice, kit PSP models): setup/hold and pins on the
-   schematic periphery, clock-to-DOUT and access energy on the extracted
-   netlist. Slews 20-80 %. Internal power: energy per access drawn from VDD,
-   DOUT load charge excluded. VDD here is the macro's own 2.0-3.6 V rail. */
+   Measured by zalvo benches (ngspice, kit PSP models). Setup/hold:
+   judged on the schematic bank. Pins on the schematic periphery; clock-to-DOUT and
+   access energy on the extracted (RC) netlist. Slews 20-80 %. Internal power:
+   energy per access drawn from VDD, DOUT load charge excluded. VDD here is the
+   macro's own 2.0-3.6 V rail. */
 library (zalvo_sram_8x8_ss_2.0V_125C) {
   delay_model : table_lookup ;
   time_unit : "1ns" ;
@@ -85,15 +86,15 @@ library (zalvo_sram_8x8_ss_2.0V_125C) {
       related_ground_pin : VSS ;
       min_pulse_width_high : 33.1801 ;
       min_pulse_width_low : 33.1034 ;
-      min_period : 84.8625 ;
+      min_period : 83.2475 ;
       internal_power () {
         when : "CE & !WE" ;
-        rise_power (scalar) { values ("10.1355") ; }
+        rise_power (scalar) { values ("10.6148") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
       internal_power () {
         when : "CE & WE" ;
-        rise_power (scalar) { values ("10.9113") ; }
+        rise_power (scalar) { values ("11.9595") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
     }
@@ -238,31 +239,31 @@ library (zalvo_sram_8x8_ss_2.0V_125C) {
     bus (DOUT) {
       bus_type : data_bus ;
       direction : output ;
-      max_capacitance : 0.15000 ;
+      max_capacitance : 0.08830 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       timing () {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         cell_rise (zalvo_clk_slew_x_load) {
-          values ("12.2929, 12.5881, 13.4734", \
-                 "12.4673, 12.7669, 13.6535", \
-                 "12.8435, 13.1404, 14.0264") ;
+          values ("13.0776, 13.3901, 14.3175", \
+                 "13.2511, 13.5674, 14.4954", \
+                 "13.6215, 13.9357, 14.8634") ;
         }
         cell_fall (zalvo_clk_slew_x_load) {
-          values ("11.8249, 12.1718, 12.9529", \
-                 "12.0023, 12.3278, 13.1118", \
-                 "12.3629, 12.6979, 13.4842") ;
+          values ("12.6296, 12.9840, 13.8047", \
+                 "12.8122, 13.1531, 13.9744", \
+                 "13.1767, 13.5194, 14.3416") ;
         }
         rise_transition (zalvo_clk_slew_x_load) {
-          values ("1.1186, 1.3348, 2.4995", \
-                 "1.1260, 1.3300, 2.4997", \
-                 "1.1220, 1.3280, 2.4992") ;
+          values ("1.0165, 1.3073, 2.5811", \
+                 "1.0163, 1.3146, 2.5810", \
+                 "1.0190, 1.3130, 2.5819") ;
         }
         fall_transition (zalvo_clk_slew_x_load) {
-          values ("1.0948, 1.3197, 2.2204", \
-                 "1.0959, 1.3095, 2.2243", \
-                 "1.0967, 1.3130, 2.2203") ;
+          values ("0.9391, 1.2184, 2.2539", \
+                 "0.9414, 1.2217, 2.2540", \
+                 "0.9419, 1.2195, 2.2558") ;
         }
       }
     }

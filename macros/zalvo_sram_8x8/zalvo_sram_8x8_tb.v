@@ -4,7 +4,7 @@
 `timescale 1ns/1ps
 module tb;
   localparam W = 8, B = 8, A = 3;
-  localparam real T = 50.505;
+  localparam real T = 53.560;
   reg CLK = 0, CE = 0, WE = 0;
   reg [A-1:0] ADDR = 0;
   reg [B-1:0] DIN = 0;

@@ -1,8 +1,9 @@
 /* zalvo_sram_8x8: Zalvo 8T SRAM, 8 words x 8 bits, corner tt_3.3V_27C.
-   Measured by zalvo benches (ngspice, kit PSP models): setup/hold and pins on the
-   schematic periphery, clock-to-DOUT and access energy on the extracted
-   netlist. Slews 20-80 %. Internal power: energy per access drawn from VDD,
-   DOUT load charge excluded. VDD here is the macro's own 2.0-3.6 V rail. */
+   Measured by zalvo benches (ngspice, kit PSP models). Setup/hold:
+   judged on the schematic bank. Pins on the schematic periphery; clock-to-DOUT and
+   access energy on the extracted (RC) netlist. Slews 20-80 %. Internal power:
+   energy per access drawn from VDD, DOUT load charge excluded. VDD here is the
+   macro's own 2.0-3.6 V rail. */
 library (zalvo_sram_8x8_tt_3.3V_27C) {
   delay_model : table_lookup ;
   time_unit : "1ns" ;
@@ -85,15 +86,15 @@ library (zalvo_sram_8x8_tt_3.3V_27C) {
       related_ground_pin : VSS ;
       min_pulse_width_high : 12.8126 ;
       min_pulse_width_low : 12.7637 ;
-      min_period : 32.4653 ;
+      min_period : 31.9543 ;
       internal_power () {
         when : "CE & !WE" ;
-        rise_power (scalar) { values ("31.2035") ; }
+        rise_power (scalar) { values ("32.1106") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
       internal_power () {
         when : "CE & WE" ;
-        rise_power (scalar) { values ("34.1065") ; }
+        rise_power (scalar) { values ("36.4904") ; }
         fall_power (scalar) { values ("0.0000") ; }
       }
     }
@@ -238,31 +239,31 @@ library (zalvo_sram_8x8_tt_3.3V_27C) {
     bus (DOUT) {
       bus_type : data_bus ;
       direction : output ;
-      max_capacitance : 0.15000 ;
+      max_capacitance : 0.08830 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       timing () {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         cell_rise (zalvo_clk_slew_x_load) {
-          values ("4.5534, 4.7102, 5.0643", \
-                 "4.6762, 4.8238, 5.1748", \
-                 "4.7751, 4.9320, 5.2859") ;
+          values ("4.8851, 5.0384, 5.4090", \
+                 "4.9748, 5.1259, 5.4945", \
+                 "5.0896, 5.2374, 5.6045") ;
         }
         cell_fall (zalvo_clk_slew_x_load) {
-          values ("4.4222, 4.5815, 4.9225", \
-                 "4.4858, 4.6636, 5.0122", \
-                 "4.6396, 4.7986, 5.1414") ;
+          values ("4.7131, 4.8731, 5.2244", \
+                 "4.8303, 4.9882, 5.3369", \
+                 "4.9363, 5.0933, 5.4425") ;
         }
         rise_transition (zalvo_clk_slew_x_load) {
-          values ("0.4833, 0.5762, 1.0661", \
-                 "0.4778, 0.5892, 1.0651", \
-                 "0.4832, 0.5775, 1.0659") ;
+          values ("0.4551, 0.5889, 1.1010", \
+                 "0.4500, 0.5849, 1.0901", \
+                 "0.4520, 0.5839, 1.0920") ;
         }
         fall_transition (zalvo_clk_slew_x_load) {
-          values ("0.4538, 0.5511, 0.9427", \
-                 "0.4690, 0.5697, 0.9507", \
-                 "0.4533, 0.5522, 0.9428") ;
+          values ("0.4218, 0.5332, 0.9647", \
+                 "0.4068, 0.5321, 0.9622", \
+                 "0.4071, 0.5327, 0.9615") ;
         }
       }
     }

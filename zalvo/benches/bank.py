@@ -39,14 +39,38 @@ def clock_for(corner: Corner) -> Clock:
 SETUP_NS = 5.0        # inputs settle this long before the rising CLK edge
 EDGE_NS = 0.2
 LOAD_FF = 50.0        # DOUT load: a pin and a short route
+# a guard against a hung run, not a limit of the bench: the 64x32's march at SS 2.0 V 125 C on its
+# RC extraction was at 1.18 of 1.35 us after 3600 s on a loaded machine (2026-12-18)
+MARCH_GUARD_S = 4 * 3600
 STEP = "50p"         # print step; the solver limits its own step to TMAX
 TMAX = "200p"
 
 
+@dataclass(frozen=True)
+class Conditions:
+    """A march away from its own clock (clock_for), DOUT load and input setup: the views' limits
+    held by this bench (tests/test_views_measured.py). setup_ns: {input class: ns}, keyed
+    "ce", "addr", "din" and the write enable's class, how long before the rising CLK edge that
+    class's inputs change (negative: after it)."""
+    clock: Clock | None = None
+    loads_ff: tuple = (LOAD_FF,)     # DOUT bit i carries loads_ff[i mod len]
+    setup_ns: dict | None = None
+
+    def load_of(self, bit: int) -> float:
+        return self.loads_ff[bit % len(self.loads_ff)]
+
+    def clock_at(self, corner: Corner) -> Clock:
+        return self.clock or clock_for(corner)
+
+    def setup_of(self, net: str) -> float:
+        cls = {"c": "ce", "w": "we", "a": "addr", "d": "din"}[net[0]]
+        return (self.setup_ns or {}).get(cls, SETUP_NS)
+
+
 @dataclass
 class Cycle:
-    op: str            # "W" or "R"
-    addr: int
+    op: str            # "W", "R", or "N": no access (CE low; its inputs as a write of `data`,
+    addr: int          # or with WE low when data is None)
     data: int | None = None   # written word, or expected read word
 
 
@@ -70,6 +94,15 @@ def march(bank: Bank, short: bool = False) -> list[Cycle]:
             Cycle("W", first, inv), Cycle("W", last, pat),
             Cycle("R", first, inv), Cycle("R", last, pat),
             Cycle("R", first + 1, inv), Cycle("R", last - 1, pat)]
+
+
+def march_ce(bank: Bank) -> list[Cycle]:
+    """The short march with a cycle without access after the writes and one between the reads,
+    their other inputs set so that an access would show (a write of word 1's data into word 0,
+    then a read of word 1 while DOUT must keep word 0): CE falls and rises around the edges like
+    the other inputs (tests/test_views_measured.py)."""
+    w0, w1, r0, r1 = march(bank, short=True)
+    return [w0, w1, Cycle("N", r0.addr, w1.data), r0, Cycle("N", r1.addr), r1]
 
 
 def _pwl(levels: list[tuple[float, float]]) -> str:
@@ -103,34 +136,36 @@ def clk_pwl(n_cycles: int, vdd: float, clock: Clock, t0: float, ramps: list[floa
 
 
 def plan(bank: Bank, cycles: list[Cycle], vdd: float, clock: Clock = CLOCK,
-         internal: str = "xdut", clk_ramps: list[float] | None = None) -> MarchPlan:
+         internal: str = "xdut", clk_ramps: list[float] | None = None,
+         cond: Conditions = Conditions()) -> MarchPlan:
     """The march's sources and measurements. `clk_ramps`: a CLK edge time per cycle (ns) instead
-    of the EDGE_NS pulse train (the timing benches' slew tables)."""
+    of the EDGE_NS pulse train (the timing benches' slew tables); `cond`: each input class's
+    setup."""
     n, b = bank.addr_bits, bank.bits
     period = clock.period_ns
     t0 = period  # first edge after one idle period (precharge, latches settle)
 
-    def wave(values: list[int]) -> str:
+    def wave(values: list[int], net: str) -> str:
         pts, prev = [(0.0, values[0] * vdd)], values[0]
         for k, v in enumerate(values):
             if v != prev:
-                te = t0 + k * period - SETUP_NS
+                te = t0 + k * period - cond.setup_of(net)
                 pts += [(te, prev * vdd), (te + EDGE_NS, v * vdd)]
                 prev = v
         return _pwl(pts)
 
-    ops = [1 if c.op == "W" else 0 for c in cycles]
+    writes = [c.op == "W" or (c.op == "N" and c.data is not None) for c in cycles]
     clk = (clk_pwl(len(cycles), vdd, clock, t0, clk_ramps) if clk_ramps else
            f"PULSE(0 {vdd} {t0}n {EDGE_NS}n {EDGE_NS}n {clock.high_ns - EDGE_NS}n {period}n)")
-    srcs = [("clk", clk),
-            ("ce", _pwl([(0, vdd)])), ("we", wave(ops))]
+    srcs = [("clk", clk), ("ce", wave([int(c.op != "N") for c in cycles], "ce")),
+            ("we", wave([int(w) for w in writes], "we"))]
     for i in range(n):
-        srcs.append((f"a{i}", wave([(c.addr >> i) & 1 for c in cycles])))
+        srcs.append((f"a{i}", wave([(c.addr >> i) & 1 for c in cycles], f"a{i}")))
     last = [0] * len(cycles)
     for k, c in enumerate(cycles):
-        last[k] = c.data if c.op == "W" else (last[k - 1] if k else 0)
+        last[k] = c.data if writes[k] else (last[k - 1] if k else 0)
     for i in range(b):
-        srcs.append((f"d{i}", wave([(last[k] >> i) & 1 for k in range(len(cycles))])))
+        srcs.append((f"d{i}", wave([(last[k] >> i) & 1 for k in range(len(cycles))], f"d{i}")))
     p = MarchPlan(sources=srcs)
     # checks: after each read, DOUT = expected at the end of the cycle; after each write,
     # DOUT still holds the last read word.
@@ -167,6 +202,48 @@ def plan(bank: Bank, cycles: list[Cycle], vdd: float, clock: Clock = CLOCK,
             prev_read = dout
     p.t_stop_ns = t0 + len(cycles) * period
     return p
+
+
+def transition_meas(delays: list[dict], vdd: float) -> list[str]:
+    """20-80 % transition of every timed DOUT edge (tr<k>_<bit>, beside acc<k>_<bit>)."""
+    out = []
+    for m in delays:
+        d = "rise" if m["rise"] else "fall"
+        lo, hi = (0.2 * vdd, 0.8 * vdd) if m["rise"] else (0.8 * vdd, 0.2 * vdd)
+        out.append(f"meas tran tr{m['name'][3:]} trig v({m['node']}) val={lo} td={m['td_ns']}n "
+                   f"{d}=1 targ v({m['node']}) val={hi} td={m['td_ns']}n {d}=1")
+    return out
+
+
+def energy_meas(clock: Clock, k_write: int, k_read: int) -> list[str]:
+    """Charge drawn from VDD over one write cycle and one read cycle (from 1 ns before each
+    edge to 1 ns before the next): the access energy of the Liberty's internal power."""
+    t0, per = clock.period_ns, clock.period_ns
+    return [f"meas tran e_write integ i(VDD) from={t0 + k_write * per - 1}n "
+            f"to={t0 + (k_write + 1) * per - 1}n",
+            f"meas tran e_read integ i(VDD) from={t0 + k_read * per - 1}n "
+            f"to={t0 + (k_read + 1) * per - 1}n"]
+
+
+def energies(res, vdd: float, read_load_j: float) -> dict:
+    """Write and read energy per access (pJ) from the energy_meas lines; the read's excludes the
+    energy that charges the DOUT loads (C V^2 per rising bit: the flow's switching power)."""
+    return dict(write_energy_pj=-res["e_write"] * vdd * 1e12,
+                read_energy_pj=(-res["e_read"] * vdd - read_load_j) * 1e12,
+                read_load_energy_pj=read_load_j * 1e12)
+
+
+def edge_figures(delays: list[dict], values: dict) -> dict:
+    """Slowest clock-to-DOUT and DOUT transition of each edge (ns) over the timed reads; NaN for
+    an edge with no measured value."""
+    out = {}
+    for e, name in ((1, "rise"), (0, "fall")):
+        ms = [m for m in delays if m["rise"] == e]
+        for q, key in (("acc", "delay"), ("tr", "slew")):
+            got = [values.get(f"{q}{m['name'][3:]}") for m in ms]
+            got = [v for v in got if v is not None]
+            out[f"{key}_{name}_ns"] = max(got) * 1e9 if got else math.nan
+    return out
 
 
 def _ports(bank: Bank) -> list[str]:
@@ -249,23 +326,44 @@ def stagger_ns(values: dict) -> float | None:
 
 
 def march_deck(bank: Bank, corner: Corner, netlist_path: Path, view: str, tag: str,
-               short: bool = False) -> tuple[Deck, MarchPlan]:
-    cyc = march(bank, short)
-    clock = clock_for(corner)
-    p = plan(bank, cyc, corner.vdd, clock)
+               short: bool = False, cond: Conditions = Conditions(),
+               cycles: list[Cycle] | None = None) -> tuple[Deck, MarchPlan]:
+    """`cycles`: another march than march(bank, short)."""
+    cyc = cycles or march(bank, short)
+    clock = cond.clock_at(corner)
+    p = plan(bank, cyc, corner.vdd, clock, cond=cond)
     p.extra += _sense_meas(bank, cyc, corner.vdd, clock, sense_nodes(bank, netlist_path, view))
     p.extra += stagger_meas(bank, corner.vdd)
+    # the Liberty's entries at the march's edge and load, measured again by this bench: every
+    # edge's transition, and the energy of the second write and of the first read on which
+    # every bit toggles (the table deck's cycles, timing.py)
+    p.extra += transition_meas(p.delays, corner.vdd)
+    p.extra += energy_meas(clock, 1, first_toggling_read(cyc))
     text = render("bank_march.cir.j2", corner, title=f"march on {bank.name}", view=view,
                   soa=False, netlist=str(netlist_path.resolve()), bank_name=bank.name,
-                  cycles=cyc, clock=clock, setup_ns=SETUP_NS, edge_ns=EDGE_NS,
+                  cycles=cyc, clock=clock, setup_ns=cond.setup_ns or SETUP_NS, edge_ns=EDGE_NS,
                   sources=p.sources, outputs=[f"dout{i}" for i in range(bank.bits)],
-                  load_ff=LOAD_FF, dut_nets=_ports(bank), step=STEP, tmax=TMAX,
+                  loads={f"dout{i}": cond.load_of(i) for i in range(bank.bits)},
+                  dut_nets=_ports(bank), step=STEP, tmax=TMAX,
                   t_stop_ns=p.t_stop_ns, checks=p.checks, delays=p.delays, probes=p.probes,
                   extra=p.extra, extra_names=[ln.split()[2] for ln in p.extra],
                   saved=saved_nodes(p))
     # access and swing measurements may be absent when the bank misreads: the march decides
     expect = tuple(m["name"] for m in p.checks)
-    return Deck(f"{tag}_march_{corner.name}", text, expect, timeout=3600), p
+    return Deck(f"{tag}_march_{corner.name}", text, expect, timeout=MARCH_GUARD_S), p
+
+
+def first_toggling_read(cycles: list[Cycle]) -> int:
+    """The second read: the march's reads alternate complementary words, so every bit toggles."""
+    return [k for k, c in enumerate(cycles) if c.op == "R"][1]
+
+
+def read_load_j(cycles: list[Cycle], k: int, vdd: float, load_ff) -> float:
+    """Energy that read k puts into the DOUT loads: C V^2 per bit rising from the read before;
+    load_ff(bit) is each bit's load."""
+    prev = next(c.data for c in reversed(cycles[:k]) if c.op == "R")
+    rising = cycles[k].data & ~prev
+    return sum(load_ff(i) * 1e-15 * vdd ** 2 for i in range(rising.bit_length()) if rising >> i & 1)
 
 
 def write_netlist(bank: Bank, build: Path) -> Path:
@@ -285,40 +383,64 @@ def march_bench(bank: Bank, corners: list[Corner], netlist_path: Path | None = N
                          for c in corners])
     figures, failures = [], []
     for c, p, res in zip(corners, plans, run_many(list(decks), build)):
-        bad = []
-        for name, bit in p.expect.items():
-            v = res[name]
-            ok = v > 0.8 * c.vdd if bit else v < 0.2 * c.vdd
-            if not ok:
-                bad.append(f"{name}: {v:.3g} V, expected {bit}")
-        acc = [res.values.get(m["name"]) for m in p.delays]
-        # a bank that reads wrong data has no access time: the row fails
-        ok = acc and not bad and None not in acc
-        t_acc = max(acc) * 1e9 if ok else float("inf")
-        edge = {e: max([a for a, m in zip(acc, p.delays) if m["rise"] == e and a is not None],
-                       default=math.nan) * 1e9 for e in (0, 1)}
-        figures.append(Figure("access_time", c.name, t_acc, view,
-                              detail=dict(reads_checked=len(p.delays), march_errors=len(bad),
-                                          rise_ns=edge[1], fall_ns=edge[0],
-                                          **{f"{k}_ns": res.values[k] * 1e9 for k in
-                                             ("tpre", "trec", "tslew") if res.values.get(k)},
-                                          period_ns=clock_for(c).period_ns, clk_high_ns=clock_for(c).high_ns, step=STEP, tmax=TMAX)))
-        sout = [v for k, v in res.values.items() if k.startswith("tsout") and v is not None]
-        skew = stagger_ns(res.values)
-        if skew is not None:
-            figures[-1].detail.update(stagger_ns=skew)
-        if sout and res.values.get("tsae") is not None:
-            # SAE after the slowest sense of a read 0 on the first read (negative: DOUT shows the
-            # precharged value first)
-            figures[-1].detail.update(sense_margin_ns=(res["tsae"] - max(sout)) * 1e9,
-                                      tsae_ns=res["tsae"] * 1e9)
-        lv = {n: res.values.get(n) for n in p.rbl_read}
-        if None not in lv.values():
-            ones = [v for n, v in lv.items() if p.rbl_read[n]]
-            zeros = [v for n, v in lv.items() if not p.rbl_read[n]]
-            figures.append(Figure("read_swing", c.name, 1000 * (min(ones) - max(zeros)), view,
-                                  detail=dict(where=f"{bank.name} bank, at SAE rise",
-                                              rbl_read1_min_v=min(ones),
-                                              rbl_read0_max_v=max(zeros))))
+        figs, bad = read_march(bank, c, p, res, view, short)
+        figures += figs
         failures.append((c.name, bad))
     return figures, failures
+
+
+def read_march(bank: Bank, c: Corner, p: MarchPlan, res, view: str, short: bool = False,
+               cond: Conditions = Conditions(),
+               cycles: list[Cycle] | None = None) -> tuple[list[Figure], list[str]]:
+    """The figures of one march deck (access time with its details, read swing) and the list of
+    its wrong DOUT checks."""
+    bad = []
+    for name, bit in p.expect.items():
+        v = res[name]
+        ok = v > 0.8 * c.vdd if bit else v < 0.2 * c.vdd
+        if not ok:
+            bad.append(f"{name}: {v:.3g} V, expected {bit}")
+    acc = [res.values.get(m["name"]) for m in p.delays]
+    # a bank that reads wrong data has no access time: the row fails
+    ok = acc and not bad and None not in acc
+    t_acc = max(acc) * 1e9 if ok else float("inf")
+    edge = edge_figures(p.delays, res.values)
+    cyc = cycles or march(bank, short)
+    power = (energies(res.values, c.vdd, read_load_j(cyc, first_toggling_read(cyc), c.vdd,
+                                                     cond.load_of))
+             if None not in (res.values.get("e_write"), res.values.get("e_read")) else {})
+    clock = cond.clock_at(c)
+    figures = [Figure("access_time", c.name, t_acc, view,
+                      detail=dict(reads_checked=len(p.delays), march_errors=len(bad),
+                                  rise_ns=edge["delay_rise_ns"], fall_ns=edge["delay_fall_ns"],
+                                  slew_rise_ns=edge["slew_rise_ns"],
+                                  slew_fall_ns=edge["slew_fall_ns"], loads_ff=list(cond.loads_ff),
+                                  edge_ns=EDGE_NS, **power,
+                                  **{f"{k}_ns": res.values[k] * 1e9 for k in
+                                     ("tpre", "trec", "tslew") if res.values.get(k)},
+                                  period_ns=clock.period_ns, clk_high_ns=clock.high_ns,
+                                  step=STEP, tmax=TMAX))]
+    if cond.setup_ns:
+        figures[0].detail.update(setup_ns=dict(cond.setup_ns))
+    if len(set(cond.loads_ff)) > 1:     # each load's own slowest edges
+        figures[0].detail.update(by_load={
+            str(c): edge_figures([m for m in p.delays if cond.load_of(int(m["node"][4:])) == c],
+                                 res.values) for c in set(cond.loads_ff)})
+    sout = [v for k, v in res.values.items() if k.startswith("tsout") and v is not None]
+    skew = stagger_ns(res.values)
+    if skew is not None:
+        figures[0].detail.update(stagger_ns=skew)
+    if sout and res.values.get("tsae") is not None:
+        # SAE after the slowest sense of a read 0 on the first read (negative: DOUT shows the
+        # precharged value first)
+        figures[0].detail.update(sense_margin_ns=(res["tsae"] - max(sout)) * 1e9,
+                                 tsae_ns=res["tsae"] * 1e9)
+    lv = {n: res.values.get(n) for n in p.rbl_read}
+    if None not in lv.values():
+        ones = [v for n, v in lv.items() if p.rbl_read[n]]
+        zeros = [v for n, v in lv.items() if not p.rbl_read[n]]
+        figures.append(Figure("read_swing", c.name, 1000 * (min(ones) - max(zeros)), view,
+                              detail=dict(where=f"{bank.name} bank, at SAE rise",
+                                          rbl_read1_min_v=min(ones),
+                                          rbl_read0_max_v=max(zeros))))
+    return figures, bad

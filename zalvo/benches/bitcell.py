@@ -16,7 +16,7 @@ from ..corners import CI_CORNERS, PROCESSES, TEMPERATURES, Corner
 from ..description import Bank
 from ..ngspice import Deck, render, run_many
 from ..results import Figure
-from .butterfly import hold_snm, lobes
+from .butterfly import hold_snm, lobes, smaller_lobe
 
 # Bench timing, stated once. The write-trip ramp is slow enough to be quasi-static: the cell flips
 # in about a nanosecond, while WWL moves VDD per microsecond, i.e. a few mV during the flip.
@@ -119,7 +119,7 @@ def hold_snm_bench(cut: CellUnderTest, corners=CI_CORNERS) -> BenchOut:
         runs = run_many([_snm_deck(cut, c) for c in corners], cut.build)
     for c, res in zip(corners, runs):
         a, b = lobes(res["vin"], res["outa_0"], res["outb_0"])
-        snm = min(a, b)
+        snm = smaller_lobe((a, b))
         out.figures.append(Figure("hold_snm", c.name, _pct(snm, c.vdd), cut.view,
                                   detail=dict(snm_v=snm, lobes_v=[a, b])))
         out.curves[c.name] = dict(vin=res["vin"], a=res["outa_0"], b=res["outb_0"], snm=snm)

@@ -28,9 +28,15 @@ def lobes(vin, out_a, out_b, points: int = 2001) -> tuple[float, float]:
     return max(d.max(), 0.0) / s2, max(-d.min(), 0.0) / s2
 
 
+def smaller_lobe(sides: tuple[float, float]) -> float:
+    """Hold SNM from the two lobes' squares: the smaller (the cell flips through its weaker
+    lobe)."""
+    return min(sides)
+
+
 def hold_snm(vin, out_a, out_b) -> float:
     """Hold SNM: the smaller of the two lobes' squares (V)."""
-    return min(lobes(vin, out_a, out_b))
+    return smaller_lobe(lobes(vin, out_a, out_b))
 
 
 def bistable(vin, out_a, out_b, points: int = 4001) -> bool:

@@ -29,7 +29,7 @@ def extracted_netlist(bank: Bank, build: Path, trimmed: bool, rc: bool = False) 
         return full
     rows = {c.addr for c in B.march(bank)}
     text, n = trim.trim(full.read_text(), rows, bank.cell.name)
-    path = full.with_name(full.name.replace(".pex.", ".pex_trim."))
+    path = full.with_name(full.name.replace(".pex.", ".pex_trim.").replace(".pex_rc.", ".pex_rc_trim."))
     path.write_text(text)
     print(f"trimmed: {n} of {bank.words * bank.bits} cells replaced by their extracted load "
           f"(rows kept: {sorted(rows)})", file=sys.stderr)

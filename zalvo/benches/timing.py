@@ -30,8 +30,9 @@ from ..cells import column
 from ..corners import Corner
 from ..description import Bank
 from ..ngspice import BUILD, Deck, render, run_many
-from .bank import (EDGE_NS, SETUP_NS, STEP, TMAX, Cycle, _ports, clock_for, march, march_bench,
-                   plan, saved_nodes, write_netlist)
+from .bank import (EDGE_NS, LOAD_FF, MARCH_GUARD_S, SETUP_NS, STEP, TMAX, Cycle, _ports,
+                   clock_for, energies, energy_meas, first_toggling_read, march, march_bench, plan,
+                   read_load_j, saved_nodes, transition_meas, write_netlist)
 from .setup_hold import SLEW_OF_RAMP, bench_key, periphery_netlist, setup_hold, tied
 
 # The slew x load grid of the Liberty tables (ramps 0-100 %, ns; loads fF). The first entries are
@@ -68,6 +69,31 @@ def pins_and_pulse(bank: Bank, corners: list[Corner], build: Path) -> dict:
                         for cls in ("ce", "we", "addr", "din", "clk")},
             pulse_ns=res["pulse"] * 1e9, pulse_recovery_ns=res["trecover"] * 1e9)
     return out
+
+
+# the AC pin bench: one frequency well below every internal pole, the pin at both rails
+PIN_AC_HZ = 1e6
+PIN_NETS = {"ce": "ce", "we": "we", "addr": "a0", "din": "d0", "clk": "clk"}
+
+
+def pins_ac(bank: Bank, corner: Corner, build: Path) -> dict:
+    """Input capacitance of each class (fF) by small signal (templates/pin_ac.cir.j2): the mean
+    of the pin at 0 V and at VDD, the other inputs at 0 V. A second bench beside the charge
+    bench (pins_and_pulse) that writes the Liberty's capacitance."""
+    netlist = periphery_netlist(bank, build)
+    decks, keys = [], []
+    for cls, net in PIN_NETS.items():
+        for bias in (0.0, corner.vdd):
+            text = render("pin_ac.cir.j2", corner, title=f"pin capacitance of {net}, AC",
+                          view="schematic", soa=False, netlist=str(netlist.resolve()),
+                          bank_name=bank.name, pin=net, bias=bias, freq=PIN_AC_HZ,
+                          tied=tied(bank, {net}), dut_nets=_ports(bank))
+            decks.append(Deck(f"{bank.name}_pinac_{net}_{bias:g}_{corner.name}", text, ("cpin",)))
+            keys.append(cls)
+    out: dict = {}
+    for cls, res in zip(keys, run_many(decks, build)):
+        out.setdefault(cls, []).append(res["cpin"] * 1e15)
+    return {cls: sum(v) / len(v) for cls, v in out.items()}
 
 
 # DOUT states of the idle bank: the output latches hold the last read word, and the output driver
@@ -193,10 +219,13 @@ def leakage_by_gate(bank: Bank, corner: Corner, build: Path, dout: int = 0) -> d
 
 
 def clk_to_dout(bank: Bank, corners: list[Corner], build: Path, netlist: Path | None = None,
-                view: str = "schematic") -> dict:
+                view: str = "schematic", rc: bool = False) -> dict:
     figs, fails = march_bench(bank, corners, netlist_path=netlist, view=view, tag=bank.name,
                               build=build)
-    results.save(f"{variant.prefix(bank)}_march_{view}", figs, build)   # a spec figure too
+    for f in figs:
+        f.detail.update(rc=rc, trimmed=view == "extracted")
+    # a spec figure too, named as `zalvo bank march` names its own
+    results.update(f"{variant.prefix(bank)}_march_{view}{'_rc' if rc else ''}", figs, build)
     out = {}
     for c in corners:
         acc = next(f for f in figs if f.row == "access_time" and f.corner == c.name)
@@ -212,7 +241,8 @@ def clk_to_dout(bank: Bank, corners: list[Corner], build: Path, netlist: Path | 
         out[c.name] = dict(access_ns=acc.value, rise_ns=d["rise_ns"], fall_ns=d["fall_ns"],
                            access_end_ns=d["tpre_ns"], rbl_recovery_ns=d["trec_ns"],
                            dout_slew_ns=d["tslew_ns"], read_swing_mv=swing.value,
-                           period_ns=d["period_ns"], view=view)
+                           period_ns=d["period_ns"], view=view,
+                           **({"extraction": "RC"} if rc else {}))
         if "stagger_ns" in d:
             out[c.name]["stagger_ns"] = d["stagger_ns"]
     return out
@@ -245,18 +275,9 @@ def dout_table(bank: Bank, corners: list[Corner], build: Path, netlist: Path | N
         clock = clock_for(c)
         v = c.vdd
         p = plan(bank, cyc, v, clock, clk_ramps=ramps)
-        t0, per = clock.period_ns, clock.period_ns
-        k_wr, k_rd = 1, 3      # a write after the first, the first toggling read (march edge)
-        extra = [f"meas tran e_write integ i(VDD) from={t0 + k_wr * per - 1}n "
-                 f"to={t0 + (k_wr + 1) * per - 1}n",
-                 f"meas tran e_read integ i(VDD) from={t0 + k_rd * per - 1}n "
-                 f"to={t0 + (k_rd + 1) * per - 1}n"]
-        for m in p.delays:     # 20-80 % transition of every timed DOUT edge
-            d = "rise" if m["rise"] else "fall"
-            lo, hi = (0.2 * v, 0.8 * v) if m["rise"] else (0.8 * v, 0.2 * v)
-            extra.append(f"meas tran tr{m['name'][3:]} trig v({m['node']}) val={lo} "
-                         f"td={m['td_ns']}n {d}=1 targ v({m['node']}) val={hi} td={m['td_ns']}n "
-                         f"{d}=1")
+        # a write after the first, the first toggling read (march edge)
+        k_rd = first_toggling_read(cyc)
+        extra = energy_meas(clock, 1, k_rd) + transition_meas(p.delays, v)
         names = [ln.split()[2] for ln in extra]
         text = render("bank_march.cir.j2", c, view=view, soa=False,
                       title=f"clock-to-DOUT tables of {bank.name}: CLK edges {ramps} ns by "
@@ -269,7 +290,8 @@ def dout_table(bank: Bank, corners: list[Corner], build: Path, netlist: Path | N
                       t_stop_ns=p.t_stop_ns, checks=p.checks, delays=p.delays, probes=[],
                       extra=extra, extra_names=names, saved=saved_nodes(p, extra))
         expect = tuple(m["name"] for m in p.checks + p.delays) + tuple(names)
-        decks.append(Deck(f"{bank.name}_doutlut_{view}_{c.name}", text, expect, timeout=3600))
+        decks.append(Deck(f"{bank.name}_doutlut_{view}_{c.name}", text, expect,
+                          timeout=MARCH_GUARD_S))
         plans.append((p, k_rd))
     out = {}
     for c, (p, k_rd), res in zip(corners, plans, run_many(decks, build)):
@@ -280,7 +302,6 @@ def dout_table(bank: Bank, corners: list[Corner], build: Path, netlist: Path | N
         nc, nl = len(CLK_RAMPS_NS), len(LOADS_FF)
         tab = {f"{q}_{e}": [[0.0] * nl for _ in range(nc)] for q in ("delay", "slew")
                for e in ("rise", "fall")}
-        e_load = 0.0
         for m in p.delays:
             k, bit = map(int, m["name"][3:].split("_"))
             ci, li = CLK_RAMPS_NS.index(ramps[k]), LOADS_FF.index(table_load(bit))
@@ -288,34 +309,79 @@ def dout_table(bank: Bank, corners: list[Corner], build: Path, netlist: Path | N
             tab[f"delay_{e}"][ci][li] = max(tab[f"delay_{e}"][ci][li], res[m["name"]] * 1e9)
             tab[f"slew_{e}"][ci][li] = max(tab[f"slew_{e}"][ci][li],
                                            res[f"tr{m['name'][3:]}"] * 1e9)
-            if k == k_rd and m["rise"]:
-                e_load += table_load(bit) * 1e-15 * c.vdd ** 2
         out[c.name] = dict(
             dout_table=dict(clk_ramp_ns=list(CLK_RAMPS_NS), load_ff=list(LOADS_FF), **tab),
-            write_energy_pj=-res["e_write"] * c.vdd * 1e12,
-            read_energy_pj=(-res["e_read"] * c.vdd - e_load) * 1e12,
-            read_load_energy_pj=e_load * 1e12)
+            **energies(res, c.vdd, read_load_j(cyc, k_rd, c.vdd, table_load)))
     return out
 
 
-def max_load_ff(chars: dict, limit_ns: float) -> float:
-    """The DOUT load at which the slowest corner's clock-to-DOUT (march CLK edge, worse DOUT
-    edge) reaches `limit_ns`, linear between the table's loads; the largest load measured when
-    the limit is met at all of them (no extrapolation), the smallest when it is met at none."""
-    loads = LOADS_FF
-    worst = [max(max(ch["dout_table"]["delay_rise"][0][j], ch["dout_table"]["delay_fall"][0][j])
-                 for ch in chars.values()) for j in range(len(loads))]
-    if worst[0] > limit_ns:
+def netlist_name(ch: dict) -> str:
+    """The netlist a corner's clock-to-DOUT was measured on, as the views name it."""
+    return ch["view"] + (" (RC)" if ch.get("extraction") == "RC" else
+                         " (C only)" if ch["view"] == "extracted" else "")
+
+
+def march_point(ch: dict) -> tuple[int, int]:
+    """(CLK ramp, load) indices of the march's own edge and DOUT load in the tables."""
+    lut = ch["dout_table"]
+    return lut["clk_ramp_ns"].index(EDGE_NS), lut["load_ff"].index(LOAD_FF)
+
+
+def clk_to_dout_ns(ch: dict) -> dict:
+    """Clock-to-DOUT per DOUT edge at the march's CLK edge and load: the Liberty's entries, the
+    figures the datasheet quotes."""
+    i, j = march_point(ch)
+    return {e: ch["dout_table"][f"delay_{e}"][i][j] for e in ("rise", "fall")}
+
+
+def worst_access_ns(char: dict) -> float:
+    """The slowest access the characterization measured, either bench (the table deck at the
+    march point, the march itself), any corner and edge: the Verilog model's T_ACCESS."""
+    return max(max(max(clk_to_dout_ns(ch).values()), ch["access_ns"]) for ch in char.values())
+
+
+def max_transition_ns(ch: dict) -> float:
+    """The library's max transition (default_max_transition): the largest CLK slew of its
+    tables, the largest input transition the tables were measured at."""
+    return max(ch["dout_table"]["clk_ramp_ns"]) * SLEW_OF_RAMP
+
+
+def load_at(loads: list[float], worst: list[float], limit: float) -> float:
+    """The load at which `worst` (per load, rising with it) reaches `limit`, linear between the
+    loads; the largest load when the limit is met at all of them (no extrapolation), the
+    smallest when it is met at none."""
+    if worst[0] > limit:
         return loads[0]
     for j in range(1, len(loads)):
-        if worst[j] > limit_ns:
-            f = (limit_ns - worst[j - 1]) / (worst[j] - worst[j - 1])
+        if worst[j] > limit:
+            f = (limit - worst[j - 1]) / (worst[j] - worst[j - 1])
             return loads[j - 1] + f * (loads[j] - loads[j - 1])
     return loads[-1]
 
 
+def max_load_ff(chars: dict, limit_ns: float) -> float:
+    """The largest DOUT load the views allow (Liberty max_capacitance), the same at every corner:
+    the smaller of the load at which the slowest corner's clock-to-DOUT (march CLK edge, the
+    worse DOUT edge) reaches `limit_ns` and the load at which the slowest DOUT transition (any
+    corner, CLK slew and edge) reaches the library's max transition."""
+    tabs = [ch["dout_table"] for ch in chars.values()]
+    loads = tabs[0]["load_ff"]
+    delay = [max(max(t["delay_rise"][0][j], t["delay_fall"][0][j]) for t in tabs)
+             for j in range(len(loads))]
+    slew = [max(row[j] for t in tabs for k in ("slew_rise", "slew_fall") for row in t[k])
+            for j in range(len(loads))]
+    max_tr = min(max_transition_ns(ch) for ch in chars.values())
+    return min(load_at(loads, delay, limit_ns), load_at(loads, slew, max_tr))
+
+
+def max_capacitance_ff(chars: dict, limit_ns: float) -> float:
+    """max_load_ff rounded down to 0.1 fF, the Liberty's max_capacitance: a limit is never
+    rounded past the load it stands for."""
+    return math.floor(max_load_ff(chars, limit_ns) * 10 + 1e-9) / 10
+
+
 # what clk_to_dout takes from the march besides the access: a new figure redoes the part
-MARCH_FIGURES = "access, edges, recovery, slew, swing, write stagger"
+MARCH_FIGURES = "access, edges, recovery, slew, swing, write stagger, edge transitions, energy"
 
 
 def _part(bank: Bank, build: Path, name: str, key: str, fn):
@@ -335,18 +401,22 @@ def _part(bank: Bank, build: Path, name: str, key: str, fn):
 
 
 def clock_limits(ch: dict) -> None:
-    """min_low_ns and min_period_ns of one corner's record, from its setup, pulse and access
-    figures. CLK low must last the inputs' setup (inputs may change at the falling edge) and the
-    pulse delay line's recovery (else the next pulse starts late); the next edge must wait for
-    the access to end, RBL to recover and the inputs to settle."""
+    """min_low_ns and min_period_ns of one corner's record, from its setup, pulse, access and
+    write-stagger figures: the one minimum period every view quotes. CLK low must last the
+    inputs' setup (inputs may change at the falling edge) and the pulse delay line's recovery
+    (else the next pulse starts late); the next edge must wait for the access to end, RBL to
+    recover and the inputs to settle, and for the last write group's bitline restore, which
+    ends the write stagger (first to last group enable, measured by the march) after the
+    pulse."""
     setup = max(max(v.values()) for v in ch["setup"].values())
     ch["min_low_ns"] = max(setup, ch["pulse_recovery_ns"], 0.0)
     ch["min_period_ns"] = max(ch["access_end_ns"] + ch["rbl_recovery_ns"] + max(setup, 0.0),
-                              ch["pulse_ns"] + ch["min_low_ns"])
+                              ch["pulse_ns"] + ch.get("stagger_ns", 0.0) + ch["min_low_ns"])
 
 
 def characterize(bank: Bank, corners: list[Corner], build: Path | None = None,
-                 netlist: Path | None = None, view: str = "schematic") -> dict:
+                 netlist: Path | None = None, view: str = "schematic", rc: bool = False) -> dict:
+    """`rc`: `netlist` is the extraction with wire resistance (the timing views' source)."""
     from ..spec import load_table
     build = build or BUILD
     names = repr([c.name for c in corners])
@@ -363,17 +433,19 @@ def characterize(bank: Bank, corners: list[Corner], build: Path | None = None,
                lambda: setup_hold(bank, corners, build, pulse))
     lk = _part(bank, build, "leakage", base, lambda: leakage(bank, corners, build))
     cd = _part(bank, build, "clk_to_dout", ext + MARCH_FIGURES,
-               lambda: clk_to_dout(bank, corners, build, netlist, view))
+               lambda: clk_to_dout(bank, corners, build, netlist, view, rc))
     lut = _part(bank, build, "dout_table", ext + lut_grid,
                 lambda: dout_table(bank, corners, build, netlist, view))
     data = {c.name: dict(corner=dict(process=c.process, vdd=c.vdd, temp=c.temp), **sh[c.name],
                          **pp[c.name], **lk[c.name], **cd[c.name], **lut[c.name])
             for c in corners}
     access_limit = next(r for r in load_table() if r.id == "access_time").limit
-    max_cap = max_load_ff(data, access_limit)
+    max_cap = max_capacitance_ff(data, access_limit)
     for ch in data.values():
+        if "stagger_ns" in ch:
+            ch["stagger_ns"] = round(ch["stagger_ns"], 3)
         clock_limits(ch)
-        ch["max_load_ff"] = round(max_cap, 1)
+        ch["max_load_ff"] = max_cap
         # the run that assembled it (parts cached under their inputs' key may be older)
         ch["run"] = results.run_stamp()
     d = build / "char"

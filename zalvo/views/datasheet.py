@@ -6,6 +6,7 @@ import math
 from pathlib import Path
 
 from .. import variant
+from ..benches import timing
 from ..description import Bank
 
 
@@ -29,7 +30,8 @@ def _bounce(bank: Bank, build: Path | None) -> list[str]:
              "VDD and VSS each through 1 nH to the board, no added decoupling, full-word writes "
              "and reads with every DOUT toggling (50 fF each), data checked "
              "(zalvo/benches/bounce.py, docs/bounce.md). % of VDD, worst cycle; the stagger cost "
-             "is the first to last write-group enable, which the minimum period includes. One "
+             "is the first to last write-group enable on this bench's netlist (the minimum period "
+             "includes the one the characterization's march measures on its own netlist). One "
              "line per run: the full pattern or the short one (two writes, three reads), and the "
              "solver's largest step (a finer step is the check of a coarser one; the rows take "
              "the worst).", "",
@@ -166,19 +168,23 @@ def _setup_hold_source(char: dict) -> str:
 def timing_section(char: dict) -> list[str]:
     """The per-corner timing table, from its heading to the input capacitance line."""
     lines = [TIMING_HEADING, "",
-             _setup_hold_source(char) + "; clock-to-DOUT from the march bench on the netlist "
-             "named in the last column; leakage from the DC operating point of the whole bank, "
-             "idle. " + _char_run(char), "",
+             _setup_hold_source(char) + "; clock-to-DOUT: the Liberty's entries at the march's "
+             "CLK edge and DOUT load (0.12 ns, 50 fF), from the table deck on the netlist named "
+             "in the last column; min period: the Liberty's (access end and RBL recovery, or "
+             "CLK high and low plus the write stagger, whichever is longer); leakage from the "
+             "whole bank idle. " + _char_run(char), "",
              "| corner | CLK->DOUT rise / fall (ns) | setup ADDR / DIN / WE / CE (ns) | "
              "hold ADDR / DIN / WE / CE (ns) | min CLK high / low (ns) | min period (ns) | "
              "leakage (uW, pA/bit) | netlist |",
              "|---|---|---|---|---|---|---|---|"]
     for name, ch in char.items():
+        acc = timing.clk_to_dout_ns(ch)
         s = " / ".join(f"{max(ch['setup'][k].values()):.2f}" for k in ("addr", "din", "we", "ce"))
         h = " / ".join(f"{max(ch['hold'][k].values()):.2f}" for k in ("addr", "din", "we", "ce"))
-        lines.append(f"| {name} | {ch['rise_ns']:.2f} / {ch['fall_ns']:.2f} | {s} | {h} | "
+        lines.append(f"| {name} | {acc['rise']:.2f} / {acc['fall']:.2f} | {s} | {h} | "
                      f"{ch['pulse_ns']:.2f} / {ch['min_low_ns']:.2f} | {ch['min_period_ns']:.2f} | "
-                     f"{ch['leakage_uw']:.4f}, {ch['leakage_per_bit_pa']:.1f} | {ch['view']} |")
+                     f"{ch['leakage_uw']:.4f}, {ch['leakage_per_bit_pa']:.1f} | "
+                     f"{timing.netlist_name(ch)} |")
     caps = next(iter(char.values()))["pin_cap_ff"]
     return lines + ["", "Input capacitance at " + next(iter(char)) + ": " +
                     ", ".join(f"{k.upper()} {v:.1f} fF" for k, v in caps.items()), ""]
@@ -226,7 +232,8 @@ def write(bank: Bank, char: dict, out_dir: Path, info: dict | None = None,
               "leakage cell (pA/bit) | netlist |", "|---|---|---|---|---|---|"]
     for name, ch in char.items():
         lines.append(f"| {name} | {ch['read_swing_mv']:.0f} | {cell('read_swing', name)} | "
-                     f"{ch['leakage_per_bit_pa']:.1f} | {cell('leakage', name)} | {ch['view']} |")
+                     f"{ch['leakage_per_bit_pa']:.1f} | {cell('leakage', name)} | "
+                     f"{timing.netlist_name(ch)} |")
     states = next(iter(char.values())).get("leakage_states_uw")
     if states:
         lines += ["", "Idle leakage per DOUT state (uW): " + "; ".join(

@@ -5,14 +5,17 @@ NLDM tables: clock-to-DOUT and DOUT transition against CLK slew x DOUT load; set
 against data slew x CLK slew on the grid the benches measured (a scalar on a 1 x 1 grid: today). Slews are 20-80 % (the benches' linear ramps times SLEW_OF_RAMP).
 The supplies are pg_pins with a voltage_map; every signal pin names them. Internal power on CLK is
 the energy of one access (read: CE & !WE, write: CE & WE) drawn from VDD, without the charge of
-the external DOUT load. max_capacitance on DOUT is the load at which the slowest corner still
-meets the access-time limit of the specification (the same in every corner's file).
+the external DOUT load. max_capacitance on DOUT is the smaller of the load at which the slowest
+corner still meets the access-time limit of the specification and the load at which the slowest
+DOUT transition reaches default_max_transition (the same in every corner's file,
+benches/timing.py max_load_ff). min_period is the characterization's own (timing.clock_limits),
+the figure the datasheet quotes.
 """
 from __future__ import annotations
 
 from pathlib import Path
 
-from ..benches.timing import SLEW_OF_RAMP
+from ..benches.timing import SLEW_OF_RAMP, max_transition_ns, netlist_name
 from ..description import Bank
 
 DELAY_T = "zalvo_clk_slew_x_load"
@@ -95,13 +98,6 @@ def leakage(ch: dict, bits: int) -> str:
     return f"    cell_leakage_power : {ch['leakage_uw']:.6f} ;\n" + _leakage_states(ch, bits)
 
 
-def _min_period(ch: dict) -> float:
-    """The write stagger (first to last write-group enable, measured by the characterization's
-    march) delays the last group's bitline restore past the pulse: the next access waits for it."""
-    return max(ch["min_period_ns"],
-               ch["pulse_ns"] + ch.get("stagger_ns", 0.0) + ch["min_low_ns"])
-
-
 def write(bank: Bank, corner: str, ch: dict, out_dir: Path) -> Path:
     """ch: the characterization record of one corner."""
     c = ch["corner"]
@@ -114,11 +110,14 @@ def write(bank: Bank, corner: str, ch: dict, out_dir: Path) -> Path:
     setup_clk_slew = [r * SLEW_OF_RAMP for r in ch["setup_clk_ramp_ns"]]
     lib = f"{bank.name}_{corner}"
     t = []
+    sh = ("judged on the schematic bank" if "window_tests" in ch else
+          "the input latches' instants on the schematic periphery, not judged on the bank")
     t.append(f"/* {bank.name}: Zalvo 8T SRAM, {bank.words} words x {b} bits, corner {corner}.\n"
-             f"   Measured by zalvo benches (ngspice, kit PSP models): setup/hold and pins on the\n"
-             f"   schematic periphery, clock-to-DOUT and access energy on the {ch['view']}\n"
-             f"   netlist. Slews 20-80 %. Internal power: energy per access drawn from VDD,\n"
-             f"   DOUT load charge excluded. VDD here is the macro's own 2.0-3.6 V rail. */\n")
+             f"   Measured by zalvo benches (ngspice, kit PSP models). Setup/hold:\n"
+             f"   {sh}. Pins on the schematic periphery; clock-to-DOUT and\n"
+             f"   access energy on the {netlist_name(ch)} netlist. Slews 20-80 %. Internal power:\n"
+             f"   energy per access drawn from VDD, DOUT load charge excluded. VDD here is the\n"
+             f"   macro's own 2.0-3.6 V rail. */\n")
     t.append(f"library ({lib}) {{\n  delay_model : table_lookup ;\n  time_unit : \"1ns\" ;\n"
              f"  voltage_unit : \"1V\" ;\n  current_unit : \"1uA\" ;\n"
              f"  capacitive_load_unit (1, pf) ;\n  pulling_resistance_unit : \"1kohm\" ;\n"
@@ -132,7 +131,7 @@ def write(bank: Bank, corner: str, ch: dict, out_dir: Path) -> Path:
              f"  slew_lower_threshold_pct_rise : 20 ;\n  slew_upper_threshold_pct_rise : 80 ;\n"
              f"  slew_lower_threshold_pct_fall : 20 ;\n  slew_upper_threshold_pct_fall : 80 ;\n"
              f"  slew_derate_from_library : 1.0 ;\n"
-             f"  default_max_transition : {_num(max(clk_slew))} ;\n"
+             f"  default_max_transition : {_num(max_transition_ns(ch))} ;\n"
              f"  lu_table_template ({DELAY_T}) {{\n"
              f"    variable_1 : input_net_transition ;\n"
              f"    variable_2 : total_output_net_capacitance ;\n"
@@ -154,7 +153,7 @@ def write(bank: Bank, corner: str, ch: dict, out_dir: Path) -> Path:
              f"      capacitance : {cap['clk']:.5f} ;\n" + _supplies() +
              f"      min_pulse_width_high : {ch['pulse_ns']:.4f} ;\n"
              f"      min_pulse_width_low : {ch['min_low_ns']:.4f} ;\n"
-             f"      min_period : {_min_period(ch):.4f} ;\n" + _access_energy(ch) + "    }\n")
+             f"      min_period : {ch['min_period_ns']:.4f} ;\n" + _access_energy(ch) + "    }\n")
     t.append(_input_pin("pin", "CE", cap["ce"], ch, "ce"))
     t.append(_input_pin("pin", "WE", cap["we"], ch, "we"))
     t.append(_input_pin("bus", "ADDR", cap["addr"], ch, "addr", "addr_bus"))

@@ -22,21 +22,31 @@ make test           # the test suite (what CI runs, through .ci/run)
 benches (CI corners, 40-sample Monte Carlo), the WWL glitch search, the cell's DRC/LVS/extraction
 and its extracted benches, writes the views of the whole variant family (the file-size row), then
 signs off the 16x16 bank (full-deck DRC, deep LVS, Magic extraction), runs its supply-bounce bench
-at the four Liberty corners and generates its views into `macros/zalvo_sram_16x16/`: the Liberty
-and datasheet figures come from a characterization whose clock-to-DOUT march runs on the extracted
-bank at the four Liberty corners (the march corners SS 2.0 V 125 C and FF 3.6 V -40 C among them)
-and whose setup/hold tables come from 3 x 3 slew grids judged on the schematic bank (below). It
-ends with `zalvo spec`. Everything it builds goes to `build/` (ignored by git). It took one and a
-half to two hours on 8 cores before the setup/hold window was judged on the bank; the window adds
-about three hours (its run alone, on six of eight shared cores, 2026-12-18: 2 h 48 min,
-docs/limits.md section 16; the whole job has not been timed since). The other long stages,
-decks on two threads each unless said: the bounce decks at 20 ps 15-16 minutes each and the four
-side by side, the four extracted marches 5-7 minutes (10-13 on one thread each, four side by
-side on a loaded machine) and the four clock-to-DOUT table decks 3-5 minutes, each four in
-parallel. The 64x32 (`make macro-64x32`) takes longer: its extracted marches ran 47-72 minutes
-on two threads and 24-39 on one (docs/variants.md), its table decks 42-56, side by side, its eight idle-leakage decks 5-7
-minutes, and its setup/hold window some 130 core-hours (below). Every deck now runs on one
-thread.
+at the four Liberty corners, the short march on its trimmed RC extraction at the six slow corners
+(`make bank-march-rc`) and the sense bench there and under mismatch (`make bank-sense`), and
+generates its views into `macros/zalvo_sram_16x16/`: the Liberty and datasheet figures come from
+a characterization whose clock-to-DOUT march and tables run on the trimmed RC extraction at the
+four Liberty corners (the march corners SS 2.0 V 125 C and FF 3.6 V -40 C among them) and whose
+setup/hold tables come from 3 x 3 slew grids judged on the schematic bank (below); every table of
+the committed datasheet comes from these runs. It ends with `zalvo spec`. Everything it builds
+goes to `build/` (ignored by git). Timed on 2026-12-18 on a copy of this tree (commit 9eab678
+and this change, `ZALVO_JOBS=4` on eight cores shared with other runs): 1 h 29 min, with the
+pins, setup/hold and leakage parts of the characterization carried over from the one committed
+with 69b6b41 (its setup/hold from the window run; `build/char/`, each part keyed by its inputs,
+which had not changed); it reproduced the
+cell, glitch, bounce and sense figures committed before to the digit shown. The window itself
+adds about three hours (its run alone, on six of eight shared cores: 2 h 48 min, docs/limits.md
+section 16). Magic's `extresist` does not split the nets the same way on every run (two
+extractions of one GDS differ in their resistor nodes and a few capacitances), so a new
+extraction re-measures the timing parts; CI's short march on its own extraction gave
+clock-to-DOUT within 0.5 % of the committed tables (below). In that run, one thread per deck,
+four decks side by side: the bounce decks at 20 ps 26-28 minutes (53 at SS 2.0 V 125 C), the four marches on the RC extraction 9-14
+minutes, the four clock-to-DOUT table decks 5-9, the six short marches of the slow corners 4.
+The 64x32 (`make macro-64x32`) takes longer: on its C-only extraction its marches ran 24-39
+minutes on one thread (docs/variants.md) and its table decks 42-56; on its RC extraction
+(2026-12-18, four decks side by side on a loaded machine) the TT and FF marches 45-49 minutes and
+the SS march past an hour (it stopped at the runner's guard, then 3600 s, now four hours); its
+eight idle-leakage decks 5-7 minutes, and its setup/hold window some 130 core-hours (below).
 
 `make test` runs pytest; CI (`.ci/run`) first installs what it uses (`.ci/tools`: missing Debian
 packages by apt-get, then every program it runs checked once, a missing one stopping CI with one
@@ -48,12 +58,20 @@ has no verdict. It runs with `PDK=ihp-sg13g2` and passes with an empty `HOME`. I
 cell benches at the CI corners, the eleven planted faults, the 16x16 macro's DRC and LVS as `zalvo
 generate` writes it, the march on the extracted 16x16 bank at both march corners, the sense Monte
 Carlo, the family's sign-off at 8x8 and 64x32 with and without stagger, and the view tests of
-every committed macro (16x16, 64x32, 8x8), the window bench on the 8x8 (`tests/test_setup_hold.py`)
-and the case c-addr-race: 358 tests, 40 minutes on two cores (a clean clone of commit 69b6b41 run
-with `CI=true taskset -c 4,5 bash .ci/run` and an empty HOME on 2026-12-18, other runs on the
-machine's other cores; longest modules: the bounce bench 16 min, the 8x32 as generated and with
-planted fault 3 side by side at the rows' 20 ps step, one thread each; the extracted march 11
-min; the window bench 4 min; c-addr-race, then 9 of its 16 cases, 2 min). The 64x32's march and bounce do not run in CI (39 minutes per march deck
+every committed macro (16x16, 64x32, 8x8), the window bench on the 8x8 (`tests/test_setup_hold.py`),
+the case c-addr-race, the case c-views-agree on every committed macro
+(`tests/test_case_views_agree.py`), the second bench of every Liberty entry type of the 16x16
+(`tests/test_views_measured.py`) and the case c-minmax (`tests/test_case_minmax.py`: each worst
+value of the views, the hold SNM's smaller lobe, the datasheet's setup/hold columns, the DOUT
+edge that sets max_capacitance, T_ACCESS, the minimum CLK low, a spec row's worst corner, on
+unequal inputs in both orders, and the committed datasheet's setup/hold columns against the
+committed characterization). A clean clone of commit 6b9e5ee ran 409 tests in 58.7 minutes
+on two cores (`CI=true taskset -c 4,5 bash .ci/run`, empty HOME, 2026-12-19, nothing else
+running on the machine): 1.3 minutes inside the 60-minute limit, which is a risk, not a margin.
+Longest modules: the bounce bench 18 min, the extracted march 13 min, the second benches of the
+views 11 min, the window bench 5 min, c-addr-race 4 min. A clean clone of 69b6b41, without the
+last three modules, ran 358 tests in 40 minutes on the same two cores (bounce bench 16 min,
+extracted march 11, window bench 4). The 64x32's march and bounce do not run in CI (39 minutes per march deck
 on one thread); the list reads its committed characterization and bounce figures instead (access
 23.42 ns at SS 2.0 V 125 C and bank leakage 107.9 pA/bit: both fail, `macros/zalvo_sram_64x32/`).
 Tests that make up figures to check the tables write them under a `synthetic` folder, which the
@@ -101,9 +119,11 @@ Transistor-level runs on the extracted bank keep the accessed words complete (0,
 16x16 march: every cell of those rows, every column, the replica column's included) and replace
 the cells of the other words by the load they present, cut from the extracted cell itself: the write-access devices on WBL/WBLB/WWL,
 the read stack on RBL/RWL (storage nodes tied as a cell storing 0, the worst leakage onto RBL) and
-every extracted capacitor (`zalvo/benches/trim.py`). The periphery is not trimmed. The bank
-extraction is C only (Magic, coupling included; `--rc` adds the wire resistance above the cell);
-the bitcell alone is extracted with R as well.
+every extracted capacitor (`zalvo/benches/trim.py`). The periphery is not trimmed. The bank is
+extracted by Magic with capacitance, coupling included (`zalvo bank march --view extracted`, the
+bounce bench), and with the wire resistance above the cell as well (`--rc`, extresist): the
+timing views (the characterization's march and clock-to-DOUT tables) are measured on that one.
+The bitcell alone is extracted with R as well.
 
 ### The read path
 A read raises the decoded RWL (the enables gate one chunk of the predecoded address, the row
@@ -122,7 +142,7 @@ since power-up may therefore read back as the previous DOUT.
 | `zalvo/tech.py`, `kit.py`, `corners.py` | rule values, layers and corner sections read from the kit |
 | `zalvo/cells/` | circuits: `bitcell`, `column`, `decoder`, `control`, `write_driver`, `logic`, `bank` |
 | `zalvo/layout/` | layouts drawn with klayout.db from the same description |
-| `zalvo/views/` | `liberty`, `lef`, `verilog`, `datasheet` |
+| `zalvo/views/` | `liberty`, `lef`, `verilog`, `datasheet`; `agree`: the committed views read back and compared pair by pair |
 | `zalvo/benches/` | benches (`templates/*.cir.j2` are the ngspice decks), `bitcell`, `glitch`, `bank`, `timing`, `setup_hold` (the window judged on the bank) |
 | `zalvo/signoff/` | `drc`, `lvs` (the macro through a wrapper that sees its port order), `pex` |
 | `zalvo/hand/` | hand analysis (supply bounce) |
@@ -188,14 +208,29 @@ The views a place-and-route flow takes as they are (`macros/zalvo_sram_16x16/`, 
   net extraction of the layout (CLK drives gates; the other inputs enter transmission gates, so
   they show diffusion only; DOUT is a driver's drain).
 - **Liberty** (`zalvo/views/liberty.py`, one file per corner): NLDM tables of clock-to-DOUT and DOUT
-  transition against CLK slew x DOUT load (3 x 3, measured on the trimmed extracted bank in one
-  deck per corner: each DOUT bit carries its own load, each pair of reads its own CLK edge);
-  `voltage_map`, `pg_pin`, `related_power_pin` / `related_ground_pin` on every pin; read and write
-  energy per access as internal power on CLK; `max_capacitance` on DOUT = the load at which the
-  slowest corner still meets the 20 ns access limit (the smallest load measured, 10 fF, where no
-  load meets it, as for the 64x32 today); setup and hold of every input class as
-  NLDM tables against data slew x CLK slew (3 x 3, the same edges), judged on what the bank does
+  transition against CLK slew x DOUT load (3 x 3, measured on the trimmed RC extraction of the
+  bank, the slower of its two extractions, in one deck per corner: each DOUT bit carries its own
+  load, each pair of reads its own CLK edge); `voltage_map`, `pg_pin`, `related_power_pin` /
+  `related_ground_pin` on every pin; read and write energy per access as internal power on CLK;
+  `min_period` on CLK = the longer of the access (its end, RBL recovery, setup) and CLK high +
+  the write stagger + CLK low (`timing.clock_limits`); `max_capacitance` on DOUT = the smaller of
+  the load at which the slowest corner still meets the 20 ns access limit and the load at which
+  the slowest DOUT transition (any corner, CLK slew, edge) reaches `default_max_transition` (the
+  largest CLK slew of the tables, 1.8 ns), or the smallest load measured, 10 fF, where no load
+  meets the access limit, as for the 64x32 today; setup and hold of every input class as NLDM
+  tables against data slew x CLK slew (3 x 3, the same edges), judged on what the bank does
   (below).
+- **Datasheet and Verilog model**: the datasheet's clock-to-DOUT per corner is the Liberty's entry
+  at the march's CLK edge and load (0.12 ns, 50 fF); its minimum period, pulse widths, setup and
+  hold (the larger of the two edges at the smallest slews), pin capacitance and leakage are the
+  Liberty's; the model's `T_ACCESS` is the slowest clock-to-DOUT of the characterization, either
+  bench, any corner. `tests/test_case_views_agree.py` (case c-views-agree, `zalvo/views/agree.py`)
+  reads every committed macro's views and the example SDC back and fails on any pair that
+  differs, on a Liberty faster than an access time its datasheet reports for the same corner, on
+  an SDC period under a macro's min_period at any corner, and on a max_capacitance whose delay
+  or transition breaks its limit at any corner. `tests/test_views_measured.py` measures every
+  Liberty entry type of the committed 16x16 again in CI with a bench other than the one that
+  wrote it (below).
 
 **Setup and hold** (`zalvo/benches/setup_hold.py`, docs/limits.md section 16). The input latches
 are transparent while CLK is low and close after the access pulse has started, so a change that
@@ -225,6 +260,33 @@ unwritten (DIN rising 0.3594 ns after). The list of what is not built names it. 
 64x32 takes 260-420 s on one core, so its grid (96 bisections of about seven tries and 768
 single tries) is some 130 core-hours, which were not run; `make macro-64x32` would run them.
 
+**Every Liberty entry type measured again in CI** (`tests/test_views_measured.py`, on the
+trimmed RC extraction of the 16x16 as CI generates it, against the committed Liberty): the short
+march (not the table deck that wrote the tables) at TT 3.3 V 27 C and SS 2.0 V 125 C gives
+clock-to-DOUT per edge within 1 %, DOUT transition per edge within 4 % and the read and write
+energy within 8 % of the Liberty's entries at the march's edge and load (measured 2026-12-18:
+0.1-0.5 %, 0.3-1.2 % and 0-5.2 %); at SS every other pair of DOUT bits carries max_capacitance,
+and those bits stay within the access limit and the max transition, with one of the two reached
+there within 10 % (the transition: 3.6 % under); at TT the march clocked at the Liberty's
+min_period (CLK high min_pulse_width_high) reads and writes right and at half of it does not; the
+march with a cycle without access after the writes and one between the reads (`march_ce`: CE
+falls and rises, and an access in those cycles would show), each class's inputs changing at
+the Liberty's setup, reads and writes right, and so it must with them changing at the Liberty's
+hold after the edge before; pin capacitance by small signal within 30 % of the charge bench;
+leakage with every cell set by `.ic` within 1 % of the kick bench (FF 3.6 V 125 C). Only TT is run
+for the clock, setup and hold cases, only the smallest slews, and only on the side where the
+bank must work (a Liberty entry too long by any amount passes). **The holds fail there**, and
+by more on the extracted bank than on the schematic the window bench judged them on. TT, the
+smallest slews, one class at a time, 2026-12-18: on the schematic 16x16 the march takes DIN
+changing 0.41 ns after CLK (the Liberty's DIN hold) into 9 of 16 bits and ADDR changing 0.46 ns
+after it (its hold) writes another word, while 0.51 and 0.56 ns pass, and CE and WE pass at
+their holds (0.49 ns); on the trimmed RC extraction (`march_ce`) DIN, ADDR and CE changing 0.8
+ns after CLK are still taken and 1.1 ns pass, WE passes at 0.49 ns. The extracted bank takes
+its inputs later than the schematic one (not yet traced to a net): the committed holds, judged
+on the schematic bank, are 0.3-0.7 ns short on the layout (the setups err on the safe side: every class at its
+setup passes on both). The case is a listed miss (tests/misses.toml) until the window is judged
+on the extracted bank.
+
 `make orfs-example` runs `examples/orfs/` through OpenROAD-flow-scripts (synth, floorplan, place,
 CTS, route, finish) on ihp-sg13g2: a small top that registers every macro input and output, the
 macro placed by the flow's macro placer, a PDN macro grid that joins the core's TopMetal2 stripes
@@ -232,19 +294,30 @@ to the macro's Metal5 straps (`examples/orfs/pdn.tcl`; the platform reads the ma
 through `ADDITIONAL_TYP_LIBS` / `_SLOW_` / `_FAST_`). It then checks the logs (no MPL-0002, no
 "no routing tracks" on the macro pins, 0 detailed-route violations, no PSM message: VDD and VSS
 of the macro connected) and runs the kit's KLayout DRC on the final GDS with density on: the only
-violations allowed are the density rules of an unfilled tile. Measured here on 2026-12-17
-(16x16 views as committed, 8 shared cores with simulations running, `NUM_CORES=2`): the flow
-1.6 min, the DRC 123 s, every check passed; the macro with every pin on track, 0 route
-violations, PSM: VDD and VSS connected; DRC: AFil.g1 and M1.k (maximum Activ and Metal1 density,
+violations allowed are the density rules of an unfilled tile. Measured here on 2026-12-18
+(16x16 views as committed with this README, the SDC's 90 ns clock, 8 shared cores with
+simulations running, `NUM_CORES=2`): the flow 1.2 min, the DRC 99 s, every check passed; the
+macro with every pin on track, 0 route violations, PSM: VDD and VSS connected; DRC: AFil.g1 and M1.k (maximum Activ and Metal1 density,
 from the decap filler of the core rows) and M2.j-M5.j (minimum density, no fill) and nothing
 else. `make macro-64x32` writes the 64x32 views (`macros/zalvo_sram_64x32/`: the same benches on
-the 64x32 bank, its march and clock-to-DOUT tables on its own extracted, trimmed layout) and
-`make orfs-example ORFS_MACRO=64x32` runs the example on them. The committed 64x32 views were
-made so on 2026-12-17; `make orfs-example ORFS_MACRO=64x32` on them, the same day (4 shared
-cores for the flow, `NUM_CORES=2`): flow 2.6 min, every check passed, 0 route violations, VDD
-and VSS connected, DRC 284 s with only minimum-density rules (M2.j-M5.j, TM1.c, TM2.c). The
-8x8's views are committed too (`zalvo generate --words 8 --bits 8 --out macros/zalvo_sram_8x8`);
-the view tests cover every macro committed.
+the 64x32 bank, its march and clock-to-DOUT tables on its own trimmed RC extraction) and
+`make orfs-example ORFS_MACRO=64x32` runs the example on them. **The committed 64x32 timing
+views are from its C-only extraction**: its characterization ran on 2026-12-17, before the timing
+views moved to the RC extraction; on 2026-12-18 its RC characterization stopped at the runner's
+guard (then 3600 s; the SS 2.0 V 125 C march at 1.18 of 1.35 us, four decks on a loaded
+machine) and was not run again. Its Liberty, Verilog model and datasheet timing table were
+rewritten from that committed characterization with today's writers (minimum period with the
+write stagger, max_capacitance with the transition limit, the datasheet's clock-to-DOUT the
+Liberty's): its clock-to-DOUT is the C-only one, which on the 16x16 at SS 2.0 V 125 C is 1.8 ns
+(11 %) faster than the RC one; its access row fails either way (23.42 ns C only). `make
+orfs-example ORFS_MACRO=64x32` on its views as committed with this README (2026-12-18, the
+SDC's 90 ns clock, `NUM_CORES=2` on shared cores): flow 1.5 min, every check passed, 0 route
+violations, VDD and VSS connected, DRC 164 s with only minimum-density rules (M2.j-M5.j, TM1.c,
+TM2.c). The 8x8's views are committed too (`zalvo generate --words 8 --bits 8 --out
+macros/zalvo_sram_8x8` on 2026-12-18, its pins, setup/hold and leakage parts carried over from
+its characterization committed with 69b6b41, its datasheet's bounce table from `zalvo bounce --words 8 --bits 8 --corners
+ff_3.6V_-40C,ff_3.6V_125C,tt_3.3V_27C,ss_2.0V_125C` in the same build folder); the view tests
+cover every macro committed.
 
 **Voltage domains (read before using the example for a chip).** The macro runs from its own
 unregulated 2.0-3.6 V rail; the platform's standard cells run at 1.2 V. The example ties both to

@@ -290,6 +290,16 @@ margin (40 samples at SS 2.0 V 125 C, schematic: ENR to DOUT mean 10.35 ns, wors
 The 64-word bank is the subject of docs/variants.md: the same changes take it from 42.06 to
 23.38 ns (C-only, SS 2.0 V 125 C); the rest is the 64-cell bitline.
 
+**The timing views follow the RC extraction.** Until 2026-12-18 the characterization (the march
+and the clock-to-DOUT tables behind the Liberty, the Verilog model's T_ACCESS and the datasheet's
+per-corner table) ran on the C-only extraction, while the access row and the datasheet's own
+tables reported the RC figure: the committed 16x16 Liberty gave 14.92 ns at SS 2.0 V 125 C, 0.12
+ns and 50 fF, against 16.68 ns reported beside it. `zalvo generate` now characterizes on the
+trimmed RC extraction: the full march at SS 2.0 V 125 C gives 16.68 ns (`make all`, 2026-12-18,
+the 16x16 as committed), the short march of the slow corners above the same 16.68 ns. The
+other Liberty corners move by the same 11-12 % (TT 3.3 V 27 C: 5.48 -> 6.14 ns). The 64x32's
+committed views are still from its C-only extraction (README, "The macro in a digital flow").
+
 ## 16. Setup and hold: the window the bank obeys
 
 Setup and hold are not rows of the table; they are what the Liberty promises a flow: a
@@ -393,3 +403,12 @@ digital flow").
 The run (six of eight shared cores, the 8x8 on the other two): latch instants 21 min, the 96
 bisections at the smallest slews 40 min, the 768 first tries about 66 min (208 failed), the 208
 second tries 16 min (97 failed), the 97 bisections after them 25 min; 2 h 48 min in all.
+
+**Judged on the schematic, not on the layout.** The window bench runs on the schematic bank. A
+second bench, the march with every class's inputs changing at its Liberty figure
+(`tests/test_views_measured.py`, 2026-12-18, TT 3.3 V 27 C, the smallest slews), finds the setups
+safe on the schematic and on the trimmed RC extraction, and the holds short: on the schematic DIN
+at 0.41 ns and ADDR at 0.46 ns are still taken (0.51 and 0.56 ns are not); on the RC extraction
+DIN, ADDR and CE at 0.8 ns are still taken and 1.1 ns are not, against 0.41-0.49 ns in the
+Liberty. The case is a listed miss (tests/misses.toml) until the window is judged on the
+extracted bank.

@@ -37,14 +37,14 @@ The run that set each row's figure:
 
 | row | run (command, date, commit) |
 |---|---|
-| hold_snm | `zalvo bench --view extracted`, 2026-12-17, commit a2465ca |
-| write_trip | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| read_swing | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| retention_voltage | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| leakage | `zalvo bench --view extracted`, 2026-12-17, commit a2465ca |
-| cell_area | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| wwl_glitch | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| rwl_disturb | `zalvo bench all`, 2026-12-17, commit a2465ca |
+| hold_snm | `zalvo bench --view extracted`, 2026-12-18, commit 9eab678+changes |
+| write_trip | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| read_swing | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| retention_voltage | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| leakage | `zalvo bench --view extracted`, 2026-12-18, commit 9eab678+changes |
+| cell_area | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| wwl_glitch | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| rwl_disturb | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
 
 ## Figures per corner
 
@@ -52,103 +52,103 @@ The run that set each row's figure:
 
 | corner | kind | view | value | detail | run |
 |---|---|---|---|---|---|
-| ff_3.6V_-40C | mc | schematic | 32.49 | mean=32.942, sigma=0.152, worst=32.63, n=40, bound=32.485, seed=1 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| ss_2.0V_125C | mc | schematic | 37.58 | mean=38.308, sigma=0.244, worst=37.715, n=40, bound=37.577, seed=1 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| tt_3.3V_27C | mc | schematic | 33.56 | mean=34.031, sigma=0.158, worst=33.693, n=40, bound=33.557, seed=1 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| ff_3.6V_-40C | nominal | extracted | 32.96 | snm_v=1.1866, lobes_v=[1.1866351080131758, 1.1907392888939528] | `zalvo bench --view extracted`, 2026-12-17, commit a2465ca |
-| ff_3.6V_125C | nominal | extracted | 31.64 | snm_v=1.1389, lobes_v=[1.1413116450443295, 1.1389230473914] | `zalvo bench --view extracted`, 2026-12-17, commit a2465ca |
-| ss_2.0V_125C | nominal | extracted | 36.51 | snm_v=0.7301, lobes_v=[0.7549217614114384, 0.7301135168150835] | `zalvo bench --view extracted`, 2026-12-17, commit a2465ca |
-| tt_3.3V_27C | nominal | extracted | 33.64 | snm_v=1.11, lobes_v=[1.1099804869843937, 1.1177245299606726] | `zalvo bench --view extracted`, 2026-12-17, commit a2465ca |
-| ff_3.6V_-40C | nominal | schematic | 33.1 | snm_v=1.1915, lobes_v=[1.19154450879766, 1.19154450879766] | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| ff_3.6V_125C | nominal | schematic | 31.72 | snm_v=1.1421, lobes_v=[1.1420846056169744, 1.1420846056169744] | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| ss_2.0V_125C | nominal | schematic | 38.55 | snm_v=0.771, lobes_v=[0.7709680236060217, 0.7709680236060216] | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| tt_3.3V_27C | nominal | schematic | 34.2 | snm_v=1.1285, lobes_v=[1.128462800491355, 1.128462800491355] | `zalvo bench all`, 2026-12-17, commit a2465ca |
+| ff_3.6V_-40C | mc | schematic | 32.49 | mean=32.942, sigma=0.152, worst=32.63, n=40, bound=32.485, seed=1 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| ss_2.0V_125C | mc | schematic | 37.58 | mean=38.308, sigma=0.244, worst=37.715, n=40, bound=37.577, seed=1 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| tt_3.3V_27C | mc | schematic | 33.56 | mean=34.031, sigma=0.158, worst=33.693, n=40, bound=33.557, seed=1 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| ff_3.6V_-40C | nominal | extracted | 32.96 | snm_v=1.1866, lobes_v=[1.1866351080131758, 1.1907392888939528] | `zalvo bench --view extracted`, 2026-12-18, commit 9eab678+changes |
+| ff_3.6V_125C | nominal | extracted | 31.64 | snm_v=1.1389, lobes_v=[1.1413116450443295, 1.1389230473914] | `zalvo bench --view extracted`, 2026-12-18, commit 9eab678+changes |
+| ss_2.0V_125C | nominal | extracted | 36.51 | snm_v=0.7301, lobes_v=[0.7549217614114384, 0.7301135168150835] | `zalvo bench --view extracted`, 2026-12-18, commit 9eab678+changes |
+| tt_3.3V_27C | nominal | extracted | 33.64 | snm_v=1.11, lobes_v=[1.1099804869843937, 1.1177245299606726] | `zalvo bench --view extracted`, 2026-12-18, commit 9eab678+changes |
+| ff_3.6V_-40C | nominal | schematic | 33.1 | snm_v=1.1915, lobes_v=[1.19154450879766, 1.19154450879766] | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| ff_3.6V_125C | nominal | schematic | 31.72 | snm_v=1.1421, lobes_v=[1.1420846056169744, 1.1420846056169744] | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| ss_2.0V_125C | nominal | schematic | 38.55 | snm_v=0.771, lobes_v=[0.7709680236060217, 0.7709680236060216] | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| tt_3.3V_27C | nominal | schematic | 34.2 | snm_v=1.1285, lobes_v=[1.128462800491355, 1.128462800491355] | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
 
 ### write_trip: Write trip margin, VDD - WWL at flip (WWL sweep) [%VDD]
 
 | corner | kind | view | value | detail | run |
 |---|---|---|---|---|---|
-| sf_2.0V_-40C | mc | schematic | 23.56 | mean=24.341, sigma=0.259, worst=23.625, n=40, bound=23.564, seed=1 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| ss_2.0V_125C | mc | schematic | 28.85 | mean=29.71, sigma=0.287, worst=28.98, n=40, bound=28.849, seed=1 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| tt_3.3V_27C | mc | schematic | 36.57 | mean=37.21, sigma=0.214, worst=36.772, n=40, bound=36.569, seed=1 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| ff_3.6V_-40C | nominal | extracted | 39.42 | wwl_flip_write1=2.1808, wwl_flip_write0=2.1808, margin_v=1.4192 | `zalvo bench --view extracted`, 2026-12-17, commit a2465ca |
-| ff_3.6V_125C | nominal | extracted | 38.92 | wwl_flip_write1=2.1989, wwl_flip_write0=2.1989, margin_v=1.4011 | `zalvo bench --view extracted`, 2026-12-17, commit a2465ca |
-| sf_2.0V_-40C | nominal | extracted | 24.19 | wwl_flip_write1=1.5162, wwl_flip_write0=1.5162, margin_v=0.4838 | `zalvo bench --view extracted`, 2026-12-17, commit a2465ca |
-| ss_2.0V_125C | nominal | extracted | 29.41 | wwl_flip_write1=1.4118, wwl_flip_write0=1.4116, margin_v=0.5882 | `zalvo bench --view extracted`, 2026-12-17, commit a2465ca |
-| tt_3.3V_27C | nominal | extracted | 37.08 | wwl_flip_write1=2.0762, wwl_flip_write0=2.0762, margin_v=1.2238 | `zalvo bench --view extracted`, 2026-12-17, commit a2465ca |
-| ff_3.6V_-40C | nominal | schematic | 39.56 | wwl_flip_write1=2.1727, wwl_flip_write0=2.1759, margin_v=1.4241 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| ff_3.6V_125C | nominal | schematic | 39.14 | wwl_flip_write1=2.1873, wwl_flip_write0=2.1911, margin_v=1.4089 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| sf_2.0V_-40C | nominal | schematic | 24.44 | wwl_flip_write1=1.5096, wwl_flip_write0=1.5112, margin_v=0.4888 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| ss_2.0V_125C | nominal | schematic | 29.83 | wwl_flip_write1=1.4014, wwl_flip_write0=1.4035, margin_v=0.5965 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| tt_3.3V_27C | nominal | schematic | 37.28 | wwl_flip_write1=2.065, wwl_flip_write0=2.0698, margin_v=1.2302 | `zalvo bench all`, 2026-12-17, commit a2465ca |
+| sf_2.0V_-40C | mc | schematic | 23.56 | mean=24.341, sigma=0.259, worst=23.625, n=40, bound=23.564, seed=1 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| ss_2.0V_125C | mc | schematic | 28.85 | mean=29.71, sigma=0.287, worst=28.98, n=40, bound=28.849, seed=1 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| tt_3.3V_27C | mc | schematic | 36.57 | mean=37.21, sigma=0.214, worst=36.772, n=40, bound=36.569, seed=1 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| ff_3.6V_-40C | nominal | extracted | 39.42 | wwl_flip_write1=2.1808, wwl_flip_write0=2.1808, margin_v=1.4192 | `zalvo bench --view extracted`, 2026-12-18, commit 9eab678+changes |
+| ff_3.6V_125C | nominal | extracted | 38.92 | wwl_flip_write1=2.1989, wwl_flip_write0=2.1989, margin_v=1.4011 | `zalvo bench --view extracted`, 2026-12-18, commit 9eab678+changes |
+| sf_2.0V_-40C | nominal | extracted | 24.19 | wwl_flip_write1=1.5162, wwl_flip_write0=1.5162, margin_v=0.4838 | `zalvo bench --view extracted`, 2026-12-18, commit 9eab678+changes |
+| ss_2.0V_125C | nominal | extracted | 29.41 | wwl_flip_write1=1.4118, wwl_flip_write0=1.4116, margin_v=0.5882 | `zalvo bench --view extracted`, 2026-12-18, commit 9eab678+changes |
+| tt_3.3V_27C | nominal | extracted | 37.08 | wwl_flip_write1=2.0762, wwl_flip_write0=2.0762, margin_v=1.2238 | `zalvo bench --view extracted`, 2026-12-18, commit 9eab678+changes |
+| ff_3.6V_-40C | nominal | schematic | 39.56 | wwl_flip_write1=2.1727, wwl_flip_write0=2.1759, margin_v=1.4241 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| ff_3.6V_125C | nominal | schematic | 39.14 | wwl_flip_write1=2.1873, wwl_flip_write0=2.1911, margin_v=1.4089 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| sf_2.0V_-40C | nominal | schematic | 24.44 | wwl_flip_write1=1.5096, wwl_flip_write0=1.5112, margin_v=0.4888 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| ss_2.0V_125C | nominal | schematic | 29.83 | wwl_flip_write1=1.4014, wwl_flip_write0=1.4035, margin_v=0.5965 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| tt_3.3V_27C | nominal | schematic | 37.28 | wwl_flip_write1=2.065, wwl_flip_write0=2.0698, margin_v=1.2302 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
 
 ### read_swing: Read bitline swing at sense, 16 cells on RBL, worst pattern [mV]
 
 | corner | kind | view | value | detail | run |
 |---|---|---|---|---|---|
-| ff_3.6V_-40C | nominal | extracted | 3676 | rbl_read1_v=3.6829, rbl_read0_v=0.007, sense_ns=5.0 | `zalvo bench --view extracted`, 2026-12-17, commit a2465ca |
-| ff_3.6V_125C | nominal | extracted | 3492 | rbl_read1_v=3.6801, rbl_read0_v=0.1884, sense_ns=5.0 | `zalvo bench --view extracted`, 2026-12-17, commit a2465ca |
-| ss_2.0V_125C | nominal | extracted | 1170 | rbl_read1_v=2.0387, rbl_read0_v=0.8683, sense_ns=5.0 | `zalvo bench --view extracted`, 2026-12-17, commit a2465ca |
-| tt_3.3V_27C | nominal | extracted | 3291 | rbl_read1_v=3.3732, rbl_read0_v=0.0825, sense_ns=5.0 | `zalvo bench --view extracted`, 2026-12-17, commit a2465ca |
-| ff_3.6V_-40C | nominal | schematic | 3666 | rbl_read1_v=3.6731, rbl_read0_v=0.007, sense_ns=5.0 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| ff_3.6V_125C | nominal | schematic | 3474 | rbl_read1_v=3.6645, rbl_read0_v=0.1904, sense_ns=5.0 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| ss_2.0V_125C | nominal | schematic | 1160 | rbl_read1_v=2.0299, rbl_read0_v=0.8698, sense_ns=5.0 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| tt_3.3V_27C | nominal | schematic | 3277 | rbl_read1_v=3.3603, rbl_read0_v=0.0835, sense_ns=5.0 | `zalvo bench all`, 2026-12-17, commit a2465ca |
+| ff_3.6V_-40C | nominal | extracted | 3676 | rbl_read1_v=3.6829, rbl_read0_v=0.007, sense_ns=5.0 | `zalvo bench --view extracted`, 2026-12-18, commit 9eab678+changes |
+| ff_3.6V_125C | nominal | extracted | 3492 | rbl_read1_v=3.6801, rbl_read0_v=0.1884, sense_ns=5.0 | `zalvo bench --view extracted`, 2026-12-18, commit 9eab678+changes |
+| ss_2.0V_125C | nominal | extracted | 1170 | rbl_read1_v=2.0387, rbl_read0_v=0.8683, sense_ns=5.0 | `zalvo bench --view extracted`, 2026-12-18, commit 9eab678+changes |
+| tt_3.3V_27C | nominal | extracted | 3291 | rbl_read1_v=3.3732, rbl_read0_v=0.0825, sense_ns=5.0 | `zalvo bench --view extracted`, 2026-12-18, commit 9eab678+changes |
+| ff_3.6V_-40C | nominal | schematic | 3666 | rbl_read1_v=3.6731, rbl_read0_v=0.007, sense_ns=5.0 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| ff_3.6V_125C | nominal | schematic | 3474 | rbl_read1_v=3.6645, rbl_read0_v=0.1904, sense_ns=5.0 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| ss_2.0V_125C | nominal | schematic | 1160 | rbl_read1_v=2.0299, rbl_read0_v=0.8698, sense_ns=5.0 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| tt_3.3V_27C | nominal | schematic | 3277 | rbl_read1_v=3.3603, rbl_read0_v=0.0835, sense_ns=5.0 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
 
 ### retention_voltage: Retention voltage, lowest VDD with hold SNM > 0 [V]
 
 | corner | kind | view | value | detail | run |
 |---|---|---|---|---|---|
-| ff_-40C | nominal | schematic | 0.1309 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.1219, snm_at_vret_v=0.0073 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| ff_125C | nominal | schematic | 0.0859 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.077, snm_at_vret_v=0.0055 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| ff_27C | nominal | schematic | 0.1039 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.0949, snm_at_vret_v=0.0084 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| fs_-40C | nominal | schematic | 0.1758 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.1668, snm_at_vret_v=0.0056 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| fs_125C | nominal | schematic | 0.0859 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.077, snm_at_vret_v=0.0079 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| fs_27C | nominal | schematic | 0.0859 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.077, snm_at_vret_v=0.0079 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| sf_-40C | nominal | schematic | 0.1938 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.1848, snm_at_vret_v=0.0052 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| sf_125C | nominal | schematic | 0.1399 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.1309, snm_at_vret_v=0.008 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| sf_27C | nominal | schematic | 0.1399 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.1309, snm_at_vret_v=0.0077 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| ss_-40C | nominal | schematic | 0.2386 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.2297, snm_at_vret_v=0.0131 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| ss_125C | nominal | schematic | 0.1129 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.1039, snm_at_vret_v=0.0071 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| ss_27C | nominal | schematic | 0.1039 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.0949, snm_at_vret_v=0.0074 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| tt_-40C | nominal | schematic | 0.1848 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.1758, snm_at_vret_v=0.0054 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| tt_125C | nominal | schematic | 0.1129 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.1039, snm_at_vret_v=0.0077 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| tt_27C | nominal | schematic | 0.1039 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.0949, snm_at_vret_v=0.0078 | `zalvo bench all`, 2026-12-17, commit a2465ca |
+| ff_-40C | nominal | schematic | 0.1309 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.1219, snm_at_vret_v=0.0073 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| ff_125C | nominal | schematic | 0.0859 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.077, snm_at_vret_v=0.0055 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| ff_27C | nominal | schematic | 0.1039 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.0949, snm_at_vret_v=0.0084 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| fs_-40C | nominal | schematic | 0.1758 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.1668, snm_at_vret_v=0.0056 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| fs_125C | nominal | schematic | 0.0859 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.077, snm_at_vret_v=0.0079 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| fs_27C | nominal | schematic | 0.0859 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.077, snm_at_vret_v=0.0079 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| sf_-40C | nominal | schematic | 0.1938 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.1848, snm_at_vret_v=0.0052 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| sf_125C | nominal | schematic | 0.1399 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.1309, snm_at_vret_v=0.008 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| sf_27C | nominal | schematic | 0.1399 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.1309, snm_at_vret_v=0.0077 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| ss_-40C | nominal | schematic | 0.2386 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.2297, snm_at_vret_v=0.0131 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| ss_125C | nominal | schematic | 0.1129 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.1039, snm_at_vret_v=0.0071 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| ss_27C | nominal | schematic | 0.1039 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.0949, snm_at_vret_v=0.0074 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| tt_-40C | nominal | schematic | 0.1848 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.1758, snm_at_vret_v=0.0054 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| tt_125C | nominal | schematic | 0.1129 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.1039, snm_at_vret_v=0.0077 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| tt_27C | nominal | schematic | 0.1039 | tolerance_v=0.01, floor_v=0.005, fails_below_v=0.0949, snm_at_vret_v=0.0078 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
 
 ### leakage: Leakage per bit, all paths, worse stored value [pA]
 
 | corner | kind | view | value | detail | run |
 |---|---|---|---|---|---|
-| ff_3.6V_125C | nominal | extracted | 43.36 | worse_state=0, totals_pA={'1': 40.808479000000005, '0': 43.359339} | `zalvo bench --view extracted`, 2026-12-17, commit a2465ca |
-| ff_3.6V_125C | nominal | schematic | 43.36 | worse_state=0, totals_pA={'1': 40.8091124, '0': 43.355872399999996} | `zalvo bench all`, 2026-12-17, commit a2465ca |
+| ff_3.6V_125C | nominal | extracted | 43.36 | worse_state=0, totals_pA={'1': 40.808479000000005, '0': 43.359339} | `zalvo bench --view extracted`, 2026-12-18, commit 9eab678+changes |
+| ff_3.6V_125C | nominal | schematic | 43.36 | worse_state=0, totals_pA={'1': 40.8091124, '0': 43.355872399999996} | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
 
 ### cell_area: Bitcell area, layout boundary [um^2]
 
 | corner | kind | view | value | detail | run |
 |---|---|---|---|---|---|
-| layout | nominal | layout | 29.34 | width_um=4.89, height_um=6.0 | `zalvo bench all`, 2026-12-17, commit a2465ca |
+| layout | nominal | layout | 29.34 | width_um=4.89, height_um=6.0 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
 
 ### wwl_glitch: Shortest WWL pulse of 0.5 VDD that flips a cell (must exceed 2 ns) [ns]
 
 | corner | kind | view | value | detail | run |
 |---|---|---|---|---|---|
-| ff_3.6V_-40C | nominal | schematic | none | q1_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q1_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, h_v=1.8, worst=none flips up to W_max, asymptote_v={'q1_idle': None, 'q0_idle': None, 'q1_write': 2.16267, 'q0_write': 2.16267}, edge_ns=0.1, w_def=width at half amplitude, w_max_ns=2000.0, settle_ns=30.0 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| ff_3.6V_-40C | nominal | schematic | none | q1_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q1_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, h_v=1.8, worst=none flips up to W_max, asymptote_v={'q1_idle': None, 'q0_idle': None, 'q1_write': 2.16267, 'q0_write': 2.16267}, edge_ns=0.1, w_def=width at half amplitude, w_max_ns=2000.0, settle_ns=30.0 | `python -m zalvo.benches.glitch --corners ci`, 2026-12-17, commit a2465ca |
-| ff_3.6V_125C | nominal | schematic | none | q1_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q1_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, h_v=1.8, worst=none flips up to W_max, asymptote_v={'q1_idle': None, 'q0_idle': None, 'q1_write': 2.16895, 'q0_write': 2.16895}, edge_ns=0.1, w_def=width at half amplitude, w_max_ns=2000.0, settle_ns=30.0 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| ff_3.6V_125C | nominal | schematic | none | q1_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q1_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, h_v=1.8, worst=none flips up to W_max, asymptote_v={'q1_idle': None, 'q0_idle': None, 'q1_write': 2.16895, 'q0_write': 2.16895}, edge_ns=0.1, w_def=width at half amplitude, w_max_ns=2000.0, settle_ns=30.0 | `python -m zalvo.benches.glitch --corners ci`, 2026-12-17, commit a2465ca |
-| ss_2.0V_125C | nominal | schematic | none | q1_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q1_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, h_v=1.0, worst=none flips up to W_max, asymptote_v={'q1_idle': None, 'q0_idle': None, 'q1_write': 1.38231, 'q0_write': 1.38231}, edge_ns=0.1, w_def=width at half amplitude, w_max_ns=2000.0, settle_ns=30.0 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| ss_2.0V_125C | nominal | schematic | none | q1_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q1_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, h_v=1.0, worst=none flips up to W_max, asymptote_v={'q1_idle': None, 'q0_idle': None, 'q1_write': 1.38231, 'q0_write': 1.38231}, edge_ns=0.1, w_def=width at half amplitude, w_max_ns=2000.0, settle_ns=30.0 | `python -m zalvo.benches.glitch --corners ci`, 2026-12-17, commit a2465ca |
-| tt_3.3V_27C | nominal | schematic | none | q1_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q1_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, h_v=1.65, worst=none flips up to W_max, asymptote_v={'q1_idle': None, 'q0_idle': None, 'q1_write': 2.05209, 'q0_write': 2.05209}, edge_ns=0.1, w_def=width at half amplitude, w_max_ns=2000.0, settle_ns=30.0 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| tt_3.3V_27C | nominal | schematic | none | q1_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q1_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, h_v=1.65, worst=none flips up to W_max, asymptote_v={'q1_idle': None, 'q0_idle': None, 'q1_write': 2.05209, 'q0_write': 2.05209}, edge_ns=0.1, w_def=width at half amplitude, w_max_ns=2000.0, settle_ns=30.0 | `python -m zalvo.benches.glitch --corners ci`, 2026-12-17, commit a2465ca |
+| ff_3.6V_-40C | nominal | schematic | none | q1_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q1_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, h_v=1.8, worst=none flips up to W_max, asymptote_v={'q1_idle': None, 'q0_idle': None, 'q1_write': 2.16267, 'q0_write': 2.16267}, edge_ns=0.1, w_def=width at half amplitude, w_max_ns=2000.0, settle_ns=30.0 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| ff_3.6V_-40C | nominal | schematic | none | q1_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q1_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, h_v=1.8, worst=none flips up to W_max, asymptote_v={'q1_idle': None, 'q0_idle': None, 'q1_write': 2.16267, 'q0_write': 2.16267}, edge_ns=0.1, w_def=width at half amplitude, w_max_ns=2000.0, settle_ns=30.0 | `python -m zalvo.benches.glitch --corners ci`, 2026-12-18, commit 9eab678+changes |
+| ff_3.6V_125C | nominal | schematic | none | q1_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q1_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, h_v=1.8, worst=none flips up to W_max, asymptote_v={'q1_idle': None, 'q0_idle': None, 'q1_write': 2.16895, 'q0_write': 2.16895}, edge_ns=0.1, w_def=width at half amplitude, w_max_ns=2000.0, settle_ns=30.0 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| ff_3.6V_125C | nominal | schematic | none | q1_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q1_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, h_v=1.8, worst=none flips up to W_max, asymptote_v={'q1_idle': None, 'q0_idle': None, 'q1_write': 2.16895, 'q0_write': 2.16895}, edge_ns=0.1, w_def=width at half amplitude, w_max_ns=2000.0, settle_ns=30.0 | `python -m zalvo.benches.glitch --corners ci`, 2026-12-18, commit 9eab678+changes |
+| ss_2.0V_125C | nominal | schematic | none | q1_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q1_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, h_v=1.0, worst=none flips up to W_max, asymptote_v={'q1_idle': None, 'q0_idle': None, 'q1_write': 1.38231, 'q0_write': 1.38231}, edge_ns=0.1, w_def=width at half amplitude, w_max_ns=2000.0, settle_ns=30.0 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| ss_2.0V_125C | nominal | schematic | none | q1_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q1_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, h_v=1.0, worst=none flips up to W_max, asymptote_v={'q1_idle': None, 'q0_idle': None, 'q1_write': 1.38231, 'q0_write': 1.38231}, edge_ns=0.1, w_def=width at half amplitude, w_max_ns=2000.0, settle_ns=30.0 | `python -m zalvo.benches.glitch --corners ci`, 2026-12-18, commit 9eab678+changes |
+| tt_3.3V_27C | nominal | schematic | none | q1_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q1_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, h_v=1.65, worst=none flips up to W_max, asymptote_v={'q1_idle': None, 'q0_idle': None, 'q1_write': 2.05209, 'q0_write': 2.05209}, edge_ns=0.1, w_def=width at half amplitude, w_max_ns=2000.0, settle_ns=30.0 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| tt_3.3V_27C | nominal | schematic | none | q1_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_idle={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q1_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, q0_write={'lo_ns': 2000.0, 'hi_ns': inf, 'status': 'no_flip'}, h_v=1.65, worst=none flips up to W_max, asymptote_v={'q1_idle': None, 'q0_idle': None, 'q1_write': 2.05209, 'q0_write': 2.05209}, edge_ns=0.1, w_def=width at half amplitude, w_max_ns=2000.0, settle_ns=30.0 | `python -m zalvo.benches.glitch --corners ci`, 2026-12-18, commit 9eab678+changes |
 
 ### rwl_disturb: Smallest Q/QB separation under a full-swing RWL pulse longer than any cycle [%VDD]
 
 | corner | kind | view | value | detail | run |
 |---|---|---|---|---|---|
-| ff_3.6V_-40C | nominal | schematic | 99.46 | pulse_us=10, state_kept=True, min_sep_store1_v=3.5958, min_sep_store0_v=3.5806 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| ff_3.6V_125C | nominal | schematic | 99.34 | pulse_us=10, state_kept=True, min_sep_store1_v=3.5848, min_sep_store0_v=3.5762 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| ss_2.0V_125C | nominal | schematic | 99.3 | pulse_us=10, state_kept=True, min_sep_store1_v=1.9908, min_sep_store0_v=1.986 | `zalvo bench all`, 2026-12-17, commit a2465ca |
-| tt_3.3V_27C | nominal | schematic | 99.4 | pulse_us=10, state_kept=True, min_sep_store1_v=3.2907, min_sep_store0_v=3.2801 | `zalvo bench all`, 2026-12-17, commit a2465ca |
+| ff_3.6V_-40C | nominal | schematic | 99.46 | pulse_us=10, state_kept=True, min_sep_store1_v=3.5958, min_sep_store0_v=3.5806 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| ff_3.6V_125C | nominal | schematic | 99.34 | pulse_us=10, state_kept=True, min_sep_store1_v=3.5848, min_sep_store0_v=3.5762 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| ss_2.0V_125C | nominal | schematic | 99.3 | pulse_us=10, state_kept=True, min_sep_store1_v=1.9908, min_sep_store0_v=1.986 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| tt_3.3V_27C | nominal | schematic | 99.4 | pulse_us=10, state_kept=True, min_sep_store1_v=3.2907, min_sep_store0_v=3.2801 | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
 
 ## Schematic and extracted layout side by side
 

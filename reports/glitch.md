@@ -2,7 +2,7 @@
 
 Written by `python -m zalvo.benches.glitch` (zalvo/benches/glitch.py); do not edit by hand.
 Method: critical penetration curves W(H) of *Estudi de la influència de les interconnexions en el disseny microelectrònic* (Moll Echeto, UPC), chapter 8, section 8.1, with the cell as the memory element.
-Runs: ci corners: `python -m zalvo.benches.glitch --corners ci`, 2026-12-17, commit a2465ca
+Runs: ci corners: `python -m zalvo.benches.glitch --corners ci`, 2026-12-18, commit 9eab678+changes
 
 ## Bench
 
@@ -57,4 +57,4 @@ Over the four CI corners, both stored values and both bitline conditions:
 
 Envelope for the row drivers: a glitch on an unselected WWL is safe at any width while it stays below 60.1 % of VDD (and below 1.382 V in absolute terms). Above that the width budget is short: a glitch reaching VDD flips the worst cell from 0.19843 ns on (ff_3.6V_-40C), which is about two 100 ps edges, so no useful width can be granted above the asymptote. Requirement derived for the row drivers: unselected WWL below 50 % of VDD at any width (the wwl_glitch row), which keeps 10.1 % of VDD of margin to the lowest asymptote. Idle bitlines (both at VDD) did not flip at any corner run, neither on the DC ramp nor with pulses up to W_max at 0.5 VDD and VDD: the envelope is set by rows whose bitlines a neighbouring write has pulled to 0 V.
 
-Run times (shared 8-core machine, other jobs running): ci corners 147 s with ZALVO_JOBS=2
+Run times (shared 8-core machine, other jobs running): ci corners 29 s with ZALVO_JOBS=4

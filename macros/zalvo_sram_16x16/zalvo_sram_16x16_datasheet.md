@@ -18,14 +18,14 @@ A word reads correctly once it has been written: the sense enable is timed by a 
 
 ## Timing and power per corner
 
-Setup/hold judged on the schematic bank (benches/setup_hold.py: the access of the new, or the old, input values done and no other wordline raised; one figure per input class, the larger of its rise and fall constraints; run: `zalvo.benches.setup_hold.setup_hold() for zalvo_sram_16x16 at the four Liberty corners, pulse widths from its committed characterization (the setup/hold part of zalvo generate --words 16 --bits 16)`, 2026-12-18, commit b4a5ebd+changes); pin capacitance on the schematic periphery; clock-to-DOUT from the march bench on the netlist named in the last column; leakage from the DC operating point of the whole bank, idle. Run: run not recorded (made before runs were named).
+Setup/hold judged on the schematic bank (benches/setup_hold.py: the access of the new, or the old, input values done and no other wordline raised; one figure per input class, the larger of its rise and fall constraints; run: `zalvo.benches.setup_hold.setup_hold() for zalvo_sram_16x16 at the four Liberty corners, pulse widths from its committed characterization (the setup/hold part of zalvo generate --words 16 --bits 16)`, 2026-12-18, commit b4a5ebd+changes); pin capacitance on the schematic periphery; clock-to-DOUT: the Liberty's entries at the march's CLK edge and DOUT load (0.12 ns, 50 fF), from the table deck on the netlist named in the last column; min period: the Liberty's (access end and RBL recovery, or CLK high and low plus the write stagger, whichever is longer); leakage from the whole bank idle. Run: `zalvo generate --words 16 --bits 16 --out macros/zalvo_sram_16x16`, 2026-12-18, commit 9eab678+changes.
 
 | corner | CLK->DOUT rise / fall (ns) | setup ADDR / DIN / WE / CE (ns) | hold ADDR / DIN / WE / CE (ns) | min CLK high / low (ns) | min period (ns) | leakage (uW, pA/bit) | netlist |
 |---|---|---|---|---|---|---|---|
-| tt_3.3V_27C | 5.48 / 5.33 | -0.26 / -0.24 / 0.05 / 0.08 | 0.46 / 0.41 / 0.49 / 0.49 | 12.81 / 12.76 | 25.58 | 0.0005, 0.5 | extracted |
-| ss_2.0V_125C | 14.91 / 14.41 | -0.71 / -0.53 / 0.04 / 0.11 | 1.05 / 0.91 / 1.09 / 1.11 | 33.18 / 33.10 | 66.28 | 0.0180, 35.2 | extracted |
-| ff_3.6V_-40C | 3.73 / 3.64 | -0.17 / -0.17 / 0.04 / 0.06 | 0.34 / 0.31 / 0.35 / 0.35 | 8.77 / 8.80 | 21.52 | 0.0037, 4.0 | extracted |
-| ff_3.6V_125C | 5.81 / 5.69 | -0.33 / -0.25 / 0.02 / 0.07 | 0.51 / 0.45 / 0.53 / 0.56 | 15.07 / 14.95 | 30.02 | 0.2455, 266.4 | extracted |
+| tt_3.3V_27C | 6.14 / 6.02 | -0.26 / -0.24 / 0.05 / 0.08 | 0.46 / 0.41 / 0.49 / 0.49 | 12.81 / 12.76 | 32.02 | 0.0005, 0.5 | extracted (RC) |
+| ss_2.0V_125C | 16.70 / 16.24 | -0.71 / -0.53 / 0.04 / 0.11 | 1.05 / 0.91 / 1.09 / 1.11 | 33.18 / 33.10 | 83.46 | 0.0180, 35.2 | extracted (RC) |
+| ff_3.6V_-40C | 4.19 / 4.12 | -0.17 / -0.17 / 0.04 / 0.06 | 0.34 / 0.31 / 0.35 / 0.35 | 8.77 / 8.80 | 21.93 | 0.0037, 4.0 | extracted (RC) |
+| ff_3.6V_125C | 6.47 / 6.34 | -0.33 / -0.25 / 0.02 / 0.07 | 0.51 / 0.45 / 0.53 / 0.56 | 15.07 / 14.95 | 37.51 | 0.2455, 266.4 | extracted (RC) |
 
 Input capacitance at tt_3.3V_27C: CE 10.6 fF, WE 10.6 fF, ADDR 10.6 fF, DIN 10.6 fF, CLK 9.3 fF
 
@@ -45,75 +45,74 @@ Read bitline swing when SAE rises, from the bank's march on the netlist of the l
 
 | corner | RBL swing bank (mV) | RBL swing cell (mV) | leakage bank (pA/bit) | leakage cell (pA/bit) | netlist |
 |---|---|---|---|---|---|
-| tt_3.3V_27C | 2650 | 3276.8 | 0.5 | - | extracted |
-| ss_2.0V_125C | 1686 | 1160.1 | 35.2 | - | extracted |
-| ff_3.6V_-40C | 2826 | 3666.1 | 4.0 | - | extracted |
-| ff_3.6V_125C | 2689 | 3474.1 | 266.4 | 43.4 | extracted |
+| tt_3.3V_27C | 2285 | 3276.8 | 0.5 | - | extracted (RC) |
+| ss_2.0V_125C | 1470 | 1160.1 | 35.2 | - | extracted (RC) |
+| ff_3.6V_-40C | 2514 | 3666.1 | 4.0 | - | extracted (RC) |
+| ff_3.6V_125C | 2303 | 3474.1 | 266.4 | 43.4 | extracted (RC) |
 
 Idle leakage per DOUT state (uW): tt_3.3V_27C: DOUT=1 0.0005, DOUT=0 0.0005; ss_2.0V_125C: DOUT=1 0.0180, DOUT=0 0.0180; ff_3.6V_-40C: DOUT=1 0.0037, DOUT=0 0.0036; ff_3.6V_125C: DOUT=1 0.2396, DOUT=0 0.2455
 
 
 ## Supply bounce
 
-VDD and VSS each through 1 nH to the board, no added decoupling, full-word writes and reads with every DOUT toggling (50 fF each), data checked (zalvo/benches/bounce.py, docs/bounce.md). % of VDD, worst cycle; the stagger cost is the first to last write-group enable, which the minimum period includes. One line per run: the full pattern or the short one (two writes, three reads), and the solver's largest step (a finer step is the check of a coarser one; the rows take the worst).
+VDD and VSS each through 1 nH to the board, no added decoupling, full-word writes and reads with every DOUT toggling (50 fF each), data checked (zalvo/benches/bounce.py, docs/bounce.md). % of VDD, worst cycle; the stagger cost is the first to last write-group enable on this bench's netlist (the minimum period includes the one the characterization's march measures on its own netlist). One line per run: the full pattern or the short one (two writes, three reads), and the solver's largest step (a finer step is the check of a coarser one; the rows take the worst).
 
-| corner | pattern, step | ground bounce writes / reads (%) | VDD droop writes / reads (%) | stagger cost (ns) | netlist |
-|---|---|---|---|---|---|
-| ff_3.6V_-40C | full, 20p | 0.63 / 2.29 | 0.58 / 2.22 | 4.71 | extracted |
-| ff_3.6V_125C | full, 20p | 0.46 / 0.79 | 0.45 / 0.97 | 8.09 | extracted |
-| ss_2.0V_125C | full, 20p | 0.21 / 0.24 | 0.21 / 0.20 | 18.92 | extracted |
-| tt_3.3V_27C | full, 20p | 0.37 / 0.85 | 0.33 / 0.94 | 6.99 | extracted |
+| corner | pattern, step | ground bounce writes / reads (%) | VDD droop writes / reads (%) | stagger cost (ns) | netlist | run |
+|---|---|---|---|---|---|---|
+| ff_3.6V_-40C | full, 20p | 0.61 / 2.29 | 0.64 / 2.21 | 4.71 | extracted | `zalvo bounce --words 16 --bits 16 --corners ff_3.6V_-40C,ff_3.6V_125C,tt_3.3V_27C,ss_2.0V_125C`, 2026-12-18, commit 9eab678+changes |
+| ff_3.6V_125C | full, 20p | 0.46 / 0.79 | 0.46 / 0.97 | 8.09 | extracted | `zalvo bounce --words 16 --bits 16 --corners ff_3.6V_-40C,ff_3.6V_125C,tt_3.3V_27C,ss_2.0V_125C`, 2026-12-18, commit 9eab678+changes |
+| ss_2.0V_125C | full, 20p | 0.21 / 0.24 | 0.21 / 0.20 | 18.92 | extracted | `zalvo bounce --words 16 --bits 16 --corners ff_3.6V_-40C,ff_3.6V_125C,tt_3.3V_27C,ss_2.0V_125C`, 2026-12-18, commit 9eab678+changes |
+| tt_3.3V_27C | full, 20p | 0.36 / 0.85 | 0.33 / 0.94 | 6.99 | extracted | `zalvo bounce --words 16 --bits 16 --corners ff_3.6V_-40C,ff_3.6V_125C,tt_3.3V_27C,ss_2.0V_125C`, 2026-12-18, commit 9eab678+changes |
 
 ## Specification margins
 
 Each row of `zalvo spec` (zalvo/spec.toml): the worst measured figure over the row's corners, its limit and the margin in percent of the limit, with the corner and view that set it. Margin = how far inside the limit; a dash where the limit is zero.
 
-| row | figure | limit | margin | set by (corner, view) | verdict |
-|---|---|---|---|---|---|
-| hold_snm | 31.64 %VDD | >= 15 %VDD | 110.9 % | ff_3.6V_125C (extracted) | pass |
-| write_trip | 23.56 %VDD | >= 10 %VDD | 135.6 % | sf_2.0V_-40C MC mean-3s (schematic) | pass |
-| read_swing | 1471 mV | >= 100 mV | 1371.4 % | ss_2.0V_125C 16x16 (extracted) | pass |
-| access_time | 16.68 ns | <= 20 ns | 16.6 % | ss_2.0V_125C 16x16 (extracted) | pass |
-| retention_voltage | 0.2386 V | <= 1.2 V | 80.1 % | ss_-40C (schematic) | pass |
-| leakage | 43.36 pA | <= 50 pA | 13.3 % | ff_3.6V_125C (extracted) | pass |
-| bank_leakage | 266.4 pA | <= 50 pA | -432.8 % | ff_3.6V_125C 16x16 (schematic) | fail |
-| cell_area | 29.34 um^2 | <= 30 um^2 | 2.2 % | layout (layout) | pass |
-| ground_bounce | 2.288 %VDD | <= 5 %VDD | 54.2 % | ff_3.6V_-40C 16x16 (extracted) | pass |
-| vdd_droop | 2.216 %VDD | <= 5 %VDD | 55.7 % | ff_3.6V_-40C 16x16 (extracted) | pass |
-| wwl_glitch | none flips | > 2 ns | - | all 4 corners alike (schematic) | pass |
-| rwl_disturb | 99.3 %VDD | > 0 %VDD | - | ss_2.0V_125C (schematic) | pass |
-| file_size | 33.82 KB | < 50 KB | 32.4 % | variants 16x16 (generated) | pass |
+| row | figure | limit | margin | set by (corner, view) | verdict | run |
+|---|---|---|---|---|---|---|
+| hold_snm | 31.64 %VDD | >= 15 %VDD | 110.9 % | ff_3.6V_125C (extracted) | pass | `zalvo bench --view extracted`, 2026-12-18, commit 9eab678+changes |
+| write_trip | 23.56 %VDD | >= 10 %VDD | 135.6 % | sf_2.0V_-40C MC mean-3s (schematic) | pass | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| read_swing | 1470 mV | >= 100 mV | 1370.0 % | ss_2.0V_125C 16x16 (extracted) | pass | `zalvo generate --words 16 --bits 16 --out macros/zalvo_sram_16x16`, 2026-12-18, commit 9eab678+changes |
+| access_time | 16.68 ns | <= 20 ns | 16.6 % | ss_2.0V_125C 16x16 (extracted) | pass | `zalvo generate --words 16 --bits 16 --out macros/zalvo_sram_16x16`, 2026-12-18, commit 9eab678+changes |
+| retention_voltage | 0.2386 V | <= 1.2 V | 80.1 % | ss_-40C (schematic) | pass | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| leakage | 43.36 pA | <= 50 pA | 13.3 % | ff_3.6V_125C (extracted) | pass | `zalvo bench --view extracted`, 2026-12-18, commit 9eab678+changes |
+| bank_leakage | 266.4 pA | <= 50 pA | -432.8 % | ff_3.6V_125C 16x16 (schematic) | fail | `zalvo generate --words 16 --bits 16 --out macros/zalvo_sram_16x16`, 2026-12-18, commit 9eab678+changes |
+| cell_area | 29.34 um^2 | <= 30 um^2 | 2.2 % | layout (layout) | pass | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| ground_bounce | 2.286 %VDD | <= 5 %VDD | 54.3 % | ff_3.6V_-40C 16x16 (extracted) | pass | `zalvo bounce --words 16 --bits 16 --corners ff_3.6V_-40C,ff_3.6V_125C,tt_3.3V_27C,ss_2.0V_125C`, 2026-12-18, commit 9eab678+changes |
+| vdd_droop | 2.214 %VDD | <= 5 %VDD | 55.7 % | ff_3.6V_-40C 16x16 (extracted) | pass | `zalvo bounce --words 16 --bits 16 --corners ff_3.6V_-40C,ff_3.6V_125C,tt_3.3V_27C,ss_2.0V_125C`, 2026-12-18, commit 9eab678+changes |
+| wwl_glitch | none flips | > 2 ns | - | all 4 corners alike (schematic) | pass | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| rwl_disturb | 99.3 %VDD | > 0 %VDD | - | ss_2.0V_125C (schematic) | pass | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| file_size | 33.82 KB | < 50 KB | 32.4 % | variants 16x16 (generated) | pass | `zalvo variants --out variants`, 2026-12-18, commit 9eab678+changes |
 
 ## Access time over corners
 
 CLK to DOUT valid, slowest bit, from the march on the trimmed extracted bank; margin to the 20 ns limit (the design target is 18 ns, 10 % margin).
 
-| corner | extraction | access (ns) | margin | reads timed |
-|---|---|---|---|---|
-| ff_3.6V_-40C | C only | 3.73 | 81.4 % | 96 |
-| ff_3.6V_125C | C only | 5.81 | 70.9 % | 96 |
-| ss_2.0V_125C | C only | 14.91 | 25.4 % | 96 |
-| tt_3.3V_27C | C only | 5.48 | 72.6 % | 96 |
-| fs_2.0V_-40C | RC | 9.83 | 50.8 % | 16 |
-| fs_2.0V_125C | RC | 14.68 | 26.6 % | 16 |
-| sf_2.0V_-40C | RC | 9.70 | 51.5 % | 16 |
-| sf_2.0V_125C | RC | 14.63 | 26.9 % | 16 |
-| ss_2.0V_-40C | RC | 11.27 | 43.7 % | 16 |
-| ss_2.0V_125C | RC | 16.68 | 16.6 % | 16 |
+| corner | extraction | access (ns) | margin | reads timed | run |
+|---|---|---|---|---|---|
+| ff_3.6V_-40C | RC | 4.18 | 79.1 % | 96 | `zalvo generate --words 16 --bits 16 --out macros/zalvo_sram_16x16`, 2026-12-18, commit 9eab678+changes |
+| ff_3.6V_125C | RC | 6.46 | 67.7 % | 96 | `zalvo generate --words 16 --bits 16 --out macros/zalvo_sram_16x16`, 2026-12-18, commit 9eab678+changes |
+| fs_2.0V_-40C | RC | 9.83 | 50.8 % | 16 | `zalvo bank march --view extracted --rc --short --corners ss_2.0V_125C,sf_2.0V_125C,fs_2.0V_125C,ss_2.0V_-40C,sf_2.0V_-40C,fs_2.0V_-40C --words 16 --bits 16`, 2026-12-18, commit 9eab678+changes |
+| fs_2.0V_125C | RC | 14.68 | 26.6 % | 16 | `zalvo bank march --view extracted --rc --short --corners ss_2.0V_125C,sf_2.0V_125C,fs_2.0V_125C,ss_2.0V_-40C,sf_2.0V_-40C,fs_2.0V_-40C --words 16 --bits 16`, 2026-12-18, commit 9eab678+changes |
+| sf_2.0V_-40C | RC | 9.70 | 51.5 % | 16 | `zalvo bank march --view extracted --rc --short --corners ss_2.0V_125C,sf_2.0V_125C,fs_2.0V_125C,ss_2.0V_-40C,sf_2.0V_-40C,fs_2.0V_-40C --words 16 --bits 16`, 2026-12-18, commit 9eab678+changes |
+| sf_2.0V_125C | RC | 14.63 | 26.9 % | 16 | `zalvo bank march --view extracted --rc --short --corners ss_2.0V_125C,sf_2.0V_125C,fs_2.0V_125C,ss_2.0V_-40C,sf_2.0V_-40C,fs_2.0V_-40C --words 16 --bits 16`, 2026-12-18, commit 9eab678+changes |
+| ss_2.0V_-40C | RC | 11.27 | 43.7 % | 16 | `zalvo bank march --view extracted --rc --short --corners ss_2.0V_125C,sf_2.0V_125C,fs_2.0V_125C,ss_2.0V_-40C,sf_2.0V_-40C,fs_2.0V_-40C --words 16 --bits 16`, 2026-12-18, commit 9eab678+changes |
+| ss_2.0V_125C | RC | 16.68 | 16.6 % | 96 | `zalvo generate --words 16 --bits 16 --out macros/zalvo_sram_16x16`, 2026-12-18, commit 9eab678+changes |
+| tt_3.3V_27C | RC | 6.13 | 69.3 % | 96 | `zalvo generate --words 16 --bits 16 --out macros/zalvo_sram_16x16`, 2026-12-18, commit 9eab678+changes |
 
 ## Sense timing
 
 Read path on the schematic (benches/sense.py), SAE timed by the replica column: times after ENR, margin = SAE - SOUT (SAE must follow the sense of a read 0); Monte Carlo: fixed seeds, every device varied by the kit's mismatch sections.
 
-| corner | kind | SOUT (ns) | SAE (ns) | DOUT (ns) | margin (ns) |
-|---|---|---|---|---|---|
-| ss_2.0V_125C | MC | 6.56 | 8.32 | 10.22 | mean 1.95, sigma 0.103, mean-3s 1.64, worst 1.76 (40 samples) |
-| fs_2.0V_-40C | nominal | 3.75 | 4.89 | 5.90 | 1.14 |
-| fs_2.0V_125C | nominal | 5.60 | 7.37 | 9.01 | 1.77 |
-| sf_2.0V_-40C | nominal | 3.80 | 4.93 | 6.02 | 1.14 |
-| sf_2.0V_125C | nominal | 5.67 | 7.46 | 9.23 | 1.79 |
-| ss_2.0V_-40C | nominal | 4.40 | 5.67 | 6.87 | 1.28 |
-| ss_2.0V_125C | nominal | 6.49 | 8.45 | 10.36 | 1.96 |
+| corner | kind | SOUT (ns) | SAE (ns) | DOUT (ns) | margin (ns) | run |
+|---|---|---|---|---|---|---|
+| ss_2.0V_125C | MC | 6.56 | 8.32 | 10.22 | mean 1.95, sigma 0.103, mean-3s 1.64, worst 1.76 (40 samples) | `zalvo bank sense --mc 40`, 2026-12-18, commit 9eab678+changes |
+| fs_2.0V_-40C | nominal | 3.75 | 4.89 | 5.90 | 1.14 | `zalvo bank sense`, 2026-12-18, commit 9eab678+changes |
+| fs_2.0V_125C | nominal | 5.60 | 7.37 | 9.01 | 1.77 | `zalvo bank sense`, 2026-12-18, commit 9eab678+changes |
+| sf_2.0V_-40C | nominal | 3.80 | 4.93 | 6.02 | 1.14 | `zalvo bank sense`, 2026-12-18, commit 9eab678+changes |
+| sf_2.0V_125C | nominal | 5.67 | 7.46 | 9.23 | 1.79 | `zalvo bank sense`, 2026-12-18, commit 9eab678+changes |
+| ss_2.0V_-40C | nominal | 4.40 | 5.67 | 6.87 | 1.28 | `zalvo bank sense`, 2026-12-18, commit 9eab678+changes |
+| ss_2.0V_125C | nominal | 6.49 | 8.45 | 10.36 | 1.96 | `zalvo bank sense`, 2026-12-18, commit 9eab678+changes |
 
 
 ## Area

@@ -18,14 +18,14 @@ A word reads correctly once it has been written: the sense enable is timed by a 
 
 ## Timing and power per corner
 
-Setup/hold: the input latches' capture instants on the schematic periphery, NOT judged on the bank (the bank can misread or miswrite inside them; README, "The macro in a digital flow"); pin capacitance on the schematic periphery; clock-to-DOUT from the march bench on the netlist named in the last column; leakage from the DC operating point of the whole bank, idle. Run: run not recorded (made before runs were named).
+Setup/hold: the input latches' capture instants on the schematic periphery, NOT judged on the bank (the bank can misread or miswrite inside them; README, "The macro in a digital flow"); pin capacitance on the schematic periphery; clock-to-DOUT: the Liberty's entries at the march's CLK edge and DOUT load (0.12 ns, 50 fF), from the table deck on the netlist named in the last column; min period: the Liberty's (access end and RBL recovery, or CLK high and low plus the write stagger, whichever is longer); leakage from the whole bank idle. Run: run not recorded (made before runs were named).
 
 | corner | CLK->DOUT rise / fall (ns) | setup ADDR / DIN / WE / CE (ns) | hold ADDR / DIN / WE / CE (ns) | min CLK high / low (ns) | min period (ns) | leakage (uW, pA/bit) | netlist |
 |---|---|---|---|---|---|---|---|
-| tt_3.3V_27C | 8.29 / 8.10 | -0.38 / -0.38 / -0.42 / -0.44 | 0.52 / 0.53 / 0.55 / 0.56 | 12.81 / 12.76 | 25.58 | 0.0016, 0.2 | extracted |
-| ss_2.0V_125C | 23.42 / 22.80 | -0.88 / -0.88 / -0.94 / -0.97 | 1.16 / 1.19 / 1.23 / 1.27 | 33.18 / 33.10 | 66.28 | 0.0611, 14.9 | extracted |
-| ff_3.6V_-40C | 5.55 / 5.46 | -0.27 / -0.27 / -0.30 / -0.31 | 0.39 / 0.39 / 0.41 / 0.41 | 8.77 / 8.80 | 22.61 | 0.0115, 1.6 | extracted |
-| ff_3.6V_125C | 8.63 / 8.47 | -0.42 / -0.42 / -0.47 / -0.48 | 0.58 / 0.58 / 0.61 / 0.62 | 15.07 / 14.95 | 30.02 | 0.7957, 107.9 | extracted |
+| tt_3.3V_27C | 8.28 / 8.07 | -0.38 / -0.38 / -0.42 / -0.44 | 0.52 / 0.53 / 0.55 / 0.56 | 12.81 / 12.76 | 31.95 | 0.0016, 0.2 | extracted (C only) |
+| ss_2.0V_125C | 23.41 / 22.77 | -0.88 / -0.88 / -0.94 / -0.97 | 1.16 / 1.19 / 1.23 / 1.27 | 33.18 / 33.10 | 83.36 | 0.0611, 14.9 | extracted (C only) |
+| ff_3.6V_-40C | 5.55 / 5.44 | -0.27 / -0.27 / -0.30 / -0.31 | 0.39 / 0.39 / 0.41 / 0.41 | 8.77 / 8.80 | 22.61 | 0.0115, 1.6 | extracted (C only) |
+| ff_3.6V_125C | 8.63 / 8.46 | -0.42 / -0.42 / -0.47 / -0.48 | 0.58 / 0.58 / 0.61 / 0.62 | 15.07 / 14.95 | 37.45 | 0.7957, 107.9 | extracted (C only) |
 
 Input capacitance at tt_3.3V_27C: CE 10.6 fF, WE 10.6 fF, ADDR 10.6 fF, DIN 10.6 fF, CLK 9.3 fF
 

@@ -18,14 +18,14 @@ A word reads correctly once it has been written: the sense enable is timed by a 
 
 ## Timing and power per corner
 
-Setup/hold judged on the schematic bank (benches/setup_hold.py: the access of the new, or the old, input values done and no other wordline raised; one figure per input class, the larger of its rise and fall constraints; run: `zalvo.benches.setup_hold.setup_hold() for zalvo_sram_8x8 at the four Liberty corners, pulse widths from its committed characterization (the setup/hold part of zalvo generate --words 8 --bits 8)`, 2026-12-18, commit b4a5ebd+changes); pin capacitance on the schematic periphery; clock-to-DOUT from the march bench on the netlist named in the last column; leakage from the DC operating point of the whole bank, idle. Run: run not recorded (made before runs were named).
+Setup/hold judged on the schematic bank (benches/setup_hold.py: the access of the new, or the old, input values done and no other wordline raised; one figure per input class, the larger of its rise and fall constraints; run: `zalvo.benches.setup_hold.setup_hold() for zalvo_sram_8x8 at the four Liberty corners, pulse widths from its committed characterization (the setup/hold part of zalvo generate --words 8 --bits 8)`, 2026-12-18, commit b4a5ebd+changes); pin capacitance on the schematic periphery; clock-to-DOUT: the Liberty's entries at the march's CLK edge and DOUT load (0.12 ns, 50 fF), from the table deck on the netlist named in the last column; min period: the Liberty's (access end and RBL recovery, or CLK high and low plus the write stagger, whichever is longer); leakage from the whole bank idle. Run: `zalvo generate --words 8 --bits 8 --out 8x8`, 2026-12-18, commit 9eab678+changes.
 
 | corner | CLK->DOUT rise / fall (ns) | setup ADDR / DIN / WE / CE (ns) | hold ADDR / DIN / WE / CE (ns) | min CLK high / low (ns) | min period (ns) | leakage (uW, pA/bit) | netlist |
 |---|---|---|---|---|---|---|---|
-| tt_3.3V_27C | 4.71 / 4.58 | -0.27 / -0.21 / 0.06 / 0.10 | 0.43 / 0.39 / 0.44 / 0.45 | 12.81 / 12.76 | 25.58 | 0.0002, 1.1 | extracted |
-| ss_2.0V_125C | 12.63 / 12.22 | -0.63 / -0.50 / 0.10 / 0.16 | 0.97 / 0.89 / 1.01 / 1.04 | 33.18 / 33.10 | 66.28 | 0.0094, 73.5 | extracted |
-| ff_3.6V_-40C | 3.21 / 3.16 | -0.20 / -0.15 / 0.05 / 0.07 | 0.31 / 0.28 / 0.32 / 0.33 | 8.77 / 8.80 | 21.18 | 0.0020, 8.7 | extracted |
-| ff_3.6V_125C | 5.03 / 4.94 | -0.31 / -0.23 / 0.04 / 0.08 | 0.47 / 0.44 / 0.49 / 0.49 | 15.07 / 14.95 | 30.02 | 0.1300, 564.1 | extracted |
+| tt_3.3V_27C | 5.04 / 4.87 | -0.27 / -0.21 / 0.06 / 0.10 | 0.43 / 0.39 / 0.44 / 0.45 | 12.81 / 12.76 | 31.95 | 0.0002, 1.1 | extracted (RC) |
+| ss_2.0V_125C | 13.39 / 12.98 | -0.63 / -0.50 / 0.10 / 0.16 | 0.97 / 0.89 / 1.01 / 1.04 | 33.18 / 33.10 | 83.25 | 0.0094, 73.5 | extracted (RC) |
+| ff_3.6V_-40C | 3.46 / 3.36 | -0.20 / -0.15 / 0.05 / 0.07 | 0.31 / 0.28 / 0.32 / 0.33 | 8.77 / 8.80 | 21.93 | 0.0020, 8.7 | extracted (RC) |
+| ff_3.6V_125C | 5.32 / 5.21 | -0.31 / -0.23 / 0.04 / 0.08 | 0.47 / 0.44 / 0.49 / 0.49 | 15.07 / 14.95 | 37.42 | 0.1300, 564.1 | extracted (RC) |
 
 Input capacitance at tt_3.3V_27C: CE 10.6 fF, WE 10.6 fF, ADDR 10.6 fF, DIN 10.6 fF, CLK 9.3 fF
 
@@ -45,55 +45,55 @@ Read bitline swing when SAE rises, from the bank's march on the netlist of the l
 
 | corner | RBL swing bank (mV) | RBL swing cell (mV) | leakage bank (pA/bit) | leakage cell (pA/bit) | netlist |
 |---|---|---|---|---|---|
-| tt_3.3V_27C | 2893 | 3276.8 | 1.1 | - | extracted |
-| ss_2.0V_125C | 1839 | 1160.1 | 73.5 | - | extracted |
-| ff_3.6V_-40C | 3232 | 3666.1 | 8.7 | - | extracted |
-| ff_3.6V_125C | 2982 | 3474.1 | 564.1 | 43.4 | extracted |
+| tt_3.3V_27C | 2577 | 3276.8 | 1.1 | - | extracted (RC) |
+| ss_2.0V_125C | 1646 | 1160.1 | 73.5 | - | extracted (RC) |
+| ff_3.6V_-40C | 2918 | 3666.1 | 8.7 | - | extracted (RC) |
+| ff_3.6V_125C | 2673 | 3474.1 | 564.1 | 43.4 | extracted (RC) |
 
 Idle leakage per DOUT state (uW): tt_3.3V_27C: DOUT=1 0.0002, DOUT=0 0.0002; ss_2.0V_125C: DOUT=1 0.0094, DOUT=0 0.0094; ff_3.6V_-40C: DOUT=1 0.0020, DOUT=0 0.0019; ff_3.6V_125C: DOUT=1 0.1270, DOUT=0 0.1300
 
 
 ## Supply bounce
 
-VDD and VSS each through 1 nH to the board, no added decoupling, full-word writes and reads with every DOUT toggling (50 fF each), data checked (zalvo/benches/bounce.py, docs/bounce.md). % of VDD, worst cycle; the stagger cost is the first to last write-group enable, which the minimum period includes. One line per run: the full pattern or the short one (two writes, three reads), and the solver's largest step (a finer step is the check of a coarser one; the rows take the worst).
+VDD and VSS each through 1 nH to the board, no added decoupling, full-word writes and reads with every DOUT toggling (50 fF each), data checked (zalvo/benches/bounce.py, docs/bounce.md). % of VDD, worst cycle; the stagger cost is the first to last write-group enable on this bench's netlist (the minimum period includes the one the characterization's march measures on its own netlist). One line per run: the full pattern or the short one (two writes, three reads), and the solver's largest step (a finer step is the check of a coarser one; the rows take the worst).
 
-| corner | pattern, step | ground bounce writes / reads (%) | VDD droop writes / reads (%) | stagger cost (ns) | netlist |
-|---|---|---|---|---|---|
-| ff_3.6V_-40C | full, 20p | 0.48 / 0.90 | 0.45 / 1.01 | 4.66 | extracted |
-| ff_3.6V_125C | full, 20p | 0.31 / 0.48 | 0.32 / 0.48 | 7.98 | extracted |
-| ss_2.0V_125C | full, 20p | 0.35 / 0.34 | 0.29 / 0.28 | 18.58 | extracted |
-| tt_3.3V_27C | full, 20p | 0.30 / 0.52 | 0.27 / 0.53 | 6.89 | extracted |
+| corner | pattern, step | ground bounce writes / reads (%) | VDD droop writes / reads (%) | stagger cost (ns) | netlist | run |
+|---|---|---|---|---|---|---|
+| ff_3.6V_-40C | full, 20p | 0.48 / 0.90 | 0.45 / 1.01 | 4.66 | extracted | `zalvo bounce --words 8 --bits 8 --corners ff_3.6V_-40C,ff_3.6V_125C,tt_3.3V_27C,ss_2.0V_125C`, 2026-12-18, commit 9eab678+changes |
+| ff_3.6V_125C | full, 20p | 0.31 / 0.48 | 0.32 / 0.48 | 7.98 | extracted | `zalvo bounce --words 8 --bits 8 --corners ff_3.6V_-40C,ff_3.6V_125C,tt_3.3V_27C,ss_2.0V_125C`, 2026-12-18, commit 9eab678+changes |
+| ss_2.0V_125C | full, 20p | 0.35 / 0.34 | 0.29 / 0.28 | 18.58 | extracted | `zalvo bounce --words 8 --bits 8 --corners ff_3.6V_-40C,ff_3.6V_125C,tt_3.3V_27C,ss_2.0V_125C`, 2026-12-18, commit 9eab678+changes |
+| tt_3.3V_27C | full, 20p | 0.30 / 0.52 | 0.27 / 0.53 | 6.89 | extracted | `zalvo bounce --words 8 --bits 8 --corners ff_3.6V_-40C,ff_3.6V_125C,tt_3.3V_27C,ss_2.0V_125C`, 2026-12-18, commit 9eab678+changes |
 
 ## Specification margins
 
 Each row of `zalvo spec` (zalvo/spec.toml): the worst measured figure over the row's corners, its limit and the margin in percent of the limit, with the corner and view that set it. Margin = how far inside the limit; a dash where the limit is zero.
 
-| row | figure | limit | margin | set by (corner, view) | verdict |
-|---|---|---|---|---|---|
-| hold_snm | 31.64 %VDD | >= 15 %VDD | 110.9 % | ff_3.6V_125C (extracted) | pass |
-| write_trip | 23.56 %VDD | >= 10 %VDD | 135.6 % | sf_2.0V_-40C MC mean-3s (schematic) | pass |
-| read_swing | 1839 mV | >= 100 mV | 1739.3 % | ss_2.0V_125C 8x8 (extracted) | pass |
-| access_time | 12.63 ns | <= 20 ns | 36.9 % | ss_2.0V_125C 8x8 (extracted) | pass |
-| retention_voltage | 0.2386 V | <= 1.2 V | 80.1 % | ss_-40C (schematic) | pass |
-| leakage | 43.36 pA | <= 50 pA | 13.3 % | ff_3.6V_125C (extracted) | pass |
-| bank_leakage | 564.1 pA | <= 50 pA | -1028.2 % | ff_3.6V_125C 8x8 (schematic) | fail |
-| cell_area | 29.34 um^2 | <= 30 um^2 | 2.2 % | layout (layout) | pass |
-| ground_bounce | 0.903 %VDD | <= 5 %VDD | 81.9 % | ff_3.6V_-40C 8x8 (extracted) | pass |
-| vdd_droop | 1.008 %VDD | <= 5 %VDD | 79.8 % | ff_3.6V_-40C 8x8 (extracted) | pass |
-| wwl_glitch | none flips | > 2 ns | - | all 4 corners alike (schematic) | pass |
-| rwl_disturb | 99.3 %VDD | > 0 %VDD | - | ss_2.0V_125C (schematic) | pass |
-| file_size | 33.39 KB | < 50 KB | 33.2 % | variants 8x8 (generated) | pass |
+| row | figure | limit | margin | set by (corner, view) | verdict | run |
+|---|---|---|---|---|---|---|
+| hold_snm | 31.64 %VDD | >= 15 %VDD | 110.9 % | ff_3.6V_125C (extracted) | pass | `zalvo bench --view extracted`, 2026-12-18, commit 9eab678+changes |
+| write_trip | 23.56 %VDD | >= 10 %VDD | 135.6 % | sf_2.0V_-40C MC mean-3s (schematic) | pass | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| read_swing | 1646 mV | >= 100 mV | 1546.1 % | ss_2.0V_125C 8x8 (extracted) | pass | `zalvo generate --words 8 --bits 8 --out 8x8`, 2026-12-18, commit 9eab678+changes |
+| access_time | 13.38 ns | <= 20 ns | 33.1 % | ss_2.0V_125C 8x8 (extracted) | pass | `zalvo generate --words 8 --bits 8 --out 8x8`, 2026-12-18, commit 9eab678+changes |
+| retention_voltage | 0.2386 V | <= 1.2 V | 80.1 % | ss_-40C (schematic) | pass | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| leakage | 43.36 pA | <= 50 pA | 13.3 % | ff_3.6V_125C (extracted) | pass | `zalvo bench --view extracted`, 2026-12-18, commit 9eab678+changes |
+| bank_leakage | 564.1 pA | <= 50 pA | -1028.2 % | ff_3.6V_125C 8x8 (schematic) | fail | `zalvo generate --words 8 --bits 8 --out 8x8`, 2026-12-18, commit 9eab678+changes |
+| cell_area | 29.34 um^2 | <= 30 um^2 | 2.2 % | layout (layout) | pass | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| ground_bounce | 0.903 %VDD | <= 5 %VDD | 81.9 % | ff_3.6V_-40C 8x8 (extracted) | pass | `zalvo bounce --words 8 --bits 8 --corners ff_3.6V_-40C,ff_3.6V_125C,tt_3.3V_27C,ss_2.0V_125C`, 2026-12-18, commit 9eab678+changes |
+| vdd_droop | 1.008 %VDD | <= 5 %VDD | 79.8 % | ff_3.6V_-40C 8x8 (extracted) | pass | `zalvo bounce --words 8 --bits 8 --corners ff_3.6V_-40C,ff_3.6V_125C,tt_3.3V_27C,ss_2.0V_125C`, 2026-12-18, commit 9eab678+changes |
+| wwl_glitch | none flips | > 2 ns | - | all 4 corners alike (schematic) | pass | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| rwl_disturb | 99.3 %VDD | > 0 %VDD | - | ss_2.0V_125C (schematic) | pass | `zalvo bench all`, 2026-12-18, commit 9eab678+changes |
+| file_size | 33.39 KB | < 50 KB | 33.2 % | variants 8x8 (generated) | pass | `zalvo variants --out variants`, 2026-12-18, commit 9eab678+changes |
 
 ## Access time over corners
 
 CLK to DOUT valid, slowest bit, from the march on the trimmed extracted bank; margin to the 20 ns limit (the design target is 18 ns, 10 % margin).
 
-| corner | extraction | access (ns) | margin | reads timed |
-|---|---|---|---|---|
-| ff_3.6V_-40C | C only | 3.21 | 83.9 % | 48 |
-| ff_3.6V_125C | C only | 5.03 | 74.9 % | 48 |
-| ss_2.0V_125C | C only | 12.63 | 36.9 % | 48 |
-| tt_3.3V_27C | C only | 4.71 | 76.5 % | 48 |
+| corner | extraction | access (ns) | margin | reads timed | run |
+|---|---|---|---|---|---|
+| ff_3.6V_-40C | RC | 3.45 | 82.7 % | 48 | `zalvo generate --words 8 --bits 8 --out 8x8`, 2026-12-18, commit 9eab678+changes |
+| ff_3.6V_125C | RC | 5.32 | 73.4 % | 48 | `zalvo generate --words 8 --bits 8 --out 8x8`, 2026-12-18, commit 9eab678+changes |
+| ss_2.0V_125C | RC | 13.38 | 33.1 % | 48 | `zalvo generate --words 8 --bits 8 --out 8x8`, 2026-12-18, commit 9eab678+changes |
+| tt_3.3V_27C | RC | 5.03 | 74.9 % | 48 | `zalvo generate --words 8 --bits 8 --out 8x8`, 2026-12-18, commit 9eab678+changes |
 
 
 ## Area
