@@ -11,6 +11,7 @@ from .description import DescriptionError
 from .kit import KitMissing
 from .ngspice import SimulationError
 from .output import OutputError
+from .results import ResultsError
 from .unmet import ListError
 
 
@@ -267,7 +268,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         return args.fn(args) or 0
     except (DescriptionError, UnknownCorner, KitMissing, SimulationError, OutputError,
-            ListError) as e:
+            ListError, ResultsError) as e:
         print(f"zalvo: error: {e}", file=sys.stderr)
         return 2
     except KeyboardInterrupt as e:

@@ -95,10 +95,42 @@ def update(bench: str, figures: list[Figure], build: Path | None = None) -> Path
     return save(bench, kept + figures, build)
 
 
+class ResultsError(ValueError):
+    """A results file that cannot be read as figures (one line: the file, the figure, why)."""
+
+
+def figures_from(records, where: str) -> list[Figure]:
+    """Figures from the parsed records of a results file `where`, each checked: the fields of a
+    Figure and a value that is a number. NaN passes here (a float, and what a bench writes when
+    its measurement did not decide); `zalvo spec` fails the row it stands in."""
+    if not isinstance(records, list):
+        raise ResultsError(f"{where}: not a list of figures")
+    out = []
+    for r in records:
+        try:
+            f = Figure(**r)
+        except TypeError as e:
+            raise ResultsError(f"{where}: a record that is not a figure ({e}): {r!r:.120}") from None
+        if isinstance(f.value, bool) or not isinstance(f.value, (int, float)):
+            raise ResultsError(f"{where}: figure {f.row} at {f.corner}: value {f.value!r:.60} "
+                               f"is not a number")
+        out.append(f)
+    return out
+
+
+def read(path: Path) -> list[Figure]:
+    """One results file's figures; ResultsError when it does not parse."""
+    try:
+        records = json.loads(path.read_text())
+    except (OSError, ValueError) as e:
+        raise ResultsError(f"{path.name}: {e}") from None
+    return figures_from(records, path.name)
+
+
 def load(build: Path | None = None, benches: str = "*") -> list[Figure]:
     """Every saved figure, or those of the benches whose names match the glob `benches`."""
     d = results_dir(build)
     out: list[Figure] = []
     for p in sorted(d.glob(f"{benches}.json")) if d.is_dir() else []:
-        out += [Figure(**f) for f in json.loads(p.read_text())]
+        out += read(p)
     return out

@@ -13,7 +13,7 @@ from .results import Figure
 TABLE = Path(__file__).with_name("spec.toml")
 CHECKS = {"ge": lambda v, l: v >= l, "le": lambda v, l: v <= l,
           "gt": lambda v, l: v > l, "lt": lambda v, l: v < l}
-# Which end of a figure is worst, by the check's direction.
+# Which end of a figure is worst, by the check's direction (worst() below: NaN first).
 WORST = {"ge": min, "gt": min, "le": max, "lt": max}
 SYM = {"ge": ">=", "le": "<=", "gt": ">", "lt": "<"}
 
@@ -37,6 +37,19 @@ class Row:
         for c in self.corners:
             names += ptgrid() if c == "ptgrid" else [c]
         return [(c, "nominal") for c in names] + [(c, "mc") for c in self.mc_corners]
+
+
+def undecided(value: float) -> bool:
+    """A figure that is not a number (NaN: a measurement that did not decide)."""
+    return isinstance(value, float) and math.isnan(value)
+
+
+def worst(check: str, items: list, key=lambda x: x):
+    """The worst of `items` by the check's direction. An undecided figure is worse than any
+    number: min and max alone would keep or drop a NaN by its place in the list (every
+    comparison with it is false), so a NaN at one corner could hide behind the others."""
+    nan = [x for x in items if undecided(key(x))]
+    return nan[0] if nan else WORST[check](items, key=key)
 
 
 def ptgrid() -> list[str]:
@@ -79,10 +92,11 @@ class Status:
     view: str = ""
     missing: list[str] = field(default_factory=list)
     worst: Figure | None = None       # the figure that sets the row (its detail names its run)
+    undecided: list[str] = field(default_factory=list)   # corners whose figure is NaN
 
     @property
     def measured(self) -> bool:
-        return self.value is not None and not self.missing
+        return self.value is not None and not self.missing and not self.undecided
 
     @property
     def passed(self) -> bool:
@@ -91,7 +105,8 @@ class Status:
     @property
     def verdict(self) -> str:
         """pass / fail / not measured. A figure already beyond the limit fails the row even
-        while other corners are still missing."""
+        while other corners are still missing; so does an undecided (NaN) figure, which no
+        check passes."""
         if self.value is not None and not CHECKS[self.row.check](self.value, self.row.limit):
             return "fail"
         return "pass" if self.passed else "not measured"
@@ -102,7 +117,6 @@ def evaluate(rows: list[Row], figures: list[Figure]) -> list[Status]:
     for row in rows:
         st = Status(row)
         mine = [f for f in figures if f.row == row.id and (not row.view or f.view == row.view)]
-        worst_fn = WORST[row.check]
         cand = []
         for corner, kind in row.required():
             got = [f for f in mine if f.corner == corner and f.kind == kind]
@@ -110,9 +124,10 @@ def evaluate(rows: list[Row], figures: list[Figure]) -> list[Status]:
                 st.missing.append(corner + (" (MC)" if kind == "mc" else ""))
             cand += got
         if cand:
-            w = worst_fn(cand, key=lambda f: f.value)
+            w = worst(row.check, cand, key=lambda f: f.value)
             st.value, st.view, st.worst = w.value, w.view, w
-            st.corner = w.corner + (" MC mean-3s" if w.kind == "mc" else "")
+            st.undecided = [_where(f) for f in cand if undecided(f.value)]
+            st.corner = _where(w)
             if w.detail.get("variant"):      # a size-dependent figure: which variant sets it
                 st.corner += f" {w.detail['variant']}"
             if len(cand) > 1 and all(f.value == w.value for f in cand):
@@ -121,9 +136,15 @@ def evaluate(rows: list[Row], figures: list[Figure]) -> list[Status]:
     return out
 
 
+def _where(f: Figure) -> str:
+    return f.corner + (" MC mean-3s" if f.kind == "mc" else "")
+
+
 def _fmt(v: float | None) -> str:
     if v is None:
         return "-"
+    if undecided(v):
+        return "NaN"
     if math.isinf(v):
         return "none flips" if v > 0 else "-inf"
     return f"{v:.4g}"
@@ -138,7 +159,9 @@ def report(statuses: list[Status]) -> str:
         r = s.row
         lim = f"{sym[r.check]} {r.limit:g}"
         asked = f"{sym[r.check]} {r.requested:g}"
-        if s.verdict == "fail":
+        if s.undecided:
+            res = f"FAIL: not a number at {', '.join(s.undecided)}"
+        elif s.verdict == "fail":
             res = "FAIL" + (f" (also not measured at {len(s.missing)} corners)" if s.missing else "")
         elif s.measured:
             res = "pass"
@@ -158,9 +181,9 @@ def report(statuses: list[Status]) -> str:
 def as_json(statuses: list[Status]) -> str:
     return json.dumps([{
         "id": s.row.id, "figure": s.row.figure, "unit": s.row.unit, "check": s.row.check,
-        "value": None if s.value is None or math.isinf(s.value) else s.value,
+        "value": None if s.value is None or not math.isfinite(s.value) else s.value,
         "unbounded": s.value is not None and math.isinf(s.value),
         "corner": s.corner, "view": s.view, "limit": s.row.limit, "requested": s.row.requested,
         "reason": s.row.reason, "measured": s.measured, "passed": s.passed,
-        "verdict": s.verdict,
+        "verdict": s.verdict, "undecided": s.undecided,
         "missing": s.missing} for s in statuses], indent=1)

@@ -30,7 +30,7 @@ from pathlib import Path
 
 from . import spec, variant
 from .description import Bank
-from .results import Figure
+from .results import Figure, figures_from
 
 ROOT = Path(__file__).resolve().parents[1]
 MACROS = ROOT / "macros"
@@ -115,8 +115,8 @@ def committed_bounce(bank: Bank) -> list[Figure]:
     out = []
     for name, figs in runs.items():
         if name.startswith(f"{variant.prefix(bank)}_bounce_"):
-            out += [variant.own_row(Figure(**f), bank) for f in figs
-                    if f["detail"].get("fingerprint") == fingerprint(bank)]
+            out += [variant.own_row(f, bank) for f in figures_from(figs, BOUNCE_FIGURES.name)
+                    if f.detail.get("fingerprint") == fingerprint(bank)]
     return out
 
 
@@ -126,7 +126,8 @@ def committed_cell() -> list[Figure]:
     if not CELL_FIGURES.exists():
         return []
     fp = cell_fingerprint(Bank())
-    return [Figure(**f) for f in _read_json(CELL_FIGURES) if f["detail"].get("fingerprint") == fp]
+    return [f for f in figures_from(_read_json(CELL_FIGURES), CELL_FIGURES.name)
+            if f.detail.get("fingerprint") == fp]
 
 
 def committed(bank: Bank) -> list[Figure]:
@@ -136,6 +137,8 @@ def committed(bank: Bank) -> list[Figure]:
 def _figure(s: spec.Status) -> str:
     if s.value is None:
         return "not measured"
+    if s.undecided:
+        return "not a number"
     if math.isinf(s.value):
         return "none flips" if s.value > 0 else "fails (no figure)"
     return f"{s.value:.4g} {s.row.unit}"
@@ -144,6 +147,8 @@ def _figure(s: spec.Status) -> str:
 def _reason(s: spec.Status) -> str:
     miss = ", ".join(s.missing[:4]) + (f" and {len(s.missing) - 4} more" if len(s.missing) > 4
                                        else "")
+    if s.undecided:
+        return f"undecided (NaN) at {', '.join(s.undecided)}" + (f"; not measured at {miss}" if miss else "")
     if s.verdict == "fail":
         return f"fails at {s.corner} ({s.view})" + (f"; not measured at {miss}" if miss else "")
     return f"not measured at {miss}"

@@ -11,11 +11,11 @@ shows as "not measured".
 """
 from __future__ import annotations
 
-import json
 import re
 from pathlib import Path
 
 from .description import Bank, DescriptionError, Periphery
+from . import results
 from .results import Figure, results_dir
 
 # rows measured per variant (spec.toml ids): bank timing, the bank's own read swing, the bank's
@@ -73,7 +73,7 @@ def load(build: Path | None = None, variant: str | None = None) -> list[Figure]:
     out: list[Figure] = []
     for p in sorted(d.glob("*.json")) if d.is_dir() else []:
         v = _file_tag(p.stem)
-        figs = [Figure(**f) for f in json.loads(p.read_text())]
+        figs = results.read(p)
         if v is not None:
             for f in figs:
                 f.detail = dict(f.detail, variant=v)

@@ -89,7 +89,7 @@ def measured(build: Path, tag: str) -> dict:
         if old is None or (f.view == "extracted") > (old.view == "extracted"):
             out[key] = f
         elif (f.view == "extracted") == (old.view == "extracted") and f.value != old.value \
-                and spec.WORST[checks[f.row]]([f.value, old.value]) == f.value:
+                and spec.worst(checks[f.row], [f, old], key=lambda x: x.value) is f:
             out[key] = f
     return out
 

@@ -162,7 +162,9 @@ since power-up may therefore read back as the previous DOUT.
 
 ```
 zalvo spec [--json] [--variant 64x32]    # each row: figure, corner, limit, the figure as first requested;
-                                         # --variant: that size's own table (size rows from its own runs)
+                                         # --variant: that size's own table (size rows from its own runs);
+                                         # a NaN figure fails its row ("not a number at CORNER"), a value
+                                         # that is no number or a file that does not parse stops it (exit 2)
 zalvo spec --unmet [--json]              # what is not met or not built, every variant (CI prints it)
 zalvo bench [snm wtrip read ...] [--corners ci|grid|NAMES] [--view extracted] [--mc N]
 zalvo generate --words 16 --bits 16 --out DIR [--no-stagger] [--no-char] [--no-layout]
