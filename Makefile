@@ -63,8 +63,12 @@ spec: setup
 hand: setup
 	$(ZALVO) hand
 
+# The tests on two workers (pytest-xdist), one test module at a time each, in the order of
+# tests/conftest.py (the longest modules first, so that the two end together): CI's machine has
+# two cores, and a module's ngspice decks share them with the other worker's.
+TEST_WORKERS ?= 2
 test: setup
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -n $(TEST_WORKERS) --dist loadfile --no-loadscope-reorder
 
 clean:
 	rm -rf $(BUILD)

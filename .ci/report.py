@@ -3,6 +3,8 @@ list of what is not met or not built, the list of planted faults with their verd
 table of time per stage (and per test module, from pytest's junit record).
 
     python .ci/report.py build/ci            # spec tables and the unmet list: exit 1 if not made
+    python .ci/report.py build/ci --held     # the rows CI holds (.ci/held.toml): exit 1 if one is
+                                             # missed, not measured here, or listed wrong
     python .ci/report.py build/ci --faults   # planted faults: exit 1 unless every one was caught
     python .ci/report.py build/ci --stages   # time table
     python .ci/report.py build/ci --count    # the closing line: "ci: N passed, M failed"
@@ -14,6 +16,7 @@ import sys
 import tomllib
 import xml.etree.ElementTree as ET
 from collections import defaultdict
+from dataclasses import replace
 from pathlib import Path
 
 from zalvo.unmet import MISS_RECORD, PARTS     # the list's parts, and the test run's record
@@ -23,35 +26,43 @@ VARIANTS = ("16x16", "64x32")
 # figures are not the design's (planted faults run outside ci/pytest altogether: .ci/run)
 NOT_DESIGN = ("mc_seed", "synthetic")
 FAULT_LIST = Path(__file__).resolve().parents[1] / "tests" / "faults" / "faults.toml"
+HELD = Path(__file__).with_name("held.toml")
+HELD_VARIANT = "16x16"
+
+
+def merge(ci: Path) -> Path:
+    """The figures of every test's build folder in one build folder (ci/spec). Two tests may
+    save under one bench name (e.g. two corners of one bench): every figure of both is kept, the
+    table takes the worst. ValueError when a results file does not parse."""
+    merged = ci / "spec"
+    shutil.rmtree(merged, ignore_errors=True)
+    (merged / "results").mkdir(parents=True)
+    figures = defaultdict(list)
+    for res in sorted((ci / "pytest").rglob("results")) if (ci / "pytest").is_dir() else []:
+        rel = str(res.relative_to(ci / "pytest"))
+        if res.is_dir() and not any(k in rel for k in NOT_DESIGN):
+            for f in res.glob("*.json"):
+                figures[f.name] += [x for x in json.loads(f.read_text())
+                                    if x not in figures[f.name]]
+    for name, figs in figures.items():
+        (merged / "results" / name).write_text(json.dumps(figs, indent=1))
+    if (ci / MISS_RECORD).exists():
+        shutil.copy(ci / MISS_RECORD, merged / MISS_RECORD)
+    return merged
 
 
 def spec_tables(ci: Path) -> int:
     """The 16x16 and 64x32 tables, then the list of what is not met or not built. Exit status 1
     when either cannot be made (a crash, a results file that does not parse, a part missing)."""
-    merged = ci / "spec"
-    shutil.rmtree(merged, ignore_errors=True)
-    (merged / "results").mkdir(parents=True)
-    # two tests may save under one bench name (e.g. two corners of one bench): keep every
-    # figure of both, the table takes the worst
-    figures = defaultdict(list)
     try:
-        for res in sorted((ci / "pytest").rglob("results")):
-            rel = str(res.relative_to(ci / "pytest"))
-            if res.is_dir() and not any(k in rel for k in NOT_DESIGN):
-                for f in res.glob("*.json"):
-                    figures[f.name] += [x for x in json.loads(f.read_text())
-                                        if x not in figures[f.name]]
+        merged = merge(ci)
     except ValueError as e:
         print(f"ci: the list of unmet figures cannot be made: a results file does not parse: {e}")
         return 1
-    for name, figs in figures.items():
-        (merged / "results" / name).write_text(json.dumps(figs, indent=1))
-    if (ci / MISS_RECORD).exists():
-        shutil.copy(ci / MISS_RECORD, merged / MISS_RECORD)
     zalvo = [str(Path(sys.executable).with_name("zalvo")), "--build", str(merged), "spec"]
     for v in VARIANTS:
         print(f"\n== zalvo spec --variant {v} (figures measured by this CI run and committed "
-              f"ones made on today's netlist) ==", flush=True)
+              f"ones made on today's cell and netlist, marked committed) ==", flush=True)
         if subprocess.run(zalvo + ["--variant", v]).returncode:
             print(f"ci: zalvo spec --variant {v} failed")
             return 1
@@ -69,6 +80,41 @@ def spec_tables(ci: Path) -> int:
         return 1
     print(text.stdout, end="")
     return 0
+
+
+def held(ci: Path, table: Path = HELD) -> int:
+    """The rows CI holds on the 16x16 (.ci/held.toml), on this run's own figures: exit status 1
+    when one cannot be judged (the table or a results file does not parse, a figure is missing
+    or not a number), a met row misses its limit, or a row listed as not met passes."""
+    from zalvo import spec, variant
+    print(f"\n== rows held by this CI run on the {HELD_VARIANT} ({table.name}: its own figures "
+          f"only, the corners and view of each) ==")
+    try:
+        rows = {r.id: r for r in spec.load_table()}
+        entries = tomllib.loads(table.read_text())["held"]
+        want = [(e, replace(rows[e["row"]], corners=tuple(e["corners"]),
+                            mc_corners=tuple(e.get("mc_corners", ())), view=e["view"]))
+                for e in entries]
+        figs = variant.load(merge(ci), HELD_VARIANT)
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        print(f"ci: the held rows cannot be judged: {type(e).__name__}: {e}")
+        return 1
+    bad = 0
+    for (e, row), st in zip(want, spec.evaluate([r for _, r in want], figs)):
+        met = e.get("met", True)
+        if st.missing or st.undecided:
+            verdict = "NOT MEASURED here at " + ", ".join(st.missing + st.undecided)
+        elif st.passed != met:
+            verdict = ("FAILS (a met row missed)" if met else
+                       "PASSES: listed as not met, held.toml is wrong")
+        else:
+            verdict = "held" + ("" if met else f" (not met, as listed: {e.get('why', '')})")
+        bad += not verdict.startswith("held")
+        where = f"{st.corner} ({st.view})" if st.corner else "-"
+        print(f"{row.id:18} {e['view']:10} {spec._fmt(st.value):>11} {row.unit:6} {where:34} "
+              f"{spec.SYM[row.check]} {row.limit:g}  {verdict}")
+    print(f"held rows: {len(want) - bad} of {len(want)} as listed")
+    return 1 if bad else 0
 
 
 def faults(ci: Path) -> int:
@@ -119,6 +165,8 @@ if __name__ == "__main__":
     ci = Path(sys.argv[1])
     if "--faults" in sys.argv:
         sys.exit(faults(ci))
+    if "--held" in sys.argv:
+        sys.exit(held(ci))
     if "--stages" in sys.argv:
         stages(ci)
     elif "--count" in sys.argv:

@@ -11,6 +11,17 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 
 
+# The longest modules (ngspice on the extracted bank), longest first: `make test` spreads the
+# modules over two workers in this order, so that the two end together.
+LONGEST = ("test_bounce_bench.py", "test_views_measured.py", "test_bank_march.py",
+           "test_setup_hold.py", "test_case_addr_race.py")
+
+
+def pytest_collection_modifyitems(items):
+    rank = {m: k for k, m in enumerate(LONGEST)}
+    items.sort(key=lambda it: rank.get(it.path.name, len(LONGEST)))
+
+
 @pytest.fixture(scope="session")
 def zalvo_cmd():
     """The installed `zalvo` entry point of the environment running pytest."""

@@ -3,8 +3,8 @@ FF 3.6 V -40 C, the access-time row, and planted fault 2 (tests/faults/read_buff
 a weak read buffer in a copy of the extracted netlist) that must fail that row.
 
 These run `zalvo bank march --view extracted` as a designer would: Magic extraction of the whole
-bank, the unaccessed words trimmed to their extracted load (benches/trim.py), ngspice with KLU.
-About 15 minutes on two cores.
+bank, the unaccessed words trimmed to their extracted load (benches/trim.py), ngspice with KLU;
+the fault's march beside the design's.
 """
 import json
 import subprocess
@@ -13,6 +13,7 @@ import pytest
 
 import planted
 from zalvo.benches import bank as bank_bench
+from zalvo.benches.run_bank import extracted_netlist
 from zalvo.corners import FAST_COLD
 from zalvo.description import Bank, Periphery
 
@@ -55,11 +56,30 @@ def test_march_deck_measures_the_write_stagger(tmp_path):
 
 
 @pytest.fixture(scope="module")
-def extracted_march(zalvo_cmd, build_root):
+def marches(zalvo_cmd, build_root, fault_runs):
+    """Side by side (three decks on CI's two cores): the march on the extracted bank at both
+    march corners, and planted fault 2 on a copy of the same bank's extracted, trimmed netlist
+    (extracted in the fault's own folder), marched as it is (`--netlist`, two words at SS
+    2.0 V 125 C)."""
     build = build_root / "bank_march"
-    r = subprocess.run(zalvo_cmd + ["--build", str(build), "bank", "march", "--view", "extracted"],
-                       capture_output=True, text=True)
-    return build, r
+    f = planted.fault("read-buffer-weak")
+    d = planted.folder(fault_runs, f)
+    net = planted.netlist_copy(f, extracted_netlist(Bank(), d / "extraction", trimmed=True), d)
+    cmds = {"design": zalvo_cmd + ["--build", str(build), "bank", "march", "--view", "extracted"],
+            "fault": zalvo_cmd + ["--build", str(d / "build"), "bank", "march", "--view",
+                                  "extracted", "--netlist", str(net), "--short", "--corners",
+                                  "ss_2.0V_125C"]}
+    procs = {k: subprocess.Popen(c, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+             for k, c in cmds.items()}
+    out = {k: (p.communicate(), p.returncode) for k, p in procs.items()}
+    return dict(build=build, run=out["design"], fault=f, fault_dir=d, netlist=net,
+                fault_run=out["fault"])
+
+
+@pytest.fixture(scope="module")
+def extracted_march(marches):
+    (stdout, stderr), rc = marches["run"]
+    return marches["build"], subprocess.CompletedProcess([], rc, stdout, stderr)
 
 
 @pytest.mark.sim
@@ -105,25 +125,19 @@ def test_access_time_row_passes_on_the_extracted_bank(extracted_march, zalvo_cmd
 
 
 @pytest.mark.sim
-def test_planted_weak_read_buffer_fails_the_access_row(extracted_march, zalvo_cmd, fault_runs,
-                                                       spec_rows):
-    """Planted fault 2 on a copy of the extracted, trimmed netlist the march above simulated,
-    marched as it is (`--netlist`, two words at SS 2.0 V 125 C): the access-time row must fail
-    where the bank as extracted passes it."""
+def test_planted_weak_read_buffer_fails_the_access_row(marches, extracted_march, zalvo_cmd,
+                                                       fault_runs, spec_rows):
+    """Planted fault 2 (the `marches` fixture): the access-time row must fail where the bank as
+    extracted passes it."""
     build, _ = extracted_march
     ok = spec_rows(build)["access_time"]
-    f = planted.fault("read-buffer-weak")
-    d = planted.folder(fault_runs, f)
-    trimmed, = build.glob(f"bank/**/{BANK}.pex_trim.spice")
-    net = planted.netlist_copy(f, trimmed, d)
-    r = subprocess.run(zalvo_cmd + ["--build", str(d / "build"), "bank", "march", "--view",
-                                    "extracted", "--netlist", str(net), "--short", "--corners",
-                                    "ss_2.0V_125C"], capture_output=True, text=True)
+    f, d, net = marches["fault"], marches["fault_dir"], marches["netlist"]
+    (stdout, stderr), _ = marches["fault_run"]
     row = spec_rows(d / "build")["access_time"]
     caught = row["verdict"] == "fail" and not row["passed"]
     planted.record(fault_runs, f, caught, planted.row_figure(row), planted.row_figure(ok))
     assert ok["passed"], ok
-    assert caught, (row, r.stdout[-2000:], r.stderr[-2000:])
+    assert caught, (row, stdout[-2000:], stderr[-2000:])
     fig, = [x for x in json.loads((d / "build" / "results" / f"{BANK}_march_extracted.json")
                                   .read_text()) if x["row"] == "access_time"]
     assert fig["detail"]["netlist"] == str(net.resolve()) and not fig["detail"]["trimmed"]

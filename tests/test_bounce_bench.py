@@ -1,7 +1,9 @@
 """The supply-bounce bench (zalvo/benches/bounce.py): its pattern, its deck and its figures.
 
-The deck checks need no simulator; the simulation test runs `zalvo bounce` on the trimmed
-extracted 8x32 as a designer would, beside planted fault 3 (stagger removed) on the same bank.
+The deck checks need no simulator. The simulation tests run `zalvo bounce --short` as a designer
+would: on the trimmed extracted 16x16 at both corners of the rows' table (CI's own figures of
+ground_bounce and vdd_droop, .ci/held.toml), and planted fault 3 (stagger removed) on the 8x32,
+held against the design's committed figures of the same command on today's netlist.
 """
 import json
 import re
@@ -11,6 +13,7 @@ import pytest
 
 import planted
 
+from zalvo import spec, unmet, variant
 from zalvo.benches import bounce
 from zalvo.corners import parse
 from zalvo.description import Bank
@@ -76,66 +79,98 @@ def test_short_pattern_toggles_every_dout_both_ways():
     assert {(i.rise, i.fall) for i in known} == {(32, 0), (0, 32)}
 
 
-# Planted fault 3, stagger removed (tests/faults/stagger_removed.patch on a copy of zalvo/: the
-# generators ignore the stagger the description asks for). Where it matters: the widest word (32
-# bits), whose full-word read with every DOUT driver in phase droops VDD past 5 % (docs/bounce.md);
-# the 8-word bank is the cheapest x32 to simulate. Without stagger the write alone stays under 5 %
-# at every size measured, so the read is what fails. Five cycles at FF 3.6 V -40 C at the bench's
-# own 20 ps step, the step the rows are measured at (a coarser step reads the peaks low:
-# docs/bounce.md section 3). The design as generated runs beside it, the same command from the
-# product, and must pass the same limits.
+# Side by side, three decks on CI's two cores: the 16x16 at both corners of the rows' table
+# (FF 3.6 V -40 C and 125 C, the bench's default), CI's own figures of ground_bounce and
+# vdd_droop (.ci/held.toml), and planted fault 3, stagger removed (tests/faults/
+# stagger_removed.patch on a copy of zalvo/: the generators ignore the stagger the description
+# asks for), on the 8x32. All on the trimmed extracted bank, at the bench's 20 ps step (a coarser
+# step reads the peaks low: docs/bounce.md section 3), with the short pattern (every DOUT rises,
+# then falls) in place of the full one, which runs 26-28 minutes per corner (README).
+#
+# Where the fault matters: the widest word (32 bits), whose full-word read with every DOUT
+# driver in phase droops VDD past 5 % (docs/bounce.md); the 8-word bank is the cheapest x32 to
+# simulate. Without stagger the write alone stays under 5 % at every size measured, so the read
+# is what fails. The design as generated passes the same rows at the 8x32 by the committed
+# figures of the same command made on today's netlist (reports/bounce_figures.json, checked by
+# the netlist's fingerprint: a changed netlist leaves no figure and fails here), and at the
+# 16x16 in this run.
 FAULT_ARGS = ["bounce", "--words=8", "--bits=32", "--corners=ff_3.6V_-40C", "--short"]
-RESULTS = "results/zalvo_sram_8x32_bounce_extracted_short.json"
+SHORT = "results/zalvo_sram_{}_bounce_extracted_short.json"
+FAULT_BANK = variant.parse("8x32")
 
 
 @pytest.fixture(scope="module")
-def stagger_runs(zalvo_cmd, build_root, fault_runs, spec_rows):
+def bounce_runs(zalvo_cmd, build_root, fault_runs, spec_rows):
     f = planted.fault("stagger-removed")
     d = planted.folder(fault_runs, f)
-    runs = {"design": (zalvo_cmd, build_root / "bounce_8x32"),
-            "fault": (planted.source_copy(f, d), d / "build")}
-    procs = {k: subprocess.Popen(cmd + ["--build", str(b)] + FAULT_ARGS, stdout=subprocess.PIPE,
+    runs = {"16x16": (zalvo_cmd, build_root / "bounce_16x16", ["bounce", "--short"]),
+            "fault": (planted.source_copy(f, d), d / "build", FAULT_ARGS)}
+    procs = {k: subprocess.Popen(cmd + ["--build", str(b)] + args, stdout=subprocess.PIPE,
                                  stderr=subprocess.PIPE, text=True)
-             for k, (cmd, b) in runs.items()}           # side by side: one core each
+             for k, (cmd, b, args) in runs.items()}
     out = {k: p.communicate() for k, p in procs.items()}
     for k, p in procs.items():
         assert p.returncode == 0, (k, out[k][0][-2000:], out[k][1][-2000:])
-    figs, rows = {}, {}
-    for k, (_, b) in runs.items():
-        figs[k] = {x["row"]: x for x in json.loads((b / RESULTS).read_text())}
-        for x in figs[k].values():
+    size = {"16x16": "16x16", "fault": "8x32"}
+    figs = {k: json.loads((b / SHORT.format(size[k])).read_text()) for k, (_, b, _) in runs.items()}
+    for k, fl in figs.items():
+        for x in fl:
             assert x["view"] == "extracted" and x["detail"]["data_errors"] == 0, (k, x["detail"])
             assert x["detail"]["stagger"]       # the description says stagger on in both
-        rows[k] = spec_rows(b)
-    return f, figs, rows
-
-
-def _said(figs: dict, row: str, limit: float) -> dict:
-    return {k: f"{row} {v[row]['value']:.2f} % of VDD at {v[row]['corner']} (limit {limit:g}; the "
-               f"row's other corner not run here)" for k, v in figs.items()}
+    return f, figs, {k: spec_rows(b) for k, (_, b, _) in runs.items()}
 
 
 @pytest.mark.sim
-def test_stagger_removed_fails_the_bounce_row(stagger_runs, fault_runs):
-    f, figs, rows = stagger_runs
-    row, ok = rows["fault"]["vdd_droop"], rows["design"]["vdd_droop"]
+@pytest.mark.parametrize("row", ["ground_bounce", "vdd_droop"])
+def test_the_16x16_meets_the_bounce_rows_at_both_corners(bounce_runs, row):
+    _, figs, rows = bounce_runs
+    mine = {x["corner"]: x for x in figs["16x16"] if x["row"] == row}
+    assert set(mine) == {"ff_3.6V_-40C", "ff_3.6V_125C"}
+    assert rows["16x16"][row]["measured"] and rows["16x16"][row]["passed"], rows["16x16"][row]
+
+
+def _design_8x32(row: str) -> tuple[spec.Status, dict]:
+    """The 8x32 as generated on the rows: the committed figures of the fault's command (short
+    pattern) made on today's netlist."""
+    committed = [x for x in unmet.committed_bounce(FAULT_BANK) if x.detail.get("pattern") == "short"]
+    st, = spec.evaluate([r for r in spec.load_table() if r.id == row], committed)
+    at = {x.corner: x for x in committed if x.row == row}
+    assert FF.name in at, ("no committed 8x32 short bounce on today's netlist: `zalvo bounce "
+                           "--words 8 --bits 32 --short` and commit its figures", committed)
+    return st, at[FF.name].detail | dict(value=at[FF.name].value)
+
+
+def _said(fault: dict, design: tuple, row: str, limit: float) -> tuple[str, str]:
+    st, d = design
+    return (f"{row} {fault['value']:.2f} % of VDD at {fault['corner']} (limit {limit:g}; the "
+            f"row's other corner not run on the fault)",
+            f"{row} {d['value']:.2f} % of VDD at {FF.name}, {st.value:.2f} at {st.corner} "
+            f"({st.verdict}; committed, today's netlist)")
+
+
+@pytest.mark.sim
+def test_stagger_removed_fails_the_bounce_row(bounce_runs, fault_runs):
+    f, figs, rows = bounce_runs
+    row = rows["fault"]["vdd_droop"]
     limit = row["limit"]
-    droop = {k: v["vdd_droop"] for k, v in figs.items()}
-    caught = row["verdict"] == "fail" and droop["fault"]["detail"]["read_pct"] > limit
-    said = _said(figs, "vdd_droop", limit)
-    planted.record(fault_runs, f, caught, said["fault"], said["design"])
-    assert droop["design"]["value"] < limit and ok["verdict"] != "fail", ok
-    assert caught, droop["fault"]["detail"]
+    droop = next(x for x in figs["fault"] if x["row"] == "vdd_droop")
+    design = _design_8x32("vdd_droop")
+    caught = row["verdict"] == "fail" and droop["detail"]["read_pct"] > limit
+    said = _said(droop, design, "vdd_droop", limit)
+    planted.record(fault_runs, f, caught, *said)
+    assert design[0].passed, said[1]
+    assert caught, droop["detail"]
     # what the patch removed: the write groups' skew, measured by the same deck
-    st = {k: v["detail"]["stagger_ns"] for k, v in droop.items()}
-    assert abs(st["fault"]) < 0.1 < st["design"], st
+    assert abs(droop["detail"]["stagger_ns"]) < 0.1 < design[1]["stagger_ns"], \
+        (droop["detail"]["stagger_ns"], design[1]["stagger_ns"])
 
 
 @pytest.mark.sim
-def test_stagger_removed_fails_the_ground_bounce_row(stagger_runs):
-    """The same runs judged on ground bounce, the row the fault was first checked on."""
-    _, figs, rows = stagger_runs
-    row, ok = rows["fault"]["ground_bounce"], rows["design"]["ground_bounce"]
-    g = {k: v["ground_bounce"] for k, v in figs.items()}
-    assert g["design"]["value"] < row["limit"] and ok["verdict"] != "fail", ok
-    assert row["verdict"] == "fail", _said(figs, "ground_bounce", row["limit"])["fault"]
+def test_stagger_removed_fails_the_ground_bounce_row(bounce_runs):
+    """The same run judged on ground bounce, the row the fault was first checked on."""
+    _, figs, rows = bounce_runs
+    row = rows["fault"]["ground_bounce"]
+    g = next(x for x in figs["fault"] if x["row"] == "ground_bounce")
+    design = _design_8x32("ground_bounce")
+    assert design[0].passed, design
+    assert row["verdict"] == "fail", _said(g, design, "ground_bounce", row["limit"])[0]

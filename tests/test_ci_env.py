@@ -88,3 +88,11 @@ def test_every_openroad_and_sta_call_reads_no_init_file():
 def test_gitignore_hides_what_is_never_committed():
     ignored = set((ROOT / ".gitignore").read_text().split())
     assert {"*.gds", "*.gds.gz", "*.spef", "*.def", "*.log", "*.raw", "build/"} <= ignored
+
+
+def test_the_longest_modules_named_for_the_order_exist():
+    """tests/conftest.py LONGEST orders the run (`make test`); a name that no longer exists would
+    leave its module to the end unnoticed."""
+    from conftest import LONGEST
+    for m in LONGEST:
+        assert (ROOT / "tests" / m).is_file(), m

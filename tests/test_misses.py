@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 HERE = Path(__file__).resolve().parent
 CASES = '''
 def test_fails_listed():
@@ -23,7 +25,8 @@ def test_fails_unlisted():
 '''
 
 
-def _run(tmp_path, listed: list[str], select: list[str]) -> tuple[subprocess.CompletedProcess, dict]:
+def _run(tmp_path, listed: list[str], select: list[str],
+         workers: int = 0) -> tuple[subprocess.CompletedProcess, dict]:
     (tmp_path / "test_planted.py").write_text(CASES)
     (tmp_path / "pytest.ini").write_text("[pytest]\n")
     (tmp_path / "misses.toml").write_text("".join(
@@ -32,15 +35,18 @@ def _run(tmp_path, listed: list[str], select: list[str]) -> tuple[subprocess.Com
     record.unlink(missing_ok=True)
     env = {**os.environ, "ZALVO_MISSES": str(tmp_path / "misses.toml"),
            "ZALVO_MISS_RECORD": str(record), "PYTHONPATH": str(HERE), "PYTEST_ADDOPTS": ""}
+    spread = ["-n", str(workers), "--dist", "loadfile"] if workers else []
     r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "misses", "-p",
-                        "no:cacheprovider", *[f"test_planted.py::{n}" for n in select]],
+                        "no:cacheprovider", *spread, *[f"test_planted.py::{n}" for n in select]],
                        cwd=tmp_path, env=env, capture_output=True, text=True)
     return r, (json.loads(record.read_text()) if record.exists() else {})
 
 
-def test_a_listed_failure_is_recorded_and_does_not_fail_the_run(tmp_path):
+@pytest.mark.parametrize("workers", [0, 2])
+def test_a_listed_failure_is_recorded_and_does_not_fail_the_run(tmp_path, workers):
+    """In one process, and spread over two workers as `make test` runs (pytest-xdist)."""
     r, rec = _run(tmp_path, ["test_fails_listed", "test_passes_listed"],
-                  ["test_fails_listed", "test_passes_listed"])
+                  ["test_fails_listed", "test_passes_listed"], workers)
     assert r.returncode == 0, r.stdout
     assert rec["test_planted.py::test_fails_listed"] == {
         "outcome": "failed", "message": "ground 5.01 % of VDD, not above 5"}

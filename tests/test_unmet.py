@@ -11,7 +11,7 @@ import pytest
 from zalvo import results, unmet, variant
 from zalvo.description import Bank
 from zalvo.generate import family
-from zalvo.results import Figure
+from zalvo.results import Figure, ResultsError
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -182,12 +182,27 @@ def test_the_list_is_not_made_from_a_bad_misses_file(tmp_path, monkeypatch, dama
         unmet.build_list(tmp_path)
 
 
-def test_the_list_is_not_made_from_a_garbled_committed_file(tmp_path, monkeypatch):
-    f = tmp_path / "bounce_figures.json"
-    f.write_text('{"zalvo_sram_16x16_bounce_extracted": [')
-    monkeypatch.setattr(unmet, "BOUNCE_FIGURES", f)
-    with pytest.raises(unmet.ListError, match="bounce_figures.json"):
+@pytest.mark.parametrize("what", ["BOUNCE_FIGURES", "CELL_FIGURES"])
+@pytest.mark.parametrize("damage", ["missing", "garbled", "not a number"])
+def test_the_list_is_not_made_from_a_bad_committed_file(tmp_path, monkeypatch, what, damage):
+    """reports/bounce_figures.json and reports/bitcell_figures.json: removed, cut short, or with a
+    figure whose value is no number, the list stops naming the file (never "not measured")."""
+    f = tmp_path / getattr(unmet, what).name
+    fig = dict(row="hold_snm", corner="tt_3.3V_27C", value="30", view="schematic",
+               kind="nominal", detail={})
+    body = {"zalvo_sram_16x16_bounce_extracted": [fig]} if what == "BOUNCE_FIGURES" else [fig]
+    if damage == "garbled":
+        f.write_text(json.dumps(body)[:-5])
+    elif damage == "not a number":
+        f.write_text(json.dumps(body))
+    monkeypatch.setattr(unmet, what, f)
+    with pytest.raises((unmet.ListError, ResultsError), match=f.name):
         unmet.build_list(tmp_path)
+    r = subprocess.run([sys.executable, "-c", "import sys, zalvo.cli, zalvo.unmet as u; "
+                        f"u.{what} = __import__('pathlib').Path({str(f)!r}); "
+                        "sys.exit(zalvo.cli.main(['--build', sys.argv[1], 'spec', '--unmet']))",
+                        str(tmp_path)], capture_output=True, text=True)
+    assert r.returncode == 2 and r.stdout == "" and r.stderr.count("\n") == 1, r.stderr
 
 
 def test_the_listed_misses_exist_as_tests():

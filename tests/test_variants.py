@@ -5,6 +5,7 @@ One `zalvo variants` run as a designer would make it (about 5 minutes on two cor
 """
 import json
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -15,7 +16,8 @@ from zalvo.results import Figure
 
 SIGNED = ("8x8", "8x8-nostagger", "64x32", "64x32-nostagger")
 VIEWS = (".sp", ".cdl", ".gds.gz", ".lef", "_layout.png")
-LIMIT_KB = 50
+LIMIT_KB = next(r.limit for r in spec.load_table() if r.id == "file_size")
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_variant_names():
@@ -100,9 +102,12 @@ def test_each_variant_has_its_own_spec_table(family_run, zalvo_cmd):
             zalvo_cmd + ["--build", str(build), "spec", "--variant", tag, "--json"],
             capture_output=True, text=True, check=True).stdout)}
         assert rows["file_size"]["passed"] and tag in rows["file_size"]["corner"]
-        # no march was run here: the size rows say so rather than borrow another size's figure
-        for rid in ("access_time", "read_swing", "bank_leakage", "ground_bounce"):
-            assert rows[rid]["verdict"] == "not measured", rows[rid]
+        # no march was run here: the size rows come from the variant's own committed files
+        # (marked so), never from another size's figure
+        for rid in ("access_time", "read_swing", "bank_leakage"):
+            assert rows[rid]["source"].startswith(f"macros/zalvo_sram_{tag}/"), rows[rid]
+        assert rows["ground_bounce"]["source"].startswith("reports/bounce_figures.json"), \
+            rows["ground_bounce"]
     r = subprocess.run(zalvo_cmd + ["--build", str(build), "spec", "--variant", "64x31"],
                        capture_output=True, text=True)
     assert r.returncode == 2 and r.stderr.count("\n") == 1
@@ -124,3 +129,23 @@ def test_each_variant_has_its_own_spec_table(family_run, zalvo_cmd):
             assert access_ss == "not measured" and "not measured: " in failing, line
     assert characterized >= 3, "8x8, 16x16 and 64x32 have their committed characterization"
     assert sum("clean" in l and "match" in l for l in lines) == len(SIGNED)
+
+
+@pytest.mark.sim
+def test_the_file_sizes_of_the_docs_are_todays(family_run):
+    """docs/limits.md section 11 regenerated: the largest file of the 24 variants (which, its
+    size, its margin to the limit) and the 64x32's netlist and picture, to the 0.1 KB shown."""
+    _, out, _ = family_run
+    text = (ROOT / "docs" / "limits.md").read_text()
+    sec = " ".join(text[text.index("## 11. "):text.index("## 12. ")].split())
+    sizes = {p: p.stat().st_size / 1024 for p in out.glob("*/*")}
+    big = max(sizes, key=sizes.get)
+    ext = "".join(big.suffixes[-2:]) if big.name.endswith(".gz") else big.suffix
+    said = (f"largest file {sizes[big]:.1f} KB, the {big.parent.name} `{ext}` "
+            f"({100 * (1 - sizes[big] / LIMIT_KB):.1f} % margin)")
+    assert said in sec, said
+    sp = sizes[out / "64x32" / "zalvo_sram_64x32.sp"]
+    png = sizes[out / "64x32" / "zalvo_sram_64x32_layout.png"]
+    said = (f"the 64x32 `.sp` {sp:.1f} KB ({100 * (1 - sp / LIMIT_KB):.1f} % margin), its "
+            f"picture {png:.1f} KB")
+    assert said in sec, said

@@ -1,5 +1,7 @@
 """Every Liberty entry type of the committed 16x16 measured again here by a bench other than the
-one that wrote it, on the trimmed RC extraction of the bank as generated (the Liberty's source):
+one that wrote it, on the trimmed RC extraction of the bank as generated (the Liberty's source).
+The march at TT at its own conditions also gives CI's typical-corner access_time and read_swing
+(saved as `zalvo bank march --view extracted --rc --short` saves them):
 
 - clock-to-DOUT (cell_rise / cell_fall), DOUT transition per edge and the access energies
   (internal power): the short march (benches/bank.py: two words written, read back in turn) at
@@ -28,6 +30,7 @@ from pathlib import Path
 
 import pytest
 
+from zalvo import results
 from zalvo.benches import bank as B
 from zalvo.benches import timing
 from zalvo.benches.run_bank import extracted_netlist
@@ -95,6 +98,10 @@ def runs(build_root):
         figs, bad = B.read_march(BANK, c, p, res, "extracted", short=True, cond=cond,
                                  cycles=cyc)
         out[name] = (figs[0], bad)
+        if name == "tt":    # the march at its own conditions: CI's typical-corner figures of
+            for f in figs:  # access_time and read_swing (.ci/held.toml), as `zalvo bank march
+                f.detail.update(trimmed=True, rc=True)    # --view extracted --rc --short` saves
+            results.save(f"{BANK.name}_march_extracted_rc", figs, build)
     (build / "marches.json").write_text(json.dumps(
         {k: dict(value=f.value, detail=f.detail, errors=bad) for k, (f, bad) in out.items()},
         indent=1, default=str))

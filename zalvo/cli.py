@@ -30,13 +30,19 @@ def cmd_spec(args) -> int:
         items = unmet.build_list(args.build)
         print(unmet.as_json(items) if args.json else unmet.as_text(items))
         return 0
-    statuses = spec.evaluate(spec.load_table(), variant.load(args.build, args.variant))
+    figs = variant.load(args.build, args.variant)
+    if args.variant:        # and the committed figures made on today's cell and netlist
+        from . import unmet
+        figs += unmet.committed_cell() + unmet.committed(variant.parse(args.variant))
+    statuses = spec.evaluate(spec.load_table(), figs)
     if args.json:
         print(spec.as_json(statuses))
     else:
         if args.variant:
             print(f"specification of variant {variant.tag(variant.parse(args.variant))}: cell "
-                  f"rows from the cell benches, {', '.join(variant.SIZE_ROWS)} from this variant")
+                  f"rows from the cell benches, {', '.join(variant.SIZE_ROWS)} from this variant; "
+                  f"the build folder's figures and the committed ones made on today's cell and "
+                  f"netlist (marked committed)")
         print(spec.report(statuses))
     if args.require:
         bad = [s.row.id for s in statuses if s.row.id in args.require and not s.passed]
@@ -152,8 +158,10 @@ def build_parser() -> argparse.ArgumentParser:
     s.add_argument("--require", nargs="*", metavar="ROW",
                    help="exit 1 unless these rows pass (for CI)")
     s.add_argument("--variant", metavar="WxB", default=None,
-                   help="one variant's table, e.g. 64x32 or 64x32-nostagger (default: every "
-                        "measured variant, worst figure per row)")
+                   help="one variant's table, e.g. 64x32 or 64x32-nostagger, from the build "
+                        "folder and the committed figures made on today's cell and netlist "
+                        "(default: every variant measured in the build folder, worst figure "
+                        "per row)")
     s.add_argument("--unmet", action="store_true",
                    help="the list of what is not met or not built: failing or unmeasured rows of "
                         "every variant, cells, blocks and views not built, listed test misses")

@@ -152,7 +152,7 @@ def _fmt(v: float | None) -> str:
 
 def report(statuses: list[Status]) -> str:
     sym = SYM
-    head = f"{'row':18} {'figure':>11} {'unit':6} {'worst corner':38} {'limit':>9} " \
+    head = f"{'row':18} {'figure':>11} {'unit':6} {'worst corner':50} {'limit':>9} " \
            f"{'requested':>9}  result"
     lines = [head, "-" * len(head)]
     for s in statuses:
@@ -169,8 +169,9 @@ def report(statuses: list[Status]) -> str:
             res = f"not measured at {', '.join(s.missing[:3])}" + ("..." if len(s.missing) > 3 else "")
         else:
             res = "not measured"
-        corner = f"{s.corner} ({s.view})" if s.corner else ""
-        lines.append(f"{r.id:18} {_fmt(s.value):>11} {r.unit:6} {corner:38} {lim:>9} {asked:>9}  {res}")
+        src = ", committed" if s.worst and s.worst.detail.get("source") else ""
+        corner = f"{s.corner} ({s.view}{src})" if s.corner else ""
+        lines.append(f"{r.id:18} {_fmt(s.value):>11} {r.unit:6} {corner:50} {lim:>9} {asked:>9}  {res}")
         if r.reason:
             lines.append(f"{'':18} limit stricter than requested: {r.reason}")
     n_pass = sum(s.passed for s in statuses)
@@ -184,6 +185,7 @@ def as_json(statuses: list[Status]) -> str:
         "value": None if s.value is None or not math.isfinite(s.value) else s.value,
         "unbounded": s.value is not None and math.isinf(s.value),
         "corner": s.corner, "view": s.view, "limit": s.row.limit, "requested": s.row.requested,
+        "source": s.worst.detail.get("source", "") if s.worst else "",
         "reason": s.row.reason, "measured": s.measured, "passed": s.passed,
         "verdict": s.verdict, "undecided": s.undecided,
         "missing": s.missing} for s in statuses], indent=1)

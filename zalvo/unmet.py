@@ -108,25 +108,31 @@ def committed_characterization(bank: Bank) -> list[Figure]:
 
 
 def committed_bounce(bank: Bank) -> list[Figure]:
-    """The variant's bounce figures in reports/bounce_figures.json made on today's netlist."""
-    if not BOUNCE_FIGURES.exists():
-        return []
+    """The variant's bounce figures in reports/bounce_figures.json made on today's netlist (a
+    committed file: missing, it stops the list)."""
     runs = _read_json(BOUNCE_FIGURES)
+    src = f"reports/{BOUNCE_FIGURES.name}{_committed_in(BOUNCE_FIGURES)}"
     out = []
     for name, figs in runs.items():
         if name.startswith(f"{variant.prefix(bank)}_bounce_"):
-            out += [variant.own_row(f, bank) for f in figures_from(figs, BOUNCE_FIGURES.name)
+            out += [variant.own_row(_sourced(f, src), bank)
+                    for f in figures_from(figs, BOUNCE_FIGURES.name)
                     if f.detail.get("fingerprint") == fingerprint(bank)]
     return out
+
+
+def _sourced(f: Figure, source: str) -> Figure:
+    """A committed figure, marked with the file (and commit) it was read from."""
+    f.detail = dict(f.detail, source=source)
+    return f
 
 
 def committed_cell() -> list[Figure]:
     """The cell rows' figures of reports/bitcell_figures.json made on today's bitcell."""
     from .generate import cell_fingerprint
-    if not CELL_FIGURES.exists():
-        return []
     fp = cell_fingerprint(Bank())
-    return [f for f in figures_from(_read_json(CELL_FIGURES), CELL_FIGURES.name)
+    src = f"reports/{CELL_FIGURES.name}{_committed_in(CELL_FIGURES)}"
+    return [_sourced(f, src) for f in figures_from(_read_json(CELL_FIGURES), CELL_FIGURES.name)
             if f.detail.get("fingerprint") == fp]
 
 

@@ -87,7 +87,10 @@ committed, and the listed test misses. Each line carries its best figure (or "no
 reason. Figures come from the build folder and from committed ones made on today's netlist of the
 variant or cell (`macros/*/characterization.json`, `reports/bounce_figures.json`,
 `reports/bitcell_figures.json`, each checked by its netlist's fingerprint). It is empty only when
-everything is built and met; a file it reads that is missing or does not parse stops it.
+everything is built and met. A file it reads that does not parse, a figure in one whose value is
+no number, or a missing `reports/bounce_figures.json`, `reports/bitcell_figures.json` or
+`tests/misses.toml` stops it (exit 2, one line naming the file; `tests/test_unmet.py`); a variant
+without `characterization.json` is listed as not built.
 
 Listed misses (`tests/misses.toml`): a test case that fails today stays in the suite as written,
 with its reason in that file; its assertion failure is recorded and does not fail the run (a crash
@@ -162,7 +165,8 @@ since power-up may therefore read back as the previous DOUT.
 
 ```
 zalvo spec [--json] [--variant 64x32]    # each row: figure, corner, limit, the figure as first requested;
-                                         # --variant: that size's own table (size rows from its own runs);
+                                         # --variant: that size's own table (size rows from its own runs
+                                         # and its committed views and bounce figures, marked committed);
                                          # a NaN figure fails its row ("not a number at CORNER"), a value
                                          # that is no number or a file that does not parse stops it (exit 2)
 zalvo spec --unmet [--json]              # what is not met or not built, every variant (CI prints it)
