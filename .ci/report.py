@@ -111,7 +111,7 @@ def held(ci: Path, table: Path = HELD) -> int:
             verdict = "held" + ("" if met else f" (not met, as listed: {e.get('why', '')})")
         bad += not verdict.startswith("held")
         where = f"{st.corner} ({st.view})" if st.corner else "-"
-        print(f"{row.id:18} {e['view']:10} {spec._fmt(st.value):>11} {row.unit:6} {where:34} "
+        print(f"{row.id:18} {e['view']:10} {spec.fmt(st.value):>11} {row.unit:6} {where:40} "
               f"{spec.SYM[row.check]} {row.limit:g}  {verdict}")
     print(f"held rows: {len(want) - bad} of {len(want)} as listed")
     return 1 if bad else 0

@@ -140,7 +140,8 @@ def _where(f: Figure) -> str:
     return f.corner + (" MC mean-3s" if f.kind == "mc" else "")
 
 
-def _fmt(v: float | None) -> str:
+def fmt(v: float | None) -> str:
+    """A figure as the tables print it."""
     if v is None:
         return "-"
     if undecided(v):
@@ -171,7 +172,7 @@ def report(statuses: list[Status]) -> str:
             res = "not measured"
         src = ", committed" if s.worst and s.worst.detail.get("source") else ""
         corner = f"{s.corner} ({s.view}{src})" if s.corner else ""
-        lines.append(f"{r.id:18} {_fmt(s.value):>11} {r.unit:6} {corner:50} {lim:>9} {asked:>9}  {res}")
+        lines.append(f"{r.id:18} {fmt(s.value):>11} {r.unit:6} {corner:50} {lim:>9} {asked:>9}  {res}")
         if r.reason:
             lines.append(f"{'':18} limit stricter than requested: {r.reason}")
     n_pass = sum(s.passed for s in statuses)

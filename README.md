@@ -48,34 +48,46 @@ minutes on one thread (docs/variants.md) and its table decks 42-56; on its RC ex
 the SS march past an hour (it stopped at the runner's guard, then 3600 s, now four hours); its
 eight idle-leakage decks 5-7 minutes, and its setup/hold window some 130 core-hours (below).
 
-`make test` runs pytest; CI (`.ci/run`) first installs what it uses (`.ci/tools`: missing Debian
-packages by apt-get, then every program it runs checked once, a missing one stopping CI with one
-line naming it; `make setup`: the Python packages by pip), calls it, then prints `zalvo spec
---variant 16x16` and `--variant 64x32`, the list of what is not met or not built (below), the
-planted faults with their verdicts and a table of time per stage and per test module. It fails
-when a test fails, a tool is missing, the list cannot be made, or a planted fault was missed or
-has no verdict. It runs with `PDK=ihp-sg13g2` and passes with an empty `HOME`. It includes the
-cell benches at the CI corners, the eleven planted faults, the 16x16 macro's DRC and LVS as `zalvo
-generate` writes it, the march on the extracted 16x16 bank at both march corners, the sense Monte
-Carlo, the family's sign-off at 8x8 and 64x32 with and without stagger, and the view tests of
-every committed macro (16x16, 64x32, 8x8), the window bench on the 8x8 (`tests/test_setup_hold.py`),
-the case c-addr-race, the case c-views-agree on every committed macro
-(`tests/test_case_views_agree.py`), the second bench of every Liberty entry type of the 16x16
-(`tests/test_views_measured.py`) and the case c-minmax (`tests/test_case_minmax.py`: each worst
+`make test` runs pytest on two workers (pytest-xdist, one test module at a time each, the longest
+modules first: `tests/conftest.py`); CI (`.ci/run`) first installs what it uses (`.ci/tools`:
+missing Debian packages by apt-get, then every program it runs checked once, a missing one
+stopping CI with one line naming it; `make setup`: the Python packages by pip), calls it, then
+prints `zalvo spec --variant 16x16` and `--variant 64x32` (the figures this CI run measured and
+the committed ones made on today's cell and netlist, each committed one marked so), the rows CI
+holds on the 16x16, the list of what is not met or not built (below), the planted faults with
+their verdicts and a table of time per stage and per test module. It fails when a test fails, a
+tool is missing, a held row fails, the list cannot be made, or a planted fault was missed or has
+no verdict. It runs with `PDK=ihp-sg13g2` and passes with an empty `HOME`.
+
+The rows CI holds (`.ci/held.toml`, `.ci/report.py CI --held`): every row of the specification on
+the central 16x16, judged on figures this CI run measured (never a committed one), at every
+corner of the row's own table where it has three or fewer and at typical and at least two
+extremes where it has more (`tests/test_ci_held.py` checks the list against `zalvo/spec.toml`):
+the cell rows on the schematic cell at all their corners and Monte Carlo corners, and hold SNM,
+write trip and cell leakage also on the extracted cell; the bank's read swing and access time on
+the extracted bank at TT 3.3 V 27 C, SS 2.0 V 125 C and FF 3.6 V -40 C (the march at SS and FF,
+the short march on the RC extraction at TT); ground bounce and VDD droop on the extracted bank at
+FF 3.6 V -40 C and 125 C with the bounce bench's short pattern (the committed figures come from the
+full one); bank leakage at FF 3.6 V 125 C (listed as not met: 266 pA/bit); the file sizes of the
+24 variants. A met row that misses its limit at one corner, or that this run did not measure there
+(or measured as NaN), fails CI; so does a row listed as not met that passes.
+
+CI also includes the eleven planted faults, the 16x16 macro's DRC and LVS as `zalvo generate`
+writes it, the sense Monte Carlo, the family's sign-off at 8x8 and 64x32 with and without stagger,
+the view tests of every committed macro (16x16, 64x32, 8x8), the window bench on the 8x8
+(`tests/test_setup_hold.py`), the case c-addr-race, the case c-views-agree on every committed
+macro (`tests/test_case_views_agree.py`), the second bench of every Liberty entry type of the
+16x16 (`tests/test_views_measured.py`), the case c-minmax (`tests/test_case_minmax.py`: each worst
 value of the views, the hold SNM's smaller lobe, the datasheet's setup/hold columns, the DOUT
 edge that sets max_capacitance, T_ACCESS, the minimum CLK low, a spec row's worst corner, on
 unequal inputs in both orders, and the committed datasheet's setup/hold columns against the
-committed characterization). A clean clone of commit 6b9e5ee ran 409 tests in 58.7 minutes
-on two cores (`CI=true taskset -c 4,5 bash .ci/run`, empty HOME, 2026-12-19, nothing else
-running on the machine): 1.3 minutes inside the 60-minute limit, which is a risk, not a margin.
-Longest modules: the bounce bench 18 min, the extracted march 13 min, the second benches of the
-views 11 min, the window bench 5 min, c-addr-race 4 min. A clean clone of 69b6b41, without the
-last three modules, ran 358 tests in 40 minutes on the same two cores (bounce bench 16 min,
-extracted march 11, window bench 4). The 64x32's march and bounce do not run in CI (39 minutes per march deck
-on one thread); the list reads its committed characterization and bounce figures instead (access
-23.42 ns at SS 2.0 V 125 C and bank leakage 107.9 pA/bit: both fail, `macros/zalvo_sram_64x32/`).
-Tests that make up figures to check the tables write them under a `synthetic` folder, which the
-CI report leaves out.
+committed characterization), the case c-spec-nan (`tests/test_case_spec_nan.py`), and the tests
+that regenerate figures quoted in the docs (`docs/limits.md` sections 2 and 11). CI_TIMING
+The 64x32's march and bounce do not run in CI (39 minutes per march deck on one thread); its
+table reads its committed characterization and bounce figures instead (access 23.42 ns at SS
+2.0 V 125 C and bank leakage 107.9 pA/bit: both fail, `macros/zalvo_sram_64x32/`). Tests that make
+up figures to check the tables write them under a `synthetic` folder, which the CI report leaves
+out.
 
 ### What is not met or not built
 `zalvo spec --unmet` (zalvo/unmet.py) is the one list, printed at the end of CI: for every
@@ -159,7 +171,7 @@ since power-up may therefore read back as the previous DOUT.
 | `examples/orfs/` | the macro in an OpenROAD-flow-scripts design (`make orfs-example`) |
 | `tests/faults/` | the planted faults: deliberate test bugs (patches, KLayout scripts) that the tests apply to copies, with their list `faults.toml` |
 | `tests/misses.toml`, `tests/misses.py` | the listed misses (test cases that fail today, with their reasons) and the pytest plugin that records them |
-| `.ci/run`, `.ci/tools`, `.ci/report.py` | CI: what it installs and checks, the stages, and the tables and lists it prints |
+| `.ci/run`, `.ci/tools`, `.ci/report.py`, `.ci/held.toml` | CI: what it installs and checks, the stages, the tables and lists it prints, the rows it holds on the 16x16 |
 
 ## Commands
 
