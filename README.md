@@ -52,10 +52,10 @@ eight idle-leakage decks 5-7 minutes, and its setup/hold window some 130 core-ho
 modules first: `tests/conftest.py`); CI (`.ci/run`) first installs what it uses (`.ci/tools`:
 missing Debian packages by apt-get, then every program it runs checked once, a missing one
 stopping CI with one line naming it; `make setup`: the Python packages by pip), calls it, then
-prints `zalvo spec --variant 16x16` and `--variant 64x32` (the figures this CI run measured and
-the committed ones made on today's cell and netlist, each committed one marked so), the rows CI
-holds on the 16x16, the list of what is not met or not built (below), the planted faults with
-their verdicts and a table of time per stage and per test module. It fails when a test fails, a
+prints the rows CI holds on the 16x16, `zalvo spec --variant 16x16` and `--variant 64x32` (the
+figures this CI run measured and the committed ones made on today's cell and netlist, each
+committed one marked so), the list of what is not met or not built (below), the planted faults
+with their verdicts and a table of time per stage and per test module. It fails when a test fails, a
 tool is missing, a held row fails, the list cannot be made, or a planted fault was missed or has
 no verdict. It runs with `PDK=ihp-sg13g2` and passes with an empty `HOME`.
 
@@ -82,7 +82,7 @@ value of the views, the hold SNM's smaller lobe, the datasheet's setup/hold colu
 edge that sets max_capacitance, T_ACCESS, the minimum CLK low, a spec row's worst corner, on
 unequal inputs in both orders, and the committed datasheet's setup/hold columns against the
 committed characterization), the case c-spec-nan (`tests/test_case_spec_nan.py`), and the tests
-that regenerate figures quoted in the docs (`docs/limits.md` sections 2 and 11). CI_TIMING
+that regenerate figures quoted in the docs (`docs/limits.md` sections 2 and 11).
 The 64x32's march and bounce do not run in CI (39 minutes per march deck on one thread); its
 table reads its committed characterization and bounce figures instead (access 23.42 ns at SS
 2.0 V 125 C and bank leakage 107.9 pA/bit: both fail, `macros/zalvo_sram_64x32/`). Tests that make
