@@ -82,13 +82,15 @@ def spec_tables(ci: Path) -> int:
     return 0
 
 
-def held(ci: Path, table: Path = HELD) -> int:
-    """The rows CI holds on the 16x16 (.ci/held.toml), on this run's own figures: exit status 1
-    when one cannot be judged (the table or a results file does not parse, a figure is missing
-    or not a number), a met row misses its limit, or a row listed as not met passes."""
-    from zalvo import spec, variant
-    print(f"\n== rows held by this CI run on the {HELD_VARIANT} ({table.name}: its own figures "
-          f"only, the corners and view of each) ==")
+def held(ci: Path, table: Path = HELD, committed: list | None = None) -> int:
+    """The rows CI holds on the 16x16 (.ci/held.toml), on this run's own figures, or for an entry
+    with `source = "committed"` on the committed figures made on today's netlist (`committed`:
+    those figures, by default unmet.committed() of the 16x16): exit status 1 when one cannot be
+    judged (the table or a results file does not parse, a figure is missing or not a number), a
+    met row misses its limit, or a row listed as not met passes."""
+    from zalvo import spec, unmet, variant
+    print(f"\n== rows held by this CI run on the {HELD_VARIANT} ({table.name}: its own figures, "
+          f"or committed ones on today's netlist where marked; the corners and view of each) ==")
     try:
         rows = {r.id: r for r in spec.load_table()}
         entries = tomllib.loads(table.read_text())["held"]
@@ -96,21 +98,26 @@ def held(ci: Path, table: Path = HELD) -> int:
                             mc_corners=tuple(e.get("mc_corners", ())), view=e["view"]))
                 for e in entries]
         figs = variant.load(merge(ci), HELD_VARIANT)
-    except (OSError, ValueError, KeyError, TypeError) as e:
+        if any(e.get("source") == "committed" for e in entries) and committed is None:
+            committed = unmet.committed(variant.parse(HELD_VARIANT))
+    except (OSError, ValueError, KeyError, TypeError, unmet.ListError) as e:
         print(f"ci: the held rows cannot be judged: {type(e).__name__}: {e}")
         return 1
     bad = 0
-    for (e, row), st in zip(want, spec.evaluate([r for _, r in want], figs)):
+    for e, row in want:
+        mine = e.get("source") == "committed"
+        st, = spec.evaluate([row], committed if mine else figs)
         met = e.get("met", True)
         if st.missing or st.undecided:
-            verdict = "NOT MEASURED here at " + ", ".join(st.missing + st.undecided)
+            verdict = (("NO COMMITTED FIGURE on today's netlist at " if mine else
+                        "NOT MEASURED here at ") + ", ".join(st.missing + st.undecided))
         elif st.passed != met:
             verdict = ("FAILS (a met row missed)" if met else
                        "PASSES: listed as not met, held.toml is wrong")
         else:
             verdict = "held" + ("" if met else f" (not met, as listed: {e.get('why', '')})")
         bad += not verdict.startswith("held")
-        where = f"{st.corner} ({st.view})" if st.corner else "-"
+        where = f"{st.corner} ({st.view}{', committed' if mine else ''})" if st.corner else "-"
         print(f"{row.id:18} {e['view']:10} {spec.fmt(st.value):>11} {row.unit:6} {where:40} "
               f"{spec.SYM[row.check]} {row.limit:g}  {verdict}")
     print(f"held rows: {len(want) - bad} of {len(want)} as listed")

@@ -1,9 +1,10 @@
 """The supply-bounce bench (zalvo/benches/bounce.py): its pattern, its deck and its figures.
 
 The deck checks need no simulator. The simulation tests run `zalvo bounce --short` as a designer
-would: on the trimmed extracted 16x16 at both corners of the rows' table (CI's own figures of
-ground_bounce and vdd_droop, .ci/held.toml), and planted fault 3 (stagger removed) on the 8x32,
-held against the design's committed figures of the same command on today's netlist.
+would, with planted fault 3 (stagger removed) on the 8x32, held against the design's committed
+figures of the same command on today's netlist. The 16x16's rows are held on its committed
+figures on today's netlist (.ci/held.toml): its two corners do not fit CI's time beside the rest
+(README, "Two commands").
 """
 import json
 import re
@@ -79,54 +80,47 @@ def test_short_pattern_toggles_every_dout_both_ways():
     assert {(i.rise, i.fall) for i in known} == {(32, 0), (0, 32)}
 
 
-# Side by side, three decks on CI's two cores: the 16x16 at both corners of the rows' table
-# (FF 3.6 V -40 C and 125 C, the bench's default), CI's own figures of ground_bounce and
-# vdd_droop (.ci/held.toml), and planted fault 3, stagger removed (tests/faults/
-# stagger_removed.patch on a copy of zalvo/: the generators ignore the stagger the description
-# asks for), on the 8x32. All on the trimmed extracted bank, at the bench's 20 ps step (a coarser
-# step reads the peaks low: docs/bounce.md section 3), with the short pattern (every DOUT rises,
-# then falls) in place of the full one, which runs 26-28 minutes per corner (README).
+# Planted fault 3, stagger removed (tests/faults/stagger_removed.patch on a copy of zalvo/: the
+# generators ignore the stagger the description asks for), on the trimmed extracted 8x32 at the
+# bench's 20 ps step (a coarser step reads the peaks low: docs/bounce.md section 3; at 100 ps
+# this fault's ground bounce read 4.49 % against 5.02 % at 20 ps, 2026-12-20), with the short
+# pattern (every DOUT rises, then falls) in place of the full one.
 #
 # Where the fault matters: the widest word (32 bits), whose full-word read with every DOUT
 # driver in phase droops VDD past 5 % (docs/bounce.md); the 8-word bank is the cheapest x32 to
 # simulate. Without stagger the write alone stays under 5 % at every size measured, so the read
 # is what fails. The design as generated passes the same rows at the 8x32 by the committed
 # figures of the same command made on today's netlist (reports/bounce_figures.json, checked by
-# the netlist's fingerprint: a changed netlist leaves no figure and fails here), and at the
-# 16x16 in this run.
+# the netlist's fingerprint: a changed netlist leaves no figure and fails here).
 FAULT_ARGS = ["bounce", "--words=8", "--bits=32", "--corners=ff_3.6V_-40C", "--short"]
-SHORT = "results/zalvo_sram_{}_bounce_extracted_short.json"
+SHORT = "results/zalvo_sram_8x32_bounce_extracted_short.json"
 FAULT_BANK = variant.parse("8x32")
 
 
 @pytest.fixture(scope="module")
-def bounce_runs(zalvo_cmd, build_root, fault_runs, spec_rows):
+def bounce_runs(fault_runs, spec_rows):
     f = planted.fault("stagger-removed")
     d = planted.folder(fault_runs, f)
-    runs = {"16x16": (zalvo_cmd, build_root / "bounce_16x16", ["bounce", "--short"]),
-            "fault": (planted.source_copy(f, d), d / "build", FAULT_ARGS)}
-    procs = {k: subprocess.Popen(cmd + ["--build", str(b)] + args, stdout=subprocess.PIPE,
-                                 stderr=subprocess.PIPE, text=True)
-             for k, (cmd, b, args) in runs.items()}
-    out = {k: p.communicate() for k, p in procs.items()}
-    for k, p in procs.items():
-        assert p.returncode == 0, (k, out[k][0][-2000:], out[k][1][-2000:])
-    size = {"16x16": "16x16", "fault": "8x32"}
-    figs = {k: json.loads((b / SHORT.format(size[k])).read_text()) for k, (_, b, _) in runs.items()}
-    for k, fl in figs.items():
-        for x in fl:
-            assert x["view"] == "extracted" and x["detail"]["data_errors"] == 0, (k, x["detail"])
-            assert x["detail"]["stagger"]       # the description says stagger on in both
-    return f, figs, {k: spec_rows(b) for k, (_, b, _) in runs.items()}
+    r = subprocess.run(planted.source_copy(f, d) + ["--build", str(d / "build")] + FAULT_ARGS,
+                       capture_output=True, text=True)
+    assert r.returncode == 0, (r.stdout[-2000:], r.stderr[-2000:])
+    figs = json.loads((d / "build" / SHORT).read_text())
+    for x in figs:
+        assert x["view"] == "extracted" and x["detail"]["data_errors"] == 0, x["detail"]
+        assert x["detail"]["stagger"]       # the description says stagger on
+    return f, {"fault": figs}, {"fault": spec_rows(d / "build")}
 
 
-@pytest.mark.sim
 @pytest.mark.parametrize("row", ["ground_bounce", "vdd_droop"])
-def test_the_16x16_meets_the_bounce_rows_at_both_corners(bounce_runs, row):
-    _, figs, rows = bounce_runs
-    mine = {x["corner"]: x for x in figs["16x16"] if x["row"] == row}
-    assert set(mine) == {"ff_3.6V_-40C", "ff_3.6V_125C"}
-    assert rows["16x16"][row]["measured"] and rows["16x16"][row]["passed"], rows["16x16"][row]
+def test_the_16x16_meets_the_bounce_rows_at_both_corners(row):
+    """On its committed figures made on today's netlist (the ones CI holds): both corners of the
+    rows' table, each inside the limit."""
+    r = next(r for r in spec.load_table() if r.id == row)
+    mine = [x for x in unmet.committed_bounce(Bank()) if x.row == row]
+    assert {x.corner for x in mine} >= set(r.corners), ("no committed 16x16 bounce on today's "
+                                                        "netlist at both corners", mine)
+    st, = spec.evaluate([r], mine)
+    assert st.passed, (st.value, st.corner)
 
 
 def _design_8x32(row: str) -> tuple[spec.Status, dict]:

@@ -1,8 +1,9 @@
 """CI's held rows (.ci/held.toml, `.ci/report.py CI --held`): the table against the
-specification's, then the gate on made-up CI folders: every figure in place and inside its limit
-passes; one figure missing, not a number, or just past its limit (each row, each side) fails; a
-row listed as not met that passes fails; committed figures never count; a table or results file
-that does not parse fails. No simulation."""
+specification's, then the gate on made-up CI folders and made-up committed figures: every figure
+in place and inside its limit passes; one figure missing, not a number, or just past its limit
+(each row, each side) fails; a row listed as not met that passes fails; committed figures count
+only for the entries marked `source = "committed"`, and this run's figures never for those; a
+table or results file that does not parse fails. No simulation."""
 import importlib.util
 import json
 import math
@@ -23,7 +24,7 @@ ROWS = {r.id: r for r in spec.load_table()}
 HELD = tomllib.loads(report.HELD.read_text())["held"]
 BANK = variant.parse(report.HELD_VARIANT)
 TT = "tt_3.3V_27C"
-
+COMMITTED = {e["row"] for e in HELD if e.get("source") == "committed"}
 
 
 @pytest.fixture
@@ -43,6 +44,14 @@ def _corners(names) -> list[str]:
 
 def test_every_row_of_the_specification_is_held():
     assert {e["row"] for e in HELD} == set(ROWS)
+
+
+def test_a_row_held_on_committed_figures_is_held_on_nothing_else():
+    """Only the bounce rows, whose bench does not fit CI's time (README), and none of them also
+    on this run's figures."""
+    assert COMMITTED == {"ground_bounce", "vdd_droop"}
+    assert all(e.get("source") == "committed" for e in HELD if e["row"] in COMMITTED)
+    assert {e.get("source", "run") for e in HELD} == {"run", "committed"}
 
 
 @pytest.mark.parametrize("row", sorted(ROWS))
@@ -104,16 +113,36 @@ def _all(skip: int | None = None) -> list[dict]:
     return [f for k, e in enumerate(HELD) if k != skip for f in _figures(e)]
 
 
+def _held(tmp: Path, figs: list[dict], table: Path = report.HELD) -> int:
+    """The gate on a made-up CI folder, the figures of the committed entries' rows given as the
+    committed figures."""
+    run = [f for f in figs if f["row"] not in COMMITTED]
+    committed = [Figure(**f) for f in figs if f["row"] in COMMITTED]
+    return report.held(_ci(tmp, run), table, committed=committed)
+
+
 def test_every_figure_in_place_passes(tmp, capsys):
-    assert report.held(_ci(tmp, _all())) == 0
+    assert _held(tmp, _all()) == 0
     out = capsys.readouterr().out
     assert f"held rows: {len(HELD)} of {len(HELD)} as listed" in out
 
 
-def test_committed_figures_do_not_count(tmp, capsys):
-    """An empty CI folder: every row not measured here, whatever is committed."""
+def test_committed_figures_count_only_where_listed(tmp, capsys):
+    """An empty CI folder with today's committed figures: every row not measured here but those
+    held on committed figures, which hold."""
     assert report.held(_ci(tmp, [])) == 1
-    assert capsys.readouterr().out.count("NOT MEASURED here") == len(HELD)
+    out = capsys.readouterr().out
+    n = sum(e.get("source") != "committed" for e in HELD)
+    assert out.count("NOT MEASURED here") == n
+    assert out.count("(extracted, committed)") == len(HELD) - n
+    assert f"held rows: {len(HELD) - n} of {len(HELD)} as listed" in out
+
+
+def test_this_runs_figures_do_not_count_for_a_committed_row(tmp, capsys):
+    """Every figure in this run's folder and none committed: the committed rows fail."""
+    assert report.held(_ci(tmp, _all()), committed=[]) == 1
+    out = capsys.readouterr().out
+    assert out.count("NO COMMITTED FIGURE on today's netlist") == len(COMMITTED)
 
 
 MET = [k for k, e in enumerate(HELD) if e.get("met", True)]
@@ -132,7 +161,7 @@ def test_one_figure_just_past_the_limit_fails(tmp, k, side, expect):
         v = lim * 0.99 if ge and r.limit else (-1e-3 if ge else lim * 1.01)
     mine = _figures(e)
     mine[-1]["value"] = v
-    assert report.held(_ci(tmp, _all(skip=k) + mine)) == expect, (e["row"], side, v)
+    assert _held(tmp, _all(skip=k) + mine) == expect, (e["row"], side, v)
 
 
 @pytest.mark.parametrize("k", range(len(HELD)))
@@ -140,9 +169,9 @@ def test_one_figure_just_past_the_limit_fails(tmp, k, side, expect):
 def test_one_figure_missing_or_nan_fails(tmp, k, which):
     mine = _figures(HELD[k])
     gone = mine[:which] + mine[which + 1:] if which == 0 else mine[:-1]
-    assert report.held(_ci(tmp / "gone", _all(skip=k) + gone)) == 1
+    assert _held(tmp / "gone", _all(skip=k) + gone) == 1
     mine[which]["value"] = math.nan
-    assert report.held(_ci(tmp / "nan", _all(skip=k) + mine)) == 1
+    assert _held(tmp / "nan", _all(skip=k) + mine) == 1
 
 
 def test_a_row_listed_not_met_that_passes_fails(tmp, capsys):
@@ -151,7 +180,7 @@ def test_a_row_listed_not_met_that_passes_fails(tmp, capsys):
     mine = _figures(e)
     for f in mine:
         f["value"] = _good(r)
-    assert report.held(_ci(tmp, _all(skip=k) + mine)) == 1
+    assert _held(tmp, _all(skip=k) + mine) == 1
     assert "held.toml is wrong" in capsys.readouterr().out
 
 
@@ -160,15 +189,16 @@ def test_a_row_listed_not_met_that_passes_fails(tmp, capsys):
 def test_a_table_that_does_not_parse_fails(tmp, capsys, text):
     table = tmp / "held.toml"
     table.write_text(text)
-    assert report.held(_ci(tmp, _all()), table) == 1
+    assert _held(tmp, _all(), table) == 1
     assert "ci: the held rows cannot be judged" in capsys.readouterr().out
 
 
 def test_a_results_file_that_does_not_parse_fails(tmp):
-    ci = _ci(tmp, _all())
+    figs = _all()
+    ci = _ci(tmp, [f for f in figs if f["row"] not in COMMITTED])
     f = ci / "pytest" / "t0" / "build" / "results" / "cell.json"
     f.write_text(f.read_text()[:-30])
-    assert report.held(ci) == 1
+    assert report.held(ci, committed=[Figure(**f) for f in figs if f["row"] in COMMITTED]) == 1
 
 
 def test_the_figure_view_must_match(tmp):
@@ -177,7 +207,19 @@ def test_the_figure_view_must_match(tmp):
     for f in figs:
         if f["row"] == "access_time":
             f["view"] = "schematic"
+    assert _held(tmp, figs) == 1
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_a_committed_figures_file_missing_or_garbled_fails(tmp, monkeypatch, capsys, damage):
+    """The bounce rows' committed figures as the gate reads them by default."""
+    f = tmp / "bounce_figures.json"
+    if damage == "garbled":
+        f.write_text(unmet.BOUNCE_FIGURES.read_text()[:-40])
+    monkeypatch.setattr(unmet, "BOUNCE_FIGURES", f)
+    figs = [x for x in _all() if x["row"] not in COMMITTED]
     assert report.held(_ci(tmp, figs)) == 1
+    assert "ci: the held rows cannot be judged" in capsys.readouterr().out
 
 
 def test_a_figure_object_is_what_the_gate_reads():
