@@ -9,7 +9,7 @@ export ZALVO_BUILD := $(BUILD)
 # the kit every tool runs on (zalvo refuses another PDK; PDK_ROOT comes from the machine)
 export PDK := ihp-sg13g2
 
-.PHONY: all cell setup test variants variants-views bench bench-extracted corners mc500 report spec hand clean
+.PHONY: all cell setup test test-long variants variants-views bench bench-extracted corners mc500 report spec hand clean
 
 # The main job: the cell (benches, layout sign-off, extracted benches), the family's views (the
 # file-size row the datasheet's margins read), then the 16x16 bank (DRC, LVS, extraction, supply
@@ -65,10 +65,15 @@ hand: setup
 
 # The tests on two workers (pytest-xdist), one test module at a time each, in the order of
 # tests/conftest.py (the longest modules first, so that the two end together): CI's machine has
-# two cores, and a module's ngspice decks share them with the other worker's.
+# two cores, and a module's ngspice decks share them with the other worker's. `make test` (CI)
+# leaves out the tests marked long, which do not fit CI's hour; `make test-long` runs just those.
 TEST_WORKERS ?= 2
+PYTEST = $(PY) -m pytest -q -n $(TEST_WORKERS) --dist loadfile --no-loadscope-reorder
 test: setup
-	$(PY) -m pytest -q -n $(TEST_WORKERS) --dist loadfile --no-loadscope-reorder
+	$(PYTEST) -m "not long"
+
+test-long: setup
+	$(PYTEST) -m long
 
 clean:
 	rm -rf $(BUILD)

@@ -11,10 +11,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 
 
-# The longest modules (ngspice on the extracted bank), longest first: `make test` spreads the
-# modules over two workers in this order, so that the two end together.
-LONGEST = ("test_bounce_bench.py", "test_views_measured.py", "test_bank_march.py",
-           "test_setup_hold.py", "test_case_addr_race.py")
+# The longest modules of CI (`make test`), longest first: it spreads the modules over two workers
+# in this order, so that the two end together (planted fault 3's bounce deck alone takes one core
+# for about 35 minutes). Then those whose tests are all or mostly long (`make test-long`).
+LONGEST = ("test_bounce_bench.py", "test_bank_march.py", "test_case_addr_race.py",
+           "test_variants.py", "test_bitcell.py", "test_views_measured.py", "test_setup_hold.py")
 
 
 def pytest_collection_modifyitems(items):

@@ -1,10 +1,13 @@
-"""The 16x16 bank on its extracted layout: the transistor-level march at SS 2.0 V 125 C and
-FF 3.6 V -40 C, the access-time row, and planted fault 2 (tests/faults/read_buffer_weak.patch:
-a weak read buffer in a copy of the extracted netlist) that must fail that row.
+"""The 16x16 bank on its extracted layout: the transistor-level march, the access-time and
+read-swing rows, and planted fault 2 (tests/faults/read_buffer_weak.patch: a weak read buffer in
+a copy of the extracted netlist) that must fail the access row.
 
 These run `zalvo bank march --view extracted` as a designer would: Magic extraction of the whole
-bank, the unaccessed words trimmed to their extracted load (benches/trim.py), ngspice with KLU;
-the fault's march beside the design's.
+bank, the unaccessed words trimmed to their extracted load (benches/trim.py), ngspice with KLU.
+In CI: the short march at SS 2.0 V 125 C (the access row's corner, CI's own figures of
+access_time and read_swing there, .ci/held.toml) beside the fault's. Marked long (`make
+test-long`, not CI): the full march at SS 2.0 V 125 C and FF 3.6 V -40 C, 22 minutes of two cores
+beside the fault's march (README, "Two commands").
 """
 import json
 import subprocess
@@ -55,34 +58,55 @@ def test_march_deck_measures_the_write_stagger(tmp_path):
             assert "xdut.wen0" in bank_bench.saved_nodes(p) and f"targ v(xdut.wen{groups - 1})" in deck.text
 
 
+def _run(cmds: dict) -> dict:
+    """Commands side by side: {name: ((stdout, stderr), exit status)}."""
+    procs = {k: subprocess.Popen(c, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+             for k, c in cmds.items()}
+    return {k: (p.communicate(), p.returncode) for k, p in procs.items()}
+
+
 @pytest.fixture(scope="module")
 def marches(zalvo_cmd, build_root, fault_runs):
-    """Side by side (three decks on CI's two cores): the march on the extracted bank at both
-    march corners, and planted fault 2 on a copy of the same bank's extracted, trimmed netlist
-    (extracted in the fault's own folder), marched as it is (`--netlist`, two words at SS
-    2.0 V 125 C)."""
-    build = build_root / "bank_march"
+    """Side by side (two decks on CI's two cores): the short march on the extracted bank at SS
+    2.0 V 125 C, and planted fault 2 on a copy of the same bank's extracted, trimmed netlist
+    (extracted in the fault's own folder), marched the same way (`--netlist`)."""
+    build = build_root / "bank_march_short"
     f = planted.fault("read-buffer-weak")
     d = planted.folder(fault_runs, f)
     net = planted.netlist_copy(f, extracted_netlist(Bank(), d / "extraction", trimmed=True), d)
-    cmds = {"design": zalvo_cmd + ["--build", str(build), "bank", "march", "--view", "extracted"],
-            "fault": zalvo_cmd + ["--build", str(d / "build"), "bank", "march", "--view",
-                                  "extracted", "--netlist", str(net), "--short", "--corners",
-                                  "ss_2.0V_125C"]}
-    procs = {k: subprocess.Popen(c, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-             for k, c in cmds.items()}
-    out = {k: (p.communicate(), p.returncode) for k, p in procs.items()}
+    short = ["bank", "march", "--view", "extracted", "--short", "--corners", "ss_2.0V_125C"]
+    out = _run({"design": zalvo_cmd + ["--build", str(build)] + short,
+                "fault": zalvo_cmd + ["--build", str(d / "build")] + short + ["--netlist", str(net)]})
     return dict(build=build, run=out["design"], fault=f, fault_dir=d, netlist=net,
                 fault_run=out["fault"])
 
 
 @pytest.fixture(scope="module")
-def extracted_march(marches):
-    (stdout, stderr), rc = marches["run"]
-    return marches["build"], subprocess.CompletedProcess([], rc, stdout, stderr)
+def extracted_march(zalvo_cmd, build_root):
+    """The full march (benches/bank.py march()) on the extracted bank at both march corners."""
+    build = build_root / "bank_march"
+    r = subprocess.run(zalvo_cmd + ["--build", str(build), "bank", "march", "--view", "extracted"],
+                       capture_output=True, text=True)
+    return build, r
 
 
 @pytest.mark.sim
+def test_short_march_reads_right_and_meets_the_rows_at_ss(marches, spec_rows):
+    """CI's own access_time and read_swing at SS 2.0 V 125 C (.ci/held.toml)."""
+    (stdout, stderr), rc = marches["run"]
+    assert rc == 0, stdout + stderr[-2000:]
+    build = marches["build"]
+    figs = json.loads((build / "results" / f"{BANK}_march_extracted.json").read_text())
+    got = {(x["row"], x["corner"]): x for x in figs}
+    acc = got[("access_time", "ss_2.0V_125C")]
+    assert acc["view"] == "extracted" and acc["detail"]["trimmed"] and not acc["detail"]["march_errors"]
+    assert got[("read_swing", "ss_2.0V_125C")]["value"] >= 100
+    row = spec_rows(build)["access_time"]
+    assert row["measured"] and row["passed"], row
+
+
+@pytest.mark.sim
+@pytest.mark.long
 def test_extracted_march_passes_at_both_corners(extracted_march):
     build, r = extracted_march
     assert r.returncode == 0, r.stdout + r.stderr[-2000:]
@@ -102,6 +126,7 @@ def test_extracted_march_passes_at_both_corners(extracted_march):
 
 
 @pytest.mark.sim
+@pytest.mark.long
 def test_extracted_march_times_more_than_100_reads(extracted_march):
     """The march must time more than 100 DOUT bit transitions per corner (as first written; the
     plan of today's march times fewer: tests/misses.toml)."""
@@ -115,6 +140,7 @@ def test_extracted_march_times_more_than_100_reads(extracted_march):
 
 
 @pytest.mark.sim
+@pytest.mark.long
 def test_access_time_row_passes_on_the_extracted_bank(extracted_march, zalvo_cmd, spec_rows):
     build, _ = extracted_march
     row = spec_rows(build)["access_time"]
@@ -125,12 +151,10 @@ def test_access_time_row_passes_on_the_extracted_bank(extracted_march, zalvo_cmd
 
 
 @pytest.mark.sim
-def test_planted_weak_read_buffer_fails_the_access_row(marches, extracted_march, zalvo_cmd,
-                                                       fault_runs, spec_rows):
+def test_planted_weak_read_buffer_fails_the_access_row(marches, zalvo_cmd, fault_runs, spec_rows):
     """Planted fault 2 (the `marches` fixture): the access-time row must fail where the bank as
-    extracted passes it."""
-    build, _ = extracted_march
-    ok = spec_rows(build)["access_time"]
+    extracted passes it on the same march."""
+    ok = spec_rows(marches["build"])["access_time"]
     f, d, net = marches["fault"], marches["fault_dir"], marches["netlist"]
     (stdout, stderr), _ = marches["fault_run"]
     row = spec_rows(d / "build")["access_time"]

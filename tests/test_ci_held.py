@@ -24,7 +24,6 @@ ROWS = {r.id: r for r in spec.load_table()}
 HELD = tomllib.loads(report.HELD.read_text())["held"]
 BANK = variant.parse(report.HELD_VARIANT)
 TT = "tt_3.3V_27C"
-COMMITTED = {e["row"] for e in HELD if e.get("source") == "committed"}
 
 
 @pytest.fixture
@@ -46,25 +45,34 @@ def test_every_row_of_the_specification_is_held():
     assert {e["row"] for e in HELD} == set(ROWS)
 
 
-def test_a_row_held_on_committed_figures_is_held_on_nothing_else():
-    """Only the bounce rows, whose bench does not fit CI's time (README), and none of them also
-    on this run's figures."""
-    assert COMMITTED == {"ground_bounce", "vdd_droop"}
-    assert all(e.get("source") == "committed" for e in HELD if e["row"] in COMMITTED)
+def test_committed_figures_are_held_only_where_the_bench_does_not_fit_ci():
+    """The bounce rows at both corners of their table, and the march's rows at TT and FF -40 C
+    beside CI's own figures at SS (README, "Two commands")."""
+    got = {(e["row"], tuple(e["corners"])) for e in HELD if e.get("source") == "committed"}
+    march = ("tt_3.3V_27C", "ff_3.6V_-40C")
+    assert got == {("ground_bounce", tuple(ROWS["ground_bounce"].corners)),
+                   ("vdd_droop", tuple(ROWS["vdd_droop"].corners)),
+                   ("access_time", march), ("read_swing", march)}
     assert {e.get("source", "run") for e in HELD} == {"run", "committed"}
+    for row in ("access_time", "read_swing"):
+        assert any(e["row"] == row and e.get("source") is None and e["corners"] == ["ss_2.0V_125C"]
+                   for e in HELD)
 
 
 @pytest.mark.parametrize("row", sorted(ROWS))
 def test_held_corners_cover_typical_and_two_extremes_of_the_table(row):
+    """On each view, over the row's entries (this run's and committed figures)."""
     r = ROWS[row]
     table = _corners(r.corners)
-    for e in (e for e in HELD if e["row"] == row):
-        held = _corners(e["corners"])
+    for view in {e["view"] for e in HELD if e["row"] == row}:
+        held = {c for e in HELD if e["row"] == row and e["view"] == view
+                for c in _corners(e["corners"])}
         if len(table) <= 3:
-            assert set(table) <= set(held), (e, table)
+            assert set(table) <= held, (view, table)
         else:
-            assert TT not in table or TT in held, e
-            assert len(set(held) & set(table)) >= 3, (e, table)
+            assert TT not in table or TT in held, view
+            assert len(held & set(table)) >= 3, (view, table)
+    for e in (e for e in HELD if e["row"] == row):
         assert set(e.get("mc_corners", [])) <= set(r.mc_corners), e
         assert not r.view or e["view"] == r.view, e
     mc = set().union(*(e.get("mc_corners", []) for e in HELD if e["row"] == row))
@@ -92,11 +100,24 @@ def _figures(entry: dict, value: float | None = None) -> list[dict]:
     v = _good(r) if value is None else value
     if entry.get("met", True) is False:
         v = r.limit * 2 + 1 if r.check in ("le", "lt") else r.limit * 0.5
-    out = [dict(row=r.id, corner=c, value=v, view=entry["view"], kind="nominal", detail={})
+    src = entry.get("source", "run")     # where the gate reads it: this run's folder or committed
+    out = [dict(row=r.id, corner=c, value=v, view=entry["view"], kind="nominal", detail={}, src=src)
            for c in _corners(entry["corners"])]
-    out += [dict(row=r.id, corner=c, value=v, view=entry["view"], kind="mc", detail={})
+    out += [dict(row=r.id, corner=c, value=v, view=entry["view"], kind="mc", detail={}, src=src)
             for c in entry.get("mc_corners", [])]
     return out
+
+
+def _fig(f: dict) -> dict:
+    return {k: v for k, v in f.items() if k != "src"}
+
+
+def _run(figs: list[dict]) -> list[dict]:
+    return [_fig(f) for f in figs if f["src"] == "run"]
+
+
+def _committed(figs: list[dict]) -> list[Figure]:
+    return [Figure(**_fig(f)) for f in figs if f["src"] == "committed"]
 
 
 def _ci(tmp: Path, figs: list[dict]) -> Path:
@@ -114,11 +135,9 @@ def _all(skip: int | None = None) -> list[dict]:
 
 
 def _held(tmp: Path, figs: list[dict], table: Path = report.HELD) -> int:
-    """The gate on a made-up CI folder, the figures of the committed entries' rows given as the
-    committed figures."""
-    run = [f for f in figs if f["row"] not in COMMITTED]
-    committed = [Figure(**f) for f in figs if f["row"] in COMMITTED]
-    return report.held(_ci(tmp, run), table, committed=committed)
+    """The gate on a made-up CI folder, the committed entries' figures given as the committed
+    figures."""
+    return report.held(_ci(tmp, _run(figs)), table, committed=_committed(figs))
 
 
 def test_every_figure_in_place_passes(tmp, capsys):
@@ -140,9 +159,11 @@ def test_committed_figures_count_only_where_listed(tmp, capsys):
 
 def test_this_runs_figures_do_not_count_for_a_committed_row(tmp, capsys):
     """Every figure in this run's folder and none committed: the committed rows fail."""
-    assert report.held(_ci(tmp, _all()), committed=[]) == 1
+    figs = _all()
+    assert report.held(_ci(tmp, [_fig(f) for f in figs]), committed=[]) == 1
     out = capsys.readouterr().out
-    assert out.count("NO COMMITTED FIGURE on today's netlist") == len(COMMITTED)
+    n = sum(e.get("source") == "committed" for e in HELD)
+    assert out.count("NO COMMITTED FIGURE on today's netlist") == n
 
 
 MET = [k for k, e in enumerate(HELD) if e.get("met", True)]
@@ -195,10 +216,10 @@ def test_a_table_that_does_not_parse_fails(tmp, capsys, text):
 
 def test_a_results_file_that_does_not_parse_fails(tmp):
     figs = _all()
-    ci = _ci(tmp, [f for f in figs if f["row"] not in COMMITTED])
+    ci = _ci(tmp, _run(figs))
     f = ci / "pytest" / "t0" / "build" / "results" / "cell.json"
     f.write_text(f.read_text()[:-30])
-    assert report.held(ci, committed=[Figure(**f) for f in figs if f["row"] in COMMITTED]) == 1
+    assert report.held(ci, committed=_committed(figs)) == 1
 
 
 def test_the_figure_view_must_match(tmp):
@@ -217,12 +238,11 @@ def test_a_committed_figures_file_missing_or_garbled_fails(tmp, monkeypatch, cap
     if damage == "garbled":
         f.write_text(unmet.BOUNCE_FIGURES.read_text()[:-40])
     monkeypatch.setattr(unmet, "BOUNCE_FIGURES", f)
-    figs = [x for x in _all() if x["row"] not in COMMITTED]
-    assert report.held(_ci(tmp, figs)) == 1
+    assert report.held(_ci(tmp, _run(_all()))) == 1
     assert "ci: the held rows cannot be judged" in capsys.readouterr().out
 
 
 def test_a_figure_object_is_what_the_gate_reads():
     """The made-up figures are figures as benches save them."""
     for f in _all():
-        Figure(**f)
+        Figure(**_fig(f))

@@ -40,6 +40,7 @@ def test_sense_deck_uses_the_description():
 
 
 @pytest.mark.sim
+@pytest.mark.long      # the sense Monte Carlo: 8 minutes of one core (README)
 def test_sae_after_the_sense_at_mean_minus_3_sigma(zalvo_cmd, build_root):
     build = build_root / "sense_mc"
     r = subprocess.run(zalvo_cmd + ["--build", str(build), "bank", "sense", "--mc", "40"],

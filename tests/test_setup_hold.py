@@ -80,6 +80,7 @@ def test_latch_answer_passes_and_a_step_closer_fails(latch, build_root):
 
 
 @pytest.mark.sim
+@pytest.mark.long      # the window bench on the 8x8: 10 minutes of two cores (README)
 def test_window_answer_passes_and_a_step_closer_fails(window, build_root, t_after):
     """The window's answer is the bank's: a try there does the new access and nothing else, a
     try 1.5 tolerances closer to the edge does not."""
@@ -90,6 +91,7 @@ def test_window_answer_passes_and_a_step_closer_fails(window, build_root, t_afte
 
 
 @pytest.mark.sim
+@pytest.mark.long      # the window bench on the 8x8: 10 minutes of two cores (README)
 def test_window_of_we_falling_is_wider_than_its_latch_instant(window, latch):
     """WE is one pin: a fall its latch does not take never reaches the array, so the window's
     setup is at least the latch's. It is well beyond: the write enable of the transparent latch
@@ -102,6 +104,7 @@ def test_window_of_we_falling_is_wider_than_its_latch_instant(window, latch):
 
 
 @pytest.mark.sim
+@pytest.mark.long      # the window bench on the 8x8: 10 minutes of two cores (README)
 def test_each_term_of_the_verdict_fails_alone(window, build_root, t_after):
     """At an offset 0.3 ns beyond the answer, the try passes with the access's own outcome and
     fails when one item of the expected outcome is wrong: one DOUT bit, one cell, or the access's

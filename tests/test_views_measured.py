@@ -1,7 +1,8 @@
 """Every Liberty entry type of the committed 16x16 measured again here by a bench other than the
 one that wrote it, on the trimmed RC extraction of the bank as generated (the Liberty's source).
-The march at TT at its own conditions also gives CI's typical-corner access_time and read_swing
-(saved as `zalvo bank march --view extracted --rc --short` saves them):
+Every test here is marked long: `make test-long` runs them, CI does not (its six RC marches
+took 8-25 minutes each in CI's run of 6a95256, beside four other decks on two cores; README,
+"Two commands"):
 
 - clock-to-DOUT (cell_rise / cell_fall), DOUT transition per edge and the access energies
   (internal power): the short march (benches/bank.py: two words written, read back in turn) at
@@ -24,13 +25,12 @@ The march at TT at its own conditions also gives CI's typical-corner access_time
 
 The tolerances catch a factor of 2, a swapped edge (rise and fall differ by more than twice the
 delay tolerance at TT and SS) and a smaller edge or corner written for the larger; each is
-written beside its comparison. About 8 minutes on two cores."""
+written beside its comparison."""
 import json
 from pathlib import Path
 
 import pytest
 
-from zalvo import results
 from zalvo.benches import bank as B
 from zalvo.benches import timing
 from zalvo.benches.run_bank import extracted_netlist
@@ -39,6 +39,8 @@ from zalvo.description import Bank
 from zalvo.ngspice import run_many
 from zalvo.spec import load_table
 from zalvo.views import agree, liberty
+
+pytestmark = pytest.mark.long
 
 ROOT = Path(__file__).resolve().parents[1]
 BANK = Bank()
@@ -98,10 +100,6 @@ def runs(build_root):
         figs, bad = B.read_march(BANK, c, p, res, "extracted", short=True, cond=cond,
                                  cycles=cyc)
         out[name] = (figs[0], bad)
-        if name == "tt":    # the march at its own conditions: CI's typical-corner figures of
-            for f in figs:  # access_time and read_swing (.ci/held.toml), as `zalvo bank march
-                f.detail.update(trimmed=True, rc=True)    # --view extracted --rc --short` saves
-            results.save(f"{BANK.name}_march_extracted_rc", figs, build)
     (build / "marches.json").write_text(json.dumps(
         {k: dict(value=f.value, detail=f.detail, errors=bad) for k, (f, bad) in out.items()},
         indent=1, default=str))

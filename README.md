@@ -60,17 +60,25 @@ tool is missing, a held row fails, the list cannot be made, or a planted fault w
 no verdict. It runs with `PDK=ihp-sg13g2` and passes with an empty `HOME`.
 
 The rows CI holds (`.ci/held.toml`, `.ci/report.py CI --held`): every row of the specification on
-the central 16x16, judged on figures this CI run measured (never a committed one), at every
-corner of the row's own table where it has three or fewer and at typical and at least two
-extremes where it has more (`tests/test_ci_held.py` checks the list against `zalvo/spec.toml`):
-the cell rows on the schematic cell at all their corners and Monte Carlo corners, and hold SNM,
-write trip and cell leakage also on the extracted cell; the bank's read swing and access time on
-the extracted bank at TT 3.3 V 27 C, SS 2.0 V 125 C and FF 3.6 V -40 C (the march at SS and FF,
-the short march on the RC extraction at TT); ground bounce and VDD droop on the extracted bank at
-FF 3.6 V -40 C and 125 C with the bounce bench's short pattern (the committed figures come from the
-full one); bank leakage at FF 3.6 V 125 C (listed as not met: 266 pA/bit); the file sizes of the
-24 variants. A met row that misses its limit at one corner, or that this run did not measure there
-(or measured as NaN), fails CI; so does a row listed as not met that passes.
+the central 16x16, at every corner of the row's own table where it has three or fewer and at
+typical and at least two extremes where it has more (`tests/test_ci_held.py` checks the list
+against `zalvo/spec.toml`), judged on figures this CI run measured: the cell rows on the
+schematic cell at all their corners and Monte Carlo corners, and hold SNM, write trip and cell
+leakage also on the extracted cell; the bank's read swing and access time on the extracted bank
+at TT 3.3 V 27 C, SS 2.0 V 125 C and FF 3.6 V -40 C (the march at SS and FF, the short march on
+the RC extraction at TT); bank leakage at FF 3.6 V 125 C (listed as not met: 266 pA/bit); the
+file sizes of the 24 variants. A met row that misses its limit at one corner, or that this run
+did not measure there (or measured as NaN), fails CI; so does a row listed as not met that passes.
+**Ground bounce and VDD droop are not measured in CI**: they are held at FF 3.6 V -40 C and
+125 C on the committed figures of the full pattern made on today's netlist
+(`reports/bounce_figures.json`, 2.29 / 2.21 % and 0.79 / 0.97 %, `zalvo bounce` of 2026-12-18),
+so a change of the netlist, which leaves no committed figure, fails CI until the bench is run
+again and its figures committed. The bounce bench does not fit CI's time: its short pattern on
+the trimmed extracted 16x16 at FF 3.6 V -40 C took 30.2 minutes on one core at its 20 ps step
+(2026-12-20, other runs on the machine's other cores); at 50 ps it took 13.8 minutes but read the
+droop 9 % low (2.01 against 2.21 %), so no coarser step stands in for it. With both corners and
+planted fault 3 (its 8x32 deck) beside the other tests, CI on two cores ran past 100 minutes
+(a clean clone of 6a95256, 2026-12-20, stopped unfinished at 102 minutes).
 
 CI also includes the eleven planted faults, the 16x16 macro's DRC and LVS as `zalvo generate`
 writes it, the sense Monte Carlo, the family's sign-off at 8x8 and 64x32 with and without stagger,

@@ -423,11 +423,17 @@ test applies to a copy of zalvo/: the circuit generators ignore the stagger the 
 for (write groups enabled together, both DOUT halves driven together) while the description, and
 so the rows the figures count in, still says stagger on. `tests/test_bounce_bench.py::
 test_stagger_removed_fails_the_bounce_row` runs `zalvo bounce --words=8 --bits=32
---corners=ff_3.6V_-40C --short` (the bench's own 20 ps step, the step of the rows) twice side by
-side, from the product and from the patched copy, each in its own build folder, and requires the
-patched bank to fail the `vdd_droop` row while the bank as generated stays under the same 5 %
-limit; `test_stagger_removed_fails_the_ground_bounce_row` judges the same two runs on
-`ground_bounce`, the row the fault was first checked on.
+--corners=ff_3.6V_-40C --short` (the bench's own 20 ps step, the step of the rows) from the
+patched copy in its own build folder, and requires the patched bank to fail the `vdd_droop` row
+while the bank as generated stays under the same 5 % limit by the committed figures of the same
+command made on today's netlist (`reports/bounce_figures.json`, keyed by the netlist's
+fingerprint: a changed netlist leaves no figure and fails the test);
+`test_stagger_removed_fails_the_ground_bounce_row` judges the same run on `ground_bounce`, the
+row the fault was first checked on. (Until 2026-12-19 the design's deck ran beside the fault's in
+every CI run; its committed figures took its place to keep CI within its hour.) The patched deck
+took about 33 minutes of processor time in CI's run of 6a95256 (2026-12-20, five decks on two
+cores); at 100 ps the same deck took 10 minutes on one core and read 5.10 % droop and 4.49 % ground, under the limit, so the
+coarse step cannot stand in for it.
 
 The same two commands on one thread per deck (commit 4a7de17, 2026-12-17, each pinned to one core
 of the 8-core machine, shared with other runs, 29-32 minutes each): with the patch ground bounce 5.02 % and VDD
