@@ -19,8 +19,13 @@ LONGEST = ("test_bounce_bench.py", "test_bank_march.py", "test_case_addr_race.py
 
 
 def pytest_collection_modifyitems(items):
+    """The modules in the order of LONGEST, and within a module its simulations first: pytest-xdist
+    hands a worker its next module once two of its tests are left, and a module whose long
+    fixture ran last would hold that next module back behind it (CI of 3d490d2: the c-addr-race
+    case waited 41 minutes behind planted fault 3's bounce deck while the other worker idled)."""
     rank = {m: k for k, m in enumerate(LONGEST)}
-    items.sort(key=lambda it: rank.get(it.path.name, len(LONGEST)))
+    items.sort(key=lambda it: (rank.get(it.path.name, len(LONGEST)),
+                               it.get_closest_marker("sim") is None))
 
 
 @pytest.fixture(scope="session")

@@ -14,7 +14,7 @@ Makefile sets `PDK=ihp-sg13g2`, and `zalvo` refuses any other `PDK`):
 
 ```
 make setup all      # install the Python packages, then the main job: generate and sign off the 16x16 bank
-make test           # the test suite (what CI runs, through .ci/run)
+make test           # the test suite but the tests marked long (what CI runs, through .ci/run)
 ```
 
 `make setup` makes `.venv/` (Python 3.11) and installs the project with its own dependencies from
@@ -49,48 +49,70 @@ the SS march past an hour (it stopped at the runner's guard, then 3600 s, now fo
 eight idle-leakage decks 5-7 minutes, and its setup/hold window some 130 core-hours (below).
 
 `make test` runs pytest on two workers (pytest-xdist, one test module at a time each, the longest
-modules first: `tests/conftest.py`); CI (`.ci/run`) first installs what it uses (`.ci/tools`:
-missing Debian packages by apt-get, then every program it runs checked once, a missing one
-stopping CI with one line naming it; `make setup`: the Python packages by pip), calls it, then
-prints the rows CI holds on the 16x16, `zalvo spec --variant 16x16` and `--variant 64x32` (the
-figures this CI run measured and the committed ones made on today's cell and netlist, each
-committed one marked so), the list of what is not met or not built (below), the planted faults
-with their verdicts and a table of time per stage and per test module. It fails when a test fails, a
-tool is missing, a held row fails, the list cannot be made, or a planted fault was missed or has
-no verdict. It runs with `PDK=ihp-sg13g2` and passes with an empty `HOME`.
+modules first: `tests/conftest.py`), every test but those marked long; CI (`.ci/run`) first
+installs what it uses (`.ci/tools`: missing Debian packages by apt-get, then every program it runs
+checked once, a missing one stopping CI with one line naming it; `make setup`: the Python
+packages by pip), calls it, then prints the rows CI holds on the 16x16, `zalvo spec --variant
+16x16` and `--variant 64x32` (the figures this CI run measured and the committed ones made on
+today's cell and netlist, each committed one marked so), the list of what is not met or not built
+(below), the planted faults with their verdicts and a table of time per stage and per test
+module. It fails when a test fails, a tool is missing, a held row fails, the list cannot be made,
+or a planted fault was missed or has no verdict. It runs with `PDK=ihp-sg13g2` and passes with an
+empty `HOME`. CI of 3d490d2 on a clean clone (`CI=true taskset -c 4,5 bash .ci/run`, empty `HOME`,
+2026-12-20, `make test-long` running on four other cores of the machine meanwhile): 538 tests
+passed, 49.4 minutes on two cores (the tests 48.7); longest modules: planted fault 3's bounce
+deck 41 minutes (sharing its core), the short march at SS beside planted fault 2 10.6, the case
+c-addr-race 7.2 (queued behind the bounce deck: since then each module's simulations run first,
+`tests/conftest.py`), the 24 variants' views 6.0. `make test-long` in that time (two workers on
+four cores): its 15 tests in 34 minutes, the two listed misses failing as listed.
+
+**What CI does not run.** The tests' simulations together are more than two cores carry in
+CI's hour: CI with all of them, the 16x16's bounce at both corners included, ran past 100
+minutes on two cores (a clean clone of 6a95256, 2026-12-20, stopped unfinished).
+The tests marked long leave CI and run with `make test-long` (same two workers): the second
+bench of every Liberty entry type of the 16x16 (`tests/test_views_measured.py`, below: six marches
+on the RC extraction, 8-25 minutes each in that run beside four other decks), the full march on
+the extracted 16x16 at SS 2.0 V 125 C and FF 3.6 V -40 C (`tests/test_bank_march.py`, 21.5
+minutes beside planted fault 2's march), the window bench on the 8x8 (`tests/test_setup_hold.py`,
+its two tests 7.4 and 1.3 minutes) and the sense Monte Carlo (`tests/test_sense.py`, 8.3 minutes
+of one core); these four measured on 2026-12-20 with pytest's own timing, a few modules side by
+side on seven cores. Both listed misses are among them, so CI's list shows them "not run in
+this build". What CI keeps of them: the short march at SS 2.0 V 125 C (the access row's corner)
+beside planted fault 2, the latch tests of the window bench, and the views' cases read from the
+committed files (c-views-agree, c-minmax, c-addr-race on the committed netlist).
 
 The rows CI holds (`.ci/held.toml`, `.ci/report.py CI --held`): every row of the specification on
 the central 16x16, at every corner of the row's own table where it has three or fewer and at
-typical and at least two extremes where it has more (`tests/test_ci_held.py` checks the list
-against `zalvo/spec.toml`), judged on figures this CI run measured: the cell rows on the
-schematic cell at all their corners and Monte Carlo corners, and hold SNM, write trip and cell
-leakage also on the extracted cell; the bank's read swing and access time on the extracted bank
-at TT 3.3 V 27 C, SS 2.0 V 125 C and FF 3.6 V -40 C (the march at SS and FF, the short march on
-the RC extraction at TT); bank leakage at FF 3.6 V 125 C (listed as not met: 266 pA/bit); the
-file sizes of the 24 variants. A met row that misses its limit at one corner, or that this run
-did not measure there (or measured as NaN), fails CI; so does a row listed as not met that passes.
-**Ground bounce and VDD droop are not measured in CI**: they are held at FF 3.6 V -40 C and
-125 C on the committed figures of the full pattern made on today's netlist
-(`reports/bounce_figures.json`, 2.29 / 2.21 % and 0.79 / 0.97 %, `zalvo bounce` of 2026-12-18),
-so a change of the netlist, which leaves no committed figure, fails CI until the bench is run
-again and its figures committed. The bounce bench does not fit CI's time: its short pattern on
-the trimmed extracted 16x16 at FF 3.6 V -40 C took 30.2 minutes on one core at its 20 ps step
-(2026-12-20, other runs on the machine's other cores); at 50 ps it took 13.8 minutes but read the
-droop 9 % low (2.01 against 2.21 %), so no coarser step stands in for it. With both corners and
-planted fault 3 (its 8x32 deck) beside the other tests, CI on two cores ran past 100 minutes
-(a clean clone of 6a95256, 2026-12-20, stopped unfinished at 102 minutes).
+typical and at least two extremes where it has more, over this run's figures and the committed
+ones where marked (`tests/test_ci_held.py` checks the list against `zalvo/spec.toml`). On figures
+this CI run measured: the cell rows on the schematic cell at all their corners and Monte Carlo
+corners, and hold SNM, write trip and cell leakage also on the extracted cell; the bank's read
+swing and access time on the extracted bank at SS 2.0 V 125 C (the short march); bank leakage at
+FF 3.6 V 125 C (listed as not met: 266 pA/bit); the file sizes of the 24 variants. A met row that
+misses its limit at one corner, or that this run did not measure there (or measured as NaN),
+fails CI; so does a row listed as not met that passes. **Not measured in CI** but held on the
+committed figures made on today's netlist, so that a change of the netlist, which leaves no
+committed figure, fails CI until the bench is run again and its figures committed: read swing and
+access time at TT 3.3 V 27 C and FF 3.6 V -40 C (the characterization's march on the RC
+extraction, `macros/zalvo_sram_16x16/characterization.json`: 6.14 and 4.18 ns, 2285 and 2514
+mV), and ground bounce and VDD droop at FF 3.6 V -40 C and 125 C (the full pattern,
+`reports/bounce_figures.json`, 2.29 / 2.21 % and 0.79 / 0.97 %, `zalvo bounce` of 2026-12-18).
+The bounce bench does not fit CI's time: its short pattern on the trimmed extracted 16x16 at FF
+3.6 V -40 C took 30.2 minutes on one core at its 20 ps step (2026-12-20, other runs on the
+machine's other cores); at 50 ps it took 13.8 minutes but read the droop 9 % low (2.01 against
+2.21 %), so no coarser step stands in for it; planted fault 3's 8x32 deck at 20 ps takes one of
+CI's cores for about 35 minutes.
 
 CI also includes the eleven planted faults, the 16x16 macro's DRC and LVS as `zalvo generate`
-writes it, the sense Monte Carlo, the family's sign-off at 8x8 and 64x32 with and without stagger,
-the view tests of every committed macro (16x16, 64x32, 8x8), the window bench on the 8x8
-(`tests/test_setup_hold.py`), the case c-addr-race, the case c-views-agree on every committed
-macro (`tests/test_case_views_agree.py`), the second bench of every Liberty entry type of the
-16x16 (`tests/test_views_measured.py`), the case c-minmax (`tests/test_case_minmax.py`: each worst
-value of the views, the hold SNM's smaller lobe, the datasheet's setup/hold columns, the DOUT
-edge that sets max_capacitance, T_ACCESS, the minimum CLK low, a spec row's worst corner, on
-unequal inputs in both orders, and the committed datasheet's setup/hold columns against the
-committed characterization), the case c-spec-nan (`tests/test_case_spec_nan.py`), and the tests
-that regenerate figures quoted in the docs (`docs/limits.md` sections 2 and 11).
+writes it, the family's sign-off at 8x8 and 64x32 with and without stagger, the view tests of
+every committed macro (16x16, 64x32, 8x8), the case c-addr-race, the case c-views-agree on every
+committed macro (`tests/test_case_views_agree.py`), the case c-minmax
+(`tests/test_case_minmax.py`: each worst value of the views, the hold SNM's smaller lobe, the
+datasheet's setup/hold columns, the DOUT edge that sets max_capacitance, T_ACCESS, the minimum
+CLK low, a spec row's worst corner, on unequal inputs in both orders, and the committed
+datasheet's setup/hold columns against the committed characterization), the case c-spec-nan
+(`tests/test_case_spec_nan.py`), and the tests that regenerate figures quoted in the docs
+(`docs/limits.md` sections 2 and 11).
 The 64x32's march and bounce do not run in CI (39 minutes per march deck on one thread); its
 table reads its committed characterization and bounce figures instead (access 23.42 ns at SS
 2.0 V 125 C and bank leakage 107.9 pA/bit: both fail, `macros/zalvo_sram_64x32/`). Tests that make
@@ -204,6 +226,7 @@ zalvo glitch | drc | lvs | pex | layout   # options of each: zalvo drc --help
 zalvo lvs --gds M.gds.gz --top zalvo_sram_16x16 --netlist M.cdl   # a macro as generate writes it
 zalvo hand                               # supply-bounce hand analysis
 zalvo bounce [--words 8 --bits 32] [--sweep] [--no-stagger]  # docs/bounce.md
+make test-long                           # the tests marked long, too long for CI's hour (above)
 make corners | mc500 | glitch            # full PVT grid, 500-sample MC, glitch curves on the grid
 make bounce [BOUNCE_ARGS=...]            # supply bounce stagger on/off, bits sweep, reports/bounce.md
 make bank-drc | bank-lvs | bank-pex | bank-march | macro   # the bank's steps one by one
@@ -255,8 +278,8 @@ The views a place-and-route flow takes as they are (`macros/zalvo_sram_16x16/`, 
   differs, on a Liberty faster than an access time its datasheet reports for the same corner, on
   an SDC period under a macro's min_period at any corner, and on a max_capacitance whose delay
   or transition breaks its limit at any corner. `tests/test_views_measured.py` measures every
-  Liberty entry type of the committed 16x16 again in CI with a bench other than the one that
-  wrote it (below).
+  Liberty entry type of the committed 16x16 again with a bench other than the one that wrote it
+  (below; `make test-long`, not CI).
 
 **Setup and hold** (`zalvo/benches/setup_hold.py`, docs/limits.md section 16). The input latches
 are transparent while CLK is low and close after the access pulse has started, so a change that
@@ -286,8 +309,9 @@ unwritten (DIN rising 0.3594 ns after). The list of what is not built names it. 
 64x32 takes 260-420 s on one core, so its grid (96 bisections of about seven tries and 768
 single tries) is some 130 core-hours, which were not run; `make macro-64x32` would run them.
 
-**Every Liberty entry type measured again in CI** (`tests/test_views_measured.py`, on the
-trimmed RC extraction of the 16x16 as CI generates it, against the committed Liberty): the short
+**Every Liberty entry type measured again by a second bench** (`tests/test_views_measured.py`,
+marked long: `make test-long` runs it, CI does not; on the trimmed RC extraction of the 16x16
+as `zalvo generate` makes it, against the committed Liberty): the short
 march (not the table deck that wrote the tables) at TT 3.3 V 27 C and SS 2.0 V 125 C gives
 clock-to-DOUT per edge within 1 %, DOUT transition per edge within 4 % and the read and write
 energy within 8 % of the Liberty's entries at the march's edge and load (measured 2026-12-18:
