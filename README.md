@@ -58,13 +58,12 @@ today's cell and netlist, each committed one marked so), the list of what is not
 (below), the planted faults with their verdicts and a table of time per stage and per test
 module. It fails when a test fails, a tool is missing, a held row fails, the list cannot be made,
 or a planted fault was missed or has no verdict. It runs with `PDK=ihp-sg13g2` and passes with an
-empty `HOME`. CI of 3d490d2 on a clean clone (`CI=true taskset -c 4,5 bash .ci/run`, empty `HOME`,
-2026-12-20, `make test-long` running on four other cores of the machine meanwhile): 538 tests
-passed, 49.4 minutes on two cores (the tests 48.7); longest modules: planted fault 3's bounce
-deck 41 minutes (sharing its core), the short march at SS beside planted fault 2 10.6, the case
-c-addr-race 7.2 (queued behind the bounce deck: since then each module's simulations run first,
-`tests/conftest.py`), the 24 variants' views 6.0. `make test-long` in that time (two workers on
-four cores): its 15 tests in 34 minutes, the two listed misses failing as listed.
+empty `HOME`. CI of a0a23a0 on a clean clone (`CI=true taskset -c 4,5 bash .ci/run`, empty `HOME`,
+2026-12-20, nothing else running on the machine): 538 tests passed, 47.9 minutes on two cores
+(the tests 47.4); longest modules: planted fault 3's bounce deck 43.7 minutes (sharing its core
+with the other worker's decks), the case c-addr-race 14.7, the short march at SS beside planted
+fault 2 9.9, the 24 variants' views 7.1. `make test-long` (code of 3d490d2, two workers on four
+cores, 2026-12-20): its 15 tests in 34 minutes, the two listed misses failing as listed.
 
 **What CI does not run.** The tests' simulations together are more than two cores carry in
 CI's hour: CI with all of them, the 16x16's bounce at both corners included, ran past 100
