@@ -1,7 +1,9 @@
 """Bank layout: generation across the size family, hierarchy and file sizes, pins, LEF; LVS of
 internal net labels. The 16x16 macro's DRC and LVS: tests/test_signoff_faults.py.
 """
+import gzip
 import re
+import struct
 import subprocess
 
 import klayout.db as db
@@ -36,6 +38,35 @@ def written(out):
         gds, plan = bank_layout.write(bank, d)
         res[(w, b, st)] = (gds, plan, bank)
     return res
+
+
+def _stamps(gds) -> list[tuple]:
+    """The dates of a GDS stream's BGNLIB and BGNSTR records (twelve 2-byte numbers each)."""
+    data = gzip.open(gds).read() if gds.suffix == ".gz" else gds.read_bytes()
+    at, dates = 0, []
+    while at + 4 <= len(data):
+        size, kind = struct.unpack(">HB", data[at:at + 3])
+        if kind in (0x01, 0x05):                       # BGNLIB, BGNSTR
+            dates.append(struct.unpack(">12h", data[at + 4:at + 28]))
+        if kind == 0x04 or size < 4:                   # ENDLIB, or padding after it
+            break
+        at += size
+    return dates
+
+
+def test_written_gds_carries_no_write_time(written, out):
+    """Left to itself GDS stamps the library and each cell with the time of writing, so the
+    compressed file changed size from run to run (64x32: 44669 and 44670 bytes here, more on
+    CI's machine, which moved docs/limits.md section 11's margin from 12.8 to 12.7 %)."""
+    gds, _, _ = written[(64, 32, True)]
+    dates = _stamps(gds)
+    assert len(dates) > 10 and all(d == (0,) * 12 for d in dates)
+    again, _ = bank_layout.write(Bank(words=64, bits=32), out / "again")
+    assert again.read_bytes() == gds.read_bytes()
+    ly = db.Layout()                                   # the parser sees a stamp where one is
+    ly.read(str(gds))
+    ly.write(str(out / "stamped.gds"))
+    assert any(d != (0,) * 12 for d in _stamps(out / "stamped.gds"))
 
 
 @pytest.mark.parametrize("size", SIZES, ids=lambda s: f"{s[0]}x{s[1]}{'' if s[2] else '_nostagger'}")

@@ -6,7 +6,7 @@ These run `zalvo bank march --view extracted` as a designer would: Magic extract
 bank, the unaccessed words trimmed to their extracted load (benches/trim.py), ngspice with KLU.
 In CI: the short march at SS 2.0 V 125 C (the access row's corner, CI's own figures of
 access_time and read_swing there, .ci/held.toml) beside the fault's. Marked long (`make
-test-long`, not CI): the full march at SS 2.0 V 125 C and FF 3.6 V -40 C, 22 minutes of two cores
+test-long`, not CI): the full march at SS 2.0 V 125 C and FF 3.6 V -40 C, 21.5 minutes of two cores
 beside the fault's march (README, "Two commands").
 """
 import json
@@ -58,13 +58,6 @@ def test_march_deck_measures_the_write_stagger(tmp_path):
             assert "xdut.wen0" in bank_bench.saved_nodes(p) and f"targ v(xdut.wen{groups - 1})" in deck.text
 
 
-def _run(cmds: dict) -> dict:
-    """Commands side by side: {name: ((stdout, stderr), exit status)}."""
-    procs = {k: subprocess.Popen(c, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-             for k, c in cmds.items()}
-    return {k: (p.communicate(), p.returncode) for k, p in procs.items()}
-
-
 @pytest.fixture(scope="module")
 def marches(zalvo_cmd, build_root, fault_runs):
     """Side by side (two decks on CI's two cores): the short march on the extracted bank at SS
@@ -75,8 +68,11 @@ def marches(zalvo_cmd, build_root, fault_runs):
     d = planted.folder(fault_runs, f)
     net = planted.netlist_copy(f, extracted_netlist(Bank(), d / "extraction", trimmed=True), d)
     short = ["bank", "march", "--view", "extracted", "--short", "--corners", "ss_2.0V_125C"]
-    out = _run({"design": zalvo_cmd + ["--build", str(build)] + short,
-                "fault": zalvo_cmd + ["--build", str(d / "build")] + short + ["--netlist", str(net)]})
+    cmds = {"design": zalvo_cmd + ["--build", str(build)] + short,
+            "fault": zalvo_cmd + ["--build", str(d / "build")] + short + ["--netlist", str(net)]}
+    procs = {k: subprocess.Popen(c, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+             for k, c in cmds.items()}
+    out = {k: (p.communicate(), p.returncode) for k, p in procs.items()}   # ((stdout, stderr), status)
     return dict(build=build, run=out["design"], fault=f, fault_dir=d, netlist=net,
                 fault_run=out["fault"])
 

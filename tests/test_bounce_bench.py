@@ -108,7 +108,7 @@ def bounce_runs(fault_runs, spec_rows):
     for x in figs:
         assert x["view"] == "extracted" and x["detail"]["data_errors"] == 0, x["detail"]
         assert x["detail"]["stagger"]       # the description says stagger on
-    return f, {"fault": figs}, {"fault": spec_rows(d / "build")}
+    return f, figs, spec_rows(d / "build")
 
 
 @pytest.mark.parametrize("row", ["ground_bounce", "vdd_droop"])
@@ -145,9 +145,9 @@ def _said(fault: dict, design: tuple, row: str, limit: float) -> tuple[str, str]
 @pytest.mark.sim
 def test_stagger_removed_fails_the_bounce_row(bounce_runs, fault_runs):
     f, figs, rows = bounce_runs
-    row = rows["fault"]["vdd_droop"]
+    row = rows["vdd_droop"]
     limit = row["limit"]
-    droop = next(x for x in figs["fault"] if x["row"] == "vdd_droop")
+    droop = next(x for x in figs if x["row"] == "vdd_droop")
     design = _design_8x32("vdd_droop")
     caught = row["verdict"] == "fail" and droop["detail"]["read_pct"] > limit
     said = _said(droop, design, "vdd_droop", limit)
@@ -163,8 +163,8 @@ def test_stagger_removed_fails_the_bounce_row(bounce_runs, fault_runs):
 def test_stagger_removed_fails_the_ground_bounce_row(bounce_runs):
     """The same run judged on ground bounce, the row the fault was first checked on."""
     _, figs, rows = bounce_runs
-    row = rows["fault"]["ground_bounce"]
-    g = next(x for x in figs["fault"] if x["row"] == "ground_bounce")
+    row = rows["ground_bounce"]
+    g = next(x for x in figs if x["row"] == "ground_bounce")
     design = _design_8x32("ground_bounce")
     assert design[0].passed, design
     assert row["verdict"] == "fail", _said(g, design, "ground_bounce", row["limit"])[0]

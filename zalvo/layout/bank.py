@@ -42,7 +42,7 @@ from . import bitcell as bitcell_layout
 from . import column, control, decoder, library
 from .column import BUS_VDD, BUS_VSS, JOG_W, PIN_TOP
 from .decoder import POWER_W, STRAP_VDD, STRAP_VSS, VDD_BUS, VSS_BUS
-from .draw import Pen, Rules, new_layout
+from .draw import Pen, Rules, new_layout, save
 from .gates import GRID
 from .power import stack, via_array
 from .tile import _frame, placement
@@ -321,7 +321,7 @@ def write(bank: Bank, out: Path, tech: Technology | None = None) -> tuple[Path, 
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"{plan.name}.gds.gz"
     tmp = out / f".{plan.name}.{os.getpid()}.gds.gz"   # replaced whole: a reader never sees half
-    ly.write(str(tmp))
+    save(ly, tmp)
     os.replace(tmp, path)
     return path, plan
 
@@ -332,7 +332,7 @@ def write_gds(bank: Bank, path: Path, tech: Technology | None = None) -> dict:
     ly, plan = build(bank, tech)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(path))
+    save(ly, path)
     return dict(path=path, width_um=plan.width / 1000, height_um=plan.height / 1000,
                 area=plan.width * plan.height * 1e-6,
                 blocks={k: (b.width() / 1000, b.height() / 1000) for k, b in plan.blocks.items()},

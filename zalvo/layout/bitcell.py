@@ -25,7 +25,7 @@ import klayout.db as db
 
 from ..description import Bitcell
 from ..tech import Technology, load_technology
-from .draw import Pen, Rules, new_layout, nm
+from .draw import Pen, Rules, new_layout, nm, save
 
 
 def _half(v: int, grid: int = 5) -> int:
@@ -336,5 +336,5 @@ def write_gds(path: Path, cell: Bitcell | None = None, tech: Technology | None =
     ly = new_layout()
     _, g = draw(ly, cell, tech)
     path.parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(path))
+    save(ly, path)
     return g

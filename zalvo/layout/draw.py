@@ -70,3 +70,13 @@ def new_layout() -> db.Layout:
     ly = db.Layout()
     ly.dbu = DBU
     return ly
+
+
+def save(ly: db.Layout, path) -> None:
+    """Write `ly` to `path` (.gds, or .gds.gz compressed) without the write time GDS stamps on
+    the library and every cell by default: the same design gives the same bytes, so a file size
+    (docs/limits.md section 11) does not move with the date the file was made."""
+    opt = db.SaveLayoutOptions()
+    opt.set_format_from_filename(str(path))
+    opt.gds2_write_timestamps = False
+    ly.write(str(path), opt)

@@ -8,6 +8,7 @@ import klayout.lay as lay
 
 from ..description import Bitcell
 from ..kit import find_kit
+from .draw import save as save_gds
 from .tile import cell_vehicle
 
 # drawn layers worth seeing; wells/implants are shown as outlines by the kit's .lyp styles
@@ -44,7 +45,7 @@ def save(ly: db.Layout, top: str, path: Path, width_px: int, shown: set | None =
     """Render `top` of `ly` with the kit's layer colours into a PNG within PICTURE_BYTES."""
     gds = path.with_name(path.stem + "_picture.gds")
     path.parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(gds))
+    save_gds(ly, gds)
     try:
         return _render(gds, top, path, width_px, shown or SHOWN)
     finally:

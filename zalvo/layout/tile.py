@@ -18,7 +18,7 @@ from ..cells import bitcell as bitcell_netlist
 from ..description import Bitcell
 from ..tech import Technology, load_technology
 from . import bitcell as bitcell_layout
-from .draw import Pen, Rules, new_layout
+from .draw import Pen, Rules, new_layout, save
 
 COLUMN_PORTS = ("WBL", "WBLB", "RBL")
 ROW_PORTS = ("WWL", "RWL")
@@ -157,10 +157,10 @@ def write(build_dir: Path, rows: int = 2, cols: int = 2, cell: Bitcell | None = 
     cell = cell or Bitcell()
     ly, top = cell_vehicle(cell)
     cell_gds = build_dir / f"{top}.gds"
-    ly.write(str(cell_gds))
+    save(ly, cell_gds)
     tly, t = build(rows, cols, cell)
     tile_gds = build_dir / f"{t.name}.gds"
-    tly.write(str(tile_gds))
+    save(tly, tile_gds)
     tile_cdl = build_dir / f"{t.name}.cdl"
     if rows <= 2:
         tile_cdl.write_text(netlist(rows, cols, cell))

@@ -28,6 +28,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ..kit import KitMissing, find_kit
+from ..layout.draw import save as save_gds
 from .tools import BUILD, ToolMissing, fresh_dir, kit_python, need, need_file, run
 
 MATCH_LINE = "Congratulations! Netlists match."
@@ -151,7 +152,7 @@ def wrapped_layout(gds: Path, top: str, ports: tuple[str, ...], out: Path) -> st
                 outer.shapes(metal).insert(kdb.Box(t.x - PIN_PIECE, t.y - PIN_PIECE,
                                                    t.x + PIN_PIECE, t.y + PIN_PIECE))
                 outer.shapes(li).insert(kdb.Text(t.string, kdb.Trans(t.x, t.y)))
-    ly.write(str(out))
+    save_gds(ly, out)
     return name
 
 

@@ -30,6 +30,7 @@ import klayout.db as kdb
 from ..cells import bank as bank_netlist
 from ..description import Bank, DescriptionError
 from ..kit import KitMissing, find_kit
+from ..layout.draw import save as save_gds
 from .pex import _lines, _value
 from .tools import BUILD, ToolMissing, fresh_dir, need, need_file, run
 
@@ -101,7 +102,7 @@ def pex_layout(gds: Path, out: Path, bank: Bank) -> Path:
                 if s.is_text() and s.text.string in bank.cell.ports:
                     cell.shapes(ly.layer(info.layer, 2)).insert(s.text)
     out.parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(out))
+    save_gds(ly, out)
     return out
 
 

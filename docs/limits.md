@@ -166,17 +166,21 @@ every CI corner; confirmed.
 ## 11. Every file of every variant < 50 KB (confirmed)
 
 Views are written hierarchically: the column netlist holds one line per cell (64 x ~60 B = 4 KB at
-64 words); every column lists all 2 x words wordlines, so the bank instantiates one slice of
-columns per write-driver group (4 slices of 8 columns at 32 bits) and lists the wordlines once per
-slice instead of once per column; GDS references the cell instead of copying it and is
-compressed; Liberty uses scalar tables (about 3 KB per corner); LEF lists pins and obstructions
-only; the layout picture is the widest rendering within 35 KB. Measured on all 24 variants
-(`zalvo variants --out DIR`, 2026-12-19; regenerated and compared with this text by
-`tests/test_variants.py::test_the_file_sizes_of_the_docs_are_todays` in every CI run): largest
-file 43.6 KB, the 64x32 `.gds.gz` (12.8 % margin); the 64x32 `.sp` 40.5 KB (19.0 % margin), its
-picture 29.5 KB. When the slices came in, they took the 64x32 `.sp` from 43.4 KB to 34.0 KB and
-its picture from 46.6 KB to 28.6 KB (figures of that run, not made again); both have grown since
-with the periphery. The largest file's margin is the thinnest of the row. Confirmed.
+64 words); every column lists all 2 x words wordlines, so the bank instantiates one slice of columns
+per write-driver group (4 slices of 8 columns at 32 bits) and lists the wordlines once per slice
+instead of once per column; GDS references the cell instead of copying it and is compressed; Liberty
+uses scalar tables (about 3 KB per corner); LEF lists pins and obstructions only; the layout picture
+is the widest rendering within 35 KB. The GDS is written without the write time it would otherwise
+stamp on the library and every cell (`zalvo/layout/draw.py` `save`), so a design gives the same
+bytes on every run: with the stamps the 64x32 `.gds.gz` was 44669 or 44670 bytes on this machine
+(2026-12-20) and at least 44672 in the project's CI of 6043fa9, which printed a 12.7 % margin
+against the 12.8 % written here. Measured on all 24 variants (`zalvo variants --out DIR`, klayout
+0.30.12, 2026-12-20; regenerated and compared with this text by
+`tests/test_variants.py::test_the_file_sizes_of_the_docs_are_todays` in every CI run): largest file
+43.6 KB, the 64x32 `.gds.gz` (12.8 % margin); the 64x32 `.sp` 40.5 KB (19.0 % margin), its picture
+29.5 KB. When the slices came in, they took the 64x32 `.sp` from 43.4 KB to 34.0 KB and its picture
+from 46.6 KB to 28.6 KB (figures of that run, not made again); both have grown since with the
+periphery. The largest file's margin is the thinnest of the row. Confirmed.
 
 ## 12. 3.6 V operation: reliability argument and SOA reporting
 
