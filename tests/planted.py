@@ -8,9 +8,9 @@ folders whose figures count as the design's; the product's ordinary commands run
 """
 from __future__ import annotations
 
-import importlib.util
 import json
 import os
+import runpy
 import shutil
 import subprocess
 import sys
@@ -97,13 +97,11 @@ def netlist_copy(f: Fault, netlist: Path, d: Path) -> Path:
 def layout_copy(f: Fault, gds: Path, d: Path) -> tuple[Path, str]:
     """A copy of a generated GDS edited by the fault's script (its plant(layout, top) returns
     what it did); written as d/<top>.planted.gds with GDS library name DELIBERATE_TEST_BUG."""
-    spec = importlib.util.spec_from_file_location(f"fault_{f.n}", f.path)
-    script = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(script)
+    plant = runpy.run_path(str(f.path))["plant"]   # run from source: no bytecode in tests/faults/
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.top_cell()
-    what = script.plant(ly, top)
+    what = plant(ly, top)
     out = d / f"{top.name}.planted.gds"
     opt = db.SaveLayoutOptions()
     opt.gds2_libname = MARK.replace(" ", "_")

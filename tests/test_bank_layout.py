@@ -56,8 +56,8 @@ def _stamps(gds) -> list[tuple]:
 
 def test_written_gds_carries_no_write_time(written, out):
     """Left to itself GDS stamps the library and each cell with the time of writing, so the
-    compressed file changed size from run to run (64x32: 44669 and 44670 bytes here, more on
-    CI's machine, which moved docs/limits.md section 11's margin from 12.8 to 12.7 %)."""
+    compressed file changed size from run to run (64x32: 44669 and 44670 bytes on this machine,
+    2026-12-20; more in the project's CI, which read docs/limits.md section 11's 12.8 % as 12.7 %)."""
     gds, _, _ = written[(64, 32, True)]
     dates = _stamps(gds)
     assert len(dates) > 10 and all(d == (0,) * 12 for d in dates)

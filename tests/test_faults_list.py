@@ -21,8 +21,7 @@ LISTED = planted.listed()
 
 def test_the_list_is_the_eleven_faults_and_their_files():
     assert sorted(f.n for f in LISTED.values()) == list(range(1, 12))
-    # less Python's bytecode of the layout faults' scripts, there once a test has loaded one
-    files = {p.name for p in planted.HERE.iterdir()} - {"faults.toml", "__pycache__"}
+    files = {p.name for p in planted.HERE.iterdir()} - {"faults.toml"}
     assert files == {f.file for f in LISTED.values()}
     for f in LISTED.values():
         assert f.on in ("source", "netlist", "layout")
