@@ -15,6 +15,7 @@ CASES = Path(__file__).parent / "cases"
 # in this order, so that the two end together (planted fault 3's bounce deck alone takes one core
 # for about 35 minutes). Then those whose tests are all or mostly long (`make test-long`).
 LONGEST = ("test_bounce_bench.py", "test_bank_march.py", "test_case_addr_race.py",
+           "test_case_addr_onebit.py",
            "test_variants.py", "test_bitcell.py", "test_views_measured.py", "test_setup_hold.py")
 
 

@@ -12,12 +12,13 @@ import pytest
 from conftest import committed_macros
 from zalvo.benches import setup_hold, timing
 from zalvo.description import Bank
+from zalvo.generate import read_char
 from zalvo.spec import load_table
 from zalvo.views import liberty
 
 ROOT = Path(__file__).resolve().parents[1]
 BANKS = committed_macros()
-CHAR = {size: json.loads((ROOT / "macros" / b.name / "characterization.json").read_text())["corners"]
+CHAR = {size: read_char(ROOT / "macros" / b.name)["corners"]
         for size, b in BANKS.items()}
 CASES = [(size, corner) for size, ch in CHAR.items() for corner in ch]
 
@@ -138,13 +139,35 @@ def test_constraint_tables_are_the_measured_ones(size, corner):
         _window_holds_the_latch_instant(ch, cls, pin)
 
 
+@pytest.mark.parametrize("size,corner", [c for c in CASES if "window_tests" in CHAR[c[0]][c[1]]])
+def test_setup_hold_judged_on_every_path(size, corner):
+    """A record judged on the bank holds every test of every path (setup_hold.class_tests: each
+    address bit alone too, case c-addr-onebit) with a figure at every entry of its tables."""
+    tests = CHAR[size][corner]["window_tests"]
+    assert set(tests) == set(setup_hold.class_tests(BANKS[size]))
+    missing = {t: sum(v is None for k in tab.values() for e in k.values() for v in _flat(e))
+               for t, tab in tests.items()}
+    assert not {t: n for t, n in missing.items() if n}, "entries not judged"
+
+
+@pytest.mark.parametrize("size,corner", CASES)
+def test_the_header_says_where_setup_hold_was_not_judged(size, corner):
+    """The Liberty's header names setup/hold entries of a test not judged (a record made with
+    the tests of one address bit at the smallest slews only), and only then."""
+    ch = CHAR[size][corner]
+    partial = None in [v for tab in ch.get("window_tests", {}).values() for k in tab.values()
+                       for e in k.values() for v in _flat(e)]
+    assert ("NOT judged at every slew" in _lib(size, corner)) == partial
+
+
 def _window_holds_the_latch_instant(ch: dict, cls: str, pin: str) -> None:
     """Setup and hold of one data transition, at every grid point. A record judged on the bank
     (window_tests): each entry is the strictest of the class's tests, and the window is not
     negative (no transition is both taken and not taken: setup + hold >= 0 within the two
-    bisections' tolerance), and its anchor entries are bisections. A record of the latch's instant alone (not judged on the bank; the
-    list of what is not built names it): the two meet, each bisection within a tolerance above
-    the instant."""
+    bisections' tolerance), the anchor entries of its every-pin tests are bisections, and so is
+    the class's anchor entry (a bisection of the test that sets it). A record of the latch's
+    instant alone (not judged on the bank; the list of what is not built names it): the two
+    meet, each bisection within a tolerance above the instant."""
     tol = setup_hold.TOL_NS + 1e-4
     if "window_tests" not in ch:
         for edge in ("rise", "fall"):
@@ -152,18 +175,23 @@ def _window_holds_the_latch_instant(ch: dict, cls: str, pin: str) -> None:
                 for s, h in zip(sr, hr):
                     assert 0 < s + h <= 2 * tol, (pin, edge, s, h)
         return
-    mine = {t: v for t, v in ch["window_tests"].items() if setup_hold.TESTS[t] == cls}
+    mine = {t: v for t, v in ch["window_tests"].items() if setup_hold.class_of(t) == cls}
     assert mine, (pin, "no window test")
     assert setup_hold.class_tables(mine)["setup_table"][cls] == ch["setup_table"][cls]
     assert setup_hold.class_tables(mine)["hold_table"][cls] == ch["hold_table"][cls]
+    searched = ch["window_searched"]
+    for k in ("setup", "hold"):
+        for e in ("rise", "fall"):
+            # the anchor (grid point 0, 0: the scalars of the datasheet) is a bisection
+            assert all(searched[t][k][e][0][0] == 1 for t in mine if t in setup_hold.TESTS)
+            assert any(searched[t][k][e][0][0] == 1 and mine[t][k][e][0][0] == ch[k][cls][e]
+                       for t in mine), (pin, k, e)
     for name, t in mine.items():
-        # the anchor (grid point 0, 0: the scalars of the datasheet) is always a bisection
-        assert all(ch["window_searched"][name][k][e][0][0] == 1 for k in ("setup", "hold")
-                   for e in ("rise", "fall")), (pin, name)
         for edge in ("rise", "fall"):
             for sr, hr in zip(t["setup"][edge], t["hold"][edge]):
                 for s, h in zip(sr, hr):
-                    assert s + h >= -2 * tol, (pin, edge, s, h)
+                    # an entry not judged (None) is the completeness check's (above)
+                    assert s is None or h is None or s + h >= -2 * tol, (pin, edge, s, h)
 
 
 def test_constraint_tables_on_a_grid(tmp_path):

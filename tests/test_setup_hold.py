@@ -36,7 +36,7 @@ def t_after(build_root):
 def window(latch, t_after, build_root):
     """The window search of TEST, KIND, RISING from its latch's failing end, as the
     characterization runs it: (lo, hi) and the number of tries."""
-    lo = latch[(TT.name, KIND, RISING, (0, 0))][sh.TESTS[TEST]][0]
+    lo = latch[(TT.name, KIND, RISING, (0, 0))][sh.class_of(TEST)][0]
     deck = sh.window_deck(BANK, TT, sh.window_netlist(BANK, build_root),
                           sh.stimulus(BANK, TEST, RISING), KIND, "window_search", t_after,
                           bracket=(lo, lo + sh.WINDOW_STEP_NS))
@@ -135,6 +135,19 @@ def test_strictest_is_the_largest_in_either_order():
         assert rec["hold"]["addr"]["fall"] == 0.1
 
 
+def test_an_entry_one_bit_test_did_not_judge_is_the_every_pin_tests_and_none_without_them():
+    """A class entry is the largest of the tests judged there: a test of one address bit not
+    judged at an entry (None) is left out of it, in either order; an every-pin test that has
+    no entry leaves the class entry None."""
+    lead = {k: {e: [[0.1, -0.2, None]] for e in ("rise", "fall")} for k in ("setup", "hold")}
+    one = {k: {e: [[0.3, None, 0.5]] for e in ("rise", "fall")} for k in ("setup", "hold")}
+    for order in (("addr_read", "addr2_read"), ("addr2_read", "addr_read")):
+        tabs = dict(zip(order, (lead, one) if order[0] == "addr_read" else (one, lead)))
+        rec = sh.class_tables(tabs)
+        assert rec["setup_table"]["addr"]["rise"] == [[0.3, -0.2, None]]
+        assert rec["hold"]["addr"]["fall"] == 0.3
+
+
 def test_tests_change_the_access_their_class_can_change():
     """Each test moves only its class's pins, between the accesses named in its stimulus; the
     three words of the tests differ pairwise, so every outcome is told from the others."""
@@ -144,19 +157,43 @@ def test_tests_change_the_access_their_class_can_change():
     assert a ^ b == BANK.words - 1
     pins = {"addr": {f"a{i}" for i in range(BANK.addr_bits)}, "din":
             {f"d{i}" for i in range(BANK.bits)}, "we": {"we"}, "ce": {"ce"}}
-    for test, cls in sh.TESTS.items():
+    pins.update({f"addr{i}": {f"a{i}"} for i in range(BANK.addr_bits)})
+    for test, cls in sh.class_tests(BANK).items():
         for rising in (True, False):
             s = sh.stimulus(BANK, test, rising)
             lv0 = sh._levels(BANK, s.before, 1.0)
             lv1 = sh._levels(BANK, s.after, 1.0)
             moved = {n for n in lv0 if lv0[n] != lv1[n]}
-            assert moved == pins[cls], (test, rising)
+            assert moved == pins[test.split("_")[0] if test[4:5].isdigit() else cls], \
+                (test, rising)
             assert all(lv1[n] == (1.0 if rising else 0.0) for n in moved), (test, rising)
             new, old = sh.outcome(s, s.after), sh.outcome(s, s.before)
             assert new != old, (test, rising)
     s = sh.stimulus(BANK, "ce_write", True)
     assert sh.outcome(s, s.before).raised == frozenset()
     assert sh.outcome(s, s.after) == sh.Outcome(q, {a: np_, b: np_}, frozenset({f"w{a}"}))
+
+
+def test_every_address_bit_has_its_own_tests_on_every_macro():
+    """ADDR is judged with every bit moving and with each bit alone, read and write (case
+    c-addr-onebit: on the 16x16 ADDR[3] alone reached the row gates after the every-bit test's
+    setup), on every bank of the family; the other classes keep one test per access."""
+    for words, bits in ((8, 8), (16, 16), (64, 32)):
+        bank = bank_of(words, bits)
+        tests = sh.class_tests(bank)
+        assert {t for t in tests if t.startswith("addr")} == \
+            {"addr_read", "addr_write"} | {f"addr{i}_{a}" for i in range(bank.addr_bits)
+                                           for a in ("read", "write")}
+        assert {t: c for t, c in tests.items() if not t.startswith("addr")} == \
+            {t: c for t, c in sh.TESTS.items() if not t.startswith("addr")}
+        assert all(sh.class_of(t) == c for t, c in tests.items())
+        for i in range(bank.addr_bits):
+            assert sh.window_rows(bank, f"addr{i}_write") == (0, 1 << i)
+    for bad in ("addr", "addrx_read", "dout", "din_read3"):
+        with pytest.raises(ValueError):
+            sh.class_of(bad)
+    with pytest.raises(ValueError, match="unknown window test"):
+        sh.stimulus(BANK, f"addr{BANK.addr_bits}_read", True)
 
 
 def test_window_deck_checks_every_other_wordline(tmp_path):
@@ -201,7 +238,7 @@ def test_a_search_that_did_not_decide_stops_the_characterization(monkeypatch, tm
     monkeypatch.setattr(sh, "latch_instants", lambda bank, corners, build, grid: {
         (c.name, k, r, g): {cls: (-0.5, -0.49) for cls in sh.LATCH_NODE}
         for c in corners for k in ("setup", "hold") for r in (True, False) for g in grid})
-    monkeypatch.setattr(sh, "window_netlist", lambda bank, build: tmp_path / "n.sp")
+    monkeypatch.setattr(sh, "window_netlist", lambda bank, build, rows=None: tmp_path / "n.sp")
 
     def run(decks, build):
         return [_Res(bad if k == 3 else good) for k in range(len(decks))]
@@ -224,7 +261,7 @@ def test_points_off_the_anchor_are_tried_at_its_distance_and_searched_when_they_
     monkeypatch.setattr(sh, "latch_instants", lambda bank, corners, build, grid: {
         (c.name, k, r, g): {cls: (-0.5 + 0.1 * g[0], -0.49 + 0.1 * g[0]) for cls in sh.LATCH_NODE}
         for c in corners for k in ("setup", "hold") for r in (True, False) for g in grid})
-    monkeypatch.setattr(sh, "window_netlist", lambda bank, build: tmp_path / "n.sp")
+    monkeypatch.setattr(sh, "window_netlist", lambda bank, build, rows=None: tmp_path / "n.sp")
     seen = []
 
     def run(decks, build):
@@ -255,3 +292,62 @@ def test_points_off_the_anchor_are_tried_at_its_distance_and_searched_when_they_
     assert sum(n.endswith("_try1") for n in seen) == 2 * 2 * 2
     with pytest.raises(ValueError, match="anchor"):
         sh.setup_hold(BANK, [TT], tmp_path, {TT.name: 12.8}, grid=[(1, 0)], tests=["we"])
+
+
+def test_one_bit_alone_is_tried_at_its_class_entry_and_searched_where_it_fails(
+        monkeypatch, tmp_path):
+    """At the anchor a test of one address bit is first tried at its class's entry from the
+    every-bit test: where it passes the entry stays, where it fails it is bisected from there
+    (the class's anchor entry stays a bisection). Off the anchor it is tried at the class's
+    entry there moved by as much as its anchor entry lies beyond the class's, again
+    WINDOW_STEP_NS further after a fail. Entries of `known` are not run again, nor the latch
+    instants."""
+    grid = [(0, 0), (1, 0)]
+    monkeypatch.setattr(sh, "latch_instants", lambda bank, corners, build, grid: {
+        (c.name, k, r, g): {cls: (-0.5 + 0.1 * g[0], -0.49 + 0.1 * g[0]) for cls in sh.LATCH_NODE}
+        for c in corners for k in ("setup", "hold") for r in (True, False) for g in grid})
+    monkeypatch.setattr(sh, "window_netlist", lambda bank, build, rows=None: tmp_path / "n.sp")
+    seen = []
+
+    def run(decks, build):
+        out = []
+        for d in decks:
+            seen.append(d.name)
+            one = "_addr1_read_setup_r_" in d.name
+            if "_try" in d.name:
+                # the lone bit fails its first try at either point, passes the second
+                out.append(_Res(ok0=float(not (one and d.name.endswith("_try")))))
+            elif one:     # the lone bit's anchor, bisected from the class entry
+                assert "set moved = 1" in d.text and "set lo = -0.3\n" in d.text, d.name
+                out.append(_Res(stage=2.0, lo=-0.23, hi=-0.22, tries=3.0, moved=1.0))
+            else:
+                out.append(_Res(stage=2.0, lo=-0.31, hi=-0.30, tries=7.0, moved=1.0))
+        return out
+    monkeypatch.setattr(sh, "run_many", run)
+    tests = ["addr_read", "addr1_read"]
+    rec = sh.setup_hold(BANK, [TT], tmp_path, {TT.name: 12.8}, grid=grid, tests=tests)[TT.name]
+    lead = -0.39 + 0.19 + sh.TOL_NS       # the every-bit test off the anchor (passed its try);
+    # the lone bit's setup rise there starts 0.08 later (its anchor entry is)
+    one = rec["window_tests"]["addr1_read"]
+    assert one["setup"]["rise"][0][0] == -0.22 and one["hold"]["fall"][0][0] == -0.30
+    assert one["setup"]["rise"][1][0] == pytest.approx(lead + 0.08 + sh.WINDOW_STEP_NS)
+    assert one["setup"]["fall"][1][0] == pytest.approx(lead)
+    assert rec["setup"]["addr"] == {"rise": -0.22, "fall": -0.30}
+    assert rec["setup_table"]["addr"]["rise"][1][0] == pytest.approx(lead + 0.16)
+    assert rec["window_searched"]["addr1_read"]["setup"]["rise"] == [
+        [1, None, None], [0, None, None], [None, None, None]]
+    assert rec["window_searched"]["addr1_read"]["hold"]["rise"][0][0] == 0
+    assert rec["window_searched"]["addr_read"]["hold"]["rise"][0][0] == 1
+    # the lone bit's first tries: 4 transitions at the anchor and 4 off it, one second try
+    assert sum("_addr1_read_" in n and n.endswith("_try") for n in seen) == 8
+    assert sum(n.endswith("_try1") for n in seen) == 1 and len(set(seen)) == len(seen)
+    seen.clear()
+
+    def no_latch(*args):
+        raise AssertionError("the latch instants are run again")
+    monkeypatch.setattr(sh, "latch_instants", no_latch)
+    again = sh.setup_hold(BANK, [TT], tmp_path, {TT.name: 12.8}, grid=grid, tests=tests,
+                          known={TT.name: rec})[TT.name]
+    assert seen == [] and again["setup_table"] == rec["setup_table"]
+    with pytest.raises(ValueError, match="every-pin test"):
+        sh.setup_hold(BANK, [TT], tmp_path, {TT.name: 12.8}, grid=grid, tests=["addr1_read"])

@@ -10,7 +10,7 @@ import pytest
 
 from zalvo import results, unmet, variant
 from zalvo.description import Bank
-from zalvo.generate import family
+from zalvo.generate import family, read_char, write_char
 from zalvo.results import Figure, ResultsError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -43,9 +43,48 @@ def test_every_variant_without_its_own_views_is_listed(bare):
 
 
 def _judged_on_the_bank(tag: str) -> bool:
-    path = unmet.macro_dir(variant.parse(tag)) / "characterization.json"
-    return path.exists() and all("window_tests" in ch for ch in
-                                 json.loads(path.read_text())["corners"].values())
+    """Every corner's setup/hold judged on the bank, by every test of every path, at every
+    entry."""
+    from zalvo.benches.setup_hold import class_tests
+    d = unmet.macro_dir(variant.parse(tag))
+    want = set(class_tests(variant.parse(tag)))
+    if not (d / "characterization.json").exists():
+        return False
+    tests = [ch.get("window_tests", {}) for ch in read_char(d)["corners"].values()]
+    return all(set(t) >= want and "null" not in json.dumps(t) for t in tests)
+
+
+@pytest.mark.parametrize("damage", ["drop", "none"])
+def test_views_whose_setup_hold_lack_one_path_are_listed(tmp_path, monkeypatch, damage):
+    """A copy of the committed 16x16 record with every test of every path at every entry (an
+    entry not judged there filled with a number) is not listed; with one corner lacking the test
+    of one address bit alone (dropped, or one entry not judged) it is listed as not built, the
+    corner and test named."""
+    from zalvo.benches.setup_hold import class_tests
+    bank = variant.parse("16x16")
+    src = unmet.macro_dir(bank)
+    shutil.copytree(src, tmp_path / src.name)
+    monkeypatch.setattr(unmet, "macro_dir", lambda b: tmp_path / b.name)
+    rec = read_char(tmp_path / src.name)
+    for ch in rec["corners"].values():
+        lead = ch["window_tests"]["addr_read"]
+        for t in class_tests(bank):
+            tab = ch["window_tests"].setdefault(t, json.loads(json.dumps(lead)))
+            for k in tab:
+                for e in tab[k]:
+                    tab[k][e] = [[lead[k][e][i][j] if v is None else v
+                                  for j, v in enumerate(row)] for i, row in enumerate(tab[k][e])]
+    write_char(tmp_path / src.name, rec)
+    assert unmet._views_missing(bank) is None
+    tests = rec["corners"]["ff_3.6V_125C"]["window_tests"]
+    if damage == "drop":
+        del tests["addr3_write"]
+    else:
+        tests["addr3_write"]["hold"]["fall"][2][1] = None
+    write_char(tmp_path / src.name, rec)
+    why = unmet._views_missing(bank)
+    assert why and "not judged on every path" in why and "ff_3.6V_125C lacks addr3_write" in why
+    assert "tt_3.3V_27C" not in why
 
 
 def test_views_whose_setup_hold_is_the_latch_instant_are_listed(bare):
@@ -54,8 +93,9 @@ def test_views_whose_setup_hold_is_the_latch_instant_are_listed(bare):
     the corners named."""
     for b in family():
         tag = variant.tag(b)
-        path = unmet.macro_dir(b) / "characterization.json"
-        if path.exists() and not _judged_on_the_bank(tag):
+        d = unmet.macro_dir(b)
+        if (d / "characterization.json").exists() and any(
+                "window_tests" not in ch for ch in read_char(d)["corners"].values()):
             item = _find(bare, "not built", tag, "characterization")
             assert item and "not judged on the bank" in item[0].reason, tag
 

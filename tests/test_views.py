@@ -10,6 +10,7 @@ import pytest
 from conftest import committed_macros
 from zalvo.cells import bank as bank_netlist
 from zalvo.description import Bank
+from zalvo.generate import read_char
 from zalvo.views import liberty, verilog
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -73,7 +74,7 @@ def test_liberty_per_corner_committed(bank):
 def test_liberty_matches_the_characterization(bank, tmp_path):
     """The committed Liberty files are exactly what the committed measurements give."""
     macro = ROOT / "macros" / bank.name
-    data = json.loads((macro / "characterization.json").read_text())
+    data = read_char(macro)
     for corner, ch in data["corners"].items():
         p = liberty.write(bank, corner, ch, tmp_path)
         assert p.read_text() == (macro / p.name).read_text(), p.name
@@ -101,10 +102,22 @@ def test_committed_views_are_current(b):
 
 
 @pytest.mark.parametrize("b", COMMITTED, ids=lambda b: b.name)
-def test_committed_characterization_is_as_generate_writes_it(b):
-    """The committed record in the form `zalvo generate` writes (generate.char_json: each table
-    row on one line), and that form reads back to the same record."""
-    from zalvo.generate import char_json
-    text = (ROOT / "macros" / b.name / "characterization.json").read_text()
-    assert json.loads(char_json(json.loads(text))) == json.loads(text)
-    assert char_json(json.loads(text)) == text
+def test_committed_characterization_is_as_generate_writes_it(b, tmp_path):
+    """The committed record in the form `zalvo generate` writes (generate.write_char: each table
+    row on one line, the window tables of every test beside it, each file under the 50 KB
+    limit), and that form reads back to the same record; a window file of another netlist is
+    refused."""
+    from zalvo.generate import WINDOW_FILE, write_char
+    macro = ROOT / "macros" / b.name
+    data = read_char(macro)
+    write_char(tmp_path, data)
+    assert read_char(tmp_path) == data
+    for name in ("characterization.json", WINDOW_FILE):
+        if (macro / name).exists() or (tmp_path / name).exists():
+            assert (tmp_path / name).read_text() == (macro / name).read_text(), name
+            assert (macro / name).stat().st_size < 50_000, name
+    if (tmp_path / WINDOW_FILE).exists():
+        w = json.loads((tmp_path / WINDOW_FILE).read_text())
+        (tmp_path / WINDOW_FILE).write_text(json.dumps(dict(w, fingerprint="0" * 16)))
+        with pytest.raises(ValueError, match="another netlist"):
+            read_char(tmp_path)

@@ -51,11 +51,57 @@ def characterization(bank: Bank, build: Path, netlist: Path | None = None,
 
 
 def char_json(data: dict) -> str:
-    """The characterization record as committed: indented, each list of numbers (a table row)
-    on one line, which keeps the setup/hold tables of every test well inside the file limit."""
+    """The characterization record as committed: indented, each list of numbers (a table row,
+    null where an entry was not judged) on one line, which keeps the setup/hold tables of every
+    test inside the file limit."""
     text = json.dumps(data, indent=1)
-    return re.sub(r"\[\s*([-+0-9.eE]+(?:,\s*[-+0-9.eE]+)*)\s*\]",
+    return re.sub(r"\[\s*([-+0-9.eEnul]+(?:,\s*[-+0-9.eEnul]+)*)\s*\]",
                   lambda m: "[" + ", ".join(x.strip() for x in m.group(1).split(",")) + "]", text)
+
+
+# The setup/hold window of every test of every path (benches/setup_hold.py window_tests and
+# window_searched) is kept beside characterization.json: with them the record passes the file
+# limit (16x16: 80 KB).
+WINDOW_FILE = "setup_hold_tests.json"
+WINDOW_KEYS = ("window_tests", "window_searched")
+
+
+def window_json(data: dict) -> str:
+    """The window file as committed: indented down to each test, whose tables take one line."""
+    flat: dict = {}
+
+    def one(v):
+        flat[f"@{len(flat)}@"] = json.dumps(v, separators=(",", ":"))
+        return f"@{len(flat) - 1}@"
+    shaped = dict(data, corners={c: {k: {t: one(v) for t, v in parts[k].items()} for k in parts}
+                                 for c, parts in data["corners"].items()})
+    return re.sub(r'"(@\d+@)"', lambda m: flat[m.group(1)], json.dumps(shaped, indent=1)) + "\n"
+
+
+def write_char(d: Path, data: dict) -> None:
+    """characterization.json, and the window tables of its corners in WINDOW_FILE."""
+    rest = json.loads(json.dumps(data))
+    window = dict(bank=data["bank"], fingerprint=data["fingerprint"], corners={})
+    for c, ch in rest["corners"].items():
+        parts = {k: ch.pop(k) for k in WINDOW_KEYS if k in ch}
+        if parts:
+            window["corners"][c] = parts
+    (d / "characterization.json").write_text(char_json(rest))
+    if window["corners"]:
+        (d / WINDOW_FILE).write_text(window_json(window))
+
+
+def read_char(d: Path) -> dict:
+    """A macro folder's characterization record with its window tables (write_char)."""
+    data = json.loads((d / "characterization.json").read_text())
+    w = d / WINDOW_FILE
+    if w.exists():
+        window = json.loads(w.read_text())
+        if window.get("fingerprint") != data.get("fingerprint"):
+            raise ValueError(f"{w}: made on another netlist than its characterization.json")
+        for c, parts in window["corners"].items():
+            data["corners"][c].update(parts)
+    return data
 
 
 def save_bank_leakage(bank: Bank, char: dict, build: Path) -> None:
@@ -105,8 +151,7 @@ def _generate(bank: Bank, out: Path, build: Path | None, measured: bool,
                 if "stagger_ns" not in ch and bank.stagger:
                     print(f"note: {name}: write stagger not measured; the Liberty min period "
                           f"leaves it out", file=sys.stderr)
-            (tmp / "characterization.json").write_text(
-                char_json(dict(bank=bank.name, fingerprint=fingerprint(bank), corners=char)))
+            write_char(tmp, dict(bank=bank.name, fingerprint=fingerprint(bank), corners=char))
             verilog.write(bank, timing.worst_access_ns(char), tmp)
             for name, ch in char.items():
                 liberty.write(bank, name, ch, tmp)

@@ -187,13 +187,36 @@ def _views_missing(bank: Bank) -> str | None:
     missing = [f for f in want if not (d / f).exists()]
     if missing:
         return f"missing {', '.join(missing)}"
-    latch_only = [c for c, ch in _read_json(char).get("corners", {}).items()
-                  if "window_tests" not in ch]
+    from .generate import read_char
+    try:
+        record = read_char(d)
+    except (OSError, ValueError, KeyError) as e:
+        raise ListError(f"{char.parent.name}: {e}") from None
+    latch_only = [c for c, ch in record.get("corners", {}).items() if "window_tests" not in ch]
     if latch_only:
         return (f"setup/hold at {', '.join(latch_only)} are the input latches' instants, not "
                 f"judged on the bank (benches/setup_hold.py): the Liberty may let ADDR, DIN, WE "
                 f"or CE change where the bank misreads or miswrites")
+    from .benches.setup_hold import class_tests
+    want = set(class_tests(bank))
+    partial = {c: sorted(want - {t for t, v in ch["window_tests"].items() if _judged(v)})
+               for c, ch in record["corners"].items()}
+    partial = {c: t for c, t in partial.items() if t}
+    if partial:
+        return ("setup/hold not judged on every path at every slew: " + "; ".join(
+            f"{c} lacks {', '.join(t)}" for c, t in partial.items()) + " (entries missing, "
+            "benches/setup_hold.py class_tests): the Liberty may let one address bit change "
+            "where the bank misreads")
     return None
+
+
+def _judged(tables: dict) -> bool:
+    """Whether one window test's tables {kind: {edge: [[ns]]}} hold a figure at every entry."""
+    try:
+        rows = [r for k in ("setup", "hold") for e in ("rise", "fall") for r in tables[k][e]]
+    except (KeyError, TypeError):
+        return False
+    return bool(rows) and all(v is not None for r in rows for v in r)
 
 
 def misses(path: Path | None = None) -> list[dict]:

@@ -1,6 +1,8 @@
 /* zalvo_sram_16x16: Zalvo 8T SRAM, 16 words x 16 bits, corner ff_3.6V_125C.
    Measured by zalvo benches (ngspice, kit PSP models). Setup/hold:
-   judged on the schematic bank. Pins on the schematic periphery; clock-to-DOUT and
+   judged on the schematic bank;
+   ADDR with one bit alone NOT judged at every slew
+   (zalvo spec --unmet). Pins on the schematic periphery; clock-to-DOUT and
    access energy on the extracted (RC) netlist. Slews 20-80 %. Internal power:
    energy per access drawn from VDD, DOUT load charge excluded. VDD here is the
    macro's own 2.0-3.6 V rail. */
@@ -176,12 +178,12 @@ library (zalvo_sram_16x16_ff_3.6V_125C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3750, -0.4956, -0.7612", \
+          values ("-0.3250, -0.4956, -0.7612", \
                  "-0.1831, -0.3237, -0.5894", \
                  "0.1156, -0.1050, -0.3550") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3256, -0.3662, -0.5675", \
+          values ("-0.1856, -0.3662, -0.5675", \
                  "-0.1650, -0.2412, -0.4069", \
                  "0.0869, -0.0137, -0.1350") ;
         }
@@ -190,12 +192,12 @@ library (zalvo_sram_16x16_ff_3.6V_125C) {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3894, 0.5500, 0.8156", \
+          values ("0.4094, 0.5500, 0.8156", \
                  "0.2375, 0.3781, 0.6438", \
                  "0.0188, 0.1594, 0.4094") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.5100, 0.6706, 0.9519", \
+          values ("0.5200, 0.6706, 0.9519", \
                  "0.3894, 0.5456, 0.8113", \
                  "0.2175, 0.3581, 0.6394") ;
         }

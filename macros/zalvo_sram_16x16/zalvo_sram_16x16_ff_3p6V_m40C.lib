@@ -1,6 +1,8 @@
 /* zalvo_sram_16x16: Zalvo 8T SRAM, 16 words x 16 bits, corner ff_3.6V_-40C.
    Measured by zalvo benches (ngspice, kit PSP models). Setup/hold:
-   judged on the schematic bank. Pins on the schematic periphery; clock-to-DOUT and
+   judged on the schematic bank;
+   ADDR with one bit alone NOT judged at every slew
+   (zalvo spec --unmet). Pins on the schematic periphery; clock-to-DOUT and
    access energy on the extracted (RC) netlist. Slews 20-80 %. Internal power:
    energy per access drawn from VDD, DOUT load charge excluded. VDD here is the
    macro's own 2.0-3.6 V rail. */
@@ -176,12 +178,12 @@ library (zalvo_sram_16x16_ff_3.6V_-40C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2300, -0.3194, -0.4112", \
+          values ("-0.1900, -0.3194, -0.4112", \
                  "-0.0694, -0.1787, -0.3350", \
                  "0.0556, -0.0694, -0.2256") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.1736, -0.1986, -0.2905", \
+          values ("-0.0836, -0.1986, -0.2905", \
                  "-0.0130, -0.0580, -0.1498", \
                  "0.2945, 0.2295, 0.1777") ;
         }
@@ -190,12 +192,12 @@ library (zalvo_sram_16x16_ff_3.6V_-40C) {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.2544, 0.3838, 0.5556", \
+          values ("0.2644, 0.3838, 0.5556", \
                  "0.1338, 0.2432, 0.3994", \
                  "0.0088, 0.1338, 0.2900") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3381, 0.4831, 0.6550", \
+          values ("0.3481, 0.4831, 0.6550", \
                  "0.2175, 0.3425, 0.5144", \
                  "0.0300, 0.1550, 0.3269") ;
         }

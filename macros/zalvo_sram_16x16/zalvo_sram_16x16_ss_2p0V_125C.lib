@@ -1,6 +1,8 @@
 /* zalvo_sram_16x16: Zalvo 8T SRAM, 16 words x 16 bits, corner ss_2.0V_125C.
    Measured by zalvo benches (ngspice, kit PSP models). Setup/hold:
-   judged on the schematic bank. Pins on the schematic periphery; clock-to-DOUT and
+   judged on the schematic bank;
+   ADDR with one bit alone NOT judged at every slew
+   (zalvo spec --unmet). Pins on the schematic periphery; clock-to-DOUT and
    access energy on the extracted (RC) netlist. Slews 20-80 %. Internal power:
    energy per access drawn from VDD, DOUT load charge excluded. VDD here is the
    macro's own 2.0-3.6 V rail. */
@@ -176,12 +178,12 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.7744, -0.9419, -1.4263", \
+          values ("-0.7444, -0.9419, -1.4263", \
                  "-0.5513, -0.7388, -1.2075", \
                  "-0.1138, -0.2369, -0.7700") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.7125, -0.8800, -1.2144", \
+          values ("-0.4525, -0.8800, -1.2144", \
                  "-0.5050, -0.6925, -1.0369", \
                  "-0.0031, -0.1906, -0.5550") ;
         }
@@ -190,12 +192,12 @@ library (zalvo_sram_16x16_ss_2.0V_125C) {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.7987, 1.0062, 1.4906", \
+          values ("0.8387, 1.0062, 1.4906", \
                  "0.6156, 0.8031, 1.2718", \
                  "0.1781, 0.3812, 0.8343") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("1.0469, 1.2544, 1.7388", \
+          values ("1.0669, 1.2544, 1.7388", \
                  "0.8794, 1.0669, 1.5513", \
                  "0.4575, 0.6450, 1.1294") ;
         }

@@ -1,6 +1,8 @@
 /* zalvo_sram_16x16: Zalvo 8T SRAM, 16 words x 16 bits, corner tt_3.3V_27C.
    Measured by zalvo benches (ngspice, kit PSP models). Setup/hold:
-   judged on the schematic bank. Pins on the schematic periphery; clock-to-DOUT and
+   judged on the schematic bank;
+   ADDR with one bit alone NOT judged at every slew
+   (zalvo spec --unmet). Pins on the schematic periphery; clock-to-DOUT and
    access energy on the extracted (RC) netlist. Slews 20-80 %. Internal power:
    energy per access drawn from VDD, DOUT load charge excluded. VDD here is the
    macro's own 2.0-3.6 V rail. */
@@ -176,12 +178,12 @@ library (zalvo_sram_16x16_tt_3.3V_27C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3381, -0.4587, -0.6931", \
+          values ("-0.2881, -0.4587, -0.6931", \
                  "-0.1619, -0.3025, -0.5212", \
                  "0.0900, -0.0506, -0.2694") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2585, -0.2991, -0.4591", \
+          values ("-0.1385, -0.2991, -0.4591", \
                  "-0.0979, -0.1585, -0.3029", \
                  "0.2009, 0.0902, -0.0097") ;
         }
@@ -190,12 +192,12 @@ library (zalvo_sram_16x16_tt_3.3V_27C) {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3525, 0.5131, 0.7475", \
+          values ("0.3725, 0.5131, 0.7475", \
                  "0.2163, 0.3569, 0.5756", \
                  "0.0444, 0.1850, 0.4038") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.4631, 0.6237, 0.8737", \
+          values ("0.4731, 0.6237, 0.8737", \
                  "0.3425, 0.4831, 0.7175", \
                  "0.1237, 0.2644, 0.5144") ;
         }

@@ -1,6 +1,8 @@
 /* zalvo_sram_8x8: Zalvo 8T SRAM, 8 words x 8 bits, corner ff_3.6V_125C.
    Measured by zalvo benches (ngspice, kit PSP models). Setup/hold:
-   judged on the schematic bank. Pins on the schematic periphery; clock-to-DOUT and
+   judged on the schematic bank;
+   ADDR with one bit alone NOT judged at every slew
+   (zalvo spec --unmet). Pins on the schematic periphery; clock-to-DOUT and
    access energy on the extracted (RC) netlist. Slews 20-80 %. Internal power:
    energy per access drawn from VDD, DOUT load charge excluded. VDD here is the
    macro's own 2.0-3.6 V rail. */
@@ -176,12 +178,12 @@ library (zalvo_sram_8x8_ff_3.6V_125C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3125, -0.4331, -0.6831", \
+          values ("-0.2925, -0.4331, -0.6831", \
                  "-0.1363, -0.2769, -0.5269", \
                  "0.1625, 0.0063, -0.2281") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.4388, -0.5594, -0.7307", \
+          values ("-0.2788, -0.5594, -0.7307", \
                  "-0.2782, -0.3644, -0.6001", \
                  "-0.0363, -0.1769, -0.4082") ;
         }
@@ -190,7 +192,7 @@ library (zalvo_sram_8x8_ff_3.6V_125C) {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3369, 0.4975, 0.7475", \
+          values ("0.3569, 0.4975, 0.7475", \
                  "0.2006, 0.3413, 0.5913", \
                  "0.0619, 0.2181, 0.4525") ;
         }

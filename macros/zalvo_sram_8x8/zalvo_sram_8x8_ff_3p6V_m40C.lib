@@ -176,14 +176,14 @@ library (zalvo_sram_8x8_ff_3.6V_-40C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2031, -0.3081, -0.4644", \
-                 "0.0063, -0.1831, -0.3394", \
-                 "0.1157, 0.0063, -0.1500") ;
+          values ("-0.1831, -0.2881, -0.3644", \
+                 "0.0263, -0.1031, -0.2394", \
+                 "0.1357, 0.0263, -0.1300") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2725, -0.2975, -0.4094", \
-                 "-0.1119, -0.1569, -0.2887", \
-                 "0.0756, 0.0306, -0.0512") ;
+          values ("-0.1325, -0.1575, -0.2094", \
+                 "0.0281, -0.0169, -0.0687", \
+                 "0.2956, 0.2506, 0.1688") ;
         }
       }
       timing () {
@@ -195,9 +195,9 @@ library (zalvo_sram_8x8_ff_3.6V_-40C) {
                  "0.0288, 0.2181, 0.3744") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3069, 0.4519, 0.6238", \
-                 "0.1863, 0.3113, 0.4831", \
-                 "-0.0012, 0.1238, 0.2956") ;
+          values ("0.3169, 0.4619, 0.6338", \
+                 "0.1963, 0.3213, 0.4931", \
+                 "0.0088, 0.1338, 0.3056") ;
         }
       }
     }

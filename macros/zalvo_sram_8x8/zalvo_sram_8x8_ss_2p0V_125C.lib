@@ -1,6 +1,8 @@
 /* zalvo_sram_8x8: Zalvo 8T SRAM, 8 words x 8 bits, corner ss_2.0V_125C.
    Measured by zalvo benches (ngspice, kit PSP models). Setup/hold:
-   judged on the schematic bank. Pins on the schematic periphery; clock-to-DOUT and
+   judged on the schematic bank;
+   ADDR with one bit alone NOT judged at every slew
+   (zalvo spec --unmet). Pins on the schematic periphery; clock-to-DOUT and
    access energy on the extracted (RC) netlist. Slews 20-80 %. Internal power:
    energy per access drawn from VDD, DOUT load charge excluded. VDD here is the
    macro's own 2.0-3.6 V rail. */
@@ -181,7 +183,7 @@ library (zalvo_sram_8x8_ss_2.0V_125C) {
                  "0.0644, -0.1231, -0.5963") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.9288, -1.0963, -1.5007", \
+          values ("-0.6188, -1.0963, -1.5007", \
                  "-0.7213, -0.9244, -1.3132", \
                  "-0.2194, -0.4069, -0.8757") ;
         }
@@ -190,12 +192,12 @@ library (zalvo_sram_8x8_ss_2.0V_125C) {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.6937, 0.9012, 1.3856", \
+          values ("0.7137, 0.9012, 1.3856", \
                  "0.5262, 0.7137, 1.1824", \
                  "0.1199, 0.3075, 0.7606") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.9731, 1.1806, 1.6650", \
+          values ("0.9931, 1.1806, 1.6650", \
                  "0.8056, 1.0087, 1.4775", \
                  "0.3837, 0.5712, 1.0400") ;
         }

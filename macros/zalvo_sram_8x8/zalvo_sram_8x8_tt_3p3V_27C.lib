@@ -176,28 +176,28 @@ library (zalvo_sram_8x8_tt_3.3V_27C) {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.2712, -0.3918, -0.6106", \
-                 "-0.0949, -0.2512, -0.4543", \
-                 "0.1313, -0.0093, -0.2281") ;
+          values ("-0.2712, -0.3918, -0.5306", \
+                 "-0.0949, -0.1712, -0.3743", \
+                 "0.1313, -0.0093, -0.1481") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("-0.3919, -0.4482, -0.6325", \
-                 "-0.2313, -0.3019, -0.4819", \
-                 "-0.0125, -0.0732, -0.2432") ;
+          values ("-0.2219, -0.2782, -0.3825", \
+                 "-0.0613, -0.1319, -0.2319", \
+                 "0.2375, 0.1768, 0.0268") ;
         }
       }
       timing () {
         related_pin : "CLK" ;
         timing_type : hold_rising ;
         rise_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.3056, 0.4662, 0.6850", \
-                 "0.1693, 0.3256, 0.5287", \
-                 "0.0931, 0.2337, 0.4525") ;
+          values ("0.3256, 0.4862, 0.7050", \
+                 "0.1893, 0.3456, 0.5487", \
+                 "0.1131, 0.2537, 0.4725") ;
         }
         fall_constraint (zalvo_data_slew_x_clk_slew) {
-          values ("0.4262, 0.6025, 0.8368", \
-                 "0.3056, 0.4462, 0.6962", \
-                 "0.0868, 0.2275, 0.4775") ;
+          values ("0.4362, 0.6125, 0.8468", \
+                 "0.3156, 0.4562, 0.7062", \
+                 "0.0968, 0.2375, 0.4875") ;
         }
       }
     }

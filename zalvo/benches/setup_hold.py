@@ -16,13 +16,14 @@ hold) and data transition (rise, fall: Liberty's rise/fall_constraint), in two s
    started, so a transition that the latch still takes can raise the old row's wordline first or
    reach the write drivers too late: the window is wider than the latch's instant.
 
-Each class has the tests of the accesses its pins can change (TESTS); its Liberty figure is the
-largest, strictest, of its tests'. Edges are linear 0-100 % ramps; the Liberty tables index them
-by their 20-80 % slew (SLEW_OF_RAMP).
+Each class has the tests of the accesses its pins can change, on every path its pins take to the
+array (class_tests()); its Liberty figure is the largest, strictest, of its tests'. Edges are
+linear 0-100 % ramps; the Liberty tables index them by their 20-80 % slew (SLEW_OF_RAMP).
 """
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -58,8 +59,11 @@ PIN_NET = {"addr": "a0", "din": "d0", "we": "we", "ce": "ce"}
 
 # --- step 2: the window, on the bank ---------------------------------------------------------------
 # the tests of each class: the accesses a late or early change of its pins can turn into another
+# (class_tests(): ADDR also once per address bit)
 TESTS = {"addr_read": "addr", "addr_write": "addr", "din": "din", "we": "we",
          "ce_read": "ce", "ce_write": "ce"}
+# what class_tests() adds to TESTS, for the part's key
+ADDR_TESTS = "ADDR: every bit moving, and each bit alone (addr<i>_read, addr<i>_write)"
 # a wordline other than the access's own counts as raised above this fraction of VDD: below the
 # threshold of the access devices at every corner, so no cell of another row conducts
 WL_FRAC = 0.1
@@ -78,7 +82,7 @@ def bench_key() -> str:
     """What the setup/hold figures depend on besides the netlist and the pulse: a change redoes
     them (timing.characterize caches each part under such a key)."""
     return repr((DATA_RAMPS_NS, SETUP_CLK_RAMPS_NS, TOL_NS, T_EDGE, LATCH_TMAX, SEARCH,
-                 RESOLVE_NS, TESTS, WL_FRAC, WINDOW_STEP_NS, WINDOW_TMAX, T_START_NS,
+                 RESOLVE_NS, TESTS, ADDR_TESTS, WL_FRAC, WINDOW_STEP_NS, WINDOW_TMAX, T_START_NS,
                  LOAD_FF, "window judged on the bank", "searched at (0, 0), tried elsewhere",
                  TRIES_OFF_ANCHOR))
 
@@ -98,18 +102,48 @@ def periphery_netlist(bank: Bank, build: Path) -> Path:
     return path
 
 
-def window_rows(bank: Bank) -> tuple[int, int]:
-    """The two rows the window tests use: every address bit differs between them."""
+def class_tests(bank: Bank) -> dict[str, str]:
+    """{test: class}: TESTS, and for ADDR a read and a write with each address bit moving alone.
+    With every bit moving, the old row is deselected through the fastest predecoder path; one
+    bit alone deselects it through its own, and the bits of the chunk gated by the enables
+    (decoder.py) reach the row gates last (16x16 at TT: ADDR[3] alone falling 0.25 ns after CLK
+    read neither word where every bit moving at that offset read the new one, case
+    c-addr-onebit). The class's entry is the largest over them. DIN, WE and CE need no more:
+    each DIN bit has its own latch and driver, and a bit moving with the others takes the same
+    path as alone; WE and CE are one pin each."""
+    out = dict(TESTS)
+    for i in range(bank.addr_bits):
+        out[f"addr{i}_read"] = out[f"addr{i}_write"] = "addr"
+    return out
+
+
+def class_of(test: str) -> str:
+    """The input class of a test name (addr3_read -> addr)."""
+    if test in TESTS:
+        return TESTS[test]
+    if re.fullmatch(r"addr\d+_(read|write)", test):
+        return "addr"
+    raise ValueError(f"unknown window test {test!r}")
+
+
+def window_rows(bank: Bank, test: str = "addr_read") -> tuple[int, int]:
+    """The two rows a window test uses: every address bit differs between them, or, for a test
+    of one address bit (addr<i>_...), that bit alone."""
+    m = re.fullmatch(r"addr(\d+)_(read|write)", test)
+    if m:
+        return 0, 1 << int(m.group(1))
     return 0, bank.words - 1
 
 
-def window_netlist(bank: Bank, build: Path) -> Path:
-    """The bank with the rows of window_rows() complete and every other row trimmed to its load."""
+def window_netlist(bank: Bank, build: Path, rows: tuple[int, int] | None = None) -> Path:
+    """The bank with `rows` (default: window_rows()) complete and every other row trimmed to its
+    load."""
+    rows = tuple(sorted(rows or window_rows(bank)))
     d = build / "bank"
     d.mkdir(parents=True, exist_ok=True)
-    path = d / f"{bank.name}_window.sp"
-    path.write_text(trim.trim_schematic(bank_netlist.netlist(bank, "ngspice"),
-                                        set(window_rows(bank)), bank.cell.name))
+    path = d / f"{bank.name}_window{'' if rows == window_rows(bank) else '_rows%d_%d' % rows}.sp"
+    path.write_text(trim.trim_schematic(bank_netlist.netlist(bank, "ngspice"), set(rows),
+                                        bank.cell.name))
     return path
 
 
@@ -230,16 +264,18 @@ def patterns(bank: Bank) -> tuple[int, int, int]:
 
 
 def stimulus(bank: Bank, test: str, rising: bool) -> Stimulus:
-    """The transition of one test (TESTS). Rows a, b = window_rows() hold P and its complement,
-    the output latches Q. ADDR: every address bit moves between a and b (a read or a write of Q).
-    DIN: a write of a, every bit from 0 to 1 or back. WE and CE: an access of a, writing the
-    complement of P (every bit of a flips in a write)."""
-    a, b = window_rows(bank)
+    """The transition of one test (class_tests()). Rows a, b = window_rows() hold P and its
+    complement, the output latches Q. ADDR: the address moves between a and b, every bit or one
+    bit alone (a read, or a write of Q). DIN: a write of a, every bit from 0 to 1 or back. WE
+    and CE: an access of a, writing the complement of P (every bit of a flips in a write)."""
+    if test not in class_tests(bank):
+        raise ValueError(f"unknown window test {test!r} (tests: {', '.join(class_tests(bank))})")
+    a, b = window_rows(bank, test)
     p, np_, q = patterns(bank)
     full = (1 << bank.bits) - 1
     lo, hi = (0, 1) if rising else (1, 0)
-    if test in ("addr_read", "addr_write"):
-        wr = int(test == "addr_write")
+    if class_of(test) == "addr":
+        wr = int(test.endswith("_write"))
         ra, rb = (a, b) if rising else (b, a)
         before, after = Inputs(1, wr, ra, q), Inputs(1, wr, rb, q)
     elif test == "din":
@@ -249,8 +285,6 @@ def stimulus(bank: Bank, test: str, rising: bool) -> Stimulus:
     elif test in ("ce_read", "ce_write"):
         wr = int(test == "ce_write")
         before, after = Inputs(lo, wr, a, np_), Inputs(hi, wr, a, np_)
-    else:
-        raise ValueError(f"unknown window test {test!r} (tests: {', '.join(TESTS)})")
     return Stimulus(before, after, {a: p, b: np_}, q)
 
 
@@ -289,10 +323,11 @@ def window_deck(bank: Bank, corner: Corner, netlist: Path, stim: Stimulus, kind:
     """One deck of the window bench: a bisection over `bracket` (lo expected to fail, hi to pass;
     results lo, hi, stage, tries, moved; `lo_fails`: lo has failed already, so it is not tried) or
     single `tries` (ok<k>, and every reading of try k).
-    `rows`: the rows the netlist holds cells of (default: window_rows()). `want`: what a try must
-    show, in place of the outcome of the access the kind asks for (the tests of the verdict)."""
+    `rows`: the rows the netlist holds cells of (default: those `stim` holds). `want`: what a
+    try must show, in place of the outcome of the access the kind asks for (the tests of the
+    verdict)."""
     v = corner.vdd
-    rows = sorted(rows if rows is not None else window_rows(bank))
+    rows = sorted(rows if rows is not None else stim.contents)
     before, after = _levels(bank, stim.before, v), _levels(bank, stim.after, v)
     moving = [(n, (before[n], after[n])) for n in before if before[n] != after[n]]
     if not moving:
@@ -347,34 +382,58 @@ def _searched(d, res) -> float:
 
 
 def setup_hold(bank: Bank, corners: list[Corner], build: Path, pulse_ns: dict[str, float],
-               grid: list[tuple[int, int]] | None = None, tests=None) -> dict:
+               grid: list[tuple[int, int]] | None = None, tests=None,
+               known: dict | None = None) -> dict:
     """{corner: {setup_table, hold_table: {class: {"rise"|"fall": [[ns per CLK ramp] per data
     ramp]}}, setup, hold: {class: {edge: ns}} at the march's edges (grid point 0, 0),
     latch_table: {class: {edge: [[the latch instant]]}}, window_tests: {test: {kind: {edge:
-    [[ns]]}}}, window_searched: {test: {kind: {edge: [[1: bisection, 0: a single try passed]]}}}, data_ramp_ns, setup_clk_ramp_ns, setup_hold_run}} on the grid (or on
-    its points `grid`, (data ramp index, CLK ramp index), which must hold (0, 0)), for the tests
-    `tests` (default: all; a class without a test is left out). `pulse_ns`: the internal pulse
-    per corner (pins_and_pulse), which sets when a try is judged.
+    [[ns]]}}}, window_searched: {test: {kind: {edge: [[1: bisection, 0: a single try
+    passed]]}}}, data_ramp_ns, setup_clk_ramp_ns, setup_hold_run}} on the grid (or on its points
+    `grid`, (data ramp index, CLK ramp index), which must hold (0, 0)), for the tests `tests`
+    (default: class_tests(); a class without a test is left out). `pulse_ns`: the internal
+    pulse per corner (pins_and_pulse), which sets when a try is judged. `known`: {corner:
+    record} of an earlier run on the same netlist and bench (a committed characterization):
+    its entries of these tests are taken as they are and not run again (None: not known).
 
-    The window is bisected at grid point (0, 0), the anchor, from the latch's instant there.
-    Every other point is tried at its own latch instant plus the anchor's distance from its
-    latch and TOL_NS: a pass makes that offset the entry (a transition that early is shown to
-    be taken, or late to be ignored; the window itself may lie up to the try's distance closer
-    to the edge); after a fail the next try is WINDOW_STEP_NS further, TRIES_OFF_ANCHOR tries in
-    all, and a point whose tries all fail is bisected from the last. A try costs a seventh of a
-    bisection: the 16x16's 864 bisections took more than four hours on seven cores."""
+    The tests of TESTS (every pin of the class moving) are bisected at grid point (0, 0), the
+    anchor, from the latch's instant there. Every other point is tried at its own latch instant
+    plus the anchor's distance from its latch and TOL_NS: a pass makes that offset the entry (a
+    transition that early is shown to be taken, or late to be ignored; the window itself may
+    lie up to the try's distance closer to the edge); after a fail the next try is
+    WINDOW_STEP_NS further, TRIES_OFF_ANCHOR tries in all, and a point whose tries all fail is
+    bisected from the last. A try costs a seventh of a bisection: the 16x16's 864 bisections
+    took more than four hours on seven cores.
+
+    At the anchor a test of one address bit alone is tried first at its class's entry from
+    those tests: a pass leaves the class's entry as it is (that bit's path is no slower there),
+    a fail is bisected from it, so every anchor entry of a class is a bisection. At every other
+    point it is tried at the class's entry there moved by as much as its own anchor entry lies
+    beyond the class's, then as above (a second try, then a bisection)."""
     grid = grid or grid_points()
     anchor = (0, 0)
     if anchor not in grid:
         raise ValueError("the setup/hold grid must hold the anchor point (0, 0)")
-    tests = list(tests or TESTS)
+    tests = list(tests or class_tests(bank))
     stamp = results.run_stamp()      # the run that made these figures (a cached part may be older)
-    latch = latch_instants(bank, corners, build, grid)
-    netlist = window_netlist(bank, build)
+    netlists = {t: window_netlist(bank, build, window_rows(bank, t)) for t in tests}
     by_name = {c.name: c for c in corners}
+    kinds = [(k, r) for k in ("setup", "hold") for r in (True, False)]
+    found: dict = {}
+    searched: set = set()
+    for c in corners:        # what an earlier run judged
+        rec = (known or {}).get(c.name, {})
+        for t in tests:
+            for k, r in kinds:
+                e = "rise" if r else "fall"
+                tab = rec.get("window_tests", {}).get(t, {}).get(k, {}).get(e)
+                for g in grid if tab else ():
+                    if tab[g[0]][g[1]] is not None:
+                        found[(c.name, t, k, r, g)] = tab[g[0]][g[1]]
+                        if rec["window_searched"][t][k][e][g[0]][g[1]]:
+                            searched.add((c.name, t, k, r, g))
 
     def deck(c, t, k, r, g, name, **how):
-        return window_deck(bank, by_name[c], netlist, stimulus(bank, t, r), k, name,
+        return window_deck(bank, by_name[c], netlists[t], stimulus(bank, t, r), k, name,
                            judge_after_ns(pulse_ns[c]), clk_ramp=SETUP_CLK_RAMPS_NS[g[1]],
                            data_ramp=DATA_RAMPS_NS[g[0]], **how)
 
@@ -383,33 +442,68 @@ def setup_hold(bank: Bank, corners: list[Corner], build: Path, pulse_ns: dict[st
         start[point], its failing end (the latch's, to be tried too) or a failed try."""
         decks = [deck(*p, _window_name(bank, *p), bracket=(start[p], start[p] + WINDOW_STEP_NS),
                       lo_fails=lo_fails) for p in points]
+        searched.update(points)
         return {p: _searched(d, res) for p, d, res in zip(points, decks, run_many(decks, build))}
 
-    def lat(c, k, r, g, t):
-        return latch[(c, k, r, g)][TESTS[t]]
+    def tried(points, offset, rounds):
+        """Single tries of each point at offset[point], a failing one again WINDOW_STEP_NS
+        further, `rounds` tries in all: the points whose tries all failed, offset[point] their
+        last try."""
+        for k in range(rounds):
+            decks = [deck(*q, _window_name(bank, *q) + ("_try" if k == 0 else f"_try{k}"),
+                          tries=[offset[q]]) for q in points]
+            still = []
+            for q, res in zip(points, run_many(decks, build)):
+                if res["ok0"] == 1:
+                    found[q] = offset[q]
+                else:
+                    still.append(q)
+                    if k + 1 < rounds:
+                        offset[q] = round(offset[q] + WINDOW_STEP_NS, 4)
+            points = still
+        return points
 
-    points = [(c.name, t, k, r) for c in corners for t in tests for k in ("setup", "hold")
-              for r in (True, False)]
-    found = search([p + (anchor,) for p in points],
-                   {p + (anchor,): lat(p[0], p[2], p[3], anchor, p[1])[0] for p in points})
-    others = [p + (g,) for p in points for g in grid if g != anchor]
-    offset = {q: round(lat(q[0], q[2], q[3], q[4], q[1])[1] + found[q[:4] + (anchor,)]
-                       - lat(q[0], q[2], q[3], anchor, q[1])[1] + TOL_NS, 4) for q in others}
-    failed = others
-    for k in range(TRIES_OFF_ANCHOR):
-        decks = [deck(*q, _window_name(bank, *q) + ("_try" if k == 0 else f"_try{k}"),
-                      tries=[offset[q]]) for q in failed]
-        still = []
-        for q, res in zip(failed, run_many(decks, build)):
-            if res["ok0"] == 1:
-                found[q] = offset[q]
-            else:
-                still.append(q)
-                offset[q] = round(offset[q] + WINDOW_STEP_NS, 4)
-        failed = still
-    searched = set(found) - set(others) | set(failed)
-    found.update(search(failed, {q: round(offset[q] - WINDOW_STEP_NS, 4) for q in failed},
-                        lo_fails=True))
+    def todo(ts, points=grid):
+        return [(c.name, t, k, r, g) for c in corners for t in ts for k, r in kinds
+                for g in points if (c.name, t, k, r, g) not in found]
+
+    lead = [t for t in tests if t in TESTS]
+    latch = None
+    if todo(lead):
+        latch = latch_instants(bank, corners, build, grid)
+
+        def lat(q):
+            return latch[(q[0], q[2], q[3], q[4])][class_of(q[1])]
+
+        # the every-pin tests: bisected at the anchor from the latch's instant, tried elsewhere
+        # at the anchor's distance from the latch
+        at = todo(lead, [anchor])
+        found.update(search(at, {q: lat(q)[0] for q in at}))
+        others = todo(lead)
+        offset = {q: round(lat(q)[1] + found[q[:4] + (anchor,)] - lat(q[:4] + (anchor,))[1]
+                           + TOL_NS, 4) for q in others}
+        failed = tried(others, offset, TRIES_OFF_ANCHOR)
+        found.update(search(failed, offset, lo_fails=True))
+
+    def entry(q):
+        """The class's entry at q's point from its every-pin tests."""
+        mine = [found.get(q[:1] + (t,) + q[2:]) for t in lead if class_of(t) == class_of(q[1])]
+        if not mine or None in mine:
+            raise ValueError(f"{_window_name(bank, *q)}: no entry of its class's every-pin test "
+                             "to start from")
+        return strictest(mine)
+
+    # one bit alone, at the anchor: tried at the class's entry, bisected from there if it fails
+    offset = {q: entry(q) for q in todo(tests, [anchor])}
+    failed = tried(list(offset), offset, 1)
+    found.update(search(failed, offset, lo_fails=True))
+    # and elsewhere: tried at the class's entry moved by as much as its anchor entry lies beyond
+    # the class's there
+    others = todo(tests)
+    offset = {q: round(entry(q) + found[q[:4] + (anchor,)] - entry(q[:4] + (anchor,)), 4)
+              for q in others}
+    failed = tried(others, offset, TRIES_OFF_ANCHOR)
+    found.update(search(failed, offset, lo_fails=True))
     n = len(DATA_RAMPS_NS), len(SETUP_CLK_RAMPS_NS)
     empty = lambda: [[None] * n[1] for _ in range(n[0])]
     per_test: dict = {}
@@ -426,28 +520,40 @@ def setup_hold(bank: Bank, corners: list[Corner], build: Path, pulse_ns: dict[st
                                           setup_clk_ramp_ns=list(SETUP_CLK_RAMPS_NS)))
         rec["window_tests"] = per_test[c.name]
         rec["window_searched"] = how[c.name]
-        lt = rec["latch_table"] = {}
-        for (cn, k, r, (di, ci)), by_cls in latch.items():
-            if cn == c.name and k == "setup":
-                for cls, (lo, hi) in by_cls.items():
-                    lt.setdefault(cls, {}).setdefault("rise" if r else "fall",
-                                                      empty())[di][ci] = round(hi, 4)
+        if latch is None:
+            rec["latch_table"] = (known or {})[c.name]["latch_table"]
+        else:
+            lt = rec["latch_table"] = {}
+            for (cn, k, r, (di, ci)), by_cls in latch.items():
+                if cn == c.name and k == "setup":
+                    for cls, (lo, hi) in by_cls.items():
+                        lt.setdefault(cls, {}).setdefault("rise" if r else "fall",
+                                                          empty())[di][ci] = round(hi, 4)
         rec.update(class_tables(per_test[c.name]))
         rec["setup_hold_run"] = stamp
+        if known and c.name in known:
+            rec["setup_hold_known_run"] = known[c.name]["setup_hold_run"]
     return out
 
 
 def class_tables(per_test: dict) -> dict:
     """{setup_table, hold_table: {class: {edge: [[ns]]}}, setup, hold: {class: {edge: ns}}} from
     the tests' tables {test: {kind: {edge: [[ns]]}}}: each entry the strictest of the class's
-    tests (None where one of them has none), the scalars at grid point (0, 0)."""
+    tests (None where one of its TESTS has none; a test of one address bit not judged at an
+    entry is left out of it, and zalvo spec --unmet lists the record as not judged on every
+    path), the scalars at grid point (0, 0)."""
     rec = {}
     for k in ("setup", "hold"):
         tab = rec[f"{k}_table"] = {}
-        for cls in dict.fromkeys(TESTS[t] for t in per_test):
-            mine = [per_test[t][k] for t in per_test if TESTS[t] == cls]
-            tab[cls] = {e: [[None if None in (got := [m[e][di][ci] for m in mine])
-                             else strictest(got) for ci in range(len(row))]
+        for cls in dict.fromkeys(class_of(t) for t in per_test):
+            mine = [per_test[t][k] for t in per_test if class_of(t) == cls]
+            lead = [per_test[t][k] for t in per_test if t in TESTS and TESTS[t] == cls]
+
+            def entry(e, di, ci):
+                if not lead or None in [m[e][di][ci] for m in lead]:
+                    return None
+                return strictest([v for m in mine if (v := m[e][di][ci]) is not None])
+            tab[cls] = {e: [[entry(e, di, ci) for ci in range(len(row))]
                             for di, row in enumerate(mine[0][e])]
                         for e in ("rise", "fall")}
         rec[k] = {cls: {e: tab[cls][e][0][0] for e in ("rise", "fall")} for cls in tab}

@@ -154,12 +154,19 @@ TIMING_HEADING = "## Timing and power per corner"
 def _setup_hold_source(char: dict) -> str:
     from ..results import stamp_text
     if all("window_tests" in ch for ch in char.values()):
-        runs = {json.dumps(ch.get("setup_hold_run"), sort_keys=True) for ch in char.values()}
-        run = next(iter(char.values())).get("setup_hold_run") if len(runs) == 1 else None
+        def one(key):
+            runs = {json.dumps(ch.get(key), sort_keys=True) for ch in char.values()}
+            return next(iter(char.values())).get(key) if len(runs) == 1 else None
+        known = one("setup_hold_known_run")
+        alone = all("addr0_read" in ch["window_tests"] for ch in char.values())
         return ("Setup/hold judged on the schematic bank (benches/setup_hold.py: the access of "
-                "the new, or the old, input values done and no other wordline raised; one figure "
-                "per input class, the larger of its rise and fall constraints; run: "
-                f"{stamp_text(run)}); pin capacitance on the schematic periphery")
+                "the new, or the old, input values done and no other wordline raised"
+                + (", every address bit also alone" if alone else
+                   ", every address bit moving at once, NOT each bit alone") +
+                "; one figure per input class, the larger of its rise and fall constraints; run: "
+                f"{stamp_text(one('setup_hold_run'))}"
+                + (f"; its every-pin tests from the run: {stamp_text(known)}" if known else "")
+                + "); pin capacitance on the schematic periphery")
     return ("Setup/hold: the input latches' capture instants on the schematic periphery, NOT "
             "judged on the bank (the bank can misread or miswrite inside them; README, \"The "
             "macro in a digital flow\"); pin capacitance on the schematic periphery")

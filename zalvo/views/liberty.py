@@ -112,6 +112,10 @@ def write(bank: Bank, corner: str, ch: dict, out_dir: Path) -> Path:
     t = []
     sh = ("judged on the schematic bank" if "window_tests" in ch else
           "the input latches' instants on the schematic periphery, not judged on the bank")
+    if "window_tests" in ch and None in [v for tab in ch["window_tests"].values()
+                                         for k in tab.values() for e in k.values()
+                                         for row in e for v in row]:
+        sh += ";\n   ADDR with one bit alone NOT judged at every slew\n   (zalvo spec --unmet)"
     t.append(f"/* {bank.name}: Zalvo 8T SRAM, {bank.words} words x {b} bits, corner {corner}.\n"
              f"   Measured by zalvo benches (ngspice, kit PSP models). Setup/hold:\n"
              f"   {sh}. Pins on the schematic periphery; clock-to-DOUT and\n"

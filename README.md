@@ -46,7 +46,8 @@ The 64x32 (`make macro-64x32`) takes longer: on its C-only extraction its marche
 minutes on one thread (docs/variants.md) and its table decks 42-56; on its RC extraction
 (2026-12-18, four decks side by side on a loaded machine) the TT and FF marches 45-49 minutes and
 the SS march past an hour (it stopped at the runner's guard, then 3600 s, now four hours); its
-eight idle-leakage decks 5-7 minutes, and its setup/hold window some 130 core-hours (below).
+eight idle-leakage decks 5-7 minutes, and its setup/hold window some hundreds of core-hours
+(below).
 
 `make test` runs pytest on two workers (pytest-xdist, one test module at a time each, the longest
 modules first: `tests/conftest.py`), every test but those marked long; CI (`.ci/run`) first
@@ -77,8 +78,10 @@ the extracted 16x16 at SS 2.0 V 125 C and FF 3.6 V -40 C (`tests/test_bank_march
 minutes beside planted fault 2's march), the window bench on the 8x8 (`tests/test_setup_hold.py`,
 its two tests 7.4 and 1.3 minutes) and the sense Monte Carlo (`tests/test_sense.py`, 8.3 minutes
 of one core); these four measured on 2026-12-20 with pytest's own timing, a few modules side by
-side on seven cores. Both listed misses are among them, so CI's list shows them "not run in
-this build". What CI keeps of them: the short march at SS 2.0 V 125 C (the access row's corner)
+side on seven cores. The two listed misses of long tests are among them, so CI's list shows
+them "not run in this build"; the six listed misses of `tests/test_liberty.py` (setup/hold not
+judged on every path at every slew, section "Setup and hold" below) run in CI and are shown as
+seen. What CI keeps of them: the short march at SS 2.0 V 125 C (the access row's corner)
 beside planted fault 2, the latch tests of the window bench, and the views' cases read from the
 committed files (c-views-agree, c-minmax, c-addr-race on the committed netlist).
 
@@ -106,7 +109,8 @@ CI's cores for about 35 minutes.
 
 CI also includes the eleven planted faults, the 16x16 macro's DRC and LVS as `zalvo generate`
 writes it, the family's sign-off at 8x8 and 64x32 with and without stagger, the view tests of
-every committed macro (16x16, 64x32, 8x8), the case c-addr-race, the case c-views-agree on every
+every committed macro (16x16, 64x32, 8x8), the case c-addr-race, the case c-addr-onebit on the
+committed 16x16 and 8x8 (`tests/test_case_addr_onebit.py`), the case c-views-agree on every
 committed macro (`tests/test_case_views_agree.py`), the case c-minmax
 (`tests/test_case_minmax.py`: each worst value of the views, the hold SNM's smaller lobe, the
 datasheet's setup/hold columns, the DOUT edge that sets max_capacitance, T_ACCESS, the minimum
@@ -289,17 +293,40 @@ the instant at which the latch takes the new value is not the bank's. Each setup
 therefore a bisection on the schematic bank (its two test rows complete, the other rows trimmed
 to their load), judged once the access pulse is over: the access of the new inputs (setup) or of
 the old ones (hold) done (DOUT, or the written cells) and no other wordline above 10 % of VDD at
-any time. Every class has the tests of the accesses its pins can change (ADDR: a read and a
-write with every address bit moving; DIN: a write with every bit moving; WE: read to write and
-back; CE: no access to a read, and to a write), and its table entry is the largest of them. At
-the march's edges (the smallest slews) each entry is a bisection within 0.02 ns, starting at the
-latch's instant (a bisection on the periphery) and trying that end too; at the other eight grid
-points one try at the point's own latch instant plus the same distance plus 0.02 ns is the
-entry when it passes, a second try 0.08 ns further when only that one passes, and a bisection
-from there when both fail (a tried entry is shown to be safe, not shown to be tight). The
-case c-addr-race (`tests/test_case_addr_race.py`) holds the committed 16x16 to its
-Liberty: ADDR[0] falling, and every DIN bit rising or falling, one bisection step inside each
-setup and past each hold the committed Liberty states, read and written on the committed netlist.
+any time. Every class has the tests of the accesses its pins can change on every path its pins
+take to the array (ADDR: a read and a write with every address bit moving, and a read and a
+write with each address bit moving alone; DIN: a write with every bit moving; WE: read to write
+and back; CE: no access to a read, and to a write), and its table entry is the largest of them.
+One address bit alone deselects the old row through its own predecoder path only, and the bits
+of the chunk gated by the enables (the upper half of the address) reach the row gates last:
+with every bit moving the old row is cut through the fastest path, so those tests alone set
+ADDR entries that let one slow bit change where the bank read neither word (case c-addr-onebit,
+below). DIN bits each have their own latch and driver, so a bit moving alone takes the path it
+takes with the others; WE and CE are one pin each. At the march's edges (the smallest slews)
+each entry of an every-pin test is a bisection within 0.02 ns, starting at the latch's instant
+(a bisection on the periphery) and trying that end too; a test of one address bit is first tried
+at its class's entry and bisected from there when it fails, so every class entry there is a
+bisection; at the other eight grid points one try (an every-pin test: at the point's own latch
+instant plus the anchor's distance plus 0.02 ns; one bit alone: at the class's entry there,
+moved by as much as the bit's anchor entry lies beyond the class's) is the entry when it
+passes, a second try 0.08 ns further when only that one passes, and a bisection from there when
+both fail (a tried entry is shown to be safe, not shown to be tight). The case c-addr-race (`tests/test_case_addr_race.py`) holds the
+committed 16x16 to its Liberty: ADDR[0] falling, and every DIN bit rising or falling, one
+bisection step inside each setup and past each hold the committed Liberty states, read and
+written on the committed netlist. The case c-addr-onebit (`tests/test_case_addr_onebit.py`)
+holds the committed 16x16 and 8x8 to theirs with one address bit moving alone (16x16: ADDR[3]
+falling and rising and ADDR[2] falling in a read, ADDR[3] falling in a write; 8x8: ADDR[1] and
+ADDR[0] falling in a read), 1/64 ns inside the ADDR setup of the bit's edge at the corners the
+case names, on the committed netlists: every one of its 15 cases failed on the Liberty committed
+before (2026-12-20, e.g. the 16x16 at TT read 0x0000 with ADDR[3] falling 0.2429 ns after CLK,
+and the 8x8 at SS 2.0 V 125 C read 0x00 with ADDR[1] falling 0.9132 ns after it); with the
+tests of each bit alone the ADDR setup fall moved by 0.09-0.31 ns at the smallest slews
+(docs/limits.md section 16) and all 15 pass. **The tests of one bit alone are not judged off
+the smallest slews on the 16x16 (any corner) and on the 8x8 at SS 2.0 V 125 C and FF 3.6 V 125
+C**: the Liberty there carries the every-bit tests' entries (its header says so), which on the
+8x8 at TT, where the whole grid was judged, were short by 0.17-0.27 ns; `zalvo spec --unmet`
+lists both macros as not built for it. The 16x16's grid off the anchor (1,024 tries of 50-120 s)
+did not fit the run.
 **The 64x32's setup and hold are not judged on the bank**: its committed Liberty still carries
 the latch's instants, and the bank does not obey them: one try of the window bench 1/64 ns inside
 each (trimmed 64x32 schematic, TT 3.3 V 27 C, the smallest slews, 2026-12-18) read DOUT
@@ -307,8 +334,10 @@ each (trimmed 64x32 schematic, TT 3.3 V 27 C, the smallest slews, 2026-12-18) re
 raised the write wordline of the row to 1.57 V in a read (WE falling 0.5156 ns after), raised a
 read wordline to 3.30 V in a cycle without access (CE falling 0.5313 ns after) and left the word
 unwritten (DIN rising 0.3594 ns after). The list of what is not built names it. A try of the
-64x32 takes 260-420 s on one core, so its grid (96 bisections of about seven tries and 768
-single tries) is some 130 core-hours, which were not run; `make macro-64x32` would run them.
+64x32 takes 260-420 s on one core, so the grid of its six every-pin tests (96 bisections of
+about seven tries and 768 single tries) is some 130 core-hours, and the twelve tests of its six
+address bits alone add twice as many points again; none were run; `make macro-64x32` would run
+them.
 
 **Every Liberty entry type measured again by a second bench** (`tests/test_views_measured.py`,
 marked long: `make test-long` runs it, CI does not; on the trimmed RC extraction of the 16x16
@@ -334,9 +363,11 @@ after it (its hold) writes another word, while 0.51 and 0.56 ns pass, and CE and
 their holds (0.49 ns); on the trimmed RC extraction (`march_ce`) DIN, ADDR and CE changing 0.8
 ns after CLK are still taken and 1.1 ns pass, WE passes at 0.49 ns. The extracted bank takes
 its inputs later than the schematic one (not yet traced to a net): the committed holds, judged
-on the schematic bank, are 0.3-0.7 ns short on the layout (the setups err on the safe side: every class at its
-setup passes on both). The case is a listed miss (tests/misses.toml) until the window is judged
-on the extracted bank.
+on the schematic bank, are 0.3-0.7 ns short on the layout. Every class at its setup passes on
+both in that march (2026-12-18, the Liberty of then); its address changes move several bits at
+once, and with one slow bit alone that Liberty's ADDR setup was short on the schematic (case
+c-addr-onebit, above), so the march's pass did not show the setups safe. The case is a listed
+miss (tests/misses.toml) until the window is judged on the extracted bank.
 
 `make orfs-example` runs `examples/orfs/` through OpenROAD-flow-scripts (synth, floorplan, place,
 CTS, route, finish) on ihp-sg13g2: a small top that registers every macro input and output, the

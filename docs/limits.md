@@ -368,10 +368,28 @@ wordline's own limit for a cell flip is far higher (60 % of VDD at any width, se
 bench holds every wordline to the read device's.
 
 The tests of each class: ADDR a read and a write, every address bit moving between the two test
-rows (all bits change, so a late bit raises some other row); DIN a write with every bit moving
-(the row holding a mixed word before, so half its bits must flip); WE read to write and back; CE
-no access to a read, and to a write. A class's figure at each grid point is the largest of its
-tests'.
+rows (all bits change, so a late bit raises some other row), and a read and a write with each
+address bit moving alone (rows 0 and 2^i); DIN a write with every bit moving (the row holding a
+mixed word before, so half its bits must flip); WE read to write and back; CE no access to a
+read, and to a write. A class's figure at each grid point is the largest of its tests'.
+
+**Why each address bit alone.** The row decoder (zalvo/cells/decoder.py) splits the address into
+two chunks: the low chunk's predecoded lines run to the row gates as they are; the high chunk's
+are gated by the read and write enables first (one more NAND and line driver). With every bit
+moving, the old row is cut as soon as either chunk's line falls, through the faster path; with
+one bit alone, only through that bit's. The every-bit tests alone therefore set ADDR entries at
+which one bit of the slower path, changing by itself, still leaves the old row's wordline up
+when the access pulse starts: the case c-addr-onebit (tests/test_case_addr_onebit.py) read
+0x0000 on the 16x16 at TT with ADDR[3] falling 0.2429 ns after CLK, 1/64 ns inside the
+Liberty's -0.2585 ns (2026-12-20, committed netlist and Liberty of 29a460e); on the 8x8, whose
+high chunk is ADDR[2] alone and goes straight into the enable gates while ADDR[1:0] go through a
+predecoder NAND2 and a line driver onto every row, ADDR[1] alone falling likewise read 0x00 at
+the four Liberty corners. The tests of one bit alone fix that. Groups of some address bits (two
+bits of one chunk moving together, or one of each chunk) are not judged: the old row's line falls
+with the first of its bits to change and the new row's rises with the last, so such a group is
+taken to lie within the tests of its bits alone; that is reasoning, not a measurement. DIN needs
+no tests of one bit (each bit has its own latch and write driver, and the bits do not meet
+before the array), nor do WE and CE (one pin each).
 
 **Where the bisection runs, and where one try stands for it.** At the march's edges (grid point
 0, 0: 0.12 ns data and CLK ramps, the anchor) each window is a bisection: it starts at the
@@ -425,6 +443,45 @@ digital flow").
 The run (six of eight shared cores, the 8x8 on the other two): latch instants 21 min, the 96
 bisections at the smallest slews 40 min, the 768 first tries about 66 min (208 failed), the 208
 second tries 16 min (97 failed), the 97 bisections after them 25 min; 2 h 48 min in all.
+
+**One address bit alone** (run of 2026-12-20 and 21: `zalvo.benches.setup_hold.setup_hold()` with the
+committed record as `known`, so the every-bit tests above stand as committed and only the tests
+of each bit alone ran; committed netlists, schematic, pulse widths from the committed
+characterizations). At the smallest slews, every corner, both macros, the ADDR entries move as
+follows (committed before -> judged on every path; the bits whose tests set the new entry):
+
+| macro | corner | ADDR setup rise / fall (ns) | ADDR hold rise / fall (ns) | anchor points bisected |
+|---|---|---|---|---|
+| 16x16 | tt_3.3V_27C | -0.338 -> -0.288 (A3) / -0.259 -> -0.139 (A3) | +0.352 -> +0.372 (A0-A3) / +0.463 -> +0.473 (A0-A3) | 24 of 32 |
+| 16x16 | ss_2.0V_125C | -0.774 -> -0.744 (A3) / -0.713 -> -0.453 (A3) | +0.799 -> +0.839 (A0, A2) / +1.047 -> +1.067 (A0-A3) | 23 of 32 |
+| 16x16 | ff_3.6V_-40C | -0.230 -> -0.190 (A3) / -0.174 -> -0.084 (A3) | +0.254 -> +0.264 (A0-A3) / +0.338 -> +0.348 (A0-A3) | 21 of 32 |
+| 16x16 | ff_3.6V_125C | -0.375 -> -0.325 (A3) / -0.326 -> -0.186 (A3) | +0.389 -> +0.409 (A0, A2) / +0.510 -> +0.520 (A0-A3) | 24 of 32 |
+| 8x8 | tt_3.3V_27C | -0.271 -> -0.271 / -0.392 -> -0.222 (A1) | +0.306 -> +0.326 (A2) / +0.426 -> +0.436 (A0, A2) | 10 of 24 |
+| 8x8 | ss_2.0V_125C | -0.629 -> -0.629 / -0.929 -> -0.619 (A1) | +0.694 -> +0.714 (A2) / +0.973 -> +0.993 (A0, A2) | 13 of 24 |
+| 8x8 | ff_3.6V_-40C | -0.203 -> -0.183 (A1) / -0.273 -> -0.133 (A1) | +0.228 -> +0.228 / +0.307 -> +0.317 (A0-A2) | 11 of 24 |
+| 8x8 | ff_3.6V_125C | -0.312 -> -0.292 (A1) / -0.439 -> -0.279 (A1) | +0.337 -> +0.357 (A0, A2) / +0.473 -> +0.473 | 8 of 24 |
+
+ADDR falling is the one that moves by much: one bit of the slow chunk alone needs 0.09-0.31 ns
+more setup than every bit moving (ADDR[3] of the 16x16, ADDR[1] of the 8x8), most at SS 2.0 V
+125 C. The holds move by 0.01-0.04 ns, about one or two bisection tolerances (a bit alone first
+fails at the every-bit test's entry and passes 0.02 ns later). The setup of ADDR stays negative
+(after the edge) at every corner, so min_period and min CLK low, which take the largest setup of
+any class (WE or CE), do not change. With these entries the case c-addr-onebit passes on both
+macros, all 15 cases (tests/test_case_addr_onebit.py on the committed files, 2026-12-21).
+
+**Not judged: the tests of one bit alone off the smallest slews on the 16x16, and on the 8x8 at
+SS 2.0 V 125 C and FF 3.6 V 125 C.** Their entries there are null in the committed records
+(setup_hold_tests.json), the Liberty carries the every-bit tests' entries at those grid points
+and says so in its header, `zalvo spec --unmet` lists both macros as not built for it, and
+tests/test_liberty.py's check of every path is a listed miss at those corners. On the 8x8 at
+TT 3.3 V 27 C and FF 3.6 V -40 C the whole grid was judged: there one bit alone moved the ADDR
+setup fall entries off the smallest slews by 0.17-0.27 ns (TT), as much as or more than at the
+anchor (0.17 ns), so the entries not judged are likely short by as much. The reason is time: the
+16x16's 1,024 first tries off the anchor take 50-120 s each on this machine (TT to SS, eight
+decks at once on eight cores), some 20 core-hours with the second tries and bisections, which
+this run did not have. The run: the 16x16's anchors 2 h 35 min on four cores (the 92
+bisections take 3-8 minutes each), the 8x8's 37 minutes on three, its TT and FF 3.6 V -40 C
+grids 34 and 31 minutes on three (192 first tries each), beside other runs.
 
 **Judged on the schematic, not on the layout.** The window bench runs on the schematic bank. A
 second bench, the march with every class's inputs changing at its Liberty figure

@@ -18,14 +18,14 @@ A word reads correctly once it has been written: the sense enable is timed by a 
 
 ## Timing and power per corner
 
-Setup/hold judged on the schematic bank (benches/setup_hold.py: the access of the new, or the old, input values done and no other wordline raised; one figure per input class, the larger of its rise and fall constraints; run: `zalvo.benches.setup_hold.setup_hold() for zalvo_sram_16x16 at the four Liberty corners, pulse widths from its committed characterization (the setup/hold part of zalvo generate --words 16 --bits 16)`, 2026-12-18, commit b4a5ebd+changes); pin capacitance on the schematic periphery; clock-to-DOUT: the Liberty's entries at the march's CLK edge and DOUT load (0.12 ns, 50 fF), from the table deck on the netlist named in the last column; min period: the Liberty's (access end and RBL recovery, or CLK high and low plus the write stagger, whichever is longer); leakage from the whole bank idle. Run: `zalvo generate --words 16 --bits 16 --out macros/zalvo_sram_16x16`, 2026-12-18, commit 9eab678+changes.
+Setup/hold judged on the schematic bank (benches/setup_hold.py: the access of the new, or the old, input values done and no other wordline raised, every address bit also alone; one figure per input class, the larger of its rise and fall constraints; run: `zalvo.benches.setup_hold.setup_hold(known=the committed record) for zalvo_sram_16x16 at the four Liberty corners, pulse widths from its committed characterization: the tests of each address bit alone, at the smallest slews`, 2026-12-20, commit 29a460e+changes; its every-pin tests from the run: `zalvo.benches.setup_hold.setup_hold() for zalvo_sram_16x16 at the four Liberty corners, pulse widths from its committed characterization (the setup/hold part of zalvo generate --words 16 --bits 16)`, 2026-12-18, commit b4a5ebd+changes); pin capacitance on the schematic periphery; clock-to-DOUT: the Liberty's entries at the march's CLK edge and DOUT load (0.12 ns, 50 fF), from the table deck on the netlist named in the last column; min period: the Liberty's (access end and RBL recovery, or CLK high and low plus the write stagger, whichever is longer); leakage from the whole bank idle. Run: `zalvo generate --words 16 --bits 16 --out macros/zalvo_sram_16x16`, 2026-12-18, commit 9eab678+changes.
 
 | corner | CLK->DOUT rise / fall (ns) | setup ADDR / DIN / WE / CE (ns) | hold ADDR / DIN / WE / CE (ns) | min CLK high / low (ns) | min period (ns) | leakage (uW, pA/bit) | netlist |
 |---|---|---|---|---|---|---|---|
-| tt_3.3V_27C | 6.14 / 6.02 | -0.26 / -0.24 / 0.05 / 0.08 | 0.46 / 0.41 / 0.49 / 0.49 | 12.81 / 12.76 | 32.02 | 0.0005, 0.5 | extracted (RC) |
-| ss_2.0V_125C | 16.70 / 16.24 | -0.71 / -0.53 / 0.04 / 0.11 | 1.05 / 0.91 / 1.09 / 1.11 | 33.18 / 33.10 | 83.46 | 0.0180, 35.2 | extracted (RC) |
-| ff_3.6V_-40C | 4.19 / 4.12 | -0.17 / -0.17 / 0.04 / 0.06 | 0.34 / 0.31 / 0.35 / 0.35 | 8.77 / 8.80 | 21.93 | 0.0037, 4.0 | extracted (RC) |
-| ff_3.6V_125C | 6.47 / 6.34 | -0.33 / -0.25 / 0.02 / 0.07 | 0.51 / 0.45 / 0.53 / 0.56 | 15.07 / 14.95 | 37.51 | 0.2455, 266.4 | extracted (RC) |
+| tt_3.3V_27C | 6.14 / 6.02 | -0.14 / -0.24 / 0.05 / 0.08 | 0.47 / 0.41 / 0.49 / 0.49 | 12.81 / 12.76 | 32.02 | 0.0005, 0.5 | extracted (RC) |
+| ss_2.0V_125C | 16.70 / 16.24 | -0.45 / -0.53 / 0.04 / 0.11 | 1.07 / 0.91 / 1.09 / 1.11 | 33.18 / 33.10 | 83.46 | 0.0180, 35.2 | extracted (RC) |
+| ff_3.6V_-40C | 4.19 / 4.12 | -0.08 / -0.17 / 0.04 / 0.06 | 0.35 / 0.31 / 0.35 / 0.35 | 8.77 / 8.80 | 21.93 | 0.0037, 4.0 | extracted (RC) |
+| ff_3.6V_125C | 6.47 / 6.34 | -0.19 / -0.25 / 0.02 / 0.07 | 0.52 / 0.45 / 0.53 / 0.56 | 15.07 / 14.95 | 37.51 | 0.2455, 266.4 | extracted (RC) |
 
 Input capacitance at tt_3.3V_27C: CE 10.6 fF, WE 10.6 fF, ADDR 10.6 fF, DIN 10.6 fF, CLK 9.3 fF
 

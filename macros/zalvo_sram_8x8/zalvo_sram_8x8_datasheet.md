@@ -18,14 +18,14 @@ A word reads correctly once it has been written: the sense enable is timed by a 
 
 ## Timing and power per corner
 
-Setup/hold judged on the schematic bank (benches/setup_hold.py: the access of the new, or the old, input values done and no other wordline raised; one figure per input class, the larger of its rise and fall constraints; run: `zalvo.benches.setup_hold.setup_hold() for zalvo_sram_8x8 at the four Liberty corners, pulse widths from its committed characterization (the setup/hold part of zalvo generate --words 8 --bits 8)`, 2026-12-18, commit b4a5ebd+changes); pin capacitance on the schematic periphery; clock-to-DOUT: the Liberty's entries at the march's CLK edge and DOUT load (0.12 ns, 50 fF), from the table deck on the netlist named in the last column; min period: the Liberty's (access end and RBL recovery, or CLK high and low plus the write stagger, whichever is longer); leakage from the whole bank idle. Run: `zalvo generate --words 8 --bits 8 --out 8x8`, 2026-12-18, commit 9eab678+changes.
+Setup/hold judged on the schematic bank (benches/setup_hold.py: the access of the new, or the old, input values done and no other wordline raised, every address bit also alone; one figure per input class, the larger of its rise and fall constraints; run: `zalvo.benches.setup_hold.setup_hold(known=the committed record) for zalvo_sram_8x8 at the four Liberty corners, pulse widths from its committed characterization: the tests of each address bit alone, on the whole grid at tt_3.3V_27C and ff_3.6V_-40C, at the smallest slews elsewhere`, 2026-12-20, commit 29a460e+changes; its every-pin tests from the run: `zalvo.benches.setup_hold.setup_hold() for zalvo_sram_8x8 at the four Liberty corners, pulse widths from its committed characterization (the setup/hold part of zalvo generate --words 8 --bits 8)`, 2026-12-18, commit b4a5ebd+changes); pin capacitance on the schematic periphery; clock-to-DOUT: the Liberty's entries at the march's CLK edge and DOUT load (0.12 ns, 50 fF), from the table deck on the netlist named in the last column; min period: the Liberty's (access end and RBL recovery, or CLK high and low plus the write stagger, whichever is longer); leakage from the whole bank idle. Run: `zalvo generate --words 8 --bits 8 --out 8x8`, 2026-12-18, commit 9eab678+changes.
 
 | corner | CLK->DOUT rise / fall (ns) | setup ADDR / DIN / WE / CE (ns) | hold ADDR / DIN / WE / CE (ns) | min CLK high / low (ns) | min period (ns) | leakage (uW, pA/bit) | netlist |
 |---|---|---|---|---|---|---|---|
-| tt_3.3V_27C | 5.04 / 4.87 | -0.27 / -0.21 / 0.06 / 0.10 | 0.43 / 0.39 / 0.44 / 0.45 | 12.81 / 12.76 | 31.95 | 0.0002, 1.1 | extracted (RC) |
-| ss_2.0V_125C | 13.39 / 12.98 | -0.63 / -0.50 / 0.10 / 0.16 | 0.97 / 0.89 / 1.01 / 1.04 | 33.18 / 33.10 | 83.25 | 0.0094, 73.5 | extracted (RC) |
-| ff_3.6V_-40C | 3.46 / 3.36 | -0.20 / -0.15 / 0.05 / 0.07 | 0.31 / 0.28 / 0.32 / 0.33 | 8.77 / 8.80 | 21.93 | 0.0020, 8.7 | extracted (RC) |
-| ff_3.6V_125C | 5.32 / 5.21 | -0.31 / -0.23 / 0.04 / 0.08 | 0.47 / 0.44 / 0.49 / 0.49 | 15.07 / 14.95 | 37.42 | 0.1300, 564.1 | extracted (RC) |
+| tt_3.3V_27C | 5.04 / 4.87 | -0.22 / -0.21 / 0.06 / 0.10 | 0.44 / 0.39 / 0.44 / 0.45 | 12.81 / 12.76 | 31.95 | 0.0002, 1.1 | extracted (RC) |
+| ss_2.0V_125C | 13.39 / 12.98 | -0.62 / -0.50 / 0.10 / 0.16 | 0.99 / 0.89 / 1.01 / 1.04 | 33.18 / 33.10 | 83.25 | 0.0094, 73.5 | extracted (RC) |
+| ff_3.6V_-40C | 3.46 / 3.36 | -0.13 / -0.15 / 0.05 / 0.07 | 0.32 / 0.28 / 0.32 / 0.33 | 8.77 / 8.80 | 21.93 | 0.0020, 8.7 | extracted (RC) |
+| ff_3.6V_125C | 5.32 / 5.21 | -0.28 / -0.23 / 0.04 / 0.08 | 0.47 / 0.44 / 0.49 / 0.49 | 15.07 / 14.95 | 37.42 | 0.1300, 564.1 | extracted (RC) |
 
 Input capacitance at tt_3.3V_27C: CE 10.6 fF, WE 10.6 fF, ADDR 10.6 fF, DIN 10.6 fF, CLK 9.3 fF
 
