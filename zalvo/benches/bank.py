@@ -246,6 +246,31 @@ def edge_figures(delays: list[dict], values: dict) -> dict:
     return out
 
 
+def access_ns(per_bit: list[float]) -> float:
+    """The access time of one march (ns) from the clock-to-DOUT of every timed bit (s): the
+    slowest of them, as a bank is only as fast as its slowest output."""
+    return max(per_bit) * 1e9
+
+
+def sense_margin_ns(t_sae: float, t_sout: list[float]) -> float:
+    """SAE after the slowest sense of a read 0 (ns; negative: DOUT shows the precharged value
+    first)."""
+    return (t_sae - max(t_sout)) * 1e9
+
+
+def rbl_worst_levels(ones: list[float], zeros: list[float]) -> tuple[float, float]:
+    """The RBL levels at SAE rise (V) that the sense tells apart least: the lowest of the bits
+    reading 1, the highest of the bits reading 0."""
+    return min(ones), max(zeros)
+
+
+def read_swing_mv(ones: list[float], zeros: list[float]) -> float:
+    """The read swing (mV): the worst pair of bits, the lowest read-1 level against the highest
+    read-0 level."""
+    one, zero = rbl_worst_levels(ones, zeros)
+    return 1000 * (one - zero)
+
+
 def _ports(bank: Bank) -> list[str]:
     nets = []
     for port in bank_netlist.ports(bank):
@@ -403,7 +428,7 @@ def read_march(bank: Bank, c: Corner, p: MarchPlan, res, view: str, short: bool 
     acc = [res.values.get(m["name"]) for m in p.delays]
     # a bank that reads wrong data has no access time: the row fails
     ok = acc and not bad and None not in acc
-    t_acc = max(acc) * 1e9 if ok else float("inf")
+    t_acc = access_ns(acc) if ok else float("inf")
     edge = edge_figures(p.delays, res.values)
     cyc = cycles or march(bank, short)
     power = (energies(res.values, c.vdd, read_load_j(cyc, first_toggling_read(cyc), c.vdd,
@@ -431,16 +456,15 @@ def read_march(bank: Bank, c: Corner, p: MarchPlan, res, view: str, short: bool 
     if skew is not None:
         figures[0].detail.update(stagger_ns=skew)
     if sout and res.values.get("tsae") is not None:
-        # SAE after the slowest sense of a read 0 on the first read (negative: DOUT shows the
-        # precharged value first)
-        figures[0].detail.update(sense_margin_ns=(res["tsae"] - max(sout)) * 1e9,
+        # on the first read (_sense_meas)
+        figures[0].detail.update(sense_margin_ns=sense_margin_ns(res["tsae"], sout),
                                  tsae_ns=res["tsae"] * 1e9)
     lv = {n: res.values.get(n) for n in p.rbl_read}
     if None not in lv.values():
         ones = [v for n, v in lv.items() if p.rbl_read[n]]
         zeros = [v for n, v in lv.items() if not p.rbl_read[n]]
-        figures.append(Figure("read_swing", c.name, 1000 * (min(ones) - max(zeros)), view,
+        one, zero = rbl_worst_levels(ones, zeros)
+        figures.append(Figure("read_swing", c.name, read_swing_mv(ones, zeros), view,
                               detail=dict(where=f"{bank.name} bank, at SAE rise",
-                                          rbl_read1_min_v=min(ones),
-                                          rbl_read0_max_v=max(zeros))))
+                                          rbl_read1_min_v=one, rbl_read0_max_v=zero)))
     return figures, bad

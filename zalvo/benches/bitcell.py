@@ -72,7 +72,9 @@ def _common(cut: CellUnderTest, title: str, soa: bool = True) -> dict:
                 half=cut.half_text, half_name=cut.half_name)
 
 
-def _mc_stats(values: list[float], check: str) -> dict:
+def mc_stats(values: list[float], check: str) -> dict:
+    """A Monte Carlo row's figure from its samples: for a `ge` row mean - 3 sigma (n - 1) and the
+    least sample, for a `le` row mean + 3 sigma and the greatest, the end a limit is judged on."""
     a = np.asarray(values, float)
     mean, sigma = float(a.mean()), float(a.std(ddof=1)) if len(a) > 1 else 0.0
     bound = mean - 3 * sigma if check == "ge" else mean + 3 * sigma
@@ -176,13 +178,13 @@ def mc_bench(cut: CellUnderTest, samples: int, seed: int, snm_corners, wt_corner
     res = run_many(decks, cut.build)
     for c, r in zip(snm_corners, res[:len(snm_corners)]):
         vals = [_pct(v, c.vdd) for v in _snm_samples(r, samples)]
-        st = _mc_stats(vals, "ge")
+        st = mc_stats(vals, "ge")
         out.figures.append(Figure("hold_snm", c.name, st["bound"], cut.view, "mc",
                                   dict(st, seed=seed)))
         out.curves[f"hold_snm {c.name}"] = vals
     for c, r in zip(wt_corners, res[len(snm_corners):]):
         vals = [_pct(m, c.vdd) for m, _ in _wt_margins(r, c, samples)]
-        st = _mc_stats(vals, "ge")
+        st = mc_stats(vals, "ge")
         out.figures.append(Figure("write_trip", c.name, st["bound"], cut.view, "mc",
                                   dict(st, seed=seed)))
         out.curves[f"write_trip {c.name}"] = vals
@@ -217,6 +219,16 @@ def read_swing_bench(cut: CellUnderTest, corners=CI_CORNERS) -> BenchOut:
     return out
 
 
+def rwl_disturb_pct(vdd: float, min1: float, min0: float, end1: float,
+                    end0: float) -> tuple[float, bool]:
+    """The rwl_disturb figure (%VDD) from the Q/QB separations of the cell storing 1 and the cell
+    storing 0 (V): the smaller transient minimum while both keep their state; when either
+    flipped, the smaller final separation (negative), not the transient minimum. With whether
+    both kept it."""
+    kept = end1 > 0 and end0 > 0
+    return (_pct(min(min1, min0), vdd) if kept else _pct(min(end1, end0), vdd)), kept
+
+
 def read_disturb_bench(cut: CellUnderTest, corners=CI_CORNERS) -> BenchOut:
     decks = []
     for c in corners:
@@ -225,10 +237,7 @@ def read_disturb_bench(cut: CellUnderTest, corners=CI_CORNERS) -> BenchOut:
         decks.append(Deck(f"{cut.tag}_rdist_{c.name}", text, ("min1", "min0", "end1", "end0")))
     out = BenchOut()
     for c, res in zip(corners, run_many(decks, cut.build)):
-        kept = res["end1"] > 0 and res["end0"] > 0
-        worst = min(res["min1"], res["min0"])
-        # A flipped cell has negative separation at the end: report that, not the transient minimum.
-        value = _pct(worst, c.vdd) if kept else _pct(min(res["end1"], res["end0"]), c.vdd)
+        value, kept = rwl_disturb_pct(c.vdd, res["min1"], res["min0"], res["end1"], res["end0"])
         out.figures.append(Figure("rwl_disturb", c.name, value, cut.view,
                                   detail=dict(pulse_us=DISTURB_US, state_kept=kept,
                                               min_sep_store1_v=res["min1"],
@@ -279,6 +288,11 @@ def retention_bench(cut: CellUnderTest, vmax: float = 1.2, vmin: float = 0.05) -
 
 
 # ---------------------------------------------------------------- leakage
+def worse_state(totals: dict) -> int:
+    """The stored value whose cell leaks more (totals: {state: pA}): the leakage row's figure."""
+    return max(totals, key=totals.get)
+
+
 def leakage_bench(cut: CellUnderTest, corners=CI_CORNERS) -> BenchOut:
     decks = []
     for c in corners:
@@ -293,7 +307,7 @@ def leakage_bench(cut: CellUnderTest, corners=CI_CORNERS) -> BenchOut:
         paths = {s: {p: 1e12 * res[f"{p}{s}"] for p in ("ivdd", "iwbl", "iwblb", "irbl")}
                  for s in (1, 0)}
         totals = {s: sum(v.values()) for s, v in paths.items()}
-        worse = max(totals, key=totals.get)
+        worse = worse_state(totals)
         out.figures.append(Figure("leakage", c.name, totals[worse], cut.view,
                                   detail=dict(worse_state=worse, paths_pA=paths,
                                               totals_pA=totals, soa=res.soa)))

@@ -154,6 +154,29 @@ def deck(bank: Bank, corner, netlist: Path, view: str, tag: str, pattern: str,
     return Deck(name, text, expect, timeout=7200), info, plan
 
 
+def peak(vmax: float, vmin: float) -> float:
+    """The larger excursion from zero of a window's maximum and minimum: a bounce (or pin
+    current) either way counts."""
+    return max(abs(vmax), abs(vmin))
+
+
+def ground_bounce_pct(vdd: float, vmax: float, vmin: float) -> float:
+    """One window's ground bounce (% VDD): the inner ground's larger excursion from the board's,
+    above or below it."""
+    return 100 * peak(vmax, vmin) / vdd
+
+
+def vdd_droop_pct(vdd: float, vmin: float, vmax: float) -> float:
+    """One window's VDD droop (% VDD): the inner VDD's larger excursion from VDD, the droop below
+    or the overshoot above."""
+    return 100 * max(vdd - vmin, vmax - vdd) / vdd
+
+
+def worst_pct(cycles: list[dict], key: str) -> float:
+    """The worst cycle's figure `key` (a bounce, droop or peak current): the greatest."""
+    return max(c[key] for c in cycles)
+
+
 def cycle_figures(res, info: list[CycleInfo], vdd: float) -> list[dict]:
     """Per cycle: ground bounce and VDD droop in % VDD (bank window; `in_` the input window),
     peak pin currents in mA."""
@@ -161,9 +184,8 @@ def cycle_figures(res, info: list[CycleInfo], vdd: float) -> list[dict]:
     v = res.values
 
     def pct(tag: str, k: int) -> tuple[float, float]:
-        g = max(abs(v[f"g{tag}max{k}"]), abs(v[f"g{tag}min{k}"]))
-        d = max(vdd - v[f"d{tag}min{k}"], v[f"d{tag}max{k}"] - vdd)
-        return 100 * g / vdd, 100 * d / vdd
+        return (ground_bounce_pct(vdd, v[f"g{tag}max{k}"], v[f"g{tag}min{k}"]),
+                vdd_droop_pct(vdd, v[f"d{tag}min{k}"], v[f"d{tag}max{k}"]))
 
     for c in info:
         g, d = pct("", c.k)
@@ -172,8 +194,8 @@ def cycle_figures(res, info: list[CycleInfo], vdd: float) -> list[dict]:
                         ground_pct=g, droop_pct=d, in_ground_pct=gi, in_droop_pct=di,
                         vss_max_mv=1e3 * v[f"gmax{c.k}"], vss_min_mv=1e3 * v[f"gmin{c.k}"],
                         vdd_min_v=v[f"dmin{c.k}"], vdd_max_v=v[f"dmax{c.k}"],
-                        ivss_peak_ma=1e3 * max(abs(v[f"imax{c.k}"]), abs(v[f"imin{c.k}"])),
-                        ivdd_peak_ma=1e3 * max(abs(v[f"jmax{c.k}"]), abs(v[f"jmin{c.k}"]))))
+                        ivss_peak_ma=1e3 * peak(v[f"imax{c.k}"], v[f"imin{c.k}"]),
+                        ivdd_peak_ma=1e3 * peak(v[f"jmax{c.k}"], v[f"jmin{c.k}"])))
     return out
 
 
@@ -213,10 +235,10 @@ def summarize(bank: Bank, corner, view: str, cyc: list[dict], bad: list[str],
     # (the table takes the worst)
     suffix = "" if bank.stagger else "_nostagger"
     for row, key in (("ground_bounce", "ground_pct"), ("vdd_droop", "droop_pct")):
-        w = max(c[key] for c in writes)
-        r = max(c[key] for c in reads)
+        w = worst_pct(writes, key)
+        r = worst_pct(reads, key)
         value = max(w, r) if not bad else math.inf    # a wrong word has no bounce figure
-        inputs = max(c["in_" + key] for c in cyc)
+        inputs = worst_pct(cyc, "in_" + key)
         figs.append(Figure(row + suffix, corner.name, value, view,
                            detail=dict(detail, write_pct=w, read_pct=r, inputs_pct=inputs,
                                        worst="write" if w >= r else "read")))
@@ -463,13 +485,13 @@ def report(build: Path, out: Path) -> Path:
             cyc = [c for c in e["cycles"] if c["op"] == "W" or c["known"]]
             w = [c for c in cyc if c["op"] == "W"]
             r = [c for c in cyc if c["op"] == "R"]
-            mx = lambda cs, k: max(c[k] for c in cs)
+            mx = worst_pct
             lines.append(
                 f"| {name} | {corner} | {step.get(corner, '?')} | "
                 f"{mx(w, 'ground_pct'):.2f} / {mx(w, 'droop_pct'):.2f} | "
                 f"{mx(r, 'ground_pct'):.2f} / {mx(r, 'droop_pct'):.2f} | "
-                f"{max(c['in_ground_pct'] for c in e['cycles']):.2f} / "
-                f"{max(c['in_droop_pct'] for c in e['cycles']):.2f} | "
+                f"{mx(e['cycles'], 'in_ground_pct'):.2f} / "
+                f"{mx(e['cycles'], 'in_droop_pct'):.2f} | "
                 f"{mx(w, 'ivss_peak_ma'):.1f} / {mx(r, 'ivss_peak_ma'):.1f} | "
                 f"{_data(e)} | {stamp.get(corner, 'not recorded')} |")
     # waveforms of the first full-word write, stagger on and off, where both were run

@@ -419,6 +419,12 @@ def _interp_w(pts: list[tuple[float, float]], x: float) -> float:
     return pts[-1][1] if x >= pts[-1][0] else math.inf
 
 
+def worst_w_ns(rows: list[dict]) -> float:
+    """The narrowest width verified not to flip (w_lo, ns) over table rows, inf where none flips
+    up to W_max: the worst of their conditions."""
+    return min(math.inf if r["status"] == "no_flip" else float(r["w_lo_ns"]) for r in rows)
+
+
 def envelope(rows: list[dict]) -> dict:
     """Lowest asymptote and lowest W(H) over all corners and conditions (the hold-time answer)."""
     asy = [(float(r["asym_v"]) / float(r["vdd_v"]), float(r["asym_v"]), r["corner"],
@@ -482,7 +488,7 @@ def markdown(ci_rows: list[dict], grid_rows: list[dict] | None, seconds: dict,
             idle = ("no flip at DC VDD" if not (a.get("q1_idle") or a.get("q0_idle"))
                     else f"{a.get('q1_idle') or '-'} / {a.get('q0_idle') or '-'} V")
             half = [r for r in mine if abs(float(r["h_frac"]) - 0.5) < 1e-3]
-            wh = min((math.inf if r["status"] == "no_flip" else float(r["w_lo_ns"])) for r in half)
+            wh = worst_w_ns(half)
             full = {f"q{r['state']}_{r['bitlines']}": r for r in mine
                     if abs(float(r["h_frac"]) - 1) < 1e-3}
             wv = " / ".join(_f(float(full[k]["w_lo_ns"])) if full.get(k) and full[k]["status"]

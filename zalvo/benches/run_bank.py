@@ -49,7 +49,7 @@ def _sense(bank: Bank, corners, build: Path, samples: int, seed: int) -> int:
         figs.append(results.Figure("sense_margin", name, value, "schematic", kind, detail=dict(
             {k: v for k, v in st.items() if k != "samples"},
             words=bank.words, bits=bank.bits, seed=seed,
-            worst_sample={k: v for k, v in min(st["samples"], key=lambda x: x["margin_ns"]).items()},
+            worst_sample=sense.worst_sample(st["samples"]),
             first_sample=s0)))
         ok = value > 0
         bad += not ok

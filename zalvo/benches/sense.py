@@ -15,8 +15,6 @@ from __future__ import annotations
 
 from pathlib import Path
 
-import numpy as np
-
 from ..cells import bitcell as bitcell_netlist
 from ..cells import column as column_netlist
 from ..cells.decoder import chunks, enabled_lines
@@ -25,6 +23,7 @@ from ..corners import Corner
 from ..description import Bank
 from ..ngspice import BUILD, Deck, render, run_many
 from .bank import EDGE_NS, LOAD_FF
+from .bitcell import mc_stats
 
 # Wire capacitance of the extracted zalvo_sram_16x16 (C-only Magic extraction, sum of every
 # capacitor on the net): a decoder bus line 3.9 fF per row it runs along (PBR0 62 fF along 16
@@ -93,6 +92,21 @@ def _samples(res, n: int) -> list[dict]:
     return out
 
 
+def margin_stats(samples: list[dict]) -> dict:
+    """The samples and their statistics (ns): of the margin, which must stay positive, mean -
+    3 sigma and the least; of the access (ENR to DOUT), the greatest."""
+    m = mc_stats([x["margin_ns"] for x in samples], "ge")
+    d = mc_stats([x["dout_ns"] for x in samples], "le")
+    return dict(samples=samples, n=m["n"], mean_ns=m["mean"], min_ns=m["worst"],
+                sigma_ns=m["sigma"], bound_ns=m["bound"], dout_mean_ns=d["mean"],
+                dout_max_ns=d["worst"], dout_sigma_ns=d["sigma"])
+
+
+def worst_sample(samples: list[dict]) -> dict:
+    """The sample with the least margin (the datasheet's worst sample)."""
+    return dict(min(samples, key=lambda x: x["margin_ns"]))
+
+
 MC_DECKS = 2    # a Monte Carlo run is split into this many decks (seeds seed, seed+1, ...)
 
 
@@ -110,13 +124,5 @@ def run(bank: Bank, corners: list[Corner], samples: int = 0, seed: int = 1,
     for j, c in enumerate(corners):
         s = [x for k in range(len(n))
              for x in _samples(res[j * len(n) + k], max(n[k], 1))]
-        m = np.array([x["margin_ns"] for x in s])
-        st = dict(samples=s, n=len(s), mean_ns=float(m.mean()), min_ns=float(m.min()),
-                  sigma_ns=float(m.std(ddof=1)) if len(m) > 1 else 0.0)
-        st["bound_ns"] = st["mean_ns"] - 3 * st["sigma_ns"]
-        # the access under mismatch: ENR to DOUT of every sample
-        dout = np.array([x["dout_ns"] for x in s])
-        st.update(dout_mean_ns=float(dout.mean()), dout_max_ns=float(dout.max()),
-                  dout_sigma_ns=float(dout.std(ddof=1)) if len(dout) > 1 else 0.0)
-        out[c.name] = st
+        out[c.name] = margin_stats(s)
     return out

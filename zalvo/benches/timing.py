@@ -136,6 +136,14 @@ def _leak_deck(bank: Bank, corner: Corner, netlist: Path, dout: int, name: str,
     return Deck(name, text, ("ileak",) + tuple(p for p, _ in probes), timeout=LEAK_TIMEOUT_S)
 
 
+def standby_leakage(amps: dict, vdd: float, cells: int) -> dict:
+    """The standby figures from the idle current of each DOUT state (A): the worse state's power
+    (uW) and current per cell (pA), and each state's power."""
+    worst = max(amps.values())
+    return dict(leakage_uw=worst * vdd * 1e6, leakage_per_bit_pa=worst / cells * 1e12,
+                leakage_states_uw={k: v * vdd * 1e6 for k, v in amps.items()})
+
+
 def leakage(bank: Bank, corners: list[Corner], build: Path, netlist: Path | None = None,
             tag: str = "", states: tuple[int, ...] = DOUT_STATES, ic_cells: bool = False) -> dict:
     """Standby current of the whole bank idle (CLK and CE low, every input at 0 V, the array
@@ -150,13 +158,7 @@ def leakage(bank: Bank, corners: list[Corner], build: Path, netlist: Path | None
     amps: dict = {}
     for (c, s), res in zip(keys, run_many(decks, build)):
         amps.setdefault(c.name, {})[f"DOUT={s}"] = res["ileak"]
-    out = {}
-    for c in corners:
-        worst = max(amps[c.name].values())
-        out[c.name] = dict(leakage_uw=worst * c.vdd * 1e6,
-                           leakage_per_bit_pa=worst / (bank.words * bank.bits) * 1e12,
-                           leakage_states_uw={k: v * c.vdd * 1e6 for k, v in amps[c.name].items()})
-    return out
+    return {c.name: standby_leakage(amps[c.name], c.vdd, bank.words * bank.bits) for c in corners}
 
 
 def _p_devices(bank: Bank) -> list[tuple[str, str, str, str]]:
@@ -263,6 +265,23 @@ def table_load(bit: int) -> float:
     return LOADS_FF[bit % len(LOADS_FF)]
 
 
+def table_entries(delays: list[dict], res, ramps: list[float]) -> dict:
+    """The clock-to-DOUT and DOUT transition tables ({delay,slew}_{rise,fall}: [CLK ramp][load],
+    ns) of one table deck: each entry the slowest of the bits timed at its CLK ramp (ramps[k] of
+    read k) and load, each DOUT edge on its own. `res`: the deck's results by name (s)."""
+    nc, nl = len(CLK_RAMPS_NS), len(LOADS_FF)
+    tab = {f"{q}_{e}": [[0.0] * nl for _ in range(nc)] for q in ("delay", "slew")
+           for e in ("rise", "fall")}
+    for m in delays:
+        k, bit = map(int, m["name"][3:].split("_"))
+        ci, li = CLK_RAMPS_NS.index(ramps[k]), LOADS_FF.index(table_load(bit))
+        e = "rise" if m["rise"] else "fall"
+        tab[f"delay_{e}"][ci][li] = max(tab[f"delay_{e}"][ci][li], res[m["name"]] * 1e9)
+        tab[f"slew_{e}"][ci][li] = max(tab[f"slew_{e}"][ci][li],
+                                       res[f"tr{m['name'][3:]}"] * 1e9)
+    return tab
+
+
 def dout_table(bank: Bank, corners: list[Corner], build: Path, netlist: Path | None = None,
                view: str = "schematic") -> dict:
     """Clock-to-DOUT and DOUT transition (rise/fall, [CLK ramp][load]), and the energy of one
@@ -299,16 +318,7 @@ def dout_table(bank: Bank, corners: list[Corner], build: Path, netlist: Path | N
                if not (res[n] > 0.8 * c.vdd if bit else res[n] < 0.2 * c.vdd)]
         if bad:
             raise RuntimeError(f"{bank.name} {c.name}: clock-to-DOUT table deck misread {bad[:3]}")
-        nc, nl = len(CLK_RAMPS_NS), len(LOADS_FF)
-        tab = {f"{q}_{e}": [[0.0] * nl for _ in range(nc)] for q in ("delay", "slew")
-               for e in ("rise", "fall")}
-        for m in p.delays:
-            k, bit = map(int, m["name"][3:].split("_"))
-            ci, li = CLK_RAMPS_NS.index(ramps[k]), LOADS_FF.index(table_load(bit))
-            e = "rise" if m["rise"] else "fall"
-            tab[f"delay_{e}"][ci][li] = max(tab[f"delay_{e}"][ci][li], res[m["name"]] * 1e9)
-            tab[f"slew_{e}"][ci][li] = max(tab[f"slew_{e}"][ci][li],
-                                           res[f"tr{m['name'][3:]}"] * 1e9)
+        tab = table_entries(p.delays, res, ramps)
         out[c.name] = dict(
             dout_table=dict(clk_ramp_ns=list(CLK_RAMPS_NS), load_ff=list(LOADS_FF), **tab),
             **energies(res, c.vdd, read_load_j(cyc, k_rd, c.vdd, table_load)))

@@ -115,9 +115,17 @@ committed macro (`tests/test_case_views_agree.py`), the case c-minmax
 (`tests/test_case_minmax.py`: each worst value of the views, the hold SNM's smaller lobe, the
 datasheet's setup/hold columns, the DOUT edge that sets max_capacitance, T_ACCESS, the minimum
 CLK low, a spec row's worst corner, on unequal inputs in both orders, and the committed
-datasheet's setup/hold columns against the committed characterization), the case c-spec-nan
-(`tests/test_case_spec_nan.py`), and the tests that regenerate figures quoted in the docs
-(`docs/limits.md` sections 2 and 11).
+datasheet's setup/hold columns against the committed characterization), the case c-minmax2
+(`tests/test_case_minmax2.py`: the benches' worst values, the case's hand-worked inputs fed in
+both orders to the benches' own functions: the march's read swing and access time, the Monte
+Carlo figure of hold SNM and write trip (mean - 3 sigma, n - 1) and its worst sample, the read
+disturb of the worse stored value, the cell leakage of the worse state, the bank's standby
+leakage of the worse DOUT state, the clock-to-DOUT table's slowest bit, one cycle's ground bounce
+and VDD droop, a bounce run's worst cycle and the glitch envelope's lowest asymptote; and, with
+ngspice replaced by the case's figures, the figures of the march, the write-trip Monte Carlo, the
+read disturb, the cell leakage and the bounce cycles and run as the benches make them), the case
+c-spec-nan (`tests/test_case_spec_nan.py`), and the tests that regenerate figures quoted in the
+docs (`docs/limits.md` sections 2 and 11).
 The 64x32's march and bounce do not run in CI (39 minutes per march deck on one thread); its
 table reads its committed characterization and bounce figures instead (access 23.42 ns at SS
 2.0 V 125 C and bank leakage 107.9 pA/bit: both fail, `macros/zalvo_sram_64x32/`). Tests that make
