@@ -4,23 +4,27 @@ a copy of the extracted netlist) that must fail the access row.
 
 These run `zalvo bank march --view extracted` as a designer would: Magic extraction of the whole
 bank, the unaccessed words trimmed to their extracted load (benches/trim.py), ngspice with KLU.
-In CI: the short march at SS 2.0 V 125 C (the access row's corner, CI's own figures of
-access_time and read_swing there, .ci/held.toml) beside the fault's. Marked long (`make
+In CI: the short march at SS 2.0 V 125 C on the extraction with wire resistance (`--rc`, the one
+the committed views come from: the access row's corner, CI's own figures of access_time and
+read_swing there, .ci/held.toml) beside the fault's. Marked long (`make
 test-long`, not CI): the full march at SS 2.0 V 125 C and FF 3.6 V -40 C, 21.5 minutes of two cores
 beside the fault's march (README, "Two commands").
 """
 import json
 import subprocess
+from pathlib import Path
 
 import pytest
 
 import planted
 from zalvo.benches import bank as bank_bench
+from zalvo.views import agree, liberty
 from zalvo.benches.run_bank import extracted_netlist
 from zalvo.corners import FAST_COLD
 from zalvo.description import Bank, Periphery
 
 BANK = "zalvo_sram_16x16"
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_march_covers_corner_words_bits_and_both_values():
@@ -60,15 +64,16 @@ def test_march_deck_measures_the_write_stagger(tmp_path):
 
 @pytest.fixture(scope="module")
 def marches(zalvo_cmd, build_root, fault_runs):
-    """Side by side (two decks on CI's two cores): the short march on the extracted bank at SS
-    2.0 V 125 C, and planted fault 2 on a copy of the same bank's extracted, trimmed netlist
-    (extracted in the fault's own folder), marched the same way (`--netlist`)."""
+    """Side by side (two decks on CI's two cores): the short march on the RC extraction of the
+    bank at SS 2.0 V 125 C, and planted fault 2 on a copy of the bank's C-only extracted, trimmed
+    netlist (extracted in the fault's own folder; the patch is written against that netlist),
+    the short march at the same corner (`--netlist`)."""
     build = build_root / "bank_march_short"
     f = planted.fault("read-buffer-weak")
     d = planted.folder(fault_runs, f)
     net = planted.netlist_copy(f, extracted_netlist(Bank(), d / "extraction", trimmed=True), d)
     short = ["bank", "march", "--view", "extracted", "--short", "--corners", "ss_2.0V_125C"]
-    cmds = {"design": zalvo_cmd + ["--build", str(build)] + short,
+    cmds = {"design": zalvo_cmd + ["--build", str(build)] + short + ["--rc"],
             "fault": zalvo_cmd + ["--build", str(d / "build")] + short + ["--netlist", str(net)]}
     procs = {k: subprocess.Popen(c, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
              for k, c in cmds.items()}
@@ -88,15 +93,25 @@ def extracted_march(zalvo_cmd, build_root):
 
 @pytest.mark.sim
 def test_short_march_reads_right_and_meets_the_rows_at_ss(marches, spec_rows):
-    """CI's own access_time and read_swing at SS 2.0 V 125 C (.ci/held.toml)."""
+    """CI's own access_time and read_swing at SS 2.0 V 125 C (.ci/held.toml), on the RC
+    extraction the committed views come from: its clock-to-DOUT per edge within 1 % of the
+    committed Liberty's entry at the march's CLK edge and load (a second bench beside the table
+    deck that wrote it), and no C-only march figure in the build for the held rows to take."""
     (stdout, stderr), rc = marches["run"]
     assert rc == 0, stdout + stderr[-2000:]
     build = marches["build"]
-    figs = json.loads((build / "results" / f"{BANK}_march_extracted.json").read_text())
+    assert sorted(p.name for p in (build / "results").glob("*march*")) == \
+        [f"{BANK}_march_extracted_rc.json"]
+    figs = json.loads((build / "results" / f"{BANK}_march_extracted_rc.json").read_text())
     got = {(x["row"], x["corner"]): x for x in figs}
     acc = got[("access_time", "ss_2.0V_125C")]
     assert acc["view"] == "extracted" and acc["detail"]["trimmed"] and not acc["detail"]["march_errors"]
+    assert acc["detail"]["rc"] is True and got[("read_swing", "ss_2.0V_125C")]["detail"]["rc"]
     assert got[("read_swing", "ss_2.0V_125C")]["value"] >= 100
+    lib = agree.read_liberty(ROOT / "macros" / BANK / liberty.file_name(Bank(), "ss_2.0V_125C"))
+    for edge in ("rise", "fall"):
+        want = agree.march_entry(lib, f"cell_{edge}")
+        assert acc["detail"][f"{edge}_ns"] == pytest.approx(want, rel=0.01), (edge, want)
     row = spec_rows(build)["access_time"]
     assert row["measured"] and row["passed"], row
 

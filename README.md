@@ -38,8 +38,13 @@ cell, glitch, bounce and sense figures committed before to the digit shown. The 
 adds about three hours (its run alone, on six of eight shared cores: 2 h 48 min, docs/limits.md
 section 16). Magic's `extresist` does not split the nets the same way on every run (two
 extractions of one GDS differ in their resistor nodes and a few capacitances), so a new
-extraction re-measures the timing parts; CI's short march on its own extraction gave
-clock-to-DOUT within 0.5 % of the committed tables (below). In that run, one thread per deck,
+extraction re-measures the timing parts. CI's short march at SS 2.0 V 125 C runs on its own RC
+extraction, the kind the committed tables come from (`zalvo bank march --view extracted --rc
+--short --corners ss_2.0V_125C`, 2026-12-21, code of this README: clock-to-DOUT 16.68 / 16.24 ns
+rise / fall against the committed Liberty's 16.70 / 16.24 ns at the march's edge and load, 0.1
+%; read swing 1471 mV against the committed 1470 mV), and `tests/test_bank_march.py` fails when
+the two differ by more than 1 %. Until 2026-12-21 CI marched the C-only extraction, which gives
+14.89 / 14.38 ns there (11 % faster): a row met on it could fail on the RC one. In that run, one thread per deck,
 four decks side by side: the bounce decks at 20 ps 26-28 minutes (53 at SS 2.0 V 125 C), the four marches on the RC extraction 9-14
 minutes, the four clock-to-DOUT table decks 5-9, the six short marches of the slow corners 4.
 The 64x32 (`make macro-64x32`) takes longer: on its C-only extraction its marches ran 24-39
@@ -82,7 +87,8 @@ side on seven cores. The two listed misses of long tests are among them, so CI's
 them "not run in this build"; the six listed misses of `tests/test_liberty.py` (setup/hold not
 judged on every path at every slew, section "Setup and hold" below) run in CI and are shown as
 seen. What CI keeps of them: the short march at SS 2.0 V 125 C (the access row's corner)
-beside planted fault 2, the latch tests of the window bench, and the views' cases read from the
+on the RC extraction beside planted fault 2 (on its C-only extraction, which its patch is
+written against), the latch tests of the window bench, and the views' cases read from the
 committed files (c-views-agree, c-minmax, c-addr-race on the committed netlist).
 
 The rows CI holds (`.ci/held.toml`, `.ci/report.py CI --held`): every row of the specification on
@@ -91,7 +97,8 @@ typical and at least two extremes where it has more, over this run's figures and
 ones where marked (`tests/test_ci_held.py` checks the list against `zalvo/spec.toml`). On figures
 this CI run measured: the cell rows on the schematic cell at all their corners and Monte Carlo
 corners, and hold SNM, write trip and cell leakage also on the extracted cell; the bank's read
-swing and access time on the extracted bank at SS 2.0 V 125 C (the short march); bank leakage at
+swing and access time on the RC extraction of the bank at SS 2.0 V 125 C (the short march, the
+extraction the committed views come from); bank leakage at
 FF 3.6 V 125 C (listed as not met: 266 pA/bit); the file sizes of the 24 variants. A met row that
 misses its limit at one corner, or that this run did not measure there (or measured as NaN),
 fails CI; so does a row listed as not met that passes. **Not measured in CI** but held on the
