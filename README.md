@@ -64,13 +64,17 @@ today's cell and netlist, each committed one marked so), the list of what is not
 (below), the planted faults with their verdicts and a table of time per stage and per test
 module. It fails when a test fails, a tool is missing, a held row fails, the list cannot be made,
 or a planted fault was missed or has no verdict. It runs with `PDK=ihp-sg13g2` and passes with an
-empty `HOME`. CI of 9fbc14a on a clean clone (`CI=true taskset -c 4,5 bash .ci/run`, empty `HOME`,
-2026-12-20, nothing else running on the machine): 539 tests passed, 50.6 minutes on two cores
-(the tests 49.9); longest modules: planted fault 3's bounce deck 40.3 minutes on one worker, while
-the other ran the rest: the case c-addr-race 20.0, the short march at SS beside planted fault 2
-11.5, the 24 variants' views 6.6. CI of 384fadc took 50.9 minutes, of c4cf19e 45.6, and the
-project's CI ran 6043fa9 in 33.2 minutes on its machine: the time moves with how the two workers'
-decks share the cores. `make test-long` (code of 3d490d2, two workers on four
+empty `HOME`. CI of d4ec48f on a clean clone (`CI=true taskset -c 4,5 bash .ci/run`, empty `HOME`,
+2026-12-21, nothing else running on the machine): 622 tests passed, the six listed misses it
+runs failing as listed, 11 of 11 planted faults caught, **59.3 minutes on two cores (the tests
+58.6): 0.7 minutes inside the hour on this machine, a risk, not a margin.** Longest modules: planted fault 3's
+bounce deck 38.2 minutes on one worker, while the other ran the case c-addr-race 22.3, the short
+march at SS on the RC extraction beside planted fault 2 18.1 (11.5 on the C-only extraction in
+the CI of 9fbc14a), the case c-addr-onebit 9.1 (new) and the 24 variants' views 6.5; that worker
+sets the time. CI of 9fbc14a took 50.6 minutes here, and the project's CI ran 6043fa9 in 33.2
+minutes on its machine; the time moves with how the two workers' decks share the cores. A trial
+of these tests before the views were rewritten, with seven other simulations on the machine's
+other six cores, took 72.8 minutes. `make test-long` (code of 3d490d2, two workers on four
 cores, 2026-12-20): its 15 tests in 34 minutes, the two listed misses failing as listed.
 
 **What CI does not run.** The tests' simulations together are more than two cores carry in
